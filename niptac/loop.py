@@ -1,0 +1,269 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from niptac import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = ["pfd", "cp_int", "cp_prop", "filt", "vco", "div", "bias", "wcmp", "outbuf"]
+BENCH_CELLS = ["conb_1", "buf_2", "clkbuf_2", "clkbuf_8"]
+
+F_REF = 50e6
+RATIO = 13
+SETTLE_CYCLES = 40
+STEPS_PER_CYCLE = 50
+WARMUP = 300e-9
+START_ERROR = 2e-9
+DIVIDER_LATENCY = 0.1e-9
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def subcircuits(text):
+    found, name, lines = {}, None, []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name, lines = words[1].lower(), [line]
+        elif name:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                found[name] = "\n".join(lines)
+                name = None
+    return found
+
+
+def kit_subcircuits(names, present):
+    kit = subcircuits(KIT_CELLS.read_text())
+    wanted = [f"sky130_fd_sc_hd__{name}" for name in names]
+    return "\n".join(kit[name] for name in wanted if name not in present)
+
+
+def cells_text(netlist, behavioural, fit):
+    """The transistor netlist with the named cells replaced by their behavioural models."""
+    text = Path(netlist).read_text()
+    own = subcircuits(text)
+    missing = [cell for cell in CELLS if cell not in own and cell not in behavioural]
+    if missing:
+        raise LoopError(f"{netlist} has no subcircuit for {', '.join(missing)}")
+    kept = [body for name, body in own.items() if name not in behavioural]
+    for cell in behavioural:
+        model = (ROOT / "spice/behav" / f"{cell}.sp").read_text()
+        if cell == "vco":
+            model = re.sub(r"(?m)^\.param fzero=.*$", ".param " + " ".join(f"{key}={value:.6g}" for key, value in fit.items()), model)
+        if cell == "div":
+            model = model.replace(".param ratio_fit=13", f".param ratio_fit={RATIO}")
+        kept.append(model)
+    return "\n".join(kept) + "\n" + kit_subcircuits(BENCH_CELLS, {name.lower() for name in own})
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def deck(header, cells, band, kp, ki, vint, vcm, vdd, release, stop, tmax, data):
+    band_bits = [1 if bit < band else 0 for bit in range(14, -1, -1)]
+    ratio_bits = code_bits(RATIO - 8, 3)
+    tie = lambda bit: "one" if bit else "zero"
+    codes = " ".join(tie(bit) for bit in band_bits + ratio_bits + code_bits(kp, 3) + code_bits(ki, 3))
+    period = 1 / F_REF
+    return f"""* niptac closed loop
+.include {header}
+.include {cells}
+.include {ROOT / 'spice/niptac_core.sp'}
+
+* supplies
+vcore vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+
+* reference through a kit clock buffer
+vrefsrc refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})
+rrefsrc refsrc refin 50
+xrefbuf refin 0 0 vddb vddb ref sky130_fd_sc_hd__clkbuf_2
+
+* static codes and enables
+xtie 0 0 vddb vddb one zero sky130_fd_sc_hd__conb_1
+vbiasen biasen_src 0 pwl(0 0 5n 0 5.05n {{vdd}})
+xbiasen biasen_src 0 0 vddb vddb bias_en sky130_fd_sc_hd__buf_2
+vrst rst_src 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
+xrst rst_src 0 0 vddb vddb div_rst sky130_fd_sc_hd__buf_2
+ven en_src 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})
+xen en_src 0 0 vddb vddb pfd_en sky130_fd_sc_hd__buf_2
+
+* core
+xcore vdd 0 ref clk_p clk_n {codes}
++ bias_en one one pfd_en div_rst zero zero zero zero late wide fbq vint_hi vint_lo niptac_core
+
+* output loads
+xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
+xloadn clk_n 0 0 vddb vddb loadn sky130_fd_sc_hd__clkbuf_8
+cloadp loadp 0 50f
+cloadn loadn 0 50f
+
+.ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}
+.tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
+.save v(ref) v(xcore.fb) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
+.control
+run
+rusage totiter traniter tranpoints time
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(ref) v(xcore.fb) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
+.endc
+.end
+"""
+
+
+def run_ngspice(path, log):
+    started = time.process_time()
+    before = os.times()
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
+    after = os.times()
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    errors = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)", line) or "Timestep too small" in line]
+    if done.returncode or errors:
+        raise LoopError(f"ngspice failed on {path.name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)
+    return {"cpu_s": (after.children_user + after.children_system) - (before.children_user + before.children_system),
+            "steps": int(points[1]) if points else None, "wall_s": time.process_time() - started}
+
+
+def nominal_curves(vdd):
+    """Tuning curves of the plan: 6.5% bands, +350 MHz/V over the window, -150 MHz/V on vprop."""
+    levels = np.linspace(0.35, 0.65, 7) * vdd
+    table = {band: [(level, 1.0e9 * 1.065 ** -band + 350e6 * (level - 0.5 * vdd)) for level in levels] for band in range(16)}
+    return table, {band: -150e6 for band in range(16)}
+
+
+def oscillator_curves(header, netlist, vdd, folder):
+    from niptac import oscillator
+    raise LoopError("oscillator characterisation is not wired in yet")
+
+
+def behavioural_fit(curve, kprop, band, vdd):
+    """Parameters of the behavioural oscillator that reproduce one band's curve."""
+    volts = np.array([level for level, _ in curve])
+    hertz = np.array([frequency for _, frequency in curve])
+    slope, middle = np.polyfit(volts - 0.5 * vdd, hertz, 1)
+    return {"fzero": middle * 1.065 ** band, "step": 1.065, "kint": slope, "kprop": kprop, "vmid_fit": 0.5 * vdd, "vcm_fit": 0.5 * vdd}
+
+
+def preset(table, target):
+    """The band whose tuning curve crosses the target nearest the middle of the window, and vint there."""
+    best = None
+    for band, levels in table.items():
+        volts = np.array([level for level, _ in levels])
+        hertz = np.array([frequency for _, frequency in levels])
+        order = np.argsort(volts)
+        volts, hertz = volts[order], hertz[order]
+        if not (hertz.min() <= target <= hertz.max()) or np.any(np.diff(hertz) <= 0):
+            continue
+        vint = float(np.interp(target, hertz, volts))
+        middle = abs(vint - volts.mean())
+        if best is None or middle < best[0]:
+            best = (middle, band, vint)
+    if best is None:
+        raise LoopError(f"no band reaches {target / 1e6:.1f} MHz inside the window")
+    return best[1], best[2]
+
+
+def figures(data, release, stop, vdd):
+    wave = measure.read_wrdata(data)
+    time_axis = wave["time"]
+    level = vdd / 2
+    ref = measure.edges(time_axis, wave["v(ref)"], level)
+    fb = measure.edges(time_axis, wave["v(xcore.fb)"], level)
+    ref = ref[ref > release]
+    at, error = measure.phase_error(ref, fb)
+    start = stop - SETTLE_CYCLES / F_REF
+    settled = measure.settle_window(at, error, start)
+    if len(settled) < SETTLE_CYCLES - 2:
+        raise LoopError(f"only {len(settled)} phase comparisons in the last {SETTLE_CYCLES} reference cycles")
+    clock = measure.edges(time_axis, wave["v(clk_p)"], level)
+    clock = clock[clock >= start]
+    supply = wave["i(vcore)"][time_axis >= start]
+    power = -np.trapezoid(supply, time_axis[time_axis >= start]) / (time_axis[-1] - start) * vdd
+    return {
+        "lock_error_ps": abs(measure.worst(settled)) * 1e12,
+        "start_error_ps": error[0] * 1e12,
+        "spur_dbc": measure.reference_spur(clock, F_REF),
+        "power_mw": power * 1e3,
+        "frequency_mhz": (len(clock) - 1) / (clock[-1] - clock[0]) / 1e6,
+    }, (at, error, time_axis, wave)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
+    parser.add_argument("--behavioural", default="", help="cells to run as behavioural models, comma separated")
+    parser.add_argument("--cycles", type=int, default=300)
+    parser.add_argument("--kp", type=int, default=2)
+    parser.add_argument("--ki", type=int, default=3)
+    parser.add_argument("--nominal", action="store_true", help="plan's oscillator gains in place of a characterisation")
+    args = parser.parse_args(argv)
+    behavioural = [cell for cell in args.behavioural.split(",") if cell]
+    if unknown := set(behavioural) - set(CELLS):
+        parser.error(f"unknown cells {sorted(unknown)}")
+
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        parser.error(f"{missing} is not set: run through 'signoff sim signoff/niptac.toml loop'")
+    folder.mkdir(parents=True, exist_ok=True)
+    target = RATIO * F_REF
+
+    # oscillator at this corner
+    if args.nominal:
+        table, slopes = nominal_curves(vdd)
+    else:
+        table, slopes = oscillator_curves(header, netlist, vdd, folder / "oscillator")
+    band, vint = preset(table, target)
+    fit = behavioural_fit(table[band], slopes[band], band, vdd)
+
+    # closed loop
+    cells = folder / "loop_cells.spice"
+    cells.write_text(cells_text(netlist, behavioural, fit))
+    period = 1 / F_REF
+    target_edge = np.ceil(WARMUP / period) * period + period / 4 + START_ERROR
+    if "div" in behavioural:
+        first_edge = (RATIO - RATIO // 2) / target + 100e-12
+    else:
+        first_edge = RATIO / target + DIVIDER_LATENCY
+    release = target_edge - first_edge
+    stop = release + args.cycles * period
+    tmax = 1 / (target * STEPS_PER_CYCLE)
+    data = folder / "loop.data"
+    path = folder / "loop.sp"
+    path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, stop, tmax, data))
+    cost = run_ngspice(path, folder / "loop.log")
+    result, trace = figures(data, release, stop, vdd)
+
+    np.savetxt(folder / "phase_error.txt", np.column_stack(trace[:2]), header="time error")
+    (folder / "loop.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
+                                                   "behavioural": behavioural, **cost, **result}, indent=1))
+    print(f"band = {band}")
+    print(f"vint_preset = {vint:.4f}")
+    print(f"steps = {cost['steps']}")
+    print(f"cpu_s = {cost['cpu_s']:.1f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LoopError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
