@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEM ?= xschem
 CELLS := pfd cp_int cp_prop filt vco div bias wcmp outbuf
-SCH := $(wildcard $(CELLS:%=xschem/%.sch))
+SCH := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(SCH:xschem/%.sch=build/xschem/%.spice)
 CORNER ?= tt
 
@@ -15,10 +15,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@" && false)
 
+build/xschem/div.spice: xschem/tspc23.sch xschem/tspc23.sym
+
 loop: netlists
-	python3 -m niptac.loop --corner $(CORNER) --transistors
+	signoff sim signoff/niptac.toml loop --corner $(CORNER) --out build/sim/loop
+
+loop-full: netlists
+	signoff sim signoff/niptac.toml loop_full --corner $(CORNER) --out build/sim/loop_full
 
 bench-%: netlists
+	@mkdir -p build/sim
 	signoff sim signoff/niptac.toml $* --corner $(CORNER) --out build/sim/$*
 
 test:
@@ -27,4 +33,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop test clean
+.PHONY: all netlists loop loop-full test clean

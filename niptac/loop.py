@@ -20,9 +20,12 @@ F_REF = 50e6
 RATIO = 13
 SETTLE_CYCLES = 40
 STEPS_PER_CYCLE = 50
-WARMUP = 300e-9
+WARMUP = 100e-9
 START_ERROR = 2e-9
-DIVIDER_LATENCY = 0.1e-9
+INLOCK_CYCLES = 10
+LOOP_BANDS = (2, 5, 8, 11, 14)
+INLOCK_ERROR = 0.3e-9
+DIVIDER_LATENCY = 0.35e-9
 
 
 class LoopError(RuntimeError):
@@ -45,7 +48,7 @@ def subcircuits(text):
 
 def kit_subcircuits(names, present):
     kit = subcircuits(KIT_CELLS.read_text())
-    wanted = [f"sky130_fd_sc_hd__{name}" for name in names]
+    wanted = [f"sky130_fd_sc_hd__{name}".lower() for name in names]
     return "\n".join(kit[name] for name in wanted if name not in present)
 
 
@@ -64,7 +67,9 @@ def cells_text(netlist, behavioural, fit):
         if cell == "div":
             model = model.replace(".param ratio_fit=13", f".param ratio_fit={RATIO}")
         kept.append(model)
-    return "\n".join(kept) + "\n" + kit_subcircuits(BENCH_CELLS, {name.lower() for name in own})
+    body = "\n".join(kept)
+    used = set(re.findall(r"sky130_fd_sc_hd__(\w+)", body)) | set(BENCH_CELLS)
+    return body + "\n" + kit_subcircuits(sorted(used), {name.lower() for name in own})
 
 
 def code_bits(value, width):
@@ -93,8 +98,6 @@ xrefbuf refin 0 0 vddb vddb ref sky130_fd_sc_hd__clkbuf_2
 
 * static codes and enables
 xtie 0 0 vddb vddb one zero sky130_fd_sc_hd__conb_1
-vbiasen biasen_src 0 pwl(0 0 5n 0 5.05n {{vdd}})
-xbiasen biasen_src 0 0 vddb vddb bias_en sky130_fd_sc_hd__buf_2
 vrst rst_src 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
 xrst rst_src 0 0 vddb vddb div_rst sky130_fd_sc_hd__buf_2
 ven en_src 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})
@@ -102,7 +105,7 @@ xen en_src 0 0 vddb vddb pfd_en sky130_fd_sc_hd__buf_2
 
 * core
 xcore vdd 0 ref clk_p clk_n {codes}
-+ bias_en one one pfd_en div_rst zero zero zero zero late wide fbq vint_hi vint_lo niptac_core
++ one one one pfd_en div_rst zero zero zero zero late wide fbq vint_hi vint_lo niptac_core
 
 * output loads
 xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
@@ -112,13 +115,13 @@ cloadn loadn 0 50f
 
 .ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}
 .tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
-.save v(ref) v(xcore.fb) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
+.save v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
 .control
 run
 rusage totiter traniter tranpoints time
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(ref) v(xcore.fb) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
+wrdata {data} v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
 .endc
 .end
 """
@@ -146,9 +149,19 @@ def nominal_curves(vdd):
     return table, {band: -150e6 for band in range(16)}
 
 
-def oscillator_curves(header, netlist, vdd, folder):
+def oscillator_curves(header, netlist, vdd, folder, corner):
+    """Tuning curves of every band at vprop = vcm, and the proportional gain at vmid."""
     from niptac import oscillator
-    raise LoopError("oscillator characterisation is not wired in yet")
+    vcm = 0.5 * vdd
+    table = oscillator.characterise(header, netlist, vdd, folder, bands=LOOP_BANDS, corner=corner, vcm=vcm,
+                                    vprop_offsets=(-0.15, 0.15))
+    curves, slopes = {}, {}
+    for band in table["bands"]:
+        points = [point for point in table["points"] if point["band"] == band]
+        curves[band] = sorted((point["vint"], point["freq_hz"]) for point in points if abs(point["vprop"] - vcm) < 1e-3)
+        side = {round(point["vprop"] - vcm, 2): point["freq_hz"] for point in points if abs(point["vprop"] - vcm) > 1e-3}
+        slopes[band] = (side[0.15] - side[-0.15]) / 0.3
+    return curves, slopes
 
 
 def behavioural_fit(curve, kprop, band, vdd):
@@ -178,7 +191,7 @@ def preset(table, target):
     return best[1], best[2]
 
 
-def figures(data, release, stop, vdd):
+def figures(data, release, stop, vdd, settle_cycles):
     wave = measure.read_wrdata(data)
     time_axis = wave["time"]
     level = vdd / 2
@@ -186,34 +199,77 @@ def figures(data, release, stop, vdd):
     fb = measure.edges(time_axis, wave["v(xcore.fb)"], level)
     ref = ref[ref > release]
     at, error = measure.phase_error(ref, fb)
-    start = stop - SETTLE_CYCLES / F_REF
+    start = stop - settle_cycles / F_REF
     settled = measure.settle_window(at, error, start)
-    if len(settled) < SETTLE_CYCLES - 2:
-        raise LoopError(f"only {len(settled)} phase comparisons in the last {SETTLE_CYCLES} reference cycles")
+    if len(settled) < settle_cycles - 2:
+        raise LoopError(f"only {len(settled)} phase comparisons in the last {settle_cycles} reference cycles")
     clock = measure.edges(time_axis, wave["v(clk_p)"], level)
     clock = clock[clock >= start]
-    supply = wave["i(vcore)"][time_axis >= start]
-    power = -np.trapezoid(supply, time_axis[time_axis >= start]) / (time_axis[-1] - start) * vdd
-    return {
+    late = time_axis >= start
+    power = -np.trapezoid(wave["i(vcore)"][late], time_axis[late]) / (time_axis[-1] - start) * vdd
+    ring = measure.edges(time_axis, wave["v(xcore.ring)"], level)
+    counts = [np.count_nonzero((ring > first) & (ring <= second)) for first, second in zip(fb[fb > release][:-1], fb[fb > release][1:])]
+    vint = wave["v(xcore.vint)"]
+    result = {
         "lock_error_ps": abs(measure.worst(settled)) * 1e12,
         "start_error_ps": error[0] * 1e12,
+        "end_error_ps": error[-1] * 1e12,
         "spur_dbc": measure.reference_spur(clock, F_REF),
         "power_mw": power * 1e3,
         "frequency_mhz": (len(clock) - 1) / (clock[-1] - clock[0]) / 1e6,
-    }, (at, error, time_axis, wave)
+        "count_min": min(counts) if counts else float("nan"),
+        "count_max": max(counts) if counts else float("nan"),
+        "vint_change_mv": (vint[-1] - vint[time_axis >= release][0]) * 1e3,
+    }
+    return result, (at, error)
+
+
+def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd, args, cycles, start_error, settle_cycles):
+    """One transient of the core from a preset vint and a chosen phase error; returns its figures."""
+    target = RATIO * F_REF
+    cells = folder / f"{name}_cells.spice"
+    cells.write_text(cells_text(netlist, behavioural, fit))
+    period = 1 / F_REF
+    target_edge = np.ceil(WARMUP / period) * period + period / 4 + start_error
+    if "div" in behavioural:
+        first_edge = (RATIO - RATIO // 2) / target + 100e-12
+    else:
+        first_edge = RATIO / target + DIVIDER_LATENCY
+    release = target_edge - first_edge
+    stop = release + cycles * period
+    tmax = 1 / (target * STEPS_PER_CYCLE)
+    data = folder / f"{name}.data"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, stop, tmax, data))
+    cost = run_ngspice(path, folder / f"{name}.log")
+    result, trace = figures(data, release, stop, vdd, settle_cycles)
+    np.savetxt(folder / f"{name}_phase_error.txt", np.column_stack(trace), header="time error")
+    (folder / f"{name}.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
+                                                     "behavioural": behavioural, **cost, **result}, indent=1))
+    return result, cost
+
+
+def report(run, result, cost, names):
+    print(f"{run}_steps = {cost['steps']}")
+    print(f"{run}_cpu_s = {cost['cpu_s']:.1f}")
+    for name in names:
+        print(f"{name} = {result[name]:.4g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
-    parser.add_argument("--behavioural", default="", help="cells to run as behavioural models, comma separated")
+    parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
+    parser.add_argument("--behavioural", default="", help="cells of the settling run to replace by behavioural models")
     parser.add_argument("--cycles", type=int, default=300)
     parser.add_argument("--kp", type=int, default=2)
-    parser.add_argument("--ki", type=int, default=3)
+    parser.add_argument("--ki", type=int, default=1)
     parser.add_argument("--nominal", action="store_true", help="plan's oscillator gains in place of a characterisation")
     args = parser.parse_args(argv)
     behavioural = [cell for cell in args.behavioural.split(",") if cell]
     if unknown := set(behavioural) - set(CELLS):
         parser.error(f"unknown cells {sorted(unknown)}")
+    if not args.full:
+        behavioural = sorted(set(behavioural) | {"vco", "div"})
 
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -221,43 +277,38 @@ def main(argv=None):
     except KeyError as missing:
         parser.error(f"{missing} is not set: run through 'signoff sim signoff/niptac.toml loop'")
     folder.mkdir(parents=True, exist_ok=True)
-    target = RATIO * F_REF
 
     # oscillator at this corner
     if args.nominal:
         table, slopes = nominal_curves(vdd)
     else:
-        table, slopes = oscillator_curves(header, netlist, vdd, folder / "oscillator")
-    band, vint = preset(table, target)
+        table, slopes = oscillator_curves(header, netlist, vdd, folder / "oscillator", os.environ.get("SIGNOFF_CORNER"))
+    band, vint = preset(table, RATIO * F_REF)
     fit = behavioural_fit(table[band], slopes[band], band, vdd)
-
-    # closed loop
-    cells = folder / "loop_cells.spice"
-    cells.write_text(cells_text(netlist, behavioural, fit))
-    period = 1 / F_REF
-    target_edge = np.ceil(WARMUP / period) * period + period / 4 + START_ERROR
-    if "div" in behavioural:
-        first_edge = (RATIO - RATIO // 2) / target + 100e-12
-    else:
-        first_edge = RATIO / target + DIVIDER_LATENCY
-    release = target_edge - first_edge
-    stop = release + args.cycles * period
-    tmax = 1 / (target * STEPS_PER_CYCLE)
-    data = folder / "loop.data"
-    path = folder / "loop.sp"
-    path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, stop, tmax, data))
-    cost = run_ngspice(path, folder / "loop.log")
-    result, trace = figures(data, release, stop, vdd)
-
-    np.savetxt(folder / "phase_error.txt", np.column_stack(trace[:2]), header="time error")
-    (folder / "loop.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
-                                                   "behavioural": behavioural, **cost, **result}, indent=1))
     print(f"band = {band}")
     print(f"vint_preset = {vint:.4f}")
-    print(f"steps = {cost['steps']}")
-    print(f"cpu_s = {cost['cpu_s']:.1f}")
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
+    print(f"kint_fit_mhz_per_v = {fit['kint'] / 1e6:.4g}")
+    print(f"kprop_fit_mhz_per_v = {fit['kprop'] / 1e6:.4g}")
+
+    # settling run from a 2 ns phase error
+    settle, cost = closed_loop("settle", header, netlist, folder, behavioural, fit, band, vint, vdd, args,
+                               args.cycles, START_ERROR, SETTLE_CYCLES)
+    report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "frequency_mhz"])
+    if args.full:
+        report("settle", settle, cost, ["spur_dbc", "power_mw", "count_min", "count_max"])
+        return 0
+
+    # transistors alone, started in lock with a small lag
+    inlock, cost = closed_loop("inlock", header, netlist, folder, [], fit, band, vint, vdd, args,
+                               INLOCK_CYCLES, INLOCK_ERROR, INLOCK_CYCLES - 4)
+    sign = np.sign(inlock["vint_change_mv"]) * np.sign(inlock["start_error_ps"])
+    report("inlock", inlock, cost, ["spur_dbc", "power_mw", "count_min", "count_max"])
+    print(f"inlock_start_error_ps = {inlock['start_error_ps']:.4g}")
+    print(f"inlock_end_error_ps = {inlock['end_error_ps']:.4g}")
+    print(f"correction_sign = {sign:.0f}")
+    if sign <= 0 or inlock["count_min"] != RATIO or inlock["count_max"] != RATIO:
+        raise LoopError(f"the transistor core in lock counted {inlock['count_min']:.0f} to {inlock['count_max']:.0f} "
+                        f"or corrected with sign {sign:.0f}")
     return 0
 
 

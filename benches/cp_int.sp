@@ -1,0 +1,70 @@
+cp_int currents, mismatch and hold leakage
+
+vsup vdd 0 {vdd}
+
+* bias, every other output loaded as its consumer would load it
+vbias_en en_src 0 pwl(0 0 20n 0 20.05n {vdd})
+xbuf_en en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
+xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias
+xload_cpp ib_cpp ib_cpp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xload_vco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xload_cmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xload_buf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+
+* controls through kit buffers
+* up and dn in turn at each vint level with ki = 3, then up at ki = 0 and 7, then hold.
+* nothing is read before 3 us because the bias takes about 2 us to settle at ss
+vup up_src 0 pwl(0 0
++ 3u 0 3.00005u {vdd} 3.5u {vdd} 3.50005u 0
++ 4u 0 4.00005u {vdd} 4.5u {vdd} 4.50005u 0
++ 5u 0 5.00005u {vdd} 5.5u {vdd} 5.50005u 0
++ 6u 0 6.00005u {vdd} 8u {vdd} 8.00005u 0)
+vdn dn_src 0 pwl(0 0
++ 3.5u 0 3.50005u {vdd} 4u {vdd} 4.00005u 0
++ 4.5u 0 4.50005u {vdd} 5u {vdd} 5.00005u 0
++ 5.5u 0 5.50005u {vdd} 6u {vdd} 6.00005u 0)
+ven en_pump_src 0 pwl(0 0 0.1u 0 0.10005u {vdd} 8u {vdd} 8.00005u 0)
+vki2 ki2_src 0 pwl(0 0 7u 0 7.00005u {vdd} 8u {vdd} 8.00005u 0)
+vki1 ki1_src 0 pwl(0 {vdd} 6u {vdd} 6.00005u 0 7u 0 7.00005u {vdd})
+vki0 ki0_src 0 pwl(0 {vdd} 6u {vdd} 6.00005u 0 7u 0 7.00005u {vdd})
+vpre pre_src 0 0
+xbuf_up up_src 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
+xbuf_dn dn_src 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
+xbuf_pe en_pump_src 0 0 vdd vdd pump_en sky130_fd_sc_hd__buf_1
+xbuf_k2 ki2_src 0 0 vdd vdd ki2 sky130_fd_sc_hd__buf_1
+xbuf_k1 ki1_src 0 0 vdd vdd ki1 sky130_fd_sc_hd__buf_1
+xbuf_k0 ki0_src 0 0 vdd vdd ki0 sky130_fd_sc_hd__buf_1
+xbuf_pre pre_src 0 0 vdd vdd pre_off sky130_fd_sc_hd__buf_1
+
+* vint is held through 100 ohm because a source straight on the node
+* rings under trap integration and spoils the current it reads
+vhold vset 0 pwl(0 {0.5*vdd} 2.9u {0.5*vdd} 2.92u {0.35*vdd} 4u {0.35*vdd} 4.02u {0.5*vdd}
++ 5u {0.5*vdd} 5.02u {0.65*vdd} 6u {0.65*vdd} 6.02u {0.5*vdd})
+rsense vint vset 100
+
+xdut vdd 0 up dn pump_en ki2 ki1 ki0 ib_cpi vint cp_int
+xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_off filt
+
+.tran 1n 9.5u
+
+.meas tran iup_lo avg i(vhold) from=3.3u to=3.5u
+.meas tran idn_lo avg i(vhold) from=3.8u to=4u
+.meas tran iup_mid avg i(vhold) from=4.3u to=4.5u
+.meas tran idn_mid avg i(vhold) from=4.8u to=5u
+.meas tran iup_hi avg i(vhold) from=5.3u to=5.5u
+.meas tran idn_hi avg i(vhold) from=5.8u to=6u
+.meas tran iup_ki0 avg i(vhold) from=6.7u to=7u
+.meas tran iup_ki7 avg i(vhold) from=7.7u to=8u
+.meas tran ileak avg i(vhold) from=9u to=9.5u
+
+.meas tran iup_ua param='iup_mid*1e6'
+.meas tran idn_ua param='-idn_mid*1e6'
+.meas tran mismatch_lo param='200*abs(iup_lo+idn_lo)/(iup_lo-idn_lo)'
+.meas tran mismatch_mid param='200*abs(iup_mid+idn_mid)/(iup_mid-idn_mid)'
+.meas tran mismatch_hi param='200*abs(iup_hi+idn_hi)/(iup_hi-idn_hi)'
+.meas tran mismatch_pct param='max(mismatch_lo, max(mismatch_mid, mismatch_hi))'
+.meas tran iup_ki0_ua param='iup_ki0*1e6'
+.meas tran iup_ki7_ua param='iup_ki7*1e6'
+.meas tran leak_na param='abs(ileak)*1e9'
+
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it. Each finding below was fixed in the plan. The last column names the bench, row or run that shows the fix, or ``pending`` with the part that will bring it. Cases 14 to 18 came from a second reading of the plan and were entered after the first transistor loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A drawn ring at 0.45 to 0.8 of its schematic speed misses 690 MHz at ss and 125 C.
+     - high
+     - Top band at least 865 MHz at ss and 125 C on the schematic with wire loads; the first extraction re-checks it.
+     - pending: rows ``osc_fmax`` and ``drawn_fmax`` need the drawn ring.
+   * - 2
+     - 16 bands of 6% with a 12% span cannot cover the 1.7 times spread between ss hot and ff cold.
+     - high
+     - 6.5% bands (at most 7.5% at every corner) and at least 30% span over the window.
+     - ``vco`` bench at tt, -40, 27 and 125 C (schematic); ss and ff in CI, see the datasheet.
+   * - 3
+     - w_c/w_z spreads from 3.5 to 21 over bands, ratios and corners.
+     - high
+     - ``kp`` and ``ki`` trims set from counted K_P/N and K_I/N; C_P cut to 1 pF.
+     - pending: model rows ``bandwidth`` and ``peaking``, and the logic.
+   * - 4
+     - Relock misses 2 us when the standby drift reaches 0.6 to 1%.
+     - high
+     - Drift under 0.3% (hold leakage under 0.5 nA), w_c/w_z of 5 to 8, standby waits 256 cycles after a band step.
+     - ``cp_int`` bench ``leak_na``; pending: row ``relock`` (model).
+   * - 5
+     - The first divided edge after wake lands 2 to 5 ns late.
+     - medium
+     - The first count makes up the retiming latency.
+     - ``div`` bench ``first_edge_ns``; pending: row ``relock``.
+   * - 6
+     - Lock stays set and tracking runs while the loop is open in standby.
+     - high
+     - Lock cleared and tracking frozen while ``pfd_en`` or ``pump_en`` is low; lock needs ``wide`` clear and both comparators clear.
+     - pending: logic bench.
+   * - 7
+     - ``up`` and ``dn`` sampled at the rising reference edge read as late for any lag over 0.3 ns.
+     - medium
+     - ``late`` and ``wide`` are sampled inside the ``pfd`` cell and reach the logic as levels.
+     - ``pfd`` bench (``late`` and ``wide`` thresholds against a swept phase error).
+   * - 8
+     - A lost lock with the wrong band never recovers.
+     - high
+     - A ``ratio`` write, a loss of lock or a wake without a searched band re-runs calibration.
+     - pending: logic bench.
+   * - 9
+     - A dead bias or ring reads as ``nofit``.
+     - medium
+     - A count under 32 on the fastest band sets ``nostart`` and restarts the bias, three times at most.
+     - pending: logic bench.
+   * - 10
+     - The divider tops out below the ring at ff and -40 C.
+     - medium
+     - The divider counts from 300 MHz to the ring's top frequency, at least 1.2 GHz at ss and 1.6 GHz at ff.
+     - ``div`` bench at tt, ss and ff.
+   * - 11
+     - The transistor loop and the oscillator characterisation would take 80 and 45 minutes a corner.
+     - medium
+     - 50 steps a cycle, all bands in one deck, step rate measured and the split run planned where needed.
+     - ``loop`` and ``vco`` benches, step counts and CPU times in the datasheet.
+   * - 12
+     - Ip R_P follows mobility when the currents come from a self-biased reference.
+     - medium
+     - Pump and ring currents are a ladder voltage across poly of R_P's type.
+     - ``bias`` cell; pending: rows ``bandwidth`` and ``peaking``.
+   * - 13
+     - The transistor loop cannot lock from reset within 300 cycles.
+     - medium
+     - ``manual`` start from register codes, without precharge.
+     - ``loop`` bench starts from preset codes; pending: ``lock_flag`` with the logic.

@@ -1,0 +1,238 @@
+"""Oscillator characterisation: frequency of every band against vint and vprop."""
+
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BAND_BITS = 15
+VINT_FRACTIONS = (0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
+VPROP_OFFSETS = (-0.3, -0.15, 0.15, 0.3)
+TARGET_HZ = 650e6
+
+# fastest ring of each corner, for the time step only
+FASTEST_HZ = {"tt": 1.3e9, "ss": 1.1e9, "ff": 1.6e9}
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def rising_edges(time_s, volts, threshold):
+    below = volts[:-1] < threshold
+    above = volts[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+
+
+def control_levels(vdd, vcm, vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS):
+    vmid = 0.5 * vdd
+    levels = [(fraction * vdd, vcm) for fraction in vint_fractions]
+    levels += [(vmid, vcm + offset) for offset in vprop_offsets]
+    return levels
+
+
+def band_code(band):
+    return ["hi" if bit < band else "lo" for bit in reversed(range(BAND_BITS))]
+
+
+def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, bias, extra):
+    lines = ["* oscillator bands against vint and vprop", f".include {header}", f".include {netlist}"]
+    if extra:
+        lines.append(f".include {extra}")
+    lines.append(f".include {STDCELLS}")
+    lines.append("vsupply vdd 0 {vdd}")
+    lines.append("vground vss 0 0")
+
+    # controls step together, each held for one dwell
+    start = settle
+    vint_points = [f"0 {levels[0][0]:.4f}"]
+    vprop_points = [f"0 {levels[0][1]:.4f}"]
+    for index, (vint, vprop) in enumerate(levels):
+        begin = start + index * dwell
+        vint_points += [f"{begin:.4e} {vint:.4f}", f"{begin + dwell - 0.2e-9:.4e} {vint:.4f}"]
+        vprop_points += [f"{begin:.4e} {vprop:.4f}", f"{begin + dwell - 0.2e-9:.4e} {vprop:.4f}"]
+    stop = start + len(levels) * dwell
+    lines.append(f"vintsrc vint_drive 0 pwl({' '.join(vint_points)})")
+    lines.append(f"vpropsrc vprop_drive 0 pwl({' '.join(vprop_points)})")
+
+    # ring_en rises after the operating point so that every ring starts from a defined state
+    lines.append("venable enable_drive 0 pwl(0 0 0.5n 0 0.55n {vdd})")
+    lines.append("xenable enable_drive vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_4")
+
+    # one bias cell, its ib_vco copied to every instance by a kit-device mirror
+    if bias:
+        lines.append("xtiebias vss vss vdd vdd bias_en bias_off sky130_fd_sc_hd__conb_1")
+        lines.append("xbias vdd vss bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_ref ib_cmp ib_buf bias")
+        lines.append("xfanin ib_ref ib_ref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 m=2")
+        lines.append("xfanp fan_n ib_ref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 m=2")
+        lines.append("xfann fan_n fan_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=4")
+
+    for band in bands:
+        code = " ".join(f"tie{band}_{level}" for level in band_code(band))
+        lines.append(f"xtie{band} vss vss vdd vdd tie{band}_hi tie{band}_lo sky130_fd_sc_hd__conb_1")
+        lines.append(f"rvint{band} vint_drive vint{band} 200")
+        lines.append(f"cvint{band} vint{band} 0 1p")
+        lines.append(f"rvprop{band} vprop_drive vprop{band} 1k")
+        lines.append(f"cvprop{band} vprop{band} 0 1p")
+        if bias:
+            lines.append(f"xfan{band} ib{band} fan_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=4")
+        else:
+            lines.append(f"iref{band} ib{band} 0 10u")
+        lines.append(f"xosc{band} vdd vss vint{band} vprop{band} {code} ring_en ib{band} out{band} vco")
+        lines.append(f"xload{band} out{band} vss vss vdd vdd load{band} sky130_fd_sc_hd__inv_2")
+        lines.append(f"cload{band} out{band} 0 10f")
+
+    probes = " ".join(f"v(out{band})" for band in bands)
+    lines += [
+        f".save {probes}",
+        ".option klu",
+        ".control",
+        "set wr_singlescale",
+        f"tran {tmax:.3e} {stop:.4e} 0 {tmax:.3e}",
+        f"wrdata {path.parent / 'vco_edges.txt'} {probes}",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return stop
+
+
+def run_ngspice(deck, folder):
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    before = os.times()
+    started = time.monotonic()
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
+    )
+    (folder / "vco_ngspice.log").write_text(result.stdout + result.stderr)
+    after = os.times()
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.I | re.M):
+        raise CharacterisationError(f"ngspice failed, see {folder / 'vco_ngspice.log'}")
+    match = re.search(r"Transient iterations\s*=\s*(\d+)", result.stdout)
+    steps = re.search(r"Transient timepoints\s*=\s*(\d+)", result.stdout)
+    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    return {
+        "iterations": int(match.group(1)) if match else None,
+        "steps": int(steps.group(1)) if steps else None,
+        "cpu_s": cpu,
+        "wall_s": time.monotonic() - started,
+    }
+
+
+def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner=None,
+                 fastest_hz=None, settle=8e-9, dwell=13e-9, hold=5e-9, bias=True,
+                 vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS):
+    """Simulate the bands and return the frequency table (Hz) at every control level."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bands = list(bands)
+    vcm = 0.5 * vdd if vcm is None else vcm
+    fastest_hz = fastest_hz or FASTEST_HZ.get(corner, 1.6e9)
+    tmax = 1.0 / (50.0 * fastest_hz)
+    levels = control_levels(vdd, vcm, vint_fractions, vprop_offsets)
+
+    # the bench's bias cell is the schematic one when the netlist holds only the oscillator
+    extra = None
+    if bias and not re.search(r"^\.subckt\s+bias\s", pathlib.Path(netlist).read_text(), re.I | re.M):
+        extra = pathlib.Path(__file__).resolve().parent.parent / "build" / "xschem" / "bias.spice"
+        if not extra.exists():
+            raise CharacterisationError("no bias subcircuit in the netlist nor in build/xschem")
+    deck = folder / "vco.sp"
+    write_deck(deck, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(), vdd, bands,
+               levels, tmax, settle, dwell, bias, extra)
+    usage = run_ngspice(deck, folder)
+
+    data = np.loadtxt(folder / "vco_edges.txt")
+    time_s = data[:, 0]
+    points = []
+    fastest = 0.0
+    for column, band in enumerate(bands):
+        edges = rising_edges(time_s, data[:, column + 1], vdd / 2)
+        for index, (vint, vprop) in enumerate(levels):
+            begin = settle + index * dwell
+            window = edges[(edges > begin + hold) & (edges < begin + dwell - 0.3e-9)]
+            if len(window) < 3:
+                raise CharacterisationError(
+                    f"band {band}: {len(window)} edges at vint {vint:.3f} V, vprop {vprop:.3f} V"
+                )
+            periods = np.diff(window)
+            frequency = 1.0 / periods.mean()
+            drift = periods[-1] / periods[0] - 1.0
+            points.append({"band": band, "vint": round(vint, 4), "vprop": round(vprop, 4),
+                           "freq_hz": frequency, "cycles": len(periods), "drift": drift})
+            fastest = max(fastest, frequency)
+    usage["steps_per_cycle"] = 1.0 / (tmax * fastest)
+    return {"vdd": vdd, "vcm": vcm, "corner": corner, "bands": bands,
+            "vint_levels": [round(fraction * vdd, 4) for fraction in vint_fractions],
+            "vprop_levels": [round(vcm + offset, 4) for offset in vprop_offsets],
+            "tmax_s": tmax, "settle_s": settle, "dwell_s": dwell, "hold_s": hold, "usage": usage, "points": points}
+
+
+def lookup(table, band, vint, vprop):
+    for point in table["points"]:
+        if point["band"] == band and abs(point["vint"] - vint) < 1e-3 and abs(point["vprop"] - vprop) < 1e-3:
+            return point["freq_hz"]
+    raise CharacterisationError(f"no point for band {band} at vint {vint}, vprop {vprop}")
+
+
+def figures(table):
+    vdd, vcm = table["vdd"], table["vcm"]
+    vlo, vhi, vmid = round(0.35 * vdd, 4), round(0.65 * vdd, 4), round(0.5 * vdd, 4)
+    vcm = round(vcm, 4)
+    bands = sorted(table["bands"])
+    low = {band: lookup(table, band, vlo, vcm) for band in bands}
+    high = {band: lookup(table, band, vhi, vcm) for band in bands}
+    middle = {band: lookup(table, band, vmid, vcm) for band in bands}
+    result = {
+        "fmin_mhz": min(low.values()) / 1e6,
+        "fmax_mhz": max(high.values()) / 1e6,
+    }
+    pairs = [(band, band + 1) for band in bands if band + 1 in bands]
+    if pairs:
+        result["overlap_pct"] = min(
+            (high[upper] - low[lower]) / (high[lower] - low[lower]) * 100 for lower, upper in pairs
+        )
+        result["step_pct"] = max((middle[lower] / middle[upper] - 1) * 100 for lower, upper in pairs)
+    nearest = min(bands, key=lambda band: abs(middle[band] - TARGET_HZ))
+    result["kint_mhz_per_v"] = (high[nearest] - low[nearest]) / (vhi - vlo) / 1e6
+    down = lookup(table, nearest, vmid, round(vcm - 0.15, 4))
+    up = lookup(table, nearest, vmid, round(vcm + 0.15, 4))
+    result["kprop_mhz_per_v"] = (up - down) / 0.3 / 1e6
+    result["target_band"] = nearest
+    for name, value in result.items():
+        if not np.isfinite(value):
+            raise CharacterisationError(f"{name} is not a number")
+    return result
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER")
+    try:
+        table = characterise(header, netlist, vdd, folder, corner=corner)
+        table["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        result = figures(table)
+    except (CharacterisationError, OSError, ValueError, KeyError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        return 1
+    (folder / "vco_table.json").write_text(json.dumps(table, indent=1))
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "step_pct", "kint_mhz_per_v", "kprop_mhz_per_v"):
+        print(f"{name} = {result[name]:.4g}")
+    print(f"steps_per_cycle = {table['usage']['steps_per_cycle']:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

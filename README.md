@@ -1,0 +1,43 @@
+# Niptac
+
+Niptac is a dual-path integer-N ring PLL on SKY130. It multiplies a 50 MHz reference by 10 to 13 into the 500 to 650 MHz complementary transmit clock of a sensor chip's serial link, from a 1.8 V supply over -40 to 125 C. The oscillator is a five-stage current-starved ring whose stages each have two controls: the integral path sets the starving current and the proportional path sets a load capacitance, so the two loop gains are set apart from each other. A 4-bit switched MIM bank selects one of 16 bands.
+
+```
+             +------+  up/dn  +--------+ vint  +-------------------------+
+ ref ------->|      |-------->| cp_int |------>| vco                     |
+ (clkbuf_2)  | pfd  |         +--------+       |  starving <- vint       |----+--> outbuf --> clk_p
+        +--->|      |-------->| cp_prop|------>|  load cap <- vprop      |    |          --> clk_n
+        |    +------+         +--------+ vprop |  band_th[14:0] MIM bank |    |
+        |     late, wide          |            +-------------------------+    |
+        |                      +------+                                       |
+        |                      | filt | C_I, R_P, C_P, precharge              |
+        |                      +------+                                       |
+        |    +-----+  fb                                                      |
+        +----| div |<-----------------------------------------------------------+
+             +-----+  N = 8 + ratio, fbq = fb / 4
+   bias: ladder levels and 1/R currents       wcmp: vint against vlo and vhi
+```
+
+The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPICE in `spice/niptac_core.sp`, and the benches are in `benches/` and `niptac/`. The datasheet is `doc/datasheet.rst`.
+
+## Results
+
+Figures at the typical corner (tt, 1.8 V, 27 C) unless noted. The source says whether a figure comes from the schematic or the model, and the run names the bench that made it.
+
+RESULTS_TABLE
+
+Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
+
+## Use
+
+The project needs these tools on the path: `ngspice` (45), `xschem`, Python 3.11 with NumPy and pytest, and `signoff`, the sign-off command that judges every row of the specification. The SKY130 PDK is taken from `$PDK_ROOT` (`/opt/pdk`).
+
+Run the typical transistor loop and print its figures:
+
+    make loop
+
+Pass the tests:
+
+    make test
+
+`signoff run signoff/niptac.toml` runs every bench at every corner and holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. `.ci/run` builds everything from source, runs the tests and the whole sign-off.
