@@ -38,9 +38,7 @@ set worst = 0
 * first edge at 650 MHz, n = 13
 tran 5p 30n 0 50p
 let half = v(vdd)[0] / 2
-meas tran tck0 when v(clk)=$&half rise=2
-meas tran tck1 when v(clk)=$&half rise=12
-let tclk = (tck1 - tck0) / 10
+let tclk = 1 / 650e6
 meas tran trelease when v(div_rst)=$&half fall=1
 meas tran edge1 when v(fb13)=$&half rise=1
 let first_edge_ns = (edge1 - trelease) * 1e9
@@ -54,29 +52,29 @@ foreach run 1 2
     set tag = ftop
     if half < 0.875
       alterparam fclk = 1.2e9
+      set fnow = 1.2e9
       let tstop = 0.5e-9 + 44 / 1.2e9
     else
       if half > 0.925
         alterparam fclk = 1.6e9
+        set fnow = 1.6e9
         let tstop = 0.5e-9 + 44 / 1.6e9
       else
         alterparam fclk = 1.4e9
+        set fnow = 1.4e9
         let tstop = 0.5e-9 + 44 / 1.4e9
       end
     end
-    let tmax = 50e-12
   else
     set tag = f300
     alterparam fclk = 300e6
+    set fnow = 300e6
     let tstop = 0.5e-9 + 44 / 300e6
-    let tmax = 100e-12
   end
   reset
-  tran 5p $&tstop 0 $&tmax
+  tran 5p $&tstop 0 25p
   let half = v(vdd)[0] / 2
-  meas tran tck0 when v(clk)=$&half rise=2
-  meas tran tck1 when v(clk)=$&half rise=6
-  let tclk = (tck1 - tck0) / 4
+  let tclk = 1 / $fnow
   let nf = $nfail
   let worst_ps = $worst
   foreach n 10 11 12 13

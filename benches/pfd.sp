@@ -8,6 +8,7 @@ vsup vdd 0 {vdd}
 * stimulus through kit buffers
 vref refsrc 0 pulse(0 {vdd} 30n 50p 50p 9.95n 20n)
 xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1
+* fb rises at 30 ns + k 20 ns + err(k), with err as listed in the control block
 vfb fbsrc 0 pwl(0 0
 + 30n 0 30.05n {vdd} 32n {vdd} 32.05n 0
 + 50n 0 50.05n {vdd} 52n {vdd} 52.05n 0

@@ -77,3 +77,28 @@ The plan was reviewed before design work by working concrete cases through it. E
      - medium
      - ``manual`` start from register codes, without precharge.
      - ``loop`` bench starts from preset codes; pending: ``lock_flag`` with the logic.
+   * - 14
+     - Locked with ``vint`` at 0.62 VDD, then standby while the die heats by 50 C. On wake the held band needs ``vint`` near 0.67 VDD, so ``vint_hi`` stays set, lock is never set, drift tracking (which runs only while locked) never steps the band, and ``late`` never sets ``lol``. The loop sits unlocked with no flag.
+     - high
+     - Drift tracking runs after 16 cycles with ``wide`` clear whatever the lock flag, and calibration is re-run when lock is not set within a fixed time after wake.
+     - pending: logic bench case of standby with a 50 C temperature change.
+   * - 15
+     - At ff, -40 C and N = 10 the slowest band, counted at ``vmid``, reads 129 or 130 against 128, so the search sets ``nofit`` although 500 MHz lies inside that band's window. The same happens at ss, 125 C and N = 13 for a ring that just reaches 690 MHz at ``vhi``.
+     - high
+     - ``nofit`` is set only when the fastest band is too slow at ``vhi`` or the slowest band too fast at ``vlo``.
+     - pending: logic bench cold starts at N = 10 on the ff model and N = 13 on the ss model.
+   * - 16
+     - At the largest ``kp`` a band step moves ``vprop`` by up to 0.9 V from ``vcm``, past the range where the proportional pump and the load transistor act, so the path corrects only part of a 7.5% step and lock can drop.
+     - medium
+     - Budget the ``vprop`` swing at the largest ``kp``, and fit the proportional pump current and the oscillator frequency over that whole swing for the ramp model.
+     - open: ``cp_prop`` stays in saturation from 0.5 to 1.3 V and K_P is monotonic from 0.6 to 1.2 V (schematic, tt), but the band-step excursion needs the model; listed in ``signoff/pending``.
+   * - 17
+     - At N = 13 forcing ``vprop`` by 0.15 V moves the ring by about 5 counts of 512 cycles, so a count error of one sets ``kp`` 15% low, and with trim rounding the peaking reaches 1.55 dB.
+     - medium
+     - Count K_P over 4096 reference cycles, and judge bandwidth and peaking at both extremes of count error and trim rounding.
+     - pending: logic and model.
+   * - 18
+     - Locked at 650 MHz in ``manual`` mode, a band ten codes slower leaves the ring 20% slow. The phase error wraps, so ``late`` is set for only two or three cycles in a row and lock stays set at the wrong frequency.
+     - high
+     - Lock is cleared and ``lol`` set after 8 late cycles within any 64.
+     - pending: logic bench case with a steady 20% frequency error.

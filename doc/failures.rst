@@ -14,3 +14,66 @@ Divider output high at start
 
 Ideal outputs into kit gates
    ``Timestep too small`` on the behavioural buffer. A tanh with a 20 mV scale driving a ``clkbuf_8`` input made an almost discontinuous edge. The scale is now 0.3 V with 100 Ohm in series.
+
+Repeated time points
+   The reader refused a settling run with "time does not increase". ngspice writes a breakpoint twice, one sample on each side of a source corner. Equal times are now kept and only a time that goes back is refused.
+
+Transistor loop too slow
+   The first transistor settling run needed about 20 ms a time point with 130 points a ring cycle, which puts 300 reference cycles of the whole core past two hours a corner. The kit flip-flops of the detector are the largest single load, and the events of the behavioural divider set the step count. The split run of the specification serves in CI with a settling run of 150 cycles and KLU, and the whole transistor run is kept as ``make loop-full``.
+
+Pumps started before the bias
+   The loop with transistor pumps stayed 2.5 ns off for 30 cycles. The bias takes 0.8 us to start, and the loop was released after 0.3 us. The bench now ties ``bias_en`` high so that the operating point starts the bias, and releases the loop after 0.1 us.
+
+Charge pumps
+------------
+
+Dump amplifier at the top of the window
+   The dump node sat 80 to 140 mV low at ``vint`` of 1.2 to 1.3 V, and up pulses lost 7 fC near ``vhi``. Regular-Vt PMOS loads needed 1.34 V of gate drive and pushed the NMOS input pair into triode. The loads are now low-Vt.
+
+Native input pair
+   A single dump amplifier with native NMOS inputs had over 100 mV of offset, because those devices sat in triode with the output tied back. It was replaced by an NMOS-input and a PMOS-input half in parallel.
+
+Switch timing
+   Equal ``up`` and ``dn`` pulses left -5.4 fC a cycle, about 105 ps of static phase offset. One switch pair broke before it made, and the gate counts before turn-on and turn-off differed. Cross-coupled NAND and NOR drivers with matched depth make before they break.
+
+Ringing bench current
+   The pump bench read +/-17 uA of ringing, because a voltage source held ``vint`` directly and trap integration rang on it. The node is held through 100 Ohm with ``filt`` as the load.
+
+R_P shunting the ladder
+   ``pcal`` could not pull ``vprop`` to ``vcmp``, because R_P to ``vcm`` loaded the ladder section between them. A transmission gate in series with R_P opens while ``pcal`` is set.
+
+Bias and comparators
+--------------------
+
+Start-up measure at zero
+   The start-up time read 0 at ff, because the measured and the reference current were both zero at the start. The measure now starts later and compares with an enabled copy.
+
+Comparator offset
+   The first comparators had 3.6 mV of offset sigma and 5 to 17 mV of hysteresis under mismatch. The input pairs were enlarged four times and the loads lengthened to 4 um.
+
+Comparator delay
+   The larger pairs pushed the delay to 140 ns. The tails were doubled and the second-stage devices made small so that they no longer load the latch nodes.
+
+Gate filter and start-up
+   A 50 kOhm and 3.3 pF filter on the mirror gates made the start-up 1.37 us, longer than the 64 cycles that the sequencer waits. It is now 30 kOhm and 2 pF, 0.97 us at ss.
+
+PMOS headroom
+   A regular PMOS needs about 1.1 V of gate drive at 2.5 uA, too much for the comparator loads. Low-Vt PMOS serve there.
+
+Output buffer
+-------------
+
+Control range
+   ``vctl`` on the starved-inverter gates squeezed the control into 0.6 to 1.0 V with a steep gain, because the long PMOS threshold is about 1 V. A steering pair against a mid-supply reference sets the currents.
+
+Floating nodes with xhigh poly
+   Three of ten mismatch samples at ss stuck at 0 or 100% duty, with nodes at -1e15 V in the operating point. The voltage-dependent model of ``res_xhigh_po`` let nodes that float in standby run away. Every resistor is now ``res_high_po``.
+
+Steering pair in triode
+   The steering pair squeezed the range at high ``vctl``, because its diode loads needed 1.3 V. The diodes (2.4/0.3) and the pair (W = 8) were widened.
+
+Slow wake
+   For about 10 ns after wake the duty was wrong and ``vctl`` moved the wrong way, because the large pull-up's bias node was slow. The steering current was doubled, the starving devices shortened to 0.3 um, and ``vctl`` is parked at the reference in standby.
+
+Ringing at ss
+   The corrector rang, or oscillated, at ss where the skew gain is steepest. Stronger keepers, a 1.4 ns filter and a 600 fF integrator capacitor damp it.

@@ -114,6 +114,7 @@ cloadp loadp 0 50f
 cloadn loadn 0 50f
 
 .ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}
+.option klu
 .tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 .save v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
 .control
@@ -260,7 +261,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
     parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
     parser.add_argument("--behavioural", default="", help="cells of the settling run to replace by behavioural models")
-    parser.add_argument("--cycles", type=int, default=300)
+    parser.add_argument("--cycles", type=int, default=150)
     parser.add_argument("--kp", type=int, default=2)
     parser.add_argument("--ki", type=int, default=1)
     parser.add_argument("--nominal", action="store_true", help="plan's oscillator gains in place of a characterisation")

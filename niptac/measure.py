@@ -33,10 +33,11 @@ def read_wrdata(path):
     if table is None or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: {_bad_row(lines, header, len(names))}")
 
+    # ngspice writes a breakpoint twice, once on each side of a step, so equal times are kept
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        step = int(np.argmax(np.diff(time) <= 0))
-        raise ValueError(f"{path}: time does not increase after {time[step]:.6e} s")
+    if np.any(np.diff(time) < 0):
+        step = int(np.argmax(np.diff(time) < 0))
+        raise ValueError(f"{path}: time goes back after {time[step]:.6e} s")
 
     vectors = {name: table[:, column] for column, name in enumerate(names)}
 

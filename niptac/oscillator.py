@@ -1,5 +1,3 @@
-"""Oscillator characterisation: frequency of every band against vint and vprop."""
-
 import json
 import os
 import pathlib
@@ -10,14 +8,15 @@ import time
 
 import numpy as np
 
-STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BAND_BITS = 15
 VINT_FRACTIONS = (0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
 VPROP_OFFSETS = (-0.3, -0.15, 0.15, 0.3)
 TARGET_HZ = 650e6
 
-# fastest ring of each corner, for the time step only
-FASTEST_HZ = {"tt": 1.3e9, "ss": 1.1e9, "ff": 1.6e9}
+# fastest ring (band 0 at vhi) over temperature with some margin, for the time step only
+FASTEST_HZ = {"tt": 1.3e9, "ss": 1.15e9, "ff": 1.6e9}
+STEPS_PER_CYCLE = 50
 
 
 class CharacterisationError(RuntimeError):
@@ -67,7 +66,7 @@ def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, b
     lines.append("venable enable_drive 0 pwl(0 0 0.5n 0 0.55n {vdd})")
     lines.append("xenable enable_drive vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_4")
 
-    # one bias cell, its ib_vco copied to every instance by a kit-device mirror
+    # one bias cell feeds every instance through a kit mirror, because sixteen bias cells double the run time
     if bias:
         lines.append("xtiebias vss vss vdd vdd bias_en bias_off sky130_fd_sc_hd__conb_1")
         lines.append("xbias vdd vss bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_ref ib_cmp ib_buf bias")
@@ -87,6 +86,7 @@ def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, b
         else:
             lines.append(f"iref{band} ib{band} 0 10u")
         lines.append(f"xosc{band} vdd vss vint{band} vprop{band} {code} ring_en ib{band} out{band} vco")
+        # divider and output buffer inputs
         lines.append(f"xload{band} out{band} vss vss vdd vdd load{band} sky130_fd_sc_hd__inv_2")
         lines.append(f"cload{band} out{band} 0 10f")
 
@@ -128,24 +128,7 @@ def run_ngspice(deck, folder):
     }
 
 
-def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner=None,
-                 fastest_hz=None, settle=8e-9, dwell=13e-9, hold=5e-9, bias=True,
-                 vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS):
-    """Simulate the bands and return the frequency table (Hz) at every control level."""
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    bands = list(bands)
-    vcm = 0.5 * vdd if vcm is None else vcm
-    fastest_hz = fastest_hz or FASTEST_HZ.get(corner, 1.6e9)
-    tmax = 1.0 / (50.0 * fastest_hz)
-    levels = control_levels(vdd, vcm, vint_fractions, vprop_offsets)
-
-    # the bench's bias cell is the schematic one when the netlist holds only the oscillator
-    extra = None
-    if bias and not re.search(r"^\.subckt\s+bias\s", pathlib.Path(netlist).read_text(), re.I | re.M):
-        extra = pathlib.Path(__file__).resolve().parent.parent / "build" / "xschem" / "bias.spice"
-        if not extra.exists():
-            raise CharacterisationError("no bias subcircuit in the netlist nor in build/xschem")
+def simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell, hold, bias, extra):
     deck = folder / "vco.sp"
     write_deck(deck, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(), vdd, bands,
                levels, tmax, settle, dwell, bias, extra)
@@ -160,17 +143,49 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
         for index, (vint, vprop) in enumerate(levels):
             begin = settle + index * dwell
             window = edges[(edges > begin + hold) & (edges < begin + dwell - 0.3e-9)]
-            if len(window) < 3:
+            if len(window) < 2:
                 raise CharacterisationError(
                     f"band {band}: {len(window)} edges at vint {vint:.3f} V, vprop {vprop:.3f} V"
                 )
             periods = np.diff(window)
             frequency = 1.0 / periods.mean()
-            drift = periods[-1] / periods[0] - 1.0
+            drift = periods[-1] / periods[0] - 1.0 if len(periods) > 1 else None
             points.append({"band": band, "vint": round(vint, 4), "vprop": round(vprop, 4),
                            "freq_hz": frequency, "cycles": len(periods), "drift": drift})
             fastest = max(fastest, frequency)
-    usage["steps_per_cycle"] = 1.0 / (tmax * fastest)
+    return points, usage, fastest
+
+
+def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner=None,
+                 fastest_hz=None, settle=8e-9, dwell=14e-9, hold=4e-9, bias=True,
+                 vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS):
+    """Simulate the bands and return the frequency table (Hz) at every control level."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bands = list(bands)
+    vcm = 0.5 * vdd if vcm is None else vcm
+    fastest_hz = fastest_hz or FASTEST_HZ.get(corner, max(FASTEST_HZ.values()))
+    levels = control_levels(vdd, vcm, vint_fractions, vprop_offsets)
+
+    # the bench's bias cell is the schematic one when the netlist holds only the oscillator
+    extra = None
+    if bias and not re.search(r"^\.subckt\s+bias\s", pathlib.Path(netlist).read_text(), re.I | re.M):
+        extra = pathlib.Path(__file__).resolve().parent.parent / "build" / "xschem" / "bias.spice"
+        if not extra.exists():
+            raise CharacterisationError("no bias subcircuit in the netlist nor in build/xschem")
+    cpu = 0.0
+    for run in (1, 2):
+        tmax = 1.0 / (STEPS_PER_CYCLE * fastest_hz)
+        points, usage, fastest = simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell,
+                                          hold, bias, extra)
+        cpu += usage["cpu_s"]
+        # a ring faster than the estimate gets too few steps a cycle, so the run is repeated once
+        if fastest <= fastest_hz:
+            break
+        fastest_hz = fastest * 1.02
+    else:
+        raise CharacterisationError(f"fewer than {STEPS_PER_CYCLE} steps a cycle at {fastest / 1e6:.0f} MHz")
+    usage.update(runs=run, cpu_s=cpu, steps_per_cycle=1.0 / (tmax * fastest))
     return {"vdd": vdd, "vcm": vcm, "corner": corner, "bands": bands,
             "vint_levels": [round(fraction * vdd, 4) for fraction in vint_fractions],
             "vprop_levels": [round(vcm + offset, 4) for offset in vprop_offsets],

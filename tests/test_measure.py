@@ -71,11 +71,17 @@ def test_read_wrdata_from_ngspice():
     "wrdata_missing_column.txt",
     "wrdata_text_field.txt",
     "wrdata_nan_field.txt",
-    "wrdata_time_repeats.txt",
 ])
 def test_read_wrdata_rejects_garbled_file(name):
     with pytest.raises(ValueError):
         measure.read_wrdata(CASES / name)
+
+
+def test_read_wrdata_keeps_breakpoint_written_twice():
+    vectors = measure.read_wrdata(CASES / "wrdata_time_repeats.txt")
+    assert np.count_nonzero(np.diff(vectors["time"]) == 0) == 1
+    rises = measure.edges(vectors["time"], vectors["ref"], VDD / 2)
+    np.testing.assert_allclose(rises, [1.025e-9], rtol=0, atol=1e-15)
 
 
 def test_read_wrdata_rejects_missing_file(tmp_path):

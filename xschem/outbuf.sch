@@ -86,8 +86,8 @@ C {lab_pin.sym} 1270 -30 0 1 {name=l14d lab=s}
 C {lab_pin.sym} 1230 0 0 0 {name=l14g lab=a2}
 C {lab_pin.sym} 1270 30 0 1 {name=l14s lab=vss}
 C {lab_pin.sym} 1270 0 0 1 {name=l14b lab=vss}
-T {weak keepers set the levels
-when ring_en is low} 1230 60 0 0 0.2 0.2 {}
+T {keepers bound the skew range
+and hold the levels in standby} 1230 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -100 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -130 0 0 {name=lc1a lab=s}
 C {lab_pin.sym} 1450 -70 0 0 {name=lc1b lab=vss}
@@ -154,7 +154,8 @@ C {lab_pin.sym} 2570 -30 0 1 {name=l25d lab=clk_p}
 C {lab_pin.sym} 2530 0 0 0 {name=l25g lab=ap}
 C {lab_pin.sym} 2570 30 0 1 {name=l25s lab=vss}
 C {lab_pin.sym} 2570 0 0 1 {name=l25b lab=vss}
-T {clkbuf_8 plus 50f, edges near 60p} 2600 30 0 0 0.2 0.2 {}
+T {clkbuf_8 plus 50f, kept at 2:1 because wider p devices
+pull the crossing above mid-supply} 2600 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2550 350 0 0 {name=M28 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 320 0 1 {name=l28d lab=vdd}
 C {lab_pin.sym} 2530 350 0 0 {name=l28g lab=an}
@@ -182,7 +183,7 @@ C {lab_pin.sym} 3050 370 0 1 {name=lc3a lab=fn}
 C {lab_pin.sym} 3050 430 0 1 {name=lc3b lab=vss}
 T {about 1.4 ns} 2830 480 0 0 0.2 0.2 {}
 T {bias} -20 780 0 0 0.3 0.3 {}
-T {every resistor is high_po: the voltage coefficient
+T {every resistor is high_po, because the voltage coefficient
 of the xhigh model let nodes that float in standby
 run away in the operating point} -20 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M29 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -257,8 +258,8 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1550 1300 0 0 {name=R5 L=47 model=res_high
 C {lab_pin.sym} 1550 1270 0 0 {name=lr5p lab=t1}
 C {lab_pin.sym} 1550 1330 0 0 {name=lr5m lab=t2}
 C {lab_pin.sym} 1530 1300 0 0 {name=lr5b lab=vss}
-T {degeneration sets gm near 15u and
-keeps the ripple in the linear range} 1460 1350 0 0 0.2 0.2 {}
+T {degeneration keeps the filter ripple
+in the linear range} 1460 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1450 0 0 {name=M36 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1420 0 1 {name=l36d lab=t1}
 C {lab_pin.sym} 1380 1450 0 0 {name=l36g lab=nd}

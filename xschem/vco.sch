@@ -116,6 +116,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CL[4:0] model=cap_mim_m3_1 W
 C {lab_pin.sym} 500 70 0 0 {name=l68 lab=cs[4:0]}
 C {lab_pin.sym} 500 130 0 0 {name=l69 lab=vss}
 T {sets k_p} 540 100 0 0 0.2 0.2 {}
+T {lvt, still conducts at vprop = vcm - 0.3 V} 540 -10 0 0 0.2 0.2 {}
 C {capa.sym} 700 -50 0 0 {name=cw3[4:0] m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 700 -80 0 0 {name=l70 lab=n[4:0]}
 C {lab_pin.sym} 700 -20 0 0 {name=l71 lab=vss}

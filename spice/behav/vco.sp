@@ -13,7 +13,7 @@ bfreq freq 0 v='(fzero*pwr(step,-v(units)) + kint*(v(vint)-vmid_fit) + kprop*(v(
 bphase 0 phase i='v(freq)*u(time-1f)'
 cphase phase 0 1n
 rphase phase 0 1e12
-bout outi vss v='v(vdd)*(0.5+0.5*tanh(12*sin(6.283185307*v(phase))))'
+bout outi vss v='v(vdd)*(0.5+0.5*tanh(4*sin(6.283185307*v(phase))))'
 rout outi out 100
 rib vdd ib_vco 100k
 .ends

@@ -1,0 +1,126 @@
+Niptac datasheet
+================
+
+Niptac is a dual-path integer-N charge-pump PLL on SKY130. A 50 MHz reference is multiplied by N = 10 to 13 into a 500 to 650 MHz complementary CMOS clock. The ring oscillator has five current-starved stages following the delay cell with added capacitive-load control of "In-Pixel Time Digital Converter for Time-of-Flight PET Imaging" (section 4.7.1, Fig. 4.14). The integral charge pump drives the starving transconductor through ``vint``, and the proportional pump drives the load-control gates through ``vprop``, so K_I and K_P are set apart. A 15-unit thermometer MIM bank on every stage gives 16 bands.
+
+Every figure below comes from the schematic (xschem cells with junction areas and estimated wire loads ``cw*``) unless it says otherwise. Nothing is drawn or extracted yet, and the loop model is not built yet.
+
+Core ports
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.71 to 1.89 V
+   * - ``ref``
+     - in
+     - 50 MHz reference, through a kit clock buffer
+   * - ``clk_p``, ``clk_n``
+     - out
+     - output clock, each loaded by a kit ``clkbuf_8`` and 50 fF
+   * - ``band_th[14:0]``
+     - in
+     - thermometer band code, band b has its b lowest bits set, more units give a lower frequency
+   * - ``ratio[2:0]``
+     - in
+     - N - 8
+   * - ``kp[2:0]``
+     - in
+     - proportional pump current, Ip = 75 uA x (0.5 + 1.5 kp / 7)
+   * - ``ki[2:0]``
+     - in
+     - integral pump current, Ii = 50 uA x (0.6 + ki / 7)
+   * - ``bias_en``
+     - in
+     - runs the bias, toggled to restart it
+   * - ``ring_en``
+     - in
+     - runs the ring and the output buffer, low in standby
+   * - ``pump_en``
+     - in
+     - connects both pumps, low tristates them
+   * - ``pfd_en``
+     - in
+     - low holds the detector in reset
+   * - ``div_rst``
+     - in
+     - holds the divider, released on a reference edge
+   * - ``pre[1:0]``
+     - in
+     - ties ``vint`` to ``vlo`` (1), ``vmid`` (2) or ``vhi`` (3)
+   * - ``pcal[1:0]``
+     - in
+     - forces ``vprop`` to ``vcm`` + 0.15 V (1) or ``vcm`` - 0.15 V (2), and opens R_P meanwhile
+   * - ``late``, ``wide``, ``fbq``
+     - out
+     - phase-error levels and fb / 4 for the logic
+   * - ``vint_hi``, ``vint_lo``
+     - out
+     - window comparator outputs
+
+Cells
+-----
+
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures are from ``make bench-NAME`` (``signoff sim signoff/niptac.toml NAME --corner tt``) at tt on the schematic, except where a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Cell
+     - Circuit
+     - Figures (schematic, tt)
+   * - ``pfd``
+     - Two kit ``dfrtp_1`` flip-flops with D high, NAND reset through a buffer delay, ``late`` from a ``dfrtn_1`` on the falling reference edge, ``wide`` from a ``dfrtp_1`` clocked by the OR of ``up`` and ``dn`` through eight delay buffers.
+     - ``up``/``dn`` overlap at least 354 ps (368 ps at zero error). ``late`` set from 9.4 ns lag and 10.3 ns lead, ``wide`` from 1.0 ns lag and 0.9 ns lead. ``up`` is the wider pulse when ``fb`` lags.
+   * - ``cp_int``
+     - Current-steering pump with L = 4 um mirrors, binary trim units on a 0.6 base, dump node held at ``vint`` by an NMOS-input and a PMOS-input amplifier in parallel, make-before-break switch drivers.
+     - Ii at ``ki`` = 3: 51.4 uA up, 51.7 uA down, worst mismatch 0.65% over the window. 30.0 uA at ``ki`` = 0, 80.0 uA at ``ki`` = 7. Hold leakage 0.4 pA.
+   * - ``cp_prop``
+     - The same pump with reversed polarity on ``vprop``, 7 base units and 3/6/12 trim units of 75/14 uA.
+     - Ip 69.2 uA at ``kp`` = 2, 149 uA at ``kp`` = 7, up/down mismatch under 2% from 0.5 to 1.3 V (hand runs at tt and ff, 2.9% at ss and ``kp`` = 7).
+   * - ``filt``
+     - C_I of 100 pF as ``cap_mim_m3_1`` under ``cap_mim_m3_2``, R_P of 10 kOhm ``res_high_po`` with a series transmission gate at the ``vcm`` end, C_P of 1 pF, precharge and ``pcal`` transmission gates decoded by kit gates.
+     - R_P 10.00 kOhm, ``pre`` and ``pcal`` settle on their taps, ``vint`` leakage 18 pA at 125 C (hand runs).
+   * - ``vco``
+     - Five current-starved stages with load-control NMOS on ``vprop``, starving current from a transconductor on ``vint`` plus a reference part from ``ib_vco``, 15 geometric MIM units with NMOS switches on every stage, output tap buffer.
+     - See the ``vco`` rows below.
+   * - ``div``
+     - Three TSPC 2/3 cells in a modular chain, a TSPC flip-flop that retimes the release on the falling clock edge and loads the chain for a full first count, ``fbq`` from two kit ``dfrbp_1`` toggles.
+     - Counts N = 10 to 13 exactly at 300 MHz and 1.4 GHz. First ``fb`` edge 20.30 ns after release at 650 MHz and N = 13 (13.2 periods).
+   * - ``bias``
+     - Beta multiplier biasing an amplifier that forces ``vmid`` across a 90 kOhm ``res_high_po``, five NMOS mirror outputs behind a 30 kOhm and 2 pF filter, start-up injector, a 31 kOhm ``res_high_po`` ladder.
+     - Ladder at 0.35, 0.4167, 0.5, 0.5833 and 0.65 of vdd. Each output 10.01 uA. Start-up 0.82 us after ``bias_en`` rises.
+   * - ``wcmp``
+     - Two comparators with cross-coupled loads for hysteresis, an NMOS-input one for ``vhi`` and a low-Vt PMOS-input one for ``vlo``, a mirror second stage and two inverters.
+     - Trip points +4.9/-5.0 mV (``vint_hi``) and -5.4/+5.5 mV (``vint_lo``) about the thresholds, hysteresis 9.9 and 10.9 mV, delay at most 56 ns, 41.7 uA.
+   * - ``outbuf``
+     - NAND restore with ``ring_en``, a starved skew stage steered by a degenerated pair, a pass-gate and inverter split into ``clk_p`` and ``clk_n``, drivers, and an amplifier that integrates the difference of the filtered outputs onto ``vctl``.
+     - Duty 49.13 to 50.88% with 10 mismatch samples for 40% and 60% input duty at 650 MHz, 0.75 mW with its loads.
+
+Results
+-------
+
+RESULT_TABLE
+
+Loop run
+--------
+
+LOOP_TEXT
+
+Standby and band steps
+----------------------
+
+Standby keeps the band code, clears ``pump_en`` and ``ring_en``, and holds ``div_rst`` and the detector reset. On wake the ring restarts, and two reference cycles later ``div_rst`` and the detector reset are released on the same reference edge. The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release (``first_edge_ns`` of the ``div`` bench). The standby controller belongs to the logic, which is not built yet, so the standby timing has not been simulated and the relock time has no figure.
+
+The phase excursion at a band step needs the loop model with the proportional path's swing. It is not computed yet. The proportional pump stays in saturation over ``vprop`` of 0.5 to 1.3 V (``cp_prop`` hand runs at tt, ss and ff), which is the swing that bounds the correction of a band step.
+
+Benches
+-------
+
+BENCH_TABLE
