@@ -106,12 +106,72 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
 Results
 -------
 
-RESULT_TABLE
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. The oscillator rows come from ``make bench-vco`` with ``--corner`` and ``--at temp``, the loop rows from ``make loop`` at each corner, and the buffer row from ``make bench-buffer`` with 10 mismatch samples. All are schematic.
+
+.. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt, 1.8 V
+     - 252.4, 1151, 84.0, 7.05
+     - 299.1, 1198, 81.0, 6.87
+     - 335.0, 1223, 77.3, 6.68
+   * - ss, 1.71 V, passives high
+     - SS_M40
+     - SS_27
+     - 222.1, 961.6, 73, 8.48 (step over 8)
+   * - ff, 1.89 V, passives low
+     - FF_M40
+     - FF_27
+     - 497.5 (over 470), 1522, 79.6, 6.10
+
+The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. K_I of the band nearest 650 MHz is +460 MHz/V and K_P is -156 MHz/V at tt and 27 C.
+
+.. list-table:: Loop and buffer
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ``lock_typical``, ``lock_corners`` (ps)
+     - 100
+     - LOCK_TT
+     - LOCK_SS
+     - LOCK_FF
+   * - ``ref_spur`` (dBc)
+     - -30
+     - SPUR_TT
+     - SPUR_SS
+     - SPUR_FF
+   * - ``power`` (mW)
+     - 14
+     - POWER_TT
+     -
+     -
+   * - ``duty`` (%)
+     - 47 to 53
+     - 49.13 to 50.88
+     - 48.97 to 50.64
+     - 48.87 to 51.05
+
+``lock_flag``, ``model_agreement``, the model rows and the logic rows have no figure yet and are listed in ``signoff/pending``.
 
 Loop run
 --------
 
-LOOP_TEXT
+The ``loop`` bench (``niptac/loop.py``) first characterises five bands (2, 5, 8, 11 and 14) of the transistor oscillator at the corner, with the bias cell, over the integral window and at ``vcm`` plus or minus 0.15 V. It picks the band whose tuning curve crosses 650 MHz nearest the middle of the window and presets ``vint`` there. Static codes come from a kit ``conb_1``, ``ring_en``, ``div_rst`` and ``pfd_en`` from kit buffers, and the reference from a pulse source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Each output drives a kit ``clkbuf_8`` and 50 fF. The trims are ``kp`` = 2 (Ip 69.6 uA) and ``ki`` = 1 (Ii 37 uA), which put w_c/2pi near 1.4 MHz and w_c/w_z near 5 with the measured gains at tt.
+
+A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves:
+
+1. The settling run has the behavioural oscillator and divider of ``spice/behav/``, fitted at the corner to the characterised band (frequency at the middle of the window, K_I and K_P), and every other block as transistors. It starts from a 2 ns lag and runs 150 reference cycles, about three times the time the loop needs to settle to 100 ps. ``lock_error_ps`` is the largest phase error at the detector over its last 40 cycles.
+2. The in-lock run has every block as transistors. It starts 0.3 ns late and runs 10 reference cycles. It must show exactly N = 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``spur_dbc`` and ``power_mw`` come from this run, over its last 6 cycles.
+
+Both runs use trap integration with a step limit of 1/50 of the 650 MHz period, KLU and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles from 2 ns instead, outside CI.
 
 Standby and band steps
 ----------------------
@@ -123,4 +183,34 @@ The phase excursion at a band step needs the loop model with the proportional pa
 Benches
 -------
 
-BENCH_TABLE
+CPU times were read on this 8-core machine while other simulations shared it, so they are upper bounds of a quiet run. Every run uses one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Time points
+     - CPU
+   * - ``vco``, 16 bands, 11 control levels, tt and 27 C
+     - ``make bench-vco``
+     - 10,610 (54 a cycle of the fastest ring)
+     - 760 to 820 s
+   * - ``loop``, in-lock run, every block as transistors, 225 ns
+     - hand run of the bench's in-lock deck at tt
+     - 7,468
+     - 239 s
+   * - ``loop``, settling run, 150 cycles
+     - ``make loop``
+     - SETTLE_STEPS
+     - SETTLE_CPU
+   * - ``buffer``, one mismatch sample
+     - ``make bench-buffer``
+     -
+     - about 33 s
+   * - ``div``, ``pfd``
+     - ``make bench-div``, ``make bench-pfd``
+     -
+     - about 5 and 2.5 minutes
+
+The in-lock run gives the rate of the whole transistor core: 33 time points a nanosecond at 32 ms each. 300 reference cycles (6 us) would therefore take about 200,000 time points and 1.8 hours a corner, so the whole transistor loop passes 30 minutes and the split run serves in CI. The first settling decks, with the default tolerance and 130 time points a ring cycle, ran at 20 ms a time point. The kit flip-flops of ``pfd`` (208 transistors of about 880 in the core) were the largest single cost, and the events of the behavioural divider set the step count.

@@ -14,13 +14,13 @@ from niptac import measure
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["pfd", "cp_int", "cp_prop", "filt", "vco", "div", "bias", "wcmp", "outbuf"]
-BENCH_CELLS = ["conb_1", "buf_2", "clkbuf_2", "clkbuf_8"]
+BENCH_CELLS = ["conb_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8"]
 
 F_REF = 50e6
 RATIO = 13
 SETTLE_CYCLES = 40
 STEPS_PER_CYCLE = 50
-WARMUP = 100e-9
+WARMUP = 40e-9
 START_ERROR = 2e-9
 INLOCK_CYCLES = 10
 LOOP_BANDS = (2, 5, 8, 11, 14)
@@ -76,7 +76,7 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def deck(header, cells, band, kp, ki, vint, vcm, vdd, release, stop, tmax, data):
+def deck(header, cells, band, kp, ki, vint, vcm, vdd, release, enable, stop, tmax, data):
     band_bits = [1 if bit < band else 0 for bit in range(14, -1, -1)]
     ratio_bits = code_bits(RATIO - 8, 3)
     tie = lambda bit: "one" if bit else "zero"
@@ -98,14 +98,16 @@ xrefbuf refin 0 0 vddb vddb ref sky130_fd_sc_hd__clkbuf_2
 
 * static codes and enables
 xtie 0 0 vddb vddb one zero sky130_fd_sc_hd__conb_1
+vring ring_src 0 pwl(0 0 0.5n 0 0.55n {{vdd}})
+xring ring_src 0 0 vddb vddb ring_en sky130_fd_sc_hd__buf_4
 vrst rst_src 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
 xrst rst_src 0 0 vddb vddb div_rst sky130_fd_sc_hd__buf_2
-ven en_src 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})
+ven en_src 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {{vdd}})
 xen en_src 0 0 vddb vddb pfd_en sky130_fd_sc_hd__buf_2
 
 * core
 xcore vdd 0 ref clk_p clk_n {codes}
-+ one one one pfd_en div_rst zero zero zero zero late wide fbq vint_hi vint_lo niptac_core
++ one ring_en one pfd_en div_rst zero zero zero zero late wide fbq vint_hi vint_lo niptac_core
 
 * output loads
 xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
@@ -114,7 +116,7 @@ cloadp loadp 0 50f
 cloadn loadn 0 50f
 
 .ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}
-.option klu
+.option klu reltol=3e-3
 .tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 .save v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
 .control
@@ -222,7 +224,7 @@ def figures(data, release, stop, vdd, settle_cycles):
         "count_max": max(counts) if counts else float("nan"),
         "vint_change_mv": (vint[-1] - vint[time_axis >= release][0]) * 1e3,
     }
-    return result, (at, error)
+    return {name: float(value) for name, value in result.items()}, (at, error)
 
 
 def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd, args, cycles, start_error, settle_cycles):
@@ -237,11 +239,14 @@ def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd
     else:
         first_edge = RATIO / target + DIVIDER_LATENCY
     release = target_edge - first_edge
+
+    # the detector wakes just after the reference edge before the target, so that its first pair is the intended one
+    enable = target_edge - start_error - period + 2e-9
     stop = release + cycles * period
     tmax = 1 / (target * STEPS_PER_CYCLE)
     data = folder / f"{name}.data"
     path = folder / f"{name}.sp"
-    path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, stop, tmax, data))
+    path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, enable, stop, tmax, data))
     cost = run_ngspice(path, folder / f"{name}.log")
     result, trace = figures(data, release, stop, vdd, settle_cycles)
     np.savetxt(folder / f"{name}_phase_error.txt", np.column_stack(trace), header="time error")

@@ -15,6 +15,8 @@ VPROP_OFFSETS = (-0.3, -0.15, 0.15, 0.3)
 TARGET_HZ = 650e6
 
 # fastest ring (band 0 at vhi) over temperature with some margin, for the time step only
+# the slowest bands at ss and -40 C need a longer dwell to give two whole periods
+DWELL_S = {"ss": 30e-9}
 FASTEST_HZ = {"tt": 1.3e9, "ss": 1.15e9, "ff": 1.6e9}
 STEPS_PER_CYCLE = 50
 
@@ -236,7 +238,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER")
     try:
-        table = characterise(header, netlist, vdd, folder, corner=corner)
+        table = characterise(header, netlist, vdd, folder, corner=corner, dwell=DWELL_S.get(corner, 14e-9))
         table["temp"] = float(os.environ["SIGNOFF_TEMP"])
         result = figures(table)
     except (CharacterisationError, OSError, ValueError, KeyError) as error:
