@@ -106,7 +106,7 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. The oscillator rows come from ``make bench-vco`` with ``--corner`` and ``--at temp``, the loop rows from ``make loop`` at each corner, and the buffer row from ``make bench-buffer`` with 10 mismatch samples. All are schematic.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. The oscillator and loop figures come from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone, and the buffer row from ``make bench-buffer`` with 10 mismatch samples at each corner. All are schematic.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %)
    :header-rows: 1
@@ -120,12 +120,12 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. T
      - 299.1, 1198, 81.0, 6.87
      - 335.0, 1223, 77.3, 6.68
    * - ss, 1.71 V, passives high
-     - SS_M40
-     - SS_27
-     - 222.1, 961.6, 73, 8.48 (step over 8)
+     - 132.1, 859.1, 84.3, 8.71 (step over 8)
+     - 181.7, 916.6, 79.2, 8.49 (step over 8)
+     - 222.0, 963.9, 73.1, 8.43 (step over 8)
    * - ff, 1.89 V, passives low
-     - FF_M40
-     - FF_27
+     - 433.1, 1584, 84.2, 6.38
+     - 475.3 (over 470), 1578, 82.3, 6.27
      - 497.5 (over 470), 1522, 79.6, 6.10
 
 The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. K_I of the band nearest 650 MHz is +460 MHz/V and K_P is -156 MHz/V at tt and 27 C.

@@ -21,7 +21,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - 16 bands of 6% with a 12% span cannot cover the 1.7 times spread between ss hot and ff cold.
      - high
      - 6.5% bands (at most 7.5% at every corner) and at least 30% span over the window.
-     - ``vco`` bench at tt, -40, 27 and 125 C (schematic); ss and ff in CI, see the datasheet.
+     - ``vco`` bench at every corner and at -40, 27 and 125 C (schematic), see the datasheet. In part: the ring covers the window everywhere, but the step reaches 8.48% at ss and 125 C and the lowest band 497.5 MHz at ff and 125 C, both listed in ``signoff/pending``.
    * - 3
      - w_c/w_z spreads from 3.5 to 21 over bands, ratios and corners.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The transistor loop and the oscillator characterisation would take 80 and 45 minutes a corner.
      - medium
      - 50 steps a cycle, all bands in one deck, step rate measured and the split run planned where needed.
-     - ``loop`` and ``vco`` benches, step counts and CPU times in the datasheet.
+     - ``loop`` and ``vco`` benches, step counts and CPU times in the datasheet. The whole transistor loop would take about 1.8 hours a corner, so the split run serves.
    * - 12
      - Ip R_P follows mobility when the currents come from a self-biased reference.
      - medium

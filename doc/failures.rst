@@ -77,3 +77,6 @@ Slow wake
 
 Ringing at ss
    The corrector rang, or oscillated, at ss where the skew gain is steepest. Stronger keepers, a 1.4 ns filter and a 600 fF integrator capacitor damp it.
+
+Correction sign of the in-lock run
+   The in-lock run at ss failed its own sign check although the loop corrected. The check took the sign of the net change of ``vint`` over the run, and the phase error crossed zero after four cycles, so the later cycles took back more charge than the first ones gave. The check is now the sign of the sum, over the cycles, of each phase error times the step of ``vint`` across that cycle. On the saved in-lock data it gives +1 at tt and at ss, and a pump of the wrong sign gives -1.

@@ -223,8 +223,19 @@ def figures(data, release, stop, vdd, settle_cycles):
         "count_min": min(counts) if counts else float("nan"),
         "count_max": max(counts) if counts else float("nan"),
         "vint_change_mv": (vint[-1] - vint[time_axis >= release][0]) * 1e3,
+        "correction_sign": correction_sign(time_axis, vint, at, error),
     }
     return {name: float(value) for name, value in result.items()}, (at, error)
+
+
+def correction_sign(time_axis, vint, at, error):
+    """Sign of the correlation between each cycle's phase error and the step of vint over that cycle.
+
+    The integral pump must raise vint in a cycle whose feedback lags and lower it in one that leads,
+    so the sum of error times step is positive for a loop of the right sign."""
+    before = np.interp(at - 1e-9, time_axis, vint)
+    steps = np.diff(before)
+    return float(np.sign(np.sum(error[:-1] * steps)))
 
 
 def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd, args, cycles, start_error, settle_cycles):
@@ -307,7 +318,7 @@ def main(argv=None):
     # transistors alone, started in lock with a small lag
     inlock, cost = closed_loop("inlock", header, netlist, folder, [], fit, band, vint, vdd, args,
                                INLOCK_CYCLES, INLOCK_ERROR, INLOCK_CYCLES - 4)
-    sign = np.sign(inlock["vint_change_mv"]) * np.sign(inlock["start_error_ps"])
+    sign = inlock["correction_sign"]
     report("inlock", inlock, cost, ["spur_dbc", "power_mw", "count_min", "count_max"])
     print(f"inlock_start_error_ps = {inlock['start_error_ps']:.4g}")
     print(f"inlock_end_error_ps = {inlock['end_error_ps']:.4g}")

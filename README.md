@@ -22,24 +22,24 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless noted. The source says whether a figure comes from the schematic or the model, and the run names the bench that made it.
+Figures at the typical corner (tt, 1.8 V, 27 C). The source says whether a figure comes from the schematic or the model. The `loop` and `vco` figures come from the sign-off run of `.ci/run` on a clean clone, and the block figures from `make bench-NAME` (`signoff sim` at tt).
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock error, last 40 cycles of the settling run from 2 ns, N = 13 | LOCK_PS ps | 100 ps | schematic, behavioural ring and divider | `make loop` (settling run) |
-| Divide count and correction sign, in-lock run | 13 of 13, right sign | | schematic | `make loop` (in-lock run) |
-| Reference spur at 650 MHz | SPUR_DBC dBc | -30 dBc | schematic | `make loop` (in-lock run) |
-| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | POWER_MW mW | 14 mW | schematic | `make loop` (in-lock run) |
-| Oscillator lowest frequency over the window, 27 C | 299 MHz | at most 470 MHz | schematic | `make bench-vco` |
-| Oscillator highest frequency over the window, 27 C | 1198 MHz | at least 690 MHz | schematic | `make bench-vco` |
-| Least overlap of adjacent bands, 27 C | 81% | at least 25% | schematic | `make bench-vco` |
-| Largest band step, 27 C | 6.87% | at most 8% | schematic | `make bench-vco` |
+| Lock error, last 40 cycles of the settling run from 2 ns, N = 13 | LOCK_PS ps | 100 ps | schematic, behavioural ring and divider | `loop` bench, settling run |
+| Divide count and correction sign, in-lock run | 13 of 13, right sign | | schematic | `loop` bench, in-lock run |
+| Reference spur at 650 MHz | SPUR_DBC dBc | -30 dBc | schematic | `loop` bench, in-lock run |
+| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | POWER_MW mW | 14 mW | schematic | `loop` bench, in-lock run |
+| Oscillator lowest frequency over the window, 27 C | 299.1 MHz | at most 470 MHz | schematic | `vco` bench |
+| Oscillator highest frequency over the window, 27 C | 1198 MHz | at least 690 MHz | schematic | `vco` bench |
+| Least overlap of adjacent bands, 27 C | 80.95% | at least 25% | schematic | `vco` bench |
+| Largest band step, 27 C | 6.87% | at most 8% | schematic | `vco` bench |
 | Output duty cycle at 650 MHz, 40% and 60% input, 10 mismatch samples | 49.13 to 50.88% | 47 to 53% | schematic | `make bench-buffer` |
 | Detector `up`/`dn` overlap, least over a 24 ns sweep | 354 ps | at least 150 ps | schematic | `make bench-pfd` |
 | Integral pump current and mismatch at `ki` = 3 | 51.4 uA, 0.65% | mismatch under 5% | schematic | `make bench-cp_int` |
 | Divider, N = 10 to 13 at 300 MHz and 1.4 GHz | exact | | schematic | `make bench-div` |
 
-The loop model is not built yet, so bandwidth, peaking, jitter, the temperature ramp and relock have no figures. At ss and ff the oscillator misses two rows (lowest frequency 497.5 MHz at ff and 125 C, band step 8.48% at ss and 125 C); the datasheet gives every corner.
+The loop model is not built yet, so bandwidth, peaking, jitter, the temperature ramp and relock have no figures. At ss and ff the oscillator misses two rows: its lowest band stays above 470 MHz at ff (475.3 MHz at 27 C, 497.5 MHz at 125 C), and its band step reaches 8.71% at ss and -40 C. The datasheet gives every corner.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
