@@ -168,7 +168,7 @@ The ``loop`` bench (``niptac/loop.py``) first characterises five bands (2, 5, 8,
 
 A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves:
 
-1. The settling run has the behavioural oscillator and divider of ``spice/behav/``, fitted at the corner to the characterised band (frequency at the middle of the window, K_I and K_P), and every other block as transistors. It starts from a 2 ns lag and runs 150 reference cycles, about three times the time the loop needs to settle to 100 ps. ``lock_error_ps`` is the largest phase error at the detector over its last 40 cycles.
+1. The settling run has the behavioural oscillator and divider of ``spice/behav/``, fitted at the corner to the characterised band (its frequency and local K_I at the preset ``vint``, and K_P about ``vcm``), and every other block as transistors. It starts from a 2 ns lag and runs 150 reference cycles, about three times the time the loop needs to settle to 100 ps. ``lock_error_ps`` is the largest phase error at the detector over its last 40 cycles.
 2. The in-lock run has every block as transistors. It starts 0.3 ns late and runs 10 reference cycles. It must show exactly N = 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``spur_dbc`` and ``power_mw`` come from this run, over its last 6 cycles.
 
 Both runs use trap integration with a step limit of 1/50 of the 650 MHz period, KLU and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles from 2 ns instead, outside CI.

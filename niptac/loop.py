@@ -167,11 +167,13 @@ def oscillator_curves(header, netlist, vdd, folder, corner):
     return curves, slopes
 
 
-def behavioural_fit(curve, kprop, band, vdd):
-    """Parameters of the behavioural oscillator that reproduce one band's curve."""
+def behavioural_fit(curve, kprop, band, vdd, vint):
+    """Parameters of the behavioural oscillator that meet one band's curve, and its slope, at the preset vint."""
     volts = np.array([level for level, _ in curve])
     hertz = np.array([frequency for _, frequency in curve])
-    slope, middle = np.polyfit(volts - 0.5 * vdd, hertz, 1)
+    slopes = np.diff(hertz) / np.diff(volts)
+    slope = float(np.interp(vint, (volts[:-1] + volts[1:]) / 2, slopes))
+    middle = float(np.interp(vint, volts, hertz)) - slope * (vint - 0.5 * vdd)
     return {"fzero": middle * 1.065 ** band, "step": 1.065, "kint": slope, "kprop": kprop, "vmid_fit": 0.5 * vdd, "vcm_fit": 0.5 * vdd}
 
 
@@ -301,7 +303,7 @@ def main(argv=None):
     else:
         table, slopes = oscillator_curves(header, netlist, vdd, folder / "oscillator", os.environ.get("SIGNOFF_CORNER"))
     band, vint = preset(table, RATIO * F_REF)
-    fit = behavioural_fit(table[band], slopes[band], band, vdd)
+    fit = behavioural_fit(table[band], slopes[band], band, vdd, vint)
     print(f"band = {band}")
     print(f"vint_preset = {vint:.4f}")
     print(f"kint_fit_mhz_per_v = {fit['kint'] / 1e6:.4g}")

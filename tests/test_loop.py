@@ -38,3 +38,13 @@ def test_preset_fails_when_no_band_reaches_the_target():
     table = {0: [(v, 400e6 + 100e6 * (v - 0.63)) for v in levels]}
     with pytest.raises(loop.LoopError):
         loop.preset(table, 650e6)
+
+
+def test_behavioural_fit_meets_the_curve_at_the_preset():
+    levels = np.linspace(0.63, 1.17, 7)
+    curve = [(v, 600e6 + 500e6 * (v - 0.9) - 300e6 * (v - 0.9) ** 2) for v in levels]
+    band, vint = loop.preset({8: curve}, 650e6)
+    fit = loop.behavioural_fit(curve, -150e6, band, 1.8, vint)
+    frequency = fit["fzero"] * fit["step"] ** -band + fit["kint"] * (vint - fit["vmid_fit"])
+    assert frequency == pytest.approx(650e6, rel=1e-9)
+    assert 400e6 < fit["kint"] < 500e6
