@@ -140,17 +140,17 @@ The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25%
      - ff
    * - ``lock_typical``, ``lock_corners`` (ps)
      - 100
-     - LOCK_TT
-     - LOCK_SS
-     - LOCK_FF
+     - 191.8 (missed)
+     - 40.6
+     - not measured
    * - ``ref_spur`` (dBc)
      - -30
-     - SPUR_TT
-     - SPUR_SS
-     - SPUR_FF
+     - -51.7
+     - -46.6
+     - not measured
    * - ``power`` (mW)
      - 14
-     - POWER_TT
+     - 2.78
      -
      -
    * - ``duty`` (%)
@@ -158,6 +158,8 @@ The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25%
      - 49.13 to 50.88
      - 48.97 to 50.64
      - 48.87 to 51.05
+
+The loop figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 13df968. At tt the behavioural ring of the settling run was a straight line fitted over the whole window and ran 2.2% slow at the preset ``vint``, so the phase error was still 191.8 ps after 150 cycles (``doc/lock_transient.png``, made by ``python3 -m niptac.plots`` from that run folder). At ss the same fit was 0.3% off and the run settled to 40.6 ps, but the bench failed its own correction-sign check, since replaced (``doc/failures.rst``). At ff the fit was 2.4% off. The ring is now fitted at the preset, and the whole sign-off has not been run again since that change.
 
 ``lock_flag``, ``model_agreement``, the model rows and the logic rows have no figure yet and are listed in ``signoff/pending``.
 
@@ -201,9 +203,9 @@ CPU times were read on this 8-core machine while other simulations shared it, so
      - 7,468
      - 239 s
    * - ``loop``, settling run, 150 cycles
-     - ``make loop``
-     - SETTLE_STEPS
-     - SETTLE_CPU
+     - sign-off run of ``.ci/run``, commit 13df968
+     - 146,038 (tt), 116,268 (ss)
+     - 2,714 s (tt), 2,126 s (ss)
    * - ``buffer``, one mismatch sample
      - ``make bench-buffer``
      -

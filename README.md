@@ -26,10 +26,10 @@ Figures at the typical corner (tt, 1.8 V, 27 C). The source says whether a figur
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Lock error, last 40 cycles of the settling run from 2 ns, N = 13 | LOCK_PS ps | 100 ps | schematic, behavioural ring and divider | `loop` bench, settling run |
-| Divide count and correction sign, in-lock run | 13 of 13, right sign | | schematic | `loop` bench, in-lock run |
-| Reference spur at 650 MHz | SPUR_DBC dBc | -30 dBc | schematic | `loop` bench, in-lock run |
-| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | POWER_MW mW | 14 mW | schematic | `loop` bench, in-lock run |
+| Lock error, last 40 cycles of the settling run from 2 ns, N = 13 | 191.8 ps (missed) | 100 ps | schematic, behavioural ring and divider | `loop` bench, settling run, commit 13df968 |
+| Divide count and correction sign, in-lock run | 13 of 13, right sign | | schematic | `loop` bench, in-lock run, commit 13df968 |
+| Reference spur at 650 MHz | -51.7 dBc | -30 dBc | schematic | `loop` bench, in-lock run, commit 13df968 |
+| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | 2.78 mW | 14 mW | schematic | `loop` bench, in-lock run, commit 13df968 |
 | Oscillator lowest frequency over the window, 27 C | 299.1 MHz | at most 470 MHz | schematic | `vco` bench |
 | Oscillator highest frequency over the window, 27 C | 1198 MHz | at least 690 MHz | schematic | `vco` bench |
 | Least overlap of adjacent bands, 27 C | 80.95% | at least 25% | schematic | `vco` bench |
@@ -39,7 +39,7 @@ Figures at the typical corner (tt, 1.8 V, 27 C). The source says whether a figur
 | Integral pump current and mismatch at `ki` = 3 | 51.4 uA, 0.65% | mismatch under 5% | schematic | `make bench-cp_int` |
 | Divider, N = 10 to 13 at 300 MHz and 1.4 GHz | exact | | schematic | `make bench-div` |
 
-The loop model is not built yet, so bandwidth, peaking, jitter, the temperature ramp and relock have no figures. At ss and ff the oscillator misses two rows: its lowest band stays above 470 MHz at ff (475.3 MHz at 27 C, 497.5 MHz at 125 C), and its band step reaches 8.71% at ss and -40 C. The datasheet gives every corner.
+The lock error of 191.8 ps was made by a behavioural ring fitted as one straight line over the window, which ran 2.2% slow at the preset `vint`, so the loop was still walking `vint` after 150 cycles. The ring is now fitted at the preset (`doc/failures.rst`), and the whole sign-off has not been run again since that change. The loop model is not built yet, so bandwidth, peaking, jitter, the temperature ramp and relock have no figures. At ss and ff the oscillator misses two rows: its lowest band stays above 470 MHz at ff (475.3 MHz at 27 C, 497.5 MHz at 125 C), and its band step reaches 8.71% at ss and -40 C. The datasheet gives every corner.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
