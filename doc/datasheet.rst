@@ -142,12 +142,12 @@ The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25%
      - 100
      - 191.8 (missed)
      - 40.6
-     - not measured
+     - 28.5
    * - ``ref_spur`` (dBc)
      - -30
      - -51.7
      - -46.6
-     - not measured
+     - -43.8
    * - ``power`` (mW)
      - 14
      - 2.78
@@ -159,7 +159,7 @@ The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25%
      - 48.97 to 50.64
      - 48.87 to 51.05
 
-The loop figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 13df968. At tt the behavioural ring of the settling run was a straight line fitted over the whole window and ran 2.2% slow at the preset ``vint``, so the phase error was still 191.8 ps after 150 cycles (``doc/lock_transient.png``, made by ``python3 -m niptac.plots`` from that run folder). At ss the same fit was 0.3% off and the run settled to 40.6 ps, but the bench failed its own correction-sign check, since replaced (``doc/failures.rst``). At ff the fit was 2.4% off. The ring is now fitted at the preset, and the whole sign-off has not been run again since that change.
+The loop figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 13df968. At tt the behavioural ring of the settling run was a straight line fitted over the whole window and ran 2.2% slow at the preset ``vint``, so the phase error was still 191.8 ps after 150 cycles (``doc/lock_transient.png``, made by ``python3 -m niptac.plots`` from that run folder). At ss the same fit was 0.3% off and the run settled to 40.6 ps, but the bench failed its own correction-sign check at ss and at ff. That check is replaced (``doc/failures.rst``), and the new one gives +1 on the saved in-lock data of all three corners. At ff the fit was 2.4% off and the run still settled to 28.5 ps, because the integral path is faster there. The ring is now fitted at the preset, and the whole sign-off has not been run again since that change.
 
 ``lock_flag``, ``model_agreement``, the model rows and the logic rows have no figure yet and are listed in ``signoff/pending``.
 
