@@ -82,4 +82,4 @@ Correction sign of the in-lock run
    The in-lock run at ss failed its own sign check although the loop corrected. The check took the sign of the net change of ``vint`` over the run, and the phase error crossed zero after four cycles, so the later cycles took back more charge than the first ones gave. The check is now the sign of the sum, over the cycles, of each phase error times the step of ``vint`` across that cycle. On the saved in-lock data it gives +1 at tt and at ss, and a pump of the wrong sign gives -1.
 
 Behavioural ring off frequency at the preset
-   The settling run at tt ended 191.8 ps off after 150 cycles, against 40.6 ps at ss. The behavioural ring was a straight line fitted over the whole window, and the tuning curve bends, so at the preset ``vint`` it ran 2.2% slow at tt and 2.4% slow at ff (0.3% at ss) and the integral path had to walk ``vint`` by 29 mV. The fit now meets the measured curve at the preset and takes its local slope there.
+   The settling run at tt ended 191.8 ps off after 150 cycles, against 40.6 ps at ss. The behavioural ring was a straight line fitted over the whole window, and the tuning curve bends, so at the preset ``vint`` it ran 2.2% slow at tt and 2.4% slow at ff (0.3% at ss) and the integral path had to walk ``vint`` by 29 mV. The fit now meets the measured curve at the preset and takes its local slope there. A 70-cycle settling run at tt with the new fit (the bench's own settling deck, schematic) ended 22 ps off, with at most 40.8 ps over its last 20 cycles.
