@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -131,7 +130,6 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(cl
 
 
 def run_ngspice(path, log):
-    started = time.process_time()
     before = os.times()
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
     after = os.times()
@@ -142,7 +140,7 @@ def run_ngspice(path, log):
         raise LoopError(f"ngspice failed on {path.name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)
     return {"cpu_s": (after.children_user + after.children_system) - (before.children_user + before.children_system),
-            "steps": int(points[1]) if points else None, "wall_s": time.process_time() - started}
+            "steps": int(points[1]) if points else None}
 
 
 def nominal_curves(vdd):

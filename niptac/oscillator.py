@@ -8,6 +8,8 @@ import time
 
 import numpy as np
 
+from niptac import measure
+
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BAND_BITS = 15
 VINT_FRACTIONS = (0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
@@ -23,14 +25,6 @@ STEPS_PER_CYCLE = 50
 
 class CharacterisationError(RuntimeError):
     pass
-
-
-def rising_edges(time_s, volts, threshold):
-    below = volts[:-1] < threshold
-    above = volts[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
-    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
 
 
 def control_levels(vdd, vcm, vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS):
@@ -141,7 +135,7 @@ def simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell, h
     points = []
     fastest = 0.0
     for column, band in enumerate(bands):
-        edges = rising_edges(time_s, data[:, column + 1], vdd / 2)
+        edges = measure.edges(time_s, data[:, column + 1], vdd / 2)
         for index, (vint, vprop) in enumerate(levels):
             begin = settle + index * dwell
             window = edges[(edges > begin + hold) & (edges < begin + dwell - 0.3e-9)]
