@@ -83,3 +83,9 @@ Correction sign of the in-lock run
 
 Behavioural ring off frequency at the preset
    The settling run at tt ended 191.8 ps off after 150 cycles, against 40.6 ps at ss. The behavioural ring was a straight line fitted over the whole window, and the tuning curve bends, so at the preset ``vint`` it ran 2.2% slow at tt and 2.4% slow at ff (0.3% at ss) and the integral path had to walk ``vint`` by 29 mV. The fit now meets the measured curve at the preset and takes its local slope there. A 70-cycle settling run at tt with the new fit (the bench's own settling deck, schematic) ended 22 ps off, with at most 40.8 ps over its last 20 cycles.
+
+Detector woken one edge early
+   The first in-lock run drove ``vprop`` to 0.15 V and the phase error to -6 ns. The divider's first count is one reference period plus its latency, so releasing the detector together with the divider put the release 50 ps before a reference edge, and the detector saw a reference edge with no partner. The detector is now enabled 2 ns after the reference edge before the target edge.
+
+Ring at rest from the operating point
+   With ``ring_en`` tied high the transistor ring starts from its balanced operating point. ``ring_en`` now rises at 0.5 ns through a kit buffer, as in the oscillator bench, so the ring starts from a defined state.
