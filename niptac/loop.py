@@ -18,13 +18,15 @@ BENCH_CELLS = ["conb_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8"]
 F_REF = 50e6
 RATIO = 13
 SETTLE_CYCLES = 40
-STEPS_PER_CYCLE = 50
+STEPS_PER_RING_CYCLE = 50
+STEPS_PER_REFERENCE = 50
 WARMUP = 40e-9
 START_ERROR = 2e-9
 INLOCK_CYCLES = 10
 LOOP_BANDS = (2, 5, 8, 11, 14)
 INLOCK_ERROR = 0.3e-9
 DIVIDER_LATENCY = 0.35e-9
+BEHAVIOURAL_FIRST_COUNT = 3
 
 
 class LoopError(RuntimeError):
@@ -64,7 +66,8 @@ def cells_text(netlist, behavioural, fit):
         if cell == "vco":
             model = re.sub(r"(?m)^\.param fzero=.*$", ".param " + " ".join(f"{key}={value:.6g}" for key, value in fit.items()), model)
         if cell == "div":
-            model = model.replace(".param ratio_fit=13", f".param ratio_fit={RATIO}")
+            model = re.sub(r"\bratio_fit=\d+", f"ratio_fit={RATIO}", model, count=1)
+            model = re.sub(r"\bfirst_count=\d+", f"first_count={BEHAVIOURAL_FIRST_COUNT}", model, count=1)
         kept.append(model)
     body = "\n".join(kept)
     used = set(re.findall(r"sky130_fd_sc_hd__(\w+)", body)) | set(BENCH_CELLS)
@@ -75,7 +78,7 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def deck(header, cells, band, kp, ki, vint, vcm, vdd, release, enable, stop, tmax, data):
+def deck(header, cells, band, kp, ki, vint, vcm, vdd, release, enable, stop, tmax, reltol, data):
     band_bits = [1 if bit < band else 0 for bit in range(14, -1, -1)]
     ratio_bits = code_bits(RATIO - 8, 3)
     tie = lambda bit: "one" if bit else "zero"
@@ -115,7 +118,7 @@ cloadp loadp 0 50f
 cloadn loadn 0 50f
 
 .ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}
-.option klu reltol=3e-3
+.option klu reltol={reltol:g}
 .tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 .save v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)
 .control
@@ -194,7 +197,7 @@ def preset(table, target):
     return best[1], best[2]
 
 
-def figures(data, release, stop, vdd, settle_cycles):
+def figures(data, release, stop, vdd, settle_cycles, ring):
     wave = measure.read_wrdata(data)
     time_axis = wave["time"]
     level = vdd / 2
@@ -206,25 +209,30 @@ def figures(data, release, stop, vdd, settle_cycles):
     settled = measure.settle_window(at, error, start)
     if len(settled) < settle_cycles - 2:
         raise LoopError(f"only {len(settled)} phase comparisons in the last {settle_cycles} reference cycles")
-    clock = measure.edges(time_axis, wave["v(clk_p)"], level)
-    clock = clock[clock >= start]
-    late = time_axis >= start
-    power = -np.trapezoid(wave["i(vcore)"][late], time_axis[late]) / (time_axis[-1] - start) * vdd
-    ring = measure.edges(time_axis, wave["v(xcore.ring)"], level)
-    counts = [np.count_nonzero((ring > first) & (ring <= second)) for first, second in zip(fb[fb > release][:-1], fb[fb > release][1:])]
+    late_fb = fb[fb >= start]
     vint = wave["v(xcore.vint)"]
     result = {
         "lock_error_ps": abs(measure.worst(settled)) * 1e12,
         "start_error_ps": error[0] * 1e12,
         "end_error_ps": error[-1] * 1e12,
-        "spur_dbc": measure.reference_spur(clock, F_REF),
-        "power_mw": power * 1e3,
-        "frequency_mhz": (len(clock) - 1) / (clock[-1] - clock[0]) / 1e6,
-        "count_min": min(counts) if counts else float("nan"),
-        "count_max": max(counts) if counts else float("nan"),
+        "frequency_mhz": RATIO * (len(late_fb) - 1) / (late_fb[-1] - late_fb[0]) / 1e6,
         "vint_change_mv": (vint[-1] - vint[time_axis >= release][0]) * 1e3,
         "correction_sign": correction_sign(time_axis, vint, at, error),
     }
+
+    # clock figures need the transistor ring and buffer
+    if ring:
+        clock = measure.edges(time_axis, wave["v(clk_p)"], level)
+        clock = clock[clock >= start]
+        late = time_axis >= start
+        power = -np.trapezoid(wave["i(vcore)"][late], time_axis[late]) / (time_axis[-1] - start) * vdd
+        ring_edges = measure.edges(time_axis, wave["v(xcore.ring)"], level)
+        divided = fb[fb > release]
+        counts = [np.count_nonzero((ring_edges > first) & (ring_edges <= second)) for first, second in zip(divided[:-1], divided[1:])]
+        if not counts:
+            raise LoopError("no divided period to count ring edges in")
+        result.update(spur_dbc=measure.reference_spur(clock, F_REF), power_mw=power * 1e3,
+                      count_min=min(counts), count_max=max(counts))
     return {name: float(value) for name, value in result.items()}, (at, error)
 
 
@@ -246,7 +254,7 @@ def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd
     period = 1 / F_REF
     target_edge = np.ceil(WARMUP / period) * period + period / 4 + start_error
     if "div" in behavioural:
-        first_edge = (RATIO - RATIO // 2) / target + 100e-12
+        first_edge = BEHAVIOURAL_FIRST_COUNT / target
     else:
         first_edge = RATIO / target + DIVIDER_LATENCY
     release = target_edge - first_edge
@@ -254,12 +262,17 @@ def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd
     # the detector wakes just after the reference edge before the target, so that its first pair is the intended one
     enable = target_edge - start_error - period + 2e-9
     stop = release + cycles * period
-    tmax = 1 / (target * STEPS_PER_CYCLE)
+
+    # with the ring behavioural nothing switches at the ring frequency, so the step limit follows the reference
+    # a looser tolerance at that step lets the detector's pulses pass unresolved, and the loop slips
+    ring = "vco" not in behavioural
+    tmax = 1 / (target * STEPS_PER_RING_CYCLE) if ring else period / STEPS_PER_REFERENCE
+    reltol = 3e-3 if ring else 1e-3
     data = folder / f"{name}.data"
     path = folder / f"{name}.sp"
-    path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, enable, stop, tmax, data))
+    path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, enable, stop, tmax, reltol, data))
     cost = run_ngspice(path, folder / f"{name}.log")
-    result, trace = figures(data, release, stop, vdd, settle_cycles)
+    result, trace = figures(data, release, stop, vdd, settle_cycles, ring)
     np.savetxt(folder / f"{name}_phase_error.txt", np.column_stack(trace), header="time error")
     (folder / f"{name}.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
                                                      "behavioural": behavioural, **cost, **result}, indent=1))
@@ -277,7 +290,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
     parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
     parser.add_argument("--behavioural", default="", help="cells of the settling run to replace by behavioural models")
-    parser.add_argument("--cycles", type=int, default=150)
+    parser.add_argument("--cycles", type=int, default=300)
     parser.add_argument("--kp", type=int, default=2)
     parser.add_argument("--ki", type=int, default=1)
     parser.add_argument("--nominal", action="store_true", help="plan's oscillator gains in place of a characterisation")
@@ -287,6 +300,12 @@ def main(argv=None):
         parser.error(f"unknown cells {sorted(unknown)}")
     if not args.full:
         behavioural = sorted(set(behavioural) | {"vco", "div"})
+    if ("vco" in behavioural) != ("div" in behavioural):
+        parser.error("the behavioural oscillator and divider only run together")
+
+    # the behavioural ring puts a frequency, not a clock, on the buffer's input
+    if "vco" in behavioural:
+        behavioural = sorted(set(behavioural) | {"outbuf"})
 
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -312,7 +331,7 @@ def main(argv=None):
                                args.cycles, START_ERROR, SETTLE_CYCLES)
     report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "frequency_mhz"])
     if args.full:
-        report("settle", settle, cost, ["spur_dbc", "power_mw", "count_min", "count_max"])
+        report("settle", settle, cost, [name for name in ("spur_dbc", "power_mw", "count_min", "count_max") if name in settle])
         return 0
 
     # transistors alone, started in lock with a small lag

@@ -1,16 +1,16 @@
 * behavioural divider, the ratio comes from the parameter ratio_fit and not from the pins
+* clk is the behavioural oscillator's frequency in GHz, and the ring phase in cycles is its integral
 .subckt div vdd vss clk ratio[2] ratio[1] ratio[0] div_rst fb fbq
-.param ratio_fit=13
-ain [clk div_rst] [dclk drst] div_adc
-arstn drst drstn div_inv
-agate [dclk drstn] dgated div_and
-adiv dgated dfb div_count
-aq dfb dfbq div_four
-aout [dfb dfbq] [fb fbq] div_dac
-.model div_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
-.model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
-.model div_inv d_inverter(rise_delay=5p fall_delay=5p)
-.model div_and d_and(rise_delay=5p fall_delay=5p)
-.model div_count d_fdiv(div_factor={ratio_fit} high_cycles={floor(ratio_fit/2)} i_count={floor(ratio_fit/2)} rise_delay=100p fall_delay=100p)
-.model div_four d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=50p fall_delay=50p)
+.param ratio_fit=13 first_count=3 sharp=60
+
+* phase held at zero while div_rst is high
+bphase 0 phase i='v(clk)*(1-u(v(div_rst)-0.5*vdd))*u(time-1f)'
+cphase phase 0 1n
+rphase phase 0 1e12
+
+* fb rises first_count cycles after release and every ratio_fit cycles after that
+bfb fbi vss v='v(vdd)*(0.5+0.5*tanh(sharp*sin(6.283185307*(v(phase)-first_count)/ratio_fit)))'
+rfb fbi fb 100
+bfbq fbqi vss v='v(vdd)*(0.5+0.5*tanh(sharp*sin(6.283185307*(v(phase)-first_count)/(4*ratio_fit))))'
+rfbq fbqi fbq 100
 .ends
