@@ -17,10 +17,28 @@ VPROP_OFFSETS = (-0.3, -0.15, 0.15, 0.3)
 TARGET_HZ = 650e6
 
 # fastest ring (band 0 at vhi) over temperature with some margin, for the time step only
-# the slowest bands at ss and -40 C need a longer dwell to give two whole periods
-DWELL_S = {"ss": 30e-9}
 FASTEST_HZ = {"tt": 1.3e9, "ss": 1.15e9, "ff": 1.6e9}
 STEPS_PER_CYCLE = 50
+WINDOW_END_S = 0.3e-9
+
+# vco bench
+BENCH_VINT_FRACTIONS = (0.35, 0.50, 0.65)
+BENCH_FIGURES = ("fmin_mhz", "fmax_mhz", "overlap_pct", "step_pct", "kint_mhz_per_v")
+DECKS = {"fast": range(0, 8), "slow": range(8, 16)}
+
+# fastest ring of each deck (band 0 or band 8 at vhi) over temperature with some margin
+DECK_FASTEST_HZ = {"fast": {"tt": 1.3e9, "ss": 1.02e9, "ff": 1.65e9},
+                   "slow": {"tt": 0.8e9, "ss": 0.57e9, "ff": 1.05e9}}
+
+# a vint step of 0.15 vdd leaves the ring's bias settling with a time constant of 2 to 3 ns, so each
+# level waits 8 ns before its edges count; settle and hold together give the ring's start the same 12 ns
+BENCH_SETTLE_S = 4e-9
+BENCH_HOLD_S = 8e-9
+
+# the slowest band of each deck at ss and -40 C (band 7 near 240 MHz, band 15 near 132 MHz) needs
+# a longer dwell to give two whole periods
+DECK_DWELL_S = {"fast": {"tt": 18e-9, "ss": 22e-9, "ff": 18e-9},
+                "slow": {"tt": 18e-9, "ss": 34e-9, "ff": 18e-9}}
 
 
 class CharacterisationError(RuntimeError):
@@ -115,10 +133,12 @@ def run_ngspice(deck, folder):
         raise CharacterisationError(f"ngspice failed, see {folder / 'vco_ngspice.log'}")
     match = re.search(r"Transient iterations\s*=\s*(\d+)", result.stdout)
     steps = re.search(r"Transient timepoints\s*=\s*(\d+)", result.stdout)
+    if not steps:
+        raise CharacterisationError(f"no transient timepoints in {folder / 'vco_ngspice.log'}")
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     return {
         "iterations": int(match.group(1)) if match else None,
-        "steps": int(steps.group(1)) if steps else None,
+        "steps": int(steps.group(1)),
         "cpu_s": cpu,
         "wall_s": time.monotonic() - started,
     }
@@ -138,7 +158,7 @@ def simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell, h
         edges = measure.edges(time_s, data[:, column + 1], vdd / 2)
         for index, (vint, vprop) in enumerate(levels):
             begin = settle + index * dwell
-            window = edges[(edges > begin + hold) & (edges < begin + dwell - 0.3e-9)]
+            window = edges[(edges > begin + hold) & (edges < begin + dwell - WINDOW_END_S)]
             if len(window) < 2:
                 raise CharacterisationError(
                     f"band {band}: {len(window)} edges at vint {vint:.3f} V, vprop {vprop:.3f} V"
@@ -169,23 +189,54 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
         extra = pathlib.Path(__file__).resolve().parent.parent / "build" / "xschem" / "bias.spice"
         if not extra.exists():
             raise CharacterisationError("no bias subcircuit in the netlist nor in build/xschem")
-    cpu = 0.0
+    cpu, steps = 0.0, 0
     for run in (1, 2):
         tmax = 1.0 / (STEPS_PER_CYCLE * fastest_hz)
         points, usage, fastest = simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell,
                                           hold, bias, extra)
         cpu += usage["cpu_s"]
+        steps += usage["steps"]
         # a ring faster than the estimate gets too few steps a cycle, so the run is repeated once
         if fastest <= fastest_hz:
             break
         fastest_hz = fastest * 1.02
     else:
         raise CharacterisationError(f"fewer than {STEPS_PER_CYCLE} steps a cycle at {fastest / 1e6:.0f} MHz")
-    usage.update(runs=run, cpu_s=cpu, steps_per_cycle=1.0 / (tmax * fastest))
+    usage.update(runs=run, cpu_s=cpu, steps=steps, steps_per_cycle=1.0 / (tmax * fastest))
     return {"vdd": vdd, "vcm": vcm, "corner": corner, "bands": bands,
             "vint_levels": [round(fraction * vdd, 4) for fraction in vint_fractions],
             "vprop_levels": [round(vcm + offset, 4) for offset in vprop_offsets],
             "tmax_s": tmax, "settle_s": settle, "dwell_s": dwell, "hold_s": hold, "usage": usage, "points": points}
+
+
+def characterise_decks(header, netlist, vdd, folder, corner=None, decks=DECKS,
+                       vint_fractions=BENCH_VINT_FRACTIONS):
+    """Run each deck of bands at vprop = vcm in its own folder, one after the other, and merge the tables."""
+    folder = pathlib.Path(folder)
+    tables = {}
+    for name, bands in decks.items():
+        fastest, dwell = DECK_FASTEST_HZ[name], DECK_DWELL_S[name]
+        tables[name] = characterise(header, netlist, vdd, folder / name, bands=bands, corner=corner,
+                                    fastest_hz=fastest.get(corner, max(fastest.values())),
+                                    settle=BENCH_SETTLE_S, dwell=dwell.get(corner, max(dwell.values())),
+                                    hold=BENCH_HOLD_S, vint_fractions=vint_fractions, vprop_offsets=())
+
+    # one table over every deck
+    first = next(iter(tables.values()))
+    shared = ("vdd", "vcm", "corner", "vint_levels", "vprop_levels", "settle_s", "hold_s")
+    merged = {key: first[key] for key in shared}
+    merged["bands"] = [band for table in tables.values() for band in table["bands"]]
+    merged["points"] = [point for table in tables.values() for point in table["points"]]
+    usages = [table["usage"] for table in tables.values()]
+    merged["usage"] = {
+        "cpu_s": sum(usage["cpu_s"] for usage in usages),
+        "steps": sum(usage["steps"] for usage in usages),
+        "runs": sum(usage["runs"] for usage in usages),
+        "steps_per_cycle": min(usage["steps_per_cycle"] for usage in usages),
+    }
+    merged["decks"] = {name: {key: value for key, value in table.items() if key != "points"}
+                       for name, table in tables.items()}
+    return merged
 
 
 def lookup(table, band, vint, vprop):
@@ -215,9 +266,6 @@ def figures(table):
         result["step_pct"] = max((middle[lower] / middle[upper] - 1) * 100 for lower, upper in pairs)
     nearest = min(bands, key=lambda band: abs(middle[band] - TARGET_HZ))
     result["kint_mhz_per_v"] = (high[nearest] - low[nearest]) / (vhi - vlo) / 1e6
-    down = lookup(table, nearest, vmid, round(vcm - 0.15, 4))
-    up = lookup(table, nearest, vmid, round(vcm + 0.15, 4))
-    result["kprop_mhz_per_v"] = (up - down) / 0.3 / 1e6
     result["target_band"] = nearest
     for name, value in result.items():
         if not np.isfinite(value):
@@ -229,19 +277,23 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER")
     try:
-        table = characterise(header, netlist, vdd, folder, corner=corner, dwell=DWELL_S.get(corner, 14e-9))
-        table["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        table = characterise_decks(header, netlist, vdd, folder, corner=corner)
+        table["temp"] = temp
         result = figures(table)
+        values = {name: result[name] for name in BENCH_FIGURES}
     except (CharacterisationError, OSError, ValueError, KeyError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
     (folder / "vco_table.json").write_text(json.dumps(table, indent=1))
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "step_pct", "kint_mhz_per_v", "kprop_mhz_per_v"):
-        print(f"{name} = {result[name]:.4g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
     print(f"steps_per_cycle = {table['usage']['steps_per_cycle']:.3g}")
+    print(f"cpu_s = {table['usage']['cpu_s']:.1f}")
+    print(f"steps = {table['usage']['steps']}")
     return 0
 
 

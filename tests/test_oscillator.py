@@ -1,0 +1,104 @@
+import math
+import subprocess
+
+import pytest
+
+from niptac import oscillator
+
+VDD = 1.8
+VCM = 0.9
+DECKS = ("fast", "slow")
+
+
+def geometric_table(bands=range(16), step=1.065, kint=400e6, skip=()):
+    points = []
+    for band in bands:
+        for fraction in oscillator.BENCH_VINT_FRACTIONS:
+            vint = round(fraction * VDD, 4)
+            if (band, vint) in skip:
+                continue
+            frequency = 1.0e9 * step ** -band + kint * (vint - 0.5 * VDD)
+            points.append({"band": band, "vint": vint, "vprop": VCM, "freq_hz": frequency})
+    return {"vdd": VDD, "vcm": VCM, "bands": list(bands), "points": points}
+
+
+def test_bench_levels_hold_vprop_at_vcm():
+    levels = oscillator.control_levels(VDD, VCM, oscillator.BENCH_VINT_FRACTIONS, ())
+    assert levels == [(pytest.approx(0.63), VCM), (pytest.approx(0.9), VCM), (pytest.approx(1.17), VCM)]
+
+
+def test_figures_of_geometric_bands():
+    result = oscillator.figures(geometric_table())
+    assert result["fmin_mhz"] == pytest.approx(1.0e3 * 1.065 ** -15 - 400 * 0.27)
+    assert result["fmax_mhz"] == pytest.approx(1.0e3 + 400 * 0.27)
+    assert result["step_pct"] == pytest.approx(6.5)
+    assert result["kint_mhz_per_v"] == pytest.approx(400)
+    assert 0 < result["overlap_pct"] < 100
+    assert "kprop_mhz_per_v" not in result
+
+
+def test_figures_fail_on_a_missing_point():
+    table = geometric_table(skip={(9, 0.9)})
+    with pytest.raises(oscillator.CharacterisationError, match="band 9"):
+        oscillator.figures(table)
+
+
+def test_decks_cover_every_band_once():
+    bands = [band for deck in oscillator.DECKS.values() for band in deck]
+    assert sorted(bands) == list(range(16))
+    assert set(oscillator.DECK_FASTEST_HZ) == set(oscillator.DECKS) == set(oscillator.DECK_DWELL_S)
+
+
+@pytest.mark.parametrize("deck, slowest_hz", [("fast", 241e6), ("slow", 132.1e6)])
+def test_dwell_at_ss_gives_two_whole_periods(deck, slowest_hz):
+    # any phase of the ring gives floor(window / period) rising edges
+    window = oscillator.DECK_DWELL_S[deck]["ss"] - oscillator.BENCH_HOLD_S - oscillator.WINDOW_END_S
+    assert math.floor(window * slowest_hz) - 1 >= 2
+
+
+def fake_characterise(calls):
+    def characterise(header, netlist, vdd, folder, bands, corner, fastest_hz, settle, dwell, hold,
+                     vint_fractions, vprop_offsets):
+        calls.append({"folder": folder, "bands": list(bands), "fastest_hz": fastest_hz, "dwell": dwell,
+                      "vprop_offsets": vprop_offsets})
+        table = geometric_table(bands)
+        table.update(corner=corner, vint_levels=[], vprop_levels=[], settle_s=settle, dwell_s=dwell, hold_s=hold,
+                     usage={"cpu_s": 10.0 + len(calls), "steps": 1000 * len(calls), "runs": len(calls),
+                            "steps_per_cycle": 50.0 + len(calls)})
+        return table
+    return characterise
+
+
+def test_decks_run_in_turn_and_add_their_usage(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
+    table = oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, corner="ss")
+
+    assert [call["folder"] for call in calls] == [tmp_path / "fast", tmp_path / "slow"]
+    assert [call["bands"] for call in calls] == [list(range(8)), list(range(8, 16))]
+    assert [call["fastest_hz"] for call in calls] == [oscillator.DECK_FASTEST_HZ[deck]["ss"] for deck in DECKS]
+    assert [call["dwell"] for call in calls] == [oscillator.DECK_DWELL_S[deck]["ss"] for deck in DECKS]
+    assert all(call["vprop_offsets"] == () for call in calls)
+
+    assert table["bands"] == list(range(16))
+    assert table["usage"] == {"cpu_s": 23.0, "steps": 3000, "runs": 3, "steps_per_cycle": 51.0}
+    assert oscillator.figures(table)["fmax_mhz"] == pytest.approx(1.0e3 + 400 * 0.27)
+
+
+def test_unknown_corner_takes_the_safest_deck_settings(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
+    oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, corner=None)
+    assert [call["fastest_hz"] for call in calls] == [max(oscillator.DECK_FASTEST_HZ[deck].values()) for deck in DECKS]
+    assert [call["dwell"] for call in calls] == [max(oscillator.DECK_DWELL_S[deck].values()) for deck in DECKS]
+
+
+def test_ngspice_log_without_timepoints_fails(monkeypatch, tmp_path):
+    def run(command, cwd, capture_output, text):
+        return subprocess.CompletedProcess(command, 0, stdout="Transient iterations = 10\n", stderr="")
+
+    monkeypatch.setattr(oscillator.subprocess, "run", run)
+    deck = tmp_path / "vco.sp"
+    deck.write_text("* empty\n")
+    with pytest.raises(oscillator.CharacterisationError, match="timepoints"):
+        oscillator.run_ngspice(deck, tmp_path)
