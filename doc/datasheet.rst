@@ -166,14 +166,16 @@ The loop figures are from the sign-off run of ``.ci/run`` on a clean clone of co
 Loop run
 --------
 
-The ``loop`` bench (``niptac/loop.py``) first characterises five bands (2, 5, 8, 11 and 14) of the transistor oscillator at the corner, with the bias cell, over the integral window and at ``vcm`` plus or minus 0.15 V. It picks the band whose tuning curve crosses 650 MHz nearest the middle of the window and presets ``vint`` there. Static codes come from a kit ``conb_1``, ``ring_en``, ``div_rst`` and ``pfd_en`` from kit buffers, and the reference from a pulse source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Each output drives a kit ``clkbuf_8`` and 50 fF. The trims are ``kp`` = 2 (Ip 69.6 uA) and ``ki`` = 1 (Ii 37 uA), which put w_c/2pi near 1.4 MHz and w_c/w_z near 5 with the measured gains at tt.
+The ``loop`` bench (``niptac/loop.py``) first characterises five bands (2, 5, 8, 11 and 14) of the transistor oscillator at the corner, with the bias cell, over the integral window and at ``vcm`` plus or minus 0.15 V. It picks the band whose tuning curve crosses 650 MHz nearest the middle of the window and presets ``vint`` there. Static codes come from a kit ``conb_1``, ``ring_en``, ``div_rst`` and ``pfd_en`` from kit buffers, and the reference from a pulse source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Each output drives a kit ``clkbuf_8`` and 50 fF. The trims are ``kp`` = 2 (Ip 69.6 uA) and ``ki`` = 1 (Ii 37 uA).
+
+With the gains that the bench measured at tt (K_I of +455 MHz/V and K_P of -169 MHz/V on band 8) and R_P of 10 kOhm, these trims give w_c/2pi of 1.44 MHz and w_c/w_z of 6.3. ``vcm`` is still a bare ladder tap of about 7.7 kOhm in series with R_P, so the loop runs at w_c/2pi of 2.55 MHz and w_c/w_z of 20 until ``vcm`` gets its buffer, and the integral path settles with a time constant of about 1.2 us (60 reference cycles). These are hand calculations from the bench's measured gains, not model figures.
 
 A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves:
 
-1. The settling run has the behavioural oscillator and divider of ``spice/behav/``, fitted at the corner to the characterised band (its frequency and local K_I at the preset ``vint``, and K_P about ``vcm``), and every other block as transistors. It starts from a 2 ns lag and runs 150 reference cycles, about three times the time the loop needs to settle to 100 ps. ``lock_error_ps`` is the largest phase error at the detector over its last 40 cycles.
+1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the corner to the characterised band (its frequency and local K_I at the preset ``vint``, and K_P about ``vcm``) and puts its frequency on the ``ring`` node as a level. The behavioural divider of ``spice/behav/div.sp`` integrates that frequency into the ring phase and emits ``fb`` and ``fbq`` from it, so no node switches at the ring frequency and the output buffer is behavioural too. The run starts from a 2 ns lag and runs 300 reference cycles. ``lock_error_ps`` is the largest phase error at the detector over its last 40 cycles.
 2. The in-lock run has every block as transistors. It starts 0.3 ns late and runs 10 reference cycles. It must show exactly N = 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``spur_dbc`` and ``power_mw`` come from this run, over its last 6 cycles.
 
-Both runs use trap integration with a step limit of 1/50 of the 650 MHz period, KLU and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles from 2 ns instead, outside CI.
+Both runs use trap integration and KLU. The settling run has a step limit of 1/50 of the reference period (400 ps) and a relative tolerance of 1e-3, and the simulator's own step control finds the detector's and pumps' edges. The in-lock run has a step limit of 1/50 of the 650 MHz period and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles from 2 ns instead, outside CI.
 
 Standby and band steps
 ----------------------

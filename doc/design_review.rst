@@ -102,3 +102,75 @@ The plan was reviewed before design work by working concrete cases through it. E
      - high
      - Lock is cleared and ``lol`` set after 8 late cycles within any 64.
      - pending: logic bench case with a steady 20% frequency error.
+
+The first transistor loop was read again as netlists, lock transient and datasheet, and checked by short simulations at tt and ss. Cases 19 to 30 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - R_P returns to a ladder tap of about 7.7 kOhm, so it acts as 17.7 kOhm, w_c is 1.77 and w_c/w_z about 3 times the design figures, and up to 20 uA through R_P during a band step moves the comparator thresholds by about 0.1 V.
+     - high
+     - ``vcm`` from a buffer in ``bias``, under 200 Ohm to 50 MHz.
+     - pending: the ``vcm`` buffer in ``bias`` and its bench row, rows ``bandwidth``, ``peaking`` and ``model_agreement``.
+   * - 20
+     - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
+     - high
+     - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
+     - CI log of ``.ci/run``, bench times in the datasheet. In part: the model, logic, layout, flow and faults are not built yet.
+   * - 21
+     - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
+     - medium
+     - Headroom for the pairs (low-Vt inputs or wider tails).
+     - pending: ``outbuf`` revision, ``buffer`` bench with mismatch at ss and -40 C and at the crossings.
+   * - 22
+     - Ip and its mismatch come from hand runs, so a halved mirror or a mismatch over 10% reaches no row.
+     - medium
+     - A ``cp_prop`` bench at every corner, which the model fits.
+     - pending: ``cp_prop`` bench and its row, fault on the ``cp_prop`` mirror through ``bandwidth``.
+   * - 23
+     - Lowest band 475.3 MHz at ff and 27 C and 497.5 MHz at 125 C, band step 8.71% at ss and -40 C.
+     - medium
+     - Bank and fixed load resized for a step of at most 7.5% and a lowest band of at most 440 MHz at ff and -40 C.
+     - pending: ``vco`` rows at every corner and temperature, listed in ``signoff/pending`` with their figures.
+   * - 24
+     - ``spur_dbc`` is taken over 6 cycles of an in-lock run that is still correcting a 0.3 ns start.
+     - low
+     - Spur from settled cycles only, with their count stated.
+     - pending: row ``ref_spur`` on settled cycles.
+   * - 25
+     - Ring noise is set by flicker, and the stage inverters are at L = 0.15 um.
+     - low
+     - Decide from the jitter estimate by device, and lengthen where the top band keeps its margin.
+     - pending: row ``jitter`` with phase noise by source.
+   * - 26
+     - A step limit of 1/50 of the 650 MHz period costs at least 97,500 points over 150 cycles, whatever the oscillator is.
+     - high
+     - Step limit at 50 a reference cycle in the settling run, edges left to the simulator's step control.
+     - ``loop`` bench, settling run, points and CPU at each corner in the CI log and the datasheet.
+   * - 27
+     - The model bench would repeat the whole oscillator characterisation, 38 to 41 minutes a corner, and the ``cp_prop`` fault reruns it at every corner.
+     - high
+     - Only the bands it fits, on a coarse grid, slow and fast bands in separate decks, under 8 minutes a corner.
+     - pending: ``model`` bench.
+   * - 28
+     - With the logic releasing ``div_rst`` on a reference edge, the start error shrinks to 0.06 to 0.4 ns, and the lock rows judge a run that never left lock.
+     - high
+     - The bench steps its own reference phase by 2 ns once the logic has closed the loop, and the model gets the same step.
+     - pending: the logic in d_cosim in the ``loop`` bench. Until then the bench releases the divider 2 ns late against the reference.
+   * - 29
+     - ``signoff run`` runs only benches that a row reads, so the block benches run by hand only, and the ``vcm`` case should be 45 uA out of ``vcm``, not 20 uA into it.
+     - medium
+     - A project row in ``signoff/niptac.toml`` for each block figure the plan relies on, judged at every corner, and ``vcm``'s move for +/-45 uA.
+     - pending: block rows for ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``bias`` and ``wcmp``.
+   * - 30
+     - Once the ring is drawn every bench simulates the extracted ``vco``, so a schematic patch to the bank changes nothing and the fault check fails.
+     - high
+     - The second circuit fault is the duty-cycle corrector integrating with the wrong sign in ``outbuf``, caught by ``duty``.
+     - pending: ``[[fault]]`` on ``outbuf`` through ``duty``.

@@ -84,6 +84,9 @@ Correction sign of the in-lock run
 Behavioural ring off frequency at the preset
    The settling run at tt ended 191.8 ps off after 150 cycles, against 40.6 ps at ss. The behavioural ring was a straight line fitted over the whole window, and the tuning curve bends, so at the preset ``vint`` it ran 2.2% slow at tt and 2.4% slow at ff (0.3% at ss) and the integral path had to walk ``vint`` by 29 mV. The fit now meets the measured curve at the preset and takes its local slope there. A 70-cycle settling run at tt with the new fit (the bench's own settling deck, schematic) ended 22 ps off, with at most 40.8 ps over its last 20 cycles.
 
+Settling run at the reference step
+   With the ring and divider behavioural, a step limit of 1/50 of the reference period (400 ps) and a relative tolerance of 3e-3, the settling run at tt slipped cycles, with the phase error swinging over +/-9 ns and the correction sign reading -1. The same deck settled at 3e-3 with a 100 ps limit, and at 1e-3 with 400 ps and 100 ps limits, each within 55 ps of a run at 1e-3 with a 30.8 ps limit over the first 70 cycles. The cause was not isolated further. The settling run now uses a relative tolerance of 1e-3 at the 400 ps limit, which takes half the time points of the 3e-3 run at 100 ps.
+
 Detector woken one edge early
    The first in-lock run drove ``vprop`` to 0.15 V and the phase error to -6 ns. The divider's first count is one reference period plus its latency, so releasing the detector together with the divider put the release 50 ps before a reference edge, and the detector saw a reference edge with no partner. The detector is now enabled 2 ns after the reference edge before the target edge.
 
