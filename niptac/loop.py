@@ -142,8 +142,10 @@ def run_ngspice(path, log):
     if done.returncode or errors:
         raise LoopError(f"ngspice failed on {path.name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)
+    if not points:
+        raise LoopError(f"ngspice gave no time point count for {path.name}")
     return {"cpu_s": (after.children_user + after.children_system) - (before.children_user + before.children_system),
-            "steps": int(points[1]) if points else None}
+            "steps": int(points[1])}
 
 
 def nominal_curves(vdd):
@@ -264,7 +266,7 @@ def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd
     stop = release + cycles * period
 
     # with the ring behavioural nothing switches at the ring frequency, so the step limit follows the reference
-    # a looser tolerance at that step lets the detector's pulses pass unresolved, and the loop slips
+    # at that limit a tolerance of 3e-3 slipped cycles at tt, so the settling run takes 1e-3
     ring = "vco" not in behavioural
     tmax = 1 / (target * STEPS_PER_RING_CYCLE) if ring else period / STEPS_PER_REFERENCE
     reltol = 3e-3 if ring else 1e-3

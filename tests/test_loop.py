@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -48,3 +50,51 @@ def test_behavioural_fit_meets_the_curve_at_the_preset():
     frequency = fit["fzero"] * fit["step"] ** -band + fit["kint"] * (vint - fit["vmid_fit"])
     assert frequency == pytest.approx(650e6, rel=1e-9)
     assert 400e6 < fit["kint"] < 500e6
+
+
+def square(time_axis, period, delay, vdd=1.8, edge=50e-12):
+    phase = np.mod(time_axis - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (rising - falling)
+
+
+def settling_data(path, lag):
+    period = 1 / loop.F_REF
+    time_axis = np.arange(0, 60 * period, 10e-12)
+    columns = {
+        "v(ref)": square(time_axis, period, 5e-9),
+        "v(xcore.fb)": square(time_axis, period, 5e-9 + lag),
+        "v(xcore.vint)": np.full_like(time_axis, 0.9),
+    }
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(time_axis, *columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return time_axis[-1]
+
+
+@pytest.mark.parametrize("lag", [80e-12, -130e-12])
+def test_settling_figures_take_the_lag_of_fb(tmp_path, lag):
+    stop = settling_data(tmp_path / "settle.data", lag)
+    result, _ = loop.figures(tmp_path / "settle.data", 2e-9, stop, 1.8, 40, ring=False)
+    assert result["lock_error_ps"] == pytest.approx(abs(lag) * 1e12, abs=1)
+    assert result["start_error_ps"] == pytest.approx(lag * 1e12, abs=1)
+    assert result["frequency_mhz"] == pytest.approx(650, rel=1e-6)
+    assert "spur_dbc" not in result
+
+
+def test_settling_figures_fail_without_a_ring_clock(tmp_path):
+    stop = settling_data(tmp_path / "settle.data", 80e-12)
+    with pytest.raises(KeyError):
+        loop.figures(tmp_path / "settle.data", 2e-9, stop, 1.8, 40, ring=True)
+
+
+def test_ngspice_log_without_time_points_fails(monkeypatch, tmp_path):
+    def run(command, capture_output, text, cwd):
+        return subprocess.CompletedProcess(command, 0, stdout="Total analysis time (seconds) = 1\n", stderr="")
+
+    monkeypatch.setattr(loop.subprocess, "run", run)
+    deck = tmp_path / "settle.sp"
+    deck.write_text("* empty\n")
+    with pytest.raises(loop.LoopError, match="time point"):
+        loop.run_ngspice(deck, tmp_path / "settle.log")
