@@ -106,7 +106,7 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. The oscillator and loop figures come from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone, and the buffer row from ``make bench-buffer`` with 10 mismatch samples at each corner. All are schematic.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. Every figure below comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit cfb7dfe, which ended SIGNOFF OPEN in 1,745 s on 8 cores. All are schematic.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %)
    :header-rows: 1
@@ -116,19 +116,19 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. T
      - 27 C
      - 125 C
    * - tt, 1.8 V
-     - 252.4, 1151, 84.0, 7.05
-     - 299.1, 1198, 81.0, 6.87
-     - 335.0, 1223, 77.3, 6.68
+     - 252.4, 1152, 84.2, 6.90
+     - 299.0, 1199, 81.0, 6.81
+     - 334.9, 1223, 77.3, 6.72
    * - ss, 1.71 V, passives high
-     - 132.1, 859.1, 84.3, 8.71 (step over 8)
-     - 181.7, 916.6, 79.2, 8.49 (step over 8)
-     - 222.0, 963.9, 73.1, 8.43 (step over 8)
+     - 132.1, 858.1, 84.3, 8.72 (step over 8)
+     - 181.7, 915.0, 79.1, 8.50 (step over 8)
+     - 221.9, 961.4, 73.1, 8.39 (step over 8)
    * - ff, 1.89 V, passives low
-     - 433.1, 1584, 84.2, 6.38
-     - 475.3 (over 470), 1578, 82.3, 6.27
-     - 497.5 (over 470), 1522, 79.6, 6.10
+     - 433.0, 1586, 84.4, 6.35
+     - 475.1 (over 470), 1579, 82.4, 6.22
+     - 497.4 (over 470), 1522, 79.7, 6.07
 
-The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. K_I of the band nearest 650 MHz is +460 MHz/V and K_P is -156 MHz/V at tt and 27 C.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, and counts each level's edges after 8 ns of settling. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. K_I of the band nearest 650 MHz is +462 MHz/V at tt and 27 C (``vco`` bench), and K_P of band 8 is -169 MHz/V (``loop`` bench).
 
 .. list-table:: Loop and buffer
    :header-rows: 1
@@ -140,9 +140,9 @@ The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25%
      - ff
    * - ``lock_typical``, ``lock_corners`` (ps)
      - 100
-     - 191.8 (missed)
-     - 40.6
-     - 28.5
+     - 55.1
+     - 59.0
+     - 51.2
    * - ``ref_spur`` (dBc)
      - -30
      - -51.7
@@ -151,15 +151,15 @@ The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25%
    * - ``power`` (mW)
      - 14
      - 2.78
-     -
-     -
+     - 2.16
+     - 3.52
    * - ``duty`` (%)
      - 47 to 53
      - 49.13 to 50.88
      - 48.97 to 50.64
      - 48.87 to 51.05
 
-The loop figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 13df968. At tt the behavioural ring of the settling run was a straight line fitted over the whole window and ran 2.2% slow at the preset ``vint``, so the phase error was still 191.8 ps after 150 cycles (``doc/lock_transient.png``, made by ``python3 -m niptac.plots`` from that run folder). At ss the same fit was 0.3% off and the run settled to 40.6 ps, but the bench failed its own correction-sign check at ss and at ff. That check is replaced (``doc/failures.rst``), and the new one gives +1 on the saved in-lock data of all three corners. At ff the fit was 2.4% off and the run still settled to 28.5 ps, because the integral path is faster there. The ring is now fitted at the preset, and the whole sign-off has not been run again since that change.
+The lock rows come from the settling run and the spur and power from the in-lock run (see Loop run). The power row is judged at tt alone. The in-lock run counted exactly 13 ring edges a divided period and corrected with the right sign at all three corners. The band and preset ``vint`` were band 8 at 0.923 V (tt), band 2 at 0.687 V (ss) and band 14 at 0.965 V (ff). After the 2 ns start the phase error first fell under 0.2 ns after 6 cycles at tt, 4 at ss and 7 at ff. At tt it then sat near -100 ps for about 100 cycles while ``vint`` walked back the charge of the start, and stayed between -55 and -24 ps over the last 40 cycles (``doc/lock_transient.png``, made by ``python3 -m niptac.plots`` from that run's folder).
 
 ``lock_flag``, ``model_agreement``, the model rows and the logic rows have no figure yet and are listed in ``signoff/pending``.
 
@@ -187,7 +187,7 @@ The phase excursion at a band step needs the loop model with the proportional pa
 Benches
 -------
 
-CPU times were read on this 8-core machine while other simulations shared it, so they are upper bounds of a quiet run. Every run uses one ngspice thread.
+CPU times and time points are those that the benches printed in the sign-off run of commit cfb7dfe, where up to eight runs shared the 8 cores. Every run uses one ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -196,18 +196,22 @@ CPU times were read on this 8-core machine while other simulations shared it, so
      - Run
      - Time points
      - CPU
-   * - ``vco``, 16 bands, 11 control levels, tt and 27 C
-     - ``make bench-vco``
-     - 10,610 (54 a cycle of the fastest ring)
-     - 760 to 820 s
-   * - ``loop``, in-lock run, every block as transistors, 225 ns
-     - hand run of the bench's in-lock deck at tt
-     - 7,468
-     - 239 s
-   * - ``loop``, settling run, 150 cycles
-     - sign-off run of ``.ci/run``, commit 13df968
-     - 146,038 (tt), 116,268 (ss)
-     - 2,714 s (tt), 2,126 s (ss)
+   * - ``vco``, 16 bands in a fast and a slow deck, 3 control levels
+     - each corner and temperature
+     - 6,155 to 7,908 (11,053 at ff and 27 C, where the slow deck ran twice)
+     - 252 to 471 s
+   * - ``loop``, characterisation of 5 bands at 9 control levels
+     - tt, ss, ff
+     - 8,778, 7,822, 10,788
+     - 205, 178, 268 s
+   * - ``loop``, settling run, 300 cycles
+     - tt, ss, ff
+     - 32,307, 30,794, 36,059
+     - 490, 473, 791 s
+   * - ``loop``, in-lock run, every block as transistors, 10 cycles
+     - tt, ss, ff
+     - 7,468, 7,468, 7,764
+     - 224, 200, 378 s
    * - ``buffer``, one mismatch sample
      - ``make bench-buffer``
      -
@@ -217,4 +221,4 @@ CPU times were read on this 8-core machine while other simulations shared it, so
      -
      - about 5 and 2.5 minutes
 
-The in-lock run gives the rate of the whole transistor core: 33 time points a nanosecond at 32 ms each. 300 reference cycles (6 us) would therefore take about 200,000 time points and 1.8 hours a corner, so the whole transistor loop passes 30 minutes and the split run serves in CI. The first settling decks, with the default tolerance and 130 time points a ring cycle, ran at 20 ms a time point. The kit flip-flops of ``pfd`` (208 transistors of about 880 in the core) were the largest single cost, and the events of the behavioural divider set the step count.
+The ``loop`` bench at ff is the longest run of the sign-off, about 24 minutes of CPU, and sets its length. The in-lock run gives the rate of the whole transistor core: 33 time points a nanosecond at about 30 ms each. 300 reference cycles (6 us) would therefore take about 200,000 time points and 1.8 hours a corner, so the whole transistor loop passes 30 minutes and the split run serves in CI. The settling run used to carry a behavioural ring that switched at 650 MHz with a step limit of 1/50 of its period, which cost 116,000 to 146,000 time points and 2,100 to 3,500 s of CPU for 150 cycles in the first clean-clone sign-off run. With the phase-integrating ring and divider and a step limit of 1/50 of the reference period it takes about 110 time points a reference cycle, at 15 to 22 ms each.
