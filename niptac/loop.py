@@ -2,13 +2,12 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from niptac import measure
+from niptac import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -130,22 +129,6 @@ wrdata {data} v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(cl
 .endc
 .end
 """
-
-
-def run_ngspice(path, log):
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
-    after = os.times()
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    errors = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)", line) or "Timestep too small" in line]
-    if done.returncode or errors:
-        raise LoopError(f"ngspice failed on {path.name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
-    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)
-    if not points:
-        raise LoopError(f"ngspice gave no time point count for {path.name}")
-    return {"cpu_s": (after.children_user + after.children_system) - (before.children_user + before.children_system),
-            "steps": int(points[1])}
 
 
 def nominal_curves(vdd):
@@ -273,7 +256,7 @@ def closed_loop(name, header, netlist, folder, behavioural, fit, band, vint, vdd
     data = folder / f"{name}.data"
     path = folder / f"{name}.sp"
     path.write_text(deck(header, cells, band, args.kp, args.ki, vint, 0.5 * vdd, vdd, release, enable, stop, tmax, reltol, data))
-    cost = run_ngspice(path, folder / f"{name}.log")
+    cost = spice.run(path, folder / f"{name}.log")
     result, trace = figures(data, release, stop, vdd, settle_cycles, ring)
     np.savetxt(folder / f"{name}_phase_error.txt", np.column_stack(trace), header="time error")
     (folder / f"{name}.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
@@ -353,6 +336,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LoopError, ValueError) as error:
+    except (LoopError, spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,13 +2,11 @@ import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 
 import numpy as np
 
-from niptac import measure
+from niptac import measure, spice
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BAND_BITS = 15
@@ -122,26 +120,7 @@ def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, b
 
 def run_ngspice(deck, folder):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    before = os.times()
-    started = time.monotonic()
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
-    )
-    (folder / "vco_ngspice.log").write_text(result.stdout + result.stderr)
-    after = os.times()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.I | re.M):
-        raise CharacterisationError(f"ngspice failed, see {folder / 'vco_ngspice.log'}")
-    match = re.search(r"Transient iterations\s*=\s*(\d+)", result.stdout)
-    steps = re.search(r"Transient timepoints\s*=\s*(\d+)", result.stdout)
-    if not steps:
-        raise CharacterisationError(f"no transient timepoints in {folder / 'vco_ngspice.log'}")
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    return {
-        "iterations": int(match.group(1)) if match else None,
-        "steps": int(steps.group(1)),
-        "cpu_s": cpu,
-        "wall_s": time.monotonic() - started,
-    }
+    return spice.run(deck, folder / "vco_ngspice.log")
 
 
 def simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell, hold, bias, extra):
@@ -285,7 +264,7 @@ def main():
         table["temp"] = temp
         result = figures(table)
         values = {name: result[name] for name in BENCH_FIGURES}
-    except (CharacterisationError, OSError, ValueError, KeyError) as error:
+    except (CharacterisationError, spice.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
     (folder / "vco_table.json").write_text(json.dumps(table, indent=1))

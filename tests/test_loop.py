@@ -1,5 +1,3 @@
-import subprocess
-
 import numpy as np
 import pytest
 
@@ -88,13 +86,3 @@ def test_settling_figures_fail_without_a_ring_clock(tmp_path):
     with pytest.raises(KeyError):
         loop.figures(tmp_path / "settle.data", 2e-9, stop, 1.8, 40, ring=True)
 
-
-def test_ngspice_log_without_time_points_fails(monkeypatch, tmp_path):
-    def run(command, capture_output, text, cwd):
-        return subprocess.CompletedProcess(command, 0, stdout="Total analysis time (seconds) = 1\n", stderr="")
-
-    monkeypatch.setattr(loop.subprocess, "run", run)
-    deck = tmp_path / "settle.sp"
-    deck.write_text("* empty\n")
-    with pytest.raises(loop.LoopError, match="time point"):
-        loop.run_ngspice(deck, tmp_path / "settle.log")

@@ -1,5 +1,4 @@
 import math
-import subprocess
 
 import pytest
 
@@ -92,13 +91,3 @@ def test_unknown_corner_takes_the_safest_deck_settings(monkeypatch, tmp_path):
     assert [call["fastest_hz"] for call in calls] == [max(oscillator.DECK_FASTEST_HZ[deck].values()) for deck in DECKS]
     assert [call["dwell"] for call in calls] == [max(oscillator.DECK_DWELL_S[deck].values()) for deck in DECKS]
 
-
-def test_ngspice_log_without_timepoints_fails(monkeypatch, tmp_path):
-    def run(command, cwd, capture_output, text):
-        return subprocess.CompletedProcess(command, 0, stdout="Transient iterations = 10\n", stderr="")
-
-    monkeypatch.setattr(oscillator.subprocess, "run", run)
-    deck = tmp_path / "vco.sp"
-    deck.write_text("* empty\n")
-    with pytest.raises(oscillator.CharacterisationError, match="timepoints"):
-        oscillator.run_ngspice(deck, tmp_path)
