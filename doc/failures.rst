@@ -87,6 +87,9 @@ Behavioural ring off frequency at the preset
 Settling run at the reference step
    With the ring and divider behavioural, a step limit of 1/50 of the reference period (400 ps) and a relative tolerance of 3e-3, the settling run at tt slipped cycles, with the phase error swinging over +/-9 ns and the correction sign reading -1. The same deck settled at 3e-3 with a 100 ps limit, and at 1e-3 with 400 ps and 100 ps limits, each within 55 ps of a run at 1e-3 with a 30.8 ps limit over the first 70 cycles. The cause was not isolated further. The settling run now uses a relative tolerance of 1e-3 at the 400 ps limit, which takes half the time points of the 3e-3 run at 100 ps.
 
+Oscillator bench read low at three levels
+   With ``vint`` stepped by 0.15 vdd from level to level in place of 0.05 vdd, the ``vco`` bench read the middle and top levels 0.4 to 1.4% low (step 7.03% against 6.87% at tt and 27 C). The ring's bias takes 2 to 3 ns to settle after such a step, and the edges were counted from 4 ns. They are now counted from 8 ns, which brings the figures within about 0.1% of the eleven-level bench (single bands held for 60 ns at tt and at ss and -40 C, schematic).
+
 Detector woken one edge early
    The first in-lock run drove ``vprop`` to 0.15 V and the phase error to -6 ns. The divider's first count is one reference period plus its latency, so releasing the detector together with the divider put the release 50 ps before a reference edge, and the detector saw a reference edge with no partner. The detector is now enabled 2 ns after the reference edge before the target edge.
 

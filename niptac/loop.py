@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from niptac import measure, spice
+from niptac import measure, oscillator, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -140,7 +140,6 @@ def nominal_curves(vdd):
 
 def oscillator_curves(header, netlist, vdd, folder, corner):
     """Tuning curves of every band at vprop = vcm, and the proportional gain at vmid."""
-    from niptac import oscillator
     vcm = 0.5 * vdd
     table = oscillator.characterise(header, netlist, vdd, folder, bands=LOOP_BANDS, corner=corner, vcm=vcm,
                                     vprop_offsets=(-0.15, 0.15))
@@ -336,6 +335,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LoopError, spice.SimulationError, ValueError) as error:
+    except (LoopError, oscillator.CharacterisationError, spice.SimulationError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
