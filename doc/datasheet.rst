@@ -106,7 +106,7 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. Every figure below comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit a84abe3, which ended SIGNOFF OPEN in 1,897 s on 8 cores. All are schematic.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml``. Every figure below comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit a38eb9c, which ended SIGNOFF OPEN in 1,655 s on 8 cores. All are schematic.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %)
    :header-rows: 1
@@ -187,7 +187,7 @@ The phase excursion at a band step needs the loop model with the proportional pa
 Benches
 -------
 
-CPU times and time points are those that the benches printed in the sign-off run of commit a84abe3, where up to eight runs shared the 8 cores. Every run uses one ngspice thread.
+CPU times and time points are those that the benches printed in the sign-off run of commit a38eb9c, where up to eight runs shared the 8 cores. Every run uses one ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -199,19 +199,19 @@ CPU times and time points are those that the benches printed in the sign-off run
    * - ``vco``, 16 bands in a fast and a slow deck, 3 control levels
      - each corner and temperature
      - 6,155 to 7,908 (11,053 at ff and 27 C, where the slow deck ran twice)
-     - 232 to 461 s
+     - 243 to 439 s
    * - ``loop``, characterisation of 5 bands at 9 control levels
      - tt, ss, ff
      - 8,778, 7,822, 10,788
-     - 210, 181, 291 s
+     - 196, 168, 258 s
    * - ``loop``, settling run, 300 cycles
      - tt, ss, ff
      - 32,307, 30,794, 36,059
-     - 599, 572, 956 s
+     - 552, 516, 774 s
    * - ``loop``, in-lock run, every block as transistors, 10 cycles
      - tt, ss, ff
      - 7,468, 7,468, 7,764
-     - 282, 262, 366 s
+     - 226, 224, 335 s
    * - ``buffer``, one mismatch sample
      - ``make bench-buffer``
      -
@@ -221,4 +221,4 @@ CPU times and time points are those that the benches printed in the sign-off run
      -
      - about 5 and 2.5 minutes
 
-The ``loop`` bench at ff is the longest run of the sign-off, about 27 minutes of CPU, and sets its length. The in-lock run gives the rate of the whole transistor core: 33 time points a nanosecond at about 38 ms each. 300 reference cycles (6 us) would therefore take about 200,000 time points and 2 hours a corner, so the whole transistor loop passes 30 minutes and the split run serves in CI. The settling run used to carry a behavioural ring that switched at 650 MHz with a step limit of 1/50 of its period, which cost 116,000 to 146,000 time points and 2,100 to 3,500 s of CPU for 150 cycles in the first clean-clone sign-off run. With the phase-integrating ring and divider and a step limit of 1/50 of the reference period it takes about 110 time points a reference cycle, at 19 to 27 ms each.
+The ``loop`` bench at ff is the longest run of the sign-off, about 23 minutes of CPU, and sets its length. The in-lock run gives the rate of the whole transistor core: 33 time points a nanosecond at about 30 ms each. 300 reference cycles (6 us) would therefore take about 200,000 time points and 1.7 hours a corner, so the whole transistor loop passes 30 minutes and the split run serves in CI. The settling run used to carry a behavioural ring that switched at 650 MHz with a step limit of 1/50 of its period, which cost 116,000 to 146,000 time points and 2,100 to 3,500 s of CPU for 150 cycles in the first clean-clone sign-off run. With the phase-integrating ring and divider and a step limit of 1/50 of the reference period it takes about 110 time points a reference cycle, at 17 to 22 ms each.

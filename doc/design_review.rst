@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The transistor loop and the oscillator characterisation would take 80 and 45 minutes a corner.
      - medium
      - 50 steps a cycle, all bands in one deck, step rate measured and the split run planned where needed.
-     - ``loop`` and ``vco`` benches, step counts and CPU times from the sign-off run in the datasheet. The whole transistor loop would take about 2 hours a corner, so the split run serves, and the whole ``.ci/run`` took 1,897 s on 8 cores.
+     - ``loop`` and ``vco`` benches, step counts and CPU times from the sign-off run in the datasheet. The whole transistor loop would take about 1.7 hours a corner, so the split run serves, and the whole ``.ci/run`` took 1,655 s on 8 cores.
    * - 12
      - Ip R_P follows mobility when the currents come from a self-biased reference.
      - medium
@@ -123,7 +123,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
      - high
      - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
-     - Sign-off run of ``.ci/run`` on a clean clone of commit a84abe3: 1,897 s on 8 cores, bench times in the datasheet. In part: the model, logic, layout, flow and faults are not built yet and will add to it.
+     - Sign-off run of ``.ci/run`` on a clean clone of commit a38eb9c: 1,655 s on 8 cores, bench times in the datasheet. In part: the model, logic, layout, flow and faults are not built yet and will add to it.
    * - 21
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium
@@ -153,7 +153,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - A step limit of 1/50 of the 650 MHz period costs at least 97,500 points over 150 cycles, whatever the oscillator is.
      - high
      - Step limit at 50 a reference cycle in the settling run, edges left to the simulator's step control.
-     - ``loop`` bench, settling run of 300 cycles: 30,794 to 36,059 time points and 572 to 956 s of CPU a corner in the sign-off run of commit a84abe3 (datasheet, Benches).
+     - ``loop`` bench, settling run of 300 cycles: 30,794 to 36,059 time points and 516 to 774 s of CPU a corner in the sign-off run of commit a38eb9c (datasheet, Benches).
    * - 27
      - The model bench would repeat the whole oscillator characterisation, 38 to 41 minutes a corner, and the ``cp_prop`` fault reruns it at every corner.
      - high

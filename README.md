@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the schematic; there is no model figure and no drawn layout yet. The `loop`, `vco` and `buffer` figures come from the sign-off run of `.ci/run` on a clean clone of commit a84abe3, and the block figures from `make bench-NAME` (`signoff sim` at tt).
+Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the schematic; there is no model figure and no drawn layout yet. The `loop`, `vco` and `buffer` figures come from the sign-off run of `.ci/run` on a clean clone of commit a38eb9c, and the block figures from `make bench-NAME` (`signoff sim` at tt).
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every 
 | Integral pump current and mismatch at `ki` = 3 | 51.4 uA, 0.65% | mismatch under 5% | schematic | `make bench-cp_int` |
 | Divider, N = 10 to 13 at 300 MHz and 1.4 GHz | exact | | schematic | `make bench-div` |
 
-The settling run has every block as transistors except the ring, the divider and the output buffer, which are behavioural and fitted to the transistor ring at the corner. The in-lock run has every block as transistors. That `.ci/run` took 1,897 s on 8 cores. The loop model is not built yet, so bandwidth, peaking, jitter, the temperature ramp and relock have no figures, and the logic is not built, so there is no lock flag. At ss and ff the oscillator misses two rows: its lowest band stays above 470 MHz at ff (475.1 MHz at 27 C, 497.4 MHz at 125 C), and its band step reaches 8.72% at ss and -40 C. The datasheet gives every corner.
+The settling run has every block as transistors except the ring, the divider and the output buffer, which are behavioural and fitted to the transistor ring at the corner. The in-lock run has every block as transistors. That `.ci/run` took 1,655 s on 8 cores. The loop model is not built yet, so bandwidth, peaking, jitter, the temperature ramp and relock have no figures, and the logic is not built, so there is no lock flag. At ss and ff the oscillator misses two rows: its lowest band stays above 470 MHz at ff (475.1 MHz at 27 C, 497.4 MHz at 125 C), and its band step reaches 8.72% at ss and -40 C. The datasheet gives every corner.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
