@@ -25,18 +25,18 @@ BENCH_FIGURES = ("fmin_mhz", "fmax_mhz", "overlap_pct", "step_pct", "kint_mhz_pe
 DECKS = {"fast": range(0, 8), "slow": range(8, 16)}
 
 # fastest ring of each deck (band 0 or band 8 at vhi) over temperature with some margin
-DECK_FASTEST_HZ = {"fast": {"tt": 1.3e9, "ss": 1.02e9, "ff": 1.65e9},
-                   "slow": {"tt": 0.8e9, "ss": 0.57e9, "ff": 1.05e9}}
+DECK_FASTEST_HZ = {"fast": {"tt": 1.17e9, "ss": 0.95e9, "ff": 1.52e9},
+                   "slow": {"tt": 0.74e9, "ss": 0.56e9, "ff": 1.08e9}}
 
 # a vint step of 0.15 vdd leaves the ring's bias settling with a time constant of 2 to 3 ns, so each
 # level waits 8 ns before its edges count; settle and hold together give the ring's start the same 12 ns
 BENCH_SETTLE_S = 4e-9
 BENCH_HOLD_S = 8e-9
 
-# the slowest band of each deck at ss and -40 C (band 7 near 240 MHz, band 15 near 132 MHz) needs
+# the slowest band of each deck at ss and -40 C (band 7 near 225 MHz, band 15 near 126 MHz) needs
 # a longer dwell to give two whole periods
-DECK_DWELL_S = {"fast": {"tt": 18e-9, "ss": 22e-9, "ff": 18e-9},
-                "slow": {"tt": 18e-9, "ss": 34e-9, "ff": 18e-9}}
+DECK_DWELL_S = {"fast": {"tt": 18e-9, "ss": 24e-9, "ff": 18e-9},
+                "slow": {"tt": 20e-9, "ss": 38e-9, "ff": 18e-9}}
 
 
 class CharacterisationError(RuntimeError):

@@ -48,7 +48,7 @@ def test_decks_cover_every_band_once():
     assert set(oscillator.DECK_FASTEST_HZ) == set(oscillator.DECKS) == set(oscillator.DECK_DWELL_S)
 
 
-@pytest.mark.parametrize("deck, slowest_hz", [("fast", 241e6), ("slow", 132.1e6)])
+@pytest.mark.parametrize("deck, slowest_hz", [("fast", 225.4e6), ("slow", 125.9e6)])
 def test_dwell_at_ss_gives_two_whole_periods(deck, slowest_hz):
     # any phase of the ring gives floor(window / period) rising edges
     window = oscillator.DECK_DWELL_S[deck]["ss"] - oscillator.BENCH_HOLD_S - oscillator.WINDOW_END_S

@@ -19,12 +19,12 @@ C {lab_pin.sym} -1220 -200 0 0 {name=l2 lab=ib_vco}
 C {lab_pin.sym} -1180 -170 0 1 {name=l3 lab=ib_vco}
 C {lab_pin.sym} -1180 -200 0 1 {name=l4 lab=vdd}
 T {long l for mirror matching} -1240 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -200 0 0 {name=MPB L=1 W=5.2 nf=1 mult=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0.0558 nrs=0.0558 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -200 0 0 {name=MPB L=1 W=5.85 nf=1 mult=4 ad=1.696 as=1.696 pd=12.28 ps=12.28 nrd=0.0496 nrs=0.0496 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -230 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -1020 -200 0 0 {name=l6 lab=ib_vco}
 C {lab_pin.sym} -980 -170 0 1 {name=l7 lab=nb}
 C {lab_pin.sym} -980 -200 0 1 {name=l8 lab=vdd}
-T {2.6x, 26 uA floor} -1040 -130 0 0 0.2 0.2 {}
+T {2.9x, 29 uA floor keeps the ring running at vlo} -1040 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 0 0 0 {name=MNB L=1 W=6 nf=1 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -30 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} -1020 0 0 0 {name=l10 lab=nb}
@@ -43,11 +43,11 @@ C {lab_pin.sym} -820 -200 0 0 {name=l18 lab=vint}
 C {lab_pin.sym} -780 -170 0 1 {name=l19 lab=gs}
 C {lab_pin.sym} -780 -200 0 1 {name=l20 lab=vss}
 T {lvt and wide, so vgs moves little over the window} -840 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 0 0 0 {name=RGM W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -600 0 0 0 {name=RGM W=0.69 L=38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 -30 0 0 {name=l21 lab=gs}
 C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -620 0 0 0 {name=l23 lab=vss}
-T {sets k_i, same poly as the bias} -640 60 0 0 0.2 0.2 {}
+T {sets k_i, same poly as the bias, long to hold k_i near 470 MHz/V} -640 60 0 0 0.2 0.2 {}
 T {starving bias} -440 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MPD L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l24 lab=vdd}
@@ -78,18 +78,18 @@ C {lab_pin.sym} 180 -400 0 0 {name=l41 lab=vbp}
 C {lab_pin.sym} 220 -370 0 1 {name=l42 lab=sp[4:0]}
 C {lab_pin.sym} 220 -400 0 1 {name=l43 lab=vdd}
 T {2x min l for flicker} 240 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=MIP[4:0] L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=MIP[4:0] L=0.15 W=11.2 nf=1 mult=1 ad=3.248 as=3.248 pd=22.98 ps=22.98 nrd=0.0259 nrs=0.0259 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l44 lab=sp[4:0]}
 C {lab_pin.sym} 180 -250 0 0 {name=l45 lab=n[4:0]}
 C {lab_pin.sym} 220 -220 0 1 {name=l46 lab=n[0],n[4:1]}
 C {lab_pin.sym} 220 -250 0 1 {name=l47 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MIN[4:0] L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MIN[4:0] L=0.15 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0.0518 nrs=0.0518 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l48 lab=n[0],n[4:1]}
 C {lab_pin.sym} 180 -100 0 0 {name=l49 lab=n[4:0]}
 C {lab_pin.sym} 220 -70 0 1 {name=l50 lab=se[4:0]}
 C {lab_pin.sym} 220 -100 0 1 {name=l51 lab=vss}
-T {min l, the starving devices set the delay} 240 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=MEN[4:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.4x, their own load is most of the fixed node cap} 240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=MEN[4:0] L=0.15 W=8.4 nf=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 nrd=0.0345 nrs=0.0345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 20 0 1 {name=l52 lab=se[4:0]}
 C {lab_pin.sym} 180 50 0 0 {name=l53 lab=vdd,vdd,vdd,vdd,ring_en}
 C {lab_pin.sym} 220 80 0 1 {name=l54 lab=sn[4:0]}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1300 -220 0 0 {name=l89 lab=vss}
 C {capa.sym} 1400 -250 0 0 {name=cw5 m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 1400 -280 0 0 {name=l90 lab=out}
 C {lab_pin.sym} 1400 -220 0 0 {name=l91 lab=vss}
-T {band bank, unit k is 1.065^k of unit 0, one per ring node} 160 380 0 0 0.3 0.3 {}
+T {band bank, one per ring node, units grown for 7.0 to 7.5% steps at ss} 160 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=CB0[4:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 450 0 0 {name=l92 lab=n[4:0]}
 C {lab_pin.sym} 200 510 0 0 {name=l93 lab=b0[4:0]}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l94 lab=b0[4:0]}
 C {lab_pin.sym} 180 600 0 0 {name=l95 lab=band_th[0]}
 C {lab_pin.sym} 220 630 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l97 lab=vss}
-T {min mim} 160 660 0 0 0.2 0.2 {}
+T {min mim, sets the fixed load} 160 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 480 0 0 {name=CB1[4:0] model=cap_mim_m3_1 W=1.04 L=1.04 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 450 0 0 {name=l98 lab=n[4:0]}
 C {lab_pin.sym} 350 510 0 0 {name=l99 lab=b1[4:0]}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 370 570 0 1 {name=l100 lab=b1[4:0]}
 C {lab_pin.sym} 330 600 0 0 {name=l101 lab=band_th[1]}
 C {lab_pin.sym} 370 630 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 370 600 0 1 {name=l103 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 480 0 0 {name=CB2[4:0] model=cap_mim_m3_1 W=1.07 L=1.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 480 0 0 {name=CB2[4:0] model=cap_mim_m3_1 W=1.09 L=1.09 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 450 0 0 {name=l104 lab=n[4:0]}
 C {lab_pin.sym} 500 510 0 0 {name=l105 lab=b2[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MB2[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l106 lab=b2[4:0]}
 C {lab_pin.sym} 480 600 0 0 {name=l107 lab=band_th[2]}
 C {lab_pin.sym} 520 630 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l109 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 480 0 0 {name=CB3[4:0] model=cap_mim_m3_1 W=1.11 L=1.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 480 0 0 {name=CB3[4:0] model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 650 450 0 0 {name=l110 lab=n[4:0]}
 C {lab_pin.sym} 650 510 0 0 {name=l111 lab=b3[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 650 600 0 0 {name=MB3[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 670 570 0 1 {name=l112 lab=b3[4:0]}
 C {lab_pin.sym} 630 600 0 0 {name=l113 lab=band_th[3]}
 C {lab_pin.sym} 670 630 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 670 600 0 1 {name=l115 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 480 0 0 {name=CB4[4:0] model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 480 0 0 {name=CB4[4:0] model=cap_mim_m3_1 W=1.18 L=1.18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 450 0 0 {name=l116 lab=n[4:0]}
 C {lab_pin.sym} 800 510 0 0 {name=l117 lab=b4[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MB4[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 820 570 0 1 {name=l118 lab=b4[4:0]}
 C {lab_pin.sym} 780 600 0 0 {name=l119 lab=band_th[4]}
 C {lab_pin.sym} 820 630 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l121 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 480 0 0 {name=CB5[4:0] model=cap_mim_m3_1 W=1.19 L=1.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 480 0 0 {name=CB5[4:0] model=cap_mim_m3_1 W=1.23 L=1.23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 450 0 0 {name=l122 lab=n[4:0]}
 C {lab_pin.sym} 950 510 0 0 {name=l123 lab=b5[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 950 600 0 0 {name=MB5[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 970 570 0 1 {name=l124 lab=b5[4:0]}
 C {lab_pin.sym} 930 600 0 0 {name=l125 lab=band_th[5]}
 C {lab_pin.sym} 970 630 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 970 600 0 1 {name=l127 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CB6[4:0] model=cap_mim_m3_1 W=1.24 L=1.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CB6[4:0] model=cap_mim_m3_1 W=1.28 L=1.28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 450 0 0 {name=l128 lab=n[4:0]}
 C {lab_pin.sym} 1100 510 0 0 {name=l129 lab=b6[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=MB6[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1120 570 0 1 {name=l130 lab=b6[4:0]}
 C {lab_pin.sym} 1080 600 0 0 {name=l131 lab=band_th[6]}
 C {lab_pin.sym} 1120 630 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 1120 600 0 1 {name=l133 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 480 0 0 {name=CB7[4:0] model=cap_mim_m3_1 W=1.28 L=1.28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 480 0 0 {name=CB7[4:0] model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 450 0 0 {name=l134 lab=n[4:0]}
 C {lab_pin.sym} 1250 510 0 0 {name=l135 lab=b7[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 600 0 0 {name=MB7[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1270 570 0 1 {name=l136 lab=b7[4:0]}
 C {lab_pin.sym} 1230 600 0 0 {name=l137 lab=band_th[7]}
 C {lab_pin.sym} 1270 630 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 1270 600 0 1 {name=l139 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=CB8[4:0] model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=CB8[4:0] model=cap_mim_m3_1 W=1.38 L=1.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 0 {name=l140 lab=n[4:0]}
 C {lab_pin.sym} 200 810 0 0 {name=l141 lab=b8[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MB8[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 220 870 0 1 {name=l142 lab=b8[4:0]}
 C {lab_pin.sym} 180 900 0 0 {name=l143 lab=band_th[8]}
 C {lab_pin.sym} 220 930 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 220 900 0 1 {name=l145 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 780 0 0 {name=CB9[4:0] model=cap_mim_m3_1 W=1.37 L=1.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 780 0 0 {name=CB9[4:0] model=cap_mim_m3_1 W=1.43 L=1.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 750 0 0 {name=l146 lab=n[4:0]}
 C {lab_pin.sym} 350 810 0 0 {name=l147 lab=b9[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 350 900 0 0 {name=MB9[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 370 870 0 1 {name=l148 lab=b9[4:0]}
 C {lab_pin.sym} 330 900 0 0 {name=l149 lab=band_th[9]}
 C {lab_pin.sym} 370 930 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 370 900 0 1 {name=l151 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 780 0 0 {name=CB10[4:0] model=cap_mim_m3_1 W=1.42 L=1.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 780 0 0 {name=CB10[4:0] model=cap_mim_m3_1 W=1.49 L=1.49 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 750 0 0 {name=l152 lab=n[4:0]}
 C {lab_pin.sym} 500 810 0 0 {name=l153 lab=b10[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MB10[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 520 870 0 1 {name=l154 lab=b10[4:0]}
 C {lab_pin.sym} 480 900 0 0 {name=l155 lab=band_th[10]}
 C {lab_pin.sym} 520 930 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 520 900 0 1 {name=l157 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 780 0 0 {name=CB11[4:0] model=cap_mim_m3_1 W=1.47 L=1.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 780 0 0 {name=CB11[4:0] model=cap_mim_m3_1 W=1.54 L=1.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 650 750 0 0 {name=l158 lab=n[4:0]}
 C {lab_pin.sym} 650 810 0 0 {name=l159 lab=b11[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 650 900 0 0 {name=MB11[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 670 870 0 1 {name=l160 lab=b11[4:0]}
 C {lab_pin.sym} 630 900 0 0 {name=l161 lab=band_th[11]}
 C {lab_pin.sym} 670 930 0 1 {name=l162 lab=vss}
 C {lab_pin.sym} 670 900 0 1 {name=l163 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 780 0 0 {name=CB12[4:0] model=cap_mim_m3_1 W=1.52 L=1.52 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 780 0 0 {name=CB12[4:0] model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l164 lab=n[4:0]}
 C {lab_pin.sym} 800 810 0 0 {name=l165 lab=b12[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MB12[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 820 870 0 1 {name=l166 lab=b12[4:0]}
 C {lab_pin.sym} 780 900 0 0 {name=l167 lab=band_th[12]}
 C {lab_pin.sym} 820 930 0 1 {name=l168 lab=vss}
 C {lab_pin.sym} 820 900 0 1 {name=l169 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 780 0 0 {name=CB13[4:0] model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 780 0 0 {name=CB13[4:0] model=cap_mim_m3_1 W=1.66 L=1.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 750 0 0 {name=l170 lab=n[4:0]}
 C {lab_pin.sym} 950 810 0 0 {name=l171 lab=b13[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 950 900 0 0 {name=MB13[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 970 870 0 1 {name=l172 lab=b13[4:0]}
 C {lab_pin.sym} 930 900 0 0 {name=l173 lab=band_th[13]}
 C {lab_pin.sym} 970 930 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 970 900 0 1 {name=l175 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 780 0 0 {name=CB14[4:0] model=cap_mim_m3_1 W=1.63 L=1.63 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 780 0 0 {name=CB14[4:0] model=cap_mim_m3_1 W=1.72 L=1.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 750 0 0 {name=l176 lab=n[4:0]}
 C {lab_pin.sym} 1100 810 0 0 {name=l177 lab=b14[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=MB14[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
