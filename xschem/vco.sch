@@ -47,7 +47,7 @@ C {sky130_fd_pr/res_high_po.sym} -600 0 0 0 {name=RGM W=0.69 L=38 model=res_high
 C {lab_pin.sym} -600 -30 0 0 {name=l21 lab=gs}
 C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -620 0 0 0 {name=l23 lab=vss}
-T {sets k_i, same poly as the bias, long to hold k_i near 470 MHz/V} -640 60 0 0 0.2 0.2 {}
+T {length sets k_i, same poly as the bias} -640 60 0 0 0.2 0.2 {}
 T {starving bias} -440 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MPD L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l24 lab=vdd}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l48 lab=n[0],n[4:1]}
 C {lab_pin.sym} 180 -100 0 0 {name=l49 lab=n[4:0]}
 C {lab_pin.sym} 220 -70 0 1 {name=l50 lab=se[4:0]}
 C {lab_pin.sym} 220 -100 0 1 {name=l51 lab=vss}
-T {1.4x, their own load is most of the fixed node cap} 240 -160 0 0 0.2 0.2 {}
+T {min l for speed, widths set the fixed node load} 240 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=MEN[4:0] L=0.15 W=8.4 nf=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 nrd=0.0345 nrs=0.0345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 20 0 1 {name=l52 lab=se[4:0]}
 C {lab_pin.sym} 180 50 0 0 {name=l53 lab=vdd,vdd,vdd,vdd,ring_en}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l94 lab=b0[4:0]}
 C {lab_pin.sym} 180 600 0 0 {name=l95 lab=band_th[0]}
 C {lab_pin.sym} 220 630 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l97 lab=vss}
-T {min mim, sets the fixed load} 160 660 0 0 0.2 0.2 {}
+T {min mim, its step at ss sets the fixed load} 160 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 480 0 0 {name=CB1[4:0] model=cap_mim_m3_1 W=1.04 L=1.04 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 450 0 0 {name=l98 lab=n[4:0]}
 C {lab_pin.sym} 350 510 0 0 {name=l99 lab=b1[4:0]}
