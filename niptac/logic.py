@@ -1,0 +1,158 @@
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH_DIR = ROOT / "tests" / "logic"
+
+CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
+         "nofit", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
+         "standby_timing", "wake_hot", "wake_high_vint", "manual_frequency_error", "late_window", "drift_ramp")
+SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops"), "relock": ("relock_us",)}
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        raise LogicError(f"missing tool: {tool}")
+
+
+def reset_test(folder):
+    """plain Icarus testbench: every output known through and after reset"""
+    need("iverilog")
+    need("vvp")
+    image = folder / "reset_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "reset_tb.sv"), *map(str, RTL)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise LogicError(f"reset test does not build:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
+    figures = dict(re.findall(r"^(checked|unknown|wrong) = (\d+)$", run.stdout, re.M))
+    if run.returncode != 0 or set(figures) != {"checked", "unknown", "wrong"} or int(figures["checked"]) == 0:
+        raise LogicError(f"reset test did not finish:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return int(figures["unknown"]) + int(figures["wrong"]), int(figures["checked"])
+
+
+def cocotb_run(folder, testcases, extra_env):
+    """build the RTL with its wrapper once, run the named cocotb tests, and return their records"""
+    need("iverilog")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise LogicError(f"cocotb is not installed ({error})") from None
+    results = folder / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[*RTL, BENCH_DIR / "niptac_tb.sv"], hdl_toplevel="niptac_tb", build_dir=folder / "sim",
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    environment = {"NIPTAC_LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
+        [str(ROOT), str(BENCH_DIR), os.environ.get("PYTHONPATH", "")]), **extra_env}
+    sys.path[:0] = [str(ROOT), str(BENCH_DIR)]
+    runner.test(test_module="test_logic", hdl_toplevel="niptac_tb", testcase=list(testcases),
+                build_dir=folder / "sim", test_dir=folder, extra_env=environment, log_file=folder / "sim.log")
+    records = {}
+    if results.exists():
+        for line in results.read_text().splitlines():
+            record = json.loads(line)
+            records[record["case"]] = record
+    return records
+
+
+def logic_bench(folder, chosen=CASES):
+    started = time.time()
+    failures, cases, cycles = 0, 0, 0
+
+    missed, checked = reset_test(folder)
+    print(f"reset test: {checked} checks, {missed} failed")
+    failures += missed
+    cases += 1
+
+    records = cocotb_run(folder, chosen, {})
+    for name in chosen:
+        cases += 1
+        record = records.get(name)
+        if record is None:
+            print(f"{name}: no result (the case crashed or did not run)")
+            failures += 1
+            continue
+        failed = len(record["failures"])
+        failures += failed
+        cycles += record["cycles"]
+        verdict = "pass" if not failed else "FAIL"
+        print(f"{name}: {verdict}, {record['checks']} checks, {failed} failed, {record['cycles']} cycles, "
+              f"{record['cpu_s']} s  {record['note']}")
+        for message in record["failures"]:
+            print(f"  miss: {message}")
+        if record["figures"]:
+            print(f"  {json.dumps(record['figures'])}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"steps = {cycles}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+def scenario(folder, fit, kind):
+    if not Path(fit).is_file():
+        raise LogicError(f"no fit file {fit}")
+    records = cocotb_run(folder, [f"scenario_{kind}"], {"NIPTAC_FIT": str(Path(fit).resolve()),
+                                                         "NIPTAC_SCENARIO": kind})
+    record = records.get(f"scenario_{kind}")
+    if record is None:
+        raise LogicError(f"scenario {kind} gave no result")
+    status = 0
+    for message in record["failures"]:
+        print(f"miss: {message}")
+        status = 1
+    for name in SCENARIO_FIGURES[kind]:
+        if name not in record["figures"]:
+            print(f"no figure {name}")
+            status = 1
+            continue
+        print(f"{name} = {record['figures'][name]:.4g}")
+    print(f"steps = {record['cycles']}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m niptac.logic")
+    parser.add_argument("--fit", help="fit file of the scenario")
+    parser.add_argument("--scenario", choices=sorted(SCENARIO_FIGURES))
+    parser.add_argument("--out", help="run folder")
+    parser.add_argument("--case", action="append", choices=CASES, help="run only these cases of the logic bench")
+    args = parser.parse_args(argv)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        if args.scenario:
+            if not args.fit:
+                raise LogicError("a scenario needs --fit")
+            return scenario(folder, args.fit, args.scenario)
+        return logic_bench(folder, tuple(args.case or CASES))
+    except (LogicError, subprocess.SubprocessError, OSError) as error:
+        print(f"error: {error}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

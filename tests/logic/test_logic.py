@@ -1,0 +1,774 @@
+import copy
+import json
+import math
+import os
+import time
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge
+
+from niptac import trim
+from niptac.model import Fit, Loop
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+PERIOD_NS = 20
+CYCLE_S = PERIOD_NS * 1e-9
+
+CTRL, RATIO, BAND, TRIM, STATUS = range(5)
+ENABLE, STANDBY, TRACK, MANUAL = 1, 2, 4, 8
+LOCK, LOL, NOFIT, NOSTART, ERR = 1, 2, 4, 8, 16
+OFF, START, SEARCH, TRIMMING, CLOSED, SLEEP, ALIGN, HALT = range(8)
+
+# fields of the packed output vector, from bit 0
+FIELDS = (("lol", 1), ("lock", 1), ("pcal", 2), ("pre", 2), ("div_rst", 1), ("pfd_en", 1), ("pump_en", 1),
+          ("ring_en", 1), ("bias_en", 1), ("ki", 3), ("kp", 3), ("ratio", 3), ("band_th", 15), ("rdata", 8))
+CONTROLS = ("pcal", "pre", "div_rst", "pfd_en", "pump_en", "ring_en", "bias_en", "ki", "kp", "ratio")
+CONTROL_BITS = 35
+
+
+def decode(value):
+    fields = {}
+    for name, width in FIELDS:
+        fields[name] = value & ((1 << width) - 1)
+        value >>= width
+    return fields
+
+
+def thermometer_band(code):
+    band = bin(code).count("1")
+    return band if code == (1 << band) - 1 else None
+
+
+def scaled(fit, frequency=1.0, k_prop=1.0, k_int=1.0, temp_slope=1.0, name=None):
+    """A stimulus fit derived from another: frequencies, K_P, K_I about vmid, and the drift with temperature scaled."""
+    other = copy.deepcopy(fit)
+    middle = other.temps.index(27.0) if 27.0 in other.temps else len(other.temps) // 2
+    for band in range(16):
+        reference = fit.curve(band, other.temps[middle])
+        centre = fit.frequency(band, fit.vmid, other.temps[middle])
+        curves = []
+        for index, temp in enumerate(other.temps):
+            curve = fit.freq_hz[band][index]
+            drift = [value / base for value, base in zip(curve, reference)]
+            drift = [1.0 + (ratio - 1.0) * temp_slope for ratio in drift]
+            curves.append([frequency * (centre + k_int * (base - centre)) * scale for base, scale in zip(reference, drift)])
+        other.freq_hz[band] = curves
+        other.k_prop[band] = [value * k_prop * frequency for value in fit.k_prop[band]]
+    other.corner = name or fit.corner
+    return other
+
+
+def corner_fit(corner):
+    """The committed fit of a corner, or the nominal fit scaled to stand for it."""
+    path = CASES / f"fit_{corner}.json"
+    if path.exists():
+        return Fit.load(path), f"fit from {path.name}"
+    scale = {"tt": 1.0, "ss": 0.85, "ff": 1.15}[corner]
+    return scaled(Fit.nominal(), frequency=scale, name=corner), f"nominal fit scaled by {scale}"
+
+
+CORNER_TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+
+
+class Bench:
+    def __init__(self, dut, name, fit, temp=27.0, note=""):
+        self.dut = dut
+        self.name = name
+        self.fit = fit
+        self.temp = temp
+        self.note = note
+        self.loop = Loop(fit, ratio=13, temp=temp, band=8, seed=1)
+        self.cycles = 0
+        self.checks = 0
+        self.failures = []
+        self.figures = {}
+        self.started = time.process_time()
+        self.previous = None
+        self.writes = []
+        self.address = STATUS
+        self.read_address = None
+        self.writing = False
+        self.levels = 0
+        self.rdata = 0
+        self.out = decode(0)
+        self.status = 0
+        self.band = 8
+        self.last = None
+        self.temp_pending = True
+
+        # watched through the whole case
+        self.lock_open = 0
+        self.band_steps = []
+        self.lock_falls = []
+        self.slips = 0
+        self.largest_error = 0.0
+        self.watch_error = False
+
+    # stimulus
+
+    async def reset(self):
+        dut = self.dut
+        cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
+        dut.rst_n.value = 0
+        dut.write.value = 0
+        dut.addr.value = STATUS
+        dut.wdata.value = 0
+        dut.levels.value = 0
+        for _ in range(3):
+            await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    def set_temp(self, temp):
+        self.temp = temp
+        self.temp_pending = True
+
+    async def cycle(self):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        value = dut.outputs.value.to_unsigned()
+        out = decode(value)
+        self.out = out
+        self.rdata = out["rdata"]
+        if self.address == STATUS:
+            self.status = out["rdata"]
+
+        # register port, left on the status address when idle
+        if self.writes:
+            address, data = self.writes.pop(0)
+            dut.addr.value = address
+            dut.wdata.value = data
+            dut.write.value = 1
+            self.address = address
+            self.writing = True
+        elif self.read_address is not None:
+            dut.addr.value = self.read_address
+            dut.write.value = 0
+            self.address = self.read_address
+            self.read_address = None
+            self.writing = False
+        elif self.address != STATUS or self.writing:
+            dut.addr.value = STATUS
+            dut.write.value = 0
+            self.address = STATUS
+            self.writing = False
+
+        # the model follows the outputs of this edge
+        controls = value & ((1 << CONTROL_BITS) - 1)
+        changes = {}
+        if controls != self.previous:
+            band = thermometer_band(out["band_th"])
+            if band is None:
+                self.fail(f"band_th {out['band_th']:015b} is not a thermometer code")
+                band = self.band
+            if band != self.band and self.previous is not None:
+                if out["pump_en"] and out["pfd_en"]:
+                    self.band_steps.append((self.cycles, band - self.band))
+            self.band = band
+            changes = {name: out[name] for name in CONTROLS}
+            changes["band"] = band
+            self.previous = controls
+        if self.temp_pending:
+            changes["temp"] = self.temp
+            self.temp_pending = False
+        if changes:
+            self.loop.set(**changes)
+        result = self.loop.cycle()
+        self.levels = (result.late << 4) | (result.wide << 3) | (result.vint_hi << 2) | (result.vint_lo << 1) | result.fbq
+        dut.levels.value = self.levels
+        self.last = result
+        self.cycles += 1
+
+        # invariants of every case
+        lock = out["lock"]
+        if lock and not (out["pump_en"] and out["pfd_en"]):
+            self.lock_open += 1
+        if self.was_lock and not lock:
+            self.lock_falls.append(self.cycles)
+        self.was_lock = lock
+        if self.watch_error:
+            if result.slip:
+                self.slips += 1
+            if result.error_s is not None:
+                self.largest_error = max(self.largest_error, abs(result.error_s))
+        return result
+
+    was_lock = 0
+
+    async def read(self, address):
+        while self.writes or self.address != STATUS:
+            await self.cycle()
+        self.read_address = address
+        await self.cycle()
+        await self.cycle()
+        return self.rdata
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await self.cycle()
+
+    async def run_until(self, condition, limit):
+        """cycles until the condition holds, or None after the limit"""
+        for count in range(limit):
+            await self.cycle()
+            if condition(self):
+                return count + 1
+        return None
+
+    # views
+
+    @property
+    def state(self):
+        return self.status >> 5
+
+    def flag(self, bit):
+        return bool(self.status & bit)
+
+    def internal(self, name):
+        return self.dut.dut.seq._id(name, extended=False).value.to_unsigned()
+
+    # checks
+
+    def check(self, condition, message):
+        self.checks += 1
+        if not condition:
+            self.fail(message)
+        return condition
+
+    def fail(self, message):
+        self.failures.append(message)
+        self.dut._log.error("%s: %s", self.name, message)
+
+    def finish(self):
+        self.check(self.lock_open == 0, f"lock set in {self.lock_open} cycles with the pumps or detector off")
+        record = dict(case=self.name, checks=self.checks, failures=self.failures, cycles=self.cycles,
+                      cpu_s=round(time.process_time() - self.started, 2), note=self.note, figures=self.figures)
+        path = os.environ.get("NIPTAC_LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps(record) + "\n")
+        self.dut._log.info("%s: %d checks, %d failed, %d cycles, %s", self.name, self.checks, len(self.failures),
+                           self.cycles, self.figures)
+        assert not self.failures, f"{self.name}: " + "; ".join(self.failures)
+
+
+# expectations from the fit
+
+def search_counts(fit, ratio, temp):
+    return [trim.window_count(fit.frequency(band, fit.vmid, temp), ratio, trim.SEARCH_WINDOW) for band in range(16)]
+
+
+def nearest_bands(fit, ratio, temp):
+    """bands whose count at vmid is within one count of the best"""
+    counts = search_counts(fit, ratio, temp)
+    best = min(abs(count - trim.TARGET_COUNT) for count in counts)
+    return [band for band, count in enumerate(counts) if abs(count - trim.TARGET_COUNT) <= best + 1]
+
+
+async def calibrate(bench, ratio, control=ENABLE | TRACK, limit=20000):
+    """start from reset and run to the end of calibration; returns the cycles taken"""
+    if ratio != 13:
+        bench.write(RATIO, ratio)
+    bench.write(CTRL, control)
+    taken = await bench.run_until(lambda b: b.state == CLOSED, limit)
+    bench.check(taken is not None, f"calibration did not end within {limit} cycles (state {bench.state})")
+    return taken
+
+
+def check_trims(bench, ratio, temp, band):
+    kp_count = bench.internal("kp_count")
+    ki_count = bench.internal("ki_count")
+    kp, ki = bench.out["kp"], bench.out["ki"]
+    expected = trim.counts(bench.fit, ratio, band, temp)
+    bench.figures.update(kp_count=kp_count, ki_count=ki_count, kp=kp, ki=ki,
+                         predicted_kp_count=expected["kp_count"], predicted_ki_count=expected["ki_count"])
+    bench.check(abs(kp_count - expected["kp_count"]) <= 1,
+                f"kp_count {kp_count} against {expected['kp_count']} from the fit")
+    bench.check(abs(ki_count - expected["ki_count"]) <= 1,
+                f"ki_count {ki_count} against {expected['ki_count']} from the fit")
+    bench.check((kp, ki) == trim.codes(kp_count, ki_count, ratio),
+                f"codes {(kp, ki)} against trim.codes {trim.codes(kp_count, ki_count, ratio)}")
+    return kp, ki
+
+
+async def cold_start(dut, corner, ratio):
+    fit, note = corner_fit(corner)
+    temp = CORNER_TEMP[corner]
+    bench = Bench(dut, f"cold_{corner}_n{ratio}", fit, temp=temp, note=note)
+    await bench.reset()
+    taken = await calibrate(bench, ratio)
+    bench.figures["calibration_cycles"] = taken
+    band = bench.band
+    allowed = nearest_bands(fit, ratio, temp)
+    bench.check(band in allowed, f"band {band}, nearest bands {allowed}")
+    bench.check(bench.out["ratio"] == ratio - 8, f"ratio output {bench.out['ratio']}")
+    check_trims(bench, ratio, temp, band)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock within 3000 cycles of calibration")
+    bench.figures["lock_cycles"] = locked
+    bench.watch_error = True
+    await bench.run(600)
+    bench.check(bench.out["lock"] == 1 and not bench.lock_falls, "lock dropped")
+    bench.check(bench.slips == 0, f"{bench.slips} cycle slips after lock")
+    bench.check(not bench.flag(LOL | NOFIT | NOSTART | ERR), f"status flags {bench.status & 0x1f:05b}")
+    error = bench.last.error_s
+    bench.check(error is not None and abs(error) < 200e-12, f"phase error {error} 600 cycles after lock")
+    bench.figures["band"] = band
+    bench.finish()
+
+
+@cocotb.test()
+async def cold_tt_n10(dut):
+    await cold_start(dut, "tt", 10)
+
+
+@cocotb.test()
+async def cold_tt_n13(dut):
+    await cold_start(dut, "tt", 13)
+
+
+@cocotb.test()
+async def cold_ss_n10(dut):
+    await cold_start(dut, "ss", 10)
+
+
+@cocotb.test()
+async def cold_ss_n13(dut):
+    await cold_start(dut, "ss", 13)
+
+
+@cocotb.test()
+async def cold_ff_n10(dut):
+    await cold_start(dut, "ff", 10)
+
+
+@cocotb.test()
+async def cold_ff_n13(dut):
+    await cold_start(dut, "ff", 13)
+
+
+@cocotb.test()
+async def trim_extremes(dut):
+    """gains far from the first cut drive both trims towards their ends"""
+    bench = Bench(dut, "trim_extremes", Fit.nominal(), note="nominal fit with K_P and K_I scaled")
+    await bench.reset()
+    results = []
+    for k_prop, k_int, ratio in ((2.2, 0.55, 10), (0.45, 1.6, 13)):
+        bench.fit = scaled(Fit.nominal(), k_prop=k_prop, k_int=k_int)
+        bench.loop = Loop(bench.fit, ratio=13, temp=27.0, band=8, seed=1)
+        bench.previous = None
+        bench.temp_pending = True
+        bench.write(CTRL, 0)
+        await bench.run(4)
+        await calibrate(bench, ratio)
+        kp, ki = check_trims(bench, ratio, 27.0, bench.band)
+        bandwidth, ratio_z = trim.loop_figures(bench.internal("kp_count"), bench.internal("ki_count"), kp, ki)
+        results.append(dict(k_prop=k_prop, k_int=k_int, kp=kp, ki=ki, wc_mhz=round(bandwidth / 1e6, 3),
+                            wc_wz=round(ratio_z, 2)))
+    bench.figures["trims"] = results
+    bench.check(results[0]["kp"] <= 1 and results[1]["kp"] >= 6, f"kp codes {results[0]['kp']}, {results[1]['kp']}")
+    bench.check(results[0]["ki"] >= 6 and results[1]["ki"] <= 1, f"ki codes {results[0]['ki']}, {results[1]['ki']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def nofit(dut):
+    """a ring 1.8 times fast cannot make 500 MHz, and one at 0.45 cannot make 650 MHz"""
+    bench = Bench(dut, "nofit", scaled(Fit.nominal(), frequency=1.8), note="nominal fit scaled by 1.8 and by 0.45")
+    await bench.reset()
+    await calibrate(bench, 10)
+    bench.check(bench.flag(NOFIT), "nofit not set for the fast ring at N = 10")
+    bench.check(bench.band == 15, f"band {bench.band}, not the slowest")
+    await bench.run(1000)
+    bench.check(not bench.flag(LOCK) and not bench.lock_falls and bench.band == 15,
+                f"lock {bench.flag(LOCK)} or band {bench.band} moved with nofit set")
+    bench.check(bench.out["pump_en"] == 1 and bench.state == CLOSED, "loop not closed on the nearest band")
+
+    bench.fit = scaled(Fit.nominal(), frequency=0.45)
+    bench.loop = Loop(bench.fit, ratio=13, temp=27.0, band=8, seed=1)
+    bench.previous = None
+    bench.temp_pending = True
+    bench.write(CTRL, 0)
+    bench.write(STATUS, NOFIT)
+    bench.write(RATIO, 13)
+    await bench.run(4)
+    bench.check(not bench.flag(NOFIT), "nofit not cleared by a write of 1")
+    await calibrate(bench, 13)
+    bench.check(bench.flag(NOFIT), "nofit not set for the slow ring at N = 13")
+    bench.check(bench.band == 0, f"band {bench.band}, not the fastest")
+    bench.check(not bench.flag(NOSTART), "nostart set for a running ring")
+    bench.finish()
+
+
+@cocotb.test()
+async def dead_ring(dut):
+    bench = Bench(dut, "dead_ring", Fit.nominal())
+    bench.loop.dead = True
+    await bench.reset()
+    bench.write(CTRL, ENABLE | TRACK)
+    falls, bias = 0, 0
+    for _ in range(4000):
+        await bench.cycle()
+        if bias and not bench.out["bias_en"]:
+            falls += 1
+        bias = bench.out["bias_en"]
+    bench.figures["bias_restarts"] = falls
+    bench.check(bench.flag(NOSTART), "nostart not set")
+    bench.check(falls == 4, f"bias_en fell {falls} times, not three restarts and a final stop")
+    bench.check(bench.state == HALT and not bench.out["bias_en"], f"state {bench.state} after the last restart")
+    bench.check(not bench.flag(NOFIT), "nofit set for a dead ring")
+    bench.finish()
+
+
+@cocotb.test()
+async def ratio_write_locked(dut):
+    fit = Fit.nominal()
+    bench = Bench(dut, "ratio_write_locked", fit)
+    await bench.reset()
+    await calibrate(bench, 13)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock at N = 13")
+    bench.write(RATIO, 10)
+    left = await bench.run_until(lambda b: b.state != CLOSED, 10)
+    bench.check(left is not None and not bench.out["lock"], "the ratio write did not start a calibration")
+    taken = await bench.run_until(lambda b: b.state == CLOSED, 20000)
+    bench.check(taken is not None, "calibration after the ratio write did not end")
+    allowed = nearest_bands(fit, 10, 27.0)
+    bench.check(bench.band in allowed, f"band {bench.band} at N = 10, nearest {allowed}")
+    bench.check(bench.out["ratio"] == 2, f"ratio output {bench.out['ratio']}")
+    check_trims(bench, 10, 27.0, bench.band)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock at N = 10")
+    bench.finish()
+
+
+@cocotb.test()
+async def invalid_ratio(dut):
+    bench = Bench(dut, "invalid_ratio", Fit.nominal())
+    await bench.reset()
+    for value in (9, 14, 0, 255):
+        bench.write(RATIO, value)
+        await bench.run(3)
+        bench.check(bench.flag(ERR), f"err not set by ratio {value}")
+        bench.check(bench.out["ratio"] == 5, f"ratio output {bench.out['ratio']} after writing {value}")
+        bench.write(STATUS, ERR)
+        await bench.run(3)
+        bench.check(not bench.flag(ERR), "err not cleared by a write of 1")
+    bench.write(RATIO, 11)
+    await bench.run(3)
+    bench.check(not bench.flag(ERR) and bench.out["ratio"] == 3, f"valid ratio 11 gave ratio {bench.out['ratio']}")
+    stored = await bench.read(RATIO)
+    bench.check(stored == 11, f"ratio register reads {stored}")
+    bench.finish()
+
+
+async def standby_times(bench, control=ENABLE | TRACK):
+    """request standby, returning the cycles to pump_en and ring_en low"""
+    request = bench.cycles
+    bench.write(CTRL, control | STANDBY)
+    pump = ring = None
+    for _ in range(2000):
+        await bench.cycle()
+        if pump is None and not bench.out["pump_en"]:
+            pump = bench.cycles - request
+        if ring is None and not bench.out["ring_en"]:
+            ring = bench.cycles - request
+        if pump is not None and ring is not None:
+            break
+    return pump, ring
+
+
+async def wake_times(bench, control=ENABLE | TRACK):
+    request = bench.cycles
+    bench.write(CTRL, control)
+    ring = release = None
+    for _ in range(20):
+        await bench.cycle()
+        if ring is None and bench.out["ring_en"]:
+            ring = bench.cycles - request
+        if release is None and not bench.out["div_rst"]:
+            release = bench.cycles - request
+            bench.check(bench.out["pfd_en"] and bench.out["pump_en"], "div_rst and the detector released apart")
+            break
+    return ring, release
+
+
+@cocotb.test()
+async def standby_during_search(dut):
+    fit = Fit.nominal()
+    bench = Bench(dut, "standby_during_search", fit)
+    await bench.reset()
+    bench.write(CTRL, ENABLE | TRACK)
+    await bench.run_until(lambda b: b.state == SEARCH, 200)
+    await bench.run(700)
+    bench.write(CTRL, ENABLE | TRACK | STANDBY)
+    states = set()
+    asleep = await bench.run_until(lambda b: states.add(b.state) or b.state == SLEEP, 20000)
+    bench.check(asleep is not None, "standby never entered")
+    bench.check(TRIMMING in states and CLOSED in states, f"calibration did not finish first (states {sorted(states)})")
+    allowed = nearest_bands(fit, 13, 27.0)
+    bench.check(bench.band in allowed, f"band {bench.band} held in standby, nearest {allowed}")
+    held = bench.band
+    await bench.run(200)
+    out = bench.out
+    bench.check(not out["ring_en"] and not out["pump_en"] and not out["pfd_en"] and out["div_rst"] and out["bias_en"],
+                f"standby outputs {out}")
+    ring, release = await wake_times(bench)
+    bench.figures.update(wake_ring_cycles=ring, wake_release_cycles=release)
+    bench.check(release is not None and release - ring == 2, f"wake: ring_en after {ring}, div_rst after {release}")
+    bench.check(bench.band == held, "band changed over standby")
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None and bench.state == CLOSED, "no lock after wake")
+    bench.finish()
+
+
+@cocotb.test()
+async def standby_after_step(dut):
+    """a steep temperature drift forces a band step, and standby is requested on the next cycle"""
+    fit = scaled(Fit.nominal(), temp_slope=2.0)
+    bench = Bench(dut, "standby_after_step", fit, temp=-40.0, note="nominal fit with twice its temperature drift")
+    await bench.reset()
+    await calibrate(bench, 13)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock before the ramp")
+    stepped = None
+    for index in range(20000):
+        bench.set_temp(min(-40.0 + index * 0.01, 125.0))
+        await bench.cycle()
+        if bench.band_steps:
+            stepped = bench.band_steps[-1][0]
+            break
+    bench.check(stepped is not None, "no band step through the ramp")
+    pump, ring = await standby_times(bench)
+    since_step = bench.cycles - stepped
+    bench.figures.update(standby_pump_cycles=pump, standby_ring_cycles=ring, standby_after_step_cycles=since_step)
+    bench.check(pump is not None and since_step >= 256, f"standby {since_step} cycles after a band step")
+    bench.check(since_step <= 262, f"standby waited {since_step} cycles after the step")
+    await bench.run(300)
+    ring, release = await wake_times(bench)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock after wake")
+    bench.finish()
+
+
+@cocotb.test()
+async def standby_timing(dut):
+    """standby and wake from lock at 27 C"""
+    bench = Bench(dut, "standby_timing", Fit.nominal())
+    await bench.reset()
+    await calibrate(bench, 13)
+    await bench.run_until(lambda b: b.out["lock"], 3000)
+    await bench.run(300)
+    pump, ring = await standby_times(bench)
+    bench.figures.update(standby_pump_cycles=pump, standby_ring_cycles=ring)
+    bench.check(pump is not None and pump <= 3 and ring is not None and ring <= 3,
+                f"standby took {pump} cycles to pump_en low, {ring} to ring_en low")
+    bench.check(not bench.out["lock"], "lock held in standby")
+    await bench.run(100)
+    ring, release = await wake_times(bench)
+    bench.figures.update(wake_ring_cycles=ring, wake_release_cycles=release)
+    bench.check(ring is not None and release is not None and release - ring == 2,
+                f"wake: ring_en after {ring}, div_rst after {release}")
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock after wake")
+    bench.finish()
+
+
+async def wake_after(bench, standby_cycles, temp_change, control=ENABLE | TRACK, limit=20000):
+    await bench.run(200)
+    await standby_times(bench, control)
+    start = bench.temp
+    for index in range(standby_cycles):
+        bench.set_temp(start + temp_change * (index + 1) / standby_cycles)
+        await bench.cycle()
+    wake = bench.cycles
+    bench.write(CTRL, control)
+    last_bad = wake
+    lock_at = None
+    for _ in range(limit):
+        result = await bench.cycle()
+        if result.error_s is None or abs(result.error_s) > 200e-12:
+            last_bad = bench.cycles
+        if bench.out["lock"] and lock_at is None:
+            lock_at = bench.cycles
+        if lock_at is not None and bench.cycles - max(lock_at, last_bad) > 500:
+            break
+    return wake, lock_at, last_bad
+
+
+@cocotb.test()
+async def wake_hot(dut):
+    """1 ms of standby while the die heats by 50 C"""
+    bench = Bench(dut, "wake_hot", Fit.nominal(), temp=75.0)
+    await bench.reset()
+    await calibrate(bench, 13)
+    await bench.run_until(lambda b: b.out["lock"], 3000)
+    band = bench.band
+    wake, lock_at, last_bad = await wake_after(bench, 50000, 50.0)
+    bench.check(lock_at is not None, "no lock after wake")
+    if lock_at is not None:
+        relock = (max(lock_at, last_bad) - wake) * CYCLE_S * 1e6
+        bench.figures.update(relock_us=round(relock, 3), band_before=band, band_after=bench.band)
+    bench.finish()
+
+
+@cocotb.test()
+async def wake_high_vint(dut):
+    """locked at vint near 0.62 VDD in manual mode, 50 C hotter after 1 ms of standby: drift tracking must step"""
+    fit = Fit.nominal()
+    temp = 27.0
+    target_vint = 0.62 * fit.vdd
+    band = min(range(16), key=lambda b: abs((fit.lock_vint(b, 13, temp) or 0.0) - target_vint))
+    vint = fit.lock_vint(band, 13, temp)
+    bench = Bench(dut, "wake_high_vint", fit, temp=temp, note=f"manual start on band {band}, vint {vint:.3f} V")
+    bench.loop = Loop(fit, ratio=13, temp=temp, band=band, vint=vint, seed=1)
+    await bench.reset()
+    bench.write(BAND, band)
+    bench.write(TRIM, (1 << 3) | 3)
+    bench.write(CTRL, ENABLE | TRACK | MANUAL)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock in manual mode")
+    steps_before = len(bench.band_steps)
+    wake, lock_at, last_bad = await wake_after(bench, 50000, 50.0, control=ENABLE | TRACK | MANUAL)
+    steps = bench.band_steps[steps_before:]
+    bench.figures.update(band_before=band, band_after=bench.band, steps=steps)
+    bench.check(lock_at is not None, "no lock after wake")
+    bench.check(steps and all(direction == -1 for _, direction in steps), f"band steps after wake {steps}")
+    bench.finish()
+
+
+@cocotb.test()
+async def manual_frequency_error(dut):
+    """locked in manual mode, then a band write leaves a large steady frequency error"""
+    fit = Fit.nominal()
+    band, vint = fit.lock_band(13, 27.0)
+    bench = Bench(dut, "manual_frequency_error", fit)
+    bench.loop = Loop(fit, ratio=13, temp=27.0, band=band, vint=vint, seed=1)
+    await bench.reset()
+    bench.write(BAND, band)
+    bench.write(TRIM, (4 << 3) | 3)
+    bench.write(CTRL, ENABLE | MANUAL)
+    started = await bench.run_until(lambda b: b.out["pfd_en"], 10)
+    bench.check(started is not None and started <= 8, f"manual start closed the loop after {started} cycles")
+    bench.check(bench.out["pre"] == 0, "vint precharged in manual mode")
+    locked = await bench.run_until(lambda b: b.out["lock"], 2000)
+    bench.check(locked is not None, "no lock in manual mode")
+    await bench.run(100)
+    slow = min(band + 3, 15)
+    bench.write(BAND, slow)
+    errors = []
+    cleared = await bench.run_until(lambda b: errors.append(b.last.frequency_hz) or not b.out["lock"], 400)
+    error = 1.0 - sum(errors) / len(errors) / (13 * 50e6)
+    bench.figures.update(band=band, written=slow, frequency_error_pct=round(100 * error, 1), cleared_after=cleared)
+    bench.check(error >= 0.15, f"stimulus error {100 * error:.1f}% is not near 20%")
+    bench.check(cleared is not None, "lock held with a steady frequency error")
+    bench.check(bench.flag(LOL), "lol not set")
+    bench.check(bench.state == CLOSED and bench.band == slow, "manual mode recalibrated or moved the band")
+    bench.finish()
+
+
+@cocotb.test()
+async def late_window(dut):
+    """seven late cycles in 64 keep lock, eight clear it"""
+    fit = Fit.nominal()
+    band, vint = fit.lock_band(13, 27.0)
+    bench = Bench(dut, "late_window", fit)
+    bench.loop = Loop(fit, ratio=13, temp=27.0, band=band, vint=vint, seed=1)
+    await bench.reset()
+    bench.write(BAND, band)
+    bench.write(TRIM, (4 << 3) | 3)
+    bench.write(CTRL, ENABLE | MANUAL)
+    locked = await bench.run_until(lambda b: b.out["lock"], 2000)
+    bench.check(locked is not None, "no lock in manual mode")
+    await bench.run(100)
+
+    async def pulses(count, spacing):
+        for index in range(count * spacing):
+            await bench.cycle()
+            if index % spacing == 0:
+                bench.dut.levels.value = bench.levels | 0x10
+
+    await pulses(7, 9)
+    await bench.run(70)
+    bench.check(bench.out["lock"] and not bench.flag(LOL), "seven late cycles in 64 cleared lock")
+    await pulses(8, 8)
+    await bench.run(4)
+    bench.check(not bench.out["lock"] and bench.flag(LOL), "eight late cycles in 64 kept lock")
+    bench.finish()
+
+
+@cocotb.test()
+async def drift_ramp(dut):
+    """heating then cooling with twice the nominal drift, so the tracker steps both ways"""
+    fit = scaled(Fit.nominal(), temp_slope=2.0)
+    bench = Bench(dut, "drift_ramp", fit, temp=-40.0, note="nominal fit with twice its temperature drift")
+    await bench.reset()
+    await calibrate(bench, 13)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock at -40 C")
+    await bench.run(200)
+    bench.watch_error = True
+    falls = len(bench.lock_falls)
+    ramp = 12500
+    for index in range(2 * ramp):
+        progress = index / ramp if index < ramp else 2.0 - index / ramp
+        bench.set_temp(-40.0 + 165.0 * progress)
+        await bench.cycle()
+        if index == ramp - 1:
+            heating = list(bench.band_steps)
+    cooling = bench.band_steps[len(heating):]
+    bench.figures.update(heating_steps=heating, cooling_steps=cooling, slips=bench.slips,
+                         largest_error_ns=round(bench.largest_error * 1e9, 3))
+    bench.check(heating and all(direction == -1 for _, direction in heating), f"heating steps {heating}")
+    bench.check(cooling and all(direction == 1 for _, direction in cooling), f"cooling steps {cooling}")
+    gaps = [b[0] - a[0] for a, b in zip(bench.band_steps, bench.band_steps[1:])]
+    bench.check(all(gap >= 256 for gap in gaps), f"band steps {gaps} cycles apart")
+    bench.check(bench.slips == 0, f"{bench.slips} cycle slips")
+    bench.check(len(bench.lock_falls) == falls and bench.out["lock"], "lock dropped")
+    bench.check(bench.largest_error < 12e-9, f"largest phase error {bench.largest_error * 1e9:.2f} ns")
+    bench.check(not bench.flag(LOL | NOFIT), f"status {bench.status & 0x1f:05b}")
+    bench.finish()
+
+
+# scenarios of the model bench
+
+async def scenario(dut, kind):
+    fit = Fit.load(os.environ["NIPTAC_FIT"])
+    ratio = 13
+    temp = -40.0 if kind == "ramp" else 125.0
+    bench = Bench(dut, f"scenario_{kind}", fit, temp=temp)
+    await bench.reset()
+    await calibrate(bench, ratio)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, f"no lock at {temp} C")
+    await bench.run(500)
+    if kind == "ramp":
+        bench.watch_error = True
+        falls = len(bench.lock_falls)
+        cycles = int(round(2e-3 / CYCLE_S))
+        for index in range(cycles):
+            bench.set_temp(-40.0 + 165.0 * (index + 1) / cycles)
+            await bench.cycle()
+        bench.figures.update(ramp_error_ns=bench.largest_error * 1e9, ramp_slips=bench.slips,
+                             ramp_lock_drops=len(bench.lock_falls) - falls, ramp_steps=len(bench.band_steps))
+    else:
+        wake, lock_at, last_bad = await wake_after(bench, int(round(1e-3 / CYCLE_S)), 0.0)
+        bench.check(lock_at is not None, "no lock after wake")
+        if lock_at is not None:
+            bench.figures["relock_us"] = (max(lock_at, last_bad) - wake) * CYCLE_S * 1e6
+    bench.finish()
+
+
+@cocotb.test(skip=os.environ.get("NIPTAC_SCENARIO") != "ramp")
+async def scenario_ramp(dut):
+    await scenario(dut, "ramp")
+
+
+@cocotb.test(skip=os.environ.get("NIPTAC_SCENARIO") != "relock")
+async def scenario_relock(dut):
+    await scenario(dut, "relock")
