@@ -73,10 +73,11 @@ def loop_figures(kp_count, ki_count, kp, ki):
     return wc / (2 * math.pi), wc * wc * C_I / (ii(ki) * ki_per_n)
 
 
-def ideal(kp_count, ki_count):
-    """unrounded codes that would hit both targets"""
+def ideal(kp_count, ki_count, kp=None):
+    """unrounded codes that would hit both targets, ki for the given kp or for the ideal one"""
     kp_real = (WC_TARGET / (WC_PER_UNIT * kp_count) - 7) / 3
-    ii_target = WC_TARGET ** 2 * C_I / (WC_WZ_TARGET * ki_count * KI_PER_COUNT)
+    wc = WC_TARGET if kp is None else WC_PER_UNIT * (7 + 3 * kp) * kp_count
+    ii_target = wc * wc * C_I / (WC_WZ_TARGET * ki_count * KI_PER_COUNT)
     return kp_real, (ii_target / II_UNIT - 21) / 5
 
 
@@ -88,10 +89,9 @@ def extremes(kp_count, ki_count, ratio):
         for di in (-1, 0, 1):
             found.append(codes(max(kp_count + dp, 0), max(ki_count + di, 0), ratio))
     if kp_count > 0 and ki_count > 0:
-        kp_real, ki_real = ideal(kp_count, ki_count)
-        for kp in (math.floor(kp_real), math.ceil(kp_real)):
-            kp = min(max(kp, 0), 7)
-            _, ki_real = ideal_ki(kp_count, ki_count, kp)
+        kp_real, _ = ideal(kp_count, ki_count)
+        for kp in {min(max(math.floor(kp_real), 0), 7), min(max(math.ceil(kp_real), 0), 7)}:
+            _, ki_real = ideal(kp_count, ki_count, kp)
             for ki in (math.floor(ki_real), math.ceil(ki_real)):
                 found.append((kp, min(max(ki, 0), 7)))
     unique = []
@@ -99,12 +99,6 @@ def extremes(kp_count, ki_count, ratio):
         if pair not in unique:
             unique.append(pair)
     return unique
-
-
-def ideal_ki(kp_count, ki_count, kp):
-    wc = WC_PER_UNIT * (7 + 3 * kp) * kp_count
-    ii_target = wc * wc * C_I / (WC_WZ_TARGET * ki_count * KI_PER_COUNT)
-    return kp, (ii_target / II_UNIT - 21) / 5
 
 
 def window_count(frequency_hz, ratio, window):

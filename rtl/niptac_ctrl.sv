@@ -24,7 +24,7 @@ module niptac_ctrl (
   output logic        lock,
   output logic        lol
 );
-  logic       late_s, wide_s, hi_s, lo_s, fbq_s, fbq_last;
+  logic       late_s, wide_s, hi_s, lo_s, fbq_s, fbq_last, locked;
   logic       enable, standby, track, manual;
   logic [3:0] divide, band, band_set;
   logic [2:0] kp_set, ki_set, state_code;
@@ -66,8 +66,11 @@ module niptac_ctrl (
     .clk, .rst_n,
     .closed(closed && pfd_en && pump_en), .nofit,
     .late(late_s), .wide(wide_s), .vint_hi(hi_s), .vint_lo(lo_s),
-    .lock, .lost, .settled
+    .lock(locked), .lost, .settled
   );
+
+  // the flag falls on the edge that opens the loop, not one cycle later
+  assign lock = locked && pfd_en && pump_en && !nofit;
 
   // tracking is frozen while the loop is open
   niptac_track tracker (

@@ -24,7 +24,7 @@ module niptac_lock (
     if (!rst_n) begin
       clean_run <= '0;
       quiet_run <= '0;
-    end else if (!closed) begin
+    end else if (!closed || lost) begin
       clean_run <= '0;
       quiet_run <= '0;
     end else begin

@@ -39,7 +39,7 @@ module niptac_seq (
   } state_t;
 
   typedef enum logic [3:0] {
-    START, FASTEST, SLOWEST, TRIAL, NEAR, NEXT, KI_LOW, KI_HIGH, KP_HIGH, KP_LOW
+    TRIAL, NEAR, NEXT, FASTEST, SLOWEST, KI_LOW, KI_HIGH, KP_HIGH, KP_LOW
   } step_t;
 
   localparam logic [1:0] PRE_OFF = 2'd0, PRE_LO = 2'd1, PRE_MID = 2'd2, PRE_HI = 2'd3;
@@ -100,7 +100,7 @@ module niptac_seq (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state       <= OFF;
-      step        <= START;
+      step        <= TRIAL;
       timer       <= '0;
       count       <= '0;
       first       <= '0;
@@ -181,8 +181,10 @@ module niptac_seq (
             if (timer == SETTLE - 13'd1) begin
               state    <= MEASURE;
               stale    <= ratio_written;
-              step     <= START;
-              band     <= 4'd0;
+              step     <= TRIAL;
+              trial    <= 4'd0;
+              bit_mask <= 4'b1000;
+              band     <= 4'b1000;
               timer    <= '0;
               counting <= 1'b0;
             end
@@ -207,25 +209,6 @@ module niptac_seq (
               counting <= 1'b0;
               timer    <= '0;
               case (step)
-                START:
-                  if (count < DEAD) begin
-                    set_nostart <= 1'b1;
-                    if (restarts == 2'd3) begin
-                      state <= HALT;
-                    end else begin
-                      restarts <= restarts + 2'd1;
-                      state    <= RESTART;
-                    end
-                  end else if (count < TARGET) begin
-                    step <= FASTEST;
-                    pre  <= PRE_HI;
-                  end else begin
-                    step     <= TRIAL;
-                    trial    <= 4'd0;
-                    bit_mask <= 4'b1000;
-                    band     <= 4'b1000;
-                  end
-
                 FASTEST:
                   if (count < TARGET) begin
                     set_nofit <= 1'b1;
@@ -259,9 +242,22 @@ module niptac_seq (
                   bit_mask <= bit_mask >> 1;
                 end
 
+                // the fastest band is counted only when the search ends there, because a
+                // fast ring on it can run fbq above half the reference and alias the count
                 NEAR: begin
                   first <= count;
-                  if (band == 4'd15) begin
+                  if (band == 4'd0 && count < DEAD) begin
+                    set_nostart <= 1'b1;
+                    if (restarts == 2'd3) begin
+                      state <= HALT;
+                    end else begin
+                      restarts <= restarts + 2'd1;
+                      state    <= RESTART;
+                    end
+                  end else if (band == 4'd0 && count < TARGET) begin
+                    step <= FASTEST;
+                    pre  <= PRE_HI;
+                  end else if (band == 4'd15) begin
                     if (count > TARGET) begin
                       step <= SLOWEST;
                       pre  <= PRE_LO;

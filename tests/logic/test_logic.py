@@ -272,8 +272,7 @@ def nearest_bands(fit, ratio, temp):
 
 async def calibrate(bench, ratio, control=ENABLE | TRACK, limit=20000):
     """start from reset and run to the end of calibration; returns the cycles taken"""
-    if ratio != 13:
-        bench.write(RATIO, ratio)
+    bench.write(RATIO, ratio)
     bench.write(CTRL, control)
     taken = await bench.run_until(lambda b: b.state == CLOSED, limit)
     bench.check(taken is not None, f"calibration did not end within {limit} cycles (state {bench.state})")
@@ -412,7 +411,7 @@ async def dead_ring(dut):
     await bench.reset()
     bench.write(CTRL, ENABLE | TRACK)
     falls, bias = 0, 0
-    for _ in range(4000):
+    for _ in range(13000):
         await bench.cycle()
         if bias and not bench.out["bias_en"]:
             falls += 1
@@ -659,15 +658,17 @@ async def manual_frequency_error(dut):
     locked = await bench.run_until(lambda b: b.out["lock"], 2000)
     bench.check(locked is not None, "no lock in manual mode")
     await bench.run(100)
-    slow = min(band + 3, 15)
+    vint = bench.last.vint
+    slow = min(range(band + 1, 16), key=lambda b: abs(1.0 - fit.frequency(b, vint, 27.0) / (13 * 50e6) - 0.2))
+    error = 1.0 - fit.frequency(slow, vint, 27.0) / (13 * 50e6)
     bench.write(BAND, slow)
-    errors = []
-    cleared = await bench.run_until(lambda b: errors.append(b.last.frequency_hz) or not b.out["lock"], 400)
-    error = 1.0 - sum(errors) / len(errors) / (13 * 50e6)
+    cleared = await bench.run_until(lambda b: not b.out["lock"], 400)
     bench.figures.update(band=band, written=slow, frequency_error_pct=round(100 * error, 1), cleared_after=cleared)
-    bench.check(error >= 0.15, f"stimulus error {100 * error:.1f}% is not near 20%")
+    bench.check(0.18 <= error <= 0.25, f"stimulus error {100 * error:.1f}% is not near 20%")
     bench.check(cleared is not None, "lock held with a steady frequency error")
     bench.check(bench.flag(LOL), "lol not set")
+    await bench.run(1000)
+    bench.check(len(bench.lock_falls) == 1 and not bench.out["lock"], "lock set again at the wrong frequency")
     bench.check(bench.state == CLOSED and bench.band == slow, "manual mode recalibrated or moved the band")
     bench.finish()
 
@@ -695,10 +696,12 @@ async def late_window(dut):
 
     await pulses(7, 9)
     await bench.run(70)
-    bench.check(bench.out["lock"] and not bench.flag(LOL), "seven late cycles in 64 cleared lock")
+    bench.check(bench.out["lock"] and not bench.lock_falls and not bench.flag(LOL), "seven late cycles in 64 cleared lock")
     await pulses(8, 8)
     await bench.run(4)
-    bench.check(not bench.out["lock"] and bench.flag(LOL), "eight late cycles in 64 kept lock")
+    bench.check(len(bench.lock_falls) == 1 and bench.flag(LOL), "eight late cycles in 64 kept lock")
+    relocked = await bench.run_until(lambda b: b.out["lock"], 100)
+    bench.check(relocked is not None and relocked >= 8, f"lock back {relocked} cycles after the loss")
     bench.finish()
 
 
