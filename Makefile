@@ -23,6 +23,9 @@ loop: netlists
 loop-full: netlists
 	signoff sim signoff/niptac.toml loop_full --corner $(CORNER) --out build/sim/loop_full
 
+logic:
+	signoff sim signoff/niptac.toml logic --corner tt --out build/sim/logic
+
 bench-%: netlists
 	@mkdir -p build/sim
 	signoff sim signoff/niptac.toml $* --corner $(CORNER) --out build/sim/$*
@@ -33,4 +36,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop loop-full test clean
+.PHONY: all netlists loop loop-full logic test clean
