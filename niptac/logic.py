@@ -15,7 +15,7 @@ BENCH_DIR = ROOT / "tests" / "logic"
 
 CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
          "nofit", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
-         "standby_timing", "wake_hot", "wake_high_vint", "manual_frequency_error", "late_window", "drift_ramp")
+         "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window", "drift_ramp")
 SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops"), "relock": ("relock_us",)}
 
 

@@ -295,6 +295,14 @@ def check_trims(bench, ratio, temp, band):
     return kp, ki
 
 
+def check_loop(bench, kp, ki):
+    """crossover and zero of the trimmed loop inside the budget of 1.3 to 1.8 MHz and 5 to 8"""
+    crossover, ratio = trim.loop_figures(bench.internal("kp_count"), bench.internal("ki_count"), kp, ki)
+    bench.figures.update(wc_mhz=round(crossover / 1e6, 3), wc_wz=round(ratio, 2))
+    bench.check(1.3e6 <= crossover <= 1.8e6, f"w_c/2pi {crossover / 1e6:.3f} MHz after trim")
+    bench.check(5.0 <= ratio <= 8.0, f"w_c/w_z {ratio:.2f} after trim")
+
+
 async def cold_start(dut, corner, ratio):
     fit, note = corner_fit(corner)
     temp = CORNER_TEMP[corner]
@@ -306,7 +314,7 @@ async def cold_start(dut, corner, ratio):
     allowed = nearest_bands(fit, ratio, temp)
     bench.check(band in allowed, f"band {band}, nearest bands {allowed}")
     bench.check(bench.out["ratio"] == ratio - 8, f"ratio output {bench.out['ratio']}")
-    check_trims(bench, ratio, temp, band)
+    check_loop(bench, *check_trims(bench, ratio, temp, band))
     locked = await bench.run_until(lambda b: b.out["lock"], 3000)
     bench.check(locked is not None, "no lock within 3000 cycles of calibration")
     bench.figures["lock_cycles"] = locked
@@ -466,9 +474,14 @@ async def invalid_ratio(dut):
     bench.finish()
 
 
+# a write issued before cycle k is taken on the rising edge that ends cycle k + 1, so edges
+# after the write edge are the cycle count less two
+WRITE_LATENCY = 2
+
+
 async def standby_times(bench, control=ENABLE | TRACK):
-    """request standby, returning the cycles to pump_en and ring_en low"""
-    request = bench.cycles
+    """request standby, returning the edges after the write edge to pump_en and ring_en low"""
+    request = bench.cycles + WRITE_LATENCY
     bench.write(CTRL, control | STANDBY)
     pump = ring = None
     for _ in range(2000):
@@ -483,7 +496,7 @@ async def standby_times(bench, control=ENABLE | TRACK):
 
 
 async def wake_times(bench, control=ENABLE | TRACK):
-    request = bench.cycles
+    request = bench.cycles + WRITE_LATENCY
     bench.write(CTRL, control)
     ring = release = None
     for _ in range(20):
@@ -565,7 +578,7 @@ async def standby_timing(dut):
     await bench.run(300)
     pump, ring = await standby_times(bench)
     bench.figures.update(standby_pump_cycles=pump, standby_ring_cycles=ring)
-    bench.check(pump is not None and pump <= 3 and ring is not None and ring <= 3,
+    bench.check(pump == 1 and ring == 1,
                 f"standby took {pump} cycles to pump_en low, {ring} to ring_en low")
     bench.check(not bench.out["lock"], "lock held in standby")
     await bench.run(100)
@@ -638,6 +651,42 @@ async def wake_high_vint(dut):
     bench.figures.update(band_before=band, band_after=bench.band, steps=steps)
     bench.check(lock_at is not None, "no lock after wake")
     bench.check(steps and all(direction == -1 for _, direction in steps), f"band steps after wake {steps}")
+    bench.finish()
+
+
+@cocotb.test()
+async def wake_recalibrates(dut):
+    """a ratio written in standby, and a wake that finds no lock, both lead to a new calibration"""
+    fit = Fit.nominal()
+    bench = Bench(dut, "wake_recalibrates", fit)
+    await bench.reset()
+    await calibrate(bench, 13)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock at N = 13")
+    await standby_times(bench)
+    bench.write(RATIO, 12)
+    await bench.run(100)
+    bench.check(bench.state == SLEEP, f"state {bench.state} after a ratio write in standby")
+    bench.write(CTRL, ENABLE | TRACK)
+    searching = await bench.run_until(lambda b: b.state == SEARCH, 200)
+    bench.check(searching is not None, "wake after a ratio write did not calibrate")
+    await bench.run_until(lambda b: b.state == CLOSED, 20000)
+    allowed = nearest_bands(fit, 12, 27.0)
+    bench.check(bench.band in allowed, f"band {bench.band} at N = 12, nearest {allowed}")
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, "no lock at N = 12")
+
+    # the ring does not restart on wake
+    await standby_times(bench)
+    bench.loop.dead = True
+    await bench.run(100)
+    wake = bench.cycles + WRITE_LATENCY
+    bench.write(CTRL, ENABLE | TRACK)
+    searching = await bench.run_until(lambda b: b.state == SEARCH, 6000)
+    bench.check(searching is not None, "no calibration after a wake without lock")
+    if searching is not None:
+        bench.figures["wake_to_calibration_cycles"] = bench.cycles - wake
+        bench.check(4090 <= bench.cycles - wake <= 4200, f"calibration {bench.cycles - wake} cycles after wake")
     bench.finish()
 
 
