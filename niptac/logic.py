@@ -51,6 +51,27 @@ def reset_test(folder):
     return int(figures["unknown"]) + int(figures["wrong"]), int(figures["checked"])
 
 
+def trim_rule_test(folder):
+    """the trim unit alone against trim.codes over a grid of counts"""
+    from niptac import trim
+    image = folder / "trim_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "trim_tb.sv"),
+                            str(ROOT / "rtl" / "niptac_trim.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise LogicError(f"trim test does not build:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (folder / "trim_tb.log").write_text(run.stdout + run.stderr)
+    rows = re.findall(r"^code (\d+) (\d+) (\d+) (\d+)$", run.stdout, re.M)
+    if run.returncode != 0 or "\nend\n" not in run.stdout or not rows:
+        raise LogicError(f"trim test did not finish:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    missed = []
+    for kp_count, ki_count, kp, ki in (tuple(map(int, row)) for row in rows):
+        expected = trim.codes(kp_count, ki_count, 13)
+        if (kp, ki) != expected:
+            missed.append(f"counts {kp_count}, {ki_count}: rtl {(kp, ki)}, trim.codes {expected}")
+    return missed, len(rows)
+
+
 def cocotb_run(folder, testcases, extra_env):
     """build the RTL with its wrapper once, run the named cocotb tests, and return their records"""
     need("iverilog")
@@ -83,6 +104,13 @@ def logic_bench(folder, chosen=CASES):
     missed, checked = reset_test(folder)
     print(f"reset test: {checked} checks, {missed} failed")
     failures += missed
+    cases += 1
+
+    missed, checked = trim_rule_test(folder)
+    print(f"trim rule: {checked} count pairs against trim.codes, {len(missed)} differ")
+    for message in missed[:10]:
+        print(f"  miss: {message}")
+    failures += len(missed)
     cases += 1
 
     records = cocotb_run(folder, chosen, {})

@@ -28,8 +28,11 @@ KI_PER_COUNT = 4 * F_REF / (KI_WINDOW * PRE_SPAN)
 WC_PER_UNIT = IP_UNIT * R_P * KP_PER_COUNT
 
 KP_THRESHOLDS = tuple(math.floor(WC_TARGET / WC_PER_UNIT / (3 * j + 5.5)) for j in range(1, 8))
-KI_THRESHOLDS = tuple(
-    round(II_UNIT * (5 * j + 18.5) * WC_WZ_TARGET * KI_PER_COUNT / (WC_PER_UNIT ** 2 * C_I)) for j in range(1, 8))
+# ki_count times these limits, against ((7 + 3 kp) kp_count)^2; evenly spaced, so the logic adds one step a code
+KI_UNIT = II_UNIT * WC_WZ_TARGET * KI_PER_COUNT / (WC_PER_UNIT ** 2 * C_I)
+KI_BASE = round(23.5 * KI_UNIT)
+KI_STEP = round(5 * KI_UNIT)
+KI_THRESHOLDS = tuple(KI_BASE + KI_STEP * j for j in range(7))
 
 RATIOS = (10, 11, 12, 13)
 
@@ -121,7 +124,7 @@ def counts(fit, ratio, band, temp):
 
 def main():
     print("kp thresholds:", ", ".join(str(value) for value in KP_THRESHOLDS))
-    print("ki thresholds:", ", ".join(str(value) for value in KI_THRESHOLDS))
+    print("ki base and step:", KI_BASE, KI_STEP)
 
 
 if __name__ == "__main__":

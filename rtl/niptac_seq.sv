@@ -67,12 +67,16 @@ module niptac_seq (
   logic [11:0] kp_count;
   logic [8:0]  ki_count;
   logic [2:0]  kp_rule, ki_rule;
+  logic        rule_done;
   logic [12:0] window;
   logic        window_done;
   logic        recalibrate;
   logic        accept_codes;
 
-  niptac_trim rule (.kp_count, .ki_count, .kp(kp_rule), .ki(ki_rule));
+  niptac_trim rule (
+    .clk, .rst_n, .start(state == TRIM && timer == 13'd0), .kp_count, .ki_count,
+    .kp(kp_rule), .ki(ki_rule), .done(rule_done)
+  );
 
   assign window      = (step == KP_HIGH || step == KP_LOW) ? LONG_WINDOW : SHORT_WINDOW;
   assign window_done = state == MEASURE && counting && timer == window;
@@ -301,18 +305,20 @@ module niptac_seq (
                   kp_count <= count > first ? 12'(count - first) : 12'd0;
                   pcal     <= PCAL_OFF;
                   state    <= TRIM;
+                  timer    <= '0;
                 end
               endcase
             end
           end
 
-          TRIM: begin
-            kp       <= kp_rule;
-            ki       <= ki_rule;
-            searched <= 1'b1;
-            state    <= ALIGN;
-            timer    <= '0;
-          end
+          TRIM:
+            if (rule_done) begin
+              kp       <= kp_rule;
+              ki       <= ki_rule;
+              searched <= 1'b1;
+              state    <= ALIGN;
+              timer    <= '0;
+            end
 
           // divider and detector held, then released on the same edge
           ALIGN: begin

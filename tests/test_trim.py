@@ -21,14 +21,15 @@ def test_thresholds_by_hand():
     assert trim.KP_THRESHOLDS == (131, 97, 77, 63, 54, 47, 42)
     assert trim.KI_THRESHOLDS[0] == pytest.approx(883.6 * 23.5, rel=2e-3)
     assert trim.KI_THRESHOLDS[6] == pytest.approx(883.6 * 53.5, rel=2e-3)
+    assert trim.KI_THRESHOLDS[1] - trim.KI_THRESHOLDS[0] == trim.KI_STEP
 
 
 def test_rtl_holds_the_same_thresholds():
     text = RTL.read_text()
-    kp = [int(value) for value in re.findall(r"return 12'd(\d+);", text)]
-    ki = [int(value) for value in re.findall(r"return 16'd(\d+);", text)]
+    kp = [int(value) for value in re.findall(r"KP_LIMIT_\d = 12'd(\d+);", text)]
     assert tuple(kp) == trim.KP_THRESHOLDS
-    assert tuple(ki) == trim.KI_THRESHOLDS
+    assert re.search(rf"KI_BASE\s*= 16'd{trim.KI_BASE};", text)
+    assert re.search(rf"KI_STEP\s*= 16'd{trim.KI_STEP};", text)
 
 
 def test_nominal_codes_known_answer():
