@@ -23,6 +23,9 @@ loop: netlists
 loop-full: netlists
 	signoff sim signoff/niptac.toml loop_full --corner $(CORNER) --out build/sim/loop_full
 
+jitter: netlists
+	signoff sim signoff/niptac.toml jitter_est --corner $(CORNER) --out build/sim/jitter_$(CORNER)
+
 logic:
 	signoff sim signoff/niptac.toml logic --corner tt --out build/sim/logic
 
@@ -36,4 +39,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop loop-full logic test clean
+.PHONY: all netlists loop loop-full jitter logic test clean

@@ -1,0 +1,236 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from niptac import jitter
+
+CASES = Path(__file__).parent / "cases"
+LOOP = dict(jitter.NOMINAL_LOOP)
+
+
+# integration
+
+def test_white_phase_noise_integrates_to_its_jitter():
+    offsets = np.logspace(4, math.log10(25e6), 400)
+    level = 1e-12
+    expected = math.sqrt(2 * level * (25e6 - 1e4)) / (2 * math.pi * 650e6)
+    assert jitter.integrated_jitter(offsets, np.full(offsets.size, level), 650e6) == pytest.approx(expected, rel=1e-6)
+    assert expected * 1e12 == pytest.approx(1.7307, rel=1e-3)
+
+
+def test_twice_the_phase_noise_is_root_two_the_jitter():
+    offsets = np.logspace(4, math.log10(25e6), 400)
+    one = jitter.integrated_jitter(offsets, np.full(offsets.size, 1e-12), 650e6)
+    two = jitter.integrated_jitter(offsets, np.full(offsets.size, 2e-12), 650e6)
+    assert two / one == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
+def test_falling_phase_noise_integrates_to_its_jitter():
+    offsets = np.logspace(4, math.log10(25e6), 4000)
+    scale = 1e-2
+    expected = math.sqrt(2 * scale * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 650e6)
+    assert jitter.integrated_jitter(offsets, scale / offsets ** 2, 650e6) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", [np.nan, -1e-12])
+def test_integration_refuses_garbled_phase_noise(bad):
+    offsets = np.logspace(4, 7, 10)
+    noise = np.full(10, 1e-12)
+    noise[3] = bad
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_jitter(offsets, noise, 650e6)
+
+
+def test_integration_refuses_unequal_lengths():
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_jitter(np.logspace(4, 7, 10), np.full(9, 1e-12), 650e6)
+
+
+# loop shaping
+
+def test_high_pass_rejects_at_dc_and_passes_far_out():
+    assert jitter.high_pass(LOOP, np.array([10.0]))[0] < 1e-8
+    assert jitter.high_pass(LOOP, np.array([1e9]))[0] == pytest.approx(1.0, abs=0.01)
+
+
+def test_low_pass_gives_n_squared_at_dc_and_falls_far_out():
+    ratio = LOOP["ratio"]
+    assert jitter.low_pass(LOOP, np.array([10.0]))[0] == pytest.approx(ratio ** 2, rel=1e-4)
+    assert jitter.low_pass(LOOP, np.array([1e9]))[0] < 1e-3
+
+
+def test_proportional_path_crosses_over_where_the_plan_says():
+    # with the integral path and the ripple pole out of the way, |G/N| = 1 at |K_P| Ip R_P / (2 pi N)
+    loop = dict(LOOP, ii=1e-12, c_p=1e-18)
+    crossover = abs(loop["k_prop"]) * loop["ip"] * loop["r_p"] / (2 * math.pi * loop["ratio"])
+    _, open_loop = jitter.loop_gain(loop, np.array([crossover]))
+    assert abs(open_loop[0]) == pytest.approx(1.0, rel=1e-6)
+    assert crossover == pytest.approx(1.44e6, rel=0.01)
+
+
+def test_shapes_are_one_closed_loop():
+    # |1/(1+L)|^2 + |L/(1+L)|^2 = 1 - 2 Re(L) / |1+L|^2
+    offsets = np.logspace(3, 9, 50)
+    _, open_loop = jitter.loop_gain(LOOP, offsets)
+    total = jitter.high_pass(LOOP, offsets) + jitter.low_pass(LOOP, offsets) / LOOP["ratio"] ** 2
+    assert np.allclose(total + 2 * open_loop.real / np.abs(1 + open_loop) ** 2, 1.0, rtol=1e-9)
+
+
+def test_integral_pump_noise_reaches_the_output_times_n_in_band():
+    offsets = np.array([1.0])
+    duty = jitter.PUMP_ON_S * LOOP["f_ref"]
+    charge = 1.602176634e-19
+    current = 2 * 2 * charge * LOOP["ii"] * duty
+    expected = current * (2 * math.pi * LOOP["ratio"] / LOOP["ii"]) ** 2 / 2
+    assert jitter.pump_noise(LOOP, offsets)[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_crystal_meets_its_two_figures():
+    assert 10 * math.log10(jitter.crystal(np.array([1e4]))[0]) == pytest.approx(-140.0, abs=1e-9)
+    assert 10 * math.log10(jitter.crystal(np.array([1e8]))[0]) == pytest.approx(-150.0, abs=0.01)
+
+
+@pytest.mark.parametrize("key", ["ratio", "ii", "k_prop", "f_ref"])
+def test_loop_parameters_refuse_a_missing_or_garbled_one(key):
+    missing = {name: value for name, value in LOOP.items() if name != key}
+    with pytest.raises(jitter.JitterError):
+        jitter.loop_parameters(missing)
+    with pytest.raises(jitter.JitterError):
+        jitter.loop_parameters(dict(LOOP, **{key: float("nan")}))
+
+
+# impulse sensitivity
+
+def test_sensitivity_summary_of_a_known_function():
+    phases = np.random.default_rng(1).uniform(0, 2 * math.pi, 400)
+    gamma = 0.2 + 0.9 * np.cos(phases)
+    rms, mean = jitter.isf_summary(phases, gamma)
+    assert rms == pytest.approx(math.sqrt(0.2 ** 2 + 0.9 ** 2 / 2), rel=2e-3)
+    assert mean == pytest.approx(0.2, abs=2e-3)
+
+    # order of the samples does not matter
+    order = np.argsort(-phases)
+    assert jitter.isf_summary(phases[order], gamma[order]) == pytest.approx((rms, mean), rel=1e-12)
+
+
+def test_sensitivity_summary_refuses_a_nan():
+    with pytest.raises(jitter.JitterError):
+        jitter.isf_summary(np.array([0.1, 1.0, 2.0, 3.0]), np.array([0.1, np.nan, 0.2, 0.3]))
+
+
+def synthetic_edges(period, kicks, steps, count=60, offsets=(0.0, 0.3)):
+    reference, kicked = [], []
+    for stage in range(jitter.STAGES):
+        for direction, offset in zip(("rise", "fall"), offsets):
+            times = (np.arange(count) + offset + stage * 0.1) * period
+            shift = np.array([sum(step for kick, step in zip(kicks, steps) if time > kick) for time in times])
+            reference.append(((stage, direction), times))
+            kicked.append(((stage, direction), times + shift))
+    return kicked, reference
+
+
+def test_phase_steps_recover_known_steps_with_their_sign():
+    period = 1.5e-9
+    kicks = period * np.array([10.2, 13.9, 17.5, 21.1])
+    steps = np.array([2e-12, -3e-12, 0.5e-12, -1e-12])
+    kicked, reference = synthetic_edges(period, kicks, steps)
+    found, residual = jitter.phase_steps(kicked, reference, kicks, period)
+    assert np.allclose(found, steps, atol=1e-16)
+    assert residual < 1e-16
+
+    # swapping the runs flips every sign
+    found, _ = jitter.phase_steps(reference, kicked, kicks, period)
+    assert np.allclose(found, -steps, atol=1e-16)
+
+
+def test_phase_steps_refuse_a_missing_node():
+    period = 1.5e-9
+    kicks = period * np.array([10.2, 13.9])
+    kicked, reference = synthetic_edges(period, kicks, [1e-12, 1e-12])
+    with pytest.raises(jitter.JitterError):
+        jitter.phase_steps(kicked, reference[1:], kicks, period)
+
+
+def test_kick_phase_is_measured_from_the_rising_crossing():
+    period = 1.5e-9
+    kicks = np.array([10.25, 20.75]) * period + jitter.KICK_NODE * 0.1 * period - jitter.KICK_WIDTH / 2
+    _, reference = synthetic_edges(period, kicks, [0.0, 0.0])
+    phases = jitter.kick_phases(reference, kicks, period)
+    assert phases == pytest.approx([0.5 * math.pi, 1.5 * math.pi], rel=1e-9)
+
+
+# device noise and the ring's phase noise
+
+def test_noise_table_reads_squared_densities_by_device():
+    frequency, columns = jitter.read_noise(CASES / "noise_good.txt")
+    devices = jitter.device_noise(frequency, columns)
+    total, flicker = devices["xosc.xmin[1]"]
+    assert flicker[0] == pytest.approx(4e-18, rel=1e-6)
+    assert total[-1] == pytest.approx(1e-18 + 4e-18 * 1e3 / 1e9, rel=1e-6)
+    assert devices["xosc.xrgm"][0][0] == pytest.approx(9e-20, rel=1e-6)
+    assert jitter.group_of("xosc.xmin[1]") == "ring nmos"
+    assert jitter.group_of("xosc.xmpd") == "starving"
+    assert jitter.group_of("xbias.xm4") == "bias"
+
+
+@pytest.mark.parametrize("name", ["noise_no_device.txt", "noise_nan.txt", "noise_no_frequency.txt", "noise_absent.txt"])
+def test_noise_table_refuses_a_missing_or_garbled_input(name):
+    with pytest.raises(jitter.JitterError):
+        jitter.read_noise(CASES / name)
+
+
+def white_tables(devices, white, flicker_at_1hz, points):
+    frequency = np.logspace(3, 10, 15)
+    table = {device: (np.full(frequency.size, white) + flicker_at_1hz / frequency, flicker_at_1hz / frequency)
+             for device in devices}
+    return frequency, [table] * points
+
+
+def test_white_noise_of_a_stage_follows_hajimiri():
+    points = 2 * math.pi * np.arange(32) / 32
+    phases = 2 * math.pi * np.arange(64) / 64
+    gamma = 0.8 * np.cos(phases)
+    frequency, tables = white_tables(["xosc.xmin[1]"], 1e-23, 0.0, points.size)
+    offsets = np.array([1e6])
+    qmax = 1e-13
+    found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, np.ones(points.size), frequency, tables,
+                                    650e6)
+    expected = jitter.STAGES * (0.8 ** 2 / 2) * 1e-23 / (8 * math.pi ** 2 * 1e12 * qmax ** 2)
+    assert found["xosc.xmin[1]"][0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_shared_flicker_adds_over_the_stages_in_amplitude():
+    points = 2 * math.pi * np.arange(32) / 32
+    phases = 2 * math.pi * np.arange(64) / 64
+    gamma = np.cos(phases)
+    current = np.cos(points)
+    frequency, tables = white_tables(["xosc.xmpd"], 0.0, 1e-16, points.size)
+    offsets = np.array([1e5])
+    qmax = 1e-13
+    found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, current, frequency, tables, 650e6)
+
+    # the sign of the node current makes the weight |cos| (near 2/pi), and the shared device counts five
+    # times in amplitude
+    density = 1e-16 / 1e5
+    weight = np.mean(np.abs(np.cos(points)))
+    assert weight == pytest.approx(2 / math.pi, rel=0.01)
+    expected = (jitter.STAGES * weight) ** 2 * density / (8 * math.pi ** 2 * 1e10 * qmax ** 2)
+    assert found["xosc.xmpd"][0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_probe_netlist_refuses_a_netlist_without_the_ring(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco vdd vss out\nxm1 out n[0] vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.probe_netlist(netlist, tmp_path / "probed.spice")
+    netlist.write_text(".subckt div vdd vss clk\n.ends\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.probe_netlist(netlist, tmp_path / "probed.spice")
+
+
+def test_only_indexed_ring_devices_count_as_one_stage():
+    assert jitter.is_stage_device("xosc.xmin[1]")
+    assert not jitter.is_stage_device("xosc.xmpd")
+    assert not jitter.is_stage_device("xbias.xr3[20]")
