@@ -1,0 +1,459 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from niptac import measure, oscillator, spice
+from niptac.model import BANDS, F_REF, Fit, FitError
+
+STDCELLS = oscillator.STDCELLS
+RATIOS = (10, 11, 12, 13)
+RAMP_RATIO = 13
+TEMPS = (-40.0, 27.0, 125.0)
+CODES = range(8)
+SHAPE_CODE = 3
+
+# oscillator grid: four vint levels over the window, vprop either side of vcm at vmid
+VINT_FRACTIONS = (0.35, 0.45, 0.55, 0.65)
+VPROP_OFFSETS = (-0.15, 0.15)
+OSC_SETTLE_S = 4e-9
+OSC_DWELL_S = 16e-9
+OSC_HOLD_S = 8e-9
+COARSE_BANDS = (4, 10)
+COARSE_TEMPS = (-40.0, 125.0)
+
+# a deck's step limit follows its fastest ring, with margin over the coarse estimate at vhi
+FAST_MARGIN = 1.25
+
+# compliance sweep of both pump outputs
+SWEEP_STEP = 0.1
+
+# detector run: lag (+) or lead (-) of fb in each 10 ns cycle
+PFD_PERIOD = 10e-9
+PFD_ERRORS = (0.0, 50e-12, -50e-12, 20e-12, -20e-12, 0.3e-9, -0.3e-9, 0.9e-9, 1.1e-9, 1.3e-9, 1.6e-9)
+
+DIV_CLOCK_HZ = 650e6
+DIV_RATIO = 13
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def header_at(header, temp, folder):
+    """A copy of the corner's header with its own temperature."""
+    text = Path(header).read_text()
+    if not re.search(r"(?m)^\.temp\s", text):
+        raise CharacterisationError(f"{header} sets no temperature")
+    text = re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text)
+    path = Path(folder) / f"header_{temp:g}.sp"
+    path.write_text(text)
+    return path.resolve()
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
+def run(deck, folder, name):
+    """Run a deck; returns its cost, with its echoed 'name = number' lines."""
+    try:
+        usage = spice.run(deck, folder / f"{name}.log")
+    except spice.SimulationError as error:
+        if "no time point count" not in str(error):
+            raise
+        usage = {"cpu_s": None, "steps": 0}
+    text = (folder / f"{name}.log").read_text()
+    if usage["cpu_s"] is None:
+        usage["cpu_s"] = _cpu(text)
+    values = {}
+    for key, value in re.findall(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise CharacterisationError(f"{name}: {key} = {value} is not a number, see {folder / name}.log") from None
+    return usage, values
+
+
+def _cpu(text):
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", text) or \
+        re.search(r"Total elapsed time \(seconds\)\s*=\s*([\d.]+)", text)
+    return float(match[1]) if match else 0.0
+
+
+def need(values, names, where):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise CharacterisationError(f"{where} gave no {', '.join(missing)}")
+
+
+# pumps, filter, comparators and vcm from operating points and short dc sweeps; each point falls back
+# to gmin stepping (about 0.7 s), so the sweeps are coarse and the other temperatures get only the
+# hold leakage and the middle code
+
+SWEEP_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
+
+
+def blocks_deck(path, header, netlist, vdd, full):
+    vmid = 0.5 * vdd
+    sources = [("ki0", 0), ("ki1", 0), ("ki2", 0), ("kp0", 0), ("kp1", 0), ("kp2", 0),
+               ("up", 0), ("dn", 0), ("pen", 0), ("pre0", 0), ("pcal0", 0)]
+    controls = "\n".join(f"v{name} {name}_src 0 {value}\nxb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1"
+                         for name, value in sources)
+    lines = [f"""* pumps, filter, comparators and vcm at one temperature
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+vsup vdd 0 {{vdd}}
+vbias ben_src 0 {{vdd}}
+xbben ben_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
+vzero pre1 0 0
+vzerocal pcal1 0 0
+{controls}
+
+* bias and its consumers
+xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias
+xlvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xlbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+
+* pumps into held nodes, with the filter and the comparators as in the core
+xcpi vdd 0 up dn pen ki2 ki1 ki0 ib_cpi vint cp_int
+xcpp vdd 0 up dn pen kp2 kp1 kp0 ib_cpp vprop cp_prop
+xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre1 pre0 pcal1 pcal0 filt
+xwcmp vdd 0 vint vlo vhi ib_cmp vint_hi vint_lo wcmp
+vsint vint 0 dc {vmid:.4f} ac 1
+vsprop vprop 0 dc {vmid:.4f} ac 1
+
+* second bias cell, unloaded at vcm, for the levels and the vcm source impedance
+xzbias vdd 0 bias_en zlo zmid zhi zcm zcmp zcmn zb1 zb2 zb3 zb4 zb5 bias
+xzl1 zb1 zb1 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl2 zb2 zb2 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl3 zb3 zb3 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl4 zb4 zb4 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl5 zb5 zb5 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+izcm 0 zcm dc 0 ac 1
+
+.control
+"""]
+
+    def echo(name, expression):
+        lines.append(f"let {name} = {expression}\necho \"{name} = $&{name}\"")
+
+    def alter(**levels):
+        for source, level in levels.items():
+            lines.append(f"alter v{source} dc = {level * vdd:.4f}")
+
+    def codes(code):
+        alter(**{f"{side}{bit}": (code >> bit) & 1 for side in ("ki", "kp") for bit in range(3)})
+
+    # levels and hold leakage
+    lines.append("op")
+    for level in ("lo", "mid", "hi", "cm", "cmp", "cmn"):
+        echo(f"v{level}_v", f"v(z{level})")
+    echo("leak_a", "i(vsint)")
+    lines.append("set vlo_s = \"$&vlo_v\"\nset vcmp_s = \"$&vcmp_v\"\nset vmid_s = \"$&vmid_v\"")
+
+    # both pumps, up, down and off, at every code or the middle one
+    alter(pen=1)
+    for code in (CODES if full else (SHAPE_CODE,)):
+        codes(code)
+        for state, up, dn in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            alter(up=up, dn=dn)
+            lines.append("op")
+            echo(f"int_{state}_{code}", "i(vsint)")
+            echo(f"prop_{state}_{code}", "i(vsprop)")
+    if full:
+        codes(SHAPE_CODE)
+        for state, up, dn in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            alter(up=up, dn=dn)
+            span = f"{SWEEP_LEVELS[0]} {SWEEP_LEVELS[-1]} {SWEEP_LEVELS[1] - SWEEP_LEVELS[0]:.3f}"
+            lines.append(f"dc vsprop {span}\nwrdata {path.parent / f'sweep_prop_{state}.txt'} i(vsprop)")
+            if state != "off":
+                lines.append(f"dc vsint {span}\nwrdata {path.parent / f'sweep_int_{state}.txt'} i(vsint)")
+        alter(up=0, dn=0, pen=0)
+
+        # switches 20 mV off their level, then vcm and the capacitors
+        alter(pre0=1)
+        lines.append("let vpre = $vlo_s + 0.02\nalter vsint dc = $&vpre\nop")
+        echo("pre_a", "i(vsint)")
+        alter(pre0=0, pcal0=1)
+        lines.append("alter vsint dc = $vmid_s\nlet vcal = $vcmp_s + 0.02\nalter vsprop dc = $&vcal\nop")
+        echo("pcal_a", "i(vsprop)")
+        alter(pcal0=0)
+        lines.append("alter vsprop dc = $vmid_s")
+        lines.append("dc izcm -20u 20u 20u")
+        echo("zcm_dc", "(v(zcm)[2] - v(zcm)[0]) / 40u")
+        lines.append("ac lin 1 2meg 2meg")
+        echo("zcm_ac", "mag(v(zcm))")
+        echo("ci_f", "-imag(i(vsint)) / (2 * pi * 2meg)")
+        echo("cp_f", "-imag(i(vsprop)) / (2 * pi * 2meg)")
+    lines += ["rusage time", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
+    folder = Path(folder)
+    prepare(folder)
+    deck = folder / "blocks.sp"
+    blocks_deck(deck, header, Path(netlist).resolve(), vdd, full)
+    usage, values = run(deck, folder, "blocks")
+    codes = CODES if full else (SHAPE_CODE,)
+    names = ["vlo_v", "vmid_v", "vhi_v", "vcm_v", "vcmp_v", "vcmn_v", "leak_a"]
+    names += [f"{side}_{state}_{code}" for side in ("int", "prop") for state in ("off", "up", "dn") for code in codes]
+    if full:
+        names += ["pre_a", "pcal_a", "zcm_dc", "zcm_ac", "ci_f", "cp_f"]
+    need(values, names, f"the block deck at {temp:g} C")
+
+    result = {name: values[name] for name in names[:7]}
+    result.update(temp=temp, usage=usage)
+
+    # pump currents, each the change from the off state: up sources into vint and sinks from vprop
+    result["ii"] = {code: [values[f"int_up_{code}"] - values[f"int_off_{code}"],
+                           values[f"int_off_{code}"] - values[f"int_dn_{code}"]] for code in codes}
+    result["ip"] = {code: [values[f"prop_off_{code}"] - values[f"prop_up_{code}"],
+                           values[f"prop_dn_{code}"] - values[f"prop_off_{code}"]] for code in codes}
+    if not full:
+        return result
+
+    sweeps = {}
+    for name in ("prop_off", "prop_up", "prop_dn", "int_up", "int_dn"):
+        table = np.loadtxt(folder / f"sweep_{name}.txt", ndmin=2)
+        if table.shape != (len(SWEEP_LEVELS), 2) or not np.all(np.isfinite(table)):
+            raise CharacterisationError(f"sweep_{name}.txt does not hold the {len(SWEEP_LEVELS)} levels of the sweep")
+        sweeps[name] = table
+    levels = sweeps["prop_off"][:, 0].tolist()
+    off = values[f"int_off_{SHAPE_CODE}"]
+    result["ii_sweep"] = {"v": levels, "up": (sweeps["int_up"][:, 1] - off).tolist(),
+                          "down": (off - sweeps["int_dn"][:, 1]).tolist()}
+    result["ip_sweep"] = {"v": levels, "up": (sweeps["prop_off"][:, 1] - sweeps["prop_up"][:, 1]).tolist(),
+                          "down": (sweeps["prop_dn"][:, 1] - sweeps["prop_off"][:, 1]).tolist()}
+
+    # R_P from the slope of the vprop current with the pumps off, past the vcm source impedance
+    conductance = -np.polyfit(sweeps["prop_off"][:, 0], sweeps["prop_off"][:, 1], 1)[0]
+    result["r_vcm"] = values["zcm_ac"]
+    result["r_vcm_dc"] = values["zcm_dc"]
+    result["r_p"] = 1.0 / conductance - values["zcm_dc"]
+    result["c_i"] = values["ci_f"]
+    result["c_p"] = values["cp_f"]
+    result["r_pre"] = abs(0.02 / (values["pre_a"] - values["leak_a"]))
+    result["r_pcal"] = abs(0.02 / values["pcal_a"])
+    return result
+
+
+# oscillator
+
+def estimate(coarse):
+    """Frequency at vmid of every band at a temperature, geometric between the two coarse bands."""
+    (low, f_low), (high, f_high) = sorted(coarse.items())
+    ratio = (f_high / f_low) ** (1.0 / (high - low))
+    return {band: f_low * ratio ** (band - low) for band in range(BANDS)}
+
+
+def nearest_band(estimates, target):
+    return min(estimates, key=lambda band: abs(math.log(estimates[band] / target)))
+
+
+def needed_bands(estimates, corner_temp):
+    """Bands to characterise at each temperature: the N = 13 ramp's path with a neighbour either side,
+    and at the corner's temperature the lock bands of every ratio."""
+    ramp = [nearest_band(estimates[temp], RAMP_RATIO * F_REF) for temp in TEMPS]
+    path = set(range(max(min(ramp) - 1, 0), min(max(ramp) + 2, BANDS)))
+    bands = {}
+    for temp in TEMPS:
+        wanted = set(path)
+        if abs(temp - corner_temp) < 0.5:
+            wanted |= {nearest_band(estimates[temp], ratio * F_REF) for ratio in RATIOS}
+        bands[temp] = sorted(wanted)
+    return bands
+
+
+def coarse_guess(header, netlist, vdd, folder, corner):
+    found, usage = {}, []
+    fastest = oscillator.FASTEST_HZ.get(corner, max(oscillator.FASTEST_HZ.values()))
+    for temp in COARSE_TEMPS:
+        place = Path(folder) / f"coarse_{temp:g}"
+        prepare(place)
+        table = oscillator.characterise(header_at(header, temp, place), netlist, vdd, place, bands=COARSE_BANDS,
+                                        corner=corner, fastest_hz=fastest, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S,
+                                        hold=OSC_HOLD_S, vint_fractions=(0.5,), vprop_offsets=())
+        found[temp] = {point["band"]: point["freq_hz"] for point in table["points"]}
+        usage.append(table["usage"])
+
+    # 27 C between the two ends
+    weight = (27.0 - COARSE_TEMPS[0]) / (COARSE_TEMPS[1] - COARSE_TEMPS[0])
+    found[27.0] = {band: found[COARSE_TEMPS[0]][band] * (1 - weight) + found[COARSE_TEMPS[1]][band] * weight
+                   for band in COARSE_BANDS}
+    return {temp: estimate(found[temp]) for temp in TEMPS}, found, usage
+
+
+def characterise_oscillator(header, netlist, vdd, folder, bands, vcm, corner, estimates):
+    """Both decks of one temperature: the faster half of the bands and the slower half, each at its own step limit."""
+    bands = sorted(bands)
+    half = (len(bands) + 1) // 2
+    points, usage = [], []
+    for name, group in (("fast", bands[:half]), ("slow", bands[half:])):
+        if not group:
+            continue
+        top = max(estimates[band] for band in group) * (1 + 0.15 * 1.3) * FAST_MARGIN
+        table = oscillator.characterise(header, netlist, vdd, Path(folder) / name, bands=group, vcm=vcm, corner=corner,
+                                        fastest_hz=top, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S, hold=OSC_HOLD_S,
+                                        vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS)
+        points += table["points"]
+        usage.append(table["usage"])
+    return points, usage
+
+
+def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS):
+    """Simulate every block that the model fits at one corner; bands maps temperature to bands, or None to find them."""
+    folder = Path(folder).resolve()
+    prepare(folder)
+    netlist = Path(netlist).resolve()
+    corner_temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else CORNER_TEMPS.get(corner, 27.0)
+    temps = [float(temp) for temp in temps]
+    runs = []
+
+    # levels, pumps, filter and vcm
+    blocks = {}
+    for temp in temps:
+        place = folder / f"blocks_{temp:g}"
+        prepare(place)
+        full = abs(temp - corner_temp) < 0.5 or len(temps) == 1
+        blocks[temp] = characterise_blocks(header_at(header, temp, place), netlist, vdd, temp, place, full=full)
+        runs.append({"run": f"blocks_{temp:g}", **blocks[temp]["usage"]})
+    main = blocks[corner_temp] if corner_temp in blocks else blocks[temps[0]]
+    vcm = main["vcm_v"]
+
+    # which bands
+    if bands is None:
+        estimates, coarse, usage = coarse_guess(header, netlist, vdd, folder, corner)
+        runs += [{"run": f"coarse_{temp:g}", **cost} for temp, cost in zip(COARSE_TEMPS, usage)]
+        bands = needed_bands(estimates, corner_temp)
+    else:
+        estimates, coarse = None, None
+        bands = {float(temp): sorted(value) for temp, value in bands.items()}
+    if estimates is None:
+        estimates = {temp: {band: 1.0e9 * 1.065 ** -band for band in range(BANDS)} for temp in temps}
+
+    # oscillator
+    oscillator_points = {}
+    for temp in temps:
+        place = folder / f"oscillator_{temp:g}"
+        prepare(place)
+        points, usage = characterise_oscillator(header_at(header, temp, place), netlist, vdd, place, bands[temp], vcm,
+                                                corner, estimates[temp])
+        oscillator_points[temp] = points
+        runs += [{"run": f"oscillator_{temp:g}_{index}", **cost} for index, cost in enumerate(usage)]
+
+    return {"corner": corner, "vdd": vdd, "temp": corner_temp, "temps": temps, "bands": {str(k): v for k, v in bands.items()},
+            "coarse": coarse and {str(temp): value for temp, value in coarse.items()},
+            "blocks": {str(temp): value for temp, value in blocks.items()},
+            "oscillator": {str(temp): value for temp, value in oscillator_points.items()},
+            "runs": runs, "cpu_s": sum(run["cpu_s"] for run in runs), "steps": sum(run.get("steps", 0) for run in runs)}
+
+
+CORNER_TEMPS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+
+
+# fit
+
+def fill_bands(measured, grid):
+    """Every band's curve and K_P at one temperature, log-linear over the band index from the measured ones."""
+    known = sorted(measured)
+    if len(known) < 2:
+        raise FitError(f"only {len(known)} band measured, the fit needs two")
+    curves, slopes = {}, {}
+    for band in range(BANDS):
+        if band in measured:
+            curves[band], slopes[band] = measured[band]
+            continue
+        below = [known_band for known_band in known if known_band < band]
+        above = [known_band for known_band in known if known_band > band]
+        if below and above:
+            first, second = below[-1], above[0]
+        elif above:
+            first, second = above[0], above[1]
+        else:
+            first, second = below[-2], below[-1]
+        weight = (band - first) / (second - first)
+        curves[band] = [math.exp(math.log(a) + weight * (math.log(b) - math.log(a)))
+                        for a, b in zip(measured[first][0], measured[second][0])]
+        slope_a, slope_b = measured[first][1], measured[second][1]
+        slopes[band] = -math.exp(math.log(abs(slope_a)) + weight * (math.log(abs(slope_b)) - math.log(abs(slope_a))))
+    return curves, slopes
+
+
+def fit(characterisation, pfd=None, divider=None):
+    data = characterisation
+    try:
+        vdd = float(data["vdd"])
+        temps = [float(temp) for temp in data["temps"]]
+        corner_temp = float(data["temp"])
+        blocks = {float(temp): value for temp, value in data["blocks"].items()}
+        main = blocks[corner_temp] if corner_temp in blocks else blocks[temps[0]]
+        grid = [round(fraction * vdd, 4) for fraction in VINT_FRACTIONS]
+        vcm = main["vcm_v"]
+
+        # oscillator table
+        freq_hz = {band: [] for band in range(BANDS)}
+        k_prop = {band: [] for band in range(BANDS)}
+        flags = {band: [] for band in range(BANDS)}
+        for temp in temps:
+            points = data["oscillator"][str(temp)] if str(temp) in data["oscillator"] else data["oscillator"][temp]
+            measured = {}
+            for band in sorted({point["band"] for point in points}):
+                own = [point for point in points if point["band"] == band]
+                at_vcm = {round(point["vint"], 4): point["freq_hz"] for point in own if abs(point["vprop"] - round(vcm, 4)) < 1e-3}
+                curve = [at_vcm[level] for level in grid]
+                sides = sorted((point["vprop"], point["freq_hz"]) for point in own if abs(point["vprop"] - round(vcm, 4)) >= 1e-3)
+                if len(sides) != 2:
+                    raise FitError(f"band {band} at {temp:g} C has {len(sides)} vprop levels, not 2")
+                slope = (sides[1][1] - sides[0][1]) / (sides[1][0] - sides[0][0])
+                measured[band] = (curve, slope)
+            curves, slopes = fill_bands(measured, grid)
+            for band in range(BANDS):
+                freq_hz[band].append(curves[band])
+                k_prop[band].append(slopes[band])
+                flags[band].append(band in measured)
+
+        # pumps
+        def pairs(name):
+            table = main[name]
+            return [list(map(float, table[str(code)] if str(code) in table else table[code])) for code in CODES]
+
+        def middle(name, block):
+            table = block[name]
+            pair = table[str(SHAPE_CODE)] if str(SHAPE_CODE) in table else table[SHAPE_CODE]
+            return sum(pair) / 2
+
+        def shape(name, centre):
+            sweep = main[name]
+            up = float(np.interp(centre, sweep["v"], sweep["up"]))
+            down = float(np.interp(centre, sweep["v"], sweep["down"]))
+            return {"v": list(sweep["v"]), "up": [value / up for value in sweep["up"]],
+                    "down": [value / down for value in sweep["down"]]}
+
+        result = Fit(
+            corner=str(data["corner"]), vdd=vdd, temp=corner_temp, temps=temps,
+            vlo=main["vlo_v"], vmid=main["vmid_v"], vhi=main["vhi_v"], vcm=vcm, vcmp=main["vcmp_v"], vcmn=main["vcmn_v"],
+            r_p=main["r_p"], c_p=main["c_p"], c_i=main["c_i"], r_vcm=main["r_vcm"], vint_grid=grid,
+            freq_hz=freq_hz, k_prop=k_prop, measured=flags, ii=pairs("ii"), ip=pairs("ip"),
+            ii_shape=shape("ii_sweep", main["vmid_v"]), ip_shape=shape("ip_sweep", vcm),
+            ii_temp=[middle("ii", blocks[temp]) / middle("ii", main) for temp in temps],
+            ip_temp=[middle("ip", blocks[temp]) / middle("ip", main) for temp in temps],
+            pfd_reset_s=(pfd or {}).get("reset_s", PFD_RESET_DESIGN_S), pfd_dead_s=(pfd or {}).get("dead_s", 0.0),
+            wide_delay_s=(pfd or {}).get("wide_delay_s", PFD_RESET_DESIGN_S + 1e-9),
+            leak_a=[blocks[temp]["leak_a"] for temp in temps],
+            div_first_s=(divider or {}).get("first_s", 0.0), hysteresis_v=WCMP_HYSTERESIS_V,
+            r_pre=main["r_pre"], r_pcal=main["r_pcal"],
+            source={"pfd": "characterised" if pfd else "design figures", "divider": "characterised" if divider else "design figure",
+                    "hysteresis": "design figure"})
+    except (KeyError, TypeError, IndexError, ZeroDivisionError) as error:
+        raise FitError(f"the characterisation is incomplete: {error!r}") from None
+    return Fit.from_dict(result.to_dict())
+
+
+PFD_RESET_DESIGN_S = 250e-12
+WCMP_HYSTERESIS_V = 0.01
