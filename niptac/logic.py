@@ -16,7 +16,7 @@ BENCH_DIR = ROOT / "tests" / "logic"
 CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
          "nofit", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
          "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window", "drift_ramp")
-SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops"), "relock": ("relock_us",)}
+SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
 
 
 class LogicError(RuntimeError):
@@ -131,11 +131,15 @@ def logic_bench(folder, chosen=CASES):
             print(f"  miss: {message}")
         if record["figures"]:
             print(f"  {json.dumps(record['figures'])}")
+    absent = [name for name in chosen if name not in records]
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"steps = {cycles}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
+    if absent:
+        print(f"error: no result from {', '.join(absent)}; see {folder / 'sim.log'}")
+        return 1
     return 0
 
 

@@ -598,14 +598,15 @@ async def wake_after(bench, standby_cycles, temp_change, control=ENABLE | TRACK,
     for index in range(standby_cycles):
         bench.set_temp(start + temp_change * (index + 1) / standby_cycles)
         await bench.cycle()
-    wake = bench.cycles
+    # cycle n of the bench runs from rising edge n to n + 1, and its error is that of edge n
+    wake = bench.cycles + WRITE_LATENCY
     bench.write(CTRL, control)
     last_bad = wake
     lock_at = None
     for _ in range(limit):
         result = await bench.cycle()
         if result.error_s is None or abs(result.error_s) > 200e-12:
-            last_bad = bench.cycles
+            last_bad = bench.cycles + 1
         if bench.out["lock"] and lock_at is None:
             lock_at = bench.cycles
         if lock_at is not None and bench.cycles - max(lock_at, last_bad) > 500:
@@ -807,7 +808,7 @@ async def scenario(dut, kind):
             bench.set_temp(-40.0 + 165.0 * (index + 1) / cycles)
             await bench.cycle()
         bench.figures.update(ramp_error_ns=bench.largest_error * 1e9, ramp_slips=bench.slips,
-                             ramp_lock_drops=len(bench.lock_falls) - falls, ramp_steps=len(bench.band_steps))
+                             ramp_lock_drops=len(bench.lock_falls) - falls, ramp_band_steps=len(bench.band_steps))
     else:
         wake, lock_at, last_bad = await wake_after(bench, int(round(1e-3 / CYCLE_S)), 0.0)
         bench.check(lock_at is not None, "no lock after wake")
