@@ -14,7 +14,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH_DIR = ROOT / "tests" / "logic"
 
 CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
-         "nofit", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
+         "nofit", "nofit_edges", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
          "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window", "drift_ramp")
 SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
 

@@ -413,6 +413,33 @@ async def nofit(dut):
 
 
 @cocotb.test()
+async def nofit_edges(dut):
+    """the slowest band counts above the target at vmid but reaches 500 MHz at vlo, and the fastest
+    counts below it at vmid but reaches 650 MHz at vhi: both must lock without nofit"""
+    bench = Bench(dut, "nofit_edges", Fit.nominal(), note="nominal fit scaled by 1.305 and by 0.64")
+    await bench.reset()
+    results = []
+    for scale, ratio, band in ((1.305, 10, 15), (0.64, 13, 0)):
+        bench.fit = scaled(Fit.nominal(), frequency=scale)
+        bench.loop = Loop(bench.fit, ratio=13, temp=27.0, band=8, seed=1)
+        bench.previous = None
+        bench.temp_pending = True
+        bench.write(CTRL, 0)
+        await bench.run(4)
+        middle = trim.window_count(bench.fit.frequency(band, bench.fit.vmid, 27.0), ratio, trim.SEARCH_WINDOW)
+        bench.check(middle != trim.TARGET_COUNT and abs(middle - trim.TARGET_COUNT) <= 4,
+                    f"stimulus: band {band} counts {middle} at vmid")
+        await calibrate(bench, ratio)
+        bench.check(bench.band == band, f"band {bench.band} at N = {ratio}, not {band}")
+        bench.check(not bench.flag(NOFIT), f"nofit set at N = {ratio} with band {band} {middle} counts at vmid")
+        locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+        bench.check(locked is not None, f"no lock at N = {ratio} on band {band}")
+        results.append(dict(ratio=ratio, band=bench.band, count_at_vmid=middle, lock_cycles=locked))
+    bench.figures["edges"] = results
+    bench.finish()
+
+
+@cocotb.test()
 async def dead_ring(dut):
     bench = Bench(dut, "dead_ring", Fit.nominal())
     bench.loop.dead = True
