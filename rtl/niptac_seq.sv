@@ -316,6 +316,7 @@ module niptac_seq (
               kp       <= kp_rule;
               ki       <= ki_rule;
               searched <= 1'b1;
+              restarts <= '0;
               state    <= ALIGN;
               timer    <= '0;
             end
