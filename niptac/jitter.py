@@ -505,10 +505,10 @@ def detector_floor(vdd, temp):
     return math.sqrt(DETECTOR_GATES) * gate
 
 
-def pump_noise(loop, offsets, ratio_on=None):
+def pump_noise(loop, offsets):
     """Output phase noise L of both pumps, each switch's current as shot noise 2qI for its share of the cycle."""
     charge = 1.602176634e-19
-    duty = PUMP_ON_S * loop["f_ref"] if ratio_on is None else ratio_on
+    duty = PUMP_ON_S * loop["f_ref"]
     s = 2j * math.pi * np.asarray(offsets, dtype=float)
     _, open_loop = loop_gain(loop, offsets)
     closed = 1 / (1 + open_loop)
@@ -577,13 +577,20 @@ def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
     kicked = ring_edges(runs["kicked"], vdd, kicks[0] - 3 * period)
     steps, residual = phase_steps(kicked, reference, kicks, measured)
     phases = kick_phases(reference, kicks, measured)
+    spread = np.sqrt(np.mean(steps ** 2))
+    if residual > 0.1 * spread:
+        raise JitterError(f"the kick fit leaves {residual * 1e15:.1f} fs rms against steps of {spread * 1e15:.0f} fs")
+    order = np.sort(phases)
+    gap = float(np.max(np.diff(np.append(order, order[0] + 2 * math.pi))))
+    if gap > 2 * math.pi / 8:
+        raise JitterError(f"the kicks leave {gap:.2f} rad of the cycle unsampled")
     capacitance, flat = node_capacitance(runs["kicked"], runs["unkicked"], kicks, KICK_CHARGE, measured, vdd)
     qmax = capacitance * vdd
     gamma = -2 * math.pi * steps / measured * qmax / KICK_CHARGE
     gamma_rms, gamma_dc = isf_summary(phases, gamma)
     return {"period_s": measured, "steps_per_cycle": STEPS_PER_CYCLE * period / measured, "kicks": len(kicks),
             "kick_charge_c": KICK_CHARGE, "phases": phases.tolist(), "gamma": gamma.tolist(),
-            "step_s": steps.tolist(), "fit_residual_s": residual, "node_capacitance_f": capacitance,
+            "step_s": steps.tolist(), "fit_residual_s": residual, "largest_phase_gap": gap, "node_capacitance_f": capacitance,
             "flat_kicks": flat, "qmax_c": qmax, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
             "usage": usage, "_reference": runs["unkicked"], "_classes": reference, "_kicks": kicks}
 
