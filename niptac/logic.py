@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -19,8 +20,57 @@ CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n1
 SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
 
 
+CYCLE_S = 20e-9
+SETTLED_S = 200e-12
+
+
 class LogicError(RuntimeError):
     pass
+
+
+def _errors(errors):
+    values = list(errors)
+    for value in values:
+        if value is not None and (not isinstance(value, (int, float)) or math.isnan(value)):
+            raise ValueError(f"phase error {value!r} is not a number")
+    return values
+
+
+def largest_error(errors):
+    """largest |phase error| in s over the cycles that compared an edge"""
+    values = [abs(value) for value in _errors(errors) if value is not None]
+    if not values:
+        raise ValueError("no cycle compared an edge")
+    return max(values)
+
+
+def lock_drops(locks):
+    """falls of the lock flag, the first value being the flag before the record"""
+    flags = [int(flag) for flag in locks]
+    if any(flag not in (0, 1) for flag in flags):
+        raise ValueError(f"lock flags {sorted(set(flags))} are not levels")
+    return sum(1 for before, after in zip(flags, flags[1:]) if before and not after)
+
+
+def relock_cycles(errors, locks, threshold=SETTLED_S):
+    """edges from the wake edge (index 0) to the later of the lock that holds to the end and the edge
+    after the last one with |error| over the threshold or no comparison; None if the record ends before both"""
+    values = _errors(errors)
+    flags = [int(flag) for flag in locks]
+    if any(flag not in (0, 1) for flag in flags):
+        raise ValueError(f"lock flags {sorted(set(flags))} are not levels")
+    if not values or len(values) != len(flags):
+        raise ValueError("errors and lock flags must be records of the same cycles")
+    if not flags[-1]:
+        return None
+    lock_at = len(flags) - 1
+    while lock_at > 0 and flags[lock_at - 1]:
+        lock_at -= 1
+    bad = [index for index, value in enumerate(values) if value is None or abs(value) > threshold]
+    settled = bad[-1] + 1 if bad else 0
+    if settled >= len(values):
+        return None
+    return max(lock_at, settled)
 
 
 def cpu_seconds():
@@ -87,7 +137,7 @@ def cocotb_run(folder, testcases, extra_env):
     environment = {"NIPTAC_LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
         [str(ROOT), str(BENCH_DIR), os.environ.get("PYTHONPATH", "")]), **extra_env}
     sys.path[:0] = [str(ROOT), str(BENCH_DIR)]
-    runner.test(test_module="test_logic", hdl_toplevel="niptac_tb", testcase=list(testcases),
+    runner.test(test_module="logic_cases", hdl_toplevel="niptac_tb", testcase=list(testcases),
                 build_dir=folder / "sim", test_dir=folder, extra_env=environment, log_file=folder / "sim.log")
     records = {}
     if results.exists():

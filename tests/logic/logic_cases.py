@@ -9,7 +9,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
-from niptac import trim
+from niptac import logic, trim
 from niptac.model import Fit, Loop
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -625,20 +625,21 @@ async def wake_after(bench, standby_cycles, temp_change, control=ENABLE | TRACK,
     for index in range(standby_cycles):
         bench.set_temp(start + temp_change * (index + 1) / standby_cycles)
         await bench.cycle()
-    # cycle n of the bench runs from rising edge n to n + 1, and its error is that of edge n
-    wake = bench.cycles + WRITE_LATENCY
+    # the write is taken on the edge that starts the second cycle from here, the wake edge, and
+    # each cycle after it gives the error of its opening edge and the lock flag after that edge
     bench.write(CTRL, control)
-    last_bad = wake
-    lock_at = None
+    await bench.cycle()
+    errors, locks = [], []
+    quiet = 0
     for _ in range(limit):
         result = await bench.cycle()
-        if result.error_s is None or abs(result.error_s) > 200e-12:
-            last_bad = bench.cycles + 1
-        if bench.out["lock"] and lock_at is None:
-            lock_at = bench.cycles
-        if lock_at is not None and bench.cycles - max(lock_at, last_bad) > 500:
+        errors.append(result.error_s)
+        locks.append(bench.out["lock"])
+        settled = result.error_s is not None and abs(result.error_s) <= logic.SETTLED_S
+        quiet = quiet + 1 if settled and bench.out["lock"] else 0
+        if quiet > 500:
             break
-    return wake, lock_at, last_bad
+    return logic.relock_cycles(errors, locks)
 
 
 @cocotb.test()
@@ -649,11 +650,10 @@ async def wake_hot(dut):
     await calibrate(bench, 13)
     await bench.run_until(lambda b: b.out["lock"], 3000)
     band = bench.band
-    wake, lock_at, last_bad = await wake_after(bench, 50000, 50.0)
-    bench.check(lock_at is not None, "no lock after wake")
-    if lock_at is not None:
-        relock = (max(lock_at, last_bad) - wake) * CYCLE_S * 1e6
-        bench.figures.update(relock_us=round(relock, 3), band_before=band, band_after=bench.band)
+    relock = await wake_after(bench, 50000, 50.0)
+    bench.check(relock is not None, "no lock after wake")
+    if relock is not None:
+        bench.figures.update(relock_us=round(relock * CYCLE_S * 1e6, 3), band_before=band, band_after=bench.band)
     bench.finish()
 
 
@@ -674,10 +674,10 @@ async def wake_high_vint(dut):
     locked = await bench.run_until(lambda b: b.out["lock"], 3000)
     bench.check(locked is not None, "no lock in manual mode")
     steps_before = len(bench.band_steps)
-    wake, lock_at, last_bad = await wake_after(bench, 50000, 50.0, control=ENABLE | TRACK | MANUAL)
+    relock = await wake_after(bench, 50000, 50.0, control=ENABLE | TRACK | MANUAL)
     steps = bench.band_steps[steps_before:]
     bench.figures.update(band_before=band, band_after=bench.band, steps=steps)
-    bench.check(lock_at is not None, "no lock after wake")
+    bench.check(relock is not None, "no lock after wake")
     bench.check(steps and all(direction == -1 for _, direction in steps), f"band steps after wake {steps}")
     bench.finish()
 
@@ -828,19 +828,22 @@ async def scenario(dut, kind):
     bench.check(locked is not None, f"no lock at {temp} C")
     await bench.run(500)
     if kind == "ramp":
-        bench.watch_error = True
-        falls = len(bench.lock_falls)
+        steps = len(bench.band_steps)
+        errors, slips, locks = [], 0, [bench.out["lock"]]
         cycles = int(round(2e-3 / CYCLE_S))
         for index in range(cycles):
             bench.set_temp(-40.0 + 165.0 * (index + 1) / cycles)
-            await bench.cycle()
-        bench.figures.update(ramp_error_ns=bench.largest_error * 1e9, ramp_slips=bench.slips,
-                             ramp_lock_drops=len(bench.lock_falls) - falls, ramp_band_steps=len(bench.band_steps))
+            result = await bench.cycle()
+            errors.append(result.error_s)
+            slips += result.slip
+            locks.append(bench.out["lock"])
+        bench.figures.update(ramp_error_ns=logic.largest_error(errors) * 1e9, ramp_slips=slips,
+                             ramp_lock_drops=logic.lock_drops(locks), ramp_band_steps=len(bench.band_steps) - steps)
     else:
-        wake, lock_at, last_bad = await wake_after(bench, int(round(1e-3 / CYCLE_S)), 0.0)
-        bench.check(lock_at is not None, "no lock after wake")
-        if lock_at is not None:
-            bench.figures["relock_us"] = (max(lock_at, last_bad) - wake) * CYCLE_S * 1e6
+        relock = await wake_after(bench, int(round(1e-3 / CYCLE_S)), 0.0)
+        bench.check(relock is not None, "no lock after wake")
+        if relock is not None:
+            bench.figures["relock_us"] = relock * CYCLE_S * 1e6
     bench.finish()
 
 
