@@ -234,3 +234,17 @@ def test_only_indexed_ring_devices_count_as_one_stage():
     assert jitter.is_stage_device("xosc.xmin[1]")
     assert not jitter.is_stage_device("xosc.xmpd")
     assert not jitter.is_stage_device("xbias.xr3[20]")
+
+
+def test_bench_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert jitter.main() == 1
+
+
+def test_bench_fails_on_a_corner_without_a_lock_band(monkeypatch, tmp_path):
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8",
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "sf"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert jitter.main() == 1
