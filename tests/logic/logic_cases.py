@@ -100,6 +100,7 @@ class Bench:
         self.temp_pending = True
 
         # watched through the whole case
+        self.was_lock = 0
         self.lock_open = 0
         self.band_steps = []
         self.lock_falls = []
@@ -123,6 +124,16 @@ class Bench:
 
     def write(self, address, data):
         self.writes.append((address, data))
+
+    async def replace_fit(self, fit, temp=27.0):
+        """disable, then carry on with a fresh loop on another fit"""
+        self.fit = fit
+        self.loop = Loop(fit, ratio=13, temp=temp, band=8, seed=1)
+        self.temp = temp
+        self.previous = None
+        self.temp_pending = True
+        self.write(CTRL, 0)
+        await self.run(4)
 
     def set_temp(self, temp):
         self.temp = temp
@@ -197,8 +208,6 @@ class Bench:
             if result.error_s is not None:
                 self.largest_error = max(self.largest_error, abs(result.error_s))
         return result
-
-    was_lock = 0
 
     async def read(self, address):
         while self.writes or self.address != STATUS:
@@ -366,12 +375,7 @@ async def trim_extremes(dut):
     await bench.reset()
     results = []
     for k_prop, k_int, ratio in ((2.2, 0.55, 10), (0.45, 1.6, 13)):
-        bench.fit = scaled(Fit.nominal(), k_prop=k_prop, k_int=k_int)
-        bench.loop = Loop(bench.fit, ratio=13, temp=27.0, band=8, seed=1)
-        bench.previous = None
-        bench.temp_pending = True
-        bench.write(CTRL, 0)
-        await bench.run(4)
+        await bench.replace_fit(scaled(Fit.nominal(), k_prop=k_prop, k_int=k_int))
         await calibrate(bench, ratio)
         kp, ki = check_trims(bench, ratio, 27.0, bench.band)
         bandwidth, ratio_z = trim.loop_figures(bench.internal("kp_count"), bench.internal("ki_count"), kp, ki)
@@ -396,11 +400,7 @@ async def nofit(dut):
                 f"lock {bench.flag(LOCK)} or band {bench.band} moved with nofit set")
     bench.check(bench.out["pump_en"] == 1 and bench.state == CLOSED, "loop not closed on the nearest band")
 
-    bench.fit = scaled(Fit.nominal(), frequency=0.45)
-    bench.loop = Loop(bench.fit, ratio=13, temp=27.0, band=8, seed=1)
-    bench.previous = None
-    bench.temp_pending = True
-    bench.write(CTRL, 0)
+    await bench.replace_fit(scaled(Fit.nominal(), frequency=0.45))
     bench.write(STATUS, NOFIT)
     bench.write(RATIO, 13)
     await bench.run(4)
@@ -420,12 +420,7 @@ async def nofit_edges(dut):
     await bench.reset()
     results = []
     for scale, ratio, band in ((1.305, 10, 15), (0.64, 13, 0)):
-        bench.fit = scaled(Fit.nominal(), frequency=scale)
-        bench.loop = Loop(bench.fit, ratio=13, temp=27.0, band=8, seed=1)
-        bench.previous = None
-        bench.temp_pending = True
-        bench.write(CTRL, 0)
-        await bench.run(4)
+        await bench.replace_fit(scaled(Fit.nominal(), frequency=scale))
         middle = trim.window_count(bench.fit.frequency(band, bench.fit.vmid, 27.0), ratio, trim.SEARCH_WINDOW)
         bench.check(middle != trim.TARGET_COUNT and abs(middle - trim.TARGET_COUNT) <= 4,
                     f"stimulus: band {band} counts {middle} at vmid")
