@@ -19,22 +19,26 @@ SHAPE_CODE = 3
 VINT_FRACTIONS = (0.35, 0.45, 0.55, 0.65)
 VPROP_OFFSETS = (-0.15, 0.15)
 OSC_SETTLE_S = 4e-9
-OSC_DWELL_S = 16e-9
-OSC_HOLD_S = 8e-9
+OSC_DWELL_S = 13e-9
+OSC_HOLD_S = 6.5e-9
 COARSE_BANDS = (4, 10)
 COARSE_TEMPS = (-40.0, 125.0)
 
-# a deck's step limit follows its fastest ring, with margin over the coarse estimate at vhi
+# a deck's step limit follows its fastest ring, with margin over the coarse estimate at vhi;
+# bands that spread more than DECK_SPREAD go in two decks
 FAST_MARGIN = 1.25
+DECK_SPREAD = 1.2
 
 # compliance sweep of both pump outputs
 SWEEP_STEP = 0.1
 
-# detector run: lag (+) or lead (-) of fb in each 10 ns cycle
-PFD_PERIOD = 10e-9
-PFD_ERRORS = (0.0, 50e-12, -50e-12, 20e-12, -20e-12, 0.3e-9, -0.3e-9, 0.9e-9, 1.1e-9, 1.3e-9, 1.6e-9)
+# detector run: lag (+) or lead (-) of fb in each 5 ns cycle
+PFD_PERIOD = 5e-9
+PFD_ERRORS = (0.0, 50e-12, -50e-12, 20e-12, -20e-12, 0.3e-9, -0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9,
+              1.0e-9, 1.1e-9, 1.3e-9)
 
 DIV_CLOCK_HZ = 650e6
+EDGE_S = 50e-12
 DIV_RATIO = 13
 
 
@@ -243,6 +247,159 @@ def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
     return result
 
 
+
+# detector: pulse widths against the phase error, and the wide flag
+
+def pfd_deck(path, header, netlist, vdd, data):
+    start = 2 * PFD_PERIOD
+    ref, fb = [], []
+    for index, error in enumerate((0.0,) + PFD_ERRORS):
+        edge = start + index * PFD_PERIOD
+        ref.append(edge)
+        fb.append(edge + error)
+
+    def pulses(edges):
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{edge:.6e} 0", f"{edge + EDGE_S:.6e} {vdd:.4f}", f"{edge + 0.5 * PFD_PERIOD:.6e} {vdd:.4f}",
+                       f"{edge + 0.5 * PFD_PERIOD + EDGE_S:.6e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    stop = start + (len(PFD_ERRORS) + 1) * PFD_PERIOD
+    path.write_text(f"""* detector pulse widths against the phase error
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+vsup vdd 0 {{vdd}}
+
+* ref and fb with their own kit buffers and equal loads
+vref refsrc 0 {pulses(ref)}
+vfb fbsrc 0 {pulses(fb)}
+xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1
+xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_1
+ven ensrc 0 pwl(0 0 {PFD_PERIOD:.4e} 0 {PFD_PERIOD + EDGE_S:.4e} {{vdd}})
+xben ensrc 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
+xdut vdd 0 ref fb pfd_en up dn late wide pfd
+
+* up and dn drive one nand2_1 input in each pump, and the core's wire
+xupi up vdd 0 0 vdd vdd upi sky130_fd_sc_hd__nand2_1
+xupp up vdd 0 0 vdd vdd upp sky130_fd_sc_hd__nand2_1
+xdni dn vdd 0 0 vdd vdd dni sky130_fd_sc_hd__nand2_1
+xdnp dn vdd 0 0 vdd vdd dnp sky130_fd_sc_hd__nand2_1
+xupil upi 0 0 vdd vdd upil sky130_fd_sc_hd__inv_1
+xuppl upp 0 0 vdd vdd uppl sky130_fd_sc_hd__inv_1
+xdnil dni 0 0 vdd vdd dnil sky130_fd_sc_hd__inv_1
+xdnpl dnp 0 0 vdd vdd dnpl sky130_fd_sc_hd__inv_1
+cwup up 0 6f
+cwdn dn 0 6f
+xlate late 0 0 vdd vdd late_load sky130_fd_sc_hd__buf_1
+xwide wide 0 0 vdd vdd wide_load sky130_fd_sc_hd__buf_1
+
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:.6e} 0 20p
+wrdata {data} v(ref) v(fb) v(up) v(dn) v(wide)
+rusage all
+.endc
+.end
+""")
+    return ref
+
+
+def characterise_pfd(header, netlist, vdd, folder):
+    folder = Path(folder)
+    prepare(folder)
+    deck, data = folder / "pfd.sp", folder / "pfd.txt"
+    ref = pfd_deck(deck, header, Path(netlist).resolve(), vdd, data)
+    usage, _ = run(deck, folder, "pfd")
+    return {**pfd_figures(measure.read_wrdata(data), ref, vdd), "usage": usage}
+
+
+def pfd_figures(wave, ref, vdd):
+    """Reset pulse, dead zone and wide threshold from the detector run; ref holds the reference edges,
+    the first of them a warm-up cycle, the others one for each of PFD_ERRORS."""
+    time, half = wave["time"], 0.5 * vdd
+    widths = {}
+    for name in ("up", "dn"):
+        rises = measure.edges(time, wave[name], half, "rise")
+        falls = measure.edges(time, wave[name], half, "fall")
+        widths[name] = []
+        for edge in ref[1:]:
+            begin = rises[(rises > edge - 0.5 * PFD_PERIOD) & (rises < edge + 0.5 * PFD_PERIOD)]
+            if len(begin) != 1:
+                raise CharacterisationError(f"pfd: {len(begin)} {name} pulses near the reference edge at {edge:.3e} s")
+            end = falls[falls > begin[0]]
+            if not len(end):
+                raise CharacterisationError(f"pfd: the {name} pulse at {begin[0]:.3e} s never ends")
+            widths[name].append(end[0] - begin[0])
+    up, dn = np.array(widths["up"]), np.array(widths["dn"])
+    errors = np.array(PFD_ERRORS)
+
+    # the overlap of both pulses is the reset pulse, and the net width follows the error outside a dead zone
+    reset = float(np.median(np.minimum(up, dn)))
+    offset = float(up[0] - dn[0])
+    dead = 0.0
+    for error, net in zip(errors, up - dn):
+        if error != 0 and abs(error) <= 0.3e-9 and (net - offset) / error < 0.5:
+            dead = max(dead, abs(error))
+
+    # wide is read just before the next reference edge
+    wide = np.interp(np.array(ref[1:]) + PFD_PERIOD - 1e-9, time, wave["wide"]) > half
+    flagged = [error for error, flag in zip(errors, wide) if flag]
+    clear = [error for error, flag in zip(errors, wide) if not flag and error > 0]
+    if not flagged or not clear or min(flagged) < max(clear):
+        raise CharacterisationError(f"pfd: wide is set at errors {flagged} and clear at {clear}, with no threshold between")
+    threshold = 0.5 * (min(flagged) + max(clear))
+    return {"reset_s": reset, "dead_s": dead, "offset_s": offset, "wide_delay_s": threshold + reset,
+            "errors_s": errors.tolist(), "up_s": up.tolist(), "dn_s": dn.tolist(), "wide": wide.astype(int).tolist()}
+
+
+# divider: first divided edge after the reset is released
+
+def characterise_divider(header, netlist, vdd, folder):
+    folder = Path(folder)
+    prepare(folder)
+    deck, data = folder / "div.sp", folder / "div.txt"
+    period = 1 / DIV_CLOCK_HZ
+    release = 0.5e-9 + 3 * period
+    stop = release + (DIV_RATIO + 4) * period
+    bits = " ".join("vdd" if (DIV_RATIO - 8) >> bit & 1 else "lo" for bit in (2, 1, 0))
+    deck.write_text(f"""* divider first edge after reset
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+vsup vdd 0 {{vdd}}
+vlow lo 0 0
+vck cksrc 0 pulse(0 {{vdd}} 0.5n 50p 50p {0.5 * period - 50e-12:.4e} {period:.4e})
+xbck cksrc 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+vrst rstsrc 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + EDGE_S:.4e} 0)
+xbrst rstsrc 0 0 vdd vdd div_rst sky130_fd_sc_hd__buf_1
+xdut vdd 0 clk {bits} div_rst fb fbq div
+xload fb vdd vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
+cq fbq 0 2f
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:.4e} 0 20p
+wrdata {data} v(div_rst) v(fb) v(clk)
+rusage all
+.endc
+.end
+""")
+    usage, _ = run(deck, folder, "div")
+    wave = measure.read_wrdata(data)
+    time, half = wave["time"], 0.5 * vdd
+    released = measure.edges(time, wave["div_rst"], half, "fall")
+    first = measure.edges(time, wave["fb"], half, "rise")
+    if len(released) != 1 or not len(first[first > released[0]]):
+        raise CharacterisationError("div: no divided edge after the reset is released")
+    delay = float(first[first > released[0]][0] - released[0])
+    return {"first_edge_s": delay, "first_s": delay - DIV_RATIO * period, "clock_hz": DIV_CLOCK_HZ, "usage": usage}
+
+
 # oscillator
 
 def estimate(coarse):
@@ -257,10 +414,11 @@ def nearest_band(estimates, target):
 
 
 def needed_bands(estimates, corner_temp):
-    """Bands to characterise at each temperature: the N = 13 ramp's path with a neighbour either side,
+    """Bands to characterise at each temperature: the N = 13 ramp's path with one band beyond its hot end,
     and at the corner's temperature the lock bands of every ratio."""
     ramp = [nearest_band(estimates[temp], RAMP_RATIO * F_REF) for temp in TEMPS]
-    path = set(range(max(min(ramp) - 1, 0), min(max(ramp) + 2, BANDS)))
+    beyond = ramp[-1] + (1 if ramp[-1] >= ramp[0] else -1)
+    path = set(range(min(ramp), max(ramp) + 1)) | ({beyond} if 0 <= beyond < BANDS else set())
     bands = {}
     for temp in TEMPS:
         wanted = set(path)
@@ -293,6 +451,8 @@ def characterise_oscillator(header, netlist, vdd, folder, bands, vcm, corner, es
     """Both decks of one temperature: the faster half of the bands and the slower half, each at its own step limit."""
     bands = sorted(bands)
     half = (len(bands) + 1) // 2
+    if estimates[bands[0]] / estimates[bands[-1]] <= DECK_SPREAD:
+        half = len(bands)
     points, usage = [], []
     for name, group in (("fast", bands[:half]), ("slow", bands[half:])):
         if not group:
@@ -326,6 +486,16 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS):
     main = blocks[corner_temp] if corner_temp in blocks else blocks[temps[0]]
     vcm = main["vcm_v"]
 
+    # detector and divider at the corner's temperature
+    place = folder / "pfd"
+    prepare(place)
+    pfd = characterise_pfd(header_at(header, corner_temp, place), netlist, vdd, place)
+    runs.append({"run": "pfd", **pfd["usage"]})
+    place = folder / "div"
+    prepare(place)
+    divider = characterise_divider(header_at(header, corner_temp, place), netlist, vdd, place)
+    runs.append({"run": "div", **divider["usage"]})
+
     # which bands
     if bands is None:
         estimates, coarse, usage = coarse_guess(header, netlist, vdd, folder, corner)
@@ -349,7 +519,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS):
 
     return {"corner": corner, "vdd": vdd, "temp": corner_temp, "temps": temps, "bands": {str(k): v for k, v in bands.items()},
             "coarse": coarse and {str(temp): value for temp, value in coarse.items()},
-            "blocks": {str(temp): value for temp, value in blocks.items()},
+            "blocks": {str(temp): value for temp, value in blocks.items()}, "pfd": pfd, "divider": divider,
             "oscillator": {str(temp): value for temp, value in oscillator_points.items()},
             "runs": runs, "cpu_s": sum(run["cpu_s"] for run in runs), "steps": sum(run.get("steps", 0) for run in runs)}
 
@@ -385,9 +555,10 @@ def fill_bands(measured, grid):
     return curves, slopes
 
 
-def fit(characterisation, pfd=None, divider=None):
+def fit(characterisation):
     data = characterisation
     try:
+        pfd, divider = data["pfd"], data["divider"]
         vdd = float(data["vdd"])
         temps = [float(temp) for temp in data["temps"]]
         corner_temp = float(data["temp"])
@@ -443,17 +614,14 @@ def fit(characterisation, pfd=None, divider=None):
             ii_shape=shape("ii_sweep", main["vmid_v"]), ip_shape=shape("ip_sweep", vcm),
             ii_temp=[middle("ii", blocks[temp]) / middle("ii", main) for temp in temps],
             ip_temp=[middle("ip", blocks[temp]) / middle("ip", main) for temp in temps],
-            pfd_reset_s=(pfd or {}).get("reset_s", PFD_RESET_DESIGN_S), pfd_dead_s=(pfd or {}).get("dead_s", 0.0),
-            wide_delay_s=(pfd or {}).get("wide_delay_s", PFD_RESET_DESIGN_S + 1e-9),
+            pfd_reset_s=pfd["reset_s"], pfd_dead_s=pfd["dead_s"], wide_delay_s=pfd["wide_delay_s"],
             leak_a=[blocks[temp]["leak_a"] for temp in temps],
-            div_first_s=(divider or {}).get("first_s", 0.0), hysteresis_v=WCMP_HYSTERESIS_V,
+            div_first_s=divider["first_s"], hysteresis_v=WCMP_HYSTERESIS_V,
             r_pre=main["r_pre"], r_pcal=main["r_pcal"],
-            source={"pfd": "characterised" if pfd else "design figures", "divider": "characterised" if divider else "design figure",
-                    "hysteresis": "design figure"})
+            source={"hysteresis_v": "design figure of wcmp, not characterised"})
     except (KeyError, TypeError, IndexError, ZeroDivisionError) as error:
         raise FitError(f"the characterisation is incomplete: {error!r}") from None
     return Fit.from_dict(result.to_dict())
 
 
-PFD_RESET_DESIGN_S = 250e-12
 WCMP_HYSTERESIS_V = 0.01

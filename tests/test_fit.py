@@ -1,0 +1,169 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from niptac import fit as fitting
+from niptac.fit import CharacterisationError
+from niptac.model import BANDS, F_REF, FitError
+
+VDD = 1.8
+
+
+# detector figures from synthetic pulses
+
+def square(time, pulses, vdd=VDD, edge=20e-12):
+    wave = np.zeros_like(time)
+    for start, width in pulses:
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((time - start - width) / edge, 0, 1)
+        wave += vdd * (rise - fall)
+    return wave
+
+
+def detector_run(reset=250e-12, dead=0.0, wide_at=1.0e-9):
+    period = fitting.PFD_PERIOD
+    ref = [2 * period + index * period for index in range(len(fitting.PFD_ERRORS) + 1)]
+    time = np.arange(0, ref[-1] + period, 2e-12)
+    up, dn, wide, level = [], [], [], 0.0
+    for edge, error in zip(ref, (0.0,) + fitting.PFD_ERRORS):
+        net = math.copysign(max(abs(error) - dead, 0.0), error)
+        fb = edge + net
+        first = min(edge, fb)
+        up.append((edge, max(fb - edge, 0) + reset))
+        dn.append((fb, max(edge - fb, 0) + reset))
+        level = float(abs(error) > wide_at)
+        wide.append((first + reset + wide_at, period if level else 0.0))
+    waves = {"time": time, "up": square(time, up), "dn": square(time, dn),
+             "wide": square(time, [(start, width) for start, width in wide if width])}
+    return waves, ref
+
+
+def test_detector_reset_pulse_and_wide_threshold():
+    waves, ref = detector_run(reset=250e-12, wide_at=1.0e-9)
+    figures = fitting.pfd_figures(waves, ref, VDD)
+    assert figures["reset_s"] == pytest.approx(250e-12, abs=3e-12)
+    assert figures["dead_s"] == 0.0
+    assert figures["offset_s"] == pytest.approx(0.0, abs=2e-12)
+    assert figures["wide_delay_s"] == pytest.approx(1.0e-9 + 250e-12, abs=0.11e-9)
+    net = np.array(figures["up_s"]) - np.array(figures["dn_s"])
+    assert net == pytest.approx(np.array(fitting.PFD_ERRORS), abs=3e-12)
+
+
+def test_detector_dead_zone_is_the_largest_error_without_a_net_pulse():
+    waves, ref = detector_run(dead=0.1e-9)
+    assert fitting.pfd_figures(waves, ref, VDD)["dead_s"] == pytest.approx(50e-12)
+    waves, ref = detector_run(dead=0.4e-9)
+    assert fitting.pfd_figures(waves, ref, VDD)["dead_s"] == pytest.approx(0.3e-9)
+
+
+def test_detector_without_a_wide_flag_fails():
+    waves, ref = detector_run(wide_at=5e-9)
+    with pytest.raises(CharacterisationError):
+        fitting.pfd_figures(waves, ref, VDD)
+
+
+def test_detector_with_a_missing_pulse_fails():
+    waves, ref = detector_run()
+    waves["dn"] = np.zeros_like(waves["time"])
+    with pytest.raises(CharacterisationError):
+        fitting.pfd_figures(waves, ref, VDD)
+
+
+# bands
+
+def test_missing_bands_are_filled_geometrically():
+    grid = [0.63, 0.81, 0.99, 1.17]
+    measured = {band: ([1e9 * 1.07 ** -band * (1 + 0.2 * index) for index in range(4)], -150e6 * 1.07 ** (-2 * band))
+                for band in (5, 7, 8)}
+    curves, slopes = fitting.fill_bands(measured, grid)
+    assert len(curves) == BANDS
+    for band in (0, 6, 15):
+        assert curves[band][0] == pytest.approx(1e9 * 1.07 ** -band, rel=1e-9)
+        assert curves[band][3] == pytest.approx(1.6e9 * 1.07 ** -band, rel=1e-9)
+        assert slopes[band] == pytest.approx(-150e6 * 1.07 ** (-2 * band), rel=1e-9)
+
+
+def test_one_band_is_not_enough_to_fill():
+    with pytest.raises(FitError):
+        fitting.fill_bands({4: ([1e9] * 4, -1e8)}, [0.6, 0.8, 1.0, 1.2])
+
+
+def test_band_estimate_and_choice():
+    estimates = fitting.estimate({4: 800e6, 10: 800e6 / 1.065 ** 6})
+    assert estimates[7] == pytest.approx(800e6 / 1.065 ** 3)
+    assert fitting.nearest_band(estimates, 650e6) == 7
+    table = {temp: fitting.estimate({4: 800e6 * scale, 10: 800e6 * scale / 1.065 ** 6})
+             for temp, scale in zip(fitting.TEMPS, (0.92, 1.0, 1.065))}
+    bands = fitting.needed_bands(table, 27.0)
+    ramp = [fitting.nearest_band(table[temp], 13 * F_REF) for temp in fitting.TEMPS]
+    assert ramp == [6, 7, 8]
+    assert bands[-40.0] == bands[125.0] == [6, 7, 8, 9]
+    assert {fitting.nearest_band(table[27.0], ratio * F_REF) for ratio in fitting.RATIOS} <= set(bands[27.0])
+    assert 10 in bands[27.0] and 10 not in bands[125.0]
+
+
+# fit of a synthetic characterisation
+
+def characterisation():
+    vdd, vcm = VDD, 0.9
+    grid = [round(fraction * vdd, 4) for fraction in fitting.VINT_FRACTIONS]
+    oscillator = {}
+    for temp, scale in zip(fitting.TEMPS, (0.9, 1.0, 1.1)):
+        points = []
+        for band in (6, 7, 8, 9):
+            middle = 1e9 * 1.065 ** -band * scale
+            for level in grid:
+                points.append({"band": band, "vint": level, "vprop": vcm, "freq_hz": middle + 400e6 * (level - 0.9)})
+            for offset in fitting.VPROP_OFFSETS:
+                points.append({"band": band, "vint": 0.9, "vprop": vcm + offset, "freq_hz": middle - 150e6 * offset})
+        oscillator[str(temp)] = points
+
+    def block(temp, full, factor):
+        result = {"vlo_v": 0.63, "vmid_v": 0.9, "vhi_v": 1.17, "vcm_v": vcm, "vcmp_v": 1.05, "vcmn_v": 0.75,
+                  "leak_a": -1e-12 * (1 + temp / 100), "temp": temp,
+                  "ii": {str(code): [factor * 30e-6 * (1 + code / 7), factor * 31e-6 * (1 + code / 7)] for code in fitting.CODES},
+                  "ip": {str(code): [factor * 40e-6 * (1 + code / 3), factor * 38e-6 * (1 + code / 3)] for code in fitting.CODES}}
+        if full:
+            levels = list(fitting.SWEEP_LEVELS)
+            result.update(ii_sweep={"v": levels, "up": [20e-6 * level for level in levels], "down": [40e-6] * 5},
+                          ip_sweep={"v": levels, "up": [50e-6] * 5, "down": [50e-6 * level for level in levels]},
+                          r_vcm=7.7e3, r_vcm_dc=7.7e3, r_p=10e3, c_i=100e-12, c_p=1.1e-12, r_pre=2e3, r_pcal=16e3)
+        return result
+
+    return {"corner": "tt", "vdd": vdd, "temp": 27.0, "temps": list(fitting.TEMPS),
+            "blocks": {"-40.0": block(-40.0, False, 1.02), "27.0": block(27.0, True, 1.0), "125.0": block(125.0, False, 0.95)},
+            "oscillator": oscillator,
+            "pfd": {"reset_s": 240e-12, "dead_s": 0.0, "wide_delay_s": 1.3e-9},
+            "divider": {"first_s": 0.2e-9}}
+
+
+def test_fit_of_a_known_characterisation():
+    result = fitting.fit(characterisation())
+    assert result.kint(7, 0.9, 27.0) == pytest.approx(400e6, rel=1e-9)
+    assert result.kprop(8, 125.0) == pytest.approx(-150e6, rel=1e-9)
+    assert result.frequency(7, 0.9, -40.0) == pytest.approx(0.9e9 * 1.065 ** -7, rel=1e-9)
+    assert result.measured[7] == [True] * 3 and result.measured[12] == [False] * 3
+    assert result.frequency(12, 0.9, 27.0) == pytest.approx(1e9 * 1.065 ** -12, rel=1e-3)
+    assert result.ip[3] == pytest.approx([80e-6, 76e-6])
+    assert result.ii_temp == pytest.approx([1.02, 1.0, 0.95])
+    assert result.ip_shape["up"] == pytest.approx([1.0] * 5)
+    assert result.ii_shape["up"][0] == pytest.approx(0.3 / 0.9)
+    assert result.leak_a[2] == pytest.approx(-2.25e-12)
+    assert (result.r_p, result.r_vcm, result.pfd_reset_s, result.div_first_s) == (10e3, 7.7e3, 240e-12, 0.2e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("pfd"),
+    lambda data: data["blocks"]["27.0"].pop("r_p"),
+    lambda data: data["blocks"]["27.0"]["ip"].pop("7"),
+    lambda data: data["oscillator"]["125.0"].clear(),
+    lambda data: data["blocks"]["27.0"].update(c_i=math.nan),
+    lambda data: data["oscillator"]["27.0"].pop(),
+], ids=["no pfd", "no r_p", "seven codes", "no band at 125 C", "nan", "one vprop level short"])
+def test_incomplete_characterisation_is_refused(change):
+    data = copy.deepcopy(characterisation())
+    change(data)
+    with pytest.raises(FitError):
+        fitting.fit(data)
