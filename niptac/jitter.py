@@ -348,8 +348,11 @@ def read_noise(path):
 
     ngspice writes these in V/sqrt(Hz); they are returned squared, in V^2/Hz.
     """
-    vectors = read_table(path, "frequency")
-    frequency = vectors.pop("frequency")
+    return noise_columns(read_table(path, "frequency"), path)
+
+
+def noise_columns(vectors, path):
+    frequency = vectors["frequency"]
     devices = {name: value for name, value in vectors.items()
                if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
     if not devices:
@@ -410,16 +413,6 @@ def is_stage_device(owner):
     return owner.startswith("xosc.") and re.search(r"\[\d+\]$", owner) is not None
 
 
-def stage_sign(owner):
-    """+1 for a device that pulls its node up, -1 for one that pulls down, 0 for a load."""
-    name = owner.split(".")[-1]
-    if re.match(r"xm(ip|ep|sp)\[", name):
-        return 1.0
-    if re.match(r"xm(in|en|sn)\[", name):
-        return -1.0
-    return 0.0
-
-
 def loglog_interp(frequency, density, at):
     floor = 1e-300
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(np.maximum(density, floor))))
@@ -449,8 +442,7 @@ def ring_phase_noise(offsets, phases, gamma, qmax, points, node_current, frequen
         if is_stage_device(device):
             # one stage's own device: white folds through the whole sensitivity, flicker through its dc part,
             # and the five stages add in power
-            sign = stage_sign(device)
-            coherent = np.mean(sign * weights[:, None] * np.sqrt(flicker), axis=0)
+            coherent = np.mean(weights[:, None] * np.sqrt(flicker), axis=0)
             density = STAGES * (np.mean(weights ** 2 * np.maximum(white, 0)) + coherent ** 2)
         else:
             # a shared device moves every stage's current together, with the sign of the stage's own current,
@@ -590,9 +582,10 @@ def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
     gamma_rms, gamma_dc = isf_summary(phases, gamma)
     return {"period_s": measured, "steps_per_cycle": STEPS_PER_CYCLE * period / measured, "kicks": len(kicks),
             "kick_charge_c": KICK_CHARGE, "phases": phases.tolist(), "gamma": gamma.tolist(),
-            "step_s": steps.tolist(), "fit_residual_s": residual, "largest_phase_gap": gap, "node_capacitance_f": capacitance,
-            "flat_kicks": flat, "qmax_c": qmax, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
-            "usage": usage, "_reference": runs["unkicked"], "_classes": reference, "_kicks": kicks}
+            "step_s": steps.tolist(), "fit_residual_s": residual, "largest_phase_gap": gap,
+            "node_capacitance_f": capacitance, "flat_kicks": flat, "qmax_c": qmax, "gamma_rms": gamma_rms,
+            "gamma_dc": gamma_dc, "usage": usage,
+            "_reference": runs["unkicked"], "_classes": reference, "_kicks": kicks}
 
 
 NODE_CURRENT = re.compile(rf"^i\(vpin{KICK_NODE}\)\s*=\s*(\S+)", re.M)
@@ -606,22 +599,23 @@ def device_tables(header, netlist, vdd, temp, folder, band, vint, isf):
     currents = [float(value) for value in NODE_CURRENT.findall((folder / "noise.log").read_text())]
     if len(currents) != len(points):
         raise JitterError(f"noise.log gives {len(currents)} node currents for {len(points)} bias points")
-    tables, frequency = [], None
+    tables, transfer, frequency = [], [], None
     for index in range(len(points)):
-        grid, columns = read_noise(folder / f"noise_{index}.txt")
+        path = folder / f"noise_{index}.txt"
+        vectors = read_table(path, "frequency")
+        grid, columns = noise_columns(vectors, path)
         if frequency is not None and not np.array_equal(grid, frequency):
             raise JitterError(f"bias point {index} has another frequency grid")
         frequency = grid
         tables.append({device: (total / PIN_OHMS ** 2, flicker / PIN_OHMS ** 2)
                        for device, (total, flicker) in device_noise(grid, columns).items()})
-    # vint to kicked-node current, for the gain cross-check
-    transfer = []
-    for index in range(len(points)):
-        vectors = read_table(folder / f"noise_{index}.txt", "frequency")
+
+        # vint to kicked-node current, for the gain cross-check
         if "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
-            raise JitterError(f"noise_{index}.txt has no total spectrum")
-        at = int(np.argmin(np.abs(np.log(vectors["frequency"] / 1e5))))
+            raise JitterError(f"{path.name} has no total spectrum")
+        at = int(np.argmin(np.abs(np.log(grid / 1e5))))
         transfer.append(vectors["onoise_spectrum"][at] / vectors["inoise_spectrum"][at] / PIN_OHMS)
+
     vprop = read_table(folder / "noise_vprop.txt", "frequency")
     if "onoise_spectrum" not in vprop or not np.array_equal(vprop["frequency"], frequency):
         raise JitterError("noise_vprop.txt has no spectrum on the bias points' grid")
@@ -694,6 +688,7 @@ def plot(path, offsets, sources, parts, free, jitter_ps, title):
 
 
 def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
+    start = os.times()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     loop = loop_parameters(loop)
@@ -709,12 +704,15 @@ def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
     carrier = loop["ratio"] * loop["f_ref"]
     parts = {name: integrated_jitter(offsets, value, carrier) * 1e12 for name, value in sources.items()}
     total = integrated_jitter(offsets, sum(sources.values()), carrier) * 1e12
-    cpu = isf["usage"]["cpu_s"] + noise["usage"]["cpu_s"]
 
     title = (f"Phase noise estimate (ring ISF and device .noise), not a noise simulation\n"
              f"band {band}, vint {vint:.3f} V, {vdd:.2f} V, {temp:g} C, jitter integrated "
              f"{BAND_START / 1e3:.0f} kHz to {BAND_STOP / 1e6:.0f} MHz")
     plot(folder / "phase_noise.png", offsets, sources, parts, free, total, title)
+
+    # every simulation and this process's own analysis
+    end = os.times()
+    cpu = sum(end[:4]) - sum(start[:4])
 
     groups = by_group(noise["tables"], noise["frequency"], 1e5)
     shaping = high_pass(loop, offsets)

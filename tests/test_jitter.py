@@ -16,22 +16,23 @@ def test_white_phase_noise_integrates_to_its_jitter():
     offsets = np.logspace(4, math.log10(25e6), 400)
     level = 1e-12
     expected = math.sqrt(2 * level * (25e6 - 1e4)) / (2 * math.pi * 650e6)
-    assert jitter.integrated_jitter(offsets, np.full(offsets.size, level), 650e6) == pytest.approx(expected, rel=1e-6)
-    assert expected * 1e12 == pytest.approx(1.7307, rel=1e-3)
+    found = jitter.integrated_jitter(offsets, np.full(offsets.size, level), 650e6)
+    assert found == pytest.approx(expected, rel=1e-6, abs=0)
+    assert expected * 1e12 == pytest.approx(1.7307, rel=1e-3, abs=0)
 
 
 def test_twice_the_phase_noise_is_root_two_the_jitter():
     offsets = np.logspace(4, math.log10(25e6), 400)
     one = jitter.integrated_jitter(offsets, np.full(offsets.size, 1e-12), 650e6)
     two = jitter.integrated_jitter(offsets, np.full(offsets.size, 2e-12), 650e6)
-    assert two / one == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert two / one == pytest.approx(math.sqrt(2), rel=1e-9, abs=0)
 
 
 def test_falling_phase_noise_integrates_to_its_jitter():
     offsets = np.logspace(4, math.log10(25e6), 4000)
     scale = 1e-2
     expected = math.sqrt(2 * scale * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 650e6)
-    assert jitter.integrated_jitter(offsets, scale / offsets ** 2, 650e6) == pytest.approx(expected, rel=1e-3)
+    assert jitter.integrated_jitter(offsets, scale / offsets ** 2, 650e6) == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("bad", [np.nan, -1e-12])
@@ -57,7 +58,7 @@ def test_high_pass_rejects_at_dc_and_passes_far_out():
 
 def test_low_pass_gives_n_squared_at_dc_and_falls_far_out():
     ratio = LOOP["ratio"]
-    assert jitter.low_pass(LOOP, np.array([10.0]))[0] == pytest.approx(ratio ** 2, rel=1e-4)
+    assert jitter.low_pass(LOOP, np.array([10.0]))[0] == pytest.approx(ratio ** 2, rel=1e-4, abs=0)
     assert jitter.low_pass(LOOP, np.array([1e9]))[0] < 1e-3
 
 
@@ -66,8 +67,8 @@ def test_proportional_path_crosses_over_where_the_plan_says():
     loop = dict(LOOP, ii=1e-12, c_p=1e-18)
     crossover = abs(loop["k_prop"]) * loop["ip"] * loop["r_p"] / (2 * math.pi * loop["ratio"])
     _, open_loop = jitter.loop_gain(loop, np.array([crossover]))
-    assert abs(open_loop[0]) == pytest.approx(1.0, rel=1e-6)
-    assert crossover == pytest.approx(1.44e6, rel=0.01)
+    assert abs(open_loop[0]) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert crossover == pytest.approx(1.44e6, rel=0.01, abs=0)
 
 
 def test_shapes_are_one_closed_loop():
@@ -84,7 +85,7 @@ def test_integral_pump_noise_reaches_the_output_times_n_in_band():
     charge = 1.602176634e-19
     current = 2 * 2 * charge * LOOP["ii"] * duty
     expected = current * (2 * math.pi * LOOP["ratio"] / LOOP["ii"]) ** 2 / 2
-    assert jitter.pump_noise(LOOP, offsets)[0] == pytest.approx(expected, rel=1e-3)
+    assert jitter.pump_noise(LOOP, offsets)[0] == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_crystal_meets_its_two_figures():
@@ -107,12 +108,12 @@ def test_sensitivity_summary_of_a_known_function():
     phases = np.random.default_rng(1).uniform(0, 2 * math.pi, 400)
     gamma = 0.2 + 0.9 * np.cos(phases)
     rms, mean = jitter.isf_summary(phases, gamma)
-    assert rms == pytest.approx(math.sqrt(0.2 ** 2 + 0.9 ** 2 / 2), rel=2e-3)
+    assert rms == pytest.approx(math.sqrt(0.2 ** 2 + 0.9 ** 2 / 2), rel=2e-3, abs=0)
     assert mean == pytest.approx(0.2, abs=2e-3)
 
     # order of the samples does not matter
     order = np.argsort(-phases)
-    assert jitter.isf_summary(phases[order], gamma[order]) == pytest.approx((rms, mean), rel=1e-12)
+    assert jitter.isf_summary(phases[order], gamma[order]) == pytest.approx((rms, mean), rel=1e-12, abs=0)
 
 
 def test_sensitivity_summary_refuses_a_nan():
@@ -158,7 +159,7 @@ def test_kick_phase_is_measured_from_the_rising_crossing():
     kicks = np.array([10.25, 20.75]) * period + jitter.KICK_NODE * 0.1 * period - jitter.KICK_WIDTH / 2
     _, reference = synthetic_edges(period, kicks, [0.0, 0.0])
     phases = jitter.kick_phases(reference, kicks, period)
-    assert phases == pytest.approx([0.5 * math.pi, 1.5 * math.pi], rel=1e-9)
+    assert phases == pytest.approx([0.5 * math.pi, 1.5 * math.pi], rel=1e-9, abs=0)
 
 
 # device noise and the ring's phase noise
@@ -167,9 +168,9 @@ def test_noise_table_reads_squared_densities_by_device():
     frequency, columns = jitter.read_noise(CASES / "noise_good.txt")
     devices = jitter.device_noise(frequency, columns)
     total, flicker = devices["xosc.xmin[1]"]
-    assert flicker[0] == pytest.approx(4e-18, rel=1e-6)
-    assert total[-1] == pytest.approx(1e-18 + 4e-18 * 1e3 / 1e9, rel=1e-6)
-    assert devices["xosc.xrgm"][0][0] == pytest.approx(9e-20, rel=1e-6)
+    assert flicker[0] == pytest.approx(4e-18, rel=1e-6, abs=0)
+    assert total[-1] == pytest.approx(1e-18 + 4e-18 * 1e3 / 1e9, rel=1e-6, abs=0)
+    assert devices["xosc.xrgm"][0][0] == pytest.approx(9e-20, rel=1e-6, abs=0)
     assert jitter.group_of("xosc.xmin[1]") == "ring nmos"
     assert jitter.group_of("xosc.xmpd") == "starving"
     assert jitter.group_of("xbias.xm4") == "bias"
@@ -198,7 +199,20 @@ def test_white_noise_of_a_stage_follows_hajimiri():
     found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, np.ones(points.size), frequency, tables,
                                     650e6)
     expected = jitter.STAGES * (0.8 ** 2 / 2) * 1e-23 / (8 * math.pi ** 2 * 1e12 * qmax ** 2)
-    assert found["xosc.xmin[1]"][0] == pytest.approx(expected, rel=1e-3)
+    assert found["xosc.xmin[1]"][0] == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_stage_flicker_goes_through_the_mean_sensitivity():
+    points = 2 * math.pi * np.arange(32) / 32
+    phases = 2 * math.pi * np.arange(64) / 64
+    gamma = 0.2 + np.cos(phases)
+    frequency, tables = white_tables(["xosc.xmsp[1]"], 0.0, 1e-16, points.size)
+    offsets = np.array([1e5])
+    qmax = 1e-13
+    found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, np.ones(points.size), frequency, tables,
+                                    650e6)
+    expected = jitter.STAGES * 0.2 ** 2 * (1e-16 / 1e5) / (8 * math.pi ** 2 * 1e10 * qmax ** 2)
+    assert found["xosc.xmsp[1]"][0] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_shared_flicker_adds_over_the_stages_in_amplitude():
@@ -215,9 +229,9 @@ def test_shared_flicker_adds_over_the_stages_in_amplitude():
     # times in amplitude
     density = 1e-16 / 1e5
     weight = np.mean(np.abs(np.cos(points)))
-    assert weight == pytest.approx(2 / math.pi, rel=0.01)
+    assert weight == pytest.approx(2 / math.pi, rel=0.01, abs=0)
     expected = (jitter.STAGES * weight) ** 2 * density / (8 * math.pi ** 2 * 1e10 * qmax ** 2)
-    assert found["xosc.xmpd"][0] == pytest.approx(expected, rel=1e-6)
+    assert found["xosc.xmpd"][0] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_probe_netlist_refuses_a_netlist_without_the_ring(tmp_path):
