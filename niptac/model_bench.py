@@ -181,6 +181,8 @@ def main():
 
     print(f"cpu_s = {cpu:.1f}")
     print(f"steps = {steps}")
+    usage = os.times()
+    print(f"bench_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
     for failure in failures:
         print(f"model bench: {failure}", file=sys.stderr)
     return 1 if failures else 0
