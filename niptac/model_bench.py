@@ -123,7 +123,7 @@ def main():
             ValueError) as error:
         print(f"model bench: characterisation failed: {error}", file=sys.stderr)
         return 1
-    fit.source.update(command=f"signoff sim signoff/niptac.toml model --corner {corner}", commit=commit(),
+    fit.source.update(generator="niptac/model_bench.py", command=f"signoff sim signoff/niptac.toml model --corner {corner}", commit=commit(),
                       bands=data["bands"], cpu_s=data["cpu_s"], steps=data["steps"])
     fit_path = folder / f"fit_{corner}.json"
     fit.save(fit_path)

@@ -167,3 +167,15 @@ def test_incomplete_characterisation_is_refused(change):
     change(data)
     with pytest.raises(FitError):
         fitting.fit(data)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_fit_locks_every_ratio(corner):
+    from pathlib import Path
+    from niptac.model import Fit
+    result = Fit.load(Path(__file__).parent / "cases" / f"fit_{corner}.json")
+    assert result.corner == corner and "commit" in result.source and "command" in result.source
+    for ratio in fitting.RATIOS:
+        band, vint = result.lock_band(ratio, result.temp)
+        assert result.vlo <= vint <= result.vhi
+        assert result.kint(band, vint, result.temp) > 0 > result.kprop(band, result.temp)
