@@ -461,7 +461,8 @@ class Loop:
             current -= self.ip[0] * max(_interp_clamped(self.vprop, fit.ip_shape["v"], fit.ip_shape["up"]), 0.0)
         if dn:
             current += self.ip[1] * max(_interp_clamped(self.vprop, fit.ip_shape["v"], fit.ip_shape["down"]), 0.0)
-        if self.pcal:
+        # pcal 3 decodes to neither switch, so R_P stays connected as in 0
+        if self.pcal in (1, 2):
             level = (fit.vcmp, fit.vcmn)[self.pcal - 1]
             resistance = fit.r_pcal
         else:

@@ -194,6 +194,10 @@ def test_forced_vprop_moves_the_frequency_by_k_prop(nominal):
     for _ in range(5):
         low = loop.cycle()
     assert high.frequency_hz - low.frequency_hz == pytest.approx(-150e6 * 0.3, rel=1e-3)
+    loop.set(pcal=3)
+    for _ in range(5):
+        released = loop.cycle()
+    assert released.vprop == pytest.approx(nominal.vcm, abs=1e-4)
 
 
 # fit file
