@@ -46,6 +46,7 @@ module niptac_seq (
   localparam logic [1:0] PCAL_OFF = 2'd0, PCAL_HIGH = 2'd1, PCAL_LOW = 2'd2;
 
   localparam logic [12:0] SETTLE       = 13'd64;
+  localparam logic [12:0] PRE_SETTLE   = 13'd512;
   localparam logic [12:0] SHORT_WINDOW = 13'd512;
   localparam logic [12:0] LONG_WINDOW  = 13'd4096;
   localparam logic [12:0] TARGET       = 13'd128;
@@ -68,6 +69,8 @@ module niptac_seq (
   logic [8:0]  ki_count;
   logic [2:0]  kp_rule, ki_rule;
   logic        rule_done;
+  logic [1:0]  pre_counted;
+  logic [12:0] settle;
   logic [12:0] window;
   logic        window_done;
   logic        recalibrate;
@@ -78,6 +81,9 @@ module niptac_seq (
     .kp(kp_rule), .ki(ki_rule), .done(rule_done)
   );
 
+  // the precharge switch and C_I settle in up to 60 cycles at the slow corner, so a window
+  // that follows a change of pre waits 512 cycles and one after a band or pcal change 64
+  assign settle      = pre != pre_counted ? PRE_SETTLE : SETTLE;
   assign window      = (step == KP_HIGH || step == KP_LOW) ? LONG_WINDOW : SHORT_WINDOW;
   assign window_done = state == MEASURE && counting && timer == window;
   assign closed      = state == CLOSED;
@@ -117,6 +123,7 @@ module niptac_seq (
       stale       <= 1'b0;
       kp_count    <= '0;
       ki_count    <= '0;
+      pre_counted <= PRE_OFF;
       band        <= 4'd8;
       kp          <= 3'd2;
       ki          <= 3'd1;
@@ -183,14 +190,15 @@ module niptac_seq (
             pcal     <= PCAL_OFF;
             woke     <= 1'b0;
             if (timer == SETTLE - 13'd1) begin
-              state    <= MEASURE;
-              stale    <= ratio_written;
-              step     <= TRIAL;
-              trial    <= 4'd0;
-              bit_mask <= 4'b1000;
-              band     <= 4'b1000;
-              timer    <= '0;
-              counting <= 1'b0;
+              state       <= MEASURE;
+              stale       <= ratio_written;
+              pre_counted <= PRE_OFF;
+              step        <= TRIAL;
+              trial       <= 4'd0;
+              bit_mask    <= 4'b1000;
+              band        <= 4'b1000;
+              timer       <= '0;
+              counting    <= 1'b0;
             end
           end
 
@@ -202,10 +210,11 @@ module niptac_seq (
               pre   <= PRE_MID;
               pcal  <= PCAL_OFF;
             end else if (!counting) begin
-              if (timer == SETTLE - 13'd1) begin
-                counting <= 1'b1;
-                timer    <= '0;
-                count    <= '0;
+              if (timer == settle - 13'd1) begin
+                counting    <= 1'b1;
+                timer       <= '0;
+                count       <= '0;
+                pre_counted <= pre;
               end
             end else if (!window_done) begin
               count <= count + {12'd0, fbq_rise};

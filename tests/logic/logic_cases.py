@@ -441,7 +441,7 @@ async def dead_ring(dut):
     await bench.reset()
     bench.write(CTRL, ENABLE | TRACK)
     falls, bias = 0, 0
-    for _ in range(13000):
+    for _ in range(16000):
         await bench.cycle()
         if bias and not bench.out["bias_en"]:
             falls += 1
