@@ -420,12 +420,29 @@ def needed_bands(estimates, corner_temp):
     beyond = ramp[-1] + (1 if ramp[-1] >= ramp[0] else -1)
     path = set(range(min(ramp), max(ramp) + 1)) | ({beyond} if 0 <= beyond < BANDS else set())
     bands = {}
+    nearest = min(TEMPS, key=lambda temp: abs(temp - corner_temp))
     for temp in TEMPS:
         wanted = set(path)
-        if abs(temp - corner_temp) < 0.5:
+        if temp == nearest:
             wanted |= {nearest_band(estimates[temp], ratio * F_REF) for ratio in RATIOS}
         bands[temp] = sorted(wanted)
     return bands
+
+
+def requested_bands(bands, temps):
+    """Bands for each temperature from a list or a mapping, with a neighbour added to a lone band
+    because the fit takes the band step from two measured bands."""
+    if not isinstance(bands, dict):
+        bands = {temp: bands for temp in temps}
+    result = {}
+    for temp in temps:
+        wanted = sorted({int(band) for band in bands[temp] if 0 <= int(band) < BANDS})
+        if not wanted:
+            raise CharacterisationError(f"no band to characterise at {temp:g} C")
+        if len(wanted) == 1:
+            wanted = sorted(wanted + [wanted[0] + 1 if wanted[0] + 1 < BANDS else wanted[0] - 1])
+        result[float(temp)] = wanted
+    return result
 
 
 def coarse_guess(header, netlist, vdd, folder, corner):
@@ -477,13 +494,14 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS):
 
     # levels, pumps, filter and vcm
     blocks = {}
+    nearest = min(temps, key=lambda temp: abs(temp - corner_temp))
     for temp in temps:
         place = folder / f"blocks_{temp:g}"
         prepare(place)
-        full = abs(temp - corner_temp) < 0.5 or len(temps) == 1
+        full = temp == nearest
         blocks[temp] = characterise_blocks(header_at(header, temp, place), netlist, vdd, temp, place, full=full)
         runs.append({"run": f"blocks_{temp:g}", **blocks[temp]["usage"]})
-    main = blocks[corner_temp] if corner_temp in blocks else blocks[temps[0]]
+    main = blocks[nearest]
     vcm = main["vcm_v"]
 
     # detector and divider at the corner's temperature
@@ -503,7 +521,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS):
         bands = needed_bands(estimates, corner_temp)
     else:
         estimates, coarse = None, None
-        bands = {float(temp): sorted(value) for temp, value in bands.items()}
+        bands = requested_bands(bands, temps)
     if estimates is None:
         estimates = {temp: {band: 1.0e9 * 1.065 ** -band for band in range(BANDS)} for temp in temps}
 
@@ -563,7 +581,7 @@ def fit(characterisation):
         temps = [float(temp) for temp in data["temps"]]
         corner_temp = float(data["temp"])
         blocks = {float(temp): value for temp, value in data["blocks"].items()}
-        main = blocks[corner_temp] if corner_temp in blocks else blocks[temps[0]]
+        main = blocks[min(blocks, key=lambda temp: abs(temp - corner_temp))]
         grid = [round(fraction * vdd, 4) for fraction in VINT_FRACTIONS]
         vcm = main["vcm_v"]
 

@@ -104,6 +104,16 @@ def test_band_estimate_and_choice():
     assert 10 in bands[27.0] and 10 not in bands[125.0]
 
 
+def test_requested_bands_take_a_list_or_a_mapping():
+    assert fitting.requested_bands([8], [27.0]) == {27.0: [8, 9]}
+    assert fitting.requested_bands([15], [27.0]) == {27.0: [14, 15]}
+    assert fitting.requested_bands({27.0: [3, 5], 125.0: [4]}, [27.0, 125.0]) == {27.0: [3, 5], 125.0: [4, 5]}
+    with pytest.raises(CharacterisationError):
+        fitting.requested_bands([16], [27.0])
+    with pytest.raises(KeyError):
+        fitting.requested_bands({27.0: [3]}, [27.0, 125.0])
+
+
 # fit of a synthetic characterisation
 
 def characterisation():
