@@ -16,7 +16,8 @@ BENCH_DIR = ROOT / "tests" / "logic"
 
 CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
          "nofit", "nofit_edges", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
-         "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window", "drift_ramp")
+         "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window",
+         "drift_ramp", "drift_ramp_tt")
 SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
 
 

@@ -777,13 +777,13 @@ async def late_window(dut):
     bench.finish()
 
 
-@cocotb.test()
-async def drift_ramp(dut):
-    """heating then cooling with twice the nominal drift, so the tracker steps both ways"""
-    fit = scaled(Fit.nominal(), temp_slope=2.0)
-    bench = Bench(dut, "drift_ramp", fit, temp=-40.0, note="nominal fit with twice its temperature drift")
+async def drift_ramp_case(dut, name, fit, note, ratio=13):
+    """heating then cooling, each over 250 us, with the tracker stepping the band"""
+    hotter_faster = fit.frequency(8, fit.vmid, 125.0) > fit.frequency(8, fit.vmid, -40.0)
+    heating_step = 1 if hotter_faster else -1
+    bench = Bench(dut, name, fit, temp=-40.0, note=note)
     await bench.reset()
-    await calibrate(bench, 13)
+    await calibrate(bench, ratio)
     locked = await bench.run_until(lambda b: b.out["lock"], 3000)
     bench.check(locked is not None, "no lock at -40 C")
     await bench.run(200)
@@ -799,8 +799,8 @@ async def drift_ramp(dut):
     cooling = bench.band_steps[len(heating):]
     bench.figures.update(heating_steps=heating, cooling_steps=cooling, slips=bench.slips,
                          largest_error_ns=round(bench.largest_error * 1e9, 3))
-    bench.check(heating and all(direction == -1 for _, direction in heating), f"heating steps {heating}")
-    bench.check(cooling and all(direction == 1 for _, direction in cooling), f"cooling steps {cooling}")
+    bench.check(heating and all(direction == heating_step for _, direction in heating), f"heating steps {heating}")
+    bench.check(cooling and all(direction == -heating_step for _, direction in cooling), f"cooling steps {cooling}")
     gaps = [b[0] - a[0] for a, b in zip(bench.band_steps, bench.band_steps[1:])]
     bench.check(all(gap >= 256 for gap in gaps), f"band steps {gaps} cycles apart")
     bench.check(bench.slips == 0, f"{bench.slips} cycle slips")
@@ -808,6 +808,20 @@ async def drift_ramp(dut):
     bench.check(bench.largest_error < 12e-9, f"largest phase error {bench.largest_error * 1e9:.2f} ns")
     bench.check(not bench.flag(LOL | NOFIT), f"status {bench.status & 0x1f:05b}")
     bench.finish()
+
+
+@cocotb.test()
+async def drift_ramp(dut):
+    """the nominal ring slows when hot: vint_hi steps towards faster bands while heating"""
+    await drift_ramp_case(dut, "drift_ramp", scaled(Fit.nominal(), temp_slope=2.0),
+                          "nominal fit with twice its temperature drift")
+
+
+@cocotb.test()
+async def drift_ramp_tt(dut):
+    """the fitted ring speeds up when hot: vint_lo steps towards slower bands while heating"""
+    fit, note = corner_fit("tt")
+    await drift_ramp_case(dut, "drift_ramp_tt", scaled(fit, temp_slope=4.0), f"{note} with four times its drift")
 
 
 # scenarios of the model bench
