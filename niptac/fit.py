@@ -1,0 +1,645 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from niptac import measure, oscillator, spice
+from niptac.model import BANDS, F_REF, Fit, FitError
+
+STDCELLS = oscillator.STDCELLS
+RATIOS = (10, 11, 12, 13)
+RAMP_RATIO = 13
+TEMPS = (-40.0, 27.0, 125.0)
+CODES = range(8)
+SHAPE_CODE = 3
+
+# oscillator grid: four vint levels over the window, vprop either side of vcm at vmid
+VINT_FRACTIONS = (0.35, 0.45, 0.55, 0.65)
+VPROP_OFFSETS = (-0.15, 0.15)
+OSC_SETTLE_S = 4e-9
+OSC_DWELL_S = 13e-9
+OSC_HOLD_S = 6.5e-9
+COARSE_BANDS = (4, 10)
+COARSE_TEMPS = (-40.0, 125.0)
+
+# a deck's step limit follows its fastest ring, with margin over the coarse estimate at vhi;
+# bands that spread more than DECK_SPREAD go in two decks
+FAST_MARGIN = 1.25
+DECK_SPREAD = 1.2
+
+# compliance sweep of both pump outputs
+SWEEP_STEP = 0.1
+
+# detector run: lag (+) or lead (-) of fb in each 5 ns cycle
+PFD_PERIOD = 5e-9
+PFD_ERRORS = (0.0, 50e-12, -50e-12, 20e-12, -20e-12, 0.3e-9, -0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9,
+              1.0e-9, 1.1e-9, 1.3e-9)
+
+DIV_CLOCK_HZ = 650e6
+EDGE_S = 50e-12
+DIV_RATIO = 13
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def header_at(header, temp, folder):
+    """A copy of the corner's header with its own temperature."""
+    text = Path(header).read_text()
+    if not re.search(r"(?m)^\.temp\s", text):
+        raise CharacterisationError(f"{header} sets no temperature")
+    text = re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text)
+    path = Path(folder) / f"header_{temp:g}.sp"
+    path.write_text(text)
+    return path.resolve()
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
+def run(deck, folder, name):
+    """Run a deck; returns its cost, with its echoed 'name = number' lines."""
+    try:
+        usage = spice.run(deck, folder / f"{name}.log")
+    except spice.SimulationError as error:
+        if "no time point count" not in str(error):
+            raise
+        usage = {"cpu_s": None, "steps": 0}
+    text = (folder / f"{name}.log").read_text()
+    if usage["cpu_s"] is None:
+        usage["cpu_s"] = _cpu(text)
+    values = {}
+    for key, value in re.findall(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise CharacterisationError(f"{name}: {key} = {value} is not a number, see {folder / name}.log") from None
+    return usage, values
+
+
+def _cpu(text):
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", text) or \
+        re.search(r"Total elapsed time \(seconds\)\s*=\s*([\d.]+)", text)
+    return float(match[1]) if match else 0.0
+
+
+def need(values, names, where):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise CharacterisationError(f"{where} gave no {', '.join(missing)}")
+
+
+# pumps, filter, comparators and vcm from operating points and short dc sweeps; each point falls back
+# to gmin stepping (about 0.7 s), so the sweeps are coarse and the other temperatures get only the
+# hold leakage and the middle code
+
+SWEEP_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
+
+
+def blocks_deck(path, header, netlist, vdd, full):
+    vmid = 0.5 * vdd
+    sources = [("ki0", 0), ("ki1", 0), ("ki2", 0), ("kp0", 0), ("kp1", 0), ("kp2", 0),
+               ("up", 0), ("dn", 0), ("pen", 0), ("pre0", 0), ("pcal0", 0)]
+    controls = "\n".join(f"v{name} {name}_src 0 {value}\nxb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1"
+                         for name, value in sources)
+    lines = [f"""* pumps, filter, comparators and vcm at one temperature
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+vsup vdd 0 {{vdd}}
+vbias ben_src 0 {{vdd}}
+xbben ben_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
+vzero pre1 0 0
+vzerocal pcal1 0 0
+{controls}
+
+* bias and its consumers
+xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias
+xlvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xlbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+
+* pumps into held nodes, with the filter and the comparators as in the core
+xcpi vdd 0 up dn pen ki2 ki1 ki0 ib_cpi vint cp_int
+xcpp vdd 0 up dn pen kp2 kp1 kp0 ib_cpp vprop cp_prop
+xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre1 pre0 pcal1 pcal0 filt
+xwcmp vdd 0 vint vlo vhi ib_cmp vint_hi vint_lo wcmp
+vsint vint 0 dc {vmid:.4f} ac 1
+vsprop vprop 0 dc {vmid:.4f} ac 1
+
+* second bias cell, unloaded at vcm, for the levels and the vcm source impedance
+xzbias vdd 0 bias_en zlo zmid zhi zcm zcmp zcmn zb1 zb2 zb3 zb4 zb5 bias
+xzl1 zb1 zb1 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl2 zb2 zb2 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl3 zb3 zb3 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl4 zb4 zb4 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xzl5 zb5 zb5 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+izcm 0 zcm dc 0 ac 1
+
+.control
+"""]
+
+    def echo(name, expression):
+        lines.append(f"let {name} = {expression}\necho \"{name} = $&{name}\"")
+
+    def alter(**levels):
+        for source, level in levels.items():
+            lines.append(f"alter v{source} dc = {level * vdd:.4f}")
+
+    def codes(code):
+        alter(**{f"{side}{bit}": (code >> bit) & 1 for side in ("ki", "kp") for bit in range(3)})
+
+    # levels and hold leakage
+    lines.append("op")
+    for level in ("lo", "mid", "hi", "cm", "cmp", "cmn"):
+        echo(f"v{level}_v", f"v(z{level})")
+    echo("leak_a", "i(vsint)")
+    lines.append("set vlo_s = \"$&vlo_v\"\nset vcmp_s = \"$&vcmp_v\"\nset vmid_s = \"$&vmid_v\"")
+
+    # both pumps, up, down and off, at every code or the middle one
+    alter(pen=1)
+    for code in (CODES if full else (SHAPE_CODE,)):
+        codes(code)
+        for state, up, dn in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            alter(up=up, dn=dn)
+            lines.append("op")
+            echo(f"int_{state}_{code}", "i(vsint)")
+            echo(f"prop_{state}_{code}", "i(vsprop)")
+    if full:
+        codes(SHAPE_CODE)
+        for state, up, dn in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            alter(up=up, dn=dn)
+            span = f"{SWEEP_LEVELS[0]} {SWEEP_LEVELS[-1]} {SWEEP_LEVELS[1] - SWEEP_LEVELS[0]:.3f}"
+            lines.append(f"dc vsprop {span}\nwrdata {path.parent / f'sweep_prop_{state}.txt'} i(vsprop)")
+            if state != "off":
+                lines.append(f"dc vsint {span}\nwrdata {path.parent / f'sweep_int_{state}.txt'} i(vsint)")
+        alter(up=0, dn=0, pen=0)
+
+        # switches 20 mV off their level, then vcm and the capacitors
+        alter(pre0=1)
+        lines.append("let vpre = $vlo_s + 0.02\nalter vsint dc = $&vpre\nop")
+        echo("pre_a", "i(vsint)")
+        alter(pre0=0, pcal0=1)
+        lines.append("alter vsint dc = $vmid_s\nlet vcal = $vcmp_s + 0.02\nalter vsprop dc = $&vcal\nop")
+        echo("pcal_a", "i(vsprop)")
+        alter(pcal0=0)
+        lines.append("alter vsprop dc = $vmid_s")
+        lines.append("dc izcm -20u 20u 20u")
+        echo("zcm_dc", "(v(zcm)[2] - v(zcm)[0]) / 40u")
+        lines.append("ac lin 1 2meg 2meg")
+        echo("zcm_ac", "mag(v(zcm))")
+        echo("ci_f", "-imag(i(vsint)) / (2 * pi * 2meg)")
+        echo("cp_f", "-imag(i(vsprop)) / (2 * pi * 2meg)")
+    lines += ["rusage time", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
+    folder = Path(folder)
+    prepare(folder)
+    deck = folder / "blocks.sp"
+    blocks_deck(deck, header, Path(netlist).resolve(), vdd, full)
+    usage, values = run(deck, folder, "blocks")
+    codes = CODES if full else (SHAPE_CODE,)
+    names = ["vlo_v", "vmid_v", "vhi_v", "vcm_v", "vcmp_v", "vcmn_v", "leak_a"]
+    names += [f"{side}_{state}_{code}" for side in ("int", "prop") for state in ("off", "up", "dn") for code in codes]
+    if full:
+        names += ["pre_a", "pcal_a", "zcm_dc", "zcm_ac", "ci_f", "cp_f"]
+    need(values, names, f"the block deck at {temp:g} C")
+
+    result = {name: values[name] for name in names[:7]}
+    result.update(temp=temp, usage=usage)
+
+    # pump currents, each the change from the off state: up sources into vint and sinks from vprop
+    result["ii"] = {code: [values[f"int_up_{code}"] - values[f"int_off_{code}"],
+                           values[f"int_off_{code}"] - values[f"int_dn_{code}"]] for code in codes}
+    result["ip"] = {code: [values[f"prop_off_{code}"] - values[f"prop_up_{code}"],
+                           values[f"prop_dn_{code}"] - values[f"prop_off_{code}"]] for code in codes}
+    if not full:
+        return result
+
+    sweeps = {}
+    for name in ("prop_off", "prop_up", "prop_dn", "int_up", "int_dn"):
+        table = np.loadtxt(folder / f"sweep_{name}.txt", ndmin=2)
+        if table.shape != (len(SWEEP_LEVELS), 2) or not np.all(np.isfinite(table)):
+            raise CharacterisationError(f"sweep_{name}.txt does not hold the {len(SWEEP_LEVELS)} levels of the sweep")
+        sweeps[name] = table
+    levels = sweeps["prop_off"][:, 0].tolist()
+    off = values[f"int_off_{SHAPE_CODE}"]
+    result["ii_sweep"] = {"v": levels, "up": (sweeps["int_up"][:, 1] - off).tolist(),
+                          "down": (off - sweeps["int_dn"][:, 1]).tolist()}
+    result["ip_sweep"] = {"v": levels, "up": (sweeps["prop_off"][:, 1] - sweeps["prop_up"][:, 1]).tolist(),
+                          "down": (sweeps["prop_dn"][:, 1] - sweeps["prop_off"][:, 1]).tolist()}
+
+    # R_P from the slope of the vprop current with the pumps off, past the vcm source impedance
+    conductance = -np.polyfit(sweeps["prop_off"][:, 0], sweeps["prop_off"][:, 1], 1)[0]
+    result["r_vcm"] = values["zcm_ac"]
+    result["r_vcm_dc"] = values["zcm_dc"]
+    result["r_p"] = 1.0 / conductance - values["zcm_dc"]
+    result["c_i"] = values["ci_f"]
+    result["c_p"] = values["cp_f"]
+    result["r_pre"] = abs(0.02 / (values["pre_a"] - values["leak_a"]))
+    result["r_pcal"] = abs(0.02 / values["pcal_a"])
+    return result
+
+
+
+# detector: pulse widths against the phase error, and the wide flag
+
+def pfd_deck(path, header, netlist, vdd, data):
+    start = 2 * PFD_PERIOD
+    ref, fb = [], []
+    for index, error in enumerate((0.0,) + PFD_ERRORS):
+        edge = start + index * PFD_PERIOD
+        ref.append(edge)
+        fb.append(edge + error)
+
+    def pulses(edges):
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{edge:.6e} 0", f"{edge + EDGE_S:.6e} {vdd:.4f}", f"{edge + 0.5 * PFD_PERIOD:.6e} {vdd:.4f}",
+                       f"{edge + 0.5 * PFD_PERIOD + EDGE_S:.6e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    stop = start + (len(PFD_ERRORS) + 1) * PFD_PERIOD
+    path.write_text(f"""* detector pulse widths against the phase error
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+vsup vdd 0 {{vdd}}
+
+* ref and fb with their own kit buffers and equal loads
+vref refsrc 0 {pulses(ref)}
+vfb fbsrc 0 {pulses(fb)}
+xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1
+xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_1
+ven ensrc 0 pwl(0 0 {PFD_PERIOD:.4e} 0 {PFD_PERIOD + EDGE_S:.4e} {{vdd}})
+xben ensrc 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
+xdut vdd 0 ref fb pfd_en up dn late wide pfd
+
+* up and dn drive one nand2_1 input in each pump, and the core's wire
+xupi up vdd 0 0 vdd vdd upi sky130_fd_sc_hd__nand2_1
+xupp up vdd 0 0 vdd vdd upp sky130_fd_sc_hd__nand2_1
+xdni dn vdd 0 0 vdd vdd dni sky130_fd_sc_hd__nand2_1
+xdnp dn vdd 0 0 vdd vdd dnp sky130_fd_sc_hd__nand2_1
+xupil upi 0 0 vdd vdd upil sky130_fd_sc_hd__inv_1
+xuppl upp 0 0 vdd vdd uppl sky130_fd_sc_hd__inv_1
+xdnil dni 0 0 vdd vdd dnil sky130_fd_sc_hd__inv_1
+xdnpl dnp 0 0 vdd vdd dnpl sky130_fd_sc_hd__inv_1
+cwup up 0 6f
+cwdn dn 0 6f
+xlate late 0 0 vdd vdd late_load sky130_fd_sc_hd__buf_1
+xwide wide 0 0 vdd vdd wide_load sky130_fd_sc_hd__buf_1
+
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:.6e} 0 20p
+wrdata {data} v(ref) v(fb) v(up) v(dn) v(wide)
+rusage all
+.endc
+.end
+""")
+    return ref
+
+
+def characterise_pfd(header, netlist, vdd, folder):
+    folder = Path(folder)
+    prepare(folder)
+    deck, data = folder / "pfd.sp", folder / "pfd.txt"
+    ref = pfd_deck(deck, header, Path(netlist).resolve(), vdd, data)
+    usage, _ = run(deck, folder, "pfd")
+    return {**pfd_figures(measure.read_wrdata(data), ref, vdd), "usage": usage}
+
+
+def pfd_figures(wave, ref, vdd):
+    """Reset pulse, dead zone and wide threshold from the detector run; ref holds the reference edges,
+    the first of them a warm-up cycle, the others one for each of PFD_ERRORS."""
+    time, half = wave["time"], 0.5 * vdd
+    widths = {}
+    for name in ("up", "dn"):
+        rises = measure.edges(time, wave[name], half, "rise")
+        falls = measure.edges(time, wave[name], half, "fall")
+        widths[name] = []
+        for edge in ref[1:]:
+            begin = rises[(rises > edge - 0.5 * PFD_PERIOD) & (rises < edge + 0.5 * PFD_PERIOD)]
+            if len(begin) != 1:
+                raise CharacterisationError(f"pfd: {len(begin)} {name} pulses near the reference edge at {edge:.3e} s")
+            end = falls[falls > begin[0]]
+            if not len(end):
+                raise CharacterisationError(f"pfd: the {name} pulse at {begin[0]:.3e} s never ends")
+            widths[name].append(end[0] - begin[0])
+    up, dn = np.array(widths["up"]), np.array(widths["dn"])
+    errors = np.array(PFD_ERRORS)
+
+    # the overlap of both pulses is the reset pulse, and the net width follows the error outside a dead zone
+    reset = float(np.median(np.minimum(up, dn)))
+    offset = float(up[0] - dn[0])
+    dead = 0.0
+    for error, net in zip(errors, up - dn):
+        if error != 0 and abs(error) <= 0.3e-9 and (net - offset) / error < 0.5:
+            dead = max(dead, abs(error))
+
+    # wide is read just before the next reference edge
+    wide = np.interp(np.array(ref[1:]) + PFD_PERIOD - 1e-9, time, wave["wide"]) > half
+    flagged = [error for error, flag in zip(errors, wide) if flag]
+    clear = [error for error, flag in zip(errors, wide) if not flag and error > 0]
+    if not flagged or not clear or min(flagged) < max(clear):
+        raise CharacterisationError(f"pfd: wide is set at errors {flagged} and clear at {clear}, with no threshold between")
+    threshold = 0.5 * (min(flagged) + max(clear))
+    return {"reset_s": reset, "dead_s": dead, "offset_s": offset, "wide_delay_s": threshold + reset,
+            "errors_s": errors.tolist(), "up_s": up.tolist(), "dn_s": dn.tolist(), "wide": wide.astype(int).tolist()}
+
+
+# divider: first divided edge after the reset is released
+
+def characterise_divider(header, netlist, vdd, folder):
+    folder = Path(folder)
+    prepare(folder)
+    deck, data = folder / "div.sp", folder / "div.txt"
+    period = 1 / DIV_CLOCK_HZ
+    release = 0.5e-9 + 3 * period
+    stop = release + (DIV_RATIO + 4) * period
+    bits = " ".join("vdd" if (DIV_RATIO - 8) >> bit & 1 else "lo" for bit in (2, 1, 0))
+    deck.write_text(f"""* divider first edge after reset
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+vsup vdd 0 {{vdd}}
+vlow lo 0 0
+vck cksrc 0 pulse(0 {{vdd}} 0.5n 50p 50p {0.5 * period - 50e-12:.4e} {period:.4e})
+xbck cksrc 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+vrst rstsrc 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + EDGE_S:.4e} 0)
+xbrst rstsrc 0 0 vdd vdd div_rst sky130_fd_sc_hd__buf_1
+xdut vdd 0 clk {bits} div_rst fb fbq div
+xload fb vdd vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
+cq fbq 0 2f
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:.4e} 0 20p
+wrdata {data} v(div_rst) v(fb) v(clk)
+rusage all
+.endc
+.end
+""")
+    usage, _ = run(deck, folder, "div")
+    wave = measure.read_wrdata(data)
+    time, half = wave["time"], 0.5 * vdd
+    released = measure.edges(time, wave["div_rst"], half, "fall")
+    first = measure.edges(time, wave["fb"], half, "rise")
+    if len(released) != 1 or not len(first[first > released[0]]):
+        raise CharacterisationError("div: no divided edge after the reset is released")
+    delay = float(first[first > released[0]][0] - released[0])
+    return {"first_edge_s": delay, "first_s": delay - DIV_RATIO * period, "clock_hz": DIV_CLOCK_HZ, "usage": usage}
+
+
+# oscillator
+
+def estimate(coarse):
+    """Frequency at vmid of every band at a temperature, geometric between the two coarse bands."""
+    (low, f_low), (high, f_high) = sorted(coarse.items())
+    ratio = (f_high / f_low) ** (1.0 / (high - low))
+    return {band: f_low * ratio ** (band - low) for band in range(BANDS)}
+
+
+def nearest_band(estimates, target):
+    return min(estimates, key=lambda band: abs(math.log(estimates[band] / target)))
+
+
+def needed_bands(estimates, corner_temp):
+    """Bands to characterise at each temperature: the N = 13 ramp's path with one band beyond its hot end,
+    and at the corner's temperature the lock bands of every ratio."""
+    ramp = [nearest_band(estimates[temp], RAMP_RATIO * F_REF) for temp in TEMPS]
+    beyond = ramp[-1] + (1 if ramp[-1] >= ramp[0] else -1)
+    path = set(range(min(ramp), max(ramp) + 1)) | ({beyond} if 0 <= beyond < BANDS else set())
+    bands = {}
+    nearest = min(TEMPS, key=lambda temp: abs(temp - corner_temp))
+    for temp in TEMPS:
+        wanted = set(path)
+        if temp == nearest:
+            wanted |= {nearest_band(estimates[temp], ratio * F_REF) for ratio in RATIOS}
+        bands[temp] = sorted(wanted)
+    return bands
+
+
+def requested_bands(bands, temps):
+    """Bands for each temperature from a list or a mapping, with a neighbour added to a lone band
+    because the fit takes the band step from two measured bands."""
+    if not isinstance(bands, dict):
+        bands = {temp: bands for temp in temps}
+    result = {}
+    for temp in temps:
+        wanted = sorted({int(band) for band in bands[temp] if 0 <= int(band) < BANDS})
+        if not wanted:
+            raise CharacterisationError(f"no band to characterise at {temp:g} C")
+        if len(wanted) == 1:
+            wanted = sorted(wanted + [wanted[0] + 1 if wanted[0] + 1 < BANDS else wanted[0] - 1])
+        result[float(temp)] = wanted
+    return result
+
+
+def coarse_guess(header, netlist, vdd, folder, corner):
+    found, usage = {}, []
+    fastest = oscillator.FASTEST_HZ.get(corner, max(oscillator.FASTEST_HZ.values()))
+    for temp in COARSE_TEMPS:
+        place = Path(folder) / f"coarse_{temp:g}"
+        prepare(place)
+        table = oscillator.characterise(header_at(header, temp, place), netlist, vdd, place, bands=COARSE_BANDS,
+                                        corner=corner, fastest_hz=fastest, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S,
+                                        hold=OSC_HOLD_S, vint_fractions=(0.5,), vprop_offsets=())
+        found[temp] = {point["band"]: point["freq_hz"] for point in table["points"]}
+        usage.append(table["usage"])
+
+    # 27 C between the two ends
+    weight = (27.0 - COARSE_TEMPS[0]) / (COARSE_TEMPS[1] - COARSE_TEMPS[0])
+    found[27.0] = {band: found[COARSE_TEMPS[0]][band] * (1 - weight) + found[COARSE_TEMPS[1]][band] * weight
+                   for band in COARSE_BANDS}
+    return {temp: estimate(found[temp]) for temp in TEMPS}, found, usage
+
+
+def characterise_oscillator(header, netlist, vdd, folder, bands, vcm, corner, estimates):
+    """Both decks of one temperature: the faster half of the bands and the slower half, each at its own step limit."""
+    bands = sorted(bands)
+    half = (len(bands) + 1) // 2
+    if estimates[bands[0]] / estimates[bands[-1]] <= DECK_SPREAD:
+        half = len(bands)
+    points, usage = [], []
+    for name, group in (("fast", bands[:half]), ("slow", bands[half:])):
+        if not group:
+            continue
+        top = max(estimates[band] for band in group) * (1 + 0.15 * 1.3) * FAST_MARGIN
+        table = oscillator.characterise(header, netlist, vdd, Path(folder) / name, bands=group, vcm=vcm, corner=corner,
+                                        fastest_hz=top, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S, hold=OSC_HOLD_S,
+                                        vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS)
+        points += table["points"]
+        usage.append(table["usage"])
+    return points, usage
+
+
+def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS):
+    """Simulate every block that the model fits at one corner; bands maps temperature to bands, or None to find them."""
+    folder = Path(folder).resolve()
+    prepare(folder)
+    netlist = Path(netlist).resolve()
+    corner_temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else CORNER_TEMPS.get(corner, 27.0)
+    temps = [float(temp) for temp in temps]
+    runs = []
+
+    # levels, pumps, filter and vcm
+    blocks = {}
+    nearest = min(temps, key=lambda temp: abs(temp - corner_temp))
+    for temp in temps:
+        place = folder / f"blocks_{temp:g}"
+        prepare(place)
+        full = temp == nearest
+        blocks[temp] = characterise_blocks(header_at(header, temp, place), netlist, vdd, temp, place, full=full)
+        runs.append({"run": f"blocks_{temp:g}", **blocks[temp]["usage"]})
+    main = blocks[nearest]
+    vcm = main["vcm_v"]
+
+    # detector and divider at the corner's temperature
+    place = folder / "pfd"
+    prepare(place)
+    pfd = characterise_pfd(header_at(header, corner_temp, place), netlist, vdd, place)
+    runs.append({"run": "pfd", **pfd["usage"]})
+    place = folder / "div"
+    prepare(place)
+    divider = characterise_divider(header_at(header, corner_temp, place), netlist, vdd, place)
+    runs.append({"run": "div", **divider["usage"]})
+
+    # which bands
+    if bands is None:
+        estimates, coarse, usage = coarse_guess(header, netlist, vdd, folder, corner)
+        runs += [{"run": f"coarse_{temp:g}", **cost} for temp, cost in zip(COARSE_TEMPS, usage)]
+        bands = needed_bands(estimates, corner_temp)
+    else:
+        estimates, coarse = None, None
+        bands = requested_bands(bands, temps)
+    if estimates is None:
+        estimates = {temp: {band: 1.0e9 * 1.065 ** -band for band in range(BANDS)} for temp in temps}
+
+    # oscillator
+    oscillator_points = {}
+    for temp in temps:
+        place = folder / f"oscillator_{temp:g}"
+        prepare(place)
+        points, usage = characterise_oscillator(header_at(header, temp, place), netlist, vdd, place, bands[temp], vcm,
+                                                corner, estimates[temp])
+        oscillator_points[temp] = points
+        runs += [{"run": f"oscillator_{temp:g}_{index}", **cost} for index, cost in enumerate(usage)]
+
+    return {"corner": corner, "vdd": vdd, "temp": corner_temp, "temps": temps, "bands": {str(k): v for k, v in bands.items()},
+            "coarse": coarse and {str(temp): value for temp, value in coarse.items()},
+            "blocks": {str(temp): value for temp, value in blocks.items()}, "pfd": pfd, "divider": divider,
+            "oscillator": {str(temp): value for temp, value in oscillator_points.items()},
+            "runs": runs, "cpu_s": sum(run["cpu_s"] for run in runs), "steps": sum(run.get("steps", 0) for run in runs)}
+
+
+CORNER_TEMPS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+
+
+# fit
+
+def fill_bands(measured, grid):
+    """Every band's curve and K_P at one temperature, log-linear over the band index from the measured ones."""
+    known = sorted(measured)
+    if len(known) < 2:
+        raise FitError(f"only {len(known)} band measured, the fit needs two")
+    curves, slopes = {}, {}
+    for band in range(BANDS):
+        if band in measured:
+            curves[band], slopes[band] = measured[band]
+            continue
+        below = [known_band for known_band in known if known_band < band]
+        above = [known_band for known_band in known if known_band > band]
+        if below and above:
+            first, second = below[-1], above[0]
+        elif above:
+            first, second = above[0], above[1]
+        else:
+            first, second = below[-2], below[-1]
+        weight = (band - first) / (second - first)
+        curves[band] = [math.exp(math.log(a) + weight * (math.log(b) - math.log(a)))
+                        for a, b in zip(measured[first][0], measured[second][0])]
+        slope_a, slope_b = measured[first][1], measured[second][1]
+        slopes[band] = -math.exp(math.log(abs(slope_a)) + weight * (math.log(abs(slope_b)) - math.log(abs(slope_a))))
+    return curves, slopes
+
+
+def fit(characterisation):
+    data = characterisation
+    try:
+        pfd, divider = data["pfd"], data["divider"]
+        vdd = float(data["vdd"])
+        temps = [float(temp) for temp in data["temps"]]
+        corner_temp = float(data["temp"])
+        blocks = {float(temp): value for temp, value in data["blocks"].items()}
+        main = blocks[min(blocks, key=lambda temp: abs(temp - corner_temp))]
+        grid = [round(fraction * vdd, 4) for fraction in VINT_FRACTIONS]
+        vcm = main["vcm_v"]
+
+        # oscillator table
+        freq_hz = {band: [] for band in range(BANDS)}
+        k_prop = {band: [] for band in range(BANDS)}
+        flags = {band: [] for band in range(BANDS)}
+        for temp in temps:
+            points = data["oscillator"][str(temp)] if str(temp) in data["oscillator"] else data["oscillator"][temp]
+            measured = {}
+            for band in sorted({point["band"] for point in points}):
+                own = [point for point in points if point["band"] == band]
+                at_vcm = {round(point["vint"], 4): point["freq_hz"] for point in own if abs(point["vprop"] - round(vcm, 4)) < 1e-3}
+                curve = [at_vcm[level] for level in grid]
+                sides = sorted((point["vprop"], point["freq_hz"]) for point in own if abs(point["vprop"] - round(vcm, 4)) >= 1e-3)
+                if len(sides) != 2:
+                    raise FitError(f"band {band} at {temp:g} C has {len(sides)} vprop levels, not 2")
+                slope = (sides[1][1] - sides[0][1]) / (sides[1][0] - sides[0][0])
+                measured[band] = (curve, slope)
+            curves, slopes = fill_bands(measured, grid)
+            for band in range(BANDS):
+                freq_hz[band].append(curves[band])
+                k_prop[band].append(slopes[band])
+                flags[band].append(band in measured)
+
+        # pumps
+        def pairs(name):
+            table = main[name]
+            return [list(map(float, table[str(code)] if str(code) in table else table[code])) for code in CODES]
+
+        def middle(name, block):
+            table = block[name]
+            pair = table[str(SHAPE_CODE)] if str(SHAPE_CODE) in table else table[SHAPE_CODE]
+            return sum(pair) / 2
+
+        def shape(name, centre):
+            sweep = main[name]
+            up = float(np.interp(centre, sweep["v"], sweep["up"]))
+            down = float(np.interp(centre, sweep["v"], sweep["down"]))
+            return {"v": list(sweep["v"]), "up": [value / up for value in sweep["up"]],
+                    "down": [value / down for value in sweep["down"]]}
+
+        result = Fit(
+            corner=str(data["corner"]), vdd=vdd, temp=corner_temp, temps=temps,
+            vlo=main["vlo_v"], vmid=main["vmid_v"], vhi=main["vhi_v"], vcm=vcm, vcmp=main["vcmp_v"], vcmn=main["vcmn_v"],
+            r_p=main["r_p"], c_p=main["c_p"], c_i=main["c_i"], r_vcm=main["r_vcm"], vint_grid=grid,
+            freq_hz=freq_hz, k_prop=k_prop, measured=flags, ii=pairs("ii"), ip=pairs("ip"),
+            ii_shape=shape("ii_sweep", main["vmid_v"]), ip_shape=shape("ip_sweep", vcm),
+            ii_temp=[middle("ii", blocks[temp]) / middle("ii", main) for temp in temps],
+            ip_temp=[middle("ip", blocks[temp]) / middle("ip", main) for temp in temps],
+            pfd_reset_s=pfd["reset_s"], pfd_dead_s=pfd["dead_s"], wide_delay_s=pfd["wide_delay_s"],
+            leak_a=[blocks[temp]["leak_a"] for temp in temps],
+            div_first_s=divider["first_s"], hysteresis_v=WCMP_HYSTERESIS_V,
+            r_pre=main["r_pre"], r_pcal=main["r_pcal"],
+            source={"hysteresis_v": "design figure of wcmp, not characterised"})
+    except (KeyError, TypeError, IndexError, ZeroDivisionError) as error:
+        raise FitError(f"the characterisation is incomplete: {error!r}") from None
+    return Fit.from_dict(result.to_dict())
+
+
+WCMP_HYSTERESIS_V = 0.01

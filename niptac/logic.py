@@ -1,0 +1,241 @@
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH_DIR = ROOT / "tests" / "logic"
+
+CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
+         "nofit", "nofit_edges", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
+         "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window",
+         "drift_ramp", "drift_ramp_tt")
+SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
+
+
+CYCLE_S = 20e-9
+SETTLED_S = 200e-12
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def _errors(errors):
+    values = list(errors)
+    for value in values:
+        if value is not None and (not isinstance(value, (int, float)) or math.isnan(value)):
+            raise ValueError(f"phase error {value!r} is not a number")
+    return values
+
+
+def largest_error(errors):
+    """largest |phase error| in s over the cycles that compared an edge"""
+    values = [abs(value) for value in _errors(errors) if value is not None]
+    if not values:
+        raise ValueError("no cycle compared an edge")
+    return max(values)
+
+
+def lock_drops(locks):
+    """falls of the lock flag, the first value being the flag before the record"""
+    flags = [int(flag) for flag in locks]
+    if any(flag not in (0, 1) for flag in flags):
+        raise ValueError(f"lock flags {sorted(set(flags))} are not levels")
+    return sum(1 for before, after in zip(flags, flags[1:]) if before and not after)
+
+
+def relock_cycles(errors, locks, threshold=SETTLED_S):
+    """edges from the wake edge (index 0) to the later of the lock that holds to the end and the edge
+    after the last one with |error| over the threshold or no comparison; None if the record ends before both"""
+    values = _errors(errors)
+    flags = [int(flag) for flag in locks]
+    if any(flag not in (0, 1) for flag in flags):
+        raise ValueError(f"lock flags {sorted(set(flags))} are not levels")
+    if not values or len(values) != len(flags):
+        raise ValueError("errors and lock flags must be records of the same cycles")
+    if not flags[-1]:
+        return None
+    lock_at = len(flags) - 1
+    while lock_at > 0 and flags[lock_at - 1]:
+        lock_at -= 1
+    bad = [index for index, value in enumerate(values) if value is None or abs(value) > threshold]
+    settled = bad[-1] + 1 if bad else 0
+    if settled >= len(values):
+        return None
+    return max(lock_at, settled)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        raise LogicError(f"missing tool: {tool}")
+
+
+def reset_test(folder):
+    """plain Icarus testbench: every output known through and after reset"""
+    need("iverilog")
+    need("vvp")
+    image = folder / "reset_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "reset_tb.sv"), *map(str, RTL)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise LogicError(f"reset test does not build:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
+    figures = dict(re.findall(r"^(checked|unknown|wrong) = (\d+)$", run.stdout, re.M))
+    if run.returncode != 0 or set(figures) != {"checked", "unknown", "wrong"} or int(figures["checked"]) == 0:
+        raise LogicError(f"reset test did not finish:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return int(figures["unknown"]) + int(figures["wrong"]), int(figures["checked"])
+
+
+def trim_rule_test(folder):
+    """the trim unit alone against trim.codes over a grid of counts"""
+    from niptac import trim
+    image = folder / "trim_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "trim_tb.sv"),
+                            str(ROOT / "rtl" / "niptac_trim.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise LogicError(f"trim test does not build:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (folder / "trim_tb.log").write_text(run.stdout + run.stderr)
+    rows = re.findall(r"^code (\d+) (\d+) (\d+) (\d+)$", run.stdout, re.M)
+    if run.returncode != 0 or "\nend\n" not in run.stdout or not rows:
+        raise LogicError(f"trim test did not finish:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    missed = []
+    for kp_count, ki_count, kp, ki in (tuple(map(int, row)) for row in rows):
+        expected = trim.codes(kp_count, ki_count, 13)
+        if (kp, ki) != expected:
+            missed.append(f"counts {kp_count}, {ki_count}: rtl {(kp, ki)}, trim.codes {expected}")
+    return missed, len(rows)
+
+
+def cocotb_run(folder, testcases, extra_env):
+    """build the RTL with its wrapper once, run the named cocotb tests, and return their records"""
+    need("iverilog")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise LogicError(f"cocotb is not installed ({error})") from None
+    results = folder / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[*RTL, BENCH_DIR / "niptac_tb.sv"], hdl_toplevel="niptac_tb", build_dir=folder / "sim",
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    environment = {"NIPTAC_LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
+        [str(ROOT), str(BENCH_DIR), os.environ.get("PYTHONPATH", "")]), **extra_env}
+    sys.path[:0] = [str(ROOT), str(BENCH_DIR)]
+    runner.test(test_module="logic_cases", hdl_toplevel="niptac_tb", testcase=list(testcases),
+                build_dir=folder / "sim", test_dir=folder, extra_env=environment, log_file=folder / "sim.log")
+    records = {}
+    if results.exists():
+        for line in results.read_text().splitlines():
+            record = json.loads(line)
+            records[record["case"]] = record
+    return records
+
+
+def logic_bench(folder, chosen=CASES):
+    started = time.time()
+    failures, cases, cycles = 0, 0, 0
+
+    missed, checked = reset_test(folder)
+    print(f"reset test: {checked} checks, {missed} failed")
+    failures += missed
+    cases += 1
+
+    missed, checked = trim_rule_test(folder)
+    print(f"trim rule: {checked} count pairs against trim.codes, {len(missed)} differ")
+    for message in missed[:10]:
+        print(f"  miss: {message}")
+    failures += len(missed)
+    cases += 1
+
+    records = cocotb_run(folder, chosen, {})
+    for name in chosen:
+        cases += 1
+        record = records.get(name)
+        if record is None:
+            print(f"{name}: no result (the case crashed or did not run)")
+            failures += 1
+            continue
+        failed = len(record["failures"])
+        failures += failed
+        cycles += record["cycles"]
+        verdict = "pass" if not failed else "FAIL"
+        print(f"{name}: {verdict}, {record['checks']} checks, {failed} failed, {record['cycles']} cycles, "
+              f"{record['cpu_s']} s  {record['note']}")
+        for message in record["failures"]:
+            print(f"  miss: {message}")
+        if record["figures"]:
+            print(f"  {json.dumps(record['figures'])}")
+    absent = [name for name in chosen if name not in records]
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"steps = {cycles}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    if absent:
+        print(f"error: no result from {', '.join(absent)}; see {folder / 'sim.log'}")
+        return 1
+    return 0
+
+
+def scenario(folder, fit, kind):
+    if not Path(fit).is_file():
+        raise LogicError(f"no fit file {fit}")
+    records = cocotb_run(folder, [f"scenario_{kind}"], {"NIPTAC_FIT": str(Path(fit).resolve()),
+                                                         "NIPTAC_SCENARIO": kind})
+    record = records.get(f"scenario_{kind}")
+    if record is None:
+        raise LogicError(f"scenario {kind} gave no result")
+    status = 0
+    for message in record["failures"]:
+        print(f"miss: {message}")
+        status = 1
+    for name in SCENARIO_FIGURES[kind]:
+        if name not in record["figures"]:
+            print(f"no figure {name}")
+            status = 1
+            continue
+        print(f"{name} = {record['figures'][name]:.4g}")
+    print(f"steps = {record['cycles']}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m niptac.logic")
+    parser.add_argument("--fit", help="fit file of the scenario")
+    parser.add_argument("--scenario", choices=sorted(SCENARIO_FIGURES))
+    parser.add_argument("--out", help="run folder")
+    parser.add_argument("--case", action="append", choices=CASES, help="run only these cases of the logic bench")
+    args = parser.parse_args(argv)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        if args.scenario:
+            if not args.fit:
+                raise LogicError("a scenario needs --fit")
+            return scenario(folder, args.fit, args.scenario)
+        return logic_bench(folder, tuple(args.case or CASES))
+    except (LogicError, subprocess.SubprocessError, OSError) as error:
+        print(f"error: {error}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
