@@ -826,6 +826,35 @@ async def drift_ramp_tt(dut):
 
 # scenarios of the model bench
 
+async def off_centre_start(bench, ratio, margin=0.05):
+    """restart in manual mode on the band whose lock vint sits nearest the edge that the ramp drives vint towards"""
+    fit, temp = bench.fit, bench.temp
+    hotter_faster = fit.frequency(bench.band, fit.vmid, 125.0) > fit.frequency(bench.band, fit.vmid, temp)
+    edge = margin * (fit.vhi - fit.vlo)
+    candidates = []
+    for band in range(16):
+        vint = fit.lock_vint(band, ratio, temp)
+        if vint is not None and fit.vlo + edge <= vint <= fit.vhi - edge:
+            candidates.append((vint, band))
+    bench.check(bool(candidates), f"no band locks N = {ratio} inside the window at {temp} C")
+    if not candidates:
+        return
+    vint, band = min(candidates) if hotter_faster else max(candidates)
+    trims = (bench.out["ki"] << 3) | bench.out["kp"]
+    bench.write(CTRL, 0)
+    await bench.run(4)
+    bench.loop = Loop(fit, ratio=ratio, temp=temp, band=band, vint=vint, seed=1)
+    bench.previous = None
+    bench.temp_pending = True
+    bench.write(BAND, band)
+    bench.write(TRIM, trims)
+    bench.write(CTRL, ENABLE | TRACK | MANUAL)
+    locked = await bench.run_until(lambda b: b.out["lock"], 3000)
+    bench.check(locked is not None, f"no lock in manual mode on band {band} at {temp} C")
+    await bench.run(500)
+    bench.figures.update(ramp_start_band=band, ramp_start_vint=round(vint, 4))
+
+
 async def scenario(dut, kind):
     fit = Fit.load(os.environ["NIPTAC_FIT"])
     ratio = 13
@@ -837,6 +866,7 @@ async def scenario(dut, kind):
     bench.check(locked is not None, f"no lock at {temp} C")
     await bench.run(500)
     if kind == "ramp":
+        await off_centre_start(bench, ratio)
         steps = len(bench.band_steps)
         errors, slips, locks = [], 0, [bench.out["lock"]]
         cycles = int(round(2e-3 / CYCLE_S))
@@ -848,6 +878,7 @@ async def scenario(dut, kind):
             locks.append(bench.out["lock"])
         bench.figures.update(ramp_error_ns=logic.largest_error(errors) * 1e9, ramp_slips=slips,
                              ramp_lock_drops=logic.lock_drops(locks), ramp_band_steps=len(bench.band_steps) - steps)
+        bench.check(len(bench.band_steps) > steps, "the ramp made no band step")
     else:
         relock = await wake_after(bench, int(round(1e-3 / CYCLE_S)), 0.0)
         bench.check(relock is not None, "no lock after wake")
