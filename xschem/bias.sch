@@ -228,10 +228,6 @@ C {lab_pin.sym} 300 170 0 0 {name=p146 lab=vdd,lad6[19:0]}
 C {lab_pin.sym} 300 230 0 0 {name=p147 lab=lad6[19:0],vhi}
 C {lab_pin.sym} 280 200 0 0 {name=p148 lab=vss}
 T {60 equal units of about 515 ohm, 21 4 5 5 4 21 from vss} 340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_m1.sym} 600 100 0 0 {name=R9 W=1 L=1 model=res_generic_m1 mult=1}
-C {lab_pin.sym} 600 70 0 0 {name=p149 lab=vmid}
-C {lab_pin.sym} 600 130 0 0 {name=p150 lab=vcm}
-T {metal link, vcm is the vmid tap} 620 110 0 0 0.2 0.2 {}
 
 T {wire loads} 1000 40 0 0 0.3 0.3 {}
 C {capa.sym} 1000 130 0 0 {name=cw1 m=1 value=5f footprint=1206 device="wire cap"}
@@ -252,3 +248,79 @@ C {lab_pin.sym} 1400 160 0 0 {name=p160 lab=vss}
 C {capa.sym} 1500 130 0 0 {name=cw6 m=1 value=3f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 1500 100 0 0 {name=p161 lab=vset}
 C {lab_pin.sym} 1500 160 0 0 {name=p162 lab=vss}
+
+T {vcm buffer} 600 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=M28 L=1 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 670 0 1 {name=pm28d lab=buffer_tail}
+C {lab_pin.sym} 680 700 0 0 {name=pm28g lab=nout}
+C {lab_pin.sym} 720 730 0 1 {name=pm28s lab=vss}
+C {lab_pin.sym} 720 700 0 1 {name=pm28b lab=vss}
+T {about 45 uA tail, l=1 keeps the load on nout small} 740 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 550 0 0 {name=M29 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 520 0 1 {name=pm29d lab=buffer_mirror}
+C {lab_pin.sym} 580 550 0 0 {name=pm29g lab=vcm}
+C {lab_pin.sym} 620 580 0 1 {name=pm29s lab=buffer_tail}
+C {lab_pin.sym} 620 550 0 1 {name=pm29b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 550 0 0 {name=M30 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 520 0 1 {name=pm30d lab=buffer_drive}
+C {lab_pin.sym} 880 550 0 0 {name=pm30g lab=vmid}
+C {lab_pin.sym} 920 580 0 1 {name=pm30s lab=buffer_tail}
+C {lab_pin.sym} 920 550 0 1 {name=pm30b lab=vss}
+T {low vt keeps the tail in saturation at ss and -40 c, l=2 for offset} 940 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M31 L=0.5 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=pm31d lab=vdd}
+C {lab_pin.sym} 580 400 0 0 {name=pm31g lab=buffer_mirror}
+C {lab_pin.sym} 620 430 0 1 {name=pm31s lab=buffer_mirror}
+C {lab_pin.sym} 620 400 0 1 {name=pm31b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=M32 L=0.5 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 370 0 1 {name=pm32d lab=vdd}
+C {lab_pin.sym} 880 400 0 0 {name=pm32g lab=buffer_mirror}
+C {lab_pin.sym} 920 430 0 1 {name=pm32s lab=buffer_drive}
+C {lab_pin.sym} 920 400 0 1 {name=pm32b lab=vdd}
+T {density near m33, so mirror and drive sit alike} 940 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 450 0 0 {name=R11 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 420 0 0 {name=pr11t lab=buffer_drive}
+C {lab_pin.sym} 1300 480 0 0 {name=pr11b lab=buffer_zero}
+C {lab_pin.sym} 1280 450 0 0 {name=pr11x lab=vss}
+T {about 27k, mid-band gain near 6 sets the output impedance} 1320 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=C3 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 570 0 0 {name=pc3t lab=buffer_zero}
+C {lab_pin.sym} 1300 630 0 0 {name=pc3b lab=vss}
+T {2 pF, integral path for the offset} 1320 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=M33 L=0.15 W=4 nf=1 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 370 0 1 {name=pm33d lab=vdd}
+C {lab_pin.sym} 1680 400 0 0 {name=pm33g lab=buffer_drive}
+C {lab_pin.sym} 1720 430 0 1 {name=pm33s lab=vcm}
+C {lab_pin.sym} 1720 400 0 1 {name=pm33b lab=vdd}
+T {output, sources up to about 200 uA, l=0.15 for a small gate load} 1740 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=M34 L=1 W=4 nf=1 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 570 0 1 {name=pm34d lab=vcm}
+C {lab_pin.sym} 1680 600 0 0 {name=pm34g lab=nout}
+C {lab_pin.sym} 1720 630 0 1 {name=pm34s lab=vss}
+C {lab_pin.sym} 1720 600 0 1 {name=pm34b lab=vss}
+T {about 110 uA sink, above the 45 uA that r_p can push in} 1740 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 400 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=pm35d lab=vdd}
+C {lab_pin.sym} 2080 400 0 0 {name=pm35g lab=bias_en}
+C {lab_pin.sym} 2120 430 0 1 {name=pm35s lab=buffer_drive}
+C {lab_pin.sym} 2120 400 0 1 {name=pm35b lab=vdd}
+T {holds m33 off while disabled} 2140 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=29.5 MF=16 spiceprefix=X}
+C {lab_pin.sym} 2100 620 0 0 {name=pc4t lab=vcm}
+C {lab_pin.sym} 2100 680 0 0 {name=pc4b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2300 650 0 0 {name=C5 model=cap_mim_m3_2 W=30 L=29.5 MF=16 spiceprefix=X}
+C {lab_pin.sym} 2300 620 0 0 {name=pc5t lab=vcm}
+C {lab_pin.sym} 2300 680 0 0 {name=pc5b lab=vss}
+T {57 pF stacked, the dominant pole, and vcm above 20 mhz} 2320 660 0 0 0.2 0.2 {}
+C {capa.sym} 1600 130 0 0 {name=cw7 m=1 value=20f footprint=1206 device="wire cap"}
+C {lab_pin.sym} 1600 100 0 0 {name=pw7a lab=vcm}
+C {lab_pin.sym} 1600 160 0 0 {name=pw7b lab=vss}
+C {capa.sym} 1700 130 0 0 {name=cw8 m=1 value=3f footprint=1206 device="wire cap"}
+C {lab_pin.sym} 1700 100 0 0 {name=pw8a lab=buffer_drive}
+C {lab_pin.sym} 1700 160 0 0 {name=pw8b lab=vss}
+C {capa.sym} 1800 130 0 0 {name=cw9 m=1 value=2f footprint=1206 device="wire cap"}
+C {lab_pin.sym} 1800 100 0 0 {name=pw9a lab=buffer_mirror}
+C {lab_pin.sym} 1800 160 0 0 {name=pw9b lab=vss}
+C {capa.sym} 1900 130 0 0 {name=cw10 m=1 value=2f footprint=1206 device="wire cap"}
+C {lab_pin.sym} 1900 100 0 0 {name=pw10a lab=buffer_tail}
+C {lab_pin.sym} 1900 160 0 0 {name=pw10b lab=vss}
