@@ -201,7 +201,7 @@ C {lab_pin.sym} 320 1070 0 1 {name=l31d lab=bm}
 C {lab_pin.sym} 280 1100 0 0 {name=l31g lab=enb}
 C {lab_pin.sym} 320 1130 0 1 {name=l31s lab=nd}
 C {lab_pin.sym} 320 1100 0 1 {name=l31b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=M32 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=M32 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l32d lab=nd}
 C {lab_pin.sym} 280 1300 0 0 {name=l32g lab=nd}
 C {lab_pin.sym} 320 1330 0 1 {name=l32s lab=vss}
@@ -212,12 +212,15 @@ C {lab_pin.sym} 530 1300 0 0 {name=l33g lab=enb}
 C {lab_pin.sym} 570 1330 0 1 {name=l33s lab=vss}
 C {lab_pin.sym} 570 1300 0 1 {name=l33b lab=vss}
 T {ring_en low cuts every tail} 260 1380 0 0 0.2 0.2 {}
-T {mid-supply reference} 780 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=R3 L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {w=8 for the tails too, so they stay in saturation at ss, 1.71 v and -40 c} 260 1410 0 0 0.2 0.2 {}
+T {reference at 0.55 vdd} 780 780 0 0 0.3 0.3 {}
+T {above mid-supply so the steering tails keep headroom
+when vctl swings low for a long input high time} 780 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=R3 L=103.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 870 0 0 {name=lr3p lab=vdd}
 C {lab_pin.sym} 800 930 0 0 {name=lr3m lab=vref}
 C {lab_pin.sym} 780 900 0 0 {name=lr3b lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1100 0 0 {name=R4 L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1100 0 0 {name=R4 L=126.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1070 0 0 {name=lr4p lab=vref}
 C {lab_pin.sym} 800 1130 0 0 {name=lr4m lab=vss}
 C {lab_pin.sym} 780 1100 0 0 {name=lr4b lab=vss}
@@ -234,22 +237,22 @@ C {lab_pin.sym} 1070 1200 0 1 {name=l35b lab=vdd}
 T {vctl rests at vref in standby,
 so a wake starts mid-range} 980 1260 0 0 0.2 0.2 {}
 T {integrator} 1380 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=M40 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 900 0 0 {name=M40 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 870 0 1 {name=l40d lab=vdd}
 C {lab_pin.sym} 1380 900 0 0 {name=l40g lab=d1}
 C {lab_pin.sym} 1420 930 0 1 {name=l40s lab=d1}
 C {lab_pin.sym} 1420 900 0 1 {name=l40b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 900 0 0 {name=M41 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 900 0 0 {name=M41 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 870 0 1 {name=l41d lab=vdd}
 C {lab_pin.sym} 1680 900 0 0 {name=l41g lab=d1}
 C {lab_pin.sym} 1720 930 0 1 {name=l41s lab=vctl}
 C {lab_pin.sym} 1720 900 0 1 {name=l41b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=M38 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1100 0 0 {name=M38 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1070 0 1 {name=l38d lab=d1}
 C {lab_pin.sym} 1380 1100 0 0 {name=l38g lab=fn}
 C {lab_pin.sym} 1420 1130 0 1 {name=l38s lab=t1}
 C {lab_pin.sym} 1420 1100 0 1 {name=l38b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1100 0 0 {name=M39 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1100 0 0 {name=M39 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 1070 0 1 {name=l39d lab=vctl}
 C {lab_pin.sym} 1680 1100 0 0 {name=l39g lab=fp}
 C {lab_pin.sym} 1720 1130 0 1 {name=l39s lab=t2}
@@ -260,12 +263,14 @@ C {lab_pin.sym} 1550 1330 0 0 {name=lr5m lab=t2}
 C {lab_pin.sym} 1530 1300 0 0 {name=lr5b lab=vss}
 T {degeneration keeps the filter ripple
 in the linear range} 1460 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1450 0 0 {name=M36 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low vt pairs and loads, w=8 so the tails keep 0.2 v at ss, 1.71 v, -40 c
+and d1 sits near vctl} 1460 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1450 0 0 {name=M36 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1420 0 1 {name=l36d lab=t1}
 C {lab_pin.sym} 1380 1450 0 0 {name=l36g lab=nd}
 C {lab_pin.sym} 1420 1480 0 1 {name=l36s lab=vss}
 C {lab_pin.sym} 1420 1450 0 1 {name=l36b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1450 0 0 {name=M37 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1450 0 0 {name=M37 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 1420 0 1 {name=l37d lab=t2}
 C {lab_pin.sym} 1680 1450 0 0 {name=l37g lab=nd}
 C {lab_pin.sym} 1720 1480 0 1 {name=l37s lab=vss}
@@ -294,12 +299,12 @@ C {lab_pin.sym} 2820 1070 0 1 {name=l49d lab=bn}
 C {lab_pin.sym} 2780 1100 0 0 {name=l49g lab=bn}
 C {lab_pin.sym} 2820 1130 0 1 {name=l49s lab=vss}
 C {lab_pin.sym} 2820 1100 0 1 {name=l49b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=M42 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1100 0 0 {name=M42 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 1070 0 1 {name=l42d lab=bq}
 C {lab_pin.sym} 2180 1100 0 0 {name=l42g lab=vctl}
 C {lab_pin.sym} 2220 1130 0 1 {name=l42s lab=q1}
 C {lab_pin.sym} 2220 1100 0 1 {name=l42b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1100 0 0 {name=M43 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1100 0 0 {name=M43 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 1070 0 1 {name=l43d lab=bp}
 C {lab_pin.sym} 2480 1100 0 0 {name=l43g lab=vref}
 C {lab_pin.sym} 2520 1130 0 1 {name=l43s lab=q2}
@@ -309,12 +314,12 @@ C {lab_pin.sym} 2350 1270 0 0 {name=lr6p lab=q1}
 C {lab_pin.sym} 2350 1330 0 0 {name=lr6m lab=q2}
 C {lab_pin.sym} 2330 1300 0 0 {name=lr6b lab=vss}
 T {softens the steering} 2260 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1450 0 0 {name=M44 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1450 0 0 {name=M44 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1420 0 1 {name=l44d lab=q1}
 C {lab_pin.sym} 2180 1450 0 0 {name=l44g lab=nd}
 C {lab_pin.sym} 2220 1480 0 1 {name=l44s lab=vss}
 C {lab_pin.sym} 2220 1450 0 1 {name=l44b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1450 0 0 {name=M45 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1450 0 0 {name=M45 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1420 0 1 {name=l45d lab=q2}
 C {lab_pin.sym} 2480 1450 0 0 {name=l45g lab=nd}
 C {lab_pin.sym} 2520 1480 0 1 {name=l45s lab=vss}
