@@ -299,21 +299,22 @@ C {lab_pin.sym} 2820 1070 0 1 {name=l49d lab=bn}
 C {lab_pin.sym} 2780 1100 0 0 {name=l49g lab=bn}
 C {lab_pin.sym} 2820 1130 0 1 {name=l49s lab=vss}
 C {lab_pin.sym} 2820 1100 0 1 {name=l49b lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1100 0 0 {name=M42 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=M42 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1070 0 1 {name=l42d lab=bq}
 C {lab_pin.sym} 2180 1100 0 0 {name=l42g lab=vctl}
 C {lab_pin.sym} 2220 1130 0 1 {name=l42s lab=q1}
 C {lab_pin.sym} 2220 1100 0 1 {name=l42b lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1100 0 0 {name=M43 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1100 0 0 {name=M43 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1070 0 1 {name=l43d lab=bp}
 C {lab_pin.sym} 2480 1100 0 0 {name=l43g lab=vref}
 C {lab_pin.sym} 2520 1130 0 1 {name=l43s lab=q2}
 C {lab_pin.sym} 2520 1100 0 1 {name=l43b lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2350 1300 0 0 {name=R6 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2350 1300 0 0 {name=R6 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2350 1270 0 0 {name=lr6p lab=q1}
 C {lab_pin.sym} 2350 1330 0 0 {name=lr6m lab=q2}
 C {lab_pin.sym} 2330 1300 0 0 {name=lr6b lab=vss}
-T {softens the steering} 2260 1350 0 0 0.2 0.2 {}
+T {softens the steering, short enough that vctl
+swings little and the steering tails keep headroom} 2260 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1450 0 0 {name=M44 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1420 0 1 {name=l44d lab=q1}
 C {lab_pin.sym} 2180 1450 0 0 {name=l44g lab=nd}
