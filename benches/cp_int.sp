@@ -5,7 +5,8 @@ vsup vdd 0 {vdd}
 * bias, every other output loaded as its consumer would load it
 vbias_en en_src 0 pwl(0 0 20n 0 20.05n {vdd})
 xbuf_en en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
-xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias
+xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_bias ib_cpp ib_vco ib_cmp ib_buf bias
+vbias ib_cpi ib_bias 0
 xload_cpp ib_cpp ib_cpp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xload_vco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xload_cmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
@@ -56,9 +57,13 @@ xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_of
 .meas tran iup_ki0 avg i(vhold) from=6.7u to=7u
 .meas tran iup_ki7 avg i(vhold) from=7.7u to=8u
 .meas tran ileak avg i(vhold) from=9u to=9.5u
+.meas tran ibias_mid avg i(vbias) from=4.3u to=5u
 
 .meas tran iup_ua param='iup_mid*1e6'
 .meas tran idn_ua param='-idn_mid*1e6'
+* scaled to 10 uA of bias, which follows 1/R of the ladder's poly by design
+.meas tran ii_ki3_scaled_ua param='(iup_mid-idn_mid)*5e-6/ibias_mid*1e6'
+.meas tran ib_cpi_ua param='ibias_mid*1e6'
 .meas tran mismatch_lo param='200*abs(iup_lo+idn_lo)/(iup_lo-idn_lo)'
 .meas tran mismatch_mid param='200*abs(iup_mid+idn_mid)/(iup_mid-idn_mid)'
 .meas tran mismatch_hi param='200*abs(iup_hi+idn_hi)/(iup_hi-idn_hi)'

@@ -1,9 +1,10 @@
 div count and first edge
-* four dividers at n = 10 to 13 share one clock: first edge at 650 MHz, then two periods each at the top frequency and at 300 MHz
+* four dividers at n = 10 to 13 share one clock: first edge and two periods at the top frequency, then two periods at 300 MHz
+* the supply tells the corners apart, so it picks the top frequency: 1.3 GHz at 1.71 V (ss), 1.75 GHz at 1.89 V (ff), 1.5 GHz otherwise
 * reset is released on a rising clock edge, half a period from the retiming edge
 
 .option klu
-.param fclk = 650e6
+.param fclk = {vdd < 1.75 ? 1.3e9 : vdd > 1.85 ? 1.75e9 : 1.5e9}
 .param trel = {0.5n + 3 / fclk}
 
 vsup vdd 0 {vdd}
@@ -34,50 +35,55 @@ cq13 fbq13 0 2f
 * figures cross from one transient to the next as shell variables, since vectors stay in their own plot
 set nfail = 0
 set worst = 0
+set points = 0
 
-* first edge at 650 MHz, n = 13
-tran 5p 30n 0 50p
-let half = v(vdd)[0] / 2
-let tclk = 1 / 650e6
-meas tran trelease when v(div_rst)=$&half fall=1
-meas tran edge1 when v(fb13)=$&half rise=1
-let first_edge_ns = (edge1 - trelease) * 1e9
-let first_edge_periods = (edge1 - trelease) / tclk
-set first_ns = "$&first_edge_ns"
-set first_periods = "$&first_edge_periods"
-
-* count at the top frequency, then at 300 MHz
+* a step limit of 1/25 of the clock period is enough for a count, and keeps the 300 MHz run short
 foreach run 1 2
   if $run = 1
     set tag = ftop
-    if half < 0.875
-      alterparam fclk = 1.2e9
-      set fnow = 1.2e9
-      let tstop = 0.5e-9 + 44 / 1.2e9
-    else
-      if half > 0.925
-        alterparam fclk = 1.6e9
-        set fnow = 1.6e9
-        let tstop = 0.5e-9 + 44 / 1.6e9
-      else
-        alterparam fclk = 1.4e9
-        set fnow = 1.4e9
-        let tstop = 0.5e-9 + 44 / 1.4e9
-      end
+    op
+    let tclk = 1 / 1.5e9
+    if v(vdd) < 1.75
+      let tclk = 1 / 1.3e9
     end
+    if v(vdd) > 1.85
+      let tclk = 1 / 1.75e9
+    end
+    set period = "$&tclk"
   else
     set tag = f300
     alterparam fclk = 300e6
-    set fnow = 300e6
-    let tstop = 0.5e-9 + 44 / 300e6
+    reset
+    set period = 3.33333333e-9
   end
-  reset
-  tran 5p $&tstop 0 25p
+  let trelease = -1
+  let edge1 = -1
+  let tclk = $period
+  let tstop = 0.5e-9 + 44 * tclk
+  let tmax = tclk / 25
+  tran 5p $&tstop 0 $&tmax
   let half = v(vdd)[0] / 2
-  let tclk = 1 / $fnow
+  let tclk = $period
   let nf = $nfail
   let worst_ps = $worst
+  let npoints = $points + length(time)
+  if $run = 1
+    meas tran trelease when v(div_rst)=$&half fall=1
+    meas tran edge1 when v(fb13)=$&half rise=1
+    if trelease < 0
+      let nf = nf + 1
+    end
+    if edge1 < 0
+      let nf = nf + 1
+    end
+    let first_edge_ns = (edge1 - trelease) * 1e9
+    let first_edge_periods = (edge1 - trelease) / tclk
+    let ftop_mhz = 1e-6 / tclk
+  end
   foreach n 10 11 12 13
+    let edge1 = -1
+    let edge2 = -1
+    let edge3 = -1
     meas tran edge1 when v(fb$n)=$&half rise=1
     meas tran edge2 when v(fb$n)=$&half rise=2
     meas tran edge3 when v(fb$n)=$&half rise=3
@@ -85,7 +91,17 @@ foreach run 1 2
     let err1 = abs(edge2 - edge1 - count)
     let err2 = abs(edge3 - edge2 - count)
     let errmax = (err1 + err2 + abs(err1 - err2)) / 2
-    if errmax > 5e-12
+    if edge1 < 0
+      let errmax = tclk
+    end
+    if edge2 < 0
+      let errmax = tclk
+    end
+    if edge3 < 0
+      let errmax = tclk
+    end
+    * a wrong count is off by a whole clock period, and interpolation by a few picoseconds
+    if errmax > tclk / 4
       let nf = nf + 1
     end
     if errmax > worst_ps * 1e-12
@@ -96,21 +112,20 @@ foreach run 1 2
   end
   set nfail = "$&nf"
   set worst = "$&worst_ps"
+  set points = "$&npoints"
   if $run = 1
-    let ftop_mhz = 1e-6 / tclk
     set ftop = "$&ftop_mhz"
+    set first_ns = "$&first_edge_ns"
+    set first_periods = "$&first_edge_periods"
   end
 end
 
-let div_ok = 0
-if $nfail = 0
-  let div_ok = 1
-end
-echo "div_ok = $&div_ok"
+echo "count_errors = $nfail"
 echo "period_error_max_ps = $worst"
 echo "ftop_mhz = $ftop"
 echo "first_edge_ns = $first_ns"
 echo "first_edge_periods = $first_periods"
+echo "steps = $points"
 .endc
 
 .end
