@@ -46,7 +46,7 @@ rsense vint vset 100
 xdut vdd 0 up dn pump_en ki2 ki1 ki0 ib_cpi vint cp_int
 xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_off filt
 
-.tran 1n 9.5u
+.tran 1n 9.5u 0 5n
 
 .meas tran iup_lo avg i(vhold) from=3.3u to=3.5u
 .meas tran idn_lo avg i(vhold) from=3.8u to=4u

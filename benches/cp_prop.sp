@@ -69,7 +69,6 @@ xdut vdd 0 up dn pump_en kp2 kp1 kp0 ib_cpp pump_out cp_prop
 * R_P, C_P and the ring's five load-control gates
 xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_off filt
 xgates 0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3 m=5
-cint vint 0 1p
 
 .control
 tran 1n 14.8u 0 5n
@@ -152,7 +151,7 @@ end
 echo "measures_ok = $&measures_ok"
 echo "mismatch_pct = $&worst"
 echo "steps = $&steps"
-rusage time tranpoints
+rusage all
 .endc
 
 .end

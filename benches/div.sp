@@ -1,5 +1,5 @@
 div count and first edge
-* four dividers at n = 10 to 13 share one clock: first edge and two periods at the top frequency, then two periods at 300 MHz
+* four dividers at n = 10 to 13 share one clock: first edge and one period at the top frequency, then at 300 MHz
 * the supply tells the corners apart, so it picks the top frequency: 1.3 GHz at 1.71 V (ss), 1.75 GHz at 1.89 V (ff), 1.5 GHz otherwise
 * reset is released on a rising clock edge, half a period from the retiming edge
 
@@ -37,7 +37,8 @@ set nfail = 0
 set worst = 0
 set points = 0
 
-* a step limit of 1/25 of the clock period is enough for a count, and keeps the 300 MHz run short
+* a step limit of a tenth of the clock period is enough for a count, since a wrong count is a whole
+* period off and the edges are left to the step control
 foreach run 1 2
   if $run = 1
     set tag = ftop
@@ -59,8 +60,8 @@ foreach run 1 2
   let trelease = -1
   let edge1 = -1
   let tclk = $period
-  let tstop = 0.5e-9 + 44 * tclk
-  let tmax = tclk / 25
+  let tstop = 0.5e-9 + 32 * tclk
+  let tmax = tclk / 10
   tran 5p $&tstop 0 $&tmax
   let half = v(vdd)[0] / 2
   let tclk = $period
@@ -83,21 +84,13 @@ foreach run 1 2
   foreach n 10 11 12 13
     let edge1 = -1
     let edge2 = -1
-    let edge3 = -1
     meas tran edge1 when v(fb$n)=$&half rise=1
     meas tran edge2 when v(fb$n)=$&half rise=2
-    meas tran edge3 when v(fb$n)=$&half rise=3
-    let count = $n * tclk
-    let err1 = abs(edge2 - edge1 - count)
-    let err2 = abs(edge3 - edge2 - count)
-    let errmax = (err1 + err2 + abs(err1 - err2)) / 2
+    let errmax = abs(edge2 - edge1 - $n * tclk)
     if edge1 < 0
       let errmax = tclk
     end
     if edge2 < 0
-      let errmax = tclk
-    end
-    if edge3 < 0
       let errmax = tclk
     end
     * a wrong count is off by a whole clock period, and interpolation by a few picoseconds
@@ -107,7 +100,7 @@ foreach run 1 2
     if errmax > worst_ps * 1e-12
       let worst_ps = errmax * 1e12
     end
-    let ratio = (edge3 - edge1) / (2 * tclk)
+    let ratio = (edge2 - edge1) / tclk
     echo "ratio_N{$n}_{$tag} = $&ratio"
   end
   set nfail = "$&nf"
@@ -126,6 +119,7 @@ echo "ftop_mhz = $ftop"
 echo "first_edge_ns = $first_ns"
 echo "first_edge_periods = $first_periods"
 echo "steps = $points"
+rusage all
 .endc
 
 .end

@@ -229,6 +229,9 @@ echo "wide_threshold_lag_ns = $&wide_threshold_lag_ns"
 echo "wide_threshold_lead_ns = $&wide_threshold_lead_ns"
 echo "monitors_monotonic = $&monotonic"
 echo "sign_ok = $&sign_ok"
+let steps = length(time)
+echo "steps = $&steps"
+rusage all
 .endc
 
 .end

@@ -35,7 +35,7 @@ cwire in 0 5f
 bdh dh 0 v='v(vint)-v(vhi)'
 bdl dl 0 v='v(vint)-v(vlo)'
 
-.tran 5n 86u
+.tran 5n 86u 0 20n
 
 .meas tran hi_rise_v find v(dh) when v(hi)='vdd/2' rise=1
 .meas tran hi_fall_v find v(dh) when v(hi)='vdd/2' fall=1
