@@ -91,6 +91,7 @@ foreach kp 2 7 0
     let dn_to = start + 0.9e-6
     let both_from = start + 1.15e-6
     let both_to = start + 1.3e-6
+    * values of the wrong sign or size, so that a failed measure shows
     let iup = 1
     let idn = -1
     let inet = 1
@@ -101,6 +102,7 @@ foreach kp 2 7 0
     meas tran inet avg i(vpin) from=$&both_from to=$&both_to
     meas tran ibup avg i(vbias) from=$&up_from to=$&up_to
     meas tran ibdn avg i(vbias) from=$&dn_from to=$&dn_to
+    let before = fails
     if iup > 0
       let fails = fails + 1
     end
@@ -126,9 +128,14 @@ foreach kp 2 7 0
     let up_scaled_ua = up_ua * 10e-6 / ibup
     let dn_scaled_ua = dn_ua * 10e-6 / ibdn
     let bias_ua = ibup * 1e6
+    * the current rows read vprop at vcm only, scaled to 10 uA of bias because the bias
+    * follows 1/R of R_P's poly by design. held 0.4 V off vcm, R_P draws 40 uA through the
+    * bias's vcm buffer, which moves ib_cpp by up to 20%, so those levels are only printed
     if l = 1
-      echo "ip_kp{$kp}_scaled_ua = $&up_scaled_ua"
-      echo "ip_kp{$kp}_scaled_ua = $&dn_scaled_ua"
+      if fails = before
+        echo "ip_kp{$kp}_scaled_ua = $&up_scaled_ua"
+        echo "ip_kp{$kp}_scaled_ua = $&dn_scaled_ua"
+      end
     end
     echo "ib_cpp_{$level}_ua = $&bias_ua"
     echo "iup_kp{$kp}_{$level}_ua = $&up_ua"
@@ -144,12 +151,12 @@ foreach kp 2 7 0
   end
 end
 
-let measures_ok = 0
+* a failed measure keeps its old value, so the figures that rows read are left out
+* after one, and the row fails for want of them
+echo "failed_measures = $&fails"
 if fails = 0
-  let measures_ok = 1
+  echo "mismatch_pct = $&worst"
 end
-echo "measures_ok = $&measures_ok"
-echo "mismatch_pct = $&worst"
 echo "steps = $&steps"
 rusage all
 .endc
