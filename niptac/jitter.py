@@ -24,6 +24,10 @@ KICK_WIDTH = 20e-12
 SETTLE_CYCLES = 10
 STEPS_PER_CYCLE = 200
 
+# kicks are spaced in periods of the expected ring, so a ring more than this fraction off runs again at its own
+# period, to keep the golden spread of kick phases
+PERIOD_TOLERANCE = 0.01
+
 # noise analysis at the cycle's bias points
 CYCLE_POINTS = 16
 PIN_OHMS = 10.0
@@ -559,8 +563,9 @@ def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
         reference = ring_edges(runs["unkicked"], vdd, kicks[0] - 3 * period)
         measured = ring_period(reference)
 
-        # a ring off the expected frequency gets the wrong count of steps a cycle, so it runs once more
-        if abs(measured / period - 1) < 0.1:
+        # a ring off the expected frequency gets the wrong count of steps a cycle and kicks at the wrong phases,
+        # so it runs once more
+        if abs(measured / period - 1) < PERIOD_TOLERANCE:
             break
         period = measured
     else:

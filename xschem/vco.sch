@@ -24,7 +24,7 @@ C {lab_pin.sym} -980 -230 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -1020 -200 0 0 {name=l6 lab=ib_vco}
 C {lab_pin.sym} -980 -170 0 1 {name=l7 lab=nb}
 C {lab_pin.sym} -980 -200 0 1 {name=l8 lab=vdd}
-T {2.6x, 26 uA floor} -1040 -130 0 0 0.2 0.2 {}
+T {1.57x, 15 uA floor} -1040 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 0 0 0 {name=MNB L=6 W=14.2 nf=1 mult=1 ad=4.118 as=4.118 pd=28.98 ps=28.98 nrd=0.02042 nrs=0.02042 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -30 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} -1020 0 0 0 {name=l10 lab=nb}
@@ -35,7 +35,7 @@ C {lab_pin.sym} -780 -30 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -820 0 0 0 {name=l14 lab=nbf}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=nss}
 C {lab_pin.sym} -780 0 0 1 {name=l16 lab=vss}
-T {wide, stays saturated with gs near 0.15 V} -1040 60 0 0 0.2 0.2 {}
+T {long, vov 0.2 v for low gm; the floor goes into vbp, not through mgm} -1040 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} -1000 200 0 0 {name=RF W=0.35 L=140 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 170 0 0 {name=l200 lab=nb}
 C {lab_pin.sym} -1000 230 0 0 {name=l201 lab=nbf}
@@ -84,7 +84,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l32 lab=vbn}
 C {lab_pin.sym} -220 0 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} -180 30 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -180 0 0 1 {name=l35 lab=vss}
-T {1:10 to the stages, light starving} -440 60 0 0 0.2 0.2 {}
+T {mpd 1:12 to the stages, k_i kept with the floor out of mgm; mnd is 20 units at twice the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
 C {capa.sym} -50 -200 0 0 {name=cw1 m=1 value=10f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -50 -230 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} -50 -170 0 0 {name=l37 lab=vss}
