@@ -19,18 +19,18 @@ C {lab_pin.sym} -1220 -200 0 0 {name=l2 lab=ib_vco}
 C {lab_pin.sym} -1180 -170 0 1 {name=l3 lab=ib_vco}
 C {lab_pin.sym} -1180 -200 0 1 {name=l4 lab=vdd}
 T {long l for mirror matching} -1240 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -200 0 0 {name=MPB L=1 W=14.4 nf=1 mult=2 ad=4.176 as=4.176 pd=29.38 ps=29.38 nrd=0.02014 nrs=0.02014 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -200 0 0 {name=MPB L=1 W=21.6 nf=1 mult=2 ad=6.264 as=6.264 pd=43.78 ps=43.78 nrd=0.01343 nrs=0.01343 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -230 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -1020 -200 0 0 {name=l6 lab=ib_vco}
 C {lab_pin.sym} -980 -170 0 1 {name=l7 lab=nb}
 C {lab_pin.sym} -980 -200 0 1 {name=l8 lab=vdd}
-T {1.57x, 15 uA floor} -1040 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 0 0 0 {name=MNB L=6 W=32.7 nf=1 mult=1 ad=9.483 as=9.483 pd=65.98 ps=65.98 nrd=0.00887 nrs=0.00887 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5.4x, 46 uA floor} -1040 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 0 0 0 {name=MNB L=6 W=49 nf=1 mult=1 ad=14.21 as=14.21 pd=98.58 ps=98.58 nrd=0.00592 nrs=0.00592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -30 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} -1020 0 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} -980 30 0 1 {name=l11 lab=nbs}
 C {lab_pin.sym} -980 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=MNS L=6 W=32.7 nf=1 mult=1 ad=9.483 as=9.483 pd=65.98 ps=65.98 nrd=0.00887 nrs=0.00887 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=MNS L=6 W=49 nf=1 mult=1 ad=14.21 as=14.21 pd=98.58 ps=98.58 nrd=0.00592 nrs=0.00592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -820 0 0 0 {name=l14 lab=nbf}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=nss}
@@ -47,20 +47,20 @@ T {reference filter, 40 khz with the mns gate, far under the loop bandwidth} -10
 C {capa.sym} -650 200 0 0 {name=cw6 m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -650 170 0 0 {name=l205 lab=nbf}
 C {lab_pin.sym} -650 230 0 0 {name=l206 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -1000 400 0 0 {name=RB W=0.69 L=7.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 400 0 0 {name=RB W=0.69 L=4.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 370 0 0 {name=l207 lab=nbs}
 C {lab_pin.sym} -1000 430 0 0 {name=l208 lab=vss}
 C {lab_pin.sym} -1020 400 0 0 {name=l209 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -800 400 0 0 {name=RS W=0.69 L=7.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -800 400 0 0 {name=RS W=0.69 L=4.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -800 370 0 0 {name=l210 lab=nss}
 C {lab_pin.sym} -800 430 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} -820 400 0 0 {name=l212 lab=vss}
 T {degeneration, 0.12 v drop, takes out most of the mns noise} -1040 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 400 0 0 {name=RGP W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -600 400 0 0 {name=RGP W=0.69 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 370 0 0 {name=l213 lab=gs}
 C {lab_pin.sym} -600 430 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} -620 400 0 0 {name=l215 lab=vss}
-T {beside rgm, twice the transconductor current for half the mirror gain; same poly, so k_i still tracks the bias} -640 460 0 0 0.2 0.2 {}
+T {beside rgm, three times the transconductor current for a third of the mirror gain; same poly, so k_i still tracks the bias} -640 460 0 0 0.2 0.2 {}
 T {transconductor} -840 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -200 0 0 {name=MGM L=0.5 W=6 nf=1 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 1 {name=l17 lab=vbp}
@@ -74,7 +74,7 @@ C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -620 0 0 0 {name=l23 lab=vss}
 T {sets k_i, same poly as the bias} -640 60 0 0 0.2 0.2 {}
 T {starving bias} -440 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MPD L=0.3 W=6.78 nf=1 mult=1 ad=1.9662 as=1.9662 pd=14.14 ps=14.14 nrd=0.04277 nrs=0.04277 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MPD L=0.3 W=9.88 nf=1 mult=1 ad=2.8652 as=2.8652 pd=20.34 ps=20.34 nrd=0.02935 nrs=0.02935 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} -420 -200 0 0 {name=l25 lab=vbp}
 C {lab_pin.sym} -380 -170 0 1 {name=l26 lab=vbp}
@@ -89,7 +89,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l32 lab=vbn}
 C {lab_pin.sym} -220 0 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} -180 30 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -180 0 0 1 {name=l35 lab=vss}
-T {mpd 1:12 to the stages, k_i kept with the floor out of mgm; mnd is 20 units at twice the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
+T {mpd 1:4 to the stages; mpm 8x mpd into mnd, 20 units of the old 2 um master at twice the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
 C {capa.sym} -50 -200 0 0 {name=cw1 m=1 value=10f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -50 -230 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} -50 -170 0 0 {name=l37 lab=vss}
