@@ -24,9 +24,9 @@ KICK_WIDTH = 20e-12
 SETTLE_CYCLES = 10
 STEPS_PER_CYCLE = 200
 
-# kicks are spaced in periods of the expected ring, so a ring more than this fraction off runs again at its own
-# period, to keep the golden spread of kick phases
-PERIOD_TOLERANCE = 0.01
+# kicks are spaced in periods of the expected ring and span about 50 of them, so a ring more than this fraction
+# off runs again at its own period, to keep the golden spread of kick phases
+PERIOD_TOLERANCE = 0.001
 
 # noise analysis at the cycle's bias points
 CYCLE_POINTS = 16
