@@ -35,7 +35,7 @@ C {lab_pin.sym} -780 -30 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -820 0 0 0 {name=l14 lab=nbf}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=nss}
 C {lab_pin.sym} -780 0 0 1 {name=l16 lab=vss}
-T {long, vov 0.2 v for low gm; the floor goes into vbp, not through mgm} -1040 60 0 0 0.2 0.2 {}
+T {long and degenerated for low gm; the floor goes into vbp, not through mgm} -1040 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} -1000 200 0 0 {name=RF W=0.35 L=140 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 170 0 0 {name=l200 lab=nb}
 C {lab_pin.sym} -1000 230 0 0 {name=l201 lab=nbf}
@@ -43,7 +43,7 @@ C {lab_pin.sym} -1020 200 0 0 {name=l202 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 200 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} -800 170 0 0 {name=l203 lab=nbf}
 C {lab_pin.sym} -800 230 0 0 {name=l204 lab=vss}
-T {reference filter, 40 khz with the mns gate, far under the loop bandwidth} -1040 260 0 0 0.2 0.2 {}
+T {reference filter, 31 khz with the mns gate, far under the loop bandwidth; settles in about 5 us} -1040 260 0 0 0.2 0.2 {}
 C {capa.sym} -650 200 0 0 {name=cw6 m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -650 170 0 0 {name=l205 lab=nbf}
 C {lab_pin.sym} -650 230 0 0 {name=l206 lab=vss}
@@ -55,7 +55,7 @@ C {sky130_fd_pr/res_high_po.sym} -800 400 0 0 {name=RS W=0.69 L=4.93 model=res_h
 C {lab_pin.sym} -800 370 0 0 {name=l210 lab=nss}
 C {lab_pin.sym} -800 430 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} -820 400 0 0 {name=l212 lab=vss}
-T {degeneration, 0.12 v drop, takes out most of the mns noise} -1040 460 0 0 0.2 0.2 {}
+T {degeneration, 0.13 v drop, takes out most of the mns noise} -1040 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 400 0 0 {name=RGP W=0.69 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 370 0 0 {name=l213 lab=gs}
 C {lab_pin.sym} -600 430 0 0 {name=l214 lab=vss}
