@@ -18,6 +18,7 @@ CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n1
          "nofit", "nofit_edges", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
          "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window",
          "drift_ramp", "drift_ramp_tt")
+RAMP_RATIOS = (13, 10)
 SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
 
 
@@ -194,25 +195,47 @@ def logic_bench(folder, chosen=CASES):
     return 0
 
 
+def scenario_record(folder, fit, kind, ratio):
+    records = cocotb_run(folder, [f"scenario_{kind}"], {"NIPTAC_FIT": str(Path(fit).resolve()),
+                                                         "NIPTAC_SCENARIO": kind, "NIPTAC_RATIO": str(ratio)})
+    record = records.get(f"scenario_{kind}")
+    if record is None:
+        raise LogicError(f"scenario {kind} at N = {ratio} gave no result")
+    missing = [name for name in SCENARIO_FIGURES[kind] if name not in record["figures"]]
+    if missing:
+        raise LogicError(f"scenario {kind} at N = {ratio} gave no {', '.join(missing)}")
+    return record
+
+
 def scenario(folder, fit, kind):
     if not Path(fit).is_file():
         raise LogicError(f"no fit file {fit}")
-    records = cocotb_run(folder, [f"scenario_{kind}"], {"NIPTAC_FIT": str(Path(fit).resolve()),
-                                                         "NIPTAC_SCENARIO": kind})
-    record = records.get(f"scenario_{kind}")
-    if record is None:
-        raise LogicError(f"scenario {kind} gave no result")
+
+    # the ramp runs at both ends of the ratio range, because at ss and N = 13 the fastest band is
+    # already in use at -40 C and heating needs no band step there
+    ratios = RAMP_RATIOS if kind == "ramp" else (13,)
+    records = {ratio: scenario_record(folder / f"n{ratio}", fit, kind, ratio) for ratio in ratios}
     status = 0
-    for message in record["failures"]:
-        print(f"miss: {message}")
-        status = 1
-    for name in SCENARIO_FIGURES[kind]:
-        if name not in record["figures"]:
-            print(f"no figure {name}")
+    for ratio, record in records.items():
+        for message in record["failures"]:
+            print(f"miss at N = {ratio}: {message}")
             status = 1
-            continue
-        print(f"{name} = {record['figures'][name]:.4g}")
-    print(f"steps = {record['cycles']}")
+        print(f"n{ratio}: {json.dumps(record['figures'])}")
+    if kind == "ramp":
+        figures = {
+            "ramp_error_ns": max(record["figures"]["ramp_error_ns"] for record in records.values()),
+            "ramp_slips": sum(record["figures"]["ramp_slips"] for record in records.values()),
+            "ramp_lock_drops": sum(record["figures"]["ramp_lock_drops"] for record in records.values()),
+            "ramp_band_steps": sum(record["figures"]["ramp_band_steps"] for record in records.values()),
+        }
+        if figures["ramp_band_steps"] == 0:
+            print("miss: the ramp made no band step at any ratio")
+            status = 1
+    else:
+        figures = records[13]["figures"]
+    for name in SCENARIO_FIGURES[kind]:
+        print(f"{name} = {figures[name]:.4g}")
+    print(f"steps = {sum(record['cycles'] for record in records.values())}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return status
 
