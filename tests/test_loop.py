@@ -86,3 +86,127 @@ def test_settling_figures_fail_without_a_ring_clock(tmp_path):
     with pytest.raises(KeyError):
         loop.figures(tmp_path / "settle.data", 2e-9, stop, 1.8, 40, ring=True)
 
+
+
+def stepped_trace(cycles, scale=1.0, origin=0.0, before=3, lag=0.0):
+    """Phase error of a loop stepped by 2 ns, decaying by half every 4 cycles, with a few settled cycles first."""
+    period = 1 / loop.F_REF
+    times = origin + np.arange(before + cycles) * period
+    errors = np.concatenate([np.full(before, lag), -2e-9 * scale * 0.5 ** (np.arange(cycles) / 4)])
+    return times, errors
+
+
+def test_agreement_of_a_trace_with_itself_is_zero():
+    times, errors = stepped_trace(40)
+    assert loop.agreement(times, errors, times + 3e-6, errors) == pytest.approx(0, abs=1e-9)
+
+
+def test_agreement_takes_the_largest_difference_in_percent_of_the_bench_peak():
+    model = stepped_trace(40, scale=1.1, before=1)
+    bench = stepped_trace(60, origin=1.9e-6, before=8, lag=-10e-12)
+    assert loop.agreement(*model, *bench) == pytest.approx(10.0, rel=1e-6)
+    assert loop.agreement(*bench, *model) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
+
+
+def test_agreement_aligns_both_traces_at_the_step():
+    model = stepped_trace(40, before=1)
+    late = stepped_trace(40, before=2)
+    shifted = (late[0], np.concatenate([late[1][1:], [late[1][-1]]]))
+    assert loop.agreement(*model, *late) == pytest.approx(0, abs=1e-9)
+    assert loop.agreement(*model, *shifted) == pytest.approx(0, abs=1e-9)
+
+    # one cycle out of step is a real difference: the first two comparisons differ by 2 - 2 x 0.5^0.25 ns
+    slipped = (model[0], np.concatenate([[model[1][0]], model[1][2:], [0.0]]))
+    assert loop.agreement(*slipped, *model) == pytest.approx(100 * (1 - 0.5 ** 0.25), rel=1e-6)
+
+
+def test_agreement_fails_without_the_step():
+    times, errors = stepped_trace(40)
+    with pytest.raises(ValueError, match="never shows the step"):
+        loop.agreement(times, errors * 0.2, times, errors)
+    with pytest.raises(ValueError, match="never shows the step"):
+        loop.agreement(times, errors, times, -errors)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "order", "empty"])
+def test_agreement_fails_on_a_garbled_trace(garble):
+    times, errors = stepped_trace(40)
+    bench_times, bench_errors = times.copy(), errors.copy()
+    if garble == "nan":
+        bench_errors[10] = np.nan
+    elif garble == "length":
+        bench_errors = bench_errors[:-1]
+    elif garble == "order":
+        bench_times[[5, 6]] = bench_times[[6, 5]]
+    else:
+        bench_times, bench_errors = np.empty(0), np.empty(0)
+    with pytest.raises(ValueError):
+        loop.agreement(times, errors, bench_times, bench_errors)
+
+
+SETTLING = [300e-12, 150e-12, 60e-12, 25e-12, 8e-12, 3e-12, 2e-12, 1e-12, 0.0, -1e-12]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_cycles_start_where_the_error_stays_inside_the_band(sign):
+    assert loop.settled_start(sign * np.array(SETTLING)) == 4
+
+
+def test_settled_cycles_take_both_ends_of_the_band():
+    # the spread of the last six is 11 ps whichever comes first, the low or the high value
+    rising = [50e-12, -6e-12, 0.0, 1e-12, 2e-12, 3e-12, 5e-12]
+    falling = [50e-12, 5e-12, 3e-12, 2e-12, 1e-12, 0.0, -6e-12]
+    assert loop.settled_start(rising) == 2
+    assert loop.settled_start(falling) == 2
+
+
+def test_settled_cycles_of_a_late_disturbance_are_only_the_last():
+    assert loop.settled_start([0.0] * 9 + [30e-12]) == 9
+    assert loop.settled_start([0.0] * 10) == 0
+    assert loop.settled_start(SETTLING, band=30e-12) == 3
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12, np.nan, 0.0], [[0.0, 1e-12], [0.0, 1e-12]]])
+def test_settled_cycles_fail_on_a_garbled_trace(errors):
+    with pytest.raises(ValueError):
+        loop.settled_start(errors)
+
+
+def edge_wave(time_axis, rises, width, vdd=1.8, edge=50e-12):
+    value = np.zeros_like(time_axis)
+    for rise in rises:
+        value += np.clip((time_axis - rise) / edge, 0, 1) - np.clip((time_axis - rise - width) / edge, 0, 1)
+    return vdd * value
+
+
+def stepped_data(path, lag, step, step_edge=20, cycles=60):
+    """ref stepped later by step from edge step_edge on, fb on the old grid with a fixed lag."""
+    period = 1 / loop.F_REF
+    time_axis = np.arange(0, cycles * period, 10e-12)
+    rises = 5e-9 + np.arange(cycles) * period
+    columns = {
+        "v(ref)": edge_wave(time_axis, rises + np.where(np.arange(cycles) >= step_edge, step, 0.0), period / 2),
+        "v(xcore.fb)": edge_wave(time_axis, rises + lag, period / 2),
+        "v(xcore.vint)": np.full_like(time_axis, 0.9),
+    }
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(time_axis, *columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return time_axis[-1]
+
+
+@pytest.mark.parametrize("lag", [40e-12, -70e-12])
+def test_settling_figures_read_the_error_on_both_sides_of_the_step(tmp_path, lag):
+    stop = stepped_data(tmp_path / "settle.data", lag, loop.STEP)
+    result, _ = loop.figures(tmp_path / "settle.data", 2e-9, stop, 1.8, 40, ring=False, step_edge=20)
+    assert result["start_error_ps"] == pytest.approx((lag - loop.STEP) * 1e12, abs=1)
+    assert result["prestep_error_ps"] == pytest.approx(lag * 1e12, abs=1)
+    assert result["lock_error_ps"] == pytest.approx(abs(lag - loop.STEP) * 1e12, abs=1)
+    assert result["step_at_us"] == pytest.approx((5e-9 + 20 / loop.F_REF + loop.STEP + 25e-12) * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", [1e-9, -2e-9])
+def test_settling_figures_fail_on_a_wrong_step(tmp_path, step):
+    stop = stepped_data(tmp_path / "settle.data", 40e-12, step)
+    with pytest.raises(loop.LoopError, match="period at the step"):
+        loop.figures(tmp_path / "settle.data", 2e-9, stop, 1.8, 40, ring=False, step_edge=20)

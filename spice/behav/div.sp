@@ -3,8 +3,8 @@
 .subckt div vdd vss clk ratio[2] ratio[1] ratio[0] div_rst fb fbq
 .param ratio_fit=13 first_count=3 sharp=60
 
-* phase held at zero while div_rst is high
-bphase 0 phase i='v(clk)*(1-u(v(div_rst)-0.5*vdd))*u(time-1f)'
+* phase cleared to zero within a few ns while div_rst is high, as the counter is
+bphase 0 phase i='v(clk)*(1-u(v(div_rst)-0.5*vdd))*u(time-1f) - v(phase)*1*u(v(div_rst)-0.5*vdd)'
 cphase phase 0 1n
 rphase phase 0 1e12
 
