@@ -31,7 +31,7 @@ REFERENCE_EDGE = 50e-12
 
 # reference step of the settling run, taken once the logic has closed the loop
 STEP = 2e-9
-STEP_AFTER_CLOSE = 10
+STEP_AFTER_CLOSE = 30
 
 # div_rst falls this long after the reference edge that the logic acts on (bridges, d_cosim delay, kit buffer)
 LOGIC_LATENCY = 0.5e-9
@@ -348,16 +348,21 @@ def settled_start(errors, band=SPUR_BAND):
 
 
 def step_index(errors, step=-STEP):
-    """Index of the first comparison that shows more than half the step."""
-    stepped = np.flatnonzero(np.asarray(errors, dtype=float) / step > 0.5)
-    return int(stepped[0]) if stepped.size else None
+    """Index of the comparison just after the largest jump of the phase error in the step's direction,
+    or None if no jump reaches half the step."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        return None
+    jumps = np.diff(errors) / step
+    index = int(np.argmax(jumps))
+    return index + 1 if jumps[index] > 0.5 else None
 
 
 def agreement(model_times, model_errors, bench_times, bench_errors, step=-STEP):
-    """Largest difference of two phase-error traces after a step, in percent of the bench trace's peak.
+    """Largest difference of two step responses, in percent of the bench response's peak.
 
-    Each trace is aligned at its first comparison that shows more than half the step, and the two are
-    compared cycle by cycle from there."""
+    Each trace is aligned at the step and taken as its change from the last comparison before it, so that
+    a residual error before the step counts in neither. The two are compared cycle by cycle from the step."""
     traces = []
     for name, times, errors in (("model", model_times, model_errors), ("bench", bench_times, bench_errors)):
         times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
@@ -369,7 +374,7 @@ def agreement(model_times, model_errors, bench_times, bench_errors, step=-STEP):
         if first is None:
             raise ValueError(f"the {name} trace never shows the step of {step * 1e9:.3g} ns")
         cycles = np.round((times[first:] - times[first]) * F_REF).astype(int)
-        traces.append(dict(zip(cycles, errors[first:])))
+        traces.append(dict(zip(cycles, errors[first:] - errors[first - 1])))
     model, bench = traces
     common = sorted(set(model) & set(bench))
     if len(common) < 2:
@@ -585,6 +590,7 @@ def main(argv=None):
     # the model's fit of that band, which also gives the behavioural ring
     fit, cost = (None, None) if args.nominal else model_fit(header, netlist, vdd, corner, temp, folder / "fit", band)
     if fit is not None:
+        fit.save(folder / "fit.json")
         print(f"fit_steps = {cost['steps']}")
         print(f"fit_cpu_s = {cost['cpu_s']:.1f}")
         vint = fit.lock_vint(band, RATIO, temp)

@@ -92,7 +92,7 @@ def stepped_trace(cycles, scale=1.0, origin=0.0, before=3, lag=0.0):
     """Phase error of a loop stepped by 2 ns, decaying by half every 4 cycles, with a few settled cycles first."""
     period = 1 / loop.F_REF
     times = origin + np.arange(before + cycles) * period
-    errors = np.concatenate([np.full(before, lag), -2e-9 * scale * 0.5 ** (np.arange(cycles) / 4)])
+    errors = lag + np.concatenate([np.zeros(before), -2e-9 * scale * 0.5 ** (np.arange(cycles) / 4)])
     return times, errors
 
 
@@ -103,9 +103,20 @@ def test_agreement_of_a_trace_with_itself_is_zero():
 
 def test_agreement_takes_the_largest_difference_in_percent_of_the_bench_peak():
     model = stepped_trace(40, scale=1.1, before=1)
-    bench = stepped_trace(60, origin=1.9e-6, before=8, lag=-10e-12)
+    bench = stepped_trace(60, origin=1.9e-6, before=8)
     assert loop.agreement(*model, *bench) == pytest.approx(10.0, rel=1e-6)
     assert loop.agreement(*bench, *model) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
+
+
+def test_agreement_leaves_out_the_error_before_the_step():
+    model = stepped_trace(40, before=1, lag=0.6e-9)
+    bench = stepped_trace(60, origin=1.9e-6, before=8, lag=-40e-12)
+    assert loop.agreement(*model, *bench) == pytest.approx(0, abs=1e-9)
+
+    # an error that moves at the step is part of the response
+    times, errors = bench
+    moved = errors + 40e-12 * (times > times[7])
+    assert loop.agreement(*model, times, moved) == pytest.approx(100 * 40e-12 / (2e-9 - 40e-12), rel=1e-6)
 
 
 def test_agreement_aligns_both_traces_at_the_step():
@@ -126,6 +137,12 @@ def test_agreement_fails_without_the_step():
         loop.agreement(times, errors * 0.2, times, errors)
     with pytest.raises(ValueError, match="never shows the step"):
         loop.agreement(times, errors, times, -errors)
+
+
+def test_step_index_is_the_largest_jump():
+    assert loop.step_index([0.0, 0.5e-9, 1.0e-9, -0.9e-9, -0.7e-9]) == 3
+    assert loop.step_index([0.0, -0.5e-9, -1.0e-9, -1.4e-9]) is None
+    assert loop.step_index([0.0, 2e-9], step=2e-9) == 1
 
 
 @pytest.mark.parametrize("garble", ["nan", "length", "order", "empty"])
