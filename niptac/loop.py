@@ -425,9 +425,6 @@ def figures(data, release, stop, vdd, settle_cycles, ring, step_edge=None):
     if ring:
         clock = measure.edges(time_axis, wave["v(clk_p)"], level)
         begin = settled_start(error)
-        if error.size - begin < SPUR_MIN_CYCLES + 1:
-            raise LoopError(f"the phase error stays within {SPUR_BAND * 1e12:.0f} ps for only {error.size - begin} "
-                            f"comparisons, the spur needs {SPUR_MIN_CYCLES + 1}")
         spur_from = at[begin]
         late = time_axis >= start
         power = -np.trapezoid(wave["i(vcore)"][late], time_axis[late]) / (time_axis[-1] - start) * vdd
@@ -436,9 +433,12 @@ def figures(data, release, stop, vdd, settle_cycles, ring, step_edge=None):
         counts = [np.count_nonzero((ring_edges > first) & (ring_edges <= second)) for first, second in zip(divided[:-1], divided[1:])]
         if not counts:
             raise LoopError("no divided period to count ring edges in")
-        result.update(spur_dbc=measure.reference_spur(clock[clock >= spur_from], F_REF), power_mw=power * 1e3,
-                      spur_cycles=int(np.floor((time_axis[-1] - spur_from) * F_REF)),
+        result.update(power_mw=power * 1e3, spur_cycles=int(np.floor((time_axis[-1] - spur_from) * F_REF)),
                       count_min=min(counts), count_max=max(counts))
+
+        # too few settled cycles leave the spur without a figure, so that its row fails and the others stand
+        if error.size - begin >= SPUR_MIN_CYCLES + 1:
+            result["spur_dbc"] = measure.reference_spur(clock[clock >= spur_from], F_REF)
     return {name: float(value) for name, value in result.items()}, (at, error)
 
 
@@ -617,7 +617,8 @@ def main(argv=None):
     report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
                                     "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
     if args.full:
-        report("settle", settle, cost, ["spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max"])
+        report("settle", settle, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max")
+                                        if name in settle])
 
     # the model on the same step
     if fit is not None:
@@ -634,7 +635,11 @@ def main(argv=None):
     # transistors alone, started in lock with a small lag
     inlock, cost = inlock_run(header, netlist, folder, band, vint, vdd, args)
     sign = inlock["correction_sign"]
-    report("inlock", inlock, cost, ["spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max"])
+    report("inlock", inlock, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max")
+                                    if name in inlock])
+    if "spur_dbc" not in inlock:
+        print(f"no spur: the phase error of the in-lock run stays within {SPUR_BAND * 1e12:.0f} ps over fewer than "
+              f"{SPUR_MIN_CYCLES + 1} comparisons", file=sys.stderr)
     print(f"inlock_start_error_ps = {inlock['start_error_ps']:.4g}")
     print(f"inlock_end_error_ps = {inlock['end_error_ps']:.4g}")
     print(f"correction_sign = {sign:.0f}")
