@@ -95,3 +95,69 @@ Detector woken one edge early
 
 Ring at rest from the operating point
    With ``ring_en`` tied high the transistor ring starts from its balanced operating point. ``ring_en`` now rises at 0.5 ns through a kit buffer, as in the oscillator bench, so the ring starts from a defined state.
+
+Oscillator
+----------
+
+Band step spread by corner
+   The band step reached 8.72% at ss and -40 C against 4.9% at ff. The MIM units swing with the corner while the node's device load does not, so the first unit's share of the node was 9.1% at ss and 5.0% at ff. The ring inverters were widened 1.4 times so that their own capacitance forms a fixed load of about 47 fF a node, and the bank was regrown for steps of 7.0 to 7.5% at ss.
+
+K_I too high after deeper starving
+   With the wider inverters and the same starving current K_I rose to 535 MHz/V at tt. The transconductor resistor was lengthened from 32 to 38 um and the floor current raised, which brought it back to about 476 MHz/V.
+
+Oscillator bench dwell at the new lowest band
+   Band 15 at ss and -40 C gave a single edge at one level, because the lowest band now runs near 126 MHz. The dwell of the slow deck at ss was raised to 38 ns.
+
+Ring noise from the shared starving chain
+   The first jitter estimate was 33.6 ps at tt and 44.7 ps at ss against 12 ps. Nearly all of it was flicker of the starving masters and the bias cell's ``ib_vco`` current, which reach all five stages at once and add in amplitude, while the ring inverters gave under 2.5 ps. The reference part of the starving bias now passes a 31 kHz RC filter (1 MOhm ``res_xhigh_po`` and a 40 x 40 um MIM), the floor mirror is long and degenerated and sinks into ``vbp`` directly, and a second transconductor resistor triples the master current so that the mirror gain to the stages falls from 1:10 to about 1:4.
+
+Long starving devices sped up the ring
+   A first try with the stage starving devices at a longer L ran the ring at 928 MHz at the tt lock point instead of 650 MHz. These devices sit in triode for most of the cycle, so their channel charge adds to the stage's virtual rails. The stage devices kept their sizes and the masters got the current and area instead.
+
+Kicks drifting through the cycle
+   The jitter estimate stopped at ss and ff with part of the cycle unsampled by its charge kicks. The kicks are spaced by the expected period over about 50 periods, and a ring a fraction of a percent off drifts their phases. The estimate now reruns at the measured period when the ring is more than 0.1% off.
+
+Bias and vcm
+------------
+
+Class-AB follower for vcm
+   A diamond follower driving ``vcm`` ran out of headroom at ss, 1.71 V and -40 C (a gate node at 0.09 V), and its offset followed the n and p threshold skew, up to 220 mV at ff and 125 C. It was replaced by a unity-gain feedback amplifier with a class-A output.
+
+vcm impedance peak when hot
+   The first buffer peaked at 250 to 490 Ohm near 5 to 10 MHz at 125 C, because its mid-band loop gain was too low. More input-pair and output current, a 27 kOhm and 2 pF shaping network and 57 pF on ``vcm`` bring it under 160 Ohm.
+
+Low-Vt steering pair in the output buffer
+   With the steering pair of the duty-cycle corrector on low-Vt devices, the duty at ff with 40% input reached 44.4 to 55.9%. The reference-side device never turned off, so the skew stage lost range. The steering pair is back on standard devices with half the degeneration and a reference of 0.55 vdd, and only the integrator pair is low-Vt.
+
+Integrator reference too high
+   With the corrector's reference at 0.6 vdd the integrator saturated at ff and the duty read 47.3%. It is now 0.55 vdd.
+
+Logic
+-----
+
+Count aliasing during the search
+   A case whose ring was 1.8 times fast ended the search on band 0 instead of 15. A fast ring on band 0 runs ``fbq`` above half the reference, so its count aliased low. The search now starts at band 8, and band 0 is counted only where the search ends there.
+
+Lock flag one cycle late
+   Lock stayed set for a cycle after the pumps or the detector were switched off. The flag is now gated by ``pfd_en``, ``pump_en`` and ``nofit`` directly.
+
+Lock back at once after a loss
+   Lock was set again on the cycle after ``lol``. The run of clean cycles now restarts on a loss.
+
+Trim unit timing
+   The first trim unit multiplied in one cycle and had -9.5 ns of setup slack at ss (unplaced, kit ss library at 1.6 V). It now works by shift and add over 35 cycles.
+
+Precharge settling before a count
+   With the ss fit at N = 10 both gain counts read two low. The precharge switch and C_I have a time constant of about 57 reference cycles, and the count started 64 cycles after ``pre`` changed. A window after a change of ``pre`` now waits 512 cycles.
+
+Temperature ramp with no band step
+   On the fits of the first model bench the ramp at N = 13 made no band step at any corner, because calibration leaves ``vint`` near ``vmid`` and the ring moves by only 10 to 16% over the ramp. The ramp scenario now restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and runs at N = 13 and N = 10, because at ss and N = 13 the fastest band is already in use at -40 C.
+
+Loop model
+----------
+
+Trim rule against an unbuffered vcm
+   The first model bench gave a closed-loop bandwidth of 3.2 to 4.8 MHz at every corner. The trim rule assumes R_P alone, and ``vcm`` was a ladder tap of 6.6 to 9.0 kOhm in series with it, so w_c/w_z reached 10 to 29. With the ``vcm`` buffer the bandwidth falls inside 1.2 to 3 MHz.
+
+Proportional pump fault inside the limits
+   With the unbuffered ``vcm`` a proportional pump at half its mirror ratio moved the bandwidth into the limits (1.6 to 2.6 MHz) instead of out of them. With the buffer the nominal loop sits where the specification expects, and the fault takes the bandwidth under 1.2 MHz at tt.

@@ -316,8 +316,14 @@ def write_noise_deck(path, header, netlist, vdd, band, vint, voltages, table, te
     path.write_text("\n".join(lines) + "\n")
 
 
-def read_table(path, first):
-    """A wrdata table with vector names, whose first column is named first; every field must be finite."""
+# noise terms left out because the kit's model gave no finite value
+DROPPED = set()
+
+
+def read_table(path, first, droppable=None):
+    """A wrdata table with vector names, whose first column is named first; every field must be finite.
+
+    A column that droppable(name, vectors) accepts may hold non-finite fields, and is then left out."""
     path = pathlib.Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if line.strip()]
@@ -334,17 +340,30 @@ def read_table(path, first):
         raise JitterError(f"{path}: {error}") from None
     if table.ndim != 2 or table.shape[1] != len(names):
         raise JitterError(f"{path}: a row does not have {len(names)} fields")
-    if not np.all(np.isfinite(table)):
-        row = int(np.argwhere(~np.isfinite(table))[0][0])
-        raise JitterError(f"{path}: row {row + 2} has a field that is not a finite number")
-
     # wrdata of a whole plot writes its scale twice
-    vectors = {}
+    vectors, broken = {}, []
     for column, name in enumerate(names):
+        if not np.all(np.isfinite(table[:, column])):
+            broken.append(column)
+            continue
         if name in vectors and not np.array_equal(vectors[name], table[:, column]):
             raise JitterError(f"{path}: column {name} repeats with other values")
         vectors[name] = table[:, column]
+    for column in broken:
+        if droppable is None or not droppable(names[column], vectors):
+            row = int(np.argwhere(~np.isfinite(table[:, column]))[0][0])
+            raise JitterError(f"{path}: row {row + 2} has a field that is not a finite number")
+        DROPPED.add(names[column])
     return vectors
+
+
+def channel_term_of_finite_device(name, vectors):
+    """The channel thermal term (.id) of a transistor whose own total is finite.
+
+    The kit's model returns nan for this term of a fully-on switch with no drain-source voltage
+    (the ring's enable devices at ff and -40 C), and ngspice leaves it out of the device total."""
+    owner, _, component = name.rpartition(".")
+    return component == "id" and name.startswith("onoise.m.") and owner in vectors
 
 
 def read_noise(path):
@@ -352,7 +371,7 @@ def read_noise(path):
 
     ngspice writes these in V/sqrt(Hz); they are returned squared, in V^2/Hz.
     """
-    return noise_columns(read_table(path, "frequency"), path)
+    return noise_columns(read_table(path, "frequency", channel_term_of_finite_device), path)
 
 
 def noise_columns(vectors, path):
@@ -731,7 +750,11 @@ def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
                    free_running_dbc_at_1mhz={name: float(10 * np.log10(np.interp(1e6, offsets, value)))
                                              for name, value in free.items()},
                    devices_ps={device: value for value, device in ranked[:12]},
-                   kint_isf_hz_per_v=kint, sources_ps=parts, jitter_ps=total, cpu_s=cpu, steps=isf["usage"]["steps"])
+                   kint_isf_hz_per_v=kint, sources_ps=parts, jitter_ps=total, cpu_s=cpu, steps=isf["usage"]["steps"],
+                   dropped_terms=sorted(DROPPED))
+    if DROPPED:
+        print(f"note: {len(DROPPED)} channel thermal terms of fully-on switches had no finite value and were left out: "
+              f"{', '.join(sorted(DROPPED)[:5])}")
     (folder / "jitter.json").write_text(json.dumps(details, indent=1))
     return {"jitter_ps": total, "sources": parts, "cpu_s": cpu, "steps": isf["usage"]["steps"],
             "gamma_rms": isf["gamma_rms"], "gamma_dc": isf["gamma_dc"], "qmax_c": isf["qmax_c"],

@@ -262,3 +262,12 @@ def test_bench_fails_on_a_corner_without_a_lock_band(monkeypatch, tmp_path):
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     assert jitter.main() == 1
+
+
+def test_a_channel_term_without_a_value_is_left_out_when_its_device_total_is_finite():
+    frequency, columns = jitter.read_noise(CASES / "noise_switch_channel_nan.txt")
+    good_frequency, good = jitter.read_noise(CASES / "noise_good.txt")
+    assert "onoise.m.xosc.xmin[1].msky130_fd_pr__nfet_01v8.id" not in columns
+    name = "onoise.m.xosc.xmin[1].msky130_fd_pr__nfet_01v8"
+    assert np.array_equal(columns[name], good[name])
+    assert "onoise.m.xosc.xmin[1].msky130_fd_pr__nfet_01v8.id" in jitter.DROPPED
