@@ -39,7 +39,8 @@ LOGIC_LATENCY = 0.5e-9
 # the bias starts in about 1.3 us at tt after bias_en, so the logic is enabled in standby and woken 80 cycles later
 WAKE = 80
 
-# settled cycles for the spur: phase error within this band, peak to peak
+# settled cycles for the spur: the change of the phase error from cycle to cycle within this band, peak to peak,
+# so a steady frequency offset counts as settled because the spur fit takes out the mean period
 SPUR_BAND = 10e-12
 SPUR_MIN_CYCLES = 4
 
@@ -347,6 +348,14 @@ def settled_start(errors, band=SPUR_BAND):
     return start
 
 
+def steady_start(errors, band=SPUR_BAND):
+    """Index of the first of the last cycles over which the phase error changes by a steady amount a cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise ValueError("a steady phase error needs two comparisons")
+    return settled_start(np.diff(errors), band)
+
+
 def step_index(errors, step=-STEP):
     """Index of the comparison just after the largest jump of the phase error in the step's direction,
     or None if no jump reaches half the step."""
@@ -424,7 +433,7 @@ def figures(data, release, stop, vdd, settle_cycles, ring, step_edge=None):
     # clock figures need the transistor ring and buffer
     if ring:
         clock = measure.edges(time_axis, wave["v(clk_p)"], level)
-        begin = settled_start(error)
+        begin = steady_start(error)
         spur_from = at[begin]
         late = time_axis >= start
         power = -np.trapezoid(wave["i(vcore)"][late], time_axis[late]) / (time_axis[-1] - start) * vdd
@@ -503,7 +512,7 @@ def settling_run(header, netlist, folder, fit, band, vint, vdd, args):
     return result, cost, trace
 
 
-def inlock_run(header, netlist, folder, band, vint, vdd, args):
+def inlock_run(header, netlist, folder, band, vint, vcm, vdd, args):
     """Every block as transistors and static codes, started just behind lock, for the count, sign, spur and power."""
     target = RATIO * F_REF
     period = 1 / F_REF
@@ -520,7 +529,7 @@ def inlock_run(header, netlist, folder, band, vint, vdd, args):
                  f"{period / 2 - REFERENCE_EDGE:.6g} {period:.6g})")
     data = folder / "inlock.data"
     path = folder / "inlock.sp"
-    path.write_text(deck(header, cells, vint, 0.5 * vdd, codes, nets, reference, stop,
+    path.write_text(deck(header, cells, vint, vcm, codes, nets, reference, stop,
                          1 / (target * STEPS_PER_RING_CYCLE), 3e-3, data, logic=False))
     cost = spice.run(path, folder / "inlock.log")
     result, trace = figures(data, release, stop, vdd, INLOCK_CYCLES - 4, True)
@@ -528,6 +537,18 @@ def inlock_run(header, netlist, folder, band, vint, vdd, args):
     (folder / "inlock.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
                                                     "behavioural": [], **cost, **result}, indent=1))
     return result, cost
+
+
+def refined_preset(header, netlist, vdd, corner, folder, band, vint, vcm, slope):
+    """vint moved by one secant step from the transistor ring's own frequency at the preset.
+
+    The fit's curve has four points over the window, and its interpolation left the in-lock run 0.6% off
+    at tt, which the loop was still correcting at the end of the run."""
+    table = oscillator.characterise(header, netlist, vdd, folder, bands=[band], vcm=vcm, corner=corner,
+                                    fastest_hz=1.15 * RATIO * F_REF, settle=8e-9, dwell=40e-9, hold=16e-9,
+                                    vint_fractions=(vint / vdd,), vprop_offsets=())
+    frequency = table["points"][0]["freq_hz"]
+    return vint + (RATIO * F_REF - frequency) / slope, frequency, table["usage"]
 
 
 def model_fit(header, netlist, vdd, corner, temp, folder, band):
@@ -633,7 +654,15 @@ def main(argv=None):
         return 0
 
     # transistors alone, started in lock with a small lag
-    inlock, cost = inlock_run(header, netlist, folder, band, vint, vdd, args)
+    vcm = fit.vcm if fit is not None else 0.5 * vdd
+    if not args.nominal:
+        vint, frequency, cost = refined_preset(header, netlist, vdd, corner, folder / "preset", band, vint, vcm,
+                                               ring["kint"])
+        print(f"preset_steps = {cost['steps']}")
+        print(f"preset_cpu_s = {cost['cpu_s']:.1f}")
+        print(f"preset_frequency_mhz = {frequency / 1e6:.5g}")
+        print(f"vint_inlock = {vint:.4f}")
+    inlock, cost = inlock_run(header, netlist, folder, band, vint, vcm, vdd, args)
     sign = inlock["correction_sign"]
     report("inlock", inlock, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max")
                                     if name in inlock])

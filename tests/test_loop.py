@@ -189,6 +189,27 @@ def test_settled_cycles_fail_on_a_garbled_trace(errors):
         loop.settled_start(errors)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_steady_cycles_start_after_the_transient_on_a_frequency_offset(sign):
+    # the proportional transient decays by half a cycle onto a drift of 40 ps a cycle
+    cycles = np.arange(12)
+    errors = sign * (-40e-12 * cycles + 400e-12 * 0.5 ** cycles)
+    start = loop.steady_start(errors)
+    assert start == 5
+    assert loop.settled_start(errors) == errors.size - 1
+
+
+def test_steady_cycles_of_a_settled_error_are_the_settled_ones():
+    assert loop.steady_start([0.0] * 10) == 0
+    assert loop.steady_start([0.0] * 9 + [30e-12]) == 8
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12], [1e-12, np.nan, 0.0]])
+def test_steady_cycles_fail_on_a_garbled_trace(errors):
+    with pytest.raises(ValueError):
+        loop.steady_start(errors)
+
+
 def edge_wave(time_axis, rises, width, vdd=1.8, edge=50e-12):
     value = np.zeros_like(time_axis)
     for rise in rises:
