@@ -626,7 +626,7 @@ def device_tables(header, netlist, vdd, temp, folder, band, vint, isf):
     tables, transfer, frequency = [], [], None
     for index in range(len(points)):
         path = folder / f"noise_{index}.txt"
-        vectors = read_table(path, "frequency")
+        vectors = read_table(path, "frequency", channel_term_of_finite_device)
         grid, columns = noise_columns(vectors, path)
         if frequency is not None and not np.array_equal(grid, frequency):
             raise JitterError(f"bias point {index} has another frequency grid")
