@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from niptac import measure, oscillator, spice
+from niptac import measure, oscillator, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -36,8 +36,9 @@ STEP_AFTER_CLOSE = 30
 # div_rst falls this long after the reference edge that the logic acts on (bridges, d_cosim delay, kit buffer)
 LOGIC_LATENCY = 0.5e-9
 
-# the bias starts in about 1.3 us at tt after bias_en, so the logic is enabled in standby and woken 80 cycles later
-WAKE = 80
+# the bias and the vcm buffer start in 1.3 to 1.5 us after bias_en, and the loop drifted for 40 cycles at ss when
+# woken after 80, so the logic is enabled in standby and woken 120 cycles later
+WAKE = 120
 
 # settled cycles for the spur: the change of the phase error from cycle to cycle within this band, peak to peak,
 # so a steady frequency offset counts as settled because the spur fit takes out the mean period
@@ -583,8 +584,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
     parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
     parser.add_argument("--cycles", type=int, default=300)
-    parser.add_argument("--kp", type=int, default=2)
-    parser.add_argument("--ki", type=int, default=1)
+    parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
+    parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's sources")
     parser.add_argument("--nominal", action="store_true", help="plan's oscillator gains in place of a characterisation")
     args = parser.parse_args(argv)
@@ -628,6 +629,17 @@ def main(argv=None):
         band, vint = preset({band: table[band]}, RATIO * F_REF)
         curve, kprop = table[band], slopes[band]
     ring = behavioural_fit(curve, kprop, band, vdd, vint)
+
+    # trims that calibration would set from the counts of this ring
+    if fit is not None:
+        counts = trim.counts(fit, RATIO, band, temp)
+        kp, ki = trim.codes(counts["kp_count"], counts["ki_count"], RATIO)
+    else:
+        kp, ki = 2, 1
+    args.kp = kp if args.kp is None else args.kp
+    args.ki = ki if args.ki is None else args.ki
+    print(f"kp = {args.kp}")
+    print(f"ki = {args.ki}")
     print(f"band = {band}")
     print(f"vint_preset = {vint:.4f}")
     print(f"kint_fit_mhz_per_v = {ring['kint'] / 1e6:.4g}")
