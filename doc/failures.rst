@@ -161,3 +161,21 @@ Trim rule against an unbuffered vcm
 
 Proportional pump fault inside the limits
    With the unbuffered ``vcm`` a proportional pump at half its mirror ratio moved the bandwidth into the limits (1.6 to 2.6 MHz) instead of out of them. With the buffer the nominal loop sits where the specification expects, and the fault takes the bandwidth under 1.2 MHz at tt.
+
+Loop bench
+----------
+
+Manual start before the bias
+   With the logic in d_cosim, ``manual`` mode closed the loop two cycles after the enable write while the transistor bias takes about 1.3 us to start, so the pumps gave almost no current. The wrapper now enables the logic in standby and wakes it later.
+
+Loop drifting after the wake
+   Woken 80 cycles after the enable, the loop at ss drifted by about 100 ps a cycle for 30 cycles and stood 2.7 ns off when the reference stepped, and it ended 115.9 ps off against 100 ps (``lock_error_ps``, settling run at ss, with ``kp`` = 2 and ``ki`` = 1 at every corner). The bias and the ``vcm`` buffer take 1.3 to 1.5 us to start, and ``vprop`` follows ``vcm`` while it rises. The logic is now woken 120 cycles after the enable, and the bench takes the trims that the trim rule gives for the fitted gains.
+
+Controller clocked twice a cycle
+   The RTL counted two edges for each reference edge. A clock edge passing through the in-between region of an adc_bridge reaches Icarus as x, which counts as a rising edge. Every logic input now has a single threshold.
+
+In-lock run that does not settle
+   The spur from settled cycles found none at tt: over the 10 cycles of the in-lock run the phase error went from 243 to -643 ps. The preset from the fit's four-point curve left the transistor ring about 0.6% off, and the loop was still correcting it. The preset is now moved by one secant step from the ring's own frequency, and settled cycles are those with a steady change of phase error, but a settled window still needs more cycles than CI holds, so ``ref_spur`` is listed in ``signoff/pending``.
+
+Nan from a fully-on switch in the noise run
+   The jitter estimate stopped at ff with a field that is not a number. At ff and -40 C the kit's model gives the channel thermal noise of the fully-on ring enable switches (no drain-source voltage) as nan, and ngspice leaves it out of the device total. Such a term is now left out when the device total is finite, and the run names it.
