@@ -18,39 +18,50 @@ Niptac is a dual-path integer-N ring PLL on SKY130. It multiplies a 50 MHz refer
    bias: ladder levels and 1/R currents       wcmp: vint against vlo and vhi
 ```
 
-The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPICE in `spice/niptac_core.sp`, and the benches are in `benches/` and `niptac/`. The datasheet is `doc/datasheet.rst`.
+The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPICE in `spice/niptac_core.sp`, and the control logic is SystemVerilog in `rtl/` (top `niptac_ctrl`). The loop model, its fit, the jitter estimate and the command benches are Python in `niptac/`, the deck benches are in `benches/`, and the logic bench is in `tests/logic/`. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the schematic; there is no model figure and no drawn layout yet. The `loop`, `vco` and `buffer` figures come from the sign-off run of `.ci/run` on a clean clone of commit a38eb9c, and the block figures from `make bench-NAME` (`signoff sim` at tt).
+Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 42acc50, which ended SIGNOFF OPEN in 3,216 s on 8 cores. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| Lock error, last 40 of 300 cycles of the settling run from 2 ns, N = 13 | 55.1 ps | 100 ps | schematic, behavioural ring and divider | `loop` bench, settling run, CI |
-| Lock error at ss and ff | 59.0 ps, 51.2 ps | 100 ps | schematic, behavioural ring and divider | `loop` bench, settling run, CI |
-| Divide count and correction sign, in-lock run | 13 of 13, right sign at tt, ss and ff | | schematic | `loop` bench, in-lock run, CI |
-| Reference spur at 650 MHz | -51.7 dBc (worst -43.8 dBc at ff) | -30 dBc | schematic | `loop` bench, in-lock run, CI |
-| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | 2.78 mW | 14 mW | schematic | `loop` bench, in-lock run, CI |
-| Oscillator lowest frequency over the window, 27 C | 299.0 MHz | at most 470 MHz | schematic | `vco` bench, CI |
-| Oscillator highest frequency over the window, 27 C | 1199 MHz | at least 690 MHz | schematic | `vco` bench, CI |
-| Least overlap of adjacent bands, 27 C | 81.0% | at least 25% | schematic | `vco` bench, CI |
-| Largest band step, 27 C | 6.81% | at most 8% | schematic | `vco` bench, CI |
-| Output duty cycle at 650 MHz, 40% and 60% input, 10 mismatch samples | 49.13 to 50.88% (48.87 to 51.05% over tt, ss and ff) | 47 to 53% | schematic | `buffer` bench, CI |
-| Detector `up`/`dn` overlap, least over a 24 ns sweep | 354 ps | at least 150 ps | schematic | `make bench-pfd` |
-| Integral pump current and mismatch at `ki` = 3 | 51.4 uA, 0.65% | mismatch under 5% | schematic | `make bench-cp_int` |
-| Divider, N = 10 to 13 at 300 MHz and 1.4 GHz | exact | | schematic | `make bench-div` |
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Lock error, last 40 of 300 cycles after a 2 ns reference step, N = 13 (tt, ss, ff) | 32.2, 18.5, 28.0 ps | 100 ps | schematic, settling run with a behavioural ring and divider and the logic in d_cosim |
+| Lock flag at the end of the settling run | 1 at tt, ss and ff | 1 | schematic with the RTL |
+| Model against transistors on the 2 ns step (tt, ss, ff) | 4.0, 8.5, 3.3% | 20% | model and schematic |
+| Divide count and correction sign, in-lock run | 13 of 13, right sign at tt, ss and ff | | schematic |
+| Reference spur at 650 MHz | no figure: the 10-cycle in-lock run does not settle | -30 dBc | schematic |
+| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | 4.47 mW | 14 mW | schematic |
+| Closed-loop bandwidth, every ratio and trim extreme (tt, ss, ff) | 1.86 to 2.44, 1.61 to 2.63, 1.79 to 2.30 MHz | 1.2 to 3 MHz | model |
+| Closed-loop peaking (tt, ss, ff) | 1.05, 0.78, 1.38 dB | 1.5 dB | model |
+| Integrated jitter, 10 kHz to 25 MHz (tt, ss, ff) | 10.25, 8.18, 9.34 ps | 12 ps (stretch 9 ps) | estimate from the ISF and `.noise` |
+| Phase error through a -40 to 125 C ramp over 2 ms with band steps (worst corner) | 4.94 ns, no slip, no lock drop | 12 ns | model with the RTL |
+| Relock after 1 ms of standby at 125 C | 0.4 us at every corner | 2 us (stretch 1 us) | model with the RTL |
+| Oscillator lowest band over the window (worst, ff and 125 C) | 455.1 MHz | at most 470 MHz | schematic |
+| Oscillator top band over the window (worst, ss and -40 C) | 768.2 MHz | at least 690 MHz | schematic |
+| Largest band step (worst, ss and -40 C), least overlap | 7.44%, 78.6% | at most 8%, at least 25% | schematic |
+| Output duty cycle at 650 MHz, 40% and 60% input, 10 mismatch samples (tt, ss, ff, ss at -40 C) | 48.44 to 51.30% | 47 to 53% | schematic |
+| Logic bench, RTL against the model | 24 cases, 0 failures | 0 failures, at least 8 cases | RTL in Icarus |
+| `vcm` output impedance, 1 MHz to 50 MHz (worst peak, ss) | 157.9 Ohm | 200 Ohm | schematic |
+| Detector `up`/`dn` overlap (least, ff) | 242 ps | at least 150 ps | schematic |
+| Pump mismatch, integral and proportional, with 8 samples at tt | at most 2.15% and 3.14% | 5% and 10% | schematic |
 
-The settling run has every block as transistors except the ring, the divider and the output buffer, which are behavioural and fitted to the transistor ring at the corner. The in-lock run has every block as transistors. That `.ci/run` took 1,655 s on 8 cores. The loop model is not built yet, so bandwidth, peaking, jitter, the temperature ramp and relock have no figures, and the logic is not built, so there is no lock flag. At ss and ff the oscillator misses two rows: its lowest band stays above 470 MHz at ff (475.1 MHz at 27 C, 497.4 MHz at 125 C), and its band step reaches 8.72% at ss and -40 C. The datasheet gives every corner.
+The settling run has every block as transistors except the ring, the divider and the output buffer, which are behavioural and fitted to the transistor ring at the corner, and the control logic runs in it through d_cosim. The in-lock run has every block as transistors. The datasheet (`doc/datasheet.rst`) gives every corner, the registers, the standby timing, the tuning curves (`doc/tuning_curves.png`), the phase noise by source (`doc/phase_noise.png`) and the cost of each bench.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Use
 
-The project needs these tools on the path: `ngspice` (45), `xschem`, Python 3.11 with NumPy and pytest, and `signoff`, the sign-off command that judges every row of the specification. The SKY130 PDK is taken from `$PDK_ROOT` (`/opt/pdk`).
+The project needs these tools on the path: `ngspice` (45), `xschem`, Icarus Verilog (13) with `vvp`, Python 3.11 with NumPy, SciPy, Matplotlib, cocotb and pytest, and `signoff`, the sign-off command that judges every row of the specification. The SKY130 PDK is taken from `$PDK_ROOT` (`/opt/pdk`).
 
-Run the typical transistor loop and print its figures (about 15 minutes):
+Run the typical transistor loop and print its figures (about 25 minutes of CPU):
 
     make loop
+
+Run the loop model at one corner, or the logic bench:
+
+    make bench-model CORNER=ss
+    make logic
 
 Pass the tests:
 
