@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from niptac import measure, oscillator, spice, trim
+from niptac import fit as fitting
+from niptac import measure, model, oscillator, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -280,13 +281,6 @@ def period_ns(fraction):
     return fraction * 1e9 / F_REF
 
 
-def nominal_curves(vdd):
-    """Tuning curves of the plan: 6.5% bands, +350 MHz/V over the window, -150 MHz/V on vprop."""
-    levels = np.linspace(0.35, 0.65, 7) * vdd
-    table = {band: [(level, 1.0e9 * 1.065 ** -band + 350e6 * (level - 0.5 * vdd)) for level in levels] for band in range(16)}
-    return table, {band: -150e6 for band in range(16)}
-
-
 def oscillator_curves(header, netlist, vdd, folder, corner, bands=LOOP_BANDS, fractions=oscillator.VINT_FRACTIONS,
                       offsets=(-0.15, 0.15)):
     """Tuning curves of the bands at vprop = vcm, the proportional gain at vmid where vprop is stepped, and the cost."""
@@ -553,14 +547,7 @@ def refined_preset(header, netlist, vdd, corner, folder, band, vint, vcm, slope)
 
 
 def model_fit(header, netlist, vdd, corner, temp, folder, band):
-    """The model's fit of this corner from the lock band and its neighbour, or None where the model has none yet."""
-    try:
-        from niptac import fit as fitting
-        from niptac import model
-    except ImportError:
-        return None, None
-    if not all(hasattr(fitting, name) for name in ("characterise", "fit")) or not hasattr(model, "step_response"):
-        return None, None
+    """The model's fit of this corner from the lock band and its neighbour."""
 
     # the fit interpolates between measured bands, so it needs two
     neighbour = band + 1 if band < 15 else band - 1
@@ -587,7 +574,6 @@ def main(argv=None):
     parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's sources")
-    parser.add_argument("--nominal", action="store_true", help="plan's oscillator gains in place of a characterisation")
     args = parser.parse_args(argv)
 
     try:
@@ -600,42 +586,25 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # lock band from a coarse look at five bands
-    if args.nominal:
-        table, slopes = nominal_curves(vdd)
-    else:
-        table, slopes, cost = oscillator_curves(header, netlist, vdd, folder / "bands", corner,
-                                                fractions=COARSE_FRACTIONS, offsets=())
-        print(f"bands_steps = {cost['steps']}")
-        print(f"bands_cpu_s = {cost['cpu_s']:.1f}")
+    table, slopes, cost = oscillator_curves(header, netlist, vdd, folder / "bands", corner,
+                                            fractions=COARSE_FRACTIONS, offsets=())
+    print(f"bands_steps = {cost['steps']}")
+    print(f"bands_cpu_s = {cost['cpu_s']:.1f}")
     band, _ = preset(table, RATIO * F_REF)
 
     # the model's fit of that band, which also gives the behavioural ring
-    fit, cost = (None, None) if args.nominal else model_fit(header, netlist, vdd, corner, temp, folder / "fit", band)
-    if fit is not None:
-        fit.save(folder / "fit.json")
-        print(f"fit_steps = {cost['steps']}")
-        print(f"fit_cpu_s = {cost['cpu_s']:.1f}")
-        vint = fit.lock_vint(band, RATIO, temp)
-        if vint is None:
-            raise LoopError(f"the fitted band {band} does not reach {RATIO * F_REF / 1e6:.0f} MHz")
-        curve, kprop = list(zip(fit.vint_grid, fit.curve(band, temp))), fit.kprop(band, temp)
-    else:
-        print("the model has no characterisation, so the lock band is characterised here and agreement_pct is not given",
-              file=sys.stderr)
-        if not args.nominal:
-            table, slopes, cost = oscillator_curves(header, netlist, vdd, folder / "oscillator", corner, bands=[band])
-            print(f"oscillator_steps = {cost['steps']}")
-            print(f"oscillator_cpu_s = {cost['cpu_s']:.1f}")
-        band, vint = preset({band: table[band]}, RATIO * F_REF)
-        curve, kprop = table[band], slopes[band]
-    ring = behavioural_fit(curve, kprop, band, vdd, vint)
+    fit, cost = model_fit(header, netlist, vdd, corner, temp, folder / "fit", band)
+    fit.save(folder / "fit.json")
+    print(f"fit_steps = {cost['steps']}")
+    print(f"fit_cpu_s = {cost['cpu_s']:.1f}")
+    vint = fit.lock_vint(band, RATIO, temp)
+    if vint is None:
+        raise LoopError(f"the fitted band {band} does not reach {RATIO * F_REF / 1e6:.0f} MHz")
+    ring = behavioural_fit(list(zip(fit.vint_grid, fit.curve(band, temp))), fit.kprop(band, temp), band, vdd, vint)
 
     # trims that calibration would set from the counts of this ring
-    if fit is not None:
-        counts = trim.counts(fit, RATIO, band, temp)
-        kp, ki = trim.codes(counts["kp_count"], counts["ki_count"], RATIO)
-    else:
-        kp, ki = 2, 1
+    counts = trim.counts(fit, RATIO, band, temp)
+    kp, ki = trim.codes(counts["kp_count"], counts["ki_count"], RATIO)
     args.kp = kp if args.kp is None else args.kp
     args.ki = ki if args.ki is None else args.ki
     print(f"kp = {args.kp}")
@@ -654,32 +623,28 @@ def main(argv=None):
                                         if name in settle])
 
     # the model on the same step
-    if fit is not None:
-        from niptac import model
-        after_step = args.cycles - int(settle["step_edge"])
-        times, errors = model.step_response(fit, RATIO, band, args.kp, args.ki, vint, step_s=STEP,
-                                            cycles=after_step + 1, temp=temp)
-        np.savetxt(folder / "model_phase_error.txt", np.column_stack([times, errors]), header="time error")
-        print(f"agreement_pct = {agreement(times, errors, *trace):.4g}")
+    after_step = args.cycles - int(settle["step_edge"])
+    times, errors = model.step_response(fit, RATIO, band, args.kp, args.ki, vint, step_s=STEP,
+                                        cycles=after_step + 1, temp=temp)
+    np.savetxt(folder / "model_phase_error.txt", np.column_stack([times, errors]), header="time error")
+    print(f"agreement_pct = {agreement(times, errors, *trace):.4g}")
 
     if args.full:
         return 0
 
     # transistors alone, started in lock with a small lag
-    vcm = fit.vcm if fit is not None else 0.5 * vdd
-    if not args.nominal:
-        vint, frequency, cost = refined_preset(header, netlist, vdd, corner, folder / "preset", band, vint, vcm,
-                                               ring["kint"])
-        print(f"preset_steps = {cost['steps']}")
-        print(f"preset_cpu_s = {cost['cpu_s']:.1f}")
-        print(f"preset_frequency_mhz = {frequency / 1e6:.5g}")
-        print(f"vint_inlock = {vint:.4f}")
-    inlock, cost = inlock_run(header, netlist, folder, band, vint, vcm, vdd, args)
+    vint, frequency, cost = refined_preset(header, netlist, vdd, corner, folder / "preset", band, vint, fit.vcm,
+                                           ring["kint"])
+    print(f"preset_steps = {cost['steps']}")
+    print(f"preset_cpu_s = {cost['cpu_s']:.1f}")
+    print(f"preset_frequency_mhz = {frequency / 1e6:.5g}")
+    print(f"vint_inlock = {vint:.4f}")
+    inlock, cost = inlock_run(header, netlist, folder, band, vint, fit.vcm, vdd, args)
     sign = inlock["correction_sign"]
     report("inlock", inlock, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max")
                                     if name in inlock])
     if "spur_dbc" not in inlock:
-        print(f"no spur: the phase error of the in-lock run stays within {SPUR_BAND * 1e12:.0f} ps over fewer than "
+        print(f"no spur: the phase error of the in-lock run changes by a steady amount, within {SPUR_BAND * 1e12:.0f} ps, over fewer than "
               f"{SPUR_MIN_CYCLES + 1} comparisons", file=sys.stderr)
     print(f"inlock_start_error_ps = {inlock['start_error_ps']:.4g}")
     print(f"inlock_end_error_ps = {inlock['end_error_ps']:.4g}")

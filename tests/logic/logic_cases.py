@@ -62,12 +62,9 @@ def scaled(fit, frequency=1.0, k_prop=1.0, k_int=1.0, temp_slope=1.0, name=None)
 
 
 def corner_fit(corner):
-    """The committed fit of a corner, or the nominal fit scaled to stand for it."""
+    """The committed fit of a corner; a missing one fails the case that needs it."""
     path = CASES / f"fit_{corner}.json"
-    if path.exists():
-        return Fit.load(path), f"fit from {path.name}"
-    scale = {"tt": 1.0, "ss": 0.85, "ff": 1.15}[corner]
-    return scaled(Fit.nominal(), frequency=scale, name=corner), f"nominal fit scaled by {scale}"
+    return Fit.load(path), f"fit from {path.name}"
 
 
 CORNER_TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
