@@ -713,6 +713,9 @@ def plot(path, offsets, sources, parts, free, jitter_ps, title):
 
 def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
     start = os.times()
+
+    # terms left out are reported for this estimate alone
+    DROPPED.clear()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     loop = loop_parameters(loop)
