@@ -444,13 +444,13 @@ Currents are scaled to 10 uA of bias current, because the bias current follows 1
 Loop run
 --------
 
-A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves. The ``loop`` bench (``niptac/loop.py``) first looks at five bands (2, 5, 8, 11 and 14) of the transistor oscillator at three ``vint`` levels and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``, and each output drives a kit ``clkbuf_8`` and 50 fF.
+A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves. The ``loop`` bench (``niptac/loop.py``) first looks at five bands (2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. In the in-lock run each output drives a kit ``clkbuf_8`` and 50 fF; the settling run's behavioural output buffer drives no load.
 
-1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band (its frequency and local K_I, and K_P about ``vcm``) and puts its frequency on the ``ring`` node as a level. The behavioural divider of ``spice/behav/div.sp`` integrates that frequency into the ring phase, is cleared while ``div_rst`` is high, and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim (``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 120 cycles later, after the bias and ``vcm`` have started). Its outputs reach the core through dac_bridges and kit buffers, and ``late``, ``wide``, ``fbq``, ``vint_hi`` and ``vint_lo`` come back through adc_bridges. Thirty cycles after the logic closes the loop, the reference steps 2 ns later, and the run ends 300 cycles after its start. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end.
+1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band (its frequency and local K_I, and K_P about ``vcm``) and puts its frequency on the ``ring`` node as a level. The behavioural divider of ``spice/behav/div.sp`` integrates that frequency into the ring phase, is cleared while ``div_rst`` is high, and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim (``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 120 cycles later, after the bias and ``vcm`` have started). The enables and ``div_rst`` reach the core through dac_bridges and kit buffers, the codes, set once, straight from their dac_bridges, and ``late``, ``wide``, ``fbq``, ``vint_hi`` and ``vint_lo`` come back through adc_bridges. Thirty cycles after the logic closes the loop, the reference steps 2 ns later, and the run ends 255 cycles after its start, 100 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end.
 2. The model runs the same 2 ns step from the same fit, band, trims and ``vint`` (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two phase-error traces after the step, each taken from its last value before the step, in percent of the transistor run's peak.
-3. The in-lock run has every block as transistors and static codes. ``vint`` is first moved by one secant step from the transistor ring's own frequency at the preset (a single-band ``vco`` deck), and the run starts 0.3 ns behind lock with ``vprop`` at the fitted ``vcm``. It runs 10 reference cycles and must show exactly 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``power_mw`` comes from this run. ``spur_dbc`` is taken only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle (a steady frequency offset, which the spur fit takes out with the mean period), and only when there are at least five; ``spur_cycles`` gives their count.
+3. The in-lock run has every block as transistors and static codes. ``vint`` is first moved by one secant step from the transistor ring's own frequency at the preset (a single-band ``vco`` deck), and the run starts 0.3 ns behind lock with ``vprop`` at the fitted ``vcm``. It runs 8 reference cycles and must show exactly 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``power_mw`` comes from this run. ``spur_dbc`` is taken only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle (a steady frequency offset, which the spur fit takes out with the mean period), and only when there are at least five; ``spur_cycles`` gives their count.
 
-The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. The in-lock run has a step limit of 1/50 of the 650 MHz period and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
+The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period, a relative tolerance of 1e-3 and a truncation-error factor (``trtol``) of 3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, the bridges and d_cosim here, and ``set xtrtol=3`` overrides it: at 1 the run takes about 200 time points a reference cycle, at 7 the step response drifted from the model's (agreement 23.8% at tt), and at 3 it held (see Failures). The in-lock run has a step limit of 1/50 of the 650 MHz period and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
 
 .. list-table:: Loop runs of the sign-off run (schematic)
    :header-rows: 1

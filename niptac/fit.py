@@ -94,8 +94,8 @@ def need(values, names, where):
         raise CharacterisationError(f"{where} gave no {', '.join(missing)}")
 
 
-# pumps, filter, comparators and vcm from operating points and short dc sweeps; each point falls back
-# to gmin stepping (about 0.7 s), so the sweeps are coarse and the other temperatures get only the
+# pumps, filter, comparators and vcm from operating points and short dc sweeps; each point needs
+# gmin stepping (about 0.7 s), so the sweeps are coarse and the other temperatures get only the
 # hold leakage and the middle code
 
 SWEEP_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
@@ -139,6 +139,9 @@ xzl3 zb3 zb3 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xzl4 zb4 zb4 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xzl5 zb5 zb5 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 izcm 0 zcm dc 0 ac 1
+
+* every point of this deck needs gmin stepping, so the direct attempt, 100 wasted iterations a point, is skipped
+.option noopiter
 
 .control
 """]

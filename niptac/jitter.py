@@ -27,6 +27,7 @@ STEPS_PER_CYCLE = 200
 # kicks are spaced in periods of the expected ring and span about 50 of them, so a ring more than this fraction
 # off runs again at its own period, to keep the golden spread of kick phases
 PERIOD_TOLERANCE = 0.001
+PROBE_KICKS = 4
 
 # noise analysis at the cycle's bias points
 CYCLE_POINTS = 16
@@ -566,6 +567,19 @@ def run_deck(deck, folder, log):
 def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
     """Two transients of the ring, kicked and unkicked, and the sensitivity at the kicked node."""
     usage = {"cpu_s": 0.0, "steps": 0}
+
+    # a short unkicked run finds the ring's own period, so that the long pair of runs is needed once
+    deck = folder / "isf_probe.sp"
+    probe = write_isf_deck(deck, header, netlist, vdd, band, vint, period, charge=0.0, kicks=PROBE_KICKS,
+                           waves="isf_probe.txt", temp=temp)
+    result = run_deck(deck, folder, "isf_probe.log")
+    usage["cpu_s"] += result["cpu_s"]
+    usage["steps"] += result["steps"]
+    try:
+        period = ring_period(ring_edges(measure.read_wrdata(folder / "isf_probe.txt"), vdd, probe[0] - 3 * period))
+    except ValueError as error:
+        raise JitterError(str(error)) from None
+
     for run in (1, 2):
         runs = {}
         for name, charge in (("kicked", KICK_CHARGE), ("unkicked", 0.0)):

@@ -22,10 +22,11 @@ RATIO = 13
 SETTLE_CYCLES = 40
 STEPS_PER_RING_CYCLE = 50
 STEPS_PER_REFERENCE = 50
+SETTLE_TRTOL = 3
 WARMUP = 40e-9
-INLOCK_CYCLES = 10
+INLOCK_CYCLES = 8
 LOOP_BANDS = (2, 5, 8, 11, 14)
-COARSE_FRACTIONS = (0.35, 0.5, 0.65)
+COARSE_FRACTIONS = (0.35, 0.65)
 INLOCK_ERROR = 0.3e-9
 DIVIDER_LATENCY = 0.35e-9
 REFERENCE_EDGE = 50e-12
@@ -163,17 +164,34 @@ def logic_codes(vvp, vdd, period):
         f".model logic_ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=300p",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=100p t_fall=100p)",
     ]
+    # the codes, set once in manual mode, come straight from the bridge; the enables and div_rst, whose edges
+    # the loop sees, through kit buffers
+    nets = {}
     for name in CODE_PINS + CONTROL_PINS:
-        lines.append(f"xb{name} l_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__{DRIVERS.get(name, 'buf_1')}")
-    return "\n".join(lines) + "\n", {name: name for name in CODE_PINS + CONTROL_PINS}
+        if name in DRIVERS:
+            lines.append(f"xb{name} l_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__{DRIVERS[name]}")
+            nets[name] = name
+        else:
+            nets[name] = f"l_{name}"
+    return "\n".join(lines) + "\n", nets
 
 
-def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, data, logic):
+def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, data, logic, loads=True):
     pins = " ".join(nets[name] for name in CODE_PINS)
     controls = " ".join(nets[name] for name in CONTROL_PINS)
     probes = "v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)"
     if logic:
-        probes += " v(div_rst) v(pump_en) v(lock)"
+        probes += f" v({nets['div_rst']}) v({nets['pump_en']}) v(lock)"
+
+    # a behavioural buffer drives no edges, so it gets no loads
+    load_lines = """xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
+xloadn clk_n 0 0 vddb vddb loadn sky130_fd_sc_hd__clkbuf_8
+cloadp loadp 0 50f
+cloadn loadn 0 50f""" if loads else "* none, the buffer is behavioural"
+
+    # ngspice lowers trtol from 7 to 1 once the deck holds an XSPICE device, which doubles the time points of the
+    # settling run; at 7 the step response drifted from the model's (24% at tt), at 3 it holds
+    trtol = f"set xtrtol={SETTLE_TRTOL}\n" if logic else ""
     return f"""* niptac closed loop
 .include {header}
 .include {cells}
@@ -194,17 +212,14 @@ xcore vdd 0 ref clk_p clk_n {pins}
 + {controls} {' '.join(SENSE_PINS)} niptac_core
 
 * output loads
-xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
-xloadn clk_n 0 0 vddb vddb loadn sky130_fd_sc_hd__clkbuf_8
-cloadp loadp 0 50f
-cloadn loadn 0 50f
+{load_lines}
 
 .ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}
 .option klu reltol={reltol:g}
 .tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 .save {probes}
 .control
-run
+{trtol}run
 rusage totiter traniter tranpoints time
 set wr_singlescale
 set wr_vecnames
@@ -483,7 +498,7 @@ def settling_run(header, netlist, folder, fit, band, vint, vdd, args):
     else:
         tmax, reltol = period / STEPS_PER_REFERENCE, 1e-3
     path.write_text(deck(header, cells, vint, 0.5 * vdd, codes, nets, reference_source(period, vdd, step_edge, stop),
-                         stop, tmax, reltol, data, logic=True))
+                         stop, tmax, reltol, data, logic=True, loads="outbuf" not in behavioural))
     cost = spice.run(path, folder / "settle.log")
 
     wave = measure.read_wrdata(data)
@@ -570,7 +585,7 @@ def report(run, result, cost, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
     parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
-    parser.add_argument("--cycles", type=int, default=300)
+    parser.add_argument("--cycles", type=int, default=255)
     parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's sources")

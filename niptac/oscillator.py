@@ -33,10 +33,10 @@ DECK_FASTEST_HZ = {"fast": {"tt": 1.17e9, "ss": 0.95e9, "ff": 1.52e9},
 BENCH_SETTLE_S = 4e-9
 BENCH_HOLD_S = 8e-9
 
-# the slowest band of each deck at ss and -40 C (band 7 near 225 MHz, band 15 near 126 MHz) needs
-# a longer dwell to give two whole periods
-DECK_DWELL_S = {"fast": {"tt": 18e-9, "ss": 24e-9, "ff": 18e-9},
-                "slow": {"tt": 20e-9, "ss": 38e-9, "ff": 18e-9}}
+# the slowest band of each deck at ss and -40 C (band 7 near 473 MHz, band 15 near 271 MHz) gets
+# at least three whole periods after the hold
+DECK_DWELL_S = {"fast": {"tt": 18e-9, "ss": 18e-9, "ff": 18e-9},
+                "slow": {"tt": 20e-9, "ss": 24e-9, "ff": 18e-9}}
 
 
 class CharacterisationError(RuntimeError):

@@ -48,11 +48,12 @@ def test_decks_cover_every_band_once():
     assert set(oscillator.DECK_FASTEST_HZ) == set(oscillator.DECKS) == set(oscillator.DECK_DWELL_S)
 
 
-@pytest.mark.parametrize("deck, slowest_hz", [("fast", 225.4e6), ("slow", 125.9e6)])
-def test_dwell_at_ss_gives_two_whole_periods(deck, slowest_hz):
+# slowest band of each deck at ss and -40 C in the sign-off run of commit 42acc50
+@pytest.mark.parametrize("deck, slowest_hz", [("fast", 473e6), ("slow", 271e6)])
+def test_dwell_at_ss_gives_three_whole_periods(deck, slowest_hz):
     # any phase of the ring gives floor(window / period) rising edges
     window = oscillator.DECK_DWELL_S[deck]["ss"] - oscillator.BENCH_HOLD_S - oscillator.WINDOW_END_S
-    assert math.floor(window * slowest_hz) - 1 >= 2
+    assert math.floor(window * slowest_hz) - 1 >= 3
 
 
 def fake_characterise(calls):
