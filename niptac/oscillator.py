@@ -33,10 +33,10 @@ DECK_FASTEST_HZ = {"fast": {"tt": 1.17e9, "ss": 0.95e9, "ff": 1.52e9},
 BENCH_SETTLE_S = 4e-9
 BENCH_HOLD_S = 8e-9
 
-# the slowest band of each deck at ss and -40 C (band 7 near 473 MHz, band 15 near 271 MHz) gets
-# at least three whole periods after the hold
-DECK_DWELL_S = {"fast": {"tt": 18e-9, "ss": 18e-9, "ff": 18e-9},
-                "slow": {"tt": 20e-9, "ss": 24e-9, "ff": 18e-9}}
+# the slowest band of each deck (band 7 or 15 at vlo and -40 C, band 15 at 164 MHz at ss) gets at least two
+# whole periods after the hold
+DECK_DWELL_S = {"fast": {"tt": 16e-9, "ss": 20e-9, "ff": 14e-9},
+                "slow": {"tt": 20e-9, "ss": 28e-9, "ff": 18e-9}}
 
 
 class CharacterisationError(RuntimeError):

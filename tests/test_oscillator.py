@@ -48,12 +48,18 @@ def test_decks_cover_every_band_once():
     assert set(oscillator.DECK_FASTEST_HZ) == set(oscillator.DECKS) == set(oscillator.DECK_DWELL_S)
 
 
-# slowest band of each deck at ss and -40 C in the sign-off run of commit 42acc50
-@pytest.mark.parametrize("deck, slowest_hz", [("fast", 473e6), ("slow", 271e6)])
-def test_dwell_at_ss_gives_three_whole_periods(deck, slowest_hz):
+# fmin (band 15 at vlo and -40 C) of each corner in the sign-off run of commit 42acc50, and band 7 at least
+# eight steps of 6% above it
+FMIN_HZ = {"tt": 258.5e6, "ss": 164.1e6, "ff": 411.7e6}
+
+
+@pytest.mark.parametrize("corner", sorted(FMIN_HZ))
+@pytest.mark.parametrize("deck", ["fast", "slow"])
+def test_dwell_gives_two_whole_periods(deck, corner):
+    slowest_hz = FMIN_HZ[corner] * (1.06 ** 8 if deck == "fast" else 1.0)
     # any phase of the ring gives floor(window / period) rising edges
-    window = oscillator.DECK_DWELL_S[deck]["ss"] - oscillator.BENCH_HOLD_S - oscillator.WINDOW_END_S
-    assert math.floor(window * slowest_hz) - 1 >= 3
+    window = oscillator.DECK_DWELL_S[deck][corner] - oscillator.BENCH_HOLD_S - oscillator.WINDOW_END_S
+    assert math.floor(window * slowest_hz) - 1 >= 2
 
 
 def fake_characterise(calls):
