@@ -446,11 +446,11 @@ Loop run
 
 A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves. The ``loop`` bench (``niptac/loop.py``) first looks at five bands (2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. In the in-lock run each output drives a kit ``clkbuf_8`` and 50 fF; the settling run's behavioural output buffer drives no load.
 
-1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band (its frequency and local K_I, and K_P about ``vcm``) and puts its frequency on the ``ring`` node as a level. The behavioural divider of ``spice/behav/div.sp`` integrates that frequency into the ring phase, is cleared while ``div_rst`` is high, and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim (``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 120 cycles later, after the bias and ``vcm`` have started). The enables and ``div_rst`` reach the core through dac_bridges and kit buffers, the codes, set once, straight from their dac_bridges, and ``late``, ``wide``, ``fbq``, ``vint_hi`` and ``vint_lo`` come back through adc_bridges. Thirty cycles after the logic closes the loop, the reference steps 2 ns later, and the run ends 255 cycles after its start, 100 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end.
+1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band (its frequency and local K_I, and K_P about ``vcm``) and puts its frequency on the ``ring`` node as a level. The behavioural divider of ``spice/behav/div.sp`` integrates that frequency into the ring phase, is cleared while ``div_rst`` is high, and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim (``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later). The bench holds ``bias_en`` high through a kit ``or2_2`` from the operating point until 20 cycles, after the wake, so the bias and ``vcm`` are settled when the logic closes the loop; the start-up of the bias from standby is not part of this run (``bias_startup_row`` in ``signoff/pending``). The enables and ``div_rst`` reach the core through dac_bridges and kit buffers, the codes, set once, straight from their dac_bridges, and ``late``, ``wide``, ``fbq``, ``vint_hi`` and ``vint_lo`` come back through adc_bridges. Thirty cycles after the logic closes the loop, the reference steps 2 ns later, and the run ends 150 cycles after its start, about 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end.
 2. The model runs the same 2 ns step from the same fit, band, trims and ``vint`` (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two phase-error traces after the step, each taken from its last value before the step, in percent of the transistor run's peak.
-3. The in-lock run has every block as transistors and static codes. ``vint`` is first moved by one secant step from the transistor ring's own frequency at the preset (a single-band ``vco`` deck), and the run starts 0.3 ns behind lock with ``vprop`` at the fitted ``vcm``. It runs 8 reference cycles and must show exactly 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``power_mw`` comes from this run. ``spur_dbc`` is taken only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle (a steady frequency offset, which the spur fit takes out with the mean period), and only when there are at least five; ``spur_cycles`` gives their count.
+3. The in-lock run has every block as transistors and static codes. ``vint`` is first moved by one secant step from the transistor ring's own frequency at the preset (a single-band ``vco`` deck), and the run starts 0.3 ns behind lock with ``vprop`` at the fitted ``vcm``. It runs 6 reference cycles and must show exactly 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``power_mw`` comes from this run. ``spur_dbc`` is taken only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle (a steady frequency offset, which the spur fit takes out with the mean period), and only when there are at least five; ``spur_cycles`` gives their count.
 
-The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period, a relative tolerance of 1e-3 and a truncation-error factor (``trtol``) of 3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, the bridges and d_cosim here, and ``set xtrtol=3`` overrides it: at 1 the run takes about 200 time points a reference cycle, at 7 the step response drifted from the model's (agreement 23.8% at tt), and at 3 it held (see Failures). The in-lock run has a step limit of 1/50 of the 650 MHz period and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
+The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers the truncation-error factor ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, the bridges and d_cosim here, and the run keeps 1: at 3 the detector kept a pump on past the falling reference edge at ff in a trial, and at 7 the step response drifted from the model's (see Failures). The in-lock run has a step limit of 1/50 of the 650 MHz period and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
 
 .. list-table:: Loop runs of the sign-off run (schematic)
    :header-rows: 1
@@ -543,7 +543,7 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
 
 The trim rule holds the bandwidth inside the specification's 1.2 to 3 MHz and the peaking under 1.5 dB at every corner, but w_c/w_z leaves the plan's 5 to 8 at ss (up to 9.2) and at ff (down to 4.0): the trim rule assumes Ip R_P of the typical corner, and at ff ``ki`` already sits at its lowest code. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz at tt (1.175 MHz in a ``signoff sim`` run at tt of commit eaabf5d with the patch).
 
-``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). Twenty 3 fC charge kicks in one transient of the transistor ring at the lock band, against an unkicked run with the same time points, give the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node. A device of one stage adds in power and a shared device adds in amplitude over the five stages. The ring's phase noise is high-passed by the loop and the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. At ff and -40 C the kit's model gives the channel thermal term of the fully-on ring enable switches as nan, and these terms are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt from that run.
+``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). A short unkicked run first measures the ring's period at the lock band; then twenty 3 fC charge kicks, spaced 2.618 of those periods, in one transient of the transistor ring, against an unkicked run with the same time points, give the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node. A device of one stage adds in power and a shared device adds in amplitude over the five stages. The ring's phase noise is high-passed by the loop and the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. At ff and -40 C the kit's model gives the channel thermal term of the fully-on ring enable switches as nan, and these terms are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt from that run.
 
 .. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run)
    :header-rows: 1

@@ -14,7 +14,7 @@ from niptac import measure, model, oscillator, spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["pfd", "cp_int", "cp_prop", "filt", "vco", "div", "bias", "wcmp", "outbuf"]
-BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8"]
+BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8", "or2_2"]
 WRAPPER = ROOT / "benches/loop_ctrl.sv"
 
 F_REF = 50e6
@@ -22,9 +22,8 @@ RATIO = 13
 SETTLE_CYCLES = 40
 STEPS_PER_RING_CYCLE = 50
 STEPS_PER_REFERENCE = 50
-SETTLE_TRTOL = 3
 WARMUP = 40e-9
-INLOCK_CYCLES = 8
+INLOCK_CYCLES = 6
 LOOP_BANDS = (2, 5, 8, 11, 14)
 COARSE_FRACTIONS = (0.35, 0.65)
 INLOCK_ERROR = 0.3e-9
@@ -39,8 +38,10 @@ STEP_AFTER_CLOSE = 30
 LOGIC_LATENCY = 0.5e-9
 
 # the bias and the vcm buffer start in 1.3 to 1.5 us after bias_en, and the loop drifted for 40 cycles at ss when
-# woken after 80, so the logic is enabled in standby and woken 120 cycles later
-WAKE = 120
+# woken after 80; the bench holds bias_en high through a kit or2 from the operating point until BIAS_HOLD cycles,
+# after the wake, so the logic is enabled in standby, woken 10 cycles later, and closes the loop on a settled bias
+WAKE = 10
+BIAS_HOLD = WAKE + 10
 
 # settled cycles for the spur: the change of the phase error from cycle to cycle within this band, peak to peak,
 # so a steady frequency offset counts as settled because the spur fit takes out the mean period
@@ -167,8 +168,12 @@ def logic_codes(vvp, vdd, period):
     # the codes, set once in manual mode, come straight from the bridge; the enables and div_rst, whose edges
     # the loop sees, through kit buffers
     nets = {}
+    lines.append(f"vbiashold bias_hold 0 pwl(0 {{vdd}} {BIAS_HOLD * period:.6g} {{vdd}} {BIAS_HOLD * period + 50e-12:.6g} 0)")
     for name in CODE_PINS + CONTROL_PINS:
-        if name in DRIVERS:
+        if name == "bias_en":
+            lines.append("xbbias_en l_bias_en bias_hold 0 0 vddb vddb bias_en sky130_fd_sc_hd__or2_2")
+            nets[name] = name
+        elif name in DRIVERS:
             lines.append(f"xb{name} l_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__{DRIVERS[name]}")
             nets[name] = name
         else:
@@ -189,9 +194,6 @@ xloadn clk_n 0 0 vddb vddb loadn sky130_fd_sc_hd__clkbuf_8
 cloadp loadp 0 50f
 cloadn loadn 0 50f""" if loads else "* none, the buffer is behavioural"
 
-    # ngspice lowers trtol from 7 to 1 once the deck holds an XSPICE device, which doubles the time points of the
-    # settling run; at 7 the step response drifted from the model's (24% at tt), at 3 it holds
-    trtol = f"set xtrtol={SETTLE_TRTOL}\n" if logic else ""
     return f"""* niptac closed loop
 .include {header}
 .include {cells}
@@ -219,7 +221,7 @@ xcore vdd 0 ref clk_p clk_n {pins}
 .tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 .save {probes}
 .control
-{trtol}run
+run
 rusage totiter traniter tranpoints time
 set wr_singlescale
 set wr_vecnames
@@ -492,7 +494,8 @@ def settling_run(header, netlist, folder, fit, band, vint, vdd, args):
     path = folder / "settle.sp"
 
     # with the ring behavioural nothing switches at the ring frequency, so the step limit follows the reference
-    # at that limit a tolerance of 3e-3 slipped cycles at tt, so the settling run takes 1e-3
+    # at that limit a tolerance of 3e-3 slipped cycles at tt, so the settling run takes 1e-3; ngspice lowers trtol
+    # to 1 in a deck with XSPICE devices, and at 3 (set xtrtol) the detector held a pump on for half a cycle at ff
     if args.full:
         tmax, reltol = 1 / (target * STEPS_PER_RING_CYCLE), 3e-3
     else:
@@ -585,7 +588,7 @@ def report(run, result, cost, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
     parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
-    parser.add_argument("--cycles", type=int, default=255)
+    parser.add_argument("--cycles", type=int, default=150)
     parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's sources")

@@ -271,3 +271,13 @@ def test_a_channel_term_without_a_value_is_left_out_when_its_device_total_is_fin
     name = "onoise.m.xosc.xmin[1].msky130_fd_pr__nfet_01v8"
     assert np.array_equal(columns[name], good[name])
     assert "onoise.m.xosc.xmin[1].msky130_fd_pr__nfet_01v8.id" in jitter.DROPPED
+
+
+def test_largest_gap_wraps_round_the_cycle():
+    even = np.arange(20) * 2 * math.pi / 20
+    assert jitter.largest_gap(even) == pytest.approx(2 * math.pi / 20)
+    # dropping the phases up to 1 rad joins their gaps to the wrap
+    kept = even[even > 1.0]
+    assert jitter.largest_gap(kept) == pytest.approx(kept[0] + 2 * math.pi - kept[-1])
+    # a cycle sampled only from 1 to 5 rad leaves the wrap from 5 to 1 + 2 pi
+    assert jitter.largest_gap([1.0, 3.0, 5.0]) == pytest.approx(2 * math.pi - 4.0)

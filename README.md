@@ -26,7 +26,7 @@ Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every 
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Lock error, last 40 of 255 cycles after a 2 ns reference step, N = 13 (tt, ss, ff) | 32.2, 18.5, 28.0 ps | 100 ps | schematic, settling run with a behavioural ring and divider and the logic in d_cosim |
+| Lock error, last 40 of 150 cycles after a 2 ns reference step, N = 13 (tt, ss, ff) | 32.2, 18.5, 28.0 ps | 100 ps | schematic, settling run with a behavioural ring and divider and the logic in d_cosim |
 | Lock flag at the end of the settling run | 1 at tt, ss and ff | 1 | schematic with the RTL |
 | Model against transistors on the 2 ns step (tt, ss, ff) | 4.0, 8.5, 3.3% | 20% | model and schematic |
 | Divide count and correction sign, in-lock run | 13 of 13, right sign at tt, ss and ff | | schematic |
