@@ -142,7 +142,7 @@ The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to. ``k
 Cells
 -----
 
-Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 42acc50 at tt on the schematic (see Block rows for every corner), except where another run is named.
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 1f8a13d at tt on the schematic (see Block rows for every corner), except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, and the project's own block rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit 42acc50, which ended SIGNOFF OPEN in 3,216 s on 8 cores.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, and the project's own block rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit 1f8a13d, which ended SIGNOFF OPEN in 2,497 s on 8 cores.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), schematic
    :header-rows: 1
@@ -194,17 +194,17 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, a
    * - tt, 1.8 V
      - 258.5, 1037, 83.51, 6.808
      - 290.1, 1091, 82.56, 6.688
-     - 315.8, 1123, 81.44, 6.529
+     - 315.8, 1123, 81.48, 6.529
    * - ss, 1.71 V, passives high
-     - 164.1, 768.2, 81.88, 7.442
-     - 191.3, 835.5, 80.52, 7.329
-     - 218, 891.3, 78.64, 7.236
+     - 164.1, 767.9, 81.87, 7.447
+     - 191.3, 835.3, 80.51, 7.337
+     - 218, 891.2, 78.64, 7.244
    * - ff, 1.89 V, passives low
      - 411.7, 1426, 84.41, 6.307
-     - 443.6, 1453, 83.66, 6.172
+     - 443.6, 1452, 83.66, 6.172
      - 455.1, 1390, 82.67, 5.96
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, and counts each level's edges after 8 ns of settling. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%, and the plan's margins are a step of at most 7.5%, a lowest band of at most 440 MHz at ff and -40 C, and a top band of at least 865 MHz at ss and 125 C. Note that the ring speeds up when hot, so the top band is slowest at ss and -40 C, where it runs at 768.2 MHz. K_I of the band nearest 650 MHz is +491.5 MHz/V at tt and 27 C. ``doc/tuning_curves.png`` shows every band at every corner and temperature of that run.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, and counts each level's edges after 8 ns of settling. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%, and the plan's margins are a step of at most 7.5%, a lowest band of at most 440 MHz at ff and -40 C, and a top band of at least 865 MHz at ss and 125 C. Note that the ring speeds up when hot, so the top band is slowest at ss and -40 C, where it runs at 767.9 MHz. K_I of the band nearest 650 MHz at ``vmid`` is +465.7 MHz/V at tt and 27 C (band 7 at 630.3 MHz; band 6, at 669.8 MHz, gives +491 MHz/V). ``doc/tuning_curves.png`` shows every band at every corner and temperature of that run.
 
 .. list-table:: Loop model, fitted at each corner (model; jitter is an estimate)
    :header-rows: 1
@@ -226,14 +226,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 1.047 to 1.382
    * - ``jitter``
      - at most 12 ps
-     - 10.25
-     - 8.181
-     - 9.34
+     - 10.22
+     - 8.036
+     - 9.383
    * - ``jitter_stretch``
      - at most 9 ps
-     - 10.25
-     - 8.181
-     - 9.34
+     - 10.22
+     - 8.036
+     - 9.383
    * - ``ramp_phase_error``
      - at most 12 ns
      - 4.309
@@ -270,14 +270,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``lock_typical``
      - at most 100 ps
-     - 32.24
+     - 24.86
      - not judged
      - not judged
    * - ``lock_corners``
      - at most 100 ps
-     - 32.24
-     - 18.47
-     - 27.97
+     - 24.86
+     - 62.9
+     - 27.45
    * - ``lock_flag``
      - at least 1
      - 1
@@ -290,14 +290,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - no figure
    * - ``power``
      - at most 14 mW
-     - 4.466
+     - 4.468
      - not judged
      - not judged
    * - ``model_agreement``
      - at most 20 %
-     - 4.018
-     - 8.513
-     - 3.309
+     - 3.832
+     - 5.577
+     - 3.543
    * - ``duty``
      - 47 to 53 %
      - 48.86 to 51.28
@@ -472,31 +472,31 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
      - 1, 1
      - 3, 0
    * - phase error before the step, just after it (ps)
-     - 25, -1979
-     - 9, -2021
-     - 22, -1992
+     - 27, -1974
+     - 87, -1923
+     - 26, -1978
    * - ``lock_error_ps``, ``lock_flag``
-     - 32.2, 1
-     - 18.5, 1
-     - 28.0, 1
+     - 24.9, 1
+     - 62.9, 1
+     - 27.5, 1
    * - ``agreement_pct``
-     - 4.0
-     - 8.5
-     - 3.3
+     - 3.8
+     - 5.6
+     - 3.5
    * - in-lock run: ring edges a divided period, correction sign
      - 13, +1
      - 13, +1
      - 13, +1
    * - in-lock run: phase error at the start and end (ps), settled cycles
-     - 521, -334, 1
-     - 843, -52, 1
-     - 284, -453, 2
+     - 521, -58, 1
+     - 843, 304, 1
+     - 284, -207, 1
    * - ``power_mw`` (in-lock run)
      - 4.47
      - 3.67
      - 5.75
 
-The logic closed the loop on edge 125 of the reference at every corner, and the reference stepped on edge 155. ``doc/lock_transient.png`` shows the tt run with the model's trace on the same step. The in-lock runs start further from lock than the intended 0.3 ns (0.28 to 0.84 ns), and none of them settles within its 10 cycles, so there is no ``spur_dbc`` (see ``signoff/pending``). The power is the core's supply current at 650 MHz with the outputs driving kit ``clkbuf_8`` inputs; it rose from 2.78 mW in the earlier sign-off run of a38eb9c because of the ``vcm`` buffer and the quieter starving chain.
+The logic closed the loop on edge 15 of the reference at every corner, and the reference stepped on edge 45. ``doc/lock_transient.png`` shows the tt run with the model's trace on the same step. At ss the step overshoots to about 220 ps and the integral path's tail is still inside the last 40 cycles, which begin 65 cycles after the step, so ``lock_error_ps`` is 62.9 ps there; the model's trace follows it within 5.6%. The in-lock runs start further from lock than the intended 0.3 ns (0.28 to 0.84 ns), and none of them settles within its 6 cycles, so there is no ``spur_dbc`` (see ``signoff/pending``). The power is the core's supply current at 650 MHz with the outputs driving kit ``clkbuf_8`` inputs; it rose from 2.78 mW in the earlier sign-off run of a38eb9c because of the ``vcm`` buffer and the quieter starving chain.
 
 Loop model
 ----------
@@ -553,32 +553,32 @@ The trim rule holds the bandwidth inside the specification's 1.2 to 3 MHz and th
      - ss
      - ff
    * - starving chain and transconductor
-     - 9.78
-     - 7.61
-     - 8.99
+     - 9.75
+     - 7.46
+     - 9.04
    * - bias cell (``ib_vco``)
-     - 2.27
-     - 1.37
-     - 1.80
+     - 2.25
+     - 1.38
+     - 1.81
    * - ring NMOS, ring PMOS
-     - 1.52, 0.59
-     - 1.86, 0.70
-     - 1.53, 0.49
+     - 1.56, 0.60
+     - 1.80, 0.73
+     - 1.54, 0.49
    * - ``vprop`` (R_P and ``vcm``), load control
      - 1.12, 0.19
-     - 1.67, 0.31
+     - 1.67, 0.33
      - 0.58, 0.09
    * - pumps, detector and divider, reference
      - 0.44, 0.04, 0.24
      - 0.49, 0.05, 0.25
      - 0.38, 0.03, 0.25
    * - total (``jitter_ps``)
-     - 10.25
-     - 8.18
-     - 9.34
+     - 10.22
+     - 8.04
+     - 9.38
    * - Gamma_rms, Gamma_dc of the ring node
-     - 1.01, 0.13
-     - 1.01, 0.15
+     - 1.10, 0.16
+     - 1.00, 0.19
      - 1.15, 0.12
 
 The starving chain dominates at every corner, and the ring inverters add under 2 ps, so they stay at L = 0.15 um, where the top band keeps its margin (at L = 0.3 um the top band at ss and 125 C falls to 436 MHz in a scratch run). The estimate meets the 12 ps row at every corner and misses the 9 ps stretch at tt and ff.
@@ -593,7 +593,7 @@ A band step is a frequency step of the oscillator of about 6 to 7.5%. With ``vpr
 Benches
 -------
 
-CPU times and time points are those that the benches printed in the sign-off run of commit 42acc50, where up to eight runs shared the 8 cores. Every run uses one ngspice thread. The deck benches of the blocks print their time points, and their CPU times were read from ngspice's own ``rusage`` in runs of ``signoff sim`` (``pfd``, ``div``, ``cp_prop``) or are not printed (``cp_int``, ``wcmp``, ``bias_vcm``, ``buffer``).
+CPU times and time points are those that the benches printed in the sign-off run of commit 1f8a13d, where up to eight runs shared the 8 cores. Every run uses one ngspice thread. The deck benches of the blocks print their time points, and their CPU times were read from ngspice's own ``rusage`` in runs of ``signoff sim`` (``pfd``, ``div``, ``cp_prop``) or are not printed (``cp_int``, ``wcmp``, ``bias_vcm``, ``buffer``).
 
 .. list-table::
    :header-rows: 1
@@ -604,47 +604,47 @@ CPU times and time points are those that the benches printed in the sign-off run
      - CPU a run
    * - ``vco``, 16 bands in a fast and a slow deck, 3 control levels
      - 9 (each corner at -40, 27 and 125 C)
-     - 5,844 to 7,605
-     - 258 to 360 s
+     - 5,496 to 6,693
+     - 234 to 311 s
    * - ``model``, characterisation of the lock bands at three temperatures, pumps, detector, leakage, ``vcm`` and divider
      - 3, and 3 more under the ``cp_prop_mirror`` fault
      - 29,148, 32,462, 21,425
-     - 342, 366, 228 s
-   * - ``model``, jitter estimate (two ring transients and 16 ``.noise`` points)
+     - 338, 356, 239 s
+   * - ``model``, jitter estimate (a period probe, two ring transients and 16 ``.noise`` points)
      - as above
-     - 51,124
-     - 165 to 180 s
+     - 29,809
+     - 88 to 112 s
    * - ``model``, ramp at N = 13 and 10 and relock (cocotb and Icarus, reference cycles)
      - as above
      - 231,800 and 66,000 cycles
-     - 76 to 84 s and 16 to 18 s
+     - 67 to 92 s and 11 to 16 s
    * - ``model``, whole bench
      - as above
-     - 72,549 to 83,586
-     - 621, 648, 494 s at tt, ss, ff
-   * - ``loop``, band pick (5 bands, 3 levels) and fit of the lock band
+     - 51,234 to 62,271
+     - 520, 583, 420 s at tt, ss, ff (626, 672, 428 s under the fault)
+   * - ``loop``, band pick (5 bands, 2 levels) and fit of the lock band
      - 3
-     - 14,431, 14,996, 17,588
-     - 198, 171, 222 s
-   * - ``loop``, settling run, 300 cycles with the logic in d_cosim
+     - 13,515, 14,179, 16,462
+     - 178, 165, 218 s
+   * - ``loop``, settling run, 150 cycles with the logic in d_cosim
      - 3
-     - 62,313, 60,513, 63,899
-     - 1,065, 1,033, 1,109 s
-   * - ``loop``, preset check and in-lock run, 10 cycles on transistors
+     - 39,977, 38,279, 41,332
+     - 585, 551, 629 s
+   * - ``loop``, preset check and in-lock run, 6 cycles on transistors
      - 3
-     - 9,308, 9,281, 9,644
-     - 220, 208, 318 s
+     - 6,660, 6,633, 6,936
+     - 178, 161, 268 s
    * - ``logic``, reset test, trim rule and 22 cocotb cases
      - 1, and 1 more under the ``drift_direction`` fault
      - 494,381 reference cycles
-     - 128 s
+     - 129 s
    * - ``buffer``, one mismatch sample
      - 30 for ``duty``, 10 for ``duty_cold``, 30 more under the ``duty_sign`` fault
      - about 4,600
-     - about 25 s
+     - 18 to 40 s, 1,007 s in all
    * - ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``wcmp``, ``bias_vcm``
      - 3 to 14 each (corners, samples, temperatures)
-     - 2,000 to 30,500
-     - 7 to 214 s (``signoff sim`` runs of the blocks), about 1,360 s in all
+     - 1,500 to 30,900
+     - 6 to 224 s (run folders' times), 1,450 s in all
 
-The whole ``.ci/run`` took 3,216 s, over the 45 minutes that CI must hold. The spec rows took 1,980 s, and the three ``loop`` runs (1,400 to 1,650 s of CPU each) set that length. The faults then took 1,215 s: signoff runs the three together with two jobs each, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners, two at a time. The ``model`` bench runs over its 8-minute budget at every corner (494 to 648 s), and the settling run takes about 205 time points a reference cycle with the logic in d_cosim, against about 110 without it, because the bridges and the detector's edges hold the step near 20 ps for about 2 ns after every reference edge. Both must get cheaper for CI to fit. The whole transistor core runs at about 33 time points a nanosecond and 30 ms a point, so 300 reference cycles of it would take about 1.7 hours a corner, and the split run serves in CI.
+The whole ``.ci/run`` took 2,497 s (41.6 minutes) on 8 cores, under the 45 minutes that CI must hold. The spec rows took 1,418 s: the eight first ``vco`` runs hold every core for 236 to 313 s, the ``loop`` runs get cores from 258 s on, and the one at ff, started at 296 s, takes 1,114 s and sets that length. The faults then took 1,059 s: signoff runs the three together with two jobs each, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners, two at a time, so tt and ff run one after the other. In the sign-off run of commit 42acc50 CI took 3,216 s; the changes that brought it down are in Failures (CI over its 45 minutes). The whole transistor core runs at about 33 time points a nanosecond and 30 ms a point, so 300 reference cycles of it would take about 1.7 hours a corner, and the split run serves in CI.

@@ -16,32 +16,32 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A drawn ring at 0.45 to 0.8 of its schematic speed misses 690 MHz at ss and 125 C.
      - high
      - Top band at least 865 MHz at ss and 125 C on the schematic with wire loads; the first extraction re-checks it.
-     - Row ``osc_fmax`` at every corner and temperature in the sign-off run of commit 42acc50 (schematic, 768 MHz or more at ss and -40 C, the slowest case); pending: ``drawn_fmax`` needs the drawn ring.
+     - Row ``osc_fmax`` at every corner and temperature in the sign-off run of commit 1f8a13d (schematic, 768 MHz or more at ss and -40 C, the slowest case); pending: ``drawn_fmax`` needs the drawn ring.
    * - 2
      - 16 bands of 6% with a 12% span cannot cover the 1.7 times spread between ss hot and ff cold.
      - high
      - 6.5% bands (at most 7.5% at every corner) and at least 30% span over the window.
-     - Rows ``osc_fmin``, ``osc_fmax``, ``band_overlap`` and ``band_step`` at every corner and at -40, 27 and 125 C in the sign-off run of commit 42acc50 (schematic).
+     - Rows ``osc_fmin``, ``osc_fmax``, ``band_overlap`` and ``band_step`` at every corner and at -40, 27 and 125 C in the sign-off run of commit 1f8a13d (schematic).
    * - 3
      - w_c/w_z spreads from 3.5 to 21 over bands, ratios and corners.
      - high
      - ``kp`` and ``ki`` trims set from counted K_P/N and K_I/N; C_P cut to 1 pF.
-     - Rows ``bandwidth`` and ``peaking`` for every ratio and both trim extremes at every corner (``model`` bench), and the logic bench's cold starts at N = 10 and 13 on the fits of tt, ss and ff, in the sign-off run of commit 42acc50.
+     - Rows ``bandwidth`` and ``peaking`` for every ratio and both trim extremes at every corner (``model`` bench), and the logic bench's cold starts at N = 10 and 13 on the fits of tt, ss and ff, in the sign-off run of commit 1f8a13d.
    * - 4
      - Relock misses 2 us when the standby drift reaches 0.6 to 1%.
      - high
      - Drift under 0.3% (hold leakage under 0.5 nA), w_c/w_z of 5 to 8, standby waits 256 cycles after a band step.
-     - Rows ``cp_int_leakage`` (at 125 C) and ``relock`` at every corner, and the logic bench case ``standby_after_step``, in the sign-off run of commit 42acc50.
+     - Rows ``cp_int_leakage`` (at 125 C) and ``relock`` at every corner, and the logic bench case ``standby_after_step``, in the sign-off run of commit 1f8a13d.
    * - 5
      - The first divided edge after wake lands 2 to 5 ns late.
      - medium
      - The first count makes up the retiming latency.
-     - ``div`` bench ``first_edge_ns`` and row ``relock`` in the sign-off run of commit 42acc50.
+     - ``div`` bench ``first_edge_ns`` and row ``relock`` in the sign-off run of commit 1f8a13d.
    * - 6
      - Lock stays set and tracking runs while the loop is open in standby.
      - high
      - Lock cleared and tracking frozen while ``pfd_en`` or ``pump_en`` is low; lock needs ``wide`` clear and both comparators clear.
-     - Logic bench cases ``standby_timing``, ``wake_hot`` and the lock invariant that every case checks (lock never set while ``pfd_en`` or ``pump_en`` is low), and row ``relock``, in the sign-off run of commit 42acc50.
+     - Logic bench cases ``standby_timing``, ``wake_hot`` and the lock invariant that every case checks (lock never set while ``pfd_en`` or ``pump_en`` is low), and row ``relock``, in the sign-off run of commit 1f8a13d.
    * - 7
      - ``up`` and ``dn`` sampled at the rising reference edge read as late for any lag over 0.3 ns.
      - medium
@@ -51,57 +51,57 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A lost lock with the wrong band never recovers.
      - high
      - A ``ratio`` write, a loss of lock or a wake without a searched band re-runs calibration.
-     - Logic bench cases ``ratio_write_locked``, ``standby_during_search`` and ``wake_recalibrates`` in the sign-off run of commit 42acc50.
+     - Logic bench cases ``ratio_write_locked``, ``standby_during_search`` and ``wake_recalibrates`` in the sign-off run of commit 1f8a13d.
    * - 9
      - A dead bias or ring reads as ``nofit``.
      - medium
      - A count under 32 on the fastest band sets ``nostart`` and restarts the bias, three times at most.
-     - Logic bench case ``dead_ring`` (``nostart`` and three restarts) in the sign-off run of commit 42acc50.
+     - Logic bench case ``dead_ring`` (``nostart`` and three restarts) in the sign-off run of commit 1f8a13d.
    * - 10
      - The divider tops out below the ring at ff and -40 C.
      - medium
      - The divider counts from 300 MHz to the ring's top frequency, at least 1.2 GHz at ss and 1.6 GHz at ff.
-     - Rows ``div_count`` (to 1.5, 1.3 and 1.75 GHz at tt, ss and ff) and ``div_count_cold`` in the sign-off run of commit 42acc50.
+     - Rows ``div_count`` (to 1.5, 1.3 and 1.75 GHz at tt, ss and ff) and ``div_count_cold`` in the sign-off run of commit 1f8a13d.
    * - 11
      - The transistor loop and the oscillator characterisation would take 80 and 45 minutes a corner.
      - medium
      - 50 steps a cycle, all bands in one deck, step rate measured and the split run planned where needed.
-     - ``loop`` and ``vco`` benches, step counts and CPU times from the sign-off run in the datasheet. The whole transistor loop would take about 1.7 hours a corner, so the split run serves, and the whole ``.ci/run`` took 3,216 s on 8 cores (sign-off run of commit 42acc50).
+     - ``loop`` and ``vco`` benches, step counts and CPU times from the sign-off run in the datasheet. The whole transistor loop would take about 1.7 hours a corner, so the split run serves, and the whole ``.ci/run`` took 2,497 s on 8 cores (sign-off run of commit 1f8a13d).
    * - 12
      - Ip R_P follows mobility when the currents come from a self-biased reference.
      - medium
      - Pump and ring currents are a ladder voltage across poly of R_P's type.
-     - ``bias`` cell, rows ``cp_int_current`` and ``cp_prop_current_kp*`` (scaled to 10 uA of bias), and rows ``bandwidth`` and ``peaking`` in the sign-off run of commit 42acc50.
+     - ``bias`` cell, rows ``cp_int_current`` and ``cp_prop_current_kp*`` (scaled to 10 uA of bias), and rows ``bandwidth`` and ``peaking`` in the sign-off run of commit 1f8a13d.
    * - 13
      - The transistor loop cannot lock from reset within 300 cycles.
      - medium
      - ``manual`` start from register codes, without precharge.
-     - ``loop`` bench: the logic in d_cosim closes the loop in ``manual`` mode from the register codes, row ``lock_flag`` in the sign-off run of commit 42acc50; logic bench cases in ``manual`` mode.
+     - ``loop`` bench: the logic in d_cosim closes the loop in ``manual`` mode from the register codes, row ``lock_flag`` in the sign-off run of commit 1f8a13d; logic bench cases in ``manual`` mode.
    * - 14
      - Locked with ``vint`` at 0.62 VDD, then standby while the die heats by 50 C. On wake the held band needs ``vint`` near 0.67 VDD, so ``vint_hi`` stays set, lock is never set, drift tracking (which runs only while locked) never steps the band, and ``late`` never sets ``lol``. The loop sits unlocked with no flag.
      - high
      - Drift tracking runs after 16 cycles with ``wide`` clear whatever the lock flag, and calibration is re-run when lock is not set within a fixed time after wake.
-     - Logic bench cases ``wake_hot`` and ``wake_high_vint`` (1 ms of standby with a 50 C change) in the sign-off run of commit 42acc50.
+     - Logic bench cases ``wake_hot`` and ``wake_high_vint`` (1 ms of standby with a 50 C change) in the sign-off run of commit 1f8a13d.
    * - 15
      - At ff, -40 C and N = 10 the slowest band, counted at ``vmid``, reads 129 or 130 against 128, so the search sets ``nofit`` although 500 MHz lies inside that band's window. The same happens at ss, 125 C and N = 13 for a ring that just reaches 690 MHz at ``vhi``.
      - high
      - ``nofit`` is set only when the fastest band is too slow at ``vhi`` or the slowest band too fast at ``vlo``.
-     - Logic bench cold starts at N = 10 on the ff fit and N = 13 on the ss fit, and cases ``nofit`` and ``nofit_edges``, in the sign-off run of commit 42acc50.
+     - Logic bench cold starts at N = 10 on the ff fit and N = 13 on the ss fit, and cases ``nofit`` and ``nofit_edges``, in the sign-off run of commit 1f8a13d.
    * - 16
      - At the largest ``kp`` a band step moves ``vprop`` by up to 0.9 V from ``vcm``, past the range where the proportional pump and the load transistor act, so the path corrects only part of a 7.5% step and lock can drop.
      - medium
      - Budget the ``vprop`` swing at the largest ``kp``, and fit the proportional pump current and the oscillator frequency over that whole swing for the ramp model.
-     - The ``model`` bench fits the proportional pump over 0.3 to 1.5 V and prints ``band_step_excursion_ns`` with ``vprop`` free (datasheet, Standby and band steps); rows ``ramp_phase_error`` and ``ramp_lock_drops`` in the sign-off run of commit 42acc50.
+     - The ``model`` bench fits the proportional pump over 0.3 to 1.5 V and prints ``band_step_excursion_ns`` with ``vprop`` free (datasheet, Standby and band steps); rows ``ramp_phase_error`` and ``ramp_lock_drops`` in the sign-off run of commit 1f8a13d.
    * - 17
      - At N = 13 forcing ``vprop`` by 0.15 V moves the ring by about 5 counts of 512 cycles, so a count error of one sets ``kp`` 15% low, and with trim rounding the peaking reaches 1.55 dB.
      - medium
      - Count K_P over 4096 reference cycles, and judge bandwidth and peaking at both extremes of count error and trim rounding.
-     - The sequencer counts K_P over 4096 cycles; ``bandwidth`` and ``peaking`` are printed at both trim extremes of ``niptac.trim.extremes`` in the sign-off run of commit 42acc50, and the logic bench checks the RTL's trims against ``niptac.trim`` on 11,327 count pairs.
+     - The sequencer counts K_P over 4096 cycles; ``bandwidth`` and ``peaking`` are printed at both trim extremes of ``niptac.trim.extremes`` in the sign-off run of commit 1f8a13d, and the logic bench checks the RTL's trims against ``niptac.trim`` on 11,327 count pairs.
    * - 18
      - Locked at 650 MHz in ``manual`` mode, a band ten codes slower leaves the ring 20% slow. The phase error wraps, so ``late`` is set for only two or three cycles in a row and lock stays set at the wrong frequency.
      - high
      - Lock is cleared and ``lol`` set after 8 late cycles within any 64.
-     - Logic bench cases ``manual_frequency_error`` (22% error) and ``late_window`` (7 late cycles in 64 keep lock, 8 clear it) in the sign-off run of commit 42acc50.
+     - Logic bench cases ``manual_frequency_error`` (22% error) and ``late_window`` (7 late cycles in 64 keep lock, 8 clear it) in the sign-off run of commit 1f8a13d.
 
 The first transistor loop was read again as netlists, lock transient and datasheet, and checked by short simulations at tt and ss. Cases 19 to 30 came from that reading.
 
@@ -118,27 +118,27 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - R_P returns to a ladder tap of about 7.7 kOhm, so it acts as 17.7 kOhm, w_c is 1.77 and w_c/w_z about 3 times the design figures, and up to 20 uA through R_P during a band step moves the comparator thresholds by about 0.1 V.
      - high
      - ``vcm`` from a buffer in ``bias``, under 200 Ohm to 50 MHz.
-     - Rows ``bias_vcm_impedance``, ``bias_vcm_impedance_50mhz``, ``bias_vcm_impedance_peak``, ``bias_vcm_move`` and ``bias_ladder_move`` (+/-45 uA through R_P), and rows ``bandwidth``, ``peaking`` and ``model_agreement``, in the sign-off run of commit 42acc50.
+     - Rows ``bias_vcm_impedance``, ``bias_vcm_impedance_50mhz``, ``bias_vcm_impedance_peak``, ``bias_vcm_move`` and ``bias_ladder_move`` (+/-45 uA through R_P), and rows ``bandwidth``, ``peaking`` and ``model_agreement``, in the sign-off run of commit 1f8a13d.
    * - 20
      - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
      - high
      - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
-     - open: the sign-off run of commit 42acc50 took 3,216 s on 8 cores, over 45 minutes (bench times in the datasheet). The ``model`` bench, which the ``cp_prop_mirror`` fault reruns at three corners, and the settling run with the logic in d_cosim must get cheaper, and the layout and the flow will add to it.
+     - The sign-off run of commit 1f8a13d took 2,497 s on 8 cores, under 45 minutes: spec rows 1,418 s, faults 1,059 s (bench times in the datasheet, causes and changes in ``doc/failures.rst``, CI over its 45 minutes). The layout and the flow will add to it.
    * - 21
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium
      - Headroom for the pairs (low-Vt inputs or wider tails).
-     - Row ``duty`` with 10 mismatch samples at tt, ss and ff, and row ``duty_cold`` at ss and -40 C, in the sign-off run of commit 42acc50; the crossings are listed in ``signoff/pending``.
+     - Row ``duty`` with 10 mismatch samples at tt, ss and ff, and row ``duty_cold`` at ss and -40 C, in the sign-off run of commit 1f8a13d; the crossings are listed in ``signoff/pending``.
    * - 22
      - Ip and its mismatch come from hand runs, so a halved mirror or a mismatch over 10% reaches no row.
      - medium
      - A ``cp_prop`` bench at every corner, which the model fits.
-     - Rows ``cp_prop_current_kp0``, ``_kp2``, ``_kp7``, ``cp_prop_mismatch`` and ``cp_prop_mismatch_samples``, and the ``[[fault]]`` ``cp_prop_mirror`` through ``bandwidth``, in the sign-off run of commit 42acc50.
+     - Rows ``cp_prop_current_kp0``, ``_kp2``, ``_kp7``, ``cp_prop_mismatch`` and ``cp_prop_mismatch_samples``, and the ``[[fault]]`` ``cp_prop_mirror`` through ``bandwidth``, in the sign-off run of commit 1f8a13d.
    * - 23
      - Lowest band 475.3 MHz at ff and 27 C and 497.5 MHz at 125 C, band step 8.71% at ss and -40 C.
      - medium
      - Bank and fixed load resized for a step of at most 7.5% and a lowest band of at most 440 MHz at ff and -40 C.
-     - ``vco`` rows at every corner and temperature in the sign-off run of commit 42acc50 (schematic).
+     - ``vco`` rows at every corner and temperature in the sign-off run of commit 1f8a13d (schematic).
    * - 24
      - ``spur_dbc`` is taken over 6 cycles of an in-lock run that is still correcting a 0.3 ns start.
      - low
@@ -148,29 +148,29 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - Ring noise is set by flicker, and the stage inverters are at L = 0.15 um.
      - low
      - Decide from the jitter estimate by device, and lengthen where the top band keeps its margin.
-     - Row ``jitter`` (estimate) with phase noise by source in the sign-off run of commit 42acc50 (``doc/phase_noise.png``). The ring inverters add under 2.5 ps, so they stay at L = 0.15 um; the shared starving chain dominated and was redesigned (``doc/failures.rst``).
+     - Row ``jitter`` (estimate) with phase noise by source in the sign-off run of commit 1f8a13d (``doc/phase_noise.png``). The ring inverters add under 2 ps, so they stay at L = 0.15 um; the shared starving chain dominated and was redesigned (``doc/failures.rst``).
    * - 26
      - A step limit of 1/50 of the 650 MHz period costs at least 97,500 points over 150 cycles, whatever the oscillator is.
      - high
      - Step limit at 50 a reference cycle in the settling run, edges left to the simulator's step control.
-     - ``loop`` bench, settling run of 300 cycles with the logic in d_cosim: 60,513 to 63,899 time points and 1,033 to 1,109 s of CPU a corner in the sign-off run of commit 42acc50 (datasheet, Benches).
+     - ``loop`` bench, settling run of 150 cycles with the logic in d_cosim: 38,279 to 41,332 time points and 551 to 629 s of CPU a corner in the sign-off run of commit 1f8a13d (datasheet, Benches); the ring and divider are behavioural and the step limit is 1/50 of the reference period.
    * - 27
      - The model bench would repeat the whole oscillator characterisation, 38 to 41 minutes a corner, and the ``cp_prop`` fault reruns it at every corner.
      - high
      - Only the bands it fits, on a coarse grid, slow and fast bands in separate decks, under 8 minutes a corner.
-     - ``model`` bench CPU at every corner, with the ``cp_prop_mirror`` fault too, in the sign-off run of commit 42acc50 (datasheet, Benches). It characterises only the lock bands of the four ratios and their neighbours on a four-level grid, and runs over its 8-minute budget (see Benches).
+     - ``model`` bench CPU at every corner, with the ``cp_prop_mirror`` fault too, in the sign-off run of commit 1f8a13d (datasheet, Benches). It characterises only the lock bands of the four ratios and their neighbours on a four-level grid, with slow and fast bands in decks of their own, in 239 to 356 s a corner, and the whole bench takes 420 to 583 s (see Benches).
    * - 28
      - With the logic releasing ``div_rst`` on a reference edge, the start error shrinks to 0.06 to 0.4 ns, and the lock rows judge a run that never left lock.
      - high
      - The bench steps its own reference phase by 2 ns once the logic has closed the loop, and the model gets the same step.
-     - ``loop`` bench: the bench's reference steps by 2 ns 30 cycles after the logic closed the loop, and the model runs the same step; rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` in the sign-off run of commit 42acc50.
+     - ``loop`` bench: the bench's reference steps by 2 ns 30 cycles after the logic closed the loop, and the model runs the same step; rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` in the sign-off run of commit 1f8a13d.
    * - 29
      - ``signoff run`` runs only benches that a row reads, so the block benches run by hand only, and the ``vcm`` case should be 45 uA out of ``vcm``, not 20 uA into it.
      - medium
      - A project row in ``signoff/niptac.toml`` for each block figure the plan relies on, judged at every corner, and ``vcm``'s move for +/-45 uA.
-     - Project rows for ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``bias`` and ``wcmp``, with mismatch samples where matching matters, at tt, ss and ff in the sign-off run of commit 42acc50.
+     - Project rows for ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``bias`` and ``wcmp``, with mismatch samples where matching matters, at tt, ss and ff in the sign-off run of commit 1f8a13d.
    * - 30
      - Once the ring is drawn every bench simulates the extracted ``vco``, so a schematic patch to the bank changes nothing and the fault check fails.
      - high
      - The second circuit fault is the duty-cycle corrector integrating with the wrong sign in ``outbuf``, caught by ``duty``.
-     - ``[[fault]]`` ``duty_sign`` through ``duty`` in the sign-off run of commit 42acc50.
+     - ``[[fault]]`` ``duty_sign`` through ``duty`` in the sign-off run of commit 1f8a13d.

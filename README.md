@@ -22,24 +22,24 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 42acc50, which ended SIGNOFF OPEN in 3,216 s on 8 cores. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
+Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 1f8a13d, which ended SIGNOFF OPEN in 2,497 s on 8 cores. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Lock error, last 40 of 150 cycles after a 2 ns reference step, N = 13 (tt, ss, ff) | 32.2, 18.5, 28.0 ps | 100 ps | schematic, settling run with a behavioural ring and divider and the logic in d_cosim |
+| Lock error, last 40 of 150 cycles after a 2 ns reference step, N = 13 (tt, ss, ff) | 24.9, 62.9, 27.5 ps | 100 ps | schematic, settling run with a behavioural ring and divider and the logic in d_cosim |
 | Lock flag at the end of the settling run | 1 at tt, ss and ff | 1 | schematic with the RTL |
-| Model against transistors on the 2 ns step (tt, ss, ff) | 4.0, 8.5, 3.3% | 20% | model and schematic |
+| Model against transistors on the 2 ns step (tt, ss, ff) | 3.8, 5.6, 3.5% | 20% | model and schematic |
 | Divide count and correction sign, in-lock run | 13 of 13, right sign at tt, ss and ff | | schematic |
-| Reference spur at 650 MHz | no figure: the 10-cycle in-lock run does not settle | -30 dBc | schematic |
+| Reference spur at 650 MHz | no figure: the 6-cycle in-lock run does not settle | -30 dBc | schematic |
 | Core power at 650 MHz (outputs into `clkbuf_8` inputs) | 4.47 mW | 14 mW | schematic |
 | Closed-loop bandwidth, every ratio and trim extreme (tt, ss, ff) | 1.86 to 2.44, 1.61 to 2.63, 1.79 to 2.30 MHz | 1.2 to 3 MHz | model |
 | Closed-loop peaking (tt, ss, ff) | 1.05, 0.78, 1.38 dB | 1.5 dB | model |
-| Integrated jitter, 10 kHz to 25 MHz (tt, ss, ff) | 10.25, 8.18, 9.34 ps | 12 ps (stretch 9 ps) | estimate from the ISF and `.noise` |
+| Integrated jitter, 10 kHz to 25 MHz (tt, ss, ff) | 10.22, 8.04, 9.38 ps | 12 ps (stretch 9 ps) | estimate from the ISF and `.noise` |
 | Phase error through a -40 to 125 C ramp over 2 ms with band steps (worst corner) | 4.94 ns, no slip, no lock drop | 12 ns | model with the RTL |
 | Relock after 1 ms of standby at 125 C | 0.4 us at every corner | 2 us (stretch 1 us) | model with the RTL |
 | Oscillator lowest band over the window (worst, ff and 125 C) | 455.1 MHz | at most 470 MHz | schematic |
-| Oscillator top band over the window (worst, ss and -40 C) | 768.2 MHz | at least 690 MHz | schematic |
-| Largest band step (worst, ss and -40 C), least overlap | 7.44%, 78.6% | at most 8%, at least 25% | schematic |
+| Oscillator top band over the window (worst, ss and -40 C) | 767.9 MHz | at least 690 MHz | schematic |
+| Largest band step (worst, ss and -40 C), least overlap | 7.45%, 78.6% | at most 8%, at least 25% | schematic |
 | Output duty cycle at 650 MHz, 40% and 60% input, 10 mismatch samples (tt, ss, ff, ss at -40 C) | 48.44 to 51.30% | 47 to 53% | schematic |
 | Logic bench, RTL against the model | 24 cases, 0 failures | 0 failures, at least 8 cases | RTL in Icarus |
 | `vcm` output impedance, 1 MHz to 50 MHz (worst peak, ss) | 157.9 Ohm | 200 Ohm | schematic |
@@ -54,7 +54,7 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending` with 
 
 The project needs these tools on the path: `ngspice` (45), `xschem`, Icarus Verilog (13) with `vvp`, Python 3.11 with NumPy, SciPy, Matplotlib, cocotb and pytest, and `signoff`, the sign-off command that judges every row of the specification. The SKY130 PDK is taken from `$PDK_ROOT` (`/opt/pdk`).
 
-Run the typical transistor loop and print its figures (about 25 minutes of CPU):
+Run the typical transistor loop and print its figures (about 16 minutes of CPU):
 
     make loop
 
