@@ -25,7 +25,8 @@ SETTLE_CYCLES = 10
 STEPS_PER_CYCLE = 200
 
 # kicks are spaced in periods of the expected ring and span about 50 of them, so a ring more than this fraction
-# off runs again at its own period, to keep the golden spread of kick phases
+# off runs again at its own period, to keep the golden spread of kick phases, unless no gap between kick phases
+# exceeds MAX_GAP
 PERIOD_TOLERANCE = 0.001
 PROBE_KICKS = 4
 MAX_GAP = 2 * math.pi / 8
@@ -606,7 +607,8 @@ def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
         # a ring off the expected frequency gets the wrong count of steps a cycle and kicks at the wrong phases,
         # so it runs once more, unless the kicks still sample the whole cycle (the ring drifts slowly after the
         # probe, by more than the tolerance at ss)
-        if abs(measured / period - 1) < PERIOD_TOLERANCE or largest_gap(kick_phases(reference, kicks, measured)) <= MAX_GAP:
+        phases = kick_phases(reference, kicks, measured)
+        if abs(measured / period - 1) < PERIOD_TOLERANCE or largest_gap(phases) <= MAX_GAP:
             break
         period = measured
     else:
@@ -614,7 +616,6 @@ def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
 
     kicked = ring_edges(runs["kicked"], vdd, kicks[0] - 3 * period)
     steps, residual = phase_steps(kicked, reference, kicks, measured)
-    phases = kick_phases(reference, kicks, measured)
     spread = np.sqrt(np.mean(steps ** 2))
     if residual > 0.1 * spread:
         raise JitterError(f"the kick fit leaves {residual * 1e15:.1f} fs rms against steps of {spread * 1e15:.0f} fs")

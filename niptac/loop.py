@@ -57,7 +57,7 @@ SENSE_PINS = ["late", "wide", "fbq", "vint_hi", "vint_lo"]
 # ports of loop_ctrl, in its order
 LOGIC_INPUTS = ["ref", "rst_n", "late", "wide", "vint_hi", "vint_lo", "fbq"]
 LOGIC_OUTPUTS = CODE_PINS + CONTROL_PINS + ["lock", "lol"]
-DRIVERS = {"ring_en": "buf_4", "bias_en": "buf_2", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
+DRIVERS = {"ring_en": "buf_4", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
 
 
 class LoopError(RuntimeError):
@@ -148,7 +148,7 @@ xen en_src 0 0 vddb vddb pfd_en sky130_fd_sc_hd__buf_2
 
 
 def logic_codes(vvp, vdd, period):
-    """The logic in Icarus through d_cosim, each output through a bridge and a kit buffer onto its pin."""
+    """The logic in Icarus through d_cosim, each output through a bridge onto its pin, the enables through kit cells."""
     inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     analog = " ".join(f"l_{name}" if name not in ("lock", "lol") else name for name in LOGIC_OUTPUTS)
@@ -166,7 +166,7 @@ def logic_codes(vvp, vdd, period):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=100p t_fall=100p)",
     ]
     # the codes, set once in manual mode, come straight from the bridge; the enables and div_rst, whose edges
-    # the loop sees, through kit buffers
+    # the loop sees, through kit buffers, and bias_en through an or2 with the bench's hold
     nets = {}
     lines.append(f"vbiashold bias_hold 0 pwl(0 {{vdd}} {BIAS_HOLD * period:.6g} {{vdd}} {BIAS_HOLD * period + 50e-12:.6g} 0)")
     for name in CODE_PINS + CONTROL_PINS:
@@ -186,7 +186,7 @@ def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, d
     controls = " ".join(nets[name] for name in CONTROL_PINS)
     probes = "v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)"
     if logic:
-        probes += f" v({nets['div_rst']}) v({nets['pump_en']}) v(lock)"
+        probes += " v(div_rst) v(pump_en) v(lock)"
 
     # a behavioural buffer drives no edges, so it gets no loads
     load_lines = """xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
