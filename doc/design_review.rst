@@ -123,7 +123,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
      - high
      - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
-     - The sign-off run of commit 1f8a13d took 2,497 s on 8 cores, under 45 minutes: spec rows 1,418 s, faults 1,059 s (bench times in the datasheet, causes and changes in ``doc/failures.rst``, CI over its 45 minutes). The layout and the flow will add to it.
+     - open: the sign-off run of commit 1f8a13d took 2,497 s on 8 cores (spec rows 1,418 s, faults 1,059 s), but the run of commit 1418ff1, with the same figures, took 2,791 s, over 45 minutes (bench times in the datasheet, causes and changes in ``doc/failures.rst``, CI over its 45 minutes). The layout and the flow will add to it.
    * - 21
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium

@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 1f8a13d, which ended SIGNOFF OPEN in 2,497 s on 8 cores. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
+Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 1f8a13d, which ended SIGNOFF OPEN in 2,497 s on 8 cores; the run of commit 1418ff1 gave the same figures in 2,791 s, over the 45 minutes that CI must hold. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
