@@ -647,4 +647,4 @@ CPU times and time points are those that the benches printed in the sign-off run
      - 1,500 to 30,900
      - 6 to 224 s (run folders' times), 1,450 s in all
 
-The whole ``.ci/run`` took 2,497 s (41.6 minutes) on 8 cores, under the 45 minutes that CI must hold. The spec rows took 1,418 s: the eight first ``vco`` runs hold every core for 236 to 313 s, the ``loop`` runs get cores from 258 s on, and the one at ff, started at 296 s, takes 1,114 s and sets that length. The faults then took 1,059 s: signoff runs the three together with two jobs each, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners, two at a time, so tt and ff run one after the other. In the sign-off run of commit 42acc50 CI took 3,216 s; the changes that brought it down are in Failures (CI over its 45 minutes). A second clean-clone run, of commit 1418ff1, which changes only comments and the order of one computation, gave the same figures in every table of Results but took 2,791 s (spec rows 1,603 s, faults 1,169 s), over 45 minutes: the same runs took 10 to 25% more CPU (the settling runs 647 to 738 s), so CI sits within that spread of its limit and needs further cuts. The whole transistor core runs at about 33 time points a nanosecond and 30 ms a point, so 300 reference cycles of it would take about 1.7 hours a corner, and the split run serves in CI.
+The whole ``.ci/run`` took 2,497 s (41.6 minutes) on 8 cores, under the 45 minutes that CI must hold. The spec rows took 1,418 s: the eight first ``vco`` runs hold every core for 236 to 313 s, the ``loop`` runs get cores from 258 s on, and the one at ff, started at 296 s, takes 1,114 s and sets that length. The faults then took 1,059 s: signoff runs the three together with two jobs each, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners, two at a time, so tt and ff run one after the other. In the sign-off run of commit 42acc50 CI took 3,216 s; the changes that brought it down are in Failures (CI over its 45 minutes). A second clean-clone run, of commit 1418ff1, which changes only comments and the order of one computation, gave the same figures in every table of Results but took 2,791 s (spec rows 1,603 s, faults 1,169 s), over 45 minutes: the loop bench's parts took 8 to 31% more CPU (the settling runs 647 to 738 s; the other benches were not compared), so CI sits within that spread of its limit and needs further cuts. The whole transistor core runs at about 33 time points a nanosecond and 30 ms a point, so 300 reference cycles of it would take about 1.7 hours a corner, and the split run serves in CI.
