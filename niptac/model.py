@@ -1,4 +1,6 @@
 import bisect
+import copy
+import dataclasses
 import json
 import math
 import random
@@ -10,7 +12,7 @@ import numpy as np
 F_REF = 50e6
 BANDS = 16
 KP_STEPS = tuple(0.5 + 1.5 * code / 7 for code in range(8))
-KI_STEPS = tuple(0.6 + 1.0 * code / 7 for code in range(8))
+KI_STEPS = tuple((13 + 5 * code) / 35 for code in range(8))
 
 # longest stretch of one segment while a pump drives a node, so that the pump's
 # current follows the node's voltage through its fitted compliance curve
@@ -714,3 +716,123 @@ def step_response(fit, ratio, band, kp, ki, vint, step_s=2e-9, cycles=300, temp=
             times.append(index * loop.period)
             errors.append(result.error_s)
     return np.array(times), np.array(errors)
+
+
+# small-signal response of the edge-by-edge loop
+
+RESPONSE_STEP_S = 10e-12
+RESPONSE_SETTLE_CYCLES = 20
+RESPONSE_CHUNK = 50
+RESPONSE_MAX_CYCLES = 2000
+RESPONSE_TOLERANCE = 2e-4
+RESPONSE_POINTS = 400
+
+
+def shifted(fit, band, ratio, temp, vint):
+    """A copy of the fit whose band runs at ratio x F_REF with vint at the given level, the curve moved
+    by a constant at every temperature so that its local slopes stay."""
+    n = 8 + ratio if ratio < 8 else ratio
+    offset = fit.frequency(band, vint, temp) - n * F_REF
+    freq_hz = dict(fit.freq_hz)
+    freq_hz[band] = [[value - offset for value in curve] for curve in fit.freq_hz[band]]
+    if any(value <= 0 for curve in freq_hz[band] for value in curve):
+        raise FitError(f"band {band} shifted to lock at {vint:.3f} V runs below zero")
+    return dataclasses.replace(fit, freq_hz=freq_hz)
+
+
+def tracked_band(fit, ratio, band, temp):
+    """The band that the drift tracker settles on at a temperature, stepping from the given one until
+    the lock point lies inside the integral window; None when it runs off either end."""
+    n = 8 + ratio if ratio < 8 else ratio
+    visited = []
+    while 0 <= band < BANDS:
+        if band in visited:
+            raise FitError(f"the tracker cycles between bands {visited} at {temp} C")
+        visited.append(band)
+        vint = fit.lock_vint(band, n, temp)
+        if vint is None:
+            curve = fit.curve(band, temp)
+            faster = max(curve) < n * F_REF
+        elif vint > fit.vhi:
+            faster = True
+        elif vint < fit.vlo:
+            faster = False
+        else:
+            return band
+        band += -1 if faster else 1
+    return None
+
+
+def transfer(samples, frequencies_hz, period=1.0 / F_REF):
+    """Closed-loop transfer at the given frequencies from a unit step response sampled once a reference period.
+    The response is taken to have settled at 1 after its last sample."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    z = np.exp(-2j * np.pi * np.asarray(frequencies_hz, dtype=float) * period)
+    return (1 - z) * np.polyval(samples[::-1], z) + z ** count
+
+
+def sampled_step(fit, ratio, band, kp, ki, temp, vint, step_s=RESPONSE_STEP_S):
+    """Unit step response of the divided phase to a small reference phase step, once a reference cycle."""
+    if not step_s > 0:
+        raise FitError(f"step {step_s!r} is not a positive time")
+    loop = Loop(fit, ratio=ratio, temp=temp, band=band, vint=vint)
+    loop.set(kp=kp, ki=ki)
+    for _ in range(RESPONSE_SETTLE_CYCLES):
+        loop.cycle()
+    stepped = copy.deepcopy(loop, {id(fit): fit})
+    stepped.shift_reference(step_s)
+    errors = []
+    while len(errors) < RESPONSE_MAX_CYCLES:
+        for _ in range(RESPONSE_CHUNK):
+            plain, moved = loop.cycle(), stepped.cycle()
+            if plain.error_s is None or moved.error_s is None or plain.slip or moved.slip:
+                raise FitError(f"the loop at band {band}, kp {kp}, ki {ki} lost lock after a {step_s * 1e12:.3g} ps step")
+            errors.append((moved.error_s - plain.error_s) / step_s)
+        tail = np.abs(errors[-RESPONSE_CHUNK:])
+        if len(errors) > RESPONSE_CHUNK and np.max(tail) < RESPONSE_TOLERANCE:
+            break
+    else:
+        raise FitError(f"the step response at band {band}, kp {kp}, ki {ki} has not settled after {RESPONSE_MAX_CYCLES} cycles")
+
+    # the first sample that sees the step opens the response
+    first = next(index for index, error in enumerate(errors) if abs(error) > 0.5)
+    if first > 2 or any(abs(error) > RESPONSE_TOLERANCE for error in errors[:first]):
+        raise FitError(f"the step reached the detector after {first} cycles")
+    return 1.0 + np.array(errors[first:])
+
+
+def edge_response(fit, ratio, band, kp, ki, temp=None, vint=None, step_s=RESPONSE_STEP_S):
+    """-3 dB bandwidth and peaking of the edge-by-edge loop, from the transform of its small-step response."""
+    temp = fit.temp if temp is None else temp
+    n = 8 + ratio if ratio < 8 else ratio
+    if vint is None:
+        vint = fit.lock_vint(band, n, temp)
+        if vint is None:
+            raise FitError(f"band {band} does not reach N = {n} at {temp} C")
+    samples = sampled_step(fit, ratio, band, kp, ki, temp, vint, step_s)
+    period = 1.0 / F_REF
+
+    def gain(frequency):
+        return float(np.abs(transfer(samples, [frequency], period)[0]))
+
+    frequencies = np.logspace(4, math.log10(0.5 * F_REF), RESPONSE_POINTS)
+    magnitude = np.abs(transfer(samples, frequencies, period))
+    peak = int(np.argmax(magnitude))
+    below = np.flatnonzero(magnitude[peak:] < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise FitError("the sampled loop does not fall 3 dB below half the reference")
+    index = peak + int(below[0])
+
+    # refine the crossing and the peak
+    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if gain(math.exp(middle)) >= 1 / math.sqrt(2):
+            low = middle
+        else:
+            high = middle
+    fine = np.linspace(frequencies[max(peak - 1, 0)], frequencies[min(peak + 1, len(frequencies) - 1)], 201)
+    top = max(float(np.max(np.abs(transfer(samples, fine, period)))), 1.0)
+    return {"bandwidth_hz": math.exp(0.5 * (low + high)), "peaking_db": 20 * math.log10(top),
+            "cycles": len(samples), "vint": vint}

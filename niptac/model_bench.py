@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ RATIOS = (10, 11, 12, 13)
 STEP_CYCLES = 400
 SETTLE_CYCLES = 200
 JITTER_RATIO = 13
+ENVELOPE_TEMPS = (-40.0, 27.0, 125.0)
 SCENARIOS = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops"), "relock": ("relock_us",)}
 
 
@@ -31,8 +33,8 @@ def commit():
 
 def trims(fit, ratio, band, temp):
     counts = trim.counts(fit, ratio, band, temp)
-    nominal = trim.codes(counts["kp_count"], counts["ki_count"], ratio)
-    return counts, nominal, trim.extremes(counts["kp_count"], counts["ki_count"], ratio)
+    nominal = trim.codes(counts["kp_count"], counts["ramp_count"], ratio)
+    return counts, nominal, trim.extremes(counts["kp_count"], counts["ramp_count"], ratio)
 
 
 def loop_figures(fit, temp):
@@ -47,6 +49,66 @@ def loop_figures(fit, temp):
                          **counts, "bandwidth_mhz": response["bandwidth_hz"] / 1e6, "peaking_db": response["peaking_db"],
                          "wc_mhz": response["wc_hz"] / 1e6, "wc_over_wz": response["wc_over_wz"]})
     return rows
+
+
+def calibrated(fit, ratio, cal_temp, run_temp):
+    """Band and counts that tracking holds at run_temp after calibration at cal_temp."""
+    cal_band, _ = fit.lock_band(ratio, cal_temp)
+    counts = trim.counts(fit, ratio, cal_band, cal_temp)
+    band = model.tracked_band(fit, ratio, cal_band, run_temp)
+    if band is None:
+        raise BenchError(f"tracking from band {cal_band} runs off the bank for N = {ratio} at {run_temp:g} C")
+    kp_count, ramp_count = trim.step_counts(counts["kp_count"], counts["ramp_count"], band - cal_band)
+    return cal_band, counts, band, kp_count, ramp_count
+
+
+def envelope_cases(fit):
+    """Every case of the operating envelope, without its response."""
+    cases = []
+    for ratio in RATIOS:
+        for cal_temp in ENVELOPE_TEMPS:
+            for run_temp in ENVELOPE_TEMPS:
+                cal_band, counts, band, kp_count, ramp_count = calibrated(fit, ratio, cal_temp, run_temp)
+                nominal = trim.codes(kp_count, ramp_count, ratio)
+                pairs = [nominal] + [pair for pair in trim.extremes(kp_count, ramp_count, ratio) if pair != nominal]
+                lock = fit.lock_vint(band, ratio, run_temp)
+                index = fit.temps.index(run_temp) if run_temp in fit.temps else None
+                for place, vint in (("vlo", fit.vlo), ("lock", lock), ("vhi", fit.vhi)):
+                    for kp, ki in pairs:
+                        cases.append({"ratio": ratio, "cal_temp": cal_temp, "run_temp": run_temp, "cal_band": cal_band,
+                                      "band": band, "measured": index is not None and fit.measured[band][index],
+                                      "cal_kp_count": counts["kp_count"], "cal_ramp_count": counts["ramp_count"],
+                                      "kp_count": kp_count, "ramp_count": ramp_count, "place": place, "vint": vint,
+                                      "kp": kp, "ki": ki, "nominal": (kp, ki) == nominal})
+    return cases
+
+
+def envelope(fit):
+    """Bandwidth and peaking of the edge-by-edge loop over the envelope, each distinct loop run once."""
+    cases = envelope_cases(fit)
+    responses = {}
+    for case in cases:
+        key = (case["ratio"], case["run_temp"], case["band"], round(case["vint"], 6), case["kp"], case["ki"])
+        if key not in responses:
+            shifted = model.shifted(fit, case["band"], case["ratio"], case["run_temp"], case["vint"])
+            result = model.edge_response(shifted, case["ratio"], case["band"], case["kp"], case["ki"],
+                                         temp=case["run_temp"], vint=case["vint"])
+            gains = model.loop_gains(shifted, case["ratio"], case["band"], case["kp"], case["ki"], temp=case["run_temp"],
+                                     vint=case["vint"])
+            wc = gains["ip"] * abs(gains["k_prop"]) * gains["r"] / gains["n"]
+            responses[key] = {"bandwidth_mhz": result["bandwidth_hz"] / 1e6, "peaking_db": result["peaking_db"],
+                              "cycles": result["cycles"], "wc_mhz": wc / (2 * math.pi) / 1e6,
+                              "wc_over_wz": wc * wc * gains["n"] * gains["c_i"] / (gains["ii"] * gains["k_int"]),
+                              "k_int_mhz_per_v": gains["k_int"] / 1e6, "k_prop_mhz_per_v": gains["k_prop"] / 1e6}
+        case.update(responses[key])
+    return cases, len(responses)
+
+
+def worst(cases):
+    """The cases that set the least and greatest bandwidth and the greatest peaking."""
+    return {"bandwidth_low": min(cases, key=lambda case: case["bandwidth_mhz"]),
+            "bandwidth_high": max(cases, key=lambda case: case["bandwidth_mhz"]),
+            "peaking_high": max(cases, key=lambda case: case["peaking_db"])}
 
 
 def band_step(fit, temp, ratio=13):
