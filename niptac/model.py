@@ -768,6 +768,8 @@ def transfer(samples, frequencies_hz, period=1.0 / F_REF):
     The response is taken to have settled at 1 after its last sample."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
+    if samples.ndim != 1 or count == 0 or not np.all(np.isfinite(samples)):
+        raise FitError("the step response is empty or not finite")
     z = np.exp(-2j * np.pi * np.asarray(frequencies_hz, dtype=float) * period)
     return (1 - z) * np.polyval(samples[::-1], z) + z ** count
 

@@ -17,6 +17,7 @@ STEP_CYCLES = 400
 SETTLE_CYCLES = 200
 JITTER_RATIO = 13
 ENVELOPE_TEMPS = (-40.0, 27.0, 125.0)
+WORST_KEYS = ("ratio", "cal_temp", "run_temp", "band", "vint", "kp", "ki")
 SCENARIOS = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops"), "relock": ("relock_us",)}
 
 
@@ -38,16 +39,17 @@ def trims(fit, ratio, band, temp):
 
 
 def loop_figures(fit, temp):
-    """Bandwidth and peaking of every ratio at its lock band, at the rule's trims and at their extremes."""
+    """Each ratio at its calibration point: the edge-by-edge loop and the linear one at the rule's trims."""
     rows = []
     for ratio in RATIOS:
         band, vint = fit.lock_band(ratio, temp)
-        counts, nominal, extremes = trims(fit, ratio, band, temp)
-        for kp, ki in [nominal] + [pair for pair in extremes if pair != nominal]:
-            response = model.closed_loop_response(fit, ratio, band, kp, ki, temp=temp, vint=vint)
-            rows.append({"ratio": ratio, "band": band, "vint": vint, "kp": kp, "ki": ki, "nominal": (kp, ki) == nominal,
-                         **counts, "bandwidth_mhz": response["bandwidth_hz"] / 1e6, "peaking_db": response["peaking_db"],
-                         "wc_mhz": response["wc_hz"] / 1e6, "wc_over_wz": response["wc_over_wz"]})
+        counts, (kp, ki), _ = trims(fit, ratio, band, temp)
+        edge = model.edge_response(fit, ratio, band, kp, ki, temp=temp, vint=vint)
+        linear = model.closed_loop_response(fit, ratio, band, kp, ki, temp=temp, vint=vint)
+        rows.append({"ratio": ratio, "band": band, "vint": vint, "kp": kp, "ki": ki, **counts,
+                     "bandwidth_mhz": edge["bandwidth_hz"] / 1e6, "peaking_db": edge["peaking_db"],
+                     "linear_bandwidth_mhz": linear["bandwidth_hz"] / 1e6, "linear_peaking_db": linear["peaking_db"],
+                     "wc_mhz": linear["wc_hz"] / 1e6, "wc_over_wz": linear["wc_over_wz"]})
     return rows
 
 
@@ -195,22 +197,42 @@ def main():
     print(f"characterisation_wall_s = {time.time() - started:.0f}")
     print(f"bands_characterised = {len({band for bands in data['bands'].values() for band in bands})}")
 
-    # linear loop at every ratio and trim extreme
+    # edge-by-edge loop over the envelope
+    started = os.times()
+    try:
+        cases, loops = envelope(fit)
+    except (BenchError, FitError, trim.TrimError) as error:
+        print(f"model bench: envelope failed: {error}", file=sys.stderr)
+        return 1
+    table = {"corner": corner, "fit": fit_path.name, "commit": fit.source.get("commit"),
+             "source": "edge-by-edge model (niptac/model.py, Loop) on the fit of this run; vint away from the lock point "
+                       "by the band's curve moved by a constant at every temperature, local slopes kept",
+             "cases": cases}
+    (folder / "envelope.json").write_text(json.dumps(table, indent=1))
+    ended = os.times()
+    worsts = worst(cases)
+    print(f"bandwidth_mhz = {worsts['bandwidth_low']['bandwidth_mhz']:.4g}")
+    print(f"bandwidth_mhz = {worsts['bandwidth_high']['bandwidth_mhz']:.4g}")
+    print(f"peaking_db = {worsts['peaking_high']['peaking_db']:.4g}")
+    for name, case in worsts.items():
+        for key in WORST_KEYS:
+            print(f"{name}_{key} = {case[key]:.4g}")
+    print(f"envelope_cases = {len(cases)}")
+    print(f"envelope_loops = {loops}")
+    print(f"envelope_cpu_s = {ended.user + ended.system - started.user - started.system:.1f}")
+
+    # calibration point of each ratio, and the linear loop there
     rows = loop_figures(fit, temp)
     (folder / "loop_figures.json").write_text(json.dumps(rows, indent=1))
-    for name in ("bandwidth_mhz", "peaking_db"):
-        values = [row[name] for row in rows]
-        print(f"{name} = {min(values):.4g}")
-        print(f"{name} = {max(values):.4g}")
     for row in rows:
-        if row["nominal"]:
-            n = row["ratio"]
-            print(f"bandwidth_mhz_n{n} = {row['bandwidth_mhz']:.4g}")
-            print(f"peaking_db_n{n} = {row['peaking_db']:.4g}")
-            print(f"band_n{n} = {row['band']}")
-            print(f"kp_n{n} = {row['kp']}")
-            print(f"ki_n{n} = {row['ki']}")
-            print(f"wc_over_wz_n{n} = {row['wc_over_wz']:.4g}")
+        n = row["ratio"]
+        print(f"bandwidth_mhz_n{n} = {row['bandwidth_mhz']:.4g}")
+        print(f"peaking_db_n{n} = {row['peaking_db']:.4g}")
+        print(f"linear_bandwidth_mhz_n{n} = {row['linear_bandwidth_mhz']:.4g}")
+        print(f"band_n{n} = {row['band']}")
+        print(f"kp_n{n} = {row['kp']}")
+        print(f"ki_n{n} = {row['ki']}")
+        print(f"wc_over_wz_n{n} = {row['wc_over_wz']:.4g}")
 
     # band step with the whole proportional swing
     excursion, details = band_step(fit, temp)

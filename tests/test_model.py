@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from niptac import model
+from niptac import model, model_bench, trim
 from niptac.model import F_REF, Fit, FitError, Loop
 
 
@@ -245,3 +245,146 @@ def test_missing_or_broken_file_is_refused(tmp_path):
     broken.write_text('{"corner": "tt", ')
     with pytest.raises(FitError):
         Fit.load(broken)
+
+
+# small-signal response of the edge-by-edge loop
+
+def test_transfer_of_a_first_order_step():
+    # h_k = 1 - rho^k has the transform (1 - rho) z^-1 / (1 - rho z^-1)
+    rho = 0.9
+    samples = 1 - rho ** np.arange(400)
+    frequencies = np.array([1e5, 1e6, 3e6, 2e7])
+    z = np.exp(-2j * np.pi * frequencies / F_REF)
+    exact = (1 - rho) * z / (1 - rho * z)
+    assert model.transfer(samples, frequencies) == pytest.approx(exact, rel=1e-9)
+    assert abs(model.transfer(samples, [1.0])[0]) == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("samples", [[], [0.0, float("nan"), 1.0], [[0.0, 1.0]], [0.0, float("inf")]])
+def test_transfer_refuses_a_garbled_response(samples):
+    with pytest.raises(FitError):
+        model.transfer(samples, [1e6])
+
+
+def test_edge_response_of_a_proportional_loop_is_exact(nominal):
+    # without the integral path every cycle takes a = wc T off the error, so H(z) = a z^-1 / (1 - (1 - a) z^-1)
+    # and |H| = 1/sqrt(2) where cos(theta) = (1 + (1 - a)^2 - 2 a^2) / (2 (1 - a))
+    fit = dataclasses.replace(nominal, c_p=1e-15, ii=[[1e-13, 1e-13]] * 8)
+    band, _ = fit.lock_band(13, 27.0)
+    wc, _ = second_order(fit, band)
+    a = wc / F_REF
+    theta = math.acos((1 + (1 - a) ** 2 - 2 * a * a) / (2 * (1 - a)))
+    result = model.edge_response(fit, 13, band, 2, 1, 27.0)
+    assert result["bandwidth_hz"] == pytest.approx(theta * F_REF / (2 * math.pi), rel=1e-5)
+    assert result["peaking_db"] == 0.0
+
+
+def test_edge_response_meets_the_linear_loop_when_sampling_matters_little(nominal):
+    band, vint = nominal.lock_band(13, 27.0)
+    gaps = []
+    for scale in (0.5, 0.25):
+        # both pumps scaled so that w_c falls by scale and w_c/w_z stays
+        fit = dataclasses.replace(nominal, ip=[[value * scale for value in pair] for pair in nominal.ip],
+                                  ii=[[value * scale * scale for value in pair] for pair in nominal.ii])
+        edge = model.edge_response(fit, 13, band, 3, 3, 27.0, vint)
+        linear = model.closed_loop_response(fit, 13, band, 3, 3, 27.0, vint)
+        assert edge["peaking_db"] == pytest.approx(linear["peaking_db"], abs=0.01)
+        gaps.append(edge["bandwidth_hz"] / linear["bandwidth_hz"] - 1)
+    # the sampled loop runs a little wider, by a gap that halves with w_c T
+    assert 0 < gaps[1] < 0.015
+    assert gaps[0] / gaps[1] == pytest.approx(2.0, rel=0.3)
+
+
+def test_edge_response_at_full_gain_is_wider_than_the_linear_loop(nominal):
+    band, vint = nominal.lock_band(13, 27.0)
+    edge = model.edge_response(nominal, 13, band, 3, 3, 27.0, vint)
+    linear = model.closed_loop_response(nominal, 13, band, 3, 3, 27.0, vint)
+    assert 1.02 < edge["bandwidth_hz"] / linear["bandwidth_hz"] < 1.08
+    assert edge["peaking_db"] >= linear["peaking_db"]
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-11, float("nan")])
+def test_edge_response_refuses_a_bad_step(nominal, step):
+    band, _ = nominal.lock_band(13, 27.0)
+    with pytest.raises(FitError):
+        model.edge_response(nominal, 13, band, 3, 3, 27.0, step_s=step)
+
+
+def test_edge_response_refuses_a_loop_that_cannot_lock(nominal):
+    with pytest.raises(FitError):
+        model.edge_response(nominal, 13, 0, 3, 3, 27.0)
+    flipped = dataclasses.replace(nominal, k_prop={key: [150e6] * 3 for key in nominal.k_prop})
+    band, vint = nominal.lock_band(13, 27.0)
+    with pytest.raises(FitError):
+        model.edge_response(flipped, 13, band, 3, 3, 27.0, vint)
+
+
+def test_shifted_curve_locks_where_asked_with_its_own_slope(nominal):
+    band, lock = nominal.lock_band(13, 27.0)
+    moved = model.shifted(nominal, band, 13, 27.0, nominal.vhi)
+    assert moved.lock_vint(band, 13, 27.0) == pytest.approx(nominal.vhi, abs=1e-9)
+    assert moved.lock_vint(band, 13, 125.0) != pytest.approx(nominal.lock_vint(band, 13, 125.0), abs=1e-3)
+    assert moved.kint(band, nominal.vhi, 27.0) == pytest.approx(nominal.kint(band, nominal.vhi, 27.0), rel=1e-12)
+    assert moved.freq_hz[band + 1] == nominal.freq_hz[band + 1]
+    assert nominal.lock_vint(band, 13, 27.0) == pytest.approx(lock, abs=1e-12)
+    with pytest.raises(FitError):
+        model.shifted(nominal, 15, 10, 27.0, nominal.vhi + 3.0)
+
+
+def test_tracking_steps_to_the_first_band_inside_the_window(nominal):
+    # 9.5% slower at 125 C puts band 8 at vint 1.23 V and band 7 at 1.11 V
+    assert model.tracked_band(nominal, 13, 8, 125.0) == 7
+    assert model.tracked_band(nominal, 13, 7, 125.0) == 7
+    # 6.5% faster at -40 C puts band 5 at 0.56 V and band 6 at 0.69 V
+    assert model.tracked_band(nominal, 13, 5, -40.0) == 6
+    # from either end of the bank the tracker stops at the first band that holds the lock point
+    assert model.tracked_band(nominal, 13, 0, 27.0) == 5
+    assert model.tracked_band(nominal, 13, 15, 27.0) == 9
+    slow = dataclasses.replace(nominal, freq_hz={band: [[0.3 * value for value in curve] for curve in curves]
+                                                 for band, curves in nominal.freq_hz.items()})
+    assert model.tracked_band(slow, 13, 7, 27.0) is None
+
+
+# envelope of the model bench
+
+def test_worst_cases_in_either_order():
+    cases = [{"bandwidth_mhz": 1.9, "peaking_db": 1.1, "name": "a"}, {"bandwidth_mhz": 1.4, "peaking_db": 0.4, "name": "b"},
+             {"bandwidth_mhz": 2.6, "peaking_db": 0.9, "name": "c"}]
+    for order in (cases, cases[::-1]):
+        found = model_bench.worst(order)
+        assert (found["bandwidth_low"]["name"], found["bandwidth_high"]["name"], found["peaking_high"]["name"]) == ("b", "c", "a")
+
+
+def test_envelope_cases_follow_calibration_and_tracking(nominal):
+    cases = model_bench.envelope_cases(nominal)
+    groups = {}
+    for case in cases:
+        groups.setdefault((case["ratio"], case["cal_temp"], case["run_temp"], case["place"]), []).append(case)
+    assert len(groups) == 4 * 3 * 3 * 3
+    for (ratio, cal_temp, run_temp, place), group in groups.items():
+        assert sum(case["nominal"] for case in group) == 1
+        case = group[0]
+        assert case["cal_band"] == nominal.lock_band(ratio, cal_temp)[0]
+        assert case["band"] == model.tracked_band(nominal, ratio, case["cal_band"], run_temp)
+        steps = trim.step_counts(case["cal_kp_count"], case["cal_ramp_count"], case["band"] - case["cal_band"])
+        assert (case["kp_count"], case["ramp_count"]) == steps
+        assert {(member["kp"], member["ki"]) for member in group} == set(trim.extremes(*steps, ratio))
+        expected = {"vlo": nominal.vlo, "vhi": nominal.vhi, "lock": nominal.lock_vint(case["band"], ratio, run_temp)}
+        assert case["vint"] == expected[place]
+    # tracking moves the band between the hot and the cold calibration
+    assert {case["band"] - case["cal_band"] for case in cases} == {-1, 0, 1}
+
+
+def test_envelope_runs_each_loop_once(nominal, monkeypatch):
+    monkeypatch.setattr(model_bench, "RATIOS", (13,))
+    monkeypatch.setattr(model_bench, "ENVELOPE_TEMPS", (27.0,))
+    cases, loops = model_bench.envelope(nominal)
+    assert loops == len({(case["vint"], case["kp"], case["ki"]) for case in cases}) < len(cases) + 1
+    for case in cases:
+        assert 1.0 < case["bandwidth_mhz"] < 4.0 and 0.0 <= case["peaking_db"] < 3.0
+    lock = [case for case in cases if case["place"] == "lock" and case["nominal"]][0]
+    edge = model.edge_response(nominal, 13, lock["band"], lock["kp"], lock["ki"], 27.0, lock["vint"])
+    assert lock["bandwidth_mhz"] == pytest.approx(edge["bandwidth_hz"] / 1e6, rel=1e-9)
+    # the nominal curve is straight, so vlo keeps the K_I of the lock point
+    low = [case for case in cases if case["place"] == "vlo" and case["nominal"]][0]
+    assert low["k_int_mhz_per_v"] == pytest.approx(lock["k_int_mhz_per_v"], rel=1e-9)
