@@ -25,7 +25,7 @@ C {lab_pin.sym} 180 -800 0 0 {name=l6 sig_type=std_logic lab=ib_cpi}
 C {lab_pin.sym} 220 -830 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -800 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {up sources} 400 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MP3 L=4 W=8 nf=1 mult=13 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MP3 L=4 W=8 nf=1 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 1 {name=l9 sig_type=std_logic lab=px}
 C {lab_pin.sym} 380 -800 0 0 {name=l10 sig_type=std_logic lab=ib_cpi}
 C {lab_pin.sym} 420 -830 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l69 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 180 200 0 0 {name=l70 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 220 230 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 200 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN7 L=4 W=2 nf=1 mult=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN7 L=4 W=2 nf=1 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l73 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 380 200 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 420 230 0 1 {name=l75 sig_type=std_logic lab=vss}
