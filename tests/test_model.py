@@ -388,3 +388,14 @@ def test_envelope_runs_each_loop_once(nominal, monkeypatch):
     # the nominal curve is straight, so vlo keeps the K_I of the lock point
     low = [case for case in cases if case["place"] == "vlo" and case["nominal"]][0]
     assert low["k_int_mhz_per_v"] == pytest.approx(lock["k_int_mhz_per_v"], rel=1e-9)
+
+
+def test_envelope_fails_when_tracking_runs_off_the_bank(nominal):
+    # at 125 C even band 0 runs at 400 MHz, so tracking from the band calibrated at -40 C runs off the fast end
+    hot = {band: [curves[0], curves[1], [0.4 * value for value in curves[2]]] for band, curves in nominal.freq_hz.items()}
+    fit = dataclasses.replace(nominal, freq_hz=hot)
+    assert model_bench.calibrated(fit, 13, -40.0, -40.0)[2] == fit.lock_band(13, -40.0)[0]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.calibrated(fit, 13, -40.0, 125.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.envelope_cases(fit)
