@@ -16,6 +16,8 @@ RAMP_WINDOW = 2048
 RAMP_CYCLES = 40
 KI_MEAS = 3
 
+# The ramp reads K_I over the steep lower part of the window, so w_c/w_z aims at 7.5 there and runs at
+# about 6 to 9 at the lock point.
 WC_TARGET = 2 * math.pi * 1.50e6
 WC_WZ_TARGET = 7.5
 
