@@ -2,7 +2,7 @@ vcm buffer of the bias cell, output impedance and load steps through r_p
 
 vsup vdd 0 {vdd}
 ren vdd en 1k
-xv vdd 0 en v_lo v_mid v_hi v_cm v_cmp v_cmn v1 v2 v3 v4 v5 bias
+xv vdd 0 en v_lo v_mid v_hi v_cm v_cmp v_cmn v1 v2 v3 v4 v5 v_ready bias
 xl1 vdd v1 vdd consumer
 xl2 vdd v2 vdd consumer
 xl3 vdd v3 vdd consumer
@@ -21,7 +21,7 @@ iz 0 v_cm dc 0 ac 1
 * second copy enabled at 1 us, for the start of the buffer with the same load
 vens ens_src 0 pwl(0 0 1u 0 1.00005u {vdd})
 rens ens_src ens 1k
-xs vdd 0 ens s_lo s_mid s_hi s_cm s_cmp s_cmn s1 s2 s3 s4 s5 bias
+xs vdd 0 ens s_lo s_mid s_hi s_cm s_cmp s_cmn s1 s2 s3 s4 s5 s_ready bias
 xfs vdd 0 s_int s_prop s_cm s_lo s_mid s_hi s_cmp s_cmn vdd 0 0 0 filt
 xls1 vdd s1 vdd consumer
 xls2 vdd s2 vdd consumer

@@ -18,6 +18,7 @@ C {opin.sym} -600 -700 0 0 {name=p11 lab=ib_cpp}
 C {opin.sym} -600 -680 0 0 {name=p12 lab=ib_vco}
 C {opin.sym} -600 -660 0 0 {name=p13 lab=ib_cmp}
 C {opin.sym} -600 -640 0 0 {name=p14 lab=ib_buf}
+C {opin.sym} -600 -620 0 0 {name=p15r lab=ready}
 
 T {enable} -400 -980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -900 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -324,3 +325,81 @@ C {lab_pin.sym} 1800 160 0 0 {name=pw9b lab=vss}
 C {capa.sym} 1900 130 0 0 {name=cw10 m=1 value=2f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 1900 100 0 0 {name=pw10a lab=buffer_tail}
 C {lab_pin.sym} 1900 160 0 0 {name=pw10b lab=vss}
+
+T {readiness} 0 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=M36 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1270 0 1 {name=m36d lab=ready_tail}
+C {lab_pin.sym} 80 1300 0 0 {name=m36g lab=nout}
+C {lab_pin.sym} 120 1330 0 1 {name=m36s lab=vss}
+C {lab_pin.sym} 120 1300 0 1 {name=m36b lab=vss}
+T {quarter of an output mirror, so the flag needs the reference current} 140 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=M37 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 1 {name=m37d lab=ready_diode}
+C {lab_pin.sym} -20 1150 0 0 {name=m37g lab=vcm}
+C {lab_pin.sym} 20 1180 0 1 {name=m37s lab=ready_tail}
+C {lab_pin.sym} 20 1150 0 1 {name=m37b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1150 0 0 {name=M38 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1120 0 1 {name=m38d lab=ready_out}
+C {lab_pin.sym} 180 1150 0 0 {name=m38g lab=vcmn}
+C {lab_pin.sym} 220 1180 0 1 {name=m38s lab=ready_tail}
+C {lab_pin.sym} 220 1150 0 1 {name=m38b lab=vss}
+T {vcm against vcmn, so the flag rises once vcm is within 0.083 vdd of vmid} 240 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M39 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=m39s lab=vdd}
+C {lab_pin.sym} -20 1000 0 0 {name=m39g lab=ready_diode}
+C {lab_pin.sym} 20 1030 0 1 {name=m39d lab=ready_diode}
+C {lab_pin.sym} 20 1000 0 1 {name=m39b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M40 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 970 0 1 {name=m40s lab=vdd}
+C {lab_pin.sym} 180 1000 0 0 {name=m40g lab=ready_diode}
+C {lab_pin.sym} 220 1030 0 1 {name=m40d lab=ready_out}
+C {lab_pin.sym} 220 1000 0 1 {name=m40b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 970 0 1 {name=m41s lab=vdd}
+C {lab_pin.sym} 480 1000 0 0 {name=m41g lab=ready_out}
+C {lab_pin.sym} 520 1030 0 1 {name=m41d lab=ready_nand}
+C {lab_pin.sym} 520 1000 0 1 {name=m41b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 970 0 1 {name=m42s lab=vdd}
+C {lab_pin.sym} 680 1000 0 0 {name=m42g lab=bias_en}
+C {lab_pin.sym} 720 1030 0 1 {name=m42d lab=ready_nand}
+C {lab_pin.sym} 720 1000 0 1 {name=m42b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1150 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1120 0 1 {name=m43d lab=ready_nand}
+C {lab_pin.sym} 480 1150 0 0 {name=m43g lab=ready_out}
+C {lab_pin.sym} 520 1180 0 1 {name=m43s lab=ready_stack}
+C {lab_pin.sym} 520 1150 0 1 {name=m43b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 1 {name=m44d lab=ready_stack}
+C {lab_pin.sym} 480 1300 0 0 {name=m44g lab=bias_en}
+C {lab_pin.sym} 520 1330 0 1 {name=m44s lab=vss}
+C {lab_pin.sym} 520 1300 0 1 {name=m44b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=m48d lab=ready_out}
+C {lab_pin.sym} 280 1300 0 0 {name=m48g lab=enb}
+C {lab_pin.sym} 320 1330 0 1 {name=m48s lab=vss}
+C {lab_pin.sym} 320 1300 0 1 {name=m48b lab=vss}
+T {the pair has no tail while disabled, so its output is held low} 340 1340 0 0 0.2 0.2 {}
+T {low while disabled, whatever vcm holds} 540 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=m45s lab=vdd}
+C {lab_pin.sym} 880 1000 0 0 {name=m45g lab=ready_nand}
+C {lab_pin.sym} 920 1030 0 1 {name=m45d lab=ready}
+C {lab_pin.sym} 920 1000 0 1 {name=m45b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1150 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1120 0 1 {name=m46d lab=ready}
+C {lab_pin.sym} 880 1150 0 0 {name=m46g lab=ready_nand}
+C {lab_pin.sym} 920 1180 0 1 {name=m46s lab=vss}
+C {lab_pin.sym} 920 1150 0 1 {name=m46b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1150 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1120 0 1 {name=m47d lab=vcm}
+C {lab_pin.sym} 1180 1150 0 0 {name=m47g lab=enb}
+C {lab_pin.sym} 1220 1180 0 1 {name=m47s lab=vss}
+C {lab_pin.sym} 1220 1150 0 1 {name=m47b lab=vss}
+T {empties vcm while disabled, so a restart waits for the buffer as the first start does} 1240 1170 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1150 0 0 {name=cw11 m=1 value=2f footprint=1206 device="wire cap"}
+C {lab_pin.sym} 1500 1120 0 0 {name=pw11a lab=ready_out}
+C {lab_pin.sym} 1500 1180 0 0 {name=pw11b lab=vss}
+C {capa.sym} 1600 1150 0 0 {name=cw12 m=1 value=3f footprint=1206 device="wire cap"}
+C {lab_pin.sym} 1600 1120 0 0 {name=pw12a lab=ready}
+C {lab_pin.sym} 1600 1180 0 0 {name=pw12b lab=vss}

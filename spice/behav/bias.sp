@@ -1,5 +1,5 @@
 * behavioural bias
-.subckt bias vdd vss bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf
+.subckt bias vdd vss bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf ready
 elo vlo vss vdd vss 0.35
 emid vmid vss vdd vss 0.5
 ehi vhi vss vdd vss 0.65
@@ -11,4 +11,8 @@ bcpp ib_cpp vss i='10u*u(v(bias_en)-0.5*vdd)*min(max(v(ib_cpp)/0.1,0),1)'
 bvco ib_vco vss i='10u*u(v(bias_en)-0.5*vdd)*min(max(v(ib_vco)/0.1,0),1)'
 bcmp ib_cmp vss i='10u*u(v(bias_en)-0.5*vdd)*min(max(v(ib_cmp)/0.1,0),1)'
 bbuf ib_buf vss i='10u*u(v(bias_en)-0.5*vdd)*min(max(v(ib_buf)/0.1,0),1)'
+* ready about 1 us after bias_en, as the schematic's flag
+rready bias_en ready_delay 100k
+cready ready_delay vss 14p
+bready ready vss v='v(vdd,vss)*u(v(ready_delay,vss)-0.5*vdd)'
 .ends
