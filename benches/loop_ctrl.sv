@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
 // register writes of the loop bench: ratio, band, trims, enable with manual and standby set, and a wake
-// once the bias has started, because manual mode closes the loop two cycles after enable
 module loop_ctrl #(
   parameter int RATIO = 13,
   parameter int BAND = 8,
@@ -11,7 +10,7 @@ module loop_ctrl #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        late, wide, vint_hi, vint_lo, fbq,
+  input  logic        late, wide, vint_hi, vint_lo, fbq, bias_ready,
   output logic [14:0] band_th,
   output logic [2:0]  ratio,
   output logic [2:0]  kp, ki,
@@ -44,7 +43,7 @@ module loop_ctrl #(
       if (step <= WAKE) step <= step + 1;
     end
 
-  niptac_ctrl ctrl (.clk, .rst_n, .addr, .wdata, .write, .rdata, .late, .wide, .vint_hi, .vint_lo, .fbq,
+  niptac_ctrl ctrl (.clk, .rst_n, .addr, .wdata, .write, .rdata, .late, .wide, .vint_hi, .vint_lo, .fbq, .bias_ready,
                     .band_th, .ratio, .kp, .ki, .bias_en, .ring_en, .pump_en, .pfd_en, .div_rst,
                     .pre, .pcal, .lock, .lol);
 endmodule

@@ -15,7 +15,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH_DIR = ROOT / "tests" / "logic"
 
 CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
-         "nofit", "nofit_edges", "dead_ring", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
+         "nofit", "nofit_edges", "dead_ring", "manual_bias_wait", "bias_never_ready", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
          "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window",
          "drift_ramp", "drift_ramp_tt")
 RAMP_RATIOS = (13, 10)
@@ -104,7 +104,8 @@ def reset_test(folder):
 
 
 def trim_rule_test(folder):
-    """the trim unit alone against trim.codes over a grid of counts"""
+    """the trim unit alone against trim.codes over a grid of counts, and against trim.step_counts
+    and trim.codes through chains of band steps"""
     from niptac import trim
     image = folder / "trim_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "trim_tb.sv"),
@@ -114,14 +115,27 @@ def trim_rule_test(folder):
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     (folder / "trim_tb.log").write_text(run.stdout + run.stderr)
     rows = re.findall(r"^code (\d+) (\d+) (\d+) (\d+)$", run.stdout, re.M)
-    if run.returncode != 0 or "\nend\n" not in run.stdout or not rows:
+    steps = re.findall(r"^step (\d+) (\d+) (-?1) (\d+) (\d+) (\d+) (\d+)$", run.stdout, re.M)
+    if run.returncode != 0 or "\nend\n" not in run.stdout or not rows or not steps:
         raise LogicError(f"trim test did not finish:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     missed = []
-    for kp_count, ki_count, kp, ki in (tuple(map(int, row)) for row in rows):
-        expected = trim.codes(kp_count, ki_count, 13)
+    for kp_count, ramp_count, kp, ki in (tuple(map(int, row)) for row in rows):
+        expected = trim.codes(kp_count, ramp_count, 13)
         if (kp, ki) != expected:
-            missed.append(f"counts {kp_count}, {ki_count}: rtl {(kp, ki)}, trim.codes {expected}")
-    return missed, len(rows)
+            missed.append(f"counts {kp_count}, {ramp_count}: rtl {(kp, ki)}, trim.codes {expected}")
+
+    # each chain starts from its own measured pair
+    chain = None
+    for start_kp, start_ramp, direction, kp_count, ramp_count, kp, ki in (tuple(map(int, row)) for row in steps):
+        if chain is None or chain[0] != (start_kp, start_ramp):
+            chain = [(start_kp, start_ramp), (start_kp, start_ramp)]
+        counts = trim.step_counts(*chain[1], direction)
+        chain[1] = counts
+        expected = (*counts, *trim.codes(*counts, 13))
+        if (kp_count, ramp_count, kp, ki) != expected:
+            missed.append(f"band step {direction:+d} from {start_kp}, {start_ramp}: rtl {(kp_count, ramp_count, kp, ki)}, "
+                          f"trim.step_counts and trim.codes {expected}")
+    return missed, len(rows) + len(steps)
 
 
 def cocotb_run(folder, testcases, extra_env):
@@ -159,7 +173,7 @@ def logic_bench(folder, chosen=CASES):
     cases += 1
 
     missed, checked = trim_rule_test(folder)
-    print(f"trim rule: {checked} count pairs against trim.codes, {len(missed)} differ")
+    print(f"trim rule: {checked} count pairs and band steps against trim.py, {len(missed)} differ")
     for message in missed[:10]:
         print(f"  miss: {message}")
     failures += len(missed)

@@ -299,6 +299,9 @@ class Loop:
         self.jitter_s = jitter_s
         self.dead = False
 
+        # delay of div_rst's release after the reference edge, ahead of the fitted first-edge delay
+        self.release_delay_s = 0.0
+
         # controls, as the rtl leaves them after reset with the loop closed
         self.ratio = ratio
         self.band = band
@@ -375,7 +378,7 @@ class Loop:
                 # the first count makes up the retiming latency, what is left over is the fitted first-edge delay
                 self.next_divide = self.divide()
                 frequency = self._frequency_now()
-                self.remaining = self.next_divide + self.fit.div_first_s * frequency
+                self.remaining = self.next_divide + (self.fit.div_first_s + self.release_delay_s) * frequency
                 self.divider_cycles = 0
             self.div_rst = int(div_rst)
         self._update()

@@ -10,6 +10,7 @@ module niptac_ctrl (
   input  logic        vint_hi,
   input  logic        vint_lo,
   input  logic        fbq,
+  input  logic        bias_ready,
   output logic [14:0] band_th,
   output logic [2:0]  ratio,
   output logic [2:0]  kp,
@@ -24,7 +25,7 @@ module niptac_ctrl (
   output logic        lock,
   output logic        lol
 );
-  logic       late_s, wide_s, hi_s, lo_s, fbq_s, fbq_last, locked;
+  logic       late_s, wide_s, hi_s, lo_s, fbq_s, fbq_last, ready_s, locked;
   logic       enable, standby, track, manual;
   logic [3:0] divide, band, band_set;
   logic [2:0] kp_set, ki_set, state_code;
@@ -33,11 +34,11 @@ module niptac_ctrl (
   logic       set_nofit, set_nostart;
   logic       closed, lost, settled, faster, slower, quiet;
 
-  // comparator levels and the divided clock
-  niptac_sync #(.WIDTH(5)) sync (
+  // comparator levels, the bias flag and the divided clock
+  niptac_sync #(.WIDTH(6)) sync (
     .clk, .rst_n,
-    .d({late, wide, vint_hi, vint_lo, fbq}),
-    .q({late_s, wide_s, hi_s, lo_s, fbq_s})
+    .d({late, wide, vint_hi, vint_lo, bias_ready, fbq}),
+    .q({late_s, wide_s, hi_s, lo_s, ready_s, fbq_s})
   );
 
   always_ff @(posedge clk or negedge rst_n)
@@ -57,7 +58,7 @@ module niptac_ctrl (
     .clk, .rst_n,
     .enable, .standby, .manual, .ratio_written, .band_written, .trim_written,
     .band_set, .kp_set, .ki_set,
-    .fbq_rise(fbq_s && !fbq_last), .lock, .lost, .faster, .slower, .quiet,
+    .ready(ready_s), .fbq_rise(fbq_s && !fbq_last), .lock, .lost, .faster, .slower, .quiet,
     .band, .kp, .ki, .bias_en, .ring_en, .pump_en, .pfd_en, .div_rst, .pre, .pcal,
     .closed, .state_code, .set_nofit, .set_nostart
   );

@@ -12,6 +12,7 @@ module niptac_seq (
   input  logic [2:0]  kp_set,
   input  logic [2:0]  ki_set,
 
+  input  logic        ready,
   input  logic        fbq_rise,
   input  logic        lock,
   input  logic        lost,
@@ -39,7 +40,7 @@ module niptac_seq (
   } state_t;
 
   typedef enum logic [3:0] {
-    TRIAL, NEAR, NEXT, FASTEST, SLOWEST, KI_LOW, KI_HIGH, KP_HIGH, KP_LOW
+    TRIAL, NEAR, NEXT, FASTEST, SLOWEST, RAMP_BASE, RAMP, RAMP_COUNT, KP_HIGH, KP_LOW
   } step_t;
 
   localparam logic [1:0] PRE_OFF = 2'd0, PRE_LO = 2'd1, PRE_MID = 2'd2, PRE_HI = 2'd3;
@@ -52,6 +53,13 @@ module niptac_seq (
   localparam logic [12:0] TARGET       = 13'd128;
   localparam logic [12:0] DEAD         = 13'd32;
   localparam logic [12:0] WAKE_LIMIT   = 13'd4095;
+  localparam logic [12:0] READY_LIMIT  = 13'd256;
+  localparam logic [5:0]  READY_SETTLE = 6'd32;
+
+  // integral ramp, as python3 -m niptac.trim prints it
+  localparam logic [12:0] RAMP_WINDOW  = 13'd2048;
+  localparam logic [12:0] RAMP_CYCLES  = 13'd40;
+  localparam logic [2:0]  KI_MEAS      = 3'd3;
 
   state_t      state;
   step_t       step;
@@ -65,8 +73,11 @@ module niptac_seq (
   logic        searched;
   logic        woke;
   logic        stale;
-  logic [11:0] kp_count;
-  logic [8:0]  ki_count;
+  logic [15:0] kp_count;
+  logic [15:0] ramp_count;
+  logic        counted;
+  logic        step_faster, step_slower;
+  logic [5:0]  ready_run;
   logic [2:0]  kp_rule, ki_rule;
   logic        rule_done;
   logic [1:0]  pre_counted;
@@ -77,14 +88,16 @@ module niptac_seq (
   logic        accept_codes;
 
   niptac_trim rule (
-    .clk, .rst_n, .start(state == TRIM && timer == 13'd0), .kp_count, .ki_count,
+    .clk, .rst_n, .load(state == TRIM && timer == 13'd0), .faster(step_faster), .slower(step_slower),
+    .kp_measured(kp_count), .ramp_measured(ramp_count), .kp_count(), .ramp_count(),
     .kp(kp_rule), .ki(ki_rule), .done(rule_done)
   );
 
   // the precharge switch and C_I settle in up to 60 cycles at the slow corner, so a window
   // that follows a change of pre waits 512 cycles and one after a band or pcal change 64
   assign settle      = pre != pre_counted ? PRE_SETTLE : SETTLE;
-  assign window      = (step == KP_HIGH || step == KP_LOW) ? LONG_WINDOW : SHORT_WINDOW;
+  assign window      = (step == KP_HIGH || step == KP_LOW) ? LONG_WINDOW
+                     : (step == RAMP_BASE || step == RAMP_COUNT) ? RAMP_WINDOW : SHORT_WINDOW;
   assign window_done = state == MEASURE && counting && timer == window;
   assign closed      = state == CLOSED;
   assign recalibrate = !manual && (stale || lost || (woke && timer == WAKE_LIMIT && !lock));
@@ -94,13 +107,23 @@ module niptac_seq (
     case (state)
       OFF:            state_code = 3'd0;
       BIAS, RESTART:  state_code = 3'd1;
-      MEASURE:        state_code = (step == KI_LOW || step == KI_HIGH || step == KP_HIGH || step == KP_LOW) ? 3'd3 : 3'd2;
+      MEASURE:        state_code = (step == RAMP_BASE || step == RAMP || step == RAMP_COUNT || step == KP_HIGH
+                                    || step == KP_LOW) ? 3'd3 : 3'd2;
       TRIM:           state_code = 3'd3;
       CLOSED:         state_code = 3'd4;
       SLEEP:          state_code = 3'd5;
       ALIGN:          state_code = 3'd6;
       default:        state_code = 3'd7;
     endcase
+
+  // flag held for READY_SETTLE cycles in a row
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      ready_run <= '0;
+    else if (state != BIAS || !ready)
+      ready_run <= '0;
+    else if (ready_run != READY_SETTLE)
+      ready_run <= ready_run + 6'd1;
 
   // distance of a count from the target
   function automatic logic [12:0] distance(input logic [12:0] value);
@@ -122,7 +145,10 @@ module niptac_seq (
       woke        <= 1'b0;
       stale       <= 1'b0;
       kp_count    <= '0;
-      ki_count    <= '0;
+      ramp_count  <= '0;
+      counted     <= 1'b0;
+      step_faster <= 1'b0;
+      step_slower <= 1'b0;
       pre_counted <= PRE_OFF;
       band        <= 4'd8;
       kp          <= 3'd2;
@@ -139,7 +165,13 @@ module niptac_seq (
     end else begin
       set_nofit   <= 1'b0;
       set_nostart <= 1'b0;
+      step_faster <= 1'b0;
+      step_slower <= 1'b0;
       timer       <= timer + 13'd1;
+
+      // codes from a rule rerun after a band step
+      if (rule_done && state != TRIM && counted && !manual)
+        {ki, kp} <= {ki_rule, kp_rule};
 
       // codes from the registers
       if (band_written && accept_codes)
@@ -170,26 +202,25 @@ module niptac_seq (
             bias_en <= 1'b1;
             ring_en <= 1'b1;
             timer   <= '0;
-            if (manual) begin
-              state <= ALIGN;
-            end else begin
-              state   <= BIAS;
-              div_rst <= 1'b0;
-              pre     <= PRE_MID;
-            end
+            state   <= BIAS;
+            div_rst <= manual;
+            pre     <= manual ? PRE_OFF : PRE_MID;
           end
 
-          // bias start, vint precharged to vmid
+          // bias start, waiting for its flag; vint precharged to vmid unless manual
           BIAS: begin
             bias_en  <= 1'b1;
             ring_en  <= 1'b1;
-            div_rst  <= 1'b0;
+            div_rst  <= manual;
             pfd_en   <= 1'b0;
             pump_en  <= 1'b0;
-            pre      <= PRE_MID;
+            pre      <= manual ? PRE_OFF : PRE_MID;
             pcal     <= PCAL_OFF;
             woke     <= 1'b0;
-            if (timer == SETTLE - 13'd1) begin
+            if (ready_run == READY_SETTLE && manual) begin
+              state <= ALIGN;
+              timer <= '0;
+            end else if (ready_run == READY_SETTLE) begin
               state       <= MEASURE;
               stale       <= ratio_written;
               pre_counted <= PRE_OFF;
@@ -199,6 +230,15 @@ module niptac_seq (
               band        <= 4'b1000;
               timer       <= '0;
               counting    <= 1'b0;
+            end else if (timer == READY_LIMIT) begin
+              set_nostart <= 1'b1;
+              timer       <= '0;
+              if (restarts == 2'd3) begin
+                state <= HALT;
+              end else begin
+                restarts <= restarts + 2'd1;
+                state    <= RESTART;
+              end
             end
           end
 
@@ -209,6 +249,23 @@ module niptac_seq (
               timer <= '0;
               pre   <= PRE_MID;
               pcal  <= PCAL_OFF;
+            end else if (step == RAMP) begin
+              // detector on with the divider held, so up rises on the next reference edge and holds;
+              // the pumps then run for exactly RAMP_CYCLES periods
+              if (timer == 13'd0)
+                pfd_en <= 1'b1;
+              if (timer == 13'd1)
+                pump_en <= 1'b1;
+              if (timer == RAMP_CYCLES + 13'd1) begin
+                pump_en <= 1'b0;
+                pfd_en  <= 1'b0;
+              end
+              if (timer == RAMP_CYCLES + 13'd2) begin
+                div_rst     <= 1'b0;
+                step        <= RAMP_COUNT;
+                pre_counted <= PRE_OFF;
+                timer       <= '0;
+              end
             end else if (!counting) begin
               if (timer == settle - 13'd1) begin
                 counting    <= 1'b1;
@@ -228,7 +285,7 @@ module niptac_seq (
                     pre       <= PRE_MID;
                     state     <= ALIGN;
                   end else begin
-                    step <= KI_LOW;
+                    step <= RAMP_BASE;
                     pre  <= PRE_LO;
                   end
 
@@ -238,7 +295,7 @@ module niptac_seq (
                     pre       <= PRE_MID;
                     state     <= ALIGN;
                   end else begin
-                    step <= KI_LOW;
+                    step <= RAMP_BASE;
                     pre  <= PRE_LO;
                   end
 
@@ -275,7 +332,7 @@ module niptac_seq (
                       step <= SLOWEST;
                       pre  <= PRE_LO;
                     end else begin
-                      step <= KI_LOW;
+                      step <= RAMP_BASE;
                       pre  <= PRE_LO;
                     end
                   end else begin
@@ -287,21 +344,23 @@ module niptac_seq (
                 NEXT: begin
                   if (distance(first) <= distance(count))
                     band <= band - 4'd1;
-                  step <= KI_LOW;
+                  step <= RAMP_BASE;
                   pre  <= PRE_LO;
                 end
 
-                KI_LOW: begin
-                  first <= count;
-                  step  <= KI_HIGH;
-                  pre   <= PRE_HI;
+                RAMP_BASE: begin
+                  first   <= count;
+                  step    <= RAMP;
+                  pre     <= PRE_OFF;
+                  div_rst <= 1'b1;
+                  ki      <= KI_MEAS;
                 end
 
-                KI_HIGH: begin
-                  ki_count <= count > first ? 9'(count - first) : 9'd0;
-                  step     <= KP_HIGH;
-                  pre      <= PRE_MID;
-                  pcal     <= PCAL_HIGH;
+                RAMP_COUNT: begin
+                  ramp_count <= count > first ? 16'(count - first) : 16'd0;
+                  step       <= KP_HIGH;
+                  pre        <= PRE_MID;
+                  pcal       <= PCAL_HIGH;
                 end
 
                 KP_HIGH: begin
@@ -311,7 +370,7 @@ module niptac_seq (
                 end
 
                 default: begin
-                  kp_count <= count > first ? 12'(count - first) : 12'd0;
+                  kp_count <= count > first ? 16'(count - first) : 16'd0;
                   pcal     <= PCAL_OFF;
                   state    <= TRIM;
                   timer    <= '0;
@@ -324,6 +383,7 @@ module niptac_seq (
             if (rule_done) begin
               kp       <= kp_rule;
               ki       <= ki_rule;
+              counted  <= 1'b1;
               searched <= 1'b1;
               restarts <= '0;
               state    <= ALIGN;
@@ -362,13 +422,22 @@ module niptac_seq (
               pfd_en  <= 1'b0;
               div_rst <= 1'b1;
             end else begin
+              // the trim unit rescales its counts at every band step and sets the codes again
               if (faster) begin
-                if (band == 4'd0) set_nofit <= 1'b1;
-                else band <= band - 4'd1;
+                if (band == 4'd0) begin
+                  set_nofit <= 1'b1;
+                end else begin
+                  band        <= band - 4'd1;
+                  step_faster <= counted && !manual;
+                end
               end
               if (slower) begin
-                if (band == 4'd15) set_nofit <= 1'b1;
-                else band <= band + 4'd1;
+                if (band == 4'd15) begin
+                  set_nofit <= 1'b1;
+                end else begin
+                  band        <= band + 4'd1;
+                  step_slower <= counted && !manual;
+                end
               end
               if (woke && (lock || timer == WAKE_LIMIT))
                 woke <= 1'b0;

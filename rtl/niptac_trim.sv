@@ -1,35 +1,42 @@
 module niptac_trim (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        start,
-  input  logic [11:0] kp_count,
-  input  logic [8:0]  ki_count,
+  input  logic        load,
+  input  logic        faster,
+  input  logic        slower,
+  input  logic [15:0] kp_measured,
+  input  logic [15:0] ramp_measured,
+  output logic [15:0] kp_count,
+  output logic [15:0] ramp_count,
   output logic [2:0]  kp,
   output logic [2:0]  ki,
   output logic        done
 );
   // constants printed by python3 -m niptac.trim, which holds the rule and its derivation
-  localparam logic [11:0] KP_LIMIT_1 = 12'd131;
-  localparam logic [11:0] KP_LIMIT_2 = 12'd97;
-  localparam logic [11:0] KP_LIMIT_3 = 12'd77;
-  localparam logic [11:0] KP_LIMIT_4 = 12'd63;
-  localparam logic [11:0] KP_LIMIT_5 = 12'd54;
-  localparam logic [11:0] KP_LIMIT_6 = 12'd47;
-  localparam logic [11:0] KP_LIMIT_7 = 12'd42;
-  localparam logic [15:0] KI_BASE    = 16'd20763;
-  localparam logic [15:0] KI_STEP    = 16'd4418;
+  localparam logic [15:0] KP_LIMIT_1 = 16'd122;
+  localparam logic [15:0] KP_LIMIT_2 = 16'd90;
+  localparam logic [15:0] KP_LIMIT_3 = 16'd72;
+  localparam logic [15:0] KP_LIMIT_4 = 16'd59;
+  localparam logic [15:0] KP_LIMIT_5 = 16'd50;
+  localparam logic [15:0] KP_LIMIT_6 = 16'd44;
+  localparam logic [15:0] KP_LIMIT_7 = 16'd39;
+  localparam logic [31:0] KI_BASE    = 32'd6666;
+  localparam logic [31:0] KI_STEP    = 32'd2150;
+  localparam int          KP_STEP_SHIFT   = 3;
+  localparam int          RAMP_STEP_SHIFT = 4;
 
   typedef enum logic [2:0] {IDLE, PRODUCT, SQUARE, SCALE, COMPARE} phase_t;
 
   phase_t      phase;
   logic [4:0]  index;
-  logic [16:0] product, multiplier;
-  logic [33:0] square, addend;
-  logic [24:0] limit, step, base_addend, step_addend;
-  logic [8:0]  scale;
+  logic [20:0] multiplier;
+  logic [41:0] square, addend;
+  logic [47:0] limit, step, base_addend, step_addend;
+  logic [15:0] scale;
   logic [2:0]  kp_rule;
   logic [4:0]  factor;
-  logic [16:0] factored;
+  logic [20:0] factored;
+  logic        pending;
 
   assign factor   = 5'd7 + {2'd0, kp} + {1'b0, kp, 1'b0};
   assign factored = factor * kp_count;
@@ -39,12 +46,34 @@ module niptac_trim (
                  + {2'd0, kp_count <= KP_LIMIT_4} + {2'd0, kp_count <= KP_LIMIT_5} + {2'd0, kp_count <= KP_LIMIT_6}
                  + {2'd0, kp_count <= KP_LIMIT_7});
 
-  // shift-and-add, one partial product a cycle, because the trims are set once a calibration
+  // counts from calibration, scaled by the per-band gain ratio at each band step
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      kp_count   <= '0;
+      ramp_count <= '0;
+      pending    <= 1'b0;
+    end else begin
+      if (load) begin
+        kp_count   <= kp_measured;
+        ramp_count <= ramp_measured;
+      end else if (faster) begin
+        kp_count   <= kp_count + (kp_count >> KP_STEP_SHIFT);
+        ramp_count <= ramp_count + (ramp_count >> RAMP_STEP_SHIFT);
+      end else if (slower) begin
+        kp_count   <= kp_count - (kp_count >> KP_STEP_SHIFT);
+        ramp_count <= ramp_count - (ramp_count >> RAMP_STEP_SHIFT);
+      end
+      if (load || faster || slower)
+        pending <= 1'b1;
+      else if (phase == IDLE)
+        pending <= 1'b0;
+    end
+
+  // shift-and-add, one partial product a cycle, because the rule runs only at calibration and band steps
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase       <= IDLE;
       index       <= '0;
-      product     <= '0;
       multiplier  <= '0;
       square      <= '0;
       addend      <= '0;
@@ -60,7 +89,7 @@ module niptac_trim (
       done <= 1'b0;
       case (phase)
         IDLE:
-          if (start) begin
+          if (pending) begin
             kp    <= kp_rule;
             ki    <= '0;
             phase <= PRODUCT;
@@ -68,9 +97,8 @@ module niptac_trim (
 
         // (7 + 3 kp) kp_count
         PRODUCT: begin
-          product    <= factored;
           multiplier <= factored;
-          addend     <= {17'd0, factored};
+          addend     <= {21'd0, factored};
           square     <= '0;
           index      <= '0;
           phase      <= SQUARE;
@@ -82,18 +110,18 @@ module niptac_trim (
           multiplier <= multiplier >> 1;
           addend     <= addend << 1;
           index      <= index + 5'd1;
-          if (index == 5'd16) begin
-            scale       <= ki_count;
+          if (index == 5'd20) begin
+            scale       <= ramp_count;
             limit       <= '0;
             step        <= '0;
-            base_addend <= {9'd0, KI_BASE};
-            step_addend <= {9'd0, KI_STEP};
+            base_addend <= {16'd0, KI_BASE};
+            step_addend <= {16'd0, KI_STEP};
             index       <= '0;
             phase       <= SCALE;
           end
         end
 
-        // ki_count times the first limit and times the step between limits
+        // ramp_count times the first limit and times the step between limits
         SCALE: begin
           if (scale[0]) begin
             limit <= limit + base_addend;
@@ -103,19 +131,20 @@ module niptac_trim (
           base_addend <= base_addend << 1;
           step_addend <= step_addend << 1;
           index       <= index + 5'd1;
-          if (index == 5'd8) begin
+          if (index == 5'd15) begin
             index <= '0;
             phase <= COMPARE;
           end
         end
 
         COMPARE: begin
-          if (square >= {9'd0, limit})
+          if ({6'd0, square} >= limit)
             ki <= ki + 3'd1;
           limit <= limit + step;
           index <= index + 5'd1;
+          // counts that moved during the run start it again, and only that run reports
           if (index == 5'd6) begin
-            done  <= 1'b1;
+            done  <= !pending;
             phase <= IDLE;
           end
         end

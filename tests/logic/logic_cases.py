@@ -28,6 +28,11 @@ FIELDS = (("lol", 1), ("lock", 1), ("pcal", 2), ("pre", 2), ("div_rst", 1), ("pf
 CONTROLS = ("pcal", "pre", "div_rst", "pfd_en", "pump_en", "ring_en", "bias_en", "ki", "kp", "ratio")
 CONTROL_BITS = 35
 
+# the schematic's flag rises 0.56 to 0.72 us after bias_en (bias bench at ff and ss)
+BIAS_READY_CYCLES = 36
+READY_SETTLE = 32
+READY_LIMIT = 256
+
 
 def decode(value):
     fields = {}
@@ -69,6 +74,17 @@ def corner_fit(corner):
 
 CORNER_TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 
+# div_rst and pfd_en reach the core 0.5 ns after the reference edge in the loop bench (its LOGIC_LATENCY: bridges,
+# d_cosim delay and a kit buffer); the divider's own first-edge delay of 0.23 to 0.40 ns follows from the fit's
+# div_first_s, which the model bench measures on the div cell
+LOGIC_LATENCY_S = 0.5e-9
+
+
+def make_loop(fit, **settings):
+    loop = Loop(fit, **settings)
+    loop.release_delay_s = LOGIC_LATENCY_S
+    return loop
+
 
 class Bench:
     def __init__(self, dut, name, fit, temp=27.0, note=""):
@@ -77,7 +93,7 @@ class Bench:
         self.fit = fit
         self.temp = temp
         self.note = note
-        self.loop = Loop(fit, ratio=13, temp=temp, band=8, seed=1)
+        self.loop = make_loop(fit, ratio=13, temp=temp, band=8, seed=1)
         self.cycles = 0
         self.checks = 0
         self.failures = []
@@ -95,6 +111,12 @@ class Bench:
         self.band = 8
         self.last = None
         self.temp_pending = True
+
+        # bias flag, None for a bias that never reports
+        self.ready_after = BIAS_READY_CYCLES
+        self.bias_on = 0
+        self.ready = 0
+        self.ready_rises = []
 
         # watched through the whole case
         self.was_lock = 0
@@ -125,7 +147,7 @@ class Bench:
     async def replace_fit(self, fit, temp=27.0):
         """disable, then carry on with a fresh loop on another fit"""
         self.fit = fit
-        self.loop = Loop(fit, ratio=13, temp=temp, band=8, seed=1)
+        self.loop = make_loop(fit, ratio=13, temp=temp, band=8, seed=1)
         self.temp = temp
         self.previous = None
         self.temp_pending = True
@@ -187,7 +209,13 @@ class Bench:
         if changes:
             self.loop.set(**changes)
         result = self.loop.cycle()
-        self.levels = (result.late << 4) | (result.wide << 3) | (result.vint_hi << 2) | (result.vint_lo << 1) | result.fbq
+        self.bias_on = self.bias_on + 1 if out["bias_en"] else 0
+        ready = int(self.ready_after is not None and self.bias_on > self.ready_after)
+        if ready and not self.ready:
+            self.ready_rises.append(self.cycles)
+        self.ready = ready
+        self.levels = ((ready << 5) | (result.late << 4) | (result.wide << 3) | (result.vint_hi << 2)
+                       | (result.vint_lo << 1) | result.fbq)
         dut.levels.value = self.levels
         self.last = result
         self.cycles += 1
@@ -238,6 +266,10 @@ class Bench:
     def internal(self, name):
         return self.dut.dut.seq._id(name, extended=False).value.to_unsigned()
 
+    def rule_counts(self):
+        rule = self.dut.dut.seq.rule
+        return rule.kp_count.value.to_unsigned(), rule.ramp_count.value.to_unsigned()
+
     # checks
 
     def check(self, condition, message):
@@ -287,26 +319,51 @@ async def calibrate(bench, ratio, control=ENABLE | TRACK, limit=20000):
 
 def check_trims(bench, ratio, temp, band):
     kp_count = bench.internal("kp_count")
-    ki_count = bench.internal("ki_count")
+    ramp_count = bench.internal("ramp_count")
     kp, ki = bench.out["kp"], bench.out["ki"]
     expected = trim.counts(bench.fit, ratio, band, temp)
-    bench.figures.update(kp_count=kp_count, ki_count=ki_count, kp=kp, ki=ki,
-                         predicted_kp_count=expected["kp_count"], predicted_ki_count=expected["ki_count"])
+    bench.figures.update(kp_count=kp_count, ramp_count=ramp_count, kp=kp, ki=ki,
+                         predicted_kp_count=expected["kp_count"], predicted_ramp_count=expected["ramp_count"])
     bench.check(abs(kp_count - expected["kp_count"]) <= 1,
                 f"kp_count {kp_count} against {expected['kp_count']} from the fit")
-    bench.check(abs(ki_count - expected["ki_count"]) <= 1,
-                f"ki_count {ki_count} against {expected['ki_count']} from the fit")
-    bench.check((kp, ki) == trim.codes(kp_count, ki_count, ratio),
-                f"codes {(kp, ki)} against trim.codes {trim.codes(kp_count, ki_count, ratio)}")
+    bench.check(abs(ramp_count - expected["ramp_count"]) <= 1,
+                f"ramp_count {ramp_count} against {expected['ramp_count']} from the fit")
+    bench.check((kp, ki) == trim.codes(kp_count, ramp_count, ratio),
+                f"codes {(kp, ki)} against trim.codes {trim.codes(kp_count, ramp_count, ratio)}")
+    bench.check(bench.rule_counts() == (kp_count, ramp_count),
+                f"trim unit holds {bench.rule_counts()} after calibration, not {(kp_count, ramp_count)}")
     return kp, ki
 
 
 def check_loop(bench, kp, ki):
     """crossover and zero of the trimmed loop inside the budget of 1.3 to 1.8 MHz and 5 to 8"""
-    crossover, ratio = trim.loop_figures(bench.internal("kp_count"), bench.internal("ki_count"), kp, ki)
+    crossover, ratio = trim.loop_figures(bench.internal("kp_count"), bench.internal("ramp_count"), kp, ki)
     bench.figures.update(wc_mhz=round(crossover / 1e6, 3), wc_wz=round(ratio, 2))
     bench.check(1.3e6 <= crossover <= 1.8e6, f"w_c/2pi {crossover / 1e6:.3f} MHz after trim")
     bench.check(5.0 <= ratio <= 8.0, f"w_c/w_z {ratio:.2f} after trim")
+
+
+async def calibrate_watching_ramp(bench, ratio, limit=20000):
+    """calibrate, recording the pump runs while the divider is held"""
+    bench.write(RATIO, ratio)
+    bench.write(CTRL, ENABLE | TRACK)
+    runs, run, codes, taken = [], 0, set(), None
+    for count in range(limit):
+        await bench.cycle()
+        out = bench.out
+        if out["div_rst"] and out["pump_en"]:
+            run += 1
+            codes.add((out["ki"], out["pfd_en"], out["pre"]))
+        elif run:
+            runs.append(run)
+            run = 0
+        if bench.state == CLOSED:
+            taken = count + 1
+            break
+    bench.check(taken is not None, f"calibration did not end within {limit} cycles (state {bench.state})")
+    bench.check(runs == [trim.RAMP_CYCLES], f"pump runs with the divider held {runs}, not one of {trim.RAMP_CYCLES}")
+    bench.check(codes == {(trim.KI_MEAS, 1, 0)}, f"ki, pfd_en and pre during the ramp {sorted(codes)}")
+    return taken
 
 
 async def cold_start(dut, corner, ratio):
@@ -314,7 +371,7 @@ async def cold_start(dut, corner, ratio):
     temp = CORNER_TEMP[corner]
     bench = Bench(dut, f"cold_{corner}_n{ratio}", fit, temp=temp, note=note)
     await bench.reset()
-    taken = await calibrate(bench, ratio)
+    taken = await calibrate_watching_ramp(bench, ratio)
     bench.figures["calibration_cycles"] = taken
     band = bench.band
     allowed = nearest_bands(fit, ratio, temp)
@@ -375,7 +432,7 @@ async def trim_extremes(dut):
         await bench.replace_fit(scaled(Fit.nominal(), k_prop=k_prop, k_int=k_int))
         await calibrate(bench, ratio)
         kp, ki = check_trims(bench, ratio, 27.0, bench.band)
-        bandwidth, ratio_z = trim.loop_figures(bench.internal("kp_count"), bench.internal("ki_count"), kp, ki)
+        bandwidth, ratio_z = trim.loop_figures(bench.internal("kp_count"), bench.internal("ramp_count"), kp, ki)
         results.append(dict(k_prop=k_prop, k_int=k_int, kp=kp, ki=ki, wc_mhz=round(bandwidth / 1e6, 3),
                             wc_wz=round(ratio_z, 2)))
     bench.figures["trims"] = results
@@ -448,6 +505,67 @@ async def dead_ring(dut):
     bench.check(falls == 4, f"bias_en fell {falls} times, not three restarts and a final stop")
     bench.check(bench.state == HALT and not bench.out["bias_en"], f"state {bench.state} after the last restart")
     bench.check(not bench.flag(NOFIT), "nofit set for a dead ring")
+    bench.finish()
+
+
+@cocotb.test()
+async def manual_bias_wait(dut):
+    """a manual start on a bias that reports late keeps the loop open until its flag has settled"""
+    fit = Fit.nominal()
+    band, vint = fit.lock_band(13, 27.0)
+    bench = Bench(dut, "manual_bias_wait", fit, note="bias flag 120 cycles after bias_en")
+    bench.loop = make_loop(fit, ratio=13, temp=27.0, band=band, vint=vint, seed=1)
+    bench.ready_after = 120
+    await bench.reset()
+    bench.write(BAND, band)
+    bench.write(TRIM, (4 << 3) | 3)
+    bench.write(CTRL, ENABLE | MANUAL)
+    early = []
+    closed = await bench.run_until(lambda b: early.append(b.out) or b.out["pfd_en"], 400)
+    bench.check(closed is not None and bench.ready_rises, f"loop closed after {closed} cycles, flag rises {bench.ready_rises}")
+    if closed is not None and bench.ready_rises:
+        wait = bench.cycles - bench.ready_rises[0]
+        bench.figures.update(close_cycles=closed, after_flag_cycles=wait)
+        bench.check(READY_SETTLE + 2 <= wait <= READY_SETTLE + 8, f"loop closed {wait} cycles after the flag")
+        opened = [out for out in early[:-1] if out["pump_en"] or out["pfd_en"] or not out["div_rst"] or out["pre"]]
+        bench.check(not opened, f"{len(opened)} cycles with pumps, detector, divider or precharge on before the flag")
+        bench.check(bench.out["pump_en"] and not bench.out["div_rst"] and bench.out["pre"] == 0,
+                    f"loop closed with outputs {bench.out}")
+    locked = await bench.run_until(lambda b: b.out["lock"], 2000)
+    bench.check(locked is not None, "no lock after the manual start")
+    bench.check(not bench.flag(NOSTART), "nostart set for a bias that reported")
+    bench.finish()
+
+
+@cocotb.test()
+async def bias_never_ready(dut):
+    """a bias whose flag never rises is restarted three times and then stopped, manual or calibrated"""
+    bench = Bench(dut, "bias_never_ready", Fit.nominal(), note="bias flag held low")
+    bench.ready_after = None
+    await bench.reset()
+    results = []
+    for control in (ENABLE | MANUAL, ENABLE | TRACK):
+        bench.write(CTRL, control)
+        falls, bias, rises, pumped = 0, 0, [], 0
+        for _ in range(2000):
+            await bench.cycle()
+            if bias and not bench.out["bias_en"]:
+                falls += 1
+            if not bias and bench.out["bias_en"]:
+                rises.append(bench.cycles)
+            bias = bench.out["bias_en"]
+            pumped += bench.out["pump_en"] or bench.out["pfd_en"]
+        gaps = [b - a for a, b in zip(rises, rises[1:])]
+        results.append(dict(control=control, bias_falls=falls, restart_gaps=gaps))
+        bench.check(falls == 4, f"bias_en fell {falls} times with ctrl {control:#x}, not three restarts and a stop")
+        bench.check(all(READY_LIMIT <= gap <= READY_LIMIT + 80 for gap in gaps), f"restarts {gaps} cycles apart")
+        bench.check(pumped == 0, f"pumps or detector on in {pumped} cycles without a bias")
+        bench.check(bench.flag(NOSTART) and bench.state == HALT, f"status {bench.status:08b} after the last restart")
+        bench.write(CTRL, 0)
+        bench.write(STATUS, NOSTART)
+        await bench.run(6)
+        bench.check(not bench.flag(NOSTART), "nostart not cleared by a write of 1")
+    bench.figures["attempts"] = results
     bench.finish()
 
 
@@ -631,6 +749,8 @@ async def wake_after(bench, standby_cycles, temp_change, control=ENABLE | TRACK,
         quiet = quiet + 1 if settled and bench.out["lock"] else 0
         if quiet > 500:
             break
+    first = next((error for error in errors if error is not None), None)
+    bench.figures["wake_error_ns"] = None if first is None else round(first * 1e9, 3)
     return logic.relock_cycles(errors, locks)
 
 
@@ -658,7 +778,7 @@ async def wake_high_vint(dut):
     band = min(range(16), key=lambda b: abs((fit.lock_vint(b, 13, temp) or 0.0) - target_vint))
     vint = fit.lock_vint(band, 13, temp)
     bench = Bench(dut, "wake_high_vint", fit, temp=temp, note=f"manual start on band {band}, vint {vint:.3f} V")
-    bench.loop = Loop(fit, ratio=13, temp=temp, band=band, vint=vint, seed=1)
+    bench.loop = make_loop(fit, ratio=13, temp=temp, band=band, vint=vint, seed=1)
     await bench.reset()
     bench.write(BAND, band)
     bench.write(TRIM, (1 << 3) | 3)
@@ -716,13 +836,14 @@ async def manual_frequency_error(dut):
     fit = Fit.nominal()
     band, vint = fit.lock_band(13, 27.0)
     bench = Bench(dut, "manual_frequency_error", fit)
-    bench.loop = Loop(fit, ratio=13, temp=27.0, band=band, vint=vint, seed=1)
+    bench.loop = make_loop(fit, ratio=13, temp=27.0, band=band, vint=vint, seed=1)
     await bench.reset()
     bench.write(BAND, band)
     bench.write(TRIM, (4 << 3) | 3)
     bench.write(CTRL, ENABLE | MANUAL)
-    started = await bench.run_until(lambda b: b.out["pfd_en"], 10)
-    bench.check(started is not None and started <= 8, f"manual start closed the loop after {started} cycles")
+    started = await bench.run_until(lambda b: b.out["pfd_en"], 200)
+    limit = BIAS_READY_CYCLES + READY_SETTLE + 12
+    bench.check(started is not None and started <= limit, f"manual start closed the loop after {started} cycles")
     bench.check(bench.out["pre"] == 0, "vint precharged in manual mode")
     locked = await bench.run_until(lambda b: b.out["lock"], 2000)
     bench.check(locked is not None, "no lock in manual mode")
@@ -748,7 +869,7 @@ async def late_window(dut):
     fit = Fit.nominal()
     band, vint = fit.lock_band(13, 27.0)
     bench = Bench(dut, "late_window", fit)
-    bench.loop = Loop(fit, ratio=13, temp=27.0, band=band, vint=vint, seed=1)
+    bench.loop = make_loop(fit, ratio=13, temp=27.0, band=band, vint=vint, seed=1)
     await bench.reset()
     bench.write(BAND, band)
     bench.write(TRIM, (4 << 3) | 3)
@@ -786,16 +907,34 @@ async def drift_ramp_case(dut, name, fit, note, ratio=13):
     await bench.run(200)
     bench.watch_error = True
     falls = len(bench.lock_falls)
+
+    # each band step rescales the counts and reruns the rule, checked 80 cycles later
+    counts = bench.rule_counts()
+    seen, due, rederived = len(bench.band_steps), [], []
     ramp = 12500
     for index in range(2 * ramp):
         progress = index / ramp if index < ramp else 2.0 - index / ramp
         bench.set_temp(-40.0 + 165.0 * progress)
         await bench.cycle()
+        if len(bench.band_steps) > seen:
+            for _, direction in bench.band_steps[seen:]:
+                counts = trim.step_counts(*counts, direction)
+                due.append((bench.cycles + 80, direction, counts))
+            seen = len(bench.band_steps)
+        while due and bench.cycles >= due[0][0]:
+            _, direction, expected = due.pop(0)
+            held = bench.rule_counts()
+            codes = (bench.out["kp"], bench.out["ki"])
+            bench.check(held == expected, f"counts {held} after a step of {direction:+d}, trim.step_counts gives {expected}")
+            bench.check(codes == trim.codes(*expected, ratio),
+                        f"codes {codes} after a step of {direction:+d}, trim.codes gives {trim.codes(*expected, ratio)}")
+            rederived.append((direction, *expected, *codes))
         if index == ramp - 1:
             heating = list(bench.band_steps)
     cooling = bench.band_steps[len(heating):]
     bench.figures.update(heating_steps=heating, cooling_steps=cooling, slips=bench.slips,
-                         largest_error_ns=round(bench.largest_error * 1e9, 3))
+                         largest_error_ns=round(bench.largest_error * 1e9, 3), rederived=rederived)
+    bench.check({step[0] for step in rederived} == {-1, 1}, f"codes re-derived at steps {rederived}, not in both directions")
     bench.check(heating and all(direction == heating_step for _, direction in heating), f"heating steps {heating}")
     bench.check(cooling and all(direction == -heating_step for _, direction in cooling), f"cooling steps {cooling}")
     gaps = [b[0] - a[0] for a, b in zip(bench.band_steps, bench.band_steps[1:])]
@@ -840,7 +979,7 @@ async def off_centre_start(bench, ratio, margin=0.05):
     trims = (bench.out["ki"] << 3) | bench.out["kp"]
     bench.write(CTRL, 0)
     await bench.run(4)
-    bench.loop = Loop(fit, ratio=ratio, temp=temp, band=band, vint=vint, seed=1)
+    bench.loop = make_loop(fit, ratio=ratio, temp=temp, band=band, vint=vint, seed=1)
     bench.previous = None
     bench.temp_pending = True
     bench.write(BAND, band)

@@ -4,7 +4,7 @@ module niptac_tb (
   input  logic [2:0]  addr,
   input  logic [7:0]  wdata,
   input  logic        write,
-  input  logic [4:0]  levels,
+  input  logic [5:0]  levels,
   output logic [42:0] outputs
 );
   logic [7:0]  rdata;
@@ -16,6 +16,7 @@ module niptac_tb (
   niptac_ctrl dut (
     .clk, .rst_n, .addr, .wdata, .write, .rdata,
     .late(levels[4]), .wide(levels[3]), .vint_hi(levels[2]), .vint_lo(levels[1]), .fbq(levels[0]),
+    .bias_ready(levels[5]),
     .band_th, .ratio, .kp, .ki, .bias_en, .ring_en, .pump_en, .pfd_en, .div_rst, .pre, .pcal, .lock, .lol
   );
 

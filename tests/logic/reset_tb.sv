@@ -6,7 +6,7 @@ module reset_tb;
   logic [7:0]  wdata = 8'd0;
   logic        write = 1'b0;
   logic [7:0]  rdata;
-  logic        late = 1'b0, wide = 1'b0, vint_hi = 1'b0, vint_lo = 1'b0, fbq = 1'b0;
+  logic        late = 1'b0, wide = 1'b0, vint_hi = 1'b0, vint_lo = 1'b0, fbq = 1'b0, bias_ready = 1'b0;
   logic [14:0] band_th;
   logic [2:0]  ratio, kp, ki;
   logic        bias_en, ring_en, pump_en, pfd_en, div_rst, lock, lol;
@@ -62,6 +62,7 @@ module reset_tb;
     for (int cycle = 0; cycle < 400; cycle++) begin
       @(negedge clk);
       fbq = cycle[1];
+      bias_ready = cycle > 40;
       addr = 3'(cycle % 8);
       #1 check($sformatf("cycle %0d after enable", cycle));
     end
