@@ -33,10 +33,18 @@ bench-%: netlists
 	@mkdir -p build/sim
 	signoff sim signoff/niptac.toml $* --corner $(CORNER) --out build/sim/$*
 
+# fits that the logic bench loads, stamped with the sources they came from; make -j2 fits runs two corners at once
+fits: fit-tt fit-ss fit-ff
+	python3 -m niptac.fits install build/sim/fit_tt build/sim/fit_ss build/sim/fit_ff
+
+fit-%: netlists
+	rm -rf build/sim/fit_$*
+	signoff sim signoff/niptac.toml fit --corner $* --out build/sim/fit_$*
+
 test:
 	python3 -m pytest -q tests
 
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop loop-full jitter logic test clean
+.PHONY: all netlists loop loop-full jitter logic fits test clean

@@ -7,7 +7,7 @@ vsrc vsrc 0 {vdd}
 ven ring_en 0 pwl(0 0 2n 0 2.05n {vdd})
 
 * bias starts in the operating point; ib_cmp, an identical 10 uA sink, feeds the second instance
-xbias vdd 0 vdd vlo vmid vhi vcm vcmp vcmn vdd vdd vdd ib2 ib1 bias
+xbias vdd 0 vdd vlo vmid vhi vcm vcmp vcmn vdd vdd vdd ib2 ib1 bias_ready bias
 
 * ring tap, 40 percent
 * the kit buffer stretches the high time by about 28 ps, so each source pulse is that much shorter

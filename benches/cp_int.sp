@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 * bias, every other output loaded as its consumer would load it
 vbias_en en_src 0 pwl(0 0 20n 0 20.05n {vdd})
 xbuf_en en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
-xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_bias ib_cpp ib_vco ib_cmp ib_buf bias
+xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_bias ib_cpp ib_vco ib_cmp ib_buf bias_ready bias
 vbias ib_cpi ib_bias 0
 xload_cpp ib_cpp ib_cpp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xload_vco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// register writes of the loop bench: ratio, band, trims, enable with manual and standby set, and a wake
+// register writes of the loop bench: ratio, band, trims, enable with manual and standby set, and a wake;
+// a start waits for bias_ready, so the wake closes the loop on its own edge when the flag has settled by then
 module loop_ctrl #(
   parameter int RATIO = 13,
   parameter int BAND = 8,

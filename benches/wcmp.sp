@@ -3,7 +3,7 @@ window comparator testbench
 vsup vdd 0 {vdd}
 vsup_cmp vdd_cmp 0 {vdd}
 ren vdd en 1k
-xbias vdd 0 en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias
+xbias vdd 0 en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias_ready bias
 vm_ib ib_cmp ib_cmp_m 0
 
 * slow sweeps of the integrating node across vhi, then across vlo

@@ -119,7 +119,7 @@ vzerocal pcal1 0 0
 {controls}
 
 * bias and its consumers
-xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias
+xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias_ready bias
 xlvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xlbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 
@@ -132,7 +132,7 @@ vsint vint 0 dc {vmid:.4f} ac 1
 vsprop vprop 0 dc {vmid:.4f} ac 1
 
 * second bias cell, unloaded at vcm, for the levels and the vcm source impedance
-xzbias vdd 0 bias_en zlo zmid zhi zcm zcmp zcmn zb1 zb2 zb3 zb4 zb5 bias
+xzbias vdd 0 bias_en zlo zmid zhi zcm zcmp zcmn zb1 zb2 zb3 zb4 zb5 zready bias
 xzl1 zb1 zb1 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xzl2 zb2 zb2 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xzl3 zb3 zb3 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7

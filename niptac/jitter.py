@@ -126,7 +126,7 @@ def ring_instance(band):
     code = " ".join(f"tie_{level}" for level in band_code(band))
     return [
         "xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1",
-        "xbias vdd vss tie_hi vlo vmid vhi vcm vcmp vcmn ibcpi ibcpp ibvco ibcmp ibbuf bias",
+        "xbias vdd vss tie_hi vlo vmid vhi vcm vcmp vcmn ibcpi ibcpp ibvco ibcmp ibbuf bias_ready bias",
         "rvint vint_drive vint 200 noisy=0",
         "cvint vint 0 1p",
         # the filter's proportional branch, R_P to vcm and C_P, so vprop sits at vcm

@@ -81,7 +81,7 @@ def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, b
     # one bias cell feeds every instance through a kit mirror, because sixteen bias cells double the run time
     if bias:
         lines.append("xtiebias vss vss vdd vdd bias_en bias_off sky130_fd_sc_hd__conb_1")
-        lines.append("xbias vdd vss bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_ref ib_cmp ib_buf bias")
+        lines.append("xbias vdd vss bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_ref ib_cmp ib_buf bias_ready bias")
         lines.append("xfanin ib_ref ib_ref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 m=2")
         lines.append("xfanp fan_n ib_ref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 m=2")
         lines.append("xfann fan_n fan_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=4")
