@@ -134,7 +134,7 @@ let start_error = abs(v(vcm) - vcm_v)
 meas tran vcm_late_error max start_error from=on_time to=10u
 let vcm_late_error_mv = 1e3 * vcm_late_error
 let current_after_ready_us = start_us - ready_us
-let after_wait = start_error * (time gt (ready_time + 0.64u)) * (time lt 10u)
+let after_wait = start_error * (time gt (ready_time + 0.48u)) * (time lt 10u)
 meas tran vcm_wait_error max after_wait from=1u to=10u
 let vcm_after_wait_mv = 1e3 * vcm_wait_error
 print vcm_late_error_mv current_after_ready_us vcm_after_wait_mv

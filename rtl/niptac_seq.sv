@@ -54,7 +54,7 @@ module niptac_seq (
   localparam logic [12:0] DEAD         = 13'd32;
   localparam logic [12:0] WAKE_LIMIT   = 13'd4095;
   localparam logic [12:0] READY_LIMIT  = 13'd256;
-  localparam logic [5:0]  READY_SETTLE = 6'd32;
+  localparam logic [5:0]  READY_SETTLE = 6'd24;
 
   // integral ramp, as python3 -m niptac.trim prints it
   localparam logic [12:0] RAMP_WINDOW  = 13'd2048;
@@ -218,8 +218,9 @@ module niptac_seq (
             pcal     <= PCAL_OFF;
             woke     <= 1'b0;
             if (ready_run == READY_SETTLE && manual) begin
-              state <= ALIGN;
-              timer <= '0;
+              state    <= ALIGN;
+              timer    <= '0;
+              restarts <= '0;
             end else if (ready_run == READY_SETTLE) begin
               state       <= MEASURE;
               stale       <= ratio_written;

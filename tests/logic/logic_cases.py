@@ -30,7 +30,7 @@ CONTROL_BITS = 35
 
 # the schematic's flag rises 0.56 to 0.72 us after bias_en (bias bench at ff and ss)
 BIAS_READY_CYCLES = 36
-READY_SETTLE = 32
+READY_SETTLE = 24
 READY_LIMIT = 256
 
 
