@@ -1,37 +1,54 @@
 import math
 
+from niptac.model import _interp_clamped
+
 F_REF = 50e6
 R_P = 10e3
-C_I = 100e-12
 VDD = 1.8
 
 SEARCH_WINDOW = 512
-KI_WINDOW = 512
 KP_WINDOW = 4096
 TARGET_COUNT = 128
-
 PCAL_SPAN = 0.30
-PRE_SPAN = 0.30 * VDD
 
-WC_TARGET = 2 * math.pi * 1.55e6
-WC_WZ_TARGET = 6.5
+# integral ramp
+RAMP_WINDOW = 2048
+RAMP_CYCLES = 40
+KI_MEAS = 3
 
-# Ip(kp) = IP_UNIT (7 + 3 kp) and Ii(ki) = II_UNIT (21 + 5 ki)
+WC_TARGET = 2 * math.pi * 1.45e6
+WC_WZ_TARGET = 7.5
+
+# Ip(kp) = IP_UNIT (7 + 3 kp) and Ii(ki) = II_UNIT II_CODES[ki], as the cp_prop and cp_int mirrors are sized
 IP_UNIT = 75e-6 / 14
 II_UNIT = 50e-6 / 35
+II_BASE = 13
+II_SLOPE = 5
+II_CODES = tuple(II_BASE + II_SLOPE * code for code in range(8))
 
-# |K_P|/N and K_I/N in Hz/V for one count
+# band steps of the drift tracker
+KP_STEP_SHIFT = 3
+RAMP_STEP_SHIFT = 4
+
+# |K_P|/N in Hz/V for one kp_count
 KP_PER_COUNT = 4 * F_REF / (KP_WINDOW * PCAL_SPAN)
-KI_PER_COUNT = 4 * F_REF / (KI_WINDOW * PRE_SPAN)
+
+# Ii(KI_MEAS) K_I / (C_I N) in Hz/s for one ramp_count: the ramp moves vint by Ii RAMP_CYCLES / (F_REF C_I),
+# and each fbq count over RAMP_WINDOW cycles is 4 N F_REF / RAMP_WINDOW of ring frequency
+RAMP_PER_COUNT = 4 * F_REF ** 2 / (RAMP_CYCLES * RAMP_WINDOW)
 
 # w_c in rad/s for one unit of (7 + 3 kp) kp_count
 WC_PER_UNIT = IP_UNIT * R_P * KP_PER_COUNT
 
+# kp rounds at the middle of neighbouring Ip codes
 KP_THRESHOLDS = tuple(math.floor(WC_TARGET / WC_PER_UNIT / (3 * j + 5.5)) for j in range(1, 8))
-# ki_count times these limits, against ((7 + 3 kp) kp_count)^2; evenly spaced, so the logic adds one step a code
-KI_UNIT = II_UNIT * WC_WZ_TARGET * KI_PER_COUNT / (WC_PER_UNIT ** 2 * C_I)
-KI_BASE = round(23.5 * KI_UNIT)
-KI_STEP = round(5 * KI_UNIT)
+
+# w_c/w_z = (WC_PER_UNIT P)^2 / (ramp_count RAMP_PER_COUNT II_CODES[ki] / II_CODES[KI_MEAS]) with P = (7 + 3 kp) kp_count,
+# so ki passes code j when P^2 >= ramp_count KI_UNIT (II_CODES[j] + II_SLOPE / 2); the limits are evenly spaced
+# and the logic adds KI_STEP once a code
+KI_UNIT = WC_WZ_TARGET * RAMP_PER_COUNT / (II_CODES[KI_MEAS] * WC_PER_UNIT ** 2)
+KI_BASE = round((II_BASE + 0.5 * II_SLOPE) * KI_UNIT)
+KI_STEP = round(II_SLOPE * KI_UNIT)
 KI_THRESHOLDS = tuple(KI_BASE + KI_STEP * j for j in range(7))
 
 RATIOS = (10, 11, 12, 13)
@@ -41,10 +58,14 @@ class TrimError(ValueError):
     pass
 
 
-def _check(kp_count, ki_count, ratio):
-    for name, value in (("kp_count", kp_count), ("ki_count", ki_count), ("ratio", ratio)):
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise TrimError(f"{name} must be an integer, got {value!r}")
+def _integer(name, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TrimError(f"{name} must be an integer, got {value!r}")
+
+
+def _check(kp_count, ramp_count, ratio):
+    for name, value in (("kp_count", kp_count), ("ramp_count", ramp_count), ("ratio", ratio)):
+        _integer(name, value)
     if ratio not in RATIOS:
         raise TrimError(f"ratio {ratio} outside 10 to 13")
 
@@ -54,47 +75,63 @@ def ip(kp):
 
 
 def ii(ki):
-    return II_UNIT * (21 + 5 * ki)
+    return II_UNIT * II_CODES[ki]
 
 
-def codes(kp_count, ki_count, ratio):
-    """kp and ki exactly as the sequencer sets them from its two counts."""
-    _check(kp_count, ki_count, ratio)
+def codes(kp_count, ramp_count, ratio):
+    """kp and ki exactly as the sequencer sets them from its two counts"""
+    _check(kp_count, ramp_count, ratio)
     kp_count = max(kp_count, 0)
-    ki_count = max(ki_count, 0)
+    ramp_count = max(ramp_count, 0)
     kp = sum(kp_count <= threshold for threshold in KP_THRESHOLDS)
     product = (7 + 3 * kp) * kp_count
-    ki = sum(product * product >= ki_count * threshold for threshold in KI_THRESHOLDS)
+    ki = sum(product * product >= ramp_count * threshold for threshold in KI_THRESHOLDS)
     return kp, ki
 
 
-def loop_figures(kp_count, ki_count, kp, ki):
-    """w_c/2pi in Hz and w_c/w_z that the codes give for the gains behind the counts."""
-    kp_per_n = kp_count * KP_PER_COUNT
-    ki_per_n = ki_count * KI_PER_COUNT
-    wc = ip(kp) * R_P * kp_per_n
-    return wc / (2 * math.pi), wc * wc * C_I / (ii(ki) * ki_per_n)
+def step_counts(kp_count, ramp_count, band_change):
+    """counts after the tracker moves band_change bands, one step at a time; fewer units is a faster band
+    with more gain on both paths"""
+    for name, value in (("kp_count", kp_count), ("ramp_count", ramp_count), ("band_change", band_change)):
+        _integer(name, value)
+    kp_count = max(kp_count, 0)
+    ramp_count = max(ramp_count, 0)
+    for _ in range(abs(band_change)):
+        if band_change < 0:
+            kp_count += kp_count >> KP_STEP_SHIFT
+            ramp_count += ramp_count >> RAMP_STEP_SHIFT
+        else:
+            kp_count -= kp_count >> KP_STEP_SHIFT
+            ramp_count -= ramp_count >> RAMP_STEP_SHIFT
+    return kp_count, ramp_count
 
 
-def ideal(kp_count, ki_count, kp=None):
+def loop_figures(kp_count, ramp_count, kp, ki):
+    """w_c/2pi in Hz and w_c/w_z that the codes give for the gains behind the counts"""
+    wc = ip(kp) * R_P * kp_count * KP_PER_COUNT
+    integral = ramp_count * RAMP_PER_COUNT * II_CODES[ki] / II_CODES[KI_MEAS]
+    return wc / (2 * math.pi), wc * wc / integral
+
+
+def ideal(kp_count, ramp_count, kp=None):
     """unrounded codes that would hit both targets, ki for the given kp or for the ideal one"""
     kp_real = (WC_TARGET / (WC_PER_UNIT * kp_count) - 7) / 3
     wc = WC_TARGET if kp is None else WC_PER_UNIT * (7 + 3 * kp) * kp_count
-    ii_target = wc * wc * C_I / (WC_WZ_TARGET * ki_count * KI_PER_COUNT)
-    return kp_real, (ii_target / II_UNIT - 21) / 5
+    code = wc * wc * II_CODES[KI_MEAS] / (WC_WZ_TARGET * ramp_count * RAMP_PER_COUNT)
+    return kp_real, (code - II_BASE) / II_SLOPE
 
 
-def extremes(kp_count, ki_count, ratio):
+def extremes(kp_count, ramp_count, ratio):
     """codes at one count either side and at both roundings of the ideal codes"""
-    _check(kp_count, ki_count, ratio)
+    _check(kp_count, ramp_count, ratio)
     found = []
     for dp in (-1, 0, 1):
         for di in (-1, 0, 1):
-            found.append(codes(max(kp_count + dp, 0), max(ki_count + di, 0), ratio))
-    if kp_count > 0 and ki_count > 0:
-        kp_real, _ = ideal(kp_count, ki_count)
-        for kp in {min(max(math.floor(kp_real), 0), 7), min(max(math.ceil(kp_real), 0), 7)}:
-            _, ki_real = ideal(kp_count, ki_count, kp)
+            found.append(codes(max(kp_count + dp, 0), max(ramp_count + di, 0), ratio))
+    if kp_count > 0 and ramp_count > 0:
+        kp_real, _ = ideal(kp_count, ramp_count)
+        for kp in sorted({min(max(math.floor(kp_real), 0), 7), min(max(math.ceil(kp_real), 0), 7)}):
+            _, ki_real = ideal(kp_count, ramp_count, kp)
             for ki in (math.floor(ki_real), math.ceil(ki_real)):
                 found.append((kp, min(max(ki, 0), 7)))
     unique = []
@@ -109,22 +146,45 @@ def window_count(frequency_hz, ratio, window):
     return math.floor(frequency_hz * window / (4 * ratio * F_REF))
 
 
+def ramp_vint(fit, temp, steps=64):
+    """vint after the integral pump at KI_MEAS has charged C_I from vlo for RAMP_CYCLES reference cycles"""
+    up, _ = fit.pump("ii", KI_MEAS, temp)
+    dt = RAMP_CYCLES / F_REF / steps
+    vint = fit.vlo
+    for _ in range(steps):
+        half = vint + 0.5 * dt * up * _interp_clamped(vint, fit.ii_shape["v"], fit.ii_shape["up"]) / fit.c_i
+        vint += dt * up * _interp_clamped(half, fit.ii_shape["v"], fit.ii_shape["up"]) / fit.c_i
+
+    # hold leakage to the middle of count B
+    return vint + fit.leakage(temp) * 0.5 * RAMP_WINDOW / F_REF / fit.c_i
+
+
 def counts(fit, ratio, band, temp):
-    """kp_count and ki_count that the sequencer reads from a fitted ring"""
+    """kp_count and ramp_count that the sequencer reads from a fitted ring"""
     if ratio not in RATIOS:
         raise TrimError(f"ratio {ratio} outside 10 to 13")
-    f_vlo = fit.frequency(band, fit.vlo, temp, fit.vcm)
-    f_vhi = fit.frequency(band, fit.vhi, temp, fit.vcm)
     f_high = fit.frequency(band, fit.vmid, temp, fit.vcmp)
     f_low = fit.frequency(band, fit.vmid, temp, fit.vcmn)
+    f_start = fit.frequency(band, fit.vlo, temp, fit.vcm)
+    f_ramp = fit.frequency(band, ramp_vint(fit, temp), temp, fit.vcm)
     return dict(
         kp_count=window_count(f_low, ratio, KP_WINDOW) - window_count(f_high, ratio, KP_WINDOW),
-        ki_count=window_count(f_vhi, ratio, KI_WINDOW) - window_count(f_vlo, ratio, KI_WINDOW))
+        ramp_count=window_count(f_ramp, ratio, RAMP_WINDOW) - window_count(f_start, ratio, RAMP_WINDOW))
 
 
 def main():
-    print("kp thresholds:", ", ".join(str(value) for value in KP_THRESHOLDS))
-    print("ki base and step:", KI_BASE, KI_STEP)
+    print(f"RAMP_WINDOW = {RAMP_WINDOW}")
+    print(f"RAMP_CYCLES = {RAMP_CYCLES}")
+    print(f"KI_MEAS = {KI_MEAS}")
+    for index, threshold in enumerate(KP_THRESHOLDS, 1):
+        print(f"KP_LIMIT_{index} = {threshold}")
+    print(f"KI_BASE = {KI_BASE}")
+    print(f"KI_STEP = {KI_STEP}")
+    print(f"KP_STEP_SHIFT = {KP_STEP_SHIFT}")
+    print(f"RAMP_STEP_SHIFT = {RAMP_STEP_SHIFT}")
+    for code, units in enumerate(II_CODES):
+        print(f"II_CODE_{code} = {units}")
+    print(f"II_UNIT_UA = {II_UNIT * 1e6:.6g}")
 
 
 if __name__ == "__main__":
