@@ -207,7 +207,7 @@ module niptac_seq (
             pre     <= manual ? PRE_OFF : PRE_MID;
           end
 
-          // bias start, waiting for its flag; vint precharged to vmid unless manual
+          // bias start, waiting for its flag, with vint precharged to vmid unless manual
           BIAS: begin
             bias_en  <= 1'b1;
             ring_en  <= 1'b1;
@@ -251,8 +251,8 @@ module niptac_seq (
               pre   <= PRE_MID;
               pcal  <= PCAL_OFF;
             end else if (step == RAMP) begin
-              // detector on with the divider held, so up rises on the next reference edge and holds;
-              // the pumps then run for exactly RAMP_CYCLES periods
+              // the detector is enabled with the divider held, and up rises on the next reference edge and
+              // stays, so the pumps that follow it run for exactly RAMP_CYCLES periods
               if (timer == 13'd0)
                 pfd_en <= 1'b1;
               if (timer == 13'd1)

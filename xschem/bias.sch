@@ -332,7 +332,7 @@ C {lab_pin.sym} 120 1270 0 1 {name=m36d lab=ready_tail}
 C {lab_pin.sym} 80 1300 0 0 {name=m36g lab=nout}
 C {lab_pin.sym} 120 1330 0 1 {name=m36s lab=vss}
 C {lab_pin.sym} 120 1300 0 1 {name=m36b lab=vss}
-T {quarter of an output mirror, so the flag needs the reference current} 140 1320 0 0 0.2 0.2 {}
+T {tail a quarter of an output mirror, none without the reference current} 140 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=M37 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=m37d lab=ready_diode}
 C {lab_pin.sym} -20 1150 0 0 {name=m37g lab=vcm}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 220 1120 0 1 {name=m38d lab=ready_out}
 C {lab_pin.sym} 180 1150 0 0 {name=m38g lab=vcmn}
 C {lab_pin.sym} 220 1180 0 1 {name=m38s lab=ready_tail}
 C {lab_pin.sym} 220 1150 0 1 {name=m38b lab=vss}
-T {vcm against vcmn, so the flag rises once vcm is within 0.083 vdd of vmid} 240 1170 0 0 0.2 0.2 {}
+T {trips when vcm comes within 0.083 vdd of vmid (vcmn)} 240 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M39 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=m39s lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=m39g lab=ready_diode}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 320 1270 0 1 {name=m48d lab=ready_out}
 C {lab_pin.sym} 280 1300 0 0 {name=m48g lab=enb}
 C {lab_pin.sym} 320 1330 0 1 {name=m48s lab=vss}
 C {lab_pin.sym} 320 1300 0 1 {name=m48b lab=vss}
-T {the pair has no tail while disabled, so its output is held low} 340 1340 0 0 0.2 0.2 {}
+T {holds the pair's output low while disabled, when it has no tail} 340 1340 0 0 0.2 0.2 {}
 T {low while disabled, whatever vcm holds} 540 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=m45s lab=vdd}
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1220 1120 0 1 {name=m47d lab=vcm}
 C {lab_pin.sym} 1180 1150 0 0 {name=m47g lab=enb}
 C {lab_pin.sym} 1220 1180 0 1 {name=m47s lab=vss}
 C {lab_pin.sym} 1220 1150 0 1 {name=m47b lab=vss}
-T {empties vcm while disabled, so a restart waits for the buffer as the first start does} 1240 1170 0 0 0.2 0.2 {}
+T {empties vcm while disabled, and a restart then waits for the buffer like a first start} 1240 1170 0 0 0.2 0.2 {}
 C {capa.sym} 1500 1150 0 0 {name=cw11 m=1 value=2f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 1500 1120 0 0 {name=pw11a lab=ready_out}
 C {lab_pin.sym} 1500 1180 0 0 {name=pw11b lab=vss}

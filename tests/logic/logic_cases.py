@@ -74,9 +74,9 @@ def corner_fit(corner):
 
 CORNER_TEMP = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 
-# div_rst and pfd_en reach the core 0.5 ns after the reference edge in the loop bench (its LOGIC_LATENCY: bridges,
-# d_cosim delay and a kit buffer); the divider's own first-edge delay of 0.23 to 0.40 ns follows from the fit's
-# div_first_s, which the model bench measures on the div cell
+# div_rst and pfd_en reach the core 0.5 ns after the reference edge in the loop bench (its LOGIC_LATENCY of bridges,
+# d_cosim delay and a kit buffer). The divider's own first-edge delay of 0.23 to 0.40 ns after that is the fit's
+# div_first_s, measured on the div cell when the fit is made.
 LOGIC_LATENCY_S = 0.5e-9
 
 
