@@ -10,7 +10,7 @@ import numpy as np
 F_REF = 50e6
 BANDS = 16
 KP_STEPS = tuple(0.5 + 1.5 * code / 7 for code in range(8))
-KI_STEPS = tuple((13 + 5 * code) / 35 for code in range(8))
+KI_STEPS = tuple((8 + 5 * code) / 35 for code in range(8))
 
 # longest stretch of one segment while a pump drives a node, so that the pump's
 # current follows the node's voltage through its fitted compliance curve

@@ -16,13 +16,13 @@ RAMP_WINDOW = 2048
 RAMP_CYCLES = 40
 KI_MEAS = 3
 
-WC_TARGET = 2 * math.pi * 1.45e6
+WC_TARGET = 2 * math.pi * 1.50e6
 WC_WZ_TARGET = 7.5
 
 # Ip(kp) = IP_UNIT (7 + 3 kp) and Ii(ki) = II_UNIT II_CODES[ki], as the cp_prop and cp_int mirrors are sized
 IP_UNIT = 75e-6 / 14
 II_UNIT = 50e-6 / 35
-II_BASE = 13
+II_BASE = 8
 II_SLOPE = 5
 II_CODES = tuple(II_BASE + II_SLOPE * code for code in range(8))
 

@@ -13,15 +13,15 @@ module niptac_trim (
   output logic        done
 );
   // constants printed by python3 -m niptac.trim, which holds the rule and its derivation
-  localparam logic [15:0] KP_LIMIT_1 = 16'd122;
-  localparam logic [15:0] KP_LIMIT_2 = 16'd90;
-  localparam logic [15:0] KP_LIMIT_3 = 16'd72;
-  localparam logic [15:0] KP_LIMIT_4 = 16'd59;
-  localparam logic [15:0] KP_LIMIT_5 = 16'd50;
-  localparam logic [15:0] KP_LIMIT_6 = 16'd44;
-  localparam logic [15:0] KP_LIMIT_7 = 16'd39;
-  localparam logic [31:0] KI_BASE    = 32'd6666;
-  localparam logic [31:0] KI_STEP    = 32'd2150;
+  localparam logic [15:0] KP_LIMIT_1 = 16'd127;
+  localparam logic [15:0] KP_LIMIT_2 = 16'd93;
+  localparam logic [15:0] KP_LIMIT_3 = 16'd74;
+  localparam logic [15:0] KP_LIMIT_4 = 16'd61;
+  localparam logic [15:0] KP_LIMIT_5 = 16'd52;
+  localparam logic [15:0] KP_LIMIT_6 = 16'd45;
+  localparam logic [15:0] KP_LIMIT_7 = 16'd40;
+  localparam logic [31:0] KI_BASE    = 32'd5498;
+  localparam logic [31:0] KI_STEP    = 32'd2618;
   localparam int          KP_STEP_SHIFT   = 3;
   localparam int          RAMP_STEP_SHIFT = 4;
 

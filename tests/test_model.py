@@ -14,8 +14,8 @@ def nominal():
     return Fit.nominal()
 
 
-def second_order(fit, band):
-    gains = model.loop_gains(fit, 13, band, 2, 1)
+def second_order(fit, band, ki=1):
+    gains = model.loop_gains(fit, 13, band, 2, ki)
     wc = gains["ip"] * abs(gains["k_prop"]) * gains["r"] / gains["n"]
     wz = gains["ii"] * gains["k_int"] / (gains["c_i"] * gains["ip"] * abs(gains["k_prop"]) * gains["r"])
     return wc, wz
@@ -26,7 +26,7 @@ def second_order(fit, band):
 def test_bandwidth_and_peaking_of_a_second_order_loop(nominal):
     fit = dataclasses.replace(nominal, c_p=1e-18)
     band, _ = fit.lock_band(13, 27.0)
-    wc, wz = second_order(fit, band)
+    wc, wz = second_order(fit, band, ki=3)
     wn = math.sqrt(wc * wz)
     zeta = wc / (2 * wn)
     bandwidth = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1)) / (2 * math.pi)
@@ -34,7 +34,7 @@ def test_bandwidth_and_peaking_of_a_second_order_loop(nominal):
     s = 1j * peak
     peaking = 20 * math.log10(abs((wc * s + wn ** 2) / (s ** 2 + wc * s + wn ** 2)))
 
-    result = model.closed_loop_response(fit, 13, band, 2, 1)
+    result = model.closed_loop_response(fit, 13, band, 2, 3)
     assert result["bandwidth_hz"] == pytest.approx(bandwidth, rel=1e-4)
     assert result["peaking_db"] == pytest.approx(peaking, abs=1e-3)
     assert 0.5 < peaking < 1.5

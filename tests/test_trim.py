@@ -26,22 +26,22 @@ def test_thresholds_by_hand():
     # one unit of (7 + 3 kp) x count: 75 uA / 14 x 10 kOhm x 162.76 kHz/V = 8719 rad/s
     unit = 75e-6 / 14 * 10e3 * per_count
     assert unit == pytest.approx(8719.3, abs=0.1)
-    target = 2 * math.pi * 1.45e6 / unit
-    assert target == pytest.approx(1044.9, abs=0.1)
+    target = 2 * math.pi * 1.50e6 / unit
+    assert target == pytest.approx(1080.9, abs=0.1)
     assert trim.KP_THRESHOLDS == tuple(math.floor(target / (3 * j + 5.5)) for j in range(1, 8))
-    assert trim.KP_THRESHOLDS == (122, 90, 72, 59, 50, 44, 39)
+    assert trim.KP_THRESHOLDS == (127, 93, 74, 61, 52, 45, 40)
 
 
 def test_ramp_limits_by_hand():
     # one ramp count: 4 x (50 MHz)^2 / (40 x 2048) = 1.2207e11 Hz/s of Ii(3) K_I / (C_I N)
     per_count = 4 * 50e6 ** 2 / (40 * 2048)
     assert trim.RAMP_PER_COUNT == pytest.approx(per_count, rel=1e-12)
-    # 7.5 x 1.2207e11 / (28 units x 8719.3^2) = 430.08 a unit of Ii
-    assert trim.KI_UNIT == pytest.approx(430.08, abs=0.01)
-    assert trim.KI_BASE == 6666
-    assert trim.KI_STEP == 2150
-    assert trim.KI_THRESHOLDS[6] == 6666 + 6 * 2150
-    assert trim.II_CODES == (13, 18, 23, 28, 33, 38, 43, 48)
+    # 7.5 x 1.2207e11 / (23 units x 8719.3^2) = 523.58 a unit of Ii, limits at 10.5 units and 5 units a code
+    assert trim.KI_UNIT == pytest.approx(523.58, abs=0.01)
+    assert trim.KI_BASE == 5498
+    assert trim.KI_STEP == 2618
+    assert trim.KI_THRESHOLDS[6] == 5498 + 6 * 2618
+    assert trim.II_CODES == (8, 13, 18, 23, 28, 33, 38, 43)
 
 
 def test_every_constant_is_printed():
@@ -65,64 +65,63 @@ def test_rtl_holds_the_same_constants():
 
 
 def test_nominal_codes_known_answer():
-    # 150 MHz/V and 350 MHz/V at N = 13 read 71 and 88 counts: kp 3 (71 <= 72) and ki 4,
-    # because 1136^2 = 1290496 passes 88 x (6666 + 3 x 2150) = 1154208 but not 88 x (6666 + 4 x 2150) = 1343408
-    assert trim.codes(71, 88, 13) == (3, 4)
-    # past 72 counts kp drops to 2, and 949^2 / 88 = 10234 passes two limits
-    assert trim.codes(73, 88, 13) == (2, 2)
-    assert trim.codes(71, 99, 13) == (3, 3)
-    wc, ratio = trim.loop_figures(71, 88, 3, 4)
+    # 150 MHz/V and 350 MHz/V at N = 13 read 71 and 72 counts: kp 3 (71 <= 74) and ki 5,
+    # because 1136^2 / 72 = 17924 passes 5498 + 4 x 2618 = 15970 but not 5498 + 5 x 2618 = 18588
+    assert trim.codes(71, 72, 13) == (3, 5)
+    # past 74 counts kp drops to 2, and 975^2 / 72 = 13203 passes three limits
+    assert trim.codes(75, 72, 13) == (2, 3)
+    wc, ratio = trim.loop_figures(71, 72, 3, 5)
     # 85.71 uA x 10 kOhm x 71 x 162.76 kHz/V = 9.905e6 rad/s
     assert wc == pytest.approx(1.5764e6, rel=1e-3)
-    # (9.905e6)^2 / (88 x 1.2207e11 x 33 / 28)
-    assert ratio == pytest.approx(7.749, rel=1e-3)
+    # (9.905e6)^2 / (72 x 1.2207e11 x 33 / 23)
+    assert ratio == pytest.approx(7.780, rel=1e-3)
 
 
 @pytest.mark.parametrize("kp_count", [40, 55, 71, 88, 110])
-@pytest.mark.parametrize("ramp_count", [60, 88, 120, 160])
+@pytest.mark.parametrize("ramp_count", [50, 72, 100, 140])
 def test_codes_land_near_the_targets(kp_count, ramp_count):
     kp, ki = trim.codes(kp_count, ramp_count, 13)
     wc, ratio = trim.loop_figures(kp_count, ramp_count, kp, ki)
     if 0 < kp < 7:
-        assert 1.2e6 <= wc <= 1.7e6
+        assert 1.25e6 <= wc <= 1.8e6
     if 0 < ki < 7:
-        assert 6.2 <= ratio <= 9.2
+        assert 6.0 <= ratio <= 9.0
 
 
 def test_factor_of_two_moves_both_codes():
     # twice the K_P count halves the wanted Ip: kp falls from 3 to 0
-    assert trim.codes(142, 88, 13)[0] == 0
-    assert trim.codes(35, 88, 13)[0] == 7
+    assert trim.codes(142, 72, 13)[0] == 0
+    assert trim.codes(35, 72, 13)[0] == 7
     # twice the ramp count wants half the integral current, 16.5 units against 33
-    assert trim.codes(71, 176, 13)[1] == 1
-    assert trim.codes(71, 44, 13)[1] == 7
+    assert trim.codes(71, 144, 13)[1] == 2
+    assert trim.codes(71, 36, 13)[1] == 7
 
 
 def test_edges_of_the_rule():
-    assert trim.codes(122, 88, 13)[0] == 1
-    assert trim.codes(123, 88, 13)[0] == 0
-    assert trim.codes(39, 88, 13)[0] == 7
-    assert trim.codes(40, 88, 13)[0] == 6
-    # 1136^2 = 1290496 against 98 x 13116 = 1285368 and 99 x 13116 = 1298484
-    assert trim.codes(71, 98, 13)[1] == 4
-    assert trim.codes(71, 99, 13)[1] == 3
+    assert trim.codes(127, 72, 13)[0] == 1
+    assert trim.codes(128, 72, 13)[0] == 0
+    assert trim.codes(40, 72, 13)[0] == 7
+    assert trim.codes(41, 72, 13)[0] == 6
+    # 1136^2 = 1290496 against 80 x 15970 = 1277600 and 81 x 15970 = 1293570
+    assert trim.codes(71, 80, 13)[1] == 5
+    assert trim.codes(71, 81, 13)[1] == 4
     # no ramp reads as no integral gain
     assert trim.codes(71, 0, 13) == (3, 7)
     # a count of the wrong sign reads as no gain at all
-    assert trim.codes(-71, 88, 13) == (7, 0)
-    assert trim.codes(71, -88, 13) == (3, 7)
+    assert trim.codes(-71, 72, 13) == (7, 0)
+    assert trim.codes(71, -72, 13) == (3, 7)
 
 
 def test_band_steps_known_answer():
-    # to a faster band: 71 + 71 >> 3 = 79 and 88 + 88 >> 4 = 93
-    assert trim.step_counts(71, 88, -1) == (79, 93)
-    assert trim.step_counts(71, 88, 1) == (63, 83)
+    # to a faster band: 71 + 71 >> 3 = 79 and 72 + 72 >> 4 = 76
+    assert trim.step_counts(71, 72, -1) == (79, 76)
+    assert trim.step_counts(71, 72, 1) == (63, 68)
     # one step at a time, each on the count left by the last
-    assert trim.step_counts(71, 88, -2) == (88, 98)
-    assert trim.step_counts(71, 88, 2) == (56, 78)
-    assert trim.step_counts(71, 88, 0) == (71, 88)
+    assert trim.step_counts(71, 72, -2) == (88, 80)
+    assert trim.step_counts(71, 72, 2) == (56, 64)
+    assert trim.step_counts(71, 72, 0) == (71, 72)
     # steps round, so out and back does not return exactly
-    assert trim.step_counts(*trim.step_counts(71, 88, -1), 1) == (70, 88)
+    assert trim.step_counts(*trim.step_counts(71, 72, -1), 1) == (70, 72)
 
 
 def test_band_steps_follow_the_gain():
@@ -137,11 +136,11 @@ def test_band_steps_follow_the_gain():
 
 def test_counts_from_the_nominal_fit():
     fit = Fit.nominal()
-    # band 7 at 27 C: 549.0 MHz at vlo, and 40 uA for 40 cycles lifts vint by 0.32 V to 661.0 MHz;
-    # 2048 cycles at N = 13 hold floor(432.5) and floor(520.7) fbq edges
-    assert trim.ramp_vint(fit, 27.0) == pytest.approx(fit.vlo + 0.32, abs=1e-5)
-    assert trim.counts(fit, 13, 7, 27.0) == {"kp_count": 71, "ramp_count": 88}
-    assert trim.counts(fit, 10, 4, 27.0) == {"kp_count": 93, "ramp_count": 114}
+    # band 7 at 27 C: 549.0 MHz at vlo, and 32.86 uA for 40 cycles lifts vint by 0.2629 V to 641.0 MHz;
+    # 2048 cycles at N = 13 hold floor(432.5) and floor(504.9) fbq edges
+    assert trim.ramp_vint(fit, 27.0) == pytest.approx(fit.vlo + 0.26286, abs=1e-5)
+    assert trim.counts(fit, 13, 7, 27.0) == {"kp_count": 71, "ramp_count": 72}
+    assert trim.counts(fit, 10, 4, 27.0) == {"kp_count": 93, "ramp_count": 94}
 
 
 def test_ramp_count_follows_the_whole_integral_product():
@@ -169,18 +168,18 @@ def test_counts_sign_follows_the_ring():
 
 
 def test_extremes_hold_the_codes_and_their_neighbours():
-    found = trim.extremes(71, 88, 13)
-    assert trim.codes(71, 88, 13) in found
-    assert trim.codes(72, 87, 13) in found
-    assert trim.codes(70, 89, 13) in found
-    # the ideal kp is 2.99, so both roundings of it, each with both roundings of its own ideal ki
-    assert (2, 1) in found and (2, 2) in found
+    found = trim.extremes(71, 72, 13)
+    assert trim.codes(71, 72, 13) in found
+    assert trim.codes(72, 71, 13) in found
+    assert trim.codes(70, 73, 13) in found
+    # the ideal kp is 2.74, so both roundings of it, each with both roundings of its own ideal ki
+    assert (2, 2) in found and (2, 3) in found
     assert len(found) == len(set(found))
     assert all(0 <= kp <= 7 and 0 <= ki <= 7 for kp, ki in found)
 
 
-@pytest.mark.parametrize("arguments", [("71", 88, 13), (71, None, 13), (71, 88, 9), (71, 88, 14), (71.0, 88, 13),
-                                       (True, 88, 13)])
+@pytest.mark.parametrize("arguments", [("71", 72, 13), (71, None, 13), (71, 72, 9), (71, 72, 14), (71.0, 72, 13),
+                                       (True, 72, 13)])
 def test_garbled_input_fails(arguments):
     with pytest.raises(trim.TrimError):
         trim.codes(*arguments)
@@ -188,7 +187,7 @@ def test_garbled_input_fails(arguments):
         trim.extremes(*arguments)
 
 
-@pytest.mark.parametrize("arguments", [("71", 88, 1), (71, 88.0, 1), (71, 88, None), (71, 88, 1.0), (71, 88, True)])
+@pytest.mark.parametrize("arguments", [("71", 72, 1), (71, 72.0, 1), (71, 72, None), (71, 72, 1.0), (71, 72, True)])
 def test_garbled_steps_fail(arguments):
     with pytest.raises(trim.TrimError):
         trim.step_counts(*arguments)
