@@ -63,3 +63,18 @@ def test_relock_none_when_the_record_ends_early():
 def test_relock_refuses_garbled_records(errors, locks):
     with pytest.raises(ValueError):
         logic.relock_cycles(errors, locks)
+
+
+def test_rtl_holds_the_constants_of_the_trim_rule():
+    import re
+    import subprocess
+    import sys
+
+    printed = subprocess.run([sys.executable, "-m", "niptac.trim"], capture_output=True, text=True, check=True).stdout
+    values = dict(re.findall(r"(?m)^(\w+) = (\d+)$", printed))
+    names = [name for name in values if name.startswith(("KP_LIMIT_", "KI_BASE", "KI_STEP", "KI_MEAS", "RAMP_", "KP_STEP"))]
+    assert len(names) == 14
+    text = (logic.ROOT / "rtl" / "niptac_trim.sv").read_text() + (logic.ROOT / "rtl" / "niptac_seq.sv").read_text()
+    for name in names:
+        found = re.findall(rf"\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+        assert found == [values[name]], name
