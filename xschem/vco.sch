@@ -30,20 +30,20 @@ C {lab_pin.sym} -980 -30 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} -1020 0 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} -980 30 0 1 {name=l11 lab=nbs}
 C {lab_pin.sym} -980 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=MNS L=6 W=49 nf=1 mult=1 ad=14.21 as=14.21 pd=98.58 ps=98.58 nrd=0.00592 nrs=0.00592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=MNS L=6 W=49 nf=1 mult=3 ad=14.21 as=14.21 pd=98.58 ps=98.58 nrd=0.00592 nrs=0.00592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -820 0 0 0 {name=l14 lab=nbf}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=nss}
 C {lab_pin.sym} -780 0 0 1 {name=l16 lab=vss}
-T {long and degenerated for low gm; the floor goes into vbp, not through mgm} -1040 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} -1000 200 0 0 {name=RF W=0.35 L=140 model=res_xhigh_po spiceprefix=X mult=1}
+T {long and degenerated for low gm; three units put a 156 ua floor into vbp, not through mgm} -1040 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} -1000 200 0 0 {name=RF W=0.35 L=75 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 170 0 0 {name=l200 lab=nb}
 C {lab_pin.sym} -1000 230 0 0 {name=l201 lab=nbf}
 C {lab_pin.sym} -1020 200 0 0 {name=l202 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 200 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} -800 170 0 0 {name=l203 lab=nbf}
 C {lab_pin.sym} -800 230 0 0 {name=l204 lab=vss}
-T {reference filter, 31 khz with the mns gate, far under the loop bandwidth; settles in about 5 us} -1040 260 0 0 0.2 0.2 {}
+T {reference filter, about 31 khz with the three mns gates, far under the loop bandwidth; settles in about 5 us} -1040 260 0 0 0.2 0.2 {}
 C {capa.sym} -650 200 0 0 {name=cw6 m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -650 170 0 0 {name=l205 lab=nbf}
 C {lab_pin.sym} -650 230 0 0 {name=l206 lab=vss}
@@ -51,45 +51,45 @@ C {sky130_fd_pr/res_high_po.sym} -1000 400 0 0 {name=RB W=0.69 L=4.93 model=res_
 C {lab_pin.sym} -1000 370 0 0 {name=l207 lab=nbs}
 C {lab_pin.sym} -1000 430 0 0 {name=l208 lab=vss}
 C {lab_pin.sym} -1020 400 0 0 {name=l209 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -800 400 0 0 {name=RS W=0.69 L=4.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -800 400 0 0 {name=RS W=0.69 L=4.93 model=res_high_po spiceprefix=X mult=3}
 C {lab_pin.sym} -800 370 0 0 {name=l210 lab=nss}
 C {lab_pin.sym} -800 430 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} -820 400 0 0 {name=l212 lab=vss}
 T {degeneration, 0.13 v drop, takes out most of the mns noise} -1040 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 400 0 0 {name=RGP W=0.69 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -600 400 0 0 {name=RGP W=0.69 L=19 model=res_high_po spiceprefix=X mult=3}
 C {lab_pin.sym} -600 370 0 0 {name=l213 lab=gs}
 C {lab_pin.sym} -600 430 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} -620 400 0 0 {name=l215 lab=vss}
 T {beside rgm, three times the transconductor current for a third of the mirror gain; same poly, so k_i still tracks the bias} -640 460 0 0 0.2 0.2 {}
 T {transconductor} -840 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -200 0 0 {name=MGM L=0.5 W=6 nf=1 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -200 0 0 {name=MGM L=0.5 W=6 nf=1 mult=30 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 1 {name=l17 lab=vbp}
 C {lab_pin.sym} -820 -200 0 0 {name=l18 lab=vint}
 C {lab_pin.sym} -780 -170 0 1 {name=l19 lab=gs}
 C {lab_pin.sym} -780 -200 0 1 {name=l20 lab=vss}
 T {lvt and wide, so vgs moves little over the window} -840 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 0 0 0 {name=RGM W=0.69 L=38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -600 0 0 0 {name=RGM W=0.69 L=38 model=res_high_po spiceprefix=X mult=3}
 C {lab_pin.sym} -600 -30 0 0 {name=l21 lab=gs}
 C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -620 0 0 0 {name=l23 lab=vss}
 T {length sets k_i, same poly as the bias} -640 60 0 0 0.2 0.2 {}
 T {starving bias} -440 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MPD L=0.3 W=9.88 nf=1 mult=1 ad=2.8652 as=2.8652 pd=20.34 ps=20.34 nrd=0.02935 nrs=0.02935 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MPD L=0.3 W=9.88 nf=1 mult=3 ad=2.8652 as=2.8652 pd=20.34 ps=20.34 nrd=0.02935 nrs=0.02935 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} -420 -200 0 0 {name=l25 lab=vbp}
 C {lab_pin.sym} -380 -170 0 1 {name=l26 lab=vbp}
 C {lab_pin.sym} -380 -200 0 1 {name=l27 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=MPM L=0.3 W=3.99 nf=1 mult=20 ad=1.1571 as=1.1571 pd=8.56 ps=8.56 nrd=0.07268 nrs=0.07268 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=MPM L=0.3 W=3.99 nf=1 mult=40 ad=1.1571 as=1.1571 pd=8.56 ps=8.56 nrd=0.07268 nrs=0.07268 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} -220 -200 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} -180 -170 0 1 {name=l30 lab=vbn}
 C {lab_pin.sym} -180 -200 0 1 {name=l31 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MND L=0.3 W=2 nf=1 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MND L=0.3 W=2 nf=1 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l32 lab=vbn}
 C {lab_pin.sym} -220 0 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} -180 30 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -180 0 0 1 {name=l35 lab=vss}
-T {mpd 1:4 to the stages; mpm 8x mpd into mnd, 20 units of the old 2 um master at twice the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
+T {three units of the old mpd, so 1:1.35 to each stage; the whole p side runs at three times its old current for a third of the mirror gain, which cuts master flicker and mgm and mns noise at the stages. mpm 5.4x mpd into mnd, 40 units at four times the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
 C {capa.sym} -50 -200 0 0 {name=cw1 m=1 value=10f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -50 -230 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} -50 -170 0 0 {name=l37 lab=vss}
