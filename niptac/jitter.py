@@ -28,8 +28,11 @@ STEPS_PER_CYCLE = 200
 # off runs again at its own period, to keep the golden spread of kick phases, unless no gap between kick phases
 # exceeds MAX_GAP
 PERIOD_TOLERANCE = 0.001
-PROBE_KICKS = 4
 MAX_GAP = 2 * math.pi / 8
+
+# the first unkicked run starts from the loop's period, and a ring further off than this runs again at its own
+# period even when the kicks cover the cycle, because the kick phases are then no longer the golden spread
+SPREAD_TOLERANCE = 0.01
 
 # noise analysis at the cycle's bias points
 CYCLE_POINTS = 16
@@ -64,8 +67,8 @@ LOOP_KEYS = {"ratio": ("ratio", "n"), "ip": ("ip", "i_p", "kp_current", "kp"),
 GROUPS = (
     ("ring nmos", r"^xm(in|en)\["),
     ("ring pmos", r"^xm(ip|ep)\["),
-    ("starving", r"^xm(sp|sn)\[|^xm(gm|pd|pm|nd|ns)$|^xrgm$"),
-    ("bias", r"^xm(pr|pb|nb)$"),
+    ("starving", r"^xm(sp|sn)\[|^xm(gm|pd|pm|nd|ns)$|^xr(gm|gp|s)$"),
+    ("bias", r"^xm(pr|pb|nb)$|^xr(b|f)$"),
     ("load control", r"^xm(lc|b\d+)\["),
 )
 RING_SOURCES = ("ring nmos", "ring pmos", "starving", "bias", "load control", "vprop")
@@ -300,7 +303,7 @@ def bias_points(reference, classes, kicks, period, points=CYCLE_POINTS):
     return phases, voltages
 
 
-def write_noise_deck(path, header, netlist, vdd, band, vint, voltages, table, temp=27.0):
+def write_noise_deck(path, header, netlist, vdd, band, vint, voltages, table, temp=27.0, vprop=True):
     """Ring nodes held through small noiseless resistors at each bias point; the current into the kicked node
     is read as the voltage across its resistor."""
     lines = ["* ring device noise at the bias points of one cycle", f".include {header}", f".include {netlist}",
@@ -319,9 +322,10 @@ def write_noise_deck(path, header, netlist, vdd, band, vint, voltages, table, te
                   f"setplot noise{2 * index + 1}", f"wrdata {table}_{index}.txt all"]
 
     # vcm buffer noise reaching vprop through R_P and C_P
-    lines += [f"noise v(vprop) vintsrc dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1",
-              f"setplot noise{2 * len(voltages) + 1}", f"wrdata {table}_vprop.txt onoise_spectrum",
-              "rusage all", ".endc", ".end"]
+    if vprop:
+        lines += [f"noise v(vprop) vintsrc dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e} 1",
+                  f"setplot noise{2 * len(voltages) + 1}", f"wrdata {table}_vprop.txt onoise_spectrum"]
+    lines += ["rusage all", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -573,48 +577,38 @@ def run_deck(deck, folder, log):
 
 
 def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
-    """Two transients of the ring, kicked and unkicked, and the sensitivity at the kicked node."""
-    usage = {"cpu_s": 0.0, "steps": 0}
+    """Two transients of the ring, unkicked and kicked, and the sensitivity at the kicked node."""
+    usage = {"cpu_s": 0.0, "steps": 0, "runs": 0}
 
-    # a short unkicked run finds the ring's own period, so that the long pair of runs is needed once
-    deck = folder / "isf_probe.sp"
-    probe = write_isf_deck(deck, header, netlist, vdd, band, vint, period, charge=0.0, kicks=PROBE_KICKS,
-                           waves="isf_probe.txt", temp=temp)
-    result = run_deck(deck, folder, "isf_probe.log")
-    usage["cpu_s"] += result["cpu_s"]
-    usage["steps"] += result["steps"]
-    try:
-        period = ring_period(ring_edges(measure.read_wrdata(folder / "isf_probe.txt"), vdd, probe[0] - 3 * period))
-    except ValueError as error:
-        raise JitterError(str(error)) from None
+    def transient(name, charge, period):
+        deck = folder / f"isf_{name}.sp"
+        kicks = write_isf_deck(deck, header, netlist, vdd, band, vint, period, charge=charge,
+                               waves=f"isf_{name}.txt", temp=temp)
+        result = run_deck(deck, folder, f"isf_{name}.log")
+        usage["cpu_s"] += result["cpu_s"]
+        usage["steps"] += result["steps"]
+        usage["runs"] += 1
+        try:
+            return kicks, measure.read_wrdata(folder / f"isf_{name}.txt")
+        except ValueError as error:
+            raise JitterError(str(error)) from None
 
+    # the unkicked run is also the period probe (the ring drifts slowly after start, by more than the tolerance
+    # at ss, so the gap rule lets a small drift pass)
     for run in (1, 2):
-        runs = {}
-        for name, charge in (("kicked", KICK_CHARGE), ("unkicked", 0.0)):
-            deck = folder / f"isf_{name}.sp"
-            kicks = write_isf_deck(deck, header, netlist, vdd, band, vint, period, charge=charge,
-                                   waves=f"isf_{name}.txt", temp=temp)
-            result = run_deck(deck, folder, f"isf_{name}.log")
-            usage["cpu_s"] += result["cpu_s"]
-            usage["steps"] += result["steps"]
-            try:
-                runs[name] = measure.read_wrdata(folder / f"isf_{name}.txt")
-            except ValueError as error:
-                raise JitterError(str(error)) from None
-        reference = ring_edges(runs["unkicked"], vdd, kicks[0] - 3 * period)
+        kicks, unkicked = transient("unkicked", 0.0, period)
+        reference = ring_edges(unkicked, vdd, kicks[0] - 3 * period)
         measured = ring_period(reference)
-
-        # a ring off the expected frequency gets the wrong count of steps a cycle and kicks at the wrong phases,
-        # so it runs once more, unless the kicks still sample the whole cycle (the ring drifts slowly after the
-        # probe, by more than the tolerance at ss)
         phases = kick_phases(reference, kicks, measured)
-        if abs(measured / period - 1) < PERIOD_TOLERANCE or largest_gap(phases) <= MAX_GAP:
+        off = abs(measured / period - 1)
+        if off < PERIOD_TOLERANCE or (off < SPREAD_TOLERANCE and largest_gap(phases) <= MAX_GAP):
             break
         period = measured
     else:
         raise JitterError(f"the ring runs at {1e-6 / measured:.0f} MHz, away from the loop's {1e-6 / period:.0f} MHz")
+    _, kicked_waves = transient("kicked", KICK_CHARGE, period)
 
-    kicked = ring_edges(runs["kicked"], vdd, kicks[0] - 3 * period)
+    kicked = ring_edges(kicked_waves, vdd, kicks[0] - 3 * period)
     steps, residual = phase_steps(kicked, reference, kicks, measured)
     spread = np.sqrt(np.mean(steps ** 2))
     if residual > 0.1 * spread:
@@ -622,7 +616,7 @@ def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
     gap = largest_gap(phases)
     if gap > MAX_GAP:
         raise JitterError(f"the kicks leave {gap:.2f} rad of the cycle unsampled")
-    capacitance, flat = node_capacitance(runs["kicked"], runs["unkicked"], kicks, KICK_CHARGE, measured, vdd)
+    capacitance, flat = node_capacitance(kicked_waves, unkicked, kicks, KICK_CHARGE, measured, vdd)
     qmax = capacitance * vdd
     gamma = -2 * math.pi * steps / measured * qmax / KICK_CHARGE
     gamma_rms, gamma_dc = isf_summary(phases, gamma)
@@ -631,16 +625,19 @@ def impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period):
             "step_s": steps.tolist(), "fit_residual_s": residual, "largest_phase_gap": gap,
             "node_capacitance_f": capacitance, "flat_kicks": flat, "qmax_c": qmax, "gamma_rms": gamma_rms,
             "gamma_dc": gamma_dc, "usage": usage,
-            "_reference": runs["unkicked"], "_classes": reference, "_kicks": kicks}
+            "_reference": unkicked, "_classes": reference, "_kicks": kicks}
 
 
 NODE_CURRENT = re.compile(rf"^i\(vpin{KICK_NODE}\)\s*=\s*(\S+)", re.M)
 
 
-def device_tables(header, netlist, vdd, temp, folder, band, vint, isf):
+def device_tables(header, netlist, vdd, temp, folder, band, vint, isf, vprop=None):
+    """Device noise at the bias points; the vprop spectrum is simulated unless one from another band is given,
+    because it does not depend on the band."""
     points, voltages = bias_points(isf["_reference"], isf["_classes"], isf["_kicks"], isf["period_s"])
     deck = folder / "noise.sp"
-    write_noise_deck(deck, header, netlist, vdd, band, vint, voltages, folder / "noise", temp=temp)
+    write_noise_deck(deck, header, netlist, vdd, band, vint, voltages, folder / "noise", temp=temp,
+                     vprop=vprop is None)
     usage = run_deck(deck, folder, "noise.log")
     currents = [float(value) for value in NODE_CURRENT.findall((folder / "noise.log").read_text())]
     if len(currents) != len(points):
@@ -662,12 +659,16 @@ def device_tables(header, netlist, vdd, temp, folder, band, vint, isf):
         at = int(np.argmin(np.abs(np.log(grid / 1e5))))
         transfer.append(vectors["onoise_spectrum"][at] / vectors["inoise_spectrum"][at] / PIN_OHMS)
 
-    vprop = read_table(folder / "noise_vprop.txt", "frequency")
-    if "onoise_spectrum" not in vprop or not np.array_equal(vprop["frequency"], frequency):
-        raise JitterError("noise_vprop.txt has no spectrum on the bias points' grid")
+    if vprop is None:
+        table = read_table(folder / "noise_vprop.txt", "frequency")
+        if "onoise_spectrum" not in table or not np.array_equal(table["frequency"], frequency):
+            raise JitterError("noise_vprop.txt has no spectrum on the bias points' grid")
+        vprop = (frequency, table["onoise_spectrum"] ** 2)
+    if not np.array_equal(vprop[0], frequency):
+        raise JitterError("the shared vprop spectrum is on another frequency grid")
     return {"points": points, "voltages": voltages, "node_current": np.array(currents), "frequency": frequency,
             "vint_transfer": np.array(transfer),
-            "tables": tables, "vprop": vprop["onoise_spectrum"] ** 2, "usage": usage}
+            "tables": tables, "vprop": vprop[1], "usage": usage}
 
 
 def by_group(tables, frequency, at):
@@ -733,35 +734,55 @@ def plot(path, offsets, sources, parts, free, jitter_ps, title):
     pyplot.close(figure)
 
 
-def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
-    start = os.times()
+def shared_runs(points):
+    """Group the ratios that lock on the same band at the same vint, so each group needs one ISF and .noise set."""
+    groups = {}
+    for point in points:
+        try:
+            ratio, band, vint = int(point["ratio"]), int(point["band"]), float(point["vint"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise JitterError(f"lock point {point!r} is incomplete or garbled ({error})") from None
+        if not 0 <= band < 2 ** 4 or not math.isfinite(vint) or vint <= 0:
+            raise JitterError(f"lock point of N = {ratio} is out of range: band {band}, vint {vint}")
+        if any(ratio in ratios for ratios in groups.values()):
+            raise JitterError(f"N = {ratio} is given twice")
+        groups.setdefault((band, round(vint, 3)), []).append(ratio)
+    if not groups:
+        raise JitterError("no lock point to estimate")
+    return [(band, vint, ratios) for (band, vint), ratios in groups.items()]
 
-    # terms left out are reported for this estimate alone
-    DROPPED.clear()
-    folder = pathlib.Path(folder).resolve()
+
+def worst(values):
+    """The ratio with the largest jitter and its figure; every figure must be a finite positive number."""
+    if not values:
+        raise JitterError("no jitter figure to judge")
+    for ratio, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise JitterError(f"the jitter figure of N = {ratio} is not a positive number: {value!r}")
+    ratio = max(values, key=lambda key: values[key])
+    return ratio, values[ratio]
+
+
+def ring_noise(header, netlist, vdd, temp, folder, band, vint, period, vprop=None):
     folder.mkdir(parents=True, exist_ok=True)
-    loop = loop_parameters(loop)
-    header = pathlib.Path(header).resolve()
-    probed = probe_netlist(netlist, folder / "cells_probed.spice")
-    period = 1 / (loop["ratio"] * loop["f_ref"])
+    isf = impulse_sensitivity(header, netlist, vdd, temp, folder, band, vint, period)
+    noise = device_tables(header, netlist, vdd, temp, folder, band, vint, isf, vprop)
+    return isf, noise
 
-    isf = impulse_sensitivity(header, probed, vdd, temp, folder, band, vint, period)
-    noise = device_tables(header, probed, vdd, temp, folder, band, vint, isf)
 
+def shaped(loop, isf, noise, vdd, temp, folder, band, vint):
+    """Phase noise and jitter of one ratio from its band's sensitivity and device noise, with its plot and record."""
     offsets = np.logspace(math.log10(BAND_START), math.log10(BAND_STOP), GRID_POINTS)
     sources, free, devices = phase_noise_by_source(loop, offsets, isf, noise, vdd, temp)
+    ratio = int(loop["ratio"])
     carrier = loop["ratio"] * loop["f_ref"]
     parts = {name: integrated_jitter(offsets, value, carrier) * 1e12 for name, value in sources.items()}
     total = integrated_jitter(offsets, sum(sources.values()), carrier) * 1e12
 
     title = (f"Phase noise estimate (ring ISF and device .noise), not a noise simulation\n"
-             f"band {band}, vint {vint:.3f} V, {vdd:.2f} V, {temp:g} C, jitter integrated "
+             f"N = {ratio}, band {band}, vint {vint:.3f} V, {vdd:.2f} V, {temp:g} C, jitter integrated "
              f"{BAND_START / 1e3:.0f} kHz to {BAND_STOP / 1e6:.0f} MHz")
-    plot(folder / "phase_noise.png", offsets, sources, parts, free, total, title)
-
-    # every simulation and this process's own analysis
-    end = os.times()
-    cpu = sum(end[:4]) - sum(start[:4])
+    plot(folder / f"phase_noise_n{ratio}.png", offsets, sources, parts, free, total, title)
 
     groups = by_group(noise["tables"], noise["frequency"], 1e5)
     shaping = high_pass(loop, offsets)
@@ -775,16 +796,64 @@ def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
                    free_running_dbc_at_1mhz={name: float(10 * np.log10(np.interp(1e6, offsets, value)))
                                              for name, value in free.items()},
                    devices_ps={device: value for value, device in ranked[:12]},
-                   kint_isf_hz_per_v=kint, sources_ps=parts, jitter_ps=total, cpu_s=cpu, steps=isf["usage"]["steps"],
-                   dropped_terms=sorted(DROPPED))
-    if DROPPED:
-        print(f"note: {len(DROPPED)} channel thermal terms of fully-on switches had no finite value and were left out: "
-              f"{', '.join(sorted(DROPPED)[:5])}")
-    (folder / "jitter.json").write_text(json.dumps(details, indent=1))
-    return {"jitter_ps": total, "sources": parts, "cpu_s": cpu, "steps": isf["usage"]["steps"],
+                   kint_isf_hz_per_v=kint, sources_ps=parts, jitter_ps=total, dropped_terms=sorted(DROPPED))
+    (folder / f"jitter_n{ratio}.json").write_text(json.dumps(details, indent=1))
+    return {"ratio": ratio, "band": band, "vint": vint, "jitter_ps": total, "sources": parts,
             "gamma_rms": isf["gamma_rms"], "gamma_dc": isf["gamma_dc"], "qmax_c": isf["qmax_c"],
             "kint_isf_hz_per_v": kint, "free_dbc_1mhz": details["free_running_dbc_at_1mhz"],
             "devices_ps": details["devices_ps"]}
+
+
+def estimate_ratios(header, netlist, vdd, temp, folder, points):
+    """Jitter of each ratio at its own lock point, with one ISF and .noise set for each band and vint and
+    one vprop spectrum for all."""
+    start = os.times()
+
+    # terms left out are reported for this estimate alone
+    DROPPED.clear()
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    loops = {}
+    for point in points:
+        loop = loop_parameters(point.get("loop"))
+        if int(loop["ratio"]) != int(point.get("ratio", -1)):
+            raise JitterError(f"the loop of N = {point.get('ratio')} is for N = {loop['ratio']:g}")
+        loops[int(loop["ratio"])] = loop
+    groups = shared_runs(points)
+    header = pathlib.Path(header).resolve()
+    probed = probe_netlist(netlist, folder / "cells_probed.spice")
+
+    results, usage, vprop = {}, {"steps": 0, "transients": 0, "noise_decks": 0}, None
+    for band, vint, ratios in groups:
+        loop = loops[ratios[0]]
+        isf, noise = ring_noise(header, probed, vdd, temp, folder / f"band{band}", band, vint,
+                                1 / (loop["ratio"] * loop["f_ref"]), vprop)
+        vprop = (noise["frequency"], noise["vprop"])
+        usage["steps"] += isf["usage"]["steps"]
+        usage["transients"] += isf["usage"]["runs"]
+        usage["noise_decks"] += 1
+        for ratio in ratios:
+            results[ratio] = shaped(loops[ratio], isf, noise, vdd, temp, folder, band, vint)
+    worst_ratio, worst_ps = worst({ratio: result["jitter_ps"] for ratio, result in results.items()})
+
+    # every simulation and this process's own analysis
+    end = os.times()
+    cpu = sum(end[:4]) - sum(start[:4])
+    if DROPPED:
+        print(f"note: {len(DROPPED)} channel thermal terms of fully-on switches had no finite value and were left out: "
+              f"{', '.join(sorted(DROPPED)[:5])}")
+    summary = {"ratios": results, "worst_ratio": worst_ratio, "jitter_ps": worst_ps, "cpu_s": cpu, **usage,
+               "bands": {band: ratios for band, _, ratios in groups}, "dropped_terms": sorted(DROPPED)}
+    (folder / "jitter.json").write_text(json.dumps(summary, indent=1))
+    return summary
+
+
+def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
+    summary = estimate_ratios(header, netlist, vdd, temp, folder,
+                              [{"ratio": int(loop_parameters(loop)["ratio"]), "band": band, "vint": vint, "loop": loop}])
+    result = dict(summary["ratios"][summary["worst_ratio"]])
+    result.update(cpu_s=summary["cpu_s"], steps=summary["steps"])
+    return result
 
 
 def source_key(name):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RATIOS = (10, 11, 12, 13)
 STEP_CYCLES = 400
 SETTLE_CYCLES = 200
-JITTER_RATIO = 13
+JITTER_RATIOS = (10, 13)
 SCENARIOS = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops"), "relock": ("relock_us",)}
 
 
@@ -93,12 +93,15 @@ def scenario(kind, fit_path, folder):
 def jitter(header, netlist, vdd, temp, folder, fit):
     from niptac import jitter as estimate
 
-    band, vint = fit.lock_band(JITTER_RATIO, temp)
-    _, (kp, ki), _ = trims(fit, JITTER_RATIO, band, temp)
-    gains = model.loop_gains(fit, JITTER_RATIO, band, kp, ki, temp=temp, vint=vint)
-    loop = {"ratio": JITTER_RATIO, "ip": gains["ip"], "ii": gains["ii"], "r_p": gains["r"], "c_p": fit.c_p,
-            "c_i": fit.c_i, "k_int": gains["k_int"], "k_prop": gains["k_prop"], "f_ref": model.F_REF}
-    return estimate.estimate(header, netlist, vdd, temp, folder / "jitter", band, vint, loop)
+    points = []
+    for ratio in JITTER_RATIOS:
+        band, vint = fit.lock_band(ratio, temp)
+        _, (kp, ki), _ = trims(fit, ratio, band, temp)
+        gains = model.loop_gains(fit, ratio, band, kp, ki, temp=temp, vint=vint)
+        loop = {"ratio": ratio, "ip": gains["ip"], "ii": gains["ii"], "r_p": gains["r"], "c_p": fit.c_p,
+                "c_i": fit.c_i, "k_int": gains["k_int"], "k_prop": gains["k_prop"], "f_ref": model.F_REF}
+        points.append({"ratio": ratio, "band": band, "vint": vint, "loop": loop})
+    return estimate.estimate_ratios(header, netlist, vdd, temp, folder / "jitter", points)
 
 
 def main():
@@ -163,6 +166,11 @@ def main():
         failures.append(f"jitter estimate: {error}")
     else:
         print(f"jitter_ps = {estimate['jitter_ps']:.4g}")
+        for ratio, result in sorted(estimate["ratios"].items()):
+            print(f"jitter_ps_n{ratio} = {result['jitter_ps']:.4g}")
+        print(f"jitter_worst_n = {estimate['worst_ratio']}")
+        print(f"jitter_transients = {estimate['transients']}")
+        print(f"jitter_noise_decks = {estimate['noise_decks']}")
         print(f"jitter_cpu_s = {estimate['cpu_s']:.1f}")
         print(f"jitter_steps = {estimate['steps']}")
         cpu += estimate["cpu_s"]

@@ -281,3 +281,68 @@ def test_largest_gap_wraps_round_the_cycle():
     assert jitter.largest_gap(kept) == pytest.approx(kept[0] + 2 * math.pi - kept[-1])
     # a cycle sampled only from 1 to 5 rad leaves the wrap from 5 to 1 + 2 pi
     assert jitter.largest_gap([1.0, 3.0, 5.0]) == pytest.approx(2 * math.pi - 4.0)
+
+
+# two ratios
+
+def test_ratios_on_one_band_and_vint_share_their_runs():
+    groups = jitter.shared_runs([{"ratio": 10, "band": 5, "vint": 0.9001},
+                                 {"ratio": 13, "band": 5, "vint": 0.9003}])
+    assert groups == [(5, 0.9, [10, 13])]
+
+
+def test_ratios_on_two_bands_get_a_run_each():
+    groups = jitter.shared_runs([{"ratio": 10, "band": 12, "vint": 0.95}, {"ratio": 13, "band": 8, "vint": 0.92}])
+    assert groups == [(12, 0.95, [10]), (8, 0.92, [13])]
+
+    # one band at two vint levels is two bias points
+    groups = jitter.shared_runs([{"ratio": 10, "band": 8, "vint": 0.70}, {"ratio": 13, "band": 8, "vint": 1.10}])
+    assert [ratios for _, _, ratios in groups] == [[10], [13]]
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [{"ratio": 10, "band": 8}],
+    [{"ratio": 10, "band": 8, "vint": "high"}],
+    [{"ratio": 10, "band": 16, "vint": 0.9}],
+    [{"ratio": 10, "band": 8, "vint": float("nan")}],
+    [{"ratio": 13, "band": 8, "vint": 0.9}, {"ratio": 13, "band": 9, "vint": 0.8}],
+])
+def test_shared_runs_refuse_missing_or_garbled_lock_points(points):
+    with pytest.raises(jitter.JitterError):
+        jitter.shared_runs(points)
+
+
+@pytest.mark.parametrize("values, expected", [({10: 7.25, 13: 9.5}, (13, 9.5)), ({10: 9.5, 13: 7.25}, (10, 9.5)),
+                                              ({13: 9.5, 10: 7.25}, (13, 9.5)), ({13: 7.25, 10: 9.5}, (10, 9.5))])
+def test_worst_ratio_is_the_larger_figure_in_either_order(values, expected):
+    assert jitter.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [{}, {10: float("nan"), 13: 8.0}, {10: 8.0, 13: -1.0}, {10: 0.0},
+                                    {10: "8.0", 13: 7.0}, {10: None}])
+def test_worst_refuses_missing_or_garbled_figures(values):
+    with pytest.raises(jitter.JitterError):
+        jitter.worst(values)
+
+
+def test_the_same_phase_noise_is_more_jitter_at_the_lower_carrier():
+    offsets = np.logspace(4, math.log10(25e6), 400)
+    noise = np.full(offsets.size, 1e-12)
+    at_n10 = jitter.integrated_jitter(offsets, noise, 10 * 50e6)
+    at_n13 = jitter.integrated_jitter(offsets, noise, 13 * 50e6)
+    assert at_n10 / at_n13 == pytest.approx(1.3, rel=1e-9, abs=0)
+
+
+def test_estimate_refuses_a_loop_of_another_ratio_before_any_run(tmp_path):
+    points = [{"ratio": 10, "band": 12, "vint": 0.95, "loop": dict(LOOP)}]
+    with pytest.raises(jitter.JitterError):
+        jitter.estimate_ratios(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 27.0, tmp_path, points)
+    assert not (tmp_path / "cells_probed.spice").exists()
+
+
+@pytest.mark.parametrize("device, group", [("xosc.xrgp", "starving"), ("xosc.xrs", "starving"),
+                                           ("xosc.xrgm", "starving"), ("xosc.xrf", "bias"), ("xosc.xrb", "bias"),
+                                           ("xosc.xmpd", "starving"), ("xosc.xcf", None)])
+def test_every_resistor_of_the_starving_chain_has_a_group(device, group):
+    assert jitter.group_of(device) == group
