@@ -770,7 +770,7 @@ def ring_noise(header, netlist, vdd, temp, folder, band, vint, period, vprop=Non
     return isf, noise
 
 
-def shaped(loop, isf, noise, vdd, temp, folder, band, vint):
+def shaped(loop, isf, noise, vdd, temp, folder, band, vint, label=""):
     """Phase noise and jitter of one ratio from its band's sensitivity and device noise, with its plot and record."""
     offsets = np.logspace(math.log10(BAND_START), math.log10(BAND_STOP), GRID_POINTS)
     sources, free, devices = phase_noise_by_source(loop, offsets, isf, noise, vdd, temp)
@@ -781,7 +781,7 @@ def shaped(loop, isf, noise, vdd, temp, folder, band, vint):
 
     title = (f"Phase noise estimate (ring ISF and device .noise), not a noise simulation\n"
              f"N = {ratio}, band {band}, vint {vint:.3f} V, {vdd:.2f} V, {temp:g} C, jitter integrated "
-             f"{BAND_START / 1e3:.0f} kHz to {BAND_STOP / 1e6:.0f} MHz")
+             f"{BAND_START / 1e3:.0f} kHz to {BAND_STOP / 1e6:.0f} MHz" + (f"\n{label}" if label else ""))
     plot(folder / f"phase_noise_n{ratio}.png", offsets, sources, parts, free, total, title)
 
     groups = by_group(noise["tables"], noise["frequency"], 1e5)
@@ -804,7 +804,7 @@ def shaped(loop, isf, noise, vdd, temp, folder, band, vint):
             "devices_ps": details["devices_ps"]}
 
 
-def estimate_ratios(header, netlist, vdd, temp, folder, points):
+def estimate_ratios(header, netlist, vdd, temp, folder, points, label=""):
     """Jitter of each ratio at its own lock point, with one ISF and .noise set for each band and vint and
     one vprop spectrum for all."""
     start = os.times()
@@ -833,7 +833,7 @@ def estimate_ratios(header, netlist, vdd, temp, folder, points):
         usage["transients"] += isf["usage"]["runs"]
         usage["noise_decks"] += 1
         for ratio in ratios:
-            results[ratio] = shaped(loops[ratio], isf, noise, vdd, temp, folder, band, vint)
+            results[ratio] = shaped(loops[ratio], isf, noise, vdd, temp, folder, band, vint, label)
     worst_ratio, worst_ps = worst({ratio: result["jitter_ps"] for ratio, result in results.items()})
 
     # every simulation and this process's own analysis
@@ -848,9 +848,10 @@ def estimate_ratios(header, netlist, vdd, temp, folder, points):
     return summary
 
 
-def estimate(header, netlist, vdd, temp, folder, band, vint, loop):
+def estimate(header, netlist, vdd, temp, folder, band, vint, loop, label=""):
     summary = estimate_ratios(header, netlist, vdd, temp, folder,
-                              [{"ratio": int(loop_parameters(loop)["ratio"]), "band": band, "vint": vint, "loop": loop}])
+                              [{"ratio": int(loop_parameters(loop)["ratio"]), "band": band, "vint": vint, "loop": loop}],
+                              label)
     result = dict(summary["ratios"][summary["worst_ratio"]])
     result.update(cpu_s=summary["cpu_s"], steps=summary["steps"])
     return result
@@ -876,7 +877,8 @@ def main():
         return 1
     band, vint = CORNER_LOCK[corner]
     try:
-        result = estimate(header, netlist, vdd, temp, folder, band, vint, NOMINAL_LOOP)
+        result = estimate(header, netlist, vdd, temp, folder, band, vint, NOMINAL_LOOP,
+                          f"signoff sim signoff/niptac.toml jitter_est --corner {corner}, first-cut loop")
     except (JitterError, spice.SimulationError, OSError) as error:
         print(f"jitter estimate failed: {error}", file=sys.stderr)
         return 1

@@ -101,7 +101,10 @@ def jitter(header, netlist, vdd, temp, folder, fit):
         loop = {"ratio": ratio, "ip": gains["ip"], "ii": gains["ii"], "r_p": gains["r"], "c_p": fit.c_p,
                 "c_i": fit.c_i, "k_int": gains["k_int"], "k_prop": gains["k_prop"], "f_ref": model.F_REF}
         points.append({"ratio": ratio, "band": band, "vint": vint, "loop": loop})
-    return estimate.estimate_ratios(header, netlist, vdd, temp, folder / "jitter", points)
+    made = str(fit.source.get("commit", "unknown"))
+    label = (f"{fit.source.get('command', 'model bench')}, {made[:10]}"
+             f"{' with local changes' if made.endswith('local changes') else ''}, fitted loop")
+    return estimate.estimate_ratios(header, netlist, vdd, temp, folder / "jitter", points, label)
 
 
 def main():
