@@ -56,7 +56,7 @@ EDGE_SECONDS = 60e-12
 PUMP_ON_S = 0.35e-9
 
 # lock band and preset vint of each corner, and the loop's first-cut parameters
-CORNER_LOCK = {"tt": (8, 0.923), "ss": (2, 0.687), "ff": (14, 0.965)}
+CORNER_LOCK = {"tt": (6, 0.869), "ss": (3, 0.902), "ff": (12, 0.925)}
 NOMINAL_LOOP = {"ratio": 13, "ip": 69.6e-6, "ii": 37e-6, "r_p": 10e3, "c_p": 1e-12, "c_i": 100e-12,
                 "k_int": 455e6, "k_prop": -169e6, "f_ref": 50e6}
 LOOP_KEYS = {"ratio": ("ratio", "n"), "ip": ("ip", "i_p", "kp_current", "kp"),
