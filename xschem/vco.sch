@@ -35,7 +35,7 @@ C {lab_pin.sym} -780 -30 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -820 0 0 0 {name=l14 lab=nbf}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=nss}
 C {lab_pin.sym} -780 0 0 1 {name=l16 lab=vss}
-T {long and degenerated for low gm; three units put a 156 ua floor into vbp, not through mgm} -1040 60 0 0 0.2 0.2 {}
+T {long and degenerated for low gm; three units put three times the mnb current into vbp as the floor, not through mgm} -1040 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} -1000 200 0 0 {name=RF W=0.35 L=75 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 170 0 0 {name=l200 lab=nb}
 C {lab_pin.sym} -1000 230 0 0 {name=l201 lab=nbf}
@@ -89,7 +89,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l32 lab=vbn}
 C {lab_pin.sym} -220 0 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} -180 30 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -180 0 0 1 {name=l35 lab=vss}
-T {three units of the old mpd, so 1:1.35 to each stage; the whole p side runs at three times its old current for a third of the mirror gain, which cuts master flicker and mgm and mns noise at the stages. mpm 5.4x mpd into mnd, 40 units at four times the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
+T {mpd three units, 1:1.35 to each stage; mgm, mns and their resistors are three units too, so the master's flicker and their noise reach the stages at a third of the power. mpm 5.4x mpd into mnd, 40 units at four times the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
 C {capa.sym} -50 -200 0 0 {name=cw1 m=1 value=10f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -50 -230 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} -50 -170 0 0 {name=l37 lab=vss}
