@@ -1,6 +1,9 @@
+import concurrent.futures
 import math
+import multiprocessing
 import os
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,12 +18,25 @@ TEMPS = (-40.0, 27.0, 125.0)
 CODES = range(8)
 SHAPE_CODE = 3
 
-# oscillator grid: four vint levels over the window, vprop either side of vcm at vmid
+# oscillator grid: four vint levels over the window at vcm, and vprop over its swing at vmid, where the
+# levels either side of vcm give K_P as the trim counts it
 VINT_FRACTIONS = (0.35, 0.45, 0.55, 0.65)
 VPROP_OFFSETS = (-0.15, 0.15)
+VPROP_STEPS = (-0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6)
+VPROP_RAIL_GAP = 0.2
+VPROP_MIN_SPACING = 0.05
 OSC_SETTLE_S = 4e-9
 OSC_DWELL_S = 13e-9
 OSC_HOLD_S = 6.5e-9
+
+# a vprop step through 200 Ohm into 1 pF settles in 0.2 ns, so later swing levels wait 2 ns and still
+# see two periods of a 420 MHz ring
+VPROP_DWELL_S = 7.5e-9
+VPROP_HOLD_S = 2e-9
+VPROP_DRIVE_OHM = 200
+
+# ngspice runs side by side, each in its own folder with one thread
+WORKERS = 3
 COARSE_BANDS = (4, 10)
 COARSE_TEMPS = (-40.0, 125.0)
 
@@ -94,11 +110,29 @@ def need(values, names, where):
         raise CharacterisationError(f"{where} gave no {', '.join(missing)}")
 
 
+def vprop_levels(vdd, vcm):
+    """vprop levels of the swing: steps about vcm and both ends, VPROP_RAIL_GAP from the rails."""
+    low, high = VPROP_RAIL_GAP, vdd - VPROP_RAIL_GAP
+    levels = [round(vcm + step, 4) for step in VPROP_STEPS if low <= vcm + step <= high]
+    for end in (round(low, 4), round(high, 4)):
+        if all(abs(end - level) >= VPROP_MIN_SPACING for level in levels):
+            levels.append(end)
+    return sorted(levels)
+
+
 # pumps, filter, comparators and vcm from operating points and short dc sweeps; each point needs
 # gmin stepping (about 0.7 s), so the sweeps are coarse and the other temperatures get only the
 # hold leakage and the middle code
 
 SWEEP_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
+PROP_SWEEP_STEP = 0.15
+
+
+def prop_sweep_levels(vdd):
+    """Levels of the vprop sweep, VPROP_RAIL_GAP from each rail in steps of about PROP_SWEEP_STEP."""
+    span = vdd - 2 * VPROP_RAIL_GAP
+    count = round(span / PROP_SWEEP_STEP)
+    return [round(VPROP_RAIL_GAP + index * span / count, 4) for index in range(count + 1)]
 
 
 def blocks_deck(path, header, netlist, vdd, full):
@@ -174,12 +208,16 @@ izcm 0 zcm dc 0 ac 1
             echo(f"prop_{state}_{code}", "i(vsprop)")
     if full:
         codes(SHAPE_CODE)
+        span = f"{SWEEP_LEVELS[0]} {SWEEP_LEVELS[-1]} {SWEEP_LEVELS[1] - SWEEP_LEVELS[0]:.3f}"
+        prop = prop_sweep_levels(vdd)
+        # the stop sits half a step past the last level, because ngspice drops a stop that rounding puts beyond it
+        prop_span = f"{prop[0]} {prop[-1] + 0.5 * (prop[1] - prop[0]):.4f} {prop[1] - prop[0]:.4f}"
         for state, up, dn in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
             alter(up=up, dn=dn)
-            span = f"{SWEEP_LEVELS[0]} {SWEEP_LEVELS[-1]} {SWEEP_LEVELS[1] - SWEEP_LEVELS[0]:.3f}"
-            lines.append(f"dc vsprop {span}\nwrdata {path.parent / f'sweep_prop_{state}.txt'} i(vsprop)")
+            lines.append(f"dc vsprop {prop_span}\nwrdata {path.parent / f'sweep_prop_{state}.txt'} i(vsprop)")
             if state != "off":
                 lines.append(f"dc vsint {span}\nwrdata {path.parent / f'sweep_int_{state}.txt'} i(vsint)")
+        lines.append(f"alter vsprop dc = {vmid:.4f}")
         alter(up=0, dn=0, pen=0)
 
         # switches 20 mV off their level, then vcm and the capacitors
@@ -227,19 +265,23 @@ def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
 
     sweeps = {}
     for name in ("prop_off", "prop_up", "prop_dn", "int_up", "int_dn"):
+        levels = prop_sweep_levels(vdd) if name.startswith("prop") else SWEEP_LEVELS
         table = np.loadtxt(folder / f"sweep_{name}.txt", ndmin=2)
-        if table.shape != (len(SWEEP_LEVELS), 2) or not np.all(np.isfinite(table)):
-            raise CharacterisationError(f"sweep_{name}.txt does not hold the {len(SWEEP_LEVELS)} levels of the sweep")
+        if table.shape != (len(levels), 2) or not np.all(np.isfinite(table)) or \
+                not np.allclose(table[:, 0], levels, atol=1e-3):
+            raise CharacterisationError(f"sweep_{name}.txt does not hold the {len(levels)} levels of the sweep")
         sweeps[name] = table
-    levels = sweeps["prop_off"][:, 0].tolist()
     off = values[f"int_off_{SHAPE_CODE}"]
-    result["ii_sweep"] = {"v": levels, "up": (sweeps["int_up"][:, 1] - off).tolist(),
+    result["ii_sweep"] = {"v": sweeps["int_up"][:, 0].tolist(), "up": (sweeps["int_up"][:, 1] - off).tolist(),
                           "down": (off - sweeps["int_dn"][:, 1]).tolist()}
-    result["ip_sweep"] = {"v": levels, "up": (sweeps["prop_off"][:, 1] - sweeps["prop_up"][:, 1]).tolist(),
+    result["ip_sweep"] = {"v": sweeps["prop_off"][:, 0].tolist(),
+                          "up": (sweeps["prop_off"][:, 1] - sweeps["prop_up"][:, 1]).tolist(),
                           "down": (sweeps["prop_dn"][:, 1] - sweeps["prop_off"][:, 1]).tolist()}
 
     # R_P from the slope of the vprop current with the pumps off, past the vcm source impedance
-    conductance = -np.polyfit(sweeps["prop_off"][:, 0], sweeps["prop_off"][:, 1], 1)[0]
+    # R_P is the slope over SWEEP_LEVELS, not over the whole swing to the rails
+    window = np.interp(SWEEP_LEVELS, sweeps["prop_off"][:, 0], sweeps["prop_off"][:, 1])
+    conductance = -np.polyfit(SWEEP_LEVELS, window, 1)[0]
     result["r_vcm"] = values["zcm_ac"]
     result["r_vcm_dc"] = values["zcm_dc"]
     result["r_p"] = 1.0 / conductance - values["zcm_dc"]
@@ -448,107 +490,178 @@ def requested_bands(bands, temps):
     return result
 
 
-def coarse_guess(header, netlist, vdd, folder, corner):
-    found, usage = {}, []
+def coarse_run(header, netlist, vdd, temp, corner, folder):
+    """Frequency at vmid of the two coarse bands at one temperature, with its cost."""
     fastest = oscillator.FASTEST_HZ.get(corner, max(oscillator.FASTEST_HZ.values()))
-    for temp in COARSE_TEMPS:
-        place = Path(folder) / f"coarse_{temp:g}"
-        prepare(place)
-        table = oscillator.characterise(header_at(header, temp, place), netlist, vdd, place, bands=COARSE_BANDS,
-                                        corner=corner, fastest_hz=fastest, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S,
-                                        hold=OSC_HOLD_S, vint_fractions=(0.5,), vprop_offsets=())
-        found[temp] = {point["band"]: point["freq_hz"] for point in table["points"]}
-        usage.append(table["usage"])
+    table = oscillator.characterise(header_at(header, temp, folder), netlist, vdd, folder, bands=COARSE_BANDS,
+                                    corner=corner, fastest_hz=fastest, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S,
+                                    hold=OSC_HOLD_S, vint_fractions=(0.5,), vprop_offsets=())
+    return {point["band"]: point["freq_hz"] for point in table["points"]}, table["usage"]
 
-    # 27 C between the two ends
+
+def coarse_estimates(found):
+    """Every band's estimate at every temperature from the coarse runs at COARSE_TEMPS, 27 C between them."""
+    found = dict(found)
     weight = (27.0 - COARSE_TEMPS[0]) / (COARSE_TEMPS[1] - COARSE_TEMPS[0])
     found[27.0] = {band: found[COARSE_TEMPS[0]][band] * (1 - weight) + found[COARSE_TEMPS[1]][band] * weight
                    for band in COARSE_BANDS}
-    return {temp: estimate(found[temp]) for temp in TEMPS}, found, usage
+    return {temp: estimate(found[temp]) for temp in TEMPS}, found
 
 
-def characterise_oscillator(header, netlist, vdd, folder, bands, vcm, corner, estimates):
-    """Both decks of one temperature: the faster half of the bands and the slower half, each at its own step limit."""
+def oscillator_decks(bands, estimates):
+    """The faster half of the bands and the slower half, each with the step limit of its fastest ring."""
     bands = sorted(bands)
     half = (len(bands) + 1) // 2
     if estimates[bands[0]] / estimates[bands[-1]] <= DECK_SPREAD:
         half = len(bands)
-    points, usage = [], []
+    decks = []
     for name, group in (("fast", bands[:half]), ("slow", bands[half:])):
-        if not group:
-            continue
-        top = max(estimates[band] for band in group) * (1 + 0.15 * 1.3) * FAST_MARGIN
-        table = oscillator.characterise(header, netlist, vdd, Path(folder) / name, bands=group, vcm=vcm, corner=corner,
-                                        fastest_hz=top, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S, hold=OSC_HOLD_S,
-                                        vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS)
-        points += table["points"]
-        usage.append(table["usage"])
-    return points, usage
+        if group:
+            decks.append((name, group, max(estimates[band] for band in group) * (1 + 0.15 * 1.3) * FAST_MARGIN))
+    return decks
 
 
-def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS):
+def oscillator_run(header, netlist, vdd, group, top, vcm, corner, folder):
+    table = oscillator.characterise(header, netlist, vdd, folder, bands=group, vcm=vcm, corner=corner,
+                                    fastest_hz=top, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S, hold=OSC_HOLD_S,
+                                    vint_fractions=VINT_FRACTIONS, vprop_offsets=(),
+                                    vprop_levels=vprop_levels(vdd, vcm), vprop_dwell=VPROP_DWELL_S,
+                                    vprop_hold=VPROP_HOLD_S, vprop_ohm=VPROP_DRIVE_OHM)
+    return table["points"], table["usage"]
+
+
+def blocks_run(header, netlist, vdd, temp, full, folder):
+    return characterise_blocks(header_at(header, temp, folder), netlist, vdd, temp, folder, full=full)
+
+
+def pfd_run(header, netlist, vdd, temp, folder):
+    return characterise_pfd(header_at(header, temp, folder), netlist, vdd, folder)
+
+
+def divider_run(header, netlist, vdd, temp, folder):
+    return characterise_divider(header_at(header, temp, folder), netlist, vdd, folder)
+
+
+class Runs:
+    """Decks in a pool of worker processes, each in its own folder. A worker runs one deck at a time, so the
+    CPU time that spice.run reads from its own children is that deck's alone."""
+
+    def __init__(self, folder, workers):
+        context = multiprocessing.get_context("fork")
+        self.pool = concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context)
+        self.folder = folder
+        self.jobs = {}
+
+    def submit(self, name, function, *args):
+        place = self.folder / name
+        prepare(place)
+        self.jobs[name] = self.pool.submit(function, *args, place)
+
+    def result(self, name):
+        return self.jobs[name].result()
+
+    def close(self, failed):
+        self.pool.shutdown(wait=True, cancel_futures=failed)
+
+
+def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, workers=WORKERS):
     """Simulate every block that the model fits at one corner; bands maps temperature to bands, or None to find them."""
     folder = Path(folder).resolve()
     prepare(folder)
     netlist = Path(netlist).resolve()
     corner_temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else CORNER_TEMPS.get(corner, 27.0)
     temps = [float(temp) for temp in temps]
-    runs = []
+    nearest = min(temps, key=lambda temp: abs(temp - corner_temp))
+    started = time.time()
+    runs = Runs(folder, workers)
+    try:
+        # vcm and the coarse bands first, because every oscillator deck needs them
+        runs.submit(f"vcm_{nearest:g}", blocks_run, header, netlist, vdd, nearest, False)
+        if bands is None:
+            for temp in COARSE_TEMPS:
+                runs.submit(f"coarse_{temp:g}", coarse_run, header, netlist, vdd, temp, corner)
+        runs.submit(f"blocks_{nearest:g}", blocks_run, header, netlist, vdd, nearest, True)
+        vcm = runs.result(f"vcm_{nearest:g}")["vcm_v"]
+
+        # which bands
+        if bands is None:
+            found = {temp: runs.result(f"coarse_{temp:g}")[0] for temp in COARSE_TEMPS}
+            estimates, coarse = coarse_estimates(found)
+            bands = needed_bands(estimates, corner_temp)
+        else:
+            coarse = None
+            bands = requested_bands(bands, temps)
+            estimates = {temp: {band: 1.0e9 * 1.065 ** -band for band in range(BANDS)} for temp in temps}
+
+        # oscillator decks, longest first, then the short decks
+        decks = []
+        for temp in temps:
+            place = folder / f"oscillator_{temp:g}"
+            prepare(place)
+            shifted = header_at(header, temp, place)
+            for name, group, top in oscillator_decks(bands[temp], estimates[temp]):
+                decks.append((len(group) * top, f"oscillator_{temp:g}/{name}", shifted, group, top))
+        for _, name, shifted, group, top in sorted(decks, key=lambda deck: -deck[0]):
+            runs.submit(name, oscillator_run, shifted, netlist, vdd, group, top, vcm, corner)
+        runs.submit("pfd", pfd_run, header, netlist, vdd, corner_temp)
+        runs.submit("div", divider_run, header, netlist, vdd, corner_temp)
+        for temp in temps:
+            if temp != nearest:
+                runs.submit(f"blocks_{temp:g}", blocks_run, header, netlist, vdd, temp, False)
+
+        results = {name: runs.result(name) for name in runs.jobs}
+    except BaseException:
+        runs.close(failed=True)
+        raise
+    runs.close(failed=False)
 
     # levels, pumps, filter and vcm
-    blocks = {}
-    nearest = min(temps, key=lambda temp: abs(temp - corner_temp))
-    for temp in temps:
-        place = folder / f"blocks_{temp:g}"
-        prepare(place)
-        full = temp == nearest
-        blocks[temp] = characterise_blocks(header_at(header, temp, place), netlist, vdd, temp, place, full=full)
-        runs.append({"run": f"blocks_{temp:g}", **blocks[temp]["usage"]})
-    main = blocks[nearest]
-    vcm = main["vcm_v"]
+    blocks = {temp: results[f"blocks_{temp:g}"] for temp in temps}
+    if abs(blocks[nearest]["vcm_v"] - vcm) > 0.2e-3:
+        raise CharacterisationError(f"vcm is {vcm:.4f} V in the first block deck and {blocks[nearest]['vcm_v']:.4f} V "
+                                    f"in the full one at {nearest:g} C")
+    pfd, divider = results["pfd"], results["div"]
 
-    # detector and divider at the corner's temperature
-    place = folder / "pfd"
-    prepare(place)
-    pfd = characterise_pfd(header_at(header, corner_temp, place), netlist, vdd, place)
-    runs.append({"run": "pfd", **pfd["usage"]})
-    place = folder / "div"
-    prepare(place)
-    divider = characterise_divider(header_at(header, corner_temp, place), netlist, vdd, place)
-    runs.append({"run": "div", **divider["usage"]})
-
-    # which bands
-    if bands is None:
-        estimates, coarse, usage = coarse_guess(header, netlist, vdd, folder, corner)
-        runs += [{"run": f"coarse_{temp:g}", **cost} for temp, cost in zip(COARSE_TEMPS, usage)]
-        bands = needed_bands(estimates, corner_temp)
-    else:
-        estimates, coarse = None, None
-        bands = requested_bands(bands, temps)
-    if estimates is None:
-        estimates = {temp: {band: 1.0e9 * 1.065 ** -band for band in range(BANDS)} for temp in temps}
-
-    # oscillator
+    # costs, in the order of the serial runs
+    costs = [{"run": f"blocks_{temp:g}", **blocks[temp]["usage"]} for temp in temps]
+    costs.append({"run": f"vcm_{nearest:g}", **results[f"vcm_{nearest:g}"]["usage"]})
+    costs += [{"run": "pfd", **pfd["usage"]}, {"run": "div", **divider["usage"]}]
+    if coarse is not None:
+        costs += [{"run": f"coarse_{temp:g}", **results[f"coarse_{temp:g}"][1]} for temp in COARSE_TEMPS]
     oscillator_points = {}
     for temp in temps:
-        place = folder / f"oscillator_{temp:g}"
-        prepare(place)
-        points, usage = characterise_oscillator(header_at(header, temp, place), netlist, vdd, place, bands[temp], vcm,
-                                                corner, estimates[temp])
-        oscillator_points[temp] = points
-        runs += [{"run": f"oscillator_{temp:g}_{index}", **cost} for index, cost in enumerate(usage)]
+        oscillator_points[temp] = []
+        for _, name, _, _, _ in [deck for deck in decks if deck[1].startswith(f"oscillator_{temp:g}/")]:
+            points, usage = results[name]
+            oscillator_points[temp] += points
+            costs.append({"run": name.replace("/", "_"), **usage})
 
     return {"corner": corner, "vdd": vdd, "temp": corner_temp, "temps": temps, "bands": {str(k): v for k, v in bands.items()},
             "coarse": coarse and {str(temp): value for temp, value in coarse.items()},
             "blocks": {str(temp): value for temp, value in blocks.items()}, "pfd": pfd, "divider": divider,
+            "vprop_levels": vprop_levels(vdd, vcm),
             "oscillator": {str(temp): value for temp, value in oscillator_points.items()},
-            "runs": runs, "cpu_s": sum(run["cpu_s"] for run in runs), "steps": sum(run.get("steps", 0) for run in runs)}
+            "runs": costs, "cpu_s": sum(run["cpu_s"] for run in costs), "steps": sum(run.get("steps", 0) for run in costs),
+            "wall_s": time.time() - started, "workers": workers}
 
 
 CORNER_TEMPS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 
 
 # fit
+
+def neighbours(band, known):
+    """The two measured bands that a band is filled from, and its weight between them."""
+    below = [known_band for known_band in known if known_band < band]
+    above = [known_band for known_band in known if known_band > band]
+    if below and above:
+        first, second = below[-1], above[0]
+    elif above:
+        first, second = above[0], above[1]
+    else:
+        first, second = below[-2], below[-1]
+    return first, second, (band - first) / (second - first)
+
 
 def fill_bands(measured, grid):
     """Every band's curve and K_P at one temperature, log-linear over the band index from the measured ones."""
@@ -560,20 +673,46 @@ def fill_bands(measured, grid):
         if band in measured:
             curves[band], slopes[band] = measured[band]
             continue
-        below = [known_band for known_band in known if known_band < band]
-        above = [known_band for known_band in known if known_band > band]
-        if below and above:
-            first, second = below[-1], above[0]
-        elif above:
-            first, second = above[0], above[1]
-        else:
-            first, second = below[-2], below[-1]
-        weight = (band - first) / (second - first)
+        first, second, weight = neighbours(band, known)
         curves[band] = [math.exp(math.log(a) + weight * (math.log(b) - math.log(a)))
                         for a, b in zip(measured[first][0], measured[second][0])]
         slope_a, slope_b = measured[first][1], measured[second][1]
         slopes[band] = -math.exp(math.log(abs(slope_a)) + weight * (math.log(abs(slope_b)) - math.log(abs(slope_a))))
     return curves, slopes
+
+
+def fill_swing(measured, slopes):
+    """Every band's frequency offsets over the vprop swing at one temperature. An unmeasured band takes the
+    shape (offset over K_P) of its neighbours, linear over the band index, scaled by its own filled K_P."""
+    known = sorted(measured)
+    if len(known) < 2:
+        raise FitError(f"only {len(known)} band measured, the fit needs two")
+    offsets = {}
+    for band in range(BANDS):
+        if band in measured:
+            offsets[band] = list(measured[band])
+            continue
+        first, second, weight = neighbours(band, known)
+        offsets[band] = [slopes[band] * ((1 - weight) * a / slopes[first] + weight * b / slopes[second])
+                         for a, b in zip(measured[first], measured[second])]
+    return offsets
+
+
+def swing_table(own, levels, vmid, vcm, where):
+    """Frequency offsets from vcm at each vprop level at vmid, and K_P over vcm -/+ 0.15 V."""
+    found = sorted((point["vprop"], point["freq_hz"]) for point in own if abs(point["vint"] - vmid) < 1e-3)
+    if len(found) != len(levels) or any(abs(volts - level) >= 1e-3 for (volts, _), level in zip(found, levels)):
+        raise FitError(f"{where} has vprop levels {[round(volts, 4) for volts, _ in found]}, not {levels}")
+
+    def at(target):
+        for (volts, frequency), level in zip(found, levels):
+            if abs(level - target) < 1e-3:
+                return volts, frequency
+        raise FitError(f"{where} has no vprop level at {target:.4f} V")
+
+    centre = at(vcm)[1]
+    (low, f_low), (high, f_high) = (at(vcm + offset) for offset in VPROP_OFFSETS)
+    return [frequency - centre for _, frequency in found], (f_high - f_low) / (high - low)
 
 
 def fit(characterisation):
@@ -587,27 +726,32 @@ def fit(characterisation):
         main = blocks[min(blocks, key=lambda temp: abs(temp - corner_temp))]
         grid = [round(fraction * vdd, 4) for fraction in VINT_FRACTIONS]
         vcm = main["vcm_v"]
+        vmid = round(0.5 * vdd, 4)
+        levels = [round(float(level), 4) for level in data["vprop_levels"]]
+        if len(levels) < 3 or sorted(set(levels)) != levels:
+            raise FitError(f"vprop levels {levels} are not rising")
 
-        # oscillator table
+        # oscillator table: vint curve at vcm, vprop swing at vmid
         freq_hz = {band: [] for band in range(BANDS)}
         k_prop = {band: [] for band in range(BANDS)}
+        f_prop = {band: [] for band in range(BANDS)}
         flags = {band: [] for band in range(BANDS)}
         for temp in temps:
             points = data["oscillator"][str(temp)] if str(temp) in data["oscillator"] else data["oscillator"][temp]
-            measured = {}
+            measured, swings = {}, {}
             for band in sorted({point["band"] for point in points}):
                 own = [point for point in points if point["band"] == band]
-                at_vcm = {round(point["vint"], 4): point["freq_hz"] for point in own if abs(point["vprop"] - round(vcm, 4)) < 1e-3}
+                at_vcm = {round(point["vint"], 4): point["freq_hz"] for point in own
+                          if abs(point["vprop"] - round(vcm, 4)) < 1e-3 and abs(point["vint"] - vmid) >= 1e-3}
                 curve = [at_vcm[level] for level in grid]
-                sides = sorted((point["vprop"], point["freq_hz"]) for point in own if abs(point["vprop"] - round(vcm, 4)) >= 1e-3)
-                if len(sides) != 2:
-                    raise FitError(f"band {band} at {temp:g} C has {len(sides)} vprop levels, not 2")
-                slope = (sides[1][1] - sides[0][1]) / (sides[1][0] - sides[0][0])
+                swings[band], slope = swing_table(own, levels, vmid, vcm, f"band {band} at {temp:g} C")
                 measured[band] = (curve, slope)
             curves, slopes = fill_bands(measured, grid)
+            offsets = fill_swing(swings, slopes)
             for band in range(BANDS):
                 freq_hz[band].append(curves[band])
                 k_prop[band].append(slopes[band])
+                f_prop[band].append(offsets[band])
                 flags[band].append(band in measured)
 
         # pumps
@@ -639,7 +783,7 @@ def fit(characterisation):
             leak_a=[blocks[temp]["leak_a"] for temp in temps],
             div_first_s=divider["first_s"], hysteresis_v=WCMP_HYSTERESIS_V,
             r_pre=main["r_pre"], r_pcal=main["r_pcal"],
-            source={"hysteresis_v": "design figure of wcmp, not characterised"})
+            source={"hysteresis_v": "design figure of wcmp, not characterised"}, vprop_grid=levels, f_prop=f_prop)
     except (KeyError, TypeError, IndexError, ZeroDivisionError) as error:
         raise FitError(f"the characterisation is incomplete: {error!r}") from None
     return Fit.from_dict(result.to_dict())

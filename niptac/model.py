@@ -99,6 +99,11 @@ class Fit:
     r_pcal: float
     source: dict = field(default_factory=dict)
 
+    # frequency offset from vprop = vcm at each vprop_grid level, for each band and temperature; a fit
+    # without them (older files) takes K_P as one slope over the whole swing
+    vprop_grid: list = field(default_factory=list)
+    f_prop: dict = field(default_factory=dict)
+
     # json round trip
 
     def to_dict(self):
@@ -106,6 +111,9 @@ class Fit:
         data["freq_hz"] = {str(band): curves for band, curves in self.freq_hz.items()}
         data["k_prop"] = {str(band): values for band, values in self.k_prop.items()}
         data["measured"] = {str(band): values for band, values in self.measured.items()}
+        data["f_prop"] = {str(band): values for band, values in self.f_prop.items()}
+        if not self.vprop_grid:
+            del data["vprop_grid"], data["f_prop"]
         return data
 
     def save(self, path):
@@ -184,7 +192,27 @@ class Fit:
         source = data.get("source", {})
         if not isinstance(source, dict):
             raise FitError("source is not a table")
+
+        # vprop swing, absent from older fits
+        vprop_grid, f_prop = [], {}
+        if "vprop_grid" in data or "f_prop" in data:
+            vprop_grid = _numbers(_field(data, "vprop_grid"), "vprop_grid")
+            if len(vprop_grid) < 2 or sorted(set(vprop_grid)) != vprop_grid:
+                raise FitError(f"vprop_grid {vprop_grid} is not rising")
+            if not vprop_grid[0] <= values["vcm"] <= vprop_grid[-1]:
+                raise FitError(f"vprop_grid {vprop_grid} does not span vcm at {values['vcm']} V")
+            table = _field(data, "f_prop")
+            if not isinstance(table, dict) or sorted(table, key=lambda key: int(key) if str(key).isdigit() else -1) != \
+                    [str(band) for band in range(BANDS)]:
+                raise FitError(f"f_prop is not a table of bands 0 to {BANDS - 1}")
+            for band in range(BANDS):
+                offsets = table[str(band)]
+                if not isinstance(offsets, list) or len(offsets) != len(temps):
+                    raise FitError(f"f_prop of band {band} has no row for each of {len(temps)} temperatures")
+                f_prop[band] = [_numbers(row, f"f_prop[{band}][{index}]", len(vprop_grid))
+                                for index, row in enumerate(offsets)]
         return cls(corner=corner, temps=temps, vint_grid=grid, freq_hz=freq_hz, k_prop=k_prop, measured=measured,
+                   vprop_grid=vprop_grid, f_prop=f_prop,
                    ii=pumps["ii"], ip=pumps["ip"], ii_shape=shapes["ii_shape"], ip_shape=shapes["ip_shape"],
                    ii_temp=_numbers(_field(data, "ii_temp"), "ii_temp", len(temps)),
                    ip_temp=_numbers(_field(data, "ip_temp"), "ip_temp", len(temps)),
@@ -229,8 +257,39 @@ class Fit:
     def frequency(self, band, vint, temp, vprop=None):
         f = _interp(vint, self.vint_grid, self.curve(band, temp))
         if vprop is not None:
-            f += self.kprop(band, temp) * (vprop - self.vcm)
+            f += self.prop_offset(band, temp, vprop)
         return f
+
+    def prop_curve(self, band, temp):
+        """The band's frequency offsets on vprop_grid at a temperature, or None for a fit with one slope."""
+        if not self.vprop_grid:
+            return None
+        rows = self.f_prop[band]
+        if len(self.temps) == 1:
+            return list(rows[0])
+        index = min(max(bisect.bisect_right(self.temps, temp) - 1, 0), len(self.temps) - 2)
+        weight = (temp - self.temps[index]) / (self.temps[index + 1] - self.temps[index])
+        return [low + (high - low) * weight for low, high in zip(rows[index], rows[index + 1])]
+
+    def prop_offset(self, band, temp, vprop):
+        """Frequency offset from vprop = vcm, interpolated between the measured levels and held beyond them."""
+        offsets = self.prop_curve(band, temp)
+        if offsets is None:
+            return self.kprop(band, temp) * (vprop - self.vcm)
+        return _interp_clamped(vprop, self.vprop_grid, offsets)
+
+    def kprop_span(self, band, temp, low, high):
+        """Least abs(K_P) of the piecewise curve over vprop from low to high, zero where the span leaves the
+        measured levels."""
+        offsets = self.prop_curve(band, temp)
+        if offsets is None:
+            return abs(self.kprop(band, temp))
+        grid = self.vprop_grid
+        if low < grid[0] or high > grid[-1]:
+            return 0.0
+        segments = [index for index in range(len(grid) - 1) if grid[index] < high and grid[index + 1] > low] or \
+            [index for index in range(len(grid) - 1) if grid[index] <= high and grid[index + 1] >= low]
+        return min(abs((offsets[index + 1] - offsets[index]) / (grid[index + 1] - grid[index])) for index in segments)
 
     def kint(self, band, vint, temp):
         """Local slope of the tuning curve, Hz/V."""
@@ -274,6 +333,46 @@ class Fit:
 
     def leakage(self, temp):
         return _interp(temp, self.temps, self.leak_a)
+
+
+def _path_area(xs, ys, start, form, dt):
+    """Integral over dt of the piecewise curve (xs, ys), held beyond its ends, along a node that starts at
+    start and follows form (target, tau, slope) as in Loop._node. The node is monotonic, so the integral
+    is exact piece by piece between the times at which it crosses the levels xs."""
+    target, tau, slope = form
+    if tau <= 0:
+        return _interp_clamped(target, xs, ys) * dt
+    if math.isinf(tau):
+        end = start + slope * dt
+
+        def crossing(level):
+            return (level - start) / slope
+
+        def mean(a, b):
+            return start + 0.5 * slope * (a + b)
+    else:
+        end = target + (start - target) * math.exp(-dt / tau)
+
+        def crossing(level):
+            return -tau * math.log((level - target) / (start - target))
+
+        def mean(a, b):
+            return target + (start - target) * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
+
+    low, high = min(start, end), max(start, end)
+    times = [0.0] + sorted(crossing(level) for level in xs if low < level < high) + [dt]
+    area = 0.0
+    for a, b in zip(times, times[1:]):
+        if b <= a:
+            continue
+        average = mean(a, b)
+        index = bisect.bisect_right(xs, average) - 1
+        if index < 0 or index >= len(xs) - 1:
+            area += _interp_clamped(average, xs, ys) * (b - a)
+        else:
+            gradient = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
+            area += (ys[index] + gradient * (average - xs[index])) * (b - a)
+    return area
 
 
 @dataclass
@@ -340,6 +439,7 @@ class Loop:
         fit = self.fit
         self.curve = fit.curve(self.band, self.temp)
         self.k_prop = fit.kprop(self.band, self.temp)
+        self.prop = fit.prop_curve(self.band, self.temp)
         self.ii = fit.pump("ii", self.ki, self.temp)
         self.ip = fit.pump("ip", self.kp, self.temp)
         self.leak = fit.leakage(self.temp)
@@ -391,7 +491,12 @@ class Loop:
     def _frequency_now(self):
         if not self._running():
             return 0.0
-        return max(_interp(self.vint, self.fit.vint_grid, self.curve) + self.k_prop * (self.vprop - self.fit.vcm), 0.0)
+        return max(_interp(self.vint, self.fit.vint_grid, self.curve) + self._prop_offset(self.vprop), 0.0)
+
+    def _prop_offset(self, vprop):
+        if self.prop is None:
+            return self.k_prop * (vprop - self.fit.vcm)
+        return _interp_clamped(vprop, self.fit.vprop_grid, self.prop)
 
     # detector
 
@@ -487,11 +592,13 @@ class Loop:
         if not self._running():
             return 0.0
         fit = self.fit
-        f0 = _interp(self.vint, fit.vint_grid, self.curve) + self.k_prop * (self.vprop - fit.vcm)
+        f0 = _interp(self.vint, fit.vint_grid, self.curve)
         slope = self._slope()
         _, area_int = self._node(self.vint, forms[0], dt)
-        _, area_prop = self._node(self.vprop, forms[1], dt)
-        return f0 * dt + slope * area_int + self.k_prop * area_prop
+        if self.prop is None:
+            _, area_prop = self._node(self.vprop, forms[1], dt)
+            return (f0 + self.k_prop * (self.vprop - fit.vcm)) * dt + slope * area_int + self.k_prop * area_prop
+        return f0 * dt + slope * area_int + _path_area(fit.vprop_grid, self.prop, self.vprop, forms[1], dt)
 
     def _slope(self):
         grid = self.fit.vint_grid
@@ -524,7 +631,7 @@ class Loop:
             # newton step on the instantaneous frequency, bisection when it leaves the bracket
             vint, _ = self._node(self.vint, forms[0], guess)
             vprop, _ = self._node(self.vprop, forms[1], guess)
-            rate = self.curve_value(self.vint) + self._slope() * (vint - self.vint) + self.k_prop * (vprop - self.fit.vcm)
+            rate = self.curve_value(self.vint) + self._slope() * (vint - self.vint) + self._prop_offset(vprop)
             step = guess - value / rate if rate > 0 else None
             guess = step if step is not None and low < step < high else 0.5 * (low + high)
             if high - low < 1e-16:

@@ -49,28 +49,51 @@ def loop_figures(fit, temp):
     return rows
 
 
+class SwingLoop(Loop):
+    """The model loop with the lowest and highest vprop since the last reset; vprop is monotonic within a
+    segment, so its ends hold the extremes."""
+
+    def reset_swing(self):
+        self.swing = [self.vprop, self.vprop]
+
+    def _advance(self, forms, dt):
+        cycles = super()._advance(forms, dt)
+        self.swing = [min(self.swing[0], self.vprop), max(self.swing[1], self.vprop)]
+        return cycles
+
+
 def band_step(fit, temp, ratio=13):
-    """Largest phase error at the detector after the band steps one either way from a settled lock."""
+    """Largest phase error at the detector after the band steps one either way from a settled lock, and the
+    least K_P over the vprop span that the step reaches, as a fraction of K_P at vcm."""
     band, vint = fit.lock_band(ratio, temp)
     _, (kp, ki), _ = trims(fit, ratio, band, temp)
-    worst, cases = 0.0, {}
+    worst, ratio_min, cases = 0.0, None, {}
     for step in (-1, 1):
         if not 0 <= band + step < model.BANDS:
             continue
-        loop = Loop(fit, ratio=ratio, temp=temp, band=band, vint=vint)
+        loop = SwingLoop(fit, ratio=ratio, temp=temp, band=band, vint=vint)
+        loop.reset_swing()
         loop.set(kp=kp, ki=ki)
         for _ in range(SETTLE_CYCLES):
             loop.cycle()
         loop.set(band=band + step)
+        loop.reset_swing()
         cycles = [loop.cycle() for _ in range(STEP_CYCLES)]
         if any(cycle.slip for cycle in cycles):
             raise BenchError(f"a band step from {band} to {band + step} slipped a cycle")
         errors = [abs(cycle.error_s) for cycle in cycles if cycle.error_s is not None]
-        swing = (min(cycle.vprop for cycle in cycles), max(cycle.vprop for cycle in cycles))
-        cases[band + step] = {"excursion_ns": max(errors) * 1e9, "vprop_min": swing[0], "vprop_max": swing[1],
-                              "late_cycles": sum(cycle.late for cycle in cycles)}
+        low, high = loop.swing
+        kp_ratio = fit.kprop_span(band + step, temp, low, high) / abs(fit.kprop(band + step, temp))
+        cases[band + step] = {"excursion_ns": max(errors) * 1e9, "vprop_min": low, "vprop_max": high,
+                              "vprop_edge_min": min(cycle.vprop for cycle in cycles),
+                              "vprop_edge_max": max(cycle.vprop for cycle in cycles),
+                              "kp_ratio_min": kp_ratio, "late_cycles": sum(cycle.late for cycle in cycles)}
         worst = max(worst, max(errors))
-    return worst * 1e9, {"band": band, "kp": kp, "ki": ki, "steps": cases}
+        ratio_min = kp_ratio if ratio_min is None else min(ratio_min, kp_ratio)
+    if ratio_min is None:
+        raise BenchError(f"band {band} has no neighbour to step to")
+    return worst * 1e9, {"band": band, "kp": kp, "ki": ki, "kp_ratio_min": ratio_min, "piecewise": bool(fit.vprop_grid),
+                         "vprop_grid": fit.vprop_grid, "steps": cases}
 
 
 def scenario(kind, fit_path, folder):
@@ -151,9 +174,16 @@ def main():
             print(f"wc_over_wz_n{n} = {row['wc_over_wz']:.4g}")
 
     # band step with the whole proportional swing
-    excursion, details = band_step(fit, temp)
-    (folder / "band_step.json").write_text(json.dumps(details, indent=1))
-    print(f"band_step_excursion_ns = {excursion:.4g}")
+    try:
+        excursion, details = band_step(fit, temp)
+    except (BenchError, FitError) as error:
+        failures.append(f"band step: {error}")
+    else:
+        (folder / "band_step.json").write_text(json.dumps(details, indent=1))
+        print(f"band_step_excursion_ns = {excursion:.4g}")
+        print(f"band_step_vprop_min_v = {min(case['vprop_min'] for case in details['steps'].values()):.4g}")
+        print(f"band_step_vprop_max_v = {max(case['vprop_max'] for case in details['steps'].values()):.4g}")
+        print(f"vprop_kp_ratio_min = {details['kp_ratio_min']:.4g}")
     print(f"r_vcm_ohm = {fit.r_vcm:.4g}")
 
     # jitter estimate

@@ -54,7 +54,19 @@ def band_code(band):
     return ["hi" if bit < band else "lo" for bit in reversed(range(BAND_BITS))]
 
 
-def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, bias, extra):
+def schedule(levels, settle, dwell, hold, short_dwell=None, short_hold=None):
+    """Start, dwell and hold of each level. A level that moves only vprop settles in a few of the drive's
+    time constants, so it may take the short dwell and hold; a vint step keeps the full ones."""
+    timing, begin = [], settle
+    for index, (vint, vprop) in enumerate(levels):
+        short = short_dwell is not None and index > 0 and abs(vint - levels[index - 1][0]) < 1e-6
+        length, wait = (short_dwell, short_hold) if short else (dwell, hold)
+        timing.append((begin, length, wait))
+        begin += length
+    return timing
+
+
+def write_deck(path, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm=1e3):
     lines = ["* oscillator bands against vint and vprop", f".include {header}", f".include {netlist}"]
     if extra:
         lines.append(f".include {extra}")
@@ -62,15 +74,13 @@ def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, b
     lines.append("vsupply vdd 0 {vdd}")
     lines.append("vground vss 0 0")
 
-    # controls step together, each held for one dwell
-    start = settle
+    # controls step together, each held for its dwell
     vint_points = [f"0 {levels[0][0]:.4f}"]
     vprop_points = [f"0 {levels[0][1]:.4f}"]
-    for index, (vint, vprop) in enumerate(levels):
-        begin = start + index * dwell
+    for (vint, vprop), (begin, dwell, _) in zip(levels, timing):
         vint_points += [f"{begin:.4e} {vint:.4f}", f"{begin + dwell - 0.2e-9:.4e} {vint:.4f}"]
         vprop_points += [f"{begin:.4e} {vprop:.4f}", f"{begin + dwell - 0.2e-9:.4e} {vprop:.4f}"]
-    stop = start + len(levels) * dwell
+    stop = timing[-1][0] + timing[-1][1]
     lines.append(f"vintsrc vint_drive 0 pwl({' '.join(vint_points)})")
     lines.append(f"vpropsrc vprop_drive 0 pwl({' '.join(vprop_points)})")
 
@@ -91,7 +101,7 @@ def write_deck(path, header, netlist, vdd, bands, levels, tmax, settle, dwell, b
         lines.append(f"xtie{band} vss vss vdd vdd tie{band}_hi tie{band}_lo sky130_fd_sc_hd__conb_1")
         lines.append(f"rvint{band} vint_drive vint{band} 200")
         lines.append(f"cvint{band} vint{band} 0 1p")
-        lines.append(f"rvprop{band} vprop_drive vprop{band} 1k")
+        lines.append(f"rvprop{band} vprop_drive vprop{band} {vprop_ohm:g}")
         lines.append(f"cvprop{band} vprop{band} 0 1p")
         if bias:
             lines.append(f"xfan{band} ib{band} fan_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=4")
@@ -123,10 +133,10 @@ def run_ngspice(deck, folder):
     return spice.run(deck, folder / "vco_ngspice.log")
 
 
-def simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell, hold, bias, extra):
+def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm=1e3):
     deck = folder / "vco.sp"
     write_deck(deck, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(), vdd, bands,
-               levels, tmax, settle, dwell, bias, extra)
+               levels, tmax, timing, bias, extra, vprop_ohm)
     usage = run_ngspice(deck, folder)
 
     data = np.loadtxt(folder / "vco_edges.txt")
@@ -135,8 +145,7 @@ def simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell, h
     fastest = 0.0
     for column, band in enumerate(bands):
         edges = measure.edges(time_s, data[:, column + 1], vdd / 2)
-        for index, (vint, vprop) in enumerate(levels):
-            begin = settle + index * dwell
+        for (vint, vprop), (begin, dwell, hold) in zip(levels, timing):
             window = edges[(edges > begin + hold) & (edges < begin + dwell - WINDOW_END_S)]
             if len(window) < 2:
                 raise CharacterisationError(
@@ -153,14 +162,22 @@ def simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell, h
 
 def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner=None,
                  fastest_hz=None, settle=8e-9, dwell=14e-9, hold=4e-9, bias=True,
-                 vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS):
-    """Simulate the bands and return the frequency table (Hz) at every control level."""
+                 vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS,
+                 vprop_levels=(), vprop_dwell=None, vprop_hold=None, vprop_ohm=1e3):
+    """Simulate the bands and return the frequency table (Hz) at every control level.
+
+    vprop_levels are absolute levels at vmid, run first and in rising order, so that only the first of
+    them waits for the ring to start and the others take vprop_dwell and vprop_hold."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     bands = list(bands)
     vcm = 0.5 * vdd if vcm is None else vcm
     fastest_hz = fastest_hz or FASTEST_HZ.get(corner, max(FASTEST_HZ.values()))
-    levels = control_levels(vdd, vcm, vint_fractions, vprop_offsets)
+    swing = [(0.5 * vdd, level) for level in sorted(vprop_levels)]
+    levels = swing + control_levels(vdd, vcm, vint_fractions, vprop_offsets)
+    if swing and (vprop_dwell is None or vprop_hold is None):
+        raise CharacterisationError("vprop levels need their own dwell and hold")
+    timing = schedule(levels, settle, dwell, hold, vprop_dwell, vprop_hold)
 
     # the bench's bias cell is the schematic one when the netlist holds only the oscillator
     extra = None
@@ -171,8 +188,8 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
     cpu, steps = 0.0, 0
     for run in (1, 2):
         tmax = 1.0 / (STEPS_PER_CYCLE * fastest_hz)
-        points, usage, fastest = simulate(folder, header, netlist, vdd, bands, levels, tmax, settle, dwell,
-                                          hold, bias, extra)
+        points, usage, fastest = simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra,
+                                          vprop_ohm)
         cpu += usage["cpu_s"]
         steps += usage["steps"]
         # a ring faster than the estimate gets too few steps a cycle, so the run is repeated once
@@ -185,6 +202,7 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
     return {"vdd": vdd, "vcm": vcm, "corner": corner, "bands": bands,
             "vint_levels": [round(fraction * vdd, 4) for fraction in vint_fractions],
             "vprop_levels": [round(vcm + offset, 4) for offset in vprop_offsets],
+            "vprop_swing": [round(level, 4) for level in sorted(vprop_levels)],
             "tmax_s": tmax, "settle_s": settle, "dwell_s": dwell, "hold_s": hold, "usage": usage, "points": points}
 
 

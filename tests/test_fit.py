@@ -116,6 +116,14 @@ def test_requested_bands_take_a_list_or_a_mapping():
 
 # fit of a synthetic characterisation
 
+def saturating(offset, band=7):
+    """-150 MHz/V within 0.3 V of vcm, a third of it beyond, and flat past 0.5 V; band 9 has twice the slope."""
+    scale = 2.0 if band == 9 else 1.0
+    inner = max(min(offset, 0.3), -0.3)
+    outer = max(min(offset, 0.5), -0.5) - inner
+    return -150e6 * scale * (inner + outer / 3)
+
+
 def characterisation():
     vdd, vcm = VDD, 0.9
     grid = [round(fraction * vdd, 4) for fraction in fitting.VINT_FRACTIONS]
@@ -126,8 +134,11 @@ def characterisation():
             middle = 1e9 * 1.065 ** -band * scale
             for level in grid:
                 points.append({"band": band, "vint": level, "vprop": vcm, "freq_hz": middle + 400e6 * (level - 0.9)})
-            for offset in fitting.VPROP_OFFSETS:
-                points.append({"band": band, "vint": 0.9, "vprop": vcm + offset, "freq_hz": middle - 150e6 * offset})
+        for band in (6, 7, 8, 9):
+            middle = 1e9 * 1.065 ** -band * scale
+            for level in fitting.vprop_levels(vdd, vcm):
+                points.append({"band": band, "vint": 0.9, "vprop": level,
+                               "freq_hz": middle + saturating(level - vcm, band)})
         oscillator[str(temp)] = points
 
     def block(temp, full, factor):
@@ -144,7 +155,7 @@ def characterisation():
 
     return {"corner": "tt", "vdd": vdd, "temp": 27.0, "temps": list(fitting.TEMPS),
             "blocks": {"-40.0": block(-40.0, False, 1.02), "27.0": block(27.0, True, 1.0), "125.0": block(125.0, False, 0.95)},
-            "oscillator": oscillator,
+            "oscillator": oscillator, "vprop_levels": fitting.vprop_levels(vdd, vcm),
             "pfd": {"reset_s": 240e-12, "dead_s": 0.0, "wide_delay_s": 1.3e-9},
             "divider": {"first_s": 0.2e-9}}
 
@@ -189,3 +200,170 @@ def test_committed_fit_locks_every_ratio(corner):
         band, vint = result.lock_band(ratio, result.temp)
         assert result.vlo <= vint <= result.vhi
         assert result.kint(band, vint, result.temp) > 0 > result.kprop(band, result.temp)
+
+
+# vprop swing
+
+def test_vprop_levels_reach_both_rails():
+    assert fitting.vprop_levels(1.8, 0.9) == [0.2, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5, 1.6]
+    assert fitting.vprop_levels(1.89, 0.95) == [0.2, 0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4, 1.55, 1.69]
+    # an end closer than VPROP_MIN_SPACING to a step level is left out
+    assert fitting.vprop_levels(1.8, 0.67) == [0.22, 0.37, 0.52, 0.67, 0.82, 0.97, 1.12, 1.27, 1.6]
+
+
+def test_prop_sweep_spans_the_swing_in_even_steps():
+    assert fitting.prop_sweep_levels(1.8) == pytest.approx([0.2 + 1.4 / 9 * index for index in range(10)], abs=1e-4)
+    levels = fitting.prop_sweep_levels(1.89)
+    assert (levels[0], levels[-1], len(levels)) == (0.2, 1.69, 11)
+    assert np.diff(levels) == pytest.approx([0.149] * 10, abs=1e-4)
+
+
+def test_fit_keeps_the_vprop_swing_piecewise():
+    result = fitting.fit(characterisation())
+    assert result.vprop_grid == fitting.vprop_levels(VDD, 0.9)
+    assert result.kprop(7, 27.0) == pytest.approx(-150e6, rel=1e-9)
+    assert result.kprop(9, 27.0) == pytest.approx(-300e6, rel=1e-9)
+    assert result.prop_offset(7, 27.0, 0.9) == pytest.approx(0.0, abs=1e-3)
+    assert result.prop_offset(7, 27.0, 1.125) == pytest.approx(-150e6 * 0.225, rel=1e-9)
+    assert result.prop_offset(7, 27.0, 1.35) == pytest.approx(-52.5e6, rel=1e-9)
+    assert result.prop_offset(7, -40.0, 0.45) == pytest.approx(52.5e6, rel=1e-9)
+
+    # held past the last level, so a fit of one slope would be 8 times too far at 1.7 V
+    assert result.prop_offset(7, 27.0, 1.7) == pytest.approx(saturating(0.7), rel=1e-9)
+    assert result.prop_offset(7, 27.0, 1.7) == result.prop_offset(7, 27.0, 1.6)
+    assert result.frequency(7, 0.9, 27.0, 1.35) - result.frequency(7, 0.9, 27.0) == pytest.approx(-52.5e6, rel=1e-9)
+
+
+def test_kp_ratio_over_a_span_takes_the_flattest_segment():
+    result = fitting.fit(characterisation())
+    kp = abs(result.kprop(7, 27.0))
+    assert result.kprop_span(7, 27.0, 0.9, 1.05) / kp == pytest.approx(1.0, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.9, 1.3) / kp == pytest.approx(1 / 3, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.9, 1.4) / kp == pytest.approx(1 / 9, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.65, 0.9) / kp == pytest.approx(1.0, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.1, 0.9) == 0.0
+    assert result.kprop_span(7, 27.0, 0.9, 1.65) == 0.0
+
+
+def test_unmeasured_band_takes_the_shape_of_its_neighbours():
+    result = fitting.fit(characterisation())
+    assert result.measured[12] == [False] * 3
+    # bands 8 and 9 share one shape, so band 12 has it too at its own K_P
+    for level in (0.45, 1.2, 1.6):
+        shape = saturating(level - 0.9) / -150e6
+        assert result.prop_offset(12, 27.0, level) == pytest.approx(result.kprop(12, 27.0) * shape, rel=1e-9)
+
+
+def drop_level(data, level, band=7, temp="-40.0"):
+    points = data["oscillator"][temp]
+    points.remove(next(point for point in points if point["band"] == band and point["vint"] == 0.9
+                       and abs(point["vprop"] - level) < 1e-6))
+
+
+def duplicate_level(data):
+    points = data["oscillator"]["27.0"]
+    points.append(dict(next(point for point in points if point["band"] == 8 and point["vprop"] == 1.2)))
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("vprop_levels"),
+    lambda data: drop_level(data, 1.6),
+    lambda data: drop_level(data, 0.75),
+    lambda data: duplicate_level(data),
+    lambda data: data.update(vprop_levels=data["vprop_levels"][::-1]),
+    lambda data: data.update(vprop_levels=[level for level in data["vprop_levels"] if level != 0.9]),
+    lambda data: data.update(vprop_levels=[level + 0.01 for level in data["vprop_levels"]]),
+    lambda data: data["oscillator"]["125.0"].append({"band": 6, "vint": 0.9, "vprop": 1.0, "freq_hz": 5e8}),
+], ids=["no levels", "top level missing", "vcm-0.15 missing", "level twice", "falling levels", "no vcm level",
+        "levels moved", "stray level"])
+def test_broken_vprop_swing_is_refused(change):
+    data = copy.deepcopy(characterisation())
+    change(data)
+    with pytest.raises(FitError):
+        fitting.fit(data)
+
+
+# decks side by side
+
+def fake_blocks(header, netlist, vdd, temp, full, folder):
+    busy(folder)
+    return {"vcm_v": 0.9 if full or temp != 27.0 else 0.9001, "full": full, "usage": {"cpu_s": 1.0, "steps": 0}}
+
+
+def fake_coarse(header, netlist, vdd, temp, corner, folder):
+    busy(folder)
+    return {4: 800e6, 10: 800e6 / 1.065 ** 6}, {"cpu_s": 2.0, "steps": 10}
+
+
+def fake_oscillator(header, netlist, vdd, group, top, vcm, corner, folder):
+    busy(folder)
+    points = [{"band": band, "vint": 0.9, "vprop": level, "freq_hz": 6e8} for band in group
+              for level in fitting.vprop_levels(vdd, vcm)]
+    return points, {"cpu_s": 3.0, "steps": 100 * len(group)}
+
+
+def fake_short(header, netlist, vdd, temp, folder):
+    busy(folder)
+    return {"usage": {"cpu_s": 0.5, "steps": 7}}
+
+
+def fake_broken(header, netlist, vdd, temp, folder):
+    busy(folder)
+    raise fitting.spice.SimulationError("ngspice failed on pfd.sp: timestep too small")
+
+
+def busy(folder):
+    import os
+    import time
+    started = time.time()
+    time.sleep(0.3)
+    (folder / "busy.txt").write_text(f"{os.getpid()} {started} {time.time()}\n")
+
+
+def fake_decks(monkeypatch, tmp_path, pfd=fake_short):
+    monkeypatch.setattr(fitting, "blocks_run", fake_blocks)
+    monkeypatch.setattr(fitting, "coarse_run", fake_coarse)
+    monkeypatch.setattr(fitting, "oscillator_run", fake_oscillator)
+    monkeypatch.setattr(fitting, "pfd_run", pfd)
+    monkeypatch.setattr(fitting, "divider_run", fake_short)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    header = tmp_path / "header.spice"
+    header.write_text(".lib tt\n.temp 27\n")
+    return header
+
+
+def test_decks_run_three_at_a_time_and_add_their_costs(monkeypatch, tmp_path):
+    header = fake_decks(monkeypatch, tmp_path)
+    data = fitting.characterise(header, tmp_path / "cells.spice", VDD, "tt", tmp_path / "run")
+
+    spans = [tuple(map(float, path.read_text().split())) for path in (tmp_path / "run").rglob("busy.txt")]
+    assert len(spans) == len(data["runs"])
+    assert len({pid for pid, _, _ in spans}) <= 3
+    overlap = max(sum(1 for _, begin, end in spans if begin <= moment < end) for _, moment, _ in spans)
+    assert overlap == 3
+
+    names = [run["run"] for run in data["runs"]]
+    assert names[:4] == ["blocks_-40", "blocks_27", "blocks_125", "vcm_27"]
+    assert {"pfd", "div", "coarse_-40", "coarse_125"} <= set(names)
+    assert data["blocks"]["27.0"]["full"] and not data["blocks"]["125.0"]["full"]
+    decks = [name for name in names if name.startswith("oscillator_")]
+    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + 2 * 2.0 + 3.0 * len(decks))
+    assert data["steps"] == 14 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
+    assert data["vprop_levels"] == fitting.vprop_levels(VDD, 0.9001)
+
+
+def test_a_failed_deck_fails_the_characterisation(monkeypatch, tmp_path):
+    header = fake_decks(monkeypatch, tmp_path, pfd=fake_broken)
+    with pytest.raises(fitting.spice.SimulationError):
+        fitting.characterise(header, tmp_path / "cells.spice", VDD, "tt", tmp_path / "run")
+
+
+def test_vcm_of_the_two_block_decks_must_agree(monkeypatch, tmp_path):
+    header = fake_decks(monkeypatch, tmp_path)
+    monkeypatch.setattr(fitting, "blocks_run", fake_blocks_apart)
+    with pytest.raises(CharacterisationError):
+        fitting.characterise(header, tmp_path / "cells.spice", VDD, "tt", tmp_path / "run")
+
+
+def fake_blocks_apart(header, netlist, vdd, temp, full, folder):
+    return {"vcm_v": 0.9 if full else 0.905, "usage": {"cpu_s": 1.0, "steps": 0}}
