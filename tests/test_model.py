@@ -245,3 +245,112 @@ def test_missing_or_broken_file_is_refused(tmp_path):
     broken.write_text('{"corner": "tt", ')
     with pytest.raises(FitError):
         Fit.load(broken)
+
+
+# vprop swing
+
+def saturated(fit):
+    """-150 MHz/V within 0.1 V of vcm and flat beyond, the same for every band and temperature."""
+    grid = [0.2, 0.8, 0.9, 1.0, 1.6]
+    return dataclasses.replace(fit, vprop_grid=grid,
+                               f_prop={band: [[15e6, 15e6, 0.0, -15e6, -15e6]] * 3 for band in range(16)})
+
+
+def numerical_area(xs, ys, start, form, dt, points=200001):
+    target, tau, slope = form
+    time = np.linspace(0.0, dt, points)
+    if math.isinf(tau):
+        node = start + slope * time
+    else:
+        node = target + (start - target) * np.exp(-time / tau)
+    values = np.interp(node, xs, ys)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
+
+
+@pytest.mark.parametrize("start, form", [
+    (1.5, (0.9, 10e-9, 0.0)),
+    (0.3, (1.4, 4e-9, 0.0)),
+    (0.95, (0.85, 2e-9, 0.0)),
+    (1.7, (1.65, 1e-9, 0.0)),
+    (0.25, (None, math.inf, 1.2e8)),
+    (1.2, (None, math.inf, -0.9e8)),
+], ids=["falling through three levels", "rising from the held end", "inside one segment", "held above",
+        "rising ramp", "falling ramp"])
+def test_phase_along_vprop_is_exact_across_the_levels(start, form):
+    xs, ys = [0.2, 0.8, 0.9, 1.0, 1.6], [15e6, 15e6, 0.0, -15e6, -15e6]
+    area = model._path_area(xs, ys, start, form, 12e-9)
+    assert area == pytest.approx(numerical_area(xs, ys, start, form, 12e-9), rel=1e-6, abs=1e-9)
+
+
+def test_settled_vprop_jump_is_held(nominal):
+    xs, ys = [0.2, 0.8, 0.9, 1.0, 1.6], [15e6, 15e6, 0.0, -15e6, -15e6]
+    assert model._path_area(xs, ys, 0.5, (1.9, 0.0, 0.0), 4e-9) == pytest.approx(-15e6 * 4e-9)
+
+
+def test_forced_vprop_follows_the_piecewise_curve(nominal):
+    fit = saturated(nominal)
+    loop = Loop(fit, band=7)
+    loop.set(pump_en=0, pfd_en=0, pcal=1)
+    for _ in range(5):
+        high = loop.cycle()
+    loop.set(pcal=2)
+    for _ in range(5):
+        low = loop.cycle()
+    # vcm +/- 0.15 V lies on the flat parts, so the step is 30 MHz where one slope would give 45 MHz
+    assert high.frequency_hz - low.frequency_hz == pytest.approx(-30e6, rel=1e-3)
+    assert fit.frequency(7, 0.9, 27.0, fit.vcmp) - fit.frequency(7, 0.9, 27.0, fit.vcmn) == pytest.approx(-30e6)
+
+
+def test_relaxing_vprop_runs_the_integral_of_the_curve(nominal):
+    fit = saturated(dataclasses.replace(nominal, leak_a=[0.0] * 3))
+    loop = Loop(fit, band=7)
+    loop.set(pump_en=0, pfd_en=0)
+    loop.vprop = 1.5
+    cycle = loop.cycle()
+    tau = (fit.r_p + fit.r_vcm) * fit.c_p
+    base = fit.frequency(7, loop.vint, 27.0)
+    expected = base + numerical_area(fit.vprop_grid, fit.f_prop[7][1], 1.5, (fit.vcm, tau, 0.0), loop.period) / loop.period
+    assert cycle.frequency_hz == pytest.approx(expected, rel=1e-7)
+    assert cycle.vprop == pytest.approx(fit.vcm + 0.6 * math.exp(-loop.period / tau), rel=1e-9)
+
+
+def test_a_fit_of_one_slope_keeps_its_line(nominal):
+    assert nominal.prop_curve(7, 27.0) is None
+    assert nominal.prop_offset(7, 27.0, 1.7) == pytest.approx(-150e6 * 0.8)
+    assert nominal.kprop_span(7, 27.0, 0.1, 1.7) == pytest.approx(150e6)
+    fit = saturated(nominal)
+    assert fit.prop_offset(7, 27.0, 1.7) == pytest.approx(-15e6)
+    assert fit.kprop_span(7, 27.0, 0.85, 0.95) == pytest.approx(150e6)
+    assert fit.kprop_span(7, 27.0, 0.7, 0.95) == pytest.approx(0.0)
+
+
+def test_swing_round_trip_and_older_files(tmp_path, nominal):
+    fit = saturated(nominal)
+    path = tmp_path / "fit.json"
+    fit.save(path)
+    again = Fit.load(path)
+    assert again.vprop_grid == fit.vprop_grid and again.f_prop == fit.f_prop
+    assert again.prop_offset(3, 80.0, 1.05) == pytest.approx(-15e6)
+
+    # a file of one slope has neither key, as before
+    nominal.save(path)
+    assert "vprop_grid" not in json.loads(path.read_text())
+    assert Fit.load(path).prop_curve(3, 27.0) is None
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("f_prop"),
+    lambda data: data.pop("vprop_grid"),
+    lambda data: data.update(vprop_grid=[1.6, 1.0, 0.9, 0.8, 0.2]),
+    lambda data: data.update(vprop_grid=[1.0, 1.1, 1.2, 1.3, 1.6]),
+    lambda data: data.update(vprop_grid=[0.2, 0.8, 0.8, 1.0, 1.6]),
+    lambda data: data["f_prop"].pop("4"),
+    lambda data: data["f_prop"]["4"][2].pop(),
+    lambda data: data["f_prop"]["4"].pop(),
+    lambda data: data["f_prop"]["9"][0].__setitem__(1, "flat"),
+    lambda data: data["f_prop"]["9"][0].__setitem__(1, float("inf")),
+], ids=["no offsets", "no levels", "falling levels", "vcm outside", "level twice", "15 bands", "short row",
+        "two temperatures", "text", "inf"])
+def test_garbled_swing_is_refused(tmp_path, nominal, change):
+    with pytest.raises(FitError):
+        Fit.load(garbled(tmp_path, saturated(nominal), change))

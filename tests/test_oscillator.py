@@ -98,3 +98,58 @@ def test_unknown_corner_takes_the_safest_deck_settings(monkeypatch, tmp_path):
     assert [call["fastest_hz"] for call in calls] == [max(oscillator.DECK_FASTEST_HZ[deck].values()) for deck in DECKS]
     assert [call["dwell"] for call in calls] == [max(oscillator.DECK_DWELL_S[deck].values()) for deck in DECKS]
 
+
+
+# levels and their timing
+
+def test_uniform_levels_keep_the_bench_schedule():
+    levels = oscillator.control_levels(VDD, VCM, oscillator.BENCH_VINT_FRACTIONS, ())
+    timing = oscillator.schedule(levels, 4e-9, 16e-9, 8e-9)
+    assert timing == [(pytest.approx(4e-9 + index * 16e-9), 16e-9, 8e-9) for index in range(3)]
+
+
+def test_vprop_steps_take_the_short_dwell_and_a_vint_step_the_full_one():
+    levels = [(0.9, 0.2), (0.9, 0.6), (0.9, 1.2), (0.63, VCM), (0.81, VCM)]
+    timing = oscillator.schedule(levels, 4e-9, 13e-9, 6.5e-9, 7.5e-9, 2e-9)
+    assert [(dwell, hold) for _, dwell, hold in timing] == [(13e-9, 6.5e-9), (7.5e-9, 2e-9), (7.5e-9, 2e-9),
+                                                            (13e-9, 6.5e-9), (13e-9, 6.5e-9)]
+    assert [begin for begin, _, _ in timing] == pytest.approx([4e-9, 17e-9, 24.5e-9, 32e-9, 45e-9])
+
+
+def test_swing_deck_runs_the_vprop_levels_first(monkeypatch, tmp_path):
+    decks = []
+
+    def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm):
+        decks.append({"levels": levels, "timing": timing, "vprop_ohm": vprop_ohm})
+        points = [{"band": band, "vint": round(vint, 4), "vprop": round(vprop, 4), "freq_hz": 6e8}
+                  for band in bands for vint, vprop in levels]
+        return points, {"cpu_s": 1.0, "steps": 10}, 6e8
+
+    monkeypatch.setattr(oscillator, "simulate", simulate)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\n.ends\n")
+    table = oscillator.characterise("header.spice", netlist, VDD, tmp_path, bands=[7, 8], vcm=VCM, fastest_hz=1e9,
+                                    settle=4e-9, dwell=13e-9, hold=6.5e-9, vint_fractions=(0.35, 0.65),
+                                    vprop_offsets=(), vprop_levels=(1.2, 0.2, VCM), vprop_dwell=7.5e-9,
+                                    vprop_hold=2e-9, vprop_ohm=200)
+    deck = decks[0]
+    assert deck["levels"] == [(0.9, 0.2), (0.9, VCM), (0.9, 1.2), (pytest.approx(0.63), VCM), (pytest.approx(1.17), VCM)]
+    assert [dwell for _, dwell, _ in deck["timing"]] == [13e-9, 7.5e-9, 7.5e-9, 13e-9, 13e-9]
+    assert deck["vprop_ohm"] == 200
+    assert table["vprop_swing"] == [0.2, VCM, 1.2]
+    with pytest.raises(oscillator.CharacterisationError):
+        oscillator.characterise("header.spice", netlist, VDD, tmp_path, bands=[7], vcm=VCM, fastest_hz=1e9,
+                                vprop_levels=(0.2, 1.6))
+
+
+def test_deck_drives_vprop_through_its_resistor(tmp_path):
+    levels = [(0.9, 0.2), (0.9, 1.6)]
+    timing = oscillator.schedule(levels, 4e-9, 13e-9, 6.5e-9, 7.5e-9, 2e-9)
+    path = tmp_path / "vco.sp"
+    stop = oscillator.write_deck(path, "header.spice", "cells.spice", VDD, [7], levels, 1e-11, timing, False, None)
+    text = path.read_text()
+    assert "rvprop7 vprop_drive vprop7 1000" in text
+    assert "vpropsrc vprop_drive 0 pwl(0 0.2000 4.0000e-09 0.2000 1.6800e-08 0.2000 1.7000e-08 1.6000 2.4300e-08 1.6000)" in text
+    assert stop == pytest.approx(24.5e-9)
+    oscillator.write_deck(path, "header.spice", "cells.spice", VDD, [7], levels, 1e-11, timing, False, None, 200)
+    assert "rvprop7 vprop_drive vprop7 200" in path.read_text()
