@@ -166,15 +166,15 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
                  vprop_levels=(), vprop_dwell=None, vprop_hold=None, vprop_ohm=1e3):
     """Simulate the bands and return the frequency table (Hz) at every control level.
 
-    vprop_levels are absolute levels at vmid, run first and in rising order, so that only the first of
-    them waits for the ring to start and the others take vprop_dwell and vprop_hold."""
+    vprop_levels are absolute levels at vmid, run after the vint levels and in rising order. The first of
+    them follows a vint step and takes the full dwell and hold, the others vprop_dwell and vprop_hold."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     bands = list(bands)
     vcm = 0.5 * vdd if vcm is None else vcm
     fastest_hz = fastest_hz or FASTEST_HZ.get(corner, max(FASTEST_HZ.values()))
     swing = [(0.5 * vdd, level) for level in sorted(vprop_levels)]
-    levels = swing + control_levels(vdd, vcm, vint_fractions, vprop_offsets)
+    levels = control_levels(vdd, vcm, vint_fractions, vprop_offsets) + swing
     if swing and (vprop_dwell is None or vprop_hold is None):
         raise CharacterisationError("vprop levels need their own dwell and hold")
     timing = schedule(levels, settle, dwell, hold, vprop_dwell, vprop_hold)

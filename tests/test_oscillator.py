@@ -116,7 +116,7 @@ def test_vprop_steps_take_the_short_dwell_and_a_vint_step_the_full_one():
     assert [begin for begin, _, _ in timing] == pytest.approx([4e-9, 17e-9, 24.5e-9, 32e-9, 45e-9])
 
 
-def test_swing_deck_runs_the_vprop_levels_first(monkeypatch, tmp_path):
+def test_swing_deck_runs_the_vprop_levels_after_the_vint_levels(monkeypatch, tmp_path):
     decks = []
 
     def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm):
@@ -133,8 +133,8 @@ def test_swing_deck_runs_the_vprop_levels_first(monkeypatch, tmp_path):
                                     vprop_offsets=(), vprop_levels=(1.2, 0.2, VCM), vprop_dwell=7.5e-9,
                                     vprop_hold=2e-9, vprop_ohm=200)
     deck = decks[0]
-    assert deck["levels"] == [(0.9, 0.2), (0.9, VCM), (0.9, 1.2), (pytest.approx(0.63), VCM), (pytest.approx(1.17), VCM)]
-    assert [dwell for _, dwell, _ in deck["timing"]] == [13e-9, 7.5e-9, 7.5e-9, 13e-9, 13e-9]
+    assert deck["levels"] == [(pytest.approx(0.63), VCM), (pytest.approx(1.17), VCM), (0.9, 0.2), (0.9, VCM), (0.9, 1.2)]
+    assert [dwell for _, dwell, _ in deck["timing"]] == [13e-9, 13e-9, 13e-9, 7.5e-9, 7.5e-9]
     assert deck["vprop_ohm"] == 200
     assert table["vprop_swing"] == [0.2, VCM, 1.2]
     with pytest.raises(oscillator.CharacterisationError):
