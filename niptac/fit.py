@@ -80,15 +80,18 @@ def prepare(folder):
 
 def run(deck, folder, name):
     """Run a deck; returns its cost, with its echoed 'name = number' lines."""
+    before = os.times()
     try:
         usage = spice.run(deck, folder / f"{name}.log")
     except spice.SimulationError as error:
         if "no time point count" not in str(error):
             raise
-        usage = {"cpu_s": None, "steps": 0}
+        # costed like a transient, by the CPU time of this process's children, which in a worker is
+        # this deck alone
+        after = os.times()
+        usage = {"cpu_s": (after.children_user + after.children_system) - (before.children_user + before.children_system),
+                 "steps": 0}
     text = (folder / f"{name}.log").read_text()
-    if usage["cpu_s"] is None:
-        usage["cpu_s"] = _cpu(text)
     values = {}
     for key, value in re.findall(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", text):
         try:
@@ -96,12 +99,6 @@ def run(deck, folder, name):
         except ValueError:
             raise CharacterisationError(f"{name}: {key} = {value} is not a number, see {folder / name}.log") from None
     return usage, values
-
-
-def _cpu(text):
-    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", text) or \
-        re.search(r"Total elapsed time \(seconds\)\s*=\s*([\d.]+)", text)
-    return float(match[1]) if match else 0.0
 
 
 def need(values, names, where):
