@@ -35,10 +35,11 @@ VPROP_DWELL_S = 7.5e-9
 VPROP_HOLD_S = 2e-9
 VPROP_DRIVE_OHM = 200
 
-# ngspice runs side by side, each in its own folder with one thread
-WORKERS = 3
 COARSE_BANDS = (4, 10)
 COARSE_TEMPS = (-40.0, 125.0)
+
+# ngspice runs side by side, each in its own folder with one thread
+WORKERS = 3
 
 # a deck's step limit follows its fastest ring, with margin over the coarse estimate at vhi;
 # bands that spread more than DECK_SPREAD go in two decks
@@ -207,7 +208,7 @@ izcm 0 zcm dc 0 ac 1
         codes(SHAPE_CODE)
         span = f"{SWEEP_LEVELS[0]} {SWEEP_LEVELS[-1]} {SWEEP_LEVELS[1] - SWEEP_LEVELS[0]:.3f}"
         prop = prop_sweep_levels(vdd)
-        # the stop sits half a step past the last level, because ngspice drops a stop that rounding puts beyond it
+        # the stop sits half a step past the last level so that rounding cannot drop that level
         prop_span = f"{prop[0]} {prop[-1] + 0.5 * (prop[1] - prop[0]):.4f} {prop[1] - prop[0]:.4f}"
         for state, up, dn in (("off", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
             alter(up=up, dn=dn)
@@ -275,8 +276,8 @@ def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
                           "up": (sweeps["prop_off"][:, 1] - sweeps["prop_up"][:, 1]).tolist(),
                           "down": (sweeps["prop_dn"][:, 1] - sweeps["prop_off"][:, 1]).tolist()}
 
-    # R_P from the slope of the vprop current with the pumps off, past the vcm source impedance
-    # R_P is the slope over SWEEP_LEVELS, not over the whole swing to the rails
+    # R_P from the slope of the vprop current with the pumps off over SWEEP_LEVELS, not the whole swing,
+    # past the vcm source impedance
     window = np.interp(SWEEP_LEVELS, sweeps["prop_off"][:, 0], sweeps["prop_off"][:, 1])
     conductance = -np.polyfit(SWEEP_LEVELS, window, 1)[0]
     result["r_vcm"] = values["zcm_ac"]
