@@ -19,10 +19,11 @@ CODES = range(8)
 SHAPE_CODE = 3
 
 # oscillator grid: four vint levels over the window at vcm, and vprop over its swing at vmid, where the
-# levels either side of vcm give K_P as the trim counts it
+# levels either side of vcm give K_P as the trim counts it; the swing is stepped finer below vcm, where
+# the load-control devices turn off near 0.6 V, than above it, where K_P falls slowly to the rail
 VINT_FRACTIONS = (0.35, 0.45, 0.55, 0.65)
 VPROP_OFFSETS = (-0.15, 0.15)
-VPROP_STEPS = (-0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6)
+VPROP_STEPS = (-0.45, -0.3, -0.15, 0.0, 0.15, 0.45)
 VPROP_RAIL_GAP = 0.2
 VPROP_MIN_SPACING = 0.05
 OSC_SETTLE_S = 4e-9

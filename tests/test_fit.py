@@ -205,10 +205,10 @@ def test_committed_fit_locks_every_ratio(corner):
 # vprop swing
 
 def test_vprop_levels_reach_both_rails():
-    assert fitting.vprop_levels(1.8, 0.9) == [0.2, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5, 1.6]
-    assert fitting.vprop_levels(1.89, 0.95) == [0.2, 0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4, 1.55, 1.69]
+    assert fitting.vprop_levels(1.8, 0.9) == [0.2, 0.45, 0.6, 0.75, 0.9, 1.05, 1.35, 1.6]
+    assert fitting.vprop_levels(1.89, 0.95) == [0.2, 0.5, 0.65, 0.8, 0.95, 1.1, 1.4, 1.69]
     # an end closer than VPROP_MIN_SPACING to a step level is left out
-    assert fitting.vprop_levels(1.8, 0.67) == [0.22, 0.37, 0.52, 0.67, 0.82, 0.97, 1.12, 1.27, 1.6]
+    assert fitting.vprop_levels(1.8, 0.67) == [0.22, 0.37, 0.52, 0.67, 0.82, 1.12, 1.6]
 
 
 def test_prop_sweep_spans_the_swing_in_even_steps():
@@ -224,7 +224,8 @@ def test_fit_keeps_the_vprop_swing_piecewise():
     assert result.kprop(7, 27.0) == pytest.approx(-150e6, rel=1e-9)
     assert result.kprop(9, 27.0) == pytest.approx(-300e6, rel=1e-9)
     assert result.prop_offset(7, 27.0, 0.9) == pytest.approx(0.0, abs=1e-3)
-    assert result.prop_offset(7, 27.0, 1.125) == pytest.approx(-150e6 * 0.225, rel=1e-9)
+    assert result.prop_offset(7, 27.0, 0.975) == pytest.approx(-150e6 * 0.075, rel=1e-9)
+    assert result.prop_offset(7, 27.0, 1.2) == pytest.approx(-37.5e6, rel=1e-9)
     assert result.prop_offset(7, 27.0, 1.35) == pytest.approx(-52.5e6, rel=1e-9)
     assert result.prop_offset(7, -40.0, 0.45) == pytest.approx(52.5e6, rel=1e-9)
 
@@ -238,8 +239,9 @@ def test_kp_ratio_over_a_span_takes_the_flattest_segment():
     result = fitting.fit(characterisation())
     kp = abs(result.kprop(7, 27.0))
     assert result.kprop_span(7, 27.0, 0.9, 1.05) / kp == pytest.approx(1.0, rel=1e-9)
-    assert result.kprop_span(7, 27.0, 0.9, 1.3) / kp == pytest.approx(1 / 3, rel=1e-9)
-    assert result.kprop_span(7, 27.0, 0.9, 1.4) / kp == pytest.approx(1 / 9, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.9, 1.3) / kp == pytest.approx(2 / 3, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.9, 1.4) / kp == pytest.approx(1 / 15, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.3, 0.9) / kp == pytest.approx(1 / 15, rel=1e-9)
     assert result.kprop_span(7, 27.0, 0.65, 0.9) / kp == pytest.approx(1.0, rel=1e-9)
     assert result.kprop_span(7, 27.0, 0.1, 0.9) == 0.0
     assert result.kprop_span(7, 27.0, 0.9, 1.65) == 0.0
@@ -249,7 +251,7 @@ def test_unmeasured_band_takes_the_shape_of_its_neighbours():
     result = fitting.fit(characterisation())
     assert result.measured[12] == [False] * 3
     # bands 8 and 9 share one shape, so band 12 has it too at its own K_P
-    for level in (0.45, 1.2, 1.6):
+    for level in (0.45, 1.35, 1.6):
         shape = saturating(level - 0.9) / -150e6
         assert result.prop_offset(12, 27.0, level) == pytest.approx(result.kprop(12, 27.0) * shape, rel=1e-9)
 
@@ -262,7 +264,7 @@ def drop_level(data, level, band=7, temp="-40.0"):
 
 def duplicate_level(data):
     points = data["oscillator"]["27.0"]
-    points.append(dict(next(point for point in points if point["band"] == 8 and point["vprop"] == 1.2)))
+    points.append(dict(next(point for point in points if point["band"] == 8 and point["vprop"] == 1.35)))
 
 
 @pytest.mark.parametrize("change", [
