@@ -354,3 +354,22 @@ def test_swing_round_trip_and_older_files(tmp_path, nominal):
 def test_garbled_swing_is_refused(tmp_path, nominal, change):
     with pytest.raises(FitError):
         Fit.load(garbled(tmp_path, saturated(nominal), change))
+
+
+def test_band_step_takes_the_kp_ratio_over_the_swing_within_the_cycle(nominal):
+    from niptac import model_bench
+
+    # the pulses move vprop within a cycle further than the reference edges show
+    _, details = model_bench.band_step(nominal, 27.0)
+    assert details["kp_ratio_min"] == 1.0
+    low = min(case["vprop_min"] for case in details["steps"].values())
+    assert low < min(case["vprop_edge_min"] for case in details["steps"].values()) - 0.2
+
+    # half the slope below 0.7 V, which the swing reaches
+    grid = [0.2, 0.7, 0.9, 1.1, 1.6]
+    halved = dataclasses.replace(nominal, vprop_grid=grid,
+                                 f_prop={band: [[67.5e6, 30e6, 0.0, -30e6, -105e6]] * 3 for band in range(16)})
+    _, details = model_bench.band_step(halved, 27.0)
+    assert details["kp_ratio_min"] == pytest.approx(0.5, rel=1e-9)
+    assert min(case["vprop_min"] for case in details["steps"].values()) < 0.7
+    assert max(case["kp_ratio_min"] for case in details["steps"].values()) == pytest.approx(1.0, rel=1e-9)
