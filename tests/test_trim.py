@@ -35,11 +35,11 @@ def test_ramp_limits_by_hand():
     # one ramp count: 4 x (50 MHz)^2 / (40 x 2048) = 1.2207e11 Hz/s of Ii(3) K_I / (C_I N)
     per_count = 4 * 50e6 ** 2 / (40 * 2048)
     assert trim.RAMP_PER_COUNT == pytest.approx(per_count, rel=1e-12)
-    # 7.5 x 1.2207e11 / (23 units x 8719.3^2) = 523.58 a unit of Ii, limits at 10.5 units and 5 units a code
-    assert trim.KI_UNIT == pytest.approx(523.58, abs=0.01)
-    assert trim.KI_BASE == 5498
-    assert trim.KI_STEP == 2618
-    assert trim.KI_THRESHOLDS[6] == 5498 + 6 * 2618
+    # 6.5 x 1.2207e11 / (23 units x 8719.3^2) = 453.77 a unit of Ii, limits at 10.5 units and 5 units a code
+    assert trim.KI_UNIT == pytest.approx(453.77, abs=0.01)
+    assert trim.KI_BASE == 4765
+    assert trim.KI_STEP == 2269
+    assert trim.KI_THRESHOLDS[6] == 4765 + 6 * 2269
     assert trim.II_CODES == (8, 13, 18, 23, 28, 33, 38, 43)
 
 
@@ -56,16 +56,16 @@ def test_every_constant_is_printed():
 
 
 def test_nominal_codes_known_answer():
-    # 150 MHz/V and 350 MHz/V at N = 13 read 71 and 72 counts: kp 3 (71 <= 74) and ki 5,
-    # because 1136^2 / 72 = 17924 passes 5498 + 4 x 2618 = 15970 but not 5498 + 5 x 2618 = 18588
-    assert trim.codes(71, 72, 13) == (3, 5)
-    # past 74 counts kp drops to 2, and 975^2 / 72 = 13203 passes three limits
-    assert trim.codes(75, 72, 13) == (2, 3)
-    wc, ratio = trim.loop_figures(71, 72, 3, 5)
+    # 150 MHz/V and 350 MHz/V at N = 13 read 71 and 72 counts: kp 3 (71 <= 74) and ki 6,
+    # because 1136^2 / 72 = 17924 passes 4765 + 5 x 2269 = 16110 but not 4765 + 6 x 2269 = 18379
+    assert trim.codes(71, 72, 13) == (3, 6)
+    # past 74 counts kp drops to 2, and 975^2 / 72 = 13203 passes four limits
+    assert trim.codes(75, 72, 13) == (2, 4)
+    wc, ratio = trim.loop_figures(71, 72, 3, 6)
     # 85.71 uA x 10 kOhm x 71 x 162.76 kHz/V = 9.905e6 rad/s
     assert wc == pytest.approx(1.5764e6, rel=1e-3)
-    # (9.905e6)^2 / (72 x 1.2207e11 x 33 / 23)
-    assert ratio == pytest.approx(7.780, rel=1e-3)
+    # (9.905e6)^2 / (72 x 1.2207e11 x 38 / 23)
+    assert ratio == pytest.approx(6.757, rel=1e-3)
 
 
 @pytest.mark.parametrize("kp_count", [40, 55, 71, 88, 110])
@@ -76,14 +76,14 @@ def test_codes_land_near_the_targets(kp_count, ramp_count):
     if 0 < kp < 7:
         assert 1.25e6 <= wc <= 1.8e6
     if 0 < ki < 7:
-        assert 6.0 <= ratio <= 9.0
+        assert 5.2 <= ratio <= 7.8
 
 
 def test_factor_of_two_moves_both_codes():
     # twice the K_P count halves the wanted Ip: kp falls from 3 to 0
     assert trim.codes(142, 72, 13)[0] == 0
     assert trim.codes(35, 72, 13)[0] == 7
-    # twice the ramp count wants half the integral current, 16.5 units against 33
+    # twice the ramp count wants half the integral current, 19 units against 38
     assert trim.codes(71, 144, 13)[1] == 2
     assert trim.codes(71, 36, 13)[1] == 7
 
@@ -93,9 +93,9 @@ def test_edges_of_the_rule():
     assert trim.codes(128, 72, 13)[0] == 0
     assert trim.codes(40, 72, 13)[0] == 7
     assert trim.codes(41, 72, 13)[0] == 6
-    # 1136^2 = 1290496 against 80 x 15970 = 1277600 and 81 x 15970 = 1293570
-    assert trim.codes(71, 80, 13)[1] == 5
-    assert trim.codes(71, 81, 13)[1] == 4
+    # 1136^2 = 1290496 against 80 x 16110 = 1288800 and 81 x 16110 = 1304910
+    assert trim.codes(71, 80, 13)[1] == 6
+    assert trim.codes(71, 81, 13)[1] == 5
     # no ramp reads as no integral gain
     assert trim.codes(71, 0, 13) == (3, 7)
     # a count of the wrong sign reads as no gain at all
@@ -164,7 +164,7 @@ def test_extremes_hold_the_codes_and_their_neighbours():
     assert trim.codes(72, 71, 13) in found
     assert trim.codes(70, 73, 13) in found
     # the ideal kp is 2.74, so both roundings of it, each with both roundings of its own ideal ki
-    assert (2, 2) in found and (2, 3) in found
+    assert (2, 3) in found and (2, 4) in found
     assert len(found) == len(set(found))
     assert all(0 <= kp <= 7 and 0 <= ki <= 7 for kp, ki in found)
 
