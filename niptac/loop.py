@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -22,12 +23,8 @@ RATIO = 13
 SETTLE_CYCLES = 40
 STEPS_PER_RING_CYCLE = 50
 STEPS_PER_REFERENCE = 50
-WARMUP = 40e-9
-INLOCK_CYCLES = 6
 LOOP_BANDS = (2, 5, 8, 11, 14)
 COARSE_FRACTIONS = (0.35, 0.65)
-INLOCK_ERROR = 0.3e-9
-DIVIDER_LATENCY = 0.35e-9
 REFERENCE_EDGE = 50e-12
 
 # reference step of the settling run, taken once the logic has closed the loop
@@ -42,6 +39,22 @@ LOGIC_LATENCY = 0.5e-9
 # after the wake, so the logic is enabled in standby, woken 10 cycles later, and closes the loop on a settled bias
 WAKE = 10
 BIAS_HOLD = WAKE + 10
+
+# transistor runs: a pumps-off preset run of the core, then the in-lock and step runs side by side
+RING_START = 0.5e-9
+RING_ANCHOR = 4e-9
+PRESET_COUNT_FROM = 10e-9
+PRESET_RELEASE = 12e-9
+PRESET_STOP = 58e-9
+START_ERROR = 50e-12
+STEP_LEAD = 2
+STEP_CYCLES = 30
+POWER_CYCLES = 6
+
+# the ring runs faster by about 1 MHz over its first microsecond, because the floating plates of the bank's open
+# switches pump up through their junctions, so the in-lock run lasts as long as the step run and its trace, which
+# carries the same drift, is taken from the step run's before the comparison with the model
+INLOCK_CYCLES = STEP_LEAD + STEP_CYCLES
 
 # settled cycles for the spur: the change of the phase error from cycle to cycle within this band, peak to peak,
 # so a steady frequency offset counts as settled because the spur fit takes out the mean period
@@ -109,12 +122,13 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def reference_source(period, vdd, step_edge, stop):
-    """Reference edges every period from a quarter period on, each from step_edge on STEP later."""
+def reference_source(period, vdd, step_edge, stop, origin=None):
+    """Reference edges every period from origin (a quarter period by default), each from step_edge on STEP later."""
+    origin = period / 4 if origin is None else origin
     points = ["0 0"]
     edge = 0
     while True:
-        rise = period / 4 + edge * period + (STEP if step_edge is not None and edge >= step_edge else 0.0)
+        rise = origin + edge * period + (STEP if step_edge is not None and edge >= step_edge else 0.0)
         if rise > stop:
             break
         fall = rise + period / 2
@@ -128,20 +142,24 @@ def reference_source(period, vdd, step_edge, stop):
     return "\n".join(lines)
 
 
-def static_codes(band, kp, ki, vdd, release, enable):
-    """Codes from kit ties, ring_en, div_rst and pfd_en from sources through kit buffers."""
+def static_codes(band, kp, ki, vdd, release, enable, pumps=True):
+    """Codes from kit ties, ring_en, div_rst and pfd_en from sources through kit buffers.
+
+    With pumps clear pump_en is tied low, and with no enable time pfd_en is tied low."""
     band_bits = [1 if bit < band else 0 for bit in range(14, -1, -1)]
     bits = band_bits + code_bits(RATIO - 8, 3) + code_bits(kp, 3) + code_bits(ki, 3)
     nets = {pin: "one" if bit else "zero" for pin, bit in zip(CODE_PINS, bits)}
-    nets.update(bias_en="one", pump_en="one", pre1="zero", pre0="zero", pcal1="zero", pcal0="zero",
-                ring_en="ring_en", pfd_en="pfd_en", div_rst="div_rst")
+    nets.update(bias_en="one", pump_en="one" if pumps else "zero", pre1="zero", pre0="zero", pcal1="zero",
+                pcal0="zero", ring_en="ring_en", pfd_en="pfd_en" if enable is not None else "zero", div_rst="div_rst")
     text = f"""* static codes and enables
 xtie 0 0 vddb vddb one zero sky130_fd_sc_hd__conb_1
-vring ring_src 0 pwl(0 0 0.5n 0 0.55n {{vdd}})
+vring ring_src 0 pwl(0 0 {RING_START:.6g} 0 {RING_START + 50e-12:.6g} {{vdd}})
 xring ring_src 0 0 vddb vddb ring_en sky130_fd_sc_hd__buf_4
 vrst rst_src 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
 xrst rst_src 0 0 vddb vddb div_rst sky130_fd_sc_hd__buf_2
-ven en_src 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {{vdd}})
+"""
+    if enable is not None:
+        text += f"""ven en_src 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {{vdd}})
 xen en_src 0 0 vddb vddb pfd_en sky130_fd_sc_hd__buf_2
 """
     return text, nets
@@ -187,6 +205,8 @@ def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, d
     probes = "v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)"
     if logic:
         probes += " v(div_rst) v(pump_en) v(lock)"
+    else:
+        probes += " v(refsrc) v(div_rst) v(xcore.up) v(xcore.dn) v(xcore.vcm)"
 
     # a behavioural buffer drives no edges, so it gets no loads
     load_lines = """xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
@@ -379,6 +399,24 @@ def step_index(errors, step=-STEP):
     return index + 1 if jumps[index] > 0.5 else None
 
 
+def checked_trace(name, times, errors):
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
+        raise ValueError(f"the {name} trace needs times and errors of one length, at least two")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or np.any(np.diff(times) <= 0):
+        raise ValueError(f"the {name} trace has times that do not rise or values that are not finite")
+    return times, errors
+
+
+def step_trace(name, times, errors, step=-STEP):
+    """Times from the first comparison after the step, and the error as its change from the last one before."""
+    times, errors = checked_trace(name, times, errors)
+    first = step_index(errors, step)
+    if first is None:
+        raise ValueError(f"the {name} trace never shows the step of {step * 1e9:.3g} ns")
+    return times[first:] - times[first], errors[first:] - errors[first - 1]
+
+
 def agreement(model_times, model_errors, bench_times, bench_errors, step=-STEP):
     """Largest difference of two step responses, in percent of the bench response's peak.
 
@@ -386,22 +424,37 @@ def agreement(model_times, model_errors, bench_times, bench_errors, step=-STEP):
     a residual error before the step counts in neither. The two are compared cycle by cycle from the step."""
     traces = []
     for name, times, errors in (("model", model_times, model_errors), ("bench", bench_times, bench_errors)):
-        times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
-        if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
-            raise ValueError(f"the {name} trace needs times and errors of one length, at least two")
-        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or np.any(np.diff(times) <= 0):
-            raise ValueError(f"the {name} trace has times that do not rise or values that are not finite")
-        first = step_index(errors, step)
-        if first is None:
-            raise ValueError(f"the {name} trace never shows the step of {step * 1e9:.3g} ns")
-        cycles = np.round((times[first:] - times[first]) * F_REF).astype(int)
-        traces.append(dict(zip(cycles, errors[first:] - errors[first - 1])))
+        elapsed, response = step_trace(name, times, errors, step)
+        cycles = np.round(elapsed * F_REF).astype(int)
+        traces.append(dict(zip(cycles, response)))
     model, bench = traces
     common = sorted(set(model) & set(bench))
     if len(common) < 2:
         raise ValueError("the model and bench traces share fewer than two cycles after the step")
     peak = max(abs(value) for value in bench.values())
     return 100 * max(abs(model[cycle] - bench[cycle]) for cycle in common) / peak
+
+
+def step_shape(times, errors, step=-STEP, name="bench"):
+    """Zero-crossing time and overshoot of a phase-error step response.
+
+    The crossing is interpolated between the two comparisons around it and counted from the first comparison
+    after the step. The overshoot is the largest excursion past zero, away from the step, from there on."""
+    elapsed, response = step_trace(name, times, errors, step)
+    toward = response * np.sign(step)
+    crossed = np.flatnonzero(toward <= 0)
+    if crossed.size == 0:
+        raise ValueError(f"the {name} trace never crosses zero after the step")
+    index = int(crossed[0])
+    before, after = toward[index - 1], toward[index]
+    zero = elapsed[index - 1] + before * (elapsed[index] - elapsed[index - 1]) / (before - after)
+    return float(zero), float(-toward[index:].min())
+
+
+def percent_difference(model_value, bench_value):
+    if not (math.isfinite(model_value) and math.isfinite(bench_value)) or bench_value == 0:
+        raise ValueError(f"no difference in percent of a bench figure of {bench_value}")
+    return 100 * abs(model_value - bench_value) / abs(bench_value)
 
 
 def figures(data, release, stop, vdd, settle_cycles, ring, step_edge=None):
@@ -473,11 +526,47 @@ def correction_sign(time_axis, vint, at, error):
     return float(np.sign(np.sum(error[:-1] * steps)))
 
 
-def settling_run(header, netlist, folder, fit, band, vint, vdd, args):
+class Simulation:
+    """One ngspice deck in batch in its own folder, run beside the others."""
+
+    def __init__(self, deck, log):
+        self.deck, self.log = Path(deck), Path(log)
+        self.output = self.log.open("w")
+        self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=self.deck.parent,
+                                        stdout=self.output, stderr=subprocess.STDOUT)
+        self.cost = None
+
+    def wait(self):
+        """CPU time and time points of the finished run; its own rusage, because other runs share the bench."""
+        if self.cost is None:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.output.close()
+            text = self.log.read_text()
+            failures = [line.strip() for line in text.split("\n") if spice.FAILURE.search(line)]
+            if self.process.returncode or failures:
+                raise spice.SimulationError(f"ngspice failed on {self.deck.name}: "
+                                            f"{(failures or ['exit ' + str(self.process.returncode)])[0]}, see {self.log}")
+            points = spice.TIME_POINTS.search(text)
+            if not points:
+                raise spice.SimulationError(f"ngspice gave no time point count for {self.deck.name}, see {self.log}")
+            self.cost = {"cpu_s": usage.ru_utime + usage.ru_stime, "steps": int(points[1])}
+        return self.cost
+
+    def kill(self):
+        if self.process.returncode is None:
+            self.process.kill()
+            os.waitpid(self.process.pid, 0)
+            self.process.returncode = -9
+            self.output.close()
+
+
+def settling_start(header, netlist, folder, fit, band, vint, vdd, args):
     """The loop with the logic in d_cosim, stepped by 2 ns once closed, on the behavioural ring and divider
     or, with --full, on transistors alone."""
     target = RATIO * F_REF
     period = 1 / F_REF
+    folder.mkdir(parents=True, exist_ok=True)
     vvp, closed_edge = compile_logic(folder, args.rtl, band, args.kp, args.ki)
     step_edge = closed_edge + STEP_AFTER_CLOSE
     stop = period / 4 + (args.cycles - 1) * period + STEP + period / 4
@@ -502,9 +591,17 @@ def settling_run(header, netlist, folder, fit, band, vint, vdd, args):
         tmax, reltol = period / STEPS_PER_REFERENCE, 1e-3
     path.write_text(deck(header, cells, vint, 0.5 * vdd, codes, nets, reference_source(period, vdd, step_edge, stop),
                          stop, tmax, reltol, data, logic=True, loads="outbuf" not in behavioural))
-    cost = spice.run(path, folder / "settle.log")
+    plan = {"folder": folder, "data": data, "stop": stop, "closed_edge": closed_edge, "step_edge": step_edge,
+            "behavioural": behavioural, "band": band, "vint": vint}
+    return Simulation(path, folder / "settle.log"), plan
 
-    wave = measure.read_wrdata(data)
+
+def settling_finish(simulation, plan, vdd, args):
+    cost = simulation.wait()
+    period = 1 / F_REF
+    folder, closed_edge = plan["folder"], plan["closed_edge"]
+    wave = measure.read_wrdata(plan["data"])
+
     # the last release of the divider must come on the edge that the logic was built to close on
     releases = measure.edges(wave["time"], wave["v(div_rst)"], vdd / 2, "fall")
     if releases.size == 0:
@@ -513,55 +610,132 @@ def settling_run(header, netlist, folder, fit, band, vint, vdd, args):
     expected = period / 4 + closed_edge * period + LOGIC_LATENCY
     if abs(release - expected) > period / 4:
         raise LoopError(f"div_rst fell at {release * 1e9:.2f} ns, the logic closes the loop near {expected * 1e9:.2f} ns")
-    result, trace = figures(data, release, stop, vdd, SETTLE_CYCLES, args.full, step_edge)
+    result, trace = figures(plan["data"], release, plan["stop"], vdd, SETTLE_CYCLES, args.full, plan["step_edge"])
     result["closed_edge"] = closed_edge
-    result["step_edge"] = step_edge
+    result["step_edge"] = plan["step_edge"]
     result["release_us"] = release * 1e6
     result["lock_flag"] = float(wave["v(lock)"][-1] > vdd / 2)
     np.savetxt(folder / "settle_phase_error.txt", np.column_stack(trace), header="time error")
-    (folder / "settle.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
-                                                    "behavioural": behavioural, "logic": str(args.rtl),
-                                                    **cost, **result}, indent=1))
+    (folder / "settle.json").write_text(json.dumps({"band": plan["band"], "vint": plan["vint"], "kp": args.kp,
+                                                    "ki": args.ki, "behavioural": plan["behavioural"],
+                                                    "logic": str(args.rtl), **cost, **result}, indent=1))
     return result, cost, trace
 
 
-def inlock_run(header, netlist, folder, band, vint, vcm, vdd, args):
-    """Every block as transistors and static codes, started just behind lock, for the count, sign, spur and power."""
-    target = RATIO * F_REF
+def core_deck(header, cells, folder, name, vint, vprop, band, vdd, args, release, enable, pumps, reference, stop):
+    """A whole transistor core with static codes; returns the deck's path."""
+    folder.mkdir(parents=True, exist_ok=True)
+    codes, nets = static_codes(band, args.kp, args.ki, vdd, release, enable, pumps)
+    path = folder / f"{name}.sp"
+
+    # at a tolerance of 3e-3 the ring's phase jumped by 20 ps within a few cycles at tt, so these runs take 1e-3,
+    # which costs 2% more points; the ring's frequency also moves by 0.2% with the step limit, so every transistor
+    # run of the bench keeps the same limit and tolerance as the preset run
+    path.write_text(deck(header, cells, vint, vprop, codes, nets, reference, stop,
+                         1 / (RATIO * F_REF * STEPS_PER_RING_CYCLE), 1e-3, folder / f"{name}.data", logic=False))
+    return path
+
+
+def preset_timing(wave, release, vdd):
+    """Ring frequency, vprop, reference-buffer delay and the divider's first edges of the pumps-off preset run."""
+    time_axis, level = wave["time"], vdd / 2
+    ring = measure.edges(time_axis, wave["v(xcore.ring)"], level)
+    counted = ring[ring >= PRESET_COUNT_FROM]
+    if counted.size < 10 or not np.any(ring >= RING_ANCHOR):
+        raise LoopError(f"the ring gave {ring.size} edges in the preset run")
+    fb = measure.edges(time_axis, wave["v(xcore.fb)"], level)
+    fb = fb[fb > release]
+    if fb.size < 2:
+        raise LoopError(f"the divider gave {fb.size} edges after its release in the preset run")
+    count = np.count_nonzero((ring > fb[0]) & (ring <= fb[1]))
+    if count != RATIO:
+        raise LoopError(f"the divider counted {count} ring edges in the preset run, not {RATIO}")
+    source = measure.edges(time_axis, wave["v(refsrc)"], level)
+    buffered = measure.edges(time_axis, wave["v(ref)"], level)
+    if source.size == 0 or buffered.size < source.size:
+        raise LoopError(f"the preset run has {source.size} reference edges and {buffered.size} buffered ones")
+    delay = float(np.mean(buffered[:source.size] - source)) + REFERENCE_EDGE / 2
+    if not 0 < delay < 2e-9:
+        raise LoopError(f"the reference buffer delays its edge by {delay * 1e12:.0f} ps")
+    late = time_axis >= time_axis[-1] - 10e-9
+    return {"frequency": (counted.size - 1) / (counted[-1] - counted[0]), "anchor": float(ring[ring >= RING_ANCHOR][0]),
+            "first_fb": float(fb[0]), "reference_delay": delay, "vprop": float(np.mean(wave["v(xcore.vprop)"][late]))}
+
+
+def release_plan(timing, release, frequency, period=1 / F_REF):
+    """Release, reference origin and target edge that put the first divided edge on a reference edge.
+
+    The ring runs at frequency instead of the preset's, so every ring edge after the anchor comes earlier or
+    later in proportion. The release keeps its place within the ring cycle, so that the divider's retiming
+    picks the same ring edge, and the reference is placed on the first divided edge."""
+    stretch = timing["frequency"] / frequency
+    anchor = timing["anchor"]
+    moved_release = anchor + (release - anchor) * stretch
+    first_fb = anchor + (timing["first_fb"] - anchor) * stretch
+    rise = first_fb - timing["reference_delay"]
+    origin = 1e-9 + (rise - 1e-9) % period
+    return {"release": moved_release, "origin": origin, "target_edge": int(round((rise - origin) / period)),
+            "first_fb": first_fb}
+
+
+def core_preset(header, cells, folder, band, vint, vcm, vdd, args, slope):
+    """vint moved by one secant step from the frequency of the ring inside the core, pumps off, and the release."""
     period = 1 / F_REF
-    cells = folder / "inlock_cells.spice"
-    cells.write_text(cells_text(netlist, [], {}, 0))
-    target_edge = np.ceil(WARMUP / period) * period + period / 4 + INLOCK_ERROR
-    release = target_edge - RATIO / target - DIVIDER_LATENCY
+    reference = reference_source(period, vdd, None, PRESET_STOP)
+    path = core_deck(header, cells, folder, "preset", vint, vcm, band, vdd, args, PRESET_RELEASE, None, False,
+                     reference, PRESET_STOP)
+    cost = Simulation(path, folder / "preset.log").wait()
+    timing = preset_timing(measure.read_wrdata(folder / "preset.data"), PRESET_RELEASE, vdd)
+    moved = vint + (RATIO * F_REF - timing["frequency"]) / slope
+    plan = release_plan(timing, PRESET_RELEASE, RATIO * F_REF)
+    plan.update(vint=moved, vprop=timing["vprop"])
+    (folder / "preset.json").write_text(json.dumps({"vint": vint, **timing, "plan": plan, **cost}, indent=1))
+    return timing, plan, cost
+
+
+def transistor_start(header, cells, folder, name, band, vdd, args, plan, step_edge=None):
+    """The in-lock run, or with a step edge the step run, from the preset's plan; both end together."""
+    period = 1 / F_REF
+    target = plan["origin"] + plan["target_edge"] * period
+    stop = target + INLOCK_CYCLES * period + STEP + 3e-9
 
     # the detector wakes just after the reference edge before the target, so that its first pair is the intended one
-    enable = target_edge - INLOCK_ERROR - period + 2e-9
-    stop = release + INLOCK_CYCLES * period
-    codes, nets = static_codes(band, args.kp, args.ki, vdd, release, enable)
-    reference = (f"vrefsrc refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} "
-                 f"{period / 2 - REFERENCE_EDGE:.6g} {period:.6g})")
-    data = folder / "inlock.data"
-    path = folder / "inlock.sp"
-    path.write_text(deck(header, cells, vint, vcm, codes, nets, reference, stop,
-                         1 / (target * STEPS_PER_RING_CYCLE), 3e-3, data, logic=False))
-    cost = spice.run(path, folder / "inlock.log")
-    result, trace = figures(data, release, stop, vdd, INLOCK_CYCLES - 4, True)
-    np.savetxt(folder / "inlock_phase_error.txt", np.column_stack(trace), header="time error")
-    (folder / "inlock.json").write_text(json.dumps({"band": band, "vint": vint, "kp": args.kp, "ki": args.ki,
-                                                    "behavioural": [], **cost, **result}, indent=1))
-    return result, cost
+    enable = target - period + 2e-9
+    reference = reference_source(period, vdd, step_edge, stop, plan["origin"])
+    path = core_deck(header, cells, folder, name, plan["vint"], plan["vprop"], band, vdd, args, plan["release"],
+                     enable, True, reference, stop)
+    return Simulation(path, folder / f"{name}.log"), {"stop": stop, "step_edge": step_edge, "folder": folder,
+                                                      "name": name}
 
 
-def refined_preset(header, netlist, vdd, corner, folder, band, vint, vcm, slope):
-    """vint moved by one secant step from the transistor ring's own frequency at the preset.
+def without_drift(step_trace, lock_trace, period=1 / F_REF):
+    """The step run's phase error less the in-lock run's at the same reference edge, on the step run's times."""
+    matched = []
+    for name, (times, errors) in (("step", step_trace), ("in-lock", lock_trace)):
+        times, errors = checked_trace(name, times, errors)
+        edges = np.round((times - times[0]) / period).astype(int)
+        if np.any(np.abs(times - times[0] - edges * period) > 0.25 * period) or np.any(np.diff(edges) <= 0):
+            raise ValueError(f"the {name} trace has comparisons off the reference grid")
+        matched.append(dict(zip(edges, zip(times, errors))))
+    step, lock = matched
+    if abs(step_trace[0][0] - lock_trace[0][0]) > 0.25 * period:
+        raise ValueError("the step and in-lock traces start on different reference edges")
+    common = sorted(set(step) & set(lock))
+    if len(common) < len(step) - 1 or len(common) < 2:
+        raise ValueError(f"the in-lock trace covers {len(common)} of the step trace's {len(step)} comparisons")
+    return (np.array([step[edge][0] for edge in common]),
+            np.array([step[edge][1] - lock[edge][1] for edge in common]))
 
-    The fit's curve has four points over the window, and its interpolation left the in-lock run 0.6% off
-    at tt, which the loop was still correcting at the end of the run."""
-    table = oscillator.characterise(header, netlist, vdd, folder, bands=[band], vcm=vcm, corner=corner,
-                                    fastest_hz=1.15 * RATIO * F_REF, settle=8e-9, dwell=40e-9, hold=16e-9,
-                                    vint_fractions=(vint / vdd,), vprop_offsets=())
-    frequency = table["points"][0]["freq_hz"]
-    return vint + (RATIO * F_REF - frequency) / slope, frequency, table["usage"]
+
+def transistor_finish(simulation, run, plan, vdd, args, ring, settle_cycles):
+    cost = simulation.wait()
+    folder, name = run["folder"], run["name"]
+    result, trace = figures(folder / f"{name}.data", plan["release"], run["stop"], vdd, settle_cycles, ring,
+                            run["step_edge"])
+    np.savetxt(folder / f"{name}_phase_error.txt", np.column_stack(trace), header="time error")
+    (folder / f"{name}.json").write_text(json.dumps({"kp": args.kp, "ki": args.ki, "plan": plan, **cost, **result},
+                                                    indent=1))
+    return result, cost, trace
 
 
 def model_fit(header, netlist, vdd, corner, temp, folder, band):
@@ -632,45 +806,94 @@ def main(argv=None):
     print(f"kint_fit_mhz_per_v = {ring['kint'] / 1e6:.4g}")
     print(f"kprop_fit_mhz_per_v = {ring['kprop'] / 1e6:.4g}")
 
-    # settling run with the logic, stepped by 2 ns
-    settle, cost, trace = settling_run(header, netlist, folder, ring, band, vint, vdd, args)
-    report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
-                                    "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
-    if args.full:
-        report("settle", settle, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max")
-                                        if name in settle])
+    # settling run with the logic, stepped by 2 ns, in the background
+    settling, plan = settling_start(header, netlist, folder / "settle", ring, band, vint, vdd, args)
+    running = [settling]
+    try:
+        if args.full:
+            settle, cost, trace = settling_finish(settling, plan, vdd, args)
+            report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
+                                            "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
+            report("settle", settle, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min",
+                                                              "count_max") if name in settle])
+            compare(fit, band, vint, temp, args.kp, args.ki, args.cycles - int(settle["step_edge"]), trace, folder)
+            return 0
 
-    # the model on the same step
-    after_step = args.cycles - int(settle["step_edge"])
-    times, errors = model.step_response(fit, RATIO, band, args.kp, args.ki, vint, step_s=STEP,
-                                        cycles=after_step + 1, temp=temp)
-    np.savetxt(folder / "model_phase_error.txt", np.column_stack([times, errors]), header="time error")
-    print(f"agreement_pct = {agreement(times, errors, *trace):.4g}")
+        # preset of the whole transistor core, pumps off
+        cells = folder / "core_cells.spice"
+        cells.write_text(cells_text(netlist, [], {}, 0))
+        timing, core, cost = core_preset(header, cells, folder / "preset", band, vint, fit.vcm, vdd, args, ring["kint"])
+        print(f"preset_steps = {cost['steps']}")
+        print(f"preset_cpu_s = {cost['cpu_s']:.1f}")
+        print(f"preset_frequency_mhz = {timing['frequency'] / 1e6:.5g}")
+        print(f"reference_delay_ps = {timing['reference_delay'] * 1e12:.4g}")
+        print(f"divider_delay_ns = {(timing['first_fb'] - PRESET_RELEASE) * 1e9:.4g}")
+        print(f"vprop_preset = {core['vprop']:.4f}")
+        print(f"vint_inlock = {core['vint']:.4f}")
 
-    if args.full:
-        return 0
+        # in-lock and step runs on transistors alone, beside the settling run
+        inlock_sim, inlock_run = transistor_start(header, cells, folder / "inlock", "inlock", band, vdd, args, core)
+        running.append(inlock_sim)
+        step_sim, step_run = transistor_start(header, cells, folder / "step", "step", band, vdd, args, core,
+                                              core["target_edge"] + STEP_LEAD)
+        running.append(step_sim)
 
-    # transistors alone, started in lock with a small lag
-    vint, frequency, cost = refined_preset(header, netlist, vdd, corner, folder / "preset", band, vint, fit.vcm,
-                                           ring["kint"])
-    print(f"preset_steps = {cost['steps']}")
-    print(f"preset_cpu_s = {cost['cpu_s']:.1f}")
-    print(f"preset_frequency_mhz = {frequency / 1e6:.5g}")
-    print(f"vint_inlock = {vint:.4f}")
-    inlock, cost = inlock_run(header, netlist, folder, band, vint, fit.vcm, vdd, args)
-    sign = inlock["correction_sign"]
+        settle, cost, _ = settling_finish(settling, plan, vdd, args)
+        report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
+                                        "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
+        inlock, cost, lock_trace = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
+        stepped, step_cost, step_trace = transistor_finish(step_sim, step_run, core, vdd, args, False, POWER_CYCLES)
+    finally:
+        for simulation in running:
+            simulation.kill()
+
+    # in-lock figures
     report("inlock", inlock, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max")
                                     if name in inlock])
     if "spur_dbc" not in inlock:
-        print(f"no spur: the phase error of the in-lock run changes by a steady amount, within {SPUR_BAND * 1e12:.0f} ps, over fewer than "
-              f"{SPUR_MIN_CYCLES + 1} comparisons", file=sys.stderr)
+        print(f"no spur: the phase error of the in-lock run changes by a steady amount, within {SPUR_BAND * 1e12:.0f} ps, "
+              f"over fewer than {SPUR_MIN_CYCLES + 1} comparisons", file=sys.stderr)
     print(f"inlock_start_error_ps = {inlock['start_error_ps']:.4g}")
     print(f"inlock_end_error_ps = {inlock['end_error_ps']:.4g}")
+    if abs(inlock["start_error_ps"]) > START_ERROR * 1e12:
+        print(f"the in-lock run starts {inlock['start_error_ps']:.0f} ps off, over {START_ERROR * 1e12:.0f} ps",
+              file=sys.stderr)
+
+    # step figures and the model against them
+    print(f"step_steps = {step_cost['steps']}")
+    print(f"step_cpu_s = {step_cost['cpu_s']:.1f}")
+    for name in ("prestep_error_ps", "start_error_ps", "end_error_ps"):
+        print(f"step_{name} = {stepped[name]:.4g}")
+    sign = stepped["correction_sign"]
     print(f"correction_sign = {sign:.0f}")
+    trace = without_drift(step_trace, lock_trace)
+    np.savetxt(folder / "step" / "step_less_inlock.txt", np.column_stack(trace), header="time error")
+    compare(fit, band, vint, temp, args.kp, args.ki, STEP_CYCLES, trace, folder)
     if sign <= 0 or inlock["count_min"] != RATIO or inlock["count_max"] != RATIO:
         raise LoopError(f"the transistor core in lock counted {inlock['count_min']:.0f} to {inlock['count_max']:.0f} "
-                        f"or corrected with sign {sign:.0f}")
+                        f"or corrected the step with sign {sign:.0f}")
     return 0
+
+
+def compare(fit, band, vint, temp, kp, ki, after_step, trace, folder):
+    """The model on the same step from lock, against an all-transistor trace."""
+    times, errors = model.step_response(fit, RATIO, band, kp, ki, vint, step_s=STEP, cycles=after_step + 1, temp=temp)
+    np.savetxt(folder / "model_phase_error.txt", np.column_stack([times, errors]), header="time error")
+    print(f"agreement_pct = {agreement(times, errors, *trace):.4g}")
+
+    # a figure that cannot be read is left out, so that its row fails and the others stand
+    for name, scale in (("zero_cross", 1e9), ("overshoot", 1e12)):
+        try:
+            bench_value = step_shape(*trace, name="transistor")[name == "overshoot"]
+            model_value = step_shape(times, errors, name="model")[name == "overshoot"]
+            difference = percent_difference(model_value, bench_value)
+        except ValueError as error:
+            print(f"no {name} figure: {error}", file=sys.stderr)
+            continue
+        unit = "ns" if name == "zero_cross" else "ps"
+        print(f"{name}_{unit} = {bench_value * scale:.4g}")
+        print(f"model_{name}_{unit} = {model_value * scale:.4g}")
+        print(f"{name}_diff_pct = {difference:.4g}")
 
 
 if __name__ == "__main__":

@@ -248,3 +248,156 @@ def test_settling_figures_fail_on_a_wrong_step(tmp_path, step):
     stop = stepped_data(tmp_path / "settle.data", 40e-12, step)
     with pytest.raises(loop.LoopError, match="period at the step"):
         loop.figures(tmp_path / "settle.data", 2e-9, stop, 1.8, 40, ring=False, step_edge=20)
+
+
+def damped_step(step=-2e-9, decay=1 / 150e-9, turn=2 * np.pi / 400e-9, cycles=40, before=4, lag=30e-12):
+    """A sampled damped step e = step exp(-t decay) cos(t turn) after a few cycles at a constant lag."""
+    period = 1 / loop.F_REF
+    elapsed = np.arange(cycles) * period
+    times = np.concatenate([np.arange(-before, 0) * period, elapsed]) + 7e-6
+    errors = lag + np.concatenate([np.zeros(before), step * np.exp(-decay * elapsed) * np.cos(turn * elapsed)])
+    zero = np.pi / 2 / turn
+    peak = (np.pi - np.arctan(decay / turn)) / turn
+    overshoot = 2e-9 * np.exp(-decay * peak) * abs(np.cos(turn * peak))
+    return times, errors, zero, overshoot
+
+
+@pytest.mark.parametrize("step", [-2e-9, 2e-9])
+@pytest.mark.parametrize("ring", [400e-9, 600e-9])
+def test_step_shape_of_a_damped_step(step, ring):
+    times, errors, zero, overshoot = damped_step(step, turn=2 * np.pi / ring)
+    crossing, peak = loop.step_shape(times, errors, step=step)
+    assert crossing == pytest.approx(zero, rel=0.02)
+    assert peak == pytest.approx(overshoot, rel=0.02)
+    assert 0.1 < overshoot / 2e-9 < 0.3
+
+
+def test_step_shape_leaves_out_the_error_before_the_step():
+    plain = loop.step_shape(*damped_step(lag=0.0)[:2])
+    lagging = loop.step_shape(*damped_step(lag=-80e-12)[:2])
+    assert lagging == pytest.approx(plain, rel=1e-9)
+
+
+def test_step_shape_interpolates_between_comparisons():
+    times = np.arange(5) / loop.F_REF
+    errors = np.array([0.0, -2e-9, -1e-9, 1e-9, 0.5e-9])
+    crossing, overshoot = loop.step_shape(times, errors)
+    assert crossing == pytest.approx(1.5 / loop.F_REF)
+    assert overshoot == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "order", "overdamped", "no step", "wrong sign"])
+def test_step_shape_fails_on_a_garbled_trace(garble):
+    times, errors, _, _ = damped_step()
+    if garble == "nan":
+        errors[12] = np.nan
+    elif garble == "length":
+        errors = errors[:-1]
+    elif garble == "order":
+        times[[8, 9]] = times[[9, 8]]
+    elif garble == "overdamped":
+        times, errors, _, _ = damped_step(turn=2 * np.pi / 40e-6)
+    elif garble == "no step":
+        errors = np.where(times >= times[4], errors * 0.2, errors)
+    else:
+        errors = -errors
+    with pytest.raises(ValueError):
+        loop.step_shape(times, errors)
+
+
+def test_percent_difference_is_of_the_bench_figure():
+    assert loop.percent_difference(120.0, 100.0) == pytest.approx(20.0)
+    assert loop.percent_difference(100.0, 120.0) == pytest.approx(100 * 20 / 120)
+    assert loop.percent_difference(-3.0, -2.0) == pytest.approx(50.0)
+    for bad in ((1.0, 0.0), (np.nan, 1.0), (1.0, np.inf)):
+        with pytest.raises(ValueError):
+            loop.percent_difference(*bad)
+
+
+PRESET = {"frequency": 640e6, "anchor": 4.2e-9, "first_fb": 33.0e-9, "reference_delay": 120e-12}
+
+
+@pytest.mark.parametrize("frequency", [650e6, 630e6])
+def test_release_plan_puts_the_first_divided_edge_on_a_reference_edge(frequency):
+    plan = loop.release_plan(PRESET, 12e-9, frequency)
+    stretch = 640e6 / frequency
+    assert plan["first_fb"] == pytest.approx(4.2e-9 + 28.8e-9 * stretch, rel=1e-12)
+    assert plan["origin"] + plan["target_edge"] / loop.F_REF + 120e-12 == pytest.approx(plan["first_fb"], rel=1e-12)
+    assert 1e-9 <= plan["origin"] < 1e-9 + 1 / loop.F_REF
+    assert plan["target_edge"] == 1
+
+    # the release keeps its ring phase
+    assert (plan["release"] - 4.2e-9) * frequency == pytest.approx((12e-9 - 4.2e-9) * 640e6, rel=1e-12)
+
+
+def preset_wave(count=loop.RATIO, frequency=640e6, vdd=1.8, delay=150e-12):
+    time_axis = np.arange(0, 58e-9, 5e-12)
+    ring = square(time_axis, 1 / frequency, 0.3e-9, vdd)
+    ring_rises = 0.3e-9 + np.arange(60) / frequency
+    fb_rises = ring_rises[[20, 20 + count, 20 + 2 * count]] + 100e-12
+    period = 1 / loop.F_REF
+    return {"time": time_axis, "v(xcore.ring)": ring,
+            "v(xcore.fb)": edge_wave(time_axis, fb_rises, 3 / frequency, vdd),
+            "v(refsrc)": square(time_axis, period, period / 4, vdd),
+            "v(ref)": square(time_axis, period, period / 4 + delay, vdd),
+            "v(xcore.vprop)": np.full_like(time_axis, 0.93)}, fb_rises
+
+
+def test_preset_timing_reads_the_ring_divider_and_buffer():
+    wave, fb_rises = preset_wave()
+    timing = loop.preset_timing(wave, 12e-9, 1.8)
+    assert timing["frequency"] == pytest.approx(640e6, rel=1e-4)
+    # edge_wave crosses half the supply half an edge after its start
+    assert timing["first_fb"] == pytest.approx(fb_rises[0] + 25e-12, abs=2e-12)
+
+    # counted from the start of the source's edge
+    assert timing["reference_delay"] == pytest.approx(175e-12, abs=2e-12)
+    assert timing["vprop"] == pytest.approx(0.93)
+
+
+def test_preset_timing_fails_on_a_wrong_count():
+    wave, _ = preset_wave(count=12)
+    with pytest.raises(loop.LoopError, match="counted 12"):
+        loop.preset_timing(wave, 12e-9, 1.8)
+
+
+def drifting_pair(step_edge=3, cycles=33, origin=5e-6):
+    """In-lock and step traces that share a drift of the error, the step run's edges later by the step from its edge on."""
+    period = 1 / loop.F_REF
+    edges = np.arange(cycles)
+    drift = 40e-12 * np.log1p(edges)
+    lock_times = origin + edges * period
+    response = np.where(edges >= step_edge, -2e-9 * 0.7 ** np.clip(edges - step_edge, 0, None), 0.0)
+    step_times = lock_times + np.where(edges >= step_edge, loop.STEP, 0.0)
+    return (step_times, drift + response), (lock_times, drift), response
+
+
+def test_without_drift_leaves_the_step_response():
+    step, lock, response = drifting_pair()
+    times, errors = loop.without_drift(step, lock)
+    assert np.allclose(times, step[0])
+    assert np.allclose(errors, response, atol=1e-18)
+
+
+def test_without_drift_matches_the_edges_when_a_comparison_is_missing():
+    step, lock, response = drifting_pair()
+    shorter = (np.delete(lock[0], 10), np.delete(lock[1], 10))
+    times, errors = loop.without_drift(step, shorter)
+    assert times.size == step[0].size - 1
+    assert np.allclose(errors, np.delete(response, 10), atol=1e-18)
+
+
+@pytest.mark.parametrize("garble", ["late start", "half", "nan", "off grid"])
+def test_without_drift_fails_on_traces_that_do_not_pair(garble):
+    step, lock, _ = drifting_pair()
+    lock_times, lock_errors = lock[0].copy(), lock[1].copy()
+    if garble == "late start":
+        lock_times = lock_times + 1 / loop.F_REF
+    elif garble == "half":
+        lock_times, lock_errors = lock_times[:15], lock_errors[:15]
+    elif garble == "nan":
+        lock_errors[4] = np.nan
+    else:
+        lock_times[6] += 0.4 / loop.F_REF
+    with pytest.raises(ValueError):
+        loop.without_drift(step, (lock_times, lock_errors))
