@@ -61,6 +61,9 @@ INLOCK_CYCLES = STEP_LEAD + STEP_CYCLES
 SPUR_BAND = 10e-12
 SPUR_MIN_CYCLES = 4
 
+# reference cycles after the step over which the pumps' pulse charge is weighed
+CHARGE_CYCLES = 10
+
 # core pins in the order of niptac_core, after vdd, vss, ref, clk_p and clk_n
 CODE_PINS = ([f"band{bit}" for bit in range(14, -1, -1)] + [f"ratio{bit}" for bit in (2, 1, 0)]
              + [f"kp{bit}" for bit in (2, 1, 0)] + [f"ki{bit}" for bit in (2, 1, 0)])
@@ -203,10 +206,8 @@ def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, d
     pins = " ".join(nets[name] for name in CODE_PINS)
     controls = " ".join(nets[name] for name in CONTROL_PINS)
     probes = "v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)"
-    if logic:
-        probes += " v(div_rst) v(pump_en) v(lock)"
-    else:
-        probes += " v(refsrc) v(div_rst) v(xcore.up) v(xcore.dn) v(xcore.vcm)"
+    probes += " v(div_rst) v(xcore.up) v(xcore.dn) v(xcore.vcm)"
+    probes += " v(pump_en) v(lock)" if logic else " v(refsrc)"
 
     # a behavioural buffer drives no edges, so it gets no loads
     load_lines = """xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
@@ -457,6 +458,45 @@ def percent_difference(model_value, bench_value):
     return 100 * abs(model_value - bench_value) / abs(bench_value)
 
 
+def pulse_charge(wave, fit, kp, ki, temp, start, stop, vdd, least=(20e-15, 20e-15)):
+    """Charge that each pump (integral, proportional) delivered from start to stop, as a fraction of the fit's
+    currents over the pulse widths of up and dn at half the supply.
+
+    The delivered charge is C_I times the step of vint, and C_P times the step of vprop plus the charge that left
+    through R_P to vcm."""
+    time_axis = np.asarray(wave["time"], dtype=float)
+    if not (time_axis[0] <= start < stop <= time_axis[-1]):
+        raise ValueError(f"pump charge window {start:.4g} to {stop:.4g} s is outside the run")
+    window = (time_axis >= start) & (time_axis <= stop)
+    if np.count_nonzero(window) < 10:
+        raise ValueError("pump charge window holds fewer than ten time points")
+    time_axis = time_axis[window]
+    values = {name: np.asarray(wave[name], dtype=float)[window]
+              for name in ("v(xcore.up)", "v(xcore.dn)", "v(xcore.vint)", "v(xcore.vprop)", "v(xcore.vcm)")}
+    if not all(np.all(np.isfinite(value)) for value in values.values()):
+        raise ValueError("pump charge waveforms that are not finite")
+    up = (values["v(xcore.up)"] > vdd / 2).astype(float)
+    dn = (values["v(xcore.dn)"] > vdd / 2).astype(float)
+    vint, vprop = values["v(xcore.vint)"], values["v(xcore.vprop)"]
+
+    def shape(name, level, side):
+        table = getattr(fit, f"{name}_shape")
+        return np.interp(level, table["v"], table[side])
+
+    ii_up, ii_dn = fit.pump("ii", ki, temp)
+    ip_up, ip_dn = fit.pump("ip", kp, temp)
+    expected = (np.trapezoid(ii_up * up * shape("ii", vint, "up") - ii_dn * dn * shape("ii", vint, "down"), time_axis),
+                np.trapezoid(ip_dn * dn * shape("ip", vprop, "down") - ip_up * up * shape("ip", vprop, "up"), time_axis))
+    delivered = (fit.c_i * (vint[-1] - vint[0]),
+                 fit.c_p * (vprop[-1] - vprop[0]) + np.trapezoid(vprop - values["v(xcore.vcm)"], time_axis) / fit.r_p)
+    fractions = []
+    for name, wanted, got, floor in zip(("integral", "proportional"), expected, delivered, least):
+        if abs(wanted) < floor:
+            raise ValueError(f"the {name} pump's pulses carry {abs(wanted) * 1e15:.1f} fC, too little to weigh")
+        fractions.append(float(got / wanted))
+    return tuple(fractions)
+
+
 def figures(data, release, stop, vdd, settle_cycles, ring, step_edge=None):
     wave = measure.read_wrdata(data)
     time_axis = wave["time"]
@@ -561,7 +601,7 @@ class Simulation:
             self.output.close()
 
 
-def settling_start(header, netlist, folder, fit, band, vint, vdd, args):
+def settling_start(header, netlist, folder, ring, band, vint, vdd, args, fit, temp):
     """The loop with the logic in d_cosim, stepped by 2 ns once closed, on the behavioural ring and divider
     or, with --full, on transistors alone."""
     target = RATIO * F_REF
@@ -577,7 +617,7 @@ def settling_start(header, netlist, folder, fit, band, vint, vdd, args):
     behavioural = [] if args.full else ["div", "outbuf", "vco"]
     first_count = RATIO - LOGIC_LATENCY * target
     cells = folder / "settle_cells.spice"
-    cells.write_text(cells_text(netlist, behavioural, fit, first_count))
+    cells.write_text(cells_text(netlist, behavioural, ring, first_count))
     codes, nets = logic_codes(vvp, vdd, period)
     data = folder / "settle.data"
     path = folder / "settle.sp"
@@ -592,7 +632,7 @@ def settling_start(header, netlist, folder, fit, band, vint, vdd, args):
     path.write_text(deck(header, cells, vint, 0.5 * vdd, codes, nets, reference_source(period, vdd, step_edge, stop),
                          stop, tmax, reltol, data, logic=True, loads="outbuf" not in behavioural))
     plan = {"folder": folder, "data": data, "stop": stop, "closed_edge": closed_edge, "step_edge": step_edge,
-            "behavioural": behavioural, "band": band, "vint": vint}
+            "behavioural": behavioural, "band": band, "vint": vint, "fit": fit, "temp": temp}
     return Simulation(path, folder / "settle.log"), plan
 
 
@@ -615,6 +655,11 @@ def settling_finish(simulation, plan, vdd, args):
     result["step_edge"] = plan["step_edge"]
     result["release_us"] = release * 1e6
     result["lock_flag"] = float(wave["v(lock)"][-1] > vdd / 2)
+
+    # the pumps' charge over the large pulses after the step, for the model
+    step_at = result["step_at_us"] * 1e-6
+    result["pulse_charge_ii"], result["pulse_charge_ip"] = pulse_charge(
+        wave, plan["fit"], args.kp, args.ki, plan["temp"], step_at - 5e-9, step_at + CHARGE_CYCLES * period, vdd)
     np.savetxt(folder / "settle_phase_error.txt", np.column_stack(trace), header="time error")
     (folder / "settle.json").write_text(json.dumps({"band": plan["band"], "vint": plan["vint"], "kp": args.kp,
                                                     "ki": args.ki, "behavioural": plan["behavioural"],
@@ -807,7 +852,7 @@ def main(argv=None):
     print(f"kprop_fit_mhz_per_v = {ring['kprop'] / 1e6:.4g}")
 
     # settling run with the logic, stepped by 2 ns, in the background
-    settling, plan = settling_start(header, netlist, folder / "settle", ring, band, vint, vdd, args)
+    settling, plan = settling_start(header, netlist, folder / "settle", ring, band, vint, vdd, args, fit, temp)
     running = [settling]
     try:
         if args.full:
@@ -816,7 +861,8 @@ def main(argv=None):
                                             "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
             report("settle", settle, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min",
                                                               "count_max") if name in settle])
-            compare(fit, band, vint, temp, args.kp, args.ki, args.cycles - int(settle["step_edge"]), trace, folder)
+            compare(fit, band, vint, temp, args.kp, args.ki, args.cycles - int(settle["step_edge"]), trace, folder,
+                    (settle["pulse_charge_ii"], settle["pulse_charge_ip"]))
             return 0
 
         # preset of the whole transistor core, pumps off
@@ -868,32 +914,38 @@ def main(argv=None):
     print(f"correction_sign = {sign:.0f}")
     trace = without_drift(step_trace, lock_trace)
     np.savetxt(folder / "step" / "step_less_inlock.txt", np.column_stack(trace), header="time error")
-    compare(fit, band, vint, temp, args.kp, args.ki, STEP_CYCLES, trace, folder)
+    compare(fit, band, vint, temp, args.kp, args.ki, STEP_CYCLES, trace, folder,
+            (settle["pulse_charge_ii"], settle["pulse_charge_ip"]))
     if sign <= 0 or inlock["count_min"] != RATIO or inlock["count_max"] != RATIO:
         raise LoopError(f"the transistor core in lock counted {inlock['count_min']:.0f} to {inlock['count_max']:.0f} "
                         f"or corrected the step with sign {sign:.0f}")
     return 0
 
 
-def compare(fit, band, vint, temp, kp, ki, after_step, trace, folder):
-    """The model on the same step from lock, against an all-transistor trace."""
-    times, errors = model.step_response(fit, RATIO, band, kp, ki, vint, step_s=STEP, cycles=after_step + 1, temp=temp)
-    np.savetxt(folder / "model_phase_error.txt", np.column_stack([times, errors]), header="time error")
-    print(f"agreement_pct = {agreement(times, errors, *trace):.4g}")
+def compare(fit, band, vint, temp, kp, ki, after_step, trace, folder, charge):
+    """The model on the same step from lock, with the pumps' pulse charge of the settling run, against an
+    all-transistor trace; the model on its fitted currents alone is printed beside it."""
+    print(f"pulse_charge_ii = {charge[0]:.4g}")
+    print(f"pulse_charge_ip = {charge[1]:.4g}")
+    for prefix, fractions in (("plain_", (1.0, 1.0)), ("", charge)):
+        times, errors = model.step_response(fit, RATIO, band, kp, ki, vint, step_s=STEP, cycles=after_step + 1,
+                                            temp=temp, pulse_charge=fractions)
+        np.savetxt(folder / f"{prefix}model_phase_error.txt", np.column_stack([times, errors]), header="time error")
+        print(f"{prefix}agreement_pct = {agreement(times, errors, *trace):.4g}")
 
-    # a figure that cannot be read is left out, so that its row fails and the others stand
-    for name, scale in (("zero_cross", 1e9), ("overshoot", 1e12)):
-        try:
-            bench_value = step_shape(*trace, name="transistor")[name == "overshoot"]
-            model_value = step_shape(times, errors, name="model")[name == "overshoot"]
-            difference = percent_difference(model_value, bench_value)
-        except ValueError as error:
-            print(f"no {name} figure: {error}", file=sys.stderr)
-            continue
-        unit = "ns" if name == "zero_cross" else "ps"
-        print(f"{name}_{unit} = {bench_value * scale:.4g}")
-        print(f"model_{name}_{unit} = {model_value * scale:.4g}")
-        print(f"{name}_diff_pct = {difference:.4g}")
+        # a figure that cannot be read is left out, so that its row fails and the others stand
+        for name, scale, unit in (("zero_cross", 1e9, "ns"), ("overshoot", 1e12, "ps")):
+            try:
+                bench_value = step_shape(*trace, name="transistor")[name == "overshoot"]
+                model_value = step_shape(times, errors, name="model")[name == "overshoot"]
+                difference = percent_difference(model_value, bench_value)
+            except ValueError as error:
+                print(f"no {prefix}{name} figure: {error}", file=sys.stderr)
+                continue
+            if not prefix:
+                print(f"{name}_{unit} = {bench_value * scale:.4g}")
+            print(f"{prefix}model_{name}_{unit} = {model_value * scale:.4g}")
+            print(f"{prefix}{name}_diff_pct = {difference:.4g}")
 
 
 if __name__ == "__main__":

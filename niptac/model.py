@@ -292,8 +292,15 @@ class Cycle:
 
 
 class Loop:
-    def __init__(self, fit, ratio=13, temp=27.0, band=8, vint=None, vprop=None, seed=1, jitter_s=0.0):
+    def __init__(self, fit, ratio=13, temp=27.0, band=8, vint=None, vprop=None, seed=1, jitter_s=0.0,
+                 pulse_charge=(1.0, 1.0)):
         self.fit = fit
+
+        # charge that each pump (integral, proportional) delivers in a pulse, as a fraction of its fitted current
+        # times the pulse width, because the fitted currents are settled ones
+        self.pulse_charge = tuple(float(value) for value in pulse_charge)
+        if len(self.pulse_charge) != 2 or not all(0 < value <= 2 for value in self.pulse_charge):
+            raise ValueError(f"pulse charge fractions {pulse_charge} are not two numbers in (0, 2]")
         self.period = 1.0 / F_REF
         self.random = random.Random(seed)
         self.jitter_s = jitter_s
@@ -340,8 +347,8 @@ class Loop:
         fit = self.fit
         self.curve = fit.curve(self.band, self.temp)
         self.k_prop = fit.kprop(self.band, self.temp)
-        self.ii = fit.pump("ii", self.ki, self.temp)
-        self.ip = fit.pump("ip", self.kp, self.temp)
+        self.ii = tuple(self.pulse_charge[0] * current for current in fit.pump("ii", self.ki, self.temp))
+        self.ip = tuple(self.pulse_charge[1] * current for current in fit.pump("ip", self.kp, self.temp))
         self.leak = fit.leakage(self.temp)
 
     def set(self, band=None, kp=None, ki=None, ratio=None, bias_en=None, ring_en=None, pump_en=None, pfd_en=None,
@@ -699,10 +706,11 @@ def closed_loop_response(fit, ratio, band, kp, ki, temp=None, vint=None):
             **gains}
 
 
-def step_response(fit, ratio, band, kp, ki, vint, step_s=2e-9, cycles=300, temp=None, settle_cycles=100):
+def step_response(fit, ratio, band, kp, ki, vint, step_s=2e-9, cycles=300, temp=None, settle_cycles=100,
+                  pulse_charge=(1.0, 1.0)):
     """Phase error at the detector after the reference steps by step_s, edge by edge, from a settled lock."""
     temp = fit.temp if temp is None else temp
-    loop = Loop(fit, ratio=ratio, temp=temp, band=band, vint=vint)
+    loop = Loop(fit, ratio=ratio, temp=temp, band=band, vint=vint, pulse_charge=pulse_charge)
     loop.set(kp=kp, ki=ki)
     for _ in range(settle_cycles):
         loop.cycle()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from niptac import loop
+from niptac import loop, model
 
 
 def integral_path(errors, gain):
@@ -401,3 +401,50 @@ def test_without_drift_fails_on_traces_that_do_not_pair(garble):
         lock_times[6] += 0.4 / loop.F_REF
     with pytest.raises(ValueError):
         loop.without_drift(step, (lock_times, lock_errors))
+
+
+def pumped_wave(fractions, sign=1, cycles=12, vdd=1.8):
+    """Up or dn pulses of falling width, with vint and vprop charged by the nominal fit's currents times fractions."""
+    fit = model.Fit.nominal(vdd)
+    period = 1 / loop.F_REF
+    time_axis = np.arange(0, cycles * period, 5e-12)
+    widths = 2e-9 * 0.7 ** np.arange(cycles)
+    phase = np.mod(time_axis, period)
+    pulse = phase < widths[np.minimum((time_axis / period).astype(int), cycles - 1)]
+    up, dn = (pulse, np.zeros_like(pulse)) if sign > 0 else (np.zeros_like(pulse), pulse)
+    ii_up, ii_dn = fit.pump("ii", 2, 27.0)
+    ip_up, ip_dn = fit.pump("ip", 2, 27.0)
+    step = time_axis[1] - time_axis[0]
+    vint = 0.9 + np.cumsum(fractions[0] * (ii_up * up - ii_dn * dn)) * step / fit.c_i
+    vprop = np.empty_like(time_axis)
+    level = fit.vcm
+    for index, (high, low) in enumerate(zip(up, dn)):
+        current = fractions[1] * (ip_dn * low - ip_up * high) - (level - fit.vcm) / fit.r_p
+        level += current * step / fit.c_p
+        vprop[index] = level
+    wave = {"time": time_axis, "v(xcore.up)": vdd * up, "v(xcore.dn)": vdd * dn, "v(xcore.vint)": vint,
+            "v(xcore.vprop)": vprop, "v(xcore.vcm)": np.full_like(time_axis, fit.vcm)}
+    return wave, fit, time_axis
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("fractions", [(0.9, 0.8), (1.1, 0.95)])
+def test_pulse_charge_of_known_pumps(sign, fractions):
+    wave, fit, time_axis = pumped_wave(fractions, sign)
+    measured = loop.pulse_charge(wave, fit, 2, 2, 27.0, 0.0, time_axis[-1], 1.8)
+    assert measured == pytest.approx(fractions, rel=0.01)
+
+
+def test_pulse_charge_fails_without_pulses_or_on_garbled_waves():
+    wave, fit, time_axis = pumped_wave((0.9, 0.8))
+    quiet = dict(wave, **{"v(xcore.up)": np.zeros_like(time_axis)})
+    with pytest.raises(ValueError, match="too little"):
+        loop.pulse_charge(quiet, fit, 2, 2, 27.0, 0.0, time_axis[-1], 1.8)
+    with pytest.raises(ValueError, match="outside"):
+        loop.pulse_charge(wave, fit, 2, 2, 27.0, 0.0, 2 * time_axis[-1], 1.8)
+    broken = dict(wave, **{"v(xcore.vprop)": np.where(time_axis > 50e-9, np.nan, wave["v(xcore.vprop)"])})
+    with pytest.raises(ValueError, match="not finite"):
+        loop.pulse_charge(broken, fit, 2, 2, 27.0, 0.0, time_axis[-1], 1.8)
+    with pytest.raises(KeyError):
+        loop.pulse_charge({name: value for name, value in wave.items() if name != "v(xcore.vcm)"}, fit, 2, 2, 27.0,
+                          0.0, time_axis[-1], 1.8)

@@ -245,3 +245,32 @@ def test_missing_or_broken_file_is_refused(tmp_path):
     broken.write_text('{"corner": "tt", ')
     with pytest.raises(FitError):
         Fit.load(broken)
+
+
+# pulse charge of the pumps
+
+def test_pulse_charge_scales_the_pump_currents(nominal):
+    plain = Loop(nominal, band=6)
+    scaled = Loop(nominal, band=6, pulse_charge=(0.9, 0.6))
+    plain.set(kp=3, ki=4)
+    scaled.set(kp=3, ki=4)
+    assert scaled.ii == pytest.approx(tuple(0.9 * current for current in plain.ii))
+    assert scaled.ip == pytest.approx(tuple(0.6 * current for current in plain.ip))
+
+
+def test_pulse_charge_slows_the_first_correction_of_a_step(nominal):
+    band, vint = nominal.lock_band(13, 27.0)
+    _, plain = model.step_response(nominal, 13, band, 2, 1, vint, cycles=4, settle_cycles=20)
+    _, weak = model.step_response(nominal, 13, band, 2, 1, vint, cycles=4, settle_cycles=20, pulse_charge=(1.0, 0.5))
+    _, strong = model.step_response(nominal, 13, band, 2, 1, vint, cycles=4, settle_cycles=20, pulse_charge=(1.0, 1.5))
+
+    # the proportional path makes most of the first correction, so half its charge takes off close to half
+    first = [errors[2] - errors[1] for errors in (plain, weak, strong)]
+    assert 0.4 < first[1] / first[0] < 0.65
+    assert 1.3 < first[2] / first[0] < 1.6
+
+
+@pytest.mark.parametrize("fractions", [(1.0,), (0.0, 1.0), (1.0, -0.5), (1.0, 3.0)])
+def test_pulse_charge_refuses_fractions_out_of_range(nominal, fractions):
+    with pytest.raises(ValueError):
+        Loop(nominal, pulse_charge=fractions)
