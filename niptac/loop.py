@@ -858,9 +858,8 @@ def main(argv=None):
         if args.full:
             settle, cost, trace = settling_finish(settling, plan, vdd, args)
             report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
-                                            "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
-            report("settle", settle, cost, [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min",
-                                                              "count_max") if name in settle])
+                                            "closed_edge", "step_edge", "frequency_mhz", "lock_flag"]
+                   + [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max") if name in settle])
             compare(fit, band, vint, temp, args.kp, args.ki, args.cycles - int(settle["step_edge"]), trace, folder,
                     (settle["pulse_charge_ii"], settle["pulse_charge_ip"]))
             return 0
