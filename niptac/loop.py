@@ -43,18 +43,21 @@ BIAS_HOLD = WAKE + 10
 # transistor runs: a pumps-off preset run of the core, then the in-lock and step runs side by side
 RING_START = 0.5e-9
 RING_ANCHOR = 4e-9
-PRESET_COUNT_FROM = 10e-9
+PRESET_COUNT_FROM = 30e-9
 PRESET_RELEASE = 12e-9
 PRESET_STOP = 58e-9
 START_ERROR = 50e-12
+INLOCK_CYCLES = 12
 STEP_LEAD = 2
 STEP_CYCLES = 30
 POWER_CYCLES = 6
 
-# the ring runs faster by about 1 MHz over its first microsecond, because the floating plates of the bank's open
-# switches pump up through their junctions, so the in-lock run lasts as long as the step run and its trace, which
-# carries the same drift, is taken from the step run's before the comparison with the model
-INLOCK_CYCLES = STEP_LEAD + STEP_CYCLES
+# from the operating point of the stopped ring the plates of the bank's open switches pump up through their
+# junctions for microseconds, which ran the ring 1 MHz faster over its first microsecond at tt and left the loop
+# tracking a ramp; they start at this fraction of their stage node's level instead, so that they swing from ground
+# as they do once settled (ring_en low holds stages 0, 1 and 3 high and 2 and 4 low)
+PLATE_COUPLING = 0.9
+HIGH_STAGES = (0, 1, 3)
 
 # settled cycles for the spur: the change of the phase error from cycle to cycle within this band, peak to peak,
 # so a steady frequency offset counts as settled because the spur fit takes out the mean period
@@ -202,12 +205,18 @@ def logic_codes(vvp, vdd, period):
     return "\n".join(lines) + "\n", nets
 
 
-def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, data, logic, loads=True):
+def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, data, logic, loads=True, plates=None):
     pins = " ".join(nets[name] for name in CODE_PINS)
     controls = " ".join(nets[name] for name in CONTROL_PINS)
     probes = "v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)"
     probes += " v(div_rst) v(xcore.up) v(xcore.dn) v(xcore.vcm)"
     probes += " v(pump_en) v(lock)" if logic else " v(refsrc)"
+
+    # bracketed node names only reach wrdata through quoted vectors
+    stages = "" if logic else "\n".join(f'let stage{stage} = "xcore.xvco.n[{stage}]"' for stage in range(5))
+    written = probes if logic else probes + " " + " ".join(f"stage{stage}" for stage in range(5))
+    saved_stages = "" if logic else "".join(f" v(xcore.xvco.n[{stage}])" for stage in range(5))
+    preset_plates = "".join(f"\n.ic v({node})={level:.4g}" for node, level in (plates or {}).items())
 
     # a behavioural buffer drives no edges, so it gets no loads
     load_lines = """xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
@@ -237,16 +246,17 @@ xcore vdd 0 ref clk_p clk_n {pins}
 * output loads
 {load_lines}
 
-.ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}
+.ic v(xcore.vint)={vint:.6g} v(xcore.vprop)={vcm:.6g}{preset_plates}
 .option klu reltol={reltol:g}
 .tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
-.save {probes}
+.save {probes}{saved_stages}
 .control
 run
 rusage totiter traniter tranpoints time
 set wr_singlescale
 set wr_vecnames
-wrdata {data} {probes}
+{stages}
+wrdata {data} {written}
 .endc
 .end
 """
@@ -677,13 +687,23 @@ def core_deck(header, cells, folder, name, vint, vprop, band, vdd, args, release
     # which costs 2% more points; the ring's frequency also moves by 0.2% with the step limit, so every transistor
     # run of the bench keeps the same limit and tolerance as the preset run
     path.write_text(deck(header, cells, vint, vprop, codes, nets, reference, stop,
-                         1 / (RATIO * F_REF * STEPS_PER_RING_CYCLE), 1e-3, folder / f"{name}.data", logic=False))
+                         1 / (RATIO * F_REF * STEPS_PER_RING_CYCLE), 1e-3, folder / f"{name}.data", logic=False,
+                         plates=open_plates(band, vdd)))
     return path
+
+
+def open_plates(band, vdd):
+    """Starting levels of the bank plates whose switches the band leaves open."""
+    return {f"xcore.xvco.b{bit}[{stage}]": PLATE_COUPLING * vdd if stage in HIGH_STAGES else 0.0
+            for bit in range(band, 15) for stage in range(5)}
 
 
 def preset_timing(wave, release, vdd):
     """Ring frequency, vprop, reference-buffer delay and the divider's first edges of the pumps-off preset run."""
     time_axis, level = wave["time"], vdd / 2
+    held = [stage for stage in range(5) if wave[f"stage{stage}"][0] > level]
+    if held != list(HIGH_STAGES):
+        raise LoopError(f"the stopped ring holds stages {held} high, the bank plates are preset for {list(HIGH_STAGES)}")
     ring = measure.edges(time_axis, wave["v(xcore.ring)"], level)
     counted = ring[ring >= PRESET_COUNT_FROM]
     if counted.size < 10 or not np.any(ring >= RING_ANCHOR):
@@ -739,10 +759,13 @@ def core_preset(header, cells, folder, band, vint, vcm, vdd, args, slope):
 
 
 def transistor_start(header, cells, folder, name, band, vdd, args, plan, step_edge=None):
-    """The in-lock run, or with a step edge the step run, from the preset's plan; both end together."""
+    """The in-lock run, or with a step edge the step run, from the preset's plan."""
     period = 1 / F_REF
     target = plan["origin"] + plan["target_edge"] * period
-    stop = target + INLOCK_CYCLES * period + STEP + 3e-9
+    if step_edge is None:
+        stop = target + INLOCK_CYCLES * period + 3e-9
+    else:
+        stop = plan["origin"] + (step_edge + STEP_CYCLES) * period + STEP + 3e-9
 
     # the detector wakes just after the reference edge before the target, so that its first pair is the intended one
     enable = target - period + 2e-9
@@ -751,25 +774,6 @@ def transistor_start(header, cells, folder, name, band, vdd, args, plan, step_ed
                      enable, True, reference, stop)
     return Simulation(path, folder / f"{name}.log"), {"stop": stop, "step_edge": step_edge, "folder": folder,
                                                       "name": name}
-
-
-def without_drift(step_trace, lock_trace, period=1 / F_REF):
-    """The step run's phase error less the in-lock run's at the same reference edge, on the step run's times."""
-    matched = []
-    for name, (times, errors) in (("step", step_trace), ("in-lock", lock_trace)):
-        times, errors = checked_trace(name, times, errors)
-        edges = np.round((times - times[0]) / period).astype(int)
-        if np.any(np.abs(times - times[0] - edges * period) > 0.25 * period) or np.any(np.diff(edges) <= 0):
-            raise ValueError(f"the {name} trace has comparisons off the reference grid")
-        matched.append(dict(zip(edges, zip(times, errors))))
-    step, lock = matched
-    if abs(step_trace[0][0] - lock_trace[0][0]) > 0.25 * period:
-        raise ValueError("the step and in-lock traces start on different reference edges")
-    common = sorted(set(step) & set(lock))
-    if len(common) < len(step) - 1 or len(common) < 2:
-        raise ValueError(f"the in-lock trace covers {len(common)} of the step trace's {len(step)} comparisons")
-    return (np.array([step[edge][0] for edge in common]),
-            np.array([step[edge][1] - lock[edge][1] for edge in common]))
 
 
 def transistor_finish(simulation, run, plan, vdd, args, ring, settle_cycles):
@@ -886,7 +890,7 @@ def main(argv=None):
         settle, cost, _ = settling_finish(settling, plan, vdd, args)
         report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
                                         "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
-        inlock, cost, lock_trace = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
+        inlock, cost, _ = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
         stepped, step_cost, step_trace = transistor_finish(step_sim, step_run, core, vdd, args, False, POWER_CYCLES)
     finally:
         for simulation in running:
@@ -911,9 +915,7 @@ def main(argv=None):
         print(f"step_{name} = {stepped[name]:.4g}")
     sign = stepped["correction_sign"]
     print(f"correction_sign = {sign:.0f}")
-    trace = without_drift(step_trace, lock_trace)
-    np.savetxt(folder / "step" / "step_less_inlock.txt", np.column_stack(trace), header="time error")
-    compare(fit, band, vint, temp, args.kp, args.ki, STEP_CYCLES, trace, folder,
+    compare(fit, band, vint, temp, args.kp, args.ki, STEP_CYCLES, step_trace, folder,
             (settle["pulse_charge_ii"], settle["pulse_charge_ip"]))
     if sign <= 0 or inlock["count_min"] != RATIO or inlock["count_max"] != RATIO:
         raise LoopError(f"the transistor core in lock counted {inlock['count_min']:.0f} to {inlock['count_max']:.0f} "

@@ -340,7 +340,9 @@ def preset_wave(count=loop.RATIO, frequency=640e6, vdd=1.8, delay=150e-12):
             "v(xcore.fb)": edge_wave(time_axis, fb_rises, 3 / frequency, vdd),
             "v(refsrc)": square(time_axis, period, period / 4, vdd),
             "v(ref)": square(time_axis, period, period / 4 + delay, vdd),
-            "v(xcore.vprop)": np.full_like(time_axis, 0.93)}, fb_rises
+            "v(xcore.vprop)": np.full_like(time_axis, 0.93),
+            **{f"stage{stage}": np.full_like(time_axis, vdd if stage in loop.HIGH_STAGES else 0.0) for stage in range(5)}
+            }, fb_rises
 
 
 def test_preset_timing_reads_the_ring_divider_and_buffer():
@@ -359,48 +361,6 @@ def test_preset_timing_fails_on_a_wrong_count():
     wave, _ = preset_wave(count=12)
     with pytest.raises(loop.LoopError, match="counted 12"):
         loop.preset_timing(wave, 12e-9, 1.8)
-
-
-def drifting_pair(step_edge=3, cycles=33, origin=5e-6):
-    """In-lock and step traces that share a drift of the error, the step run's edges later by the step from its edge on."""
-    period = 1 / loop.F_REF
-    edges = np.arange(cycles)
-    drift = 40e-12 * np.log1p(edges)
-    lock_times = origin + edges * period
-    response = np.where(edges >= step_edge, -2e-9 * 0.7 ** np.clip(edges - step_edge, 0, None), 0.0)
-    step_times = lock_times + np.where(edges >= step_edge, loop.STEP, 0.0)
-    return (step_times, drift + response), (lock_times, drift), response
-
-
-def test_without_drift_leaves_the_step_response():
-    step, lock, response = drifting_pair()
-    times, errors = loop.without_drift(step, lock)
-    assert np.allclose(times, step[0])
-    assert np.allclose(errors, response, atol=1e-18)
-
-
-def test_without_drift_matches_the_edges_when_a_comparison_is_missing():
-    step, lock, response = drifting_pair()
-    shorter = (np.delete(lock[0], 10), np.delete(lock[1], 10))
-    times, errors = loop.without_drift(step, shorter)
-    assert times.size == step[0].size - 1
-    assert np.allclose(errors, np.delete(response, 10), atol=1e-18)
-
-
-@pytest.mark.parametrize("garble", ["late start", "half", "nan", "off grid"])
-def test_without_drift_fails_on_traces_that_do_not_pair(garble):
-    step, lock, _ = drifting_pair()
-    lock_times, lock_errors = lock[0].copy(), lock[1].copy()
-    if garble == "late start":
-        lock_times = lock_times + 1 / loop.F_REF
-    elif garble == "half":
-        lock_times, lock_errors = lock_times[:15], lock_errors[:15]
-    elif garble == "nan":
-        lock_errors[4] = np.nan
-    else:
-        lock_times[6] += 0.4 / loop.F_REF
-    with pytest.raises(ValueError):
-        loop.without_drift(step, (lock_times, lock_errors))
 
 
 def pumped_wave(fractions, sign=1, cycles=12, vdd=1.8):
@@ -448,3 +408,18 @@ def test_pulse_charge_fails_without_pulses_or_on_garbled_waves():
     with pytest.raises(KeyError):
         loop.pulse_charge({name: value for name, value in wave.items() if name != "v(xcore.vcm)"}, fit, 2, 2, 27.0,
                           0.0, time_axis[-1], 1.8)
+
+
+def test_preset_timing_fails_when_the_stopped_ring_holds_other_stages_high():
+    wave, _ = preset_wave()
+    wave["stage2"] = np.full_like(wave["time"], 1.8)
+    with pytest.raises(loop.LoopError, match="stages"):
+        loop.preset_timing(wave, 12e-9, 1.8)
+
+
+def test_open_plates_are_those_above_the_band():
+    plates = loop.open_plates(5, 1.8)
+    assert len(plates) == 10 * 5
+    assert "xcore.xvco.b4[0]" not in plates and "xcore.xvco.b14[4]" in plates
+    assert plates["xcore.xvco.b5[1]"] == pytest.approx(0.9 * 1.8)
+    assert plates["xcore.xvco.b5[2]"] == 0.0
