@@ -47,10 +47,14 @@ PRESET_COUNT_FROM = 30e-9
 PRESET_RELEASE = 12e-9
 PRESET_STOP = 58e-9
 START_ERROR = 50e-12
-INLOCK_CYCLES = 12
 STEP_LEAD = 2
 STEP_CYCLES = 30
 POWER_CYCLES = 6
+
+# the in-lock run lasts as long as the step run, and its trace is taken from the step run's before the comparison
+# with the model, because the loop is still taking up the start error and the preset's residual frequency offset
+# (40 ps and 0.3 MHz at tt) when the step comes
+INLOCK_CYCLES = STEP_LEAD + STEP_CYCLES
 
 # from the operating point of the stopped ring the plates of the bank's open switches pump up through their
 # junctions for microseconds, which ran the ring 1 MHz faster over its first microsecond at tt and left the loop
@@ -759,13 +763,10 @@ def core_preset(header, cells, folder, band, vint, vcm, vdd, args, slope):
 
 
 def transistor_start(header, cells, folder, name, band, vdd, args, plan, step_edge=None):
-    """The in-lock run, or with a step edge the step run, from the preset's plan."""
+    """The in-lock run, or with a step edge the step run, from the preset's plan; both end together."""
     period = 1 / F_REF
     target = plan["origin"] + plan["target_edge"] * period
-    if step_edge is None:
-        stop = target + INLOCK_CYCLES * period + 3e-9
-    else:
-        stop = plan["origin"] + (step_edge + STEP_CYCLES) * period + STEP + 3e-9
+    stop = target + INLOCK_CYCLES * period + STEP + 3e-9
 
     # the detector wakes just after the reference edge before the target, so that its first pair is the intended one
     enable = target - period + 2e-9
@@ -774,6 +775,25 @@ def transistor_start(header, cells, folder, name, band, vdd, args, plan, step_ed
                      enable, True, reference, stop)
     return Simulation(path, folder / f"{name}.log"), {"stop": stop, "step_edge": step_edge, "folder": folder,
                                                       "name": name}
+
+
+def without_drift(step_trace, lock_trace, period=1 / F_REF):
+    """The step run's phase error less the in-lock run's at the same reference edge, on the step run's times."""
+    matched = []
+    for name, (times, errors) in (("step", step_trace), ("in-lock", lock_trace)):
+        times, errors = checked_trace(name, times, errors)
+        edges = np.round((times - times[0]) / period).astype(int)
+        if np.any(np.abs(times - times[0] - edges * period) > 0.25 * period) or np.any(np.diff(edges) <= 0):
+            raise ValueError(f"the {name} trace has comparisons off the reference grid")
+        matched.append(dict(zip(edges, zip(times, errors))))
+    step, lock = matched
+    if abs(step_trace[0][0] - lock_trace[0][0]) > 0.25 * period:
+        raise ValueError("the step and in-lock traces start on different reference edges")
+    common = sorted(set(step) & set(lock))
+    if len(common) < len(step) - 1 or len(common) < 2:
+        raise ValueError(f"the in-lock trace covers {len(common)} of the step trace's {len(step)} comparisons")
+    return (np.array([step[edge][0] for edge in common]),
+            np.array([step[edge][1] - lock[edge][1] for edge in common]))
 
 
 def transistor_finish(simulation, run, plan, vdd, args, ring, settle_cycles):
@@ -890,7 +910,7 @@ def main(argv=None):
         settle, cost, _ = settling_finish(settling, plan, vdd, args)
         report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
                                         "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
-        inlock, cost, _ = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
+        inlock, cost, lock_trace = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
         stepped, step_cost, step_trace = transistor_finish(step_sim, step_run, core, vdd, args, False, POWER_CYCLES)
     finally:
         for simulation in running:
@@ -915,7 +935,9 @@ def main(argv=None):
         print(f"step_{name} = {stepped[name]:.4g}")
     sign = stepped["correction_sign"]
     print(f"correction_sign = {sign:.0f}")
-    compare(fit, band, vint, temp, args.kp, args.ki, STEP_CYCLES, step_trace, folder,
+    trace = without_drift(step_trace, lock_trace)
+    np.savetxt(folder / "step" / "step_less_inlock.txt", np.column_stack(trace), header="time error")
+    compare(fit, band, vint, temp, args.kp, args.ki, STEP_CYCLES, trace, folder,
             (settle["pulse_charge_ii"], settle["pulse_charge_ip"]))
     if sign <= 0 or inlock["count_min"] != RATIO or inlock["count_max"] != RATIO:
         raise LoopError(f"the transistor core in lock counted {inlock['count_min']:.0f} to {inlock['count_max']:.0f} "

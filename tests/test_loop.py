@@ -363,6 +363,48 @@ def test_preset_timing_fails_on_a_wrong_count():
         loop.preset_timing(wave, 12e-9, 1.8)
 
 
+def drifting_pair(step_edge=3, cycles=33, origin=5e-6):
+    """In-lock and step traces that share a drift of the error, the step run's edges later by the step from its edge on."""
+    period = 1 / loop.F_REF
+    edges = np.arange(cycles)
+    drift = 40e-12 * np.log1p(edges)
+    lock_times = origin + edges * period
+    response = np.where(edges >= step_edge, -2e-9 * 0.7 ** np.clip(edges - step_edge, 0, None), 0.0)
+    step_times = lock_times + np.where(edges >= step_edge, loop.STEP, 0.0)
+    return (step_times, drift + response), (lock_times, drift), response
+
+
+def test_without_drift_leaves_the_step_response():
+    step, lock, response = drifting_pair()
+    times, errors = loop.without_drift(step, lock)
+    assert np.allclose(times, step[0])
+    assert np.allclose(errors, response, atol=1e-18)
+
+
+def test_without_drift_matches_the_edges_when_a_comparison_is_missing():
+    step, lock, response = drifting_pair()
+    shorter = (np.delete(lock[0], 10), np.delete(lock[1], 10))
+    times, errors = loop.without_drift(step, shorter)
+    assert times.size == step[0].size - 1
+    assert np.allclose(errors, np.delete(response, 10), atol=1e-18)
+
+
+@pytest.mark.parametrize("garble", ["late start", "half", "nan", "off grid"])
+def test_without_drift_fails_on_traces_that_do_not_pair(garble):
+    step, lock, _ = drifting_pair()
+    lock_times, lock_errors = lock[0].copy(), lock[1].copy()
+    if garble == "late start":
+        lock_times = lock_times + 1 / loop.F_REF
+    elif garble == "half":
+        lock_times, lock_errors = lock_times[:15], lock_errors[:15]
+    elif garble == "nan":
+        lock_errors[4] = np.nan
+    else:
+        lock_times[6] += 0.4 / loop.F_REF
+    with pytest.raises(ValueError):
+        loop.without_drift(step, (lock_times, lock_errors))
+
+
 def pumped_wave(fractions, sign=1, cycles=12, vdd=1.8):
     """Up or dn pulses of falling width, with vint and vprop charged by the nominal fit's currents times fractions."""
     fit = model.Fit.nominal(vdd)
