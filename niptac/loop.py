@@ -15,7 +15,7 @@ from niptac import measure, model, oscillator, spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["pfd", "cp_int", "cp_prop", "filt", "vco", "div", "bias", "wcmp", "outbuf"]
-BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8", "or2_2"]
+BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8"]
 WRAPPER = ROOT / "benches/loop_ctrl.sv"
 
 F_REF = 50e6
@@ -34,11 +34,14 @@ STEP_AFTER_CLOSE = 30
 # div_rst falls this long after the reference edge that the logic acts on (bridges, d_cosim delay, kit buffer)
 LOGIC_LATENCY = 0.5e-9
 
-# the bias and the vcm buffer start in 1.3 to 1.5 us after bias_en, and the loop drifted for 40 cycles at ss when
-# woken after 80; the bench holds bias_en high through a kit or2 from the operating point until BIAS_HOLD cycles,
-# after the wake, so the logic is enabled in standby, woken 10 cycles later, and closes the loop on a settled bias
+# the logic is enabled in standby and woken 10 cycles later; it starts the bias itself and closes the loop once
+# bias_ready has held for its wait. The close probe raises the flag on READY_EDGE, later than the bias bench's
+# slowest flag (0.72 us after bias_en at ss), so the run closes on that edge or earlier, and the step then comes
+# at least MIN_CLOSED cycles after its close
 WAKE = 10
-BIAS_HOLD = WAKE + 10
+READY_EDGE = 45
+MIN_CLOSED = 25
+AFTER_STEP = 105
 
 # transistor runs: a pumps-off preset run of the core, then the in-lock and step runs side by side
 RING_START = 0.5e-9
@@ -75,12 +78,12 @@ CHARGE_CYCLES = 10
 CODE_PINS = ([f"band{bit}" for bit in range(14, -1, -1)] + [f"ratio{bit}" for bit in (2, 1, 0)]
              + [f"kp{bit}" for bit in (2, 1, 0)] + [f"ki{bit}" for bit in (2, 1, 0)])
 CONTROL_PINS = ["bias_en", "ring_en", "pump_en", "pfd_en", "div_rst", "pre1", "pre0", "pcal1", "pcal0"]
-SENSE_PINS = ["late", "wide", "fbq", "vint_hi", "vint_lo"]
+SENSE_PINS = ["late", "wide", "fbq", "vint_hi", "vint_lo", "bias_ready"]
 
 # ports of loop_ctrl, in its order
-LOGIC_INPUTS = ["ref", "rst_n", "late", "wide", "vint_hi", "vint_lo", "fbq"]
+LOGIC_INPUTS = ["ref", "rst_n", "late", "wide", "vint_hi", "vint_lo", "fbq", "bias_ready"]
 LOGIC_OUTPUTS = CODE_PINS + CONTROL_PINS + ["lock", "lol"]
-DRIVERS = {"ring_en": "buf_4", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
+DRIVERS = {"bias_en": "buf_2", "ring_en": "buf_4", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
 
 
 class LoopError(RuntimeError):
@@ -194,14 +197,10 @@ def logic_codes(vvp, vdd, period):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=100p t_fall=100p)",
     ]
     # the codes, set once in manual mode, come straight from the bridge; the enables and div_rst, whose edges
-    # the loop sees, through kit buffers, and bias_en through an or2 with the bench's hold
+    # the loop sees, through kit buffers
     nets = {}
-    lines.append(f"vbiashold bias_hold 0 pwl(0 {{vdd}} {BIAS_HOLD * period:.6g} {{vdd}} {BIAS_HOLD * period + 50e-12:.6g} 0)")
     for name in CODE_PINS + CONTROL_PINS:
-        if name == "bias_en":
-            lines.append("xbbias_en l_bias_en bias_hold 0 0 vddb vddb bias_en sky130_fd_sc_hd__or2_2")
-            nets[name] = name
-        elif name in DRIVERS:
+        if name in DRIVERS:
             lines.append(f"xb{name} l_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__{DRIVERS[name]}")
             nets[name] = name
         else:
@@ -285,14 +284,14 @@ def compile_logic(folder, rtl, band, kp, ki):
     assignments = ", ".join(f".{name}({value})" for name, value in values.items())
     probe.write_text(f"""`timescale 1ns / 1ps
 module close_probe;
-  logic clk = 1'b0, rst_n = 1'b1, fbq = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, fbq = 1'b0, ready = 1'b0;
   logic [14:0] band_th;
   logic [2:0] ratio, kp, ki;
   logic [1:0] pre, pcal;
   logic bias_en, ring_en, pump_en, pfd_en, div_rst, lock, lol;
   integer edge_count = 0;
   loop_ctrl #({assignments}) bench (.clk, .rst_n, .late(1'b0), .wide(1'b0), .vint_hi(1'b0), .vint_lo(1'b0), .fbq,
-    .band_th, .ratio, .kp, .ki, .bias_en, .ring_en, .pump_en, .pfd_en, .div_rst, .pre, .pcal, .lock, .lol);
+    .bias_ready(ready), .band_th, .ratio, .kp, .ki, .bias_en, .ring_en, .pump_en, .pfd_en, .div_rst, .pre, .pcal, .lock, .lol);
   initial begin #1 rst_n = 1'b0; #{period_ns(0.75) - 1:g} rst_n = 1'b1; end
   initial begin #{period_ns(0.25):g} forever begin clk = 1'b1; #{period_ns(0.5):g} clk = 1'b0; #{period_ns(0.5):g}; end end
   always #{period_ns(2):g} fbq = !fbq;
@@ -304,7 +303,8 @@ module close_probe;
                edge_count, band_th, ratio, kp, ki, pre, pcal);
     closed = !div_rst && pfd_en && pump_en;
     edge_count = edge_count + 1;
-    if (edge_count == {WAKE + 40}) begin
+    if (edge_count == {READY_EDGE}) ready = bias_en;
+    if (edge_count == {READY_EDGE + 80}) begin
       $display("closed_at_end = %0d", closed);
       $finish;
     end
@@ -623,6 +623,8 @@ def settling_start(header, netlist, folder, ring, band, vint, vdd, args, fit, te
     folder.mkdir(parents=True, exist_ok=True)
     vvp, closed_edge = compile_logic(folder, args.rtl, band, args.kp, args.ki)
     step_edge = closed_edge + STEP_AFTER_CLOSE
+    if args.cycles is None:
+        args.cycles = step_edge + AFTER_STEP
     stop = period / 4 + (args.cycles - 1) * period + STEP + period / 4
     if step_edge + SETTLE_CYCLES + 10 > args.cycles:
         raise LoopError(f"the logic closes the loop on edge {closed_edge}, too late for {args.cycles} cycles")
@@ -656,16 +658,19 @@ def settling_finish(simulation, plan, vdd, args):
     folder, closed_edge = plan["folder"], plan["closed_edge"]
     wave = measure.read_wrdata(plan["data"])
 
-    # the last release of the divider must come on the edge that the logic was built to close on
+    # the last release of the divider must come on a reference edge, no later than the probe's close and at
+    # least MIN_CLOSED cycles ahead of the step
     releases = measure.edges(wave["time"], wave["v(div_rst)"], vdd / 2, "fall")
     if releases.size == 0:
         raise LoopError("div_rst never fell in the settling run")
     release = releases[-1]
-    expected = period / 4 + closed_edge * period + LOGIC_LATENCY
-    if abs(release - expected) > period / 4:
-        raise LoopError(f"div_rst fell at {release * 1e9:.2f} ns, the logic closes the loop near {expected * 1e9:.2f} ns")
+    edge = (release - LOGIC_LATENCY - period / 4) / period
+    if abs(edge - round(edge)) > 0.25 or round(edge) > closed_edge or plan["step_edge"] - round(edge) < MIN_CLOSED:
+        raise LoopError(f"div_rst fell at {release * 1e9:.2f} ns, not on a reference edge from {WAKE} to {closed_edge} "
+                        f"at least {MIN_CLOSED} cycles ahead of the step on edge {plan['step_edge']}")
     result, trace = figures(plan["data"], release, plan["stop"], vdd, SETTLE_CYCLES, args.full, plan["step_edge"])
-    result["closed_edge"] = closed_edge
+    result["closed_edge"] = round(edge)
+    result["probe_closed_edge"] = closed_edge
     result["step_edge"] = plan["step_edge"]
     result["release_us"] = release * 1e6
     result["lock_flag"] = float(wave["v(lock)"][-1] > vdd / 2)
@@ -831,7 +836,7 @@ def report(run, result, cost, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
     parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
-    parser.add_argument("--cycles", type=int, default=150)
+    parser.add_argument("--cycles", type=int, help="reference cycles of the settling run; by default 105 after the step")
     parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's sources")
