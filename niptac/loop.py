@@ -870,7 +870,7 @@ def main(argv=None):
 
     # trims that calibration would set from the counts of this ring
     counts = trim.counts(fit, RATIO, band, temp)
-    kp, ki = trim.codes(counts["kp_count"], counts["ki_count"], RATIO)
+    kp, ki = trim.codes(counts["kp_count"], counts["ramp_count"], RATIO)
     args.kp = kp if args.kp is None else args.kp
     args.ki = ki if args.ki is None else args.ki
     print(f"kp = {args.kp}")
