@@ -15,7 +15,7 @@ from niptac import measure, model, oscillator, spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["pfd", "cp_int", "cp_prop", "filt", "vco", "div", "bias", "wcmp", "outbuf"]
-BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8"]
+BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8", "or2_2"]
 WRAPPER = ROOT / "benches/loop_ctrl.sv"
 
 F_REF = 50e6
@@ -34,12 +34,12 @@ STEP_AFTER_CLOSE = 30
 # div_rst falls this long after the reference edge that the logic acts on (bridges, d_cosim delay, kit buffer)
 LOGIC_LATENCY = 0.5e-9
 
-# the logic is enabled in standby and woken 10 cycles later; it starts the bias itself and closes the loop once
-# bias_ready has held for its wait. The close probe raises the flag on READY_EDGE, later than the bias bench's
-# slowest flag (0.72 us after bias_en at ss), so the run closes on that edge or earlier, and the step then comes
-# at least MIN_CLOSED cycles after its close
+# the logic is enabled in standby, woken 10 cycles later, and closes the loop once bias_ready has held for its
+# wait. A bias started from off by the logic left both pumps out of balance for microseconds after the close (the
+# error ran to 560 ps at ss), so the bench still holds bias_en high through a kit or2 from the operating point until
+# the close, and the flag is up from the first edges; the probe raises it on READY_EDGE
 WAKE = 10
-READY_EDGE = 45
+READY_EDGE = 2
 MIN_CLOSED = 25
 AFTER_STEP = 105
 
@@ -83,7 +83,7 @@ SENSE_PINS = ["late", "wide", "fbq", "vint_hi", "vint_lo", "bias_ready"]
 # ports of loop_ctrl, in its order
 LOGIC_INPUTS = ["ref", "rst_n", "late", "wide", "vint_hi", "vint_lo", "fbq", "bias_ready"]
 LOGIC_OUTPUTS = CODE_PINS + CONTROL_PINS + ["lock", "lol"]
-DRIVERS = {"bias_en": "buf_2", "ring_en": "buf_4", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
+DRIVERS = {"ring_en": "buf_4", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
 
 
 class LoopError(RuntimeError):
@@ -178,7 +178,7 @@ xen en_src 0 0 vddb vddb pfd_en sky130_fd_sc_hd__buf_2
     return text, nets
 
 
-def logic_codes(vvp, vdd, period):
+def logic_codes(vvp, vdd, period, hold_edges):
     """The logic in Icarus through d_cosim, each output through a bridge onto its pin, the enables through kit cells."""
     inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
@@ -197,10 +197,15 @@ def logic_codes(vvp, vdd, period):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=100p t_fall=100p)",
     ]
     # the codes, set once in manual mode, come straight from the bridge; the enables and div_rst, whose edges
-    # the loop sees, through kit buffers
+    # the loop sees, through kit buffers, and bias_en through an or2 with the bench's hold
     nets = {}
+    hold = (hold_edges + 0.25) * period
+    lines.append(f"vbiashold bias_hold 0 pwl(0 {{vdd}} {hold:.6g} {{vdd}} {hold + 50e-12:.6g} 0)")
     for name in CODE_PINS + CONTROL_PINS:
-        if name in DRIVERS:
+        if name == "bias_en":
+            lines.append("xbbias_en l_bias_en bias_hold 0 0 vddb vddb bias_en sky130_fd_sc_hd__or2_2")
+            nets[name] = name
+        elif name in DRIVERS:
             lines.append(f"xb{name} l_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__{DRIVERS[name]}")
             nets[name] = name
         else:
@@ -303,7 +308,7 @@ module close_probe;
                edge_count, band_th, ratio, kp, ki, pre, pcal);
     closed = !div_rst && pfd_en && pump_en;
     edge_count = edge_count + 1;
-    if (edge_count == {READY_EDGE}) ready = bias_en;
+    if (edge_count == {READY_EDGE}) ready = 1'b1;
     if (edge_count == {READY_EDGE + 80}) begin
       $display("closed_at_end = %0d", closed);
       $finish;
@@ -634,7 +639,7 @@ def settling_start(header, netlist, folder, ring, band, vint, vdd, args, fit, te
     first_count = RATIO - LOGIC_LATENCY * target
     cells = folder / "settle_cells.spice"
     cells.write_text(cells_text(netlist, behavioural, ring, first_count))
-    codes, nets = logic_codes(vvp, vdd, period)
+    codes, nets = logic_codes(vvp, vdd, period, closed_edge + 2)
     data = folder / "settle.data"
     path = folder / "settle.sp"
 
