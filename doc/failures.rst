@@ -183,3 +183,57 @@ Nan from a fully-on switch in the noise run
 CI over its 45 minutes
    The clean-clone CI of commit 42acc50 took 3,216 s. The three settling runs (1,033 to 1,109 s of CPU) set the length of the spec rows, and the ``cp_prop_mirror`` fault, which reruns the ``model`` bench at three corners two at a time, added 1,215 s. ngspice lowers ``trtol`` from 7 to 1 in any deck with an XSPICE device, so the bridges and d_cosim alone tripled the time points of a short settling trial (1,549 to 5,649 over 15 cycles). Raising it back (``set xtrtol``) was tried in settling-only trials on the fits of that sign-off run: at 7 the step response lay 23.8% from the model's at tt, and at 3, with the bias held on as below, the detector kept a pump on past the falling reference edge at ff, ``vprop`` reached 1.51 V, and the phase error swung from -1.98 ns to +1.05 ns (agreement 85%), where the same trial at 1 gave 3.5%. The settling run keeps 1. Instead the bench holds ``bias_en`` high through a kit ``or2_2`` from the operating point until just after the wake, so the run no longer spends 120 cycles in standby while the bias starts (the bias start-up has no row yet, see ``signoff/pending``), and it ends about 105 cycles after the step instead of 145 (in the sign-off run of 42acc50 the phase error over cycles 60 to 100 after the step stayed within 24 to 27 ps). The jitter estimate ran its kicked and unkicked pair twice, since the fitted period was never within 0.1% of the ring's; a short unkicked run now measures the period first. Every operating point of the block deck fails its direct attempt and falls back to gmin stepping, so the direct attempt is skipped. The band pick looks at two levels, the in-lock run takes 6 cycles, the codes reach the core without kit buffers, and the ``vco`` decks dwell only as long as two periods of their slowest band need.
    The run of commit 1418ff1, with the same figures, then took 2,791 s: the loop bench's parts took 8 to 31% more CPU than in the run of 1f8a13d (settling runs 647 to 738 s against 551 to 629 s; the other benches were not compared), so 2,497 s did not hold and CI is still over its limit.
+
+Envelope and calibration
+------------------------
+
+Bandwidth and peaking hidden by the calibration point
+   Judged at the calibration point only, both rows were met, but after calibration at one end of the temperature range and tracking to the other the linear loop reached 3.4 MHz at ss and peaked 1.60 dB at ff with ``vint`` at ``vlo``. The trims were set once, and ``ki`` came from K_I/N alone, although Ii follows 1/R and C_I the capacitor corner. ``ki`` is now set from a counted ramp of Ii K_I / (C_I N), both counts are stepped with the band, the Ii codes start at 8 units, and both rows are judged on the edge-by-edge model over the envelope.
+
+Integral trim at its lowest code at ff
+   With Ii codes from 13 units every calibration at ff set ``ki`` = 0, and the jitter estimate at ff rose to 11.36 ps (model bench at ff). The ideal ``ki`` at ff lay at -0.4 to 0.8 of a code. The base mirror of ``cp_int`` is now 8 units, and the ideal ``ki`` lies at 0.6 to 5.7 over all corners.
+
+Trim target at the edge of the plan
+   With w_c/w_z aimed at 7.5 on the ramp count, the rule's own figure reached 8.0 to 8.1 at tt, ss and ff on the regenerated fits, and three cold starts of the logic bench failed the plan's 5 to 8. The ramp reads K_I over the steep lower part of the window, so the rule now aims at 6.5, which puts every calibration at 5.9 to 7.6 and keeps the envelope's peaking at 1.32 dB or less (model on the fits of ``make fits``).
+
+Band step seen only at the reference edges
+   The model sampled ``vprop`` once a cycle, so a band step at ff appeared to hold it between 0.86 and 1.44 V. Within the up pulse it falls to 0.39 V, where the load-control devices are off and K_P is 4% of its value at ``vcm``. The ring is now characterised over ``vprop`` to 0.2 V from each rail and used piecewise, and the band step follows ``vprop`` through every model segment. The project row ``vprop_swing`` is still missed (``signoff/pending``).
+
+Block decks costed by elapsed time
+   A deck without a transient took its cost from ngspice's analysis time, which follows elapsed time, so the tt block deck was counted at 40.5 s under load against 27.6 s of CPU. It is now costed by its CPU time.
+
+Transistor runs and start-up
+----------------------------
+
+In-lock run started off lock
+   The 6-cycle in-lock run started 284 to 843 ps off lock and never settled, so ``ref_spur`` had no figure. The standalone ring's preset missed the ring inside the core, and the release ignored the reference-buffer and divider delays. A pumps-off preset run of the core now sets ``vint`` by one secant step and places the release and the reference from the measured delays, and the first error is 31 to 42 ps.
+
+Ring speeding up after enable
+   The all-transistor step run held a flat 130 ps error after the step at tt. The plates of the bank's open switches pump up through their junctions from the stopped ring's operating point, which ran the ring 1 MHz faster over its first microsecond. The transistor decks now start those plates at 0.9 of their stage node's operating-point level, and the ring holds its frequency to 1 kHz over 300 ns.
+
+Ring phase at a tolerance of 3e-3
+   The in-lock error jumped 20 ps in two cycles at tt. At a relative tolerance of 3e-3 the integration error moves the ring's phase, so the transistor runs take 1e-3, for 2% more time points.
+
+Model ringing less than the transistor loop
+   The all-transistor step overshot 1.12 to 1.17 times the model's at tt and ff. The pumps deliver 0.92 to 0.94 (proportional) and 0.95 to 0.96 (integral) of their fitted current times the pulse width. The loop bench now measures these fractions on the settling run, whose ring is behavioural, and the model of the comparison takes them. At ss the model still overshoots more than the transistors (see ``signoff/pending``).
+
+Manual start closed before the bias
+   In ``manual`` mode the sequencer enabled the pumps and divider two cycles after ``bias_en``, while the bias and the ``vcm`` buffer need about 1 us. The bias cell now has a ready flag (``vcm`` against ``vcmn``, gated by ``bias_en``), every start waits 24 cycles after it, and a flag missing for 256 cycles restarts the bias as ``nostart`` does.
+
+Pumps out of balance after a start from off
+   With the logic starting the bias from off in the settling run, the loop closed on the ready flag and the error then ran to -560 ps at ss in 12 cycles, with ``vprop`` moving against the error. Both pumps delivered far more up than down current during the detector's overlap pulses, and the imbalance lasted several hundred nanoseconds; waiting 63 cycles after the flag instead of 24 reversed it. With the bias held on from the operating point, and the same logic, cells and wait, the error stayed within 131 ps (settling-only runs at ss). The cause inside the bias and pump cells is not found yet, so the loop bench still holds ``bias_en`` from the operating point (``signoff/pending``).
+
+The logic bench ran on stale fits
+   The committed fits carried ``r_vcm`` of 7.7, 9.0 and 6.6 kOhm from before the ``vcm`` buffer, and nothing tied them to the cells. ``make fits`` now regenerates them through ``niptac/fits.py`` with a hash of the cell sources, and a test fails on a stale hash.
+
+Jitter
+------
+
+Jitter stretch missed at tt and ff
+   The estimate at N = 13 gave 10.22 and 9.38 ps at tt and ff against the 9 ps stretch row. The shared starving masters ``xmpd`` and ``xmnd`` gave 6.9 and 4.8 ps of the tt figure. The p side of the chain now runs at three units and ``xmpm`` and ``xmnd`` at twice the size, all at L = 0.3 um.
+
+Longer starving masters moved the band edges
+   Scratch runs with ``xmpd`` at L = 0.6 um and ``xmnd`` at L = 0.8 um cut the tt estimate from 8.88 to 6.79 ps, but K_I fell by 17% and the lowest band at ff and 125 C rose from 455 to 505 MHz. A master of another length does not track the L = 0.3 um stage devices over corner and temperature, so the chain was widened at the same length and current density instead.
+
+Chain resistors left out of the jitter estimate
+   The device groups of ``niptac/jitter.py`` did not include ``xrgp``, ``xrs``, ``xrb`` and ``xrf``, so their noise was dropped. They are now in the starving and bias groups (``xrgp`` 0.95 ps and ``xrs`` 0.91 ps at tt, N = 13).
