@@ -34,7 +34,7 @@ Core ports
      - proportional pump current, Ip = 75 uA x (0.5 + 1.5 kp / 7)
    * - ``ki[2:0]``
      - in
-     - integral pump current, Ii = 50 uA x (0.6 + ki / 7)
+     - integral pump current, Ii = 50 uA x (8 + 5 ki) / 35
    * - ``bias_en``
      - in
      - runs the bias, toggled to restart it
@@ -62,6 +62,9 @@ Core ports
    * - ``vint_hi``, ``vint_lo``
      - out
      - window comparator outputs
+   * - ``bias_ready``
+     - out
+     - high once the bias currents and ``vcm`` are up, low while ``bias_en`` is low
 
 
 Registers
@@ -113,13 +116,13 @@ Control sequence
      - everything off, ``div_rst`` high
    * - 1
      - start
-     - bias and ring on, ``vint`` precharged to ``vmid``, 64 cycles. A bias restart holds ``bias_en`` low for 64 cycles.
+     - bias and ring on, ``vint`` precharged to ``vmid`` (not in ``manual`` mode). The state ends once ``bias_ready`` has been high for 24 cycles after its synchroniser. Without the flag for 256 cycles ``nostart`` is set and the bias restarts, with ``bias_en`` low for 64 cycles.
    * - 2
      - band search
      - pumps off, detector in reset. A binary search from band 8 over windows of 512 cycles (128 counts of ``fbq`` at the target), then the two neighbours, then the end checks at ``vhi`` or ``vlo``.
    * - 3
      - gain count and trim
-     - K_I/N with ``vint`` at ``vlo`` and ``vhi`` (512 cycles each), K_P/N with ``vprop`` forced to ``vcm`` + 0.15 V and - 0.15 V (4096 cycles each), then the trim unit (about 35 cycles)
+     - the integral ramp (a count over 2048 cycles with ``vint`` at ``vlo``, 40 cycles of the integral pump open loop, a second count over 2048 cycles), K_P/N with ``vprop`` forced to ``vcm`` + 0.15 V and - 0.15 V (4096 cycles each), then the trim unit (about 35 cycles)
    * - 4
      - closed loop
      - lock detection and drift tracking
@@ -133,16 +136,18 @@ Control sequence
      - halt
      - after three bias restarts, bias off
 
-A count window waits 64 cycles after a change of band or ``pcal`` and 512 cycles after a change of ``pre``, because the precharge switch and C_I settle with a time constant of about 57 cycles at ss. Calibration takes 14,836 reference cycles (297 us) from the enable write to a closed loop, and lock follows 17 to 124 cycles later (logic bench cold starts). A count under 32 on the fastest band sets ``nostart`` and restarts the bias, three times at most. ``nofit`` is set when the fastest band is too slow at ``vhi`` or the slowest band too fast at ``vlo``, and the nearest band is kept. A ``ratio`` write, a loss of lock, or a wake without a searched band re-runs calibration.
+A count window waits 64 cycles after a change of band or ``pcal`` and 512 cycles after a change of ``pre``, because the precharge switch and C_I settle with a time constant of about 57 cycles at ss. Calibration takes 17,514 reference cycles (350 us) from the enable write to a closed loop, and lock follows 57 to 111 cycles later (logic bench cold starts of the sign-off run, which set ``kp`` from 2 to 4 and ``ki`` from 1 to 7, with w_c/w_z of 5.85 to 6.57 on the counts). A count under 32 on the fastest band sets ``nostart`` and restarts the bias, three times at most. ``nofit`` is set when the fastest band is too slow at ``vhi`` or the slowest band too fast at ``vlo``, and the nearest band is kept. A ``ratio`` write, a loss of lock, or a wake without a searched band re-runs calibration.
 
-Lock is set after 16 cycles in a row with ``wide`` clear and both comparators clear. It is cleared and ``lol`` is set after 8 cycles with ``late`` within any 64, and it is cleared without ``lol`` while ``pfd_en`` or ``pump_en`` is low or ``nofit`` is set. Drift tracking runs while the loop is closed with ``track`` set: ``vint_hi`` held for 8 cycles steps to the next faster band and ``vint_lo`` to the next slower one, and another step waits 256 cycles. After a wake it runs once 16 cycles have passed with ``wide`` clear, whatever the lock flag, and calibration re-runs when lock is not set in time. With ``manual`` set the sequencer skips calibration and closes the loop two to three cycles after the enable write, on the band and trims of the registers and without precharging ``vint``.
+Lock is set after 16 cycles in a row with ``wide`` clear and both comparators clear. It is cleared and ``lol`` is set after 8 cycles with ``late`` within any 64, and it is cleared without ``lol`` while ``pfd_en`` or ``pump_en`` is low or ``nofit`` is set. Drift tracking runs while the loop is closed with ``track`` set: ``vint_hi`` held for 8 cycles steps to the next faster band and ``vint_lo`` to the next slower one, and another step waits 256 cycles. After a wake it runs once 16 cycles have passed with ``wide`` clear, whatever the lock flag, and calibration re-runs when lock is not set in time. With ``manual`` set the sequencer skips calibration and closes the loop on the band and trims of the registers, without precharging ``vint``, once ``bias_ready`` has held for 24 cycles (logic cases ``manual_bias_wait`` and ``bias_never_ready``).
 
-The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to. ``kp_count`` is the count with ``vprop`` at ``vcm`` - 0.15 V less the count at ``vcm`` + 0.15 V, each over 4096 cycles, so one count is 162.8 kHz/V of abs(K_P)/N. ``ki_count`` is the count at ``vhi`` less the count at ``vlo``, each over 512 cycles, so one count is 723.4 kHz/V of K_I/N at 1.8 V. ``kp`` is the number of thresholds 131, 97, 77, 63, 54, 47 and 42 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.55 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the number of j from 0 to 6 with P^2 at least ``ki_count`` x (20763 + 4418 j), which rounds to the nearest code for w_c/w_z of 6.5 with Ii = 50 uA x (0.6 + ``ki`` / 7) and C_I of 100 pF.
+The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and ``python3 -m niptac.trim`` prints every constant. ``kp_count`` is the count with ``vprop`` at ``vcm`` - 0.15 V less the count at ``vcm`` + 0.15 V, each over 4096 cycles, so one count is 162.8 kHz/V of abs(K_P)/N. ``ramp_count`` is the integral path's whole product: with ``vint`` tied to ``vlo`` ``fbq`` is counted over 2048 cycles, then the precharge is released, the divider held so that the detector holds ``up``, and the integral pump runs at ``ki`` = 3 for exactly 40 cycles, after which the pumps are tristated and ``fbq`` is counted again over 2048 cycles. The difference of the two counts is Ii(3) K_I / (C_I N) in units of 1.2207e11 Hz/s, so it follows the resistor corner of Ii and the capacitor corner of C_I, which a count of K_I alone does not see.
+
+``kp`` is the number of thresholds 127, 93, 74, 61, 52, 45 and 40 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.50 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the number of j from 0 to 6 with P^2 at least ``ramp_count`` x (4765 + 2269 j), which rounds to the nearest code for w_c/w_z of 6.5 on the ramp's K_I with Ii = 50 uA x (8 + 5 ``ki``) / 35. The ramp reads K_I over the lower part of the window, where it is steepest, so w_c/w_z at the lock point runs at about 5.4 to 8.6. At every band step the trim unit rescales both counts, ``kp_count`` by 1/8 and ``ramp_count`` by 1/16 of itself (up for a faster band, down for a slower one, one step at a time), and sets both codes again, because K_P changes by 12 to 15% a band.
 
 Cells
 -----
 
-Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 1f8a13d at tt on the schematic (see Block rows for every corner), except where another run is named.
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit d25e182 at tt on the schematic (see Block rows for every corner), except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +160,8 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
      - Two kit ``dfrtp_1`` flip-flops with D high, NAND reset through a buffer delay, ``late`` from a ``dfrtn_1`` on the falling reference edge, ``wide`` from a ``dfrtp_1`` clocked by the OR of ``up`` and ``dn`` through eight delay buffers.
      - ``up``/``dn`` overlap at least 354 ps over a 24 ns sweep. ``late`` set from 9.4 ns lag and ``wide`` from 0.9 ns (``pfd`` bench). ``up`` is the wider pulse when ``fb`` lags.
    * - ``cp_int``
-     - Current-steering pump with L = 4 um mirrors, binary trim units on a 0.6 base, dump node held at ``vint`` by an NMOS-input and a PMOS-input amplifier in parallel, make-before-break switch drivers.
-     - Ii at ``ki`` = 3 51.3 uA (scaled to 10 uA of bias), up/down mismatch 0.67% over the window, hold leakage 0.025 nA at 125 C.
+     - Current-steering pump with L = 4 um mirrors, binary trim units of 5, 10 and 20 on an 8-unit base (units of 50/35 uA), dump node held at ``vint`` by an NMOS-input and a PMOS-input amplifier in parallel, make-before-break switch drivers.
+     - Ii at ``ki`` = 3 32.82 uA (scaled to 10 uA of bias), up/down mismatch 1.39% over the window, hold leakage 0.0263 nA at 125 C.
    * - ``cp_prop``
      - The same pump with reversed polarity on ``vprop``, 7 base units and 3/6/12 trim units of 75/14 uA.
      - Ip at ``vcm`` 37.3 to 37.7, 69.3 to 69.8 and 148.8 to 149.6 uA at ``kp`` = 0, 2 and 7 (scaled to 10 uA of bias), up/down mismatch with both sides on at most 1.83% from 0.5 to 1.3 V.
@@ -164,25 +169,25 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
      - C_I of 100 pF as ``cap_mim_m3_1`` under ``cap_mim_m3_2``, R_P of 10 kOhm ``res_high_po`` with a series transmission gate at the ``vcm`` end, C_P of 1 pF, precharge and ``pcal`` transmission gates decoded by kit gates.
      - R_P 10.01 kOhm, C_P 1.06 pF with wiring, C_I 100.3 pF (``model`` bench fit of the sign-off run at tt).
    * - ``vco``
-     - Five current-starved stages with load-control NMOS on ``vprop`` and a 15-unit MIM bank with NMOS switches on every node. The ring inverters (11.2/5.6 um at L = 0.15 um) are wide so that their own capacitance is the node's fixed load, which keeps the step of the smallest MIM unit under 7.5% at ss. The starving current comes from a transconductor on ``vint`` (two ``res_high_po`` resistors in parallel, mirror gain of about 1:4 to the stages) and a floor from ``ib_vco`` through a 31 kHz RC filter and a long, degenerated mirror, because the shared masters' flicker reaches all five stages at once.
+     - Five current-starved stages with load-control NMOS on ``vprop`` and a 15-unit MIM bank with NMOS switches on every node. The ring inverters (11.2/5.6 um at L = 0.15 um) are wide so that their own capacitance is the node's fixed load, which keeps the step of the smallest MIM unit under 7.5% at ss. The starving current comes from a transconductor on ``vint`` (mirror gain of about 1:4 to the stages) and a floor from ``ib_vco`` through a 31 kHz RC filter and a degenerated mirror. The shared master ``xmpd``, the transconductor ``xmgm``, the floor mirror ``xmns`` and their resistors are three units each and ``xmpm`` and ``xmnd`` 40 units, all at the stage devices' L = 0.3 um and current density, because the shared masters' flicker reaches all five stages at once.
      - See the oscillator rows below and ``doc/tuning_curves.png``.
    * - ``div``
      - Three TSPC 2/3 cells in a modular chain, a TSPC flip-flop that retimes the release on the falling clock edge and loads the chain for a full first count, ``fbq`` from two kit ``dfrbp_1`` toggles.
      - Counts N = 10 to 13 exactly from 300 MHz to 1.5 GHz (1.3 GHz at ss, 1.75 GHz at ff). First ``fb`` edge 13.44 periods after release at 1.5 GHz and N = 13.
    * - ``bias``
-     - Beta multiplier biasing an amplifier that forces ``vmid`` across a 90 kOhm ``res_high_po``, five NMOS mirror outputs behind a 30 kOhm and 2 pF filter, start-up injector, a 31 kOhm ``res_high_po`` ladder, and a unity-gain buffer that drives ``vcm`` from the ``vmid`` tap (low-Vt NMOS pair, class-A PMOS output sourcing up to about 200 uA against a 110 uA sink, 57 pF stacked MIM on ``vcm``).
-     - Ladder at 0.35, 0.4167, 0.5, 0.5833 and 0.65 of vdd. Each output 10.01 uA. ``vcm`` output impedance 32 Ohm at 1 MHz and 81 Ohm at 50 MHz, ``vcm`` moves 0.57 mV for 45 uA through R_P and the ladder under 0.001 mV. The cell draws about 266 uA at tt (hand run of the ``bias`` bench). The ladder stays on while ``bias_en`` is low.
+     - Beta multiplier biasing an amplifier that forces ``vmid`` across a 90 kOhm ``res_high_po``, five NMOS mirror outputs behind a 30 kOhm and 2 pF filter, start-up injector, a 31 kOhm ``res_high_po`` ladder, a unity-gain buffer that drives ``vcm`` from the ``vmid`` tap (low-Vt NMOS pair, class-A PMOS output sourcing up to about 200 uA against a 110 uA sink, 57 pF stacked MIM on ``vcm``), and a ready flag from a small pair comparing ``vcm`` with ``vcmn``, whose tail is a quarter of an output mirror and whose output is gated by ``bias_en``. ``vcm`` is pulled to ground while ``bias_en`` is low, so a restart takes as long as a first start.
+     - Ladder at 0.35, 0.4167, 0.5, 0.5833 and 0.65 of vdd. Each output 10.01 uA. ``vcm`` output impedance 32 Ohm at 1 MHz and 81 Ohm at 50 MHz, ``vcm`` moves 0.57 mV for 45 uA through R_P and the ladder under 0.001 mV. The cell draws about 266 uA at tt (hand run of the ``bias`` bench before the ready flag). The ladder stays on while ``bias_en`` is low. Start-up, restart and supply-ramp figures are in Block rows.
    * - ``wcmp``
      - Two comparators with cross-coupled loads for hysteresis, an NMOS-input one for ``vhi`` and a low-Vt PMOS-input one for ``vlo``, a mirror second stage and two inverters.
-     - Offsets of the trip-point pair -0.015 mV (``vint_hi``) and 0.002 mV (``vint_lo``), within -2.0 to 0.8 and -3.2 to 2.1 mV over 8 mismatch samples, hysteresis 9.9 and 10.9 mV, delay at most 59 ns.
+     - Offsets of the trip-point pair -0.015 mV (``vint_hi``) and 0.002 mV (``vint_lo``), within -0.79 to 0.90 and -2.83 to 3.11 mV over 8 mismatch samples, hysteresis 9.9 and 10.9 mV, delay at most 59 ns.
    * - ``outbuf``
      - NAND restore with ``ring_en``, a starved skew stage steered by a degenerated pair, a pass-gate and inverter split into ``clk_p`` and ``clk_n``, drivers, and an amplifier on low-Vt devices with 8 um tails that integrates the difference of the filtered outputs onto ``vctl`` against a reference at 0.55 vdd.
-     - Duty 48.86 to 51.28% with 10 mismatch samples for 40% and 60% input duty at 650 MHz. At ss, 1.71 V and -40 C the integrator tails sit at 0.20 V and the steering tails at 0.11 to 0.24 V (scratch probe of the ``buffer`` deck).
+     - Duty 48.81 to 51.47% with 10 mismatch samples for 40% and 60% input duty at 650 MHz. At ss, 1.71 V and -40 C the integrator tails sit at 0.20 V and the steering tails at 0.11 to 0.24 V (scratch probe of the ``buffer`` deck).
 
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, and the project's own block rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit 1f8a13d, which ended SIGNOFF OPEN in 2,497 s on 8 cores.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit d25e182, which ended SIGNOFF OPEN in 1,147 s on 8 cores. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), schematic
    :header-rows: 1
@@ -192,19 +197,19 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, a
      - 27 C
      - 125 C
    * - tt, 1.8 V
-     - 258.5, 1037, 83.51, 6.808
-     - 290.1, 1091, 82.56, 6.688
-     - 315.8, 1123, 81.48, 6.529
+     - 258.1, 1035, 83.51, 6.807
+     - 289.9, 1090, 82.53, 6.688
+     - 315.6, 1122, 81.45, 6.53
    * - ss, 1.71 V, passives high
-     - 164.1, 767.9, 81.87, 7.447
-     - 191.3, 835.3, 80.51, 7.337
-     - 218, 891.2, 78.64, 7.244
+     - 163.9, 766.1, 81.8, 7.46
+     - 191.1, 834.3, 80.45, 7.344
+     - 217.8, 890.6, 78.61, 7.257
    * - ff, 1.89 V, passives low
-     - 411.7, 1426, 84.41, 6.307
-     - 443.6, 1452, 83.66, 6.172
-     - 455.1, 1390, 82.67, 5.96
+     - 411.3, 1424, 84.41, 6.312
+     - 443.2, 1451, 83.65, 6.174
+     - 454.9, 1390, 82.65, 5.961
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, and counts each level's edges after 8 ns of settling. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%, and the plan's margins are a step of at most 7.5%, a lowest band of at most 440 MHz at ff and -40 C, and a top band of at least 865 MHz at ss and 125 C. Note that the ring speeds up when hot, so the top band is slowest at ss and -40 C, where it runs at 767.9 MHz. K_I of the band nearest 650 MHz at ``vmid`` is +465.7 MHz/V at tt and 27 C (band 7 at 630.3 MHz; band 6, at 669.8 MHz, gives +491 MHz/V). ``doc/tuning_curves.png`` shows every band at every corner and temperature of that run.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%, and the plan's margins are a step of at most 7.5%, a lowest band of at most 440 MHz where the ring is fastest (ff and 125 C) and a top band of at least 865 MHz where it is slowest (ss and -40 C). Every row and the step margin are met, but the two band-edge margins are not (454.9 and 766.1 MHz). ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 1f8a13d, whose curves differ from these by under 0.3%.
 
 .. list-table:: Loop model, fitted at each corner (model; jitter is an estimate)
    :header-rows: 1
@@ -216,29 +221,29 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``bandwidth``
      - 1.2 to 3 MHz
-     - 1.858 to 2.443
-     - 1.61 to 2.627
-     - 1.787 to 2.299
+     - 1.452 to 2.508
+     - 1.39 to 2.784
+     - 1.299 to 2.589
    * - ``peaking``
      - at most 1.5 dB
-     - 0.7944 to 1.049
-     - 0.6111 to 0.7788
-     - 1.047 to 1.382
+     - 1.213
+     - 1.199
+     - 1.317
    * - ``jitter``
      - at most 12 ps
-     - 10.22
-     - 8.036
-     - 9.383
+     - 7.948
+     - 8.108
+     - 8.673
    * - ``jitter_stretch``
      - at most 9 ps
-     - 10.22
-     - 8.036
-     - 9.383
+     - 7.948
+     - 8.108
+     - 8.673
    * - ``ramp_phase_error``
      - at most 12 ns
-     - 4.309
-     - 4.937
-     - 4.089
+     - 4.504
+     - 5.164
+     - 5.309
    * - ``ramp_slips``
      - at most 0
      - 0
@@ -253,14 +258,19 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - at most 2 us
      - 0.4
      - 0.4
-     - 0.4
+     - 0.48
    * - ``relock_stretch``
      - at most 1 us
      - 0.4
      - 0.4
-     - 0.4
+     - 0.48
+   * - ``vprop_swing``
+     - at least 0.5
+     - 0.02836
+     - 0.02753
+     - 0.03103
 
-.. list-table:: Transistor loop and buffer (schematic)
+.. list-table:: Transistor loop and buffer (schematic; the step rows compare the model with it)
    :header-rows: 1
 
    * - Row
@@ -270,14 +280,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``lock_typical``
      - at most 100 ps
-     - 24.86
+     - 20.65
      - not judged
      - not judged
    * - ``lock_corners``
      - at most 100 ps
-     - 24.86
-     - 62.9
-     - 27.45
+     - 20.65
+     - 55.78
+     - 42.99
    * - ``lock_flag``
      - at least 1
      - 1
@@ -285,28 +295,38 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 1
    * - ``ref_spur``
      - at most -30 dBc
-     - no figure
-     - no figure
-     - no figure
+     - -65.4
+     - -67.79
+     - -69.61
    * - ``power``
      - at most 14 mW
-     - 4.468
+     - 6.04
      - not judged
      - not judged
    * - ``model_agreement``
      - at most 20 %
-     - 3.832
-     - 5.577
-     - 3.543
+     - 2.291
+     - 1.605
+     - 1.756
+   * - ``step_zero_cross``
+     - at most 20 %
+     - 0.6295
+     - 2.479
+     - 0.3983
+   * - ``step_overshoot``
+     - at most 20 %
+     - 7.195
+     - 19.25
+     - 11.14
    * - ``duty``
      - 47 to 53 %
-     - 48.86 to 51.28
-     - 48.44 to 51.3
-     - 48.81 to 51.28
+     - 48.81 to 51.47
+     - 48.38 to 51.34
+     - 48.89 to 51.45
    * - ``duty_cold``
      - 47 to 53 %
      - not judged
-     - 49.22 to 51.27
+     - 48.89 to 51.19
      - not judged
 
 .. list-table:: Logic (RTL in Icarus against the loop model)
@@ -320,7 +340,7 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0
    * - ``logic_cases``
      - at least 8
-     - 24
+     - 26
 
 Block rows
 ----------
@@ -340,14 +360,14 @@ Block rows
      - 16.38
    * - ``bias_vcm_impedance_50mhz``
      - at most 200 Ohm
-     - 81.45
-     - 60.97
-     - 82.92
+     - 81.61
+     - 60.98
+     - 83.29
    * - ``bias_vcm_impedance_peak``
      - at most 200 Ohm
-     - 103.6
-     - 157.9
-     - 79.53
+     - 103.9
+     - 158
+     - 79.83
    * - ``bias_vcm_move``
      - at most 9 mV
      - 0.5684
@@ -374,25 +394,25 @@ Block rows
      - 0
      - not judged
    * - ``cp_int_current``
-     - 38.6 to 64.3 uA
-     - 51.33
-     - 51.32
-     - 51.4
+     - 24.6 to 41.1 uA
+     - 32.82
+     - 32.82
+     - 32.86
    * - ``cp_int_mismatch``
      - at most 5 %
-     - 0.6676
-     - 0.4501
-     - 1.276
+     - 1.394
+     - 0.7534
+     - 1.613
    * - ``cp_int_mismatch_samples``
      - at most 5 %
-     - 0.9152 to 2.154
-     - samples at tt only
-     - samples at tt only
+     - 1.113 to 2.39
+     - not judged
+     - not judged
    * - ``cp_int_leakage``
      - at most 0.5 nA
-     - 0.02468
-     - 0.02156
-     - 0.02618
+     - 0.02627
+     - 0.02509
+     - 0.02672
    * - ``cp_prop_current_kp0``
      - 28.1 to 46.9 uA
      - 37.31 to 37.69
@@ -415,95 +435,170 @@ Block rows
      - 2.055
    * - ``cp_prop_mismatch_samples``
      - at most 10 %
-     - 1.607 to 3.141
-     - samples at tt only
-     - samples at tt only
+     - 1.193 to 2.566
+     - not judged
+     - not judged
    * - ``wcmp_offset_hi``
      - -10 to 10 mV
-     - -0.01526
-     - 0.002123
-     - -0.02276
+     - -0.01525
+     - 0.002127
+     - -0.02275
    * - ``wcmp_offset_lo``
      - -10 to 10 mV
-     - 0.001746
+     - 0.001739
      - 0.05866
      - 0.02753
    * - ``wcmp_offset_hi_samples``
      - -10 to 10 mV
-     - -1.982 to 0.7796
-     - samples at tt only
-     - samples at tt only
+     - -0.7859 to 0.8996
+     - not judged
+     - not judged
    * - ``wcmp_offset_lo_samples``
      - -10 to 10 mV
-     - -3.177 to 2.099
-     - samples at tt only
-     - samples at tt only
+     - -2.828 to 3.113
+     - not judged
+     - not judged
+   * - ``bias_start``
+     - at most 2.56 us
+     - 0.8653
+     - 1.033
+     - 0.7199
+   * - ``bias_ready``
+     - at most 2.56 us
+     - 0.6572
+     - 0.717
+     - 0.5581
+   * - ``bias_ready_wait``
+     - at most 0.48 us
+     - 0.208
+     - 0.316
+     - 0.1618
+   * - ``bias_ready_low``
+     - at most 10 %
+     - 0.002867
+     - 0.003858
+     - 0.003313
+   * - ``bias_restart``
+     - at most 2.56 us
+     - 0.8736
+     - 1.025
+     - 0.7171
+   * - ``bias_ready_restart``
+     - at most 2.56 us
+     - 0.6435
+     - 0.7206
+     - 0.5479
+   * - ``bias_current_low``
+     - at least 7 uA
+     - 10.06
+     - 7.989
+     - 12.52
+   * - ``bias_current_high``
+     - at most 13 uA
+     - 10.06
+     - 7.989
+     - 12.52
+   * - ``bias_ramp_current``
+     - -1 to 1 %
+     - -0.002998
+     - -0.01215
+     - -7.988e-05
+   * - ``bias_ramp_ready``
+     - at least 90 %
+     - 100
+     - 100
+     - 100
 
 Currents are scaled to 10 uA of bias current, because the bias current follows 1/R of the poly by design and the plan budgets Ip R_P, a ratio of like resistors. The mismatch rows read up and down with both sides on, as in lock. Rows with samples are judged over 8 fixed-seed mismatch samples at tt.
 
 Loop run
 --------
 
-A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves. The ``loop`` bench (``niptac/loop.py``) first looks at five bands (2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. In the in-lock run each output drives a kit ``clkbuf_8`` and 50 fF; the settling run's behavioural output buffer drives no load.
+A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves: a settling run with the oscillator and divider behavioural gives the lock rows, and runs with every block as transistors give the spur, the power and the comparison with the model. The ``loop`` bench (``niptac/loop.py``) first looks at five bands (2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Three ngspice processes then run side by side, each in its own folder.
 
-1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band (its frequency and local K_I, and K_P about ``vcm``) and puts its frequency on the ``ring`` node as a level. The behavioural divider of ``spice/behav/div.sp`` integrates that frequency into the ring phase, is cleared while ``div_rst`` is high, and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim (``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later). The bench holds ``bias_en`` high through a kit ``or2_2`` from the operating point until 20 cycles, after the wake, so the bias and ``vcm`` are settled when the logic closes the loop; the start-up of the bias from standby is not part of this run (``bias_startup_row`` in ``signoff/pending``). The enables and ``div_rst`` reach the core through dac_bridges and kit buffers, the codes, set once, straight from their dac_bridges, and ``late``, ``wide``, ``fbq``, ``vint_hi`` and ``vint_lo`` come back through adc_bridges. Thirty cycles after the logic closes the loop, the reference steps 2 ns later, and the run ends 150 cycles after its start, about 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end.
-2. The model runs the same 2 ns step from the same fit, band, trims and ``vint`` (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two phase-error traces after the step, each taken from its last value before the step, in percent of the transistor run's peak.
-3. The in-lock run has every block as transistors and static codes. ``vint`` is first moved by one secant step from the transistor ring's own frequency at the preset (a single-band ``vco`` deck), and the run starts 0.3 ns behind lock with ``vprop`` at the fitted ``vcm``. It runs 6 reference cycles and must show exactly 13 ring edges between divided edges and a correction of the right sign (``vint`` rises while ``fb`` lags), or the bench fails. ``power_mw`` comes from this run. ``spur_dbc`` is taken only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle (a steady frequency offset, which the spur fit takes out with the mean period), and only when there are at least five; ``spur_cycles`` gives their count.
+1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band and puts its frequency on the ``ring`` node as a level, and the behavioural divider of ``spice/behav/div.sp`` integrates it into the ring phase and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim: ``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later. The logic closes the loop once ``bias_ready`` has held for 24 cycles. The bench holds ``bias_en`` high through a kit ``or2_2`` from the operating point until the close, because a bias started from off by the logic left both pumps out of balance for several hundred nanoseconds after the close (see Failures and ``signoff/pending``). Thirty cycles after the close the reference steps 2 ns later, and the run ends 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end. Over the 10 cycles after the step the bench also measures the charge that each transistor pump delivers in a pulse, as a fraction of its fitted current times the detector's pulse width.
+2. A pumps-off run of the whole transistor core (58 ns, ``pump_en`` and ``pfd_en`` low) measures the ring's frequency inside the core, the reference buffer's delay, the divider's first edge and ``vprop``, and one secant step on the fitted K_I sets ``vint``. The plates of the bank's open switches start at 0.9 of their stage node's operating-point level, because from the stopped ring's operating point they pump up through their junctions for microseconds and speed the ring up.
+3. The in-lock run and the step run have every block as transistors and static codes, with each output driving a kit ``clkbuf_8`` and 50 fF. Both start in lock, with the release and the reference placed from the measured delays, and last 32 cycles, and the step run's reference steps 2 ns later after 2 cycles. The in-lock run must show exactly 13 ring edges between divided edges, and the step run a correction of the right sign, or the bench fails. ``power_mw`` and ``spur_dbc`` come from the in-lock run, the spur only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle, and ``spur_cycles`` gives their count.
+4. The transistor step response is the step run's phase error less the in-lock run's, edge by edge, so that the leftover start error and preset offset cancel. The model runs the same 2 ns step from the same band, trims and ``vint`` with the measured pulse-charge fractions (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two responses in percent of the transistor run's peak, and ``zero_cross_diff_pct`` and ``overshoot_diff_pct`` compare the first zero crossing (interpolated between comparisons) and the overshoot past zero, in percent of the transistor figures.
 
-The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers the truncation-error factor ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, the bridges and d_cosim here, and the run keeps 1: at 3 the detector kept a pump on past the falling reference edge at ff in a trial, and at 7 the step response drifted from the model's (see Failures). The in-lock run has a step limit of 1/50 of the 650 MHz period and a relative tolerance of 3e-3. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
+The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers the truncation-error factor ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, and the run keeps 1 (see Failures). The transistor runs have a step limit of 1/50 of the 650 MHz period and a relative tolerance of 1e-3, the same in all three, because the ring's frequency moves by 0.2% with the step limit. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
 
-.. list-table:: Loop runs of the sign-off run (schematic)
+.. list-table:: Loop runs of the sign-off run (schematic; model where named)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - band, preset ``vint``
-     - 5, 0.796 V
-     - 2, 0.805 V
-     - 11, 0.859 V
+   * - band, ``kp``, ``ki``
+     - 5, 2, 4
+     - 2, 1, 4
+     - 11, 3, 1
    * - fitted K_I, K_P at the preset (MHz/V)
-     - +580, -192
-     - +494, -228
-     - +612, -133
-   * - ``kp``, ``ki`` from the trim rule
-     - 2, 2
-     - 1, 1
-     - 3, 0
-   * - phase error before the step, just after it (ps)
-     - 27, -1974
-     - 87, -1923
-     - 26, -1978
+     - 579, -192.2
+     - 493.1, -227.5
+     - 611.2, -133.7
+   * - settling run: close and step edges
+     - 33, 63
+     - 33, 63
+     - 33, 63
+   * - settling run: error before the step, just after it (ps)
+     - 32.42, -1970
+     - 81.67, -1931
+     - 55.19, -1944
    * - ``lock_error_ps``, ``lock_flag``
-     - 24.9, 1
-     - 62.9, 1
-     - 27.5, 1
-   * - ``agreement_pct``
-     - 3.8
-     - 5.6
-     - 3.5
-   * - in-lock run: ring edges a divided period, correction sign
-     - 13, +1
-     - 13, +1
-     - 13, +1
-   * - in-lock run: phase error at the start and end (ps), settled cycles
-     - 521, -58, 1
-     - 843, 304, 1
-     - 284, -207, 1
-   * - ``power_mw`` (in-lock run)
-     - 4.47
-     - 3.67
-     - 5.75
+     - 20.65, 1
+     - 55.78, 1
+     - 42.99, 1
+   * - pulse charge of the integral and proportional pumps
+     - 0.962, 0.938
+     - 0.965, 0.928
+     - 0.962, 0.931
+   * - preset: ring in the core (MHz), ``vint`` preset and in-lock (V)
+     - 655.51, 0.7967, 0.7872
+     - 655.64, 0.8054, 0.7939
+     - 654.96, 0.8607, 0.8526
+   * - reference-buffer delay (ps), divider first edge (ns)
+     - 105.7, 19.62
+     - 131.8, 19.74
+     - 90.01, 19.53
+   * - in-lock run: first error (ps)
+     - 37.45
+     - 41.79
+     - 39.54
+   * - ``spur_dbc`` (``spur_cycles``)
+     - -65.4 (30)
+     - -67.79 (14)
+     - -69.61 (30)
+   * - ring edges a divided period, correction sign
+     - 13 to 13, +1
+     - 13 to 13, +1
+     - 13 to 13, +1
+   * - ``power_mw``
+     - 6.04
+     - 5
+     - 7.848
+   * - zero crossing, transistors and model (ns)
+     - 193.6, 194.8
+     - 252.7, 246.4
+     - 241.8, 240.9
+   * - overshoot, transistors and model (ps)
+     - 250.8, 232.7
+     - 160.1, 190.9
+     - 228.9, 203.4
+   * - ``agreement_pct``, ``zero_cross_diff_pct``, ``overshoot_diff_pct``
+     - 2.291, 0.6295, 7.195
+     - 1.605, 2.479, 19.25
+     - 1.756, 0.3983, 11.14
 
-The logic closed the loop on edge 15 of the reference at every corner, and the reference stepped on edge 45. ``doc/lock_transient.png`` shows the tt run with the model's trace on the same step. At ss the step overshoots to about 220 ps and the integral path's tail is still inside the last 40 cycles, which begin 65 cycles after the step, so ``lock_error_ps`` is 62.9 ps there; the model's trace follows it within 5.6%. The in-lock runs start further from lock than the intended 0.3 ns (0.28 to 0.84 ns), and none of them settles within its 6 cycles, so there is no ``spur_dbc`` (see ``signoff/pending``). The power is the core's supply current at 650 MHz with the outputs driving kit ``clkbuf_8`` inputs; it rose from 2.78 mW in the earlier sign-off run of a38eb9c because of the ``vcm`` buffer and the quieter starving chain.
+The in-lock runs start 31 to 42 ps from lock and settle, so the spur is taken over most of their cycles. At ss the model overshoots the transistor step by 19.2%, just inside the project's 20%, and the pulse-charge fractions make that figure larger while they make every other comparison smaller. The power rose from 4.47 mW at tt in the sign-off run of commit 1f8a13d, mostly because the starving chain now draws about 0.94 mA more (see Loop model). ``doc/lock_transient.png`` shows the tt settling run with the model's trace on the same step.
 
 Loop model
 ----------
 
-The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid and at ``vcm`` plus or minus 0.15 V for the lock bands of the four ratios and their neighbours at -40, 27 and 125 C (other bands are filled geometrically from the measured ones and marked so), both pumps' currents at four codes and over their swing, the detector's reset pulse, the hold leakage at 125 C, the ``vcm`` impedance and the divider latency. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. Each names the command and commit that made it. They were made before the bank resize, the quieter starving chain and the ``vcm`` buffer, so the logic bench closes its loops around an earlier ring, while the ``model`` bench fits afresh in every run.
+The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for the lock bands of the four ratios and their neighbours at -40, 27 and 125 C (other bands are filled geometrically from the measured ones and marked so), both pumps' currents at four codes and over their swing, the detector's reset pulse, the hold leakage at 125 C, the ``vcm`` impedance and the divider latency. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, held past the outermost level. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
 
-``bandwidth_mhz`` and ``peaking_db`` are the closed-loop -3 dB frequency and peak of the linear loop with the fitted gains, for each ratio at its lock band, with the trims of the trim rule and at both extremes of one count of error and of rounding. The bench prints the lowest and highest under the row's name. The ramp and relock run the RTL in Icarus through cocotb against the model (``python3 -m niptac.logic --scenario``). The ramp locks at -40 C, restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and heats to 125 C over 2 ms with tracking on, at N = 13 and N = 10, because at ss the fastest band is already in use at -40 C for N = 13. Relock is counted from the wake request after 1 ms of standby at 125 C to the later of lock and the last cycle with a phase error over 200 ps.
+``bandwidth_mhz`` and ``peaking_db`` come from the edge-by-edge model itself. A 10 ps reference step is applied to a settled copy of the loop, the unstepped copy is subtracted, and the sampled step response is transformed, so the sampling at the reference is included. Each figure is the worst over an envelope: N = 10 to 13, calibration at -40, 27 and 125 C (the lock band and the trims that the sequencer sets there), operation at each of those temperatures on the band that tracking holds there, with both counts stepped as the trim unit steps them, ``vint`` at ``vlo``, the lock point and ``vhi`` (the band's fitted curve moved by a constant so that the loop locks there, which keeps its local slopes), and the trim extremes of one count of error and of rounding. The bench prints the least and greatest bandwidth and the greatest peaking, with the case that sets each (``bandwidth_low_*``, ``bandwidth_high_*``, ``peaking_high_*``), and writes every case to ``envelope.json`` in its run folder. The linear loop at each ratio's calibration point stays as ``linear_bandwidth_mhz_n*`` and as a test of the model (``tests/test_model.py``). The ramp and relock run the RTL in Icarus through cocotb against the model (``python3 -m niptac.logic --scenario``). The ramp locks at -40 C, restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and heats to 125 C over 2 ms with tracking on, at N = 13 and N = 10, because at ss the fastest band is already in use at -40 C for N = 13. Relock is counted from the wake request after 1 ms of standby at 125 C to the later of lock and the last cycle with a phase error over 200 ps.
 
 .. list-table:: Fitted loop at each corner (model bench of the sign-off run)
    :header-rows: 1
@@ -516,84 +611,128 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
      - 11, 9, 8, 6
      - 6, 5, 4, 3
      - 15, 15, 14, 12
-   * - w_c/w_z after trim, N = 10 to 13
-     - 5.6 to 6.9
-     - 8.1 to 9.2
-     - 4.0 to 4.7
+   * - w_c/w_z at calibration, N = 10 to 13
+     - 6.4 to 7.1
+     - 7 to 7.5
+     - 6 to 7.7
    * - ``vcm`` output impedance at low frequency (Ohm)
      - 54
      - 112
      - 28
-   * - bandwidth (MHz), peaking (dB)
-     - 1.86 to 2.44, 0.79 to 1.05
-     - 1.61 to 2.63, 0.61 to 0.78
-     - 1.79 to 2.30, 1.05 to 1.38
-   * - band-step excursion (ns)
-     - 5.73
-     - 5.96
-     - 4.94
+   * - envelope cases, distinct loops run
+     - 432, 378
+     - 411, 399
+     - 432, 270
+   * - bandwidth (MHz), least and greatest
+     - 1.452 to 2.508
+     - 1.39 to 2.784
+     - 1.299 to 2.589
+   * - case of the least bandwidth
+     - N = 12, 27 C to 125 C, band 8, ``vint`` 1.17 V, ``kp`` 2, ``ki`` 1
+     - N = 13, 27 C to 125 C, band 1, ``vint`` 1.11 V, ``kp`` 0, ``ki`` 1
+     - N = 13, -40 C to 125 C, band 12, ``vint`` 1.23 V, ``kp`` 3, ``ki`` 0
+   * - case of the greatest bandwidth
+     - N = 13, 27 C to 27 C, band 6, ``vint`` 0.63 V, ``kp`` 3, ``ki`` 5
+     - N = 13, -40 C to -40 C, band 0, ``vint`` 0.849 V, ``kp`` 1, ``ki`` 6
+     - N = 10, 125 C to -40 C, band 15, ``vint`` 0.838 V, ``kp`` 6, ``ki`` 3
+   * - peaking (dB)
+     - 1.213
+     - 1.199
+     - 1.317
+   * - case of the greatest peaking
+     - N = 13, 125 C to -40 C, band 7, ``vint`` 0.63 V, ``kp`` 2, ``ki`` 3
+     - N = 10, 125 C to -40 C, band 6, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 5
+     - N = 12, 27 C to 125 C, band 14, ``vint`` 0.661 V, ``kp`` 4, ``ki`` 2
+   * - band-step excursion (ns), ``vprop`` span (V)
+     - 5.73, 0.561 to 1.214
+     - 6.361, 0.537 to 1.132
+     - 5.786, 0.360 to 1.461
    * - ramp: largest phase error (ns), slips, lock drops
-     - 4.31, 0, 0
-     - 4.94, 0, 0
-     - 4.09, 0, 0
+     - 4.504, 0, 0
+     - 5.164, 0, 0
+     - 5.309, 0, 0
    * - relock after 1 ms of standby at 125 C (us)
      - 0.4
      - 0.4
-     - 0.4
+     - 0.48
 
-The trim rule holds the bandwidth inside the specification's 1.2 to 3 MHz and the peaking under 1.5 dB at every corner, but w_c/w_z leaves the plan's 5 to 8 at ss (up to 9.2) and at ff (down to 4.0): the trim rule assumes Ip R_P of the typical corner, and at ff ``ki`` already sits at its lowest code. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz at tt (1.175 MHz in a ``signoff sim`` run at tt of commit eaabf5d with the patch).
+Both rows hold over the envelope at every corner. The bandwidth's extremes sit at the trim extremes, where ``kp`` is rounded against the rule, and the peaking's at a calibration on one side of the temperature range run on the other. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz (0.793 MHz in a ``signoff sim`` run of the ``model`` bench at tt on a patched copy, before the w_c/w_z target moved from 7.5 to 6.5).
 
-``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). A short unkicked run first measures the ring's period at the lock band; then twenty 3 fC charge kicks, spaced 2.618 of those periods, in one transient of the transistor ring, against an unkicked run with the same time points, give the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node. A device of one stage adds in power and a shared device adds in amplitude over the five stages. The ring's phase noise is high-passed by the loop and the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. At ff and -40 C the kit's model gives the channel thermal term of the fully-on ring enable switches as nan, and these terms are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt from that run.
+``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt.
 
 .. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run)
    :header-rows: 1
 
    * - Source
-     - tt
-     - ss
-     - ff
+     - tt, N = 10
+     - tt, N = 13
+     - ss, N = 10
+     - ss, N = 13
+     - ff, N = 10
+     - ff, N = 13
    * - starving chain and transconductor
-     - 9.75
-     - 7.46
-     - 9.04
+     - 6.15
+     - 7.16
+     - 7.18
+     - 5.51
+     - 7.77
+     - 7.18
    * - bias cell (``ib_vco``)
-     - 2.25
-     - 1.38
-     - 1.81
+     - 2.31
+     - 2.75
+     - 2.68
+     - 1.67
+     - 3.35
+     - 2.80
    * - ring NMOS, ring PMOS
-     - 1.56, 0.60
-     - 1.80, 0.73
-     - 1.54, 0.49
+     - 1.53, 0.57
+     - 1.58, 0.62
+     - 1.93, 0.73
+     - 1.65, 0.66
+     - 1.67, 0.51
+     - 1.72, 0.50
    * - ``vprop`` (R_P and ``vcm``), load control
+     - 0.77, 0.19
      - 1.12, 0.19
-     - 1.67, 0.33
+     - 1.56, 0.36
+     - 1.67, 0.30
+     - 0.56, 0.10
      - 0.58, 0.09
    * - pumps, detector and divider, reference
+     - 0.39, 0.04, 0.24
      - 0.44, 0.04, 0.24
+     - 0.47, 0.04, 0.23
      - 0.49, 0.05, 0.25
-     - 0.38, 0.03, 0.25
-   * - total (``jitter_ps``)
-     - 10.22
-     - 8.04
-     - 9.38
-   * - Gamma_rms, Gamma_dc of the ring node
-     - 1.10, 0.16
-     - 1.00, 0.19
-     - 1.15, 0.12
+     - 0.38, 0.03, 0.24
+     - 0.37, 0.03, 0.25
+   * - total
+     - 6.83
+     - 7.95
+     - 8.11
+     - 6.28
+     - 8.67
+     - 7.95
+   * - band, Gamma_rms
+     - 11, 0.84
+     - 6, 1.12
+     - 6, 0.87
+     - 3, 1.02
+     - 15, 1.00
+     - 12, 1.15
 
-The starving chain dominates at every corner, and the ring inverters add under 2 ps, so they stay at L = 0.15 um, where the top band keeps its margin (at L = 0.3 um the top band at ss and 125 C falls to 436 MHz in a scratch run). The estimate meets the 12 ps row at every corner and misses the 9 ps stretch at tt and ff.
+The shared starving chain still dominates, but at a third of its earlier power: its p side is three units and ``xmpm`` and ``xmnd`` are doubled, at the stage devices' length and current density, so the tuning curves follow the stages at every corner and temperature. This costs about 0.94 mA more supply current at tt and the middle of the window and about 700 um^2 more gate area, and the ``vint``-to-stage-current bandwidth rises from 126 to 282 MHz at the same 428 uA/V (operating-point and ``.ac`` runs of the chain at tt). Longer masters cut the estimate further but moved the band edges (see Failures). The ring inverters add under 2 ps, so they stay at L = 0.15 um.
 
 Standby and band steps
 ----------------------
 
-A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. Relock after 1 ms of standby at 125 C takes 0.4 us at every corner (model), which is the lock detector's own delay, because the wake error is already under 200 ps.
+A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model).
 
-A band step is a frequency step of the oscillator of about 6 to 7.5%. With ``vprop`` free over the proportional pump's whole fitted swing, a one-band step at N = 13 moves the phase at the detector by at most 5.96 ns (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 4.94 ns.
+A band step is a frequency step of the oscillator of about 6 to 7.5%, after which the trim unit sets ``kp`` and ``ki`` again from its rescaled counts. On the piecewise ``vprop`` model, a one-band step at N = 13 moves the phase at the detector by at most 5.73, 6.36, 5.79 ns at tt, ss and ff (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 4.5, 5.16, 5.31 ns. Within the up pulses of a step to a slower band ``vprop`` falls to 0.561, 0.537, 0.36 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so ``vprop_kp_ratio_min`` is 0.0284, 0.0275, 0.031 against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``).
 
 Benches
 -------
 
-CPU times and time points are those that the benches printed in the sign-off run of commit 1f8a13d, where up to eight runs shared the 8 cores. Every run uses one ngspice thread. The deck benches of the blocks print their time points, and their CPU times were read from ngspice's own ``rusage`` in runs of ``signoff sim`` (``pfd``, ``div``, ``cp_prop``) or are not printed (``cp_int``, ``wcmp``, ``bias_vcm``, ``buffer``).
+Every figure in this table comes from the CI log of the sign-off run of commit d25e182 on a clean clone, where up to eight runs shared the 8 cores. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes, and every bench kept to it.
 
 .. list-table::
    :header-rows: 1
@@ -602,49 +741,76 @@ CPU times and time points are those that the benches printed in the sign-off run
      - Runs in CI
      - Time points
      - CPU a run
+     - Budget
    * - ``vco``, 16 bands in a fast and a slow deck, 3 control levels
      - 9 (each corner at -40, 27 and 125 C)
-     - 5,496 to 6,693
-     - 234 to 311 s
-   * - ``model``, characterisation of the lock bands at three temperatures, pumps, detector, leakage, ``vcm`` and divider
+     - 5,499 to 6,693
+     - 65 to 97 s
+     - 150 s
+   * - ``model``, characterisation (lock bands at three temperatures, ``vprop`` at eight levels, pumps, detector, leakage, ``vcm``, divider), three decks at a time
      - 3, and 3 more under the ``cp_prop_mirror`` fault
-     - 29,148, 32,462, 21,425
-     - 338, 356, 239 s
-   * - ``model``, jitter estimate (a period probe, two ring transients and 16 ``.noise`` points)
+     - 38,946, 43,986, 27,283 (tt, ss, ff)
+     - 187, 206, 126 s (85 to 133 s of wall time)
+     - 250 s
+   * - ``model``, envelope of bandwidth and peaking (252 to 432 loops of the edge-by-edge model)
      - as above
-     - 29,809
-     - 88 to 112 s
-   * - ``model``, ramp at N = 13 and 10 and relock (cocotb and Icarus, reference cycles)
+     - 
+     - 19 to 42 s
+     - 60 s
+   * - ``model``, jitter estimate at N = 10 and 13 (two ring transients and 16 ``.noise`` points for each lock band)
      - as above
-     - 231,800 and 66,000 cycles
-     - 67 to 92 s and 11 to 16 s
+     - 51,122
+     - 92 to 95 s
+     - 200 s
+   * - ``model``, ramp at N = 13 and 10 and relock (cocotb and Icarus)
+     - as above
+     - 
+     - 43 to 51 s and 7 to 8 s
+     - 100 s
    * - ``model``, whole bench
      - as above
-     - 51,234 to 62,271
-     - 520, 583, 420 s at tt, ss, ff (626, 672, 428 s under the fault)
+     - 78,405 to 95,108
+     - 368, 392, 299 s at tt, ss, ff (435, 457, 362 s of wall time)
+     - 500 s
    * - ``loop``, band pick (5 bands, 2 levels) and fit of the lock band
      - 3
-     - 13,515, 14,179, 16,462
-     - 178, 165, 218 s
-   * - ``loop``, settling run, 150 cycles with the logic in d_cosim
+     - 15,705 to 19,809
+     - 86 to 90 s
+     - 150 s
+   * - ``loop``, pumps-off preset of the core
      - 3
-     - 39,977, 38,279, 41,332
-     - 585, 551, 629 s
-   * - ``loop``, preset check and in-lock run, 6 cycles on transistors
+     - 1,944 to 2,315
+     - 21 to 37 s
+     - 60 s
+   * - ``loop``, settling run with the logic in d_cosim, 105 cycles after the step
      - 3
-     - 6,660, 6,633, 6,936
-     - 178, 161, 268 s
-   * - ``logic``, reset test, trim rule and 22 cocotb cases
+     - 39,975 to 43,249
+     - 195 to 224 s
+     - 400 s
+   * - ``loop``, in-lock and step runs on transistors, 32 cycles each, beside the settling run
+     - 3
+     - 22,428 to 26,820 each
+     - 229 to 327 s each
+     - 500 s each
+   * - ``loop``, whole bench
+     - 3
+     - 
+     - 762 to 995 s (521 to 648 s of wall time)
+     - 1,600 s
+   * - ``logic``, reset test, trim rule and 24 cocotb cases
      - 1, and 1 more under the ``drift_direction`` fault
-     - 494,381 reference cycles
-     - 129 s
+     - 552,534 reference cycles
+     - 62 s
+     - 120 s
    * - ``buffer``, one mismatch sample
      - 30 for ``duty``, 10 for ``duty_cold``, 30 more under the ``duty_sign`` fault
-     - about 4,600
-     - 18 to 40 s, 1,007 s in all
-   * - ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``wcmp``, ``bias_vcm``
+     - 
+     - 12 to 24 s of wall time, 724 s in all
+     - 40 s
+   * - ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``wcmp``, ``bias``, ``bias_vcm``
      - 3 to 14 each (corners, samples, temperatures)
-     - 1,500 to 30,900
-     - 6 to 224 s (run folders' times), 1,450 s in all
+     - 2,196 to 30,648
+     - 3 to 77 s of wall time, 722 s in all
+     - 100 s
 
-The whole ``.ci/run`` took 2,497 s (41.6 minutes) on 8 cores, under the 45 minutes that CI must hold. The spec rows took 1,418 s: the eight first ``vco`` runs hold every core for 236 to 313 s, the ``loop`` runs get cores from 258 s on, and the one at ff, started at 296 s, takes 1,114 s and sets that length. The faults then took 1,059 s: signoff runs the three together with two jobs each, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners, two at a time, so tt and ff run one after the other. In the sign-off run of commit 42acc50 CI took 3,216 s; the changes that brought it down are in Failures (CI over its 45 minutes). A second clean-clone run, of commit 1418ff1, which changes only comments and the order of one computation, gave the same figures in every table of Results but took 2,791 s (spec rows 1,603 s, faults 1,169 s), over 45 minutes: the loop bench's parts took 8 to 31% more CPU (the settling runs 647 to 738 s; the other benches were not compared), so CI sits within that spread of its limit and needs further cuts. The whole transistor core runs at about 33 time points a nanosecond and 30 ms a point, so 300 reference cycles of it would take about 1.7 hours a corner, and the split run serves in CI.
+The whole ``.ci/run`` took 1,147 s on 8 cores, under the 45 minutes that CI must hold: 745 s for the spec rows, in which the loop bench at ff (648 s, started once the first ``vco`` runs had ended) sets the length, and 389 s for the three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners two at a time. The sign-off runs before this one took 2,497 and 2,791 s (commits 1f8a13d and 1418ff1): the ``model`` bench now runs its characterisation decks three at a time and the jitter estimate shares its runs between the two ratios, and the three transistor runs of the ``loop`` bench run side by side. The per-run CPU times of the ``vco`` bench also fell from 234 to 311 s to 65 to 97 s with an unchanged deck, so part of the fall comes from the machine and its load, which this table does not separate. The whole transistor core runs at about 33 time points a nanosecond and 11 to 12 ms a point in this run, so 300 reference cycles of it would take about 37 minutes a corner, and the split run serves in CI.

@@ -22,31 +22,30 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 1f8a13d, which ended SIGNOFF OPEN in 2,497 s on 8 cores; the run of commit 1418ff1 gave the same figures in 2,791 s, over the 45 minutes that CI must hold. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
+Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit d25e182, which ended SIGNOFF OPEN in 1,147 s on 8 cores. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Lock error, last 40 of 150 cycles after a 2 ns reference step, N = 13 (tt, ss, ff) | 24.9, 62.9, 27.5 ps | 100 ps | schematic, settling run with a behavioural ring and divider and the logic in d_cosim |
+| Lock error, last 40 cycles, ending 105 cycles after a 2 ns reference step, N = 13 (tt, ss, ff) | 20.6, 55.8, 43.0 ps | 100 ps | schematic, settling run with a behavioural ring and divider and the logic in d_cosim |
 | Lock flag at the end of the settling run | 1 at tt, ss and ff | 1 | schematic with the RTL |
-| Model against transistors on the 2 ns step (tt, ss, ff) | 3.8, 5.6, 3.5% | 20% | model and schematic |
-| Divide count and correction sign, in-lock run | 13 of 13, right sign at tt, ss and ff | | schematic |
-| Reference spur at 650 MHz | no figure: the 6-cycle in-lock run does not settle | -30 dBc | schematic |
-| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | 4.47 mW | 14 mW | schematic |
-| Closed-loop bandwidth, every ratio and trim extreme (tt, ss, ff) | 1.86 to 2.44, 1.61 to 2.63, 1.79 to 2.30 MHz | 1.2 to 3 MHz | model |
-| Closed-loop peaking (tt, ss, ff) | 1.05, 0.78, 1.38 dB | 1.5 dB | model |
-| Integrated jitter, 10 kHz to 25 MHz (tt, ss, ff) | 10.22, 8.04, 9.38 ps | 12 ps (stretch 9 ps) | estimate from the ISF and `.noise` |
-| Phase error through a -40 to 125 C ramp over 2 ms with band steps (worst corner) | 4.94 ns, no slip, no lock drop | 12 ns | model with the RTL |
-| Relock after 1 ms of standby at 125 C | 0.4 us at every corner | 2 us (stretch 1 us) | model with the RTL |
-| Oscillator lowest band over the window (worst, ff and 125 C) | 455.1 MHz | at most 470 MHz | schematic |
-| Oscillator top band over the window (worst, ss and -40 C) | 767.9 MHz | at least 690 MHz | schematic |
-| Largest band step (worst, ss and -40 C), least overlap | 7.45%, 78.6% | at most 8%, at least 25% | schematic |
-| Output duty cycle at 650 MHz, 40% and 60% input, 10 mismatch samples (tt, ss, ff, ss at -40 C) | 48.44 to 51.30% | 47 to 53% | schematic |
-| Logic bench, RTL against the model | 24 cases, 0 failures | 0 failures, at least 8 cases | RTL in Icarus |
-| `vcm` output impedance, 1 MHz to 50 MHz (worst peak, ss) | 157.9 Ohm | 200 Ohm | schematic |
-| Detector `up`/`dn` overlap (least, ff) | 242 ps | at least 150 ps | schematic |
-| Pump mismatch, integral and proportional, with 8 samples at tt | at most 2.15% and 3.14% | 5% and 10% | schematic |
+| Model against the all-transistor 2 ns step: largest difference, zero crossing, overshoot (tt, ss, ff) | 2.29, 1.6, 1.76%; 0.629, 2.48, 0.398%; 7.2, 19.2, 11.1% | 20% each | model and schematic, every block as transistors |
+| Reference spur at 650 MHz, settled cycles of 32 in-lock cycles (tt, ss, ff) | -65.4, -67.8, -69.6 dBc | -30 dBc | schematic, every block as transistors |
+| Divide count and correction sign | 13 of 13, right sign at tt, ss and ff | | schematic, every block as transistors |
+| Core power at 650 MHz (outputs into `clkbuf_8` inputs) | 6.04 mW | 14 mW | schematic, every block as transistors |
+| Closed-loop bandwidth over the envelope (tt, ss, ff) | 1.45 to 2.51; 1.39 to 2.78; 1.30 to 2.59 MHz | 1.2 to 3 MHz | edge-by-edge model |
+| Closed-loop peaking over the envelope (tt, ss, ff) | 1.21, 1.20, 1.32 dB | 1.5 dB | edge-by-edge model |
+| Integrated jitter, 10 kHz to 25 MHz, worst of N = 10 and 13 (tt, ss, ff) | 7.95, 8.11, 8.67 ps | 12 ps (stretch 9 ps) | estimate from the ISF and `.noise` |
+| Phase error through a -40 to 125 C ramp over 2 ms with band steps (worst corner) | 5.31 ns, no slip, no lock drop | 12 ns | model with the RTL |
+| Relock after 1 ms of standby at 125 C (tt, ss, ff) | 0.4, 0.4, 0.48 us | 2 us (stretch 1 us) | model with the RTL |
+| `vprop` in a band step: least K_P against K_P at `vcm` (tt, ss, ff) | 0.028, 0.028, 0.031 | at least 0.5 (project row, not met) | model |
+| Oscillator lowest band over the window (worst, ff and 125 C) | 454.9 MHz | at most 470 MHz | schematic |
+| Oscillator top band over the window (worst, ss and -40 C) | 766.1 MHz | at least 690 MHz | schematic |
+| Largest band step, least overlap (worst) | 7.46%, 78.6% | at most 8%, at least 25% | schematic |
+| Output duty cycle at 650 MHz, 40% and 60% input, 10 mismatch samples (tt, ss, ff, ss at -40 C) | 48.38 to 51.47% | 47 to 53% | schematic |
+| Logic bench, RTL against the model | 26 cases, 0 failures | 0 failures, at least 8 cases | RTL in Icarus |
+| Bias start-up to 90% current, ready flag (tt, ss, ff) | 0.87, 1.03, 0.72 us; 0.66, 0.72, 0.56 us | 2.56 us | schematic |
 
-The settling run has every block as transistors except the ring, the divider and the output buffer, which are behavioural and fitted to the transistor ring at the corner, and the control logic runs in it through d_cosim. The in-lock run has every block as transistors. The datasheet (`doc/datasheet.rst`) gives every corner, the registers, the standby timing, the tuning curves (`doc/tuning_curves.png`), the phase noise by source (`doc/phase_noise.png`) and the cost of each bench.
+The lock rows come from the settling run, whose ring and divider are behavioural and fitted to the transistor ring at the corner, with every other block as transistors and the control logic in d_cosim. The spur, the power and the comparison with the model come from runs of 32 cycles in which every block is transistors, the ring and divider included, started in lock beside the settling run; the step response compared is the stepped run less the unstepped one. The datasheet (`doc/datasheet.rst`) gives every corner, the registers, the calibration, the standby timing, the envelope's worst cases, the tuning curves (`doc/tuning_curves.png`), the lock transient (`doc/lock_transient.png`), the phase noise by source (`doc/phase_noise.png`) and the cost of each bench against its budget.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -54,7 +53,7 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending` with 
 
 The project needs these tools on the path: `ngspice` (45), `xschem`, Icarus Verilog (13) with `vvp`, Python 3.11 with NumPy, SciPy, Matplotlib, cocotb and pytest, and `signoff`, the sign-off command that judges every row of the specification. The SKY130 PDK is taken from `$PDK_ROOT` (`/opt/pdk`).
 
-Run the typical transistor loop and print its figures (about 16 minutes of CPU):
+Run the typical transistor loop and print its figures (about 14 minutes of CPU, three processes side by side):
 
     make loop
 
@@ -62,6 +61,10 @@ Run the loop model at one corner, or the logic bench:
 
     make bench-model CORNER=ss
     make logic
+
+Regenerate the committed fits of tt, ss and ff, which the logic bench reads, after a change to a cell or to the characterisation:
+
+    make -j3 fits
 
 Pass the tests:
 
