@@ -601,15 +601,8 @@ class Simulation:
             _, status, usage = os.wait4(self.process.pid, 0)
             self.process.returncode = os.waitstatus_to_exitcode(status)
             self.output.close()
-            text = self.log.read_text()
-            failures = [line.strip() for line in text.split("\n") if spice.FAILURE.search(line)]
-            if self.process.returncode or failures:
-                raise spice.SimulationError(f"ngspice failed on {self.deck.name}: "
-                                            f"{(failures or ['exit ' + str(self.process.returncode)])[0]}, see {self.log}")
-            points = spice.TIME_POINTS.search(text)
-            if not points:
-                raise spice.SimulationError(f"ngspice gave no time point count for {self.deck.name}, see {self.log}")
-            self.cost = {"cpu_s": usage.ru_utime + usage.ru_stime, "steps": int(points[1])}
+            steps = spice.time_points(self.log.read_text(), self.process.returncode, self.deck, self.log)
+            self.cost = {"cpu_s": usage.ru_utime + usage.ru_stime, "steps": steps}
         return self.cost
 
     def kill(self):
@@ -960,25 +953,33 @@ def compare(fit, band, vint, temp, kp, ki, after_step, trace, folder, charge):
     all-transistor trace; the model on its fitted currents alone is printed beside it."""
     print(f"pulse_charge_ii = {charge[0]:.4g}")
     print(f"pulse_charge_ip = {charge[1]:.4g}")
+
+    # a figure that cannot be read is left out, so that its row fails and the others stand
+    def shape(times, errors, name):
+        try:
+            return dict(zip(("zero_cross", "overshoot"), step_shape(times, errors, name=name)))
+        except ValueError as error:
+            print(f"no {name} step figures: {error}", file=sys.stderr)
+            return None
+
+    bench = shape(*trace, "transistor")
+    if bench:
+        print(f"zero_cross_ns = {bench['zero_cross'] * 1e9:.4g}")
+        print(f"overshoot_ps = {bench['overshoot'] * 1e12:.4g}")
     for prefix, fractions in (("plain_", (1.0, 1.0)), ("", charge)):
         times, errors = model.step_response(fit, RATIO, band, kp, ki, vint, step_s=STEP, cycles=after_step + 1,
                                             temp=temp, pulse_charge=fractions)
         np.savetxt(folder / f"{prefix}model_phase_error.txt", np.column_stack([times, errors]), header="time error")
         print(f"{prefix}agreement_pct = {agreement(times, errors, *trace):.4g}")
-
-        # a figure that cannot be read is left out, so that its row fails and the others stand
+        own = shape(times, errors, f"{prefix}model")
+        if not (bench and own):
+            continue
         for name, scale, unit in (("zero_cross", 1e9, "ns"), ("overshoot", 1e12, "ps")):
+            print(f"{prefix}model_{name}_{unit} = {own[name] * scale:.4g}")
             try:
-                bench_value = step_shape(*trace, name="transistor")[name == "overshoot"]
-                model_value = step_shape(times, errors, name="model")[name == "overshoot"]
-                difference = percent_difference(model_value, bench_value)
+                print(f"{prefix}{name}_diff_pct = {percent_difference(own[name], bench[name]):.4g}")
             except ValueError as error:
-                print(f"no {prefix}{name} figure: {error}", file=sys.stderr)
-                continue
-            if not prefix:
-                print(f"{name}_{unit} = {bench_value * scale:.4g}")
-            print(f"{prefix}model_{name}_{unit} = {model_value * scale:.4g}")
-            print(f"{prefix}{name}_diff_pct = {difference:.4g}")
+                print(f"no {prefix}{name} difference: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":

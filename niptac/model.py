@@ -788,30 +788,35 @@ def response(gains, frequencies_hz):
     return g / (1 + g)
 
 
+def bandwidth_and_peaking(magnitude, frequencies, name, refine, fine):
+    """-3 dB frequency (Hz) and peaking (dB, none below 0) of a closed-loop magnitude, found on a grid, the
+    crossing refined on a log axis and the peak on a finer grid around it."""
+    found = magnitude(frequencies)
+    peak = int(np.argmax(found))
+    below = np.flatnonzero(found[peak:] < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise FitError(f"{name} does not fall 3 dB below {frequencies[-1] / 1e6:.4g} MHz")
+    index = peak + int(below[0])
+    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    for _ in range(refine):
+        middle = 0.5 * (low + high)
+        if magnitude(np.array([math.exp(middle)]))[0] >= 1 / math.sqrt(2):
+            low = middle
+        else:
+            high = middle
+    around = np.linspace(frequencies[max(peak - 1, 0)], frequencies[min(peak + 1, len(frequencies) - 1)], fine)
+    top = max(float(np.max(magnitude(around))), 1.0)
+    return math.exp(0.5 * (low + high)), 20 * math.log10(top)
+
+
 def closed_loop_response(fit, ratio, band, kp, ki, temp=None, vint=None):
     """-3 dB bandwidth and peaking of the linear loop from the fit."""
     gains = loop_gains(fit, ratio, band, kp, ki, temp, vint)
     if gains["k_int"] <= 0 or gains["k_prop"] >= 0:
         raise FitError(f"band {band} has K_I {gains['k_int']:.3g} and K_P {gains['k_prop']:.3g} Hz/V, of the wrong sign")
-    frequencies = np.logspace(3, 9, 6001)
-    magnitude = np.abs(response(gains, frequencies))
-    peak = int(np.argmax(magnitude))
-    below = np.flatnonzero((magnitude[peak:] < 1 / math.sqrt(2)))
-    if below.size == 0:
-        raise FitError("the closed loop does not fall 3 dB below 1 GHz")
-    index = peak + int(below[0])
-
-    # refine the crossing on a log axis
-    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if abs(response(gains, [math.exp(middle)])[0]) >= 1 / math.sqrt(2):
-            low = middle
-        else:
-            high = middle
-    fine = np.linspace(frequencies[max(peak - 1, 0)], frequencies[min(peak + 1, len(frequencies) - 1)], 401)
-    top = float(np.max(np.abs(response(gains, fine))))
-    return {"bandwidth_hz": math.exp(0.5 * (low + high)), "peaking_db": max(20 * math.log10(max(top, 1.0)), 0.0),
+    bandwidth, peaking = bandwidth_and_peaking(lambda frequencies: np.abs(response(gains, frequencies)),
+                                               np.logspace(3, 9, 6001), "the closed loop", refine=60, fine=401)
+    return {"bandwidth_hz": bandwidth, "peaking_db": peaking,
             "wc_hz": gains["ip"] * abs(gains["k_prop"]) * gains["r"] / gains["n"] / (2 * math.pi),
             "wc_over_wz": gains["ip"] ** 2 * abs(gains["k_prop"]) ** 2 * gains["r"] ** 2 * gains["c_i"]
             / (gains["n"] * gains["ii"] * gains["k_int"]),
@@ -931,28 +936,7 @@ def edge_response(fit, ratio, band, kp, ki, temp=None, vint=None, step_s=RESPONS
         if vint is None:
             raise FitError(f"band {band} does not reach N = {n} at {temp} C")
     samples = sampled_step(fit, ratio, band, kp, ki, temp, vint, step_s)
-    period = 1.0 / F_REF
-
-    def gain(frequency):
-        return float(np.abs(transfer(samples, [frequency], period)[0]))
-
-    frequencies = np.logspace(4, math.log10(0.5 * F_REF), RESPONSE_POINTS)
-    magnitude = np.abs(transfer(samples, frequencies, period))
-    peak = int(np.argmax(magnitude))
-    below = np.flatnonzero(magnitude[peak:] < 1 / math.sqrt(2))
-    if below.size == 0:
-        raise FitError("the sampled loop does not fall 3 dB below half the reference")
-    index = peak + int(below[0])
-
-    # refine the crossing and the peak
-    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
-    for _ in range(50):
-        middle = 0.5 * (low + high)
-        if gain(math.exp(middle)) >= 1 / math.sqrt(2):
-            low = middle
-        else:
-            high = middle
-    fine = np.linspace(frequencies[max(peak - 1, 0)], frequencies[min(peak + 1, len(frequencies) - 1)], 201)
-    top = max(float(np.max(np.abs(transfer(samples, fine, period)))), 1.0)
-    return {"bandwidth_hz": math.exp(0.5 * (low + high)), "peaking_db": 20 * math.log10(top),
-            "cycles": len(samples), "vint": vint}
+    bandwidth, peaking = bandwidth_and_peaking(lambda frequencies: np.abs(transfer(samples, frequencies)),
+                                               np.logspace(4, math.log10(0.5 * F_REF), RESPONSE_POINTS),
+                                               "the sampled loop", refine=50, fine=201)
+    return {"bandwidth_hz": bandwidth, "peaking_db": peaking, "cycles": len(samples), "vint": vint}

@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RATIOS = (10, 11, 12, 13)
 STEP_CYCLES = 400
 SETTLE_CYCLES = 200
+
+# reference cycles from a band step to the new codes: the trim unit of rtl/niptac_trim.sv gives done 47 cycles
+# after its step pulse (Icarus), and the sequencer sets the codes on the next edge
+TRIM_CYCLES = 48
 JITTER_RATIOS = (10, 13)
 ENVELOPE_TEMPS = (-40.0, 27.0, 125.0)
 WORST_KEYS = ("ratio", "cal_temp", "run_temp", "band", "vint", "kp", "ki")
@@ -116,6 +120,10 @@ class SwingLoop(Loop):
     """The model loop with the lowest and highest vprop since the last reset; vprop is monotonic within a
     segment, so its ends hold the extremes."""
 
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.reset_swing()
+
     def reset_swing(self):
         self.swing = [self.vprop, self.vprop]
 
@@ -129,25 +137,30 @@ def band_step(fit, temp, ratio=13):
     """Largest phase error at the detector after the band steps one either way from a settled lock, and the
     least K_P over the vprop span that the step reaches, as a fraction of K_P at vcm."""
     band, vint = fit.lock_band(ratio, temp)
-    _, (kp, ki), _ = trims(fit, ratio, band, temp)
+    counts, (kp, ki), _ = trims(fit, ratio, band, temp)
     worst, ratio_min, cases = 0.0, None, {}
     for step in (-1, 1):
         if not 0 <= band + step < model.BANDS:
             continue
         loop = SwingLoop(fit, ratio=ratio, temp=temp, band=band, vint=vint)
-        loop.reset_swing()
         loop.set(kp=kp, ki=ki)
         for _ in range(SETTLE_CYCLES):
             loop.cycle()
         loop.set(band=band + step)
         loop.reset_swing()
-        cycles = [loop.cycle() for _ in range(STEP_CYCLES)]
+
+        # the trim unit rescales its counts and sets both codes again TRIM_CYCLES after the step
+        cycles = [loop.cycle() for _ in range(TRIM_CYCLES)]
+        stepped = trim.codes(*trim.step_counts(counts["kp_count"], counts["ramp_count"], step), ratio)
+        loop.set(kp=stepped[0], ki=stepped[1])
+        cycles += [loop.cycle() for _ in range(STEP_CYCLES - TRIM_CYCLES)]
         if any(cycle.slip for cycle in cycles):
             raise BenchError(f"a band step from {band} to {band + step} slipped a cycle")
         errors = [abs(cycle.error_s) for cycle in cycles if cycle.error_s is not None]
         low, high = loop.swing
         kp_ratio = fit.kprop_span(band + step, temp, low, high) / abs(fit.kprop(band + step, temp))
-        cases[band + step] = {"excursion_ns": max(errors) * 1e9, "vprop_min": low, "vprop_max": high,
+        cases[band + step] = {"kp": stepped[0], "ki": stepped[1], "excursion_ns": max(errors) * 1e9,
+                              "vprop_min": low, "vprop_max": high,
                               "vprop_edge_min": min(cycle.vprop for cycle in cycles),
                               "vprop_edge_max": max(cycle.vprop for cycle in cycles),
                               "kp_ratio_min": kp_ratio, "late_cycles": sum(cycle.late for cycle in cycles)}

@@ -19,12 +19,16 @@ def run(deck, log):
     after = os.times()
     text = done.stdout + done.stderr
     log.write_text(text)
+    return {"cpu_s": (after.children_user + after.children_system) - (before.children_user + before.children_system),
+            "steps": time_points(text, done.returncode, deck, log)}
 
+
+def time_points(text, returncode, deck, log):
+    """Transient time points of a finished run; an exit code, an error line or no count fails it."""
     failures = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
-    if done.returncode or failures:
-        raise SimulationError(f"ngspice failed on {deck.name}: {(failures or ['exit ' + str(done.returncode)])[0]}, see {log}")
+    if returncode or failures:
+        raise SimulationError(f"ngspice failed on {Path(deck).name}: {(failures or ['exit ' + str(returncode)])[0]}, see {log}")
     points = TIME_POINTS.search(text)
     if not points:
-        raise SimulationError(f"ngspice gave no time point count for {deck.name}, see {log}")
-    return {"cpu_s": (after.children_user + after.children_system) - (before.children_user + before.children_system),
-            "steps": int(points[1])}
+        raise SimulationError(f"ngspice gave no time point count for {Path(deck).name}, see {log}")
+    return int(points[1])
