@@ -147,7 +147,7 @@ The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and
 Cells
 -----
 
-Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit d25e182 at tt on the schematic (see Block rows for every corner), except where another run is named.
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit e63a59b at tt on the schematic (see Block rows for every corner), except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit d25e182, which ended SIGNOFF OPEN in 1,147 s on 8 cores. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit e63a59b, which ended SIGNOFF OPEN in 1,178 s on 8 cores, with every figure equal to that of the run of commit d25e182 before it. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), schematic
    :header-rows: 1
@@ -209,7 +209,7 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, a
      - 443.2, 1451, 83.65, 6.174
      - 454.9, 1390, 82.65, 5.961
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%, and the plan's margins are a step of at most 7.5%, a lowest band of at most 440 MHz where the ring is fastest (ff and 125 C) and a top band of at least 865 MHz where it is slowest (ss and -40 C). Every row and the step margin are met, but the two band-edge margins are not (454.9 and 766.1 MHz). ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 1f8a13d, whose curves differ from these by under 0.3%.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%, and the plan's margins are a step of at most 7.5%, a lowest band of at most 440 MHz where the ring is fastest (ff and 125 C) and a top band of at least 865 MHz where it is slowest (ss and -40 C). Every row and the step margin are met, but the two band-edge margins are not (454.9 and 766.1 MHz). ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit d25e182.
 
 .. list-table:: Loop model, fitted at each corner (model; jitter is an estimate)
    :header-rows: 1
@@ -591,7 +591,7 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
      - 1.605, 2.479, 19.25
      - 1.756, 0.3983, 11.14
 
-The in-lock runs start 31 to 42 ps from lock and settle, so the spur is taken over most of their cycles. At ss the model overshoots the transistor step by 19.2%, just inside the project's 20%, and the pulse-charge fractions make that figure larger while they make every other comparison smaller. The power rose from 4.47 mW at tt in the sign-off run of commit 1f8a13d, mostly because the starving chain now draws about 0.94 mA more (see Loop model). ``doc/lock_transient.png`` shows the tt settling run with the model's trace on the same step.
+The in-lock runs start 31 to 42 ps from lock and settle, so the spur is taken over most of their cycles. At ss the model overshoots the transistor step by 19.2%, just inside the project's 20%, and the pulse-charge fractions make that figure larger while they make every other comparison smaller. The power rose from 4.47 mW at tt in the sign-off run of commit 1f8a13d, mostly because the starving chain now draws about 0.94 mA more (see Loop model). ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit d25e182 with the model's trace on the same step.
 
 Loop model
 ----------
@@ -658,7 +658,7 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
 
 Both rows hold over the envelope at every corner. The bandwidth's extremes sit at the trim extremes, where ``kp`` is rounded against the rule, and the peaking's at a calibration on one side of the temperature range run on the other. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz (0.793 MHz in a ``signoff sim`` run of the ``model`` bench at tt on a patched copy, before the w_c/w_z target moved from 7.5 to 6.5).
 
-``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt.
+``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit d25e182).
 
 .. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run)
    :header-rows: 1
@@ -727,7 +727,7 @@ Standby and band steps
 
 A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model).
 
-A band step is a frequency step of the oscillator of about 6 to 7.5%, after which the trim unit sets ``kp`` and ``ki`` again from its rescaled counts. On the piecewise ``vprop`` model, a one-band step at N = 13 moves the phase at the detector by at most 5.73, 6.36, 5.79 ns at tt, ss and ff (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 4.5, 5.16, 5.31 ns. Within the up pulses of a step to a slower band ``vprop`` falls to 0.561, 0.537, 0.36 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so ``vprop_kp_ratio_min`` is 0.0284, 0.0275, 0.031 against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``).
+A band step is a frequency step of the oscillator of about 6 to 7.5%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step at N = 13 moves the phase at the detector by at most 5.73, 6.36, 5.79 ns at tt, ss and ff (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 4.5, 5.16, 5.31 ns. Within the up pulses of a step to a slower band ``vprop`` falls to 0.561, 0.537, 0.36 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so ``vprop_kp_ratio_min`` is 0.0284, 0.0275, 0.031 against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``).
 
 Benches
 -------
@@ -813,4 +813,4 @@ Every figure in this table comes from the CI log of the sign-off run of commit d
      - 3 to 77 s of wall time, 722 s in all
      - 100 s
 
-The whole ``.ci/run`` took 1,147 s on 8 cores, under the 45 minutes that CI must hold: 745 s for the spec rows, in which the loop bench at ff (648 s, started once the first ``vco`` runs had ended) sets the length, and 389 s for the three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners two at a time. The sign-off runs before this one took 2,497 and 2,791 s (commits 1f8a13d and 1418ff1): the ``model`` bench now runs its characterisation decks three at a time and the jitter estimate shares its runs between the two ratios, and the three transistor runs of the ``loop`` bench run side by side. The per-run CPU times of the ``vco`` bench also fell from 234 to 311 s to 65 to 97 s with an unchanged deck, so part of the fall comes from the machine and its load, which this table does not separate. The whole transistor core runs at about 33 time points a nanosecond and 11 to 12 ms a point in this run, so 300 reference cycles of it would take about 37 minutes a corner, and the split run serves in CI.
+The whole ``.ci/run`` of commit d25e182 took 1,147 s on 8 cores, under the 45 minutes that CI must hold: 745 s for the spec rows, in which the loop bench at ff (648 s, started once the first ``vco`` runs had ended) sets the length, and 389 s for the three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners two at a time. The run of commit e63a59b, with the same figures, took 1,178 s (spec rows 740 s, faults 424 s), and every bench again kept to its budget, the largest being the ``model`` bench at ss (381 s) and the in-lock and step runs at ff (344 and 348 s). The sign-off runs before this one took 2,497 and 2,791 s (commits 1f8a13d and 1418ff1): the ``model`` bench now runs its characterisation decks three at a time and the jitter estimate shares its runs between the two ratios, and the three transistor runs of the ``loop`` bench run side by side. The per-run CPU times of the ``vco`` bench also fell from 234 to 311 s to 65 to 97 s with an unchanged deck, so part of the fall comes from the machine and its load, which this table does not separate. The whole transistor core runs at about 33 time points a nanosecond and 11 to 12 ms a point in this run, so 300 reference cycles of it would take about 37 minutes a corner, and the split run serves in CI.

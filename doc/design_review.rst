@@ -91,12 +91,12 @@ The plan was reviewed before design work by working concrete cases through it. E
      - At the largest ``kp`` a band step moves ``vprop`` by up to 0.9 V from ``vcm``, past the range where the proportional pump and the load transistor act, so the path corrects only part of a 7.5% step and lock can drop.
      - medium
      - Budget the ``vprop`` swing at the largest ``kp``, and fit the proportional pump current and the oscillator frequency over that whole swing for the ramp model.
-     - The ``model`` bench fits the ring over eight ``vprop`` levels and both proportional currents from 0.2 V to VDD - 0.2 V, and prints ``band_step_excursion_ns`` and ``vprop_kp_ratio_min`` (datasheet, Standby and band steps); rows ``ramp_phase_error`` and ``ramp_lock_drops`` in the sign-off run of commit d25e182. The band step still takes ``vprop`` to where the load-control devices turn off (row ``vprop_swing``, ``signoff/pending``).
+     - The ``model`` bench fits the ring over eight ``vprop`` levels and both proportional currents from 0.2 V to VDD - 0.2 V, and prints ``band_step_excursion_ns`` and ``vprop_kp_ratio_min`` (datasheet, Standby and band steps); rows ``ramp_phase_error`` and ``ramp_lock_drops`` in the sign-off run of commit e63a59b. The band step still takes ``vprop`` to where the load-control devices turn off (row ``vprop_swing``, ``signoff/pending``).
    * - 17
      - At N = 13 forcing ``vprop`` by 0.15 V moves the ring by about 5 counts of 512 cycles, so a count error of one sets ``kp`` 15% low, and with trim rounding the peaking reaches 1.55 dB.
      - medium
      - Count K_P over 4096 reference cycles, and judge bandwidth and peaking at both extremes of count error and trim rounding.
-     - The sequencer counts K_P over 4096 cycles; ``bandwidth`` and ``peaking`` include both trim extremes of ``niptac.trim.extremes`` over the envelope in the sign-off run of commit d25e182, and the logic bench checks the RTL's trims against ``niptac.trim`` on 14,047 count pairs and band-step chains.
+     - The sequencer counts K_P over 4096 cycles; ``bandwidth`` and ``peaking`` include both trim extremes of ``niptac.trim.extremes`` over the envelope in the sign-off run of commit e63a59b, and the logic bench checks the RTL's trims against ``niptac.trim`` on 14,047 count pairs and band-step chains.
    * - 18
      - Locked at 650 MHz in ``manual`` mode, a band ten codes slower leaves the ring 20% slow. The phase error wraps, so ``late`` is set for only two or three cycles in a row and lock stays set at the wrong frequency.
      - high
@@ -123,7 +123,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
      - high
      - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
-     - The sign-off run of commit d25e182 on a clean clone took 1,147 s on 8 cores (spec rows 745 s, faults 389 s), with each bench's CPU time against its budget in the datasheet (Benches). The layout and the flow will add to it.
+     - The sign-off run of commit e63a59b on a clean clone took 1,178 s on 8 cores (spec rows 740 s, faults 424 s), with each bench's CPU time against its budget in the datasheet (Benches). The layout and the flow will add to it.
    * - 21
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium
@@ -178,27 +178,27 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The model is compared with its own ring: the settling run's ring and divider come from the same fit as the model's step response, so ``model_agreement`` judges only the detector, pumps and filter.
      - high
      - An all-transistor run takes the same 2 ns reference step from lock beside the settling run, and the model takes it from the same state. Project rows hold the zero crossing and the overshoot, model against transistors, each within 20%.
-     - Rows ``model_agreement``, ``step_zero_cross`` and ``step_overshoot`` at tt, ss and ff in the sign-off run of commit d25e182 (2.29, 1.6, 1.76 %, 0.629, 2.48, 0.398 % and 7.2, 19.2, 11.1 %).
+     - Rows ``model_agreement``, ``step_zero_cross`` and ``step_overshoot`` at tt, ss and ff in the sign-off run of commit e63a59b (2.29, 1.6, 1.76 %, 0.629, 2.48, 0.398 % and 7.2, 19.2, 11.1 %).
    * - 32
      - The transistor spur has no figure, because the 6-cycle in-lock run starts 284 to 843 ps off lock.
      - high
      - ``vint`` preset from a pumps-off run of the core, release and reference placed from the measured delays, spur from settled cycles with their count.
-     - Row ``ref_spur`` at tt, ss and ff in the sign-off run of commit d25e182 (-65.4, -67.8, -69.6 dBc).
+     - Row ``ref_spur`` at tt, ss and ff in the sign-off run of commit e63a59b (-65.4, -67.8, -69.6 dBc).
    * - 33
      - Bandwidth and peaking are judged at the calibration point only, while tracking carries the loop across temperature and the integral window (3.4 MHz at ss, 1.60 dB at ff in the linear loop).
      - high
      - Both rows from the edge-by-edge model over N = 10 to 13, calibration at -40, 27 and 125 C, operation at each of those on the band that tracking holds, ``vint`` at ``vlo``, the lock point and ``vhi``, and the trim extremes, with ``ki`` from the counted ramp and both counts stepped with the band.
-     - Rows ``bandwidth`` and ``peaking`` at tt, ss and ff in the sign-off run of commit d25e182 (1.45 to 2.51; 1.39 to 2.78; 1.30 to 2.59 MHz, at most 1.21, 1.20, 1.32 dB), with every case in the model bench's ``envelope.json``.
+     - Rows ``bandwidth`` and ``peaking`` at tt, ss and ff in the sign-off run of commit e63a59b (1.45 to 2.51; 1.39 to 2.78; 1.30 to 2.59 MHz, at most 1.21, 1.20, 1.32 dB), with every case in the model bench's ``envelope.json``.
    * - 34
      - The model cannot saturate ``vprop``: K_P is one slope about ``vcm``, yet a band step carries ``vprop`` far from it.
      - medium
      - The ring is characterised at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V for every fitted band and temperature, and both proportional currents over that span, used piecewise; the band-step excursion is re-derived and a project row holds the swing.
-     - ``ramp_phase_error`` and the band-step excursion in the sign-off run of commit d25e182; project row ``vprop_swing`` is missed (least K_P ratio 0.028, 0.028, 0.031 against 0.5, ``signoff/pending``).
+     - ``ramp_phase_error`` and the band-step excursion in the sign-off run of commit e63a59b; project row ``vprop_swing`` is missed (least K_P ratio 0.028, 0.028, 0.031 against 0.5, ``signoff/pending``).
    * - 35
      - A manual start closes the loop before the bias is up.
      - medium
      - A ready flag in ``bias``; every start waits 24 cycles after it, with a time-out that restarts the bias; bias start-up rows at every corner and on a slow supply ramp.
-     - Logic cases ``manual_bias_wait`` and ``bias_never_ready``, and the ten ``bias_*`` project rows at tt, ss and ff in the sign-off run of commit d25e182. The loop bench still holds ``bias_en`` from the operating point, because a start from off left the pumps out of balance after the close (``bias_start_loop`` in ``signoff/pending``).
+     - Logic cases ``manual_bias_wait`` and ``bias_never_ready``, and the ten ``bias_*`` project rows at tt, ss and ff in the sign-off run of commit e63a59b. The loop bench still holds ``bias_en`` from the operating point, because a start from off left the pumps out of balance after the close (``bias_start_loop`` in ``signoff/pending``).
    * - 36
      - The logic bench runs on stale fits.
      - medium
@@ -208,34 +208,34 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - Jitter is estimated at N = 13 alone, and the shared starving chain dominates it.
      - medium
      - Estimate at N = 10 and 13 on each ratio's lock band, the worst judged; the chain's p side at three units and its mirrors doubled, at the stage devices' length and current density.
-     - Rows ``jitter`` and ``jitter_stretch`` at tt, ss and ff in the sign-off run of commit d25e182 (7.95, 8.11, 8.67 ps).
+     - Rows ``jitter`` and ``jitter_stretch`` at tt, ss and ff in the sign-off run of commit e63a59b (7.95, 8.11, 8.67 ps).
    * - 38
      - The model's wake ignores the release latency.
      - low
      - The relock scenario adds the loop bench's 0.5 ns logic latency ahead of the fitted first-edge delay.
-     - Row ``relock`` at tt, ss and ff in the sign-off run of commit d25e182 (0.4, 0.4, 0.48 us).
+     - Row ``relock`` at tt, ss and ff in the sign-off run of commit e63a59b (0.4, 0.4, 0.48 us).
    * - 39
      - The ``ki`` rule misses the integral path's corner spread.
      - high
      - ``ki`` from the ramp count of Ii K_I / (C_I N); Ii codes from 8 units; ``kp`` and ``ki`` re-derived from both stepped counts at every band step.
-     - Logic cases ``cold_*`` at tt, ss and ff and ``drift_ramp``, ``drift_ramp_tt``; the trim test of the logic bench; rows ``bandwidth`` and ``peaking`` in the sign-off run of commit d25e182.
+     - Logic cases ``cold_*`` at tt, ss and ff and ``drift_ramp``, ``drift_ramp_tt``; the trim test of the logic bench; rows ``bandwidth`` and ``peaking`` in the sign-off run of commit e63a59b.
    * - 40
      - A 10% settling time cannot judge the model, because 10% of the step lies inside the overshoots.
      - medium
      - Zero crossing (interpolated) and overshoot, each within 20%, over 30 cycles after the step.
-     - Rows ``step_zero_cross`` and ``step_overshoot`` in the sign-off run of commit d25e182.
+     - Rows ``step_zero_cross`` and ``step_overshoot`` in the sign-off run of commit e63a59b.
    * - 41
      - The planned work breaks the CI budget.
      - high
      - A CPU budget for each bench, the characterisation's decks three at a time, the all-transistor runs as processes beside the settling run, the jitter estimate sharing its runs between the two ratios.
-     - The CI log of the sign-off run of commit d25e182 against the budget table of the datasheet (1,147 s on 8 cores).
+     - The CI logs of the sign-off runs of commits d25e182 and e63a59b against the budget table of the datasheet (1,147 and 1,178 s on 8 cores).
    * - 42
      - The range budget is at the wrong temperatures: the ring is slowest at ss and -40 C and fastest at ff and 125 C.
      - high
      - Budgets at those temperatures; the range kept in K_I and the window, and the integral gain set by the Ii codes.
-     - Rows ``osc_fmax`` at ss and -40 C (766.1 MHz) and ``osc_fmin`` at ff and 125 C (454.9 MHz) in the sign-off run of commit d25e182; the plan's 865 and 440 MHz margins are not met, and ``drawn_fmax`` needs the drawn ring.
+     - Rows ``osc_fmax`` at ss and -40 C (766.1 MHz) and ``osc_fmin`` at ff and 125 C (454.9 MHz) in the sign-off run of commit e63a59b; the plan's 865 and 440 MHz margins are not met, and ``drawn_fmax`` needs the drawn ring.
    * - 43
      - A met row may not move to the pending list.
      - high
      - The envelope landed with the design that meets it, and ``ref_spur`` returned to met.
-     - Rows ``bandwidth``, ``peaking`` and ``ref_spur`` met at tt, ss and ff in the sign-off run of commit d25e182.
+     - Rows ``bandwidth``, ``peaking`` and ``ref_spur`` met at tt, ss and ff in the sign-off run of commit e63a59b.

@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit d25e182, which ended SIGNOFF OPEN in 1,147 s on 8 cores. Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
+Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit e63a59b, which ended SIGNOFF OPEN in 1,178 s on 8 cores (the run of commit d25e182 before it gave the same figures in 1,147 s). Schematic figures come from the xschem cells, model figures from the loop model fitted to the schematic's block benches at each corner, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`. Nothing is drawn or extracted yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
