@@ -36,27 +36,26 @@ C {lab_pin.sym} -820 0 0 0 {name=l14 lab=nbf}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=nss}
 C {lab_pin.sym} -780 0 0 1 {name=l16 lab=vss}
 T {long and degenerated for low gm; three units put three times the mnb current into vbp as the floor, not through mgm} -1040 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} -1000 200 0 0 {name=RF W=0.35 L=75 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1000 200 0 0 {name=RF L=75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 170 0 0 {name=l200 lab=nb}
 C {lab_pin.sym} -1000 230 0 0 {name=l201 lab=nbf}
 C {lab_pin.sym} -1020 200 0 0 {name=l202 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 200 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 200 0 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
 C {lab_pin.sym} -800 170 0 0 {name=l203 lab=nbf}
 C {lab_pin.sym} -800 230 0 0 {name=l204 lab=vss}
 T {reference filter, about 31 khz with the three mns gates, far under the loop bandwidth; settles in about 5 us} -1040 260 0 0 0.2 0.2 {}
-C {capa.sym} -650 200 0 0 {name=cw6 m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -650 170 0 0 {name=l205 lab=nbf}
 C {lab_pin.sym} -650 230 0 0 {name=l206 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -1000 400 0 0 {name=RB W=0.69 L=4.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -1000 400 0 0 {name=RB L=4.93 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 370 0 0 {name=l207 lab=nbs}
 C {lab_pin.sym} -1000 430 0 0 {name=l208 lab=vss}
 C {lab_pin.sym} -1020 400 0 0 {name=l209 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -800 400 0 0 {name=RS W=0.69 L=4.93 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po_0p69.sym} -800 400 0 0 {name=RS L=4.93 model=res_high_po_0p69 spiceprefix=X mult=3}
 C {lab_pin.sym} -800 370 0 0 {name=l210 lab=nss}
 C {lab_pin.sym} -800 430 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} -820 400 0 0 {name=l212 lab=vss}
 T {degeneration, 0.13 v drop, takes out most of the mns noise} -1040 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 400 0 0 {name=RGP W=0.69 L=19 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po_0p69.sym} -600 400 0 0 {name=RGP L=19 model=res_high_po_0p69 spiceprefix=X mult=3}
 C {lab_pin.sym} -600 370 0 0 {name=l213 lab=gs}
 C {lab_pin.sym} -600 430 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} -620 400 0 0 {name=l215 lab=vss}
@@ -68,7 +67,7 @@ C {lab_pin.sym} -820 -200 0 0 {name=l18 lab=vint}
 C {lab_pin.sym} -780 -170 0 1 {name=l19 lab=gs}
 C {lab_pin.sym} -780 -200 0 1 {name=l20 lab=vss}
 T {lvt and wide, so vgs moves little over the window} -840 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 0 0 0 {name=RGM W=0.69 L=38 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po_0p69.sym} -600 0 0 0 {name=RGM L=38 model=res_high_po_0p69 spiceprefix=X mult=3}
 C {lab_pin.sym} -600 -30 0 0 {name=l21 lab=gs}
 C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -620 0 0 0 {name=l23 lab=vss}
@@ -90,10 +89,8 @@ C {lab_pin.sym} -220 0 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} -180 30 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -180 0 0 1 {name=l35 lab=vss}
 T {mpd three units, 1:1.35 to each stage; mgm, mns and their resistors are three units too, so the master's flicker and their noise reach the stages at a third of the power. mpm 5.4x mpd into mnd, 40 units at four times the stage current, a quiet n master} -440 60 0 0 0.2 0.2 {}
-C {capa.sym} -50 -200 0 0 {name=cw1 m=1 value=10f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -50 -230 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} -50 -170 0 0 {name=l37 lab=vss}
-C {capa.sym} -50 0 0 0 {name=cw2 m=1 value=10f footprint=1206 device="wire cap"}
 C {lab_pin.sym} -50 -30 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} -50 30 0 0 {name=l39 lab=vss}
 T {ring, stage k drives n[k+1]} 160 -560 0 0 0.3 0.3 {}
@@ -142,7 +139,6 @@ C {lab_pin.sym} 500 70 0 0 {name=l68 lab=cs[4:0]}
 C {lab_pin.sym} 500 130 0 0 {name=l69 lab=vss}
 T {sets k_p} 540 100 0 0 0.2 0.2 {}
 T {lvt, still conducts at vprop = vcm - 0.3 V} 540 -10 0 0 0.2 0.2 {}
-C {capa.sym} 700 -50 0 0 {name=cw3[4:0] m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 700 -80 0 0 {name=l70 lab=n[4:0]}
 C {lab_pin.sym} 700 -20 0 0 {name=l71 lab=vss}
 T {tap buffer} 860 -560 0 0 0.3 0.3 {}
@@ -168,10 +164,8 @@ C {lab_pin.sym} 1080 -250 0 0 {name=l85 lab=tap}
 C {lab_pin.sym} 1120 -220 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1120 -250 0 1 {name=l87 lab=vss}
 T {fanout 4, drives div and outbuf} 1140 -190 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -250 0 0 {name=cw4 m=1 value=2f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 1300 -280 0 0 {name=l88 lab=tap}
 C {lab_pin.sym} 1300 -220 0 0 {name=l89 lab=vss}
-C {capa.sym} 1400 -250 0 0 {name=cw5 m=1 value=5f footprint=1206 device="wire cap"}
 C {lab_pin.sym} 1400 -280 0 0 {name=l90 lab=out}
 C {lab_pin.sym} 1400 -220 0 0 {name=l91 lab=vss}
 T {band bank, one per ring node, units grown for 7.0 to 7.5% steps at ss} 160 380 0 0 0.3 0.3 {}
