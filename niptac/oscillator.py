@@ -1,3 +1,4 @@
+import argparse
 import json
 import os
 import pathlib
@@ -23,6 +24,10 @@ WINDOW_END_S = 0.3e-9
 BENCH_VINT_FRACTIONS = (0.35, 0.50, 0.65)
 BENCH_FIGURES = ("fmin_mhz", "fmax_mhz", "overlap_pct", "step_pct", "kint_mhz_per_v")
 DECKS = {"fast": range(0, 8), "slow": range(8, 16)}
+
+# highest frequency alone: the fastest band at vhi, timed as in the fast deck
+FMAX_BAND = 0
+FMAX_VINT_FRACTION = 0.65
 
 # fastest ring of each deck (band 0 or band 8 at vhi) over temperature with some margin
 DECK_FASTEST_HZ = {"fast": {"tt": 1.17e9, "ss": 0.95e9, "ff": 1.52e9},
@@ -236,6 +241,23 @@ def characterise_decks(header, netlist, vdd, folder, corner=None, decks=DECKS,
     return merged
 
 
+def characterise_fmax(header, netlist, vdd, folder, corner=None):
+    """Band 0 at vhi and vprop = vcm, with the fast deck's step estimate, settle, dwell and hold."""
+    fastest, dwell = DECK_FASTEST_HZ["fast"], DECK_DWELL_S["fast"]
+    return characterise(header, netlist, vdd, folder, bands=[FMAX_BAND], corner=corner,
+                        fastest_hz=fastest.get(corner, max(fastest.values())),
+                        settle=BENCH_SETTLE_S, dwell=dwell.get(corner, max(dwell.values())),
+                        hold=BENCH_HOLD_S, vint_fractions=(FMAX_VINT_FRACTION,), vprop_offsets=())
+
+
+def fmax_figures(table):
+    vint = round(FMAX_VINT_FRACTION * table["vdd"], 4)
+    frequency = lookup(table, FMAX_BAND, vint, round(table["vcm"], 4))
+    if not np.isfinite(frequency):
+        raise CharacterisationError("fmax_mhz is not a number")
+    return {"fmax_mhz": frequency / 1e6}
+
+
 def lookup(table, band, vint, vprop):
     for point in table["points"]:
         if point["band"] == band and abs(point["vint"] - vint) < 1e-3 and abs(point["vprop"] - vprop) < 1e-3:
@@ -270,7 +292,15 @@ def figures(table):
     return result
 
 
-def main():
+def parse_arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m niptac.oscillator")
+    parser.add_argument("--fmax", action="store_true",
+                        help="simulate band 0 at vhi and vprop = vcm only, and print fmax_mhz")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -278,10 +308,14 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER")
     try:
-        table = characterise_decks(header, netlist, vdd, folder, corner=corner)
+        if arguments.fmax:
+            table = characterise_fmax(header, netlist, vdd, folder, corner=corner)
+            values = fmax_figures(table)
+        else:
+            table = characterise_decks(header, netlist, vdd, folder, corner=corner)
+            result = figures(table)
+            values = {name: result[name] for name in BENCH_FIGURES}
         table["temp"] = temp
-        result = figures(table)
-        values = {name: result[name] for name in BENCH_FIGURES}
     except (CharacterisationError, spice.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1

@@ -153,3 +153,80 @@ def test_deck_drives_vprop_through_its_resistor(tmp_path):
     assert stop == pytest.approx(24.5e-9)
     oscillator.write_deck(path, "header.spice", "cells.spice", VDD, [7], levels, 1e-11, timing, False, None, 200)
     assert "rvprop7 vprop_drive vprop7 200" in path.read_text()
+
+
+# fmax mode
+
+def fake_simulate(decks, frequency_hz):
+    def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm):
+        decks.append({"bands": list(bands), "levels": levels, "tmax": tmax, "timing": timing, "bias": bias})
+        points = [{"band": band, "vint": round(vint, 4), "vprop": round(vprop, 4), "freq_hz": frequency_hz}
+                  for band in bands for vint, vprop in levels]
+        return points, {"cpu_s": 2.5, "steps": 400}, frequency_hz
+    return simulate
+
+
+def bias_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\n.ends\n")
+    return netlist
+
+
+def bench_environment(monkeypatch, tmp_path, corner="tt"):
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": bias_netlist(tmp_path),
+                        "SIGNOFF_VDD": VDD, "SIGNOFF_TEMP": -40, "SIGNOFF_DIR": tmp_path,
+                        "SIGNOFF_CORNER": corner}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def test_fmax_mode_runs_band_zero_at_vhi_and_vcm_alone(monkeypatch, tmp_path, capsys):
+    decks = []
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate(decks, frequency_hz=0.9e9))
+    bench_environment(monkeypatch, tmp_path, corner="ss")
+    assert oscillator.main(["--fmax"]) == 0
+
+    assert len(decks) == 1
+    deck = decks[0]
+    assert deck["bands"] == [0]
+    assert deck["levels"] == [(pytest.approx(1.17), VCM)]
+    assert deck["bias"]
+    assert deck["tmax"] == pytest.approx(1 / (50 * oscillator.DECK_FASTEST_HZ["fast"]["ss"]))
+    assert deck["timing"] == [(4e-9, oscillator.DECK_DWELL_S["fast"]["ss"], 8e-9)]
+
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"fmax_mhz", "steps_per_cycle", "cpu_s", "steps"}
+    assert float(printed["fmax_mhz"]) == pytest.approx(900)
+    assert float(printed["cpu_s"]) == pytest.approx(2.5)
+
+
+def test_fmax_mode_reruns_a_ring_faster_than_the_estimate(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate(decks, frequency_hz=1.3e9))
+    table = oscillator.characterise_fmax("header.spice", bias_netlist(tmp_path), VDD, tmp_path, corner="tt")
+    assert len(decks) == 2
+    assert decks[1]["tmax"] == pytest.approx(1 / (50 * 1.3e9 * 1.02))
+    assert table["usage"]["runs"] == 2
+    assert oscillator.fmax_figures(table)["fmax_mhz"] == pytest.approx(1300)
+
+
+def test_fmax_mode_fails_without_its_point(tmp_path):
+    table = {"vdd": VDD, "vcm": VCM, "points": [{"band": 1, "vint": 1.17, "vprop": VCM, "freq_hz": 1e9}]}
+    with pytest.raises(oscillator.CharacterisationError, match="band 0"):
+        oscillator.fmax_figures(table)
+
+
+def test_fmax_mode_exits_non_zero_when_the_ring_does_not_run(monkeypatch, tmp_path, capsys):
+    def simulate(*arguments):
+        raise oscillator.CharacterisationError("band 0: 1 edges at vint 1.170 V, vprop 0.900 V")
+
+    monkeypatch.setattr(oscillator, "simulate", simulate)
+    bench_environment(monkeypatch, tmp_path)
+    assert oscillator.main(["--fmax"]) == 1
+    assert "fmax_mhz" not in capsys.readouterr().out
+
+
+def test_unknown_option_is_refused():
+    with pytest.raises(SystemExit):
+        oscillator.parse_arguments(["--fmin"])
+    assert not oscillator.parse_arguments([]).fmax
+
