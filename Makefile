@@ -1,6 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEM ?= xschem
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pfd cp_int cp_prop filt vco div bias wcmp outbuf
 SCH := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(SCH:xschem/%.sch=build/xschem/%.spice)
@@ -16,6 +19,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@" && false)
 
 build/xschem/div.spice: xschem/tspc23.sch xschem/tspc23.sym
+
+# drawn oscillator; the old GDS goes first, so a script that stops early leaves no file behind
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: $(wildcard layout/*)
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl < /dev/null > vco.log 2>&1 \
+	  || (tail -20 vco.log && false)
+	@test -s $@ || (tail -20 $(@D)/vco.log && echo "magic wrote no $@" && false)
+
+layout-png: build/layout/vco.gds
+	$(PYTHON_EXE) doc/layout_png.py
 
 loop: netlists
 	signoff sim signoff/niptac.toml loop --corner $(CORNER) --out build/sim/loop
@@ -47,4 +63,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop loop-full jitter logic fits test clean
+.PHONY: all netlists layout layout-png loop loop-full jitter logic fits test clean
