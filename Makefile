@@ -20,7 +20,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 build/xschem/div.spice: xschem/tspc23.sch xschem/tspc23.sym
 
-# drawn oscillator; the old GDS goes first, so a script that stops early leaves no file behind
+# drawn oscillator
+# the old GDS is removed first, so that a script that stops early cannot leave a stale one
 layout: build/layout/vco.gds
 
 build/layout/vco.gds: $(wildcard layout/*)

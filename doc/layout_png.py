@@ -1,4 +1,4 @@
-# writes doc/vco_layout.png from build/layout/vco.gds; run with $PYTHON_EXE, which has the klayout module
+# writes doc/vco_layout.png from build/layout/vco.gds, run with $PYTHON_EXE for its klayout module
 import argparse
 import pathlib
 import sys
@@ -16,8 +16,8 @@ MAX_BYTES = 150 * 1024
 # the file fits: oversampling factor, and whether every layer is filled solid
 STYLES = ((2, False), (1, False), (1, True))
 
-# name, GDS layer and datatype, colour, KLayout dither pattern, from the bottom up; KLayout paints the
-# last entry on top, and the hatching leaves the layers below visible
+# name, GDS layer and datatype, colour and KLayout dither pattern, from the bottom up
+# KLayout paints the last entry on top, and the hatching keeps the layers below visible
 LAYERS = (
     ("nwell", 64, 20, 0x4f9a3f, 1),
     ("diff", 65, 20, 0x2ca02c, 2),
