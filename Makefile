@@ -34,19 +34,19 @@ build/layout/vco.gds: $(wildcard layout/*)
 layout-png: build/layout/vco.gds
 	$(PYTHON_EXE) doc/layout_png.py
 
-loop: netlists
+loop: netlists layout
 	signoff sim signoff/niptac.toml loop --corner $(CORNER) --out build/sim/loop
 
-loop-full: netlists
+loop-full: netlists layout
 	signoff sim signoff/niptac.toml loop_full --corner $(CORNER) --out build/sim/loop_full
 
-jitter: netlists
+jitter: netlists layout
 	signoff sim signoff/niptac.toml jitter_est --corner $(CORNER) --out build/sim/jitter_$(CORNER)
 
 logic:
 	signoff sim signoff/niptac.toml logic --corner tt --out build/sim/logic
 
-bench-%: netlists
+bench-%: netlists layout
 	@mkdir -p build/sim
 	signoff sim signoff/niptac.toml $* --corner $(CORNER) --out build/sim/$*
 
@@ -54,7 +54,7 @@ bench-%: netlists
 fits: fit-tt fit-ss fit-ff
 	python3 -m niptac.fits install build/sim/fit_tt build/sim/fit_ss build/sim/fit_ff
 
-fit-%: netlists
+fit-%: netlists layout
 	rm -rf build/sim/fit_$*
 	signoff sim signoff/niptac.toml fit --corner $* --out build/sim/fit_$*
 

@@ -130,24 +130,25 @@ proc pin {name layer x y} {
 
 # ring: five stage slices, interleaved so that every node runs two slices, over a bank column each
 set slice 5.0
-set row 3.3
-set units {1 1.04 1.09 1.13 1.18 1.23 1.28 1.33 1.38 1.43 1.49 1.54 1.6 1.66 1.72}
+set units {1.4 1.45 1.52 1.58 1.65 1.72 1.79 1.86 1.93 2.0 2.08 2.15 2.23 2.32 2.4}
 set order {0 4 1 3 2}
 set xr 0.0
 set xend [expr {$xr + 5 * $slice + 0.8}]
 set xl [expr {$xr - 3.0}]
 set xb -3.7
-set tracks {75.7 74.3 74.3 75.7 77.1}
 set node_length 12.71
+set s_max [lindex $units end]
+set row [expr {$s_max + 1.58}]
 for {set s 0} {$s < 5} {incr s} { set slot([lindex $order $s]) $s }
 
 # bank rows: plates below, vss (metal1) and band line (metal2) in the gap above them
 for {set k 0} {$k < 15} {incr k} {
     set yr [expr {$k * $row}]
     set s [lindex $units $k]
-    hw metal1 $xl [expr {$xr + 5 * $slice}] [expr {$yr + 2.76}] 0.32
-    hw metal2 $xl [expr {$xr + 5 * $slice}] [expr {$yr + 2.76}] 0.32
-    pin band_th\[$k\] metal2 [expr {$xl + 0.2}] [expr {$yr + 2.76}]
+    set yl [expr {$yr + $s_max + 1.08}]
+    hw metal1 $xl [expr {$xr + 5 * $slice}] $yl 0.32
+    hw metal2 $xl [expr {$xr + 5 * $slice}] $yl 0.32
+    pin band_th\[$k\] metal2 [expr {$xl + 0.2}] $yl
     for {set j 0} {$j < 5} {incr j} {
         set xc [expr {$xr + $j * $slice}]
         set vx [expr {$xc + 0.73 + $s}]
@@ -157,52 +158,74 @@ for {set k 0} {$k < 15} {incr k} {
         rect mimcc [expr {$xc + 0.54}] [expr {$yr + 0.74}] [expr {$xc + 0.34 + $s}] [expr {$yr + 0.54 + $s}]
         rect metal4 [expr {$xc + 0.5}] [expr {$yr + 0.7}] [expr {$xc + 0.38 + $s}] [expr {$yr + 0.58 + $s}]
         v12 $vx $vy
-        set sw [mos n [expr {$xc + 3.0}] [expr {$yr + 1.96}] 0.5 0.15 1 1]
-        vw metal2 $vx $vy [expr {$yr + 2.37}] 0.32
-        hw metal2 $vx [dict get $sw dx2] [expr {$yr + 2.21}] 0.32
+        set sw [mos n [expr {$xc + 3.0}] [expr {$yl - 0.8}] 0.5 0.15 1 1]
+        vw metal2 $vx $vy [expr {[dict get $sw ym] + 0.16}] 0.32
+        hw metal2 $vx [dict get $sw dx2] [dict get $sw ym] 0.32
         hw metal1 [dict get $sw gx2] [expr {$xc + 4.31}] [dict get $sw gy] 0.29
         v1 [expr {$xc + 4.15}] [dict get $sw gy]
-        vw metal2 [expr {$xc + 4.15}] [expr {[dict get $sw gy] - 0.16}] [expr {$yr + 2.92}] 0.26
-        tap p [expr {$xc + 4.45}] [expr {$yr + 2.555}] [expr {$xc + 4.95}] [expr {$yr + 2.965}]
+        vw metal2 [expr {$xc + 4.15}] [expr {[dict get $sw gy] - 0.16}] [expr {$yl + 0.16}] 0.26
+        tap p [expr {$xc + 4.45}] [expr {$yl - 0.205}] [expr {$xc + 4.95}] [expr {$yl + 0.205}]
     }
 }
 
 # bank vss down the left edge, onto the load plate and the filter plate
-vw metal1 [expr {$xr - 1.6}] -4.4 [expr {49.95 + 1.9}] 0.32
+set yc [expr {14 * $row + 0.64 + $s_max + 1.39}]
+set y_vss [expr {$yc + 8.35}]
+vw metal1 [expr {$xr - 1.6}] -4.4 [expr {$yc + 1.9}] 0.32
 
 # fixed loads: vss plate with one capacitor a stage, switched in by vprop
-set yc 49.95
 rect metal3 [expr {$xr - 1.9}] $yc [expr {$xr + 5 * $slice + 0.25}] [expr {$yc + 3.48}]
 v12 [expr {$xr - 1.6}] [expr {$yc + 1.74}]
-vw metal2 [expr {$xr - 1.6}] [expr {$yc + 1.56}] 58.46 0.32
-v1 [expr {$xr - 1.6}] 58.3
-hw metal1 $xl $xend 57.035 0.29
-pin vprop metal1 [expr {$xl + 0.2}] 57.035
+vw metal2 [expr {$xr - 1.6}] [expr {$yc + 1.56}] [expr {$y_vss + 0.16}] 0.32
+v1 [expr {$xr - 1.6}] $y_vss
+hw metal1 $xl $xend [expr {$yc + 7.085}] 0.29
+pin vprop metal1 [expr {$xl + 0.2}] [expr {$yc + 7.085}]
 for {set j 0} {$j < 5} {incr j} {
     set xc [expr {$xr + $j * $slice}]
     rect mimcap [expr {$xc + 1.85}] [expr {$yc + 0.14}] [expr {$xc + 5.05}] [expr {$yc + 3.34}]
     rect mimcc [expr {$xc + 1.95}] [expr {$yc + 0.24}] [expr {$xc + 4.95}] [expr {$yc + 3.24}]
     rect metal4 [expr {$xc + 1.9}] [expr {$yc + 0.19}] [expr {$xc + 5.0}] [expr {$yc + 3.29}]
-    rect metal4 [expr {$xc + 3.0}] [expr {$yc + 3.0}] [expr {$xc + 3.4}] 55.11
-    mos nl [expr {$xc + 0.125}] 55.2 1.5 0.35 2 0
-    hw metal1 [expr {$xc + 1.5}] [expr {$xc + 3.36}] 54.9 0.32
-    v123 [expr {$xc + 3.2}] 54.9
-    v2 [expr {$xc + 0.95}] 55.95
-    v3 [expr {$xc + 0.95}] 55.95
+    rect metal4 [expr {$xc + 3.0}] [expr {$yc + 3.0}] [expr {$xc + 3.4}] [expr {$yc + 5.16}]
+    mos nl [expr {$xc + 0.125}] [expr {$yc + 5.25}] 1.5 0.35 2 0
+    hw metal1 [expr {$xc + 1.5}] [expr {$xc + 3.36}] [expr {$yc + 4.95}] 0.32
+    v123 [expr {$xc + 3.2}] [expr {$yc + 4.95}]
+    v2 [expr {$xc + 0.95}] [expr {$yc + 6.0}]
+    v3 [expr {$xc + 0.95}] [expr {$yc + 6.0}]
 }
 
-# rails and guard taps
-hw metal1 [expr {$xr - 1.9}] $xend 58.3 0.6
-tap p -43.0 58.05 $xend 58.46
-hw metal1 $xl $xend 96.54 0.8
-tap n -33.8 96.5 $xend 96.91
-tap n -33.8 78.15 $xend 78.56
-rect nwell [expr {$xl - 0.2}] 77.95 [expr {$xend + 0.2}] 97.15
-vw metal2 [expr {$xend - 0.3}] 78.195 96.7 0.26
-v1 [expr {$xend - 0.3}] 78.355
-v1 [expr {$xend - 0.3}] 96.54
-pin vss metal1 -67.0 58.3
-pin vdd metal1 [expr {$xl + 0.2}] 96.54
+# heights of the stage rows, from the vss rail up
+set msp_w 19.2
+set msn_w 9.6
+set ybot_msn [expr {$y_vss + 0.5}]
+set g_msn [expr {$ybot_msn + $msn_w + 0.335}]
+set ybot_men [expr {$g_msn + 0.745}]
+set g_men [expr {$ybot_men + 4.2 + 0.335}]
+set ybot_min [expr {$g_men + 0.745}]
+set g_min [expr {$ybot_min + 2.8 + 0.335}]
+set tracks [list [expr {$g_min + 2.4}] [expr {$g_min + 1.0}] [expr {$g_min + 1.0}] [expr {$g_min + 2.4}] [expr {$g_min + 3.8}]]
+set y_ntap [expr {$g_min + 5.055}]
+set ybot_mep [expr {$y_ntap + 0.495}]
+set y0_mip [expr {$y_ntap + 0.945}]
+set y0_msp [expr {$y0_mip + 5.6 + 1.1}]
+set y_vdd [expr {$y0_msp + $msp_w + 0.54}]
+set y_well [expr {$y_ntap - 0.405}]
+
+# rails and guard taps, one more row of them above the n side
+hw metal1 [expr {$xr - 1.9}] $xend $y_vss 0.6
+tap p -43.0 [expr {$y_vss - 0.25}] $xend [expr {$y_vss + 0.16}]
+tap p $xb [expr {$g_min + 0.45}] $xend [expr {$g_min + 0.86}]
+vw metal2 [expr {$xend - 0.3}] [expr {$y_vss - 0.16}] [expr {$g_min + 0.815}] 0.26
+v1 [expr {$xend - 0.3}] $y_vss
+v1 [expr {$xend - 0.3}] [expr {$g_min + 0.655}]
+hw metal1 -33.8 $xend $y_vdd 0.8
+tap n -33.8 [expr {$y_vdd - 0.04}] $xend [expr {$y_vdd + 0.37}]
+tap n -33.8 [expr {$y_ntap - 0.205}] $xend [expr {$y_ntap + 0.205}]
+rect nwell -34.0 $y_well [expr {$xend + 0.2}] [expr {$y_vdd + 0.61}]
+vw metal2 [expr {$xend - 0.3}] [expr {$y_ntap - 0.16}] [expr {$y_vdd + 0.16}] 0.26
+v1 [expr {$xend - 0.3}] $y_ntap
+v1 [expr {$xend - 0.3}] $y_vdd
+pin vss metal1 -67.0 $y_vss
+pin vdd metal1 [expr {$xl + 0.2}] $y_vdd
 
 # stage slices: the stage in slot s drives n[j+1] from n[j]
 for {set s 0} {$s < 5} {incr s} {
@@ -212,55 +235,55 @@ for {set s 0} {$s < 5} {incr s} {
     set yout [lindex $tracks [expr {($j + 1) % 5}]]
 
     # n side
-    set msn [mos n [expr {$xc + 0.3}] 58.8 5 0.3 4 0]
-    hw metal2 [dict get $msn dx2] [expr {$xc + 3.66}] 61.3 0.32
-    set men [mos n [expr {$xc + 0.3}] 64.88 4.2 0.15 2 0]
-    hw metal1 [dict get $men sx2] [expr {$xc + 3.66}] 64.58 0.32
-    vw metal2 [expr {$xc + 3.5}] 61.14 64.74 0.26
-    v1 [expr {$xc + 3.5}] 64.58
-    set min [mos n [expr {$xc + 0.3}] 70.16 2.8 0.15 2 0]
-    hw metal2 [dict get $men dx2] [expr {$xc + 2.16}] 66.98 0.32
-    hw metal1 [dict get $min sx2] [expr {$xc + 2.16}] 69.86 0.32
-    vw metal2 [expr {$xc + 2.0}] 66.82 70.02 0.26
-    v1 [expr {$xc + 2.0}] 69.86
+    set msn [mos n [expr {$xc + 0.3}] $ybot_msn $msn_w 0.3 4 0]
+    set men [mos n [expr {$xc + 0.3}] $ybot_men 4.2 0.15 2 0]
+    set min [mos n [expr {$xc + 0.3}] $ybot_min 2.8 0.15 2 0]
+    hw metal2 [dict get $msn dx2] [expr {$xc + 3.66}] [dict get $msn ym] 0.32
+    hw metal1 [dict get $men sx2] [expr {$xc + 3.66}] [dict get $men sy] 0.32
+    vw metal2 [expr {$xc + 3.5}] [expr {[dict get $msn ym] - 0.16}] [expr {[dict get $men sy] + 0.16}] 0.26
+    v1 [expr {$xc + 3.5}] [dict get $men sy]
+    hw metal2 [dict get $men dx2] [expr {$xc + 2.16}] [dict get $men ym] 0.32
+    hw metal1 [dict get $min sx2] [expr {$xc + 2.16}] [dict get $min sy] 0.32
+    vw metal2 [expr {$xc + 2.0}] [expr {[dict get $men ym] - 0.16}] [expr {[dict get $min sy] + 0.16}] 0.26
+    v1 [expr {$xc + 2.0}] [dict get $min sy]
 
     # p side
-    set mip [mos p [expr {$xc + 0.3}] 79.3 5.6 0.15 2 1]
-    set msp [mos p [expr {$xc + 0.3}] 86.0 10 0.3 4 1]
-    hw metal2 [dict get $msp dx2] [expr {$xc + 3.66}] 91.0 0.32
-    hw metal1 [dict get $mip sx2] [expr {$xc + 3.66}] 85.2 0.32
-    vw metal2 [expr {$xc + 3.5}] 85.04 91.16 0.26
-    v1 [expr {$xc + 3.5}] 85.2
-    set mep [mos p [expr {$xc + 2.4}] 78.85 1 0.15 1 0]
+    set mip [mos p [expr {$xc + 0.3}] $y0_mip 5.6 0.15 2 1]
+    set msp [mos p [expr {$xc + 0.3}] $y0_msp $msp_w 0.3 4 1]
+    set mep [mos p [expr {$xc + 2.4}] $ybot_mep 1 0.15 1 0]
+    hw metal2 [dict get $msp dx2] [expr {$xc + 3.66}] [dict get $msp ym] 0.32
+    hw metal1 [dict get $mip sx2] [expr {$xc + 3.66}] [dict get $mip sy] 0.32
+    vw metal2 [expr {$xc + 3.5}] [expr {[dict get $mip sy] - 0.16}] [expr {[dict get $msp ym] + 0.16}] 0.26
+    v1 [expr {$xc + 3.5}] [dict get $mip sy]
 
     # input n[j]: gates of the inverter, spine of the bank
-    hw metal1 [dict get $min gx2] [expr {$xc + 2.06}] 73.295 0.29
-    hw metal1 [dict get $mip gx2] [expr {$xc + 2.06}] 78.965 0.29
-    vw metal2 [expr {$xc + 1.9}] 73.135 79.125 0.26
-    v1 [expr {$xc + 1.9}] 73.295
-    v1 [expr {$xc + 1.9}] 78.965
+    hw metal1 [dict get $min gx2] [expr {$xc + 2.06}] [dict get $min gy] 0.29
+    hw metal1 [dict get $mip gx2] [expr {$xc + 2.06}] [dict get $mip gy] 0.29
+    vw metal2 [expr {$xc + 1.9}] [expr {[dict get $min gy] - 0.16}] [expr {[dict get $mip gy] + 0.16}] 0.26
+    v1 [expr {$xc + 1.9}] [dict get $min gy]
+    v1 [expr {$xc + 1.9}] [dict get $mip gy]
     v2 [expr {$xc + 1.9}] $yin
     v3 [expr {$xc + 0.95}] $yin
     vw metal4 [expr {$xc + 0.95}] 0.7 [expr {$yin + 0.25}] 0.3
 
     # output n[j+1]
-    hw metal2 [dict get $min dx2] [expr {$xc + 3.76}] 71.56 0.32
-    hw metal2 [dict get $mip dx2] [expr {$xc + 3.76}] 82.1 0.32
+    hw metal2 [dict get $min dx2] [expr {$xc + 3.76}] [dict get $min ym] 0.32
+    hw metal2 [dict get $mip dx2] [expr {$xc + 3.76}] [dict get $mip ym] 0.32
     hw metal2 [dict get $mep dx2] [expr {$xc + 3.76}] [dict get $mep ym] 0.32
-    vw metal2 [expr {$xc + 3.6}] 71.4 82.26 0.26
+    vw metal2 [expr {$xc + 3.6}] [expr {[dict get $min ym] - 0.16}] [expr {[dict get $mip ym] + 0.16}] 0.26
     v2 [expr {$xc + 3.6}] $yout
 
     # enable: ring_en on the first stage, vdd on the others
-    hw metal1 [dict get $men gx2] [expr {$xc + 4.91}] 69.415 0.29
+    hw metal1 [dict get $men gx2] [expr {$xc + 4.91}] [dict get $men gy] 0.29
     hw metal1 [dict get $mep gx2] [expr {$xc + 4.91}] [dict get $mep gy] 0.29
-    v1 [expr {$xc + 4.75}] 69.415
+    v1 [expr {$xc + 4.75}] [dict get $men gy]
     v1 [expr {$xc + 4.75}] [dict get $mep gy]
     if {$j == 0} {
-        vw metal2 [expr {$xc + 4.75}] 69.255 97.6 0.26
-        pin ring_en metal2 [expr {$xc + 4.75}] 97.4
+        vw metal2 [expr {$xc + 4.75}] [expr {[dict get $men gy] - 0.16}] [expr {$y_vdd + 1.06}] 0.26
+        pin ring_en metal2 [expr {$xc + 4.75}] [expr {$y_vdd + 0.86}]
     } else {
-        vw metal2 [expr {$xc + 4.75}] 69.255 [expr {[dict get $mep gy] + 0.16}] 0.26
-        v1 [expr {$xc + 4.75}] 78.355
+        vw metal2 [expr {$xc + 4.75}] [expr {[dict get $men gy] - 0.16}] [expr {[dict get $mep gy] + 0.16}] 0.26
+        v1 [expr {$xc + 4.75}] $y_ntap
     }
 }
 
@@ -284,85 +307,89 @@ for {set j 0} {$j < 5} {incr j} {
 }
 
 # tap buffer on n[0], left of the ring
-set mt1n [mos n [expr {$xb + 0.3}] 58.8 1 0.15 1 0]
-set mt2n [mos n [expr {$xb + 1.6}] 58.8 2 0.15 2 0]
-set mt1p [mos p [expr {$xb + 0.3}] 94.0 2 0.15 1 1]
-set mt2p [mos p [expr {$xb + 1.6}] 92.0 4 0.15 2 1]
-vw metal2 [expr {$xb + 0.685}] 59.975 93.825 0.26
-v1 [expr {$xb + 0.685}] 60.135
-v1 [expr {$xb + 0.685}] 93.665
+set mt1n [mos n [expr {$xb + 0.3}] $ybot_msn 1 0.15 1 0]
+set mt2n [mos n [expr {$xb + 1.6}] $ybot_msn 2 0.15 2 0]
+set mt1p [mos p [expr {$xb + 0.3}] [expr {$y_vdd - 0.54 - 2}] 2 0.15 1 1]
+set mt2p [mos p [expr {$xb + 1.6}] [expr {$y_vdd - 0.54 - 4}] 4 0.15 2 1]
+vw metal2 [expr {$xb + 0.685}] [expr {[dict get $mt1n gy] - 0.16}] [expr {[dict get $mt1p gy] + 0.16}] 0.26
+v1 [expr {$xb + 0.685}] [dict get $mt1n gy]
+v1 [expr {$xb + 0.685}] [dict get $mt1p gy]
 v2 [expr {$xb + 0.685}] [lindex $tracks 0]
-hw metal2 [dict get $mt1n dx2] [expr {$xb + 1.46}] 59.3 0.32
-hw metal2 [dict get $mt1p dx2] [expr {$xb + 1.46}] 95.0 0.32
-vw metal2 [expr {$xb + 1.3}] 59.14 95.16 0.26
-hw metal1 [expr {$xb + 1.14}] [dict get $mt2n gx1] 61.135 0.29
-hw metal1 [expr {$xb + 1.14}] [dict get $mt2p gx1] 91.665 0.29
-v1 [expr {$xb + 1.3}] 61.135
-v1 [expr {$xb + 1.3}] 91.665
-hw metal2 [dict get $mt2n dx2] [expr {$xb + 3.16}] 59.8 0.32
-hw metal2 [dict get $mt2p dx2] [expr {$xb + 3.16}] 94.0 0.32
-vw metal2 [expr {$xb + 3.0}] 59.64 94.16 0.26
-pin out metal2 [expr {$xb + 3.0}] 77.0
+hw metal2 [dict get $mt1n dx2] [expr {$xb + 1.46}] [dict get $mt1n ym] 0.32
+hw metal2 [dict get $mt1p dx2] [expr {$xb + 1.46}] [dict get $mt1p ym] 0.32
+vw metal2 [expr {$xb + 1.3}] [expr {[dict get $mt1n ym] - 0.16}] [expr {[dict get $mt1p ym] + 0.16}] 0.26
+hw metal1 [expr {$xb + 1.14}] [dict get $mt2n gx1] [dict get $mt2n gy] 0.29
+hw metal1 [expr {$xb + 1.14}] [dict get $mt2p gx1] [dict get $mt2p gy] 0.29
+v1 [expr {$xb + 1.3}] [dict get $mt2n gy]
+v1 [expr {$xb + 1.3}] [dict get $mt2p gy]
+hw metal2 [dict get $mt2n dx2] [expr {$xb + 3.16}] [dict get $mt2n ym] 0.32
+hw metal2 [dict get $mt2p dx2] [expr {$xb + 3.16}] [dict get $mt2p ym] 0.32
+vw metal2 [expr {$xb + 3.0}] [expr {[dict get $mt2n ym] - 0.16}] [expr {[dict get $mt2p ym] + 0.16}] 0.26
+pin out metal2 [expr {$xb + 3.0}] [lindex $tracks 4]
 
 # bias: starving masters and mirrors beside the ring, transconductor, filter and resistors to the left
-set mpd [mos p -6.0 86.12 9.88 0.3 3 1]
-set mpm [mos p -19.89 88.02 7.98 0.3 20 1]
-set mpb [mos p -29.16 87.9 8.1 1 6 1]
-set mpr [mos p -33.11 91.9 4 1 2 1]
-set mnd [mos n -19.89 58.8 4 0.3 20 0]
-set mgm [mos nl -33.2 63.9 6 0.5 30 0]
-set mns [mos n -43.0 30.0 24.5 6 6 0]
+set g_msp [expr {$y0_msp - 0.335}]
+set y_src [expr {$y_vdd - 0.54}]
+set mpd [mos p -6.0 [expr {$y_src - 9.88}] 9.88 0.3 3 1]
+set mpm [mos p -19.89 [expr {$y_src - 7.98}] 7.98 0.3 20 1]
+set mpb [mos p -29.16 [expr {$y_src - 8.1}] 8.1 1 6 1]
+set mpr [mos p -33.11 [expr {$y_src - 4}] 4 1 2 1]
+set mnd [mos n -19.89 $ybot_msn 4 0.3 20 0]
+set mgm [mos nl -33.2 [expr {$y_vss + 5.6}] 6 0.5 30 0]
+set mns [mos n -43.0 30.0 24.5 6 4 0]
 set mnb [mos n -43.0 3.0 24.5 6 2 0]
-rect nwell -34.0 77.95 [expr {$xl - 0.2}] 97.15
-hw metal1 -33.8 $xl 96.54 0.8
-hw metal1 -68.2 [expr {$xr - 1.9}] 58.3 0.6
+hw metal1 -68.2 [expr {$xr - 1.9}] $y_vss 0.6
 tap p -43.0 28.4 -4.7 28.81
+tap p -43.0 55.3 -4.7 55.71
+hw metal1 -4.8 -1.44 55.505 0.29
 tap p -43.0 1.6 -30.3 2.01
 hw metal1 -68.2 -30.3 28.605 0.29
 hw metal1 -68.2 -30.3 1.805 0.29
 
 # vbp: master diode, mirror gates, transconductor and bias sink drains
-hw metal1 -20.45 [expr {$xr + 5 * $slice - 1.0}] 85.665 0.29
-hw metal2 [dict get $mpd dx2] -3.44 91.06 0.32
-vw metal2 -3.6 85.505 91.22 0.26
-v1 -3.6 85.665
-hw metal1 -20.45 [dict get $mpm gx1] 87.685 0.29
-vw metal1 -20.3 85.52 87.83 0.3
-hw metal2 [dict get $mgm dx2] -7.34 66.9 0.32
-vw metal2 -7.5 66.74 85.825 0.26
-v1 -7.5 85.665
-hw metal2 [dict get $mns dx2] -5.04 42.25 0.32
-v2 -5.2 42.25
-vw metal3 -5.2 42.0 85.9 0.4
-v12 -5.2 85.665
+hw metal1 -20.45 [expr {$xr + 5 * $slice - 1.0}] $g_msp 0.29
+hw metal2 [dict get $mpd dx2] -3.44 [dict get $mpd ym] 0.32
+vw metal2 -3.6 [expr {$g_msp - 0.16}] [expr {[dict get $mpd ym] + 0.16}] 0.26
+v1 -3.6 $g_msp
+hw metal1 -6.45 [dict get $mpd gx1] [dict get $mpd gy] 0.29
+vw metal1 -6.3 [expr {$g_msp - 0.145}] [expr {[dict get $mpd gy] + 0.145}] 0.3
+hw metal1 -20.45 [dict get $mpm gx1] [dict get $mpm gy] 0.29
+vw metal1 -20.3 [expr {$g_msp - 0.145}] [expr {[dict get $mpm gy] + 0.145}] 0.3
+hw metal2 [dict get $mgm dx2] -7.34 [dict get $mgm ym] 0.32
+vw metal2 -7.5 [expr {[dict get $mgm ym] - 0.16}] [expr {$g_msp + 0.16}] 0.26
+v1 -7.5 $g_msp
+hw metal2 [dict get $mns dx2] -5.04 [dict get $mns ym] 0.32
+v2 -5.2 [dict get $mns ym]
+vw metal3 -5.2 [expr {[dict get $mns ym] - 0.25}] [expr {$g_msp + 0.25}] 0.4
+v12 -5.2 $g_msp
 
 # vbn: mirror drain, sink diode, ring line
-hw metal2 [dict get $mpm dx2] -6.34 92.01 0.32
-hw metal2 [dict get $mnd dx2] -6.34 60.8 0.32
-vw metal2 -6.5 60.64 92.17 0.26
-hw metal1 [dict get $mnd gx2] -6.34 63.135 0.29
-hw metal1 -6.66 [expr {$xr + 5 * $slice - 1.0}] 64.135 0.29
-v1 -6.5 63.135
-v1 -6.5 64.135
+hw metal2 [dict get $mpm dx2] -6.34 [dict get $mpm ym] 0.32
+hw metal2 [dict get $mnd dx2] -6.34 [dict get $mnd ym] 0.32
+vw metal2 -6.5 [expr {[dict get $mnd ym] - 0.16}] [expr {[dict get $mpm ym] + 0.16}] 0.26
+hw metal1 [dict get $mnd gx2] -6.34 [dict get $mnd gy] 0.29
+hw metal1 -6.66 [expr {$xr + 5 * $slice - 1.0}] $g_msn 0.29
+v1 -6.5 [dict get $mnd gy]
+v1 -6.5 $g_msn
 
 # ib_vco: reference diode and its mirror
-hw metal1 [dict get $mpr gx2] -30.5 91.565 0.29
-hw metal1 -30.82 [dict get $mpb gx1] 87.565 0.29
-hw metal2 [dict get $mpr dx2] -30.5 93.9 0.32
-vw metal2 -30.66 87.405 94.06 0.26
-v1 -30.66 91.565
-v1 -30.66 87.565
-pin ib_vco metal2 -30.66 89.5
+hw metal1 [dict get $mpr gx2] -30.5 [dict get $mpr gy] 0.29
+hw metal1 -30.82 [dict get $mpb gx1] [dict get $mpb gy] 0.29
+hw metal2 [dict get $mpr dx2] -30.5 [dict get $mpr ym] 0.32
+vw metal2 -30.66 [expr {[dict get $mpb gy] - 0.16}] [expr {[dict get $mpr ym] + 0.16}] 0.26
+v1 -30.66 [dict get $mpr gy]
+v1 -30.66 [dict get $mpb gy]
+pin ib_vco metal2 -30.66 [expr {[dict get $mpb gy] + 1.0}]
 
 # nb: mirror drain, sink diode, filter resistor
-hw metal2 -29.54 [dict get $mpb dx1] 91.95 0.32
-v2 -29.7 91.95
-vw metal3 -29.7 27.6 92.2 0.4
-hw metal2 [dict get $mnb dx2] -29.54 15.25 0.32
-hw metal1 [dict get $mnb gx2] -29.54 27.835 0.29
-vw metal2 -29.7 15.09 27.995 0.26
-v1 -29.7 27.835
-v2 -29.7 27.835
+hw metal2 -29.54 [dict get $mpb dx1] [dict get $mpb ym] 0.32
+v2 -29.7 [dict get $mpb ym]
+vw metal3 -29.7 27.6 [expr {[dict get $mpb ym] + 0.25}] 0.4
+hw metal2 [dict get $mnb dx2] -29.54 [dict get $mnb ym] 0.32
+hw metal1 [dict get $mnb gx2] -29.54 [dict get $mnb gy] 0.29
+vw metal2 -29.7 [expr {[dict get $mnb ym] - 0.16}] [expr {[dict get $mnb gy] + 0.16}] 0.26
+v1 -29.7 [dict get $mnb gy]
+v2 -29.7 [dict get $mnb gy]
 v2 -29.7 34.0
 
 # vint into the transconductor
@@ -379,8 +406,8 @@ proc res {kind name x y l} {
     magic::gencell sky130::sky130_fd_pr__res_${kind} $name l $l nx 1 guard 0
 }
 res xhigh_po_0p35 rf -46.0 -4.5 75
-foreach i {1 2 3} { res high_po_0p69 rgm$i [expr {-46.0 - 2 * $i}] 35.0 38 }
-foreach i {4 5 6} { res high_po_0p69 rgp$i [expr {-46.0 - 2 * $i}] 44.5 19 }
+foreach i {1 2 3} { res high_po_0p69 rgm$i [expr {-46.0 - 2 * $i}] 40.45 28.5 }
+foreach i {4 5 6} { res high_po_0p69 rgp$i [expr {-46.0 - 2 * $i}] 47.575 14.25 }
 foreach i {7 8 9} { res high_po_0p69 rs$i [expr {-46.0 - 2 * $i}] 27.0 4.93 }
 res high_po_0p69 rb -66.0 0.0 4.93
 
@@ -390,13 +417,13 @@ vw metal2 -33.7 55.54 [expr {[dict get $mgm sy] + 0.16}] 0.26
 v1 -33.7 [dict get $mgm sy]
 hw metal2 -58.3 -33.54 55.7 0.32
 foreach x {-48 -50 -52 -54 -56 -58} { v1 $x 55.7 }
-vw metal2 -68.0 -3.7 58.3 0.32
-v1 -68.0 58.3
-hw metal1 -68.16 -47.7 15.0 0.32
-hw metal1 -68.16 -53.7 34.0 0.32
+vw metal2 -68.0 -3.7 $y_vss 0.32
+v1 -68.0 $y_vss
+hw metal1 -68.16 -47.7 25.2 0.32
+hw metal1 -68.16 -53.7 39.45 0.32
 hw metal1 -68.16 -59.7 23.5 0.32
 hw metal1 -68.16 -65.7 -3.5 0.32
-foreach y {15.0 34.0 23.5 -3.5 28.605 1.805} { v1 -68.0 $y }
+foreach y {25.2 39.45 23.5 -3.5 28.605 1.805} { v1 -68.0 $y }
 
 # nss, nbs
 hw metal1 -64.3 [dict get $mns sx1] 29.7 0.32

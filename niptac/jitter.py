@@ -63,14 +63,16 @@ LOOP_KEYS = {"ratio": ("ratio", "n"), "ip": ("ip", "i_p", "kp_current", "kp"),
              "ii": ("ii", "i_i", "ki_current", "ki"), "r_p": ("r_p",), "c_p": ("c_p",), "c_i": ("c_i",),
              "k_int": ("k_int", "k_i"), "k_prop": ("k_prop", "k_p"), "f_ref": ("f_ref",)}
 
-# device groups of the ring cell, by instance name inside it
-GROUPS = (
-    ("ring nmos", r"^xm(in|en)\["),
-    ("ring pmos", r"^xm(ip|ep)\["),
-    ("starving", r"^xm(sp|sn)\[|^xm(gm|pd|pm|nd|ns)$|^xr(gm|gp|s)$"),
-    ("bias", r"^xm(pr|pb|nb)$|^xr(b|f)$"),
-    ("load control", r"^xm(lc|b\d+)\["),
+# device groups of the ring cell, by the nets on its gate (or ends), so that schematic and extracted
+# netlists sort alike; a device on a net of one stage (n[2], sp[2], b7[2]) belongs to that stage
+GATE_GROUPS = (
+    ("starving", r"^(vbp|vbn|vint|nbf)$"),
+    ("bias", r"^(ib_vco|nb)$"),
+    ("load control", r"^(vprop|band_th\[\d+\])$"),
 )
+RESISTOR_GROUPS = (("starving", {"gs", "nss"}), ("bias", {"nbs", "nb", "nbf"}))
+DEVICE_CLASSES = {}
+
 RING_SOURCES = ("ring nmos", "ring pmos", "starving", "bias", "load control", "vprop")
 
 
@@ -119,6 +121,8 @@ def probe_netlist(netlist, target):
     missing = [probe for probe in PROBES if probe not in nodes]
     if missing:
         raise JitterError(f"{netlist}: vco cell has no node {', '.join(missing)}")
+    DEVICE_CLASSES.clear()
+    DEVICE_CLASSES.update(device_classes(body))
     lines[start] = lines[start].replace(re.match(r"\.subckt\s+vco\s", lines[start], re.I)[0], ".subckt vco_probed ")
     lines.insert(end, "+ " + " ".join(PROBES))
     pathlib.Path(target).write_text("\n".join(lines) + "\n")
@@ -432,21 +436,56 @@ def device_noise(frequency, columns):
     return {owner: (total, flicker.get(owner, np.zeros_like(total))) for owner, total in totals.items()}
 
 
+def device_classes(body):
+    """{instance: (group, one stage's own)} for every transistor and resistor of the vco cell's body."""
+    classes = {}
+    for line in joined(body):
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        model, nets = nets[-1], nets[:-1]
+        staged = any(re.search(r"\[\d+\]$", net) for net in nets)
+        group = None
+        if "fet" in model and len(nets) == 4:
+            drain, gate, source, _ = nets
+            on_ring = any(re.match(r"(n|se)\[\d+\]$", net) for net in (drain, source))
+            if on_ring and (re.match(r"n\[\d+\]$", gate) or gate in ("vdd", "ring_en")):
+                group = "ring pmos" if "pfet" in model else "ring nmos"
+            else:
+                group = next((name for name, pattern in GATE_GROUPS if re.match(pattern, gate)), None)
+        elif "res_" in model:
+            ends = set(nets[:2])
+            group = next((name for name, found in RESISTOR_GROUPS if ends & found), None)
+        if group is not None:
+            classes[words[0]] = (group, staged)
+    return classes
+
+
+def joined(body):
+    """Netlist lines with their continuations joined."""
+    lines = []
+    for line in body:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def group_of(owner):
     cell, _, name = owner.partition(".")
     if cell == "xbias":
         return "bias"
     if cell != "xosc":
         return None
-    for group, pattern in GROUPS:
-        if re.search(pattern, name):
-            return group
-    return None
+    return DEVICE_CLASSES.get(name.lower(), (None, False))[0]
 
 
 def is_stage_device(owner):
-    """A device of one ring stage (xosc.xmin[1]) rather than one that every stage shares."""
-    return owner.startswith("xosc.") and re.search(r"\[\d+\]$", owner) is not None
+    """A device of one ring stage (xosc.xmin[1], or a drawn one on n[1]) rather than one that every stage shares."""
+    cell, _, name = owner.partition(".")
+    return cell == "xosc" and DEVICE_CLASSES.get(name.lower(), (None, False))[1]
 
 
 def loglog_interp(frequency, density, at):

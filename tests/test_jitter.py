@@ -162,9 +162,50 @@ def test_kick_phase_is_measured_from_the_rising_crossing():
     assert phases == pytest.approx([0.5 * math.pi, 1.5 * math.pi], rel=1e-9, abs=0)
 
 
+
+# a vco body in schematic names, and the same devices as an extraction names them
+SCHEMATIC_BODY = [
+    "XMIN[1] n[2] n[1] se[1] vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.6 m=1",
+    "XMEN[1] se[1] vdd sn[1] vss sky130_fd_pr__nfet_01v8 L=0.15 W=8.4 m=1",
+    "XMSP[1] sp[1] vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=10",
+    "+ mult=8 m=8",
+    "XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=9.88 m=3",
+    "XMLC[1] n[1] vprop cs[1] vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3",
+    "XMB7[1] b7[1] band_th[7] vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5",
+    "XMT1P tap n[0] vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2",
+    "XRGM vss gs vss sky130_fd_pr__res_high_po_0p69 L=38 m=3",
+    "XRGP vss gs vss sky130_fd_pr__res_high_po_0p69 L=19 m=3",
+    "XRS vss nss vss sky130_fd_pr__res_high_po_0p69 L=4.93 m=3",
+    "XRB vss nbs vss sky130_fd_pr__res_high_po_0p69 L=4.93 m=1",
+    "XRF nbf nb vss sky130_fd_pr__res_xhigh_po_0p35 L=75 m=1",
+    "XCF nbf vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=4 m=4",
+]
+EXTRACTED_BODY = [
+    "X7 n[2] n[1] se[1] vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=3 as=0.8 ps=6 w=2.8 l=0.15",
+    "X8 sn[1] vdd se[1] vss sky130_fd_pr__nfet_01v8 ad=0.7 pd=4.5 as=1.3 ps=9 w=4.2 l=0.15",
+    "X9 vdd vbp sp[1] vdd sky130_fd_pr__pfet_01v8 ad=3.3 pd=20 as=3.3 ps=20 w=20 l=0.3",
+    "X10 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 ad=1.6 pd=10 as=3 ps=20 w=9.88 l=0.3",
+    "X11 cs[1] vprop n[1] vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=3 as=0.9 ps=6 w=1.5 l=0.35",
+    "X12 b7[1] band_th[7] vss vss sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.6 as=0.15 ps=1.6 w=0.5 l=0.15",
+    "X13 vdd n[0] tap vdd sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15",
+    "X14 gs vss vss sky130_fd_pr__res_high_po_0p69 l=38",
+    "X15 nss vss vss sky130_fd_pr__res_high_po_0p69 l=4.93",
+    "X16 nb nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=75",
+    "X17 nbf vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20",
+]
+
+
+@pytest.fixture
+def schematic_classes():
+    jitter.DEVICE_CLASSES.clear()
+    jitter.DEVICE_CLASSES.update(jitter.device_classes(SCHEMATIC_BODY))
+    yield
+    jitter.DEVICE_CLASSES.clear()
+
+
 # device noise and the ring's phase noise
 
-def test_noise_table_reads_squared_densities_by_device():
+def test_noise_table_reads_squared_densities_by_device(schematic_classes):
     frequency, columns = jitter.read_noise(CASES / "noise_good.txt")
     devices = jitter.device_noise(frequency, columns)
     total, flicker = devices["xosc.xmin[1]"]
@@ -189,7 +230,7 @@ def white_tables(devices, white, flicker_at_1hz, points):
     return frequency, [table] * points
 
 
-def test_white_noise_of_a_stage_follows_hajimiri():
+def test_white_noise_of_a_stage_follows_hajimiri(schematic_classes):
     points = 2 * math.pi * np.arange(32) / 32
     phases = 2 * math.pi * np.arange(64) / 64
     gamma = 0.8 * np.cos(phases)
@@ -202,7 +243,7 @@ def test_white_noise_of_a_stage_follows_hajimiri():
     assert found["xosc.xmin[1]"][0] == pytest.approx(expected, rel=1e-3, abs=0)
 
 
-def test_stage_flicker_goes_through_the_mean_sensitivity():
+def test_stage_flicker_goes_through_the_mean_sensitivity(schematic_classes):
     points = 2 * math.pi * np.arange(32) / 32
     phases = 2 * math.pi * np.arange(64) / 64
     gamma = 0.2 + np.cos(phases)
@@ -215,7 +256,7 @@ def test_stage_flicker_goes_through_the_mean_sensitivity():
     assert found["xosc.xmsp[1]"][0] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
-def test_shared_flicker_adds_over_the_stages_in_amplitude():
+def test_shared_flicker_adds_over_the_stages_in_amplitude(schematic_classes):
     points = 2 * math.pi * np.arange(32) / 32
     phases = 2 * math.pi * np.arange(64) / 64
     gamma = np.cos(phases)
@@ -244,10 +285,26 @@ def test_probe_netlist_refuses_a_netlist_without_the_ring(tmp_path):
         jitter.probe_netlist(netlist, tmp_path / "probed.spice")
 
 
-def test_only_indexed_ring_devices_count_as_one_stage():
+def test_only_devices_on_a_stage_net_count_as_one_stage(schematic_classes):
     assert jitter.is_stage_device("xosc.xmin[1]")
     assert not jitter.is_stage_device("xosc.xmpd")
     assert not jitter.is_stage_device("xbias.xr3[20]")
+    assert jitter.is_stage_device("xosc.xmb7[1]")
+    assert not jitter.is_stage_device("xosc.xunknown[1]")
+
+
+def test_extracted_devices_sort_by_their_nets_as_the_schematic_ones():
+    schematic = jitter.device_classes(SCHEMATIC_BODY)
+    extracted = jitter.device_classes(EXTRACTED_BODY)
+    pairs = [("xmin[1]", "x7"), ("xmen[1]", "x8"), ("xmsp[1]", "x9"), ("xmpd", "x10"), ("xmlc[1]", "x11"),
+             ("xmb7[1]", "x12"), ("xrgm", "x14"), ("xrs", "x15"), ("xrf", "x16")]
+    for name, number in pairs:
+        assert extracted[number] == schematic[name]
+    assert schematic["xmin[1]"] == ("ring nmos", True)
+    assert schematic["xmpd"] == ("starving", False)
+    assert schematic["xrf"] == ("bias", False)
+    assert "xmt1p" not in schematic and "x13" not in extracted
+    assert "xcf" not in schematic and "x17" not in extracted
 
 
 def test_bench_fails_without_its_environment(monkeypatch):
@@ -344,5 +401,5 @@ def test_estimate_refuses_a_loop_of_another_ratio_before_any_run(tmp_path):
 @pytest.mark.parametrize("device, group", [("xosc.xrgp", "starving"), ("xosc.xrs", "starving"),
                                            ("xosc.xrgm", "starving"), ("xosc.xrf", "bias"), ("xosc.xrb", "bias"),
                                            ("xosc.xmpd", "starving"), ("xosc.xcf", None)])
-def test_every_resistor_of_the_starving_chain_has_a_group(device, group):
+def test_every_resistor_of_the_starving_chain_has_a_group(device, group, schematic_classes):
     assert jitter.group_of(device) == group

@@ -30,7 +30,7 @@ C {lab_pin.sym} -980 -30 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} -1020 0 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} -980 30 0 1 {name=l11 lab=nbs}
 C {lab_pin.sym} -980 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=MNS L=6 W=49 nf=1 mult=3 ad=14.21 as=14.21 pd=98.58 ps=98.58 nrd=0.00592 nrs=0.00592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=MNS L=6 W=49 nf=1 mult=2 ad=14.21 as=14.21 pd=98.58 ps=98.58 nrd=0.00592 nrs=0.00592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -30 0 1 {name=l13 lab=vbp}
 C {lab_pin.sym} -820 0 0 0 {name=l14 lab=nbf}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=nss}
@@ -55,7 +55,7 @@ C {lab_pin.sym} -800 370 0 0 {name=l210 lab=nss}
 C {lab_pin.sym} -800 430 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} -820 400 0 0 {name=l212 lab=vss}
 T {degeneration, 0.13 v drop, takes out most of the mns noise} -1040 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -600 400 0 0 {name=RGP L=19 model=res_high_po_0p69 spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po_0p69.sym} -600 400 0 0 {name=RGP L=14.25 model=res_high_po_0p69 spiceprefix=X mult=3}
 C {lab_pin.sym} -600 370 0 0 {name=l213 lab=gs}
 C {lab_pin.sym} -600 430 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} -620 400 0 0 {name=l215 lab=vss}
@@ -67,7 +67,7 @@ C {lab_pin.sym} -820 -200 0 0 {name=l18 lab=vint}
 C {lab_pin.sym} -780 -170 0 1 {name=l19 lab=gs}
 C {lab_pin.sym} -780 -200 0 1 {name=l20 lab=vss}
 T {lvt and wide, so vgs moves little over the window} -840 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -600 0 0 0 {name=RGM L=38 model=res_high_po_0p69 spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po_0p69.sym} -600 0 0 0 {name=RGM L=28.5 model=res_high_po_0p69 spiceprefix=X mult=3}
 C {lab_pin.sym} -600 -30 0 0 {name=l21 lab=gs}
 C {lab_pin.sym} -600 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -620 0 0 0 {name=l23 lab=vss}
@@ -94,7 +94,7 @@ C {lab_pin.sym} -50 -170 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} -50 -30 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} -50 30 0 0 {name=l39 lab=vss}
 T {ring, stage k drives n[k+1]} 160 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MSP[4:0] L=0.3 W=10 nf=1 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MSP[4:0] L=0.3 W=9.6 nf=1 mult=8 ad=2.784 as=2.784 pd=20.78 ps=20.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 180 -400 0 0 {name=l41 lab=vbp}
 C {lab_pin.sym} 220 -370 0 1 {name=l42 lab=sp[4:0]}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 180 50 0 0 {name=l53 lab=vdd,vdd,vdd,vdd,ring_en}
 C {lab_pin.sym} 220 80 0 1 {name=l54 lab=sn[4:0]}
 C {lab_pin.sym} 220 50 0 1 {name=l55 lab=vss}
 T {stage 0 is a nand, the others carry the same device for equal delay} 240 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MSN[4:0] L=0.3 W=10 nf=1 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MSN[4:0] L=0.3 W=9.6 nf=1 mult=4 ad=2.784 as=2.784 pd=20.78 ps=20.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l56 lab=sn[4:0]}
 C {lab_pin.sym} 180 200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 220 230 0 1 {name=l58 lab=vss}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 1300 -220 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1400 -280 0 0 {name=l90 lab=out}
 C {lab_pin.sym} 1400 -220 0 0 {name=l91 lab=vss}
 T {band bank, one per ring node, units grown for 7.0 to 7.5% steps at ss} 160 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=CB0[4:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=CB0[4:0] model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 450 0 0 {name=l92 lab=n[4:0]}
 C {lab_pin.sym} 200 510 0 0 {name=l93 lab=b0[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MB0[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 180 600 0 0 {name=l95 lab=band_th[0]}
 C {lab_pin.sym} 220 630 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l97 lab=vss}
 T {min mim, its step at ss sets the fixed load} 160 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 480 0 0 {name=CB1[4:0] model=cap_mim_m3_1 W=1.04 L=1.04 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 480 0 0 {name=CB1[4:0] model=cap_mim_m3_1 W=1.45 L=1.45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 450 0 0 {name=l98 lab=n[4:0]}
 C {lab_pin.sym} 350 510 0 0 {name=l99 lab=b1[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 350 600 0 0 {name=MB1[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 370 570 0 1 {name=l100 lab=b1[4:0]}
 C {lab_pin.sym} 330 600 0 0 {name=l101 lab=band_th[1]}
 C {lab_pin.sym} 370 630 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 370 600 0 1 {name=l103 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 480 0 0 {name=CB2[4:0] model=cap_mim_m3_1 W=1.09 L=1.09 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 480 0 0 {name=CB2[4:0] model=cap_mim_m3_1 W=1.52 L=1.52 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 450 0 0 {name=l104 lab=n[4:0]}
 C {lab_pin.sym} 500 510 0 0 {name=l105 lab=b2[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MB2[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l106 lab=b2[4:0]}
 C {lab_pin.sym} 480 600 0 0 {name=l107 lab=band_th[2]}
 C {lab_pin.sym} 520 630 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l109 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 480 0 0 {name=CB3[4:0] model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 480 0 0 {name=CB3[4:0] model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 650 450 0 0 {name=l110 lab=n[4:0]}
 C {lab_pin.sym} 650 510 0 0 {name=l111 lab=b3[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 650 600 0 0 {name=MB3[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 670 570 0 1 {name=l112 lab=b3[4:0]}
 C {lab_pin.sym} 630 600 0 0 {name=l113 lab=band_th[3]}
 C {lab_pin.sym} 670 630 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 670 600 0 1 {name=l115 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 480 0 0 {name=CB4[4:0] model=cap_mim_m3_1 W=1.18 L=1.18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 480 0 0 {name=CB4[4:0] model=cap_mim_m3_1 W=1.65 L=1.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 450 0 0 {name=l116 lab=n[4:0]}
 C {lab_pin.sym} 800 510 0 0 {name=l117 lab=b4[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MB4[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 820 570 0 1 {name=l118 lab=b4[4:0]}
 C {lab_pin.sym} 780 600 0 0 {name=l119 lab=band_th[4]}
 C {lab_pin.sym} 820 630 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l121 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 480 0 0 {name=CB5[4:0] model=cap_mim_m3_1 W=1.23 L=1.23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 480 0 0 {name=CB5[4:0] model=cap_mim_m3_1 W=1.72 L=1.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 450 0 0 {name=l122 lab=n[4:0]}
 C {lab_pin.sym} 950 510 0 0 {name=l123 lab=b5[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 950 600 0 0 {name=MB5[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 970 570 0 1 {name=l124 lab=b5[4:0]}
 C {lab_pin.sym} 930 600 0 0 {name=l125 lab=band_th[5]}
 C {lab_pin.sym} 970 630 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 970 600 0 1 {name=l127 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CB6[4:0] model=cap_mim_m3_1 W=1.28 L=1.28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 480 0 0 {name=CB6[4:0] model=cap_mim_m3_1 W=1.79 L=1.79 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 450 0 0 {name=l128 lab=n[4:0]}
 C {lab_pin.sym} 1100 510 0 0 {name=l129 lab=b6[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=MB6[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 1120 570 0 1 {name=l130 lab=b6[4:0]}
 C {lab_pin.sym} 1080 600 0 0 {name=l131 lab=band_th[6]}
 C {lab_pin.sym} 1120 630 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 1120 600 0 1 {name=l133 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 480 0 0 {name=CB7[4:0] model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 480 0 0 {name=CB7[4:0] model=cap_mim_m3_1 W=1.86 L=1.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 450 0 0 {name=l134 lab=n[4:0]}
 C {lab_pin.sym} 1250 510 0 0 {name=l135 lab=b7[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 600 0 0 {name=MB7[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1270 570 0 1 {name=l136 lab=b7[4:0]}
 C {lab_pin.sym} 1230 600 0 0 {name=l137 lab=band_th[7]}
 C {lab_pin.sym} 1270 630 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 1270 600 0 1 {name=l139 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=CB8[4:0] model=cap_mim_m3_1 W=1.38 L=1.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=CB8[4:0] model=cap_mim_m3_1 W=1.93 L=1.93 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 0 {name=l140 lab=n[4:0]}
 C {lab_pin.sym} 200 810 0 0 {name=l141 lab=b8[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MB8[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 220 870 0 1 {name=l142 lab=b8[4:0]}
 C {lab_pin.sym} 180 900 0 0 {name=l143 lab=band_th[8]}
 C {lab_pin.sym} 220 930 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 220 900 0 1 {name=l145 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 780 0 0 {name=CB9[4:0] model=cap_mim_m3_1 W=1.43 L=1.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 780 0 0 {name=CB9[4:0] model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 750 0 0 {name=l146 lab=n[4:0]}
 C {lab_pin.sym} 350 810 0 0 {name=l147 lab=b9[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 350 900 0 0 {name=MB9[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 370 870 0 1 {name=l148 lab=b9[4:0]}
 C {lab_pin.sym} 330 900 0 0 {name=l149 lab=band_th[9]}
 C {lab_pin.sym} 370 930 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 370 900 0 1 {name=l151 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 780 0 0 {name=CB10[4:0] model=cap_mim_m3_1 W=1.49 L=1.49 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 780 0 0 {name=CB10[4:0] model=cap_mim_m3_1 W=2.08 L=2.08 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 750 0 0 {name=l152 lab=n[4:0]}
 C {lab_pin.sym} 500 810 0 0 {name=l153 lab=b10[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MB10[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 520 870 0 1 {name=l154 lab=b10[4:0]}
 C {lab_pin.sym} 480 900 0 0 {name=l155 lab=band_th[10]}
 C {lab_pin.sym} 520 930 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 520 900 0 1 {name=l157 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 780 0 0 {name=CB11[4:0] model=cap_mim_m3_1 W=1.54 L=1.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 780 0 0 {name=CB11[4:0] model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 650 750 0 0 {name=l158 lab=n[4:0]}
 C {lab_pin.sym} 650 810 0 0 {name=l159 lab=b11[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 650 900 0 0 {name=MB11[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 670 870 0 1 {name=l160 lab=b11[4:0]}
 C {lab_pin.sym} 630 900 0 0 {name=l161 lab=band_th[11]}
 C {lab_pin.sym} 670 930 0 1 {name=l162 lab=vss}
 C {lab_pin.sym} 670 900 0 1 {name=l163 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 780 0 0 {name=CB12[4:0] model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 780 0 0 {name=CB12[4:0] model=cap_mim_m3_1 W=2.23 L=2.23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l164 lab=n[4:0]}
 C {lab_pin.sym} 800 810 0 0 {name=l165 lab=b12[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MB12[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 820 870 0 1 {name=l166 lab=b12[4:0]}
 C {lab_pin.sym} 780 900 0 0 {name=l167 lab=band_th[12]}
 C {lab_pin.sym} 820 930 0 1 {name=l168 lab=vss}
 C {lab_pin.sym} 820 900 0 1 {name=l169 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 780 0 0 {name=CB13[4:0] model=cap_mim_m3_1 W=1.66 L=1.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 780 0 0 {name=CB13[4:0] model=cap_mim_m3_1 W=2.32 L=2.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 750 0 0 {name=l170 lab=n[4:0]}
 C {lab_pin.sym} 950 810 0 0 {name=l171 lab=b13[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 950 900 0 0 {name=MB13[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 970 870 0 1 {name=l172 lab=b13[4:0]}
 C {lab_pin.sym} 930 900 0 0 {name=l173 lab=band_th[13]}
 C {lab_pin.sym} 970 930 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 970 900 0 1 {name=l175 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 780 0 0 {name=CB14[4:0] model=cap_mim_m3_1 W=1.72 L=1.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 780 0 0 {name=CB14[4:0] model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 750 0 0 {name=l176 lab=n[4:0]}
 C {lab_pin.sym} 1100 810 0 0 {name=l177 lab=b14[4:0]}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=MB14[4:0] L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
