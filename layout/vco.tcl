@@ -169,33 +169,38 @@ for {set k 0} {$k < 15} {incr k} {
 }
 
 # bank vss down the left edge, onto the load plate and the filter plate
+set cl_h 5.43
+set mlc_w 2.55
 set yc [expr {14 * $row + 0.64 + $s_max + 1.39}]
-set y_vss [expr {$yc + 8.35}]
+set y_cs [expr {$yc + $cl_h + 1.75}]
+set ybot_mlc [expr {$y_cs + 0.3}]
+set y_vprop [expr {$ybot_mlc + $mlc_w + 0.335}]
+set y_vss [expr {$y_vprop + 1.265}]
 vw metal1 [expr {$xr - 1.6}] -4.4 [expr {$yc + 1.9}] 0.32
 
 # fixed loads: vss plate with one capacitor a stage, switched in by vprop
-rect metal3 [expr {$xr - 1.9}] $yc [expr {$xr + 5 * $slice + 0.25}] [expr {$yc + 3.48}]
+rect metal3 [expr {$xr - 1.9}] $yc [expr {$xr + 5 * $slice + 0.25}] [expr {$yc + $cl_h + 0.28}]
 v12 [expr {$xr - 1.6}] [expr {$yc + 1.74}]
 vw metal2 [expr {$xr - 1.6}] [expr {$yc + 1.56}] [expr {$y_vss + 0.16}] 0.32
 v1 [expr {$xr - 1.6}] $y_vss
-hw metal1 $xl $xend [expr {$yc + 7.085}] 0.29
-pin vprop metal1 [expr {$xl + 0.2}] [expr {$yc + 7.085}]
+hw metal1 $xl $xend $y_vprop 0.29
+pin vprop metal1 [expr {$xl + 0.2}] $y_vprop
 for {set j 0} {$j < 5} {incr j} {
     set xc [expr {$xr + $j * $slice}]
-    rect mimcap [expr {$xc + 1.85}] [expr {$yc + 0.14}] [expr {$xc + 5.05}] [expr {$yc + 3.34}]
-    rect mimcc [expr {$xc + 1.95}] [expr {$yc + 0.24}] [expr {$xc + 4.95}] [expr {$yc + 3.24}]
-    rect metal4 [expr {$xc + 1.9}] [expr {$yc + 0.19}] [expr {$xc + 5.0}] [expr {$yc + 3.29}]
-    rect metal4 [expr {$xc + 3.0}] [expr {$yc + 3.0}] [expr {$xc + 3.4}] [expr {$yc + 5.16}]
-    mos nl [expr {$xc + 0.125}] [expr {$yc + 5.25}] 1.5 0.35 2 0
-    hw metal1 [expr {$xc + 1.5}] [expr {$xc + 3.36}] [expr {$yc + 4.95}] 0.32
-    v123 [expr {$xc + 3.2}] [expr {$yc + 4.95}]
-    v2 [expr {$xc + 0.95}] [expr {$yc + 6.0}]
-    v3 [expr {$xc + 0.95}] [expr {$yc + 6.0}]
+    rect mimcap [expr {$xc + 1.85}] [expr {$yc + 0.14}] [expr {$xc + 5.05}] [expr {$yc + 0.14 + $cl_h}]
+    rect mimcc [expr {$xc + 1.95}] [expr {$yc + 0.24}] [expr {$xc + 4.95}] [expr {$yc + 0.04 + $cl_h}]
+    rect metal4 [expr {$xc + 1.9}] [expr {$yc + 0.19}] [expr {$xc + 5.0}] [expr {$yc + 0.09 + $cl_h}]
+    rect metal4 [expr {$xc + 3.0}] [expr {$yc + $cl_h - 0.2}] [expr {$xc + 3.4}] [expr {$y_cs + 0.21}]
+    set mlc [mos nl [expr {$xc + 0.125}] $ybot_mlc $mlc_w 0.35 2 0]
+    hw metal1 [expr {$xc + 1.5}] [expr {$xc + 3.36}] $y_cs 0.32
+    v123 [expr {$xc + 3.2}] $y_cs
+    v2 [expr {$xc + 0.95}] [dict get $mlc ym]
+    v3 [expr {$xc + 0.95}] [dict get $mlc ym]
 }
 
 # heights of the stage rows, from the vss rail up
-set msp_w 19.2
-set msn_w 9.6
+set msp_w 20
+set msn_w 10
 set ybot_msn [expr {$y_vss + 0.5}]
 set g_msn [expr {$ybot_msn + $msn_w + 0.335}]
 set ybot_men [expr {$g_msn + 0.745}]
@@ -292,7 +297,7 @@ for {set j 0} {$j < 5} {incr j} {
     set driver [expr {$xr + $slot([expr {($j + 4) % 5}]) * $slice + 3.6}]
     set receiver [expr {$xr + $slot($j) * $slice}]
     if {$j == 0} {
-        set x1 [expr {$xb + 0.685}]
+        set x1 [expr {$xb + 0.2}]
         set x2 $driver
     } elseif {$receiver > $driver} {
         set x1 $driver
@@ -306,18 +311,20 @@ for {set j 0} {$j < 5} {incr j} {
     hw metal3 [expr {$x1 - 0.25}] [expr {$x2 + 0.25}] [lindex $tracks $j] 0.3
 }
 
-# tap buffer on n[0], left of the ring
-set mt1n [mos n [expr {$xb + 0.3}] $ybot_msn 1 0.15 1 0]
+# tap buffer on n[0], left of the ring; its first inverter sits at the node tracks like a stage's
+set mt1n [mos n [expr {$xb + 0.3}] [expr {$g_min - 0.85}] 1 0.15 1 1]
 set mt2n [mos n [expr {$xb + 1.6}] $ybot_msn 2 0.15 2 0]
-set mt1p [mos p [expr {$xb + 0.3}] [expr {$y_vdd - 0.54 - 2}] 2 0.15 1 1]
+set mt1p [mos p [expr {$xb + 0.3}] $ybot_mep 2 0.15 1 0]
 set mt2p [mos p [expr {$xb + 1.6}] [expr {$y_vdd - 0.54 - 4}] 4 0.15 2 1]
-vw metal2 [expr {$xb + 0.685}] [expr {[dict get $mt1n gy] - 0.16}] [expr {[dict get $mt1p gy] + 0.16}] 0.26
-v1 [expr {$xb + 0.685}] [dict get $mt1n gy]
-v1 [expr {$xb + 0.685}] [dict get $mt1p gy]
-v2 [expr {$xb + 0.685}] [lindex $tracks 0]
+hw metal1 [expr {$xb + 0.04}] [dict get $mt1n gx1] [dict get $mt1n gy] 0.29
+hw metal1 [expr {$xb + 0.04}] [dict get $mt1p gx1] [dict get $mt1p gy] 0.29
+vw metal2 [expr {$xb + 0.2}] [expr {[dict get $mt1n gy] - 0.16}] [expr {[dict get $mt1p gy] + 0.16}] 0.26
+v1 [expr {$xb + 0.2}] [dict get $mt1n gy]
+v1 [expr {$xb + 0.2}] [dict get $mt1p gy]
+v2 [expr {$xb + 0.2}] [lindex $tracks 0]
 hw metal2 [dict get $mt1n dx2] [expr {$xb + 1.46}] [dict get $mt1n ym] 0.32
 hw metal2 [dict get $mt1p dx2] [expr {$xb + 1.46}] [dict get $mt1p ym] 0.32
-vw metal2 [expr {$xb + 1.3}] [expr {[dict get $mt1n ym] - 0.16}] [expr {[dict get $mt1p ym] + 0.16}] 0.26
+vw metal2 [expr {$xb + 1.3}] [expr {[dict get $mt2n gy] - 0.16}] [expr {[dict get $mt2p gy] + 0.16}] 0.26
 hw metal1 [expr {$xb + 1.14}] [dict get $mt2n gx1] [dict get $mt2n gy] 0.29
 hw metal1 [expr {$xb + 1.14}] [dict get $mt2p gx1] [dict get $mt2p gy] 0.29
 v1 [expr {$xb + 1.3}] [dict get $mt2n gy]

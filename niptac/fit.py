@@ -26,13 +26,14 @@ VPROP_OFFSETS = (-0.15, 0.15)
 VPROP_STEPS = (-0.45, -0.3, -0.15, 0.0, 0.15, 0.45)
 VPROP_RAIL_GAP = 0.2
 VPROP_MIN_SPACING = 0.05
+# the drawn ring's coarse band 10 runs near 300 MHz at ss and -40 C, so each level counts edges over 9 ns
 OSC_SETTLE_S = 4e-9
-OSC_DWELL_S = 13e-9
+OSC_DWELL_S = 15.8e-9
 OSC_HOLD_S = 6.5e-9
 
 # a vprop step through 200 Ohm into 1 pF settles in 0.2 ns, so later swing levels wait 2 ns and still
-# see two periods of a 420 MHz ring
-VPROP_DWELL_S = 7.5e-9
+# see two periods of a 300 MHz ring
+VPROP_DWELL_S = 9e-9
 VPROP_HOLD_S = 2e-9
 VPROP_DRIVE_OHM = 200
 

@@ -94,7 +94,7 @@ C {lab_pin.sym} -50 -170 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} -50 -30 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} -50 30 0 0 {name=l39 lab=vss}
 T {ring, stage k drives n[k+1]} 160 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MSP[4:0] L=0.3 W=9.6 nf=1 mult=8 ad=2.784 as=2.784 pd=20.78 ps=20.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MSP[4:0] L=0.3 W=10 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 180 -400 0 0 {name=l41 lab=vbp}
 C {lab_pin.sym} 220 -370 0 1 {name=l42 lab=sp[4:0]}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 180 50 0 0 {name=l53 lab=vdd,vdd,vdd,vdd,ring_en}
 C {lab_pin.sym} 220 80 0 1 {name=l54 lab=sn[4:0]}
 C {lab_pin.sym} 220 50 0 1 {name=l55 lab=vss}
 T {stage 0 is a nand, the others carry the same device for equal delay} 240 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MSN[4:0] L=0.3 W=9.6 nf=1 mult=4 ad=2.784 as=2.784 pd=20.78 ps=20.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MSN[4:0] L=0.3 W=10 nf=1 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l56 lab=sn[4:0]}
 C {lab_pin.sym} 180 200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 220 230 0 1 {name=l58 lab=vss}
@@ -129,12 +129,12 @@ C {lab_pin.sym} 520 -370 0 1 {name=l62 lab=n[0],n[4:1]}
 C {lab_pin.sym} 520 -400 0 1 {name=l63 lab=vdd}
 T {holds n[1] high while stopped} 540 -460 0 0 0.2 0.2 {}
 T {load control} 460 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -50 0 0 {name=MLC[4:0] L=0.35 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -50 0 0 {name=MLC[4:0] L=0.35 W=5.1 nf=1 mult=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -80 0 1 {name=l64 lab=n[4:0]}
 C {lab_pin.sym} 480 -50 0 0 {name=l65 lab=vprop}
 C {lab_pin.sym} 520 -20 0 1 {name=l66 lab=cs[4:0]}
 C {lab_pin.sym} 520 -50 0 1 {name=l67 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CL[4:0] model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CL[4:0] model=cap_mim_m3_1 W=3.2 L=5.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 70 0 0 {name=l68 lab=cs[4:0]}
 C {lab_pin.sym} 500 130 0 0 {name=l69 lab=vss}
 T {sets k_p} 540 100 0 0 0.2 0.2 {}
