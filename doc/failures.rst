@@ -117,6 +117,36 @@ Long starving devices sped up the ring
 Kicks drifting through the cycle
    The jitter estimate stopped at ss and ff with part of the cycle unsampled by its charge kicks. The kicks are spaced by the expected period over about 50 periods, and a ring a fraction of a percent off drifts their phases. The estimate now reruns at the measured period when the ring is more than 0.1% off.
 
+Drawn oscillator
+----------------
+
+Source bars drawn off their fingers
+   The first layout script failed DRC with metal1 spacing errors beside every source bar. The transistor procedure added the cell's origin twice to the bar's x extent, so the bar started 0.3 um right of the first source column. The bar now takes the columns' own offsets.
+
+Resistor generator offset
+   LVS found seven resistors where four were expected. The kit's resistor generator puts the body's lower left at the cursor, not its centre, so every resistor sat 2 um to 40 um from its connections. The script now offsets the cursor by half the width and half the length plus the contact head.
+
+Notch in a bank plate
+   Magic's capm.11 rule (1.34 um from a MIM plate to unrelated metal3) flagged the tab that carried each bank plate to its via. A notch in the plate counts as unrelated metal3 near the plate. Each bottom plate is now a plain rectangle with its via inside the margin on one side.
+
+Wide metal4 beside the spines
+   Metal4 spacing errors (met4.5b) stood between each node's spine and the fixed-load capacitor, although the spacing was 0.45 um. In Magic the MIM layer sits on the metal4 plane, so the capacitor counted as wide metal4. The spine was narrowed to 0.3 um and the capacitors moved to leave 0.65 um.
+
+Bank ground through the substrate
+   LVS matched, but signoff refused it because the bank's ground lines reached the rest of ``vss`` only through the substrate taps. The bank's left edge line had no via to the ``vss`` rail. A via and, later, a strap to the rail at the right end of the ring (for the well taps below the p devices) join them in metal.
+
+Drawn ring at half speed
+   The first extraction ran at 440 MHz at ss and -40 C against 874 MHz on the bare schematic (0.50). Every node carried 28 fF of wiring against the 5 fF estimate, most of it from five full-width node tracks at 0.5 um spacing, the enable line beside the output line, and the bank's bottom plates, which hang on each node through the open switches. The stages were interleaved so that every node runs two slices, the enable line moved away, the plates were cut to the capacitor plus its margin with the band and ground lines outside them, and the starving sources doubled (``xmsp`` 8 and ``xmsn`` 4 units). The ring then reached 774 MHz.
+
+Lowest band too high at ff
+   With the faster ring, the lowest band at ff and 125 C sat at 689 MHz against at most 470 MHz. The MIM capacitance of small units runs 1.7 to 1.9 times higher at the high capacitor corner (ss) than at the low one (ff), because the perimeter term falls from 0.35 to 0.03 fF/um, while the gate oxide moves the fixed load the other way. So the bank's share shrinks most at ff, and the drawn ring's extra fixed load made that worse. The bank units were scaled by 1.95 in area, which brings the step at ss and -40 C to 7.4%, and the floor mirror ``xmns`` went from three to two units with the transconductor's degeneration cut to 3/4, so that ``vint`` carries more of the range. The lowest band at ff and 125 C is now 449 MHz.
+
+Proportional gain out of the trim range
+   The model bench on the drawn ring set ``kp`` to its top code 7 at every ratio at tt, and the lowest bandwidth fell to 1.33 MHz. K_P was about 0.55 of the bare schematic's at 650 MHz, because the load-control device and its capacitor move a smaller share of the larger node. Both were scaled by 1.7 (``xmlc`` 5.1 um, ``xcl`` 3.2 by 5.43 um), and ``kp`` now lands on codes 2 to 4.
+
+Fit levels too short for the drawn ring
+   The fit bench stopped at ss with one edge at band 10. The coarse band 10 of the drawn ring runs near 300 MHz at ss and -40 C, and each level counted edges over 6.2 ns. Levels now count over 9 ns, and the later ``vprop`` levels over 6.7 ns.
+
 Bias and vcm
 ------------
 

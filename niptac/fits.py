@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 CASES = ROOT / "tests" / "cases"
 
-# a fit depends on the cells and on the code that simulates and fits them
-SOURCES = ("xschem/*.sch", "xschem/*.sym", "spice/niptac_core.sp", "niptac/fit.py", "niptac/oscillator.py",
-           "niptac/spice.py", "niptac/measure.py", "niptac/fits.py")
+# a fit depends on the cells, the drawn ring and the code that simulates and fits them
+SOURCES = ("xschem/*.sch", "xschem/*.sym", "layout/*.tcl", "spice/niptac_core.sp", "niptac/fit.py",
+           "niptac/oscillator.py", "niptac/spice.py", "niptac/measure.py", "niptac/fits.py")
 
 
 class StampError(RuntimeError):
