@@ -3,7 +3,7 @@ Niptac datasheet
 
 Niptac is a dual-path integer-N charge-pump PLL on SKY130. A 50 MHz reference is multiplied by N = 10 to 13 into a 500 to 650 MHz complementary CMOS clock. The ring oscillator has five current-starved stages following the delay cell with added capacitive-load control of "In-Pixel Time Digital Converter for Time-of-Flight PET Imaging" (section 4.7.1, Fig. 4.14). The integral charge pump drives the starving transconductor through ``vint``, and the proportional pump drives the load-control gates through ``vprop``, so K_I and K_P are set apart. A 15-unit thermometer MIM bank on every stage gives 16 bands. A logic block clocked by the reference (``rtl/niptac_ctrl.sv``) searches the band, measures both oscillator gains by counting and sets the pump trims from them, detects lock, steps the band as the die heats, and runs standby and wake.
 
-Each figure below says where it comes from: the schematic (xschem cells with junction areas and estimated wire loads ``cw*``), the loop model fitted to the schematic's block benches at the corner, or an estimate. Nothing is drawn or extracted yet.
+Each figure below says where it comes from: the schematic (xschem cells with junction areas, and estimated wire loads ``cw*`` in every cell but ``vco``), the extracted layout of the ``vco`` cell, which every bench simulates in place of its schematic, the loop model fitted at the corner to block benches of those cells, or an estimate.
 
 Core ports
 ----------
@@ -142,7 +142,7 @@ Lock is set after 16 cycles in a row with ``wide`` clear and both comparators cl
 
 The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and ``python3 -m niptac.trim`` prints every constant. ``kp_count`` is the count with ``vprop`` at ``vcm`` - 0.15 V less the count at ``vcm`` + 0.15 V, each over 4096 cycles, so one count is 162.8 kHz/V of abs(K_P)/N. ``ramp_count`` is the integral path's whole product: with ``vint`` tied to ``vlo`` ``fbq`` is counted over 2048 cycles, then the precharge is released, the divider held so that the detector holds ``up``, and the integral pump runs at ``ki`` = 3 for exactly 40 cycles, after which the pumps are tristated and ``fbq`` is counted again over 2048 cycles. The difference of the two counts is Ii(3) K_I / (C_I N) in units of 1.2207e11 Hz/s, so it follows the resistor corner of Ii and the capacitor corner of C_I, which a count of K_I alone does not see.
 
-``kp`` is the number of thresholds 127, 93, 74, 61, 52, 45 and 40 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.50 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the number of j from 0 to 6 with P^2 at least ``ramp_count`` x (4765 + 2269 j), which rounds to the nearest code for w_c/w_z of 6.5 on the ramp's K_I with Ii = 50 uA x (8 + 5 ``ki``) / 35. The ramp reads K_I over the lower part of the window, where it is steepest, so w_c/w_z at the lock point runs at about 5.4 to 8.6. At every band step the trim unit rescales both counts, ``kp_count`` by 1/8 and ``ramp_count`` by 1/16 of itself (up for a faster band, down for a slower one, one step at a time), and sets both codes again, because K_P changes by 12 to 15% a band.
+``kp`` is the number of thresholds 127, 93, 74, 61, 52, 45 and 40 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.50 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the number of j from 0 to 6 with P^2 at least ``ramp_count`` x (5131 + 2443 j), which rounds to the nearest code for w_c/w_z of 7 on the ramp's K_I with Ii = 50 uA x (8 + 5 ``ki``) / 35. The ramp reads K_I over the lower part of the window, where it is steepest, so w_c/w_z at the lock point runs above the aim (6.3 to 8.0 in the cold starts of the logic bench). At every band step the trim unit rescales both counts, ``kp_count`` by 1/8 and ``ramp_count`` by 1/16 of itself (up for a faster band, down for a slower one, one step at a time), and sets both codes again, because K_P changes by 12 to 15% a band.
 
 Cells
 -----
@@ -169,8 +169,8 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
      - C_I of 100 pF as ``cap_mim_m3_1`` under ``cap_mim_m3_2``, R_P of 10 kOhm ``res_high_po`` with a series transmission gate at the ``vcm`` end, C_P of 1 pF, precharge and ``pcal`` transmission gates decoded by kit gates.
      - R_P 10.01 kOhm, C_P 1.06 pF with wiring, C_I 100.3 pF (``model`` bench fit of the sign-off run at tt).
    * - ``vco``
-     - Five current-starved stages with load-control NMOS on ``vprop`` and a 15-unit MIM bank with NMOS switches on every node. The ring inverters (11.2/5.6 um at L = 0.15 um) are wide so that their own capacitance is the node's fixed load, which keeps the step of the smallest MIM unit under 7.5% at ss. The starving current comes from a transconductor on ``vint`` (mirror gain of about 1:4 to the stages) and a floor from ``ib_vco`` through a 31 kHz RC filter and a degenerated mirror. The shared master ``xmpd``, the transconductor ``xmgm``, the floor mirror ``xmns`` and their resistors are three units each and ``xmpm`` and ``xmnd`` 40 units, all at the stage devices' L = 0.3 um and current density, because the shared masters' flicker reaches all five stages at once.
-     - See the oscillator rows below and ``doc/tuning_curves.png``.
+     - Five current-starved stages with load-control NMOS on ``vprop`` and a 15-unit MIM bank with NMOS switches on every node. The ring inverters are 11.2/5.6 um at L = 0.15 um. The stage sources ``xmsp`` and ``xmsn`` are 8 and 4 units of 10 um at L = 0.3 um, twice their size before the ring was drawn, because the drawn nodes carry about 26 fF of wiring (see Layout). The bank units run from 1.40 to 2.40 um on a side, which holds the largest step under 7.5% at ss while the lowest band reaches 449 MHz at ff, where the MIM perimeter term is smallest. The load control is 5.1 um at L = 0.35 um with a 3.2 by 5.43 um MIM. The starving current comes from a transconductor on ``vint`` (mirror gain of 2.7 from the master to each stage, degenerated by 14.25 and 28.5 um ``res_high_po_0p69`` three each) and a floor from ``ib_vco`` through a 31 kHz RC filter and a two-unit degenerated mirror. The shared master ``xmpd`` is three units and ``xmpm`` and ``xmnd`` 40 units, all at L = 0.3 um, because the shared masters' flicker reaches all five stages at once.
+     - See the oscillator rows below, ``doc/tuning_curves.png`` and Layout.
    * - ``div``
      - Three TSPC 2/3 cells in a modular chain, a TSPC flip-flop that retimes the release on the falling clock edge and loads the chain for a full first count, ``fbq`` from two kit ``dfrbp_1`` toggles.
      - Counts N = 10 to 13 exactly from 300 MHz to 1.5 GHz (1.3 GHz at ss, 1.75 GHz at ff). First ``fb`` edge 13.44 periods after release at 1.5 GHz and N = 13.
@@ -183,6 +183,53 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
    * - ``outbuf``
      - NAND restore with ``ring_en``, a starved skew stage steered by a degenerated pair, a pass-gate and inverter split into ``clk_p`` and ``clk_n``, drivers, and an amplifier on low-Vt devices with 8 um tails that integrates the difference of the filtered outputs onto ``vctl`` against a reference at 0.55 vdd.
      - Duty 48.81 to 51.47% with 10 mismatch samples for 40% and 60% input duty at 650 MHz. At ss, 1.71 V and -40 C the integrator tails sit at 0.20 V and the steering tails at 0.11 to 0.24 V (scratch probe of the ``buffer`` deck).
+
+Layout
+------
+
+The ``vco`` cell is the one drawn block. ``layout/vco.tcl`` is a Magic script on the kit's devices, which ``make layout`` runs into ``build/layout/vco.gds``, and ``doc/vco_layout.png`` is drawn from that GDS by ``doc/layout_png.py``. The five stages stand side by side in slices of 5 um, p devices over n devices, in the order 0, 4, 1, 3, 2, so that every node runs two slices. Every node wire is drawn 12.71 um long on metal3 in a channel between the p and n rows, the shorter ones with a stub, and ``n[0]`` adds the tap buffer's input line. Below its slice each node has a metal4 spine over a column of its 15 bank units, one a row, with the switch beside each bottom plate and the band and ground lines in the gap between rows, outside the plates. The fixed loads, a p-tap guard row and the ground rail separate the bank from the stages, and an n-tap row runs under the p devices. The bias, transconductor, filter capacitor (four 20 um MIM units) and resistors sit to the left. Every port is labelled on metal in the top cell.
+
+The extraction is of capacitance only, and every bench of ``signoff/niptac.toml`` and ``signoff/vco.toml`` simulates it in place of the schematic's ``vco``. The schematic keeps junction areas but no wire loads, since the extraction brings them.
+
+.. list-table:: Drawn ring (extracted layout; schematic where named)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size, area
+     - 97.1 by 171.1 um, 16,613 um2
+   * - DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen)
+     - no violation, 208 devices and 22 ports match
+   * - wiring on each stage node, ``n[0]`` to ``n[4]``
+     - 28.2, 26.0, 26.2, 26.0, 26.2 fF
+   * - wiring estimate on each stage node before the ring was drawn (``cw3``)
+     - 5 fF
+   * - largest other stage nets: ``sp[0]``, ``sn[0]``, ``cs[0]``
+     - 17.6, 10.0, 4.9 fF
+
+The wiring figures are the sum of the extracted capacitors on each net from ``signoff extract`` of the final layout. ``n[0]`` carries the tap buffer besides its stage. The bank's bottom plates add to each node through the open switches, 1.5 to 2.4 fF a plate to the substrate and lines.
+
+.. list-table:: Top band against the schematic at the same sizes without wire loads (``drawn_fmax`` bench, MHz)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt, 1.8 V
+     - 970, 1754, 0.553
+     - 991.6, 1756, 0.565
+     - 995.5, 1761, 0.565
+   * - ss, 1.71 V, passives high
+     - 722.3, 1295, 0.558
+     - 756.5, 1344, 0.563
+     - 780.3, 1393, 0.560
+   * - ff, 1.89 V, passives low
+     - 1306, 2406, 0.543
+     - 1289, 2324, 0.555
+     - 1249, 2125, 0.588
+
+Each entry gives the extracted ring, the schematic and their ratio. The extracted figures are those of the sign-off run below, and the schematic ones come from ``signoff sim signoff/vco.toml vco --schematic`` at each corner on the same commit. The drawn ring runs at 0.54 to 0.59 of the schematic without wire loads, within the 0.45 to 0.8 seen for drawn rings on this process. ``drawn_fmax`` is met at every corner and temperature, with 722.3 MHz at ss and -40 C against at least 690 MHz.
 
 Results
 -------

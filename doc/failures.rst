@@ -144,6 +144,9 @@ Lowest band too high at ff
 Proportional gain out of the trim range
    The model bench on the drawn ring set ``kp`` to its top code 7 at every ratio at tt, and the lowest bandwidth fell to 1.33 MHz. K_P was about 0.55 of the bare schematic's at 650 MHz, because the load-control device and its capacitor move a smaller share of the larger node. Both were scaled by 1.7 (``xmlc`` 5.1 um, ``xcl`` 3.2 by 5.43 um), and ``kp`` now lands on codes 2 to 4.
 
+Peaking over the row on the drawn ring
+   The first sign-off run on the drawn ring (commit 8284f93) gave 1.538 dB of peaking at ff, in the envelope case of N = 10 calibrated at 125 C and run at -40 C on band 15 with ``vint`` at ``vlo`` and ``kp`` one count off. The drawn ring's K_I rises by about 1.46 times from 125 C to -40 C at ff, so trims set hot leave w_c/w_z low when the die is cold. The rule now aims w_c/w_z at 7 instead of 6.5 (``KI_BASE`` 5131 and ``KI_STEP`` 2443), which gives 1.414 dB at ff (model bench at ff), and the logic bench keeps 0 failures with its highest calibrated w_c/w_z at 7.98 against the plan's 8.
+
 Fit levels too short for the drawn ring
    The fit bench stopped at ss with one edge at band 10. The coarse band 10 of the drawn ring runs near 300 MHz at ss and -40 C, and each level counted edges over 6.2 ns. Levels now count over 9 ns, and the later ``vprop`` levels over 6.7 ns.
 

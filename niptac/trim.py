@@ -16,10 +16,10 @@ RAMP_WINDOW = 2048
 RAMP_CYCLES = 40
 KI_MEAS = 3
 
-# the ramp reads K_I over the steep lower part of the window, so w_c/w_z aims at 6.5 there and runs at
-# about 5.4 to 8.6 at the lock point
+# the ramp reads K_I over the steep lower part of the window, so w_c/w_z aims at 7 there; the drawn ring's
+# K_I rises by up to half from 125 C to -40 C, which a loop calibrated hot meets when it is run cold
 WC_TARGET = 2 * math.pi * 1.50e6
-WC_WZ_TARGET = 6.5
+WC_WZ_TARGET = 7.0
 
 # Ip(kp) = IP_UNIT (7 + 3 kp) and Ii(ki) = II_UNIT II_CODES[ki], as the cp_prop and cp_int mirrors are sized
 IP_UNIT = 75e-6 / 14

@@ -20,8 +20,8 @@ module niptac_trim (
   localparam logic [15:0] KP_LIMIT_5 = 16'd52;
   localparam logic [15:0] KP_LIMIT_6 = 16'd45;
   localparam logic [15:0] KP_LIMIT_7 = 16'd40;
-  localparam logic [31:0] KI_BASE    = 32'd4765;
-  localparam logic [31:0] KI_STEP    = 32'd2269;
+  localparam logic [31:0] KI_BASE    = 32'd5131;
+  localparam logic [31:0] KI_STEP    = 32'd2443;
   localparam int          KP_STEP_SHIFT   = 3;
   localparam int          RAMP_STEP_SHIFT = 4;
 

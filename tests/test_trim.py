@@ -35,11 +35,11 @@ def test_ramp_limits_by_hand():
     # one ramp count: 4 x (50 MHz)^2 / (40 x 2048) = 1.2207e11 Hz/s of Ii(3) K_I / (C_I N)
     per_count = 4 * 50e6 ** 2 / (40 * 2048)
     assert trim.RAMP_PER_COUNT == pytest.approx(per_count, rel=1e-12)
-    # 6.5 x 1.2207e11 / (23 units x 8719.3^2) = 453.77 a unit of Ii, limits at 10.5 units and 5 units a code
-    assert trim.KI_UNIT == pytest.approx(453.77, abs=0.01)
-    assert trim.KI_BASE == 4765
-    assert trim.KI_STEP == 2269
-    assert trim.KI_THRESHOLDS[6] == 4765 + 6 * 2269
+    # 7 x 1.2207e11 / (23 units x 8719.3^2) = 488.67 a unit of Ii, limits at 10.5 units and 5 units a code
+    assert trim.KI_UNIT == pytest.approx(488.67, abs=0.01)
+    assert trim.KI_BASE == 5131
+    assert trim.KI_STEP == 2443
+    assert trim.KI_THRESHOLDS[6] == 5131 + 6 * 2443
     assert trim.II_CODES == (8, 13, 18, 23, 28, 33, 38, 43)
 
 
@@ -57,7 +57,7 @@ def test_every_constant_is_printed():
 
 def test_nominal_codes_known_answer():
     # 150 MHz/V and 350 MHz/V at N = 13 read 71 and 72 counts: kp 3 (71 <= 74) and ki 6,
-    # because 1136^2 / 72 = 17924 passes 4765 + 5 x 2269 = 16110 but not 4765 + 6 x 2269 = 18379
+    # because 1136^2 / 72 = 17924 passes 5131 + 5 x 2443 = 17346 but not 5131 + 6 x 2443 = 19789
     assert trim.codes(71, 72, 13) == (3, 6)
     # past 74 counts kp drops to 2, and 975^2 / 72 = 13203 passes four limits
     assert trim.codes(75, 72, 13) == (2, 4)
@@ -93,9 +93,9 @@ def test_edges_of_the_rule():
     assert trim.codes(128, 72, 13)[0] == 0
     assert trim.codes(40, 72, 13)[0] == 7
     assert trim.codes(41, 72, 13)[0] == 6
-    # 1136^2 = 1290496 against 80 x 16110 = 1288800 and 81 x 16110 = 1304910
-    assert trim.codes(71, 80, 13)[1] == 6
-    assert trim.codes(71, 81, 13)[1] == 5
+    # 1136^2 = 1290496 against 74 x 17346 = 1283604 and 75 x 17346 = 1300950
+    assert trim.codes(71, 74, 13)[1] == 6
+    assert trim.codes(71, 75, 13)[1] == 5
     # no ramp reads as no integral gain
     assert trim.codes(71, 0, 13) == (3, 7)
     # a count of the wrong sign reads as no gain at all
