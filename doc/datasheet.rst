@@ -142,12 +142,12 @@ Lock is set after 16 cycles in a row with ``wide`` clear and both comparators cl
 
 The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and ``python3 -m niptac.trim`` prints every constant. ``kp_count`` is the count with ``vprop`` at ``vcm`` - 0.15 V less the count at ``vcm`` + 0.15 V, each over 4096 cycles, so one count is 162.8 kHz/V of abs(K_P)/N. ``ramp_count`` is the integral path's whole product: with ``vint`` tied to ``vlo`` ``fbq`` is counted over 2048 cycles, then the precharge is released, the divider held so that the detector holds ``up``, and the integral pump runs at ``ki`` = 3 for exactly 40 cycles, after which the pumps are tristated and ``fbq`` is counted again over 2048 cycles. The difference of the two counts is Ii(3) K_I / (C_I N) in units of 1.2207e11 Hz/s, so it follows the resistor corner of Ii and the capacitor corner of C_I, which a count of K_I alone does not see.
 
-``kp`` is the number of thresholds 127, 93, 74, 61, 52, 45 and 40 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.50 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the number of j from 0 to 6 with P^2 at least ``ramp_count`` x (5131 + 2443 j), which rounds to the nearest code for w_c/w_z of 7 on the ramp's K_I with Ii = 50 uA x (8 + 5 ``ki``) / 35. The ramp reads K_I over the lower part of the window, where it is steepest, so w_c/w_z at the lock point runs above the aim (6.3 to 8.0 in the cold starts of the logic bench). At every band step the trim unit rescales both counts, ``kp_count`` by 1/8 and ``ramp_count`` by 1/16 of itself (up for a faster band, down for a slower one, one step at a time), and sets both codes again, because K_P changes by 12 to 15% a band.
+``kp`` is the number of thresholds 127, 93, 74, 61, 52, 45 and 40 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.50 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the number of j from 0 to 6 with P^2 at least ``ramp_count`` x (5131 + 2443 j), which rounds to the nearest code for w_c/w_z of 7 on the ramp's K_I with Ii = 50 uA x (8 + 5 ``ki``) / 35. The ramp reads K_I over the lower part of the window, where it is steepest, so w_c/w_z at the lock point runs above the aim (6.8 to 11 at the ratios' calibration points in the ``model`` bench of the sign-off run, 6.3 to 8.0 in the cold starts of the logic bench). At every band step the trim unit rescales both counts, ``kp_count`` by 1/8 and ``ramp_count`` by 1/16 of itself (up for a faster band, down for a slower one, one step at a time), and sets both codes again, because K_P changes by 12 to 15% a band.
 
 Cells
 -----
 
-Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit e63a59b at tt on the schematic (see Block rows for every corner), except where another run is named.
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 4128b39 at tt on the schematic (see Block rows for every corner), except where another run is named, and the ``vco`` cell is drawn and extracted (see Layout).
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +198,12 @@ The extraction is of capacitance only, and every bench of ``signoff/niptac.toml`
      - Value
    * - size, area
      - 97.1 by 171.1 um, 16,613 um2
-   * - DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen)
+   * - DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen), sign-off run of commit 4128b39
      - no violation, 208 devices and 22 ports match
+   * - layout fault ``band_gate_open`` (a band-switch gate left open)
+     - caught by ``lvs`` of ``signoff/vco.toml``
+   * - wiring in all (``pex`` of the sign-off run)
+     - 1,046 fF
    * - wiring on each stage node, ``n[0]`` to ``n[4]``
      - 28.2, 26.0, 26.2, 26.0, 26.2 fF
    * - wiring estimate on each stage node before the ring was drawn (``cw3``)
@@ -217,9 +221,9 @@ The wiring figures are the sum of the extracted capacitors on each net from ``si
      - 27 C
      - 125 C
    * - tt, 1.8 V
-     - 970, 1754, 0.553
-     - 991.6, 1756, 0.565
-     - 995.5, 1761, 0.565
+     - 970.7, 1754, 0.553
+     - 991.8, 1756, 0.565
+     - 995.4, 1761, 0.565
    * - ss, 1.71 V, passives high
      - 722.3, 1295, 0.558
      - 756.5, 1344, 0.563
@@ -229,14 +233,14 @@ The wiring figures are the sum of the extracted capacitors on each net from ``si
      - 1289, 2324, 0.555
      - 1249, 2125, 0.588
 
-Each entry gives the extracted ring, the schematic and their ratio. The extracted figures are those of the sign-off run below, and the schematic ones come from ``signoff sim signoff/vco.toml vco --schematic`` at each corner on the same commit. The drawn ring runs at 0.54 to 0.59 of the schematic without wire loads, within the 0.45 to 0.8 seen for drawn rings on this process. ``drawn_fmax`` is met at every corner and temperature, with 722.3 MHz at ss and -40 C against at least 690 MHz.
+Each entry gives the extracted ring, the schematic and their ratio. The extracted figures come from the ``drawn_fmax`` row of the sign-off run of commit 4128b39, and the schematic ones from ``signoff sim signoff/vco.toml vco --schematic`` at each corner on the same cells. The drawn ring runs at 0.54 to 0.59 of the schematic without wire loads, within the 0.45 to 0.8 seen for drawn rings on this process. ``drawn_fmax`` is met at every corner and temperature, with 722.3 MHz at ss and -40 C against at least 690 MHz.
 
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run signoff/niptac.toml``) on a clean clone of commit e63a59b, which ended SIGNOFF OPEN in 1,178 s on 8 cores, with every figure equal to that of the run of commit d25e182 before it. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit 4128b39, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in 1,639 s on 8 cores. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
-.. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), schematic
+.. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), extracted ring
    :header-rows: 1
 
    * - Corner
@@ -244,21 +248,21 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml``, a
      - 27 C
      - 125 C
    * - tt, 1.8 V
-     - 258.1, 1035, 83.51, 6.807
-     - 289.9, 1090, 82.53, 6.688
-     - 315.6, 1122, 81.45, 6.53
+     - 242, 970, 84.04, 6.89
+     - 276.5, 991.6, 81.63, 6.745
+     - 308.3, 995.5, 77.95, 6.619
    * - ss, 1.71 V, passives high
-     - 163.9, 766.1, 81.8, 7.46
-     - 191.1, 834.3, 80.45, 7.344
-     - 217.8, 890.6, 78.61, 7.257
+     - 152.4, 721.5, 83.27, 7.394
+     - 180.8, 756.3, 80.59, 7.256
+     - 210.6, 780.5, 76.19, 7.126
    * - ff, 1.89 V, passives low
-     - 411.3, 1424, 84.41, 6.312
-     - 443.2, 1451, 83.65, 6.174
-     - 454.9, 1390, 82.65, 5.961
+     - 386.2, 1305, 84.21, 6.308
+     - 422.3, 1289, 81.78, 6.16
+     - 448.7, 1249, 78.19, 6.02
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%, and the plan's margins are a step of at most 7.5%, a lowest band of at most 440 MHz where the ring is fastest (ff and 125 C) and a top band of at least 865 MHz where it is slowest (ss and -40 C). Every row and the step margin are met, but the two band-edge margins are not (454.9 and 766.1 MHz). ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit d25e182.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721.5 MHz at ss and -40 C and a largest step of 7.394% at ss and -40 C. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 4128b39.
 
-.. list-table:: Loop model, fitted at each corner (model; jitter is an estimate)
+.. list-table:: Loop model, fitted at each corner to the schematic cells and the extracted ring (model; jitter is an estimate)
    :header-rows: 1
 
    * - Row
@@ -268,29 +272,29 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``bandwidth``
      - 1.2 to 3 MHz
-     - 1.452 to 2.508
-     - 1.39 to 2.784
-     - 1.299 to 2.589
+     - 1.375 to 2.709
+     - 1.415 to 2.897
+     - 1.357 to 2.531
    * - ``peaking``
      - at most 1.5 dB
-     - 1.213
-     - 1.199
-     - 1.317
+     - 1.403
+     - 1.225
+     - 1.414
    * - ``jitter``
      - at most 12 ps
-     - 7.948
-     - 8.108
-     - 8.673
+     - 5.974
+     - 5.28
+     - 7.285
    * - ``jitter_stretch``
      - at most 9 ps
-     - 7.948
-     - 8.108
-     - 8.673
+     - 5.974
+     - 5.28
+     - 7.285
    * - ``ramp_phase_error``
      - at most 12 ns
-     - 4.504
-     - 5.164
-     - 5.309
+     - 6.025
+     - 5.859
+     - 6.2
    * - ``ramp_slips``
      - at most 0
      - 0
@@ -313,11 +317,11 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0.48
    * - ``vprop_swing``
      - at least 0.5
-     - 0.02836
-     - 0.02753
-     - 0.03103
+     - 0.06935
+     - 0.01453
+     - 0
 
-.. list-table:: Transistor loop and buffer (schematic; the step rows compare the model with it)
+.. list-table:: Transistor loop and buffer (schematic cells and the extracted ring; the step rows compare the model with it)
    :header-rows: 1
 
    * - Row
@@ -327,14 +331,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``lock_typical``
      - at most 100 ps
-     - 20.65
+     - 51.8
      - not judged
      - not judged
    * - ``lock_corners``
      - at most 100 ps
-     - 20.65
-     - 55.78
-     - 42.99
+     - 51.8
+     - 85.6
+     - 49.94
    * - ``lock_flag``
      - at least 1
      - 1
@@ -342,29 +346,29 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 1
    * - ``ref_spur``
      - at most -30 dBc
-     - -65.4
-     - -67.79
-     - -69.61
+     - -55.98
+     - -54.48
+     - -65.89
    * - ``power``
      - at most 14 mW
-     - 6.04
+     - 6.662
      - not judged
      - not judged
    * - ``model_agreement``
      - at most 20 %
-     - 2.291
-     - 1.605
-     - 1.756
+     - 2.196
+     - 2.034
+     - 2.507
    * - ``step_zero_cross``
      - at most 20 %
-     - 0.6295
-     - 2.479
-     - 0.3983
+     - 2.228
+     - 2.986
+     - 2.443
    * - ``step_overshoot``
      - at most 20 %
-     - 7.195
-     - 19.25
-     - 11.14
+     - 13.27
+     - 11.5
+     - 12.84
    * - ``duty``
      - 47 to 53 %
      - 48.81 to 51.47
@@ -570,7 +574,7 @@ A whole transistor run of 300 reference cycles would take far longer than 30 min
 
 The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers the truncation-error factor ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, and the run keeps 1 (see Failures). The transistor runs have a step limit of 1/50 of the 650 MHz period and a relative tolerance of 1e-3, the same in all three, because the ring's frequency moves by 0.2% with the step limit. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
 
-.. list-table:: Loop runs of the sign-off run (schematic; model where named)
+.. list-table:: Loop runs of the sign-off run (schematic cells and the extracted ring; model where named)
    :header-rows: 1
 
    * - Figure
@@ -578,67 +582,67 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
      - ss
      - ff
    * - band, ``kp``, ``ki``
-     - 5, 2, 4
-     - 2, 1, 4
-     - 11, 3, 1
+     - 5, 2, 2
+     - 2, 2, 5
+     - 11, 4, 1
    * - fitted K_I, K_P at the preset (MHz/V)
-     - 579, -192.2
-     - 493.1, -227.5
-     - 611.2, -133.7
+     - 528, -164
+     - 294.4, -174.8
+     - 568, -115.7
    * - settling run: close and step edges
      - 33, 63
      - 33, 63
      - 33, 63
    * - settling run: error before the step, just after it (ps)
-     - 32.42, -1970
-     - 81.67, -1931
-     - 55.19, -1944
+     - 62.86, -1917
+     - 77.79, -1928
+     - 48.12, -1953
    * - ``lock_error_ps``, ``lock_flag``
-     - 20.65, 1
-     - 55.78, 1
-     - 42.99, 1
+     - 51.8, 1
+     - 85.6, 1
+     - 49.94, 1
    * - pulse charge of the integral and proportional pumps
-     - 0.962, 0.938
-     - 0.965, 0.928
-     - 0.962, 0.931
+     - 0.963, 0.935
+     - 0.957, 0.922
+     - 0.964, 0.936
    * - preset: ring in the core (MHz), ``vint`` preset and in-lock (V)
-     - 655.51, 0.7967, 0.7872
-     - 655.64, 0.8054, 0.7939
-     - 654.96, 0.8607, 0.8526
+     - 654.41, 0.8251, 0.8167
+     - 653.89, 0.9121, 0.8989
+     - 656, 0.9016, 0.891
    * - reference-buffer delay (ps), divider first edge (ns)
-     - 105.7, 19.62
-     - 131.8, 19.74
-     - 90.01, 19.53
+     - 105.5, 19.66
+     - 131.8, 19.84
+     - 89.87, 19.46
    * - in-lock run: first error (ps)
-     - 37.45
-     - 41.79
-     - 39.54
+     - 28.24
+     - 19.52
+     - 41.08
    * - ``spur_dbc`` (``spur_cycles``)
-     - -65.4 (30)
-     - -67.79 (14)
-     - -69.61 (30)
+     - -55.98 (32)
+     - -54.48 (32)
+     - -65.89 (31)
    * - ring edges a divided period, correction sign
      - 13 to 13, +1
      - 13 to 13, +1
      - 13 to 13, +1
    * - ``power_mw``
-     - 6.04
-     - 5
-     - 7.848
+     - 6.662
+     - 5.869
+     - 8.909
    * - zero crossing, transistors and model (ns)
-     - 193.6, 194.8
-     - 252.7, 246.4
-     - 241.8, 240.9
+     - 253.7, 259.4
+     - 262.8, 254.9
+     - 246.8, 240.8
    * - overshoot, transistors and model (ps)
-     - 250.8, 232.7
-     - 160.1, 190.9
-     - 228.9, 203.4
+     - 201.6, 174.9
+     - 149, 166.1
+     - 208, 181.3
    * - ``agreement_pct``, ``zero_cross_diff_pct``, ``overshoot_diff_pct``
-     - 2.291, 0.6295, 7.195
-     - 1.605, 2.479, 19.25
-     - 1.756, 0.3983, 11.14
+     - 2.196, 2.228, 13.27
+     - 2.034, 2.986, 11.5
+     - 2.507, 2.443, 12.84
 
-The in-lock runs start 31 to 42 ps from lock and settle, so the spur is taken over most of their cycles. At ss the model overshoots the transistor step by 19.2%, just inside the project's 20%, and the pulse-charge fractions make that figure larger while they make every other comparison smaller. The power rose from 4.47 mW at tt in the sign-off run of commit 1f8a13d, mostly because the starving chain now draws about 0.94 mA more (see Loop model). ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit d25e182 with the model's trace on the same step.
+The in-lock runs start 20 to 41 ps from lock and settle, so the spur is taken over 31 or 32 of their cycles. At ss the settling run ends at 85.6 ps against the row's 100 ps, the least margin of the loop rows. The power at tt rose from 6.04 mW on the schematic ring to 6.66 mW on the drawn one, whose starving sources are twice as large and whose nodes carry the wiring. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 4128b39 with the model's trace on the same step.
 
 Loop model
 ----------
@@ -655,49 +659,49 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
      - ss
      - ff
    * - lock band at N = 10, 11, 12, 13
-     - 11, 9, 8, 6
-     - 6, 5, 4, 3
-     - 15, 15, 14, 12
+     - 10, 9, 7, 6
+     - 6, 4, 3, 1
+     - 15, 14, 13, 12
    * - w_c/w_z at calibration, N = 10 to 13
-     - 6.4 to 7.1
-     - 7 to 7.5
-     - 6 to 7.7
+     - 8.1 to 9.9
+     - 9.4 to 11
+     - 6.8 to 9.2
    * - ``vcm`` output impedance at low frequency (Ohm)
      - 54
      - 112
      - 28
    * - envelope cases, distinct loops run
-     - 432, 378
-     - 411, 399
-     - 432, 270
+     - 432, 405
+     - 426, 387
+     - 432, 279
    * - bandwidth (MHz), least and greatest
-     - 1.452 to 2.508
-     - 1.39 to 2.784
-     - 1.299 to 2.589
+     - 1.375 to 2.709
+     - 1.415 to 2.897
+     - 1.357 to 2.531
    * - case of the least bandwidth
-     - N = 12, 27 C to 125 C, band 8, ``vint`` 1.17 V, ``kp`` 2, ``ki`` 1
-     - N = 13, 27 C to 125 C, band 1, ``vint`` 1.11 V, ``kp`` 0, ``ki`` 1
-     - N = 13, -40 C to 125 C, band 12, ``vint`` 1.23 V, ``kp`` 3, ``ki`` 0
+     - N = 13, 27 C to 125 C, band 6, ``vint`` 1.17 V, ``kp`` 2, ``ki`` 1
+     - N = 11, 27 C to 125 C, band 3, ``vint`` 1.11 V, ``kp`` 1, ``ki`` 1
+     - N = 13, -40 C to 125 C, band 12, ``vint`` 1.23 V, ``kp`` 4, ``ki`` 0
    * - case of the greatest bandwidth
-     - N = 13, 27 C to 27 C, band 6, ``vint`` 0.63 V, ``kp`` 3, ``ki`` 5
-     - N = 13, -40 C to -40 C, band 0, ``vint`` 0.849 V, ``kp`` 1, ``ki`` 6
-     - N = 10, 125 C to -40 C, band 15, ``vint`` 0.838 V, ``kp`` 6, ``ki`` 3
+     - N = 13, 125 C to -40 C, band 6, ``vint`` 0.63 V, ``kp`` 4, ``ki`` 6
+     - N = 13, -40 C to -40 C, band 0, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 5
+     - N = 13, 125 C to -40 C, band 12, ``vint`` 0.661 V, ``kp`` 6, ``ki`` 4
    * - peaking (dB)
-     - 1.213
-     - 1.199
-     - 1.317
+     - 1.403
+     - 1.225
+     - 1.414
    * - case of the greatest peaking
-     - N = 13, 125 C to -40 C, band 7, ``vint`` 0.63 V, ``kp`` 2, ``ki`` 3
-     - N = 10, 125 C to -40 C, band 6, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 5
-     - N = 12, 27 C to 125 C, band 14, ``vint`` 0.661 V, ``kp`` 4, ``ki`` 2
+     - N = 10, 125 C to -40 C, band 11, ``vint`` 0.63 V, ``kp`` 5, ``ki`` 5
+     - N = 10, 125 C to -40 C, band 5, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 4
+     - N = 11, 125 C to -40 C, band 15, ``vint`` 0.661 V, ``kp`` 6, ``ki`` 3
    * - band-step excursion (ns), ``vprop`` span (V)
-     - 5.73, 0.561 to 1.214
-     - 6.361, 0.537 to 1.132
-     - 5.786, 0.360 to 1.461
+     - 6.033, 0.467 to 1.255
+     - 6.313, 0.539 to 1.106
+     - 7.046, 0.183 to 1.536
    * - ramp: largest phase error (ns), slips, lock drops
-     - 4.504, 0, 0
-     - 5.164, 0, 0
-     - 5.309, 0, 0
+     - 6.025, 0, 0
+     - 5.859, 0, 0
+     - 6.2, 0, 0
    * - relock after 1 ms of standby at 125 C (us)
      - 0.4
      - 0.4
@@ -705,7 +709,7 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
 
 Both rows hold over the envelope at every corner. The bandwidth's extremes sit at the trim extremes, where ``kp`` is rounded against the rule, and the peaking's at a calibration on one side of the temperature range run on the other. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz (0.793 MHz in a ``signoff sim`` run of the ``model`` bench at tt on a patched copy, before the w_c/w_z target moved from 7.5 to 6.5).
 
-``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit d25e182).
+``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit 4128b39). The noise sources are sorted into groups by the nets on their gates or ends, so the extracted ring's unnamed devices fall into the same groups as the schematic's.
 
 .. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run)
    :header-rows: 1
@@ -718,68 +722,68 @@ Both rows hold over the envelope at every corner. The bandwidth's extremes sit a
      - ff, N = 10
      - ff, N = 13
    * - starving chain and transconductor
-     - 6.15
-     - 7.16
-     - 7.18
-     - 5.51
-     - 7.77
-     - 7.18
+     - 5.24
+     - 4.39
+     - 3.76
+     - 4.26
+     - 6.53
+     - 5.11
    * - bias cell (``ib_vco``)
-     - 2.31
-     - 2.75
-     - 2.68
-     - 1.67
-     - 3.35
-     - 2.80
+     - 2.13
+     - 1.63
+     - 1.40
+     - 1.57
+     - 2.90
+     - 2.22
    * - ring NMOS, ring PMOS
-     - 1.53, 0.57
-     - 1.58, 0.62
-     - 1.93, 0.73
-     - 1.65, 0.66
-     - 1.67, 0.51
-     - 1.72, 0.50
+     - 1.59, 0.56
+     - 1.48, 0.53
+     - 2.27, 0.76
+     - 1.94, 0.69
+     - 1.18, 0.44
+     - 1.21, 0.44
    * - ``vprop`` (R_P and ``vcm``), load control
-     - 0.77, 0.19
-     - 1.12, 0.19
-     - 1.56, 0.36
-     - 1.67, 0.30
-     - 0.56, 0.10
-     - 0.58, 0.09
+     - 0.78, 0.17
+     - 0.94, 0.14
+     - 1.28, 0.26
+     - 1.64, 0.23
+     - 0.48, 0.12
+     - 0.51, 0.09
    * - pumps, detector and divider, reference
-     - 0.39, 0.04, 0.24
-     - 0.44, 0.04, 0.24
-     - 0.47, 0.04, 0.23
-     - 0.49, 0.05, 0.25
-     - 0.38, 0.03, 0.24
-     - 0.37, 0.03, 0.25
+     - 0.38, 0.04, 0.24
+     - 0.41, 0.04, 0.24
+     - 0.42, 0.04, 0.23
+     - 0.47, 0.05, 0.24
+     - 0.36, 0.03, 0.23
+     - 0.35, 0.03, 0.24
    * - total
-     - 6.83
-     - 7.95
-     - 8.11
-     - 6.28
-     - 8.67
-     - 7.95
+     - 5.97
+     - 5.05
+     - 4.88
+     - 5.28
+     - 7.29
+     - 5.76
    * - band, Gamma_rms
-     - 11, 0.84
-     - 6, 1.12
-     - 6, 0.87
-     - 3, 1.02
-     - 15, 1.00
-     - 12, 1.15
+     - 10, 0.61
+     - 6, 0.72
+     - 6, 0.57
+     - 1, 0.67
+     - 15, 0.76
+     - 12, 0.82
 
 The shared starving chain still dominates, but at a third of its earlier power: its p side is three units and ``xmpm`` and ``xmnd`` are doubled, at the stage devices' length and current density, so the tuning curves follow the stages at every corner and temperature. This costs about 0.94 mA more supply current at tt and the middle of the window and about 700 um^2 more gate area, and the ``vint``-to-stage-current bandwidth rises from 126 to 282 MHz at the same 428 uA/V (operating-point and ``.ac`` runs of the chain at tt). Longer masters cut the estimate further but moved the band edges (see Failures). The ring inverters add under 2 ps, so they stay at L = 0.15 um.
 
 Standby and band steps
 ----------------------
 
-A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model).
+A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model on the extracted ring's fits).
 
-A band step is a frequency step of the oscillator of about 6 to 7.5%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step at N = 13 moves the phase at the detector by at most 5.73, 6.36, 5.79 ns at tt, ss and ff (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 4.5, 5.16, 5.31 ns. Within the up pulses of a step to a slower band ``vprop`` falls to 0.561, 0.537, 0.36 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so ``vprop_kp_ratio_min`` is 0.0284, 0.0275, 0.031 against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``).
+A band step is a frequency step of the oscillator of about 6 to 7.4%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step at N = 13 moves the phase at the detector by at most 6.03, 6.31, 7.05 ns at tt, ss and ff (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 6.03, 5.86, 6.2 ns. Within the up pulses of a step to a slower band ``vprop`` falls to 0.467, 0.539, 0.183 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so ``vprop_kp_ratio_min`` is 0.0694, 0.0145, 0 against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``). These figures come from the sign-off run of commit 4128b39, on the extracted ring's fits.
 
 Benches
 -------
 
-Every figure in this table comes from the CI log of the sign-off run of commit d25e182 on a clean clone, where up to eight runs shared the 8 cores. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes, and every bench kept to it.
+Every figure in this table comes from the CI log of the sign-off run of commit 4128b39 on a clean clone, where up to eight runs shared the 8 cores, except the block decks, whose runs did not change and whose figures come from the run of commit d25e182. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes. Since the ring is extracted (about 1,000 capacitors and 350 devices against 200 devices), the ``vco`` runs, the ``model`` bench's characterisation and the ``loop`` bench's band pick and fit run over their budgets, and the whole run still took 27 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -791,73 +795,78 @@ Every figure in this table comes from the CI log of the sign-off run of commit d
      - Budget
    * - ``vco``, 16 bands in a fast and a slow deck, 3 control levels
      - 9 (each corner at -40, 27 and 125 C)
-     - 5,499 to 6,693
-     - 65 to 97 s
+     - 5,484 to 6,692
+     - 155 to 250 s (over budget at every run)
      - 150 s
+   * - ``vco`` of ``signoff/vco.toml`` (``drawn_fmax``), band 0 at ``vhi``
+     - 9
+     - 1,161 to 1,388
+     - 3.4 to 4.2 s
+     - 10 s
    * - ``model``, characterisation (lock bands at three temperatures, ``vprop`` at eight levels, pumps, detector, leakage, ``vcm``, divider), three decks at a time
      - 3, and 3 more under the ``cp_prop_mirror`` fault
-     - 38,946, 43,986, 27,283 (tt, ss, ff)
-     - 187, 206, 126 s (85 to 133 s of wall time)
+     - 37,949, 51,108, 31,572 (tt, ss, ff)
+     - 400, 426, 261 s (188 to 254 s of wall time; over budget)
      - 250 s
-   * - ``model``, envelope of bandwidth and peaking (252 to 432 loops of the edge-by-edge model)
+   * - ``model``, envelope of bandwidth and peaking (279 to 405 loops of the edge-by-edge model)
      - as above
-     - 
-     - 19 to 42 s
+     -
+     - 24 to 34 s
      - 60 s
    * - ``model``, jitter estimate at N = 10 and 13 (two ring transients and 16 ``.noise`` points for each lock band)
      - as above
-     - 51,122
-     - 92 to 95 s
+     - 51,122 to 63,896
+     - 150 to 186 s
      - 200 s
    * - ``model``, ramp at N = 13 and 10 and relock (cocotb and Icarus)
      - as above
-     - 
-     - 43 to 51 s and 7 to 8 s
+     -
+     - 35 to 36 s and 6 to 7 s
      - 100 s
    * - ``model``, whole bench
      - as above
-     - 78,405 to 95,108
-     - 368, 392, 299 s at tt, ss, ff (435, 457, 362 s of wall time)
+     - 95,457 to 102,230
+     - 580, 576, 447 s at tt, ss, ff (over budget at tt and ss)
      - 500 s
    * - ``loop``, band pick (5 bands, 2 levels) and fit of the lock band
      - 3
-     - 15,705 to 19,809
-     - 86 to 90 s
+     - 17,044 to 21,227
+     - 154 to 166 s (over budget)
      - 150 s
    * - ``loop``, pumps-off preset of the core
      - 3
-     - 1,944 to 2,315
-     - 21 to 37 s
+     - 1,944 to 2,316
+     - 27 to 32 s
      - 60 s
    * - ``loop``, settling run with the logic in d_cosim, 105 cycles after the step
      - 3
-     - 39,975 to 43,249
-     - 195 to 224 s
+     - 40,098 to 43,090
+     - 153 to 170 s
      - 400 s
    * - ``loop``, in-lock and step runs on transistors, 32 cycles each, beside the settling run
      - 3
-     - 22,428 to 26,820 each
-     - 229 to 327 s each
+     - 22,428 to 27,289 each
+     - 205 to 360 s each
      - 500 s each
    * - ``loop``, whole bench
      - 3
-     - 
-     - 762 to 995 s (521 to 648 s of wall time)
+     -
+     - 825, 746, 1,088 s at tt, ss, ff
      - 1,600 s
    * - ``logic``, reset test, trim rule and 24 cocotb cases
      - 1, and 1 more under the ``drift_direction`` fault
-     - 552,534 reference cycles
-     - 62 s
+     - 552,609 reference cycles
+     - 53 s
      - 120 s
-   * - ``buffer``, one mismatch sample
+   * - ``buffer``, one mismatch sample (run of commit d25e182)
      - 30 for ``duty``, 10 for ``duty_cold``, 30 more under the ``duty_sign`` fault
-     - 
+     -
      - 12 to 24 s of wall time, 724 s in all
      - 40 s
-   * - ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``wcmp``, ``bias``, ``bias_vcm``
+   * - ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``wcmp``, ``bias``, ``bias_vcm`` (run of commit d25e182)
      - 3 to 14 each (corners, samples, temperatures)
      - 2,196 to 30,648
      - 3 to 77 s of wall time, 722 s in all
      - 100 s
 
-The whole ``.ci/run`` of commit d25e182 took 1,147 s on 8 cores, under the 45 minutes that CI must hold: 745 s for the spec rows, in which the loop bench at ff (648 s, started once the first ``vco`` runs had ended) sets the length, and 389 s for the three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners two at a time. The run of commit e63a59b, with the same figures, took 1,178 s (spec rows 740 s, faults 424 s), and every bench again kept to its budget, the largest being the ``model`` bench at ss (381 s) and the in-lock and step runs at ff (344 and 348 s). The sign-off runs before this one took 2,497 and 2,791 s (commits 1f8a13d and 1418ff1): the ``model`` bench now runs its characterisation decks three at a time and the jitter estimate shares its runs between the two ratios, and the three transistor runs of the ``loop`` bench run side by side. The per-run CPU times of the ``vco`` bench also fell from 234 to 311 s to 65 to 97 s with an unchanged deck, so part of the fall comes from the machine and its load, which this table does not separate. The whole transistor core runs at about 33 time points a nanosecond and 11 to 12 ms a point in this run, so 300 reference cycles of it would take about 37 minutes a corner, and the split run serves in CI.
+The whole ``.ci/run`` of commit 4128b39 took 1,639 s on 8 cores, under the 45 minutes that CI must hold: 999 s for the spec rows of ``signoff/niptac.toml``, 614 s for its three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners, and about 20 s for ``signoff/vco.toml`` (DRC, LVS, extraction, nine ``drawn_fmax`` runs and the layout fault). The run of commit 8284f93 before it, with the same benches, took 1,598 s. The last run on the schematic ring (commit e63a59b) took 1,178 s. The ``vco`` runs cost about twice their schematic figure per run, partly because their step limit is still set for the faster schematic ring, so they take 56 to 66 points a cycle where 50 serve. The whole transistor core runs at about 33 time points a nanosecond, so 300 reference cycles of it would take well over 30 minutes a corner, and the split run serves in CI.

@@ -16,12 +16,12 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A drawn ring at 0.45 to 0.8 of its schematic speed misses 690 MHz at ss and 125 C.
      - high
      - Top band at least 865 MHz at ss and 125 C on the schematic with wire loads; the first extraction re-checks it.
-     - Row ``osc_fmax`` at every corner and temperature in the sign-off run of commit 1f8a13d (schematic, 768 MHz or more at ss and -40 C, the slowest case); pending: ``drawn_fmax`` needs the drawn ring.
+     - Row ``drawn_fmax`` of ``signoff/vco.toml`` at every corner and temperature on the extracted ring, and ``osc_fmax`` on the same ring in ``signoff/niptac.toml``, in the sign-off run of commit 4128b39 (722.3 MHz or more, at ss and -40 C). The first extraction ran at 0.50 of the schematic, and the ring was changed before the rest of the loop was rerun (``doc/failures.rst``, Drawn oscillator).
    * - 2
      - 16 bands of 6% with a 12% span cannot cover the 1.7 times spread between ss hot and ff cold.
      - high
      - 6.5% bands (at most 7.5% at every corner) and at least 30% span over the window.
-     - Rows ``osc_fmin``, ``osc_fmax``, ``band_overlap`` and ``band_step`` at every corner and at -40, 27 and 125 C in the sign-off run of commit 1f8a13d (schematic).
+     - Rows ``osc_fmin``, ``osc_fmax``, ``band_overlap`` and ``band_step`` at every corner and at -40, 27 and 125 C on the extracted ring in the sign-off run of commit 4128b39 (at most 448.7 MHz, at least 721.5 MHz, at least 76.2%, at most 7.39%).
    * - 3
      - w_c/w_z spreads from 3.5 to 21 over bands, ratios and corners.
      - high
@@ -123,7 +123,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
      - high
      - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
-     - The sign-off run of commit e63a59b on a clean clone took 1,178 s on 8 cores (spec rows 740 s, faults 424 s), with each bench's CPU time against its budget in the datasheet (Benches). The layout and the flow will add to it.
+     - The sign-off run of commit 4128b39 on a clean clone took 1,639 s on 8 cores with the extracted ring in every bench (spec rows 999 s, faults 614 s, ``signoff/vco.toml`` about 20 s), with each bench's CPU time against its budget in the datasheet (Benches), where the ``vco``, ``model`` and ``loop`` benches now run over some of their budgets. The flow will add to it.
    * - 21
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium
@@ -173,7 +173,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - Once the ring is drawn every bench simulates the extracted ``vco``, so a schematic patch to the bank changes nothing and the fault check fails.
      - high
      - The second circuit fault is the duty-cycle corrector integrating with the wrong sign in ``outbuf``, caught by ``duty``.
-     - ``[[fault]]`` ``duty_sign`` through ``duty`` in the sign-off run of commit 1f8a13d.
+     - ``[[fault]]`` ``duty_sign`` through ``duty``, and the layout fault ``band_gate_open`` (a band-switch gate left unconnected in a copy of ``layout/vco.tcl``) through ``lvs`` of ``signoff/vco.toml``, both caught in the sign-off run of commit 4128b39.
    * - 31
      - The model is compared with its own ring: the settling run's ring and divider come from the same fit as the model's step response, so ``model_agreement`` judges only the detector, pumps and filter.
      - high
@@ -208,7 +208,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - Jitter is estimated at N = 13 alone, and the shared starving chain dominates it.
      - medium
      - Estimate at N = 10 and 13 on each ratio's lock band, the worst judged; the chain's p side at three units and its mirrors doubled, at the stage devices' length and current density.
-     - Rows ``jitter`` and ``jitter_stretch`` at tt, ss and ff in the sign-off run of commit e63a59b (7.95, 8.11, 8.67 ps).
+     - Rows ``jitter`` and ``jitter_stretch`` at tt, ss and ff in the sign-off run of commit 4128b39 on the extracted ring (5.97, 5.28, 7.29 ps).
    * - 38
      - The model's wake ignores the release latency.
      - low
@@ -228,14 +228,14 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The planned work breaks the CI budget.
      - high
      - A CPU budget for each bench, the characterisation's decks three at a time, the all-transistor runs as processes beside the settling run, the jitter estimate sharing its runs between the two ratios.
-     - The CI logs of the sign-off runs of commits d25e182 and e63a59b against the budget table of the datasheet (1,147 and 1,178 s on 8 cores).
+     - The CI logs of the sign-off runs of commits d25e182, e63a59b and 4128b39 against the budget table of the datasheet (1,147, 1,178 and 1,639 s on 8 cores).
    * - 42
      - The range budget is at the wrong temperatures: the ring is slowest at ss and -40 C and fastest at ff and 125 C.
      - high
      - Budgets at those temperatures; the range kept in K_I and the window, and the integral gain set by the Ii codes.
-     - Rows ``osc_fmax`` at ss and -40 C (766.1 MHz) and ``osc_fmin`` at ff and 125 C (454.9 MHz) in the sign-off run of commit e63a59b; the plan's 865 and 440 MHz margins are not met, and ``drawn_fmax`` needs the drawn ring.
+     - Rows ``osc_fmax`` and ``drawn_fmax`` at ss and -40 C (721.5 and 722.3 MHz) and ``osc_fmin`` at ff and 125 C (448.7 MHz) on the extracted ring in the sign-off run of commit 4128b39. The plan's 865 and 440 MHz margins were for the schematic and are not met by the drawn ring, which meets the rows by 4.6% and 4.5%.
    * - 43
      - A met row may not move to the pending list.
      - high
      - The envelope landed with the design that meets it, and ``ref_spur`` returned to met.
-     - Rows ``bandwidth``, ``peaking`` and ``ref_spur`` met at tt, ss and ff in the sign-off run of commit e63a59b.
+     - Rows ``bandwidth``, ``peaking`` and ``ref_spur`` met at tt, ss and ff in the sign-off run of commit 4128b39. ``peaking`` missed at ff in the run of commit 8284f93 on the drawn ring and was brought back by the trim rule's aim, before the change landed (``doc/failures.rst``).
