@@ -19,7 +19,6 @@ proc pad {layer x y w h} {
 }
 
 # vias, centred
-proc mc {x y} { pad locali $x $y 0.25 0.25; pad viali $x $y 0.17 0.17; pad metal1 $x $y 0.29 0.29 }
 proc v1 {x y} { pad metal1 $x $y 0.32 0.32; pad metal2 $x $y 0.32 0.32; pad via1 $x $y 0.26 0.26 }
 proc v2 {x y} { pad metal2 $x $y 0.38 0.38; pad metal3 $x $y 0.5 0.5; pad via2 $x $y 0.28 0.28 }
 proc v3 {x y} { pad metal3 $x $y 0.5 0.5; pad metal4 $x $y 0.5 0.5; pad via3 $x $y 0.32 0.32 }
@@ -123,6 +122,16 @@ proc tap {kind x1 y1 x2 y2} {
     rect metal1 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
 }
 
+# a drain strap carried along metal2 at x onto another device's source bar
+proc drain_to_source {drain source x} {
+    set y1 [dict get $drain ym]
+    set y2 [dict get $source sy]
+    hw metal2 [dict get $drain dx2] [expr {$x + 0.16}] $y1 0.32
+    hw metal1 [dict get $source sx2] [expr {$x + 0.16}] $y2 0.32
+    vw metal2 $x [expr {min($y1, $y2) - 0.16}] [expr {max($y1, $y2) + 0.16}] 0.26
+    v1 $x $y2
+}
+
 proc pin {name layer x y} {
     box values [g $x] [g $y] [g $x] [g $y]
     label $name c $layer
@@ -168,7 +177,7 @@ for {set k 0} {$k < 15} {incr k} {
     }
 }
 
-# bank vss down the left edge, onto the load plate and the filter plate
+# heights of the fixed-load rows above the bank
 set cl_h 5.43
 set mlc_w 2.55
 set yc [expr {14 * $row + 0.64 + $s_max + 1.39}]
@@ -176,6 +185,8 @@ set y_cs [expr {$yc + $cl_h + 1.75}]
 set ybot_mlc [expr {$y_cs + 0.3}]
 set y_vprop [expr {$ybot_mlc + $mlc_w + 0.335}]
 set y_vss [expr {$y_vprop + 1.265}]
+
+# bank vss down the left edge, onto the load plate and the filter plate
 vw metal1 [expr {$xr - 1.6}] -4.4 [expr {$yc + 1.9}] 0.32
 
 # fixed loads: vss plate with one capacitor a stage, switched in by vprop
@@ -243,23 +254,14 @@ for {set s 0} {$s < 5} {incr s} {
     set msn [mos n [expr {$xc + 0.3}] $ybot_msn $msn_w 0.3 4 0]
     set men [mos n [expr {$xc + 0.3}] $ybot_men 4.2 0.15 2 0]
     set min [mos n [expr {$xc + 0.3}] $ybot_min 2.8 0.15 2 0]
-    hw metal2 [dict get $msn dx2] [expr {$xc + 3.66}] [dict get $msn ym] 0.32
-    hw metal1 [dict get $men sx2] [expr {$xc + 3.66}] [dict get $men sy] 0.32
-    vw metal2 [expr {$xc + 3.5}] [expr {[dict get $msn ym] - 0.16}] [expr {[dict get $men sy] + 0.16}] 0.26
-    v1 [expr {$xc + 3.5}] [dict get $men sy]
-    hw metal2 [dict get $men dx2] [expr {$xc + 2.16}] [dict get $men ym] 0.32
-    hw metal1 [dict get $min sx2] [expr {$xc + 2.16}] [dict get $min sy] 0.32
-    vw metal2 [expr {$xc + 2.0}] [expr {[dict get $men ym] - 0.16}] [expr {[dict get $min sy] + 0.16}] 0.26
-    v1 [expr {$xc + 2.0}] [dict get $min sy]
+    drain_to_source $msn $men [expr {$xc + 3.5}]
+    drain_to_source $men $min [expr {$xc + 2.0}]
 
     # p side
     set mip [mos p [expr {$xc + 0.3}] $y0_mip 5.6 0.15 2 1]
     set msp [mos p [expr {$xc + 0.3}] $y0_msp $msp_w 0.3 4 1]
     set mep [mos p [expr {$xc + 2.4}] $ybot_mep 1 0.15 1 0]
-    hw metal2 [dict get $msp dx2] [expr {$xc + 3.66}] [dict get $msp ym] 0.32
-    hw metal1 [dict get $mip sx2] [expr {$xc + 3.66}] [dict get $mip sy] 0.32
-    vw metal2 [expr {$xc + 3.5}] [expr {[dict get $mip sy] - 0.16}] [expr {[dict get $msp ym] + 0.16}] 0.26
-    v1 [expr {$xc + 3.5}] [dict get $mip sy]
+    drain_to_source $msp $mip [expr {$xc + 3.5}]
 
     # input n[j]: gates of the inverter, spine of the bank
     hw metal1 [dict get $min gx2] [expr {$xc + 2.06}] [dict get $min gy] 0.29

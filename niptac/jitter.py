@@ -71,7 +71,6 @@ GATE_GROUPS = (
     ("load control", r"^(vprop|band_th\[\d+\])$"),
 )
 RESISTOR_GROUPS = (("starving", {"gs", "nss"}), ("bias", {"nbs", "nb", "nbf"}))
-DEVICE_CLASSES = {}
 
 RING_SOURCES = ("ring nmos", "ring pmos", "starving", "bias", "load control", "vprop")
 
@@ -104,7 +103,8 @@ def loop_parameters(loop):
 
 
 def probe_netlist(netlist, target):
-    """Copy the netlist with the ring nodes and starving biases of the vco cell brought out as ports."""
+    """Copy the netlist with the ring nodes and starving biases of the vco cell brought out as ports, and
+    return the copy's path with the group of each device of the cell."""
     lines = pathlib.Path(netlist).read_text().splitlines()
     start = next((index for index, line in enumerate(lines) if re.match(r"\.subckt\s+vco\s", line, re.I)), None)
     if start is None:
@@ -121,12 +121,10 @@ def probe_netlist(netlist, target):
     missing = [probe for probe in PROBES if probe not in nodes]
     if missing:
         raise JitterError(f"{netlist}: vco cell has no node {', '.join(missing)}")
-    DEVICE_CLASSES.clear()
-    DEVICE_CLASSES.update(device_classes(body))
     lines[start] = lines[start].replace(re.match(r"\.subckt\s+vco\s", lines[start], re.I)[0], ".subckt vco_probed ")
     lines.insert(end, "+ " + " ".join(PROBES))
     pathlib.Path(target).write_text("\n".join(lines) + "\n")
-    return target
+    return target, device_classes(body)
 
 
 def ring_instance(band):
@@ -473,19 +471,19 @@ def joined(body):
     return lines
 
 
-def group_of(owner):
+def group_of(owner, classes):
     cell, _, name = owner.partition(".")
     if cell == "xbias":
         return "bias"
     if cell != "xosc":
         return None
-    return DEVICE_CLASSES.get(name.lower(), (None, False))[0]
+    return classes.get(name.lower(), (None, False))[0]
 
 
-def is_stage_device(owner):
+def is_stage_device(owner, classes):
     """A device of one ring stage (xosc.xmin[1], or a drawn one on n[1]) rather than one that every stage shares."""
     cell, _, name = owner.partition(".")
-    return cell == "xosc" and DEVICE_CLASSES.get(name.lower(), (None, False))[1]
+    return cell == "xosc" and classes.get(name.lower(), (None, False))[1]
 
 
 def loglog_interp(frequency, density, at):
@@ -493,7 +491,7 @@ def loglog_interp(frequency, density, at):
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(np.maximum(density, floor))))
 
 
-def ring_phase_noise(offsets, phases, gamma, qmax, points, node_current, frequency, tables, f0):
+def ring_phase_noise(offsets, phases, gamma, qmax, points, node_current, frequency, tables, f0, classes):
     """Free-running phase noise L (1/Hz) of the ring for each device, from the sensitivity and the noise
     current into the kicked node at each bias point of the cycle (tables[j] = {device: (total, flicker)} in A^2/Hz).
     """
@@ -504,7 +502,7 @@ def ring_phase_noise(offsets, phases, gamma, qmax, points, node_current, frequen
     devices = sorted(set().union(*[table.keys() for table in tables]))
     result = {}
     for device in devices:
-        group = group_of(device)
+        group = group_of(device, classes)
         if group is None:
             continue
         missing = [index for index, table in enumerate(tables) if device not in table]
@@ -514,7 +512,7 @@ def ring_phase_noise(offsets, phases, gamma, qmax, points, node_current, frequen
         flicker = np.array([loglog_interp(frequency, tables[index][device][1], offsets) for index in range(count)])
         white = np.array([tables[index][device][0][white_at] - tables[index][device][1][white_at]
                           for index in range(count)])
-        if is_stage_device(device):
+        if is_stage_device(device, classes):
             # one stage's own device: white folds through the whole sensitivity, flicker through its dc part,
             # and the five stages add in power
             coherent = np.mean(weights[:, None] * np.sqrt(flicker), axis=0)
@@ -529,10 +527,10 @@ def ring_phase_noise(offsets, phases, gamma, qmax, points, node_current, frequen
     return result
 
 
-def grouped(by_device):
+def grouped(by_device, classes):
     result = {}
     for device, value in by_device.items():
-        group = group_of(device)
+        group = group_of(device, classes)
         result[group] = result.get(group, 0) + value
     return result
 
@@ -710,13 +708,13 @@ def device_tables(header, netlist, vdd, temp, folder, band, vint, isf, vprop=Non
             "tables": tables, "vprop": vprop[1], "usage": usage}
 
 
-def by_group(tables, frequency, at):
+def by_group(tables, frequency, at, classes):
     """Largest white and flicker current density (A^2/Hz) over the cycle for each group, at one frequency."""
     summary = {}
     index = int(np.argmin(np.abs(np.log(frequency / at))))
     for table in tables:
         for device, (total, flicker) in table.items():
-            group = group_of(device)
+            group = group_of(device, classes)
             if group is None:
                 continue
             white, low = summary.get(group, (0.0, 0.0))
@@ -734,11 +732,11 @@ def gain_from_sensitivity(isf, noise):
     return coherent / (2 * math.pi * isf["qmax_c"])
 
 
-def phase_noise_by_source(loop, offsets, isf, noise, vdd, temp):
+def phase_noise_by_source(loop, offsets, isf, noise, vdd, temp, classes):
     carrier = 1 / isf["period_s"]
     devices = ring_phase_noise(offsets, np.array(isf["phases"]), np.array(isf["gamma"]), isf["qmax_c"],
-                               noise["points"], noise["node_current"], noise["frequency"], noise["tables"], carrier)
-    ring = grouped(devices)
+                               noise["points"], noise["node_current"], noise["frequency"], noise["tables"], carrier, classes)
+    ring = grouped(devices, classes)
     vcm = loglog_interp(noise["frequency"], noise["vprop"], offsets)
     ring["vprop"] = vprop_noise(loop, offsets, vcm, temp)
     shaping = high_pass(loop, offsets)
@@ -809,10 +807,10 @@ def ring_noise(header, netlist, vdd, temp, folder, band, vint, period, vprop=Non
     return isf, noise
 
 
-def shaped(loop, isf, noise, vdd, temp, folder, band, vint, label=""):
+def shaped(loop, isf, noise, vdd, temp, folder, band, vint, classes, label=""):
     """Phase noise and jitter of one ratio from its band's sensitivity and device noise, with its plot and record."""
     offsets = np.logspace(math.log10(BAND_START), math.log10(BAND_STOP), GRID_POINTS)
-    sources, free, devices = phase_noise_by_source(loop, offsets, isf, noise, vdd, temp)
+    sources, free, devices = phase_noise_by_source(loop, offsets, isf, noise, vdd, temp, classes)
     ratio = int(loop["ratio"])
     carrier = loop["ratio"] * loop["f_ref"]
     parts = {name: integrated_jitter(offsets, value, carrier) * 1e12 for name, value in sources.items()}
@@ -823,7 +821,7 @@ def shaped(loop, isf, noise, vdd, temp, folder, band, vint, label=""):
              f"{BAND_START / 1e3:.0f} kHz to {BAND_STOP / 1e6:.0f} MHz" + (f"\n{label}" if label else ""))
     plot(folder / f"phase_noise_n{ratio}.png", offsets, sources, parts, free, total, title)
 
-    groups = by_group(noise["tables"], noise["frequency"], 1e5)
+    groups = by_group(noise["tables"], noise["frequency"], 1e5, classes)
     shaping = high_pass(loop, offsets)
     ranked = sorted(((integrated_jitter(offsets, value * shaping, carrier) * 1e12, device)
                      for device, value in devices.items()), reverse=True)
@@ -860,7 +858,7 @@ def estimate_ratios(header, netlist, vdd, temp, folder, points, label=""):
         loops[int(loop["ratio"])] = loop
     groups = shared_runs(points)
     header = pathlib.Path(header).resolve()
-    probed = probe_netlist(netlist, folder / "cells_probed.spice")
+    probed, classes = probe_netlist(netlist, folder / "cells_probed.spice")
 
     results, usage, vprop = {}, {"steps": 0, "transients": 0, "noise_decks": 0}, None
     for band, vint, ratios in groups:
@@ -872,7 +870,7 @@ def estimate_ratios(header, netlist, vdd, temp, folder, points, label=""):
         usage["transients"] += isf["usage"]["runs"]
         usage["noise_decks"] += 1
         for ratio in ratios:
-            results[ratio] = shaped(loops[ratio], isf, noise, vdd, temp, folder, band, vint, label)
+            results[ratio] = shaped(loops[ratio], isf, noise, vdd, temp, folder, band, vint, classes, label)
     worst_ratio, worst_ps = worst({ratio: result["jitter_ps"] for ratio, result in results.items()})
 
     # every simulation and this process's own analysis

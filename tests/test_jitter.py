@@ -1,4 +1,5 @@
 import math
+import pathlib
 from pathlib import Path
 
 import numpy as np
@@ -197,10 +198,7 @@ EXTRACTED_BODY = [
 
 @pytest.fixture
 def schematic_classes():
-    jitter.DEVICE_CLASSES.clear()
-    jitter.DEVICE_CLASSES.update(jitter.device_classes(SCHEMATIC_BODY))
-    yield
-    jitter.DEVICE_CLASSES.clear()
+    return jitter.device_classes(SCHEMATIC_BODY)
 
 
 # device noise and the ring's phase noise
@@ -212,9 +210,9 @@ def test_noise_table_reads_squared_densities_by_device(schematic_classes):
     assert flicker[0] == pytest.approx(4e-18, rel=1e-6, abs=0)
     assert total[-1] == pytest.approx(1e-18 + 4e-18 * 1e3 / 1e9, rel=1e-6, abs=0)
     assert devices["xosc.xrgm"][0][0] == pytest.approx(9e-20, rel=1e-6, abs=0)
-    assert jitter.group_of("xosc.xmin[1]") == "ring nmos"
-    assert jitter.group_of("xosc.xmpd") == "starving"
-    assert jitter.group_of("xbias.xm4") == "bias"
+    assert jitter.group_of("xosc.xmin[1]", schematic_classes) == "ring nmos"
+    assert jitter.group_of("xosc.xmpd", schematic_classes) == "starving"
+    assert jitter.group_of("xbias.xm4", schematic_classes) == "bias"
 
 
 @pytest.mark.parametrize("name", ["noise_no_device.txt", "noise_nan.txt", "noise_no_frequency.txt", "noise_absent.txt"])
@@ -238,7 +236,7 @@ def test_white_noise_of_a_stage_follows_hajimiri(schematic_classes):
     offsets = np.array([1e6])
     qmax = 1e-13
     found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, np.ones(points.size), frequency, tables,
-                                    650e6)
+                                    650e6, schematic_classes)
     expected = jitter.STAGES * (0.8 ** 2 / 2) * 1e-23 / (8 * math.pi ** 2 * 1e12 * qmax ** 2)
     assert found["xosc.xmin[1]"][0] == pytest.approx(expected, rel=1e-3, abs=0)
 
@@ -251,7 +249,7 @@ def test_stage_flicker_goes_through_the_mean_sensitivity(schematic_classes):
     offsets = np.array([1e5])
     qmax = 1e-13
     found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, np.ones(points.size), frequency, tables,
-                                    650e6)
+                                    650e6, schematic_classes)
     expected = jitter.STAGES * 0.2 ** 2 * (1e-16 / 1e5) / (8 * math.pi ** 2 * 1e10 * qmax ** 2)
     assert found["xosc.xmsp[1]"][0] == pytest.approx(expected, rel=1e-6, abs=0)
 
@@ -264,7 +262,7 @@ def test_shared_flicker_adds_over_the_stages_in_amplitude(schematic_classes):
     frequency, tables = white_tables(["xosc.xmpd"], 0.0, 1e-16, points.size)
     offsets = np.array([1e5])
     qmax = 1e-13
-    found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, current, frequency, tables, 650e6)
+    found = jitter.ring_phase_noise(offsets, phases, gamma, qmax, points, current, frequency, tables, 650e6, schematic_classes)
 
     # the sign of the node current makes the weight |cos| (near 2/pi), and the shared device counts five
     # times in amplitude
@@ -285,12 +283,25 @@ def test_probe_netlist_refuses_a_netlist_without_the_ring(tmp_path):
         jitter.probe_netlist(netlist, tmp_path / "probed.spice")
 
 
+def test_probe_netlist_returns_the_groups_of_the_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    # two more stage devices bring n[3], n[4] and vbn into the cell
+    body = SCHEMATIC_BODY + ["XMIN[3] n[4] n[3] se[3] vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.6",
+                             "XMSN[3] sn[3] vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=10"]
+    netlist.write_text(".subckt vco vdd vss vint\n" + "\n".join(body) + "\n.ends\n")
+    target, classes = jitter.probe_netlist(netlist, tmp_path / "probed.spice")
+    assert classes == jitter.device_classes(body)
+    assert classes["xmsn[3]"] == ("starving", True)
+    assert classes["xmin[1]"] == ("ring nmos", True)
+    assert ".subckt vco_probed" in pathlib.Path(target).read_text()
+
+
 def test_only_devices_on_a_stage_net_count_as_one_stage(schematic_classes):
-    assert jitter.is_stage_device("xosc.xmin[1]")
-    assert not jitter.is_stage_device("xosc.xmpd")
-    assert not jitter.is_stage_device("xbias.xr3[20]")
-    assert jitter.is_stage_device("xosc.xmb7[1]")
-    assert not jitter.is_stage_device("xosc.xunknown[1]")
+    assert jitter.is_stage_device("xosc.xmin[1]", schematic_classes)
+    assert not jitter.is_stage_device("xosc.xmpd", schematic_classes)
+    assert not jitter.is_stage_device("xbias.xr3[20]", schematic_classes)
+    assert jitter.is_stage_device("xosc.xmb7[1]", schematic_classes)
+    assert not jitter.is_stage_device("xosc.xunknown[1]", schematic_classes)
 
 
 def test_extracted_devices_sort_by_their_nets_as_the_schematic_ones():
@@ -402,4 +413,4 @@ def test_estimate_refuses_a_loop_of_another_ratio_before_any_run(tmp_path):
                                            ("xosc.xrgm", "starving"), ("xosc.xrf", "bias"), ("xosc.xrb", "bias"),
                                            ("xosc.xmpd", "starving"), ("xosc.xcf", None)])
 def test_every_resistor_of_the_starving_chain_has_a_group(device, group, schematic_classes):
-    assert jitter.group_of(device) == group
+    assert jitter.group_of(device, schematic_classes) == group
