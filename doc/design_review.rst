@@ -123,7 +123,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
      - high
      - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
-     - The sign-off run of commit 4128b39 on a clean clone took 1,639 s on 8 cores with the extracted ring in every bench (spec rows 999 s, faults 614 s, ``signoff/vco.toml`` about 20 s), with each bench's CPU time against its budget in the datasheet (Benches), where the ``vco``, ``model`` and ``loop`` benches now run over some of their budgets. The flow will add to it.
+     - The sign-off runs of commits 4128b39 and c9c8fd9 on a clean clone took 1,639 and 1,638 s on 8 cores with the extracted ring in every bench (spec rows 999 s, faults 614 s, ``signoff/vco.toml`` about 20 s), with each bench's CPU time against its budget in the datasheet (Benches), where the ``vco``, ``model`` and ``loop`` benches now run over some of their budgets. The flow will add to it.
    * - 21
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium
@@ -193,7 +193,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The model cannot saturate ``vprop``: K_P is one slope about ``vcm``, yet a band step carries ``vprop`` far from it.
      - medium
      - The ring is characterised at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V for every fitted band and temperature, and both proportional currents over that span, used piecewise; the band-step excursion is re-derived and a project row holds the swing.
-     - ``ramp_phase_error`` and the band-step excursion in the sign-off run of commit e63a59b; project row ``vprop_swing`` is missed (least K_P ratio 0.028, 0.028, 0.031 against 0.5, ``signoff/pending``).
+     - ``ramp_phase_error`` (6.03, 5.86, 6.2 ns) and the band-step excursion (6.03, 6.31, 7.05 ns) in the sign-off run of commit 4128b39; project row ``vprop_swing`` is missed (least K_P ratio 0.069, 0.015, 0 against 0.5, ``signoff/pending``).
    * - 35
      - A manual start closes the loop before the bias is up.
      - medium

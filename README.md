@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 4128b39, which ended SIGNOFF OPEN for `signoff/niptac.toml` and SIGNOFF PASS for `signoff/vco.toml` in 1,639 s on 8 cores. The oscillator is drawn (`layout/vco.tcl`), and every bench simulates its extracted layout in place of its schematic. "Extracted" marks a figure of the drawn ring alone, "transistors" one in which every other block is its xschem schematic beside the extracted ring, "model" one of the loop model fitted at each corner to those cells, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`.
+Figures at the typical corner (tt, 1.8 V, 27 C) unless a corner is named. Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 4128b39, which ended SIGNOFF OPEN for `signoff/niptac.toml` and SIGNOFF PASS for `signoff/vco.toml` in 1,639 s on 8 cores. The run of commit c9c8fd9 after it, whose code changes left the extracted netlist and the fits unchanged, gave the same figures and verdicts in 1,638 s. The oscillator is drawn (`layout/vco.tcl`), and every bench simulates its extracted layout in place of its schematic. "Extracted" marks a figure of the drawn ring alone, "transistors" one in which every other block is its xschem schematic beside the extracted ring, "model" one of the loop model fitted at each corner to those cells, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
