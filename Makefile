@@ -46,6 +46,19 @@ jitter: netlists layout
 logic:
 	signoff sim signoff/niptac.toml logic --corner tt --out build/sim/logic
 
+# jitter estimate over the envelope at each corner and temperature, outside CI (about 1,700 to 3,300 CPU seconds a
+# run); a run that fails leaves its folder without an estimate, and the table shows it as failed
+JITTER_RUNS := $(foreach corner,tt ss ff,$(foreach temp,-40 27 125,build/jitter_envelope/$(corner)_$(temp)/finished))
+
+jitter-envelope: $(JITTER_RUNS)
+	$(PYTHON_EXE) doc/jitter_envelope.py build/jitter_envelope doc/jitter_envelope.rst
+
+build/jitter_envelope/%/finished: netlists layout
+	@mkdir -p $(@D)
+	signoff sim signoff/niptac.toml jitter_envelope --corner $(word 1,$(subst _, ,$*)) --at temp=$(word 2,$(subst _, ,$*)) \
+	  --out $(@D) > $(@D).log 2>&1 || true
+	touch $@
+
 bench-%: netlists layout
 	@mkdir -p build/sim
 	signoff sim signoff/niptac.toml $* --corner $(CORNER) --out build/sim/$*
@@ -64,4 +77,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all netlists layout layout-png loop loop-full jitter logic fits test clean
+.PHONY: all netlists layout layout-png loop loop-full jitter jitter-envelope logic fits test clean

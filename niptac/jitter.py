@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -807,8 +808,9 @@ def ring_noise(header, netlist, vdd, temp, folder, band, vint, period, vprop=Non
     return isf, noise
 
 
-def shaped(loop, isf, noise, vdd, temp, folder, band, vint, classes, label=""):
-    """Phase noise and jitter of one ratio from its band's sensitivity and device noise, with its plot and record."""
+def shaped(loop, isf, noise, vdd, temp, folder, band, vint, classes, label="", record=True):
+    """Phase noise and jitter of one ratio from its band's sensitivity and device noise, with its plot and record
+    unless record is false."""
     offsets = np.logspace(math.log10(BAND_START), math.log10(BAND_STOP), GRID_POINTS)
     sources, free, devices = phase_noise_by_source(loop, offsets, isf, noise, vdd, temp, classes)
     ratio = int(loop["ratio"])
@@ -816,6 +818,8 @@ def shaped(loop, isf, noise, vdd, temp, folder, band, vint, classes, label=""):
     parts = {name: integrated_jitter(offsets, value, carrier) * 1e12 for name, value in sources.items()}
     total = integrated_jitter(offsets, sum(sources.values()), carrier) * 1e12
 
+    if not record:
+        return {"ratio": ratio, "band": band, "vint": vint, "jitter_ps": total, "sources": parts}
     title = (f"Phase noise estimate (ring ISF and device .noise), not a noise simulation\n"
              f"N = {ratio}, band {band}, vint {vint:.3f} V, {vdd:.2f} V, {temp:g} C, jitter integrated "
              f"{BAND_START / 1e3:.0f} kHz to {BAND_STOP / 1e6:.0f} MHz" + (f"\n{label}" if label else ""))
@@ -883,6 +887,53 @@ def estimate_ratios(header, netlist, vdd, temp, folder, points, label=""):
                "bands": {band: ratios for band, _, ratios in groups}, "dropped_terms": sorted(DROPPED)}
     (folder / "jitter.json").write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def estimate_cases(header, netlist, vdd, temp, folder, cases, jobs=1):
+    """Jitter of every case, each with its band, vint and loop; one ISF and .noise set serves every case of a band
+    and vint, and the sets run jobs at a time, each in its own folder."""
+    start = os.times()
+    DROPPED.clear()
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    groups = {}
+    for case in cases:
+        try:
+            band, vint = int(case["band"]), float(case["vint"])
+            loop = loop_parameters(case.get("loop"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise JitterError(f"case {case!r} is incomplete or garbled ({error})") from None
+        if not 0 <= band < 2 ** 4 or not math.isfinite(vint) or vint <= 0:
+            raise JitterError(f"case of N = {loop['ratio']:g} is out of range: band {band}, vint {vint}")
+        groups.setdefault((band, round(vint, 4)), []).append((case, loop))
+    if not groups:
+        raise JitterError("no case to estimate")
+    header = pathlib.Path(header).resolve()
+    probed, classes = probe_netlist(netlist, folder / "cells_probed.spice")
+
+    def run(key):
+        band, vint = key
+        period = 1 / (groups[key][0][1]["ratio"] * groups[key][0][1]["f_ref"])
+        return ring_noise(header, probed, vdd, temp, folder / f"band{band}_vint{vint:.4f}", band, vint, period)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        noises = dict(zip(groups, pool.map(run, groups)))
+
+    results, usage = [], {"steps": 0, "transients": 0, "noise_decks": 0}
+    for key, members in groups.items():
+        isf, noise = noises[key]
+        usage["steps"] += isf["usage"]["steps"]
+        usage["transients"] += isf["usage"]["runs"]
+        usage["noise_decks"] += 1
+        for case, loop in members:
+            result = shaped(loop, isf, noise, vdd, temp, folder, key[0], key[1], classes, record=False)
+            if not math.isfinite(result["jitter_ps"]) or result["jitter_ps"] <= 0:
+                raise JitterError(f"the jitter of {case!r} is not a positive number: {result['jitter_ps']!r}")
+            results.append({**{name: value for name, value in case.items() if name != "loop"}, **result,
+                            "ring_period_s": isf["period_s"]})
+    end = os.times()
+    return {"cases": results, "groups": len(groups), "cpu_s": sum(end[:4]) - sum(start[:4]), **usage,
+            "dropped_terms": sorted(DROPPED)}
 
 
 def estimate(header, netlist, vdd, temp, folder, band, vint, loop, label=""):

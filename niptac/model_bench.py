@@ -1,3 +1,5 @@
+import argparse
+import dataclasses
 import json
 import math
 import os
@@ -79,7 +81,9 @@ def envelope_cases(fit):
                 pairs = [nominal] + [pair for pair in trim.extremes(kp_count, ramp_count, ratio) if pair != nominal]
                 lock = fit.lock_vint(band, ratio, run_temp)
                 index = fit.temps.index(run_temp) if run_temp in fit.temps else None
-                for place, vint in (("vlo", fit.vlo), ("lock", lock), ("vhi", fit.vhi)):
+                for place, vint, directions in (("vlo", fit.vlo, (1,)), ("lock", lock, (-1, 1)), ("vhi", fit.vhi, (-1,))):
+                    if not any(0 <= band + step < model.BANDS for step in directions):
+                        continue
                     for kp, ki in pairs:
                         cases.append({"ratio": ratio, "cal_temp": cal_temp, "run_temp": run_temp, "cal_band": cal_band,
                                       "band": band, "measured": index is not None and fit.measured[band][index],
@@ -133,13 +137,18 @@ class SwingLoop(Loop):
         return cycles
 
 
-def band_step(fit, temp, ratio=13):
+def band_step(fit, temp, ratio=13, band=None, vint=None, counts=None, offset=(0, 0), strict=True,
+              directions=(-1, 1)):
     """Largest phase error at the detector after the band steps one either way from a settled lock, and the
-    least K_P over the vprop span that the step reaches, as a fraction of K_P at vcm."""
-    band, vint = fit.lock_band(ratio, temp)
-    counts, (kp, ki), _ = trims(fit, ratio, band, temp)
+    least K_P over the vprop span that the step reaches, as a fraction of K_P at vcm. By default the lock is the
+    ratio's calibration point; offset moves both trim counts by whole counts before and after the step."""
+    if band is None:
+        band, vint = fit.lock_band(ratio, temp)
+    if counts is None:
+        counts = trim.counts(fit, ratio, band, temp)
+    kp, ki = trim.codes(max(counts["kp_count"] + offset[0], 0), max(counts["ramp_count"] + offset[1], 0), ratio)
     worst, ratio_min, cases = 0.0, None, {}
-    for step in (-1, 1):
+    for step in directions:
         if not 0 <= band + step < model.BANDS:
             continue
         loop = SwingLoop(fit, ratio=ratio, temp=temp, band=band, vint=vint)
@@ -151,10 +160,12 @@ def band_step(fit, temp, ratio=13):
 
         # the trim unit rescales its counts and sets both codes again TRIM_CYCLES after the step
         cycles = [loop.cycle() for _ in range(TRIM_CYCLES)]
-        stepped = trim.codes(*trim.step_counts(counts["kp_count"], counts["ramp_count"], step), ratio)
+        kp_count, ramp_count = trim.step_counts(counts["kp_count"], counts["ramp_count"], step)
+        stepped = trim.codes(max(kp_count + offset[0], 0), max(ramp_count + offset[1], 0), ratio)
         loop.set(kp=stepped[0], ki=stepped[1])
         cycles += [loop.cycle() for _ in range(STEP_CYCLES - TRIM_CYCLES)]
-        if any(cycle.slip for cycle in cycles):
+        slips = sum(bool(cycle.slip) for cycle in cycles)
+        if slips and strict:
             raise BenchError(f"a band step from {band} to {band + step} slipped a cycle")
         errors = [abs(cycle.error_s) for cycle in cycles if cycle.error_s is not None]
         low, high = loop.swing
@@ -163,13 +174,63 @@ def band_step(fit, temp, ratio=13):
                               "vprop_min": low, "vprop_max": high,
                               "vprop_edge_min": min(cycle.vprop for cycle in cycles),
                               "vprop_edge_max": max(cycle.vprop for cycle in cycles),
-                              "kp_ratio_min": kp_ratio, "late_cycles": sum(cycle.late for cycle in cycles)}
+                              "kp_ratio_min": kp_ratio, "late_cycles": sum(cycle.late for cycle in cycles),
+                              "slips": slips}
         worst = max(worst, max(errors))
         ratio_min = kp_ratio if ratio_min is None else min(ratio_min, kp_ratio)
     if ratio_min is None:
         raise BenchError(f"band {band} has no neighbour to step to")
     return worst * 1e9, {"band": band, "kp": kp, "ki": ki, "kp_ratio_min": ratio_min, "piecewise": bool(fit.vprop_grid),
                          "vprop_grid": fit.vprop_grid, "steps": cases}
+
+
+def moved(fit, band, ratio, temp, vint):
+    """A copy of the fit whose band locks ratio at vint, every band's curve moved by the same constant, so that
+    the band spacing stays as measured."""
+    offset = fit.frequency(band, vint, temp) - ratio * model.F_REF
+    freq_hz = {key: [[value - offset for value in curve] for curve in curves] for key, curves in fit.freq_hz.items()}
+    if any(value <= 0 for curves in freq_hz.values() for curve in curves for value in curve):
+        raise FitError(f"the bands moved to lock band {band} at {vint:.3f} V run below zero")
+    return dataclasses.replace(fit, freq_hz=freq_hz)
+
+
+def band_steps(fit):
+    """The band step from every lock of the envelope: each ratio calibrated at either end of the temperature
+    range or between and tracked to each temperature, both trim counts one either side of the calibrated ones,
+    and a step either way from the lock point or the tracker's own step from vlo (to a slower band) or vhi (to a
+    faster one)."""
+    rows = []
+    for ratio in RATIOS:
+        for cal_temp in ENVELOPE_TEMPS:
+            for run_temp in ENVELOPE_TEMPS:
+                cal_band, _, band, kp_count, ramp_count = calibrated(fit, ratio, cal_temp, run_temp)
+                lock = fit.lock_vint(band, ratio, run_temp)
+                for place, vint, directions in (("vlo", fit.vlo, (1,)), ("lock", lock, (-1, 1)), ("vhi", fit.vhi, (-1,))):
+                    if not any(0 <= band + step < model.BANDS for step in directions):
+                        continue
+                    shifted = moved(fit, band, ratio, run_temp, vint)
+                    runs = {}
+                    for offset in ((dp, di) for dp in (-1, 0, 1) for di in (-1, 0, 1)):
+
+                        # offsets that give the same codes before and after the step give the same run
+                        codes = [trim.codes(max(kp_count + offset[0], 0), max(ramp_count + offset[1], 0), ratio)]
+                        for step in directions:
+                            stepped = trim.step_counts(kp_count, ramp_count, step)
+                            codes.append(trim.codes(max(stepped[0] + offset[0], 0), max(stepped[1] + offset[1], 0),
+                                                    ratio))
+                        key = tuple(codes)
+                        if key not in runs:
+                            runs[key] = band_step(shifted, run_temp, ratio, band, vint,
+                                                  {"kp_count": kp_count, "ramp_count": ramp_count}, offset,
+                                                  strict=False, directions=directions)
+                        excursion, details = runs[key]
+                        rows.append({"ratio": ratio, "cal_temp": cal_temp, "run_temp": run_temp, "cal_band": cal_band,
+                                     "band": band, "place": place, "vint": vint, "kp_offset": offset[0],
+                                     "ramp_offset": offset[1], "excursion_ns": excursion,
+                                     "kp_ratio_min": details["kp_ratio_min"], "kp": details["kp"], "ki": details["ki"],
+                                     "slips": sum(step["slips"] for step in details["steps"].values()),
+                                     "steps": details["steps"]})
+    return rows
 
 
 def scenario(kind, fit_path, folder):
@@ -206,7 +267,76 @@ def jitter(header, netlist, vdd, temp, folder, fit):
     return estimate.estimate_ratios(header, netlist, vdd, temp, folder / "jitter", points, label)
 
 
-def main():
+def jitter_cases(fit, temp):
+    """The envelope's cases that run at temp, each with the loop that its shifted curve and trims give."""
+    if temp not in ENVELOPE_TEMPS:
+        raise BenchError(f"{temp:g} C is not a temperature of the envelope {ENVELOPE_TEMPS}")
+    cases = []
+    for case in envelope_cases(fit):
+        if case["run_temp"] != temp:
+            continue
+        shifted = model.shifted(fit, case["band"], case["ratio"], temp, case["vint"])
+        gains = model.loop_gains(shifted, case["ratio"], case["band"], case["kp"], case["ki"], temp=temp,
+                                 vint=case["vint"])
+        loop = {"ratio": case["ratio"], "ip": gains["ip"], "ii": gains["ii"], "r_p": gains["r"], "c_p": fit.c_p,
+                "c_i": fit.c_i, "k_int": gains["k_int"], "k_prop": gains["k_prop"], "f_ref": model.F_REF}
+        cases.append({**case, "loop": loop})
+    return cases
+
+
+def jitter_envelope(fit_path, jobs):
+    """Jitter estimate over the envelope's cases at this run's temperature, on a committed fit of this corner."""
+    from niptac import fits
+    from niptac import jitter as estimate
+
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    folder, corner = Path(os.environ["SIGNOFF_DIR"]).resolve(), os.environ["SIGNOFF_CORNER"]
+    fit_path = Path(str(fit_path).format(corner=corner))
+    changed = fits.stale(fit_path)
+    if changed:
+        raise BenchError(f"{fit_path} is stale: {', '.join(changed)} changed since it was made")
+    fit = Fit.load(fit_path)
+    if abs(fit.vdd - vdd) > 1e-6:
+        raise BenchError(f"{fit_path} is a fit at {fit.vdd} V, this run is at {vdd} V")
+    cases = jitter_cases(fit, temp)
+    summary = estimate.estimate_cases(header, netlist, vdd, temp, folder / "jitter", cases, jobs)
+    (folder / "jitter_envelope.json").write_text(json.dumps({"corner": corner, "temp": temp, "fit": str(fit_path),
+                                                             **summary}, indent=1, default=float))
+    worst_case = max(summary["cases"], key=lambda case: case["jitter_ps"])
+    nominal = [case for case in summary["cases"] if case["nominal"] and case["place"] == "lock"]
+    print(f"estimate of random jitter from the ring's ISF and device .noise over the envelope at {temp:g} C, "
+          f"fit {fit_path}")
+    print(f"jitter_envelope_ps = {worst_case['jitter_ps']:.4g}")
+    print(f"jitter_lock_ps = {max(case['jitter_ps'] for case in nominal):.4g}")
+    print(f"jitter_least_ps = {min(case['jitter_ps'] for case in summary['cases']):.4g}")
+    for key in ("ratio", "cal_temp", "band", "vint", "kp", "ki"):
+        print(f"jitter_worst_{key} = {worst_case[key]:.4g}")
+    print(f"jitter_worst_place = {('vlo', 'lock', 'vhi').index(worst_case['place'])}")
+    print(f"jitter_cases = {len(summary['cases'])}")
+    print(f"jitter_groups = {summary['groups']}")
+    print(f"cpu_s = {summary['cpu_s']:.1f}")
+    print(f"steps = {summary['steps']}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m niptac.model_bench")
+    parser.add_argument("--jitter-envelope", action="store_true",
+                        help="only the jitter estimate over the envelope, on a committed fit")
+    parser.add_argument("--fit", default="tests/cases/fit_{corner}.json", help="fit of --jitter-envelope")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once for --jitter-envelope")
+    args = parser.parse_args(argv)
+    if args.jitter_envelope:
+        try:
+            return jitter_envelope(args.fit, args.jobs)
+        except KeyError as missing:
+            print(f"model bench: {missing} is not set, run it through 'signoff sim signoff/niptac.toml "
+                  f"jitter_envelope'", file=sys.stderr)
+            return 2
+        except Exception as error:
+            print(f"jitter envelope failed: {error!r}", file=sys.stderr)
+            return 1
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
@@ -275,17 +405,32 @@ def main():
         print(f"ki_n{n} = {row['ki']}")
         print(f"wc_over_wz_n{n} = {row['wc_over_wz']:.4g}")
 
-    # band step with the whole proportional swing
+    # band step with the whole proportional swing, at the calibration point of N = 13 and over the envelope
+    started = os.times()
     try:
         excursion, details = band_step(fit, temp)
-    except (BenchError, FitError) as error:
+        steps_over = band_steps(fit)
+    except (BenchError, FitError, trim.TrimError) as error:
         failures.append(f"band step: {error}")
     else:
-        (folder / "band_step.json").write_text(json.dumps(details, indent=1))
+        ended = os.times()
+        (folder / "band_step.json").write_text(json.dumps({**details, "envelope": steps_over}, indent=1))
+        tracked = [row for row in steps_over if row["place"] != "lock"]
+        from_lock = [row for row in steps_over if row["place"] == "lock"]
+        least = min(steps_over, key=lambda row: row["kp_ratio_min"])
         print(f"band_step_excursion_ns = {excursion:.4g}")
         print(f"band_step_vprop_min_v = {min(case['vprop_min'] for case in details['steps'].values()):.4g}")
         print(f"band_step_vprop_max_v = {max(case['vprop_max'] for case in details['steps'].values()):.4g}")
-        print(f"vprop_kp_ratio_min = {details['kp_ratio_min']:.4g}")
+        print(f"vprop_kp_ratio_cal = {details['kp_ratio_min']:.4g}")
+        print(f"vprop_kp_ratio_min = {least['kp_ratio_min']:.4g}")
+        for key in ("ratio", "cal_temp", "run_temp", "band", "kp", "ki"):
+            print(f"vprop_kp_ratio_min_{key} = {least[key]:.4g}")
+        print(f"band_step_tracked_excursion_ns = {max(row['excursion_ns'] for row in tracked):.4g}")
+        print(f"band_step_slips = {sum(row['slips'] for row in tracked)}")
+        print(f"band_step_lock_excursion_ns = {max(row['excursion_ns'] for row in from_lock):.4g}")
+        print(f"band_step_lock_slips = {sum(row['slips'] for row in from_lock)}")
+        print(f"band_step_cases = {len(steps_over)}")
+        print(f"band_step_cpu_s = {ended.user + ended.system - started.user - started.system:.1f}")
     print(f"r_vcm_ohm = {fit.r_vcm:.4g}")
 
     # jitter estimate

@@ -527,6 +527,48 @@ def test_band_step_takes_the_kp_ratio_over_the_swing_within_the_cycle(nominal):
     assert min(case["vprop_min"] for case in details["steps"].values()) < 0.7
     assert max(case["kp_ratio_min"] for case in details["steps"].values()) == pytest.approx(1.0, rel=1e-9)
 
+def test_moved_fit_keeps_the_band_spacing(nominal):
+    from niptac import model_bench
+
+    band, vint = nominal.lock_band(13, 27.0)
+    moved = model_bench.moved(nominal, band, 13, 27.0, nominal.vhi)
+    assert moved.frequency(band, nominal.vhi, 27.0) == pytest.approx(13 * model.F_REF, rel=1e-9)
+    for other in (band - 1, band + 1):
+        before = nominal.frequency(other, vint, 27.0) - nominal.frequency(band, vint, 27.0)
+        after = moved.frequency(other, vint, 27.0) - moved.frequency(band, vint, 27.0)
+        assert after == pytest.approx(before, rel=1e-9)
+
+
+def test_band_steps_take_the_tracker_direction_at_the_window_edges(nominal):
+    from niptac import model_bench
+
+    rows = model_bench.band_steps(nominal)
+    assert {row["ratio"] for row in rows} == set(model_bench.RATIOS)
+    assert {row["place"] for row in rows} == {"vlo", "lock", "vhi"}
+    for row in rows:
+        steps = sorted(band - row["band"] for band in row["steps"])
+        expected = {"vlo": [1], "vhi": [-1], "lock": [-1, 1]}[row["place"]]
+        assert set(steps) <= set(expected) and steps
+    assert sum(row["slips"] for row in rows if row["place"] != "lock") == 0
+
+
+def test_band_step_counts_a_slip_instead_of_stopping_when_asked(nominal):
+    from niptac import model_bench
+
+    # a neighbour band 20% slower than the lock band is a step the loop cannot follow without slipping
+    band, vint = nominal.lock_band(13, 27.0)
+    freq_hz = dict(nominal.freq_hz)
+    freq_hz[band + 1] = [[0.8 * value for value in curve] for curve in nominal.freq_hz[band]]
+    far = dataclasses.replace(nominal, freq_hz=freq_hz)
+    counts = model_bench.trim.counts(nominal, 13, band, 27.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.band_step(far, 27.0, 13, band, vint, counts, directions=(1,))
+    _, details = model_bench.band_step(far, 27.0, 13, band, vint, counts, strict=False, directions=(1,))
+    assert details["steps"][band + 1]["slips"] > 0
+    _, details = model_bench.band_step(far, 27.0, 13, band, vint, counts, strict=False, directions=(-1,))
+    assert details["steps"][band - 1]["slips"] == 0
+
+
 # pulse charge of the pumps
 
 def test_pulse_charge_scales_the_pump_currents(nominal):
