@@ -61,7 +61,15 @@ fit-%: netlists layout
 test:
 	python3 -m pytest -q tests
 
+# logic through the stock OpenROAD flow, sky130hd, into build/flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK ?= $(CURDIR)/build/flow
+
+flow:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 finish
+
 clean:
 	rm -rf build
 
 .PHONY: all netlists layout layout-png loop loop-full jitter logic fits test clean
+.PHONY: flow
