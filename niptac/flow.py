@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -64,9 +65,12 @@ def read(path):
 
 def number(text, path):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise FlowError(f"{path}: {text!r} is not a number") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise FlowError(f"{path}: {text!r} is not a number")
+    return value
 
 
 # report readers

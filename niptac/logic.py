@@ -22,6 +22,11 @@ RAMP_RATIOS = (13, 10)
 SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
 
 
+# zero-delay gates and a 1 ns clock-to-output in the kit's flip-flop models, so every output has
+# settled long before the bench samples it on the falling edge
+GATE_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
+GATE_DEFINE_ARGS = [f"-D{name}={value}" for name, value in GATE_DEFINES.items()]
+
 CYCLE_S = 20e-9
 SETTLED_S = 200e-12
 
@@ -86,21 +91,47 @@ def need(tool):
         raise LogicError(f"missing tool: {tool}")
 
 
-def reset_test(folder):
+def reset_test(folder, sources=None, defines=(), name="reset_tb"):
     """plain Icarus testbench: every output known through and after reset"""
     need("iverilog")
     need("vvp")
-    image = folder / "reset_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "reset_tb.sv"), *map(str, RTL)],
-                           capture_output=True, text=True)
+    image = folder / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), str(BENCH_DIR / "reset_tb.sv"),
+                            *map(str, sources or RTL)], capture_output=True, text=True)
     if build.returncode != 0:
         raise LogicError(f"reset test does not build:\n{build.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
-    (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     figures = dict(re.findall(r"^(checked|unknown|wrong) = (\d+)$", run.stdout, re.M))
     if run.returncode != 0 or set(figures) != {"checked", "unknown", "wrong"} or int(figures["checked"]) == 0:
         raise LogicError(f"reset test did not finish:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     return int(figures["unknown"]) + int(figures["wrong"]), int(figures["checked"])
+
+
+def cell_models():
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for model in models:
+        if not model.is_file():
+            raise LogicError(f"missing cell model {model}")
+    return models
+
+
+def gate_sources(netlist):
+    return [Path(netlist), *cell_models()]
+
+
+def unreset_copy(netlist, copy):
+    """a copy of the netlist with the reset of one register behind the ratio output tied off"""
+    text = Path(netlist).read_text()
+    found = re.search(r"sky130_fd_sc_hd__dfrtp_\d+ \\regs\.divide\[\d\]\S*\s+\((.*?)\);", text, re.S)
+    if not found or ".RESET_B(rst_n)" not in found.group(1):
+        raise LogicError(f"no ratio register with its reset on rst_n in {netlist}")
+    start, end = found.span(1)
+    pins = found.group(1).replace(".RESET_B(rst_n)", ".RESET_B(1'b1)")
+    Path(copy).write_text("// deliberate test bug: one ratio register never reset, which the reset test must see\n"
+                          + text[:start] + pins + text[end:])
+    return Path(copy)
 
 
 def trim_rule_test(folder):
@@ -138,19 +169,25 @@ def trim_rule_test(folder):
     return missed, len(rows) + len(steps)
 
 
-def cocotb_run(folder, testcases, extra_env):
-    """build the RTL with its wrapper once, run the named cocotb tests, and return their records"""
+def cocotb_run(folder, testcases, extra_env, netlist=None):
+    """build the RTL, or the netlist with the cell models, with its wrapper once, run the named cocotb
+    tests, and return their records"""
     need("iverilog")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise LogicError(f"cocotb is not installed ({error})") from None
+    folder.mkdir(parents=True, exist_ok=True)
     results = folder / "cases.jsonl"
     results.unlink(missing_ok=True)
+    if netlist is None:
+        sources, defines, gates = [*RTL, BENCH_DIR / "niptac_tb.sv"], {}, "0"
+    else:
+        sources, defines, gates = [*gate_sources(netlist), BENCH_DIR / "niptac_gate_tb.sv"], GATE_DEFINES, "1"
     runner = get_runner("icarus")
-    runner.build(sources=[*RTL, BENCH_DIR / "niptac_tb.sv"], hdl_toplevel="niptac_tb", build_dir=folder / "sim",
+    runner.build(sources=sources, defines=defines, hdl_toplevel="niptac_tb", build_dir=folder / "sim",
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
-    environment = {"NIPTAC_LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
+    environment = {"NIPTAC_LOGIC_RESULTS": str(results), "NIPTAC_LOGIC_GATES": gates, "PYTHONPATH": os.pathsep.join(
         [str(ROOT), str(BENCH_DIR), os.environ.get("PYTHONPATH", "")]), **extra_env}
     sys.path[:0] = [str(ROOT), str(BENCH_DIR)]
     runner.test(test_module="logic_cases", hdl_toplevel="niptac_tb", testcase=list(testcases),
@@ -163,48 +200,93 @@ def cocotb_run(folder, testcases, extra_env):
     return records
 
 
-def logic_bench(folder, chosen=CASES):
-    started = time.time()
-    failures, cases, cycles = 0, 0, 0
-
-    missed, checked = reset_test(folder)
-    print(f"reset test: {checked} checks, {missed} failed")
-    failures += missed
-    cases += 1
-
-    missed, checked = trim_rule_test(folder)
-    print(f"trim rule: {checked} count pairs and band steps against trim.py, {len(missed)} differ")
-    for message in missed[:10]:
-        print(f"  miss: {message}")
-    failures += len(missed)
-    cases += 1
-
-    records = cocotb_run(folder, chosen, {})
+def case_records(records, chosen, label):
+    """print each case's record; returns failures, cycles and the cases with no record"""
+    failures, cycles = 0, 0
     for name in chosen:
-        cases += 1
         record = records.get(name)
         if record is None:
-            print(f"{name}: no result (the case crashed or did not run)")
+            print(f"{label}{name}: no result (the case crashed or did not run)")
             failures += 1
             continue
         failed = len(record["failures"])
         failures += failed
         cycles += record["cycles"]
         verdict = "pass" if not failed else "FAIL"
-        print(f"{name}: {verdict}, {record['checks']} checks, {failed} failed, {record['cycles']} cycles, "
+        print(f"{label}{name}: {verdict}, {record['checks']} checks, {failed} failed, {record['cycles']} cycles, "
               f"{record['cpu_s']} s  {record['note']}")
         for message in record["failures"]:
             print(f"  miss: {message}")
         if record["figures"]:
             print(f"  {json.dumps(record['figures'])}")
-    absent = [name for name in chosen if name not in records]
-    print(f"failures = {failures}")
+    return failures, cycles, [name for name in chosen if name not in records]
+
+
+def logic_bench(folder, chosen=CASES, gates=True):
+    started = time.time()
+    rtl_failures, gate_failures, cases, cycles = 0, 0, 0, 0
+
+    # rtl
+    missed, checked = reset_test(folder)
+    print(f"reset test: {checked} checks, {missed} failed")
+    rtl_failures += missed
+    cases += 1
+
+    missed, checked = trim_rule_test(folder)
+    print(f"trim rule: {checked} count pairs and band steps against trim.py, {len(missed)} differ")
+    for message in missed[:10]:
+        print(f"  miss: {message}")
+    rtl_failures += len(missed)
+    cases += 1
+
+    records = cocotb_run(folder, chosen, {})
+    failed, taken, absent = case_records(records, chosen, "")
+    rtl_failures += failed
+    cycles += taken
+    cases += len(chosen)
+    logs = [folder / "sim.log"] if absent else []
+
+    # the flow's own netlist
+    if gates:
+        from niptac import flow
+        gate_folder = folder / "gates"
+        gate_folder.mkdir(parents=True, exist_ok=True)
+        try:
+            netlist = flow.synthesise(gate_folder / "orfs", gate_folder / "synth.log")
+        except flow.FlowError as error:
+            raise LogicError(str(error)) from None
+        print(f"netlist: {netlist}")
+
+        missed, checked = reset_test(gate_folder, gate_sources(netlist), GATE_DEFINE_ARGS)
+        print(f"gates reset test: {checked} checks, {missed} failed")
+        gate_failures += missed
+        cases += 1
+
+        planted = unreset_copy(netlist, gate_folder / "unreset.v")
+        missed, checked = reset_test(gate_folder, gate_sources(planted), GATE_DEFINE_ARGS, "unreset_tb")
+        seen = missed > 0
+        print(f"gates reset test on a copy with an unreset register: {checked} checks, {missed} failed, "
+              f"{'seen' if seen else 'MISSED'}")
+        gate_failures += 0 if seen else 1
+
+        records = cocotb_run(gate_folder, chosen, {}, netlist)
+        failed, taken, missing = case_records(records, chosen, "gates ")
+        gate_failures += failed
+        cycles += taken
+        cases += len(chosen)
+        absent += [f"gates {name}" for name in missing]
+        logs += [gate_folder / "sim.log"] if missing else []
+
+    print(f"rtl_failures = {rtl_failures}")
+    if gates:
+        print(f"gate_failures = {gate_failures}")
+    print(f"failures = {rtl_failures + gate_failures}")
     print(f"cases = {cases}")
     print(f"steps = {cycles}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     if absent:
-        print(f"error: no result from {', '.join(absent)}; see {folder / 'sim.log'}")
+        print(f"error: no result from {', '.join(absent)}; see {', '.join(map(str, logs))}")
         return 1
     return 0
 
@@ -260,6 +342,7 @@ def main(argv=None):
     parser.add_argument("--scenario", choices=sorted(SCENARIO_FIGURES))
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases of the logic bench")
+    parser.add_argument("--rtl-only", action="store_true", help="leave out the runs on the synthesised netlist")
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -268,7 +351,7 @@ def main(argv=None):
             if not args.fit:
                 raise LogicError("a scenario needs --fit")
             return scenario(folder, args.fit, args.scenario)
-        return logic_bench(folder, tuple(args.case or CASES))
+        return logic_bench(folder, tuple(args.case or CASES), not args.rtl_only)
     except (LogicError, subprocess.SubprocessError, OSError) as error:
         print(f"error: {error}")
         return 2

@@ -15,6 +15,9 @@ from niptac.model import Fit, Loop
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 PERIOD_NS = 20
+
+# the synthesised netlist, whose wrapper brings the measured counts out as ports
+GATES = os.environ.get("NIPTAC_LOGIC_GATES") == "1"
 CYCLE_S = PERIOD_NS * 1e-9
 
 CTRL, RATIO, BAND, TRIM, STATUS = range(5)
@@ -264,9 +267,13 @@ class Bench:
         return bool(self.status & bit)
 
     def internal(self, name):
+        if GATES:
+            return self.dut._id(f"seq_{name}", extended=False).value.to_unsigned()
         return self.dut.dut.seq._id(name, extended=False).value.to_unsigned()
 
     def rule_counts(self):
+        if GATES:
+            return self.dut.rule_kp_count.value.to_unsigned(), self.dut.rule_ramp_count.value.to_unsigned()
         rule = self.dut.dut.seq.rule
         return rule.kp_count.value.to_unsigned(), rule.ramp_count.value.to_unsigned()
 
