@@ -41,16 +41,16 @@ def test_route_violations_take_the_last_count():
 
 
 def test_route_violations_match_the_report(tmp_path):
+    # three entries of a detailed-routing report after its first pass
     log = tmp_path / "route.log"
-    log.write_text("[INFO DRT-0199]   Number of violations = 2.\n[INFO DRT-0198] Complete detail routing.\n")
-    report = tmp_path / "drc.rpt"
-    report.write_text("violation type: Short\n  srcs: net:a net:b\n  bbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
-                      "violation type: Metal Spacing\n  srcs: net:c\n  bbox = ( 5, 6 ) - ( 7, 8 ) on Layer met2\n")
-    assert flow.route_violations(log, report) == 2
-    # a report that lists fewer than the log counts
-    report.write_text("violation type: Short\n")
-    with pytest.raises(flow.FlowError):
-        flow.route_violations(log, report)
+    log.write_text("[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0198] Complete detail routing.\n")
+    assert flow.route_violations(log, CASES / "flow_route_drc_three.rpt") == 3
+
+    # a report that lists fewer or more than the log counts
+    for count in (2, 4):
+        log.write_text(f"[INFO DRT-0199]   Number of violations = {count}.\n[INFO DRT-0198] Complete detail routing.\n")
+        with pytest.raises(flow.FlowError):
+            flow.route_violations(log, CASES / "flow_route_drc_three.rpt")
 
 
 @pytest.mark.parametrize("log, report", [("flow_route_unfinished.log", "flow_route_drc_empty.rpt"),
