@@ -17,14 +17,14 @@ set reset [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
-# register interface, driven and read on the reference clock
+# register interface and the controls of the core, driven and read on the reference clock
 set_input_delay -clock clk -max 4.0 $interface
 set_input_delay -clock clk -min 0.5 $interface
 set_output_delay -clock clk -max 4.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# rst_n clears every register at once and is released on the reference clock, so its release
-# is timed by the recovery and removal checks of the flip-flops
+# rst_n clears every register asynchronously and passes no synchroniser, so it must be released
+# on the reference clock like the register interface; the flip-flops' recovery and removal checks time it
 set_input_delay -clock clk -max 4.0 $reset
 set_input_delay -clock clk -min 0.5 $reset
 
