@@ -265,7 +265,7 @@ def logic_bench(folder, chosen=CASES, gates=True):
         planted = unreset_copy(netlist, gate_folder / "unreset.v")
         missed, checked = reset_test(gate_folder, gate_sources(planted), GATE_DEFINE_ARGS, "unreset_tb")
         seen = missed > 0
-        print(f"gates reset test on a copy with an unreset register: {checked} checks, {missed} failed, "
+        print(f"gates reset test on a copy with an unreset register: {missed} unknown or wrong in {checked} checks, "
               f"{'seen' if seen else 'MISSED'}")
         gate_failures += 0 if seen else 1
 
