@@ -37,8 +37,13 @@ layout-png: build/layout/vco.gds
 loop: netlists layout
 	signoff sim signoff/niptac.toml loop --corner $(CORNER) --out build/sim/loop
 
+# the whole transistor core for 300 cycles at tt, ss and ff side by side, outside CI (40 to 70 minutes of CPU each)
 loop-full: netlists layout
-	signoff sim signoff/niptac.toml loop_full --corner $(CORNER) --out build/sim/loop_full
+	@mkdir -p build/sim
+	status=0; pids=; for corner in tt ss ff; do \
+	  signoff sim signoff/niptac.toml loop_full --corner $$corner --out build/sim/loop_full_$$corner \
+	    > build/sim/loop_full_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; tail -n 2 build/sim/loop_full_*.log; exit $$status
 
 jitter: netlists layout
 	signoff sim signoff/niptac.toml jitter_est --corner $(CORNER) --out build/sim/jitter_$(CORNER)

@@ -644,6 +644,53 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
 
 The in-lock runs start 20 to 41 ps from lock and settle, so the spur is taken over 31 or 32 of their cycles. At ss the settling run ends at 85.6 ps against the row's 100 ps, the least margin of the loop rows. The power at tt rose from 6.04 mW on the schematic ring to 6.66 mW on the drawn one, whose starving sources are twice as large and whose nodes carry the wiring. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 4128b39 with the model's trace on the same step.
 
+Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-full`` runs the settling run with every block as transistors, the extracted ring and the divider included, for 300 reference cycles from the same start, close and 2 ns step (edges 33 and 63), at tt, ss and ff side by side, outside CI. Its step limit is 1/50 of the 650 MHz period and its relative tolerance 3e-3. The figures below come from ``make loop-full`` on commit e87c568, beside the split run of the sign-off run. The spur is taken over the settled cycles of the whole run.
+
+.. list-table:: Whole transistor loop against the split run
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, ``kp``, ``ki``
+     - 5, 2, 2
+     - 2, 2, 5
+     - 11, 4, 1
+   * - ``lock_error_ps``, whole run (split run)
+     - 29.55 (51.8)
+     - 23.42 (85.6)
+     - 28.72 (49.9)
+   * - ``lock_flag`` at the end, divide count
+     - 1, 13 of 13
+     - 1, 13 of 13
+     - 1, 13 of 13
+   * - ``spur_dbc`` (settled cycles), whole run (split run)
+     - -60.82 over 209 (-55.98 over 32)
+     - -61.79 over 215 (-54.48 over 32)
+     - -61.37 over 23 (-65.89 over 31)
+   * - ``power_mw``, whole run (split run's in-lock run)
+     - 6.67 (6.662)
+     - 5.894 (5.869)
+     - 8.906 (8.909)
+   * - error at the step (ps)
+     - -578.5
+     - -254.2
+     - -714.2
+   * - model against the run: largest difference, zero crossing, overshoot (%)
+     - 27.96, 25.25, 68.19
+     - 11.61, 3.695, 29.05
+     - 35.07, 32.78, 73.63
+   * - CPU of the 300-cycle run (time points)
+     - 3,285 s (319,304)
+     - 2,335 s (227,982)
+     - 3,966 s (364,039)
+
+The lock error, the lock flag, the count, the spur and the power agree with the split run at every corner, the lock error with more margin. The comparison with the model does not, because the whole run steps the reference only 30 cycles after the close, while the loop still corrects the error left from the close (up to -714 ps at ff), and it has no in-lock run to subtract, while the model starts the step from lock. The split run's comparison subtracts its in-lock run and meets the rows.
+
 Loop model
 ----------
 
@@ -779,6 +826,51 @@ Standby and band steps
 A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model on the extracted ring's fits).
 
 A band step is a frequency step of the oscillator of about 6 to 7.4%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step at N = 13 moves the phase at the detector by at most 6.03, 6.31, 7.05 ns at tt, ss and ff (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 6.03, 5.86, 6.2 ns. Within the up pulses of a step to a slower band ``vprop`` falls to 0.467, 0.539, 0.183 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so ``vprop_kp_ratio_min`` is 0.0694, 0.0145, 0 against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``). These figures come from the sign-off run of commit 4128b39, on the extracted ring's fits.
+
+Logic implementation
+--------------------
+
+``niptac_ctrl`` is placed and routed by the stock OpenROAD flow scripts on sky130hd (``make flow``, settings in ``flow/``). Yosys reads the SystemVerilog through its built-in slang frontend. The flow repairs and times the layout at two Liberty corners of the kit, ``ss_100C_1v60`` (slow) and ``ff_n40C_1v95`` (fast), which lie beyond the loop's own ss and ff supplies and temperatures. Timing repair after clock tree synthesis runs in a hook of its own (``flow/post_cts.tcl``), with the constraints read again against the built tree. The ``flow`` bench runs the whole flow into its run folder and reads its figures from the flow's own reports. The figures below come from the ``flow`` bench of the sign-off run named under Results, on the parasitics that the flow estimates from the routed layout, with OpenROAD 26Q2 and Yosys 0.69.
+
+.. list-table:: Routed logic (flow bench)
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack, 5% derate
+     - FLOW_SETUP_SLOW ns
+     - FLOW_SETUP_FAST ns
+   * - Worst hold slack, 5% derate
+     - FLOW_HOLD_SLOW ns
+     - FLOW_HOLD_FAST ns
+   * - Power, default switching activity
+     - FLOW_POWER_SLOW mW
+     - FLOW_POWER_FAST mW
+   * - Routing DRC and antenna violations
+     - FLOW_VIOLATIONS
+     -
+   * - Die
+     - 348.86 x 348.86 um (121,703 um^2)
+     -
+   * - Core area
+     - 118,081 um^2
+     -
+   * - Logic cells (without well taps and fillers)
+     - FLOW_CELLS, of which 620 flip-flops
+     -
+   * - Cell area (without well taps)
+     - FLOW_AREA um^2
+     -
+   * - Utilisation of the core, well taps included
+     - 39.6% (35% at floorplan)
+     -
+
+The worst setup path at both corners is the release of ``rst_n`` (recovery check). The power uses OpenSTA's default switching activity, not activity from a simulation.
+
+The constraints (``flow/niptac_ctrl.sdc``) clock the logic at 50 MHz and apply a derate of 0.95 early and 1.05 late on cells and nets. The register interface and the controls of the core have input and output delays of 4 ns (0.5 ns and 0 ns minimum) against ``clk``. ``rst_n`` clears every register asynchronously and passes no synchroniser, so it must be released on the reference clock, and the recovery and removal checks of the flip-flops time it with the same delays. ``late``, ``wide``, ``vint_hi``, ``vint_lo``, ``fbq`` and ``bias_ready`` each reach the first flop of a two-flop synchroniser. Their paths have a maximum delay of 5 ns with clock latency ignored, which bounds only the wire to that flop, and no hold check.
+
+The logic bench runs its reset test and every cocotb case twice, on the RTL and on the flow's synthesised netlist ``1_2_yosys.v``, which it makes through the flow's own synthesis step. The netlist is simulated with the kit's functional cell models (``FUNCTIONAL``, ``UNIT_DELAY=#1``). Each run also checks that the reset test fails on a copy of the netlist with the reset of one register tied off, a deliberate test bug made in the run folder.
 
 Benches
 -------

@@ -235,6 +235,18 @@ Band step seen only at the reference edges
 Block decks costed by elapsed time
    A deck without a transient took its cost from ngspice's analysis time, which follows elapsed time, so the tt block deck was counted at 40.5 s under load against 27.6 s of CPU. It is now costed by its CPU time.
 
+Band step slipping from a moved curve
+   The first envelope of band steps moved only the lock band's curve so that it locked at ``vlo`` or ``vhi``, and the step to its unmoved neighbour then slipped in most cases at every corner. A drift moves every band alike, so every band's curve is now moved by the same constant, and the steps from ``vlo`` and ``vhi`` are taken in the tracker's own direction. A step away from the window, which the tracker never makes, still slips, and a step either way from the lock point slipped at ss in 6 of 945 cases (N = 10 calibrated at 27 C and run at -40 C, band 5 to 6); both are printed and neither is a row.
+
+vprop swing in a band step, three attempts
+   The project row ``vprop_swing`` asks that K_P keep half its value at ``vcm`` over the ``vprop`` span of a band step, and over the envelope it stays near 0 at every corner. Three changes were tried on the model with the committed fits of the extracted ring, over the envelopes of band steps, bandwidth and peaking, with the trim rule unchanged:
+
+   1. C_P doubled: least K_P ratio 0.018 and 0.001 at tt and ss, the bandwidth rose to 3.22 MHz at ss and the peaking to 1.48 dB at tt.
+   2. C_P four times: 0.020, 0.001 and 0.026 at tt, ss and ff, with peaking of 1.81, 2.14 and 1.60 dB and bandwidth up to 3.14 MHz.
+   3. ``vcm`` at 1.2 V, the ring at rest with more load: 0 at tt and ff, and at ss the top band at ``vhi`` and -40 C fell from 720 MHz below 650 MHz, so N = 13 no longer locked in the window there.
+
+   The load-control devices keep K_P within half its value at ``vcm`` from about 0.71 to 1.51 V at ss, while a tracked band step takes ``vprop`` from 0.18 to 1.54 V at ff. The swing for each nanosecond of phase error is Ip/C_P = (Ip R_P)/(R_P C_P), which the loop's bandwidth and zero fix, so neither C_P nor ``vcm`` brings it inside that range without moving the bandwidth, the peaking or the tuning range off their rows. The row needs a wider linear range of the load control or smaller band steps, and it stays in ``signoff/pending``.
+
 Transistor runs and start-up
 ----------------------------
 
@@ -270,3 +282,18 @@ Longer starving masters moved the band edges
 
 Chain resistors left out of the jitter estimate
    The device groups of ``niptac/jitter.py`` did not include ``xrgp``, ``xrs``, ``xrb`` and ``xrf``, so their noise was dropped. They are now in the starving and bias groups (``xrgp`` 0.95 ps and ``xrs`` 0.91 ps at tt, N = 13).
+
+Logic flow
+----------
+
+Placement padding named the Liberty cell
+   Detailed placement stopped with DPL-0039 at the first hook that padded ``conb_1``, because ``set_placement_padding -masters`` was given Liberty cells (``get_lib_cells``) instead of LEF masters. The hook now names the master.
+
+Corner slack hook on an unknown command
+   The per-corner slack script stopped on ``sta::corners``, which the OpenSTA of OpenROAD 26Q2 does not have, since it names analysis corners scenes. ``flow/corners.tcl`` uses ``sta::find_scene`` and ``sta::worst_slack_scene`` for each name in ``CORNERS``.
+
+Synchroniser inputs reported as unconstrained
+   ``check_setup`` listed the six asynchronous inputs as missing input delays, and their first synchroniser flops as unconstrained endpoints, although the 5 ns maximum delay was timed. A path delay alone gives an unclocked port no start point, so the SDC gives those ports a zero input delay against ``clk``, and the maximum delay replaces the setup requirement.
+
+Unreset netlist copy found no register
+   The first gate-level logic run stopped with "no ratio register with its reset on rst_n", because Yosys writes two spaces between an instance name and its pin list and the pattern allowed one. The pattern now takes any white space there, and ``tests/test_logic_gates.py`` reads a real netlist excerpt.
