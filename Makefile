@@ -58,10 +58,34 @@ fit-%: netlists layout
 	rm -rf build/sim/fit_$*
 	signoff sim signoff/niptac.toml fit --corner $* --out build/sim/fit_$*
 
+# crossings of the specification's ranges, outside CI; two runs at a time, then the loop alone
+CROSSINGS := ss_cold ff_hot ff_passives_high ss_passives_low
+CROSSING_BENCHES := wcmp div pfd cp_int cp_prop bias bias_vcm buffer vco
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(bench)_$(crossing)) vco_drawn_$(crossing))
+CROSSING_LOOPS := $(CROSSINGS:%=loop_%)
+
+# run name, configuration, bench, crossing; a failed run still leaves its status, which the table shows
+define crossing_run
+build/crossings/$(1).status: $(NETLISTS) build/layout/vco.gds $(2)
+	@mkdir -p build/crossings
+	@printf 'config %s\nbench %s\ncrossing %s\n' $(2) $(3) $(4) > $$@.part
+	-/usr/bin/time -a -o $$@.part -f 'exit %x user %U system %S' \
+	  signoff sim -j 1 $(2) $(3) --corner $(4) --out build/crossings/$(1) > build/crossings/$(1).log 2>&1
+	mv $$@.part $$@
+endef
+$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES) loop,\
+  $(eval $(call crossing_run,$(bench)_$(crossing),crossings/niptac.toml,$(bench),$(crossing)))))
+$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_run,vco_drawn_$(crossing),crossings/vco.toml,vco,$(crossing))))
+
+crossings: netlists layout
+	$(MAKE) -j2 $(CROSSING_RUNS:%=build/crossings/%.status)
+	$(MAKE) -j1 $(CROSSING_LOOPS:%=build/crossings/%.status)
+	python3 -m niptac.crossings build/crossings doc/crossings.rst $(CROSSING_RUNS) $(CROSSING_LOOPS)
+
 test:
 	python3 -m pytest -q tests
 
 clean:
 	rm -rf build
 
-.PHONY: all netlists layout layout-png loop loop-full jitter logic fits test clean
+.PHONY: all netlists layout layout-png loop loop-full jitter logic fits crossings test clean

@@ -131,33 +131,33 @@ C {lab_pin.sym} 580 -400 0 0 {name=p90 lab=vlo}
 C {lab_pin.sym} 620 -370 0 1 {name=p91 lab=yb}
 C {lab_pin.sym} 620 -400 0 1 {name=p92 lab=vdd}
 T {low-vt pair, vlo sits near 0.6 v} 420 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=M22 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=M22 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=p93 lab=ya}
 C {lab_pin.sym} 380 -120 0 0 {name=p94 lab=ya}
 C {lab_pin.sym} 420 -90 0 1 {name=p95 lab=vss}
 C {lab_pin.sym} 420 -120 0 1 {name=p96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M23 L=4 W=1.19 nf=1 mult=1 ad=0.3451 as=0.3451 pd=2.96 ps=2.96 nrd=0.2437 nrs=0.2437 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M23 L=2 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -290 0 1 {name=p97 lab=ya}
 C {lab_pin.sym} 380 -260 0 0 {name=p98 lab=yb}
 C {lab_pin.sym} 420 -230 0 1 {name=p99 lab=vss}
 C {lab_pin.sym} 420 -260 0 1 {name=p100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M24 L=4 W=1.19 nf=1 mult=1 ad=0.3451 as=0.3451 pd=2.96 ps=2.96 nrd=0.2437 nrs=0.2437 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M24 L=2 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -290 0 1 {name=p101 lab=yb}
 C {lab_pin.sym} 580 -260 0 0 {name=p102 lab=ya}
 C {lab_pin.sym} 620 -230 0 1 {name=p103 lab=vss}
 C {lab_pin.sym} 620 -260 0 1 {name=p104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=M25 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=M25 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -150 0 1 {name=p105 lab=yb}
 C {lab_pin.sym} 580 -120 0 0 {name=p106 lab=yb}
 C {lab_pin.sym} 620 -90 0 1 {name=p107 lab=vss}
 C {lab_pin.sym} 620 -120 0 1 {name=p108 lab=vss}
 T {cross pair 1.19x the diodes} 640 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -120 0 0 {name=M26 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -120 0 0 {name=M26 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 1 {name=p109 lab=out_lo}
 C {lab_pin.sym} 780 -120 0 0 {name=p110 lab=yb}
 C {lab_pin.sym} 820 -90 0 1 {name=p111 lab=vss}
 C {lab_pin.sym} 820 -120 0 1 {name=p112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -120 0 0 {name=M27 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -120 0 0 {name=M27 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 1 {name=p113 lab=mir_lo}
 C {lab_pin.sym} 980 -120 0 0 {name=p114 lab=ya}
 C {lab_pin.sym} 1020 -90 0 1 {name=p115 lab=vss}
