@@ -39,6 +39,7 @@ class Run:
     exit_code: int | None = None
     cpu_s: float | None = None
     result: str = "not run"
+    netlists: str = ""
     rows: list = field(default_factory=list)
 
 
@@ -152,6 +153,8 @@ def load_run(folder, name, allow_missing=False):
     run.config, run.bench, run.crossing = keys["config"], keys["bench"], keys["crossing"]
     log = Path(folder) / f"{name}.log"
     log_text = log.read_text(errors="replace") if log.exists() else ""
+    if found := re.search(r"(?m)^Not a sign-off\. (.*?); runs in ", log_text):
+        run.netlists = found[1]
     spec = Path(folder) / name / "spec"
     if not (spec / "table.md").exists():
         if run.exit_code == 0:
@@ -205,16 +208,18 @@ def render(runs, crossings):
     table = []
     for run in runs:
         if not run.rows:
-            table.append([run.bench or run.name, run.crossing, "", "", "", "not run", ""])
+            table.append([run.bench or run.name, run.crossing, "", "", "", "not run"])
         for row in run.rows:
-            table.append([_bench_label(run), run.crossing, row.name, figure_text(row), row.limit, status_text(run, row),
-                          row.source])
-    lines += _list_table("Rows at the crossings", ["Bench", "Crossing", "Row", "Figure", "Limit", "Status", "Netlist"],
-                         table, [10, 12, 18, 26, 14, 10, 10])
+            table.append([_bench_label(run), run.crossing, row.name, figure_text(row), row.limit, status_text(run, row)])
+    lines += _list_table("Rows at the crossings", ["Bench", "Crossing", "Row", "Figure", "Limit", "Status"],
+                         table, [12, 14, 20, 28, 16, 10])
+    lines += ["The runs table gives each run's CPU time (user and system, ngspice included) and the netlists that "
+              "signoff reported. A cell that is not named as a schematic there was simulated from its extracted "
+              "layout.", ""]
     cost = [[_bench_label(run), run.crossing or "", run.config, "" if run.exit_code is None else run.exit_code,
-             "" if run.cpu_s is None else f"{run.cpu_s:.1f}", run.result] for run in runs]
-    lines += _list_table("Runs", ["Bench", "Crossing", "Configuration", "Exit", "CPU s", "Result"], cost,
-                         [12, 16, 22, 6, 8, 10])
+             "" if run.cpu_s is None else f"{run.cpu_s:.1f}", run.result, run.netlists] for run in runs]
+    lines += _list_table("Runs", ["Bench", "Crossing", "Configuration", "Exit", "CPU s", "Result", "Netlists"], cost,
+                         [10, 14, 16, 6, 8, 10, 30])
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -24,6 +24,7 @@ def test_rows_take_their_names_figures_and_status():
     assert pfd.cpu_s == pytest.approx(56.11)
     assert rows(pfd) == [("pfd_overlap", "487.7", "ss_cold", "met")]
     assert pfd.rows[0].limit == "at least 150" and pfd.rows[0].source == "schematic"
+    assert pfd.netlists == "Schematic of sky130_fd_sc_hd__clkbuf_1, pfd"
 
     wcmp = crossings.load_run(CASE, "wcmp_ff_hot")
     assert rows(wcmp) == [("wcmp_offset_lo", "0.44843", "ff_hot", "met"),
