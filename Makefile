@@ -64,9 +64,12 @@ CROSSING_BENCHES := wcmp div pfd cp_int cp_prop bias bias_vcm buffer vco
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(bench)_$(crossing)) vco_drawn_$(crossing))
 CROSSING_LOOPS := $(CROSSINGS:%=loop_%)
 
+CROSSING_SOURCES := $(NETLISTS) build/layout/vco.gds $(wildcard benches/*.sp signoff/*.toml spice/*.sp) \
+  $(filter-out niptac/crossings.py,$(wildcard niptac/*.py))
+
 # run name, configuration, bench, crossing; a failed run still leaves its status, which the table shows
 define crossing_run
-build/crossings/$(1).status: $(NETLISTS) build/layout/vco.gds $(2)
+build/crossings/$(1).status: $(CROSSING_SOURCES) $(2)
 	@mkdir -p build/crossings
 	@printf 'config %s\nbench %s\ncrossing %s\n' $(2) $(3) $(4) > $$@.part
 	-/usr/bin/time -a -o $$@.part -f 'exit %x user %U system %S' \
