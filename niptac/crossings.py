@@ -203,8 +203,9 @@ def render(runs, crossings):
     lines += _list_table("Crossings", ["Crossing", "Process", "Supply", "Temperature", "Resistors and capacitors"],
                          [[name, *crossings[name]] for name in crossings], [20, 12, 12, 16, 24])
     lines += ["A row whose Where column names a temperature or a supply runs there in place of the crossing's own "
-              "(its own ``at`` setting). A row with mismatch samples gives its worst sample. A run that crashed or "
-              "timed out is shown as such, and its rows are never counted as met.", ""]
+              "(its own ``at`` setting). Mismatch rows ran at their own sample count, and each gives its worst sample "
+              "with the number of values it was taken from. A run that crashed or timed out is shown as such, and its "
+              "rows are never counted as met.", ""]
     table = []
     for run in runs:
         if not run.rows:
