@@ -165,7 +165,8 @@ def load_run(folder, name, allow_missing=False):
         return run
     run.rows = join(read_table(spec / "table.md"), read_values(spec / "values.csv"), log_text)
     run.result = "timed out" if TIMED_OUT.search(log_text) else "ran"
-    if run.exit_code and all(row.status in ("met", "measured") for row in run.rows):
+    if run.result == "ran" and run.exit_code and (all(row.status in ("met", "measured") for row in run.rows)
+                                                  or not any(row.worst for row in run.rows)):
         run.result = "crashed"
     return run
 

@@ -57,6 +57,16 @@ def test_nonzero_exit_with_every_row_met_is_a_crash(case):
     assert crossings.status_text(run, run.rows[0]) == "crashed"
 
 
+def test_nonzero_exit_with_no_figure_is_a_crash(case):
+    (case / "buffer_ss_cold/spec/values.csv").write_text("row,where,value,unit,netlist\n")
+    table = case / "buffer_ss_cold/spec/table.md"
+    table.write_text(table.read_text().replace("| 50.2 | % | ss_cold sample 3 | 49.1 | 50.2 | met on the schematic |",
+                                               "|  | % |  |  |  | not measured |"))
+    run = crossings.load_run(case, "buffer_ss_cold")
+    assert run.result == "crashed"
+    assert crossings.status_text(run, run.rows[1]) == "not measured, run crashed"
+
+
 def test_rst_names_its_generator_and_every_status(case):
     output = case / "crossings.rst"
     assert crossings.main([str(case), str(output), *RUNS, "--config", str(case / "crossings.toml")]) == 0
