@@ -15,7 +15,7 @@ from niptac import measure, model, oscillator, spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["pfd", "cp_int", "cp_prop", "filt", "vco", "div", "bias", "wcmp", "outbuf"]
-BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8", "or2_2"]
+BENCH_CELLS = ["conb_1", "buf_1", "buf_2", "buf_4", "clkbuf_2", "clkbuf_8"]
 WRAPPER = ROOT / "benches/loop_ctrl.sv"
 
 F_REF = 50e6
@@ -34,12 +34,12 @@ STEP_AFTER_CLOSE = 30
 # div_rst falls this long after the reference edge that the logic acts on (bridges, d_cosim delay, kit buffer)
 LOGIC_LATENCY = 0.5e-9
 
-# the logic is enabled in standby, woken 10 cycles later, and closes the loop once bias_ready has held for its
-# wait. A bias started from off by the logic left both pumps out of balance for microseconds after the close (the
-# error ran to 560 ps at ss), so the bench still holds bias_en high through a kit or2 from the operating point until
-# the close, and the flag is up from the first edges; the probe raises it on READY_EDGE
+# the logic is enabled in standby, woken 10 cycles later, and closes the loop once the bias, started from off by
+# the logic, has had its start-up time and bias_ready has held for its wait; the probe raises the flag on
+# READY_EDGE, well inside that time, and the run must close on the edge that the probe finds
 WAKE = 10
 READY_EDGE = 2
+PROBE_EDGES = 200
 MIN_CLOSED = 25
 AFTER_STEP = 105
 
@@ -83,7 +83,7 @@ SENSE_PINS = ["late", "wide", "fbq", "vint_hi", "vint_lo", "bias_ready"]
 # ports of loop_ctrl, in its order
 LOGIC_INPUTS = ["ref", "rst_n", "late", "wide", "vint_hi", "vint_lo", "fbq", "bias_ready"]
 LOGIC_OUTPUTS = CODE_PINS + CONTROL_PINS + ["lock", "lol"]
-DRIVERS = {"ring_en": "buf_4", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
+DRIVERS = {"bias_en": "buf_2", "ring_en": "buf_4", "pump_en": "buf_2", "pfd_en": "buf_2", "div_rst": "buf_2"}
 
 
 class LoopError(RuntimeError):
@@ -178,7 +178,7 @@ xen en_src 0 0 vddb vddb pfd_en sky130_fd_sc_hd__buf_2
     return text, nets
 
 
-def logic_codes(vvp, vdd, period, hold_edges):
+def logic_codes(vvp, vdd, period):
     """The logic in Icarus through d_cosim, each output through a bridge onto its pin, the enables through kit cells."""
     inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
@@ -196,16 +196,11 @@ def logic_codes(vvp, vdd, period, hold_edges):
         f".model logic_ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=300p",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=100p t_fall=100p)",
     ]
-    # the codes, set once in manual mode, come straight from the bridge; the enables and div_rst, whose edges
-    # the loop sees, through kit buffers, and bias_en through an or2 with the bench's hold
+    # the codes, set once in manual mode, come straight from the bridge, and the enables and div_rst, whose
+    # edges the loop sees, through kit buffers
     nets = {}
-    hold = (hold_edges + 0.25) * period
-    lines.append(f"vbiashold bias_hold 0 pwl(0 {{vdd}} {hold:.6g} {{vdd}} {hold + 50e-12:.6g} 0)")
     for name in CODE_PINS + CONTROL_PINS:
-        if name == "bias_en":
-            lines.append("xbbias_en l_bias_en bias_hold 0 0 vddb vddb bias_en sky130_fd_sc_hd__or2_2")
-            nets[name] = name
-        elif name in DRIVERS:
+        if name in DRIVERS:
             lines.append(f"xb{name} l_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__{DRIVERS[name]}")
             nets[name] = name
         else:
@@ -300,16 +295,19 @@ module close_probe;
   initial begin #1 rst_n = 1'b0; #{period_ns(0.75) - 1:g} rst_n = 1'b1; end
   initial begin #{period_ns(0.25):g} forever begin clk = 1'b1; #{period_ns(0.5):g} clk = 1'b0; #{period_ns(0.5):g}; end end
   always #{period_ns(2):g} fbq = !fbq;
-  logic closed = 1'b0;
+  logic closed = 1'b0, biased = 1'b0;
   always @(posedge clk) begin
     #1;
+    if (!biased && bias_en)
+      $display("bias_edge = %0d", edge_count);
+    biased = biased || bias_en;
     if (!closed && !div_rst && pfd_en && pump_en)
       $display("closed_edge = %0d band_th = %0d ratio = %0d kp = %0d ki = %0d pre = %0d pcal = %0d",
                edge_count, band_th, ratio, kp, ki, pre, pcal);
     closed = !div_rst && pfd_en && pump_en;
     edge_count = edge_count + 1;
     if (edge_count == {READY_EDGE}) ready = 1'b1;
-    if (edge_count == {READY_EDGE + 80}) begin
+    if (edge_count == {PROBE_EDGES}) begin
       $display("closed_at_end = %0d", closed);
       $finish;
     end
@@ -632,7 +630,7 @@ def settling_start(header, netlist, folder, ring, band, vint, vdd, args, fit, te
     first_count = RATIO - LOGIC_LATENCY * target
     cells = folder / "settle_cells.spice"
     cells.write_text(cells_text(netlist, behavioural, ring, first_count))
-    codes, nets = logic_codes(vvp, vdd, period, closed_edge + 2)
+    codes, nets = logic_codes(vvp, vdd, period)
     data = folder / "settle.data"
     path = folder / "settle.sp"
 
@@ -656,15 +654,15 @@ def settling_finish(simulation, plan, vdd, args):
     folder, closed_edge = plan["folder"], plan["closed_edge"]
     wave = measure.read_wrdata(plan["data"])
 
-    # the last release of the divider must come on a reference edge, no later than the probe's close and at
-    # least MIN_CLOSED cycles ahead of the step
+    # the last release of the divider must come on the reference edge of the probe's close, at least
+    # MIN_CLOSED cycles ahead of the step
     releases = measure.edges(wave["time"], wave["v(div_rst)"], vdd / 2, "fall")
     if releases.size == 0:
         raise LoopError("div_rst never fell in the settling run")
     release = releases[-1]
     edge = (release - LOGIC_LATENCY - period / 4) / period
-    if abs(edge - round(edge)) > 0.25 or round(edge) > closed_edge or plan["step_edge"] - round(edge) < MIN_CLOSED:
-        raise LoopError(f"div_rst fell at {release * 1e9:.2f} ns, not on a reference edge from {WAKE} to {closed_edge} "
+    if abs(edge - round(edge)) > 0.25 or round(edge) != closed_edge or plan["step_edge"] - round(edge) < MIN_CLOSED:
+        raise LoopError(f"div_rst fell at {release * 1e9:.2f} ns, not on reference edge {closed_edge} "
                         f"at least {MIN_CLOSED} cycles ahead of the step on edge {plan['step_edge']}")
     result, trace = figures(plan["data"], release, plan["stop"], vdd, SETTLE_CYCLES, args.full, plan["step_edge"])
     result["closed_edge"] = round(edge)

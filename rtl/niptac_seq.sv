@@ -55,6 +55,7 @@ module niptac_seq (
   localparam logic [12:0] WAKE_LIMIT   = 13'd4095;
   localparam logic [12:0] READY_LIMIT  = 13'd256;
   localparam logic [5:0]  READY_SETTLE = 6'd24;
+  localparam logic [7:0]  BIAS_START   = 8'd128;
 
   // integral ramp, as python3 -m niptac.trim prints it
   localparam logic [12:0] RAMP_WINDOW  = 13'd2048;
@@ -78,6 +79,7 @@ module niptac_seq (
   logic        counted;
   logic        step_faster, step_slower;
   logic [5:0]  ready_run;
+  logic [7:0]  bias_age;
   logic [2:0]  kp_rule, ki_rule;
   logic        rule_done;
   logic [1:0]  pre_counted;
@@ -124,6 +126,15 @@ module niptac_seq (
       ready_run <= '0;
     else if (ready_run != READY_SETTLE)
       ready_run <= ready_run + 6'd1;
+
+  // cycles since bias_en rose
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      bias_age <= '0;
+    else if (!bias_en)
+      bias_age <= '0;
+    else if (bias_age != BIAS_START)
+      bias_age <= bias_age + 8'd1;
 
   // distance of a count from the target
   function automatic logic [12:0] distance(input logic [12:0] value);
@@ -217,11 +228,13 @@ module niptac_seq (
             pre      <= manual ? PRE_OFF : PRE_MID;
             pcal     <= PCAL_OFF;
             woke     <= 1'b0;
-            if (ready_run == READY_SETTLE && manual) begin
+            // the flag can rise while the pumps' long mirror gates are still charging, so a manual start,
+            // which closes the loop with no calibration in between, also waits out the bias start-up time
+            if (ready_run == READY_SETTLE && manual && bias_age == BIAS_START) begin
               state    <= ALIGN;
               timer    <= '0;
               restarts <= '0;
-            end else if (ready_run == READY_SETTLE) begin
+            end else if (ready_run == READY_SETTLE && !manual) begin
               state       <= MEASURE;
               stale       <= ratio_written;
               pre_counted <= PRE_OFF;

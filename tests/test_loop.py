@@ -1,3 +1,6 @@
+import re
+import shutil
+
 import numpy as np
 import pytest
 
@@ -465,3 +468,20 @@ def test_open_plates_are_those_above_the_band():
     assert "xcore.xvco.b4[0]" not in plates and "xcore.xvco.b14[4]" in plates
     assert plates["xcore.xvco.b5[1]"] == pytest.approx(0.9 * 1.8)
     assert plates["xcore.xvco.b5[2]"] == 0.0
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_close_probe_waits_out_the_bias_start_up(tmp_path):
+    _, closed = loop.compile_logic(tmp_path, loop.ROOT / "rtl", 2, 2, 5)
+    biased = int(re.search(r"(?m)^bias_edge = (\d+)$", (tmp_path / "close_probe.log").read_text()).group(1))
+    assert 0 < biased < loop.WAKE
+    assert 128 <= closed - biased <= 132
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_close_probe_fails_without_the_controller(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "niptac_seq.sv").write_text((loop.ROOT / "rtl/niptac_seq.sv").read_text())
+    with pytest.raises(loop.LoopError):
+        loop.compile_logic(tmp_path, rtl, 2, 2, 5)

@@ -31,6 +31,7 @@ CONTROL_BITS = 35
 # the schematic's flag rises 0.56 to 0.72 us after bias_en (bias bench at ff and ss)
 BIAS_READY_CYCLES = 36
 READY_SETTLE = 24
+BIAS_START = 128
 READY_LIMIT = 256
 
 
@@ -841,9 +842,10 @@ async def manual_frequency_error(dut):
     bench.write(BAND, band)
     bench.write(TRIM, (4 << 3) | 3)
     bench.write(CTRL, ENABLE | MANUAL)
-    started = await bench.run_until(lambda b: b.out["pfd_en"], 200)
-    limit = BIAS_READY_CYCLES + READY_SETTLE + 12
-    bench.check(started is not None and started <= limit, f"manual start closed the loop after {started} cycles")
+    started = await bench.run_until(lambda b: b.out["pfd_en"], 300)
+    limit = max(BIAS_START, BIAS_READY_CYCLES + READY_SETTLE) + 12
+    bench.check(started is not None and BIAS_START <= started <= limit,
+                f"manual start closed the loop after {started} cycles")
     bench.check(bench.out["pre"] == 0, "vint precharged in manual mode")
     locked = await bench.run_until(lambda b: b.out["lock"], 2000)
     bench.check(locked is not None, "no lock in manual mode")
