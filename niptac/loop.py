@@ -213,7 +213,7 @@ def deck(header, cells, vint, vcm, codes, nets, reference, stop, tmax, reltol, d
     controls = " ".join(nets[name] for name in CONTROL_PINS)
     probes = "v(ref) v(xcore.fb) v(xcore.ring) v(xcore.vint) v(xcore.vprop) v(clk_p) v(clk_n) v(late) v(wide) i(vcore)"
     probes += " v(div_rst) v(xcore.up) v(xcore.dn) v(xcore.vcm)"
-    probes += " v(pump_en) v(lock)" if logic else " v(refsrc)"
+    probes += " v(pump_en) v(lock) v(bias_en) v(bias_ready)" if logic else " v(refsrc)"
 
     # bracketed node names only reach wrdata through quoted vectors
     stages = "" if logic else "\n".join(f'let stage{stage} = "xcore.xvco.n[{stage}]"' for stage in range(5))
@@ -648,6 +648,17 @@ def settling_start(header, netlist, folder, ring, band, vint, vdd, args, fit, te
     return Simulation(path, folder / "settle.log"), plan
 
 
+def bias_start(wave, vdd):
+    """Times at which bias_en and then bias_ready rose, each once, from a bias that was off at the start."""
+    enable, flag = wave["v(bias_en)"], wave["v(bias_ready)"]
+    enabled = measure.edges(wave["time"], enable, vdd / 2)
+    ready = measure.edges(wave["time"], flag, vdd / 2)
+    if enable[0] > vdd / 2 or flag[0] > vdd / 2 or enabled.size != 1 or ready.size != 1 or ready[0] < enabled[0]:
+        raise LoopError(f"bias_en rose {enabled.size} times from {enable[0]:.2f} V and bias_ready {ready.size} times "
+                        f"from {flag[0]:.2f} V, not once each from off and in that order")
+    return float(enabled[0]), float(ready[0])
+
+
 def settling_finish(simulation, plan, vdd, args):
     cost = simulation.wait()
     period = 1 / F_REF
@@ -656,6 +667,7 @@ def settling_finish(simulation, plan, vdd, args):
 
     # the last release of the divider must come on the reference edge of the probe's close, at least
     # MIN_CLOSED cycles ahead of the step
+    enabled, ready = bias_start(wave, vdd)
     releases = measure.edges(wave["time"], wave["v(div_rst)"], vdd / 2, "fall")
     if releases.size == 0:
         raise LoopError("div_rst never fell in the settling run")
@@ -669,6 +681,8 @@ def settling_finish(simulation, plan, vdd, args):
     result["probe_closed_edge"] = closed_edge
     result["step_edge"] = plan["step_edge"]
     result["release_us"] = release * 1e6
+    result["ready_cycles"] = (ready - enabled) * F_REF
+    result["bias_on_cycles"] = (release - enabled) * F_REF
     result["lock_flag"] = float(wave["v(lock)"][-1] > vdd / 2)
 
     # the pumps' charge over the large pulses after the step, for the model
@@ -910,7 +924,8 @@ def main(argv=None):
 
         settle, cost, _ = settling_finish(settling, plan, vdd, args)
         report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
-                                        "closed_edge", "step_edge", "frequency_mhz", "lock_flag"])
+                                        "closed_edge", "step_edge", "ready_cycles", "bias_on_cycles", "frequency_mhz",
+                                        "lock_flag"])
         inlock, cost, lock_trace = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
         stepped, step_cost, step_trace = transistor_finish(step_sim, step_run, core, vdd, args, False, POWER_CYCLES)
     finally:

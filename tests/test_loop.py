@@ -485,3 +485,30 @@ def test_close_probe_fails_without_the_controller(tmp_path):
     (rtl / "niptac_seq.sv").write_text((loop.ROOT / "rtl/niptac_seq.sv").read_text())
     with pytest.raises(loop.LoopError):
         loop.compile_logic(tmp_path, rtl, 2, 2, 5)
+
+
+def bias_wave(enable_at, ready_at, vdd=1.8):
+    time_axis = np.linspace(0, 4e-6, 4001)
+    enable = np.where(time_axis >= enable_at, vdd, 0.0) if enable_at is not None else np.zeros_like(time_axis)
+    ready = np.where(time_axis >= ready_at, vdd, 0.0) if ready_at is not None else np.zeros_like(time_axis)
+    return {"time": time_axis, "v(bias_en)": enable, "v(bias_ready)": ready}
+
+
+def test_bias_start_reads_both_edges():
+    enabled, ready = loop.bias_start(bias_wave(0.12e-6, 0.84e-6), 1.8)
+    assert enabled == pytest.approx(0.12e-6, abs=2e-9)
+    assert ready == pytest.approx(0.84e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("enable_at, ready_at", [(0.0, 0.8e-6), (0.12e-6, None), (None, 0.8e-6), (0.9e-6, 0.8e-6),
+                                                 (0.12e-6, 0.0)])
+def test_bias_start_fails_unless_the_bias_starts_from_off(enable_at, ready_at):
+    with pytest.raises(loop.LoopError):
+        loop.bias_start(bias_wave(enable_at, ready_at), 1.8)
+
+
+def test_bias_start_fails_on_a_restart():
+    wave = bias_wave(0.12e-6, 0.84e-6)
+    wave["v(bias_en)"][2000:2100] = 0.0
+    with pytest.raises(loop.LoopError):
+        loop.bias_start(wave, 1.8)
