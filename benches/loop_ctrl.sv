@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // register writes of the loop bench: ratio, band, trims, enable with manual and standby set, and a wake;
-// a start waits for bias_ready, so the wake closes the loop on its own edge when the flag has settled by then
+// the start then waits out the bias start-up time and bias_ready, so the loop closes well after the wake
 module loop_ctrl #(
   parameter int RATIO = 13,
   parameter int BAND = 8,
