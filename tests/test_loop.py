@@ -1,3 +1,6 @@
+import re
+import shutil
+
 import numpy as np
 import pytest
 
@@ -465,3 +468,47 @@ def test_open_plates_are_those_above_the_band():
     assert "xcore.xvco.b4[0]" not in plates and "xcore.xvco.b14[4]" in plates
     assert plates["xcore.xvco.b5[1]"] == pytest.approx(0.9 * 1.8)
     assert plates["xcore.xvco.b5[2]"] == 0.0
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_close_probe_waits_out_the_bias_start_up(tmp_path):
+    _, closed = loop.compile_logic(tmp_path, loop.ROOT / "rtl", 2, 2, 5)
+    biased = int(re.search(r"(?m)^bias_edge = (\d+)$", (tmp_path / "close_probe.log").read_text()).group(1))
+    assert 0 < biased < loop.WAKE
+    assert 128 <= closed - biased <= 132
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_close_probe_fails_without_the_controller(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "niptac_seq.sv").write_text((loop.ROOT / "rtl/niptac_seq.sv").read_text())
+    with pytest.raises(loop.LoopError):
+        loop.compile_logic(tmp_path, rtl, 2, 2, 5)
+
+
+def bias_wave(enable_at, ready_at, vdd=1.8):
+    time_axis = np.linspace(0, 4e-6, 4001)
+    enable = np.where(time_axis >= enable_at, vdd, 0.0) if enable_at is not None else np.zeros_like(time_axis)
+    ready = np.where(time_axis >= ready_at, vdd, 0.0) if ready_at is not None else np.zeros_like(time_axis)
+    return {"time": time_axis, "v(bias_en)": enable, "v(bias_ready)": ready}
+
+
+def test_bias_start_reads_both_edges():
+    enabled, ready = loop.bias_start(bias_wave(0.12e-6, 0.84e-6), 1.8)
+    assert enabled == pytest.approx(0.12e-6, abs=2e-9)
+    assert ready == pytest.approx(0.84e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("enable_at, ready_at", [(0.0, 0.8e-6), (0.12e-6, None), (None, 0.8e-6), (0.9e-6, 0.8e-6),
+                                                 (0.12e-6, 0.0)])
+def test_bias_start_fails_unless_the_bias_starts_from_off(enable_at, ready_at):
+    with pytest.raises(loop.LoopError):
+        loop.bias_start(bias_wave(enable_at, ready_at), 1.8)
+
+
+def test_bias_start_fails_on_a_restart():
+    wave = bias_wave(0.12e-6, 0.84e-6)
+    wave["v(bias_en)"][2000:2100] = 0.0
+    with pytest.raises(loop.LoopError):
+        loop.bias_start(wave, 1.8)
