@@ -116,7 +116,7 @@ Control sequence
      - everything off, ``div_rst`` high
    * - 1
      - start
-     - bias and ring on, ``vint`` precharged to ``vmid`` (not in ``manual`` mode). The state ends once ``bias_ready`` has been high for 24 cycles after its synchroniser. Without the flag for 256 cycles ``nostart`` is set and the bias restarts, with ``bias_en`` low for 64 cycles.
+     - bias and ring on, ``vint`` precharged to ``vmid`` (not in ``manual`` mode). The state ends once ``bias_ready`` has been high for 24 cycles after its synchroniser, and in ``manual`` mode not before ``bias_en`` has been high for 128 cycles. Without the flag for 256 cycles ``nostart`` is set and the bias restarts, with ``bias_en`` low for 64 cycles.
    * - 2
      - band search
      - pumps off, detector in reset. A binary search from band 8 over windows of 512 cycles (128 counts of ``fbq`` at the target), then the two neighbours, then the end checks at ``vhi`` or ``vlo``.
@@ -138,7 +138,7 @@ Control sequence
 
 A count window waits 64 cycles after a change of band or ``pcal`` and 512 cycles after a change of ``pre``, because the precharge switch and C_I settle with a time constant of about 57 cycles at ss. Calibration takes 17,514 reference cycles (350 us) from the enable write to a closed loop, and lock follows 57 to 111 cycles later (logic bench cold starts of the sign-off run, which set ``kp`` from 2 to 4 and ``ki`` from 1 to 7, with w_c/w_z of 5.85 to 6.57 on the counts). A count under 32 on the fastest band sets ``nostart`` and restarts the bias, three times at most. ``nofit`` is set when the fastest band is too slow at ``vhi`` or the slowest band too fast at ``vlo``, and the nearest band is kept. A ``ratio`` write, a loss of lock, or a wake without a searched band re-runs calibration.
 
-Lock is set after 16 cycles in a row with ``wide`` clear and both comparators clear. It is cleared and ``lol`` is set after 8 cycles with ``late`` within any 64, and it is cleared without ``lol`` while ``pfd_en`` or ``pump_en`` is low or ``nofit`` is set. Drift tracking runs while the loop is closed with ``track`` set: ``vint_hi`` held for 8 cycles steps to the next faster band and ``vint_lo`` to the next slower one, and another step waits 256 cycles. After a wake it runs once 16 cycles have passed with ``wide`` clear, whatever the lock flag, and calibration re-runs when lock is not set in time. With ``manual`` set the sequencer skips calibration and closes the loop on the band and trims of the registers, without precharging ``vint``, once ``bias_ready`` has held for 24 cycles (logic cases ``manual_bias_wait`` and ``bias_never_ready``).
+Lock is set after 16 cycles in a row with ``wide`` clear and both comparators clear. It is cleared and ``lol`` is set after 8 cycles with ``late`` within any 64, and it is cleared without ``lol`` while ``pfd_en`` or ``pump_en`` is low or ``nofit`` is set. Drift tracking runs while the loop is closed with ``track`` set: ``vint_hi`` held for 8 cycles steps to the next faster band and ``vint_lo`` to the next slower one, and another step waits 256 cycles. After a wake it runs once 16 cycles have passed with ``wide`` clear, whatever the lock flag, and calibration re-runs when lock is not set in time. With ``manual`` set the sequencer skips calibration and closes the loop on the band and trims of the registers, without precharging ``vint``, once ``bias_ready`` has held for 24 cycles and ``bias_en`` has been high for 128 cycles (logic cases ``manual_bias_wait``, ``manual_frequency_error`` and ``bias_never_ready``). The second wait covers the pumps' mirrors, whose L = 4 um gates the 10 uA bias currents charge for 2 to 3 us after the start, well after the flag.
 
 The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and ``python3 -m niptac.trim`` prints every constant. ``kp_count`` is the count with ``vprop`` at ``vcm`` - 0.15 V less the count at ``vcm`` + 0.15 V, each over 4096 cycles, so one count is 162.8 kHz/V of abs(K_P)/N. ``ramp_count`` is the integral path's whole product: with ``vint`` tied to ``vlo`` ``fbq`` is counted over 2048 cycles, then the precharge is released, the divider held so that the detector holds ``up``, and the integral pump runs at ``ki`` = 3 for exactly 40 cycles, after which the pumps are tristated and ``fbq`` is counted again over 2048 cycles. The difference of the two counts is Ii(3) K_I / (C_I N) in units of 1.2207e11 Hz/s, so it follows the resistor corner of Ii and the capacitor corner of C_I, which a count of K_I alone does not see.
 
@@ -565,9 +565,9 @@ Currents are scaled to 10 uA of bias current, because the bias current follows 1
 Loop run
 --------
 
-A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves: a settling run with the oscillator and divider behavioural gives the lock rows, and runs with every block as transistors give the spur, the power and the comparison with the model. The ``loop`` bench (``niptac/loop.py``) first looks at five bands (2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Three ngspice processes then run side by side, each in its own folder.
+A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves: a settling run with the oscillator and divider behavioural gives the lock rows, and runs with every block as transistors give the spur, the power and the comparison with the model. The ``loop`` bench (``niptac/loop.py``) first looks at six bands (0, 2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Three ngspice processes then run side by side, each in its own folder.
 
-1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band and puts its frequency on the ``ring`` node as a level, and the behavioural divider of ``spice/behav/div.sp`` integrates it into the ring phase and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim: ``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later. The logic closes the loop once ``bias_ready`` has held for 24 cycles. The bench holds ``bias_en`` high through a kit ``or2_2`` from the operating point until the close, because a bias started from off by the logic left both pumps out of balance for several hundred nanoseconds after the close (see Failures and ``signoff/pending``). Thirty cycles after the close the reference steps 2 ns later, and the run ends 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end. Over the 10 cycles after the step the bench also measures the charge that each transistor pump delivers in a pulse, as a fraction of its fitted current times the detector's pulse width.
+1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band and puts its frequency on the ``ring`` node as a level, and the behavioural divider of ``spice/behav/div.sp`` integrates it into the ring phase and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim: ``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later. The logic starts the bias from off and closes the loop 131 cycles after ``bias_en``, once ``bias_ready`` from the bias cell has held for 24 cycles and the start-up time has passed. A close probe in Icarus predicts that edge, and the run must close on it. At ss the proportional pump's NMOS mirror is still 44 mV short at the close, which raises the error after it to about 190 ps against 102 ps with the bias held, and it settles before the step. Thirty cycles after the close the reference steps 2 ns later, and the run ends 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end. Over the 10 cycles after the step the bench also measures the charge that each transistor pump delivers in a pulse, as a fraction of its fitted current times the detector's pulse width.
 2. A pumps-off run of the whole transistor core (58 ns, ``pump_en`` and ``pfd_en`` low) measures the ring's frequency inside the core, the reference buffer's delay, the divider's first edge and ``vprop``, and one secant step on the fitted K_I sets ``vint``. The plates of the bank's open switches start at 0.9 of their stage node's operating-point level, because from the stopped ring's operating point they pump up through their junctions for microseconds and speed the ring up.
 3. The in-lock run and the step run have every block as transistors and static codes, with each output driving a kit ``clkbuf_8`` and 50 fF. Both start in lock, with the release and the reference placed from the measured delays, and last 32 cycles, and the step run's reference steps 2 ns later after 2 cycles. The in-lock run must show exactly 13 ring edges between divided edges, and the step run a correction of the right sign, or the bench fails. ``power_mw`` and ``spur_dbc`` come from the in-lock run, the spur only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle, and ``spur_cycles`` gives their count.
 4. The transistor step response is the step run's phase error less the in-lock run's, edge by edge, so that the leftover start error and preset offset cancel. The model runs the same 2 ns step from the same band, trims and ``vint`` with the measured pulse-charge fractions (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two responses in percent of the transistor run's peak, and ``zero_cross_diff_pct`` and ``overshoot_diff_pct`` compare the first zero crossing (interpolated between comparisons) and the overshoot past zero, in percent of the transistor figures.
@@ -875,6 +875,10 @@ The worst setup path at both corners is the release of ``rst_n`` (recovery check
 The constraints (``flow/niptac_ctrl.sdc``) clock the logic at 50 MHz and apply a derate of 0.95 early and 1.05 late on cells and nets. The register interface and the controls of the core have input and output delays of 4 ns (0.5 ns and 0 ns minimum) against ``clk``. ``rst_n`` clears every register asynchronously and passes no synchroniser, so it must be released on the reference clock, and the recovery and removal checks of the flip-flops time it with the same delays. ``late``, ``wide``, ``vint_hi``, ``vint_lo``, ``fbq`` and ``bias_ready`` each reach the first flop of a two-flop synchroniser. Their paths have a maximum delay of 5 ns with clock latency ignored, which bounds only the wire to that flop, and no hold check.
 
 The logic bench runs its reset test and every cocotb case twice, on the RTL and on the flow's synthesised netlist ``1_2_yosys.v``, which it makes through the flow's own synthesis step. The netlist is simulated with the kit's functional cell models (``FUNCTIONAL``, ``UNIT_DELAY=#1``). Each run also checks that the reset test fails on a copy of the netlist with the reset of one register tied off, a deliberate test bug made in the run folder.
+
+.. include:: crossings.rst
+
+The crossing runs were made on commit 01b00a3 with the mended ``vint_lo`` comparator. At ``ss_cold`` the loop bench found no band, because its band grid then left out band 0, the only one of its bands that reaches 650 MHz at ss and -40 C. Band 0 is now in the grid, and rows ``lock_cold`` and ``lock_flag_cold`` hold the loop there in CI (Results).
 
 Benches
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. Each finding below was fixed in the plan. The last column names the bench, row or run that shows the fix, or ``pending`` with the part that will bring it. Cases 14 to 18 came from a second reading of the plan and were entered after the first transistor loop, and cases 31 to 43 from a review of the logic, the model and the corners.
+The plan was reviewed before design work by working concrete cases through it. Each finding below was fixed in the plan. The last column names the bench, row or run that shows the fix, or ``pending`` with the part that will bring it. Cases 14 to 18 came from a second reading of the plan and were entered after the first transistor loop, cases 31 to 43 from a review of the logic, the model and the corners, and cases 44 to 48 from the crossings and the envelope runs before release.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium
      - Headroom for the pairs (low-Vt inputs or wider tails).
-     - Row ``duty`` with 10 mismatch samples at tt, ss and ff, and row ``duty_cold`` at ss and -40 C, in the sign-off run of commit 1f8a13d; the crossings are listed in ``signoff/pending``.
+     - Row ``duty`` with 10 mismatch samples at tt, ss and ff, and row ``duty_cold`` at ss and -40 C, in the sign-off run of commit 1f8a13d, and both rows with 10 mismatch samples at the four crossings (``make crossings``, ``doc/crossings.rst``), 48.70 to 52.00% in all and 48.89 to 51.19% at ss, 1.71 V and -40 C.
    * - 22
      - Ip and its mismatch come from hand runs, so a halved mirror or a mismatch over 10% reaches no row.
      - medium
@@ -143,7 +143,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - ``spur_dbc`` is taken over 6 cycles of an in-lock run that is still correcting a 0.3 ns start.
      - low
      - Spur from settled cycles only, with their count stated.
-     - The ``loop`` bench counts settled cycles (phase error changing by a steady amount within 10 ps) and gives no spur figure with fewer than five; the 10-cycle in-lock run does not settle, so ``ref_spur`` is listed in ``signoff/pending``.
+     - The ``loop`` bench counts settled cycles (phase error changing by a steady amount within 10 ps) and gives no spur figure with fewer than five. Row ``ref_spur`` over 31 to 32 settled cycles of the 32-cycle in-lock run at tt, ss and ff in the sign-off run named in the README, and ``make loop-full`` of commit e87c568 over 23 to 215 settled cycles of 300 (-60.8 to -61.8 dBc).
    * - 25
      - Ring noise is set by flicker, and the stage inverters are at L = 0.15 um.
      - low
@@ -197,8 +197,8 @@ The first transistor loop was read again as netlists, lock transient and datashe
    * - 35
      - A manual start closes the loop before the bias is up.
      - medium
-     - A ready flag in ``bias``; every start waits 24 cycles after it, with a time-out that restarts the bias; bias start-up rows at every corner and on a slow supply ramp.
-     - Logic cases ``manual_bias_wait`` and ``bias_never_ready``, and the ten ``bias_*`` project rows at tt, ss and ff in the sign-off run of commit e63a59b. The loop bench still holds ``bias_en`` from the operating point, because a start from off left the pumps out of balance after the close (``bias_start_loop`` in ``signoff/pending``).
+     - A ready flag in ``bias``; every start waits 24 cycles after it, with a time-out that restarts the bias, and a manual start also waits 128 cycles from ``bias_en`` for the pumps' mirrors; bias start-up rows at every corner and on a slow supply ramp.
+     - Logic cases ``manual_bias_wait``, ``manual_frequency_error`` (no close before 128 cycles after ``bias_en``) and ``bias_never_ready``, the ten ``bias_*`` project rows at tt, ss and ff, and the ``loop`` bench's settling run, which starts the bias from off through the logic and fails unless it does, in the sign-off run named in the README.
    * - 36
      - The logic bench runs on stale fits.
      - medium
@@ -239,3 +239,28 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - high
      - The envelope landed with the design that meets it, and ``ref_spur`` returned to met.
      - Rows ``bandwidth``, ``peaking`` and ``ref_spur`` met at tt, ss and ff in the sign-off run of commit 4128b39. ``peaking`` missed at ff in the run of commit 8284f93 on the drawn ring and was brought back by the trim rule's aim, before the change landed (``doc/failures.rst``).
+   * - 44
+     - At ff, 1.71 V and 125 C the ``vint_lo`` comparator keeps 0.3 mV of hysteresis, so it can chatter on a slow ``vint``.
+     - medium
+     - Comparator loads at L = 2 um and four times the W/L, cross ratio 1.15.
+     - Rows ``wcmp_hysteresis_lo_hot`` and ``wcmp_hysteresis_hi_hot`` (at least 5 mV at ff, 1.71 V and 125 C) in the sign-off run named in the README, and the ``wcmp`` bench at the four crossings (``doc/crossings.rst``).
+   * - 45
+     - At ss and -40 C only bands 0 and 1 reach 650 MHz, and the loop bench's band grid leaves both out, so the loop is never run there.
+     - medium
+     - Band 0 in the grid.
+     - Rows ``lock_cold`` and ``lock_flag_cold`` at ss and -40 C in the sign-off run named in the README.
+   * - 46
+     - The ready flag rises before the pumps' L = 4 um mirrors are charged, so a manual start closes on pumps that give up current only.
+     - high
+     - A manual start also waits 128 cycles from ``bias_en``, and the loop bench starts the bias from off through the logic.
+     - The ``loop`` bench at tt, ss and ff, and logic case ``manual_frequency_error``, in the sign-off run named in the README.
+   * - 47
+     - The band step and its ``vprop`` swing are judged at the calibration point of N = 13 alone, while the tracker steps from the ends of the window at every ratio and temperature.
+     - medium
+     - The model bench steps the band from every lock of the envelope, in the tracker's direction from ``vlo`` and ``vhi``, with trims one count either side.
+     - Project row ``band_step_slips`` and ``vprop_swing`` over the envelope in the sign-off run named in the README; ``vprop_swing`` is missed (``signoff/pending``, three attempts in ``doc/failures.rst``).
+   * - 48
+     - The jitter is estimated at the lock points of N = 10 and 13 alone.
+     - medium
+     - The estimate over the envelope at three temperatures, outside CI.
+     - ``make jitter-envelope`` (datasheet, Loop model): at most 10.28 ps against 12 ps, at ss and -40 C with ``vint`` at ``vlo``.

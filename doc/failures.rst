@@ -48,6 +48,9 @@ Bias and comparators
 Start-up measure at zero
    The start-up time read 0 at ff, because the measured and the reference current were both zero at the start. The measure now starts later and compares with an enabled copy.
 
+Comparator hysteresis at ff, 1.71 V and 125 C
+   The ``vint_lo`` comparator kept 0.30 mV of hysteresis at ff, 1.71 V and 125 C, and 3.8 mV at ss and 125 C with low passives. Its L = 4 um, W = 1 um NMOS loads needed about 0.93 V of gate drive, which pushed the low-Vt PMOS input pair into triode and cancelled the cross-coupled gain. The loads are now L = 2 um at four times the W/L with a cross ratio of 1.15, which gives 8.2 to 10.7 mV at every corner and crossing, and rows ``wcmp_hysteresis_lo_hot`` and ``wcmp_hysteresis_hi_hot`` hold it at ff, 1.71 V and 125 C.
+
 Comparator offset
    The first comparators had 3.6 mV of offset sigma and 5 to 17 mV of hysteresis under mismatch. The input pairs were enlarged four times and the loads lengthened to 4 um.
 
@@ -216,6 +219,7 @@ Nan from a fully-on switch in the noise run
 CI over its 45 minutes
    The clean-clone CI of commit 42acc50 took 3,216 s. The three settling runs (1,033 to 1,109 s of CPU) set the length of the spec rows, and the ``cp_prop_mirror`` fault, which reruns the ``model`` bench at three corners two at a time, added 1,215 s. ngspice lowers ``trtol`` from 7 to 1 in any deck with an XSPICE device, so the bridges and d_cosim alone tripled the time points of a short settling trial (1,549 to 5,649 over 15 cycles). Raising it back (``set xtrtol``) was tried in settling-only trials on the fits of that sign-off run: at 7 the step response lay 23.8% from the model's at tt, and at 3, with the bias held on as below, the detector kept a pump on past the falling reference edge at ff, ``vprop`` reached 1.51 V, and the phase error swung from -1.98 ns to +1.05 ns (agreement 85%), where the same trial at 1 gave 3.5%. The settling run keeps 1. Instead the bench holds ``bias_en`` high through a kit ``or2_2`` from the operating point until just after the wake, so the run no longer spends 120 cycles in standby while the bias starts (the bias start-up has no row yet, see ``signoff/pending``), and it ends about 105 cycles after the step instead of 145 (in the sign-off run of 42acc50 the phase error over cycles 60 to 100 after the step stayed within 24 to 27 ps). The jitter estimate ran its kicked and unkicked pair twice, since the fitted period was never within 0.1% of the ring's; a short unkicked run now measures the period first. Every operating point of the block deck fails its direct attempt and falls back to gmin stepping, so the direct attempt is skipped. The band pick looks at two levels, the in-lock run takes 6 cycles, the codes reach the core without kit buffers, and the ``vco`` decks dwell only as long as two periods of their slowest band need.
    The run of commit 1418ff1, with the same figures, then took 2,791 s: the loop bench's parts took 8 to 31% more CPU than in the run of 1f8a13d (settling runs 647 to 738 s against 551 to 629 s; the other benches were not compared), so 2,497 s did not hold and CI is still over its limit.
+   The ``or2_2`` hold was later dropped (see Pumps out of balance after a start from off), so the settling run again spends 131 cycles from ``bias_en`` before the close, at 51,528 to 54,009 time points against 40,098 to 43,090 (settling-only runs of commit c20aab1).
 
 Envelope and calibration
 ------------------------
@@ -266,7 +270,10 @@ Manual start closed before the bias
    In ``manual`` mode the sequencer enabled the pumps and divider two cycles after ``bias_en``, while the bias and the ``vcm`` buffer need about 1 us. The bias cell now has a ready flag (``vcm`` against ``vcmn``, gated by ``bias_en``), every start waits 24 cycles after it, and a flag missing for 256 cycles restarts the bias as ``nostart`` does.
 
 Pumps out of balance after a start from off
-   With the logic starting the bias from off in the settling run, the loop closed on the ready flag and the error then ran to -560 ps at ss in 12 cycles, with ``vprop`` moving against the error. Both pumps delivered far more up than down current during the detector's overlap pulses, and the imbalance lasted several hundred nanoseconds; waiting 63 cycles after the flag instead of 24 reversed it. With the bias held on from the operating point, and the same logic, cells and wait, the error stayed within 131 ps (settling-only runs at ss). The cause inside the bias and pump cells is not found yet, so the loop bench still holds ``bias_en`` from the operating point (``signoff/pending``).
+   With the logic starting the bias from off, the settling run closed 65 cycles after ``bias_en`` at ss and the error ran to -488 ps. The ready flag follows the bias cell, which settles in about 1 us, but the pumps' L = 4 um mirror gates are charged by the 10 uA bias currents alone, and the NMOS side is fed from the PMOS side. At the close both NMOS gates were still off (0.085 and 0.054 V against 0.66 and 0.64 V), so the pumps gave up current only. A manual start now also waits 128 cycles from ``bias_en``, and the loop bench starts the bias from off through the logic (``loop`` bench at ss and tt, commit c20aab1).
+
+Loop bench band grid at ss and -40 C
+   The loop bench found no band for 650 MHz at ss, 1.71 V and -40 C (``make crossings``), because it looked at bands 2, 5, 8, 11 and 14 alone and only bands 0 and 1 reach 650 MHz there. Band 0 is now in the grid, and rows ``lock_cold`` and ``lock_flag_cold`` hold the loop at ss and -40 C.
 
 The logic bench ran on stale fits
    The committed fits carried ``r_vcm`` of 7.7, 9.0 and 6.6 kOhm from before the ``vcm`` buffer, and nothing tied them to the cells. ``make fits`` now regenerates them through ``niptac/fits.py`` with a hash of the cell sources, and a test fails on a stale hash.

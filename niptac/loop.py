@@ -23,7 +23,7 @@ RATIO = 13
 SETTLE_CYCLES = 40
 STEPS_PER_RING_CYCLE = 50
 STEPS_PER_REFERENCE = 50
-LOOP_BANDS = (2, 5, 8, 11, 14)
+LOOP_BANDS = (0, 2, 5, 8, 11, 14)
 COARSE_FRACTIONS = (0.35, 0.65)
 REFERENCE_EDGE = 50e-12
 
@@ -861,7 +861,7 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER")
     folder.mkdir(parents=True, exist_ok=True)
 
-    # lock band from a coarse look at five bands
+    # lock band from a coarse look at six bands; at ss and -40 C only bands 0 and 1 reach 650 MHz
     table, slopes, cost = oscillator_curves(header, netlist, vdd, folder / "bands", corner,
                                             fractions=COARSE_FRACTIONS, offsets=())
     print(f"bands_steps = {cost['steps']}")
