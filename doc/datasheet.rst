@@ -147,7 +147,7 @@ The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and
 Cells
 -----
 
-Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 4128b39 at tt on the schematic (see Block rows for every corner), except where another run is named, and the ``vco`` cell is drawn and extracted (see Layout).
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit a00ecc3 at tt on the schematic (see Block rows for every corner), except where another run is named, and the ``vco`` cell is drawn and extracted (see Layout).
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
      - Ladder at 0.35, 0.4167, 0.5, 0.5833 and 0.65 of vdd. Each output 10.01 uA. ``vcm`` output impedance 32 Ohm at 1 MHz and 81 Ohm at 50 MHz, ``vcm`` moves 0.57 mV for 45 uA through R_P and the ladder under 0.001 mV. The cell draws about 266 uA at tt (hand run of the ``bias`` bench before the ready flag). The ladder stays on while ``bias_en`` is low. Start-up, restart and supply-ramp figures are in Block rows.
    * - ``wcmp``
      - Two comparators with cross-coupled loads for hysteresis, an NMOS-input one for ``vhi`` and a low-Vt PMOS-input one for ``vlo``, a mirror second stage and two inverters.
-     - Offsets of the trip-point pair -0.015 mV (``vint_hi``) and 0.002 mV (``vint_lo``), within -0.79 to 0.90 and -2.83 to 3.11 mV over 8 mismatch samples, hysteresis 9.9 and 10.9 mV, delay at most 59 ns.
+     - Offsets of the trip-point pair -0.018 mV (``vint_hi``) and 0.007 mV (``vint_lo``), within -0.79 to 0.90 and -2.79 to 3.60 mV over 8 mismatch samples, hysteresis 9.9 and 10.3 mV (6.7 and 8.3 mV at ff, 1.71 V and 125 C), delay at most 59 ns.
    * - ``outbuf``
      - NAND restore with ``ring_en``, a starved skew stage steered by a degenerated pair, a pass-gate and inverter split into ``clk_p`` and ``clk_n``, drivers, and an amplifier on low-Vt devices with 8 um tails that integrates the difference of the filtered outputs onto ``vctl`` against a reference at 0.55 vdd.
      - Duty 48.81 to 51.47% with 10 mismatch samples for 40% and 60% input duty at 650 MHz. At ss, 1.71 V and -40 C the integrator tails sit at 0.20 V and the steering tails at 0.11 to 0.24 V (scratch probe of the ``buffer`` deck).
@@ -198,7 +198,7 @@ The extraction is of capacitance only, and every bench of ``signoff/niptac.toml`
      - Value
    * - size, area
      - 97.1 by 171.1 um, 16,613 um2
-   * - DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen), sign-off run of commit 4128b39
+   * - DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen), sign-off run of commit a00ecc3
      - no violation, 208 devices and 22 ports match
    * - layout fault ``band_gate_open`` (a band-switch gate left open)
      - caught by ``lvs`` of ``signoff/vco.toml``
@@ -233,12 +233,12 @@ The wiring figures are the sum of the extracted capacitors on each net from ``si
      - 1289, 2324, 0.555
      - 1249, 2125, 0.588
 
-Each entry gives the extracted ring, the schematic and their ratio. The extracted figures come from the ``drawn_fmax`` row of the sign-off run of commit 4128b39, and the schematic ones from ``signoff sim signoff/vco.toml vco --schematic`` at each corner on the same cells. The drawn ring runs at 0.54 to 0.59 of the schematic without wire loads, within the 0.45 to 0.8 seen for drawn rings on this process. ``drawn_fmax`` is met at every corner and temperature, with 722.3 MHz at ss and -40 C against at least 690 MHz.
+Each entry gives the extracted ring, the schematic and their ratio. The extracted figures come from the ``drawn_fmax`` row of the sign-off run of commit a00ecc3, and the schematic ones from ``signoff sim signoff/vco.toml vco --schematic`` at each corner on the same cells. The drawn ring runs at 0.54 to 0.59 of the schematic without wire loads, within the 0.45 to 0.8 seen for drawn rings on this process. ``drawn_fmax`` is met at every corner and temperature, with 722.3 MHz at ss and -40 C against at least 690 MHz.
 
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit 4128b39, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in 1,639 s on 8 cores. The run of commit c9c8fd9 after it, whose code changes left the extracted netlist and the fits unchanged, gave the same figures and verdicts in 1,638 s. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit a00ecc3, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in 2,081 s on 8 cores. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), extracted ring
    :header-rows: 1
@@ -260,7 +260,7 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` an
      - 422.3, 1289, 81.78, 6.16
      - 448.7, 1249, 78.19, 6.02
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721.5 MHz at ss and -40 C and a largest step of 7.394% at ss and -40 C. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 4128b39.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721.5 MHz at ss and -40 C and a largest step of 7.394% at ss and -40 C. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit a00ecc3.
 
 .. list-table:: Loop model, fitted at each corner to the schematic cells and the extracted ring (model; jitter is an estimate)
    :header-rows: 1
@@ -273,27 +273,27 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
    * - ``bandwidth``
      - 1.2 to 3 MHz
      - 1.375 to 2.709
-     - 1.415 to 2.897
+     - 1.416 to 2.901
      - 1.357 to 2.531
    * - ``peaking``
      - at most 1.5 dB
      - 1.403
      - 1.225
-     - 1.414
+     - 1.4
    * - ``jitter``
      - at most 12 ps
      - 5.974
-     - 5.28
+     - 5.282
      - 7.285
    * - ``jitter_stretch``
      - at most 9 ps
      - 5.974
-     - 5.28
+     - 5.282
      - 7.285
    * - ``ramp_phase_error``
      - at most 12 ns
      - 6.025
-     - 5.859
+     - 5.858
      - 6.2
    * - ``ramp_slips``
      - at most 0
@@ -317,8 +317,13 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0.48
    * - ``vprop_swing``
      - at least 0.5
-     - 0.06935
-     - 0.01453
+     - 0
+     - 0.0009223
+     - 0
+   * - ``band_step_slips``
+     - at most 0
+     - 0
+     - 0
      - 0
 
 .. list-table:: Transistor loop and buffer (schematic cells and the extracted ring; the step rows compare the model with it)
@@ -331,14 +336,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``lock_typical``
      - at most 100 ps
-     - 51.8
+     - 51.37
      - not judged
      - not judged
    * - ``lock_corners``
      - at most 100 ps
-     - 51.8
-     - 85.6
-     - 49.94
+     - 51.37
+     - 57.89
+     - 49.91
    * - ``lock_flag``
      - at least 1
      - 1
@@ -346,9 +351,9 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 1
    * - ``ref_spur``
      - at most -30 dBc
-     - -55.98
-     - -54.48
-     - -65.89
+     - -55.55
+     - -53.7
+     - -65.88
    * - ``power``
      - at most 14 mW
      - 6.662
@@ -356,19 +361,29 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - not judged
    * - ``model_agreement``
      - at most 20 %
-     - 2.196
-     - 2.034
-     - 2.507
+     - 2.199
+     - 1.233
+     - 2.559
    * - ``step_zero_cross``
      - at most 20 %
-     - 2.228
-     - 2.986
-     - 2.443
+     - 2.322
+     - 0.07027
+     - 2.056
    * - ``step_overshoot``
      - at most 20 %
-     - 13.27
-     - 11.5
-     - 12.84
+     - 13.58
+     - 7.931
+     - 12.83
+   * - ``lock_cold``
+     - at most 100 ps
+     - not judged
+     - 68.46
+     - not judged
+   * - ``lock_flag_cold``
+     - at least 1
+     - not judged
+     - 1
+     - not judged
    * - ``duty``
      - 47 to 53 %
      - 48.81 to 51.47
@@ -380,7 +395,7 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 48.89 to 51.19
      - not judged
 
-.. list-table:: Logic (RTL in Icarus against the loop model)
+.. list-table:: Logic (RTL and synthesised netlist in Icarus against the loop model, routed logic from the flow)
    :header-rows: 1
 
    * - Row
@@ -391,7 +406,16 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0
    * - ``logic_cases``
      - at least 8
-     - 26
+     - 51
+   * - ``setup_slack``
+     - at least 0 ns
+     - 4.355
+   * - ``hold_slack``
+     - at least 0 ns
+     - 0.1556
+   * - ``route_violations``
+     - at most 0
+     - 0
 
 Block rows
 ----------
@@ -491,24 +515,34 @@ Block rows
      - not judged
    * - ``wcmp_offset_hi``
      - -10 to 10 mV
-     - -0.01525
-     - 0.002127
-     - -0.02275
+     - -0.0182
+     - -0.00925
+     - -0.02519
    * - ``wcmp_offset_lo``
      - -10 to 10 mV
-     - 0.001739
-     - 0.05866
-     - 0.02753
+     - 0.006604
+     - -0.0001979
+     - -0.001638
    * - ``wcmp_offset_hi_samples``
      - -10 to 10 mV
-     - -0.7859 to 0.8996
+     - -0.786 to 0.8987
      - not judged
      - not judged
    * - ``wcmp_offset_lo_samples``
      - -10 to 10 mV
-     - -2.828 to 3.113
+     - -2.787 to 3.598
      - not judged
      - not judged
+   * - ``wcmp_hysteresis_lo_hot``
+     - at least 5 mV
+     - not judged
+     - not judged
+     - 8.254
+   * - ``wcmp_hysteresis_hi_hot``
+     - at least 5 mV
+     - not judged
+     - not judged
+     - 6.71
    * - ``bias_start``
      - at most 2.56 us
      - 0.8653
@@ -583,71 +617,75 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
      - ff
    * - band, ``kp``, ``ki``
      - 5, 2, 2
-     - 2, 2, 5
+     - 0, 1, 3
      - 11, 4, 1
    * - fitted K_I, K_P at the preset (MHz/V)
      - 528, -164
-     - 294.4, -174.8
+     - 490.9, -209.5
      - 568, -115.7
    * - settling run: close and step edges
-     - 33, 63
-     - 33, 63
-     - 33, 63
+     - 137, 167
+     - 137, 167
+     - 137, 167
+   * - settling run: ready flag and close, cycles after ``bias_en``
+     - 32.3, 131
+     - 36.0, 131
+     - 27.6, 131
    * - settling run: error before the step, just after it (ps)
-     - 62.86, -1917
-     - 77.79, -1928
-     - 48.12, -1953
+     - 60.02, -1945
+     - 77.64, -1938
+     - 46.1, -1957
    * - ``lock_error_ps``, ``lock_flag``
-     - 51.8, 1
-     - 85.6, 1
-     - 49.94, 1
+     - 51.37, 1
+     - 57.89, 1
+     - 49.91, 1
    * - pulse charge of the integral and proportional pumps
-     - 0.963, 0.935
-     - 0.957, 0.922
-     - 0.964, 0.936
+     - 0.962, 0.935
+     - 0.953, 0.915
+     - 0.966, 0.937
    * - preset: ring in the core (MHz), ``vint`` preset and in-lock (V)
      - 654.41, 0.8251, 0.8167
-     - 653.89, 0.9121, 0.8989
+     - 656.74, 0.7126, 0.6988
      - 656, 0.9016, 0.891
    * - reference-buffer delay (ps), divider first edge (ns)
      - 105.5, 19.66
-     - 131.8, 19.84
+     - 131.7, 19.69
      - 89.87, 19.46
    * - in-lock run: first error (ps)
      - 28.24
-     - 19.52
+     - 45.15
      - 41.08
    * - ``spur_dbc`` (``spur_cycles``)
-     - -55.98 (32)
-     - -54.48 (32)
-     - -65.89 (31)
+     - -55.55 (32)
+     - -53.7 (32)
+     - -65.88 (31)
    * - ring edges a divided period, correction sign
      - 13 to 13, +1
      - 13 to 13, +1
      - 13 to 13, +1
    * - ``power_mw``
      - 6.662
-     - 5.869
+     - 4.945
      - 8.909
    * - zero crossing, transistors and model (ns)
-     - 253.7, 259.4
-     - 262.8, 254.9
-     - 246.8, 240.8
+     - 253.5, 259.4
+     - 259.5, 259.4
+     - 245.5, 240.4
    * - overshoot, transistors and model (ps)
-     - 201.6, 174.9
-     - 149, 166.1
+     - 202.1, 174.7
+     - 185, 199.7
      - 208, 181.3
    * - ``agreement_pct``, ``zero_cross_diff_pct``, ``overshoot_diff_pct``
-     - 2.196, 2.228, 13.27
-     - 2.034, 2.986, 11.5
-     - 2.507, 2.443, 12.84
+     - 2.199, 2.322, 13.58
+     - 1.233, 0.07027, 7.931
+     - 2.559, 2.056, 12.83
 
-The in-lock runs start 20 to 41 ps from lock and settle, so the spur is taken over 31 or 32 of their cycles. At ss the settling run ends at 85.6 ps against the row's 100 ps, the least margin of the loop rows. The power at tt rose from 6.04 mW on the schematic ring to 6.66 mW on the drawn one, whose starving sources are twice as large and whose nodes carry the wiring. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 4128b39 with the model's trace on the same step.
+The in-lock runs start 28 to 45 ps from lock and settle, so the spur is taken over 31 or 32 of their cycles. With band 0 in the band grid, the bench picks band 0 at ss and 125 C (``vint`` 0.71 V) where it picked band 2 before, and the ss figures come from that band. At ss and -40 C (rows ``lock_cold`` and ``lock_flag_cold``) it picks band 0 at ``vint`` 0.89 V, and the settling run ends at 68.46 ps against 100 ps, the least margin of the loop rows, with a spur of -45.79 dBc, 5.09 mW, and the model within 1.22% (zero crossing 2.30%, overshoot 14.7%). The power at tt rose from 6.04 mW on the schematic ring to 6.66 mW on the drawn one, whose starving sources are twice as large and whose nodes carry the wiring. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit a00ecc3 with the model's trace on the same step.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make loop-full`` runs the settling run with every block as transistors, the extracted ring and the divider included, for 300 reference cycles from the same start, close and 2 ns step (edges 33 and 63), at tt, ss and ff side by side, outside CI. Its step limit is 1/50 of the 650 MHz period and its relative tolerance 3e-3. The figures below come from ``make loop-full`` on commit e87c568, beside the split run of the sign-off run. The spur is taken over the settled cycles of the whole run.
+``make loop-full`` runs the settling run with every block as transistors, the extracted ring and the divider included, for 300 reference cycles from the start, close and 2 ns step of the settling run, at tt, ss and ff side by side, outside CI. Its step limit is 1/50 of the 650 MHz period and its relative tolerance 3e-3. The figures below come from ``make loop-full`` on commit e87c568, beside the split run of the sign-off run of commit 4128b39. Both held ``bias_en`` from the operating point and closed on edge 33 with the step on edge 63, as the bench then did, and both picked the same bands. The spur is taken over the settled cycles of the whole run.
 
 .. list-table:: Whole transistor loop against the split run
    :header-rows: 1
@@ -719,11 +757,11 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
      - 28
    * - envelope cases, distinct loops run
      - 432, 405
-     - 426, 387
-     - 432, 279
+     - 414, 375
+     - 372, 243
    * - bandwidth (MHz), least and greatest
      - 1.375 to 2.709
-     - 1.415 to 2.897
+     - 1.416 to 2.901
      - 1.357 to 2.531
    * - case of the least bandwidth
      - N = 13, 27 C to 125 C, band 6, ``vint`` 1.17 V, ``kp`` 2, ``ki`` 1
@@ -736,18 +774,30 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
    * - peaking (dB)
      - 1.403
      - 1.225
-     - 1.414
+     - 1.4
    * - case of the greatest peaking
      - N = 10, 125 C to -40 C, band 11, ``vint`` 0.63 V, ``kp`` 5, ``ki`` 5
      - N = 10, 125 C to -40 C, band 5, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 4
-     - N = 11, 125 C to -40 C, band 15, ``vint`` 0.661 V, ``kp`` 6, ``ki`` 3
-   * - band-step excursion (ns), ``vprop`` span (V)
-     - 6.033, 0.467 to 1.255
-     - 6.313, 0.539 to 1.106
-     - 7.046, 0.183 to 1.536
+     - N = 12, 125 C to -40 C, band 13, ``vint`` 0.661 V, ``kp`` 5, ``ki`` 3
+   * - band step at the calibration point of N = 13: excursion (ns), ``vprop`` span (V), least K_P ratio
+     - 6.033, 0.467 to 1.255, 0.0693
+     - 6.311, 0.540 to 1.105, 0.0145
+     - 7.046, 0.183 to 1.536, 0
+   * - band steps over the envelope: cases, tracker's steps excursion (ns) and slips
+     - 972, 6.693, 0
+     - 945, 7.978, 0
+     - 837, 6.631, 0
+   * - band steps either way from the lock point: excursion (ns) and slips
+     - 7.742, 0
+     - 9.943, 12
+     - 8.089, 0
+   * - least K_P ratio over the envelope and its case
+     - 0, N = 10, 125 C to -40 C, band 11
+     - 0.000922, N = 12, 27 C to 27 C, band 2
+     - 0, N = 10, -40 C to -40 C, band 15
    * - ramp: largest phase error (ns), slips, lock drops
      - 6.025, 0, 0
-     - 5.859, 0, 0
+     - 5.858, 0, 0
      - 6.2, 0, 0
    * - relock after 1 ms of standby at 125 C (us)
      - 0.4
@@ -756,7 +806,7 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
 
 Both rows hold over the envelope at every corner. The bandwidth's extremes sit at the trim extremes, where ``kp`` is rounded against the rule, and the peaking's at a calibration on one side of the temperature range run on the other. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz (0.793 MHz in a ``signoff sim`` run of the ``model`` bench at tt on a patched copy, before the w_c/w_z target moved from 7.5 to 6.5).
 
-``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit 4128b39). The noise sources are sorted into groups by the nets on their gates or ends, so the extracted ring's unnamed devices fall into the same groups as the schematic's.
+``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit a00ecc3). The noise sources are sorted into groups by the nets on their gates or ends, so the extracted ring's unnamed devices fall into the same groups as the schematic's.
 
 .. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run)
    :header-rows: 1
@@ -771,7 +821,7 @@ Both rows hold over the envelope at every corner. The bandwidth's extremes sit a
    * - starving chain and transconductor
      - 5.24
      - 4.39
-     - 3.76
+     - 3.77
      - 4.26
      - 6.53
      - 5.11
@@ -792,7 +842,7 @@ Both rows hold over the envelope at every corner. The bandwidth's extremes sit a
    * - ``vprop`` (R_P and ``vcm``), load control
      - 0.78, 0.17
      - 0.94, 0.14
-     - 1.28, 0.26
+     - 1.28, 0.27
      - 1.64, 0.23
      - 0.48, 0.12
      - 0.51, 0.09
@@ -829,7 +879,7 @@ Standby and band steps
 
 A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model on the extracted ring's fits).
 
-A band step is a frequency step of the oscillator of about 6 to 7.4%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step at N = 13 moves the phase at the detector by at most 6.03, 6.31, 7.05 ns at tt, ss and ff (model, ``band_step_excursion_ns``), under the 10 ns of ``late`` and the 12 ns of the ramp row. In the ramp the band steps gave at most 6.03, 5.86, 6.2 ns. Within the up pulses of a step to a slower band ``vprop`` falls to 0.467, 0.539, 0.183 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so ``vprop_kp_ratio_min`` is 0.0694, 0.0145, 0 against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``). These figures come from the sign-off run of commit 4128b39, on the extracted ring's fits.
+A band step is a frequency step of the oscillator of about 6 to 7.4%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most 6.03, 6.31, 7.05 ns at tt, ss and ff (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, 837 to 972 cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most 6.69, 7.98, 6.63 ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches 7.74, 9.94, 8.09 ns, and at ss slips 12 cycles in 6 cases (N = 10 calibrated at 27 C and run at -40 C). In the ramp the band steps gave at most 6.03, 5.86, 6.2 ns. Within the up pulses of a step to a slower band at the calibration point ``vprop`` falls to 0.467, 0.540, 0.183 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so the least K_P ratio is 0.069, 0.015, 0 at the calibration point and 0, 0.0009, 0 over the envelope, against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending`` after three attempts, see Failures). These figures come from the ``model`` bench of the sign-off run of commit a00ecc3, on the extracted ring's fits.
 
 Logic implementation
 --------------------
@@ -843,31 +893,34 @@ Logic implementation
      - slow
      - fast
    * - Worst setup slack, 5% derate
-     - FLOW_SETUP_SLOW ns
-     - FLOW_SETUP_FAST ns
+     - 4.355 ns
+     - 4.799 ns
    * - Worst hold slack, 5% derate
-     - FLOW_HOLD_SLOW ns
-     - FLOW_HOLD_FAST ns
+     - 0.460 ns
+     - 0.156 ns
    * - Power, default switching activity
-     - FLOW_POWER_SLOW mW
-     - FLOW_POWER_FAST mW
+     - 2.26 mW
+     - 3.28 mW
    * - Routing DRC and antenna violations
-     - FLOW_VIOLATIONS
+     - 0
      -
    * - Die
-     - 348.86 x 348.86 um (121,703 um^2)
+     - 122,850 um^2 (about 350 x 350 um)
      -
    * - Core area
-     - 118,081 um^2
+     - 119,495 um^2
      -
    * - Logic cells (without well taps and fillers)
-     - FLOW_CELLS, of which 620 flip-flops
+     - 4,812, of which 628 flip-flops (synthesis)
      -
    * - Cell area (without well taps)
-     - FLOW_AREA um^2
+     - 45,287 um^2
      -
    * - Utilisation of the core, well taps included
      - 39.6% (35% at floorplan)
+   * - Flow CPU time
+     - 768 s (533 s of wall time, two threads)
+     -
      -
 
 The worst setup path at both corners is the release of ``rst_n`` (recovery check). The power uses OpenSTA's default switching activity, not activity from a simulation.
@@ -883,7 +936,7 @@ The crossing runs were made on commit 01b00a3 with the mended ``vint_lo`` compar
 Benches
 -------
 
-Every figure in this table comes from the CI log of the sign-off run of commit 4128b39 on a clean clone, where up to eight runs shared the 8 cores, except the block decks, whose runs did not change and whose figures come from the run of commit d25e182. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes. Since the ring is extracted (about 1,000 capacitors and 350 devices against 200 devices), the ``vco`` runs, the ``model`` bench's characterisation and the ``loop`` bench's band pick and fit run over their budgets, and the whole run still took 27 minutes.
+Every figure in this table comes from the CI log of the sign-off run of commit a00ecc3 on a clean clone, where up to eight runs shared the 8 cores, except the block decks, whose figures come from the run of commit d25e182 and whose cells, but for ``wcmp``, did not change. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes. Since the ring is extracted (about 1,000 capacitors and 350 devices against 200 devices), the ``vco`` runs, the ``model`` bench's characterisation and the ``loop`` bench's band pick and fit run over their budgets, and the whole run still took 35 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -896,68 +949,73 @@ Every figure in this table comes from the CI log of the sign-off run of commit 4
    * - ``vco``, 16 bands in a fast and a slow deck, 3 control levels
      - 9 (each corner at -40, 27 and 125 C)
      - 5,484 to 6,692
-     - 155 to 250 s (over budget at every run)
+     - 164 to 214 s (over budget at every run)
      - 150 s
    * - ``vco`` of ``signoff/vco.toml`` (``drawn_fmax``), band 0 at ``vhi``
      - 9
      - 1,161 to 1,388
-     - 3.4 to 4.2 s
+     - 4.3 to 5.8 s
      - 10 s
    * - ``model``, characterisation (lock bands at three temperatures, ``vprop`` at eight levels, pumps, detector, leakage, ``vcm``, divider), three decks at a time
      - 3, and 3 more under the ``cp_prop_mirror`` fault
      - 37,949, 51,108, 31,572 (tt, ss, ff)
-     - 400, 426, 261 s (188 to 254 s of wall time; over budget)
+     - 312, 349, 223 s (over budget at tt and ss)
      - 250 s
    * - ``model``, envelope of bandwidth and peaking (279 to 405 loops of the edge-by-edge model)
      - as above
      -
-     - 24 to 34 s
+     - 22 to 35 s
+     - 60 s
+   * - ``model``, band steps over the envelope (837 to 972 cases)
+     - as above
+     -
+     - 11 to 18 s
      - 60 s
    * - ``model``, jitter estimate at N = 10 and 13 (two ring transients and 16 ``.noise`` points for each lock band)
      - as above
      - 51,122 to 63,896
-     - 150 to 186 s
+     - 170 to 212 s
      - 200 s
    * - ``model``, ramp at N = 13 and 10 and relock (cocotb and Icarus)
      - as above
      -
-     - 35 to 36 s and 6 to 7 s
+     - 41 to 48 s and 7 to 9 s
      - 100 s
    * - ``model``, whole bench
      - as above
      - 95,457 to 102,230
-     - 580, 576, 447 s at tt, ss, ff (over budget at tt and ss)
+     - 623, 628, 517 s at tt, ss, ff (over budget at tt and ss)
      - 500 s
-   * - ``loop``, band pick (5 bands, 2 levels) and fit of the lock band
-     - 3
+   * - ``loop``, band pick (6 bands, 2 levels) and fit of the lock band
+     - 4 (tt, ss, ff, and ss at -40 C)
      - 17,044 to 21,227
-     - 154 to 166 s (over budget)
+     - 134 to 164 s (over budget at ff)
      - 150 s
    * - ``loop``, pumps-off preset of the core
-     - 3
-     - 1,944 to 2,316
-     - 27 to 32 s
+     - 4
+     - 1,943 to 2,316
+     - 23 to 34 s
      - 60 s
-   * - ``loop``, settling run with the logic in d_cosim, 105 cycles after the step
-     - 3
-     - 40,098 to 43,090
-     - 153 to 170 s
+   * - ``loop``, settling run with the logic in d_cosim, the bias started from off, 105 cycles after the step
+     - 4
+     - 51,360 to 54,152
+     - 205 to 235 s
      - 400 s
    * - ``loop``, in-lock and step runs on transistors, 32 cycles each, beside the settling run
-     - 3
-     - 22,428 to 27,289 each
-     - 205 to 360 s each
+     - 4
+     - 22,427 to 27,289 each
+     - 233 to 418 s each
      - 500 s each
-   * - ``loop``, whole bench
-     - 3
-     -
-     - 825, 746, 1,088 s at tt, ss, ff
-     - 1,600 s
-   * - ``logic``, reset test, trim rule and 24 cocotb cases
+   * - ``logic``, reset test, trim rule and 24 cocotb cases on the RTL, and the reset test and 24 cases on the synthesised netlist
      - 1, and 1 more under the ``drift_direction`` fault
-     - 552,609 reference cycles
-     - 53 s
-     - 120 s
+     - 1,105,614 reference cycles
+     - 154 s
+     - 300 s
+   * - ``flow``, synthesis to the routed layout and its timing at two corners (19 stages, two threads)
+     - 1
+     -
+     - 768 s (533 s of wall time)
+     - 900 s
    * - ``buffer``, one mismatch sample (run of commit d25e182)
      - 30 for ``duty``, 10 for ``duty_cold``, 30 more under the ``duty_sign`` fault
      -
@@ -969,4 +1027,4 @@ Every figure in this table comes from the CI log of the sign-off run of commit 4
      - 3 to 77 s of wall time, 722 s in all
      - 100 s
 
-The whole ``.ci/run`` of commit 4128b39 took 1,639 s on 8 cores, under the 45 minutes that CI must hold: 999 s for the spec rows of ``signoff/niptac.toml``, 614 s for its three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners, and about 20 s for ``signoff/vco.toml`` (DRC, LVS, extraction, nine ``drawn_fmax`` runs and the layout fault). The run of commit 8284f93 before it, with the same benches, took 1,598 s. The last run on the schematic ring (commit e63a59b) took 1,178 s. The ``vco`` runs cost about twice their schematic figure per run, partly because their step limit is still set for the faster schematic ring, so they take 56 to 66 points a cycle where 50 serve. The whole transistor core runs at about 33 time points a nanosecond, so 300 reference cycles of it would take well over 30 minutes a corner, and the split run serves in CI.
+The whole ``.ci/run`` of commit a00ecc3 took 2,081 s on 8 cores, under the 45 minutes that CI must hold: 1,310 s for the spec rows of ``signoff/niptac.toml``, 731 s for its three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners, and about 25 s for ``signoff/vco.toml`` (DRC, LVS, extraction, nine ``drawn_fmax`` runs and the layout fault). The run of commit 4128b39 before the flow, the gate-level logic runs, the band-step envelope, the bias start from off and the loop at ss and -40 C took 1,639 s. The ``vco`` runs take 56 to 66 points a cycle where 50 serve, because their step limit is still set for the faster schematic ring. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
