@@ -918,9 +918,9 @@ Logic implementation
      -
    * - Utilisation of the core, well taps included
      - 39.6% (35% at floorplan)
+     -
    * - Flow CPU time
      - 768 s (533 s of wall time, two threads)
-     -
      -
 
 The worst setup path at both corners is the release of ``rst_n`` (recovery check). The power uses OpenSTA's default switching activity, not activity from a simulation.
