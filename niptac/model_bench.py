@@ -81,9 +81,7 @@ def envelope_cases(fit):
                 pairs = [nominal] + [pair for pair in trim.extremes(kp_count, ramp_count, ratio) if pair != nominal]
                 lock = fit.lock_vint(band, ratio, run_temp)
                 index = fit.temps.index(run_temp) if run_temp in fit.temps else None
-                for place, vint, directions in (("vlo", fit.vlo, (1,)), ("lock", lock, (-1, 1)), ("vhi", fit.vhi, (-1,))):
-                    if not any(0 <= band + step < model.BANDS for step in directions):
-                        continue
+                for place, vint in (("vlo", fit.vlo), ("lock", lock), ("vhi", fit.vhi)):
                     for kp, ki in pairs:
                         cases.append({"ratio": ratio, "cal_temp": cal_temp, "run_temp": run_temp, "cal_band": cal_band,
                                       "band": band, "measured": index is not None and fit.measured[band][index],
