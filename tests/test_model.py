@@ -527,6 +527,20 @@ def test_band_step_takes_the_kp_ratio_over_the_swing_within_the_cycle(nominal):
     assert min(case["vprop_min"] for case in details["steps"].values()) < 0.7
     assert max(case["kp_ratio_min"] for case in details["steps"].values()) == pytest.approx(1.0, rel=1e-9)
 
+def test_envelope_keeps_every_place_of_every_lock(nominal):
+    from niptac import model_bench
+
+    # the band steps leave out a step off the bank, but the envelope itself never drops a case at vlo or vhi
+    places = {}
+    for case in model_bench.envelope_cases(nominal):
+        places.setdefault((case["ratio"], case["cal_temp"], case["run_temp"]), set()).add(case["place"])
+    assert places and all(found == {"vlo", "lock", "vhi"} for found in places.values())
+    # every band as fast as the one four below it, so some ratios lock on band 15, the slowest
+    fifteen = dataclasses.replace(nominal, freq_hz={band: nominal.freq_hz[max(band - 4, 0)] for band in range(16)})
+    cases = [case for case in model_bench.envelope_cases(fifteen) if case["band"] == 15]
+    assert {case["place"] for case in cases} == {"vlo", "lock", "vhi"}
+
+
 def test_moved_fit_keeps_the_band_spacing(nominal):
     from niptac import model_bench
 
