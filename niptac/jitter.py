@@ -889,13 +889,8 @@ def estimate_ratios(header, netlist, vdd, temp, folder, points, label=""):
     return summary
 
 
-def estimate_cases(header, netlist, vdd, temp, folder, cases, jobs=1):
-    """Jitter of every case, each with its band, vint and loop; one ISF and .noise set serves every case of a band
-    and vint, and the sets run jobs at a time, each in its own folder."""
-    start = os.times()
-    DROPPED.clear()
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def case_groups(cases):
+    """Cases grouped by band and vint, each with its checked loop, so that a group needs one ISF and .noise set."""
     groups = {}
     for case in cases:
         try:
@@ -908,6 +903,17 @@ def estimate_cases(header, netlist, vdd, temp, folder, cases, jobs=1):
         groups.setdefault((band, round(vint, 4)), []).append((case, loop))
     if not groups:
         raise JitterError("no case to estimate")
+    return groups
+
+
+def estimate_cases(header, netlist, vdd, temp, folder, cases, jobs=1):
+    """Jitter of every case, each with its band, vint and loop; one ISF and .noise set serves every case of a band
+    and vint, and the sets run jobs at a time, each in its own folder."""
+    start = os.times()
+    DROPPED.clear()
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    groups = case_groups(cases)
     header = pathlib.Path(header).resolve()
     probed, classes = probe_netlist(netlist, folder / "cells_probed.spice")
 

@@ -414,3 +414,27 @@ def test_estimate_refuses_a_loop_of_another_ratio_before_any_run(tmp_path):
                                            ("xosc.xmpd", "starving"), ("xosc.xcf", None)])
 def test_every_resistor_of_the_starving_chain_has_a_group(device, group, schematic_classes):
     assert jitter.group_of(device, schematic_classes) == group
+
+
+def test_cases_on_one_band_and_vint_share_a_group():
+    other = dict(LOOP, ratio=10)
+    cases = [{"band": 5, "vint": 0.63, "loop": LOOP}, {"band": 5, "vint": 0.63001, "loop": other},
+             {"band": 6, "vint": 0.63, "loop": LOOP}, {"band": 5, "vint": 0.9, "loop": LOOP}]
+    groups = jitter.case_groups(cases)
+    assert sorted(groups) == [(5, 0.63), (5, 0.9), (6, 0.63)]
+    assert [loop["ratio"] for _, loop in groups[(5, 0.63)]] == [13, 10]
+
+
+@pytest.mark.parametrize("case", [{"vint": 0.63, "loop": LOOP}, {"band": 5, "vint": 0.63},
+                                  {"band": 16, "vint": 0.63, "loop": LOOP}, {"band": 5, "vint": "low", "loop": LOOP},
+                                  {"band": 5, "vint": float("nan"), "loop": LOOP},
+                                  {"band": 5, "vint": 0.63, "loop": dict(LOOP, ip=3)}],
+                         ids=["no band", "no loop", "band 16", "text vint", "nan vint", "code for a current"])
+def test_case_groups_refuse_a_garbled_case(case):
+    with pytest.raises(jitter.JitterError):
+        jitter.case_groups([case])
+
+
+def test_case_groups_refuse_no_case():
+    with pytest.raises(jitter.JitterError):
+        jitter.case_groups([])
