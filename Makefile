@@ -106,12 +106,9 @@ crossings: netlists layout
 test:
 	python3 -m pytest -q tests
 
-# logic through the stock OpenROAD flow, sky130hd, into build/flow
-FLOW_HOME ?= /opt/orfs/flow
-FLOW_WORK ?= $(CURDIR)/build/flow
-
+# logic through the stock OpenROAD flow, sky130hd, into build/flow/orfs, with the flow bench's figures
 flow:
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 finish
+	$(PYTHON_EXE) -m niptac.flow --out build/flow
 
 clean:
 	rm -rf build
