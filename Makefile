@@ -108,7 +108,7 @@ test:
 
 # logic through the stock OpenROAD flow, sky130hd, into build/flow/orfs, with the flow bench's figures
 flow:
-	$(PYTHON_EXE) -m niptac.flow --out build/flow
+	python3 -m niptac.flow --out build/flow
 
 clean:
 	rm -rf build
