@@ -242,6 +242,9 @@ Block decks costed by elapsed time
 Band step slipping from a moved curve
    The first envelope of band steps moved only the lock band's curve so that it locked at ``vlo`` or ``vhi``, and the step to its unmoved neighbour then slipped in most cases at every corner. A drift moves every band alike, so every band's curve is now moved by the same constant, and the steps from ``vlo`` and ``vhi`` are taken in the tracker's own direction. A step away from the window, which the tracker never makes, still slips, and a step either way from the lock point slipped at ss in 6 of 945 cases (N = 10 calibrated at 27 C and run at -40 C, band 5 to 6); both are printed and neither is a row.
 
+Envelope cases dropped with the band steps
+   The filter that skips a band step off either end of the bank was applied to the envelope of bandwidth, peaking and jitter as well, so a lock on band 15 lost its ``vlo`` cases and one on band 0 its ``vhi`` cases. The sign-off run of commit a00ecc3 gave 1.40 dB of peaking at ff where the whole envelope gives 1.414 dB, and five runs of the jitter envelope at ss and ff missed 4 to 20 cases each. The envelope keeps every case again, a test holds it, and the affected runs were repeated.
+
 vprop swing in a band step, three attempts
    The project row ``vprop_swing`` asks that K_P keep half its value at ``vcm`` over the ``vprop`` span of a band step, and over the envelope it stays near 0 at every corner. Three changes were tried on the model with the committed fits of the extracted ring, over the envelopes of band steps, bandwidth and peaking, with the trim rule unchanged:
 
