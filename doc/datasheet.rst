@@ -147,7 +147,7 @@ The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and
 Cells
 -----
 
-Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit a00ecc3 at tt on the schematic (see Block rows for every corner), except where another run is named, and the ``vco`` cell is drawn and extracted (see Layout).
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 2476720 at tt on the schematic (see Block rows for every corner), except where another run is named, and the ``vco`` cell is drawn and extracted (see Layout).
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ The extraction is of capacitance only, and every bench of ``signoff/niptac.toml`
      - Value
    * - size, area
      - 97.1 by 171.1 um, 16,613 um2
-   * - DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen), sign-off run of commit a00ecc3
+   * - DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen), sign-off run of commit 2476720
      - no violation, 208 devices and 22 ports match
    * - layout fault ``band_gate_open`` (a band-switch gate left open)
      - caught by ``lvs`` of ``signoff/vco.toml``
@@ -233,12 +233,12 @@ The wiring figures are the sum of the extracted capacitors on each net from ``si
      - 1289, 2324, 0.555
      - 1249, 2125, 0.588
 
-Each entry gives the extracted ring, the schematic and their ratio. The extracted figures come from the ``drawn_fmax`` row of the sign-off run of commit a00ecc3, and the schematic ones from ``signoff sim signoff/vco.toml vco --schematic`` at each corner on the same cells. The drawn ring runs at 0.54 to 0.59 of the schematic without wire loads, within the 0.45 to 0.8 seen for drawn rings on this process. ``drawn_fmax`` is met at every corner and temperature, with 722.3 MHz at ss and -40 C against at least 690 MHz.
+Each entry gives the extracted ring, the schematic and their ratio. The extracted figures come from the ``drawn_fmax`` row of the sign-off run of commit 2476720, and the schematic ones from ``signoff sim signoff/vco.toml vco --schematic`` at each corner on the same cells. The drawn ring runs at 0.54 to 0.59 of the schematic without wire loads, within the 0.45 to 0.8 seen for drawn rings on this process. ``drawn_fmax`` is met at every corner and temperature, with 722.3 MHz at ss and -40 C against at least 690 MHz.
 
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit a00ecc3, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in 2,081 s on 8 cores. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit 2476720, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in 2,247 s on 8 cores. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), extracted ring
    :header-rows: 1
@@ -260,7 +260,7 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` an
      - 422.3, 1289, 81.78, 6.16
      - 448.7, 1249, 78.19, 6.02
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721.5 MHz at ss and -40 C and a largest step of 7.394% at ss and -40 C. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit a00ecc3.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721.5 MHz at ss and -40 C and a largest step of 7.394% at ss and -40 C. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720.
 
 .. list-table:: Loop model, fitted at each corner to the schematic cells and the extracted ring (model; jitter is an estimate)
    :header-rows: 1
@@ -279,7 +279,7 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - at most 1.5 dB
      - 1.403
      - 1.225
-     - 1.4
+     - 1.414
    * - ``jitter``
      - at most 12 ps
      - 5.974
@@ -680,7 +680,7 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
      - 1.233, 0.07027, 7.931
      - 2.559, 2.056, 12.83
 
-The in-lock runs start 28 to 45 ps from lock and settle, so the spur is taken over 31 or 32 of their cycles. With band 0 in the band grid, the bench picks band 0 at ss and 125 C (``vint`` 0.71 V) where it picked band 2 before, and the ss figures come from that band. At ss and -40 C (rows ``lock_cold`` and ``lock_flag_cold``) it picks band 0 at ``vint`` 0.89 V, and the settling run ends at 68.46 ps against 100 ps, the least margin of the loop rows, with a spur of -45.79 dBc, 5.09 mW, and the model within 1.22% (zero crossing 2.30%, overshoot 14.7%). The power at tt rose from 6.04 mW on the schematic ring to 6.66 mW on the drawn one, whose starving sources are twice as large and whose nodes carry the wiring. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit a00ecc3 with the model's trace on the same step.
+The in-lock runs start 28 to 45 ps from lock and settle, so the spur is taken over 31 or 32 of their cycles. With band 0 in the band grid, the bench picks band 0 at ss and 125 C (``vint`` 0.71 V) where it picked band 2 before, and the ss figures come from that band. At ss and -40 C (rows ``lock_cold`` and ``lock_flag_cold``) it picks band 0 at ``vint`` 0.89 V, and the settling run ends at 68.46 ps against 100 ps, the least margin of the loop rows, with a spur of -45.79 dBc, 5.09 mW, and the model within 1.22% (zero crossing 2.30%, overshoot 14.7%). The power at tt rose from 6.04 mW on the schematic ring to 6.66 mW on the drawn one, whose starving sources are twice as large and whose nodes carry the wiring. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 2476720 with the model's trace on the same step.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -757,8 +757,8 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
      - 28
    * - envelope cases, distinct loops run
      - 432, 405
-     - 414, 375
-     - 372, 243
+     - 426, 387
+     - 432, 279
    * - bandwidth (MHz), least and greatest
      - 1.375 to 2.709
      - 1.416 to 2.901
@@ -774,11 +774,11 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
    * - peaking (dB)
      - 1.403
      - 1.225
-     - 1.4
+     - 1.414
    * - case of the greatest peaking
      - N = 10, 125 C to -40 C, band 11, ``vint`` 0.63 V, ``kp`` 5, ``ki`` 5
      - N = 10, 125 C to -40 C, band 5, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 4
-     - N = 12, 125 C to -40 C, band 13, ``vint`` 0.661 V, ``kp`` 5, ``ki`` 3
+     - N = 11, 125 C to -40 C, band 15, ``vint`` 0.661 V, ``kp`` 6, ``ki`` 3
    * - band step at the calibration point of N = 13: excursion (ns), ``vprop`` span (V), least K_P ratio
      - 6.033, 0.467 to 1.255, 0.0693
      - 6.311, 0.540 to 1.105, 0.0145
@@ -806,7 +806,7 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
 
 Both rows hold over the envelope at every corner. The bandwidth's extremes sit at the trim extremes, where ``kp`` is rounded against the rule, and the peaking's at a calibration on one side of the temperature range run on the other. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz (0.793 MHz in a ``signoff sim`` run of the ``model`` bench at tt on a patched copy, before the w_c/w_z target moved from 7.5 to 6.5).
 
-``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit a00ecc3). The noise sources are sorted into groups by the nets on their gates or ends, so the extracted ring's unnamed devices fall into the same groups as the schematic's.
+``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit 2476720). The noise sources are sorted into groups by the nets on their gates or ends, so the extracted ring's unnamed devices fall into the same groups as the schematic's.
 
 .. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run)
    :header-rows: 1
@@ -870,7 +870,7 @@ Both rows hold over the envelope at every corner. The bandwidth's extremes sit a
 
 The shared starving chain still dominates, but at a third of its earlier power: its p side is three units and ``xmpm`` and ``xmnd`` are doubled, at the stage devices' length and current density, so the tuning curves follow the stages at every corner and temperature. This costs about 0.94 mA more supply current at tt and the middle of the window and about 700 um^2 more gate area, and the ``vint``-to-stage-current bandwidth rises from 126 to 282 MHz at the same 428 uA/V (operating-point and ``.ac`` runs of the chain at tt). Longer masters cut the estimate further but moved the band edges (see Failures). The ring inverters add under 2 ps, so they stay at L = 0.15 um.
 
-Over the envelope, the estimate is made outside CI by ``make jitter-envelope`` (bench ``jitter_envelope``, ``python3 -m niptac.model_bench --jitter-envelope``) on the committed fits of each corner, at -40, 27 and 125 C. At each temperature it takes every ratio calibrated at -40, 27 or 125 C and tracked to that temperature, with ``vint`` at ``vlo``, the lock point and ``vhi`` and the trims of the rule and their extremes, so 124 to 144 cases share 12 to 24 ring transients and ``.noise`` sets. The table below is generated by ``doc/jitter_envelope.py`` from runs of the code of commit 6534302, with the fits and cells of commit e87c568. Every case stays under the 12 ps of ``jitter``, at most 10.28 ps at ss and -40 C, and the worst case at every corner and temperature has ``vint`` at ``vlo``, where the ring runs on the least starving current. The 9 ps stretch row holds at every lock point but not over the envelope.
+Over the envelope, the estimate is made outside CI by ``make jitter-envelope`` (bench ``jitter_envelope``, ``python3 -m niptac.model_bench --jitter-envelope``) on the committed fits of each corner, at -40, 27 and 125 C. At each temperature it takes every ratio calibrated at -40, 27 or 125 C and tracked to that temperature, with ``vint`` at ``vlo``, the lock point and ``vhi`` and the trims of the rule and their extremes, so 141 to 144 cases share 13 to 25 ring transients and ``.noise`` sets. The table below is generated by ``doc/jitter_envelope.py``. The runs at tt and at ff and -40 C are of the code of commit 6534302 with the fits and cells of commit e87c568, and the runs at ss and at ff, 27 and 125 C of commit 91b363b, after the envelope was mended (see Failures), with the fits regenerated for the comparator change, whose data moved by under 1%. Every case stays under the 12 ps of ``jitter``, at most 10.28 ps at ss and -40 C, and the worst case at every corner and temperature has ``vint`` at ``vlo``, where the ring runs on the least starving current. The 9 ps stretch row holds at every lock point but not over the envelope.
 
 .. include:: jitter_envelope.rst
 
@@ -879,7 +879,7 @@ Standby and band steps
 
 A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model on the extracted ring's fits).
 
-A band step is a frequency step of the oscillator of about 6 to 7.4%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most 6.03, 6.31, 7.05 ns at tt, ss and ff (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, 837 to 972 cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most 6.69, 7.98, 6.63 ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches 7.74, 9.94, 8.09 ns, and at ss slips 12 cycles in 6 cases (N = 10 calibrated at 27 C and run at -40 C). In the ramp the band steps gave at most 6.03, 5.86, 6.2 ns. Within the up pulses of a step to a slower band at the calibration point ``vprop`` falls to 0.467, 0.540, 0.183 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so the least K_P ratio is 0.069, 0.015, 0 at the calibration point and 0, 0.0009, 0 over the envelope, against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending`` after three attempts, see Failures). These figures come from the ``model`` bench of the sign-off run of commit a00ecc3, on the extracted ring's fits.
+A band step is a frequency step of the oscillator of about 6 to 7.4%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most 6.03, 6.31, 7.05 ns at tt, ss and ff (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, 837 to 972 cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most 6.69, 7.98, 6.63 ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches 7.74, 9.94, 8.09 ns, and at ss slips 12 cycles in 6 cases (N = 10 calibrated at 27 C and run at -40 C). In the ramp the band steps gave at most 6.03, 5.86, 6.2 ns. Within the up pulses of a step to a slower band at the calibration point ``vprop`` falls to 0.467, 0.540, 0.183 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so the least K_P ratio is 0.069, 0.015, 0 at the calibration point and 0, 0.0009, 0 over the envelope, against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending`` after three attempts, see Failures). These figures come from the ``model`` bench of the sign-off run of commit 2476720, on the extracted ring's fits.
 
 Logic implementation
 --------------------
@@ -936,7 +936,7 @@ The crossing runs were made on commit 01b00a3 with the mended ``vint_lo`` compar
 Benches
 -------
 
-Every figure in this table comes from the CI log of the sign-off run of commit a00ecc3 on a clean clone, where up to eight runs shared the 8 cores, except the block decks, whose figures come from the run of commit d25e182 and whose cells, but for ``wcmp``, did not change. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes. Since the ring is extracted (about 1,000 capacitors and 350 devices against 200 devices), the ``vco`` runs, the ``model`` bench's characterisation and the ``loop`` bench's band pick and fit run over their budgets, and the whole run still took 35 minutes.
+Every figure in this table comes from the CI log of the sign-off run of commit a00ecc3 on a clean clone, where up to eight runs shared the 8 cores and nothing else ran, with the same benches as the final run of commit 2476720, except the block decks, whose figures come from the run of commit d25e182 and whose cells, but for ``wcmp``, did not change. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes. Since the ring is extracted (about 1,000 capacitors and 350 devices against 200 devices), the ``vco`` runs, the ``model`` bench's characterisation and the ``loop`` bench's band pick and fit run over their budgets, and the whole run still took 35 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1027,4 +1027,4 @@ Every figure in this table comes from the CI log of the sign-off run of commit a
      - 3 to 77 s of wall time, 722 s in all
      - 100 s
 
-The whole ``.ci/run`` of commit a00ecc3 took 2,081 s on 8 cores, under the 45 minutes that CI must hold: 1,310 s for the spec rows of ``signoff/niptac.toml``, 731 s for its three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners, and about 25 s for ``signoff/vco.toml`` (DRC, LVS, extraction, nine ``drawn_fmax`` runs and the layout fault). The run of commit 4128b39 before the flow, the gate-level logic runs, the band-step envelope, the bias start from off and the loop at ss and -40 C took 1,639 s. The ``vco`` runs take 56 to 66 points a cycle where 50 serve, because their step limit is still set for the faster schematic ring. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
+The whole ``.ci/run`` of commit 2476720 took 2,247 s on 8 cores, under the 45 minutes that CI must hold: 1,494 s for the spec rows of ``signoff/niptac.toml``, 711 s for its three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners, and about 20 s for ``signoff/vco.toml`` (DRC, LVS, extraction, nine ``drawn_fmax`` runs and the layout fault). For its first 24 minutes three jitter-envelope runs shared the machine at the lowest priority. The run of commit a00ecc3, whose benches differed only in the envelope mend, took 2,081 s on a quiet machine, and the run of commit 4128b39, before the flow, the gate-level logic runs, the band-step envelope, the bias start from off and the loop at ss and -40 C, took 1,639 s. The ``vco`` runs take 56 to 66 points a cycle where 50 serve, because their step limit is still set for the faster schematic ring. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).

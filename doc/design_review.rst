@@ -16,12 +16,12 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A drawn ring at 0.45 to 0.8 of its schematic speed misses 690 MHz at ss and 125 C.
      - high
      - Top band at least 865 MHz at ss and 125 C on the schematic with wire loads; the first extraction re-checks it.
-     - Row ``drawn_fmax`` of ``signoff/vco.toml`` at every corner and temperature on the extracted ring, and ``osc_fmax`` on the same ring in ``signoff/niptac.toml``, in the sign-off run of commit a00ecc3 (722.3 MHz or more, at ss and -40 C). The first extraction ran at 0.50 of the schematic, and the ring was changed before the rest of the loop was rerun (``doc/failures.rst``, Drawn oscillator).
+     - Row ``drawn_fmax`` of ``signoff/vco.toml`` at every corner and temperature on the extracted ring, and ``osc_fmax`` on the same ring in ``signoff/niptac.toml``, in the sign-off run of commit 2476720 (722.3 MHz or more, at ss and -40 C). The first extraction ran at 0.50 of the schematic, and the ring was changed before the rest of the loop was rerun (``doc/failures.rst``, Drawn oscillator).
    * - 2
      - 16 bands of 6% with a 12% span cannot cover the 1.7 times spread between ss hot and ff cold.
      - high
      - 6.5% bands (at most 7.5% at every corner) and at least 30% span over the window.
-     - Rows ``osc_fmin``, ``osc_fmax``, ``band_overlap`` and ``band_step`` at every corner and at -40, 27 and 125 C on the extracted ring in the sign-off run of commit a00ecc3 (at most 448.7 MHz, at least 721.5 MHz, at least 76.2%, at most 7.39%).
+     - Rows ``osc_fmin``, ``osc_fmax``, ``band_overlap`` and ``band_step`` at every corner and at -40, 27 and 125 C on the extracted ring in the sign-off run of commit 2476720 (at most 448.7 MHz, at least 721.5 MHz, at least 76.2%, at most 7.39%).
    * - 3
      - w_c/w_z spreads from 3.5 to 21 over bands, ratios and corners.
      - high
@@ -123,7 +123,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The clean-clone CI took 89.5 minutes of its 120 with a third of the benches, the settling run alone 2,109 to 3,472 s of CPU a corner.
      - high
      - Settling run with a phase-integrating behavioural oscillator and divider that emits ``fb``, ``vco`` bench cut to the levels its rows need, whole CI under 45 minutes.
-     - The sign-off run of commit a00ecc3 on a clean clone took 2,081 s on 8 cores with the extracted ring in every bench, the logic flow and the gate-level logic runs (spec rows 1,310 s, faults 731 s, ``signoff/vco.toml`` about 25 s), with each bench's CPU time against its budget in the datasheet (Benches), where the ``vco``, ``model`` and ``loop`` benches run over some of their budgets.
+     - The sign-off run of commit 2476720 on a clean clone took 2,247 s on 8 cores with the extracted ring in every bench, the logic flow and the gate-level logic runs (spec rows 1,494 s, faults 711 s, ``signoff/vco.toml`` about 20 s), with each bench's CPU time against its budget in the datasheet (Benches), where the ``vco``, ``model`` and ``loop`` benches run over some of their budgets.
    * - 21
      - At ss and 1.71 V the ``outbuf`` integrator and steering tails sit at 0.07 to 0.12 V, and the pairs' linear range is under the ripple they integrate.
      - medium
@@ -143,7 +143,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - ``spur_dbc`` is taken over 6 cycles of an in-lock run that is still correcting a 0.3 ns start.
      - low
      - Spur from settled cycles only, with their count stated.
-     - The ``loop`` bench counts settled cycles (phase error changing by a steady amount within 10 ps) and gives no spur figure with fewer than five. Row ``ref_spur`` over 31 to 32 settled cycles of the 32-cycle in-lock run at tt, ss and ff in the sign-off run of commit a00ecc3, and ``make loop-full`` of commit e87c568 over 23 to 215 settled cycles of 300 (-60.8 to -61.8 dBc).
+     - The ``loop`` bench counts settled cycles (phase error changing by a steady amount within 10 ps) and gives no spur figure with fewer than five. Row ``ref_spur`` over 31 to 32 settled cycles of the 32-cycle in-lock run at tt, ss and ff in the sign-off run of commit 2476720, and ``make loop-full`` of commit e87c568 over 23 to 215 settled cycles of 300 (-60.8 to -61.8 dBc).
    * - 25
      - Ring noise is set by flicker, and the stage inverters are at L = 0.15 um.
      - low
@@ -173,7 +173,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - Once the ring is drawn every bench simulates the extracted ``vco``, so a schematic patch to the bank changes nothing and the fault check fails.
      - high
      - The second circuit fault is the duty-cycle corrector integrating with the wrong sign in ``outbuf``, caught by ``duty``.
-     - ``[[fault]]`` ``duty_sign`` through ``duty``, and the layout fault ``band_gate_open`` (a band-switch gate left unconnected in a copy of ``layout/vco.tcl``) through ``lvs`` of ``signoff/vco.toml``, both caught in the sign-off run of commit a00ecc3.
+     - ``[[fault]]`` ``duty_sign`` through ``duty``, and the layout fault ``band_gate_open`` (a band-switch gate left unconnected in a copy of ``layout/vco.tcl``) through ``lvs`` of ``signoff/vco.toml``, both caught in the sign-off run of commit 2476720.
    * - 31
      - The model is compared with its own ring: the settling run's ring and divider come from the same fit as the model's step response, so ``model_agreement`` judges only the detector, pumps and filter.
      - high
@@ -193,12 +193,12 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The model cannot saturate ``vprop``: K_P is one slope about ``vcm``, yet a band step carries ``vprop`` far from it.
      - medium
      - The ring is characterised at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V for every fitted band and temperature, and both proportional currents over that span, used piecewise; the band-step excursion is re-derived and a project row holds the swing.
-     - ``ramp_phase_error`` (6.03, 5.86, 6.2 ns), the band-step excursion at the calibration point (6.03, 6.31, 7.05 ns) and over the envelope (6.69, 7.98, 6.63 ns, no slip, row ``band_step_slips``) in the sign-off run of commit a00ecc3; project row ``vprop_swing`` is missed (least K_P ratio 0, 0.0009, 0 over the envelope against 0.5, ``signoff/pending``, three attempts in ``doc/failures.rst``).
+     - ``ramp_phase_error`` (6.03, 5.86, 6.2 ns), the band-step excursion at the calibration point (6.03, 6.31, 7.05 ns) and over the envelope (6.69, 7.98, 6.63 ns, no slip, row ``band_step_slips``) in the sign-off run of commit 2476720; project row ``vprop_swing`` is missed (least K_P ratio 0, 0.0009, 0 over the envelope against 0.5, ``signoff/pending``, three attempts in ``doc/failures.rst``).
    * - 35
      - A manual start closes the loop before the bias is up.
      - medium
      - A ready flag in ``bias``; every start waits 24 cycles after it, with a time-out that restarts the bias, and a manual start also waits 128 cycles from ``bias_en`` for the pumps' mirrors; bias start-up rows at every corner and on a slow supply ramp.
-     - Logic cases ``manual_bias_wait``, ``manual_frequency_error`` (no close before 128 cycles after ``bias_en``) and ``bias_never_ready``, the ten ``bias_*`` project rows at tt, ss and ff, and the ``loop`` bench's settling run, which starts the bias from off through the logic and fails unless it does, in the sign-off run of commit a00ecc3.
+     - Logic cases ``manual_bias_wait``, ``manual_frequency_error`` (no close before 128 cycles after ``bias_en``) and ``bias_never_ready``, the ten ``bias_*`` project rows at tt, ss and ff, and the ``loop`` bench's settling run, which starts the bias from off through the logic and fails unless it does, in the sign-off run of commit 2476720.
    * - 36
      - The logic bench runs on stale fits.
      - medium
@@ -208,7 +208,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - Jitter is estimated at N = 13 alone, and the shared starving chain dominates it.
      - medium
      - Estimate at N = 10 and 13 on each ratio's lock band, the worst judged; the chain's p side at three units and its mirrors doubled, at the stage devices' length and current density.
-     - Rows ``jitter`` and ``jitter_stretch`` at tt, ss and ff in the sign-off run of commit a00ecc3 on the extracted ring (5.97, 5.28, 7.29 ps).
+     - Rows ``jitter`` and ``jitter_stretch`` at tt, ss and ff in the sign-off run of commit 2476720 on the extracted ring (5.97, 5.28, 7.29 ps).
    * - 38
      - The model's wake ignores the release latency.
      - low
@@ -228,37 +228,37 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The planned work breaks the CI budget.
      - high
      - A CPU budget for each bench, the characterisation's decks three at a time, the all-transistor runs as processes beside the settling run, the jitter estimate sharing its runs between the two ratios.
-     - The CI logs of the sign-off runs of commits d25e182, e63a59b, 4128b39 and a00ecc3 against the budget table of the datasheet (1,147, 1,178, 1,639 and 2,081 s on 8 cores).
+     - The CI logs of the sign-off runs of commits d25e182, e63a59b, 4128b39, a00ecc3 and 2476720 against the budget table of the datasheet (1,147, 1,178, 1,639, 2,081 and 2,247 s on 8 cores).
    * - 42
      - The range budget is at the wrong temperatures: the ring is slowest at ss and -40 C and fastest at ff and 125 C.
      - high
      - Budgets at those temperatures; the range kept in K_I and the window, and the integral gain set by the Ii codes.
-     - Rows ``osc_fmax`` and ``drawn_fmax`` at ss and -40 C (721.5 and 722.3 MHz) and ``osc_fmin`` at ff and 125 C (448.7 MHz) on the extracted ring in the sign-off run of commit a00ecc3. The plan's 865 and 440 MHz margins were for the schematic and are not met by the drawn ring, which meets the rows by 4.6% and 4.5%.
+     - Rows ``osc_fmax`` and ``drawn_fmax`` at ss and -40 C (721.5 and 722.3 MHz) and ``osc_fmin`` at ff and 125 C (448.7 MHz) on the extracted ring in the sign-off run of commit 2476720. The plan's 865 and 440 MHz margins were for the schematic and are not met by the drawn ring, which meets the rows by 4.6% and 4.5%.
    * - 43
      - A met row may not move to the pending list.
      - high
      - The envelope landed with the design that meets it, and ``ref_spur`` returned to met.
-     - Rows ``bandwidth``, ``peaking`` and ``ref_spur`` met at tt, ss and ff in the sign-off run of commit a00ecc3. ``peaking`` missed at ff in the run of commit 8284f93 on the drawn ring and was brought back by the trim rule's aim, before the change landed (``doc/failures.rst``).
+     - Rows ``bandwidth``, ``peaking`` and ``ref_spur`` met at tt, ss and ff in the sign-off run of commit 2476720. ``peaking`` missed at ff in the run of commit 8284f93 on the drawn ring and was brought back by the trim rule's aim, before the change landed (``doc/failures.rst``).
    * - 44
      - At ff, 1.71 V and 125 C the ``vint_lo`` comparator keeps 0.3 mV of hysteresis, so it can chatter on a slow ``vint``.
      - medium
      - Comparator loads at L = 2 um and four times the W/L, cross ratio 1.15.
-     - Rows ``wcmp_hysteresis_lo_hot`` and ``wcmp_hysteresis_hi_hot`` (at least 5 mV at ff, 1.71 V and 125 C) in the sign-off run of commit a00ecc3, and the ``wcmp`` bench at the four crossings (``doc/crossings.rst``).
+     - Rows ``wcmp_hysteresis_lo_hot`` and ``wcmp_hysteresis_hi_hot`` (at least 5 mV at ff, 1.71 V and 125 C) in the sign-off run of commit 2476720, and the ``wcmp`` bench at the four crossings (``doc/crossings.rst``).
    * - 45
      - At ss and -40 C only bands 0 and 1 reach 650 MHz, and the loop bench's band grid leaves both out, so the loop is never run there.
      - medium
      - Band 0 in the grid.
-     - Rows ``lock_cold`` and ``lock_flag_cold`` at ss and -40 C in the sign-off run of commit a00ecc3.
+     - Rows ``lock_cold`` and ``lock_flag_cold`` at ss and -40 C in the sign-off run of commit 2476720.
    * - 46
      - The ready flag rises before the pumps' L = 4 um mirrors are charged, so a manual start closes on pumps that give up current only.
      - high
      - A manual start also waits 128 cycles from ``bias_en``, and the loop bench starts the bias from off through the logic.
-     - The ``loop`` bench at tt, ss and ff, and logic case ``manual_frequency_error``, in the sign-off run of commit a00ecc3.
+     - The ``loop`` bench at tt, ss and ff, and logic case ``manual_frequency_error``, in the sign-off run of commit 2476720.
    * - 47
      - The band step and its ``vprop`` swing are judged at the calibration point of N = 13 alone, while the tracker steps from the ends of the window at every ratio and temperature.
      - medium
      - The model bench steps the band from every lock of the envelope, in the tracker's direction from ``vlo`` and ``vhi``, with trims one count either side.
-     - Project row ``band_step_slips`` and ``vprop_swing`` over the envelope in the sign-off run of commit a00ecc3; ``vprop_swing`` is missed (``signoff/pending``, three attempts in ``doc/failures.rst``).
+     - Project row ``band_step_slips`` and ``vprop_swing`` over the envelope in the sign-off run of commit 2476720; ``vprop_swing`` is missed (``signoff/pending``, three attempts in ``doc/failures.rst``).
    * - 48
      - The jitter is estimated at the lock points of N = 10 and 13 alone.
      - medium

@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit a00ecc3, which ended SIGNOFF OPEN for `signoff/niptac.toml` (one project row missed, on the pending list) and SIGNOFF PASS for `signoff/vco.toml` in 2,081 s on 8 cores. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and a row with temperatures runs at -40, 27 and 125 C at each. The oscillator is drawn (`layout/vco.tcl`), and every bench simulates its extracted layout in place of its schematic. "Extracted" marks a figure of the drawn ring alone, "transistors" one in which every other block is its xschem schematic beside the extracted ring, "model" one of the loop model fitted at each corner to those cells, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`.
+Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 2476720, which ended SIGNOFF OPEN for `signoff/niptac.toml` (one project row missed, on the pending list) and SIGNOFF PASS for `signoff/vco.toml` in 2,247 s on 8 cores. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and a row with temperatures runs at -40, 27 and 125 C at each. The oscillator is drawn (`layout/vco.tcl`), and every bench simulates its extracted layout in place of its schematic. "Extracted" marks a figure of the drawn ring alone, "transistors" one in which every other block is its xschem schematic beside the extracted ring, "model" one of the loop model fitted at each corner to those cells, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit
 | Reference spur at 650 MHz, settled cycles of 32 in-lock cycles | -55.6 dBc | -53.7 dBc | -65.9 dBc | -30 dBc | transistors |
 | Core power at 650 MHz (outputs into `clkbuf_8` inputs) | 6.66 mW | 4.95 mW | 8.91 mW | 14 mW at tt | transistors |
 | Closed-loop bandwidth over the envelope | 1.38 to 2.71 MHz | 1.42 to 2.90 MHz | 1.36 to 2.53 MHz | 1.2 to 3 MHz | edge-by-edge model |
-| Closed-loop peaking over the envelope | 1.40 dB | 1.23 dB | 1.40 dB | 1.5 dB | edge-by-edge model |
+| Closed-loop peaking over the envelope | 1.40 dB | 1.23 dB | 1.41 dB | 1.5 dB | edge-by-edge model |
 | Integrated jitter, 10 kHz to 25 MHz, N = 10 and 13 at the lock point | 5.97 ps | 5.28 ps | 7.29 ps | 12 ps (stretch 9 ps) | estimate |
 | The same over the envelope at -40, 27 and 125 C (`make jitter-envelope`) | 10.15 ps | 10.28 ps | 8.59 ps | 12 ps (stretch 9 ps) | estimate, outside CI |
 | Phase error through a -40 to 125 C ramp over 2 ms with band steps | 6.03 ns | 5.86 ns | 6.2 ns | 12 ns, no slip, no lock drop | model with the RTL |
