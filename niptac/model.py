@@ -313,17 +313,15 @@ class Fit:
         return None
 
     def lock_band(self, ratio, temp):
-        """The band whose lock vint sits nearest the middle of the integral window."""
-        best = None
-        for band in range(BANDS):
-            vint = self.lock_vint(band, ratio, temp)
-            if vint is not None and self.vlo <= vint <= self.vhi:
-                distance = abs(vint - self.vmid)
-                if best is None or distance < best[0]:
-                    best = (distance, band, vint)
-        if best is None:
-            raise FitError(f"no band locks N = {ratio} inside the window at {temp} C")
-        return best[1], best[2]
+        """The band that calibration keeps at a temperature (niptac.trim.calibrate), and its lock vint."""
+        from niptac import trim
+
+        band = trim.calibrate(self, ratio, temp)["band"]
+        vint = self.lock_vint(band, ratio, temp)
+        if vint is None or not self.vlo <= vint <= self.vhi:
+            raise FitError(f"band {band}, which calibration keeps for N = {ratio} at {temp} C, does not lock inside "
+                           f"the window")
+        return band, vint
 
     def pump(self, name, code, temp):
         """Up and down currents of a trim code at the fitted middle level and a temperature."""

@@ -55,6 +55,21 @@ KI_THRESHOLDS = tuple(KI_BASE + KI_STEP * j for j in range(7))
 
 RATIOS = (10, 11, 12, 13)
 
+# band choice: the ring's own vlo/vhi count ratio reads the die's temperature in HEAT_LEVELS steps, and each
+# neighbour's counts at vlo and vhi are carried to 125 C and -40 C by the drift that the fits show there
+# (vlo 0.19 to 0.31, vhi -0.04 to 0.10 of frequency from -40 to 125 C, committed fits of tt, ss and ff)
+DRIFT_LO = 0.25
+DRIFT_HI = 0.07
+RATIO_COLD = 0.62
+RATIO_HOT = 0.745
+HEAT_LEVELS = 8
+Q = 1024
+HEAT_THRESHOLDS = tuple(round(Q * (RATIO_COLD + (RATIO_HOT - RATIO_COLD) * (level + 0.5) / (HEAT_LEVELS - 1)))
+                        for level in range(HEAT_LEVELS - 1))
+HOT_GAIN = tuple(round(Q * (1 + DRIFT_LO * (1 - level / (HEAT_LEVELS - 1)))) for level in range(HEAT_LEVELS))
+COLD_GAIN = tuple(round(Q * (1 - DRIFT_HI * level / (HEAT_LEVELS - 1))) for level in range(HEAT_LEVELS))
+BANDS = 16
+
 
 class TrimError(ValueError):
     pass
@@ -174,6 +189,46 @@ def counts(fit, ratio, band, temp):
         ramp_count=window_count(f_ramp, ratio, RAMP_WINDOW) - window_count(f_start, ratio, RAMP_WINDOW))
 
 
+def search(fit, ratio, temp):
+    """Result of the binary search at vmid: the slowest band whose count is not below the target."""
+    if ratio not in RATIOS:
+        raise TrimError(f"ratio {ratio} outside 10 to 13")
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        if window_count(fit.frequency(trial, fit.vmid, temp, fit.vcm), ratio, SEARCH_WINDOW) >= TARGET_COUNT:
+            band = trial
+    return band
+
+
+def heat(count_lo, count_hi):
+    """Temperature level 0 (cold) to HEAT_LEVELS - 1 (hot) from one band's counts at vlo and vhi."""
+    return sum(count_lo * Q >= threshold * count_hi for threshold in HEAT_THRESHOLDS)
+
+
+def margin(count_lo, count_hi, level):
+    """Least room, in counts times Q, that a band keeps at 125 C below the target at vlo and at -40 C above it
+    at vhi, predicted from its counts now."""
+    return min(TARGET_COUNT * Q - count_lo * HOT_GAIN[level], count_hi * COLD_GAIN[level] - TARGET_COUNT * Q)
+
+
+def calibrate(fit, ratio, temp):
+    """Band that calibration keeps at a temperature, exactly as the sequencer picks it from its counts."""
+    found = search(fit, ratio, temp)
+    candidates = [band for band in (found, found - 1, found + 1) if 0 <= band < BANDS]
+    counts = {}
+    for band in candidates:
+        counts[band] = tuple(window_count(fit.frequency(band, level, temp, fit.vcm), ratio, SEARCH_WINDOW)
+                             for level in (fit.vlo, fit.vhi))
+    level = heat(*counts[found])
+    margins = {band: margin(*counts[band], level) for band in candidates}
+    kept = found
+    for band in candidates:
+        if margins[band] > margins[kept]:
+            kept = band
+    return {"band": kept, "search": found, "heat": level, "counts": counts, "margins": margins}
+
+
 def main():
     print(f"RAMP_WINDOW = {RAMP_WINDOW}")
     print(f"RAMP_CYCLES = {RAMP_CYCLES}")
@@ -187,6 +242,11 @@ def main():
     for code, units in enumerate(II_CODES):
         print(f"II_CODE_{code} = {units}")
     print(f"II_UNIT_UA = {II_UNIT * 1e6:.6g}")
+    for index, threshold in enumerate(HEAT_THRESHOLDS, 1):
+        print(f"HEAT_LIMIT_{index} = {threshold}")
+    for level, (hot, cold) in enumerate(zip(HOT_GAIN, COLD_GAIN)):
+        print(f"HOT_GAIN_{level} = {hot}")
+        print(f"COLD_GAIN_{level} = {cold}")
 
 
 if __name__ == "__main__":
