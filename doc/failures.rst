@@ -245,6 +245,9 @@ Band step slipping from a moved curve
 Envelope cases dropped with the band steps
    The filter that skips a band step off either end of the bank was applied to the envelope of bandwidth, peaking and jitter as well, so a lock on band 15 lost its ``vlo`` cases and one on band 0 its ``vhi`` cases. The sign-off run of commit a00ecc3 gave 1.40 dB of peaking at ff where the whole envelope gives 1.414 dB, and five runs of the jitter envelope at ss and ff missed 4 to 20 cases each. The envelope keeps every case again, a test holds it, and the affected runs were repeated.
 
+Calibration band pushed out of the window by temperature
+   Calibration kept the band whose count at ``vmid`` was nearest the target, and at ss the curves flatten towards ``vhi``: N = 10 calibrated at 125 C kept band 6, which tops out at 494 MHz at -40 C, so cooling forced a band step, and every band step reaches the link's clock. A choice by the least room at ``vlo`` and ``vhi`` either side of the target, each room divided by a fixed weight for that side's drift, was then tried on the committed fits for every ratio calibrated at every 5 C from -40 to 125 C. With weights of 1:1 to 5:1 for ``vlo`` against ``vhi`` it left the window at ss in 1 to 47 of 136 calibrations, and only a weight of 1.6 held, with 18 mV to spare. The ring drifts 19 to 31% at ``vlo`` and -4 to 10% at ``vhi`` from -40 to 125 C, so the room a band needs on each side depends on where in the range it is calibrated, and a fixed weighting cannot know that. The ratio of a band's counts at ``vlo`` and ``vhi`` rises from about 0.62 at -40 C to 0.75 at 125 C for every band and corner, so the sequencer now reads the die's temperature from it and carries each neighbour's counts to 125 C at ``vlo`` and to -40 C at ``vhi`` before comparing rooms. Every calibration then holds with at least 62 mV to spare (model on the committed fits, ``niptac/trim.py``).
+
 vprop swing in a band step, three attempts
    The project row ``vprop_swing`` asks that K_P keep half its value at ``vcm`` over the ``vprop`` span of a band step, and over the envelope it stays near 0 at every corner. Three changes were tried on the model with the committed fits of the extracted ring, over the envelopes of band steps, bandwidth and peaking, with the trim rule unchanged:
 
