@@ -40,7 +40,7 @@ module niptac_seq (
   } state_t;
 
   typedef enum logic [3:0] {
-    TRIAL, NEAR, NEXT, FASTEST, SLOWEST, RAMP_BASE, RAMP, RAMP_COUNT, KP_HIGH, KP_LOW
+    TRIAL, NEAR, FASTEST, SLOWEST, BAND_HI, BAND_LO, CHOOSE, RAMP_BASE, RAMP, RAMP_COUNT, KP_HIGH, KP_LOW
   } step_t;
 
   localparam logic [1:0] PRE_OFF = 2'd0, PRE_LO = 2'd1, PRE_MID = 2'd2, PRE_HI = 2'd3;
@@ -68,6 +68,13 @@ module niptac_seq (
   logic [12:0] count;
   logic [12:0] first;
   logic [3:0]  trial;
+  logic [3:0]  result;
+  logic [3:0]  found;
+  logic [1:0]  pick;
+  logic [8:0]  hi_0, lo_0, hi_1, lo_1, hi_2, lo_2;
+  logic        choose;
+  logic [1:0]  kept;
+  logic        chosen;
   logic [3:0]  bit_mask;
   logic [1:0]  restarts;
   logic        counting;
@@ -95,12 +102,19 @@ module niptac_seq (
     .kp(kp_rule), .ki(ki_rule), .done(rule_done)
   );
 
+  // band choice from the counts of the search band (0), the next faster (1) and the next slower (2)
+  niptac_band choice (
+    .clk, .rst_n, .start(choose), .hi_0, .lo_0, .hi_1, .lo_1, .hi_2, .lo_2,
+    .valid_1(found != 4'd0), .valid_2(found != 4'd15), .heat(), .kept, .done(chosen)
+  );
+
   // the precharge switch and C_I settle in up to 60 cycles at the slow corner, so a window
   // that follows a change of pre waits 512 cycles and one after a band or pcal change 64
   assign settle      = pre != pre_counted ? PRE_SETTLE : SETTLE;
   assign window      = (step == KP_HIGH || step == KP_LOW) ? LONG_WINDOW
                      : (step == RAMP_BASE || step == RAMP_COUNT) ? RAMP_WINDOW : SHORT_WINDOW;
   assign window_done = state == MEASURE && counting && timer == window;
+  assign result      = count >= TARGET ? band : trial;
   assign closed      = state == CLOSED;
   assign recalibrate = !manual && (stale || lost || (woke && timer == WAKE_LIMIT && !lock));
   assign accept_codes = manual || state == OFF;
@@ -136,11 +150,6 @@ module niptac_seq (
     else if (bias_age != BIAS_START)
       bias_age <= bias_age + 8'd1;
 
-  // distance of a count from the target
-  function automatic logic [12:0] distance(input logic [12:0] value);
-    return value >= TARGET ? value - TARGET : TARGET - value;
-  endfunction
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state       <= OFF;
@@ -149,6 +158,15 @@ module niptac_seq (
       count       <= '0;
       first       <= '0;
       trial       <= '0;
+      found       <= '0;
+      pick        <= '0;
+      hi_0        <= '0;
+      lo_0        <= '0;
+      hi_1        <= '0;
+      lo_1        <= '0;
+      hi_2        <= '0;
+      lo_2        <= '0;
+      choose      <= 1'b0;
       bit_mask    <= '0;
       restarts    <= '0;
       counting    <= 1'b0;
@@ -178,6 +196,7 @@ module niptac_seq (
       set_nostart <= 1'b0;
       step_faster <= 1'b0;
       step_slower <= 1'b0;
+      choose      <= 1'b0;
       timer       <= timer + 13'd1;
 
       // codes from a rule rerun after a band step
@@ -263,6 +282,12 @@ module niptac_seq (
               timer <= '0;
               pre   <= PRE_MID;
               pcal  <= PCAL_OFF;
+            end else if (step == CHOOSE) begin
+              if (chosen) begin
+                band  <= kept == 2'd0 ? found : kept == 2'd1 ? found - 4'd1 : found + 4'd1;
+                step  <= RAMP_BASE;
+                timer <= '0;
+              end
             end else if (step == RAMP) begin
               // the detector is enabled with the divider held, and up rises on the next reference edge and
               // stays, so the pumps that follow it run for exactly RAMP_CYCLES periods
@@ -299,8 +324,8 @@ module niptac_seq (
                     pre       <= PRE_MID;
                     state     <= ALIGN;
                   end else begin
-                    step <= RAMP_BASE;
-                    pre  <= PRE_LO;
+                    step <= BAND_HI;
+                    pick <= 2'd0;
                   end
 
                 SLOWEST:
@@ -309,15 +334,23 @@ module niptac_seq (
                     pre       <= PRE_MID;
                     state     <= ALIGN;
                   end else begin
-                    step <= RAMP_BASE;
-                    pre  <= PRE_LO;
+                    step <= BAND_HI;
+                    pick <= 2'd0;
+                    pre  <= PRE_HI;
                   end
 
                 // successive approximation: keep the slowest band not below the target
                 TRIAL: begin
                   if (bit_mask == 4'b0001) begin
-                    step <= NEAR;
-                    band <= count >= TARGET ? band : trial;
+                    band  <= result;
+                    found <= result;
+                    if (result == 4'd0 || result == 4'd15) begin
+                      step <= NEAR;
+                    end else begin
+                      step <= BAND_HI;
+                      pick <= 2'd0;
+                      pre  <= PRE_HI;
+                    end
                   end else begin
                     band <= (count >= TARGET ? band : trial) | {1'b0, bit_mask[3:1]};
                   end
@@ -329,7 +362,6 @@ module niptac_seq (
                 // the fastest band is counted only when the search ends there, because a
                 // fast ring on it can run fbq above half the reference and alias the count
                 NEAR: begin
-                  first <= count;
                   if (band == 4'd0 && count < DEAD) begin
                     set_nostart <= 1'b1;
                     if (restarts == 2'd3) begin
@@ -341,25 +373,53 @@ module niptac_seq (
                   end else if (band == 4'd0 && count < TARGET) begin
                     step <= FASTEST;
                     pre  <= PRE_HI;
-                  end else if (band == 4'd15) begin
-                    if (count > TARGET) begin
-                      step <= SLOWEST;
-                      pre  <= PRE_LO;
-                    end else begin
-                      step <= RAMP_BASE;
-                      pre  <= PRE_LO;
-                    end
+                  end else if (band == 4'd15 && count > TARGET) begin
+                    step <= SLOWEST;
+                    pre  <= PRE_LO;
                   end else begin
-                    step <= NEXT;
-                    band <= band + 4'd1;
+                    step <= BAND_HI;
+                    pick <= 2'd0;
+                    pre  <= PRE_HI;
                   end
                 end
 
-                NEXT: begin
-                  if (distance(first) <= distance(count))
-                    band <= band - 4'd1;
-                  step <= RAMP_BASE;
-                  pre  <= PRE_LO;
+                // every candidate at vhi, then at vlo in the reverse order, so pre changes once and the
+                // last count is on the search band. A neighbour at vhi keeps fbq near 16 MHz at most, and
+                // fbq_rise comes at most every other cycle, so each count fits in 9 bits.
+                BAND_HI: begin
+                  case (pick)
+                    2'd0: hi_0 <= count[8:0];
+                    2'd1: hi_1 <= count[8:0];
+                    default: hi_2 <= count[8:0];
+                  endcase
+                  if (pick == 2'd0 && found != 4'd0) begin
+                    pick <= 2'd1;
+                    band <= found - 4'd1;
+                  end else if (pick != 2'd2 && found != 4'd15) begin
+                    pick <= 2'd2;
+                    band <= found + 4'd1;
+                  end else begin
+                    step <= BAND_LO;
+                    pre  <= PRE_LO;
+                  end
+                end
+
+                BAND_LO: begin
+                  case (pick)
+                    2'd0: lo_0 <= count[8:0];
+                    2'd1: lo_1 <= count[8:0];
+                    default: lo_2 <= count[8:0];
+                  endcase
+                  if (pick == 2'd2 && found != 4'd0) begin
+                    pick <= 2'd1;
+                    band <= found - 4'd1;
+                  end else if (pick != 2'd0) begin
+                    pick <= 2'd0;
+                    band <= found;
+                  end else begin
+                    step   <= CHOOSE;
+                    choose <= 1'b1;
+                  end
                 end
 
                 RAMP_BASE: begin
