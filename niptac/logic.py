@@ -10,11 +10,14 @@ import sys
 import time
 from pathlib import Path
 
+from niptac import trim
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH_DIR = ROOT / "tests" / "logic"
 
-CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "trim_extremes",
+CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "band_choice_tt",
+         "band_choice_ss", "band_choice_ff", "trim_extremes",
          "nofit", "nofit_edges", "dead_ring", "manual_bias_wait", "bias_never_ready", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
          "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window",
          "drift_ramp", "drift_ramp_tt")
@@ -51,12 +54,34 @@ def largest_error(errors):
     return max(values)
 
 
-def lock_drops(locks):
-    """falls of the lock flag, the first value being the flag before the record"""
-    flags = [int(flag) for flag in locks]
-    if any(flag not in (0, 1) for flag in flags):
-        raise ValueError(f"lock flags {sorted(set(flags))} are not levels")
-    return sum(1 for before, after in zip(flags, flags[1:]) if before and not after)
+def unlocked_cycles(locks):
+    """cycles of the record with the lock flag low"""
+    flags = list(locks)
+    if not flags:
+        raise ValueError("no cycle in the lock record")
+    if any(isinstance(flag, float) or flag not in (0, 1) for flag in flags):
+        raise ValueError(f"lock flags {sorted(set(map(repr, flags)))} are not levels")
+    return sum(1 for flag in flags if not flag)
+
+
+def band_choice(found, counts):
+    """band that calibration keeps from the search band and the (vlo, vhi) counts of it and its neighbours,
+    tried in the order found, found - 1, found + 1, each kept only on a strictly larger margin"""
+    if found not in counts:
+        raise ValueError(f"no counts of the search band {found}")
+    for band, pair in counts.items():
+        if band not in (found - 1, found, found + 1) or len(pair) != 2:
+            raise ValueError(f"counts {pair!r} of band {band} around search band {found}")
+        if any(isinstance(value, bool) or not isinstance(value, int) or value < 0 for value in pair):
+            raise ValueError(f"counts {pair!r} of band {band} are not counts")
+    level = trim.heat(*counts[found])
+    kept, best = None, None
+    for band in (found, found - 1, found + 1):
+        if band in counts:
+            room = trim.margin(*counts[band], level)
+            if best is None or room > best:
+                kept, best = band, room
+    return {"band": kept, "heat": level}
 
 
 def relock_cycles(errors, locks, threshold=SETTLED_S):
@@ -137,7 +162,6 @@ def unreset_copy(netlist, copy):
 def trim_rule_test(folder):
     """the trim unit alone against trim.codes over a grid of counts, and against trim.step_counts
     and trim.codes through chains of band steps"""
-    from niptac import trim
     image = folder / "trim_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "trim_tb.sv"),
                             str(ROOT / "rtl" / "niptac_trim.sv")], capture_output=True, text=True)
@@ -167,6 +191,39 @@ def trim_rule_test(folder):
             missed.append(f"band step {direction:+d} from {start_kp}, {start_ramp}: rtl {(kp_count, ramp_count, kp, ki)}, "
                           f"trim.step_counts and trim.codes {expected}")
     return missed, len(rows) + len(steps)
+
+
+def band_rule_test(folder):
+    """the band choice unit alone against band_choice (trim.heat and trim.margin) over count sets across every
+    heat limit, with equal margins and with extreme counts"""
+    image = folder / "band_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / "band_tb.sv"),
+                            str(ROOT / "rtl" / "niptac_band.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise LogicError(f"band choice test does not build:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (folder / "band_tb.log").write_text(run.stdout + run.stderr)
+    rows = re.findall(r"^choice" + r" (\d+)" * 10 + "$", run.stdout, re.M)
+    if run.returncode != 0 or "\nend\n" not in run.stdout or not rows:
+        raise LogicError(f"band choice test did not finish:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    missed, levels, picks = [], set(), set()
+    for hi_0, lo_0, hi_1, lo_1, hi_2, lo_2, valid_1, valid_2, heat, kept in (tuple(map(int, row)) for row in rows):
+        found = 7 if valid_1 and valid_2 else 15 if valid_1 else 0
+        counts = {found: (lo_0, hi_0)}
+        if valid_1:
+            counts[found - 1] = (lo_1, hi_1)
+        if valid_2:
+            counts[found + 1] = (lo_2, hi_2)
+        expected = band_choice(found, counts)
+        index = {0: 0, -1: 1, 1: 2}[expected["band"] - found]
+        levels.add(expected["heat"])
+        picks.add(index)
+        if (heat, kept) != (expected["heat"], index):
+            missed.append(f"counts {counts} around band {found}: rtl heat {heat}, candidate {kept}; "
+                          f"band_choice heat {expected['heat']}, candidate {index}")
+    if levels != set(range(trim.HEAT_LEVELS)) or picks != {0, 1, 2}:
+        missed.append(f"the count sets reach heat levels {sorted(levels)} and candidates {sorted(picks)} only")
+    return missed, len(rows)
 
 
 def cocotb_run(folder, testcases, extra_env, netlist=None):
@@ -201,8 +258,8 @@ def cocotb_run(folder, testcases, extra_env, netlist=None):
 
 
 def case_records(records, chosen, label):
-    """print each case's record; returns failures, cycles and the cases with no record"""
-    failures, cycles = 0, 0
+    """print each case's record; returns failures, cycles, band-choice edges and the cases with no record"""
+    failures, cycles, edges = 0, 0, 0
     for name in chosen:
         record = records.get(name)
         if record is None:
@@ -212,6 +269,7 @@ def case_records(records, chosen, label):
         failed = len(record["failures"])
         failures += failed
         cycles += record["cycles"]
+        edges += record["figures"].get("band_edges", 0)
         verdict = "pass" if not failed else "FAIL"
         print(f"{label}{name}: {verdict}, {record['checks']} checks, {failed} failed, {record['cycles']} cycles, "
               f"{record['cpu_s']} s  {record['note']}")
@@ -219,12 +277,12 @@ def case_records(records, chosen, label):
             print(f"  miss: {message}")
         if record["figures"]:
             print(f"  {json.dumps(record['figures'])}")
-    return failures, cycles, [name for name in chosen if name not in records]
+    return failures, cycles, edges, [name for name in chosen if name not in records]
 
 
 def logic_bench(folder, chosen=CASES, gates=True):
     started = time.time()
-    rtl_failures, gate_failures, cases, cycles = 0, 0, 0, 0
+    rtl_failures, gate_failures, cases, cycles, edges = 0, 0, 0, 0, 0
 
     # rtl
     missed, checked = reset_test(folder)
@@ -239,10 +297,18 @@ def logic_bench(folder, chosen=CASES, gates=True):
     rtl_failures += len(missed)
     cases += 1
 
+    missed, checked = band_rule_test(folder)
+    print(f"band rule: {checked} count sets against trim.heat and trim.margin, {len(missed)} differ")
+    for message in missed[:10]:
+        print(f"  miss: {message}")
+    rtl_failures += len(missed)
+    cases += 1
+
     records = cocotb_run(folder, chosen, {})
-    failed, taken, absent = case_records(records, chosen, "")
+    failed, taken, found, absent = case_records(records, chosen, "")
     rtl_failures += failed
     cycles += taken
+    edges += found
     cases += len(chosen)
     logs = [folder / "sim.log"] if absent else []
 
@@ -270,9 +336,10 @@ def logic_bench(folder, chosen=CASES, gates=True):
         gate_failures += 0 if seen else 1
 
         records = cocotb_run(gate_folder, chosen, {}, netlist)
-        failed, taken, missing = case_records(records, chosen, "gates ")
+        failed, taken, found, missing = case_records(records, chosen, "gates ")
         gate_failures += failed
         cycles += taken
+        edges += found
         cases += len(chosen)
         absent += [f"gates {name}" for name in missing]
         logs += [gate_folder / "sim.log"] if missing else []
@@ -282,6 +349,7 @@ def logic_bench(folder, chosen=CASES, gates=True):
         print(f"gate_failures = {gate_failures}")
     print(f"failures = {rtl_failures + gate_failures}")
     print(f"cases = {cases}")
+    print(f"band_edges = {edges}")
     print(f"steps = {cycles}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")

@@ -305,18 +305,78 @@ class Bench:
 
 # expectations from the fit
 
-def search_counts(fit, ratio, temp):
-    return [trim.window_count(fit.frequency(band, fit.vmid, temp), ratio, trim.SEARCH_WINDOW) for band in range(16)]
+# search, six band counts, and the ramp and K_P counts take about 21,000 cycles
+CALIBRATION_LIMIT = 30000
 
 
-def nearest_bands(fit, ratio, temp):
-    """bands whose count at vmid is within one count of the best"""
-    counts = search_counts(fit, ratio, temp)
-    best = min(abs(count - trim.TARGET_COUNT) for count in counts)
-    return [band for band, count in enumerate(counts) if abs(count - trim.TARGET_COUNT) <= best + 1]
+def held_counts(bench):
+    """the search band and the counts at vlo and vhi that the sequencer holds, as {band: (lo, hi)}"""
+    found = bench.internal("found")
+    counts = {}
+    for index, offset in enumerate((0, -1, 1)):
+        if 0 <= found + offset < trim.BANDS:
+            counts[found + offset] = (bench.internal(f"lo_{index}"), bench.internal(f"hi_{index}"))
+    return found, counts
 
 
-async def calibrate(bench, ratio, control=ENABLE | TRACK, limit=20000):
+def ideal_counts(fit, ratio, band, temp):
+    return tuple(trim.window_count(fit.frequency(band, level, temp, fit.vcm), ratio, trim.SEARCH_WINDOW)
+                 for level in (fit.vlo, fit.vhi))
+
+
+def edge_searches(fit, ratio, temp):
+    """results of the binary search when each of its counts is the ideal one or one more"""
+    results = {0}
+    for bit in (8, 4, 2, 1):
+        found = set()
+        for band in results:
+            count = trim.window_count(fit.frequency(band | bit, fit.vmid, temp, fit.vcm), ratio, trim.SEARCH_WINDOW)
+            found.update(band | bit if value >= trim.TARGET_COUNT else band for value in (count, count + 1))
+        results = found
+    return results
+
+
+def check_band(bench, ratio, temp):
+    """the kept band against trim.calibrate on the fit, and against the same rule on the sequencer's own counts.
+    A window holds floor(f T) or one more fbq edge, so a model count can exceed the ideal one by one; where that
+    moves the search or the rule to another band, the case holds the band to the rule on the counts it read
+    and records an edge"""
+    fit = bench.fit
+    expected = trim.calibrate(fit, ratio, temp)
+    found, counts = held_counts(bench)
+    own = logic.band_choice(found, counts)
+    where = f"N = {ratio} at {temp:g} C"
+    record = dict(ratio=ratio, temp=temp, band=bench.band, expected=expected["band"], search=found,
+                  expected_search=expected["search"], heat=own["heat"],
+                  counts={band: list(pair) for band, pair in counts.items()})
+    bench.check(found == expected["search"] or found in edge_searches(fit, ratio, temp),
+                f"{where}: search ends on band {found}, trim.search gives {expected['search']}")
+    differences = {}
+    for band, pair in counts.items():
+        ideal = ideal_counts(fit, ratio, band, temp)
+        if pair != ideal:
+            differences[band] = [count - value for count, value in zip(pair, ideal)]
+    if differences:
+        record["count_differences"] = differences
+    bench.check(all(difference in (0, 1) for pair in differences.values() for difference in pair),
+                f"{where}: counts {record['counts']} against the ideal ones, {differences}")
+    bench.check(bench.band == own["band"], f"{where}: band {bench.band} kept, the rule on the sequencer's counts "
+                                           f"{record['counts']} keeps {own['band']}")
+    if found != expected["search"]:
+        record["search_edge"] = True
+    if own["band"] != expected["band"]:
+        record["edge"] = True
+        bench.figures["band_edges"] = bench.figures.get("band_edges", 0) + 1
+        bench.dut._log.warning("%s: %s, search %d and counts %s against trim.calibrate's %d and %s move the band "
+                               "from %d to %d", bench.name, where, found, record["counts"], expected["search"],
+                               expected["counts"], expected["band"], own["band"])
+    else:
+        bench.check(bench.band == expected["band"], f"{where}: band {bench.band} kept, trim.calibrate keeps "
+                                                    f"{expected['band']}")
+    return record
+
+
+async def calibrate(bench, ratio, control=ENABLE | TRACK, limit=CALIBRATION_LIMIT):
     """start from reset and run to the end of calibration; returns the cycles taken"""
     bench.write(RATIO, ratio)
     bench.write(CTRL, control)
@@ -351,7 +411,7 @@ def check_loop(bench, kp, ki):
     bench.check(5.0 <= ratio <= 8.0, f"w_c/w_z {ratio:.2f} after trim")
 
 
-async def calibrate_watching_ramp(bench, ratio, limit=20000):
+async def calibrate_watching_ramp(bench, ratio, limit=CALIBRATION_LIMIT):
     """calibrate, recording the pump runs while the divider is held"""
     bench.write(RATIO, ratio)
     bench.write(CTRL, ENABLE | TRACK)
@@ -382,8 +442,7 @@ async def cold_start(dut, corner, ratio):
     taken = await calibrate_watching_ramp(bench, ratio)
     bench.figures["calibration_cycles"] = taken
     band = bench.band
-    allowed = nearest_bands(fit, ratio, temp)
-    bench.check(band in allowed, f"band {band}, nearest bands {allowed}")
+    bench.figures["choice"] = check_band(bench, ratio, temp)
     bench.check(bench.out["ratio"] == ratio - 8, f"ratio output {bench.out['ratio']}")
     check_loop(bench, *check_trims(bench, ratio, temp, band))
     locked = await bench.run_until(lambda b: b.out["lock"], 3000)
@@ -428,6 +487,48 @@ async def cold_ff_n10(dut):
 @cocotb.test()
 async def cold_ff_n13(dut):
     await cold_start(dut, "ff", 13)
+
+
+CHOICE_TEMPS = (-40.0, 27.0, 125.0)
+CHOICE_RATIOS = (10, 13)
+
+
+async def band_choice(dut, corner):
+    """calibration up to the kept band at the temperatures that the corner's cold-start cases leave out"""
+    fit, note = corner_fit(corner)
+    bench = Bench(dut, f"band_choice_{corner}", fit, note=note)
+    await bench.reset()
+    records = []
+    for temp in CHOICE_TEMPS:
+        if temp == CORNER_TEMP[corner]:
+            continue
+        for ratio in CHOICE_RATIOS:
+            await bench.replace_fit(fit, temp)
+            bench.write(RATIO, ratio)
+            bench.write(CTRL, ENABLE | TRACK)
+
+            # the band is kept as the integral ramp's base count starts
+            taken = await bench.run_until(lambda b: b.state == TRIMMING, CALIBRATION_LIMIT)
+            if bench.check(taken is not None, f"no band kept for N = {ratio} at {temp:g} C (state {bench.state})"):
+                records.append(check_band(bench, ratio, temp))
+                records[-1]["cycles"] = taken
+    bench.figures["choices"] = records
+    bench.finish()
+
+
+@cocotb.test()
+async def band_choice_tt(dut):
+    await band_choice(dut, "tt")
+
+
+@cocotb.test()
+async def band_choice_ss(dut):
+    await band_choice(dut, "ss")
+
+
+@cocotb.test()
+async def band_choice_ff(dut):
+    await band_choice(dut, "ff")
 
 
 @cocotb.test()
@@ -588,10 +689,9 @@ async def ratio_write_locked(dut):
     bench.write(RATIO, 10)
     left = await bench.run_until(lambda b: b.state != CLOSED, 10)
     bench.check(left is not None and not bench.out["lock"], "the ratio write did not start a calibration")
-    taken = await bench.run_until(lambda b: b.state == CLOSED, 20000)
+    taken = await bench.run_until(lambda b: b.state == CLOSED, CALIBRATION_LIMIT)
     bench.check(taken is not None, "calibration after the ratio write did not end")
-    allowed = nearest_bands(fit, 10, 27.0)
-    bench.check(bench.band in allowed, f"band {bench.band} at N = 10, nearest {allowed}")
+    bench.figures["choice"] = check_band(bench, 10, 27.0)
     bench.check(bench.out["ratio"] == 2, f"ratio output {bench.out['ratio']}")
     check_trims(bench, 10, 27.0, bench.band)
     locked = await bench.run_until(lambda b: b.out["lock"], 3000)
@@ -665,11 +765,10 @@ async def standby_during_search(dut):
     await bench.run(700)
     bench.write(CTRL, ENABLE | TRACK | STANDBY)
     states = set()
-    asleep = await bench.run_until(lambda b: states.add(b.state) or b.state == SLEEP, 20000)
+    asleep = await bench.run_until(lambda b: states.add(b.state) or b.state == SLEEP, CALIBRATION_LIMIT)
     bench.check(asleep is not None, "standby never entered")
     bench.check(TRIMMING in states and CLOSED in states, f"calibration did not finish first (states {sorted(states)})")
-    allowed = nearest_bands(fit, 13, 27.0)
-    bench.check(bench.band in allowed, f"band {bench.band} held in standby, nearest {allowed}")
+    bench.figures["choice"] = check_band(bench, 13, 27.0)
     held = bench.band
     await bench.run(200)
     out = bench.out
@@ -818,9 +917,8 @@ async def wake_recalibrates(dut):
     bench.write(CTRL, ENABLE | TRACK)
     searching = await bench.run_until(lambda b: b.state == SEARCH, 200)
     bench.check(searching is not None, "wake after a ratio write did not calibrate")
-    await bench.run_until(lambda b: b.state == CLOSED, 20000)
-    allowed = nearest_bands(fit, 12, 27.0)
-    bench.check(bench.band in allowed, f"band {bench.band} at N = 12, nearest {allowed}")
+    await bench.run_until(lambda b: b.state == CLOSED, CALIBRATION_LIMIT)
+    bench.figures["choice"] = check_band(bench, 12, 27.0)
     locked = await bench.run_until(lambda b: b.out["lock"], 3000)
     bench.check(locked is not None, "no lock at N = 12")
 
@@ -858,7 +956,10 @@ async def manual_frequency_error(dut):
     bench.check(locked is not None, "no lock in manual mode")
     await bench.run(100)
     vint = bench.last.vint
-    slow = min(range(band + 1, 16), key=lambda b: abs(1.0 - fit.frequency(b, vint, 27.0) / (13 * 50e6) - 0.2))
+
+    # only a band that cannot lock inside the window leaves the error standing
+    outside = [b for b in range(band + 1, 16) if (fit.lock_vint(b, 13, 27.0) or fit.vdd) > fit.vhi]
+    slow = min(outside, key=lambda b: abs(1.0 - fit.frequency(b, vint, 27.0) / (13 * 50e6) - 0.2))
     error = 1.0 - fit.frequency(slow, vint, 27.0) / (13 * 50e6)
     bench.write(BAND, slow)
     cleared = await bench.run_until(lambda b: not b.out["lock"], 400)
@@ -1013,7 +1114,7 @@ async def scenario(dut, kind):
     if kind == "ramp":
         await off_centre_start(bench, ratio)
         steps = len(bench.band_steps)
-        errors, slips, locks = [], 0, [bench.out["lock"]]
+        errors, slips, locks = [], 0, []
         cycles = int(round(2e-3 / CYCLE_S))
         for index in range(cycles):
             bench.set_temp(-40.0 + 165.0 * (index + 1) / cycles)
@@ -1022,7 +1123,7 @@ async def scenario(dut, kind):
             slips += result.slip
             locks.append(bench.out["lock"])
         bench.figures.update(ramp_error_ns=logic.largest_error(errors) * 1e9, ramp_slips=slips,
-                             ramp_lock_drops=logic.lock_drops(locks), ramp_band_steps=len(bench.band_steps) - steps)
+                             ramp_lock_drops=logic.unlocked_cycles(locks), ramp_band_steps=len(bench.band_steps) - steps)
     else:
         relock = await wake_after(bench, int(round(1e-3 / CYCLE_S)), 0.0)
         bench.check(relock is not None, "no lock after wake")

@@ -9,7 +9,14 @@ module niptac_tb (
   output logic [15:0] seq_kp_count,
   output logic [15:0] seq_ramp_count,
   output logic [15:0] rule_kp_count,
-  output logic [15:0] rule_ramp_count
+  output logic [15:0] rule_ramp_count,
+  output logic [3:0]  seq_found,
+  output logic [8:0]  seq_hi_0,
+  output logic [8:0]  seq_lo_0,
+  output logic [8:0]  seq_hi_1,
+  output logic [8:0]  seq_lo_1,
+  output logic [8:0]  seq_hi_2,
+  output logic [8:0]  seq_lo_2
 );
   logic [7:0]  rdata;
   logic [14:0] band_th;
@@ -32,4 +39,13 @@ module niptac_tb (
   assign seq_ramp_count = {3'd0, dut.\seq.ramp_count[12] , dut.\seq.ramp_count[11] , dut.\seq.ramp_count[10] , dut.\seq.ramp_count[9] , dut.\seq.ramp_count[8] , dut.\seq.ramp_count[7] , dut.\seq.ramp_count[6] , dut.\seq.ramp_count[5] , dut.\seq.ramp_count[4] , dut.\seq.ramp_count[3] , dut.\seq.ramp_count[2] , dut.\seq.ramp_count[1] , dut.\seq.ramp_count[0] };
   assign rule_kp_count = {dut.\seq.rule.kp_count[15] , dut.\seq.rule.kp_count[14] , dut.\seq.rule.kp_count[13] , dut.\seq.rule.kp_count[12] , dut.\seq.rule.kp_count[11] , dut.\seq.rule.kp_count[10] , dut.\seq.rule.kp_count[9] , dut.\seq.rule.kp_count[8] , dut.\seq.rule.kp_count[7] , dut.\seq.rule.kp_count[6] , dut.\seq.rule.kp_count[5] , dut.\seq.rule.kp_count[4] , dut.\seq.rule.kp_count[3] , dut.\seq.rule.kp_count[2] , dut.\seq.rule.kp_count[1] , dut.\seq.rule.kp_count[0] };
   assign rule_ramp_count = {dut.\seq.rule.ramp_count[15] , dut.\seq.rule.ramp_count[14] , dut.\seq.rule.ramp_count[13] , dut.\seq.rule.ramp_count[12] , dut.\seq.rule.ramp_count[11] , dut.\seq.rule.ramp_count[10] , dut.\seq.rule.ramp_count[9] , dut.\seq.rule.ramp_count[8] , dut.\seq.rule.ramp_count[7] , dut.\seq.rule.ramp_count[6] , dut.\seq.rule.ramp_count[5] , dut.\seq.rule.ramp_count[4] , dut.\seq.rule.ramp_count[3] , dut.\seq.rule.ramp_count[2] , dut.\seq.rule.ramp_count[1] , dut.\seq.rule.ramp_count[0] };
+
+  // band choice, whose counts are named after the ports of the unit that reads them
+  assign seq_found = {dut.\seq.found[3] , dut.\seq.found[2] , dut.\seq.found[1] , dut.\seq.found[0] };
+  assign seq_hi_0 = {dut.\seq.choice.hi_0[8] , dut.\seq.choice.hi_0[7] , dut.\seq.choice.hi_0[6] , dut.\seq.choice.hi_0[5] , dut.\seq.choice.hi_0[4] , dut.\seq.choice.hi_0[3] , dut.\seq.choice.hi_0[2] , dut.\seq.choice.hi_0[1] , dut.\seq.choice.hi_0[0] };
+  assign seq_lo_0 = {dut.\seq.choice.lo_0[8] , dut.\seq.choice.lo_0[7] , dut.\seq.choice.lo_0[6] , dut.\seq.choice.lo_0[5] , dut.\seq.choice.lo_0[4] , dut.\seq.choice.lo_0[3] , dut.\seq.choice.lo_0[2] , dut.\seq.choice.lo_0[1] , dut.\seq.choice.lo_0[0] };
+  assign seq_hi_1 = {dut.\seq.choice.hi_1[8] , dut.\seq.choice.hi_1[7] , dut.\seq.choice.hi_1[6] , dut.\seq.choice.hi_1[5] , dut.\seq.choice.hi_1[4] , dut.\seq.choice.hi_1[3] , dut.\seq.choice.hi_1[2] , dut.\seq.choice.hi_1[1] , dut.\seq.choice.hi_1[0] };
+  assign seq_lo_1 = {dut.\seq.choice.lo_1[8] , dut.\seq.choice.lo_1[7] , dut.\seq.choice.lo_1[6] , dut.\seq.choice.lo_1[5] , dut.\seq.choice.lo_1[4] , dut.\seq.choice.lo_1[3] , dut.\seq.choice.lo_1[2] , dut.\seq.choice.lo_1[1] , dut.\seq.choice.lo_1[0] };
+  assign seq_hi_2 = {dut.\seq.choice.hi_2[8] , dut.\seq.choice.hi_2[7] , dut.\seq.choice.hi_2[6] , dut.\seq.choice.hi_2[5] , dut.\seq.choice.hi_2[4] , dut.\seq.choice.hi_2[3] , dut.\seq.choice.hi_2[2] , dut.\seq.choice.hi_2[1] , dut.\seq.choice.hi_2[0] };
+  assign seq_lo_2 = {dut.\seq.choice.lo_2[8] , dut.\seq.choice.lo_2[7] , dut.\seq.choice.lo_2[6] , dut.\seq.choice.lo_2[5] , dut.\seq.choice.lo_2[4] , dut.\seq.choice.lo_2[3] , dut.\seq.choice.lo_2[2] , dut.\seq.choice.lo_2[1] , dut.\seq.choice.lo_2[0] };
 endmodule
