@@ -17,12 +17,52 @@ def test_largest_error_refuses_garbled_records(errors):
         logic.largest_error(errors)
 
 
-def test_lock_drops():
-    assert logic.lock_drops([1, 1, 0, 0, 1, 0, 1]) == 2
-    assert logic.lock_drops([0, 1, 1]) == 0
-    assert logic.lock_drops([1, 0]) == 1
+def test_unlocked_cycles_count_every_low_cycle():
+    # a record that never locks counts every cycle, however long
+    assert logic.unlocked_cycles([0] * 5) == 5
+    assert logic.unlocked_cycles([0] * 100000) == 100000
+    assert logic.unlocked_cycles([1, 1, 0, 0, 1, 0, 1]) == 3
+    assert logic.unlocked_cycles([0, 1, 1]) == 1
+    assert logic.unlocked_cycles([1, 1, 1]) == 0
+
+
+@pytest.mark.parametrize("locks", [[], [1, 2], [1, None], [0.5]])
+def test_unlocked_cycles_refuse_garbled_records(locks):
+    with pytest.raises((ValueError, TypeError)):
+        logic.unlocked_cycles(locks)
+
+
+def test_band_choice_keeps_the_larger_margin():
+    # at level 0, band 7's room is min(128 x 1024 - 100 x 1280, 160 x 1024 - 128 x 1024) = 3072, band 6's
+    # min(131072 - 95 x 1280, 170 x 1024 - 131072) = 9472 and band 8's min(131072 - 105 x 1280, ...) < 0
+    counts = {7: (100, 160), 6: (95, 170), 8: (105, 150)}
+    assert logic.band_choice(7, counts) == {"band": 6, "heat": 0}
+    # the same margins the other way round
+    counts = {7: (95, 170), 6: (105, 150), 8: (100, 160)}
+    assert logic.band_choice(7, counts)["band"] == 7
+    counts = {7: (100, 160), 6: (105, 150), 8: (95, 170)}
+    assert logic.band_choice(7, counts)["band"] == 8
+
+
+def test_band_choice_ties_keep_the_earlier_band():
+    assert logic.band_choice(7, {7: (100, 160), 6: (100, 160), 8: (100, 160)})["band"] == 7
+    assert logic.band_choice(7, {7: (105, 150), 6: (100, 160), 8: (100, 160)})["band"] == 6
+
+
+def test_band_choice_reads_the_heat_from_the_search_band():
+    # 644 x 1024 / 1024 passes the first limit exactly, 643 does not
+    assert logic.band_choice(3, {3: (644, 1024)})["heat"] == 1
+    assert logic.band_choice(3, {3: (643, 1024)})["heat"] == 0
+    assert logic.band_choice(3, {3: (90, 160), 2: (120, 120)})["heat"] == 0
+    assert logic.band_choice(0, {0: (100, 130), 1: (90, 120)}) == {"band": 0, "heat": 7}
+
+
+@pytest.mark.parametrize("found, counts", [(7, {6: (95, 170)}), (7, {7: (100, 160), 9: (90, 150)}),
+                                           (7, {7: (100,)}), (7, {7: (100, -1)}), (7, {7: (100, 160.0)}),
+                                           (7, {7: (100, True)})])
+def test_band_choice_refuses_garbled_counts(found, counts):
     with pytest.raises(ValueError):
-        logic.lock_drops([1, 2])
+        logic.band_choice(found, counts)
 
 
 def test_relock_lock_later_than_settling():
@@ -72,9 +112,10 @@ def test_rtl_holds_the_constants_of_the_trim_rule():
 
     printed = subprocess.run([sys.executable, "-m", "niptac.trim"], capture_output=True, text=True, check=True).stdout
     values = dict(re.findall(r"(?m)^(\w+) = (\d+)$", printed))
-    names = [name for name in values if name.startswith(("KP_LIMIT_", "KI_BASE", "KI_STEP", "KI_MEAS", "RAMP_", "KP_STEP"))]
-    assert len(names) == 14
-    text = (logic.ROOT / "rtl" / "niptac_trim.sv").read_text() + (logic.ROOT / "rtl" / "niptac_seq.sv").read_text()
+    names = [name for name in values if name.startswith(("KP_LIMIT_", "KI_BASE", "KI_STEP", "KI_MEAS", "RAMP_", "KP_STEP",
+                                                         "HEAT_LIMIT_", "HOT_GAIN_", "COLD_GAIN_"))]
+    assert len(names) == 37
+    text = "".join((logic.ROOT / "rtl" / name).read_text() for name in ("niptac_trim.sv", "niptac_seq.sv", "niptac_band.sv"))
     for name in names:
         found = re.findall(rf"\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
         assert found == [values[name]], name

@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import math
 import re
 import subprocess
@@ -187,3 +188,138 @@ def test_garbled_steps_fail(arguments):
 def test_counts_refuse_a_bad_ratio():
     with pytest.raises(trim.TrimError):
         trim.counts(Fit.nominal(), 14, 7, 27.0)
+
+
+def test_band_choice_constants_are_printed():
+    values = printed()
+    expected = {f"HEAT_LIMIT_{index}": value for index, value in enumerate(trim.HEAT_THRESHOLDS, 1)}
+    expected.update({f"HOT_GAIN_{level}": value for level, value in enumerate(trim.HOT_GAIN)})
+    expected.update({f"COLD_GAIN_{level}": value for level, value in enumerate(trim.COLD_GAIN)})
+    assert len(expected) == 23
+    for name, value in expected.items():
+        assert int(values[name]) == value, name
+
+
+def test_band_choice_constants_fit_the_multiplier():
+    # 9-bit counts times 11-bit constants, and the limits rise with the level
+    assert all(0 < value < 2048 for value in (*trim.HEAT_THRESHOLDS, *trim.HOT_GAIN, *trim.COLD_GAIN))
+    assert list(trim.HEAT_THRESHOLDS) == sorted(set(trim.HEAT_THRESHOLDS))
+    assert trim.HOT_GAIN[0] > trim.HOT_GAIN[-1] >= trim.Q >= trim.COLD_GAIN[0] > trim.COLD_GAIN[-1]
+
+
+def test_heat_known_answer():
+    # 100 / 160 = 0.625 lies under the first limit, 644 / 1024 = 0.629
+    assert trim.heat(100, 160) == 0
+    assert trim.heat(644, 1024) == 1
+    assert trim.heat(643, 1024) == 0
+    # 0.70 is 716.8 of 1024, past 644, 662, 681 and 699 but short of 717, and 0.77 passes all seven
+    assert trim.heat(700, 1000) == 4
+    assert trim.heat(77, 100) == 7
+    # the counts the other way round read as the coldest die
+    assert trim.heat(160, 100) == 7 and trim.heat(100, 160) == 0
+
+
+def test_margin_known_answer():
+    # level 0: min(131072 - 100 x 1280, 150 x 1024 - 131072) = min(3072, 22528)
+    assert trim.margin(100, 150, 0) == 3072
+    # level 7: min(131072 - 100 x 1024, 150 x 952 - 131072) = min(28672, 11728)
+    assert trim.margin(100, 150, 7) == 11728
+    # a band too fast when hot, and one too slow when cold
+    assert trim.margin(110, 200, 0) == 131072 - 110 * 1280 < 0
+    assert trim.margin(80, 130, 7) == 130 * 952 - 131072 < 0
+
+
+class CountRing:
+    """a ring whose window counts at vmid, vlo and vhi are given for each band"""
+
+    vlo, vmid, vhi, vcm = 0.6, 0.9, 1.2, 0.9
+
+    def __init__(self, ratio, middle, low, high):
+        self.ratio = ratio
+        self.table = {self.vmid: middle, self.vlo: low, self.vhi: high}
+
+    def frequency(self, band, vint, temp, vprop=None):
+        count = self.table[vint][band]
+        return (count + 0.5) * 4 * self.ratio * trim.F_REF / trim.SEARCH_WINDOW
+
+
+def ring(middle_band, low, high, ratio=12):
+    """counts at vmid from 200 falling by 6 a band, crossing 128 after middle_band, and the given counts at vlo
+    and vhi on the three bands around it (70 and 190 elsewhere)"""
+    middle = [128 + 6 * (middle_band - band) for band in range(16)]
+    lows, highs = [70] * 16, [190] * 16
+    for offset, (lo, hi) in zip((0, -1, 1), zip(low, high)):
+        if 0 <= middle_band + offset < 16:
+            lows[middle_band + offset], highs[middle_band + offset] = lo, hi
+    return CountRing(ratio, middle, lows, highs)
+
+
+def test_calibrate_keeps_the_band_with_more_room():
+    # search ends on 7; level 0 from 100 / 160; margins 3072 (7), 9472 (6) and negative (8)
+    fit = ring(7, low=(100, 95, 105), high=(160, 170, 150))
+    found = trim.calibrate(fit, 12, 27.0)
+    assert found["search"] == 7 and found["heat"] == 0
+    assert found["counts"] == {7: (100, 160), 6: (95, 170), 8: (105, 150)}
+    assert found["margins"] == {7: 3072, 6: 9472, 8: 131072 - 105 * 1280}
+    assert found["band"] == 6
+    # the same margins the other way round
+    assert trim.calibrate(ring(7, low=(95, 105, 100), high=(170, 150, 160)), 12, 27.0)["band"] == 7
+    assert trim.calibrate(ring(7, low=(100, 105, 95), high=(160, 150, 170)), 12, 27.0)["band"] == 8
+
+
+def test_calibrate_ties_keep_the_earlier_candidate():
+    assert trim.calibrate(ring(7, low=(100, 100, 100), high=(160, 160, 160)), 12, 27.0)["band"] == 7
+    assert trim.calibrate(ring(7, low=(105, 100, 100), high=(150, 160, 160)), 12, 27.0)["band"] == 6
+
+
+def test_calibrate_at_the_ends_of_the_bank():
+    # from band 0 only band 1 is a neighbour, from band 15 only band 14
+    found = trim.calibrate(ring(0, low=(105, 0, 95), high=(150, 0, 170)), 12, 27.0)
+    assert found["search"] == 0 and set(found["counts"]) == {0, 1} and found["band"] == 1
+    found = trim.calibrate(ring(15, low=(105, 95, 0), high=(150, 170, 0)), 12, 27.0)
+    assert found["search"] == 15 and set(found["counts"]) == {14, 15} and found["band"] == 14
+
+
+def test_calibrate_refuses_a_bad_ratio():
+    with pytest.raises(trim.TrimError):
+        trim.calibrate(Fit.nominal(), 9, 27.0)
+
+
+def least_room(fit):
+    """least room in V to vlo or vhi of the lock vint at -40 and 125 C, over every ratio calibrated at every 5 C,
+    for the band kept on the ideal counts and for any band kept with some counts one higher, as a window can hold"""
+    least, least_edge = None, None
+    for ratio in trim.RATIOS:
+        for temp in range(-40, 130, 5):
+            found = trim.calibrate(fit, ratio, float(temp))
+            bands = list(found["counts"])
+            kept = set()
+            for extra in itertools.product((0, 1), repeat=2 * len(bands)):
+                counts = {band: (found["counts"][band][0] + extra[2 * index],
+                                 found["counts"][band][1] + extra[2 * index + 1]) for index, band in enumerate(bands)}
+                level = trim.heat(*counts[found["search"]])
+                margins = {band: trim.margin(*counts[band], level) for band in bands}
+                kept.add(max(bands, key=lambda band: (margins[band], -bands.index(band))))
+            assert found["band"] in kept
+            for band in kept:
+                rooms = []
+                for end in (-40.0, 125.0):
+                    vint = fit.lock_vint(band, ratio, end)
+                    rooms.append(-1.0 if vint is None else min(vint - fit.vlo, fit.vhi - vint))
+                point = (min(rooms), ratio, temp, band)
+                if band == found["band"] and (least is None or point < least):
+                    least = point
+                if least_edge is None or point < least_edge:
+                    least_edge = point
+    return least, least_edge
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_kept_band_holds_the_temperature_range(corner):
+    fit = Fit.load(ROOT / "tests" / "cases" / f"fit_{corner}.json")
+    least, least_edge = least_room(fit)
+    print(f"{corner}: least room {least[0] * 1e3:.0f} mV (N = {least[1]} at {least[2]} C, band {least[3]}), "
+          f"{least_edge[0] * 1e3:.0f} mV with counts one higher (N = {least_edge[1]} at {least_edge[2]} C, "
+          f"band {least_edge[3]})")
+    assert least[0] >= 0.05
+    assert least_edge[0] >= 0.05
