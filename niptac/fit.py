@@ -13,7 +13,6 @@ from niptac.model import BANDS, F_REF, Fit, FitError
 
 STDCELLS = oscillator.STDCELLS
 RATIOS = (10, 11, 12, 13)
-RAMP_RATIO = 13
 TEMPS = (-40.0, 27.0, 125.0)
 CODES = range(8)
 SHAPE_CODE = 3
@@ -39,6 +38,13 @@ VPROP_DRIVE_OHM = 200
 
 COARSE_BANDS = (4, 10)
 COARSE_TEMPS = (-40.0, 125.0)
+
+# calibration keeps the search's band or either neighbour
+SPAN_MARGIN = 1
+
+# the bank bends, so a band filled log-linearly in the middle of a six-band gap runs 0.5 to 0.7% slow with
+# K_P 2.5% low (drawn ring, ss), and about half of that in the middle of a four-band gap
+FILL_GAP = 4
 
 # ngspice runs side by side, each in its own folder with one thread
 WORKERS = 3
@@ -458,20 +464,23 @@ def nearest_band(estimates, target):
     return min(estimates, key=lambda band: abs(math.log(estimates[band] / target)))
 
 
+def search_band(estimates, target):
+    """Band that the calibration's search finds for a target: the slowest one not below it."""
+    above = [band for band in estimates if estimates[band] >= target]
+    return max(above) if above else min(estimates)
+
+
 def needed_bands(estimates, corner_temp):
-    """Bands to characterise at each temperature: the N = 13 ramp's path with one band beyond its hot end,
-    and at the corner's temperature the lock bands of every ratio."""
-    ramp = [nearest_band(estimates[temp], RAMP_RATIO * F_REF) for temp in TEMPS]
-    beyond = ramp[-1] + (1 if ramp[-1] >= ramp[0] else -1)
-    path = set(range(min(ramp), max(ramp) + 1)) | ({beyond} if 0 <= beyond < BANDS else set())
-    bands = {}
-    nearest = min(TEMPS, key=lambda temp: abs(temp - corner_temp))
-    for temp in TEMPS:
-        wanted = set(path)
-        if temp == nearest:
-            wanted |= {nearest_band(estimates[temp], ratio * F_REF) for ratio in RATIOS}
-        bands[temp] = sorted(wanted)
-    return bands
+    """Bands to characterise at each temperature: both ends of the span that calibration can keep for N = 13
+    and N = 10 at any temperature, one band beyond each end, and bands evenly between the ends so that no gap
+    exceeds FILL_GAP. The band beyond each end covers a tracker step and an estimate one band off, so no band
+    in use is extrapolated at any fitted temperature."""
+    fast = max(min(search_band(estimates[temp], max(RATIOS) * F_REF) for temp in TEMPS) - SPAN_MARGIN, 0)
+    slow = min(max(search_band(estimates[temp], min(RATIOS) * F_REF) for temp in TEMPS) + SPAN_MARGIN, BANDS - 1)
+    parts = max(math.ceil((slow - fast) / FILL_GAP), 1)
+    between = {fast + round(part * (slow - fast) / parts) for part in range(parts + 1)}
+    wanted = sorted(band for band in between | {fast - 1, slow + 1} if 0 <= band < BANDS)
+    return {temp: list(wanted) for temp in TEMPS}
 
 
 def requested_bands(bands, temps):

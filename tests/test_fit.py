@@ -94,14 +94,54 @@ def test_band_estimate_and_choice():
     estimates = fitting.estimate({4: 800e6, 10: 800e6 / 1.065 ** 6})
     assert estimates[7] == pytest.approx(800e6 / 1.065 ** 3)
     assert fitting.nearest_band(estimates, 650e6) == 7
-    table = {temp: fitting.estimate({4: 800e6 * scale, 10: 800e6 * scale / 1.065 ** 6})
-             for temp, scale in zip(fitting.TEMPS, (0.92, 1.0, 1.065))}
+    assert fitting.search_band(estimates, 650e6) == 7
+    assert fitting.search_band(estimates, 640e6) == 7
+    assert fitting.search_band(estimates, 670e6) == 6
+    assert fitting.search_band(estimates, 2e9) == 0
+
+
+def spread(scales, top=800e6):
+    return {temp: fitting.estimate({4: top * scale, 10: top * scale / 1.065 ** 6})
+            for temp, scale in zip(fitting.TEMPS, scales)}
+
+
+def test_needed_bands_bracket_every_band_that_calibration_reaches():
+    # N = 13 searches band 5 at -40 C and 8 at 125 C, N = 10 band 10 and 12
+    table = spread((0.92, 1.0, 1.065))
+    assert [fitting.search_band(table[temp], 13 * F_REF) for temp in fitting.TEMPS] == [5, 7, 8]
+    assert [fitting.search_band(table[temp], 10 * F_REF) for temp in fitting.TEMPS] == [10, 11, 12]
     bands = fitting.needed_bands(table, 27.0)
-    ramp = [fitting.nearest_band(table[temp], 13 * F_REF) for temp in fitting.TEMPS]
-    assert ramp == [6, 7, 8]
-    assert bands[-40.0] == bands[125.0] == [6, 7, 8, 9]
-    assert {fitting.nearest_band(table[27.0], ratio * F_REF) for ratio in fitting.RATIOS} <= set(bands[27.0])
-    assert 10 in bands[27.0] and 10 not in bands[125.0]
+    assert bands == {temp: [3, 4, 7, 10, 13, 14] for temp in fitting.TEMPS}
+    assert max(high - low for low, high in zip(bands[27.0], bands[27.0][1:])) <= fitting.FILL_GAP
+
+    # the search's band and both neighbours at every temperature lie inside, with a measured band beyond
+    for temp in fitting.TEMPS:
+        for ratio in fitting.RATIOS:
+            for other in fitting.TEMPS:
+                found = fitting.search_band(table[other], ratio * F_REF)
+                for band in (found - 1, found, found + 1):
+                    assert min(bands[temp]) < band < max(bands[temp])
+
+
+def test_needed_bands_stop_at_the_ends_of_the_bank():
+    # N = 10 searches band 15 at 125 C, so nothing lies beyond the slow end
+    fast = spread((1.2, 1.25, 1.3))
+    assert fitting.search_band(fast[125.0], 10 * F_REF) == 15
+    assert fitting.search_band(fast[-40.0], 13 * F_REF) == 10
+    assert fitting.needed_bands(fast, 27.0)[27.0] == [8, 9, 12, 15]
+
+    # band 0 runs below 650 MHz at every temperature, so the fast end is the bank's first band
+    slow = spread((0.6, 0.65, 0.7))
+    assert fitting.search_band(slow[-40.0], 13 * F_REF) == 0
+    assert fitting.search_band(slow[125.0], 10 * F_REF) == 5
+    assert fitting.needed_bands(slow, 125.0) == {temp: [0, 3, 6, 7] for temp in fitting.TEMPS}
+
+
+def test_needed_bands_split_a_span_of_seven_in_two():
+    # N = 13 searches band 3 and N = 10 band 8 at every temperature, so the span is 2 to 9
+    table = spread((0.92,) * 3, top=700e6)
+    assert [fitting.search_band(table[27.0], ratio * F_REF) for ratio in (13, 10)] == [3, 8]
+    assert fitting.needed_bands(table, 27.0)[27.0] == [1, 2, 6, 9, 10]
 
 
 def test_requested_bands_take_a_list_or_a_mapping():
