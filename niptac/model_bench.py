@@ -1,7 +1,9 @@
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import math
+import multiprocessing
 import os
 import re
 import subprocess
@@ -26,9 +28,32 @@ ENVELOPE_TEMPS = (-40.0, 27.0, 125.0)
 WORST_KEYS = ("ratio", "cal_temp", "run_temp", "band", "vint", "kp", "ki")
 SCENARIOS = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops"), "relock": ("relock_us",)}
 
+# calibration over temperature
+CAL_TEMPS = tuple(float(temp) for temp in range(-40, 126, 5))
+RAMP_CAL_TEMPS = (-40.0, -15.0, 27.0, 125.0)
+TEMP_ENDS = (-40.0, 125.0)
+
+# the ramps run at 1 C/us, twelve times the specification's 165 C in 2 ms, which keeps a corner's ramps
+# near 20 s of CPU; the loop is type II, so the ramp leaves vint no lag that the rate would change
+RAMP_C_PER_CYCLE = 0.02
+RAMP_HOLD_CYCLES = 512
+RAMP_WORKERS = 3
+
+# drift tracker of rtl/niptac_track.sv behind the two-flop synchroniser of the comparators
+SYNC_CYCLES = 2
+TRACK_RUN = 8
+TRACK_QUIET = 256
+
+# output frequency after a band step
+OFF_PCT = 0.1
+
 
 class BenchError(RuntimeError):
     pass
+
+
+def temp_label(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
 
 def commit():
@@ -168,7 +193,13 @@ def band_step(fit, temp, ratio=13, band=None, vint=None, counts=None, offset=(0,
         errors = [abs(cycle.error_s) for cycle in cycles if cycle.error_s is not None]
         low, high = loop.swing
         kp_ratio = fit.kprop_span(band + step, temp, low, high) / abs(fit.kprop(band + step, temp))
+        try:
+            first_pct, off_us = step_deviation([cycle.frequency_hz for cycle in cycles], ratio)
+            unsettled = None
+        except BenchError as error:
+            first_pct, off_us, unsettled = None, None, str(error)
         cases[band + step] = {"kp": stepped[0], "ki": stepped[1], "excursion_ns": max(errors) * 1e9,
+                              "first_cycle_pct": first_pct, "off_us": off_us, "unsettled": unsettled,
                               "vprop_min": low, "vprop_max": high,
                               "vprop_edge_min": min(cycle.vprop for cycle in cycles),
                               "vprop_edge_max": max(cycle.vprop for cycle in cycles),
@@ -180,6 +211,205 @@ def band_step(fit, temp, ratio=13, band=None, vint=None, counts=None, offset=(0,
         raise BenchError(f"band {band} has no neighbour to step to")
     return worst * 1e9, {"band": band, "kp": kp, "ki": ki, "kp_ratio_min": ratio_min, "piecewise": bool(fit.vprop_grid),
                          "vprop_grid": fit.vprop_grid, "steps": cases}
+
+
+def step_deviation(frequencies, ratio, limit_pct=OFF_PCT):
+    """Largest deviation of the ring's mean frequency from ratio x F_REF in the first reference cycle after a
+    band step (percent, signed), and the time from the step to the end of the last cycle over limit_pct off (us).
+    frequencies holds the mean frequency of each reference cycle from the step on."""
+    if not isinstance(frequencies, (list, tuple)) or not frequencies:
+        raise BenchError("the band step left no cycle record")
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0
+           for value in frequencies):
+        raise BenchError("the band step's cycle record holds a frequency that is not a positive number")
+    target = ratio * model.F_REF
+    deviations = [100 * (value / target - 1) for value in frequencies]
+    off = [index for index, value in enumerate(deviations) if abs(value) > limit_pct]
+    if off and off[-1] == len(deviations) - 1:
+        raise BenchError(f"the ring is still {deviations[-1]:.3g}% off after {len(deviations)} cycles of the band step")
+    return deviations[0], (off[-1] + 1 if off else 0) / model.F_REF * 1e6
+
+
+def link_worst(rows):
+    """Tracker steps (from vlo and vhi) that set the largest first-cycle deviation and the longest time off."""
+    steps = []
+    for row in rows:
+        if row["place"] == "lock":
+            continue
+        for to_band, step in row["steps"].items():
+            if step["unsettled"]:
+                raise BenchError(f"N = {row['ratio']}, band {row['band']} to {to_band} at {row['run_temp']:g} C from "
+                                 f"{row['place']}: {step['unsettled']}")
+            steps.append({**{key: row[key] for key in ("ratio", "cal_temp", "run_temp", "band", "place", "kp_offset",
+                                                        "ramp_offset")},
+                          "to_band": to_band, "first_cycle_pct": step["first_cycle_pct"], "off_us": step["off_us"]})
+    if not steps:
+        raise BenchError("the envelope has no tracker step from vlo or vhi")
+    return {"band_step_first_cycle_pct": max(steps, key=lambda step: abs(step["first_cycle_pct"])),
+            "band_step_off_us": max(steps, key=lambda step: step["off_us"])}
+
+
+def measured(fit, band, temp):
+    """1 when the fit measured the band at the temperature, or at the fitted ones either side of it, else 0."""
+    if temp in fit.temps:
+        return int(fit.measured[band][fit.temps.index(temp)])
+    below = [index for index, fitted in enumerate(fit.temps) if fitted < temp]
+    above = [index for index, fitted in enumerate(fit.temps) if fitted > temp]
+    return int(bool(below and above) and fit.measured[band][below[-1]] and fit.measured[band][above[0]])
+
+
+def reach_vint(fit, band, ratio, temp):
+    """vint at which the band runs at ratio x F_REF, its curve's end segments carried past the fitted grid."""
+    vint = fit.lock_vint(band, ratio, temp)
+    if vint is not None:
+        return vint
+    grid, curve = fit.vint_grid, fit.curve(band, temp)
+    target = ratio * model.F_REF
+    index = 0 if abs(target - curve[0]) < abs(target - curve[-1]) else len(grid) - 2
+    slope = (curve[index + 1] - curve[index]) / (grid[index + 1] - grid[index])
+    if slope <= 0:
+        raise FitError(f"band {band} at {temp:g} C has a tuning curve that does not rise")
+    return grid[index] + (target - curve[index]) / slope
+
+
+def tracker_steps(fit, ratio, band, temp):
+    """Steps that the tracker makes from a band at a temperature; running off the bank counts every band it
+    passes and the step that fails."""
+    found = model.tracked_band(fit, ratio, band, temp)
+    if found is not None:
+        return abs(found - band), found
+    faster = reach_vint(fit, band, ratio, temp) > fit.vhi
+    return (band + 1 if faster else model.BANDS - band), None
+
+
+def room(fit, vint):
+    return min(vint - fit.vlo, fit.vhi - vint)
+
+
+def calibration_static(fit):
+    """Each ratio calibrated at every CAL_TEMPS and carried to both ends of the range: the tracker's steps
+    and the room that the kept band's lock vint leaves in the window there."""
+    cases = []
+    for ratio in RATIOS:
+        for cal_temp in CAL_TEMPS:
+            band = trim.calibrate(fit, ratio, cal_temp)["band"]
+            steps, _ = tracker_steps(fit, ratio, band, cal_temp)
+            for end_temp in TEMP_ENDS:
+                end_steps, _ = tracker_steps(fit, ratio, band, end_temp)
+                vint = reach_vint(fit, band, ratio, end_temp)
+                cases.append({"ratio": ratio, "cal_temp": cal_temp, "end_temp": end_temp, "band": band, "vint": vint,
+                              "room_mv": 1e3 * room(fit, vint), "cal_steps": steps, "steps": end_steps,
+                              "measured": measured(fit, band, end_temp)})
+    return cases
+
+
+class Tracker:
+    """Band steps as rtl/niptac_track.sv makes them, one reference edge at a time."""
+
+    def __init__(self):
+        self.flags = [(0, 0)] * SYNC_CYCLES
+        self.hi_run = self.lo_run = 0
+        self.hold = 0
+
+    def clock(self, vint_hi, vint_lo):
+        """-1 for a step to a faster band, 1 for a slower one, 0 for none."""
+        hi, lo = self.flags[0]
+        self.flags = self.flags[1:] + [(int(vint_hi), int(vint_lo))]
+        quiet = self.hold == 0
+        faster = quiet and self.hi_run >= TRACK_RUN
+        slower = quiet and self.lo_run >= TRACK_RUN and not self.hi_run >= TRACK_RUN
+        if faster or slower:
+            self.hi_run = self.lo_run = 0
+            self.hold = TRACK_QUIET - 1
+        else:
+            self.hi_run = min(self.hi_run + 1, TRACK_RUN) if hi else 0
+            self.lo_run = min(self.lo_run + 1, TRACK_RUN) if lo else 0
+            if not quiet:
+                self.hold -= 1
+        return -1 if faster else 1 if slower else 0
+
+
+def temperature_ramp(fit, ratio, cal_temp, end_temp, rate=RAMP_C_PER_CYCLE, hold=RAMP_HOLD_CYCLES):
+    """The loop calibrated at cal_temp, with its trims, ramped edge by edge to end_temp at rate (C a reference
+    cycle) and held there, with the tracker stepping the band: its steps and vint's extremes."""
+    started = time.process_time()
+    band, vint = fit.lock_band(ratio, cal_temp)
+    counts, (kp, ki), _ = trims(fit, ratio, band, cal_temp)
+    kp_count, ramp_count = counts["kp_count"], counts["ramp_count"]
+    loop = Loop(fit, ratio=ratio, temp=cal_temp, band=band, vint=vint)
+    loop.set(kp=kp, ki=ki)
+    tracker = Tracker()
+    ramp_cycles = math.ceil(abs(end_temp - cal_temp) / rate)
+    total = SETTLE_CYCLES + ramp_cycles + hold
+    steps, slips, pending, off_bank = [], 0, None, False
+    low = high = (vint, band, cal_temp)
+    for index in range(total):
+        progress = min(max(index - SETTLE_CYCLES + 1, 0) / max(ramp_cycles, 1), 1.0)
+        temp = cal_temp + (end_temp - cal_temp) * progress
+        loop.set(temp=temp)
+        if pending is not None and index == pending[0]:
+            loop.set(kp=pending[1][0], ki=pending[1][1])
+            pending = None
+        cycle = loop.cycle()
+        slips += bool(cycle.slip)
+        if cycle.vint < low[0]:
+            low = (cycle.vint, loop.band, temp)
+        if cycle.vint > high[0]:
+            high = (cycle.vint, loop.band, temp)
+        step = tracker.clock(cycle.vint_hi, cycle.vint_lo)
+        if step:
+            steps.append({"cycle": index, "temp": temp, "from": loop.band, "to": loop.band + step})
+            if not 0 <= loop.band + step < model.BANDS:
+                off_bank = True
+                break
+
+            # the trim unit rescales its counts and sets both codes again TRIM_CYCLES after the step
+            loop.set(band=loop.band + step)
+            kp_count, ramp_count = trim.step_counts(kp_count, ramp_count, step)
+            pending = (index + 1 + TRIM_CYCLES, trim.codes(kp_count, ramp_count, ratio))
+    return {"ratio": ratio, "cal_temp": cal_temp, "end_temp": end_temp, "band": band, "kp": kp, "ki": ki,
+            "rate_c_per_us": rate * model.F_REF / 1e6, "cycles": index + 1, "steps": steps, "off_bank": off_bank,
+            "slips": slips, "vint_min": low[0], "vint_min_band": low[1], "vint_min_temp": low[2],
+            "vint_max": high[0], "vint_max_band": high[1], "vint_max_temp": high[2],
+            "room_min_mv": 1e3 * (low[0] - fit.vlo), "room_max_mv": 1e3 * (fit.vhi - high[0]),
+            "vint_min_measured": measured(fit, low[1], low[2]), "vint_max_measured": measured(fit, high[1], high[2]),
+            "cpu_s": time.process_time() - started}
+
+
+def _ramp(arguments):
+    return temperature_ramp(*arguments)
+
+
+def calibration_ramps(fit, workers=RAMP_WORKERS):
+    """Every ratio calibrated at each RAMP_CAL_TEMPS and ramped to both ends of the range, in worker processes."""
+    jobs = [(fit, ratio, cal_temp, end_temp) for ratio in RATIOS for cal_temp in RAMP_CAL_TEMPS
+            for end_temp in TEMP_ENDS if end_temp != cal_temp]
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        return list(pool.map(_ramp, jobs))
+
+
+def static_steps(static):
+    """Steps at both ends, and at each calibration's own temperature once."""
+    own = {(case["ratio"], case["cal_temp"]): case["cal_steps"] for case in static}
+    return sum(case["steps"] for case in static) + sum(own.values())
+
+
+def calibration_figures(static, ramps):
+    """Band steps over both parts, and the case that leaves the least room in the window."""
+    steps = static_steps(static) + sum(len(ramp["steps"]) for ramp in ramps)
+    places = [{"ratio": case["ratio"], "cal_temp": case["cal_temp"], "end_temp": case["end_temp"],
+               "band": case["band"], "room_mv": case["room_mv"], "measured": case["measured"], "ramp": 0}
+              for case in static]
+    for ramp in ramps:
+        for side in ("min", "max"):
+            places.append({"ratio": ramp["ratio"], "cal_temp": ramp["cal_temp"], "end_temp": ramp[f"vint_{side}_temp"],
+                           "band": ramp[f"vint_{side}_band"],
+                           "room_mv": ramp[f"room_{side}_mv"],
+                           "measured": ramp[f"vint_{side}_measured"], "ramp": 1})
+    if not places:
+        raise BenchError("no calibration case to count")
+    return steps, min(places, key=lambda place: place["room_mv"])
 
 
 def moved(fit, band, ratio, temp, vint):
@@ -365,6 +595,8 @@ def main(argv=None):
     print(f"characterisation_steps = {data['steps']}")
     print(f"characterisation_wall_s = {time.time() - started:.0f}")
     print(f"bands_characterised = {len({band for bands in data['bands'].values() for band in bands})}")
+    for index, fitted in enumerate(fit.temps):
+        print(f"bands_measured_{temp_label(fitted)} = {sum(fit.measured[band][index] for band in range(model.BANDS))}")
 
     # edge-by-edge loop over the envelope
     started = os.times()
@@ -386,6 +618,7 @@ def main(argv=None):
     for name, case in worsts.items():
         for key in WORST_KEYS:
             print(f"{name}_{key} = {case[key]:.4g}")
+        print(f"{name}_measured = {int(case['measured'])}")
     print(f"envelope_cases = {len(cases)}")
     print(f"envelope_loops = {loops}")
     print(f"envelope_cpu_s = {ended.user + ended.system - started.user - started.system:.1f}")
@@ -402,6 +635,32 @@ def main(argv=None):
         print(f"kp_n{n} = {row['kp']}")
         print(f"ki_n{n} = {row['ki']}")
         print(f"wc_over_wz_n{n} = {row['wc_over_wz']:.4g}")
+
+    # one band over temperature: every calibration carried to both ends, and ramps edge by edge
+    try:
+        started = time.process_time()
+        static = calibration_static(fit)
+        static_cpu = time.process_time() - started
+        ramps = calibration_ramps(fit)
+        total, least = calibration_figures(static, ramps)
+    except (BenchError, FitError, trim.TrimError, OSError, concurrent.futures.process.BrokenProcessPool) as error:
+        failures.append(f"calibration over temperature: {error}")
+    else:
+        (folder / "calibration.json").write_text(json.dumps({"static": static, "ramps": ramps}, indent=1))
+        print(f"calibration_band_steps = {total}")
+        print(f"calibration_static_steps = {static_steps(static)}")
+        print(f"calibration_ramp_steps = {sum(len(ramp['steps']) for ramp in ramps)}")
+        print(f"calibration_ramp_off_bank = {sum(ramp['off_bank'] for ramp in ramps)}")
+        print(f"calibration_ramp_slips = {sum(ramp['slips'] for ramp in ramps)}")
+        print(f"calibration_room_min_mv = {least['room_mv']:.4g}")
+        for key in ("ratio", "cal_temp", "end_temp", "band", "measured", "ramp"):
+            print(f"calibration_room_min_{key} = {least[key]:.4g}")
+        print(f"calibration_static_cases = {len(static)}")
+        print(f"calibration_ramps = {len(ramps)}")
+        print(f"calibration_ramp_c_per_us = {RAMP_C_PER_CYCLE * model.F_REF / 1e6:.4g}")
+        print(f"calibration_ramp_cycles = {sum(ramp['cycles'] for ramp in ramps)}")
+        print(f"calibration_static_cpu_s = {static_cpu:.1f}")
+        print(f"calibration_ramp_cpu_s = {sum(ramp['cpu_s'] for ramp in ramps):.1f}")
 
     # band step with the whole proportional swing, at the calibration point of N = 13 and over the envelope
     started = os.times()
@@ -423,11 +682,28 @@ def main(argv=None):
         print(f"vprop_kp_ratio_min = {least['kp_ratio_min']:.4g}")
         for key in ("ratio", "cal_temp", "run_temp", "band", "kp", "ki"):
             print(f"vprop_kp_ratio_min_{key} = {least[key]:.4g}")
+        print(f"vprop_kp_ratio_min_measured = {measured(fit, least['band'], least['run_temp'])}")
+        to_band = min(least["steps"], key=lambda key: least["steps"][key]["kp_ratio_min"])
+        print(f"vprop_kp_ratio_min_to_band = {to_band}")
+        print(f"vprop_kp_ratio_min_to_measured = {measured(fit, to_band, least['run_temp'])}")
         print(f"band_step_tracked_excursion_ns = {max(row['excursion_ns'] for row in tracked):.4g}")
         print(f"band_step_slips = {sum(row['slips'] for row in tracked)}")
         print(f"band_step_lock_excursion_ns = {max(row['excursion_ns'] for row in from_lock):.4g}")
         print(f"band_step_lock_slips = {sum(row['slips'] for row in from_lock)}")
         print(f"band_step_cases = {len(steps_over)}")
+        try:
+            links = link_worst(steps_over)
+        except BenchError as error:
+            failures.append(f"band step figures for the link: {error}")
+        else:
+            print(f"band_step_first_cycle_pct = {abs(links['band_step_first_cycle_pct']['first_cycle_pct']):.4g}")
+            print(f"band_step_off_us = {links['band_step_off_us']['off_us']:.4g}")
+            for name, case in links.items():
+                for key in ("ratio", "cal_temp", "run_temp", "band", "to_band", "kp_offset", "ramp_offset"):
+                    print(f"{name}_{key} = {case[key]:.4g}")
+                print(f"{name}_place = {('vlo', 'lock', 'vhi').index(case['place'])}")
+                print(f"{name}_measured = {measured(fit, case['band'], case['run_temp'])}")
+                print(f"{name}_to_measured = {measured(fit, case['to_band'], case['run_temp'])}")
         print(f"band_step_cpu_s = {ended.user + ended.system - started.user - started.system:.1f}")
     print(f"r_vcm_ohm = {fit.r_vcm:.4g}")
 

@@ -610,3 +610,183 @@ def test_pulse_charge_slows_the_first_correction_of_a_step(nominal):
 def test_pulse_charge_refuses_fractions_out_of_range(nominal, fractions):
     with pytest.raises(ValueError):
         Loop(nominal, pulse_charge=fractions)
+
+
+# one band over temperature
+
+def flat(fit):
+    """The fit with its 27 C curves at every temperature."""
+    return dataclasses.replace(fit, freq_hz={band: [curves[1]] * 3 for band, curves in fit.freq_hz.items()})
+
+
+def nominal_vint(band, ratio, temp):
+    slow = 1.0 - 0.16 * (temp - 27.0) / 165.0
+    return 0.9 + (ratio * F_REF / slow - 1e9 * 1.065 ** -band) / 350e6
+
+
+def test_tracker_steps_after_eight_synchronised_cycles_and_then_waits():
+    tracker = model_bench.Tracker()
+    # two flops of synchroniser and eight cycles held: the step comes on the eleventh edge
+    assert [tracker.clock(1, 0) for _ in range(11)] == [0] * 10 + [-1]
+    # held on, the next step waits 256 cycles from the first
+    found = [tracker.clock(1, 0) for _ in range(300)]
+    assert found.index(-1) == 255 and sum(found) == -1
+    slow = model_bench.Tracker()
+    assert [slow.clock(0, 1) for _ in range(11)] == [0] * 10 + [1]
+    # a run broken after seven cycles starts again
+    broken = model_bench.Tracker()
+    pattern = [1] * 7 + [0] + [1] * 7
+    assert [broken.clock(flag, 0) for flag in pattern] == [0] * 15
+    assert [broken.clock(1, 0) for _ in range(4)] == [0, 0, 0, -1]
+    # both flags held: the faster band wins
+    both = model_bench.Tracker()
+    assert [both.clock(1, 1) for _ in range(11)][-1] == -1
+
+
+def test_static_carry_counts_a_step_where_the_lock_leaves_the_window(nominal):
+    cases = model_bench.calibration_static(nominal)
+    assert len(cases) == 4 * 34 * 2
+    hot = [case for case in cases if case["ratio"] == 13 and case["cal_temp"] == 125.0]
+    band = nominal.lock_band(13, 125.0)[0]
+    cold, kept = sorted(hot, key=lambda case: case["end_temp"])
+    # 6.5% faster at -40 C puts the hot band's lock 71 mV below vlo
+    assert cold["vint"] == pytest.approx(nominal_vint(band, 13, -40.0), abs=1e-9)
+    assert cold["room_mv"] == pytest.approx(1e3 * (nominal_vint(band, 13, -40.0) - nominal.vlo), abs=1e-6)
+    assert cold["room_mv"] < -50 and cold["steps"] == 1
+    assert kept["steps"] == 0 and kept["room_mv"] > 0 and kept["cal_steps"] == 0
+    steps, least = model_bench.calibration_figures(cases, [])
+    assert steps == sum(case["steps"] for case in cases) >= 1
+    assert least["room_mv"] == min(case["room_mv"] for case in cases)
+
+
+def test_static_carry_of_a_fit_without_drift_counts_no_step(nominal):
+    fit = flat(nominal)
+    cases = model_bench.calibration_static(fit)
+    steps, least = model_bench.calibration_figures(cases, [])
+    assert steps == 0
+    band = fit.lock_band(least["ratio"], least["cal_temp"])[0]
+    vint = fit.lock_vint(band, least["ratio"], 27.0)
+    assert least["room_mv"] == pytest.approx(1e3 * min(vint - fit.vlo, fit.vhi - vint), abs=1e-6)
+
+
+def test_a_band_that_cannot_reach_the_target_counts_its_steps_off_the_bank(nominal):
+    # 30% slower at 125 C: band 7 tops out below 650 MHz, and so does every faster band
+    slow = dataclasses.replace(nominal, freq_hz={band: [curves[0], curves[1], [0.3 * value for value in curves[2]]]
+                                                 for band, curves in nominal.freq_hz.items()})
+    assert model_bench.tracker_steps(slow, 13, 7, 125.0) == (8, None)
+    assert model_bench.reach_vint(slow, 7, 13, 125.0) > slow.vhi
+    assert model_bench.tracker_steps(slow, 13, 7, 27.0) == (0, 7)
+    # three times faster at 125 C: band 15 still runs above 650 MHz at vlo
+    fast = dataclasses.replace(nominal, freq_hz={band: [curves[0], curves[1], [3.0 * value for value in curves[2]]]
+                                                 for band, curves in nominal.freq_hz.items()})
+    assert model_bench.tracker_steps(fast, 13, 7, 125.0) == (9, None)
+
+
+def test_ramp_steps_once_where_the_band_leaves_the_window(nominal):
+    found = model_bench.temperature_ramp(nominal, 13, 125.0, -40.0)
+    band = nominal.lock_band(13, 125.0)[0]
+    assert [(step["from"], step["to"]) for step in found["steps"]] == [(band, band + 1)]
+    assert band + 1 == model.tracked_band(nominal, 13, band, -40.0)
+    # the step waits for vint 5 mV (half the hysteresis) below vlo
+    assert found["room_min_mv"] < -5 and found["vint_min_band"] == band
+    assert found["slips"] == 0 and not found["off_bank"]
+    assert found["cycles"] == model_bench.SETTLE_CYCLES + math.ceil(165 / model_bench.RAMP_C_PER_CYCLE) + \
+        model_bench.RAMP_HOLD_CYCLES
+
+
+def test_ramp_without_drift_holds_its_band_and_lock(nominal):
+    fit = flat(nominal)
+    found = model_bench.temperature_ramp(fit, 13, 27.0, 125.0)
+    vint = fit.lock_vint(found["band"], 13, 27.0)
+    assert found["steps"] == [] and found["slips"] == 0
+    assert found["room_min_mv"] == pytest.approx(1e3 * (vint - fit.vlo), abs=0.01)
+    assert found["room_max_mv"] == pytest.approx(1e3 * (fit.vhi - vint), abs=0.01)
+
+
+def test_calibration_figures_add_both_parts_and_take_the_least_room():
+    static = [{"ratio": 10, "cal_temp": 27.0, "end_temp": 125.0, "band": 4, "room_mv": 80.0, "measured": 1,
+               "cal_steps": 1, "steps": 2},
+              {"ratio": 11, "cal_temp": -40.0, "end_temp": -40.0, "band": 5, "room_mv": 95.0, "measured": 0,
+               "cal_steps": 0, "steps": 0}]
+    ramps = [{"ratio": 12, "cal_temp": 27.0, "steps": [{}, {}, {}], "room_min_mv": 60.0, "room_max_mv": 300.0,
+              "vint_min_temp": 110.0, "vint_max_temp": 27.0, "vint_min_band": 6, "vint_max_band": 6,
+              "vint_min_measured": 1, "vint_max_measured": 1},
+             {"ratio": 13, "cal_temp": 125.0, "steps": [], "room_min_mv": 200.0, "room_max_mv": 70.0,
+              "vint_min_temp": 125.0, "vint_max_temp": -40.0, "vint_min_band": 3, "vint_max_band": 3,
+              "vint_min_measured": 1, "vint_max_measured": 0}]
+    for order in (ramps, ramps[::-1]):
+        steps, least = model_bench.calibration_figures(static, order)
+        assert steps == 6
+        assert (least["ratio"], least["end_temp"], least["band"], least["room_mv"], least["ramp"]) == (12, 110.0, 6, 60.0, 1)
+    steps, least = model_bench.calibration_figures(static[::-1], [])
+    assert (steps, least["ratio"], least["room_mv"], least["ramp"]) == (3, 10, 80.0, 0)
+    # a calibration that steps at its own temperature counts once, not at each end
+    both = [dict(static[0]), {**static[0], "end_temp": -40.0, "steps": 0}]
+    assert model_bench.calibration_figures(both, [])[0] == 3
+    with pytest.raises(model_bench.BenchError):
+        model_bench.calibration_figures([], [])
+
+
+def test_measured_flags_between_the_fitted_temperatures(nominal):
+    flags = {band: [band == 4, band in (4, 5), band == 5] for band in range(16)}
+    fit = dataclasses.replace(nominal, measured=flags)
+    assert [model_bench.measured(fit, 4, temp) for temp in (-40.0, 0.0, 27.0, 80.0, 125.0)] == [1, 1, 1, 0, 0]
+    assert [model_bench.measured(fit, 5, temp) for temp in (-40.0, 0.0, 27.0, 80.0, 125.0)] == [0, 0, 1, 1, 1]
+    assert model_bench.measured(fit, 4, 130.0) == 0
+
+
+# band step figures for the link
+
+def test_step_deviation_of_a_known_record():
+    # N = 10: 6%, 2%, 0.6%, 0.12% and 0.04% off, then on frequency
+    record = [530e6, 510e6, 503e6, 500.6e6, 500.2e6, 500e6, 500e6]
+    first, off = model_bench.step_deviation(record, 10)
+    assert first == pytest.approx(6.0, rel=1e-9)
+    assert off == pytest.approx(4 / F_REF * 1e6, rel=1e-9)
+    first, off = model_bench.step_deviation([2 * 500e6 - value for value in record], 10)
+    assert first == pytest.approx(-6.0, rel=1e-9) and off == pytest.approx(0.08, rel=1e-9)
+    assert model_bench.step_deviation([650.1e6, 650e6], 13) == (pytest.approx(100 * 0.1e6 / 650e6), 0.0)
+
+
+@pytest.mark.parametrize("record", [[], None, [530e6, float("nan"), 500e6], [530e6, "500e6", 500e6],
+                                    [530e6, 0.0, 500e6], [530e6, 510e6, 503e6]],
+                         ids=["empty", "none", "nan", "text", "stopped", "never settles"])
+def test_step_deviation_refuses_a_missing_or_garbled_record(record):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.step_deviation(record, 10)
+
+
+def link_rows(first_pcts, offs, place="vhi"):
+    return [{"ratio": 10 + index, "cal_temp": 27.0, "run_temp": 125.0, "band": 4, "place": place, "kp_offset": 0,
+             "ramp_offset": 0, "steps": {3: {"first_cycle_pct": first, "off_us": off, "unsettled": None}}}
+            for index, (first, off) in enumerate(zip(first_pcts, offs))]
+
+
+def test_link_worst_takes_the_largest_of_each_in_either_order():
+    rows = link_rows([5.0, -7.5, 6.0], [3.2, 2.0, 2.5])
+    rows += link_rows([20.0], [9.0], place="lock")
+    for order in (rows, rows[::-1]):
+        found = model_bench.link_worst(order)
+        assert (found["band_step_first_cycle_pct"]["ratio"], found["band_step_first_cycle_pct"]["first_cycle_pct"]) == \
+            (11, -7.5)
+        assert (found["band_step_off_us"]["ratio"], found["band_step_off_us"]["off_us"]) == (10, 3.2)
+        assert found["band_step_off_us"]["to_band"] == 3
+
+
+def test_link_worst_refuses_an_unsettled_step_or_none_at_all():
+    rows = link_rows([5.0, 6.0], [3.0, 2.0])
+    rows[1]["steps"][3]["unsettled"] = "the ring is still 0.3% off after 400 cycles of the band step"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.link_worst(rows)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.link_worst(link_rows([5.0], [3.0], place="lock"))
+
+
+def test_band_step_records_the_first_cycle_and_the_time_off(nominal):
+    band, vint = nominal.lock_band(13, 27.0)
+    _, details = model_bench.band_step(nominal, 27.0, 13, band, vint, directions=(1,))
+    step = details["steps"][band + 1]
+    # band 7 is 6.5% slower than band 6, and the proportional path takes back some of it within the cycle
+    assert -6.5 < step["first_cycle_pct"] < -2.0
+    assert 0.1 < step["off_us"] < model_bench.STEP_CYCLES / F_REF * 1e6
+    assert step["unsettled"] is None
