@@ -15,8 +15,8 @@ VINT_FRACTIONS = (0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
 VPROP_OFFSETS = (-0.3, -0.15, 0.15, 0.3)
 TARGET_HZ = 650e6
 
-# fastest ring (band 0 at vhi) over temperature with some margin, for the time step only
-FASTEST_HZ = {"tt": 1.3e9, "ss": 1.15e9, "ff": 1.6e9}
+# fastest ring (band 0 at vhi) over temperature, extracted, with 5% margin, for the time step only
+FASTEST_HZ = {"tt": 1.05e9, "ss": 0.82e9, "ff": 1.37e9}
 STEPS_PER_CYCLE = 50
 WINDOW_END_S = 0.3e-9
 
@@ -29,19 +29,34 @@ DECKS = {"fast": range(0, 8), "slow": range(8, 16)}
 FMAX_BAND = 0
 FMAX_VINT_FRACTION = 0.65
 
-# fastest ring of each deck (band 0 or band 8 at vhi) over temperature with some margin
-DECK_FASTEST_HZ = {"fast": {"tt": 1.17e9, "ss": 0.95e9, "ff": 1.52e9},
-                   "slow": {"tt": 0.74e9, "ss": 0.56e9, "ff": 1.08e9}}
+# band 0 at vhi on the extracted ring at -40, 27 and 125 C (drawn_fmax, sign-off run of commit 2476720)
+BENCH_TEMPS = (-40.0, 27.0, 125.0)
+BAND0_VHI_HZ = {"tt": (970.7e6, 991.8e6, 995.4e6),
+                "ss": (722.3e6, 756.5e6, 780.3e6),
+                "ff": (1306e6, 1289e6, 1249e6)}
+FAST_MARGIN = 1.05
 
-# a vint step of 0.15 vdd leaves the ring's bias settling with a time constant of 2 to 3 ns, so each
-# level waits 8 ns before its edges count; settle and hold together give the ring's start the same 12 ns
-BENCH_SETTLE_S = 4e-9
-BENCH_HOLD_S = 8e-9
+# after a vint step of 0.15 vdd the extracted ring's period settles with a time constant of about 0.9 ns at ss,
+# 0.75 ns at tt and 0.6 ns at ff, and is within 0.05% after the hold; settle and hold together give the ring's
+# start 12 ns
+BENCH_START_S = 12e-9
+BENCH_HOLD_S = {"tt": 6e-9, "ss": 7e-9, "ff": 5e-9}
 
-# the slowest band of each deck (band 7 or 15 at vlo and -40 C, band 15 at 164 MHz at ss) gets at least two
-# whole periods after the hold
-DECK_DWELL_S = {"fast": {"tt": 16e-9, "ss": 20e-9, "ff": 14e-9},
-                "slow": {"tt": 20e-9, "ss": 28e-9, "ff": 18e-9}}
+# band 15 at vlo on the extracted ring at -40, 27 and 125 C (fmin_mhz, sign-off run of commit 2476720)
+BAND15_VLO_HZ = {"tt": (242.0e6, 276.5e6, 308.3e6),
+                 "ss": (152.4e6, 180.8e6, 210.6e6),
+                 "ff": (386.2e6, 422.3e6, 448.7e6)}
+
+# the fast deck's slowest ring is band 7, taken as 1.5 times band 15 at vlo (eight steps of 5.2%, against 1.76
+# to 1.81 at ss) and as band 0 over 1.7 at vhi (seven steps of 7.9%, against 1.53 to 1.57 at ss); the tuning
+# curves are concave, so a line between the two stays under band 7 at vmid
+FAST_SLOWEST_RATIO = 1.5
+FAST_SPAN = 1.7
+
+# every later deck takes its step limit from the band just above it and its dwell at each level from its
+# slowest band, carried from the deck before at that deck's own band ratio and taken 5% slower
+WINDOW_PERIODS = 3
+SLOW_MARGIN = 0.95
 
 
 class CharacterisationError(RuntimeError):
@@ -61,11 +76,15 @@ def band_code(band):
 
 def schedule(levels, settle, dwell, hold, short_dwell=None, short_hold=None):
     """Start, dwell and hold of each level. A level that moves only vprop settles in a few of the drive's
-    time constants, so it may take the short dwell and hold; a vint step keeps the full ones."""
+    time constants, so it may take the short dwell and hold; a vint step keeps the full ones. dwell is one
+    time for every level or a list with one a level."""
+    dwells = [dwell] * len(levels) if np.isscalar(dwell) else list(dwell)
+    if len(dwells) != len(levels):
+        raise CharacterisationError(f"{len(dwells)} dwell times for {len(levels)} levels")
     timing, begin = [], settle
     for index, (vint, vprop) in enumerate(levels):
         short = short_dwell is not None and index > 0 and abs(vint - levels[index - 1][0]) < 1e-6
-        length, wait = (short_dwell, short_hold) if short else (dwell, hold)
+        length, wait = (short_dwell, short_hold) if short else (dwells[index], hold)
         timing.append((begin, length, wait))
         begin += length
     return timing
@@ -177,11 +196,20 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
     folder.mkdir(parents=True, exist_ok=True)
     bands = list(bands)
     vcm = 0.5 * vdd if vcm is None else vcm
-    fastest_hz = fastest_hz or FASTEST_HZ.get(corner, max(FASTEST_HZ.values()))
+    if fastest_hz is None:
+        if corner not in FASTEST_HZ:
+            raise CharacterisationError(f"no step estimate for corner {corner!r}, so fastest_hz must be given")
+        fastest_hz = FASTEST_HZ[corner]
     swing = [(0.5 * vdd, level) for level in sorted(vprop_levels)]
     levels = control_levels(vdd, vcm, vint_fractions, vprop_offsets) + swing
     if swing and (vprop_dwell is None or vprop_hold is None):
         raise CharacterisationError("vprop levels need their own dwell and hold")
+
+    # a dwell for each vint level; vprop levels take the longest
+    if not np.isscalar(dwell):
+        if len(dwell) != len(vint_fractions):
+            raise CharacterisationError(f"{len(dwell)} dwell times for {len(vint_fractions)} vint levels")
+        dwell = list(dwell) + [max(dwell)] * (len(levels) - len(vint_fractions))
     timing = schedule(levels, settle, dwell, hold, vprop_dwell, vprop_hold)
 
     # the bench's bias cell is the schematic one when the netlist holds only the oscillator
@@ -211,22 +239,84 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
             "tmax_s": tmax, "settle_s": settle, "dwell_s": dwell, "hold_s": hold, "usage": usage, "points": points}
 
 
-def characterise_decks(header, netlist, vdd, folder, corner=None, decks=DECKS,
+def corner_table(table, process, temp):
+    """A figure of the extracted ring at a process and temperature, linear between the bench's temperatures."""
+    if process not in table:
+        raise CharacterisationError(f"no ring figures for process {process!r}, only {', '.join(table)}")
+    if not BENCH_TEMPS[0] <= temp <= BENCH_TEMPS[-1]:
+        raise CharacterisationError(f"{temp:g} C is outside {BENCH_TEMPS[0]:g} to {BENCH_TEMPS[-1]:g} C")
+    return float(np.interp(temp, BENCH_TEMPS, table[process]))
+
+
+def hold_time(process):
+    if process not in BENCH_HOLD_S:
+        raise CharacterisationError(f"no hold time for process {process!r}, only {', '.join(BENCH_HOLD_S)}")
+    return BENCH_HOLD_S[process]
+
+
+def fast_deck_settings(process, temp, vint_fractions=BENCH_VINT_FRACTIONS):
+    """Step estimate of the deck that holds band 0, and its dwell at each vint level, from the ring's own figures."""
+    fastest = corner_table(BAND0_VHI_HZ, process, temp)
+    hold = hold_time(process)
+    low, high = VINT_FRACTIONS[0], VINT_FRACTIONS[-1]
+    slowest = (FAST_SLOWEST_RATIO * corner_table(BAND15_VLO_HZ, process, temp), fastest / FAST_SPAN)
+    dwells = []
+    for fraction in vint_fractions:
+        if not low <= fraction <= high:
+            raise CharacterisationError(f"vint at {fraction} of vdd is outside the window")
+        frequency = float(np.interp(fraction, (low, high), slowest))
+        dwells.append(hold + WINDOW_END_S + WINDOW_PERIODS / frequency)
+    return fastest * FAST_MARGIN, dwells
+
+
+def next_deck_settings(points, bands, vint_levels, hold):
+    """Step estimate and dwell at each vint level of a deck of slower bands, from the deck before it."""
+    measured = sorted({point["band"] for point in points})
+    above = bands[0] - 1
+    if above not in measured or len(measured) < 2:
+        raise CharacterisationError(f"band {above} is not in the deck before bands {bands}")
+    first = measured[0]
+
+    def frequency(band, vint):
+        found = [point["freq_hz"] for point in points if point["band"] == band and abs(point["vint"] - vint) < 1e-3]
+        if not found:
+            raise CharacterisationError(f"no point of band {band} at vint {vint:.3f} V")
+        return max(found)
+
+    fastest = max(point["freq_hz"] for point in points if point["band"] == above)
+    dwells = []
+    for vint in vint_levels:
+        ratio = (frequency(above, vint) / frequency(first, vint)) ** (1.0 / (above - first))
+        slowest = frequency(above, vint) * ratio ** (bands[-1] - above) * SLOW_MARGIN
+        dwells.append(hold + WINDOW_END_S + WINDOW_PERIODS / slowest)
+    return fastest, dwells
+
+
+def characterise_decks(header, netlist, vdd, folder, process, temp, corner=None, decks=DECKS,
                        vint_fractions=BENCH_VINT_FRACTIONS):
     """Run each deck of bands at vprop = vcm in its own folder, one after the other, and merge the tables."""
     folder = pathlib.Path(folder)
-    tables = {}
-    for name, bands in decks.items():
-        fastest, dwell = DECK_FASTEST_HZ[name], DECK_DWELL_S[name]
+    hold = hold_time(process)
+    tables, points = {}, []
+    for index, (name, bands) in enumerate(decks.items()):
+        bands = list(bands)
+        if index == 0:
+            if bands[0] != FMAX_BAND:
+                raise CharacterisationError(f"the first deck must hold band {FMAX_BAND}")
+            fastest, dwell = fast_deck_settings(process, temp, vint_fractions)
+        else:
+            fastest, dwell = next_deck_settings(points, bands, [round(fraction * vdd, 4) for fraction in vint_fractions],
+                                                hold)
         tables[name] = characterise(header, netlist, vdd, folder / name, bands=bands, corner=corner,
-                                    fastest_hz=fastest.get(corner, max(fastest.values())),
-                                    settle=BENCH_SETTLE_S, dwell=dwell.get(corner, max(dwell.values())),
-                                    hold=BENCH_HOLD_S, vint_fractions=vint_fractions, vprop_offsets=())
+                                    fastest_hz=fastest, settle=BENCH_START_S - hold, dwell=dwell, hold=hold,
+                                    vint_fractions=vint_fractions, vprop_offsets=())
+        points = tables[name]["points"]
 
     # one table over every deck
     first = next(iter(tables.values()))
     shared = ("vdd", "vcm", "corner", "vint_levels", "vprop_levels", "settle_s", "hold_s")
     merged = {key: first[key] for key in shared}
+    merged["process"] = process
     merged["bands"] = [band for table in tables.values() for band in table["bands"]]
     merged["points"] = [point for table in tables.values() for point in table["points"]]
     usages = [table["usage"] for table in tables.values()]
@@ -241,13 +331,13 @@ def characterise_decks(header, netlist, vdd, folder, corner=None, decks=DECKS,
     return merged
 
 
-def characterise_fmax(header, netlist, vdd, folder, corner=None):
+def characterise_fmax(header, netlist, vdd, folder, process, temp, corner=None):
     """Band 0 at vhi and vprop = vcm, with the fast deck's step estimate, settle, dwell and hold."""
-    fastest, dwell = DECK_FASTEST_HZ["fast"], DECK_DWELL_S["fast"]
-    return characterise(header, netlist, vdd, folder, bands=[FMAX_BAND], corner=corner,
-                        fastest_hz=fastest.get(corner, max(fastest.values())),
-                        settle=BENCH_SETTLE_S, dwell=dwell.get(corner, max(dwell.values())),
-                        hold=BENCH_HOLD_S, vint_fractions=(FMAX_VINT_FRACTION,), vprop_offsets=())
+    fastest, dwell = fast_deck_settings(process, temp, (FMAX_VINT_FRACTION,))
+    hold = hold_time(process)
+    return characterise(header, netlist, vdd, folder, bands=[FMAX_BAND], corner=corner, fastest_hz=fastest,
+                        settle=BENCH_START_S - hold, dwell=dwell, hold=hold,
+                        vint_fractions=(FMAX_VINT_FRACTION,), vprop_offsets=())
 
 
 def fmax_figures(table):
@@ -307,12 +397,13 @@ def main(argv=None):
     temp = float(os.environ["SIGNOFF_TEMP"])
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER")
+    process = os.environ.get("SIGNOFF_PROCESS") or corner
     try:
         if arguments.fmax:
-            table = characterise_fmax(header, netlist, vdd, folder, corner=corner)
+            table = characterise_fmax(header, netlist, vdd, folder, process, temp, corner=corner)
             values = fmax_figures(table)
         else:
-            table = characterise_decks(header, netlist, vdd, folder, corner=corner)
+            table = characterise_decks(header, netlist, vdd, folder, process, temp, corner=corner)
             result = figures(table)
             values = {name: result[name] for name in BENCH_FIGURES}
         table["temp"] = temp

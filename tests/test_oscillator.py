@@ -45,28 +45,89 @@ def test_figures_fail_on_a_missing_point():
 def test_decks_cover_every_band_once():
     bands = [band for deck in oscillator.DECKS.values() for band in deck]
     assert sorted(bands) == list(range(16))
-    assert set(oscillator.DECK_FASTEST_HZ) == set(oscillator.DECKS) == set(oscillator.DECK_DWELL_S)
+    assert list(oscillator.DECKS["fast"])[0] == oscillator.FMAX_BAND
+    assert set(oscillator.BAND0_VHI_HZ) == set(oscillator.BAND15_VLO_HZ) == set(oscillator.FASTEST_HZ)
+    assert all(len(row) == len(oscillator.BENCH_TEMPS) for row in oscillator.BAND0_VHI_HZ.values())
+    assert all(len(row) == len(oscillator.BENCH_TEMPS) for row in oscillator.BAND15_VLO_HZ.values())
 
 
-# fmin (band 15 at vlo and -40 C) of each corner in the sign-off run of commit 42acc50, and band 7 at least
-# eight steps of 6% above it
-FMIN_HZ = {"tt": 258.5e6, "ss": 164.1e6, "ff": 411.7e6}
+def test_corner_table_is_linear_in_temperature_and_refuses_the_unknown():
+    table = {"ss": (100.0, 200.0, 400.0)}
+    assert oscillator.corner_table(table, "ss", -40) == pytest.approx(100)
+    assert oscillator.corner_table(table, "ss", 60) == pytest.approx(200 + 200 * 33 / 98)
+    assert oscillator.corner_table(table, "ss", 125) == pytest.approx(400)
+    with pytest.raises(oscillator.CharacterisationError, match="ss_cold"):
+        oscillator.corner_table(table, "ss_cold", 27)
+    with pytest.raises(oscillator.CharacterisationError, match="outside"):
+        oscillator.corner_table(table, "ss", 150)
 
 
-@pytest.mark.parametrize("corner", sorted(FMIN_HZ))
-@pytest.mark.parametrize("deck", ["fast", "slow"])
-def test_dwell_gives_two_whole_periods(deck, corner):
-    slowest_hz = FMIN_HZ[corner] * (1.06 ** 8 if deck == "fast" else 1.0)
-    # any phase of the ring gives floor(window / period) rising edges
-    window = oscillator.DECK_DWELL_S[deck][corner] - oscillator.BENCH_HOLD_S - oscillator.WINDOW_END_S
-    assert math.floor(window * slowest_hz) - 1 >= 2
+# band 7 at vlo of the extracted ring at ss and -40 C in the sign-off run of commit 2476720
+BAND7_VLO_SS_COLD_HZ = 275.4e6
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("temp", [-40, 27, 60, 125])
+def test_fast_deck_gives_its_slowest_band_three_whole_periods(process, temp):
+    fastest, dwells = oscillator.fast_deck_settings(process, temp)
+    band0 = oscillator.corner_table(oscillator.BAND0_VHI_HZ, process, temp)
+    vlo = 1.5 * oscillator.corner_table(oscillator.BAND15_VLO_HZ, process, temp)
+    vhi = band0 / 1.7
+    for dwell, slowest in zip(dwells, (vlo, (vlo + vhi) / 2, vhi)):
+        window = dwell - oscillator.BENCH_HOLD_S[process] - oscillator.WINDOW_END_S
+        assert window * slowest == pytest.approx(3)
+    assert fastest == pytest.approx(1.05 * band0)
+
+
+# band 7 of the extracted ring at ss and -40 C and at ss and 125 C (vlo, vmid, vhi) in the sign-off run of
+# commit 2476720
+BAND7_SS_HZ = {-40: (275.4e6, 397.3e6, 458.9e6), 125: (370.6e6, 460.0e6, 509.5e6)}
+
+
+@pytest.mark.parametrize("temp", sorted(BAND7_SS_HZ))
+def test_fast_deck_windows_hold_the_measured_band_seven(temp):
+    _, dwells = oscillator.fast_deck_settings("ss", temp)
+    for dwell, frequency in zip(dwells, BAND7_SS_HZ[temp]):
+        window = dwell - oscillator.BENCH_HOLD_S["ss"] - oscillator.WINDOW_END_S
+        # any phase of the ring gives floor(window / period) rising edges
+        assert math.floor(window * frequency) - 1 >= 2
+    assert dwells[0] > dwells[1] > dwells[2]
+
+
+def test_fmax_mode_dwells_as_the_fast_deck_at_vhi():
+    assert oscillator.fast_deck_settings("ff", 27, (0.65,))[1] == oscillator.fast_deck_settings("ff", 27)[1][2:]
+    with pytest.raises(oscillator.CharacterisationError, match="outside"):
+        oscillator.fast_deck_settings("ff", 27, (0.7,))
+
+
+def test_slow_deck_settings_follow_the_fast_deck():
+    table = geometric_table(range(8))
+    levels = [round(fraction * VDD, 4) for fraction in oscillator.BENCH_VINT_FRACTIONS]
+    fastest, dwells = oscillator.next_deck_settings(table["points"], list(range(8, 16)), levels, 7e-9)
+    assert fastest == pytest.approx(1.0e9 * 1.065 ** -7 + 400e6 * 0.27)
+    for vint, dwell in zip(levels, dwells):
+        first = 1.0e9 + 400e6 * (vint - 0.9)
+        last = 1.0e9 * 1.065 ** -7 + 400e6 * (vint - 0.9)
+        slowest = last * (last / first) ** (8 / 7) * 0.95
+        assert dwell == pytest.approx(7.3e-9 + 3 / slowest)
+    # vlo is the slowest level, so it dwells longest
+    assert dwells[0] > dwells[1] > dwells[2]
+
+
+def test_slow_deck_settings_need_the_band_above():
+    table = geometric_table(range(6))
+    with pytest.raises(oscillator.CharacterisationError, match="band 7"):
+        oscillator.next_deck_settings(table["points"], list(range(8, 16)), [0.63, 0.9, 1.17], 7e-9)
+    table = geometric_table(range(8), skip={(7, 0.9)})
+    with pytest.raises(oscillator.CharacterisationError, match="band 7 at vint 0.900"):
+        oscillator.next_deck_settings(table["points"], list(range(8, 16)), [0.63, 0.9, 1.17], 7e-9)
 
 
 def fake_characterise(calls):
     def characterise(header, netlist, vdd, folder, bands, corner, fastest_hz, settle, dwell, hold,
                      vint_fractions, vprop_offsets):
         calls.append({"folder": folder, "bands": list(bands), "fastest_hz": fastest_hz, "dwell": dwell,
-                      "vprop_offsets": vprop_offsets})
+                      "settle": settle, "hold": hold, "vprop_offsets": vprop_offsets})
         table = geometric_table(bands)
         table.update(corner=corner, vint_levels=[], vprop_levels=[], settle_s=settle, dwell_s=dwell, hold_s=hold,
                      usage={"cpu_s": 10.0 + len(calls), "steps": 1000 * len(calls), "runs": len(calls),
@@ -78,26 +139,40 @@ def fake_characterise(calls):
 def test_decks_run_in_turn_and_add_their_usage(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
-    table = oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, corner="ss")
+    table = oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, "ss", 125, corner="ss")
 
     assert [call["folder"] for call in calls] == [tmp_path / "fast", tmp_path / "slow"]
     assert [call["bands"] for call in calls] == [list(range(8)), list(range(8, 16))]
-    assert [call["fastest_hz"] for call in calls] == [oscillator.DECK_FASTEST_HZ[deck]["ss"] for deck in DECKS]
-    assert [call["dwell"] for call in calls] == [oscillator.DECK_DWELL_S[deck]["ss"] for deck in DECKS]
+    fast = oscillator.fast_deck_settings("ss", 125)
+    slow = oscillator.next_deck_settings(geometric_table(range(8))["points"], list(range(8, 16)),
+                                         [0.63, 0.9, 1.17], 7e-9)
+    assert [call["fastest_hz"] for call in calls] == [fast[0], slow[0]]
+    assert calls[0]["dwell"] == fast[1]
+    assert calls[1]["dwell"] == pytest.approx(slow[1])
+    assert all(call["hold"] == 7e-9 and call["settle"] == pytest.approx(5e-9) for call in calls)
     assert all(call["vprop_offsets"] == () for call in calls)
 
     assert table["bands"] == list(range(16))
+    assert table["process"] == "ss"
     assert table["usage"] == {"cpu_s": 23.0, "steps": 3000, "runs": 3, "steps_per_cycle": 51.0}
     assert oscillator.figures(table)["fmax_mhz"] == pytest.approx(1.0e3 + 400 * 0.27)
 
 
-def test_unknown_corner_takes_the_safest_deck_settings(monkeypatch, tmp_path):
+def test_unknown_process_fails_before_any_run(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
-    oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, corner=None)
-    assert [call["fastest_hz"] for call in calls] == [max(oscillator.DECK_FASTEST_HZ[deck].values()) for deck in DECKS]
-    assert [call["dwell"] for call in calls] == [max(oscillator.DECK_DWELL_S[deck].values()) for deck in DECKS]
+    with pytest.raises(oscillator.CharacterisationError, match="ss_cold"):
+        oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, "ss_cold", -40, corner="ss_cold")
+    with pytest.raises(oscillator.CharacterisationError, match="None"):
+        oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, None, 27)
+    assert calls == []
 
+
+def test_step_estimate_of_an_unknown_corner_must_be_given(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\n.ends\n")
+    with pytest.raises(oscillator.CharacterisationError, match="fastest_hz"):
+        oscillator.characterise("header.spice", netlist, VDD, tmp_path, bands=[7], corner="ss_cold")
 
 
 # levels and their timing
@@ -106,6 +181,14 @@ def test_uniform_levels_keep_the_bench_schedule():
     levels = oscillator.control_levels(VDD, VCM, oscillator.BENCH_VINT_FRACTIONS, ())
     timing = oscillator.schedule(levels, 4e-9, 16e-9, 8e-9)
     assert timing == [(pytest.approx(4e-9 + index * 16e-9), 16e-9, 8e-9) for index in range(3)]
+
+
+def test_each_level_may_take_its_own_dwell():
+    levels = oscillator.control_levels(VDD, VCM, oscillator.BENCH_VINT_FRACTIONS, ())
+    timing = oscillator.schedule(levels, 4e-9, [20e-9, 15e-9, 12e-9], 8e-9)
+    assert timing == [(4e-9, 20e-9, 8e-9), (pytest.approx(24e-9), 15e-9, 8e-9), (pytest.approx(39e-9), 12e-9, 8e-9)]
+    with pytest.raises(oscillator.CharacterisationError):
+        oscillator.schedule(levels, 4e-9, [20e-9, 15e-9], 8e-9)
 
 
 def test_vprop_steps_take_the_short_dwell_and_a_vint_step_the_full_one():
@@ -172,16 +255,20 @@ def bias_netlist(tmp_path):
     return netlist
 
 
-def bench_environment(monkeypatch, tmp_path, corner="tt"):
+def bench_environment(monkeypatch, tmp_path, corner="tt", process=None):
     for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": bias_netlist(tmp_path),
                         "SIGNOFF_VDD": VDD, "SIGNOFF_TEMP": -40, "SIGNOFF_DIR": tmp_path,
                         "SIGNOFF_CORNER": corner}.items():
         monkeypatch.setenv(name, str(value))
+    if process is None:
+        monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
 
 
 def test_fmax_mode_runs_band_zero_at_vhi_and_vcm_alone(monkeypatch, tmp_path, capsys):
     decks = []
-    monkeypatch.setattr(oscillator, "simulate", fake_simulate(decks, frequency_hz=0.9e9))
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate(decks, frequency_hz=0.7e9))
     bench_environment(monkeypatch, tmp_path, corner="ss")
     assert oscillator.main(["--fmax"]) == 0
 
@@ -190,19 +277,19 @@ def test_fmax_mode_runs_band_zero_at_vhi_and_vcm_alone(monkeypatch, tmp_path, ca
     assert deck["bands"] == [0]
     assert deck["levels"] == [(pytest.approx(1.17), VCM)]
     assert deck["bias"]
-    assert deck["tmax"] == pytest.approx(1 / (50 * oscillator.DECK_FASTEST_HZ["fast"]["ss"]))
-    assert deck["timing"] == [(4e-9, oscillator.DECK_DWELL_S["fast"]["ss"], 8e-9)]
+    assert deck["tmax"] == pytest.approx(1 / (50 * 1.05 * 722.3e6))
+    assert deck["timing"] == [(5e-9, oscillator.fast_deck_settings("ss", -40)[1][2], 7e-9)]
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"fmax_mhz", "steps_per_cycle", "cpu_s", "steps"}
-    assert float(printed["fmax_mhz"]) == pytest.approx(900)
+    assert float(printed["fmax_mhz"]) == pytest.approx(700)
     assert float(printed["cpu_s"]) == pytest.approx(2.5)
 
 
 def test_fmax_mode_reruns_a_ring_faster_than_the_estimate(monkeypatch, tmp_path):
     decks = []
     monkeypatch.setattr(oscillator, "simulate", fake_simulate(decks, frequency_hz=1.3e9))
-    table = oscillator.characterise_fmax("header.spice", bias_netlist(tmp_path), VDD, tmp_path, corner="tt")
+    table = oscillator.characterise_fmax("header.spice", bias_netlist(tmp_path), VDD, tmp_path, "tt", 27, corner="tt")
     assert len(decks) == 2
     assert decks[1]["tmax"] == pytest.approx(1 / (50 * 1.3e9 * 1.02))
     assert table["usage"]["runs"] == 2
@@ -223,6 +310,23 @@ def test_fmax_mode_exits_non_zero_when_the_ring_does_not_run(monkeypatch, tmp_pa
     bench_environment(monkeypatch, tmp_path)
     assert oscillator.main(["--fmax"]) == 1
     assert "fmax_mhz" not in capsys.readouterr().out
+
+
+def test_crossing_corner_runs_on_its_process(monkeypatch, tmp_path, capsys):
+    decks = []
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate(decks, frequency_hz=0.7e9))
+    bench_environment(monkeypatch, tmp_path, corner="ss_cold", process="ss")
+    assert oscillator.main(["--fmax"]) == 0
+    assert decks[0]["tmax"] == pytest.approx(1 / (50 * 1.05 * 722.3e6))
+
+
+def test_crossing_corner_without_its_process_fails(monkeypatch, tmp_path, capsys):
+    decks = []
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate(decks, frequency_hz=0.7e9))
+    bench_environment(monkeypatch, tmp_path, corner="ss_cold")
+    assert oscillator.main(["--fmax"]) == 1
+    assert decks == []
+    assert "ss_cold" in capsys.readouterr().err
 
 
 def test_unknown_option_is_refused():
