@@ -56,6 +56,18 @@ PFD_PERIOD = 5e-9
 PFD_ERRORS = (0.0, 50e-12, -50e-12, 20e-12, -20e-12, 0.3e-9, -0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9,
               1.0e-9, 1.1e-9, 1.3e-9)
 
+# detector-and-pump run at the reference period: for each code, lead (-) and lag (+) of fb over the range of a
+# step response, each pulse weighed over one period from PULSE_LEAD_S before its reference edge
+PULSE_PERIOD = 1 / F_REF
+PULSE_ERRORS = (-2.0e-9, -1.4e-9, -0.9e-9, -0.5e-9, -0.25e-9, 2.0e-9, 1.4e-9, 0.9e-9, 0.5e-9, 0.25e-9)
+PULSE_ENABLE = 10e-9
+PULSE_START = 30e-9
+PULSE_LEAD_S = 5e-9
+
+# at tt a step limit of 100 ps gave charge fractions up to 2% below those of 50 ps and of 100 ps at a tolerance of
+# 1e-4, which agree within 0.5%, and 400 ps gave 3% above; 20 ps stopped on a time step too small
+PULSE_STEP_S = 50e-12
+
 DIV_CLOCK_HZ = 650e6
 EDGE_S = 50e-12
 DIV_RATIO = 13
@@ -127,6 +139,11 @@ def vprop_levels(vdd, vcm):
 SWEEP_LEVELS = (0.3, 0.6, 0.9, 1.2, 1.5)
 PROP_SWEEP_STEP = 0.15
 
+# floating vint: let go of at 1 ns, its droop read from LEAK_FROM_S to LEAK_STOP_S
+LEAK_FROM_S = 2e-6
+LEAK_STOP_S = 100e-6
+LEAK_STEP_S = 0.5e-6
+
 
 def prop_sweep_levels(vdd):
     """Levels of the vprop sweep, VPROP_RAIL_GAP from each rail in steps of about PROP_SWEEP_STEP."""
@@ -162,8 +179,13 @@ xcpi vdd 0 up dn pen ki2 ki1 ki0 ib_cpi vint cp_int
 xcpp vdd 0 up dn pen kp2 kp1 kp0 ib_cpp vprop cp_prop
 xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre1 pre0 pcal1 pcal0 filt
 xwcmp vdd 0 vint vlo vhi ib_cmp vint_hi vint_lo wcmp
-vsint vint 0 dc {vmid:.4f} ac 1
+vsint vint_held 0 dc {vmid:.4f} ac 1
 vsprop vprop 0 dc {vmid:.4f} ac 1
+
+* vint is let go of 1 ns into each transient and held in every other analysis, through a conductance
+* because ngspice's switch reads as open in an ac analysis
+bfloat vint_held vint i=(v(vint_held) - v(vint)) * (1e3 * v(float_on) + 1e-16)
+vfloat float_on 0 pwl(0 1 1n 1 1.001n 0)
 
 * second bias cell, unloaded at vcm, for the levels and the vcm source impedance
 xzbias vdd 0 bias_en zlo zmid zhi zcm zcmp zcmn zb1 zb2 zb3 zb4 zb5 zready bias
@@ -190,12 +212,23 @@ izcm 0 zcm dc 0 ac 1
     def codes(code):
         alter(**{f"{side}{bit}": (code >> bit) & 1 for side in ("ki", "kp") for bit in range(3)})
 
-    # levels and hold leakage
+    # levels and the filter's capacitors, pumps off
     lines.append("op")
     for level in ("lo", "mid", "hi", "cm", "cmp", "cmn"):
         echo(f"v{level}_v", f"v(z{level})")
-    echo("leak_a", "i(vsint)")
     lines.append("set vlo_s = \"$&vlo_v\"\nset vcmp_s = \"$&vcmp_v\"\nset vmid_s = \"$&vmid_v\"")
+    lines.append("set vhi_s = \"$&vhi_v\"")
+    lines.append("ac lin 1 2meg 2meg")
+    echo("ci_f", "-imag(i(vsint)) / (2 * pi * 2meg)")
+    echo("cp_f", "-imag(i(vsprop)) / (2 * pi * 2meg)")
+
+    # hold leakage: droop of the floating vint from each level, pumps tristated and precharge off as in standby
+    for level in ("lo", "mid", "hi"):
+        lines.append(f"alter vsint dc = $v{level}_s\ntran {LEAK_STEP_S:g} {LEAK_STOP_S:g} 0 {LEAK_STEP_S:g}")
+        lines.append(f"meas tran float_start find v(vint) at={LEAK_FROM_S:g}\n"
+                     f"meas tran float_end find v(vint) at={LEAK_STOP_S:g}")
+        echo(f"droop_{level}", f"(float_end - float_start) / {LEAK_STOP_S - LEAK_FROM_S:g}")
+    lines.append("alter vsint dc = $vmid_s")
 
     # both pumps, up, down and off, at every code or the middle one
     alter(pen=1)
@@ -233,10 +266,15 @@ izcm 0 zcm dc 0 ac 1
         echo("zcm_dc", "(v(zcm)[2] - v(zcm)[0]) / 40u")
         lines.append("ac lin 1 2meg 2meg")
         echo("zcm_ac", "mag(v(zcm))")
-        echo("ci_f", "-imag(i(vsint)) / (2 * pi * 2meg)")
-        echo("cp_f", "-imag(i(vsprop)) / (2 * pi * 2meg)")
     lines += ["rusage time", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
+
+
+def worst_leak(leaks):
+    """The leakage of largest magnitude, with its sign, of those at each level."""
+    if not leaks or not all(math.isfinite(value) for value in leaks.values()):
+        raise CharacterisationError(f"hold leakage {leaks} is empty or not finite")
+    return leaks[max(leaks, key=lambda level: abs(leaks[level]))]
 
 
 def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
@@ -246,14 +284,19 @@ def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
     blocks_deck(deck, header, Path(netlist).resolve(), vdd, full)
     usage, values = run(deck, folder, "blocks")
     codes = CODES if full else (SHAPE_CODE,)
-    names = ["vlo_v", "vmid_v", "vhi_v", "vcm_v", "vcmp_v", "vcmn_v", "leak_a"]
+    names = ["vlo_v", "vmid_v", "vhi_v", "vcm_v", "vcmp_v", "vcmn_v", "ci_f", "cp_f", "droop_lo", "droop_mid", "droop_hi"]
     names += [f"{side}_{state}_{code}" for side in ("int", "prop") for state in ("off", "up", "dn") for code in codes]
     if full:
-        names += ["pre_a", "pcal_a", "zcm_dc", "zcm_ac", "ci_f", "cp_f"]
+        names += ["pre_a", "pcal_a", "zcm_dc", "zcm_ac"]
     need(values, names, f"the block deck at {temp:g} C")
 
-    result = {name: values[name] for name in names[:7]}
+    result = {name: values[name] for name in names[:6]}
     result.update(temp=temp, usage=usage)
+
+    # hold leakage into vint, the largest of the three
+    leaks = {level: values[f"droop_{level}"] * values["ci_f"] for level in ("lo", "mid", "hi")}
+    result.update({f"leak_{level}_a": leak for level, leak in leaks.items()})
+    result["leak_a"] = worst_leak(leaks)
 
     # pump currents, each the change from the off state: up sources into vint and sinks from vprop
     result["ii"] = {code: [values[f"int_up_{code}"] - values[f"int_off_{code}"],
@@ -287,7 +330,7 @@ def characterise_blocks(header, netlist, vdd, temp, folder, full=True):
     result["r_p"] = 1.0 / conductance - values["zcm_dc"]
     result["c_i"] = values["ci_f"]
     result["c_p"] = values["cp_f"]
-    result["r_pre"] = abs(0.02 / (values["pre_a"] - values["leak_a"]))
+    result["r_pre"] = abs(0.02 / (values["pre_a"] - leaks["lo"]))
     result["r_pcal"] = abs(0.02 / values["pcal_a"])
     return result
 
@@ -399,6 +442,203 @@ def pfd_figures(wave, ref, vdd):
     threshold = 0.5 * (min(flagged) + max(clear))
     return {"reset_s": reset, "dead_s": dead, "offset_s": offset, "wide_delay_s": threshold + reset,
             "errors_s": errors.tolist(), "up_s": up.tolist(), "dn_s": dn.tolist(), "wide": wide.astype(int).tolist()}
+
+
+# detector and both pumps: the charge that each pump delivers in one detector pulse
+
+def pulse_plan():
+    """Reference edges of the detector-and-pump run: for each code, one cycle of no error after the code is set,
+    then each of PULSE_ERRORS; returns (edge, error, code, measured) for every cycle."""
+    plan = [(PULSE_START, 0.0, CODES[0], False)]
+    for code in CODES:
+        for index, error in enumerate((0.0,) + PULSE_ERRORS):
+            plan.append((PULSE_START + len(plan) * PULSE_PERIOD, error, code, index > 0))
+    return plan
+
+
+def pwl(points):
+    lines, text = [], " ".join(f"{time:.6e} {level:.4f}" for time, level in points).split(" ")
+    for start in range(0, len(text), 16):
+        lines.append("+ " + " ".join(text[start:start + 16]))
+    return "pwl(\n" + "\n".join(lines) + ")"
+
+
+def pulse_deck(path, header, netlist, vdd, vint, data):
+    plan = pulse_plan()
+    ref, fb = [(0.0, 0.0)], [(0.0, 0.0)]
+    for edge, error, _, _ in plan:
+        for points, at in ((ref, edge), (fb, edge + error)):
+            points += [(at, 0.0), (at + EDGE_S, vdd), (at + 0.5 * PULSE_PERIOD, vdd),
+                       (at + 0.5 * PULSE_PERIOD + EDGE_S, 0.0)]
+
+    # codes change inside the window of the cycle of no error, which is not weighed
+    bits = {f"{side}{bit}": [(0.0, vdd * (CODES[0] >> bit & 1))] for side in ("ki", "kp") for bit in range(3)}
+    for (edge, _, code, _), (_, _, before, _) in zip(plan[1:], plan[:-1]):
+        if code != before:
+            change = edge - PULSE_LEAD_S + 1e-9
+            for side in ("ki", "kp"):
+                for bit in range(3):
+                    level = vdd * (code >> bit & 1)
+                    bits[f"{side}{bit}"] += [(change, bits[f"{side}{bit}"][-1][1]), (change + EDGE_S, level)]
+    controls = "\n".join(f"v{name} {name}_src 0 {pwl(points)}\nxb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1"
+                         for name, points in bits.items())
+    stop = plan[-1][0] + PULSE_PERIOD - PULSE_LEAD_S
+    path.write_text(f"""* detector and both pumps into the filter, charge per pulse
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+vsup vdd 0 {{vdd}}
+vones ones_src 0 {{vdd}}
+xbben ones_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
+xbpen ones_src 0 0 vdd vdd pump_en sky130_fd_sc_hd__buf_1
+vzero pre1 0 0
+vzerolo pre0 0 0
+vzerocal pcal1 0 0
+vzerocallo pcal0 0 0
+{controls}
+
+* bias and its consumers
+xbias vdd 0 bias_en vlo vmid vhi vcm vcmp vcmn ib_cpi ib_cpp ib_vco ib_cmp ib_buf bias_ready bias
+xlvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+xlbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
+
+* ref and fb with their own kit buffers and equal loads
+vref refsrc 0 {pwl(ref)}
+vfb fbsrc 0 {pwl(fb)}
+xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1
+xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_1
+ven ensrc 0 pwl(0 0 {PULSE_ENABLE:.4e} 0 {PULSE_ENABLE + EDGE_S:.4e} {{vdd}})
+xben ensrc 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_1
+xpfd vdd 0 ref fb pfd_en up dn late wide pfd
+xlate late 0 0 vdd vdd late_load sky130_fd_sc_hd__buf_1
+xwide wide 0 0 vdd vdd wide_load sky130_fd_sc_hd__buf_1
+
+* pumps, filter and comparators as in the core, each pump's output through a probe
+xcpi vdd 0 up dn pump_en ki2 ki1 ki0 ib_cpi vint_pin cp_int
+xcpp vdd 0 up dn pump_en kp2 kp1 kp0 ib_cpp vprop_pin cp_prop
+vpint vint_pin vint 0
+vpprop vprop_pin vprop 0
+xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre1 pre0 pcal1 pcal0 filt
+xwcmp vdd 0 vint vlo vhi ib_cmp vint_hi vint_lo wcmp
+cwup up 0 6f
+cwdn dn 0 6f
+cwvint vint 0 10f
+cwvprop vprop 0 10f
+cwref ref 0 4f
+cwfb fb 0 4f
+.ic v(vint)={vint:.4f}
+
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran {PULSE_STEP_S:.3e} {stop:.6e} 0 {PULSE_STEP_S:.3e}
+wrdata {data} v(up) v(dn) v(vint) v(vprop) v(vcm) i(vpint) i(vpprop)
+rusage all
+.endc
+.end
+""")
+    return plan
+
+
+def characterise_pulses(header, netlist, vdd, vint, folder):
+    """Per window of PULSE_PERIOD around each weighed detector pulse: the steps of vint and vprop, and the pumps'
+    on-times weighted on the pump sweeps' grids, from which fit() takes the charge fractions."""
+    folder = Path(folder)
+    prepare(folder)
+    deck, data = folder / "pulses.sp", folder / "pulses.txt"
+    plan = pulse_deck(deck, header, Path(netlist).resolve(), vdd, vint, data)
+    usage, _ = run(deck, folder, "pulses")
+    wave = measure.read_wrdata(data)
+    grids = {"int": list(SWEEP_LEVELS), "prop": prop_sweep_levels(vdd)}
+    pulses = []
+    for edge, error, code, measured in plan:
+        if measured:
+            start = edge - PULSE_LEAD_S
+            pulses.append({"code": code, "error_s": error,
+                           **pulse_window(wave, {**PULSE_NODES, **PIN_NODES}, start, start + PULSE_PERIOD, vdd, grids)})
+    return {"vint": vint, "grids": grids, "pulses": pulses, "usage": usage}
+
+
+PULSE_NODES = {"up": "v(up)", "dn": "v(dn)", "vint": "v(vint)", "vprop": "v(vprop)", "vcm": "v(vcm)"}
+
+# charge through each pump's output pin, beside the node steps
+PIN_NODES = {"pin_int": "i(vpint)", "pin_prop": "i(vpprop)"}
+
+
+def weights(levels, grid):
+    """Weights on the grid's points whose sum with any values on the grid is np.interp of the levels, ends held."""
+    grid = np.asarray(grid, dtype=float)
+    index = np.clip(np.searchsorted(grid, levels, side="right") - 1, 0, len(grid) - 2)
+    share = np.clip((levels - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0)
+    table = np.zeros((len(levels), len(grid)))
+    rows = np.arange(len(levels))
+    table[rows, index] = 1.0 - share
+    table[rows, index + 1] += share
+    return table
+
+
+def pulse_window(wave, nodes, start, stop, vdd, grids, resolution=1e-12):
+    """Steps of vint and vprop from start to stop, the area of vprop over vcm, and the time that up and dn spend
+    above half the supply weighted on each grid by the level of the pump's node; on a 1 ps grid, so that a
+    pulse's width does not follow the simulator's time points."""
+    time_axis = np.asarray(wave["time"], dtype=float)
+    if time_axis.size < 2 or not (time_axis[0] <= start < stop <= time_axis[-1]):
+        raise FitError(f"pump charge window {start:.4g} to {stop:.4g} s is outside the run")
+    if np.count_nonzero((time_axis >= start) & (time_axis <= stop)) < 10:
+        raise FitError("pump charge window holds fewer than ten time points")
+    fine = np.linspace(start, stop, int(round((stop - start) / resolution)) + 1)
+    values = {}
+    for name, node in nodes.items():
+        value = np.asarray(wave[node], dtype=float)
+        if value.shape != time_axis.shape or not np.all(np.isfinite(value)):
+            raise FitError(f"pump charge waveform {node} is not finite or not of the run's length")
+        values[name] = np.interp(fine, time_axis, value)
+    record = {"vint_step": float(values["vint"][-1] - values["vint"][0]),
+              "vprop_step": float(values["vprop"][-1] - values["vprop"][0]),
+              "vprop_area": float(np.trapezoid(values["vprop"] - values["vcm"], fine))}
+    for side in ("up", "dn"):
+        on = (values[side] > 0.5 * vdd).astype(float)
+        for name in ("int", "prop"):
+            table = weights(values["vint" if name == "int" else "vprop"], grids[name])
+            record[f"{side}_{name}"] = np.trapezoid(on[:, None] * table, fine, axis=0).tolist()
+    for name in ("pin_int", "pin_prop"):
+        if name in values:
+            record[name] = float(np.trapezoid(values[name], fine))
+    return record
+
+
+def charge_fractions(pulses, fit, ki, kp, temp, grids, least=(20e-15, 20e-15)):
+    """Charge that each pump (integral, proportional) delivered over the pulses' windows, as a fraction of the fit's
+    currents over the time that up and dn spend above half the supply, each pulse counted in the direction of the
+    charge it should carry. The delivered charge is C_I times the step of vint, and C_P times the step of vprop
+    plus the charge that left through R_P to vcm."""
+    ii_up, ii_dn = fit.pump("ii", ki, temp)
+    ip_up, ip_dn = fit.pump("ip", kp, temp)
+
+    def shape(name, grid, side):
+        table = getattr(fit, f"{name}_shape")
+        return np.interp(grid, table["v"], table[side])
+
+    int_up, int_dn = (shape("ii", grids["int"], side) for side in ("up", "down"))
+    prop_up, prop_dn = (shape("ip", grids["prop"], side) for side in ("up", "down"))
+    wanted, got = np.zeros(2), np.zeros(2)
+    for pulse in pulses:
+        expected = np.array([ii_up * np.dot(int_up, pulse["up_int"]) - ii_dn * np.dot(int_dn, pulse["dn_int"]),
+                             ip_dn * np.dot(prop_dn, pulse["dn_prop"]) - ip_up * np.dot(prop_up, pulse["up_prop"])])
+        delivered = np.array([fit.c_i * pulse["vint_step"],
+                              fit.c_p * pulse["vprop_step"] + pulse["vprop_area"] / fit.r_p])
+        wanted += np.sign(expected) * expected
+        got += np.sign(expected) * delivered
+    fractions = []
+    for name, expected, delivered, floor in zip(("integral", "proportional"), wanted, got, least):
+        if not expected >= floor:
+            raise FitError(f"the {name} pump's pulses carry {expected * 1e15:.1f} fC, too little to weigh")
+        if not delivered > 0:
+            raise FitError(f"the {name} pump delivered {delivered * 1e15:.1f} fC against its pulses' "
+                           f"{expected * 1e15:.1f} fC")
+        fractions.append(float(delivered / expected))
+    return tuple(fractions)
 
 
 # divider: first divided edge after the reset is released
@@ -538,6 +778,10 @@ def pfd_run(header, netlist, vdd, temp, folder):
     return characterise_pfd(header_at(header, temp, folder), netlist, vdd, folder)
 
 
+def pulses_run(header, netlist, vdd, temp, vint, folder):
+    return {**characterise_pulses(header_at(header, temp, folder), netlist, vdd, vint, folder), "temp": temp}
+
+
 def divider_run(header, netlist, vdd, temp, folder):
     return characterise_divider(header_at(header, temp, folder), netlist, vdd, folder)
 
@@ -564,8 +808,9 @@ class Runs:
         self.pool.shutdown(wait=True, cancel_futures=failed)
 
 
-def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, workers=WORKERS):
-    """Simulate every block that the model fits at one corner; bands maps temperature to bands, or None to find them."""
+def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, workers=WORKERS, pulse_vint=None):
+    """Simulate every block that the model fits at one corner; bands maps temperature to bands, or None to find them,
+    and the detector-and-pump run starts with vint at pulse_vint, or at half the supply."""
     folder = Path(folder).resolve()
     prepare(folder)
     netlist = Path(netlist).resolve()
@@ -603,6 +848,8 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
                 decks.append((len(group) * top, f"oscillator_{temp:g}/{name}", shifted, group, top))
         for _, name, shifted, group, top in sorted(decks, key=lambda deck: -deck[0]):
             runs.submit(name, oscillator_run, shifted, netlist, vdd, group, top, vcm, corner)
+        runs.submit("pulses", pulses_run, header, netlist, vdd, corner_temp,
+                    0.5 * vdd if pulse_vint is None else pulse_vint)
         runs.submit("pfd", pfd_run, header, netlist, vdd, corner_temp)
         runs.submit("div", divider_run, header, netlist, vdd, corner_temp)
         for temp in temps:
@@ -620,12 +867,12 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
     if abs(blocks[nearest]["vcm_v"] - vcm) > 0.2e-3:
         raise CharacterisationError(f"vcm is {vcm:.4f} V in the first block deck and {blocks[nearest]['vcm_v']:.4f} V "
                                     f"in the full one at {nearest:g} C")
-    pfd, divider = results["pfd"], results["div"]
+    pfd, divider, pulses = results["pfd"], results["div"], results["pulses"]
 
     # costs, in the order of the serial runs
     costs = [{"run": f"blocks_{temp:g}", **blocks[temp]["usage"]} for temp in temps]
     costs.append({"run": f"vcm_{nearest:g}", **results[f"vcm_{nearest:g}"]["usage"]})
-    costs += [{"run": "pfd", **pfd["usage"]}, {"run": "div", **divider["usage"]}]
+    costs += [{"run": "pfd", **pfd["usage"]}, {"run": "div", **divider["usage"]}, {"run": "pulses", **pulses["usage"]}]
     if coarse is not None:
         costs += [{"run": f"coarse_{temp:g}", **results[f"coarse_{temp:g}"][1]} for temp in COARSE_TEMPS]
     oscillator_points = {}
@@ -639,6 +886,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
     return {"corner": corner, "vdd": vdd, "temp": corner_temp, "temps": temps, "bands": {str(k): v for k, v in bands.items()},
             "coarse": coarse and {str(temp): value for temp, value in coarse.items()},
             "blocks": {str(temp): value for temp, value in blocks.items()}, "pfd": pfd, "divider": divider,
+            "pulses": pulses,
             "vprop_levels": vprop_levels(vdd, vcm),
             "oscillator": {str(temp): value for temp, value in oscillator_points.items()},
             "runs": costs, "cpu_s": sum(run["cpu_s"] for run in costs), "steps": sum(run.get("steps", 0) for run in costs),
@@ -784,6 +1032,13 @@ def fit(characterisation):
             div_first_s=divider["first_s"], hysteresis_v=WCMP_HYSTERESIS_V,
             r_pre=main["r_pre"], r_pcal=main["r_pcal"],
             source={"hysteresis_v": "design figure of wcmp, not characterised"}, vprop_grid=levels, f_prop=f_prop)
+
+        # charge of each pump in one detector pulse, at every code
+        pulses = data["pulses"]
+        fractions = [charge_fractions([pulse for pulse in pulses["pulses"] if pulse["code"] == code], result, code,
+                                      code, float(pulses["temp"]), pulses["grids"]) for code in CODES]
+        result.pulse_ii = [integral for integral, _ in fractions]
+        result.pulse_ip = [proportional for _, proportional in fractions]
     except (KeyError, TypeError, IndexError, ZeroDivisionError) as error:
         raise FitError(f"the characterisation is incomplete: {error!r}") from None
     return Fit.from_dict(result.to_dict())

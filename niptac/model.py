@@ -106,6 +106,11 @@ class Fit:
     vprop_grid: list = field(default_factory=list)
     f_prop: dict = field(default_factory=dict)
 
+    # charge that the integral and proportional pumps deliver in one detector pulse at each trim code, as a
+    # fraction of the fitted current times the pulse width; a fit without them (older files) takes 1
+    pulse_ii: list = field(default_factory=list)
+    pulse_ip: list = field(default_factory=list)
+
     # json round trip
 
     def to_dict(self):
@@ -116,6 +121,8 @@ class Fit:
         data["f_prop"] = {str(band): values for band, values in self.f_prop.items()}
         if not self.vprop_grid:
             del data["vprop_grid"], data["f_prop"]
+        if not self.pulse_ii:
+            del data["pulse_ii"], data["pulse_ip"]
         return data
 
     def save(self, path):
@@ -213,8 +220,16 @@ class Fit:
                     raise FitError(f"f_prop of band {band} has no row for each of {len(temps)} temperatures")
                 f_prop[band] = [_numbers(row, f"f_prop[{band}][{index}]", len(vprop_grid))
                                 for index, row in enumerate(offsets)]
+
+        # pulse charge, absent from older fits
+        pulse = {"pulse_ii": [], "pulse_ip": []}
+        if "pulse_ii" in data or "pulse_ip" in data:
+            for name in pulse:
+                pulse[name] = _numbers(_field(data, name), name, 8)
+                if not all(0 < value <= 2 for value in pulse[name]):
+                    raise FitError(f"{name} {pulse[name]} holds a fraction outside (0, 2]")
         return cls(corner=corner, temps=temps, vint_grid=grid, freq_hz=freq_hz, k_prop=k_prop, measured=measured,
-                   vprop_grid=vprop_grid, f_prop=f_prop,
+                   vprop_grid=vprop_grid, f_prop=f_prop, **pulse,
                    ii=pumps["ii"], ip=pumps["ip"], ii_shape=shapes["ii_shape"], ip_shape=shapes["ip_shape"],
                    ii_temp=_numbers(_field(data, "ii_temp"), "ii_temp", len(temps)),
                    ip_temp=_numbers(_field(data, "ip_temp"), "ip_temp", len(temps)),
@@ -334,6 +349,14 @@ class Fit:
     def leakage(self, temp):
         return _interp(temp, self.temps, self.leak_a)
 
+    def pulse_charge(self, ki, kp):
+        """Charge fractions of the integral pump at ki and the proportional pump at kp in one detector pulse."""
+        if not (0 <= ki <= 7 and 0 <= kp <= 7):
+            raise FitError(f"trim codes {ki}, {kp} are outside 0 to 7")
+        if not self.pulse_ii:
+            return 1.0, 1.0
+        return self.pulse_ii[ki], self.pulse_ip[kp]
+
 
 def _path_area(xs, ys, start, form, dt):
     """Integral over dt of the piecewise curve (xs, ys), held beyond its ends, along a node that starts at
@@ -392,14 +415,17 @@ class Cycle:
 
 class Loop:
     def __init__(self, fit, ratio=13, temp=27.0, band=8, vint=None, vprop=None, seed=1, jitter_s=0.0,
-                 pulse_charge=(1.0, 1.0)):
+                 pulse_charge=None):
         self.fit = fit
 
         # charge that each pump (integral, proportional) delivers in a pulse, as a fraction of its fitted current
-        # times the pulse width, because the fitted currents are settled ones
-        self.pulse_charge = tuple(float(value) for value in pulse_charge)
-        if len(self.pulse_charge) != 2 or not all(0 < value <= 2 for value in self.pulse_charge):
-            raise ValueError(f"pulse charge fractions {pulse_charge} are not two numbers in (0, 2]")
+        # times the pulse width, because the fitted currents are settled ones; the fit's at the trim codes unless
+        # given
+        self.fixed_charge = None
+        if pulse_charge is not None:
+            self.fixed_charge = tuple(float(value) for value in pulse_charge)
+            if len(self.fixed_charge) != 2 or not all(0 < value <= 2 for value in self.fixed_charge):
+                raise ValueError(f"pulse charge fractions {pulse_charge} are not two numbers in (0, 2]")
         self.period = 1.0 / F_REF
         self.random = random.Random(seed)
         self.jitter_s = jitter_s
@@ -450,6 +476,7 @@ class Loop:
         self.curve = fit.curve(self.band, self.temp)
         self.k_prop = fit.kprop(self.band, self.temp)
         self.prop = fit.prop_curve(self.band, self.temp)
+        self.pulse_charge = self.fixed_charge or fit.pulse_charge(self.ki, self.kp)
         self.ii = tuple(self.pulse_charge[0] * current for current in fit.pump("ii", self.ki, self.temp))
         self.ip = tuple(self.pulse_charge[1] * current for current in fit.pump("ip", self.kp, self.temp))
         self.leak = fit.leakage(self.temp)
@@ -822,7 +849,7 @@ def closed_loop_response(fit, ratio, band, kp, ki, temp=None, vint=None):
 
 
 def step_response(fit, ratio, band, kp, ki, vint, step_s=2e-9, cycles=300, temp=None, settle_cycles=100,
-                  pulse_charge=(1.0, 1.0)):
+                  pulse_charge=None):
     """Phase error at the detector after the reference steps by step_s, edge by edge, from a settled lock."""
     temp = fit.temp if temp is None else temp
     loop = Loop(fit, ratio=ratio, temp=temp, band=band, vint=vint, pulse_charge=pulse_charge)

@@ -1,5 +1,7 @@
 import copy
+import functools
 import math
+import types
 
 import numpy as np
 import pytest
@@ -157,7 +159,27 @@ def characterisation():
             "blocks": {"-40.0": block(-40.0, False, 1.02), "27.0": block(27.0, True, 1.0), "125.0": block(125.0, False, 0.95)},
             "oscillator": oscillator, "vprop_levels": fitting.vprop_levels(vdd, vcm),
             "pfd": {"reset_s": 240e-12, "dead_s": 0.0, "wide_delay_s": 1.3e-9},
-            "divider": {"first_s": 0.2e-9}}
+            "divider": {"first_s": 0.2e-9}, "pulses": copy.deepcopy(synthetic_pulses())}
+
+
+PULSE_FRACTIONS = {code: (0.97 - 0.01 * code, 0.9 + 0.005 * code) for code in fitting.CODES}
+
+
+@functools.cache
+def synthetic_pulses():
+    """The detector-and-pump run's windows for the pumps of characterisation(), at PULSE_FRACTIONS."""
+    levels = list(fitting.SWEEP_LEVELS)
+    pumps = types.SimpleNamespace(
+        c_i=100e-12, c_p=1.1e-12, r_p=10e3, vcm=0.9,
+        ii_shape={"v": levels, "up": [level / 0.9 for level in levels], "down": [1.0] * 5},
+        ip_shape={"v": levels, "up": [1.0] * 5, "down": [level / 0.9 for level in levels]},
+        pump=lambda name, code, temp: ([30e-6 * (1 + code / 7), 31e-6 * (1 + code / 7)] if name == "ii" else
+                                       [40e-6 * (1 + code / 3), 38e-6 * (1 + code / 3)]))
+    pulses = []
+    for code in fitting.CODES:
+        windows, _, grids = pumped_pulses(PULSE_FRACTIONS[code], codes=(code, code), fit=pumps)
+        pulses += [{"code": code, **window} for window in windows]
+    return {"temp": 27.0, "vint": 0.85, "grids": grids, "pulses": pulses}
 
 
 def test_fit_of_a_known_characterisation():
@@ -173,6 +195,8 @@ def test_fit_of_a_known_characterisation():
     assert result.ii_shape["up"][0] == pytest.approx(0.3 / 0.9)
     assert result.leak_a[2] == pytest.approx(-2.25e-12)
     assert (result.r_p, result.r_vcm, result.pfd_reset_s, result.div_first_s) == (10e3, 7.7e3, 240e-12, 0.2e-9)
+    for code in fitting.CODES:
+        assert result.pulse_charge(code, code) == pytest.approx(PULSE_FRACTIONS[code], rel=0.01)
 
 
 @pytest.mark.parametrize("change", [
@@ -182,7 +206,11 @@ def test_fit_of_a_known_characterisation():
     lambda data: data["oscillator"]["125.0"].clear(),
     lambda data: data["blocks"]["27.0"].update(c_i=math.nan),
     lambda data: data["oscillator"]["27.0"].pop(),
-], ids=["no pfd", "no r_p", "seven codes", "no band at 125 C", "nan", "one vprop level short"])
+    lambda data: data.pop("pulses"),
+    lambda data: data["pulses"].update(pulses=[pulse for pulse in data["pulses"]["pulses"] if pulse["code"] != 5]),
+    lambda data: data["pulses"]["pulses"][3].pop("vint_step"),
+], ids=["no pfd", "no r_p", "seven codes", "no band at 125 C", "nan", "one vprop level short", "no pulses",
+        "no pulses at code 5", "no vint step"])
 def test_incomplete_characterisation_is_refused(change):
     data = copy.deepcopy(characterisation())
     change(data)
@@ -322,8 +350,14 @@ def busy(folder):
     (folder / "busy.txt").write_text(f"{os.getpid()} {started} {time.time()}\n")
 
 
+def fake_pulses(header, netlist, vdd, temp, vint, folder):
+    busy(folder)
+    return {"vint": vint, "usage": {"cpu_s": 4.0, "steps": 30}}
+
+
 def fake_decks(monkeypatch, tmp_path, pfd=fake_short):
     monkeypatch.setattr(fitting, "blocks_run", fake_blocks)
+    monkeypatch.setattr(fitting, "pulses_run", fake_pulses)
     monkeypatch.setattr(fitting, "coarse_run", fake_coarse)
     monkeypatch.setattr(fitting, "oscillator_run", fake_oscillator)
     monkeypatch.setattr(fitting, "pfd_run", pfd)
@@ -346,11 +380,12 @@ def test_decks_run_three_at_a_time_and_add_their_costs(monkeypatch, tmp_path):
 
     names = [run["run"] for run in data["runs"]]
     assert names[:4] == ["blocks_-40", "blocks_27", "blocks_125", "vcm_27"]
-    assert {"pfd", "div", "coarse_-40", "coarse_125"} <= set(names)
+    assert {"pfd", "div", "pulses", "coarse_-40", "coarse_125"} <= set(names)
     assert data["blocks"]["27.0"]["full"] and not data["blocks"]["125.0"]["full"]
     decks = [name for name in names if name.startswith("oscillator_")]
-    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + 2 * 2.0 + 3.0 * len(decks))
-    assert data["steps"] == 14 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
+    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + 4.0 + 2 * 2.0 + 3.0 * len(decks))
+    assert data["steps"] == 14 + 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
+    assert data["pulses"]["vint"] == pytest.approx(0.5 * VDD)
     assert data["vprop_levels"] == fitting.vprop_levels(VDD, 0.9001)
 
 
@@ -369,3 +404,155 @@ def test_vcm_of_the_two_block_decks_must_agree(monkeypatch, tmp_path):
 
 def fake_blocks_apart(header, netlist, vdd, temp, full, folder):
     return {"vcm_v": 0.9 if full else 0.905, "usage": {"cpu_s": 1.0, "steps": 0}}
+
+
+# charge of each pump in one detector pulse, from synthetic waves
+
+def pumped_pulses(fractions, errors=(-2e-9, -1e-9, -0.3e-9, 2e-9, 1e-9, 0.3e-9), codes=(2, 2), swap=False, vdd=VDD,
+                  fit=None):
+    """Detector pulses at the reference period with vint and vprop charged by the fit's currents at the codes
+    (ki, kp), over their shapes, times fractions; with swap the pumps answer dn as if it were up. The nominal fit
+    serves by default."""
+    from niptac.model import Fit
+    fit = Fit.nominal(vdd) if fit is None else fit
+    period, step, reset = fitting.PULSE_PERIOD, 5e-12, 250e-12
+    edges = [fitting.PULSE_LEAD_S + index * period for index in range(len(errors))]
+    time = np.arange(0, edges[-1] + period - fitting.PULSE_LEAD_S + step / 2, step)
+    up, dn = np.zeros_like(time, dtype=bool), np.zeros_like(time, dtype=bool)
+    for edge, error in zip(edges, errors):
+        first = min(edge, edge + error)
+        up |= (time >= edge) & (time < max(edge, edge + error) + reset)
+        dn |= (time >= edge + error) & (time < max(edge, edge + error) + reset)
+        assert first >= edge - 2e-9
+    ii_up, ii_dn = fit.pump("ii", codes[0], 27.0)
+    ip_up, ip_dn = fit.pump("ip", codes[1], 27.0)
+    charge_up, charge_dn = (dn, up) if swap else (up, dn)
+
+    def shape(name, level, side):
+        table = getattr(fit, f"{name}_shape")
+        return float(np.interp(level, table["v"], table[side]))
+
+    vint, vprop = np.empty_like(time), np.empty_like(time)
+    level_int, level_prop = 0.85, fit.vcm
+    for index, (high, low) in enumerate(zip(charge_up, charge_dn)):
+        current = ii_up * high * shape("ii", level_int, "up") - ii_dn * low * shape("ii", level_int, "down")
+        level_int += fractions[0] * current * step / fit.c_i
+        current = ip_dn * low * shape("ip", level_prop, "down") - ip_up * high * shape("ip", level_prop, "up")
+        level_prop += (fractions[1] * current - (level_prop - fit.vcm) / fit.r_p) * step / fit.c_p
+        vint[index], vprop[index] = level_int, level_prop
+    wave = {"time": time, "v(up)": vdd * up, "v(dn)": vdd * dn, "v(vint)": vint, "v(vprop)": vprop,
+            "v(vcm)": np.full_like(time, fit.vcm)}
+    grids = {"int": list(fitting.SWEEP_LEVELS), "prop": fitting.prop_sweep_levels(vdd)}
+    windows = [fitting.pulse_window(wave, fitting.PULSE_NODES, edge - fitting.PULSE_LEAD_S,
+                                    edge - fitting.PULSE_LEAD_S + period, vdd, grids) for edge in edges]
+    return windows, fit, grids
+
+
+@pytest.mark.parametrize("fractions", [(0.93, 0.88), (0.465, 0.44), (1.06, 0.97)])
+@pytest.mark.parametrize("codes", [(2, 2), (0, 7)])
+def test_pulse_charge_of_known_pumps(fractions, codes):
+    windows, fit, grids = pumped_pulses(fractions, codes=codes)
+    measured = fitting.charge_fractions(windows, fit, codes[0], codes[1], 27.0, grids)
+    assert measured == pytest.approx(fractions, rel=0.01)
+
+
+def test_pulse_charge_of_one_sign_alone():
+    for errors in ((-2e-9, -1e-9), (1e-9, 2e-9)):
+        windows, fit, grids = pumped_pulses((0.9, 0.8), errors=errors)
+        assert fitting.charge_fractions(windows, fit, 2, 2, 27.0, grids) == pytest.approx((0.9, 0.8), rel=0.01)
+
+
+def test_pulse_charge_follows_the_pump_shape():
+    windows, fit, grids = pumped_pulses((0.9, 0.8))
+    halved = copy.deepcopy(fit)
+    halved.ii_shape = {"v": [0.0, VDD], "up": [0.5, 0.5], "down": [0.5, 0.5]}
+    assert fitting.charge_fractions(windows, halved, 2, 2, 27.0, grids)[0] == pytest.approx(1.8, rel=0.01)
+
+
+def test_pulse_charge_of_swapped_pumps_is_refused():
+    windows, fit, grids = pumped_pulses((0.9, 0.8), swap=True)
+    with pytest.raises(FitError, match="against"):
+        fitting.charge_fractions(windows, fit, 2, 2, 27.0, grids)
+
+
+def test_pulse_charge_without_pulses_or_on_garbled_waves_fails():
+    _, fit, grids = pumped_pulses((0.9, 0.8))
+    with pytest.raises(FitError, match="too little"):
+        fitting.charge_fractions([], fit, 2, 2, 27.0, grids)
+    windows, _, _ = pumped_pulses((0.9, 0.8), errors=(0.0, 0.0))
+    with pytest.raises(FitError, match="too little"):
+        fitting.charge_fractions(windows, fit, 2, 2, 27.0, grids)
+
+    wave = {"time": np.linspace(0, 40e-9, 4001), **{node: np.full(4001, 0.9) for node in fitting.PULSE_NODES.values()}}
+    with pytest.raises(FitError, match="outside"):
+        fitting.pulse_window(wave, fitting.PULSE_NODES, 30e-9, 50e-9, VDD, grids)
+    broken = dict(wave, **{"v(vprop)": np.where(wave["time"] > 10e-9, np.nan, 0.9)})
+    with pytest.raises(FitError, match="not finite"):
+        fitting.pulse_window(broken, fitting.PULSE_NODES, 0, 20e-9, VDD, grids)
+    short = dict(wave, **{"v(vint)": np.full(400, 0.9)})
+    with pytest.raises(FitError, match="length"):
+        fitting.pulse_window(short, fitting.PULSE_NODES, 0, 20e-9, VDD, grids)
+    with pytest.raises(KeyError):
+        fitting.pulse_window({name: value for name, value in wave.items() if name != "v(dn)"}, fitting.PULSE_NODES,
+                             0, 20e-9, VDD, grids)
+    empty = {name: np.array([]) for name in wave}
+    with pytest.raises(FitError):
+        fitting.pulse_window(empty, fitting.PULSE_NODES, 0, 20e-9, VDD, grids)
+
+
+def test_pulse_plan_weighs_every_error_at_every_code():
+    plan = fitting.pulse_plan()
+    weighed = [(code, error) for _, error, code, measured in plan if measured]
+    assert sorted(weighed) == sorted((code, error) for code in fitting.CODES for error in fitting.PULSE_ERRORS)
+    edges = [edge for edge, _, _, _ in plan]
+    assert np.allclose(np.diff(edges), fitting.PULSE_PERIOD)
+    assert all(not measured for (_, error, _, measured) in plan if error == 0.0)
+
+
+# hold leakage, the worst of three levels
+
+@pytest.mark.parametrize("leaks, worst", [
+    ({"lo": 30e-12, "mid": 27e-12, "hi": 25e-12}, 30e-12),
+    ({"lo": 25e-12, "mid": 27e-12, "hi": 30e-12}, 30e-12),
+    ({"lo": 2e-12, "mid": 1e-15, "hi": -40e-12}, -40e-12),
+    ({"lo": -40e-12, "mid": 1e-15, "hi": 2e-12}, -40e-12),
+    ({"lo": 5e-12, "mid": -9e-12, "hi": 7e-12}, -9e-12),
+])
+def test_worst_leak_takes_the_largest_magnitude_with_its_sign(leaks, worst):
+    assert fitting.worst_leak(leaks) == worst
+
+
+@pytest.mark.parametrize("leaks", [{}, {"lo": 1e-12, "mid": math.nan, "hi": 2e-12}])
+def test_worst_leak_of_nothing_or_nan_fails(leaks):
+    with pytest.raises(CharacterisationError):
+        fitting.worst_leak(leaks)
+
+
+def block_values(droops, codes=(fitting.SHAPE_CODE,)):
+    values = {"vlo_v": 0.63, "vmid_v": 0.9, "vhi_v": 1.17, "vcm_v": 0.9, "vcmp_v": 1.05, "vcmn_v": 0.75,
+              "ci_f": 100e-12, "cp_f": 1e-12, **{f"droop_{level}": droop for level, droop in zip(("lo", "mid", "hi"), droops)}}
+    for code in codes:
+        values.update({f"int_off_{code}": 0.0, f"int_up_{code}": 30e-6, f"int_dn_{code}": -31e-6,
+                       f"prop_off_{code}": 0.0, f"prop_up_{code}": -40e-6, f"prop_dn_{code}": 41e-6})
+    return values
+
+
+@pytest.mark.parametrize("droops, leak", [((0.3, 0.2, 0.1), 30e-12), ((0.1, 0.2, 0.3), 30e-12),
+                                          ((-0.4, 0.2, 0.1), -40e-12), ((0.1, 0.2, -0.4), -40e-12)])
+def test_block_deck_leakage_is_the_worst_droop_times_c_i(monkeypatch, tmp_path, droops, leak):
+    monkeypatch.setattr(fitting, "run", lambda deck, folder, name: ({"cpu_s": 1.0, "steps": 0}, block_values(droops)))
+    result = fitting.characterise_blocks(tmp_path / "header.sp", tmp_path / "cells.spice", VDD, 27.0, tmp_path / "run",
+                                         full=False)
+    assert result["leak_a"] == pytest.approx(leak)
+    assert [result[f"leak_{level}_a"] for level in ("lo", "mid", "hi")] == pytest.approx([droop * 100e-12 for droop in droops])
+    deck = (tmp_path / "run" / "blocks.sp").read_text()
+    assert all(f"alter vsint dc = $v{level}_s" in deck for level in ("lo", "mid", "hi"))
+
+
+def test_block_deck_without_a_droop_fails(monkeypatch, tmp_path):
+    values = block_values((0.1, 0.2, 0.3))
+    del values["droop_hi"]
+    monkeypatch.setattr(fitting, "run", lambda deck, folder, name: ({"cpu_s": 1.0, "steps": 0}, values))
+    with pytest.raises(CharacterisationError, match="droop_hi"):
+        fitting.characterise_blocks(tmp_path / "header.sp", tmp_path / "cells.spice", VDD, 27.0, tmp_path / "run",
+                                    full=False)

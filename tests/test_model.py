@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import json
 import math
@@ -610,3 +611,52 @@ def test_pulse_charge_slows_the_first_correction_of_a_step(nominal):
 def test_pulse_charge_refuses_fractions_out_of_range(nominal, fractions):
     with pytest.raises(ValueError):
         Loop(nominal, pulse_charge=fractions)
+
+
+# pulse charge of the fit
+
+def with_pulses(nominal):
+    fit = copy.deepcopy(nominal)
+    fit.pulse_ii = [0.90 + 0.01 * code for code in range(8)]
+    fit.pulse_ip = [0.80 + 0.02 * code for code in range(8)]
+    return fit
+
+
+def test_loop_takes_the_fits_pulse_charge_at_its_codes(nominal):
+    fit = with_pulses(nominal)
+    plain, loop = Loop(nominal, band=6), Loop(fit, band=6)
+    for kp, ki in ((3, 4), (6, 1)):
+        plain.set(kp=kp, ki=ki)
+        loop.set(kp=kp, ki=ki)
+        assert loop.ii == pytest.approx(tuple(fit.pulse_ii[ki] * current for current in plain.ii))
+        assert loop.ip == pytest.approx(tuple(fit.pulse_ip[kp] * current for current in plain.ip))
+    given = Loop(fit, band=6, pulse_charge=(1.0, 1.0))
+    given.set(kp=6, ki=1)
+    assert given.ii == pytest.approx(plain.ii) and given.ip == pytest.approx(plain.ip)
+
+
+def test_pulse_charge_round_trip_and_older_files(tmp_path, nominal):
+    fit = with_pulses(nominal)
+    path = tmp_path / "fit.json"
+    fit.save(path)
+    again = Fit.load(path)
+    assert again.pulse_ii == fit.pulse_ii and again.pulse_charge(2, 5) == pytest.approx((0.92, 0.9))
+
+    # a fit without them has neither key and takes the settled currents
+    nominal.save(path)
+    assert "pulse_ii" not in json.loads(path.read_text())
+    assert Fit.load(path).pulse_charge(2, 5) == (1.0, 1.0)
+    with pytest.raises(FitError):
+        nominal.pulse_charge(8, 2)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("pulse_ip"),
+    lambda data: data["pulse_ii"].pop(),
+    lambda data: data["pulse_ip"].__setitem__(3, 0.0),
+    lambda data: data["pulse_ii"].__setitem__(5, 2.5),
+    lambda data: data["pulse_ii"].__setitem__(5, "low"),
+], ids=["no proportional", "seven codes", "zero", "above two", "text"])
+def test_garbled_pulse_charge_is_refused(tmp_path, nominal, change):
+    with pytest.raises(FitError):
+        Fit.load(garbled(tmp_path, with_pulses(nominal), change))
