@@ -475,43 +475,16 @@ def percent_difference(model_value, bench_value):
     return 100 * abs(model_value - bench_value) / abs(bench_value)
 
 
+PULSE_NODES = {"up": "v(xcore.up)", "dn": "v(xcore.dn)", "vint": "v(xcore.vint)", "vprop": "v(xcore.vprop)",
+               "vcm": "v(xcore.vcm)"}
+
+
 def pulse_charge(wave, fit, kp, ki, temp, start, stop, vdd, least=(20e-15, 20e-15)):
     """Charge that each pump (integral, proportional) delivered from start to stop, as a fraction of the fit's
-    currents over the pulse widths of up and dn at half the supply.
-
-    The delivered charge is C_I times the step of vint, and C_P times the step of vprop plus the charge that left
-    through R_P to vcm."""
-    time_axis = np.asarray(wave["time"], dtype=float)
-    if not (time_axis[0] <= start < stop <= time_axis[-1]):
-        raise ValueError(f"pump charge window {start:.4g} to {stop:.4g} s is outside the run")
-    window = (time_axis >= start) & (time_axis <= stop)
-    if np.count_nonzero(window) < 10:
-        raise ValueError("pump charge window holds fewer than ten time points")
-    time_axis = time_axis[window]
-    values = {name: np.asarray(wave[name], dtype=float)[window]
-              for name in ("v(xcore.up)", "v(xcore.dn)", "v(xcore.vint)", "v(xcore.vprop)", "v(xcore.vcm)")}
-    if not all(np.all(np.isfinite(value)) for value in values.values()):
-        raise ValueError("pump charge waveforms that are not finite")
-    up = (values["v(xcore.up)"] > vdd / 2).astype(float)
-    dn = (values["v(xcore.dn)"] > vdd / 2).astype(float)
-    vint, vprop = values["v(xcore.vint)"], values["v(xcore.vprop)"]
-
-    def shape(name, level, side):
-        table = getattr(fit, f"{name}_shape")
-        return np.interp(level, table["v"], table[side])
-
-    ii_up, ii_dn = fit.pump("ii", ki, temp)
-    ip_up, ip_dn = fit.pump("ip", kp, temp)
-    expected = (np.trapezoid(ii_up * up * shape("ii", vint, "up") - ii_dn * dn * shape("ii", vint, "down"), time_axis),
-                np.trapezoid(ip_dn * dn * shape("ip", vprop, "down") - ip_up * up * shape("ip", vprop, "up"), time_axis))
-    delivered = (fit.c_i * (vint[-1] - vint[0]),
-                 fit.c_p * (vprop[-1] - vprop[0]) + np.trapezoid(vprop - values["v(xcore.vcm)"], time_axis) / fit.r_p)
-    fractions = []
-    for name, wanted, got, floor in zip(("integral", "proportional"), expected, delivered, least):
-        if abs(wanted) < floor:
-            raise ValueError(f"the {name} pump's pulses carry {abs(wanted) * 1e15:.1f} fC, too little to weigh")
-        fractions.append(float(got / wanted))
-    return tuple(fractions)
+    currents over the pulse widths of up and dn at half the supply, as the fit's detector-and-pump run weighs it."""
+    grids = {"int": fit.ii_shape["v"], "prop": fit.ip_shape["v"]}
+    window = fitting.pulse_window(wave, PULSE_NODES, start, stop, vdd, grids)
+    return fitting.charge_fractions([window], fit, ki, kp, temp, grids, least)
 
 
 def figures(data, release, stop, vdd, settle_cycles, ring, step_edge=None):
@@ -822,14 +795,14 @@ def transistor_finish(simulation, run, plan, vdd, args, ring, settle_cycles):
     return result, cost, trace
 
 
-def model_fit(header, netlist, vdd, corner, temp, folder, band):
-    """The model's fit of this corner from the lock band and its neighbour."""
+def model_fit(header, netlist, vdd, corner, temp, folder, band, vint):
+    """The model's fit of this corner from the lock band and its neighbour, its pumps' pulses weighed from vint."""
 
     # the fit interpolates between measured bands, so it needs two
     neighbour = band + 1 if band < 15 else band - 1
     try:
         characterisation = fitting.characterise(header, netlist, vdd, corner, folder, bands={temp: [band, neighbour]},
-                                                temps=[temp])
+                                                temps=[temp], pulse_vint=vint)
         result = fitting.fit(characterisation)
     except (fitting.CharacterisationError, model.FitError, KeyError) as error:
         raise LoopError(f"the model's characterisation failed: {error!r}") from None
@@ -866,10 +839,10 @@ def main(argv=None):
                                             fractions=COARSE_FRACTIONS, offsets=())
     print(f"bands_steps = {cost['steps']}")
     print(f"bands_cpu_s = {cost['cpu_s']:.1f}")
-    band, _ = preset(table, RATIO * F_REF)
+    band, coarse_vint = preset(table, RATIO * F_REF)
 
     # the model's fit of that band, which also gives the behavioural ring
-    fit, cost = model_fit(header, netlist, vdd, corner, temp, folder / "fit", band)
+    fit, cost = model_fit(header, netlist, vdd, corner, temp, folder / "fit", band, coarse_vint)
     fit.save(folder / "fit.json")
     print(f"fit_steps = {cost['steps']}")
     print(f"fit_cpu_s = {cost['cpu_s']:.1f}")
@@ -961,11 +934,15 @@ def main(argv=None):
     return 0
 
 
-def compare(fit, band, vint, temp, kp, ki, after_step, trace, folder, charge):
-    """The model on the same step from lock, with the pumps' pulse charge of the settling run, against an
-    all-transistor trace; the model on its fitted currents alone is printed beside it."""
+def compare(fit, band, vint, temp, kp, ki, after_step, trace, folder, settled_charge):
+    """The model on the same step from lock, with the pulse charge of its own fit, against an all-transistor trace.
+    The settling run's pulse charge is printed for information only, and the model on its fitted currents alone
+    beside it."""
+    charge = fit.pulse_charge(ki, kp)
     print(f"pulse_charge_ii = {charge[0]:.4g}")
     print(f"pulse_charge_ip = {charge[1]:.4g}")
+    print(f"info_settle_pulse_charge_ii = {settled_charge[0]:.4g}")
+    print(f"info_settle_pulse_charge_ip = {settled_charge[1]:.4g}")
 
     # a figure that cannot be read is left out, so that its row fails and the others stand
     def shape(times, errors, name):
@@ -979,7 +956,7 @@ def compare(fit, band, vint, temp, kp, ki, after_step, trace, folder, charge):
     if bench:
         print(f"zero_cross_ns = {bench['zero_cross'] * 1e9:.4g}")
         print(f"overshoot_ps = {bench['overshoot'] * 1e12:.4g}")
-    for prefix, fractions in (("plain_", (1.0, 1.0)), ("", charge)):
+    for prefix, fractions in (("plain_", (1.0, 1.0)), ("", None)):
         times, errors = model.step_response(fit, RATIO, band, kp, ki, vint, step_s=STEP, cycles=after_step + 1,
                                             temp=temp, pulse_charge=fractions)
         np.savetxt(folder / f"{prefix}model_phase_error.txt", np.column_stack([times, errors]), header="time error")
