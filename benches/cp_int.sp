@@ -40,13 +40,21 @@ xbuf_pre pre_src 0 0 vdd vdd pre_off sky130_fd_sc_hd__buf_1
 * vint is held through 100 ohm because a source straight on the node
 * rings under trap integration and spoils the current it reads
 vhold vset 0 pwl(0 {0.5*vdd} 2.9u {0.5*vdd} 2.92u {0.35*vdd} 4u {0.35*vdd} 4.02u {0.5*vdd}
-+ 5u {0.5*vdd} 5.02u {0.65*vdd} 6u {0.65*vdd} 6.02u {0.5*vdd})
-rsense vint vset 100
++ 5u {0.5*vdd} 5.02u {0.65*vdd} 6u {0.65*vdd} 6.02u {0.5*vdd} 8.2u {0.5*vdd} 8.22u {0.35*vdd}
++ 29u {0.35*vdd} 29.02u {0.5*vdd} 50.2u {0.5*vdd} 50.22u {0.65*vdd})
+rsense vint_held vset 100
+
+* hold: pumps off from 8 us, precharge off, and vint let go of at vlo, vmid and vhi in turn, each for 20 us;
+* 1 uA for 100 ns into the floating vint at vmid gives C_I, which turns each droop into a current
+sfloat vint vint_held float_on 0 float_switch on
+.model float_switch sw(vt=0.5 vh=0.1 ron=1m roff=1e16)
+vfloat float_on 0 pwl(0 1 9u 1 9.001u 0 29u 0 29.001u 1 30u 1 30.001u 0 50u 0 50.001u 1 51u 1 51.001u 0)
+icharge 0 vint pwl(0 0 49u 0 49.001u 1u 49.1u 1u 49.101u 0)
 
 xdut vdd 0 up dn pump_en ki2 ki1 ki0 ib_cpi vint cp_int
 xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_off filt
 
-.tran 1n 9.5u 0 5n
+.tran 1n 71u 0 5n
 
 .meas tran iup_lo avg i(vhold) from=3.3u to=3.5u
 .meas tran idn_lo avg i(vhold) from=3.8u to=4u
@@ -56,7 +64,14 @@ xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_of
 .meas tran idn_hi avg i(vhold) from=5.8u to=6u
 .meas tran iup_ki0 avg i(vhold) from=6.7u to=7u
 .meas tran iup_ki7 avg i(vhold) from=7.7u to=8u
-.meas tran ileak avg i(vhold) from=9u to=9.5u
+.meas tran float_lo_start find v(vint) at=9.5u
+.meas tran float_lo_end find v(vint) at=29u
+.meas tran float_mid_start find v(vint) at=30.5u
+.meas tran float_mid_end find v(vint) at=48.5u
+.meas tran charged_before find v(vint) at=48.9u
+.meas tran charged_after find v(vint) at=49.3u
+.meas tran float_hi_start find v(vint) at=51.5u
+.meas tran float_hi_end find v(vint) at=71u
 .meas tran ibias_mid avg i(vbias) from=4.3u to=5u
 
 .meas tran iup_ua param='iup_mid*1e6'
@@ -70,6 +85,14 @@ xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_of
 .meas tran mismatch_pct param='max(mismatch_lo, max(mismatch_mid, mismatch_hi))'
 .meas tran iup_ki0_ua param='iup_ki0*1e6'
 .meas tran iup_ki7_ua param='iup_ki7*1e6'
-.meas tran leak_na param='abs(ileak)*1e9'
+* droop rates in V/s, the charged step less the droop over its 0.4 us, and the currents into vint
+.meas tran droop_lo param='(float_lo_end-float_lo_start)/19.5u'
+.meas tran droop_mid param='(float_mid_end-float_mid_start)/18u'
+.meas tran droop_hi param='(float_hi_end-float_hi_start)/19.5u'
+.meas tran c_i_pf param='1e-13/(charged_after-charged_before-droop_mid*0.4u)*1e12'
+.meas tran leak_lo_na param='droop_lo*c_i_pf*1e-12*1e9'
+.meas tran leak_mid_na param='droop_mid*c_i_pf*1e-12*1e9'
+.meas tran leak_hi_na param='droop_hi*c_i_pf*1e-12*1e9'
+.meas tran leak_na param='max(abs(leak_lo_na), max(abs(leak_mid_na), abs(leak_hi_na)))'
 
 .end
