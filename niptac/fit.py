@@ -56,8 +56,8 @@ PFD_PERIOD = 5e-9
 PFD_ERRORS = (0.0, 50e-12, -50e-12, 20e-12, -20e-12, 0.3e-9, -0.3e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9,
               1.0e-9, 1.1e-9, 1.3e-9)
 
-# detector-and-pump run at the reference period: for each code, lead (-) and lag (+) of fb over the range of a
-# step response, each pulse weighed over one period from PULSE_LEAD_S before its reference edge
+# detector-and-pump runs at the reference period, one for each code: lead (-) and lag (+) of fb over the range of
+# a step response, each pulse weighed over one period from PULSE_LEAD_S before its reference edge
 PULSE_PERIOD = 1 / F_REF
 PULSE_ERRORS = (-2.0e-9, -1.4e-9, -0.9e-9, -0.5e-9, -0.25e-9, 2.0e-9, 1.4e-9, 0.9e-9, 0.5e-9, 0.25e-9)
 PULSE_ENABLE = 10e-9
@@ -447,13 +447,9 @@ def pfd_figures(wave, ref, vdd):
 # detector and both pumps: the charge that each pump delivers in one detector pulse
 
 def pulse_plan():
-    """Reference edges of the detector-and-pump run: for each code, one cycle of no error after the code is set,
-    then each of PULSE_ERRORS; returns (edge, error, code, measured) for every cycle."""
-    plan = [(PULSE_START, 0.0, CODES[0], False)]
-    for code in CODES:
-        for index, error in enumerate((0.0,) + PULSE_ERRORS):
-            plan.append((PULSE_START + len(plan) * PULSE_PERIOD, error, code, index > 0))
-    return plan
+    """Reference edges of a detector-and-pump run: one cycle of no error, then each of PULSE_ERRORS; returns
+    (edge, error, measured) for every cycle."""
+    return [(PULSE_START + index * PULSE_PERIOD, error, index > 0) for index, error in enumerate((0.0,) + PULSE_ERRORS)]
 
 
 def pwl(points):
@@ -463,26 +459,20 @@ def pwl(points):
     return "pwl(\n" + "\n".join(lines) + ")"
 
 
-def pulse_deck(path, header, netlist, vdd, vint, data):
+def pulse_deck(path, header, netlist, vdd, vint, code, data):
     plan = pulse_plan()
     ref, fb = [(0.0, 0.0)], [(0.0, 0.0)]
-    for edge, error, _, _ in plan:
+    for edge, error, _ in plan:
         for points, at in ((ref, edge), (fb, edge + error)):
             points += [(at, 0.0), (at + EDGE_S, vdd), (at + 0.5 * PULSE_PERIOD, vdd),
                        (at + 0.5 * PULSE_PERIOD + EDGE_S, 0.0)]
 
-    # codes change inside the window of the cycle of no error, which is not weighed
-    bits = {f"{side}{bit}": [(0.0, vdd * (CODES[0] >> bit & 1))] for side in ("ki", "kp") for bit in range(3)}
-    for (edge, _, code, _), (_, _, before, _) in zip(plan[1:], plan[:-1]):
-        if code != before:
-            change = edge - PULSE_LEAD_S + 1e-9
-            for side in ("ki", "kp"):
-                for bit in range(3):
-                    level = vdd * (code >> bit & 1)
-                    bits[f"{side}{bit}"] += [(change, bits[f"{side}{bit}"][-1][1]), (change + EDGE_S, level)]
-    controls = "\n".join(f"v{name} {name}_src 0 {pwl(points)}\nxb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1"
-                         for name, points in bits.items())
-    stop = plan[-1][0] + PULSE_PERIOD - PULSE_LEAD_S
+    # each code has a run of its own, because the pumps took longer than 100 ns to settle after a code change
+    # and delivered up to 7% more charge meanwhile
+    controls = "\n".join(f"v{side}{bit} {side}{bit}_src 0 {vdd * (code >> bit & 1):.4f}\n"
+                         f"xb{side}{bit} {side}{bit}_src 0 0 vdd vdd {side}{bit} sky130_fd_sc_hd__buf_1"
+                         for side in ("ki", "kp") for bit in range(3))
+    stop = plan[-1][0] + PULSE_PERIOD - PULSE_LEAD_S + 1e-9
     path.write_text(f"""* detector and both pumps into the filter, charge per pulse
 .include {header}
 .include {netlist}
@@ -541,18 +531,18 @@ rusage all
     return plan
 
 
-def characterise_pulses(header, netlist, vdd, vint, folder):
-    """Per window of PULSE_PERIOD around each weighed detector pulse: the steps of vint and vprop, and the pumps'
-    on-times weighted on the pump sweeps' grids, from which fit() takes the charge fractions."""
+def characterise_pulses(header, netlist, vdd, vint, code, folder):
+    """Per window of PULSE_PERIOD around each weighed detector pulse at one code: the steps of vint and vprop, and
+    the pumps' on-times weighted on the pump sweeps' grids, from which fit() takes the charge fractions."""
     folder = Path(folder)
     prepare(folder)
     deck, data = folder / "pulses.sp", folder / "pulses.txt"
-    plan = pulse_deck(deck, header, Path(netlist).resolve(), vdd, vint, data)
+    plan = pulse_deck(deck, header, Path(netlist).resolve(), vdd, vint, code, data)
     usage, _ = run(deck, folder, "pulses")
     wave = measure.read_wrdata(data)
     grids = {"int": list(SWEEP_LEVELS), "prop": prop_sweep_levels(vdd)}
     pulses = []
-    for edge, error, code, measured in plan:
+    for edge, error, measured in plan:
         if measured:
             start = edge - PULSE_LEAD_S
             pulses.append({"code": code, "error_s": error,
@@ -778,8 +768,8 @@ def pfd_run(header, netlist, vdd, temp, folder):
     return characterise_pfd(header_at(header, temp, folder), netlist, vdd, folder)
 
 
-def pulses_run(header, netlist, vdd, temp, vint, folder):
-    return {**characterise_pulses(header_at(header, temp, folder), netlist, vdd, vint, folder), "temp": temp}
+def pulses_run(header, netlist, vdd, temp, vint, code, folder):
+    return {**characterise_pulses(header_at(header, temp, folder), netlist, vdd, vint, code, folder), "temp": temp}
 
 
 def divider_run(header, netlist, vdd, temp, folder):
@@ -848,8 +838,9 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
                 decks.append((len(group) * top, f"oscillator_{temp:g}/{name}", shifted, group, top))
         for _, name, shifted, group, top in sorted(decks, key=lambda deck: -deck[0]):
             runs.submit(name, oscillator_run, shifted, netlist, vdd, group, top, vcm, corner)
-        runs.submit("pulses", pulses_run, header, netlist, vdd, corner_temp,
-                    0.5 * vdd if pulse_vint is None else pulse_vint)
+        for code in CODES:
+            runs.submit(f"pulses_{code}", pulses_run, header, netlist, vdd, corner_temp,
+                        0.5 * vdd if pulse_vint is None else pulse_vint, code)
         runs.submit("pfd", pfd_run, header, netlist, vdd, corner_temp)
         runs.submit("div", divider_run, header, netlist, vdd, corner_temp)
         for temp in temps:
@@ -867,12 +858,16 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
     if abs(blocks[nearest]["vcm_v"] - vcm) > 0.2e-3:
         raise CharacterisationError(f"vcm is {vcm:.4f} V in the first block deck and {blocks[nearest]['vcm_v']:.4f} V "
                                     f"in the full one at {nearest:g} C")
-    pfd, divider, pulses = results["pfd"], results["div"], results["pulses"]
+    pfd, divider = results["pfd"], results["div"]
+    runs_by_code = [results[f"pulses_{code}"] for code in CODES]
+    pulses = {name: runs_by_code[0][name] for name in ("temp", "vint", "grids")}
+    pulses["pulses"] = [pulse for result in runs_by_code for pulse in result["pulses"]]
 
     # costs, in the order of the serial runs
     costs = [{"run": f"blocks_{temp:g}", **blocks[temp]["usage"]} for temp in temps]
     costs.append({"run": f"vcm_{nearest:g}", **results[f"vcm_{nearest:g}"]["usage"]})
-    costs += [{"run": "pfd", **pfd["usage"]}, {"run": "div", **divider["usage"]}, {"run": "pulses", **pulses["usage"]}]
+    costs += [{"run": "pfd", **pfd["usage"]}, {"run": "div", **divider["usage"]}]
+    costs += [{"run": f"pulses_{code}", **result["usage"]} for code, result in zip(CODES, runs_by_code)]
     if coarse is not None:
         costs += [{"run": f"coarse_{temp:g}", **results[f"coarse_{temp:g}"][1]} for temp in COARSE_TEMPS]
     oscillator_points = {}

@@ -1,6 +1,7 @@
 import copy
 import functools
 import math
+import re
 import types
 
 import numpy as np
@@ -350,9 +351,9 @@ def busy(folder):
     (folder / "busy.txt").write_text(f"{os.getpid()} {started} {time.time()}\n")
 
 
-def fake_pulses(header, netlist, vdd, temp, vint, folder):
+def fake_pulses(header, netlist, vdd, temp, vint, code, folder):
     busy(folder)
-    return {"vint": vint, "usage": {"cpu_s": 4.0, "steps": 30}}
+    return {"vint": vint, "temp": temp, "grids": {}, "pulses": [{"code": code}], "usage": {"cpu_s": 4.0, "steps": 30}}
 
 
 def fake_decks(monkeypatch, tmp_path, pfd=fake_short):
@@ -380,12 +381,13 @@ def test_decks_run_three_at_a_time_and_add_their_costs(monkeypatch, tmp_path):
 
     names = [run["run"] for run in data["runs"]]
     assert names[:4] == ["blocks_-40", "blocks_27", "blocks_125", "vcm_27"]
-    assert {"pfd", "div", "pulses", "coarse_-40", "coarse_125"} <= set(names)
+    assert {"pfd", "div", "coarse_-40", "coarse_125"} | {f"pulses_{code}" for code in fitting.CODES} <= set(names)
     assert data["blocks"]["27.0"]["full"] and not data["blocks"]["125.0"]["full"]
     decks = [name for name in names if name.startswith("oscillator_")]
-    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + 4.0 + 2 * 2.0 + 3.0 * len(decks))
-    assert data["steps"] == 14 + 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
-    assert data["pulses"]["vint"] == pytest.approx(0.5 * VDD)
+    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + 8 * 4.0 + 2 * 2.0 + 3.0 * len(decks))
+    assert data["steps"] == 14 + 8 * 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
+    assert data["pulses"]["vint"] == pytest.approx(0.5 * VDD) and data["pulses"]["temp"] == 27.0
+    assert [pulse["code"] for pulse in data["pulses"]["pulses"]] == list(fitting.CODES)
     assert data["vprop_levels"] == fitting.vprop_levels(VDD, 0.9001)
 
 
@@ -500,13 +502,19 @@ def test_pulse_charge_without_pulses_or_on_garbled_waves_fails():
         fitting.pulse_window(empty, fitting.PULSE_NODES, 0, 20e-9, VDD, grids)
 
 
-def test_pulse_plan_weighs_every_error_at_every_code():
+def test_pulse_plan_weighs_every_error_after_a_cycle_of_none(tmp_path):
     plan = fitting.pulse_plan()
-    weighed = [(code, error) for _, error, code, measured in plan if measured]
-    assert sorted(weighed) == sorted((code, error) for code in fitting.CODES for error in fitting.PULSE_ERRORS)
-    edges = [edge for edge, _, _, _ in plan]
-    assert np.allclose(np.diff(edges), fitting.PULSE_PERIOD)
-    assert all(not measured for (_, error, _, measured) in plan if error == 0.0)
+    assert [error for _, error, measured in plan if measured] == list(fitting.PULSE_ERRORS)
+    assert plan[0][1:] == (0.0, False)
+    assert np.allclose(np.diff([edge for edge, _, _ in plan]), fitting.PULSE_PERIOD)
+
+    # the deck holds the code on its own sources and runs past the last window
+    deck = tmp_path / "pulses.sp"
+    fitting.pulse_deck(deck, tmp_path / "header.sp", tmp_path / "cells.spice", VDD, 0.85, 5, tmp_path / "pulses.txt")
+    text = deck.read_text()
+    assert "vki0 ki0_src 0 1.8000" in text and "vki1 ki1_src 0 0.0000" in text and "vkp2 kp2_src 0 1.8000" in text
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)", text)[1])
+    assert stop > plan[-1][0] + fitting.PULSE_PERIOD - fitting.PULSE_LEAD_S
 
 
 # hold leakage, the worst of three levels
