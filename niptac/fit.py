@@ -15,6 +15,10 @@ STDCELLS = oscillator.STDCELLS
 RATIOS = (10, 11, 12, 13)
 TEMPS = (-40.0, 27.0, 125.0)
 CODES = range(8)
+
+# the pulse charge moves smoothly with the code (0.95 to 0.90 of the proportional pump's fitted charge over the
+# codes at tt), so three codes are run and the others taken on a line between them, within 0.01 of a run of each
+PULSE_CODES = (0, 3, 7)
 SHAPE_CODE = 3
 
 # oscillator grid: four vint levels over the window at vcm, and vprop over its swing at vmid, where the
@@ -731,7 +735,7 @@ def requested_bands(bands, temps):
 
 def coarse_run(header, netlist, vdd, temp, corner, folder):
     """Frequency at vmid of the two coarse bands at one temperature, with its cost."""
-    fastest = oscillator.FASTEST_HZ.get(corner, max(oscillator.FASTEST_HZ.values()))
+    fastest = oscillator.step_estimate(corner)
     table = oscillator.characterise(header_at(header, temp, folder), netlist, vdd, folder, bands=COARSE_BANDS,
                                     corner=corner, fastest_hz=fastest, settle=OSC_SETTLE_S, dwell=OSC_DWELL_S,
                                     hold=OSC_HOLD_S, vint_fractions=(0.5,), vprop_offsets=())
@@ -775,6 +779,19 @@ def blocks_run(header, netlist, vdd, temp, full, folder):
 
 def pfd_run(header, netlist, vdd, temp, folder):
     return characterise_pfd(header_at(header, temp, folder), netlist, vdd, folder)
+
+
+def submit_pulses(runs, header, netlist, vdd, temp, vint):
+    for code in PULSE_CODES:
+        runs.submit(f"pulses_{code}", pulses_run, header, netlist, vdd, temp, vint, code)
+
+
+def collect_pulses(results):
+    """The detector-and-pump runs of every code in one record for fit(), and their costs."""
+    by_code = [results[f"pulses_{code}"] for code in PULSE_CODES]
+    pulses = {name: by_code[0][name] for name in ("temp", "vint", "grids")}
+    pulses["pulses"] = [pulse for result in by_code for pulse in result["pulses"]]
+    return pulses, [{"run": f"pulses_{code}", **result["usage"]} for code, result in zip(PULSE_CODES, by_code)]
 
 
 def pulses_run(header, netlist, vdd, temp, vint, code, folder):
@@ -847,9 +864,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
                 decks.append((len(group) * top, f"oscillator_{temp:g}/{name}", shifted, group, top))
         for _, name, shifted, group, top in sorted(decks, key=lambda deck: -deck[0]):
             runs.submit(name, oscillator_run, shifted, netlist, vdd, group, top, vcm, corner)
-        for code in CODES:
-            runs.submit(f"pulses_{code}", pulses_run, header, netlist, vdd, corner_temp,
-                        0.5 * vdd if pulse_vint is None else pulse_vint, code)
+        submit_pulses(runs, header, netlist, vdd, corner_temp, 0.5 * vdd if pulse_vint is None else pulse_vint)
         runs.submit("pfd", pfd_run, header, netlist, vdd, corner_temp)
         runs.submit("div", divider_run, header, netlist, vdd, corner_temp)
         for temp in temps:
@@ -868,15 +883,13 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
         raise CharacterisationError(f"vcm is {vcm:.4f} V in the first block deck and {blocks[nearest]['vcm_v']:.4f} V "
                                     f"in the full one at {nearest:g} C")
     pfd, divider = results["pfd"], results["div"]
-    runs_by_code = [results[f"pulses_{code}"] for code in CODES]
-    pulses = {name: runs_by_code[0][name] for name in ("temp", "vint", "grids")}
-    pulses["pulses"] = [pulse for result in runs_by_code for pulse in result["pulses"]]
+    pulses, pulse_costs = collect_pulses(results)
 
     # costs, in the order of the serial runs
     costs = [{"run": f"blocks_{temp:g}", **blocks[temp]["usage"]} for temp in temps]
     costs.append({"run": f"vcm_{nearest:g}", **results[f"vcm_{nearest:g}"]["usage"]})
     costs += [{"run": "pfd", **pfd["usage"]}, {"run": "div", **divider["usage"]}]
-    costs += [{"run": f"pulses_{code}", **result["usage"]} for code, result in zip(CODES, runs_by_code)]
+    costs += pulse_costs
     if coarse is not None:
         costs += [{"run": f"coarse_{temp:g}", **results[f"coarse_{temp:g}"][1]} for temp in COARSE_TEMPS]
     oscillator_points = {}
@@ -1039,10 +1052,14 @@ def fit(characterisation):
 
         # charge of each pump in one detector pulse, at every code
         pulses = data["pulses"]
+        measured = sorted({int(pulse["code"]) for pulse in pulses["pulses"]})
+        if len(measured) < 2 or measured[0] != CODES[0] or measured[-1] != CODES[-1]:
+            raise FitError(f"pulse charge measured at codes {measured}, which do not span {CODES[0]} to {CODES[-1]}")
         fractions = [charge_fractions([pulse for pulse in pulses["pulses"] if pulse["code"] == code], result, code,
-                                      code, float(pulses["temp"]), pulses["grids"]) for code in CODES]
-        result.pulse_ii = [integral for integral, _ in fractions]
-        result.pulse_ip = [proportional for _, proportional in fractions]
+                                      code, float(pulses["temp"]), pulses["grids"]) for code in measured]
+        result.pulse_ii = [float(np.interp(code, measured, [integral for integral, _ in fractions])) for code in CODES]
+        result.pulse_ip = [float(np.interp(code, measured, [proportional for _, proportional in fractions]))
+                           for code in CODES]
     except (KeyError, TypeError, IndexError, ZeroDivisionError) as error:
         raise FitError(f"the characterisation is incomplete: {error!r}") from None
     return Fit.from_dict(result.to_dict())

@@ -63,15 +63,17 @@ def characterise(header, netlist, vdd, corner, temp, folder, workers=WORKERS):
         estimates = fitting.estimate(coarse)
         bands = search_bands(estimates)
         decks = oscillator_runs(runs, header, netlist, vdd, bands, estimates, vcm, corner, temp, "oscillator")
+        fitting.submit_pulses(runs, header, netlist, vdd, temp, 0.5 * vdd)
         runs.submit("pfd", fitting.pfd_run, header, netlist, vdd, temp)
         runs.submit("div", fitting.divider_run, header, netlist, vdd, temp)
         results = {name: runs.result(name) for name in runs.jobs}
+        pulses, pulse_costs = fitting.collect_pulses(results)
 
         blocks = results[f"blocks_{temp:g}"]
         if abs(blocks["vcm_v"] - vcm) > 0.2e-3:
             raise PointError(f"vcm is {vcm:.4f} V in the first block deck and {blocks['vcm_v']:.4f} V in the full one")
         data = {"corner": corner, "vdd": vdd, "temp": temp, "temps": [temp], "coarse": coarse,
-                "blocks": {str(temp): blocks}, "pfd": results["pfd"], "divider": results["div"],
+                "blocks": {str(temp): blocks}, "pfd": results["pfd"], "divider": results["div"], "pulses": pulses,
                 "vprop_levels": fitting.vprop_levels(vdd, vcm),
                 "oscillator": {str(temp): [point for deck in decks for point in results[deck][0]]}}
         fit = fitting.fit(data)
@@ -96,6 +98,7 @@ def characterise(header, netlist, vdd, corner, temp, folder, workers=WORKERS):
 
     costs = [{"run": name, **results[name]["usage"]} for name in (f"vcm_{temp:g}", f"blocks_{temp:g}", "pfd", "div")]
     costs.append({"run": "coarse", **coarse_usage})
+    costs += pulse_costs
     costs += [{"run": deck.replace("/", "_"), **results[deck][1]} for deck in decks]
     data.update(bands={str(temp): bands}, runs=costs, cpu_s=sum(run["cpu_s"] for run in costs),
                 steps=sum(run.get("steps", 0) for run in costs), wall_s=time.time() - started, workers=workers)

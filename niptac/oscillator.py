@@ -184,6 +184,14 @@ def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, ex
     return points, usage, fastest
 
 
+def step_estimate(corner):
+    """Step estimate of the fastest ring for the run's process, which signoff names beside a corner of its own name."""
+    process = os.environ.get("SIGNOFF_PROCESS") or corner
+    if process not in FASTEST_HZ:
+        raise CharacterisationError(f"no step estimate for process {process!r} of corner {corner!r}")
+    return FASTEST_HZ[process]
+
+
 def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner=None,
                  fastest_hz=None, settle=8e-9, dwell=14e-9, hold=4e-9, bias=True,
                  vint_fractions=VINT_FRACTIONS, vprop_offsets=VPROP_OFFSETS,
@@ -197,9 +205,7 @@ def characterise(header, netlist, vdd, folder, bands=range(16), vcm=None, corner
     bands = list(bands)
     vcm = 0.5 * vdd if vcm is None else vcm
     if fastest_hz is None:
-        if corner not in FASTEST_HZ:
-            raise CharacterisationError(f"no step estimate for corner {corner!r}, so fastest_hz must be given")
-        fastest_hz = FASTEST_HZ[corner]
+        fastest_hz = step_estimate(corner)
     swing = [(0.5 * vdd, level) for level in sorted(vprop_levels)]
     levels = control_levels(vdd, vcm, vint_fractions, vprop_offsets) + swing
     if swing and (vprop_dwell is None or vprop_hold is None):

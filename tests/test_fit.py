@@ -240,6 +240,24 @@ def test_fit_of_a_known_characterisation():
         assert result.pulse_charge(code, code) == pytest.approx(PULSE_FRACTIONS[code], rel=0.01)
 
 
+def test_pulse_charge_between_the_run_codes_is_on_a_line():
+    data = copy.deepcopy(characterisation())
+    data["pulses"]["pulses"] = [pulse for pulse in data["pulses"]["pulses"] if pulse["code"] in fitting.PULSE_CODES]
+    result = fitting.fit(data)
+    for code in fitting.CODES:
+        assert result.pulse_charge(code, code) == pytest.approx(PULSE_FRACTIONS[code], rel=0.01)
+
+    # a kink at code 3 shows at codes 1 and 2 as a third and two thirds of it
+    for pulse in data["pulses"]["pulses"]:
+        if pulse["code"] == 3:
+            pulse["vint_step"] *= 1.3
+    kinked = fitting.fit(data)
+    rise = kinked.pulse_ii[3] - result.pulse_ii[3]
+    assert rise == pytest.approx(0.3 * result.pulse_ii[3], rel=0.02)
+    assert kinked.pulse_ii[1] - result.pulse_ii[1] == pytest.approx(rise / 3, rel=0.02)
+    assert kinked.pulse_ii[0] == pytest.approx(result.pulse_ii[0], rel=1e-9)
+
+
 @pytest.mark.parametrize("change", [
     lambda data: data.pop("pfd"),
     lambda data: data["blocks"]["27.0"].pop("r_p"),
@@ -248,10 +266,10 @@ def test_fit_of_a_known_characterisation():
     lambda data: data["blocks"]["27.0"].update(c_i=math.nan),
     lambda data: data["oscillator"]["27.0"].pop(),
     lambda data: data.pop("pulses"),
-    lambda data: data["pulses"].update(pulses=[pulse for pulse in data["pulses"]["pulses"] if pulse["code"] != 5]),
+    lambda data: data["pulses"].update(pulses=[pulse for pulse in data["pulses"]["pulses"] if pulse["code"] != 7]),
     lambda data: data["pulses"]["pulses"][3].pop("vint_step"),
 ], ids=["no pfd", "no r_p", "seven codes", "no band at 125 C", "nan", "one vprop level short", "no pulses",
-        "no pulses at code 5", "no vint step"])
+        "no pulses at code 7", "no vint step"])
 def test_incomplete_characterisation_is_refused(change):
     data = copy.deepcopy(characterisation())
     change(data)
@@ -421,13 +439,14 @@ def test_decks_run_three_at_a_time_and_add_their_costs(monkeypatch, tmp_path):
 
     names = [run["run"] for run in data["runs"]]
     assert names[:4] == ["blocks_-40", "blocks_27", "blocks_125", "vcm_27"]
-    assert {"pfd", "div", "coarse_-40", "coarse_125"} | {f"pulses_{code}" for code in fitting.CODES} <= set(names)
+    assert {"pfd", "div", "coarse_-40", "coarse_125"} | {f"pulses_{code}" for code in fitting.PULSE_CODES} <= set(names)
     assert data["blocks"]["27.0"]["full"] and not data["blocks"]["125.0"]["full"]
     decks = [name for name in names if name.startswith("oscillator_")]
-    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + 8 * 4.0 + 2 * 2.0 + 3.0 * len(decks))
-    assert data["steps"] == 14 + 8 * 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
+    runs = len(fitting.PULSE_CODES)
+    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + runs * 4.0 + 2 * 2.0 + 3.0 * len(decks))
+    assert data["steps"] == 14 + runs * 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
     assert data["pulses"]["vint"] == pytest.approx(0.5 * VDD) and data["pulses"]["temp"] == 27.0
-    assert [pulse["code"] for pulse in data["pulses"]["pulses"]] == list(fitting.CODES)
+    assert [pulse["code"] for pulse in data["pulses"]["pulses"]] == list(fitting.PULSE_CODES)
     assert data["vprop_levels"] == fitting.vprop_levels(VDD, 0.9001)
 
 

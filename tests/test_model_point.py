@@ -74,6 +74,8 @@ def fake_runs(monkeypatch, tmp_path, missing):
     monkeypatch.setattr(fitting, "coarse_run", lambda *args: ({4: 610e6, 10: 400e6}, usage))
     monkeypatch.setattr(fitting, "oscillator_run", oscillator_run)
     monkeypatch.setattr(fitting, "pfd_run", lambda *args: {"usage": usage})
+    monkeypatch.setattr(fitting, "pulses_run", lambda header, netlist, vdd, temp, vint, code, folder:
+                        {"temp": temp, "vint": vint, "grids": {}, "pulses": [{"code": code}], "usage": usage})
     monkeypatch.setattr(fitting, "divider_run", lambda *args: {"usage": usage})
     monkeypatch.setattr(fitting, "fit", fit)
     monkeypatch.setattr(model_point, "unmeasured", lambda fit, temp: fit.missing)
@@ -87,8 +89,10 @@ def test_characterise_measures_the_nearest_bands_at_the_corner_temperature(monke
     assert all(deck["vcm"] == 0.9 and deck["header"] == "header_27.sp" for deck in decks)
     assert fits == [[3, 4, 5, 6]]
     assert data["temps"] == [27.0] and data["bands"] == {"27.0": [3, 4, 5, 6]}
-    # vcm, blocks, pfd, div, coarse and two oscillator decks
-    assert data["cpu_s"] == 70.0 and data["steps"] == 700
+    assert [pulse["code"] for pulse in data["pulses"]["pulses"]] == list(fitting.PULSE_CODES)
+    # vcm, blocks, pfd, div, coarse, the pulse runs and two oscillator decks
+    runs = 7 + len(fitting.PULSE_CODES)
+    assert data["cpu_s"] == 10.0 * runs and data["steps"] == 100 * runs
 
 
 def test_a_lock_band_beside_them_gets_one_more_deck(monkeypatch, tmp_path):
@@ -97,7 +101,7 @@ def test_a_lock_band_beside_them_gets_one_more_deck(monkeypatch, tmp_path):
     assert [deck["bands"] for deck in decks] == [[3, 4], [5, 6], [7]]
     assert fits == [[3, 4, 5, 6], [3, 4, 5, 6, 7]]
     assert data["bands"] == {"27.0": [3, 4, 5, 6, 7]}
-    assert data["cpu_s"] == 80.0
+    assert data["cpu_s"] == 10.0 * (8 + len(fitting.PULSE_CODES))
 
 
 def test_a_lock_band_still_unmeasured_fails(monkeypatch, tmp_path):

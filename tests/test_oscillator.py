@@ -168,11 +168,20 @@ def test_unknown_process_fails_before_any_run(monkeypatch, tmp_path):
     assert calls == []
 
 
-def test_step_estimate_of_an_unknown_corner_must_be_given(tmp_path):
+def test_step_estimate_of_an_unknown_corner_must_be_given(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bias a b\n.ends\n")
-    with pytest.raises(oscillator.CharacterisationError, match="fastest_hz"):
+    with pytest.raises(oscillator.CharacterisationError, match="no step estimate"):
         oscillator.characterise("header.spice", netlist, VDD, tmp_path, bands=[7], corner="ss_cold")
+
+
+def test_step_estimate_follows_the_process_of_a_crossing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert oscillator.step_estimate("ss_cold") == oscillator.FASTEST_HZ["ss"]
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(oscillator.CharacterisationError, match="nokit"):
+        oscillator.step_estimate("tt")
 
 
 # levels and their timing
