@@ -16,10 +16,16 @@ RAMP_WINDOW = 2048
 RAMP_CYCLES = 40
 KI_MEAS = 3
 
-# the ramp reads K_I over the steep lower part of the window, so w_c/w_z aims at 7 there; the drawn ring's
+# the ramp reads K_I over the steep lower part of the window, so w_c/w_z aims at 7.8 there; the drawn ring's
 # K_I rises by up to half from 125 C to -40 C, which a loop calibrated hot meets when it is run cold
 WC_TARGET = 2 * math.pi * 1.50e6
-WC_WZ_TARGET = 7.0
+WC_WZ_TARGET = 7.8
+
+# a detector pulse delivers less charge than the pump's current over the pulse width (0.88 to 0.95 of it for the
+# proportional pump and 0.96 to 0.99 for the integral pump, detector-and-pump runs of the fits of tt, ss and ff),
+# and the counts see only the DC currents, so the rule takes the pulses' typical share
+PULSE_SHARE_PROP = 0.93
+PULSE_SHARE_INT = 0.975
 
 # Ip(kp) = IP_UNIT (7 + 3 kp) and Ii(ki) = II_UNIT II_CODES[ki], as the cp_prop and cp_int mirrors are sized
 IP_UNIT = 75e-6 / 14
@@ -39,19 +45,30 @@ KP_PER_COUNT = 4 * F_REF / (KP_WINDOW * PCAL_SPAN)
 # and each fbq count over RAMP_WINDOW cycles is 4 N F_REF / RAMP_WINDOW of ring frequency
 RAMP_PER_COUNT = 4 * F_REF ** 2 / (RAMP_CYCLES * RAMP_WINDOW)
 
-# w_c in rad/s for one unit of (7 + 3 kp) kp_count
-WC_PER_UNIT = IP_UNIT * R_P * KP_PER_COUNT
+# w_c in rad/s for one unit of (7 + 3 kp) kp_count, and Ii(KI_MEAS) K_I / (C_I N) of the closed loop's pulses for
+# one ramp_count
+WC_PER_UNIT = IP_UNIT * R_P * KP_PER_COUNT * PULSE_SHARE_PROP
+INT_PER_COUNT = RAMP_PER_COUNT * PULSE_SHARE_INT
 
 # kp rounds at the middle of neighbouring Ip codes
 KP_THRESHOLDS = tuple(math.floor(WC_TARGET / WC_PER_UNIT / (3 * j + 5.5)) for j in range(1, 8))
 
-# w_c/w_z = (WC_PER_UNIT P)^2 / (ramp_count RAMP_PER_COUNT II_CODES[ki] / II_CODES[KI_MEAS]) with P = (7 + 3 kp) kp_count,
+# w_c/w_z = (WC_PER_UNIT P)^2 / (ramp_count INT_PER_COUNT II_CODES[ki] / II_CODES[KI_MEAS]) with P = (7 + 3 kp) kp_count,
 # so ki passes code j when P^2 >= ramp_count KI_UNIT (II_CODES[j] + II_SLOPE / 2); the limits are evenly spaced
 # and the logic adds KI_STEP once a code
-KI_UNIT = WC_WZ_TARGET * RAMP_PER_COUNT / (II_CODES[KI_MEAS] * WC_PER_UNIT ** 2)
+KI_UNIT = WC_WZ_TARGET * INT_PER_COUNT / (II_CODES[KI_MEAS] * WC_PER_UNIT ** 2)
 KI_BASE = round((II_BASE + 0.5 * II_SLOPE) * KI_UNIT)
 KI_STEP = round(II_SLOPE * KI_UNIT)
 KI_THRESHOLDS = tuple(KI_BASE + KI_STEP * j for j in range(7))
+
+# the nearest code leaves w_c/w_z up to a third over the aim at the low codes, so ki is also at least the lowest
+# code that keeps it under WC_WZ_CAP: code j is too low while P^2 > ramp_count CAP_UNIT II_CODES[j]
+WC_WZ_CAP = 7.95
+CAP_UNIT = WC_WZ_CAP * INT_PER_COUNT / (II_CODES[KI_MEAS] * WC_PER_UNIT ** 2)
+CAP_BASE = round(II_BASE * CAP_UNIT)
+CAP_STEP = round(II_SLOPE * CAP_UNIT)
+CAP_THRESHOLDS = tuple(CAP_BASE + CAP_STEP * j for j in range(7))
+
 
 RATIOS = (10, 11, 12, 13)
 
@@ -102,8 +119,9 @@ def codes(kp_count, ramp_count, ratio):
     ramp_count = max(ramp_count, 0)
     kp = sum(kp_count <= threshold for threshold in KP_THRESHOLDS)
     product = (7 + 3 * kp) * kp_count
-    ki = sum(product * product >= ramp_count * threshold for threshold in KI_THRESHOLDS)
-    return kp, ki
+    nearest = sum(product * product >= ramp_count * threshold for threshold in KI_THRESHOLDS)
+    lowest = sum(product * product > ramp_count * threshold for threshold in CAP_THRESHOLDS)
+    return kp, max(nearest, lowest)
 
 
 def step_counts(kp_count, ramp_count, band_change):
@@ -125,8 +143,8 @@ def step_counts(kp_count, ramp_count, band_change):
 
 def loop_figures(kp_count, ramp_count, kp, ki):
     """w_c/2pi in Hz and w_c/w_z that the codes give for the gains behind the counts"""
-    wc = ip(kp) * R_P * kp_count * KP_PER_COUNT
-    integral = ramp_count * RAMP_PER_COUNT * II_CODES[ki] / II_CODES[KI_MEAS]
+    wc = ip(kp) * R_P * kp_count * KP_PER_COUNT * PULSE_SHARE_PROP
+    integral = ramp_count * INT_PER_COUNT * II_CODES[ki] / II_CODES[KI_MEAS]
     return wc / (2 * math.pi), wc * wc / integral
 
 
@@ -134,7 +152,7 @@ def ideal(kp_count, ramp_count, kp=None):
     """unrounded codes that would hit both targets, ki for the given kp or for the ideal one"""
     kp_real = (WC_TARGET / (WC_PER_UNIT * kp_count) - 7) / 3
     wc = WC_TARGET if kp is None else WC_PER_UNIT * (7 + 3 * kp) * kp_count
-    code = wc * wc * II_CODES[KI_MEAS] / (WC_WZ_TARGET * ramp_count * RAMP_PER_COUNT)
+    code = wc * wc * II_CODES[KI_MEAS] / (WC_WZ_TARGET * ramp_count * INT_PER_COUNT)
     return kp_real, (code - II_BASE) / II_SLOPE
 
 
@@ -237,6 +255,8 @@ def main():
         print(f"KP_LIMIT_{index} = {threshold}")
     print(f"KI_BASE = {KI_BASE}")
     print(f"KI_STEP = {KI_STEP}")
+    print(f"CAP_BASE = {CAP_BASE}")
+    print(f"CAP_STEP = {CAP_STEP}")
     print(f"KP_STEP_SHIFT = {KP_STEP_SHIFT}")
     print(f"RAMP_STEP_SHIFT = {RAMP_STEP_SHIFT}")
     for code, units in enumerate(II_CODES):

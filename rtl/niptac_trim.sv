@@ -13,15 +13,17 @@ module niptac_trim (
   output logic        done
 );
   // constants printed by python3 -m niptac.trim, which holds the rule and its derivation
-  localparam logic [15:0] KP_LIMIT_1 = 16'd127;
-  localparam logic [15:0] KP_LIMIT_2 = 16'd93;
-  localparam logic [15:0] KP_LIMIT_3 = 16'd74;
-  localparam logic [15:0] KP_LIMIT_4 = 16'd61;
-  localparam logic [15:0] KP_LIMIT_5 = 16'd52;
-  localparam logic [15:0] KP_LIMIT_6 = 16'd45;
-  localparam logic [15:0] KP_LIMIT_7 = 16'd40;
-  localparam logic [31:0] KI_BASE    = 32'd5131;
-  localparam logic [31:0] KI_STEP    = 32'd2443;
+  localparam logic [15:0] KP_LIMIT_1 = 16'd136;
+  localparam logic [15:0] KP_LIMIT_2 = 16'd101;
+  localparam logic [15:0] KP_LIMIT_3 = 16'd80;
+  localparam logic [15:0] KP_LIMIT_4 = 16'd66;
+  localparam logic [15:0] KP_LIMIT_5 = 16'd56;
+  localparam logic [15:0] KP_LIMIT_6 = 16'd49;
+  localparam logic [15:0] KP_LIMIT_7 = 16'd43;
+  localparam logic [31:0] KI_BASE    = 32'd6445;
+  localparam logic [31:0] KI_STEP    = 32'd3069;
+  localparam logic [31:0] CAP_BASE   = 32'd5005;
+  localparam logic [31:0] CAP_STEP   = 32'd3128;
   localparam int          KP_STEP_SHIFT   = 3;
   localparam int          RAMP_STEP_SHIFT = 4;
 
@@ -32,6 +34,8 @@ module niptac_trim (
   logic [20:0] multiplier;
   logic [41:0] square, addend;
   logic [47:0] limit, step, base_addend, step_addend;
+  logic [47:0] cap_limit, cap_step, cap_base_addend, cap_step_addend;
+  logic [2:0]  cap, ki_next, cap_next;
   logic [15:0] scale;
   logic [2:0]  kp_rule;
   logic [4:0]  factor;
@@ -40,6 +44,10 @@ module niptac_trim (
 
   assign factor   = 5'd7 + {2'd0, kp} + {1'b0, kp, 1'b0};
   assign factored = factor * kp_count;
+
+  // ki counts the limits that the square reaches, and cap the limits under which w_c/w_z would pass its cap
+  assign ki_next  = ki + 3'({2'd0, {6'd0, square} >= limit});
+  assign cap_next = cap + 3'({2'd0, {6'd0, square} > cap_limit});
 
   always_comb
     kp_rule = 3'({2'd0, kp_count <= KP_LIMIT_1} + {2'd0, kp_count <= KP_LIMIT_2} + {2'd0, kp_count <= KP_LIMIT_3}
@@ -81,6 +89,11 @@ module niptac_trim (
       step        <= '0;
       base_addend <= '0;
       step_addend <= '0;
+      cap_limit       <= '0;
+      cap_step        <= '0;
+      cap_base_addend <= '0;
+      cap_step_addend <= '0;
+      cap         <= '0;
       scale       <= '0;
       kp          <= '0;
       ki          <= '0;
@@ -92,6 +105,7 @@ module niptac_trim (
           if (pending) begin
             kp    <= kp_rule;
             ki    <= '0;
+            cap   <= '0;
             phase <= PRODUCT;
           end
 
@@ -116,20 +130,28 @@ module niptac_trim (
             step        <= '0;
             base_addend <= {16'd0, KI_BASE};
             step_addend <= {16'd0, KI_STEP};
+            cap_limit       <= '0;
+            cap_step        <= '0;
+            cap_base_addend <= {16'd0, CAP_BASE};
+            cap_step_addend <= {16'd0, CAP_STEP};
             index       <= '0;
             phase       <= SCALE;
           end
         end
 
-        // ramp_count times the first limit and times the step between limits
+        // ramp_count times the first limit and times the step between limits, for both sets
         SCALE: begin
           if (scale[0]) begin
-            limit <= limit + base_addend;
-            step  <= step + step_addend;
+            limit     <= limit + base_addend;
+            step      <= step + step_addend;
+            cap_limit <= cap_limit + cap_base_addend;
+            cap_step  <= cap_step + cap_step_addend;
           end
-          scale       <= scale >> 1;
-          base_addend <= base_addend << 1;
-          step_addend <= step_addend << 1;
+          scale           <= scale >> 1;
+          base_addend     <= base_addend << 1;
+          step_addend     <= step_addend << 1;
+          cap_base_addend <= cap_base_addend << 1;
+          cap_step_addend <= cap_step_addend << 1;
           index       <= index + 5'd1;
           if (index == 5'd15) begin
             index <= '0;
@@ -138,12 +160,15 @@ module niptac_trim (
         end
 
         COMPARE: begin
-          if ({6'd0, square} >= limit)
-            ki <= ki + 3'd1;
-          limit <= limit + step;
-          index <= index + 5'd1;
+          ki        <= ki_next;
+          cap       <= cap_next;
+          limit     <= limit + step;
+          cap_limit <= cap_limit + cap_step;
+          index     <= index + 5'd1;
           // counts that moved during the run start it again, and only that run reports
           if (index == 5'd6) begin
+            if (cap_next > ki_next)
+              ki <= cap_next;
             done  <= !pending;
             phase <= IDLE;
           end

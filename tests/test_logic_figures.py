@@ -112,9 +112,9 @@ def test_rtl_holds_the_constants_of_the_trim_rule():
 
     printed = subprocess.run([sys.executable, "-m", "niptac.trim"], capture_output=True, text=True, check=True).stdout
     values = dict(re.findall(r"(?m)^(\w+) = (\d+)$", printed))
-    names = [name for name in values if name.startswith(("KP_LIMIT_", "KI_BASE", "KI_STEP", "KI_MEAS", "RAMP_", "KP_STEP",
+    names = [name for name in values if name.startswith(("KP_LIMIT_", "KI_BASE", "KI_STEP", "CAP_", "KI_MEAS", "RAMP_", "KP_STEP",
                                                          "HEAT_LIMIT_", "HOT_GAIN_", "COLD_GAIN_"))]
-    assert len(names) == 37
+    assert len(names) == 39
     text = "".join((logic.ROOT / "rtl" / name).read_text() for name in ("niptac_trim.sv", "niptac_seq.sv", "niptac_band.sv"))
     for name in names:
         found = re.findall(rf"\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)

@@ -23,32 +23,37 @@ def printed():
 def test_thresholds_by_hand():
     # |K_P|/N of one count: 4 x 50 MHz / (4096 x 0.3 V) = 162.76 kHz/V
     per_count = 4 * 50e6 / (4096 * 0.3)
-    # one unit of (7 + 3 kp) x count: 75 uA / 14 x 10 kOhm x 162.76 kHz/V = 8719 rad/s
-    unit = 75e-6 / 14 * 10e3 * per_count
-    assert unit == pytest.approx(8719.3, abs=0.1)
+    # one unit of (7 + 3 kp) x count: 75 uA / 14 x 10 kOhm x 162.76 kHz/V x 0.93 of the pulses = 8109.0 rad/s
+    unit = 75e-6 / 14 * 10e3 * per_count * 0.93
+    assert unit == pytest.approx(8108.96, abs=0.01)
+    assert trim.WC_PER_UNIT == pytest.approx(unit, rel=1e-12)
     target = 2 * math.pi * 1.50e6 / unit
-    assert target == pytest.approx(1080.9, abs=0.1)
+    assert target == pytest.approx(1162.27, abs=0.01)
     assert trim.KP_THRESHOLDS == tuple(math.floor(target / (3 * j + 5.5)) for j in range(1, 8))
-    assert trim.KP_THRESHOLDS == (127, 93, 74, 61, 52, 45, 40)
+    assert trim.KP_THRESHOLDS == (136, 101, 80, 66, 56, 49, 43)
 
 
 def test_ramp_limits_by_hand():
-    # one ramp count: 4 x (50 MHz)^2 / (40 x 2048) = 1.2207e11 Hz/s of Ii(3) K_I / (C_I N)
+    # one ramp count: 4 x (50 MHz)^2 / (40 x 2048) = 1.2207e11 Hz/s of Ii(3) K_I / (C_I N), 0.975 of it in pulses
     per_count = 4 * 50e6 ** 2 / (40 * 2048)
     assert trim.RAMP_PER_COUNT == pytest.approx(per_count, rel=1e-12)
-    # 7 x 1.2207e11 / (23 units x 8719.3^2) = 488.67 a unit of Ii, limits at 10.5 units and 5 units a code
-    assert trim.KI_UNIT == pytest.approx(488.67, abs=0.01)
-    assert trim.KI_BASE == 5131
-    assert trim.KI_STEP == 2443
-    assert trim.KI_THRESHOLDS[6] == 5131 + 6 * 2443
+    assert trim.INT_PER_COUNT == pytest.approx(0.975 * per_count, rel=1e-12)
+    # 7.8 x 0.975 x 1.2207e11 / (23 units x 8109.0^2) = 613.83 a unit of Ii, limits at 10.5 units and 5 units a code
+    assert trim.KI_UNIT == pytest.approx(613.83, abs=0.01)
+    assert trim.KI_BASE == 6445
+    assert trim.KI_STEP == 3069
+    assert trim.KI_THRESHOLDS[6] == 6445 + 6 * 3069
+    # the cap at 7.95 is 613.83 x 7.95 / 7.8 = 625.64 a unit, limits at the codes' own 8 units and 5 units a code
+    assert trim.CAP_UNIT == pytest.approx(625.64, abs=0.01)
+    assert (trim.CAP_BASE, trim.CAP_STEP) == (5005, 3128)
     assert trim.II_CODES == (8, 13, 18, 23, 28, 33, 38, 43)
 
 
 def test_every_constant_is_printed():
     values = printed()
     expected = {"RAMP_WINDOW": trim.RAMP_WINDOW, "RAMP_CYCLES": trim.RAMP_CYCLES, "KI_MEAS": trim.KI_MEAS,
-                "KI_BASE": trim.KI_BASE, "KI_STEP": trim.KI_STEP, "KP_STEP_SHIFT": trim.KP_STEP_SHIFT,
-                "RAMP_STEP_SHIFT": trim.RAMP_STEP_SHIFT}
+                "KI_BASE": trim.KI_BASE, "KI_STEP": trim.KI_STEP, "CAP_BASE": trim.CAP_BASE,
+                "CAP_STEP": trim.CAP_STEP, "KP_STEP_SHIFT": trim.KP_STEP_SHIFT, "RAMP_STEP_SHIFT": trim.RAMP_STEP_SHIFT}
     expected.update({f"KP_LIMIT_{index}": value for index, value in enumerate(trim.KP_THRESHOLDS, 1)})
     expected.update({f"II_CODE_{code}": value for code, value in enumerate(trim.II_CODES)})
     for name, value in expected.items():
@@ -57,16 +62,18 @@ def test_every_constant_is_printed():
 
 
 def test_nominal_codes_known_answer():
-    # 150 MHz/V and 350 MHz/V at N = 13 read 71 and 72 counts: kp 3 (71 <= 74) and ki 6,
-    # because 1136^2 / 72 = 17924 passes 5131 + 5 x 2443 = 17346 but not 5131 + 6 x 2443 = 19789
-    assert trim.codes(71, 72, 13) == (3, 6)
-    # past 74 counts kp drops to 2, and 975^2 / 72 = 13203 passes four limits
-    assert trim.codes(75, 72, 13) == (2, 4)
-    wc, ratio = trim.loop_figures(71, 72, 3, 6)
-    # 85.71 uA x 10 kOhm x 71 x 162.76 kHz/V = 9.905e6 rad/s
-    assert wc == pytest.approx(1.5764e6, rel=1e-3)
-    # (9.905e6)^2 / (72 x 1.2207e11 x 38 / 23)
-    assert ratio == pytest.approx(6.757, rel=1e-3)
+    # 71 and 72 counts at N = 13: kp 3 (71 <= 80), and 1136^2 / 72 = 17924 passes 6445 + 3 x 3069 = 15652 but
+    # not 18721, so the nearest ki is 4; it also passes the cap's 5005 + 4 x 3128 = 17517, so ki is 5
+    assert trim.codes(71, 72, 13) == (3, 5)
+    # past 80 counts kp drops to 2, and 1053^2 / 72 = 15400 passes four limits of each set
+    assert trim.codes(81, 72, 13) == (2, 4)
+    wc, ratio = trim.loop_figures(71, 72, 3, 5)
+    # 85.71 uA x 10 kOhm x 71 x 162.76 kHz/V x 0.93 = 9.212e6 rad/s
+    assert wc == pytest.approx(1.4661e6, rel=1e-3)
+    # (9.212e6)^2 / (72 x 0.975 x 1.2207e11 x 33 / 23)
+    assert ratio == pytest.approx(6.902, rel=1e-3)
+    # the nearest code alone would leave 8.13, over the cap
+    assert trim.loop_figures(71, 72, 3, 4)[1] == pytest.approx(8.134, rel=1e-3)
 
 
 @pytest.mark.parametrize("kp_count", [40, 55, 71, 88, 110])
@@ -77,31 +84,41 @@ def test_codes_land_near_the_targets(kp_count, ramp_count):
     if 0 < kp < 7:
         assert 1.25e6 <= wc <= 1.8e6
     if 0 < ki < 7:
-        assert 5.2 <= ratio <= 7.8
+        assert 5.2 <= ratio <= trim.WC_WZ_CAP
 
 
 def test_factor_of_two_moves_both_codes():
     # twice the K_P count halves the wanted Ip: kp falls from 3 to 0
     assert trim.codes(142, 72, 13)[0] == 0
     assert trim.codes(35, 72, 13)[0] == 7
-    # twice the ramp count wants half the integral current, 19 units against 38
+    # twice the ramp count wants half the integral current
     assert trim.codes(71, 144, 13)[1] == 2
     assert trim.codes(71, 36, 13)[1] == 7
 
 
 def test_edges_of_the_rule():
-    assert trim.codes(127, 72, 13)[0] == 1
-    assert trim.codes(128, 72, 13)[0] == 0
-    assert trim.codes(40, 72, 13)[0] == 7
-    assert trim.codes(41, 72, 13)[0] == 6
-    # 1136^2 = 1290496 against 74 x 17346 = 1283604 and 75 x 17346 = 1300950
-    assert trim.codes(71, 74, 13)[1] == 6
-    assert trim.codes(71, 75, 13)[1] == 5
+    assert trim.codes(136, 72, 13)[0] == 1
+    assert trim.codes(137, 72, 13)[0] == 0
+    assert trim.codes(43, 72, 13)[0] == 7
+    assert trim.codes(44, 72, 13)[0] == 6
+    # the cap: 1136^2 = 1290496 against 73 x 17517 = 1278741 and 74 x 17517 = 1296258
+    assert trim.codes(71, 73, 13)[1] == 5
+    assert trim.codes(71, 74, 13)[1] == 4
+    # the nearest code: 1136^2 against 68 x 18721 = 1273028 and 69 x 18721 = 1291749
+    assert trim.codes(71, 68, 13)[1] == 5
     # no ramp reads as no integral gain
     assert trim.codes(71, 0, 13) == (3, 7)
     # a count of the wrong sign reads as no gain at all
     assert trim.codes(-71, 72, 13) == (7, 0)
     assert trim.codes(71, -72, 13) == (3, 7)
+
+
+def test_cap_holds_every_count():
+    for kp_count in range(30, 200, 7):
+        for ramp_count in range(20, 300, 11):
+            kp, ki = trim.codes(kp_count, ramp_count, 13)
+            if ki < 7:
+                assert trim.loop_figures(kp_count, ramp_count, kp, ki)[1] <= trim.WC_WZ_CAP * 1.001
 
 
 def test_band_steps_known_answer():
@@ -164,8 +181,8 @@ def test_extremes_hold_the_codes_and_their_neighbours():
     assert trim.codes(71, 72, 13) in found
     assert trim.codes(72, 71, 13) in found
     assert trim.codes(70, 73, 13) in found
-    # the ideal kp is 2.74, so both roundings of it, each with both roundings of its own ideal ki
-    assert (2, 3) in found and (2, 4) in found
+    # the ideal kp is 3.12, so both roundings of it, each with both roundings of its own ideal ki
+    assert {(3, 4), (3, 5), (4, 6), (4, 7)} <= set(found)
     assert len(found) == len(set(found))
     assert all(0 <= kp <= 7 and 0 <= ki <= 7 for kp, ki in found)
 
