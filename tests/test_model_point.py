@@ -22,12 +22,16 @@ def test_search_finds_band_zero_when_no_band_reaches():
     assert model_point.search_bands(fitting.estimate({4: 300e6, 10: 200e6})) == [0]
 
 
-def test_lock_bands_of_the_committed_fit_are_measured():
+def test_unmeasured_lock_bands_of_the_committed_fit():
     fit = Fit.load(CASES / "fit_tt.json")
     locks = sorted({fit.lock_band(ratio, 27.0)[0] for ratio in model_bench.RATIOS})
+    index = fit.temps.index(27.0)
+    for band in fit.measured:
+        fit.measured[band][index] = True
     assert model_point.unmeasured(fit, 27.0) == []
-    fit.measured[locks[0]][fit.temps.index(27.0)] = False
-    assert model_point.unmeasured(fit, 27.0) == [locks[0]]
+    fit.measured[locks[-1]][index] = False
+    fit.measured[locks[0]][index] = False
+    assert model_point.unmeasured(fit, 27.0) == sorted({locks[0], locks[-1]})
 
 
 class SerialRuns:
