@@ -120,6 +120,9 @@ Long starving devices sped up the ring
 Kicks drifting through the cycle
    The jitter estimate stopped at ss and ff with part of the cycle unsampled by its charge kicks. The kicks are spaced by the expected period over about 50 periods, and a ring a fraction of a percent off drifts their phases. The estimate now reruns at the measured period when the ring is more than 0.1% off.
 
+vco bench CPU against its time points
+   The step limit of the ``vco`` bench was still set for the schematic ring, at 56 to 66 points a cycle. Setting it from band 0 at ``vhi`` on the drawn ring cut the time points by 24 to 30% but the CPU time only by 17 to 21%, because longer steps take more iterations and an 8 ns hold took most of each ff deck. The holds now follow each process's measured settling after a ``vint`` step (7, 6 and 5 ns at ss, tt and ff), and each ``vint`` level has its own dwell.
+
 Drawn oscillator
 ----------------
 
@@ -171,6 +174,12 @@ Integrator reference too high
 Logic
 -----
 
+Manual frequency error on a band that locks
+   Once calibration kept band 6 at tt, the ``manual_frequency_error`` case wrote band 9 for a steady 20% error, and band 9 can lock inside the window, so the case failed. The case now writes only a band that cannot lock inside the window (band 10, 23.5% off).
+
+Counts one over the ideal at a close choice
+   In 3 of the 21 band checks of the logic bench the sequencer's counts were one above the ideal counts, since a window holds the floor of f T edges or one more, and the rule then kept the neighbouring band. The bench reads the sequencer's own counts, requires them to be the ideal ones or one more and the band to be the rule's on them, and prints the count of such cases (``band_edges``). Every band that counts one higher can reach still keeps at least 62 mV of the window over the temperature range.
+
 Count aliasing during the search
    A case whose ring was 1.8 times fast ended the search on band 0 instead of 15. A fast ring on band 0 runs ``fbq`` above half the reference, so its count aliased low. The search now starts at band 8, and band 0 is counted only where the search ends there.
 
@@ -197,6 +206,24 @@ Trim rule against an unbuffered vcm
 
 Proportional pump fault inside the limits
    With the unbuffered ``vcm`` a proportional pump at half its mirror ratio moved the bandwidth into the limits (1.6 to 2.6 MHz) instead of out of them. With the buffer the nominal loop sits where the specification expects, and the fault takes the bandwidth under 1.2 MHz at tt.
+
+Model corrected by a loop run
+   The model's step response was compared with the transistor loop after its pump currents were scaled by the pulse charge that the settling run measured, so the rows ``model_agreement``, ``step_zero_cross`` and ``step_overshoot`` judged a model fitted partly to the loop it was compared with (uncorrected, the overshoot differed by 19.47% at tt and 18.76% at ff). The charge of one detector pulse is now measured by a detector-and-pump run in the fit, and the settling run's figures are printed for information only.
+
+Pumps settling after a code change
+   The first detector-and-pump run stepped through the eight trim codes in one transient, and after each change the integral pump's down side delivered up to 7 to 9% more charge for over 100 ns, which gave fractions of 1.016 and 0.985 at tt and an overshoot difference of 16.58%. The loop holds its codes for microseconds, so each code now runs from its own operating point (0.980 and 0.937 at tt, 12.52%).
+
+Detector-and-pump step limit and the held capacitor
+   With a 20 ps step limit the run stopped with "timestep too small" at tt, and 100 ps and 400 ps read the charge 2% low and 3% high. The run uses 50 ps. ngspice's voltage-controlled switch reads as open in an ac analysis, so C_I came out as 3e-32 F, and the fit deck now holds it through a conductance set by a source.
+
+Hold leakage read at a balance point
+   The leakage row read 26.7 pA at tt, ss and ff alike to four digits, because ``vint`` was held at ``vmid`` where both precharge paths balance. The held current read 0.4 us after moving ``vint`` gave 38 pA at ``vlo`` and -5.8 pA at ``vhi``, which were settling transients. The row and the fit now take the droop of a floating ``vint`` from ``vlo``, ``vmid`` and ``vhi``, the largest of the three (28.8 pA at ss and 125 C, from ``vlo``). At 27 and -40 C the droop is about 2 pA, the simulator's floor of junction conductance rather than device leakage.
+
+Trim rule blind to the pulse charge
+   Once the model took the detector-and-pump charge, a detector pulse delivered 0.88 to 0.95 of the proportional pump's current over its width and 0.96 to 0.99 of the integral pump's, which the counts do not see, and at ff the envelope gave 1.167 MHz of bandwidth and 1.61 dB of peaking (model bench on the code of the pulse-charge change). The rule now takes shares of 0.93 and 0.975. With w_c/w_z aimed at 7 or 7.5 the envelope's peaking at ff was still 1.519 dB, from a case whose ideal ``ki`` lay just above a whole code (2.004), so that rounding up, which the envelope includes, left w_c/w_z at 4.06 when the loop calibrated at 125 C ran at -40 C with ``vint`` at ``vlo``. The low ``ki`` codes are 8, 13 and 18 units, so a rounding moves w_c/w_z by up to 38%. The aim is now 7.8, where the envelope gives 1.388 dB at ff and stays there for aims from 7.65 to 8.0, and ``ki`` is at least the lowest code that keeps the rule's own w_c/w_z under 7.95, because at 7.8 the nearest code left 8.04 at ss, N = 10 and 125 C, over the plan's 8. Finer ``ki`` steps at the low codes would remove the sensitivity.
+
+Model point bench characterised twice
+   The short model bench first ran the whole characterisation at the corner's temperature and then again for the bands that calibration kept (411 s of CPU at tt), because calibration keeps the slowest band that reaches the target or a neighbour, not the nearest band. It now predicts the search's band from the coarse runs and adds one oscillator deck for any lock band left unmeasured.
 
 Loop bench
 ----------

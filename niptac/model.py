@@ -477,8 +477,10 @@ class Loop:
         self.k_prop = fit.kprop(self.band, self.temp)
         self.prop = fit.prop_curve(self.band, self.temp)
         self.pulse_charge = self.fixed_charge or fit.pulse_charge(self.ki, self.kp)
-        self.ii = tuple(self.pulse_charge[0] * current for current in fit.pump("ii", self.ki, self.temp))
-        self.ip = tuple(self.pulse_charge[1] * current for current in fit.pump("ip", self.kp, self.temp))
+        self.ii_held = fit.pump("ii", self.ki, self.temp)
+        self.ip_held = fit.pump("ip", self.kp, self.temp)
+        self.ii = tuple(self.pulse_charge[0] * current for current in self.ii_held)
+        self.ip = tuple(self.pulse_charge[1] * current for current in self.ip_held)
         self.leak = fit.leakage(self.temp)
 
     def set(self, band=None, kp=None, ki=None, ratio=None, bias_en=None, ring_en=None, pump_en=None, pfd_en=None,
@@ -588,21 +590,25 @@ class Loop:
             level = (fit.vlo, fit.vmid, fit.vhi)[self.pre - 1]
             vint_form = (level, fit.r_pre * fit.c_i, 0.0)
         else:
+            # with the divider held the detector keeps a pump on for whole cycles (the integral ramp of
+            # calibration), which delivers its DC current and not a pulse's share of it
+            ii = self.ii_held if self.div_rst else self.ii
             current = 0.0
             if up:
-                current += self.ii[0] * _interp_clamped(self.vint, fit.ii_shape["v"], fit.ii_shape["up"])
+                current += ii[0] * _interp_clamped(self.vint, fit.ii_shape["v"], fit.ii_shape["up"])
             if dn:
-                current -= self.ii[1] * _interp_clamped(self.vint, fit.ii_shape["v"], fit.ii_shape["down"])
+                current -= ii[1] * _interp_clamped(self.vint, fit.ii_shape["v"], fit.ii_shape["down"])
             if not self.pump_en:
                 current += self.leak
             vint_form = (None, math.inf, current / fit.c_i)
 
         # vprop, sunk by up and sourced by dn
+        ip = self.ip_held if self.div_rst else self.ip
         current = 0.0
         if up:
-            current -= self.ip[0] * max(_interp_clamped(self.vprop, fit.ip_shape["v"], fit.ip_shape["up"]), 0.0)
+            current -= ip[0] * max(_interp_clamped(self.vprop, fit.ip_shape["v"], fit.ip_shape["up"]), 0.0)
         if dn:
-            current += self.ip[1] * max(_interp_clamped(self.vprop, fit.ip_shape["v"], fit.ip_shape["down"]), 0.0)
+            current += ip[1] * max(_interp_clamped(self.vprop, fit.ip_shape["v"], fit.ip_shape["down"]), 0.0)
         # pcal 3 decodes to neither switch, so R_P stays connected as in 0
         if self.pcal in (1, 2):
             level = (fit.vcmp, fit.vcmn)[self.pcal - 1]

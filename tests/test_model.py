@@ -595,6 +595,19 @@ def test_pulse_charge_scales_the_pump_currents(nominal):
     assert scaled.ip == pytest.approx(tuple(0.6 * current for current in plain.ip))
 
 
+def test_a_pump_held_on_with_the_divider_held_delivers_its_dc_current(nominal):
+    ramps = []
+    for fractions in ((1.0, 1.0), (0.5, 0.5)):
+        loop = Loop(nominal, band=6, vint=nominal.vlo, pulse_charge=fractions)
+        loop.set(ki=3, div_rst=1, pre=0, pfd_en=1, pump_en=1)
+        start = loop.vint
+        for _ in range(10):
+            loop.cycle()
+        ramps.append(loop.vint - start)
+    assert ramps[0] > 0.05
+    assert ramps[1] == pytest.approx(ramps[0], rel=1e-9)
+
+
 def test_pulse_charge_slows_the_first_correction_of_a_step(nominal):
     band, vint = nominal.lock_band(13, 27.0)
     _, plain = model.step_response(nominal, 13, band, 2, 1, vint, cycles=4, settle_cycles=20)
