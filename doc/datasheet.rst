@@ -119,7 +119,7 @@ Control sequence
      - bias and ring on, ``vint`` precharged to ``vmid`` (not in ``manual`` mode). The state ends once ``bias_ready`` has been high for 24 cycles after its synchroniser, and in ``manual`` mode not before ``bias_en`` has been high for 128 cycles. Without the flag for 256 cycles ``nostart`` is set and the bias restarts, with ``bias_en`` low for 64 cycles.
    * - 2
      - band search
-     - pumps off, detector in reset. A binary search from band 8 over windows of 512 cycles (128 counts of ``fbq`` at the target), then the two neighbours, then the end checks at ``vhi`` or ``vlo``.
+     - pumps off, detector in reset. A binary search from band 8 over windows of 512 cycles (128 counts of ``fbq`` at the target) with ``vint`` at ``vmid``, the end checks at ``vhi`` or ``vlo`` when it ends on band 0 or 15, then the band choice: the search's band and its two neighbours are counted with ``vint`` at ``vhi`` and then at ``vlo``, and one band is kept (see below).
    * - 3
      - gain count and trim
      - the integral ramp (a count over 2048 cycles with ``vint`` at ``vlo``, 40 cycles of the integral pump open loop, a second count over 2048 cycles), K_P/N with ``vprop`` forced to ``vcm`` + 0.15 V and - 0.15 V (4096 cycles each), then the trim unit (about 35 cycles)
@@ -140,9 +140,11 @@ A count window waits 64 cycles after a change of band or ``pcal`` and 512 cycles
 
 Lock is set after 16 cycles in a row with ``wide`` clear and both comparators clear. It is cleared and ``lol`` is set after 8 cycles with ``late`` within any 64, and it is cleared without ``lol`` while ``pfd_en`` or ``pump_en`` is low or ``nofit`` is set. Drift tracking runs while the loop is closed with ``track`` set: ``vint_hi`` held for 8 cycles steps to the next faster band and ``vint_lo`` to the next slower one, and another step waits 256 cycles. After a wake it runs once 16 cycles have passed with ``wide`` clear, whatever the lock flag, and calibration re-runs when lock is not set in time. With ``manual`` set the sequencer skips calibration and closes the loop on the band and trims of the registers, without precharging ``vint``, once ``bias_ready`` has held for 24 cycles and ``bias_en`` has been high for 128 cycles (logic cases ``manual_bias_wait``, ``manual_frequency_error`` and ``bias_never_ready``). The second wait covers the pumps' mirrors, whose L = 4 um gates the 10 uA bias currents charge for 2 to 3 us after the start, well after the flag.
 
+The band choice follows ``niptac/trim.py`` (``calibrate``), which the logic bench holds the RTL (``rtl/niptac_band.sv``) to. The ring drifts far more at ``vlo`` than at ``vhi`` over temperature (19 to 31% of frequency from -40 to 125 C at ``vlo`` and -4 to 10% at ``vhi``, committed fits of tt, ss and ff), so the ratio of a band's counts at ``vlo`` and ``vhi`` rises with the die's temperature, from about 0.62 at -40 C to 0.75 at 125 C, nearly alike for every band and corner. The search band's ratio gives a heat level from 0 (cold) to 7, through the thresholds 644, 662, 681, 699, 717, 735 and 754 against 1024 x ``count_lo`` / ``count_hi``. Each candidate's count at ``vlo`` is then carried to 125 C by a hot gain (1280 down to 1024 in 1024ths over the levels, a drift of 0.25 taken over what is left of the range) and its count at ``vhi`` to -40 C by a cold gain (1024 down to 952, a drift of 0.07), and the kept band is the one with the most room, the lesser of 128 less the carried ``vlo`` count and the carried ``vhi`` count less 128; a tie keeps the search's band, then the faster neighbour. A fixed weighting of the two rooms was tried first and fails at ss (see Failures). The counts, the heat level and the margins take 26 cycles of one shared multiplier, and calibration now takes about 20,300 reference cycles (406 us) from the enable write to a closed loop.
+
 The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and ``python3 -m niptac.trim`` prints every constant. ``kp_count`` is the count with ``vprop`` at ``vcm`` - 0.15 V less the count at ``vcm`` + 0.15 V, each over 4096 cycles, so one count is 162.8 kHz/V of abs(K_P)/N. ``ramp_count`` is the integral path's whole product: with ``vint`` tied to ``vlo`` ``fbq`` is counted over 2048 cycles, then the precharge is released, the divider held so that the detector holds ``up``, and the integral pump runs at ``ki`` = 3 for exactly 40 cycles, after which the pumps are tristated and ``fbq`` is counted again over 2048 cycles. The difference of the two counts is Ii(3) K_I / (C_I N) in units of 1.2207e11 Hz/s, so it follows the resistor corner of Ii and the capacitor corner of C_I, which a count of K_I alone does not see.
 
-``kp`` is the number of thresholds 127, 93, 74, 61, 52, 45 and 40 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.50 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the number of j from 0 to 6 with P^2 at least ``ramp_count`` x (5131 + 2443 j), which rounds to the nearest code for w_c/w_z of 7 on the ramp's K_I with Ii = 50 uA x (8 + 5 ``ki``) / 35. The ramp reads K_I over the lower part of the window, where it is steepest, so w_c/w_z at the lock point runs above the aim (6.8 to 11 at the ratios' calibration points in the ``model`` bench of the sign-off run, 6.3 to 8.0 in the cold starts of the logic bench). At every band step the trim unit rescales both counts, ``kp_count`` by 1/8 and ``ramp_count`` by 1/16 of itself (up for a faster band, down for a slower one, one step at a time), and sets both codes again, because K_P changes by 12 to 15% a band.
+``kp`` is the number of thresholds 136, 101, 80, 66, 56, 49 and 43 that ``kp_count`` does not exceed, which rounds to the nearest code for w_c/2pi of 1.50 MHz with R_P of 10 kOhm and Ip = 75 uA x (0.5 + 1.5 ``kp`` / 7). A detector pulse delivers less than the pump's current over its width, 0.88 to 0.95 of it for the proportional pump and 0.96 to 0.99 for the integral pump (detector-and-pump runs of the fits of tt, ss and ff, falling with the code), and the counts see only the DC currents, so the rule takes shares of 0.93 and 0.975. With P = (7 + 3 ``kp``) x ``kp_count``, ``ki`` is the larger of the number of j from 0 to 6 with P^2 at least ``ramp_count`` x (6445 + 3069 j), which rounds to the nearest code for w_c/w_z of 7.8 on the ramp's K_I with Ii = 50 uA x (8 + 5 ``ki``) / 35, and the number of j with P^2 over ``ramp_count`` x (5005 + 3128 j), the lowest code that keeps the rule's own w_c/w_z under 7.95. The low codes are 8, 13 and 18 units, so the nearest code alone can leave w_c/w_z a third over the aim, and the plan keeps it within 5 to 8. The ramp reads K_I over the lower part of the window, where it is steepest, so w_c/w_z at the lock point runs above the rule's own figure, and a loop calibrated hot and run cold with ``vint`` at ``vlo`` sees it fall to about two thirds of it. At every band step the trim unit rescales both counts, ``kp_count`` by 1/8 and ``ramp_count`` by 1/16 of itself (up for a faster band, down for a slower one, one step at a time), and sets both codes again, because K_P changes by 12 to 15% a band.
 
 Cells
 -----

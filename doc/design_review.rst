@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. Each finding below was fixed in the plan. The last column names the bench, row or run that shows the fix, or ``pending`` with the part that will bring it. Cases 14 to 18 came from a second reading of the plan and were entered after the first transistor loop, cases 31 to 43 from a review of the logic, the model and the corners, and cases 44 to 48 from the crossings and the envelope runs before release.
+The plan was reviewed before design work by working concrete cases through it. Each finding below was fixed in the plan. The last column names the bench, row or run that shows the fix, or ``pending`` with the part that will bring it. Cases 14 to 18 came from a second reading of the plan and were entered after the first transistor loop, cases 31 to 43 from a review of the logic, the model and the corners, cases 44 to 48 from the crossings and the envelope runs before release, and cases 49 to 63 from a review of the drawn ring, the envelope and the routed logic, and of the plan for the modes that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +264,78 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - medium
      - The estimate over the envelope at three temperatures, outside CI.
      - ``make jitter-envelope`` (datasheet, Loop model): at most 10.28 ps against 12 ps, at ss and -40 C with ``vint`` at ``vlo``.
+   * - 49
+     - Calibration keeps the band whose count at ``vmid`` is nearest the target, and the temperature range then pushes ``vint`` out of the window (at ss, N = 10 calibrated at 125 C keeps band 6, which tops out at 493.9 MHz at -40 C), so the tracker steps the band, and each step throws the link's clock 4.4 to 7.4% off for a reference cycle.
+     - high
+     - Of the search's band and its two neighbours the sequencer keeps the one whose counts at ``vlo`` and ``vhi`` leave the most room once carried to 125 C and -40 C by the drift of the fits, with the die's temperature read from the ring's own ratio of the two counts (``rtl/niptac_band.sv``, ``niptac/trim.py``). A fixed weighting of the two rooms was tried first and fails (``doc/failures.rst``).
+     - Row ``calibration_band_steps`` (0 at tt, ss and ff, every ratio calibrated at every 5 C and carried to -40 and 125 C, statically and in 24 edge-by-edge ramps a corner, least room 64 mV at ss) in the ``model`` bench; logic cases ``band_choice_tt``, ``band_choice_ss``, ``band_choice_ff`` and the cold starts, which hold the RTL's band to ``trim.calibrate`` at -40, 27 and 125 C on each corner's fit, in the sign-off run named in the README. The link figures of a tracker's step (``band_step_first_cycle_pct``, ``band_step_off_us``) are in the datasheet.
+   * - 50
+     - An open bank plate floats, so the ring wakes 0.6% off its own frequency, and the loop bench hides it with a plate preset.
+     - high
+     - Open plates held at a fixed level.
+     - ``pending``: row ``ring_restart`` and the ring redesign (``signoff/pending``).
+   * - 51
+     - ``ring_en`` stops stage 0 alone, so standby keeps about 4.3 of 6.66 mW at tt.
+     - medium
+     - ``ring_en`` also stops the starving chain's output branch and the stage sources.
+     - ``pending``: row ``standby_power`` and the ring redesign (``signoff/pending``).
+   * - 52
+     - The load control has 0.15 to 0.2 V of range below ``vcm``, so a step to a slower band leaves K_P under a tenth of its value, and the model calls K_P zero past its measured levels.
+     - high
+     - A load control centred on ``vcm``; the model extends its fit past the measured levels.
+     - ``pending``: row ``vprop_swing`` is missed (``signoff/pending``) until the ring redesign.
+   * - 53
+     - ``xmgm`` leaves saturation at ``vhi``, so K_I falls about three times across the window.
+     - medium
+     - Headroom for the transconductor, K_I at ``vhi`` at least half of K_I at ``vlo``.
+     - ``pending``: row ``kint_ratio`` and the ring redesign (``signoff/pending``).
+   * - 54
+     - The rows that compare the model with the transistor loop judge a model whose pump currents were scaled by the settling run's own pulse charge.
+     - medium
+     - The charge that each pump delivers in one detector pulse comes from a detector-and-pump run in the fit, at three codes and on a line between them; the loop run's fractions are printed for information only, and the trim rule takes the pulses' share.
+     - Rows ``model_agreement``, ``step_zero_cross`` and ``step_overshoot`` at tt, ss and ff on the fit alone, and ``bandwidth`` and ``peaking`` over the envelope with the same pulse charge, in the sign-off run named in the README.
+   * - 55
+     - The ramp's lock-drop count passes when lock is never set, because it counts falls of the flag from whatever it is after the hold.
+     - medium
+     - Reference cycles with lock low are counted from the ramp's first cycle to its last.
+     - ``tests/test_logic_figures.py`` (an all-zero record counts every cycle and fails the row); row ``ramp_lock_drops`` at tt, ss and ff.
+   * - 56
+     - The hold-leakage row reads a floor: with ``vint`` held at ``vmid`` both precharge paths balance, so the leakage is the same to four digits at every corner.
+     - low
+     - The droop of a floating ``vint`` on C_I from ``vlo``, ``vmid`` and ``vhi``, the largest of the three, in the row and in the fit.
+     - Row ``cp_int_leakage`` at 125 C at tt, ss and ff (``benches/cp_int.sp``), in the sign-off run named in the README.
+   * - 57
+     - Figures name the wrong run, and the worst envelope cases sit on bands extrapolated from measured ones.
+     - low
+     - Each figure names its run; the fit measures both ends of the band span that calibration reaches for N = 13 and N = 10 at every temperature, one band beyond each and bands at most four apart between, so no band in use is extrapolated, and the bench prints whether each worst case's band was measured.
+     - README, datasheet and this table; ``*_measured`` figures of the ``model`` bench.
+   * - 58
+     - CI runs over its budget: the ``vco`` runs still have the schematic ring's step limit, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners.
+     - medium
+     - Step limits and holds from the drawn ring; the fault aimed at project row ``bandwidth_point`` of the short ``model_point`` bench and the ``duty_sign`` fault at ``duty_point``; a CPU budget for each bench, held against the CI log by ``doc/bench_costs.py``.
+     - The CI log of the sign-off run named in the README (``ci time`` and ``doc/bench_costs.rst``).
+   * - 59
+     - With spread spectrum, step codes of 8 and 9 tenths make a cycle a whole period short.
+     - high
+     - ``div`` counts round(y/10) and ``phsel`` moves by -2 to +1 tenths at one instant.
+     - ``pending``: spread spectrum is not built (``signoff/pending``).
+   * - 60
+     - The ring's ten phases are unevenly spaced by 0.75 to 1.27 of T/10.
+     - high
+     - Each position within 2% of T/10.
+     - ``pending``: rows ``phsel_position`` and ``phsel_position_samples`` (``signoff/pending``).
+   * - 61
+     - The modulator's jitter is over budget at N = 10.
+     - high
+     - The bandwidth lowered by the trims with spread spectrum on.
+     - ``pending``: row ``ssc_jitter`` (``signoff/pending``).
+   * - 62
+     - Stopping the whole starving chain in standby breaks the restart, whose filtered gate takes 18 to 19 us to return.
+     - high
+     - Only the output branch and the stage sources stop.
+     - ``pending``: rows ``ring_restart`` and ``standby_power`` (``signoff/pending``).
+   * - 63
+     - An even split of the window's room either side still leaves the window after a cold calibration (at ss, N = 10 calibrated at -40 C keeps band 2).
+     - medium
+     - Each side's room is taken against the drift still to come on that side, from the temperature the ring's counts read (see 49).
+     - Row ``calibration_band_steps`` from calibrations at every 5 C from -40 to 125 C for every ratio at tt, ss and ff, with ramps from -40, -15, 27 and 125 C, in the sign-off run named in the README.
