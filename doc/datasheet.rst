@@ -136,11 +136,11 @@ Control sequence
      - halt
      - after three bias restarts, bias off
 
-A count window waits 64 cycles after a change of band or ``pcal`` and 512 cycles after a change of ``pre``, because the precharge switch and C_I settle with a time constant of about 57 cycles at ss. Calibration takes 17,514 reference cycles (350 us) from the enable write to a closed loop, and lock follows 57 to 111 cycles later (logic bench cold starts of the sign-off run, which set ``kp`` from 2 to 4 and ``ki`` from 1 to 7, with w_c/w_z of 5.85 to 6.57 on the counts). A count under 32 on the fastest band sets ``nostart`` and restarts the bias, three times at most. ``nofit`` is set when the fastest band is too slow at ``vhi`` or the slowest band too fast at ``vlo``, and the nearest band is kept. A ``ratio`` write, a loss of lock, or a wake without a searched band re-runs calibration.
+A count window waits 64 cycles after a change of band or ``pcal`` and 512 cycles after a change of ``pre``, because the precharge switch and C_I settle with a time constant of about 57 cycles at ss. Calibration takes 20,298 reference cycles (406 us) from the enable write to a closed loop, or 20,746 when the search ends on band 15, and lock follows 43 to 121 cycles later (logic bench cold starts of the sign-off run, which set ``kp`` from 2 to 6 and ``ki`` from 1 to 5, with w_c/2pi of 1.42 to 1.59 MHz and w_c/w_z of 6.92 to 7.94 on the counts). A count under 32 on the fastest band sets ``nostart`` and restarts the bias, three times at most. ``nofit`` is set when the fastest band is too slow at ``vhi`` or the slowest band too fast at ``vlo``, and the nearest band is kept. A ``ratio`` write, a loss of lock, or a wake without a searched band re-runs calibration.
 
 Lock is set after 16 cycles in a row with ``wide`` clear and both comparators clear. It is cleared and ``lol`` is set after 8 cycles with ``late`` within any 64, and it is cleared without ``lol`` while ``pfd_en`` or ``pump_en`` is low or ``nofit`` is set. Drift tracking runs while the loop is closed with ``track`` set: ``vint_hi`` held for 8 cycles steps to the next faster band and ``vint_lo`` to the next slower one, and another step waits 256 cycles. After a wake it runs once 16 cycles have passed with ``wide`` clear, whatever the lock flag, and calibration re-runs when lock is not set in time. With ``manual`` set the sequencer skips calibration and closes the loop on the band and trims of the registers, without precharging ``vint``, once ``bias_ready`` has held for 24 cycles and ``bias_en`` has been high for 128 cycles (logic cases ``manual_bias_wait``, ``manual_frequency_error`` and ``bias_never_ready``). The second wait covers the pumps' mirrors, whose L = 4 um gates the 10 uA bias currents charge for 2 to 3 us after the start, well after the flag.
 
-The band choice follows ``niptac/trim.py`` (``calibrate``), which the logic bench holds the RTL (``rtl/niptac_band.sv``) to. The ring drifts far more at ``vlo`` than at ``vhi`` over temperature (19 to 31% of frequency from -40 to 125 C at ``vlo`` and -4 to 10% at ``vhi``, committed fits of tt, ss and ff), so the ratio of a band's counts at ``vlo`` and ``vhi`` rises with the die's temperature, from about 0.62 at -40 C to 0.75 at 125 C, nearly alike for every band and corner. The search band's ratio gives a heat level from 0 (cold) to 7, through the thresholds 644, 662, 681, 699, 717, 735 and 754 against 1024 x ``count_lo`` / ``count_hi``. Each candidate's count at ``vlo`` is then carried to 125 C by a hot gain (1280 down to 1024 in 1024ths over the levels, a drift of 0.25 taken over what is left of the range) and its count at ``vhi`` to -40 C by a cold gain (1024 down to 952, a drift of 0.07), and the kept band is the one with the most room, the lesser of 128 less the carried ``vlo`` count and the carried ``vhi`` count less 128; a tie keeps the search's band, then the faster neighbour. A fixed weighting of the two rooms was tried first and fails at ss (see Failures). The counts, the heat level and the margins take 26 cycles of one shared multiplier, and calibration now takes about 20,300 reference cycles (406 us) from the enable write to a closed loop.
+The band choice follows ``niptac/trim.py`` (``calibrate``), which the logic bench holds the RTL (``rtl/niptac_band.sv``) to. The ring drifts far more at ``vlo`` than at ``vhi`` over temperature (19 to 31% of frequency from -40 to 125 C at ``vlo`` and -4 to 10% at ``vhi``, committed fits of tt, ss and ff), so the ratio of a band's counts at ``vlo`` and ``vhi`` rises with the die's temperature, from about 0.62 at -40 C to 0.75 at 125 C, nearly alike for every band and corner. The search band's ratio gives a heat level from 0 (cold) to 7, through the thresholds 644, 662, 681, 699, 717, 735 and 754 against 1024 x ``count_lo`` / ``count_hi``. Each candidate's count at ``vlo`` is then carried to 125 C by a hot gain (1280 down to 1024 in 1024ths over the levels, a drift of 0.25 taken over what is left of the range) and its count at ``vhi`` to -40 C by a cold gain (1024 down to 952, a drift of 0.07), and the kept band is the one with the most room, the lesser of 128 less the carried ``vlo`` count and the carried ``vhi`` count less 128; a tie keeps the search's band, then the faster neighbour. A fixed weighting of the two rooms was tried first and fails at ss (see Failures). The counts, the heat level and the margins take 26 cycles of one shared multiplier.
 
 The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and ``python3 -m niptac.trim`` prints every constant. ``kp_count`` is the count with ``vprop`` at ``vcm`` - 0.15 V less the count at ``vcm`` + 0.15 V, each over 4096 cycles, so one count is 162.8 kHz/V of abs(K_P)/N. ``ramp_count`` is the integral path's whole product: with ``vint`` tied to ``vlo`` ``fbq`` is counted over 2048 cycles, then the precharge is released, the divider held so that the detector holds ``up``, and the integral pump runs at ``ki`` = 3 for exactly 40 cycles, after which the pumps are tristated and ``fbq`` is counted again over 2048 cycles. The difference of the two counts is Ii(3) K_I / (C_I N) in units of 1.2207e11 Hz/s, so it follows the resistor corner of Ii and the capacitor corner of C_I, which a count of K_I alone does not see.
 
@@ -149,7 +149,7 @@ The trims follow ``niptac/trim.py``, which the logic bench holds the RTL to, and
 Cells
 -----
 
-Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 2476720 at tt on the schematic (see Block rows for every corner), except where another run is named, and the ``vco`` cell is drawn and extracted (see Layout).
+Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason for each size beside the device. The figures come from the block rows of the sign-off run of commit 2476720 at tt on the schematic, whose cells but ``vco`` are unchanged since (see Block rows for every corner of the run named under Results), except where another run is named, and the ``vco`` cell is drawn and extracted (see Layout).
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ Each entry gives the extracted ring, the schematic and their ratio. The extracte
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit 2476720, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in 2,247 s on 8 cores. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit 115cc02, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in @CI_TIME@ s on 8 cores. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), extracted ring
    :header-rows: 1
@@ -250,19 +250,19 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` an
      - 27 C
      - 125 C
    * - tt, 1.8 V
-     - 242, 970, 84.04, 6.89
-     - 276.5, 991.6, 81.63, 6.745
-     - 308.3, 995.5, 77.95, 6.619
+     - 242, 969.4, 84.03, 6.88
+     - 276.5, 991, 81.65, 6.743
+     - 308.3, 994.8, 77.99, 6.608
    * - ss, 1.71 V, passives high
-     - 152.4, 721.5, 83.27, 7.394
-     - 180.8, 756.3, 80.59, 7.256
-     - 210.6, 780.5, 76.19, 7.126
+     - 152.4, 721, 83.19, 7.378
+     - 180.7, 755.7, 80.56, 7.242
+     - 210.6, 779.7, 76.16, 7.132
    * - ff, 1.89 V, passives low
-     - 386.2, 1305, 84.21, 6.308
-     - 422.3, 1289, 81.78, 6.16
-     - 448.7, 1249, 78.19, 6.02
+     - 386.2, 1304, 84.19, 6.301
+     - 422.3, 1288, 81.78, 6.167
+     - 448.7, 1248, 78.17, 6.014
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721.5 MHz at ss and -40 C and a largest step of 7.394% at ss and -40 C. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721 MHz at ss and -40 C and a largest step of 7.378% at ss and -40 C. Its step limit and holds follow the drawn ring: the fast deck's from band 0 at ``vhi`` at the corner and temperature with 5% margin, the slow deck's from band 7 as the fast deck measured it, with a dwell for each ``vint`` level that gives the slowest band three periods and a hold for each process after the settling measured after a ``vint`` step (7, 6 and 5 ns at ss, tt and ff). The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720, whose ring is the same.
 
 .. list-table:: Loop model, fitted at each corner to the schematic cells and the extracted ring (model; jitter is an estimate)
    :header-rows: 1
@@ -274,59 +274,76 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``bandwidth``
      - 1.2 to 3 MHz
-     - 1.375 to 2.709
-     - 1.416 to 2.901
-     - 1.357 to 2.531
+     - @M_tt_bandwidth_mhz@ to @M_tt_bandwidth_mhz__1@
+     - @M_ss_bandwidth_mhz@ to @M_ss_bandwidth_mhz__1@
+     - @M_ff_bandwidth_mhz@ to @M_ff_bandwidth_mhz__1@
    * - ``peaking``
      - at most 1.5 dB
-     - 1.403
-     - 1.225
-     - 1.414
+     - @M_tt_peaking_db@
+     - @M_ss_peaking_db@
+     - @M_ff_peaking_db@
    * - ``jitter``
      - at most 12 ps
-     - 5.974
-     - 5.282
-     - 7.285
+     - @M_tt_jitter_ps@
+     - @M_ss_jitter_ps@
+     - @M_ff_jitter_ps@
    * - ``jitter_stretch``
      - at most 9 ps
-     - 5.974
-     - 5.282
-     - 7.285
+     - @M_tt_jitter_ps@
+     - @M_ss_jitter_ps@
+     - @M_ff_jitter_ps@
    * - ``ramp_phase_error``
      - at most 12 ns
-     - 6.025
-     - 5.858
-     - 6.2
+     - @M_tt_ramp_error_ns@
+     - @M_ss_ramp_error_ns@
+     - @M_ff_ramp_error_ns@
    * - ``ramp_slips``
      - at most 0
-     - 0
-     - 0
-     - 0
+     - @M_tt_ramp_slips@
+     - @M_ss_ramp_slips@
+     - @M_ff_ramp_slips@
    * - ``ramp_lock_drops``
      - at most 0
-     - 0
-     - 0
-     - 0
+     - @M_tt_ramp_lock_drops@
+     - @M_ss_ramp_lock_drops@
+     - @M_ff_ramp_lock_drops@
    * - ``relock``
      - at most 2 us
-     - 0.4
-     - 0.4
-     - 0.48
+     - @M_tt_relock_us@
+     - @M_ss_relock_us@
+     - @M_ff_relock_us@
    * - ``relock_stretch``
      - at most 1 us
-     - 0.4
-     - 0.4
-     - 0.48
+     - @M_tt_relock_us@
+     - @M_ss_relock_us@
+     - @M_ff_relock_us@
+   * - ``calibration_band_steps``
+     - at most 0
+     - @M_tt_calibration_band_steps@
+     - @M_ss_calibration_band_steps@
+     - @M_ff_calibration_band_steps@
    * - ``vprop_swing``
      - at least 0.5
-     - 0
-     - 0.0009223
-     - 0
+     - @M_tt_vprop_kp_ratio_min@
+     - @M_ss_vprop_kp_ratio_min@
+     - @M_ff_vprop_kp_ratio_min@
    * - ``band_step_slips``
      - at most 0
-     - 0
-     - 0
-     - 0
+     - @M_tt_band_step_slips@
+     - @M_ss_band_step_slips@
+     - @M_ff_band_step_slips@
+   * - ``bandwidth_point``
+     - 1.2 to 3 MHz
+     - @P_tt_bw@
+     - @P_ss_bw@
+     - @P_ff_bw@
+   * - ``peaking_point``
+     - at most 1.5 dB
+     - @P_tt_pk@
+     - @P_ss_pk@
+     - @P_ff_pk@
+
+``vprop_swing`` is missed and listed in ``signoff/pending``. ``bandwidth_point`` and ``peaking_point`` are project rows of the short ``model_point`` bench (``niptac/model_point.py``), which fits the lock bands, pumps, detector and divider at the corner's own temperature alone and runs the edge-by-edge loop at each ratio's calibration point, so that the ``cp_prop_mirror`` fault can rerun a model row cheaply.
 
 .. list-table:: Transistor loop and buffer (schematic cells and the extracted ring; the step rows compare the model with it)
    :header-rows: 1
@@ -338,13 +355,13 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``lock_typical``
      - at most 100 ps
-     - 51.37
+     - 30.05
      - not judged
      - not judged
    * - ``lock_corners``
      - at most 100 ps
-     - 51.37
-     - 57.89
+     - 30.05
+     - 24.12
      - 49.91
    * - ``lock_flag``
      - at least 1
@@ -353,33 +370,33 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 1
    * - ``ref_spur``
      - at most -30 dBc
-     - -55.55
-     - -53.7
+     - -55.11
+     - -66.51
      - -65.88
    * - ``power``
      - at most 14 mW
-     - 6.662
+     - 6.704
      - not judged
      - not judged
    * - ``model_agreement``
      - at most 20 %
+     - 2.853
      - 2.199
-     - 1.233
-     - 2.559
+     - 1.719
    * - ``step_zero_cross``
      - at most 20 %
-     - 2.322
-     - 0.07027
-     - 2.056
+     - 1.583
+     - 0.5102
+     - 1.352
    * - ``step_overshoot``
      - at most 20 %
-     - 13.58
-     - 7.931
-     - 12.83
+     - 15.79
+     - 12.04
+     - 8.801
    * - ``lock_cold``
      - at most 100 ps
      - not judged
-     - 68.46
+     - 39.92
      - not judged
    * - ``lock_flag_cold``
      - at least 1
@@ -388,14 +405,19 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - not judged
    * - ``duty``
      - 47 to 53 %
-     - 48.81 to 51.47
-     - 48.38 to 51.34
-     - 48.89 to 51.45
+     - @DUTY_TT@
+     - @DUTY_SS@
+     - @DUTY_FF@
    * - ``duty_cold``
      - 47 to 53 %
      - not judged
-     - 48.89 to 51.19
+     - @DUTY_COLD@
      - not judged
+   * - ``duty_point``
+     - 47 to 53 %
+     - @DP_tt@
+     - @DP_ss@
+     - @DP_ff@
 
 .. list-table:: Logic (RTL and synthesised netlist in Icarus against the loop model, routed logic from the flow)
    :header-rows: 1
@@ -408,19 +430,21 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0
    * - ``logic_cases``
      - at least 8
-     - 51
+     - 58
    * - ``setup_slack``
      - at least 0 ns
-     - 4.355
+     - 2.037
    * - ``hold_slack``
      - at least 0 ns
-     - 0.1556
+     - 0.1588
    * - ``route_violations``
      - at most 0
      - 0
 
 Block rows
 ----------
+
+The figures of this table come from the sign-off run of commit 2476720, except ``cp_int_leakage``, which comes from the run named under Results with its new deck. The cells have not changed since, and the run named under Results met every row of the table.
 
 .. list-table:: Project rows of the block benches (schematic)
    :header-rows: 1
@@ -487,9 +511,9 @@ Block rows
      - not judged
    * - ``cp_int_leakage``
      - at most 0.5 nA
-     - 0.02627
-     - 0.02509
-     - 0.02672
+     - @LEAK_TT_NA@
+     - 0.02878
+     - 0.02902
    * - ``cp_prop_current_kp0``
      - 28.1 to 46.9 uA
      - 37.31 to 37.69
@@ -601,12 +625,12 @@ Currents are scaled to 10 uA of bias current, because the bias current follows 1
 Loop run
 --------
 
-A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves: a settling run with the oscillator and divider behavioural gives the lock rows, and runs with every block as transistors give the spur, the power and the comparison with the model. The ``loop`` bench (``niptac/loop.py``) first looks at six bands (0, 2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Three ngspice processes then run side by side, each in its own folder.
+A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves: a settling run with the oscillator and divider behavioural gives the lock rows, and runs with every block as transistors give the spur, the power and the comparison with the model. The ``loop`` bench (``niptac/loop.py``) first looks at six bands (0, 2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), with the detector-and-pump runs from ``vint`` near the lock point, presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Three ngspice processes then run side by side, each in its own folder.
 
-1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band and puts its frequency on the ``ring`` node as a level, and the behavioural divider of ``spice/behav/div.sp`` integrates it into the ring phase and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim: ``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later. The logic starts the bias from off and closes the loop 131 cycles after ``bias_en``, once ``bias_ready`` from the bias cell has held for 24 cycles and the start-up time has passed. A close probe in Icarus predicts that edge, and the run must close on it. At ss the proportional pump's NMOS mirror is still 44 mV short at the close, which raises the error after it to about 190 ps against 102 ps with the bias held, and it settles before the step. Thirty cycles after the close the reference steps 2 ns later, and the run ends 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end. Over the 10 cycles after the step the bench also measures the charge that each transistor pump delivers in a pulse, as a fraction of its fitted current times the detector's pulse width.
-2. A pumps-off run of the whole transistor core (58 ns, ``pump_en`` and ``pfd_en`` low) measures the ring's frequency inside the core, the reference buffer's delay, the divider's first edge and ``vprop``, and one secant step on the fitted K_I sets ``vint``. The plates of the bank's open switches start at 0.9 of their stage node's operating-point level, because from the stopped ring's operating point they pump up through their junctions for microseconds and speed the ring up.
+1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band and puts its frequency on the ``ring`` node as a level, and the behavioural divider of ``spice/behav/div.sp`` integrates it into the ring phase and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim: ``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later. The logic starts the bias from off and closes the loop 131 cycles after ``bias_en``, once ``bias_ready`` from the bias cell has held for 24 cycles and the start-up time has passed. A close probe in Icarus predicts that edge, and the run must close on it. At ss the proportional pump's NMOS mirror is still 44 mV short at the close, which raises the error after it to about 190 ps against 102 ps with the bias held, and it settles before the step. Thirty cycles after the close the reference steps 2 ns later, and the run ends 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end. Over the 10 cycles after the step the bench also prints the charge that each transistor pump delivered in a pulse, as a fraction of its fitted current times the detector's pulse width, for information; no model parameter is taken from it.
+2. A pumps-off run of the whole transistor core (58 ns, ``pump_en`` and ``pfd_en`` low) measures the ring's frequency inside the core, the reference buffer's delay, the divider's first edge and ``vprop``, and one secant step on the fitted K_I sets ``vint``. The plates of the bank's open switches start at 0.9 of their stage node's operating-point level, because from the stopped ring's operating point they pump up through their junctions for microseconds and speed the ring up (a preset that the ring redesign removes, see ``signoff/pending``).
 3. The in-lock run and the step run have every block as transistors and static codes, with each output driving a kit ``clkbuf_8`` and 50 fF. Both start in lock, with the release and the reference placed from the measured delays, and last 32 cycles, and the step run's reference steps 2 ns later after 2 cycles. The in-lock run must show exactly 13 ring edges between divided edges, and the step run a correction of the right sign, or the bench fails. ``power_mw`` and ``spur_dbc`` come from the in-lock run, the spur only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle, and ``spur_cycles`` gives their count.
-4. The transistor step response is the step run's phase error less the in-lock run's, edge by edge, so that the leftover start error and preset offset cancel. The model runs the same 2 ns step from the same band, trims and ``vint`` with the measured pulse-charge fractions (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two responses in percent of the transistor run's peak, and ``zero_cross_diff_pct`` and ``overshoot_diff_pct`` compare the first zero crossing (interpolated between comparisons) and the overshoot past zero, in percent of the transistor figures.
+4. The transistor step response is the step run's phase error less the in-lock run's, edge by edge, so that the leftover start error and preset offset cancel. The model runs the same 2 ns step from the same band, trims and ``vint`` on its own fit, the pulse charge of the fit's detector-and-pump runs included (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two responses in percent of the transistor run's peak, and ``zero_cross_diff_pct`` and ``overshoot_diff_pct`` compare the first zero crossing (interpolated between comparisons) and the overshoot past zero, in percent of the transistor figures.
 
 The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers the truncation-error factor ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, and the run keeps 1 (see Failures). The transistor runs have a step limit of 1/50 of the 650 MHz period and a relative tolerance of 1e-3, the same in all three, because the ring's frequency moves by 0.2% with the step limit. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
 
@@ -617,72 +641,59 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
      - tt
      - ss
      - ff
+     - ss, -40 C
    * - band, ``kp``, ``ki``
-     - 5, 2, 2
-     - 0, 1, 3
+     - 5, 3, 3
+     - 0, 2, 5
      - 11, 4, 1
-   * - fitted K_I, K_P at the preset (MHz/V)
-     - 528, -164
-     - 490.9, -209.5
-     - 568, -115.7
-   * - settling run: close and step edges
-     - 137, 167
-     - 137, 167
-     - 137, 167
-   * - settling run: ready flag and close, cycles after ``bias_en``
-     - 32.3, 131
-     - 36.0, 131
-     - 27.6, 131
-   * - settling run: error before the step, just after it (ps)
-     - 60.02, -1945
-     - 77.64, -1938
-     - 46.1, -1957
+     - 0, 2, 4
    * - ``lock_error_ps``, ``lock_flag``
-     - 51.37, 1
-     - 57.89, 1
+     - 30.05, 1
+     - 24.12, 1
      - 49.91, 1
-   * - pulse charge of the integral and proportional pumps
-     - 0.962, 0.935
-     - 0.953, 0.915
-     - 0.966, 0.937
-   * - preset: ring in the core (MHz), ``vint`` preset and in-lock (V)
-     - 654.41, 0.8251, 0.8167
-     - 656.74, 0.7126, 0.6988
-     - 656, 0.9016, 0.891
-   * - reference-buffer delay (ps), divider first edge (ns)
-     - 105.5, 19.66
-     - 131.7, 19.69
-     - 89.87, 19.46
-   * - in-lock run: first error (ps)
-     - 28.24
-     - 45.15
-     - 41.08
+     - 39.92, 1
+   * - pulse charge of the integral and proportional pumps, fit (detector-and-pump runs)
+     - 0.976, 0.927
+     - 0.964, 0.917
+     - 0.982, 0.916
+     - 0.960, 0.890
+   * - the same from the settling run, for information
+     - 0.961, 0.930
+     - 0.951, 0.918
+     - 0.965, 0.936
+     - 0.965, 0.912
    * - ``spur_dbc`` (``spur_cycles``)
-     - -55.55 (32)
-     - -53.7 (32)
+     - -55.11 (32)
+     - -66.51 (30)
      - -65.88 (31)
-   * - ring edges a divided period, correction sign
-     - 13 to 13, +1
-     - 13 to 13, +1
-     - 13 to 13, +1
+     - -45.56 (20)
    * - ``power_mw``
-     - 6.662
-     - 4.945
+     - 6.704
+     - 4.986
      - 8.909
+     - 5.133
    * - zero crossing, transistors and model (ns)
-     - 253.5, 259.4
-     - 259.5, 259.4
-     - 245.5, 240.4
+     - 211.7, 215.1
+     - 197.4, 198.4
+     - 245.5, 242.2
+     - 166.1, 174.5
    * - overshoot, transistors and model (ps)
-     - 202.1, 174.7
-     - 185, 199.7
-     - 208, 181.3
+     - 188, 158.3
+     - 160.7, 180
+     - 208, 189.6
+     - 131.8, 143.6
    * - ``agreement_pct``, ``zero_cross_diff_pct``, ``overshoot_diff_pct``
-     - 2.199, 2.322, 13.58
-     - 1.233, 0.07027, 7.931
-     - 2.559, 2.056, 12.83
+     - 2.853, 1.583, 15.79
+     - 2.199, 0.5102, 12.04
+     - 1.719, 1.352, 8.801
+     - 1.744, 5.092, 8.96
+   * - the same with the pumps at their DC currents
+     - 6.01, overshoot 23.55
+     - 5.606, overshoot 1.391
+     - 5.262, overshoot 18.76
+     - 3.936, overshoot 5.772
 
-The in-lock runs start 28 to 45 ps from lock and settle, so the spur is taken over 31 or 32 of their cycles. With band 0 in the band grid, the bench picks band 0 at ss and 125 C (``vint`` 0.71 V) where it picked band 2 before, and the ss figures come from that band. At ss and -40 C (rows ``lock_cold`` and ``lock_flag_cold``) it picks band 0 at ``vint`` 0.89 V, and the settling run ends at 68.46 ps against 100 ps, the least margin of the loop rows, with a spur of -45.79 dBc, 5.09 mW, and the model within 1.22% (zero crossing 2.30%, overshoot 14.7%). The power at tt rose from 6.04 mW on the schematic ring to 6.66 mW on the drawn one, whose starving sources are twice as large and whose nodes carry the wiring. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 2476720 with the model's trace on the same step.
+The in-lock runs settle, so the spur is taken over 20 to 32 of their cycles. With the trim rule's pulse share, the bench now sets ``kp`` one code higher at tt and ss than before, and the lock errors fell to 24 to 50 ps. At ss and -40 C (rows ``lock_cold`` and ``lock_flag_cold``) the bench picks band 0, and the spur there is -45.56 dBc over 20 settled cycles, the least margin of the spur rows. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 2476720, before the band choice and the pulse charge, with the model's trace on the same step.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -734,9 +745,9 @@ The lock error, the lock flag, the count, the spur and the power agree with the 
 Loop model
 ----------
 
-The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for the lock bands of the four ratios and their neighbours at -40, 27 and 125 C (other bands are filled geometrically from the measured ones and marked so), both pumps' currents at four codes and over their swing, the detector's reset pulse, the hold leakage at 125 C, the ``vcm`` impedance and the divider latency. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, held past the outermost level. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
+The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for both ends of the band span that calibration can keep for N = 13 and N = 10 at any temperature, one band beyond each end and bands at most four apart between, at -40, 27 and 125 C (the bands between are filled geometrically from the measured ones, and the bench prints whether each worst case's band was measured), both pumps' currents at four codes and over their swing, the charge that each pump delivers in one detector pulse, the detector's reset pulse, the hold leakage, the ``vcm`` impedance and the divider latency. The pulse charge comes from a detector-and-pump run for each of the codes 0, 3 and 7 (ref and fb through their own kit buffers, fb leading and lagging by 0.25 to 2 ns, ``vint`` near the lock point, ``vprop`` at ``vcm``), as the step of ``vint`` on C_I and of ``vprop`` with the charge through R_P against the fitted currents over the up and down widths, and the codes between are taken on a line. The model gives each pump that share of its current within a detector pulse, and its whole current while the divider is held (the integral ramp of calibration). The hold leakage is the largest droop of a floating ``vint`` on C_I from ``vlo``, ``vmid`` and ``vhi``, as in standby. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, held past the outermost level. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
 
-``bandwidth_mhz`` and ``peaking_db`` come from the edge-by-edge model itself. A 10 ps reference step is applied to a settled copy of the loop, the unstepped copy is subtracted, and the sampled step response is transformed, so the sampling at the reference is included. Each figure is the worst over an envelope: N = 10 to 13, calibration at -40, 27 and 125 C (the lock band and the trims that the sequencer sets there), operation at each of those temperatures on the band that tracking holds there, with both counts stepped as the trim unit steps them, ``vint`` at ``vlo``, the lock point and ``vhi`` (the band's fitted curve moved by a constant so that the loop locks there, which keeps its local slopes), and the trim extremes of one count of error and of rounding. The bench prints the least and greatest bandwidth and the greatest peaking, with the case that sets each (``bandwidth_low_*``, ``bandwidth_high_*``, ``peaking_high_*``), and writes every case to ``envelope.json`` in its run folder. The linear loop at each ratio's calibration point stays as ``linear_bandwidth_mhz_n*`` and as a test of the model (``tests/test_model.py``). The ramp and relock run the RTL in Icarus through cocotb against the model (``python3 -m niptac.logic --scenario``). The ramp locks at -40 C, restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and heats to 125 C over 2 ms with tracking on, at N = 13 and N = 10, because at ss the fastest band is already in use at -40 C for N = 13. Relock is counted from the wake request after 1 ms of standby at 125 C to the later of lock and the last cycle with a phase error over 200 ps.
+``bandwidth_mhz`` and ``peaking_db`` come from the edge-by-edge model itself. A 10 ps reference step is applied to a settled copy of the loop, the unstepped copy is subtracted, and the sampled step response is transformed, so the sampling at the reference is included. Each figure is the worst over an envelope: N = 10 to 13, calibration at -40, 27 and 125 C (the band and the trims that the sequencer keeps there), operation at each of those temperatures on the band that tracking holds there, with both counts stepped as the trim unit steps them, ``vint`` at ``vlo``, the lock point and ``vhi`` (the band's fitted curve moved by a constant so that the loop locks there, which keeps its local slopes), and the trim extremes of one count of error and of rounding. The bench prints the least and greatest bandwidth and the greatest peaking, with the case that sets each (``bandwidth_low_*``, ``bandwidth_high_*``, ``peaking_high_*``), and writes every case to ``envelope.json`` in its run folder. The linear loop at each ratio's calibration point stays as ``linear_bandwidth_mhz_n*`` and as a test of the model (``tests/test_model.py``). The ramp and relock run the RTL in Icarus through cocotb against the model (``python3 -m niptac.logic --scenario``). The ramp locks at -40 C, restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and heats to 125 C over 2 ms with tracking on, at N = 13 and N = 10, because at ss the fastest band is already in use at -40 C for N = 13. Relock is counted from the wake request after 1 ms of standby at 125 C to the later of lock and the last cycle with a phase error over 200 ps.
 
 .. list-table:: Fitted loop at each corner (model bench of the sign-off run)
    :header-rows: 1
@@ -745,72 +756,80 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
      - tt
      - ss
      - ff
-   * - lock band at N = 10, 11, 12, 13
-     - 10, 9, 7, 6
-     - 6, 4, 3, 1
-     - 15, 14, 13, 12
-   * - w_c/w_z at calibration, N = 10 to 13
-     - 8.1 to 9.9
-     - 9.4 to 11
-     - 6.8 to 9.2
+   * - kept band at N = 10, 11, 12, 13
+     - @M_tt_band_n10@, @M_tt_band_n11@, @M_tt_band_n12@, @M_tt_band_n13@
+     - @M_ss_band_n10@, @M_ss_band_n11@, @M_ss_band_n12@, @M_ss_band_n13@
+     - @M_ff_band_n10@, @M_ff_band_n11@, @M_ff_band_n12@, @M_ff_band_n13@
+   * - bands measured at -40, 27 and 125 C
+     - @M_tt_bands_measured_m40@, @M_tt_bands_measured_27@, @M_tt_bands_measured_125@
+     - @M_ss_bands_measured_m40@, @M_ss_bands_measured_27@, @M_ss_bands_measured_125@
+     - @M_ff_bands_measured_m40@, @M_ff_bands_measured_27@, @M_ff_bands_measured_125@
    * - ``vcm`` output impedance at low frequency (Ohm)
-     - 54
-     - 112
-     - 28
+     - @M_tt_r_vcm_ohm@
+     - @M_ss_r_vcm_ohm@
+     - @M_ff_r_vcm_ohm@
    * - envelope cases, distinct loops run
-     - 432, 405
-     - 426, 387
-     - 432, 279
+     - @M_tt_envelope_cases@, @M_tt_envelope_loops@
+     - @M_ss_envelope_cases@, @M_ss_envelope_loops@
+     - @M_ff_envelope_cases@, @M_ff_envelope_loops@
    * - bandwidth (MHz), least and greatest
-     - 1.375 to 2.709
-     - 1.416 to 2.901
-     - 1.357 to 2.531
-   * - case of the least bandwidth
-     - N = 13, 27 C to 125 C, band 6, ``vint`` 1.17 V, ``kp`` 2, ``ki`` 1
-     - N = 11, 27 C to 125 C, band 3, ``vint`` 1.11 V, ``kp`` 1, ``ki`` 1
-     - N = 13, -40 C to 125 C, band 12, ``vint`` 1.23 V, ``kp`` 4, ``ki`` 0
+     - @M_tt_bandwidth_mhz@ to @M_tt_bandwidth_mhz__1@
+     - @M_ss_bandwidth_mhz@ to @M_ss_bandwidth_mhz__1@
+     - @M_ff_bandwidth_mhz@ to @M_ff_bandwidth_mhz__1@
+   * - case of the least bandwidth: N, calibration and run temperature, band, ``vint``, ``kp``, ``ki``, band measured
+     - @M_tt_bandwidth_low_ratio@, @M_tt_bandwidth_low_cal_temp@ C to @M_tt_bandwidth_low_run_temp@ C, @M_tt_bandwidth_low_band@, @M_tt_bandwidth_low_vint@ V, @M_tt_bandwidth_low_kp@, @M_tt_bandwidth_low_ki@, @M_tt_bandwidth_low_measured@
+     - @M_ss_bandwidth_low_ratio@, @M_ss_bandwidth_low_cal_temp@ C to @M_ss_bandwidth_low_run_temp@ C, @M_ss_bandwidth_low_band@, @M_ss_bandwidth_low_vint@ V, @M_ss_bandwidth_low_kp@, @M_ss_bandwidth_low_ki@, @M_ss_bandwidth_low_measured@
+     - @M_ff_bandwidth_low_ratio@, @M_ff_bandwidth_low_cal_temp@ C to @M_ff_bandwidth_low_run_temp@ C, @M_ff_bandwidth_low_band@, @M_ff_bandwidth_low_vint@ V, @M_ff_bandwidth_low_kp@, @M_ff_bandwidth_low_ki@, @M_ff_bandwidth_low_measured@
    * - case of the greatest bandwidth
-     - N = 13, 125 C to -40 C, band 6, ``vint`` 0.63 V, ``kp`` 4, ``ki`` 6
-     - N = 13, -40 C to -40 C, band 0, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 5
-     - N = 13, 125 C to -40 C, band 12, ``vint`` 0.661 V, ``kp`` 6, ``ki`` 4
+     - @M_tt_bandwidth_high_ratio@, @M_tt_bandwidth_high_cal_temp@ C to @M_tt_bandwidth_high_run_temp@ C, @M_tt_bandwidth_high_band@, @M_tt_bandwidth_high_vint@ V, @M_tt_bandwidth_high_kp@, @M_tt_bandwidth_high_ki@, @M_tt_bandwidth_high_measured@
+     - @M_ss_bandwidth_high_ratio@, @M_ss_bandwidth_high_cal_temp@ C to @M_ss_bandwidth_high_run_temp@ C, @M_ss_bandwidth_high_band@, @M_ss_bandwidth_high_vint@ V, @M_ss_bandwidth_high_kp@, @M_ss_bandwidth_high_ki@, @M_ss_bandwidth_high_measured@
+     - @M_ff_bandwidth_high_ratio@, @M_ff_bandwidth_high_cal_temp@ C to @M_ff_bandwidth_high_run_temp@ C, @M_ff_bandwidth_high_band@, @M_ff_bandwidth_high_vint@ V, @M_ff_bandwidth_high_kp@, @M_ff_bandwidth_high_ki@, @M_ff_bandwidth_high_measured@
    * - peaking (dB)
-     - 1.403
-     - 1.225
-     - 1.414
+     - @M_tt_peaking_db@
+     - @M_ss_peaking_db@
+     - @M_ff_peaking_db@
    * - case of the greatest peaking
-     - N = 10, 125 C to -40 C, band 11, ``vint`` 0.63 V, ``kp`` 5, ``ki`` 5
-     - N = 10, 125 C to -40 C, band 5, ``vint`` 0.599 V, ``kp`` 2, ``ki`` 4
-     - N = 11, 125 C to -40 C, band 15, ``vint`` 0.661 V, ``kp`` 6, ``ki`` 3
-   * - band step at the calibration point of N = 13: excursion (ns), ``vprop`` span (V), least K_P ratio
-     - 6.033, 0.467 to 1.255, 0.0693
-     - 6.311, 0.540 to 1.105, 0.0145
-     - 7.046, 0.183 to 1.536, 0
-   * - band steps over the envelope: cases, tracker's steps excursion (ns) and slips
-     - 972, 6.693, 0
-     - 945, 7.978, 0
-     - 837, 6.631, 0
+     - @M_tt_peaking_high_ratio@, @M_tt_peaking_high_cal_temp@ C to @M_tt_peaking_high_run_temp@ C, @M_tt_peaking_high_band@, @M_tt_peaking_high_vint@ V, @M_tt_peaking_high_kp@, @M_tt_peaking_high_ki@, @M_tt_peaking_high_measured@
+     - @M_ss_peaking_high_ratio@, @M_ss_peaking_high_cal_temp@ C to @M_ss_peaking_high_run_temp@ C, @M_ss_peaking_high_band@, @M_ss_peaking_high_vint@ V, @M_ss_peaking_high_kp@, @M_ss_peaking_high_ki@, @M_ss_peaking_high_measured@
+     - @M_ff_peaking_high_ratio@, @M_ff_peaking_high_cal_temp@ C to @M_ff_peaking_high_run_temp@ C, @M_ff_peaking_high_band@, @M_ff_peaking_high_vint@ V, @M_ff_peaking_high_kp@, @M_ff_peaking_high_ki@, @M_ff_peaking_high_measured@
+   * - calibration over the temperature range: band steps, least room in the window (mV), ramps and their CPU (s)
+     - @M_tt_calibration_band_steps@, @M_tt_calibration_room_min_mv@, @M_tt_calibration_ramps@, @M_tt_calibration_ramp_cpu_s@
+     - @M_ss_calibration_band_steps@, @M_ss_calibration_room_min_mv@, @M_ss_calibration_ramps@, @M_ss_calibration_ramp_cpu_s@
+     - @M_ff_calibration_band_steps@, @M_ff_calibration_room_min_mv@, @M_ff_calibration_ramps@, @M_ff_calibration_ramp_cpu_s@
+   * - band step at the calibration point of N = 13: excursion (ns), least K_P ratio
+     - @M_tt_band_step_excursion_ns@, @M_tt_vprop_kp_ratio_cal@
+     - @M_ss_band_step_excursion_ns@, @M_ss_vprop_kp_ratio_cal@
+     - @M_ff_band_step_excursion_ns@, @M_ff_vprop_kp_ratio_cal@
+   * - tracker's band steps over the envelope: cases, excursion (ns), slips
+     - @M_tt_band_step_cases@, @M_tt_band_step_tracked_excursion_ns@, @M_tt_band_step_slips@
+     - @M_ss_band_step_cases@, @M_ss_band_step_tracked_excursion_ns@, @M_ss_band_step_slips@
+     - @M_ff_band_step_cases@, @M_ff_band_step_tracked_excursion_ns@, @M_ff_band_step_slips@
+   * - tracker's band steps: output off in the first reference cycle (%), time over 0.1% off (us)
+     - @M_tt_band_step_first_cycle_pct@, @M_tt_band_step_off_us@
+     - @M_ss_band_step_first_cycle_pct@, @M_ss_band_step_off_us@
+     - @M_ff_band_step_first_cycle_pct@, @M_ff_band_step_off_us@
    * - band steps either way from the lock point: excursion (ns) and slips
-     - 7.742, 0
-     - 9.943, 12
-     - 8.089, 0
-   * - least K_P ratio over the envelope and its case
-     - 0, N = 10, 125 C to -40 C, band 11
-     - 0.000922, N = 12, 27 C to 27 C, band 2
-     - 0, N = 10, -40 C to -40 C, band 15
-   * - ramp: largest phase error (ns), slips, lock drops
-     - 6.025, 0, 0
-     - 5.858, 0, 0
-     - 6.2, 0, 0
+     - @M_tt_band_step_lock_excursion_ns@, @M_tt_band_step_lock_slips@
+     - @M_ss_band_step_lock_excursion_ns@, @M_ss_band_step_lock_slips@
+     - @M_ff_band_step_lock_excursion_ns@, @M_ff_band_step_lock_slips@
+   * - least K_P ratio over the envelope
+     - @M_tt_vprop_kp_ratio_min@
+     - @M_ss_vprop_kp_ratio_min@
+     - @M_ff_vprop_kp_ratio_min@
+   * - ramp: largest phase error (ns), slips, lock-low cycles
+     - @M_tt_ramp_error_ns@, @M_tt_ramp_slips@, @M_tt_ramp_lock_drops@
+     - @M_ss_ramp_error_ns@, @M_ss_ramp_slips@, @M_ss_ramp_lock_drops@
+     - @M_ff_ramp_error_ns@, @M_ff_ramp_slips@, @M_ff_ramp_lock_drops@
    * - relock after 1 ms of standby at 125 C (us)
-     - 0.4
-     - 0.4
-     - 0.48
+     - @M_tt_relock_us@
+     - @M_ss_relock_us@
+     - @M_ff_relock_us@
 
-Both rows hold over the envelope at every corner. The bandwidth's extremes sit at the trim extremes, where ``kp`` is rounded against the rule, and the peaking's at a calibration on one side of the temperature range run on the other. The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) takes the bandwidth under 1.2 MHz (0.793 MHz in a ``signoff sim`` run of the ``model`` bench at tt on a patched copy, before the w_c/w_z target moved from 7.5 to 6.5).
+Both rows hold over the envelope at every corner. The peaking's worst case is a calibration at 125 C run at -40 C with ``vint`` at ``vlo``, where K_I stands about half as high again as the ramp read it, with ``ki`` rounded up, which the envelope includes. The low ``ki`` codes are 8, 13 and 18 units, so a rounding moves w_c/w_z by up to 38%, and the worst peaking at ff was 1.519 dB with the aim at 7 or 7.5 and is 1.388 dB for aims from 7.65 to 8.0 (envelopes of the model on the committed fits, see Failures). The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) reruns ``bandwidth_point`` and ``peaking_point`` of the ``model_point`` bench, and it took the bandwidth at the calibration points to 1.04 to 1.40 MHz and the peaking to 1.91 to 2.56 dB at tt, ss and ff (``signoff sim`` runs of a patched copy, before the pulse share entered the trim rule).
 
 ``jitter_ps`` is an estimate, not a noise simulation (``niptac/jitter.py``). It is made at N = 10 and at N = 13, each on the lock band that the fit gives at the corner, and the larger figure is judged. For each lock band an unkicked run of the transistor ring starts at the loop's period and also measures the ring's own period (it is repeated only if the ring is more than 1% off), and a second run with twenty 3 fC charge kicks, spaced 2.618 periods, on the same time points gives the impulse sensitivity function at a ring node. ``.noise`` at 16 bias points of one cycle gives each device's white and flicker current noise into that node, and the ``vprop`` spectrum is simulated once for both bands. A device of one stage adds in power and a shared device adds in amplitude over the five stages. Each ratio's loop shapes the ring noise: the ring's phase noise is high-passed, the reference (-140 dBc/Hz at 10 kHz onto a -150 dBc/Hz floor), pump (2qI over their on time) and detector noise low-passed, and the sum is integrated from 10 kHz to 25 MHz. Terms that the kit's model gives as nan for a fully-on switch are left out and named in the run's ``jitter.json``. ``doc/phase_noise.png`` plots the estimate by source at tt (N = 13, sign-off run of commit 2476720). The noise sources are sorted into groups by the nets on their gates or ends, so the extracted ring's unnamed devices fall into the same groups as the schematic's.
 
-.. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run)
+.. list-table:: Jitter estimate by source, 10 kHz to 25 MHz, ps rms (model bench of the sign-off run of commit 2476720, on the lock bands of the calibration before the band choice, and before the pulse charge)
    :header-rows: 1
 
    * - Source
@@ -879,9 +898,11 @@ Over the envelope, the estimate is made outside CI by ``make jitter-envelope`` (
 Standby and band steps
 ----------------------
 
-A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4, 0.48 us at tt, ss and ff (model on the extracted ring's fits).
+A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes @M_tt_relock_us@, @M_ss_relock_us@ and @M_ff_relock_us@ us at tt, ss and ff (model bench of the sign-off run named under Results).
 
-A band step is a frequency step of the oscillator of about 6 to 7.4%, and 48 cycles after it the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. On the piecewise ``vprop`` model, a one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most 6.03, 6.31, 7.05 ns at tt, ss and ff (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, 837 to 972 cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most 6.69, 7.98, 6.63 ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches 7.74, 9.94, 8.09 ns, and at ss slips 12 cycles in 6 cases (N = 10 calibrated at 27 C and run at -40 C). In the ramp the band steps gave at most 6.03, 5.86, 6.2 ns. Within the up pulses of a step to a slower band at the calibration point ``vprop`` falls to 0.467, 0.540, 0.183 V. Below about 0.6 V (0.7 V at ss) the load-control devices turn off and K_P falls under a tenth of its value at ``vcm``, so the least K_P ratio is 0.069, 0.015, 0 at the calibration point and 0, 0.0009, 0 over the envelope, against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending`` after three attempts, see Failures). These figures come from the ``model`` bench of the sign-off run of commit 2476720, on the extracted ring's fits.
+Calibration keeps a band that holds the whole temperature range, so a calibrated loop makes no band step from -40 to 125 C (row ``calibration_band_steps``: every ratio calibrated at every 5 C from -40 to 125 C, carried statically to both ends, and 24 edge-by-edge ramps a corner at 1 C/us from calibrations at -40, -15, 27 and 125 C to both ends with the tracker of the RTL, leave @M_tt_calibration_room_min_mv@, @M_ss_calibration_room_min_mv@ and @M_ff_calibration_room_min_mv@ mV of the window at tt, ss and ff at least, with no step). Steps remain for what the room cannot hold, a ``manual`` start on another band or a supply step.
+
+A band step is a frequency step of the oscillator of about 6 to 7.4%, and it reaches the link's clock: over the envelope, the tracker's own steps throw the output @M_tt_band_step_first_cycle_pct@, @M_ss_band_step_first_cycle_pct@ and @M_ff_band_step_first_cycle_pct@% off its frequency over the first reference cycle after the step at worst (``band_step_first_cycle_pct``, the ring's mean frequency over that cycle against N x 50 MHz) and keep it over 0.1% off for @M_tt_band_step_off_us@, @M_ss_band_step_off_us@ and @M_ff_band_step_off_us@ us at tt, ss and ff (``band_step_off_us``). 48 cycles after a step the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. A one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most @M_tt_band_step_excursion_ns@, @M_ss_band_step_excursion_ns@ and @M_ff_band_step_excursion_ns@ ns (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, @M_tt_band_step_cases@, @M_ss_band_step_cases@ and @M_ff_band_step_cases@ cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most @M_tt_band_step_tracked_excursion_ns@, @M_ss_band_step_tracked_excursion_ns@ and @M_ff_band_step_tracked_excursion_ns@ ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches @M_tt_band_step_lock_excursion_ns@, @M_ss_band_step_lock_excursion_ns@ and @M_ff_band_step_lock_excursion_ns@ ns with @M_tt_band_step_lock_slips@, @M_ss_band_step_lock_slips@ and @M_ff_band_step_lock_slips@ slipped cycles. The least K_P ratio in a step is @M_tt_vprop_kp_ratio_min@, @M_ss_vprop_kp_ratio_min@ and @M_ff_vprop_kp_ratio_min@ over the envelope against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``), because the load-control devices turn off below about 0.6 V and a step to a slower band pulls ``vprop`` there within the up pulses. These figures come from the ``model`` bench of the sign-off run named under Results.
 
 Logic implementation
 --------------------
@@ -895,37 +916,37 @@ Logic implementation
      - slow
      - fast
    * - Worst setup slack, 5% derate
-     - 4.355 ns
-     - 4.799 ns
+     - 2.037 ns
+     - 4.801 ns
    * - Worst hold slack, 5% derate
-     - 0.460 ns
-     - 0.156 ns
+     - 0.435 ns
+     - 0.159 ns
    * - Power, default switching activity
-     - 2.26 mW
-     - 3.28 mW
+     - 3.48 mW
+     - 5.06 mW
    * - Routing DRC and antenna violations
      - 0
      -
    * - Die
-     - 122,850 um^2 (about 350 x 350 um)
+     - 189,482 um^2 (about 435 x 435 um)
      -
    * - Core area
-     - 119,495 um^2
+     - 185,037 um^2
      -
    * - Logic cells (without well taps and fillers)
-     - 4,812, of which 628 flip-flops (synthesis)
+     - 7,417
      -
    * - Cell area (without well taps)
-     - 45,287 um^2
+     - 70,096 um^2
      -
    * - Utilisation of the core, well taps included
-     - 39.6% (35% at floorplan)
+     - 39.6%
      -
    * - Flow CPU time
-     - 768 s (533 s of wall time, two threads)
+     - 1,541 s (1,335 s of wall time, two threads, on a loaded machine)
      -
 
-The worst setup path at both corners is the release of ``rst_n`` (recovery check). The power uses OpenSTA's default switching activity, not activity from a simulation.
+The band choice's unit and the trim rule's second set of limits added about 2,600 cells to the 4,812 of the run of commit 2476720. The power uses OpenSTA's default switching activity, not activity from a simulation.
 
 The constraints (``flow/niptac_ctrl.sdc``) clock the logic at 50 MHz and apply a derate of 0.95 early and 1.05 late on cells and nets. The register interface and the controls of the core have input and output delays of 4 ns (0.5 ns and 0 ns minimum) against ``clk``. ``rst_n`` clears every register asynchronously and passes no synchroniser, so it must be released on the reference clock, and the recovery and removal checks of the flip-flops time it with the same delays. ``late``, ``wide``, ``vint_hi``, ``vint_lo``, ``fbq`` and ``bias_ready`` each reach the first flop of a two-flop synchroniser. Their paths have a maximum delay of 5 ns with clock latency ignored, which bounds only the wire to that flop, and no hold check.
 
@@ -938,95 +959,8 @@ The crossing runs were made on commit 01b00a3 with the mended ``vint_lo`` compar
 Benches
 -------
 
-Every figure in this table comes from the CI log of the sign-off run of commit a00ecc3 on a clean clone, where up to eight runs shared the 8 cores and nothing else ran, with the same benches as the final run of commit 2476720, except the block decks, whose figures come from the run of commit d25e182 and whose cells, but for ``wcmp``, did not change. Every ngspice run uses one thread. The command benches print their CPU time and time points, and the block decks print their time points where they have a transient. A deck's CPU time is not printed, so its wall time is given, read from its run folder. The budget is the CPU time a run may take for ``.ci/run`` to stay under 45 minutes. Since the ring is extracted (about 1,000 capacitors and 350 devices against 200 devices), the ``vco`` runs, the ``model`` bench's characterisation and the ``loop`` bench's band pick and fit run over their budgets, and the whole run still took 35 minutes.
+Every ngspice run uses one thread. The command benches print their CPU time and time points, and ``.ci/run`` prints them under "bench cost" with each deck run's wall time, taken from the times its deck and its log were written, because ngspice prints no CPU time for a deck. ``doc/bench_costs.py`` holds those lines against a budget for each bench and part, the CPU time a run may take for ``.ci/run`` to stay under 45 minutes on 8 cores, and writes the table below (``doc/bench_costs.rst``, generated from the CI log of the sign-off run of commit 115cc02 by ``python3 doc/bench_costs.py build/bench_costs.log --out doc/bench_costs.rst``). A line that the generator cannot read fails CI, and a bench over its budget is reported.
 
-.. list-table::
-   :header-rows: 1
+The whole ``.ci/run`` of commit 115cc02 took @CI_TIME@ s on 8 cores, against the 45 minutes that CI must hold and an aim of 30. signoff starts up to eight bench runs at once, and the ``loop`` (three ngspice processes), ``model`` (three decks at a time) and ``model_point`` (two) benches each run more than one process, so the machine was loaded past its cores for most of the run, and every CPU time in the table is that of a loaded machine: the same ``model`` bench at ff took 530 s of CPU for its characterisation alone on a quiet machine and 1,094 s in the sign-off run of commit a6cd61b. That run, with the same benches, stopped the ``model`` bench at its time-out of 20 minutes at every corner, so the time-outs of the ``model``, ``model_point``, ``logic`` and ``flow`` benches were raised, and the loop at ss and -40 C and the ``model_point`` rows were moved ahead of the block decks, which signoff starts in the order of their rows. The detector-and-pump runs that took the pulse charge from the loop run into the fit, and the wider band span of the fit, cost about 100 and 50 to 200 s of CPU a fit on a quiet machine. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
 
-   * - Bench
-     - Runs in CI
-     - Time points
-     - CPU a run
-     - Budget
-   * - ``vco``, 16 bands in a fast and a slow deck, 3 control levels
-     - 9 (each corner at -40, 27 and 125 C)
-     - 5,484 to 6,692
-     - 164 to 214 s (over budget at every run)
-     - 150 s
-   * - ``vco`` of ``signoff/vco.toml`` (``drawn_fmax``), band 0 at ``vhi``
-     - 9
-     - 1,161 to 1,388
-     - 4.3 to 5.8 s
-     - 10 s
-   * - ``model``, characterisation (lock bands at three temperatures, ``vprop`` at eight levels, pumps, detector, leakage, ``vcm``, divider), three decks at a time
-     - 3, and 3 more under the ``cp_prop_mirror`` fault
-     - 37,949, 51,108, 31,572 (tt, ss, ff)
-     - 312, 349, 223 s (over budget at tt and ss)
-     - 250 s
-   * - ``model``, envelope of bandwidth and peaking (279 to 405 loops of the edge-by-edge model)
-     - as above
-     -
-     - 22 to 35 s
-     - 60 s
-   * - ``model``, band steps over the envelope (837 to 972 cases)
-     - as above
-     -
-     - 11 to 18 s
-     - 60 s
-   * - ``model``, jitter estimate at N = 10 and 13 (two ring transients and 16 ``.noise`` points for each lock band)
-     - as above
-     - 51,122 to 63,896
-     - 170 to 212 s
-     - 200 s
-   * - ``model``, ramp at N = 13 and 10 and relock (cocotb and Icarus)
-     - as above
-     -
-     - 41 to 48 s and 7 to 9 s
-     - 100 s
-   * - ``model``, whole bench
-     - as above
-     - 95,457 to 102,230
-     - 623, 628, 517 s at tt, ss, ff (over budget at tt and ss)
-     - 500 s
-   * - ``loop``, band pick (6 bands, 2 levels) and fit of the lock band
-     - 4 (tt, ss, ff, and ss at -40 C)
-     - 17,044 to 21,227
-     - 134 to 164 s (over budget at ff)
-     - 150 s
-   * - ``loop``, pumps-off preset of the core
-     - 4
-     - 1,943 to 2,316
-     - 23 to 34 s
-     - 60 s
-   * - ``loop``, settling run with the logic in d_cosim, the bias started from off, 105 cycles after the step
-     - 4
-     - 51,360 to 54,152
-     - 205 to 235 s
-     - 400 s
-   * - ``loop``, in-lock and step runs on transistors, 32 cycles each, beside the settling run
-     - 4
-     - 22,427 to 27,289 each
-     - 233 to 418 s each
-     - 500 s each
-   * - ``logic``, reset test, trim rule and 24 cocotb cases on the RTL, and the reset test and 24 cases on the synthesised netlist
-     - 1, and 1 more under the ``drift_direction`` fault
-     - 1,105,614 reference cycles
-     - 154 s
-     - 300 s
-   * - ``flow``, synthesis to the routed layout and its timing at two corners (19 stages, two threads)
-     - 1
-     -
-     - 768 s (533 s of wall time)
-     - 900 s
-   * - ``buffer``, one mismatch sample (run of commit d25e182)
-     - 30 for ``duty``, 10 for ``duty_cold``, 30 more under the ``duty_sign`` fault
-     -
-     - 12 to 24 s of wall time, 724 s in all
-     - 40 s
-   * - ``pfd``, ``div``, ``cp_int``, ``cp_prop``, ``wcmp``, ``bias``, ``bias_vcm`` (run of commit d25e182)
-     - 3 to 14 each (corners, samples, temperatures)
-     - 2,196 to 30,648
-     - 3 to 77 s of wall time, 722 s in all
-     - 100 s
-
-The whole ``.ci/run`` of commit 2476720 took 2,247 s on 8 cores, under the 45 minutes that CI must hold: 1,494 s for the spec rows of ``signoff/niptac.toml``, 711 s for its three faults, of which the ``cp_prop_mirror`` fault reruns the ``model`` bench at three corners, and about 20 s for ``signoff/vco.toml`` (DRC, LVS, extraction, nine ``drawn_fmax`` runs and the layout fault). For its first 24 minutes three jitter-envelope runs shared the machine at the lowest priority. The run of commit a00ecc3, whose benches differed only in the envelope mend, took 2,081 s on a quiet machine, and the run of commit 4128b39, before the flow, the gate-level logic runs, the band-step envelope, the bias start from off and the loop at ss and -40 C, took 1,639 s. The ``vco`` runs take 56 to 66 points a cycle where 50 serve, because their step limit is still set for the faster schematic ring. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
+.. include:: bench_costs.rst
