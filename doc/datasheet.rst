@@ -240,7 +240,7 @@ Each entry gives the extracted ring, the schematic and their ratio. The extracte
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the sign-off run of ``.ci/run`` (``signoff run`` on ``signoff/niptac.toml`` and on ``signoff/vco.toml``) on a clean clone of commit 115cc02, which ended SIGNOFF OPEN for ``niptac`` and SIGNOFF PASS for ``vco`` in @CI_TIME@ s on 8 cores. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from a run of ``.ci/run`` on a clean clone: the ``model`` bench's rows from the run of commit 115cc02, and every other row from the run of commit a6cd61b, whose benches are the same but for their order and time-outs. The run of a6cd61b failed because the ``model`` bench hit its time-out of 20 minutes, and the run of 115cc02 had not finished its faults when these figures were taken. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), extracted ring
    :header-rows: 1
@@ -274,74 +274,74 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``bandwidth``
      - 1.2 to 3 MHz
-     - @M_tt_bandwidth_mhz@ to @M_tt_bandwidth_mhz__1@
-     - @M_ss_bandwidth_mhz@ to @M_ss_bandwidth_mhz__1@
-     - @M_ff_bandwidth_mhz@ to @M_ff_bandwidth_mhz__1@
+     - 1.392 to 2.643
+     - 1.447 to 2.7
+     - 1.342 to 2.503
    * - ``peaking``
      - at most 1.5 dB
-     - @M_tt_peaking_db@
-     - @M_ss_peaking_db@
-     - @M_ff_peaking_db@
+     - 1.292
+     - 1.174
+     - 1.388
    * - ``jitter``
      - at most 12 ps
-     - @M_tt_jitter_ps@
-     - @M_ss_jitter_ps@
-     - @M_ff_jitter_ps@
+     - 5.406
+     - 5.612
+     - 6.723
    * - ``jitter_stretch``
      - at most 9 ps
-     - @M_tt_jitter_ps@
-     - @M_ss_jitter_ps@
-     - @M_ff_jitter_ps@
+     - 5.406
+     - 5.612
+     - 6.723
    * - ``ramp_phase_error``
      - at most 12 ns
-     - @M_tt_ramp_error_ns@
-     - @M_ss_ramp_error_ns@
-     - @M_ff_ramp_error_ns@
+     - 4.806
+     - 5.304
+     - 6.303
    * - ``ramp_slips``
      - at most 0
-     - @M_tt_ramp_slips@
-     - @M_ss_ramp_slips@
-     - @M_ff_ramp_slips@
+     - 0
+     - 0
+     - 0
    * - ``ramp_lock_drops``
      - at most 0
-     - @M_tt_ramp_lock_drops@
-     - @M_ss_ramp_lock_drops@
-     - @M_ff_ramp_lock_drops@
+     - 0
+     - 0
+     - 0
    * - ``relock``
      - at most 2 us
-     - @M_tt_relock_us@
-     - @M_ss_relock_us@
-     - @M_ff_relock_us@
+     - 0.4
+     - 0.4
+     - 0.48
    * - ``relock_stretch``
      - at most 1 us
-     - @M_tt_relock_us@
-     - @M_ss_relock_us@
-     - @M_ff_relock_us@
+     - 0.4
+     - 0.4
+     - 0.48
    * - ``calibration_band_steps``
      - at most 0
-     - @M_tt_calibration_band_steps@
-     - @M_ss_calibration_band_steps@
-     - @M_ff_calibration_band_steps@
+     - 0
+     - 0
+     - 0
    * - ``vprop_swing``
      - at least 0.5
-     - @M_tt_vprop_kp_ratio_min@
-     - @M_ss_vprop_kp_ratio_min@
-     - @M_ff_vprop_kp_ratio_min@
+     - 0.0237
+     - 0.00393
+     - 0
    * - ``band_step_slips``
      - at most 0
-     - @M_tt_band_step_slips@
-     - @M_ss_band_step_slips@
-     - @M_ff_band_step_slips@
+     - 0
+     - 0
+     - 0
    * - ``bandwidth_point``
      - 1.2 to 3 MHz
-     - @P_tt_bw@
-     - @P_ss_bw@
-     - @P_ff_bw@
+     - 1.766 to 2.082
+     - 1.901 to 2.168
+     - 1.734 to 1.892
    * - ``peaking_point``
      - at most 1.5 dB
-     - @P_tt_pk@
-     - @P_ss_pk@
-     - @P_ff_pk@
+     - 0.7587
+     - 0.8999
+     - 0.8619
 
 ``vprop_swing`` is missed and listed in ``signoff/pending``. ``bandwidth_point`` and ``peaking_point`` are project rows of the short ``model_point`` bench (``niptac/model_point.py``), which fits the lock bands, pumps, detector and divider at the corner's own temperature alone and runs the edge-by-edge loop at each ratio's calibration point, so that the ``cp_prop_mirror`` fault can rerun a model row cheaply.
 
@@ -405,19 +405,19 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - not judged
    * - ``duty``
      - 47 to 53 %
-     - @DUTY_TT@
-     - @DUTY_SS@
-     - @DUTY_FF@
+     - 48.81 to 51.47%
+     - 48.38 to 51.34% (48.89 to 51.19% at -40 C)
+     - 48.89 to 51.45%
    * - ``duty_cold``
      - 47 to 53 %
      - not judged
-     - @DUTY_COLD@
+     - 48.89 to 51.19%
      - not judged
    * - ``duty_point``
      - 47 to 53 %
-     - @DP_tt@
-     - @DP_ss@
-     - @DP_ff@
+     - 49.67 to 50.50
+     - 49.33 to 50.41
+     - 49.72 to 50.49
 
 .. list-table:: Logic (RTL and synthesised netlist in Icarus against the loop model, routed logic from the flow)
    :header-rows: 1
@@ -511,7 +511,7 @@ The figures of this table come from the sign-off run of commit 2476720, except `
      - not judged
    * - ``cp_int_leakage``
      - at most 0.5 nA
-     - @LEAK_TT_NA@
+     - 0.02889
      - 0.02878
      - 0.02902
    * - ``cp_prop_current_kp0``
@@ -757,73 +757,73 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
      - ss
      - ff
    * - kept band at N = 10, 11, 12, 13
-     - @M_tt_band_n10@, @M_tt_band_n11@, @M_tt_band_n12@, @M_tt_band_n13@
-     - @M_ss_band_n10@, @M_ss_band_n11@, @M_ss_band_n12@, @M_ss_band_n13@
-     - @M_ff_band_n10@, @M_ff_band_n11@, @M_ff_band_n12@, @M_ff_band_n13@
+     - 10, 8, 7, 5
+     - 5, 3, 1, 0
+     - 15, 14, 13, 12
    * - bands measured at -40, 27 and 125 C
-     - @M_tt_bands_measured_m40@, @M_tt_bands_measured_27@, @M_tt_bands_measured_125@
-     - @M_ss_bands_measured_m40@, @M_ss_bands_measured_27@, @M_ss_bands_measured_125@
-     - @M_ff_bands_measured_m40@, @M_ff_bands_measured_27@, @M_ff_bands_measured_125@
+     - 5, 5, 5
+     - 4, 4, 4
+     - 4, 4, 4
    * - ``vcm`` output impedance at low frequency (Ohm)
-     - @M_tt_r_vcm_ohm@
-     - @M_ss_r_vcm_ohm@
-     - @M_ff_r_vcm_ohm@
+     - 53.66
+     - 112.2
+     - 27.54
    * - envelope cases, distinct loops run
-     - @M_tt_envelope_cases@, @M_tt_envelope_loops@
-     - @M_ss_envelope_cases@, @M_ss_envelope_loops@
-     - @M_ff_envelope_cases@, @M_ff_envelope_loops@
+     - 441, 288
+     - 450, 288
+     - 432, 315
    * - bandwidth (MHz), least and greatest
-     - @M_tt_bandwidth_mhz@ to @M_tt_bandwidth_mhz__1@
-     - @M_ss_bandwidth_mhz@ to @M_ss_bandwidth_mhz__1@
-     - @M_ff_bandwidth_mhz@ to @M_ff_bandwidth_mhz__1@
+     - 1.392 to 2.643
+     - 1.447 to 2.7
+     - 1.342 to 2.503
    * - case of the least bandwidth: N, calibration and run temperature, band, ``vint``, ``kp``, ``ki``, band measured
-     - @M_tt_bandwidth_low_ratio@, @M_tt_bandwidth_low_cal_temp@ C to @M_tt_bandwidth_low_run_temp@ C, @M_tt_bandwidth_low_band@, @M_tt_bandwidth_low_vint@ V, @M_tt_bandwidth_low_kp@, @M_tt_bandwidth_low_ki@, @M_tt_bandwidth_low_measured@
-     - @M_ss_bandwidth_low_ratio@, @M_ss_bandwidth_low_cal_temp@ C to @M_ss_bandwidth_low_run_temp@ C, @M_ss_bandwidth_low_band@, @M_ss_bandwidth_low_vint@ V, @M_ss_bandwidth_low_kp@, @M_ss_bandwidth_low_ki@, @M_ss_bandwidth_low_measured@
-     - @M_ff_bandwidth_low_ratio@, @M_ff_bandwidth_low_cal_temp@ C to @M_ff_bandwidth_low_run_temp@ C, @M_ff_bandwidth_low_band@, @M_ff_bandwidth_low_vint@ V, @M_ff_bandwidth_low_kp@, @M_ff_bandwidth_low_ki@, @M_ff_bandwidth_low_measured@
+     - 13, -40 C to 125 C, 5, 1.17 V, 2, 0, 0
+     - 11, -40 C to 125 C, 2, 1.111 V, 1, 0, 0
+     - 10, 27 C to 125 C, 15, 1.228 V, 5, 0, 1
    * - case of the greatest bandwidth
-     - @M_tt_bandwidth_high_ratio@, @M_tt_bandwidth_high_cal_temp@ C to @M_tt_bandwidth_high_run_temp@ C, @M_tt_bandwidth_high_band@, @M_tt_bandwidth_high_vint@ V, @M_tt_bandwidth_high_kp@, @M_tt_bandwidth_high_ki@, @M_tt_bandwidth_high_measured@
-     - @M_ss_bandwidth_high_ratio@, @M_ss_bandwidth_high_cal_temp@ C to @M_ss_bandwidth_high_run_temp@ C, @M_ss_bandwidth_high_band@, @M_ss_bandwidth_high_vint@ V, @M_ss_bandwidth_high_kp@, @M_ss_bandwidth_high_ki@, @M_ss_bandwidth_high_measured@
-     - @M_ff_bandwidth_high_ratio@, @M_ff_bandwidth_high_cal_temp@ C to @M_ff_bandwidth_high_run_temp@ C, @M_ff_bandwidth_high_band@, @M_ff_bandwidth_high_vint@ V, @M_ff_bandwidth_high_kp@, @M_ff_bandwidth_high_ki@, @M_ff_bandwidth_high_measured@
+     - 12, 125 C to -40 C, 6, 0.63 V, 4, 5, 0
+     - 11, 125 C to -40 C, 3, 0.5985 V, 3, 6, 1
+     - 12, 125 C to -40 C, 12, 0.6615 V, 6, 4, 1
    * - peaking (dB)
-     - @M_tt_peaking_db@
-     - @M_ss_peaking_db@
-     - @M_ff_peaking_db@
+     - 1.292
+     - 1.174
+     - 1.388
    * - case of the greatest peaking
-     - @M_tt_peaking_high_ratio@, @M_tt_peaking_high_cal_temp@ C to @M_tt_peaking_high_run_temp@ C, @M_tt_peaking_high_band@, @M_tt_peaking_high_vint@ V, @M_tt_peaking_high_kp@, @M_tt_peaking_high_ki@, @M_tt_peaking_high_measured@
-     - @M_ss_peaking_high_ratio@, @M_ss_peaking_high_cal_temp@ C to @M_ss_peaking_high_run_temp@ C, @M_ss_peaking_high_band@, @M_ss_peaking_high_vint@ V, @M_ss_peaking_high_kp@, @M_ss_peaking_high_ki@, @M_ss_peaking_high_measured@
-     - @M_ff_peaking_high_ratio@, @M_ff_peaking_high_cal_temp@ C to @M_ff_peaking_high_run_temp@ C, @M_ff_peaking_high_band@, @M_ff_peaking_high_vint@ V, @M_ff_peaking_high_kp@, @M_ff_peaking_high_ki@, @M_ff_peaking_high_measured@
+     - 10, 125 C to -40 C, 10, 0.63 V, 4, 3, 0
+     - 10, 125 C to -40 C, 5, 0.5985 V, 2, 3, 0
+     - 12, 125 C to -40 C, 12, 0.6615 V, 5, 3, 1
    * - calibration over the temperature range: band steps, least room in the window (mV), ramps and their CPU (s)
-     - @M_tt_calibration_band_steps@, @M_tt_calibration_room_min_mv@, @M_tt_calibration_ramps@, @M_tt_calibration_ramp_cpu_s@
-     - @M_ss_calibration_band_steps@, @M_ss_calibration_room_min_mv@, @M_ss_calibration_ramps@, @M_ss_calibration_ramp_cpu_s@
-     - @M_ff_calibration_band_steps@, @M_ff_calibration_room_min_mv@, @M_ff_calibration_ramps@, @M_ff_calibration_ramp_cpu_s@
+     - 0, 105.8, 24, 18.2
+     - 0, 64, 24, 20.1
+     - 0, 101.9, 24, 19.0
    * - band step at the calibration point of N = 13: excursion (ns), least K_P ratio
-     - @M_tt_band_step_excursion_ns@, @M_tt_vprop_kp_ratio_cal@
-     - @M_ss_band_step_excursion_ns@, @M_ss_vprop_kp_ratio_cal@
-     - @M_ff_band_step_excursion_ns@, @M_ff_vprop_kp_ratio_cal@
+     - 5.78, 0.05958
+     - 6.182, 0.3719
+     - 7.452, 0.03404
    * - tracker's band steps over the envelope: cases, excursion (ns), slips
-     - @M_tt_band_step_cases@, @M_tt_band_step_tracked_excursion_ns@, @M_tt_band_step_slips@
-     - @M_ss_band_step_cases@, @M_ss_band_step_tracked_excursion_ns@, @M_ss_band_step_slips@
-     - @M_ff_band_step_cases@, @M_ff_band_step_tracked_excursion_ns@, @M_ff_band_step_slips@
+     - 972, 6.758, 0
+     - 891, 7.417, 0
+     - 891, 6.686, 0
    * - tracker's band steps: output off in the first reference cycle (%), time over 0.1% off (us)
-     - @M_tt_band_step_first_cycle_pct@, @M_tt_band_step_off_us@
-     - @M_ss_band_step_first_cycle_pct@, @M_ss_band_step_off_us@
-     - @M_ff_band_step_first_cycle_pct@, @M_ff_band_step_off_us@
+     - 7.154, 3.08
+     - 7.922, 3.26
+     - 7.489, 3.1
    * - band steps either way from the lock point: excursion (ns) and slips
-     - @M_tt_band_step_lock_excursion_ns@, @M_tt_band_step_lock_slips@
-     - @M_ss_band_step_lock_excursion_ns@, @M_ss_band_step_lock_slips@
-     - @M_ff_band_step_lock_excursion_ns@, @M_ff_band_step_lock_slips@
+     - 8.291, 0
+     - 9.995, 8
+     - 8.67, 0
    * - least K_P ratio over the envelope
-     - @M_tt_vprop_kp_ratio_min@
-     - @M_ss_vprop_kp_ratio_min@
-     - @M_ff_vprop_kp_ratio_min@
+     - 0.0237
+     - 0.00393
+     - 0
    * - ramp: largest phase error (ns), slips, lock-low cycles
-     - @M_tt_ramp_error_ns@, @M_tt_ramp_slips@, @M_tt_ramp_lock_drops@
-     - @M_ss_ramp_error_ns@, @M_ss_ramp_slips@, @M_ss_ramp_lock_drops@
-     - @M_ff_ramp_error_ns@, @M_ff_ramp_slips@, @M_ff_ramp_lock_drops@
+     - 4.806, 0, 0
+     - 5.304, 0, 0
+     - 6.303, 0, 0
    * - relock after 1 ms of standby at 125 C (us)
-     - @M_tt_relock_us@
-     - @M_ss_relock_us@
-     - @M_ff_relock_us@
+     - 0.4
+     - 0.4
+     - 0.48
 
 Both rows hold over the envelope at every corner. The peaking's worst case is a calibration at 125 C run at -40 C with ``vint`` at ``vlo``, where K_I stands about half as high again as the ramp read it, with ``ki`` rounded up, which the envelope includes. The low ``ki`` codes are 8, 13 and 18 units, so a rounding moves w_c/w_z by up to 38%, and the worst peaking at ff was 1.519 dB with the aim at 7 or 7.5 and is 1.388 dB for aims from 7.65 to 8.0 (envelopes of the model on the committed fits, see Failures). The ``cp_prop_mirror`` fault (the proportional pump at half its mirror ratio) reruns ``bandwidth_point`` and ``peaking_point`` of the ``model_point`` bench, and it took the bandwidth at the calibration points to 1.04 to 1.40 MHz and the peaking to 1.91 to 2.56 dB at tt, ss and ff (``signoff sim`` runs of a patched copy, before the pulse share entered the trim rule).
 
@@ -898,11 +898,11 @@ Over the envelope, the estimate is made outside CI by ``make jitter-envelope`` (
 Standby and band steps
 ----------------------
 
-A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes @M_tt_relock_us@, @M_ss_relock_us@ and @M_ff_relock_us@ us at tt, ss and ff (model bench of the sign-off run named under Results).
+A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4 and 0.48 us at tt, ss and ff (model bench of the sign-off run named under Results).
 
-Calibration keeps a band that holds the whole temperature range, so a calibrated loop makes no band step from -40 to 125 C (row ``calibration_band_steps``: every ratio calibrated at every 5 C from -40 to 125 C, carried statically to both ends, and 24 edge-by-edge ramps a corner at 1 C/us from calibrations at -40, -15, 27 and 125 C to both ends with the tracker of the RTL, leave @M_tt_calibration_room_min_mv@, @M_ss_calibration_room_min_mv@ and @M_ff_calibration_room_min_mv@ mV of the window at tt, ss and ff at least, with no step). Steps remain for what the room cannot hold, a ``manual`` start on another band or a supply step.
+Calibration keeps a band that holds the whole temperature range, so a calibrated loop makes no band step from -40 to 125 C (row ``calibration_band_steps``: every ratio calibrated at every 5 C from -40 to 125 C, carried statically to both ends, and 24 edge-by-edge ramps a corner at 1 C/us from calibrations at -40, -15, 27 and 125 C to both ends with the tracker of the RTL, leave 105.8, 64 and 101.9 mV of the window at tt, ss and ff at least, with no step). Steps remain for what the room cannot hold, a ``manual`` start on another band or a supply step.
 
-A band step is a frequency step of the oscillator of about 6 to 7.4%, and it reaches the link's clock: over the envelope, the tracker's own steps throw the output @M_tt_band_step_first_cycle_pct@, @M_ss_band_step_first_cycle_pct@ and @M_ff_band_step_first_cycle_pct@% off its frequency over the first reference cycle after the step at worst (``band_step_first_cycle_pct``, the ring's mean frequency over that cycle against N x 50 MHz) and keep it over 0.1% off for @M_tt_band_step_off_us@, @M_ss_band_step_off_us@ and @M_ff_band_step_off_us@ us at tt, ss and ff (``band_step_off_us``). 48 cycles after a step the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. A one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most @M_tt_band_step_excursion_ns@, @M_ss_band_step_excursion_ns@ and @M_ff_band_step_excursion_ns@ ns (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, @M_tt_band_step_cases@, @M_ss_band_step_cases@ and @M_ff_band_step_cases@ cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most @M_tt_band_step_tracked_excursion_ns@, @M_ss_band_step_tracked_excursion_ns@ and @M_ff_band_step_tracked_excursion_ns@ ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches @M_tt_band_step_lock_excursion_ns@, @M_ss_band_step_lock_excursion_ns@ and @M_ff_band_step_lock_excursion_ns@ ns with @M_tt_band_step_lock_slips@, @M_ss_band_step_lock_slips@ and @M_ff_band_step_lock_slips@ slipped cycles. The least K_P ratio in a step is @M_tt_vprop_kp_ratio_min@, @M_ss_vprop_kp_ratio_min@ and @M_ff_vprop_kp_ratio_min@ over the envelope against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``), because the load-control devices turn off below about 0.6 V and a step to a slower band pulls ``vprop`` there within the up pulses. These figures come from the ``model`` bench of the sign-off run named under Results.
+A band step is a frequency step of the oscillator of about 6 to 7.4%, and it reaches the link's clock: over the envelope, the tracker's own steps throw the output 7.154, 7.922 and 7.489% off its frequency over the first reference cycle after the step at worst (``band_step_first_cycle_pct``, the ring's mean frequency over that cycle against N x 50 MHz) and keep it over 0.1% off for 3.08, 3.26 and 3.1 us at tt, ss and ff (``band_step_off_us``). 48 cycles after a step the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. A one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most 5.78, 6.182 and 7.452 ns (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, 972, 891 and 891 cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most 6.758, 7.417 and 6.686 ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches 8.291, 9.995 and 8.67 ns with 0, 8 and 0 slipped cycles. The least K_P ratio in a step is 0.0237, 0.00393 and 0 over the envelope against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``), because the load-control devices turn off below about 0.6 V and a step to a slower band pulls ``vprop`` there within the up pulses. These figures come from the ``model`` bench of the sign-off run named under Results.
 
 Logic implementation
 --------------------
@@ -959,8 +959,8 @@ The crossing runs were made on commit 01b00a3 with the mended ``vint_lo`` compar
 Benches
 -------
 
-Every ngspice run uses one thread. The command benches print their CPU time and time points, and ``.ci/run`` prints them under "bench cost" with each deck run's wall time, taken from the times its deck and its log were written, because ngspice prints no CPU time for a deck. ``doc/bench_costs.py`` holds those lines against a budget for each bench and part, the CPU time a run may take for ``.ci/run`` to stay under 45 minutes on 8 cores, and writes the table below (``doc/bench_costs.rst``, generated from the CI log of the sign-off run of commit 115cc02 by ``python3 doc/bench_costs.py build/bench_costs.log --out doc/bench_costs.rst``). A line that the generator cannot read fails CI, and a bench over its budget is reported.
+Every ngspice run uses one thread. The command benches print their CPU time and time points, and ``.ci/run`` prints them under "bench cost" with each deck run's wall time, taken from the times its deck and its log were written, because ngspice prints no CPU time for a deck. ``doc/bench_costs.py`` holds those lines against a budget for each bench and part, the CPU time a run may take for ``.ci/run`` to stay under 45 minutes on 8 cores, and writes the table below (``doc/bench_costs.rst``, generated from the bench costs of the run of commit a6cd61b, with the ``model`` bench of the run of commit 115cc02, by ``python3 doc/bench_costs.py build/bench_costs.log --out doc/bench_costs.rst``). A line that the generator cannot read fails CI, and a bench over its budget is reported.
 
-The whole ``.ci/run`` of commit 115cc02 took @CI_TIME@ s on 8 cores, against the 45 minutes that CI must hold and an aim of 30. signoff starts up to eight bench runs at once, and the ``loop`` (three ngspice processes), ``model`` (three decks at a time) and ``model_point`` (two) benches each run more than one process, so the machine was loaded past its cores for most of the run, and every CPU time in the table is that of a loaded machine: the same ``model`` bench at ff took 530 s of CPU for its characterisation alone on a quiet machine and 1,094 s in the sign-off run of commit a6cd61b. That run, with the same benches, stopped the ``model`` bench at its time-out of 20 minutes at every corner, so the time-outs of the ``model``, ``model_point``, ``logic`` and ``flow`` benches were raised, and the loop at ss and -40 C and the ``model_point`` rows were moved ahead of the block decks, which signoff starts in the order of their rows. The detector-and-pump runs that took the pulse charge from the loop run into the fit, and the wider band span of the fit, cost about 100 and 50 to 200 s of CPU a fit on a quiet machine. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
+The spec rows of the ``.ci/run`` of commit a6cd61b took 3,170 s on 8 cores, against the 45 minutes that the whole run must hold and an aim of 30, so CI is over its budget. signoff starts up to eight bench runs at once, and the ``loop`` (three ngspice processes), ``model`` (three decks at a time) and ``model_point`` (two) benches each run more than one process, so the machine was loaded past its cores for most of the run, and every CPU time in the table is that of a loaded machine: the same ``model`` bench at ff took 530 s of CPU for its characterisation alone on a quiet machine and 1,094 s in the sign-off run of commit a6cd61b. That run, with the same benches, stopped the ``model`` bench at its time-out of 20 minutes at every corner, so the time-outs of the ``model``, ``model_point``, ``logic`` and ``flow`` benches were raised, and the loop at ss and -40 C and the ``model_point`` rows were moved ahead of the block decks, which signoff starts in the order of their rows. The detector-and-pump runs that took the pulse charge from the loop run into the fit, and the wider band span of the fit, cost about 100 and 50 to 200 s of CPU a fit on a quiet machine. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
 
 .. include:: bench_costs.rst
