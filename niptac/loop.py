@@ -819,6 +819,8 @@ def report(run, result, cost, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
     parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="the settling run alone, with no transistor core runs and no comparison with the model")
     parser.add_argument("--cycles", type=int, help="reference cycles of the settling run; by default 105 after the step")
     parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
     parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
@@ -874,6 +876,12 @@ def main(argv=None):
                    + [name for name in ("spur_dbc", "spur_cycles", "power_mw", "count_min", "count_max") if name in settle])
             compare(fit, band, vint, temp, args.kp, args.ki, args.cycles - int(settle["step_edge"]), trace, folder,
                     (settle["pulse_charge_ii"], settle["pulse_charge_ip"]))
+            return 0
+        if args.settle_only:
+            settle, cost, _ = settling_finish(settling, plan, vdd, args)
+            report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
+                                            "closed_edge", "step_edge", "ready_cycles", "bias_on_cycles",
+                                            "frequency_mhz", "lock_flag"])
             return 0
 
         # preset of the whole transistor core, pumps off
