@@ -1,6 +1,8 @@
 import argparse
+import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import re
 import resource
@@ -29,6 +31,9 @@ SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "
 # settled long before the bench samples it on the falling edge
 GATE_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
 GATE_DEFINE_ARGS = [f"-D{name}={value}" for name, value in GATE_DEFINES.items()]
+
+# the rtl suite and two halves of the gate suite run side by side, each simulator on one core
+WORKERS = 3
 
 CYCLE_S = 20e-9
 SETTLED_S = 200e-12
@@ -280,31 +285,68 @@ def case_records(records, chosen, label):
     return failures, cycles, edges, [name for name in chosen if name not in records]
 
 
+def gate_netlist(gate_folder):
+    """the flow's own synthesis, then the reset tests on its netlist and on a copy with a register left unreset"""
+    from niptac import flow
+    gate_folder.mkdir(parents=True, exist_ok=True)
+    try:
+        netlist = flow.synthesise(gate_folder / "orfs", gate_folder / "synth.log")
+    except flow.FlowError as error:
+        raise LogicError(str(error)) from None
+    missed, checked = reset_test(gate_folder, gate_sources(netlist), GATE_DEFINE_ARGS)
+    planted = unreset_copy(netlist, gate_folder / "unreset.v")
+    unreset_missed, unreset_checked = reset_test(gate_folder, gate_sources(planted), GATE_DEFINE_ARGS, "unreset_tb")
+    return netlist, (missed, checked), (unreset_missed, unreset_checked)
+
+
+def rule_tests(folder):
+    return reset_test(folder), trim_rule_test(folder), band_rule_test(folder)
+
+
+def halves(chosen):
+    """the cases in two lists of about equal run time, the long drift ramps apart"""
+    return list(chosen[0::2]), list(chosen[1::2])
+
+
 def logic_bench(folder, chosen=CASES, gates=True):
     started = time.time()
     rtl_failures, gate_failures, cases, cycles, edges = 0, 0, 0, 0, 0
 
+    # the rtl suite, the synthesis and then the gate suite in two parts, side by side
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context) as pool:
+        rules = pool.submit(rule_tests, folder)
+        rtl = pool.submit(cocotb_run, folder, chosen, {})
+        synthesis = pool.submit(gate_netlist, folder / "gates") if gates else None
+        parts = []
+        if gates:
+            netlist, gate_reset, unreset = synthesis.result()
+            for index, part in enumerate(halves(chosen)):
+                if part:
+                    parts.append((part, pool.submit(cocotb_run, folder / "gates" / f"part{index}", part, {}, netlist)))
+        (missed, checked), (trim_missed, trim_checked), (band_missed, band_checked) = rules.result()
+        records = rtl.result()
+        gate_records = {}
+        for part, future in parts:
+            gate_records.update(future.result())
+
     # rtl
-    missed, checked = reset_test(folder)
     print(f"reset test: {checked} checks, {missed} failed")
     rtl_failures += missed
     cases += 1
 
-    missed, checked = trim_rule_test(folder)
-    print(f"trim rule: {checked} count pairs and band steps against trim.py, {len(missed)} differ")
-    for message in missed[:10]:
+    print(f"trim rule: {trim_checked} count pairs and band steps against trim.py, {len(trim_missed)} differ")
+    for message in trim_missed[:10]:
         print(f"  miss: {message}")
-    rtl_failures += len(missed)
+    rtl_failures += len(trim_missed)
     cases += 1
 
-    missed, checked = band_rule_test(folder)
-    print(f"band rule: {checked} count sets against trim.heat and trim.margin, {len(missed)} differ")
-    for message in missed[:10]:
+    print(f"band rule: {band_checked} count sets against trim.heat and trim.margin, {len(band_missed)} differ")
+    for message in band_missed[:10]:
         print(f"  miss: {message}")
-    rtl_failures += len(missed)
+    rtl_failures += len(band_missed)
     cases += 1
 
-    records = cocotb_run(folder, chosen, {})
     failed, taken, found, absent = case_records(records, chosen, "")
     rtl_failures += failed
     cycles += taken
@@ -314,35 +356,25 @@ def logic_bench(folder, chosen=CASES, gates=True):
 
     # the flow's own netlist
     if gates:
-        from niptac import flow
-        gate_folder = folder / "gates"
-        gate_folder.mkdir(parents=True, exist_ok=True)
-        try:
-            netlist = flow.synthesise(gate_folder / "orfs", gate_folder / "synth.log")
-        except flow.FlowError as error:
-            raise LogicError(str(error)) from None
         print(f"netlist: {netlist}")
-
-        missed, checked = reset_test(gate_folder, gate_sources(netlist), GATE_DEFINE_ARGS)
+        missed, checked = gate_reset
         print(f"gates reset test: {checked} checks, {missed} failed")
         gate_failures += missed
         cases += 1
 
-        planted = unreset_copy(netlist, gate_folder / "unreset.v")
-        missed, checked = reset_test(gate_folder, gate_sources(planted), GATE_DEFINE_ARGS, "unreset_tb")
+        missed, checked = unreset
         seen = missed > 0
         print(f"gates reset test on a copy with an unreset register: {missed} unknown or wrong in {checked} checks, "
               f"{'seen' if seen else 'MISSED'}")
         gate_failures += 0 if seen else 1
 
-        records = cocotb_run(gate_folder, chosen, {}, netlist)
-        failed, taken, found, missing = case_records(records, chosen, "gates ")
+        failed, taken, found, missing = case_records(gate_records, chosen, "gates ")
         gate_failures += failed
         cycles += taken
         edges += found
         cases += len(chosen)
         absent += [f"gates {name}" for name in missing]
-        logs += [gate_folder / "sim.log"] if missing else []
+        logs += [folder / "gates" / f"part{index}" / "sim.log" for index in range(2)] if missing else []
 
     print(f"rtl_failures = {rtl_failures}")
     if gates:
