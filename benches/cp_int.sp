@@ -54,45 +54,70 @@ icharge 0 vint pwl(0 0 49u 0 49.001u 1u 49.1u 1u 49.101u 0)
 xdut vdd 0 up dn pump_en ki2 ki1 ki0 ib_cpi vint cp_int
 xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_off filt
 
-.tran 1n 71u 0 5n
+.control
+* the pump currents with a 5 ns step limit, then the whole run again with a coarse one for the hold,
+* where vint only droops and the pumps are off
+tran 1n 8u 0 5n
+let steps = length(time)
+meas tran iup_lo avg i(vhold) from=3.3u to=3.5u
+meas tran idn_lo avg i(vhold) from=3.8u to=4u
+meas tran iup_mid avg i(vhold) from=4.3u to=4.5u
+meas tran idn_mid avg i(vhold) from=4.8u to=5u
+meas tran iup_hi avg i(vhold) from=5.3u to=5.5u
+meas tran idn_hi avg i(vhold) from=5.8u to=6u
+meas tran iup_ki0 avg i(vhold) from=6.7u to=7u
+meas tran iup_ki7 avg i(vhold) from=7.7u to=8u
+meas tran ibias_mid avg i(vbias) from=4.3u to=5u
 
-.meas tran iup_lo avg i(vhold) from=3.3u to=3.5u
-.meas tran idn_lo avg i(vhold) from=3.8u to=4u
-.meas tran iup_mid avg i(vhold) from=4.3u to=4.5u
-.meas tran idn_mid avg i(vhold) from=4.8u to=5u
-.meas tran iup_hi avg i(vhold) from=5.3u to=5.5u
-.meas tran idn_hi avg i(vhold) from=5.8u to=6u
-.meas tran iup_ki0 avg i(vhold) from=6.7u to=7u
-.meas tran iup_ki7 avg i(vhold) from=7.7u to=8u
-.meas tran float_lo_start find v(vint) at=9.5u
-.meas tran float_lo_end find v(vint) at=29u
-.meas tran float_mid_start find v(vint) at=30.5u
-.meas tran float_mid_end find v(vint) at=48.5u
-.meas tran charged_before find v(vint) at=48.9u
-.meas tran charged_after find v(vint) at=49.3u
-.meas tran float_hi_start find v(vint) at=51.5u
-.meas tran float_hi_end find v(vint) at=71u
-.meas tran ibias_mid avg i(vbias) from=4.3u to=5u
-
-.meas tran iup_ua param='iup_mid*1e6'
-.meas tran idn_ua param='-idn_mid*1e6'
+let iup_ua = iup_mid * 1e6
+let idn_ua = -idn_mid * 1e6
 * scaled to 10 uA of bias, which follows 1/R of the ladder's poly by design
-.meas tran ii_ki3_scaled_ua param='(iup_mid-idn_mid)*5e-6/ibias_mid*1e6'
-.meas tran ib_cpi_ua param='ibias_mid*1e6'
-.meas tran mismatch_lo param='200*abs(iup_lo+idn_lo)/(iup_lo-idn_lo)'
-.meas tran mismatch_mid param='200*abs(iup_mid+idn_mid)/(iup_mid-idn_mid)'
-.meas tran mismatch_hi param='200*abs(iup_hi+idn_hi)/(iup_hi-idn_hi)'
-.meas tran mismatch_pct param='max(mismatch_lo, max(mismatch_mid, mismatch_hi))'
-.meas tran iup_ki0_ua param='iup_ki0*1e6'
-.meas tran iup_ki7_ua param='iup_ki7*1e6'
-* droop rates in V/s, the charged step less the droop over its 0.4 us, and the currents into vint
-.meas tran droop_lo param='(float_lo_end-float_lo_start)/19.5u'
-.meas tran droop_mid param='(float_mid_end-float_mid_start)/18u'
-.meas tran droop_hi param='(float_hi_end-float_hi_start)/19.5u'
-.meas tran c_i_pf param='1e-13/(charged_after-charged_before-droop_mid*0.4u)*1e12'
-.meas tran leak_lo_na param='droop_lo*c_i_pf*1e-12*1e9'
-.meas tran leak_mid_na param='droop_mid*c_i_pf*1e-12*1e9'
-.meas tran leak_hi_na param='droop_hi*c_i_pf*1e-12*1e9'
-.meas tran leak_na param='max(abs(leak_lo_na), max(abs(leak_mid_na), abs(leak_hi_na)))'
+let ii_ki3_scaled_ua = (iup_mid - idn_mid) * 5e-6 / ibias_mid * 1e6
+let ib_cpi_ua = ibias_mid * 1e6
+let mismatch_lo = 200 * abs(iup_lo + idn_lo) / (iup_lo - idn_lo)
+let mismatch_mid = 200 * abs(iup_mid + idn_mid) / (iup_mid - idn_mid)
+let mismatch_hi = 200 * abs(iup_hi + idn_hi) / (iup_hi - idn_hi)
+let mismatch_pct = max(mismatch_lo, max(mismatch_mid, mismatch_hi))
+let iup_ki0_ua = iup_ki0 * 1e6
+let iup_ki7_ua = iup_ki7 * 1e6
+print iup_ua idn_ua ii_ki3_scaled_ua ib_cpi_ua
+print mismatch_lo mismatch_mid mismatch_hi mismatch_pct iup_ki0_ua iup_ki7_ua
+set pump_steps = "$&steps"
+
+tran 1n 71u 0 50n
+let steps = $pump_steps + length(time)
+meas tran float_lo_start find v(vint) at=9.5u
+meas tran float_lo_end find v(vint) at=29u
+meas tran float_mid_start find v(vint) at=30.5u
+meas tran float_mid_end find v(vint) at=48.5u
+meas tran charged_before find v(vint) at=48.9u
+meas tran charged_after find v(vint) at=49.3u
+meas tran float_hi_start find v(vint) at=51.5u
+meas tran float_hi_end find v(vint) at=71u
+
+* droop rates in V/s, the charged step less the droop over its 0.4 us, and the currents into vint.
+* a measure keeps only seven digits, so the droops, a few microvolts, are read against the held
+* level, which stays put while vint floats
+let vint_uv = 1e6 * (v(vint) - v(vset))
+meas tran held_lo_start find vint_uv at=9.5u
+meas tran held_lo_end find vint_uv at=29u
+meas tran held_mid_start find vint_uv at=30.5u
+meas tran held_mid_end find vint_uv at=48.5u
+meas tran held_charged_before find vint_uv at=48.9u
+meas tran held_charged_after find vint_uv at=49.3u
+meas tran held_hi_start find vint_uv at=51.5u
+meas tran held_hi_end find vint_uv at=71u
+let droop_lo = 1e-6 * (held_lo_end - held_lo_start) / 19.5e-6
+let droop_mid = 1e-6 * (held_mid_end - held_mid_start) / 18e-6
+let droop_hi = 1e-6 * (held_hi_end - held_hi_start) / 19.5e-6
+let c_i_pf = 1e-13 / (1e-6 * (held_charged_after - held_charged_before) - droop_mid * 0.4e-6) * 1e12
+let leak_lo_na = droop_lo * c_i_pf * 1e-12 * 1e9
+let leak_mid_na = droop_mid * c_i_pf * 1e-12 * 1e9
+let leak_hi_na = droop_hi * c_i_pf * 1e-12 * 1e9
+let leak_na = max(abs(leak_lo_na), max(abs(leak_mid_na), abs(leak_hi_na)))
+print droop_lo droop_mid droop_hi c_i_pf leak_lo_na leak_mid_na leak_hi_na leak_na
+print steps
+rusage all
+.endc
 
 .end
