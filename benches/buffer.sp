@@ -32,6 +32,8 @@ cn2 clk_n2 0 50f
 
 .control
 tran 1p 75n 0 20p
+let steps = length(time)
+print steps
 linearize v(vdd) i(vp1) i(vp2) v(in40) v(clk_p1) v(clk_n1) v(in60) v(clk_p2) v(clk_n2)
 let half = v(vdd)[0] / 2
 * last ten periods
@@ -52,4 +54,5 @@ let power_mw = 1000 * v(vdd)[0] * mean(i(vp1) * win) / mean(win)
 print power_mw
 let power_mw = 1000 * v(vdd)[0] * mean(i(vp2) * win) / mean(win)
 print power_mw
+rusage all
 .endc
