@@ -79,10 +79,9 @@ xp port port src vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 
 .control
 set num_threads=1
-* start, stop and restart with a 20 ns step limit, then the whole run again with a coarse one for the
-* 100 us supply ramp
-tran 2n 16u 0 20n
+tran 2n 110u 0 20n
 let steps = length(time)
+print steps
 
 * ladder and vcm
 meas tran vdd_v find v(vdd) at=10u
@@ -153,6 +152,18 @@ let ready_low_pct = 100 * max(ready_before, ready_off)
 let vcm_off_mv = 1e3 * vcm_off
 print off_na restart_us ready_restart_us ready_low_pct vcm_off_mv
 
+* slow supply ramp: current and flag 10 us after the supply reaches vdd
+meas tran ramp_a find i(vmb1) at=110u
+meas tran ramp_ready_end find ready_b at=110u
+meas tran ramp_ready_time when ready_b=0.5 rise=last
+meas tran ramp_vcm find v(b_cm) at=110u
+let ramp_ua = 1e6 * ramp_a
+let ramp_current_pct = 100 * (ramp_a / settled_a - 1)
+let ramp_ready_us = 1e6 * ramp_ready_time
+let ramp_vcm_mv = 1e3 * (ramp_vcm - vcm_v)
+let ramp_ready_pct = 100 * ramp_ready_end
+print ramp_ua ramp_current_pct ramp_ready_pct ramp_ready_us ramp_vcm_mv
+
 * compliance and supply
 meas tran c_low_a find i(vc1) at=10u
 meas tran c_high_a find i(vc2) at=10u
@@ -165,24 +176,6 @@ meas tran low_a find i(vmd1) at=10u
 meas tran high_a find i(vme1) at=10u
 let supply_change_pct = 100 * (high_a / low_a - 1)
 print compliance_low_pct compliance_high_pct own_ua supply_change_pct
-
-set start = $curplot
-
-* slow supply ramp: current and flag 10 us after the supply reaches vdd
-tran 2n 110u 0 100n
-let steps = {$start}.steps + length(time)
-print steps
-let ready_b = v(b_ready) / {$start}.vdd_v
-meas tran ramp_a find i(vmb1) at=110u
-meas tran ramp_ready_end find ready_b at=110u
-meas tran ramp_ready_time when ready_b=0.5 rise=last
-meas tran ramp_vcm find v(b_cm) at=110u
-let ramp_ua = 1e6 * ramp_a
-let ramp_current_pct = 100 * (ramp_a / {$start}.settled_a - 1)
-let ramp_ready_us = 1e6 * ramp_ready_time
-let ramp_vcm_mv = 1e3 * (ramp_vcm - {$start}.vcm_v)
-let ramp_ready_pct = 100 * ramp_ready_end
-print ramp_ua ramp_current_pct ramp_ready_pct ramp_ready_us ramp_vcm_mv
 .endc
 
 .end
