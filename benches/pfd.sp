@@ -2,6 +2,9 @@ pfd phase sweep
 * fb steps from 12 ns lead to 12 ns lag of ref, one phase error a reference cycle
 
 .option klu
+* a tight truncation error limit resolves the edges as a 25 ps step limit does, so the step limit
+* only bounds the quiet part of each cycle
+.option trtol=2
 
 vsup vdd 0 {vdd}
 
@@ -93,7 +96,7 @@ xlload late 0 0 vdd vdd late_ld sky130_fd_sc_hd__inv_1
 xwload wide 0 0 vdd vdd wide_ld sky130_fd_sc_hd__inv_1
 
 .control
-tran 10p 1430n 0 50p
+tran 10p 1430n 0 500p
 let half = mean(v(vdd)) / 2
 * compose reads a leading minus as a subtraction, so the errors are stored 20 ns up
 compose err values 20 20 8 9 9.4 9.6 9.7 9.8 9.9 10 10.1 10.2 10.4 10.6 11 12 14 16 17 18 18.4 18.5 18.6 18.7 18.8 18.9 19 19.1 19.2 19.3 19.4 19.5 19.7 19.9 19.95 20 20 20.05 20.1 20.3 20.5 20.6 20.7 20.8 20.9 21 21.1 21.2 21.3 21.4 21.5 21.6 22 23 24 26 28 29 29.4 29.6 29.8 29.9 30 30.1 30.2 30.3 30.4 30.6 31 32
