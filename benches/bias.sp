@@ -100,12 +100,13 @@ let vhi_ratio = vhi_v / vdd_v
 print vlo_ratio vcmn_ratio vmid_ratio vcm_ratio vcmp_ratio vhi_ratio
 
 * settled output currents
-meas tran ib_cpi_a find i(vma1) at=10u
-meas tran ib_cpp_a find i(vma2) at=10u
-meas tran ib_vco_a find i(vma3) at=10u
-meas tran ib_cmp_a find i(vma4) at=10u
-meas tran ib_buf_a find i(vma5) at=10u
-meas tran settled_a find i(vmr1) at=10u
+* averaged over the last microsecond, because the enable edge leaves the diode loads ringing by about 1% at 20 ns steps
+meas tran ib_cpi_a avg i(vma1) from=9u to=10u
+meas tran ib_cpp_a avg i(vma2) from=9u to=10u
+meas tran ib_vco_a avg i(vma3) from=9u to=10u
+meas tran ib_cmp_a avg i(vma4) from=9u to=10u
+meas tran ib_buf_a avg i(vma5) from=9u to=10u
+meas tran settled_a avg i(vmr1) from=9u to=10u
 let ib_cpi_ua = 1e6 * ib_cpi_a
 let ib_cpp_ua = 1e6 * ib_cpp_a
 let ib_vco_ua = 1e6 * ib_vco_a
@@ -153,7 +154,7 @@ let vcm_off_mv = 1e3 * vcm_off
 print off_na restart_us ready_restart_us ready_low_pct vcm_off_mv
 
 * slow supply ramp: current and flag 10 us after the supply reaches vdd
-meas tran ramp_a find i(vmb1) at=110u
+meas tran ramp_a avg i(vmb1) from=109u to=110u
 meas tran ramp_ready_end find ready_b at=110u
 meas tran ramp_ready_time when ready_b=0.5 rise=last
 meas tran ramp_vcm find v(b_cm) at=110u
@@ -165,15 +166,15 @@ let ramp_ready_pct = 100 * ramp_ready_end
 print ramp_ua ramp_current_pct ramp_ready_pct ramp_ready_us ramp_vcm_mv
 
 * compliance and supply
-meas tran c_low_a find i(vc1) at=10u
-meas tran c_high_a find i(vc2) at=10u
-meas tran c_ref_a find i(vmc3) at=10u
+meas tran c_low_a avg i(vc1) from=9u to=10u
+meas tran c_high_a avg i(vc2) from=9u to=10u
+meas tran c_ref_a avg i(vmc3) from=9u to=10u
 let compliance_low_pct = 100 * (-c_low_a / c_ref_a - 1)
 let compliance_high_pct = 100 * (-c_high_a / c_ref_a - 1)
 meas tran own_a avg i(vsup_r) from=9u to=10u
 let own_ua = -1e6 * own_a
-meas tran low_a find i(vmd1) at=10u
-meas tran high_a find i(vme1) at=10u
+meas tran low_a avg i(vmd1) from=9u to=10u
+meas tran high_a avg i(vme1) from=9u to=10u
 let supply_change_pct = 100 * (high_a / low_a - 1)
 print compliance_low_pct compliance_high_pct own_ua supply_change_pct
 .endc
