@@ -17,8 +17,9 @@ TEMPS = (-40.0, 27.0, 125.0)
 CODES = range(8)
 
 # the pulse charge moves smoothly with the code (0.95 to 0.90 of the proportional pump's fitted charge over the
-# codes at tt), so three codes are run and the others taken on a line between them, within 0.01 of a run of each
-PULSE_CODES = (0, 3, 7)
+# codes at tt), so the end codes are run and the others taken on a line between them; the line met a run at
+# code 3 within 0.0063 at tt, ss and ff (fits of commit 4b5e1cd)
+PULSE_CODES = (0, 7)
 SHAPE_CODE = 3
 
 # oscillator grid: four vint levels over the window at vcm, and vprop over its swing at vmid, where the

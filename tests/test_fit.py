@@ -247,6 +247,23 @@ def test_pulse_charge_between_the_run_codes_is_on_a_line():
     for code in fitting.CODES:
         assert result.pulse_charge(code, code) == pytest.approx(PULSE_FRACTIONS[code], rel=0.01)
 
+    # a step at the last run code shows at code 3 as three sevenths of it
+    last = fitting.PULSE_CODES[-1]
+    for pulse in data["pulses"]["pulses"]:
+        if pulse["code"] == last:
+            pulse["vint_step"] *= 1.3
+    stepped = fitting.fit(data)
+    rise = stepped.pulse_ii[last] - result.pulse_ii[last]
+    assert rise == pytest.approx(0.3 * result.pulse_ii[last], rel=0.02)
+    assert stepped.pulse_ii[3] - result.pulse_ii[3] == pytest.approx(rise * 3 / last, rel=0.02)
+    assert stepped.pulse_ii[0] == pytest.approx(result.pulse_ii[0], rel=1e-9)
+
+
+def test_pulse_charge_takes_a_run_between_the_end_codes():
+    data = copy.deepcopy(characterisation())
+    data["pulses"]["pulses"] = [pulse for pulse in data["pulses"]["pulses"] if pulse["code"] in (0, 3, 7)]
+    result = fitting.fit(data)
+
     # a kink at code 3 shows at codes 1 and 2 as a third and two thirds of it
     for pulse in data["pulses"]["pulses"]:
         if pulse["code"] == 3:
