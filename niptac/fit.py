@@ -54,9 +54,12 @@ FILL_GAP = 4
 # ngspice runs side by side, each in its own folder with one thread
 WORKERS = 3
 
-# a deck's step limit follows its fastest ring, with margin over the coarse estimate at vhi;
-# bands that spread more than DECK_SPREAD go in two decks
-FAST_MARGIN = 1.25
+# a deck's step limit follows its fastest ring at vhi and the lowest vprop, which ran up to 1.13 times the coarse
+# estimate at vmid (drawn ring, tt); bands given without coarse runs take a rough estimate and keep a margin.
+# Bands that spread more than DECK_SPREAD go in two decks
+FAST_SPAN = 1 + 0.15 * 1.3
+FAST_MARGIN = 1.0
+ROUGH_MARGIN = 1.25
 DECK_SPREAD = 1.2
 
 # compliance sweep of both pump outputs
@@ -752,7 +755,7 @@ def coarse_estimates(found):
     return {temp: estimate(found[temp]) for temp in TEMPS}, found
 
 
-def oscillator_decks(bands, estimates):
+def oscillator_decks(bands, estimates, margin=FAST_MARGIN):
     """The faster half of the bands and the slower half, each with the step limit of its fastest ring."""
     bands = sorted(bands)
     half = (len(bands) + 1) // 2
@@ -761,7 +764,7 @@ def oscillator_decks(bands, estimates):
     decks = []
     for name, group in (("fast", bands[:half]), ("slow", bands[half:])):
         if group:
-            decks.append((name, group, max(estimates[band] for band in group) * (1 + 0.15 * 1.3) * FAST_MARGIN))
+            decks.append((name, group, max(estimates[band] for band in group) * FAST_SPAN * margin))
     return decks
 
 
@@ -854,6 +857,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
             coarse = None
             bands = requested_bands(bands, temps)
             estimates = {temp: {band: 1.0e9 * 1.065 ** -band for band in range(BANDS)} for temp in temps}
+        margin = FAST_MARGIN if coarse is not None else ROUGH_MARGIN
 
         # oscillator decks, longest first, then the short decks
         decks = []
@@ -861,7 +865,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
             place = folder / f"oscillator_{temp:g}"
             prepare(place)
             shifted = header_at(header, temp, place)
-            for name, group, top in oscillator_decks(bands[temp], estimates[temp]):
+            for name, group, top in oscillator_decks(bands[temp], estimates[temp], margin):
                 decks.append((len(group) * top, f"oscillator_{temp:g}/{name}", shifted, group, top))
         for _, name, shifted, group, top in sorted(decks, key=lambda deck: -deck[0]):
             runs.submit(name, oscillator_run, shifted, netlist, vdd, group, top, vcm, corner)
