@@ -745,7 +745,7 @@ The lock error, the lock flag, the count, the spur and the power agree with the 
 Loop model
 ----------
 
-The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for both ends of the band span that calibration can keep for N = 13 and N = 10 at any temperature, one band beyond each end and bands at most four apart between, at -40, 27 and 125 C (the bands between are filled geometrically from the measured ones, and the bench prints whether each worst case's band was measured), both pumps' currents at four codes and over their swing, the charge that each pump delivers in one detector pulse, the detector's reset pulse, the hold leakage, the ``vcm`` impedance and the divider latency. The pulse charge comes from a detector-and-pump run for each of the codes 0, 3 and 7 (ref and fb through their own kit buffers, fb leading and lagging by 0.25 to 2 ns, ``vint`` near the lock point, ``vprop`` at ``vcm``), as the step of ``vint`` on C_I and of ``vprop`` with the charge through R_P against the fitted currents over the up and down widths, and the codes between are taken on a line. The model gives each pump that share of its current within a detector pulse, and its whole current while the divider is held (the integral ramp of calibration). The hold leakage is the largest droop of a floating ``vint`` on C_I from ``vlo``, ``vmid`` and ``vhi``, as in standby. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, held past the outermost level. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
+The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for both ends of the band span that calibration can keep for N = 13 and N = 10 at any temperature, one band beyond each end and bands at most four apart between, at -40, 27 and 125 C (the bands between are filled geometrically from the measured ones, and the bench prints whether each worst case's band was measured), both pumps' currents at four codes and over their swing, the charge that each pump delivers in one detector pulse, the detector's reset pulse, the hold leakage, the ``vcm`` impedance and the divider latency. The pulse charge comes from a detector-and-pump run for each of the end codes 0 and 7 (ref and fb through their own kit buffers, fb leading and lagging by 0.25 to 2 ns, ``vint`` near the lock point, ``vprop`` at ``vcm``), as the step of ``vint`` on C_I and of ``vprop`` with the charge through R_P against the fitted currents over the up and down widths, and the codes between are taken on a line, which came within 0.0063 of a run at code 3 on the committed fits of tt, ss and ff. The model gives each pump that share of its current within a detector pulse, and its whole current while the divider is held (the integral ramp of calibration). The hold leakage is the largest droop of a floating ``vint`` on C_I from ``vlo``, ``vmid`` and ``vhi``, as in standby. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, held past the outermost level. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
 
 ``bandwidth_mhz`` and ``peaking_db`` come from the edge-by-edge model itself. A 10 ps reference step is applied to a settled copy of the loop, the unstepped copy is subtracted, and the sampled step response is transformed, so the sampling at the reference is included. Each figure is the worst over an envelope: N = 10 to 13, calibration at -40, 27 and 125 C (the band and the trims that the sequencer keeps there), operation at each of those temperatures on the band that tracking holds there, with both counts stepped as the trim unit steps them, ``vint`` at ``vlo``, the lock point and ``vhi`` (the band's fitted curve moved by a constant so that the loop locks there, which keeps its local slopes), and the trim extremes of one count of error and of rounding. The bench prints the least and greatest bandwidth and the greatest peaking, with the case that sets each (``bandwidth_low_*``, ``bandwidth_high_*``, ``peaking_high_*``), and writes every case to ``envelope.json`` in its run folder. The linear loop at each ratio's calibration point stays as ``linear_bandwidth_mhz_n*`` and as a test of the model (``tests/test_model.py``). The ramp and relock run the RTL in Icarus through cocotb against the model (``python3 -m niptac.logic --scenario``). The ramp locks at -40 C, restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and heats to 125 C over 2 ms with tracking on, at N = 13 and N = 10, because at ss the fastest band is already in use at -40 C for N = 13. Relock is counted from the wake request after 1 ms of standby at 125 C to the later of lock and the last cycle with a phase error over 200 ps.
 

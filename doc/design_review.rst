@@ -292,7 +292,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
    * - 54
      - The rows that compare the model with the transistor loop judge a model whose pump currents were scaled by the settling run's own pulse charge.
      - medium
-     - The charge that each pump delivers in one detector pulse comes from a detector-and-pump run in the fit, at three codes and on a line between them; the loop run's fractions are printed for information only, and the trim rule takes the pulses' share.
+     - The charge that each pump delivers in one detector pulse comes from a detector-and-pump run in the fit, at codes 0 and 7 and on a line between them; the loop run's fractions are printed for information only, and the trim rule takes the pulses' share.
      - Rows ``model_agreement``, ``step_zero_cross`` and ``step_overshoot`` at tt, ss and ff on the fit alone, and ``bandwidth`` and ``peaking`` over the envelope with the same pulse charge, in the sign-off run named in the README.
    * - 55
      - The ramp's lock-drop count passes when lock is never set, because it counts falls of the flag from whatever it is after the hold.
