@@ -23,9 +23,12 @@ WINDOW_END_S = 0.3e-9
 # vco bench
 BENCH_VINT_FRACTIONS = (0.35, 0.50, 0.65)
 BENCH_FIGURES = ("fmin_mhz", "fmax_mhz", "overlap_pct", "step_pct", "kint_mhz_per_v")
-DECKS = {"fast": range(0, 8), "slow": range(8, 16)}
 
-# highest frequency alone: the fastest band at vhi, timed as in the fast deck
+# one ring a deck, each at its own step limit and dwell: at one step limit a deck of two extracted rings costs
+# three to four times a deck of one
+DECKS = {f"band{band}": [band] for band in range(16)}
+
+# highest frequency alone: the fastest band at vhi, timed as in the first deck
 FMAX_BAND = 0
 FMAX_VINT_FRACTION = 0.65
 
@@ -42,19 +45,11 @@ FAST_MARGIN = 1.05
 BENCH_START_S = 12e-9
 BENCH_HOLD_S = {"tt": 6e-9, "ss": 7e-9, "ff": 5e-9}
 
-# band 15 at vlo on the extracted ring at -40, 27 and 125 C (fmin_mhz, sign-off run of commit 2476720)
-BAND15_VLO_HZ = {"tt": (242.0e6, 276.5e6, 308.3e6),
-                 "ss": (152.4e6, 180.8e6, 210.6e6),
-                 "ff": (386.2e6, 422.3e6, 448.7e6)}
-
-# the fast deck's slowest ring is band 7, taken as 1.5 times band 15 at vlo (eight steps of 5.2%, against 1.76
-# to 1.81 at ss) and as band 0 over 1.7 at vhi (seven steps of 7.9%, against 1.53 to 1.57 at ss); the tuning
-# curves are concave, so a line between the two stays under band 7 at vmid
-FAST_SLOWEST_RATIO = 1.5
-FAST_SPAN = 1.7
-
-# every later deck takes its step limit from the band just above it and its dwell at each level from its
-# slowest band, carried from the deck before at that deck's own band ratio and taken 5% slower
+# dwell estimates: band 0 spans at most 1.7 from vlo to vhi (1.32 to 1.59 at ss in the committed fits), and a band
+# is at most 8% slower than the band above it, or band_step fails; the tuning curves are concave, so a line
+# between vlo and vhi stays under the curve at vmid
+BAND_SPAN = 1.7
+BAND_STEP = 1.08
 WINDOW_PERIODS = 3
 SLOW_MARGIN = 0.95
 
@@ -260,41 +255,36 @@ def hold_time(process):
     return BENCH_HOLD_S[process]
 
 
-def fast_deck_settings(process, temp, vint_fractions=BENCH_VINT_FRACTIONS):
-    """Step estimate of the deck that holds band 0, and its dwell at each vint level, from the ring's own figures."""
+def fast_deck_settings(process, temp, vint_fractions=BENCH_VINT_FRACTIONS, slowest=FMAX_BAND):
+    """Step estimate of the deck that holds band 0, and its dwell at each vint level for its slowest band."""
     fastest = corner_table(BAND0_VHI_HZ, process, temp)
     hold = hold_time(process)
     low, high = VINT_FRACTIONS[0], VINT_FRACTIONS[-1]
-    slowest = (FAST_SLOWEST_RATIO * corner_table(BAND15_VLO_HZ, process, temp), fastest / FAST_SPAN)
+    top = fastest * SLOW_MARGIN / BAND_STEP ** slowest
     dwells = []
     for fraction in vint_fractions:
         if not low <= fraction <= high:
             raise CharacterisationError(f"vint at {fraction} of vdd is outside the window")
-        frequency = float(np.interp(fraction, (low, high), slowest))
+        frequency = float(np.interp(fraction, (low, high), (top / BAND_SPAN, top)))
         dwells.append(hold + WINDOW_END_S + WINDOW_PERIODS / frequency)
     return fastest * FAST_MARGIN, dwells
 
 
 def next_deck_settings(points, bands, vint_levels, hold):
-    """Step estimate and dwell at each vint level of a deck of slower bands, from the deck before it."""
-    measured = sorted({point["band"] for point in points})
+    """Step estimate and dwell at each vint level of a deck of slower bands, from the band just above it."""
     above = bands[0] - 1
-    if above not in measured or len(measured) < 2:
-        raise CharacterisationError(f"band {above} is not in the deck before bands {bands}")
-    first = measured[0]
 
-    def frequency(band, vint):
-        found = [point["freq_hz"] for point in points if point["band"] == band and abs(point["vint"] - vint) < 1e-3]
+    def frequency(vint):
+        found = [point["freq_hz"] for point in points if point["band"] == above and abs(point["vint"] - vint) < 1e-3]
         if not found:
-            raise CharacterisationError(f"no point of band {band} at vint {vint:.3f} V")
+            raise CharacterisationError(f"no point of band {above} at vint {vint:.3f} V before bands {bands}")
         return max(found)
 
-    fastest = max(point["freq_hz"] for point in points if point["band"] == above)
-    dwells = []
-    for vint in vint_levels:
-        ratio = (frequency(above, vint) / frequency(first, vint)) ** (1.0 / (above - first))
-        slowest = frequency(above, vint) * ratio ** (bands[-1] - above) * SLOW_MARGIN
-        dwells.append(hold + WINDOW_END_S + WINDOW_PERIODS / slowest)
+    fastest = max((point["freq_hz"] for point in points if point["band"] == above), default=None)
+    if fastest is None:
+        raise CharacterisationError(f"band {above} is not in the deck before bands {bands}")
+    slowdown = BAND_STEP ** (bands[-1] - above)
+    dwells = [hold + WINDOW_END_S + WINDOW_PERIODS * slowdown / frequency(vint) for vint in vint_levels]
     return fastest, dwells
 
 
@@ -309,7 +299,7 @@ def characterise_decks(header, netlist, vdd, folder, process, temp, corner=None,
         if index == 0:
             if bands[0] != FMAX_BAND:
                 raise CharacterisationError(f"the first deck must hold band {FMAX_BAND}")
-            fastest, dwell = fast_deck_settings(process, temp, vint_fractions)
+            fastest, dwell = fast_deck_settings(process, temp, vint_fractions, bands[-1])
         else:
             fastest, dwell = next_deck_settings(points, bands, [round(fraction * vdd, 4) for fraction in vint_fractions],
                                                 hold)
@@ -338,7 +328,7 @@ def characterise_decks(header, netlist, vdd, folder, process, temp, corner=None,
 
 
 def characterise_fmax(header, netlist, vdd, folder, process, temp, corner=None):
-    """Band 0 at vhi and vprop = vcm, with the fast deck's step estimate, settle, dwell and hold."""
+    """Band 0 at vhi and vprop = vcm, with the first deck's step estimate, settle, dwell and hold."""
     fastest, dwell = fast_deck_settings(process, temp, (FMAX_VINT_FRACTION,))
     hold = hold_time(process)
     return characterise(header, netlist, vdd, folder, bands=[FMAX_BAND], corner=corner, fastest_hz=fastest,

@@ -42,13 +42,13 @@ def test_figures_fail_on_a_missing_point():
         oscillator.figures(table)
 
 
-def test_decks_cover_every_band_once():
-    bands = [band for deck in oscillator.DECKS.values() for band in deck]
-    assert sorted(bands) == list(range(16))
-    assert list(oscillator.DECKS["fast"])[0] == oscillator.FMAX_BAND
-    assert set(oscillator.BAND0_VHI_HZ) == set(oscillator.BAND15_VLO_HZ) == set(oscillator.FASTEST_HZ)
+def test_decks_run_one_ring_each_and_cover_every_band_once():
+    decks = list(oscillator.DECKS.values())
+    assert [band for deck in decks for band in deck] == list(range(16))
+    assert all(len(deck) == 1 for deck in decks)
+    assert decks[0] == [oscillator.FMAX_BAND]
+    assert set(oscillator.BAND0_VHI_HZ) == set(oscillator.BENCH_HOLD_S) == set(oscillator.FASTEST_HZ)
     assert all(len(row) == len(oscillator.BENCH_TEMPS) for row in oscillator.BAND0_VHI_HZ.values())
-    assert all(len(row) == len(oscillator.BENCH_TEMPS) for row in oscillator.BAND15_VLO_HZ.values())
 
 
 def test_corner_table_is_linear_in_temperature_and_refuses_the_unknown():
@@ -62,35 +62,40 @@ def test_corner_table_is_linear_in_temperature_and_refuses_the_unknown():
         oscillator.corner_table(table, "ss", 150)
 
 
-# band 7 at vlo of the extracted ring at ss and -40 C in the sign-off run of commit 2476720
-BAND7_VLO_SS_COLD_HZ = 275.4e6
+def window(dwell, process):
+    return dwell - oscillator.BENCH_HOLD_S[process] - oscillator.WINDOW_END_S
 
 
 @pytest.mark.parametrize("process", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("temp", [-40, 27, 60, 125])
-def test_fast_deck_gives_its_slowest_band_three_whole_periods(process, temp):
+def test_first_deck_gives_band_zero_three_periods_below_its_table(process, temp):
     fastest, dwells = oscillator.fast_deck_settings(process, temp)
     band0 = oscillator.corner_table(oscillator.BAND0_VHI_HZ, process, temp)
-    vlo = 1.5 * oscillator.corner_table(oscillator.BAND15_VLO_HZ, process, temp)
-    vhi = band0 / 1.7
+    vhi = 0.95 * band0
+    vlo = vhi / 1.7
     for dwell, slowest in zip(dwells, (vlo, (vlo + vhi) / 2, vhi)):
-        window = dwell - oscillator.BENCH_HOLD_S[process] - oscillator.WINDOW_END_S
-        assert window * slowest == pytest.approx(3)
+        assert window(dwell, process) * slowest == pytest.approx(3)
     assert fastest == pytest.approx(1.05 * band0)
 
 
-# band 7 of the extracted ring at ss and -40 C and at ss and 125 C (vlo, vmid, vhi) in the sign-off run of
-# commit 2476720
-BAND7_SS_HZ = {-40: (275.4e6, 397.3e6, 458.9e6), 125: (370.6e6, 460.0e6, 509.5e6)}
+def test_first_deck_of_several_bands_waits_for_its_slowest():
+    _, alone = oscillator.fast_deck_settings("ss", 27)
+    _, eight = oscillator.fast_deck_settings("ss", 27, slowest=7)
+    for single, several in zip(alone, eight):
+        assert window(several, "ss") == pytest.approx(window(single, "ss") * 1.08 ** 7)
 
 
-@pytest.mark.parametrize("temp", sorted(BAND7_SS_HZ))
-def test_fast_deck_windows_hold_the_measured_band_seven(temp):
-    _, dwells = oscillator.fast_deck_settings("ss", temp)
-    for dwell, frequency in zip(dwells, BAND7_SS_HZ[temp]):
-        window = dwell - oscillator.BENCH_HOLD_S["ss"] - oscillator.WINDOW_END_S
+# band 0 and band 7 of the extracted ring at ss and -40 C (vlo, vmid, vhi), vco bench before the one-ring decks
+BAND0_SS_COLD_HZ = (454.8e6, 634.5e6, 721.0e6)
+BAND7_SS_COLD_HZ = (275.3e6, 397.2e6, 458.8e6)
+
+
+@pytest.mark.parametrize("slowest, measured", [(0, BAND0_SS_COLD_HZ), (7, BAND7_SS_COLD_HZ)])
+def test_first_deck_windows_hold_the_measured_band(slowest, measured):
+    _, dwells = oscillator.fast_deck_settings("ss", -40, slowest=slowest)
+    for dwell, frequency in zip(dwells, measured):
         # any phase of the ring gives floor(window / period) rising edges
-        assert math.floor(window * frequency) - 1 >= 2
+        assert math.floor(window(dwell, "ss") * frequency) - 1 >= 2
     assert dwells[0] > dwells[1] > dwells[2]
 
 
@@ -100,27 +105,50 @@ def test_fmax_mode_dwells_as_the_fast_deck_at_vhi():
         oscillator.fast_deck_settings("ff", 27, (0.7,))
 
 
-def test_slow_deck_settings_follow_the_fast_deck():
+LEVELS = [round(fraction * VDD, 4) for fraction in oscillator.BENCH_VINT_FRACTIONS]
+
+
+def test_next_deck_takes_the_band_above_as_its_step_and_8_percent_less_for_its_dwell():
     table = geometric_table(range(8))
-    levels = [round(fraction * VDD, 4) for fraction in oscillator.BENCH_VINT_FRACTIONS]
-    fastest, dwells = oscillator.next_deck_settings(table["points"], list(range(8, 16)), levels, 7e-9)
+    fastest, dwells = oscillator.next_deck_settings(table["points"], [8], LEVELS, 7e-9)
     assert fastest == pytest.approx(1.0e9 * 1.065 ** -7 + 400e6 * 0.27)
-    for vint, dwell in zip(levels, dwells):
-        first = 1.0e9 + 400e6 * (vint - 0.9)
-        last = 1.0e9 * 1.065 ** -7 + 400e6 * (vint - 0.9)
-        slowest = last * (last / first) ** (8 / 7) * 0.95
-        assert dwell == pytest.approx(7.3e-9 + 3 / slowest)
+    for vint, dwell in zip(LEVELS, dwells):
+        above = 1.0e9 * 1.065 ** -7 + 400e6 * (vint - 0.9)
+        assert dwell == pytest.approx(7.3e-9 + 3 * 1.08 / above)
     # vlo is the slowest level, so it dwells longest
     assert dwells[0] > dwells[1] > dwells[2]
 
+    # a deck of several bands waits for its last
+    _, several = oscillator.next_deck_settings(table["points"], list(range(8, 16)), LEVELS, 7e-9)
+    for single, dwell in zip(dwells, several):
+        assert dwell - 7.3e-9 == pytest.approx((single - 7.3e-9) * 1.08 ** 7)
 
-def test_slow_deck_settings_need_the_band_above():
+
+def test_next_deck_window_holds_three_periods_of_a_band_up_to_8_percent_slower():
+    table = geometric_table(range(8), step=1.08)
+    _, dwells = oscillator.next_deck_settings(table["points"], [8], LEVELS, 7e-9)
+    slower = geometric_table([8], step=1.08)["points"]
+    for dwell, point in zip(dwells, slower):
+        assert (dwell - 7.3e-9) * point["freq_hz"] == pytest.approx(3, rel=0.02)
+
+
+def test_next_deck_step_follows_the_fastest_point_of_the_band_above_in_either_order():
+    rising = [{"band": 3, "vint": vint, "vprop": VCM, "freq_hz": frequency}
+              for vint, frequency in zip(LEVELS, (4e8, 5e8, 6e8))]
+    falling = [dict(point, freq_hz=frequency) for point, frequency in zip(rising, (6e8, 5e8, 4e8))]
+    for points in (rising, falling):
+        fastest, dwells = oscillator.next_deck_settings(points, [4], LEVELS, 7e-9)
+        assert fastest == pytest.approx(6e8)
+        assert [dwell - 7.3e-9 for dwell in dwells] == pytest.approx([3 * 1.08 / point["freq_hz"] for point in points])
+
+
+def test_next_deck_needs_the_band_above():
     table = geometric_table(range(6))
     with pytest.raises(oscillator.CharacterisationError, match="band 7"):
-        oscillator.next_deck_settings(table["points"], list(range(8, 16)), [0.63, 0.9, 1.17], 7e-9)
+        oscillator.next_deck_settings(table["points"], [8], LEVELS, 7e-9)
     table = geometric_table(range(8), skip={(7, 0.9)})
     with pytest.raises(oscillator.CharacterisationError, match="band 7 at vint 0.900"):
-        oscillator.next_deck_settings(table["points"], list(range(8, 16)), [0.63, 0.9, 1.17], 7e-9)
+        oscillator.next_deck_settings(table["points"], [8], LEVELS, 7e-9)
 
 
 def fake_characterise(calls):
@@ -141,21 +169,39 @@ def test_decks_run_in_turn_and_add_their_usage(monkeypatch, tmp_path):
     monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
     table = oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, "ss", 125, corner="ss")
 
-    assert [call["folder"] for call in calls] == [tmp_path / "fast", tmp_path / "slow"]
-    assert [call["bands"] for call in calls] == [list(range(8)), list(range(8, 16))]
-    fast = oscillator.fast_deck_settings("ss", 125)
-    slow = oscillator.next_deck_settings(geometric_table(range(8))["points"], list(range(8, 16)),
-                                         [0.63, 0.9, 1.17], 7e-9)
-    assert [call["fastest_hz"] for call in calls] == [fast[0], slow[0]]
-    assert calls[0]["dwell"] == fast[1]
-    assert calls[1]["dwell"] == pytest.approx(slow[1])
+    assert [call["folder"] for call in calls] == [tmp_path / f"band{band}" for band in range(16)]
+    assert [call["bands"] for call in calls] == [[band] for band in range(16)]
+    first = oscillator.fast_deck_settings("ss", 125)
+    assert calls[0]["fastest_hz"] == first[0]
+    assert calls[0]["dwell"] == first[1]
+    every = geometric_table()["points"]
+    for band in range(1, 16):
+        fastest, dwell = oscillator.next_deck_settings(every, [band], LEVELS, 7e-9)
+        assert calls[band]["fastest_hz"] == pytest.approx(fastest)
+        assert calls[band]["dwell"] == pytest.approx(dwell)
     assert all(call["hold"] == 7e-9 and call["settle"] == pytest.approx(5e-9) for call in calls)
     assert all(call["vprop_offsets"] == () for call in calls)
 
     assert table["bands"] == list(range(16))
     assert table["process"] == "ss"
-    assert table["usage"] == {"cpu_s": 23.0, "steps": 3000, "runs": 3, "steps_per_cycle": 51.0}
+    assert table["usage"] == {"cpu_s": pytest.approx(160 + 136), "steps": 136000, "runs": 136, "steps_per_cycle": 51.0}
     assert oscillator.figures(table)["fmax_mhz"] == pytest.approx(1.0e3 + 400 * 0.27)
+
+
+def test_decks_of_several_bands_take_their_slowest(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
+    decks = {"fast": range(0, 8), "slow": range(8, 16)}
+    oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, "ss", 125, corner="ss", decks=decks)
+    assert [call["folder"] for call in calls] == [tmp_path / "fast", tmp_path / "slow"]
+    assert calls[0]["dwell"] == oscillator.fast_deck_settings("ss", 125, slowest=7)[1]
+    slow = oscillator.next_deck_settings(geometric_table(range(8))["points"], list(range(8, 16)), LEVELS, 7e-9)
+    assert calls[1]["fastest_hz"] == pytest.approx(slow[0])
+    assert calls[1]["dwell"] == pytest.approx(slow[1])
+
+    with pytest.raises(oscillator.CharacterisationError, match="band 0"):
+        oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, "ss", 125, corner="ss",
+                                      decks={"slow": range(8, 16)})
 
 
 def test_unknown_process_fails_before_any_run(monkeypatch, tmp_path):
