@@ -40,10 +40,13 @@ BAND0_VHI_HZ = {"tt": (970.7e6, 991.8e6, 995.4e6),
 FAST_MARGIN = 1.05
 
 # after a vint step of 0.15 vdd the extracted ring's period settles with a time constant of about 0.9 ns at ss,
-# 0.75 ns at tt and 0.6 ns at ff, and is within 0.05% after the hold; settle and hold together give the ring's
-# start 12 ns
-BENCH_START_S = 12e-9
+# 0.75 ns at tt and 0.6 ns at ff, and is within 0.05% after the hold
 BENCH_HOLD_S = {"tt": 6e-9, "ss": 7e-9, "ff": 5e-9}
+
+# a ring started at vlo settles in about five periods of band 0 there, so its first level takes a start of its own
+# in place of the hold: band 0 is within 0.05% after 12 ns at ss, 9 ns at tt and 6.5 ns at ff, each at -40 C where
+# band 0 is slowest
+BENCH_START_S = {"tt": 11e-9, "ss": 12e-9, "ff": 9e-9}
 
 # dwell estimates: band 0 spans at most 1.7 from vlo to vhi (1.32 to 1.59 at ss in the committed fits), and a band
 # is at most 8% slower than the band above it, or band_step fails; the tuning curves are concave, so a line
@@ -255,6 +258,13 @@ def hold_time(process):
     return BENCH_HOLD_S[process]
 
 
+def settle_time(process):
+    """Time from the start of a run to the first level's hold, so that the hold ends at the ring's start time."""
+    if process not in BENCH_START_S:
+        raise CharacterisationError(f"no start time for process {process!r}, only {', '.join(BENCH_START_S)}")
+    return BENCH_START_S[process] - hold_time(process)
+
+
 def fast_deck_settings(process, temp, vint_fractions=BENCH_VINT_FRACTIONS, slowest=FMAX_BAND):
     """Step estimate of the deck that holds band 0, and its dwell at each vint level for its slowest band."""
     fastest = corner_table(BAND0_VHI_HZ, process, temp)
@@ -304,7 +314,7 @@ def characterise_decks(header, netlist, vdd, folder, process, temp, corner=None,
             fastest, dwell = next_deck_settings(points, bands, [round(fraction * vdd, 4) for fraction in vint_fractions],
                                                 hold)
         tables[name] = characterise(header, netlist, vdd, folder / name, bands=bands, corner=corner,
-                                    fastest_hz=fastest, settle=BENCH_START_S - hold, dwell=dwell, hold=hold,
+                                    fastest_hz=fastest, settle=settle_time(process), dwell=dwell, hold=hold,
                                     vint_fractions=vint_fractions, vprop_offsets=())
         points = tables[name]["points"]
 
@@ -330,9 +340,8 @@ def characterise_decks(header, netlist, vdd, folder, process, temp, corner=None,
 def characterise_fmax(header, netlist, vdd, folder, process, temp, corner=None):
     """Band 0 at vhi and vprop = vcm, with the first deck's step estimate, settle, dwell and hold."""
     fastest, dwell = fast_deck_settings(process, temp, (FMAX_VINT_FRACTION,))
-    hold = hold_time(process)
     return characterise(header, netlist, vdd, folder, bands=[FMAX_BAND], corner=corner, fastest_hz=fastest,
-                        settle=BENCH_START_S - hold, dwell=dwell, hold=hold,
+                        settle=settle_time(process), dwell=dwell, hold=hold_time(process),
                         vint_fractions=(FMAX_VINT_FRACTION,), vprop_offsets=())
 
 

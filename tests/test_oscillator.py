@@ -204,6 +204,18 @@ def test_decks_of_several_bands_take_their_slowest(monkeypatch, tmp_path):
                                       decks={"slow": range(8, 16)})
 
 
+def test_first_level_waits_for_the_start_of_its_process(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
+    oscillator.characterise_decks("header.spice", "cells.spice", VDD, tmp_path, "ff", -40, corner="ff")
+    assert all(call["settle"] == pytest.approx(4e-9) and call["hold"] == 5e-9 for call in calls)
+    assert oscillator.settle_time("tt") == pytest.approx(5e-9)
+    assert oscillator.settle_time("ss") == pytest.approx(5e-9)
+    assert set(oscillator.BENCH_START_S) == set(oscillator.BENCH_HOLD_S)
+    with pytest.raises(oscillator.CharacterisationError, match="ss_cold"):
+        oscillator.settle_time("ss_cold")
+
+
 def test_unknown_process_fails_before_any_run(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(oscillator, "characterise", fake_characterise(calls))
