@@ -262,7 +262,7 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` an
      - 422.3, 1288, 81.78, 6.167
      - 448.7, 1248, 78.17, 6.014
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with bands 0 to 7 and bands 8 to 15 in two decks of their own step limit, on the extracted ring. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721 MHz at ss and -40 C and a largest step of 7.378% at ss and -40 C. Its step limit and holds follow the drawn ring: the fast deck's from band 0 at ``vhi`` at the corner and temperature with 5% margin, the slow deck's from band 7 as the fast deck measured it, with a dwell for each ``vint`` level that gives the slowest band three periods and a hold for each process after the settling measured after a ``vint`` step (7, 6 and 5 ns at ss, tt and ff). The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720, whose ring is the same.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with each band in a deck of its own, on the extracted ring, because rings in one deck share every time point and two rings cost about three and a half times one. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721 MHz at ss and -40 C and a largest step of 7.378% at ss and -40 C. Its step limits and holds follow the drawn ring: band 0's from its own estimate at ``vhi`` at the corner and temperature with 5% margin, and every other band's from the band above it as measured, with a dwell for each ``vint`` level that gives the band three periods, a start of 12, 11 and 9 ns and a hold after each ``vint`` step of 7, 6 and 5 ns at ss, tt and ff, as measured on the drawn ring. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720, whose ring is the same.
 
 .. list-table:: Loop model, fitted at each corner to the schematic cells and the extracted ring (model; jitter is an estimate)
    :header-rows: 1
