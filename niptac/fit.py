@@ -55,12 +55,10 @@ FILL_GAP = 4
 WORKERS = 3
 
 # a deck's step limit follows its fastest ring at vhi and the lowest vprop, which ran up to 1.13 times the coarse
-# estimate at vmid (drawn ring, tt); bands given without coarse runs take a rough estimate and keep a margin.
-# Bands that spread more than DECK_SPREAD go in two decks
+# estimate at vmid (drawn ring, tt); bands given without coarse runs take a rough estimate and keep a margin
 FAST_SPAN = 1 + 0.15 * 1.3
 FAST_MARGIN = 1.0
 ROUGH_MARGIN = 1.25
-DECK_SPREAD = 1.2
 
 # compliance sweep of both pump outputs
 SWEEP_STEP = 0.1
@@ -756,16 +754,9 @@ def coarse_estimates(found):
 
 
 def oscillator_decks(bands, estimates, margin=FAST_MARGIN):
-    """The faster half of the bands and the slower half, each with the step limit of its fastest ring."""
-    bands = sorted(bands)
-    half = (len(bands) + 1) // 2
-    if estimates[bands[0]] / estimates[bands[-1]] <= DECK_SPREAD:
-        half = len(bands)
-    decks = []
-    for name, group in (("fast", bands[:half]), ("slow", bands[half:])):
-        if group:
-            decks.append((name, group, max(estimates[band] for band in group) * FAST_SPAN * margin))
-    return decks
+    """A deck for each band, with the step limit of its own ring. Rings in one deck share every time point, so
+    two rings cost about three and a half times one."""
+    return [(f"band{band}", [band], estimates[band] * FAST_SPAN * margin) for band in sorted(bands)]
 
 
 def oscillator_run(header, netlist, vdd, group, top, vcm, corner, folder):
