@@ -632,6 +632,8 @@ A whole transistor run of 300 reference cycles would take far longer than 30 min
 3. The in-lock run and the step run have every block as transistors and static codes, with each output driving a kit ``clkbuf_8`` and 50 fF. Both start in lock, with the release and the reference placed from the measured delays, and last 32 cycles, and the step run's reference steps 2 ns later after 2 cycles. The in-lock run must show exactly 13 ring edges between divided edges, and the step run a correction of the right sign, or the bench fails. ``power_mw`` and ``spur_dbc`` come from the in-lock run, the spur only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle, and ``spur_cycles`` gives their count.
 4. The transistor step response is the step run's phase error less the in-lock run's, edge by edge, so that the leftover start error and preset offset cancel. The model runs the same 2 ns step from the same band, trims and ``vint`` on its own fit, the pulse charge of the fit's detector-and-pump runs included (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two responses in percent of the transistor run's peak, and ``zero_cross_diff_pct`` and ``overshoot_diff_pct`` compare the first zero crossing (interpolated between comparisons) and the overshoot past zero, in percent of the transistor figures.
 
+At ss and -40 C, outside the locked corners, the rows ``lock_cold`` and ``lock_flag_cold`` read the settling run alone (bench ``loop_settle``, ``python3 -m niptac.loop --settle-only``), which leaves out the transistor runs and the comparison with the model.
+
 The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers the truncation-error factor ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, and the run keeps 1 (see Failures). The transistor runs have a step limit of 1/50 of the 650 MHz period and a relative tolerance of 1e-3, the same in all three, because the ring's frequency moves by 0.2% with the step limit. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
 
 .. list-table:: Loop runs of the sign-off run (schematic cells and the extracted ring; model where named)
@@ -907,7 +909,7 @@ A band step is a frequency step of the oscillator of about 6 to 7.4%, and it rea
 Logic implementation
 --------------------
 
-``niptac_ctrl`` is placed and routed by the stock OpenROAD flow scripts on sky130hd (``make flow``, settings in ``flow/``). Yosys reads the SystemVerilog through its built-in slang frontend. The flow repairs and times the layout at two Liberty corners of the kit, ``ss_100C_1v60`` (slow) and ``ff_n40C_1v95`` (fast), which lie beyond the loop's own ss and ff supplies and temperatures. Timing repair after clock tree synthesis runs in a hook of its own (``flow/post_cts.tcl``), with the constraints read again against the built tree. The ``flow`` bench runs the whole flow into its run folder and reads its figures from the flow's own reports. The figures below come from the ``flow`` bench of the sign-off run named under Results, on the parasitics that the flow estimates from the routed layout, with OpenROAD 26Q2 and Yosys 0.69.
+``niptac_ctrl`` is placed and routed by the stock OpenROAD flow scripts on sky130hd (``make flow``, settings in ``flow/``). Yosys reads the SystemVerilog through its built-in slang frontend. The flow repairs and times the layout at two Liberty corners of the kit, ``ss_100C_1v60`` (slow) and ``ff_n40C_1v95`` (fast), which lie beyond the loop's own ss and ff supplies and temperatures. Timing repair after clock tree synthesis runs in a hook of its own (``flow/post_cts.tcl``), with the constraints read again against the built tree. Placement keeps one free site beside every cell, and detailed routing takes the pin access points that global routing found (``-no_pin_access``): at 35% utilisation this halved the first routing pass's met1 shorts and the flow's CPU time. A diode that antenna repair adds after routing would have no access point and fail the route, which has not happened on this design. The ``flow`` bench runs the whole flow into its run folder and reads its figures from the flow's own reports. The figures below come from the ``flow`` bench of the sign-off run named under Results, on the parasitics that the flow estimates from the routed layout, with OpenROAD 26Q2 and Yosys 0.69.
 
 .. list-table:: Routed logic (flow bench)
    :header-rows: 1
@@ -950,7 +952,7 @@ The band choice's unit and the trim rule's second set of limits added about 2,60
 
 The constraints (``flow/niptac_ctrl.sdc``) clock the logic at 50 MHz and apply a derate of 0.95 early and 1.05 late on cells and nets. The register interface and the controls of the core have input and output delays of 4 ns (0.5 ns and 0 ns minimum) against ``clk``. ``rst_n`` clears every register asynchronously and passes no synchroniser, so it must be released on the reference clock, and the recovery and removal checks of the flip-flops time it with the same delays. ``late``, ``wide``, ``vint_hi``, ``vint_lo``, ``fbq`` and ``bias_ready`` each reach the first flop of a two-flop synchroniser. Their paths have a maximum delay of 5 ns with clock latency ignored, which bounds only the wire to that flop, and no hold check.
 
-The logic bench runs its reset test and every cocotb case twice, on the RTL and on the flow's synthesised netlist ``1_2_yosys.v``, which it makes through the flow's own synthesis step. The netlist is simulated with the kit's functional cell models (``FUNCTIONAL``, ``UNIT_DELAY=#1``). Each run also checks that the reset test fails on a copy of the netlist with the reset of one register tied off, a deliberate test bug made in the run folder.
+The logic bench runs its reset test and every cocotb case twice, on the RTL and on the flow's synthesised netlist ``1_2_yosys.v``, which it makes through the flow's own synthesis step. The netlist is simulated with the kit's functional cell models (``FUNCTIONAL``, ``UNIT_DELAY=#1``). Each run also checks that the reset test fails on a copy of the netlist with the reset of one register tied off, a deliberate test bug made in the run folder. The RTL suite, the synthesis with its reset tests, and two halves of the gate suite run side by side in three processes.
 
 .. include:: crossings.rst
 
