@@ -156,6 +156,10 @@ Peaking over the row on the drawn ring
 Fit levels too short for the drawn ring
    The fit bench stopped at ss with one edge at band 10. The coarse band 10 of the drawn ring runs near 300 MHz at ss and -40 C, and each level counted edges over 6.2 ns. Levels now count over 9 ns, and the later ``vprop`` levels over 6.7 ns.
 
+Neighbouring bands measured at different step counts
+   The ``vco`` bench ran bands 0 to 7 and 8 to 15 in two decks, each with the step limit of its fastest ring, so band 7 ran at up to 1.6 times the steps a cycle of band 8, and the band step between them read about 0.05 points off. Rings in one deck also share every time point, so the decks cost about 20 ms a point. Each band now runs in a deck of its own at 52 to 54 steps a cycle, at 99 to 145 s of CPU a run against 347 s before.
+
+
 Bias and vcm
 ------------
 
@@ -170,6 +174,10 @@ Low-Vt steering pair in the output buffer
 
 Integrator reference too high
    With the corrector's reference at 0.6 vdd the integrator saturated at ff and the duty read 47.3%. It is now 0.55 vdd.
+
+Bias currents read on a ringing node
+   The rows ``bias_current_low`` and ``bias_current_high`` read each output current at one time point, 10 us into the run, and the enable edge left the diode loads ringing under trap integration, so instance a read 10.059 uA at 20 ns steps, 9.969 uA at 10 ns and 10.008 uA at 50 ns against 10.007 uA from an always-enabled copy. The deck now averages every settled current over the last microsecond before the reading.
+
 
 Logic
 -----
