@@ -210,7 +210,8 @@ xzl4 zb4 zb4 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 xzl5 zb5 zb5 vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=7
 izcm 0 zcm dc 0 ac 1
 
-* every point of this deck needs gmin stepping, so the direct attempt, 100 wasted iterations a point, is skipped
+* under ngbehavior=hs every dc point is solved from scratch like an op, and from scratch no point of this deck
+* converges without gmin stepping, so the direct attempt, 100 wasted iterations a point, is skipped
 .option noopiter
 
 .control
