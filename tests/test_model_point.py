@@ -89,23 +89,23 @@ def fake_runs(monkeypatch, tmp_path, missing):
 def test_characterise_measures_the_nearest_bands_at_the_corner_temperature(monkeypatch, tmp_path):
     header, decks, fits = fake_runs(monkeypatch, tmp_path, [[]])
     data, _ = model_point.characterise(header, tmp_path / "cells.spice", 1.8, "tt", 27.0, tmp_path / "run")
-    assert [deck["bands"] for deck in decks] == [[3, 4], [5, 6]]
+    assert [deck["bands"] for deck in decks] == [[3], [4], [5], [6]]
     assert all(deck["vcm"] == 0.9 and deck["header"] == "header_27.sp" for deck in decks)
     assert fits == [[3, 4, 5, 6]]
     assert data["temps"] == [27.0] and data["bands"] == {"27.0": [3, 4, 5, 6]}
     assert [pulse["code"] for pulse in data["pulses"]["pulses"]] == list(fitting.PULSE_CODES)
-    # vcm, blocks, pfd, div, coarse, the pulse runs and two oscillator decks
-    runs = 7 + len(fitting.PULSE_CODES)
+    # vcm, blocks, pfd, div, coarse, the pulse runs and a deck for each band
+    runs = 9 + len(fitting.PULSE_CODES)
     assert data["cpu_s"] == 10.0 * runs and data["steps"] == 100 * runs
 
 
 def test_a_lock_band_beside_them_gets_one_more_deck(monkeypatch, tmp_path):
     header, decks, fits = fake_runs(monkeypatch, tmp_path, [[7], []])
     data, _ = model_point.characterise(header, tmp_path / "cells.spice", 1.8, "tt", 27.0, tmp_path / "run")
-    assert [deck["bands"] for deck in decks] == [[3, 4], [5, 6], [7]]
+    assert [deck["bands"] for deck in decks] == [[3], [4], [5], [6], [7]]
     assert fits == [[3, 4, 5, 6], [3, 4, 5, 6, 7]]
     assert data["bands"] == {"27.0": [3, 4, 5, 6, 7]}
-    assert data["cpu_s"] == 10.0 * (8 + len(fitting.PULSE_CODES))
+    assert data["cpu_s"] == 10.0 * (10 + len(fitting.PULSE_CODES))
 
 
 def test_a_lock_band_still_unmeasured_fails(monkeypatch, tmp_path):
