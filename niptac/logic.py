@@ -17,12 +17,13 @@ from niptac import trim
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH_DIR = ROOT / "tests" / "logic"
+PENDING = ROOT / "signoff" / "pending"
 
 CASES = ("cold_tt_n10", "cold_tt_n13", "cold_ss_n10", "cold_ss_n13", "cold_ff_n10", "cold_ff_n13", "band_choice_tt",
          "band_choice_ss", "band_choice_ff", "trim_extremes",
          "nofit", "nofit_edges", "dead_ring", "manual_bias_wait", "bias_never_ready", "ratio_write_locked", "invalid_ratio", "standby_during_search", "standby_after_step",
          "standby_timing", "wake_hot", "wake_high_vint", "wake_recalibrates", "manual_frequency_error", "late_window",
-         "drift_ramp", "drift_ramp_tt")
+         "drift_ramp", "drift_ramp_tt", "drift_ramp_tt_hold")
 RAMP_RATIOS = (13, 10)
 SCENARIO_FIGURES = {"ramp": ("ramp_error_ns", "ramp_slips", "ramp_lock_drops", "ramp_band_steps"), "relock": ("relock_us",)}
 
@@ -262,9 +263,24 @@ def cocotb_run(folder, testcases, extra_env, netlist=None):
     return records
 
 
-def case_records(records, chosen, label):
-    """print each case's record; returns failures, cycles, band-choice edges and the cases with no record"""
-    failures, cycles, edges = 0, 0, 0
+def listed_misses(path=PENDING):
+    """cases that fail and are listed in signoff/pending as logic:CASE with a reason"""
+    misses = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("logic:"):
+            key, _, reason = line.partition(" ")
+            name = key.removeprefix("logic:")
+            if name not in CASES or not reason.strip():
+                raise LogicError(f"{path}: {line!r} names no case of the logic bench or gives no reason")
+            misses[name] = reason.strip()
+    return misses
+
+
+def case_records(records, chosen, label, misses=None):
+    """print each case's record; returns failures, cycles, band-choice edges, the cases with no record and the
+    listed misses seen; a listed case's failed checks are printed and not counted"""
+    misses = listed_misses() if misses is None else misses
+    failures, cycles, edges, listed = 0, 0, 0, 0
     for name in chosen:
         record = records.get(name)
         if record is None:
@@ -272,17 +288,22 @@ def case_records(records, chosen, label):
             failures += 1
             continue
         failed = len(record["failures"])
-        failures += failed
+        if failed and name in misses:
+            listed += 1
+        else:
+            failures += failed
         cycles += record["cycles"]
         edges += record["figures"].get("band_edges", 0)
-        verdict = "pass" if not failed else "FAIL"
+        verdict = "pass" if not failed else "listed miss" if name in misses else "FAIL"
+        if name in misses and not failed:
+            verdict = "pass, though listed as a miss in signoff/pending"
         print(f"{label}{name}: {verdict}, {record['checks']} checks, {failed} failed, {record['cycles']} cycles, "
               f"{record['cpu_s']} s  {record['note']}")
         for message in record["failures"]:
             print(f"  miss: {message}")
         if record["figures"]:
             print(f"  {json.dumps(record['figures'])}")
-    return failures, cycles, edges, [name for name in chosen if name not in records]
+    return failures, cycles, edges, [name for name in chosen if name not in records], listed
 
 
 def gate_netlist(gate_folder):
@@ -347,7 +368,7 @@ def logic_bench(folder, chosen=CASES, gates=True):
     rtl_failures += len(band_missed)
     cases += 1
 
-    failed, taken, found, absent = case_records(records, chosen, "")
+    failed, taken, found, absent, listed = case_records(records, chosen, "")
     rtl_failures += failed
     cycles += taken
     edges += found
@@ -368,7 +389,8 @@ def logic_bench(folder, chosen=CASES, gates=True):
               f"{'seen' if seen else 'MISSED'}")
         gate_failures += 0 if seen else 1
 
-        failed, taken, found, missing = case_records(gate_records, chosen, "gates ")
+        failed, taken, found, missing, gate_listed = case_records(gate_records, chosen, "gates ")
+        listed += gate_listed
         gate_failures += failed
         cycles += taken
         edges += found
@@ -380,6 +402,7 @@ def logic_bench(folder, chosen=CASES, gates=True):
     if gates:
         print(f"gate_failures = {gate_failures}")
     print(f"failures = {rtl_failures + gate_failures}")
+    print(f"listed_misses = {listed}")
     print(f"cases = {cases}")
     print(f"band_edges = {edges}")
     print(f"steps = {cycles}")

@@ -1,6 +1,8 @@
 import argparse
+import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import re
 import subprocess
@@ -25,6 +27,12 @@ STEPS_PER_RING_CYCLE = 50
 STEPS_PER_REFERENCE = 50
 LOOP_BANDS = (0, 2, 5, 8, 11, 14)
 COARSE_FRACTIONS = (0.35, 0.65)
+
+# the fit's runs side by side; it lies on the bench's path to the transistor runs
+FIT_WORKERS = 4
+
+# the least ratio of one band's frequency to the next slower one's, for each band's step limit from band 0's
+BAND_RATIO = 1.06
 REFERENCE_EDGE = 50e-12
 
 # reference step of the settling run, taken once the logic has closed the loop
@@ -336,20 +344,34 @@ def period_ns(fraction):
     return fraction * 1e9 / F_REF
 
 
+def band_curve(header, netlist, vdd, folder, corner, band, fractions, offsets, fastest_hz):
+    return oscillator.characterise(header, netlist, vdd, folder, bands=[band], corner=corner, vcm=0.5 * vdd,
+                                   vint_fractions=fractions, vprop_offsets=offsets, fastest_hz=fastest_hz)
+
+
 def oscillator_curves(header, netlist, vdd, folder, corner, bands=LOOP_BANDS, fractions=oscillator.VINT_FRACTIONS,
-                      offsets=(-0.15, 0.15)):
-    """Tuning curves of the bands at vprop = vcm, the proportional gain at vmid where vprop is stepped, and the cost."""
+                      offsets=(-0.15, 0.15), workers=3):
+    """Tuning curves of the bands at vprop = vcm, the proportional gain at vmid where vprop is stepped, and the cost.
+    Each band runs in a deck of its own, side by side in processes of their own, because rings in one deck share
+    every time point and a process's child CPU time is its own."""
     vcm = 0.5 * vdd
-    table = oscillator.characterise(header, netlist, vdd, folder, bands=bands, corner=corner, vcm=vcm,
-                                    vint_fractions=fractions, vprop_offsets=offsets)
+    fastest = oscillator.step_estimate(corner)
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        jobs = [pool.submit(band_curve, header, netlist, vdd, Path(folder) / f"band{band}", corner, band, fractions,
+                            offsets, fastest * BAND_RATIO ** -band) for band in bands]
+        tables = [job.result() for job in jobs]
+    points = [point for table in tables for point in table["points"]]
+    usage = {"cpu_s": sum(table["usage"]["cpu_s"] for table in tables),
+             "steps": sum(table["usage"]["steps"] for table in tables)}
     curves, slopes = {}, {}
-    for band in table["bands"]:
-        points = [point for point in table["points"] if point["band"] == band]
-        curves[band] = sorted((point["vint"], point["freq_hz"]) for point in points if abs(point["vprop"] - vcm) < 1e-3)
-        side = {round(point["vprop"] - vcm, 2): point["freq_hz"] for point in points if abs(point["vprop"] - vcm) > 1e-3}
+    for band in bands:
+        own = [point for point in points if point["band"] == band]
+        curves[band] = sorted((point["vint"], point["freq_hz"]) for point in own if abs(point["vprop"] - vcm) < 1e-3)
+        side = {round(point["vprop"] - vcm, 2): point["freq_hz"] for point in own if abs(point["vprop"] - vcm) > 1e-3}
         if side:
             slopes[band] = (side[0.15] - side[-0.15]) / 0.3
-    return curves, slopes, table["usage"]
+    return curves, slopes, usage
 
 
 def behavioural_fit(curve, kprop, band, vdd, vint):
@@ -802,7 +824,7 @@ def model_fit(header, netlist, vdd, corner, temp, folder, band, vint):
     neighbour = band + 1 if band < 15 else band - 1
     try:
         characterisation = fitting.characterise(header, netlist, vdd, corner, folder, bands={temp: [band, neighbour]},
-                                                temps=[temp], pulse_vint=vint)
+                                                temps=[temp], pulse_vint=vint, workers=FIT_WORKERS)
         result = fitting.fit(characterisation)
     except (fitting.CharacterisationError, model.FitError, KeyError) as error:
         raise LoopError(f"the model's characterisation failed: {error!r}") from None

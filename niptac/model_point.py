@@ -8,7 +8,7 @@ from niptac import fit as fitting
 from niptac import model_bench, oscillator, spice, trim
 from niptac.model import F_REF, FitError
 
-WORKERS = 2
+WORKERS = 3
 
 
 class PointError(RuntimeError):

@@ -119,3 +119,37 @@ def test_rtl_holds_the_constants_of_the_trim_rule():
     for name in names:
         found = re.findall(rf"\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
         assert found == [values[name]], name
+
+
+def record(failures):
+    return {"failures": failures, "checks": 3, "cycles": 100, "cpu_s": 0.1, "note": "", "figures": {}}
+
+
+def test_listed_misses_read_from_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("niptac:spec:row  a row\nlogic:nofit  a reason\n# comment\n")
+    assert logic.listed_misses(pending) == {"nofit": "a reason"}
+
+
+@pytest.mark.parametrize("line", ["logic:no_such_case  a reason", "logic:nofit"])
+def test_listed_misses_refuse_unknown_cases_and_bare_keys(tmp_path, line):
+    pending = tmp_path / "pending"
+    pending.write_text(line + "\n")
+    with pytest.raises(logic.LogicError):
+        logic.listed_misses(pending)
+
+
+def test_a_listed_case_is_printed_and_not_counted(capsys):
+    records = {"nofit": record(["one", "two"]), "dead_ring": record(["three"]), "late_window": record([])}
+    failures, cycles, _, absent, listed = logic.case_records(records, ["nofit", "dead_ring", "late_window", "wake_hot"],
+                                                             "", misses={"nofit": "a reason"})
+    assert (failures, listed, cycles) == (2, 1, 300)
+    assert absent == ["wake_hot"]
+    out = capsys.readouterr().out
+    assert "nofit: listed miss" in out and "dead_ring: FAIL" in out and "wake_hot: no result" in out
+
+
+def test_a_listed_case_that_passes_says_so(capsys):
+    failures, _, _, _, listed = logic.case_records({"nofit": record([])}, ["nofit"], "", misses={"nofit": "a reason"})
+    assert (failures, listed) == (0, 0)
+    assert "listed as a miss" in capsys.readouterr().out

@@ -1005,8 +1005,8 @@ async def late_window(dut):
     bench.finish()
 
 
-async def drift_ramp_case(dut, name, fit, note, ratio=13):
-    """heating then cooling, each over 250 us, with the tracker stepping the band"""
+async def drift_ramp_case(dut, name, fit, note, ratio=13, hold=0):
+    """heating then cooling, each over 250 us, with the tracker stepping the band; hold cycles at 125 C between"""
     hotter_faster = fit.frequency(8, fit.vmid, 125.0) > fit.frequency(8, fit.vmid, -40.0)
     heating_step = 1 if hotter_faster else -1
     bench = Bench(dut, name, fit, temp=-40.0, note=note)
@@ -1022,8 +1022,8 @@ async def drift_ramp_case(dut, name, fit, note, ratio=13):
     counts = bench.rule_counts()
     seen, due, rederived = len(bench.band_steps), [], []
     ramp = 12500
-    for index in range(2 * ramp):
-        progress = index / ramp if index < ramp else 2.0 - index / ramp
+    for index in range(2 * ramp + hold):
+        progress = min(1.0, index / ramp, 2.0 - (index - hold) / ramp)
         bench.set_temp(-40.0 + 165.0 * progress)
         await bench.cycle()
         if len(bench.band_steps) > seen:
@@ -1039,7 +1039,7 @@ async def drift_ramp_case(dut, name, fit, note, ratio=13):
             bench.check(codes == trim.codes(*expected, ratio),
                         f"codes {codes} after a step of {direction:+d}, trim.codes gives {trim.codes(*expected, ratio)}")
             rederived.append((direction, *expected, *codes))
-        if index == ramp - 1:
+        if index == ramp + hold - 1:
             heating = list(bench.band_steps)
     cooling = bench.band_steps[len(heating):]
     bench.figures.update(heating_steps=heating, cooling_steps=cooling, slips=bench.slips,
@@ -1068,6 +1068,15 @@ async def drift_ramp_tt(dut):
     """the fitted ring speeds up when hot: vint_lo steps towards slower bands while heating"""
     fit, note = corner_fit("tt")
     await drift_ramp_case(dut, "drift_ramp_tt", scaled(fit, temp_slope=4.0), f"{note} with four times its drift")
+
+
+@cocotb.test()
+async def drift_ramp_tt_hold(dut):
+    """as drift_ramp_tt, with 40 us at 125 C between heating and cooling, so that a step the comparator's filter
+    and the loop's lag carry past the turn counts as heating"""
+    fit, note = corner_fit("tt")
+    await drift_ramp_case(dut, "drift_ramp_tt_hold", scaled(fit, temp_slope=4.0),
+                          f"{note} with four times its drift, 2000 cycles at 125 C", hold=2000)
 
 
 # scenarios of the model bench
