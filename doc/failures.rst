@@ -206,6 +206,10 @@ Precharge settling before a count
 Temperature ramp with no band step
    On the fits of the first model bench the ramp at N = 13 made no band step at any corner, because calibration leaves ``vint`` near ``vmid`` and the ring moves by only 10 to 16% over the ramp. The ramp scenario now restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and runs at N = 13 and N = 10, because at ss and N = 13 the fastest band is already in use at -40 C.
 
+Tracker's last heating step counted as cooling
+   With the fits regenerated after the oscillator decks changed (frequencies within 0.05%), the case ``drift_ramp_tt`` failed: the tracker's fifth heating step came 25 cycles after the ramp turned at 125 C, because the loop's lag carried ``vint`` past ``vint_lo`` about 17 cycles after the turn and the comparator is held for 8 cycles, so the case's split at the turn counted a step of +1 among the cooling steps. The case stays as written and is listed as a miss in ``signoff/pending``, which the logic bench reads and prints, and ``drift_ramp_tt_hold`` holds 125 C for 2000 cycles between heating and cooling, so that every heating step is counted as one.
+
+
 Loop model
 ----------
 
