@@ -218,7 +218,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The ``ki`` rule misses the integral path's corner spread.
      - high
      - ``ki`` from the ramp count of Ii K_I / (C_I N); Ii codes from 8 units; ``kp`` and ``ki`` re-derived from both stepped counts at every band step.
-     - Logic cases ``cold_*`` at tt, ss and ff and ``drift_ramp``, ``drift_ramp_tt``; the trim test of the logic bench; rows ``bandwidth`` and ``peaking`` in the sign-off run of commit e63a59b.
+     - Logic cases ``cold_*`` at tt, ss and ff and ``drift_ramp``, ``drift_ramp_tt`` (a listed miss in ``signoff/pending`` since the fits of commit 145d821, see Failures) and ``drift_ramp_tt_hold``; the trim test of the logic bench; rows ``bandwidth`` and ``peaking`` in the sign-off run of commit e63a59b.
    * - 40
      - A 10% settling time cannot judge the model, because 10% of the step lies inside the overshoots.
      - medium
