@@ -240,7 +240,7 @@ Each entry gives the extracted ring, the schematic and their ratio. The extracte
 Results
 -------
 
-The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from a run of ``.ci/run`` on a clean clone: the ``model`` bench's rows from the run of commit 115cc02, and every other row from the run of commit a6cd61b, whose benches are the same but for their order and time-outs. The run of a6cd61b failed because the ``model`` bench hit its time-out of 20 minutes, and the run of 115cc02 had not finished its faults when these figures were taken. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
+The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` and ``signoff/vco.limits.toml``, and the project's own rows in ``signoff/niptac.toml``. Every figure in this section comes from the run of ``.ci/run`` on a clean clone of commit 5ea9162 (with an empty ``HOME``), which passed in 2,855 s, unless the text names another run. Every bench simulated the extracted ``vco`` in place of its schematic. A range gives the least and greatest value over the row's temperatures, samples or, for ``bandwidth``, the envelope.
 
 .. list-table:: Oscillator (fmin MHz, fmax MHz, least overlap %, largest step %), extracted ring
    :header-rows: 1
@@ -250,19 +250,19 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` an
      - 27 C
      - 125 C
    * - tt, 1.8 V
-     - 242, 969.4, 84.03, 6.88
-     - 276.5, 991, 81.65, 6.743
-     - 308.3, 994.8, 77.99, 6.608
+     - 242, 969.6, 83.89, 6.89
+     - 276.4, 991.2, 81.6, 6.762
+     - 308.1, 994.9, 77.88, 6.639
    * - ss, 1.71 V, passives high
-     - 152.4, 721, 83.19, 7.378
-     - 180.7, 755.7, 80.56, 7.242
-     - 210.6, 779.7, 76.16, 7.132
+     - 152.4, 721.1, 83.33, 7.434
+     - 180.7, 755.7, 80.72, 7.322
+     - 210.5, 779.8, 76.5, 7.241
    * - ff, 1.89 V, passives low
-     - 386.2, 1304, 84.19, 6.301
-     - 422.3, 1288, 81.78, 6.167
-     - 448.7, 1248, 78.17, 6.014
+     - 386, 1304, 84.18, 6.294
+     - 421.9, 1288, 81.74, 6.178
+     - 448.2, 1248, 78.12, 6.02
 
-The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with each band in a deck of its own, on the extracted ring, because rings in one deck share every time point and two rings cost about three and a half times one. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.7 MHz at ff and 125 C, 721 MHz at ss and -40 C and a largest step of 7.378% at ss and -40 C. Its step limits and holds follow the drawn ring: band 0's from its own estimate at ``vhi`` at the corner and temperature with 5% margin, and every other band's from the band above it as measured, with a dwell for each ``vint`` level that gives the band three periods, a start of 12, 11 and 9 ns and a hold after each ``vint`` step of 7, 6 and 5 ns at ss, tt and ff, as measured on the drawn ring. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720, whose ring is the same.
+The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with each band in a deck of its own, on the extracted ring, because rings in one deck share every time point and two rings cost about three and a half times one. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.2 MHz at ff and 125 C, 721.1 MHz at ss and -40 C and a largest step of 7.434% at ss and -40 C. Its step limits and holds follow the drawn ring: band 0's from its own estimate at ``vhi`` at the corner and temperature with 5% margin, and every other band's from the band above it as measured, with a dwell for each ``vint`` level that gives the band three periods, a start of 12, 11 and 9 ns and a hold after each ``vint`` step of 7, 6 and 5 ns at ss, tt and ff, as measured on the drawn ring. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720, whose ring is the same.
 
 .. list-table:: Loop model, fitted at each corner to the schematic cells and the extracted ring (model; jitter is an estimate)
    :header-rows: 1
@@ -274,29 +274,29 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``bandwidth``
      - 1.2 to 3 MHz
-     - 1.392 to 2.643
-     - 1.447 to 2.7
-     - 1.342 to 2.503
+     - 1.391 to 2.646
+     - 1.445 to 2.707
+     - 1.329 to 2.505
    * - ``peaking``
      - at most 1.5 dB
-     - 1.292
-     - 1.174
-     - 1.388
+     - 1.308
+     - 1.178
+     - 1.383
    * - ``jitter``
      - at most 12 ps
-     - 5.406
-     - 5.612
-     - 6.723
+     - 5.965
+     - 5.639
+     - 6.494
    * - ``jitter_stretch``
      - at most 9 ps
-     - 5.406
-     - 5.612
-     - 6.723
+     - 5.965
+     - 5.639
+     - 6.494
    * - ``ramp_phase_error``
      - at most 12 ns
-     - 4.806
-     - 5.304
-     - 6.303
+     - 4.824
+     - 5.332
+     - 6.345
    * - ``ramp_slips``
      - at most 0
      - 0
@@ -324,8 +324,8 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0
    * - ``vprop_swing``
      - at least 0.5
-     - 0.0237
-     - 0.00393
+     - 0.02669
+     - 0.0005393
      - 0
    * - ``band_step_slips``
      - at most 0
@@ -334,14 +334,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0
    * - ``bandwidth_point``
      - 1.2 to 3 MHz
-     - 1.766 to 2.082
-     - 1.901 to 2.168
-     - 1.734 to 1.892
+     - 1.762 to 2.084
+     - 1.899 to 2.167
+     - 1.789 to 1.999
    * - ``peaking_point``
      - at most 1.5 dB
-     - 0.7587
-     - 0.8999
-     - 0.8619
+     - 0.7083 to 0.7612
+     - 0.5862 to 0.9068
+     - 0.7632 to 0.9345
 
 ``vprop_swing`` is missed and listed in ``signoff/pending``. ``bandwidth_point`` and ``peaking_point`` are project rows of the short ``model_point`` bench (``niptac/model_point.py``), which fits the lock bands, pumps, detector and divider at the corner's own temperature alone and runs the edge-by-edge loop at each ratio's calibration point, so that the ``cp_prop_mirror`` fault can rerun a model row cheaply.
 
@@ -355,14 +355,14 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - ff
    * - ``lock_typical``
      - at most 100 ps
-     - 30.05
+     - 30.26
      - not judged
      - not judged
    * - ``lock_corners``
      - at most 100 ps
-     - 30.05
-     - 24.12
-     - 49.91
+     - 30.26
+     - 23.86
+     - 49.76
    * - ``lock_flag``
      - at least 1
      - 1
@@ -370,9 +370,9 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 1
    * - ``ref_spur``
      - at most -30 dBc
-     - -55.11
-     - -66.51
-     - -65.88
+     - -54.9
+     - -66.35
+     - -64.44
    * - ``power``
      - at most 14 mW
      - 6.704
@@ -380,23 +380,23 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - not judged
    * - ``model_agreement``
      - at most 20 %
-     - 2.853
-     - 2.199
-     - 1.719
+     - 2.571
+     - 2.322
+     - 1.61
    * - ``step_zero_cross``
      - at most 20 %
-     - 1.583
-     - 0.5102
-     - 1.352
+     - 3.001
+     - 0.009937
+     - 1.611
    * - ``step_overshoot``
      - at most 20 %
-     - 15.79
-     - 12.04
-     - 8.801
+     - 15.87
+     - 11.75
+     - 5.619
    * - ``lock_cold``
      - at most 100 ps
      - not judged
-     - 39.92
+     - 40
      - not judged
    * - ``lock_flag_cold``
      - at least 1
@@ -415,7 +415,7 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - not judged
    * - ``duty_point``
      - 47 to 53 %
-     - 49.67 to 50.50
+     - 49.67 to 50.5
      - 49.33 to 50.41
      - 49.72 to 50.49
 
@@ -430,13 +430,13 @@ The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.6
      - 0
    * - ``logic_cases``
      - at least 8
-     - 58
+     - 60
    * - ``setup_slack``
      - at least 0 ns
-     - 2.037
+     - 2.402
    * - ``hold_slack``
      - at least 0 ns
-     - 0.1588
+     - 0.1435
    * - ``route_violations``
      - at most 0
      - 0
@@ -481,9 +481,9 @@ The figures of this table come from the sign-off run of commit 2476720, except `
      - 0
    * - ``pfd_overlap``
      - at least 150 ps
-     - 354
-     - 494
-     - 242
+     - 350.8
+     - 491
+     - 251.9
    * - ``div_count``
      - at most 0
      - 0
@@ -517,12 +517,12 @@ The figures of this table come from the sign-off run of commit 2476720, except `
    * - ``cp_prop_current_kp0``
      - 28.1 to 46.9 uA
      - 37.31 to 37.69
-     - 37.36 to 37.77
+     - 37.35 to 37.77
      - 37.28 to 37.75
    * - ``cp_prop_current_kp2``
      - 52.2 to 87.1 uA
      - 69.26 to 69.77
-     - 69.34 to 69.94
+     - 69.34 to 69.93
      - 69.19 to 69.92
    * - ``cp_prop_current_kp7``
      - 112.5 to 187.5 uA
@@ -531,12 +531,12 @@ The figures of this table come from the sign-off run of commit 2476720, except `
      - 149.2 to 149.6
    * - ``cp_prop_mismatch``
      - at most 10 %
-     - 1.825
-     - 1.831
-     - 2.055
+     - 1.826
+     - 1.833
+     - 2.054
    * - ``cp_prop_mismatch_samples``
      - at most 10 %
-     - 1.193 to 2.566
+     - 1.195 to 2.567
      - not judged
      - not judged
    * - ``wcmp_offset_hi``
@@ -601,18 +601,18 @@ The figures of this table come from the sign-off run of commit 2476720, except `
      - 0.5479
    * - ``bias_current_low``
      - at least 7 uA
-     - 10.06
-     - 7.989
+     - 10.01
+     - 7.994
      - 12.52
    * - ``bias_current_high``
      - at most 13 uA
-     - 10.06
-     - 7.989
+     - 10.01
+     - 7.994
      - 12.52
    * - ``bias_ramp_current``
      - -1 to 1 %
-     - -0.002998
-     - -0.01215
+     - -0.003997
+     - -0.01535
      - -7.988e-05
    * - ``bias_ramp_ready``
      - at least 90 %
@@ -625,7 +625,7 @@ Currents are scaled to 10 uA of bias current, because the bias current follows 1
 Loop run
 --------
 
-A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves: a settling run with the oscillator and divider behavioural gives the lock rows, and runs with every block as transistors give the spur, the power and the comparison with the model. The ``loop`` bench (``niptac/loop.py``) first looks at six bands (0, 2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply) and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), with the detector-and-pump runs from ``vint`` near the lock point, presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Three ngspice processes then run side by side, each in its own folder.
+A whole transistor run of 300 reference cycles would take far longer than 30 minutes a corner (see Benches), so the split run of the specification serves: a settling run with the oscillator and divider behavioural gives the lock rows, and runs with every block as transistors give the spur, the power and the comparison with the model. The ``loop`` bench (``niptac/loop.py``) first looks at six bands (0, 2, 5, 8, 11 and 14) of the transistor oscillator at two ``vint`` levels (0.35 and 0.65 of the supply), each band in a deck of its own and three at a time, and picks the band whose curve crosses 650 MHz nearest the middle of the window. It then characterises that band and a neighbour with the model's own fit (``niptac/fit.py``), with the detector-and-pump runs from ``vint`` near the lock point, presets ``vint`` at the fitted lock point, and takes ``kp`` and ``ki`` from the trim rule on the fitted gains, as calibration would. The reference is a PWL source with 50 ps edges through 50 Ohm and a kit ``clkbuf_2``. Three ngspice processes then run side by side, each in its own folder.
 
 1. The settling run has every block as transistors except the oscillator, the divider and the output buffer. The behavioural oscillator of ``spice/behav/vco.sp`` is fitted at the preset to the characterised band and puts its frequency on the ``ring`` node as a level, and the behavioural divider of ``spice/behav/div.sp`` integrates it into the ring phase and emits ``fb`` and ``fbq``, so no node switches at the ring frequency. ``niptac_ctrl`` runs in Icarus through d_cosim: ``benches/loop_ctrl.sv`` writes ratio 13, the band and the trims, then ``enable`` with ``manual`` and ``standby``, and wakes 10 cycles later. The logic starts the bias from off and closes the loop 131 cycles after ``bias_en``, once ``bias_ready`` from the bias cell has held for 24 cycles and the start-up time has passed. A close probe in Icarus predicts that edge, and the run must close on it. At ss the proportional pump's NMOS mirror is still 44 mV short at the close, which raises the error after it to about 190 ps against 102 ps with the bias held, and it settles before the step. Thirty cycles after the close the reference steps 2 ns later, and the run ends 105 cycles after the step. ``lock_error_ps`` is the largest phase error over the last 40 cycles and ``lock_flag`` is the RTL's ``lock`` at the end. Over the 10 cycles after the step the bench also prints the charge that each transistor pump delivered in a pulse, as a fraction of its fitted current times the detector's pulse width, for information; no model parameter is taken from it.
 2. A pumps-off run of the whole transistor core (58 ns, ``pump_en`` and ``pfd_en`` low) measures the ring's frequency inside the core, the reference buffer's delay, the divider's first edge and ``vprop``, and one secant step on the fitted K_I sets ``vint``. The plates of the bank's open switches start at 0.9 of their stage node's operating-point level, because from the stopped ring's operating point they pump up through their junctions for microseconds and speed the ring up (a preset that the ring redesign removes, see ``signoff/pending``).
@@ -650,52 +650,52 @@ The settling run uses trap integration, KLU, a step limit of 1/50 of the referen
      - 11, 4, 1
      - 0, 2, 4
    * - ``lock_error_ps``, ``lock_flag``
-     - 30.05, 1
-     - 24.12, 1
-     - 49.91, 1
-     - 39.92, 1
+     - 30.26, 1
+     - 23.86, 1
+     - 49.76, 1
+     - 40, 1
    * - pulse charge of the integral and proportional pumps, fit (detector-and-pump runs)
-     - 0.976, 0.927
-     - 0.964, 0.917
-     - 0.982, 0.916
-     - 0.960, 0.890
+     - 0.980, 0.927
+     - 0.967, 0.918
+     - 0.981, 0.918
+     - not run (settling run alone)
    * - the same from the settling run, for information
-     - 0.961, 0.930
+     - 0.962, 0.930
      - 0.951, 0.918
-     - 0.965, 0.936
-     - 0.965, 0.912
+     - 0.964, 0.937
+     - not run (settling run alone)
    * - ``spur_dbc`` (``spur_cycles``)
-     - -55.11 (32)
-     - -66.51 (30)
-     - -65.88 (31)
-     - -45.56 (20)
+     - -54.9 (32)
+     - -66.35 (30)
+     - -64.44 (31)
+     - not run (settling run alone)
    * - ``power_mw``
      - 6.704
      - 4.986
      - 8.909
-     - 5.133
+     - not run (settling run alone)
    * - zero crossing, transistors and model (ns)
-     - 211.7, 215.1
-     - 197.4, 198.4
-     - 245.5, 242.2
-     - 166.1, 174.5
+     - 208.8, 215
+     - 197.8, 197.8
+     - 246.9, 242.9
+     - not run (settling run alone)
    * - overshoot, transistors and model (ps)
-     - 188, 158.3
-     - 160.7, 180
-     - 208, 189.6
-     - 131.8, 143.6
+     - 189.2, 159.2
+     - 160.8, 179.7
+     - 201.4, 190.1
+     - not run (settling run alone)
    * - ``agreement_pct``, ``zero_cross_diff_pct``, ``overshoot_diff_pct``
-     - 2.853, 1.583, 15.79
-     - 2.199, 0.5102, 12.04
-     - 1.719, 1.352, 8.801
-     - 1.744, 5.092, 8.96
+     - 2.571, 3.001, 15.87
+     - 2.322, 0.009937, 11.75
+     - 1.61, 1.611, 5.619
+     - not run (settling run alone)
    * - the same with the pumps at their DC currents
-     - 6.01, overshoot 23.55
-     - 5.606, overshoot 1.391
-     - 5.262, overshoot 18.76
-     - 3.936, overshoot 5.772
+     - 5.78, overshoot 23.84
+     - 5.724, overshoot 1.058
+     - 5.078, overshoot 15.59
+     - not run (settling run alone)
 
-The in-lock runs settle, so the spur is taken over 20 to 32 of their cycles. With the trim rule's pulse share, the bench now sets ``kp`` one code higher at tt and ss than before, and the lock errors fell to 24 to 50 ps. At ss and -40 C (rows ``lock_cold`` and ``lock_flag_cold``) the bench picks band 0, and the spur there is -45.56 dBc over 20 settled cycles, the least margin of the spur rows. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 2476720, before the band choice and the pulse charge, with the model's trace on the same step.
+The in-lock runs settle, so the spur is taken over 30 to 32 of their cycles. With the trim rule's pulse share, the bench sets ``kp`` one code higher at tt and ss than before it, and the lock errors are 24 to 50 ps. At ss and -40 C (rows ``lock_cold`` and ``lock_flag_cold``) the bench picks band 0 and runs the settling run alone. Its in-lock run there gave a spur of -45.56 dBc over 20 settled cycles in the sign-off run of commit a6cd61b, the least margin of the spur figures, and it is no longer part of CI. ``doc/lock_transient.png`` shows the tt settling run of the sign-off run of commit 2476720, before the band choice and the pulse charge, with the model's trace on the same step.
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -771,57 +771,57 @@ The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integ
      - 112.2
      - 27.54
    * - envelope cases, distinct loops run
-     - 441, 288
-     - 450, 288
-     - 432, 315
+     - 441, 279
+     - 441, 306
+     - 432, 306
    * - bandwidth (MHz), least and greatest
-     - 1.392 to 2.643
-     - 1.447 to 2.7
-     - 1.342 to 2.503
+     - 1.391 to 2.646
+     - 1.445 to 2.707
+     - 1.329 to 2.505
    * - case of the least bandwidth: N, calibration and run temperature, band, ``vint``, ``kp``, ``ki``, band measured
      - 13, -40 C to 125 C, 5, 1.17 V, 2, 0, 0
      - 11, -40 C to 125 C, 2, 1.111 V, 1, 0, 0
-     - 10, 27 C to 125 C, 15, 1.228 V, 5, 0, 1
+     - 10, -40 C to 125 C, 15, 1.228 V, 5, 0, 1
    * - case of the greatest bandwidth
      - 12, 125 C to -40 C, 6, 0.63 V, 4, 5, 0
      - 11, 125 C to -40 C, 3, 0.5985 V, 3, 6, 1
      - 12, 125 C to -40 C, 12, 0.6615 V, 6, 4, 1
    * - peaking (dB)
-     - 1.292
-     - 1.174
-     - 1.388
+     - 1.308
+     - 1.178
+     - 1.383
    * - case of the greatest peaking
      - 10, 125 C to -40 C, 10, 0.63 V, 4, 3, 0
      - 10, 125 C to -40 C, 5, 0.5985 V, 2, 3, 0
      - 12, 125 C to -40 C, 12, 0.6615 V, 5, 3, 1
    * - calibration over the temperature range: band steps, least room in the window (mV), ramps and their CPU (s)
-     - 0, 105.8, 24, 18.2
-     - 0, 64, 24, 20.1
-     - 0, 101.9, 24, 19.0
+     - 0, 109.7, 24, 22.8
+     - 0, 64.74, 24, 21.6
+     - 0, 102.6, 24, 20.3
    * - band step at the calibration point of N = 13: excursion (ns), least K_P ratio
-     - 5.78, 0.05958
-     - 6.182, 0.3719
-     - 7.452, 0.03404
+     - 5.78, 0.05896
+     - 6.203, 0.371
+     - 7.467, 0.03214
    * - tracker's band steps over the envelope: cases, excursion (ns), slips
-     - 972, 6.758, 0
-     - 891, 7.417, 0
+     - 972, 6.749, 0
+     - 891, 7.438, 0
      - 891, 6.686, 0
    * - tracker's band steps: output off in the first reference cycle (%), time over 0.1% off (us)
-     - 7.154, 3.08
-     - 7.922, 3.26
-     - 7.489, 3.1
+     - 7.126, 3.08
+     - 7.888, 3.26
+     - 7.494, 3.12
    * - band steps either way from the lock point: excursion (ns) and slips
-     - 8.291, 0
-     - 9.995, 8
-     - 8.67, 0
+     - 8.238, 0
+     - 9.957, 10
+     - 8.721, 0
    * - least K_P ratio over the envelope
-     - 0.0237
-     - 0.00393
+     - 0.02669
+     - 0.0005393
      - 0
    * - ramp: largest phase error (ns), slips, lock-low cycles
-     - 4.806, 0, 0
-     - 5.304, 0, 0
-     - 6.303, 0, 0
+     - 4.824, 0, 0
+     - 5.332, 0, 0
+     - 6.345, 0, 0
    * - relock after 1 ms of standby at 125 C (us)
      - 0.4
      - 0.4
@@ -918,14 +918,14 @@ Logic implementation
      - slow
      - fast
    * - Worst setup slack, 5% derate
-     - 2.037 ns
-     - 4.801 ns
+     - 2.402 ns
+     - 4.791 ns
    * - Worst hold slack, 5% derate
-     - 0.435 ns
-     - 0.159 ns
+     - 0.556 ns
+     - 0.144 ns
    * - Power, default switching activity
-     - 3.48 mW
-     - 5.06 mW
+     - 3.59 mW
+     - 5.22 mW
    * - Routing DRC and antenna violations
      - 0
      -
@@ -936,19 +936,19 @@ Logic implementation
      - 185,037 um^2
      -
    * - Logic cells (without well taps and fillers)
-     - 7,417
+     - 7,467
      -
    * - Cell area (without well taps)
-     - 70,096 um^2
+     - 70,599 um^2
      -
    * - Utilisation of the core, well taps included
-     - 39.6%
+     - 39.8%
      -
    * - Flow CPU time
-     - 1,541 s (1,335 s of wall time, two threads, on a loaded machine)
+     - 952 s (1,092 s of wall time, two threads, on a loaded machine)
      -
 
-The band choice's unit and the trim rule's second set of limits added about 2,600 cells to the 4,812 of the run of commit 2476720. The power uses OpenSTA's default switching activity, not activity from a simulation.
+The band choice's unit and the trim rule's second set of limits added about 2,650 cells to the 4,812 of the run of commit 2476720. The power uses OpenSTA's default switching activity, not activity from a simulation.
 
 The constraints (``flow/niptac_ctrl.sdc``) clock the logic at 50 MHz and apply a derate of 0.95 early and 1.05 late on cells and nets. The register interface and the controls of the core have input and output delays of 4 ns (0.5 ns and 0 ns minimum) against ``clk``. ``rst_n`` clears every register asynchronously and passes no synchroniser, so it must be released on the reference clock, and the recovery and removal checks of the flip-flops time it with the same delays. ``late``, ``wide``, ``vint_hi``, ``vint_lo``, ``fbq`` and ``bias_ready`` each reach the first flop of a two-flop synchroniser. Their paths have a maximum delay of 5 ns with clock latency ignored, which bounds only the wire to that flop, and no hold check.
 
@@ -961,8 +961,8 @@ The crossing runs were made on commit 01b00a3 with the mended ``vint_lo`` compar
 Benches
 -------
 
-Every ngspice run uses one thread. The command benches print their CPU time and time points, and ``.ci/run`` prints them under "bench cost" with each deck run's wall time, taken from the times its deck and its log were written, because ngspice prints no CPU time for a deck. ``doc/bench_costs.py`` holds those lines against a budget for each bench and part, the CPU time a run may take for ``.ci/run`` to stay under 45 minutes on 8 cores, and writes the table below (``doc/bench_costs.rst``, generated from the bench costs of the run of commit a6cd61b, with the ``model`` bench of the run of commit 115cc02, by ``python3 doc/bench_costs.py build/bench_costs.log --out doc/bench_costs.rst``). A line that the generator cannot read fails CI, and a bench over its budget is reported.
+Every ngspice run uses one thread. The command benches print their CPU time and time points, and ``.ci/run`` prints them under "bench cost" with each deck run's wall time, taken from the times its deck and its log were written, because ngspice prints no CPU time for a deck. ``doc/bench_costs.py`` holds those lines against a budget for each bench and part, the CPU time a run may take for ``.ci/run`` to stay under 45 minutes on 8 cores, and writes the table below (``doc/bench_costs.rst``, generated from the bench costs of the clean-clone run of commit 5ea9162 by ``python3 doc/bench_costs.py build/bench_costs.log --out doc/bench_costs.rst``). A line that the generator cannot read fails CI, and a bench over its budget is reported.
 
-The spec rows of the ``.ci/run`` of commit a6cd61b took 3,170 s on 8 cores, against the 45 minutes that the whole run must hold and an aim of 30, so CI is over its budget. signoff starts up to eight bench runs at once, and the ``loop`` (three ngspice processes), ``model`` (three decks at a time) and ``model_point`` (two) benches each run more than one process, so the machine was loaded past its cores for most of the run, and every CPU time in the table is that of a loaded machine: the same ``model`` bench at ff took 530 s of CPU for its characterisation alone on a quiet machine and 1,094 s in the sign-off run of commit a6cd61b. That run, with the same benches, stopped the ``model`` bench at its time-out of 20 minutes at every corner, so the time-outs of the ``model``, ``model_point``, ``logic`` and ``flow`` benches were raised, and the loop at ss and -40 C and the ``model_point`` rows were moved ahead of the block decks, which signoff starts in the order of their rows. The detector-and-pump runs that took the pulse charge from the loop run into the fit, and the wider band span of the fit, cost about 100 and 50 to 200 s of CPU a fit on a quiet machine. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
+The ``.ci/run`` of commit 5ea9162 took 2,855 s on 8 cores: 2,527 s of spec rows, 252 s of faults, and the builds, tests and ``signoff/vco.toml`` in the rest. That is within the 45 minutes that the whole run must hold but over the 2,700 s target and the aim of 30 minutes, and ``signoff/pending`` lists it. The bench runs of the spec rows took about 17,600 s of CPU: ``loop`` 7,700, ``model`` 3,000, ``buffer`` 1,400, ``vco`` 1,100, ``model_point`` 1,000, ``flow`` 950, ``loop_settle`` 840 and the other decks and the logic bench about 1,600. signoff starts up to eight bench runs at once, and the ``loop``, ``model``, ``model_point`` and ``logic`` benches each run up to three or four processes, so the machine was loaded past its cores for most of the run and every CPU time in the table is that of a loaded machine. The spec rows end with the ``loop`` bench at ff, whose in-lock and step runs took about 1,100 s of CPU each against 650 to 730 s at tt and ss, at 6.9 Newton iterations a time point against 4.9 at tt: band 11 leaves 11 of the 15 bank switches of every stage open, and their floating plates slow every solution, which the held plates of the ring redesign remove. Against the run of commit a6cd61b, the ``vco`` bench runs each band in a deck of its own (260 to 340 s a run before, 116 to 173 s now), the fit runs a deck for each band and the pulse charge at codes 0 and 7 alone (characterisation 968 to 1,274 s before, 648 to 822 s now), the flow pads its cells by a site and reuses the pin access of global routing (1,541 s before, 952 s now), the ``pfd``, ``cp_int``, ``cp_prop`` and ``bias_vcm`` decks take coarser step limits where their figures held against finer runs, the rows at ss and -40 C read a settling run alone (``loop_settle``) instead of the whole ``loop`` bench, and the logic bench runs its RTL suite and two halves of its gate suite side by side. Merging the in-lock and step runs into one run would save about a third of the transistor runs, but the step comparison subtracts the in-lock run's drift edge by edge, and the ``step_overshoot`` row at tt (15.9% against 20%) leaves too little room to take that drift from the model instead without a run to show it. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
 
 .. include:: bench_costs.rst

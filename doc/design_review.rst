@@ -313,7 +313,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - CI runs over its budget: the ``vco`` runs still have the schematic ring's step limit, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners.
      - medium
      - Step limits and holds from the drawn ring; the fault aimed at project row ``bandwidth_point`` of the short ``model_point`` bench and the ``duty_sign`` fault at ``duty_point``; a CPU budget for each bench, held against the CI log by ``doc/bench_costs.py``.
-     - ``doc/bench_costs.rst`` from the clean-clone runs of commits a6cd61b and 115cc02. Not met: the spec rows alone took 3,170 s in the run of a6cd61b, over the 2,700 s target, and most benches are over their budgets on the loaded machine.
+     - ``doc/bench_costs.rst`` from the clean-clone run of commit 5ea9162, and the datasheet's Benches section. Not met: that run took 2,855 s against the 2,700 s target (``ci:time`` in ``signoff/pending``), with the loop bench at ff last to end, and most benches are over their budgets on the loaded machine.
    * - 59
      - With spread spectrum, step codes of 8 and 9 tenths make a cycle a whole period short.
      - high
