@@ -260,10 +260,6 @@ CI over its 45 minutes
    The run of commit 1418ff1, with the same figures, then took 2,791 s: the loop bench's parts took 8 to 31% more CPU than in the run of 1f8a13d (settling runs 647 to 738 s against 551 to 629 s; the other benches were not compared), so 2,497 s did not hold and CI is still over its limit.
    The ``or2_2`` hold was later dropped (see Pumps out of balance after a start from off), so the settling run again spends 131 cycles from ``bias_en`` before the close, at 51,528 to 54,009 time points against 40,098 to 43,090 (settling-only runs of commit c20aab1).
 
-Two ngspice threads in the loop and block decks
-   The loop bench's settling, preset, in-lock and step runs had no ``.spiceinit``, and every block deck but ``bias`` left ``num_threads`` unset, so ngspice ran two threads in each. The in-lock run of ff, rerun alone, took 890 s of CPU in 460 s with two threads and 654 s with one, with the same 26,273 time points and 153,750 iterations, so on a machine loaded past its cores the second thread cost about a third more CPU and competed with the other runs. The loop bench now writes a ``.spiceinit`` with one thread beside each deck, and every block deck sets it in its control block.
-
-
 Envelope and calibration
 ------------------------
 
