@@ -34,7 +34,6 @@ xp port port src vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 .ends
 
 .control
-set num_threads=1
 * a 5 ns step limit holds the step peak within 0.12 mV of a 1 ns one
 tran 2n 16u 0 5n
 let steps = length(time)

@@ -31,7 +31,6 @@ cp2 clk_p2 0 50f
 cn2 clk_n2 0 50f
 
 .control
-set num_threads=1
 tran 1p 75n 0 20p
 let steps = length(time)
 print steps

@@ -55,7 +55,6 @@ xdut vdd 0 up dn pump_en ki2 ki1 ki0 ib_cpi vint cp_int
 xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_off filt
 
 .control
-set num_threads=1
 * the pump currents with a 5 ns step limit, then the whole run again with a coarse one for the hold,
 * where vint only droops and the pumps are off
 tran 1n 8u 0 5n

@@ -71,7 +71,6 @@ xfilt vdd 0 vint vprop vcm vlo vmid vhi vcmp vcmn pre_off pre_off pre_off pre_of
 xgates 0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3 m=5
 
 .control
-set num_threads=1
 tran 1n 14.8u 0 10n
 let steps = length(time)
 

@@ -32,7 +32,6 @@ cq12 fbq12 0 2f
 cq13 fbq13 0 2f
 
 .control
-set num_threads=1
 * figures cross from one transient to the next as shell variables, since vectors stay in their own plot
 set nfail = 0
 set worst = 0

@@ -96,7 +96,6 @@ xlload late 0 0 vdd vdd late_ld sky130_fd_sc_hd__inv_1
 xwload wide 0 0 vdd vdd wide_ld sky130_fd_sc_hd__inv_1
 
 .control
-set num_threads=1
 tran 10p 1430n 0 500p
 let half = mean(v(vdd)) / 2
 * compose reads a leading minus as a subtraction, so the errors are stored 20 ns up

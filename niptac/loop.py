@@ -583,7 +583,6 @@ class Simulation:
 
     def __init__(self, deck, log):
         self.deck, self.log = Path(deck), Path(log)
-        (self.deck.parent / ".spiceinit").write_text("set num_threads=1\n")
         self.output = self.log.open("w")
         self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=self.deck.parent,
                                         stdout=self.output, stderr=subprocess.STDOUT)
