@@ -260,6 +260,10 @@ CI over its 45 minutes
    The run of commit 1418ff1, with the same figures, then took 2,791 s: the loop bench's parts took 8 to 31% more CPU than in the run of 1f8a13d (settling runs 647 to 738 s against 551 to 629 s; the other benches were not compared), so 2,497 s did not hold and CI is still over its limit.
    The ``or2_2`` hold was later dropped (see Pumps out of balance after a start from off), so the settling run again spends 131 cycles from ``bias_en`` before the close, at 51,528 to 54,009 time points against 40,098 to 43,090 (settling-only runs of commit c20aab1).
 
+A start-up file beside the loop's decks
+   A ``.spiceinit`` with one thread, written beside each of the loop bench's decks, stopped the preset at ss and the settling run at ss and -40 C on a BSIM4 parameter check (``Pclm`` not positive). ngspice reads the start-up file of the working folder in place of the one that signoff names in ``SPICE_USERINIT_DIR``, which already sets one thread, switches the model check off and selects ``ngbehavior=hsa``, so the change was reverted. A deck run by hand outside signoff runs two threads, which is not how CI runs it.
+
+
 Envelope and calibration
 ------------------------
 
