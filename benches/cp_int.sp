@@ -86,15 +86,6 @@ set pump_steps = "$&steps"
 
 tran 1n 71u 0 50n
 let steps = $pump_steps + length(time)
-meas tran float_lo_start find v(vint) at=9.5u
-meas tran float_lo_end find v(vint) at=29u
-meas tran float_mid_start find v(vint) at=30.5u
-meas tran float_mid_end find v(vint) at=48.5u
-meas tran charged_before find v(vint) at=48.9u
-meas tran charged_after find v(vint) at=49.3u
-meas tran float_hi_start find v(vint) at=51.5u
-meas tran float_hi_end find v(vint) at=71u
-
 * droop rates in V/s, the charged step less the droop over its 0.4 us, and the currents into vint.
 * a measure keeps only seven digits, so the droops, a few microvolts, are read against the held
 * level, which stays put while vint floats

@@ -325,7 +325,7 @@ def rule_tests(folder):
 
 
 def halves(chosen):
-    """the cases in two lists of about equal run time, the long drift ramps apart"""
+    """the cases in two lists, every other one in each"""
     return list(chosen[0::2]), list(chosen[1::2])
 
 

@@ -1,8 +1,6 @@
 import argparse
-import concurrent.futures
 import json
 import math
-import multiprocessing
 import os
 import re
 import subprocess
@@ -78,6 +76,10 @@ HIGH_STAGES = (0, 1, 3)
 # so a steady frequency offset counts as settled because the spur fit takes out the mean period
 SPUR_BAND = 10e-12
 SPUR_MIN_CYCLES = 4
+
+# figures of the split run's settling run
+SETTLE_FIGURES = ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps", "closed_edge", "step_edge",
+                  "ready_cycles", "bias_on_cycles", "frequency_mhz", "lock_flag"]
 
 # reference cycles after the step over which the pumps' pulse charge is weighed
 CHARGE_CYCLES = 10
@@ -344,7 +346,7 @@ def period_ns(fraction):
     return fraction * 1e9 / F_REF
 
 
-def band_curve(header, netlist, vdd, folder, corner, band, fractions, offsets, fastest_hz):
+def band_curve(header, netlist, vdd, corner, band, fractions, offsets, fastest_hz, folder):
     return oscillator.characterise(header, netlist, vdd, folder, bands=[band], corner=corner, vcm=0.5 * vdd,
                                    vint_fractions=fractions, vprop_offsets=offsets, fastest_hz=fastest_hz)
 
@@ -352,15 +354,19 @@ def band_curve(header, netlist, vdd, folder, corner, band, fractions, offsets, f
 def oscillator_curves(header, netlist, vdd, folder, corner, bands=LOOP_BANDS, fractions=oscillator.VINT_FRACTIONS,
                       offsets=(-0.15, 0.15), workers=3):
     """Tuning curves of the bands at vprop = vcm, the proportional gain at vmid where vprop is stepped, and the cost.
-    Each band runs in a deck of its own, side by side in processes of their own, because rings in one deck share
-    every time point and a process's child CPU time is its own."""
+    Each band runs in a deck of its own, side by side, because rings in one deck share every time point."""
     vcm = 0.5 * vdd
     fastest = oscillator.step_estimate(corner)
-    context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        jobs = [pool.submit(band_curve, header, netlist, vdd, Path(folder) / f"band{band}", corner, band, fractions,
-                            offsets, fastest * BAND_RATIO ** -band) for band in bands]
-        tables = [job.result() for job in jobs]
+    runs = fitting.Runs(Path(folder), workers)
+    try:
+        for band in bands:
+            runs.submit(f"band{band}", band_curve, header, netlist, vdd, corner, band, fractions, offsets,
+                        fastest * BAND_RATIO ** -band)
+        tables = [runs.result(f"band{band}") for band in bands]
+    except BaseException:
+        runs.close(failed=True)
+        raise
+    runs.close(failed=False)
     points = [point for table in tables for point in table["points"]]
     usage = {"cpu_s": sum(table["usage"]["cpu_s"] for table in tables),
              "steps": sum(table["usage"]["steps"] for table in tables)}
@@ -901,9 +907,7 @@ def main(argv=None):
             return 0
         if args.settle_only:
             settle, cost, _ = settling_finish(settling, plan, vdd, args)
-            report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
-                                            "closed_edge", "step_edge", "ready_cycles", "bias_on_cycles",
-                                            "frequency_mhz", "lock_flag"])
+            report("settle", settle, cost, SETTLE_FIGURES)
             return 0
 
         # preset of the whole transistor core, pumps off
@@ -926,9 +930,7 @@ def main(argv=None):
         running.append(step_sim)
 
         settle, cost, _ = settling_finish(settling, plan, vdd, args)
-        report("settle", settle, cost, ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_error_ps",
-                                        "closed_edge", "step_edge", "ready_cycles", "bias_on_cycles", "frequency_mhz",
-                                        "lock_flag"])
+        report("settle", settle, cost, SETTLE_FIGURES)
         inlock, cost, lock_trace = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
         stepped, step_cost, step_trace = transistor_finish(step_sim, step_run, core, vdd, args, False, POWER_CYCLES)
     finally:
