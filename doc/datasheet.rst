@@ -963,6 +963,6 @@ Benches
 
 Every ngspice run uses one thread. The command benches print their CPU time and time points, and ``.ci/run`` prints them under "bench cost" with each deck run's wall time, taken from the times its deck and its log were written, because ngspice prints no CPU time for a deck. ``doc/bench_costs.py`` holds those lines against a budget for each bench and part, the CPU time a run may take for ``.ci/run`` to stay under 45 minutes on 8 cores, and writes the table below (``doc/bench_costs.rst``, generated from the bench costs of the clean-clone run of commit 5ea9162 by ``python3 doc/bench_costs.py build/bench_costs.log --out doc/bench_costs.rst``). A line that the generator cannot read fails CI, and a bench over its budget is reported.
 
-The ``.ci/run`` of commit 5ea9162 took 2,855 s on 8 cores: 2,527 s of spec rows, 252 s of faults, and the builds, tests and ``signoff/vco.toml`` in the rest. That is over the 45 minutes (2,700 s) that the whole run must hold and over the aim of 30 minutes, and ``signoff/pending`` lists it. The bench runs of the spec rows took about 17,600 s of CPU: ``loop`` 7,700, ``model`` 3,000, ``buffer`` 1,400, ``vco`` 1,100, ``model_point`` 1,000, ``flow`` 950, ``loop_settle`` 840 and the other decks and the logic bench about 1,600. signoff starts up to eight bench runs at once, and the ``loop``, ``model``, ``model_point`` and ``logic`` benches each run up to three or four processes, so the machine was loaded past its cores for most of the run and every CPU time in the table is that of a loaded machine. The spec rows end with the ``loop`` bench at ff, whose in-lock and step runs took about 1,100 s of CPU each against 650 to 730 s at tt and ss, with 27,300 time points against 22,400 to 23,900 and 6.9 Newton iterations a time point against 4.6 to 4.9 at ss and tt. The cause is not yet found: band 11 leaves fewer bank switches open (4 a stage) than band 5 at tt (10) and band 0 at ss (15), so the floating plates of open switches do not explain it. Against the run of commit a6cd61b, the ``vco`` bench runs each band in a deck of its own (260 to 340 s a run before, 116 to 173 s now), the fit runs a deck for each band and the pulse charge at codes 0 and 7 alone (characterisation 968 to 1,274 s before, 648 to 822 s now), the flow pads its cells by a site and reuses the pin access of global routing (1,541 s before, 952 s now), the ``pfd``, ``cp_int``, ``cp_prop`` and ``bias_vcm`` decks take coarser step limits where their figures held against finer runs, the rows at ss and -40 C read a settling run alone (``loop_settle``) instead of the whole ``loop`` bench, and the logic bench runs its RTL suite and two halves of its gate suite side by side. Merging the in-lock and step runs into one run would save about a third of the transistor runs, but the step comparison subtracts the in-lock run's drift edge by edge, and the ``step_overshoot`` row at tt (15.9% against 20%) leaves too little room to take that drift from the model instead without a run to show it. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
+The ``.ci/run`` of commit 5ea9162 took 2,855 s on 8 cores: 2,527 s of spec rows, 252 s of faults, and the builds, tests and ``signoff/vco.toml`` in the rest. That is over the 45 minutes (2,700 s) on this machine; the landing of commit f7e6451, whose code is that of 9f3a6b1, passed CI in 2,074 s on the landing machine, under the 2,700 s limit there but not under the aim of 30 minutes. The bench runs of the spec rows took about 17,600 s of CPU: ``loop`` 7,700, ``model`` 3,000, ``buffer`` 1,400, ``vco`` 1,100, ``model_point`` 1,000, ``flow`` 950, ``loop_settle`` 840 and the other decks and the logic bench about 1,600. signoff starts up to eight bench runs at once, and the ``loop``, ``model``, ``model_point`` and ``logic`` benches each run up to three or four processes, so the machine was loaded past its cores for most of the run and every CPU time in the table is that of a loaded machine. The spec rows end with the ``loop`` bench at ff, whose in-lock and step runs took about 1,100 s of CPU each against 650 to 730 s at tt and ss, with 27,300 time points against 22,400 to 23,900 and 6.9 Newton iterations a time point against 4.6 to 4.9 at ss and tt. The cause is not yet found: band 11 leaves fewer bank switches open (4 a stage) than band 5 at tt (10) and band 0 at ss (15), so the floating plates of open switches do not explain it. Against the run of commit a6cd61b, the ``vco`` bench runs each band in a deck of its own (260 to 340 s a run before, 116 to 173 s now), the fit runs a deck for each band and the pulse charge at codes 0 and 7 alone (characterisation 968 to 1,274 s before, 648 to 822 s now), the flow pads its cells by a site and reuses the pin access of global routing (1,541 s before, 952 s now), the ``pfd``, ``cp_int``, ``cp_prop`` and ``bias_vcm`` decks take coarser step limits where their figures held against finer runs, the rows at ss and -40 C read a settling run alone (``loop_settle``) instead of the whole ``loop`` bench, and the logic bench runs its RTL suite and two halves of its gate suite side by side. Merging the in-lock and step runs into one run would save about a third of the transistor runs, but the step comparison subtracts the in-lock run's drift edge by edge, and the ``step_overshoot`` row at tt (15.9% against 20%) leaves too little room to take that drift from the model instead without a run to show it. ``make loop-full`` runs the whole transistor core for 300 cycles outside CI, at 2,335 to 3,966 s of CPU a corner (Loop run).
 
 .. include:: bench_costs.rst

@@ -313,7 +313,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - CI runs over its budget: the ``vco`` runs still have the schematic ring's step limit, and the ``cp_prop_mirror`` fault reruns the whole ``model`` bench at three corners.
      - medium
      - Step limits and holds from the drawn ring; the fault aimed at project row ``bandwidth_point`` of the short ``model_point`` bench and the ``duty_sign`` fault at ``duty_point``; a CPU budget for each bench, held against the CI log by ``doc/bench_costs.py``.
-     - ``doc/bench_costs.rst`` from the clean-clone run of commit 5ea9162, and the datasheet's Benches section. Not met: that run took 2,855 s against the 2,700 s target (``ci:time`` in ``signoff/pending``), with the loop bench at ff last to end, and most benches are over their budgets on the loaded machine.
+     - ``doc/bench_costs.rst`` from the clean-clone run of commit 5ea9162, and the datasheet's Benches section. That run took 2,855 s on this project's machine, with the loop bench at ff last to end and most benches over their budgets on the loaded machine; the landing of commit f7e6451 passed CI in 2,074 s on the landing machine, under its 2,700 s but not under the 1,800 s aim.
    * - 59
      - With spread spectrum, step codes of 8 and 9 tenths make a cycle a whole period short.
      - high

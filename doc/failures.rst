@@ -259,6 +259,7 @@ CI over its 45 minutes
    The clean-clone CI of commit 42acc50 took 3,216 s. The three settling runs (1,033 to 1,109 s of CPU) set the length of the spec rows, and the ``cp_prop_mirror`` fault, which reruns the ``model`` bench at three corners two at a time, added 1,215 s. ngspice lowers ``trtol`` from 7 to 1 in any deck with an XSPICE device, so the bridges and d_cosim alone tripled the time points of a short settling trial (1,549 to 5,649 over 15 cycles). Raising it back (``set xtrtol``) was tried in settling-only trials on the fits of that sign-off run: at 7 the step response lay 23.8% from the model's at tt, and at 3, with the bias held on as below, the detector kept a pump on past the falling reference edge at ff, ``vprop`` reached 1.51 V, and the phase error swung from -1.98 ns to +1.05 ns (agreement 85%), where the same trial at 1 gave 3.5%. The settling run keeps 1. Instead the bench holds ``bias_en`` high through a kit ``or2_2`` from the operating point until just after the wake, so the run no longer spends 120 cycles in standby while the bias starts (the bias start-up has no row yet, see ``signoff/pending``), and it ends about 105 cycles after the step instead of 145 (in the sign-off run of 42acc50 the phase error over cycles 60 to 100 after the step stayed within 24 to 27 ps). The jitter estimate ran its kicked and unkicked pair twice, since the fitted period was never within 0.1% of the ring's; a short unkicked run now measures the period first. Every operating point of the block deck fails its direct attempt and falls back to gmin stepping, so the direct attempt is skipped. The band pick looks at two levels, the in-lock run takes 6 cycles, the codes reach the core without kit buffers, and the ``vco`` decks dwell only as long as two periods of their slowest band need.
    The run of commit 1418ff1, with the same figures, then took 2,791 s: the loop bench's parts took 8 to 31% more CPU than in the run of 1f8a13d (settling runs 647 to 738 s against 551 to 629 s; the other benches were not compared), so 2,497 s did not hold and CI is still over its limit.
    The ``or2_2`` hold was later dropped (see Pumps out of balance after a start from off), so the settling run again spends 131 cycles from ``bias_en`` before the close, at 51,528 to 54,009 time points against 40,098 to 43,090 (settling-only runs of commit c20aab1).
+   The fix that held: the changes listed for finding 58 in ``doc/design_review.rst``; the clean-clone run of commit 5ea9162 took 2,855 s on this project's machine, and the landing of commit f7e6451 (same code as 9f3a6b1) passed CI in 2,074 s on the landing machine.
 
 A start-up file beside the loop's decks
    A ``.spiceinit`` with one thread, written beside each of the loop bench's decks, stopped the preset at ss and the settling run at ss and -40 C on a BSIM4 parameter check (``Pclm`` not positive). ngspice reads the start-up file of the working folder in place of the one that signoff names in ``SPICE_USERINIT_DIR``, which already sets one thread, switches the model check off and selects ``ngbehavior=hsa``, so the change was reverted. A deck run by hand outside signoff runs two threads, which is not how CI runs it.

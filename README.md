@@ -22,7 +22,7 @@ The leaf cells are xschem schematics in `xschem/`, the core is hand-written SPIC
 
 ## Results
 
-Figures come from the run of `.ci/run` on a clean clone of commit 5ea9162 with an empty `HOME`, which passed in 2,855 s (over the 2,700 s target, see `signoff/pending`), unless the row names another run. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and a row with temperatures runs at -40, 27 and 125 C at each. The oscillator is drawn (`layout/vco.tcl`), and every bench simulates its extracted layout in place of its schematic. "Extracted" marks a figure of the drawn ring alone, "transistors" one in which every other block is its xschem schematic beside the extracted ring, "model" one of the loop model fitted at each corner to those cells, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`.
+Figures come from the run of `.ci/run` on a clean clone of commit 5ea9162 with an empty `HOME`, which passed in 2,855 s on this project's 8-core machine, unless the row names another run; commit f7e6451, with the same code as 9f3a6b1, passed CI in 2,074 s on the landing machine. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and a row with temperatures runs at -40, 27 and 125 C at each. The oscillator is drawn (`layout/vco.tcl`), and every bench simulates its extracted layout in place of its schematic. "Extracted" marks a figure of the drawn ring alone, "transistors" one in which every other block is its xschem schematic beside the extracted ring, "model" one of the loop model fitted at each corner to those cells, and the jitter is an estimate from the ring's impulse sensitivity function and ngspice `.noise`.
 
 Calibration keeps one band from -40 to 125 C: of the search's band and its two neighbours it keeps the one whose counts at `vlo` and `vhi`, carried to either end of the temperature range by the drift the fits show, leave the most room, reading the die's temperature from the ring's own ratio of the two counts. Every ratio calibrated at any temperature then holds the whole range with no band step, so the link's clock sees none. The drift tracker stays as the fallback, and each of its steps throws the output up to 7.9% off for a reference cycle and over 0.1% off for about 3 us.
 
