@@ -30,6 +30,7 @@ BUDGETS = {
     ("niptac", "loop", "settle_"): 400,
     ("niptac", "loop", "inlock_"): 500,
     ("niptac", "loop", "step_"): 500,
+    ("niptac", "loop", "standby_"): 30,
     ("niptac", "loop_settle", "bands_"): 80,
     ("niptac", "loop_settle", "fit_"): 100,
     ("niptac", "loop_settle", "settle_"): 400,

@@ -84,6 +84,21 @@ SETTLE_FIGURES = ["lock_error_ps", "start_error_ps", "prestep_error_ps", "close_
 # reference cycles after the step over which the pumps' pulse charge is weighed
 CHARGE_CYCLES = 10
 
+# standby is asked for this many reference edges after the close, and the logic's levels must hold over
+# STANDBY_HOLD edges in SLEEP (state code 5)
+STANDBY_AFTER_CLOSE = 20
+STANDBY_HOLD = 8
+SLEEP_CODE = 5
+
+# the standby run, at the corners of the standby_power row: the core starts from its operating point at the
+# logic's standby levels with vint held at the lock point, the reference runs, and the supply power is averaged
+# over two windows of whole reference cycles after STANDBY_SETTLE, which must agree within STANDBY_AGREEMENT;
+# nothing but the reference switches, so the step limit is its period and the step control finds its edges
+STANDBY_CORNERS = ("tt",)
+STANDBY_SETTLE = 2
+STANDBY_WINDOW = 5
+STANDBY_AGREEMENT = 2e-3
+
 # core pins in the order of niptac_core, after vdd, vss, ref, clk_p and clk_n
 CODE_PINS = ([f"band{bit}" for bit in range(14, -1, -1)] + [f"ratio{bit}" for bit in (2, 1, 0)]
              + [f"kp{bit}" for bit in (2, 1, 0)] + [f"ki{bit}" for bit in (2, 1, 0)])
@@ -275,25 +290,20 @@ wrdata {data} {written}
 """
 
 
-def compile_logic(folder, rtl, band, kp, ki):
-    """Build loop_ctrl with the controller, and find the reference edge on which it closes the loop."""
+def controller_sources(rtl):
     sources = sorted(Path(rtl).glob("*.sv"))
     if not any(source.name == "niptac_ctrl.sv" for source in sources):
         raise LoopError(f"no niptac_ctrl.sv in {rtl}")
-    values = {"RATIO": RATIO, "BAND": band, "KP": kp, "KI": ki, "WAKE": WAKE}
-    vvp = folder / "loop_ctrl.vvp"
-    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(vvp)]
-    command += [f"-Ploop_ctrl.{name}={value}" for name, value in values.items()]
-    compiled = subprocess.run(command + [str(WRAPPER)] + [str(source) for source in sources],
-                              capture_output=True, text=True)
-    if compiled.returncode:
-        raise LoopError(f"iverilog failed on the logic: {compiled.stderr.strip()}")
+    return sources
 
-    # same reset and clock as the deck, sense inputs clear
-    probe = folder / "close_probe.sv"
-    assignments = ", ".join(f".{name}({value})" for name, value in values.items())
-    probe.write_text(f"""`timescale 1ns / 1ps
-module close_probe;
+
+def probe_source(name, values, declarations, watch, limit, at_limit):
+    """A probe of loop_ctrl on the deck's reset and reference, sense inputs clear, fbq toggling and bias_ready
+    raised on READY_EDGE; watch runs 1 ns after every reference edge, before the edge is counted, and at_limit
+    on edge limit."""
+    assignments = ", ".join(f".{key}({value})" for key, value in values.items())
+    return f"""`timescale 1ns / 1ps
+module {name};
   logic clk = 1'b0, rst_n = 1'b1, fbq = 1'b0, ready = 1'b0;
   logic [14:0] band_th;
   logic [2:0] ratio, kp, ki;
@@ -305,41 +315,97 @@ module close_probe;
   initial begin #1 rst_n = 1'b0; #{period_ns(0.75) - 1:g} rst_n = 1'b1; end
   initial begin #{period_ns(0.25):g} forever begin clk = 1'b1; #{period_ns(0.5):g} clk = 1'b0; #{period_ns(0.5):g}; end end
   always #{period_ns(2):g} fbq = !fbq;
-  logic closed = 1'b0, biased = 1'b0;
+{declarations}
   always @(posedge clk) begin
     #1;
-    if (!biased && bias_en)
+{watch}
+    edge_count = edge_count + 1;
+    if (edge_count == {READY_EDGE}) ready = 1'b1;
+    if (edge_count == {limit}) begin
+{at_limit}
+      $finish;
+    end
+  end
+endmodule
+"""
+
+
+def run_probe(folder, name, text, sources):
+    """Compile and run one probe; its output, also kept in the folder."""
+    probe = folder / f"{name}.sv"
+    probe.write_text(text)
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(binary), str(probe), str(WRAPPER)]
+                              + [str(source) for source in sources], capture_output=True, text=True)
+    if compiled.returncode:
+        raise LoopError(f"iverilog failed on {name}: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode:
+        raise LoopError(f"vvp failed on {name}, see {folder / (name + '.log')}")
+    return ran.stdout
+
+
+def compile_logic(folder, rtl, band, kp, ki):
+    """Build loop_ctrl with the controller, and find the reference edge on which it closes the loop."""
+    sources = controller_sources(rtl)
+    values = {"RATIO": RATIO, "BAND": band, "KP": kp, "KI": ki, "WAKE": WAKE}
+    vvp = folder / "loop_ctrl.vvp"
+    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(vvp)]
+    command += [f"-Ploop_ctrl.{name}={value}" for name, value in values.items()]
+    compiled = subprocess.run(command + [str(WRAPPER)] + [str(source) for source in sources],
+                              capture_output=True, text=True)
+    if compiled.returncode:
+        raise LoopError(f"iverilog failed on the logic: {compiled.stderr.strip()}")
+
+    watch = """    if (!biased && bias_en)
       $display("bias_edge = %0d", edge_count);
     biased = biased || bias_en;
     if (!closed && !div_rst && pfd_en && pump_en)
       $display("closed_edge = %0d band_th = %0d ratio = %0d kp = %0d ki = %0d pre = %0d pcal = %0d",
                edge_count, band_th, ratio, kp, ki, pre, pcal);
-    closed = !div_rst && pfd_en && pump_en;
-    edge_count = edge_count + 1;
-    if (edge_count == {READY_EDGE}) ready = 1'b1;
-    if (edge_count == {PROBE_EDGES}) begin
-      $display("closed_at_end = %0d", closed);
-      $finish;
-    end
-  end
-endmodule
-""")
-    binary = folder / "close_probe.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "close_probe", "-o", str(binary), str(probe), str(WRAPPER)]
-                              + [str(source) for source in sources], capture_output=True, text=True)
-    if compiled.returncode:
-        raise LoopError(f"iverilog failed on the close probe: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (folder / "close_probe.log").write_text(ran.stdout + ran.stderr)
-    closes = re.findall(r"(?m)^closed_edge = .*$", ran.stdout)
+    closed = !div_rst && pfd_en && pump_en;"""
+    output = run_probe(folder, "close_probe", probe_source("close_probe", values, "  logic closed = 1'b0, biased = 1'b0;",
+                                                           watch, PROBE_EDGES,
+                                                           '      $display("closed_at_end = %0d", closed);'),
+                       sources)
+    closes = re.findall(r"(?m)^closed_edge = .*$", output)
     found = dict(re.findall(r"(\w+) = (\d+)", closes[-1] if closes else ""))
-    if ran.returncode or not closes or "closed_at_end = 1" not in ran.stdout or int(found["closed_edge"]) < WAKE:
+    if not closes or "closed_at_end = 1" not in output or int(found["closed_edge"]) < WAKE:
         raise LoopError(f"the logic did not close the loop after the wake, see {folder / 'close_probe.log'}")
     expected = {"band_th": (1 << band) - 1, "ratio": RATIO - 8, "kp": kp, "ki": ki, "pre": 0, "pcal": 0}
     wrong = [f"{name} {found[name]} (not {value})" for name, value in expected.items() if int(found[name]) != value]
     if wrong:
         raise LoopError(f"the logic closed the loop with {', '.join(wrong)}")
     return vvp.resolve(), int(found["closed_edge"])
+
+
+def standby_levels(folder, rtl, band, kp, ki, closed_edge):
+    """Every code and control pin's level as the logic holds it in standby, asked for once the loop has closed."""
+    sources = controller_sources(rtl)
+    sleep = closed_edge + STANDBY_AFTER_CLOSE
+    values = {"RATIO": RATIO, "BAND": band, "KP": kp, "KI": ki, "WAKE": WAKE, "SLEEP": sleep}
+    watch = f"""    if (bench.ctrl.state_code == 3'd{SLEEP_CODE}) begin
+      $display("levels = %b", {{band_th, ratio, kp, ki, bias_en, ring_en, pump_en, pfd_en, div_rst, pre, pcal}});
+      asleep = asleep + 1;
+      if (asleep == {STANDBY_HOLD}) $finish;
+    end else if (asleep > 0) begin
+      $display("woke after %0d edges", asleep);
+      $finish;
+    end"""
+    output = run_probe(folder, "standby_probe",
+                       probe_source("standby_probe", values, "  integer asleep = 0;", watch,
+                                    sleep + STANDBY_HOLD + 50, '      $display("no standby");'), sources)
+    return standby_pins(output, folder / "standby_probe.log")
+
+
+def standby_pins(output, log="the standby probe's log"):
+    """Pin levels from the standby probe's lines, which must give every pin and hold over STANDBY_HOLD edges."""
+    pins = CODE_PINS + CONTROL_PINS
+    found = re.findall(r"(?m)^levels = (\S+)$", output)
+    if len(found) != STANDBY_HOLD or len(set(found)) != 1 or not re.fullmatch(f"[01]{{{len(pins)}}}", found[0]):
+        raise LoopError(f"the logic did not hold {len(pins)} pin levels over {STANDBY_HOLD} edges in standby, see {log}")
+    return {pin: int(bit) for pin, bit in zip(pins, found[0])}
 
 
 def period_ns(fraction):
@@ -712,6 +778,167 @@ def core_deck(header, cells, folder, name, vint, vprop, band, vdd, args, release
     return path
 
 
+def split_supplies(core):
+    """The core with every block on its own branch of vdd, a zero-volt source named for the block's instance,
+    and the cell of each branch's source."""
+    statements, inside = [], False
+    for line in core.split("\n"):
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    branches, kept = {}, []
+    for lines in statements:
+        words = " ".join(line.lstrip("+") for line in lines).split()
+        head = words[0].lower() if words else "*"
+        if head.startswith("*"):
+            pass
+        elif head == ".subckt" and words[1].lower() == "niptac_core":
+            inside = True
+        elif inside and head == ".ends":
+            kept += [f"vsupply_{instance} vdd supply_{instance} 0" for instance in branches]
+            inside = False
+        elif inside and head.startswith("x") and words[1] == "vdd":
+            branches[head] = words[-1]
+            first = lines[0].split()
+            lines = [" ".join([first[0], f"supply_{head}"] + first[2:])] + lines[1:]
+        elif inside and "vdd" in words[1:]:
+            raise LoopError(f"the core ties {words[0]} to vdd outside a block's supply pin")
+        kept += lines
+    if not branches:
+        raise LoopError("the core has no block on its vdd")
+    return "\n".join(kept), {f"v.xcore.vsupply_{instance}": cell for instance, cell in branches.items()}
+
+
+def window_power(time_axis, current, start, stop, vdd):
+    """Mean power in mW drawn through current from start to stop, the current taken at both ends of the window."""
+    time_axis, current = np.asarray(time_axis, dtype=float), np.asarray(current, dtype=float)
+    if not time_axis[0] <= start < stop <= time_axis[-1]:
+        raise LoopError(f"a window from {start * 1e9:.4g} to {stop * 1e9:.4g} ns outside the run")
+    inside = (time_axis > start) & (time_axis < stop)
+    points = np.concatenate([[start], time_axis[inside], [stop]])
+    drawn = np.concatenate([[np.interp(start, time_axis, current)], current[inside],
+                            [np.interp(stop, time_axis, current)]])
+    return float(np.trapezoid(drawn, points) / (stop - start) * vdd * 1e3)
+
+
+def standby_deck(header, cells, core, levels, vint, vdd, stop, data, branches):
+    """The core at the logic's standby levels, the enables through their kit buffers, from its operating point
+    with vint held at the lock point, and with the reference running."""
+    period = 1 / F_REF
+    lines = ["* codes and enables at their standby levels", "xtie 0 0 vddb vddb one zero sky130_fd_sc_hd__conb_1"]
+    nets = {}
+    for name in CODE_PINS + CONTROL_PINS:
+        if name in DRIVERS:
+            lines.append(f"vl{name} l_{name} 0 {'{vdd}' if levels[name] else 0}")
+            lines.append(f"xb{name} l_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__{DRIVERS[name]}")
+            nets[name] = name
+        else:
+            nets[name] = "one" if levels[name] else "zero"
+    pins = " ".join(nets[name] for name in CODE_PINS)
+    controls = " ".join(nets[name] for name in CONTROL_PINS)
+    currents = " ".join(["i(vcore)"] + [f"i({source})" for source in branches])
+    probes = f"{currents} v(xcore.vint) v(xcore.vprop) v(xcore.ring) v(bias_ready) v(ref)"
+    codes = "\n".join(lines)
+    return f"""* niptac core in standby
+.include {header}
+.include {cells}
+.include {core}
+
+* supplies
+vcore vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+
+* reference through a kit clock buffer
+{reference_source(period, vdd, None, stop)}
+rrefsrc refsrc refin 50
+xrefbuf refin 0 0 vddb vddb ref sky130_fd_sc_hd__clkbuf_2
+
+{codes}
+
+* core
+xcore vdd 0 ref clk_p clk_n {pins}
++ {controls} {' '.join(SENSE_PINS)} niptac_core
+
+* output loads
+xloadp clk_p 0 0 vddb vddb loadp sky130_fd_sc_hd__clkbuf_8
+xloadn clk_n 0 0 vddb vddb loadn sky130_fd_sc_hd__clkbuf_8
+cloadp loadp 0 50f
+cloadn loadn 0 50f
+
+.ic v(xcore.vint)={vint:.6g}
+.option klu reltol=1e-3
+.tran {period:.4g} {stop:.6g} 0 {period:.4g}
+.save {probes}
+.control
+run
+rusage totiter traniter tranpoints time
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {probes}
+.endc
+.end
+"""
+
+
+def standby_start(header, cells, folder, band, vint, vdd, args, closed_edge):
+    """The standby run in the background, and what its figures need."""
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = standby_levels(folder, args.rtl, band, args.kp, args.ki, closed_edge)
+    text, branches = split_supplies((ROOT / "spice/niptac_core.sp").read_text())
+    core = folder / "standby_core.sp"
+    core.write_text(text)
+    stop = (STANDBY_SETTLE + 2 * STANDBY_WINDOW) / F_REF
+    data = folder / "standby.data"
+    path = folder / "standby.sp"
+    path.write_text(standby_deck(header, cells, core, levels, vint, vdd, stop, data, branches))
+    return Simulation(path, folder / "standby.log"), {"data": data, "stop": stop, "branches": branches,
+                                                      "levels": levels, "vint": vint}
+
+
+def standby_figures(wave, vdd, stop, branches):
+    """Power at the operating point and over the two windows, each block's over the last, and the ring's edges
+    and the bias flag over the windows."""
+    time_axis = wave["time"]
+    window = STANDBY_WINDOW / F_REF
+    drawn = -wave["i(vcore)"]
+    result = {"op_mw": float(drawn[0] * vdd * 1e3),
+              "first_window_mw": window_power(time_axis, drawn, stop - 2 * window, stop - window, vdd),
+              "power_mw": window_power(time_axis, drawn, stop - window, stop, vdd)}
+    for source, cell in branches.items():
+        result[f"{cell}_mw"] = window_power(time_axis, wave[f"i({source})"], stop - window, stop, vdd)
+    late = time_axis >= stop - 2 * window
+    result["ring_edges"] = float(measure.edges(time_axis[late], wave["v(xcore.ring)"][late], vdd / 2).size)
+    result["bias_ready_v"] = float(wave["v(bias_ready)"][late].min())
+    result["vint_change_mv"] = float((wave["v(xcore.vint)"][-1] - wave["v(xcore.vint)"][0]) * 1e3)
+    return result
+
+
+def standby_printed(result, cells):
+    """Names of the standby figures to print, the power left out unless both windows agree, so that its row fails."""
+    names = ["op_mw", "first_window_mw"] + [f"{cell}_mw" for cell in cells]
+    change = abs(result["power_mw"] - result["first_window_mw"]) / abs(result["power_mw"])
+    if change > STANDBY_AGREEMENT:
+        print(f"standby has not settled: its power moved by {change * 100:.2g}% between the windows", file=sys.stderr)
+        return names
+    return ["power_mw"] + names
+
+
+def standby_finish(simulation, run, vdd, folder):
+    cost = simulation.wait()
+    result = standby_figures(measure.read_wrdata(run["data"]), vdd, run["stop"], run["branches"])
+    (folder / "standby.json").write_text(json.dumps({"vint": run["vint"], "levels": run["levels"], **cost, **result},
+                                                    indent=1))
+    print(f"standby_steps = {cost['steps']}")
+    print(f"standby_cpu_s = {cost['cpu_s']:.1f}")
+    if result["ring_edges"] or result["bias_ready_v"] < vdd / 2:
+        raise LoopError(f"in standby the ring gave {result['ring_edges']:.0f} edges and bias_ready fell to "
+                        f"{result['bias_ready_v']:.2f} V")
+    for name in standby_printed(result, run["branches"].values()):
+        print(f"standby_{name} = {result[name]:.4g}")
+    return result
+
+
 def open_plates(band, vdd):
     """Starting levels of the bank plates whose switches the band leaves open."""
     return {f"xcore.xvco.b{bit}[{stage}]": PLATE_COUPLING * vdd if stage in HIGH_STAGES else 0.0
@@ -844,25 +1071,8 @@ def report(run, result, cost, names):
         print(f"{name} = {result[name]:.4g}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
-    parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
-    parser.add_argument("--settle-only", action="store_true",
-                        help="the settling run alone, with no transistor core runs and no comparison with the model")
-    parser.add_argument("--cycles", type=int, help="reference cycles of the settling run; by default 105 after the step")
-    parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
-    parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
-    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's sources")
-    args = parser.parse_args(argv)
-
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        parser.error(f"{missing} is not set: run through 'signoff sim signoff/niptac.toml loop'")
-    corner = os.environ.get("SIGNOFF_CORNER")
-    folder.mkdir(parents=True, exist_ok=True)
+def lock_point(header, netlist, vdd, corner, temp, folder, args):
+    """Lock band, the fitted vint there, the fit and its behavioural ring, and the trims unless given."""
 
     # lock band from a coarse look at six bands; at ss and -40 C only bands 0 and 1 reach 650 MHz
     table, slopes, cost = oscillator_curves(header, netlist, vdd, folder / "bands", corner,
@@ -892,6 +1102,52 @@ def main(argv=None):
     print(f"vint_preset = {vint:.4f}")
     print(f"kint_fit_mhz_per_v = {ring['kint'] / 1e6:.4g}")
     print(f"kprop_fit_mhz_per_v = {ring['kprop'] / 1e6:.4g}")
+    return band, vint, fit, ring
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m niptac.loop")
+    parser.add_argument("--full", action="store_true", help="settle the whole transistor core, not the split run")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="the settling run alone, with no transistor core runs and no comparison with the model")
+    parser.add_argument("--cycles", type=int, help="reference cycles of the settling run; by default 105 after the step")
+    parser.add_argument("--kp", type=int, help="proportional trim; by default the trim rule's code for the fitted gains")
+    parser.add_argument("--ki", type=int, help="integral trim; by default the trim rule's code for the fitted gains")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's sources")
+    parser.add_argument("--standby-only", action="store_true",
+                        help="the standby run alone, on the fitted lock point or on the one given")
+    parser.add_argument("--band", type=int, help="lock band of the standby run alone, with --vint, --kp and --ki")
+    parser.add_argument("--vint", type=float, help="vint in V that the standby run alone holds")
+    args = parser.parse_args(argv)
+    given = [value is not None for value in (args.band, args.vint)]
+    if any(given) and not (args.standby_only and all(given) and None not in (args.kp, args.ki)):
+        parser.error("--band and --vint serve --standby-only, and go with --kp and --ki")
+
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        parser.error(f"{missing} is not set: run through 'signoff sim signoff/niptac.toml loop'")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    if args.band is None:
+        band, vint, fit, ring = lock_point(header, netlist, vdd, corner, temp, folder, args)
+    else:
+        band, vint = args.band, args.vint
+
+    if args.standby_only:
+        cells = folder / "core_cells.spice"
+        cells.write_text(cells_text(netlist, [], {}, 0))
+        (folder / "standby").mkdir(exist_ok=True)
+        _, closed_edge = compile_logic(folder / "standby", args.rtl, band, args.kp, args.ki)
+        simulation, run = standby_start(header, cells, folder / "standby", band, vint, vdd, args, closed_edge)
+        try:
+            standby_finish(simulation, run, vdd, folder / "standby")
+        finally:
+            simulation.kill()
+        return 0
 
     # settling run with the logic, stepped by 2 ns, in the background
     settling, plan = settling_start(header, netlist, folder / "settle", ring, band, vint, vdd, args, fit, temp)
@@ -910,9 +1166,13 @@ def main(argv=None):
             report("settle", settle, cost, SETTLE_FIGURES)
             return 0
 
-        # preset of the whole transistor core, pumps off
+        # preset of the whole transistor core, pumps off, with the standby run beside it where a row reads it
         cells = folder / "core_cells.spice"
         cells.write_text(cells_text(netlist, [], {}, 0))
+        standby = None
+        if corner in STANDBY_CORNERS:
+            standby = standby_start(header, cells, folder / "standby", band, vint, vdd, args, plan["closed_edge"])
+            running.append(standby[0])
         timing, core, cost = core_preset(header, cells, folder / "preset", band, vint, fit.vcm, vdd, args, ring["kint"])
         print(f"preset_steps = {cost['steps']}")
         print(f"preset_cpu_s = {cost['cpu_s']:.1f}")
@@ -933,6 +1193,8 @@ def main(argv=None):
         report("settle", settle, cost, SETTLE_FIGURES)
         inlock, cost, lock_trace = transistor_finish(inlock_sim, inlock_run, core, vdd, args, True, POWER_CYCLES)
         stepped, step_cost, step_trace = transistor_finish(step_sim, step_run, core, vdd, args, False, POWER_CYCLES)
+        if standby:
+            standby_finish(*standby, vdd, folder / "standby")
     finally:
         for simulation in running:
             simulation.kill()

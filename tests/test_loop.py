@@ -512,3 +512,128 @@ def test_bias_start_fails_on_a_restart():
     wave["v(bias_en)"][2000:2100] = 0.0
     with pytest.raises(loop.LoopError):
         loop.bias_start(wave, 1.8)
+
+
+def standby_output(levels, count=loop.STANDBY_HOLD):
+    return "".join(f"levels = {level}\n" for level in ([levels] * count if isinstance(levels, str) else levels))
+
+
+def test_standby_pins_read_every_pin_in_order():
+    bits = "000000000011111101011011100010000"
+    pins = loop.standby_pins(standby_output(bits))
+    assert list(pins) == loop.CODE_PINS + loop.CONTROL_PINS
+    assert [pins[f"band{bit}"] for bit in range(5)] == [1] * 5 and pins["band5"] == 0
+    assert (pins["ratio2"], pins["ratio1"], pins["ratio0"]) == (1, 0, 1)
+    assert {name: pins[name] for name in loop.CONTROL_PINS} == {
+        "bias_en": 1, "ring_en": 0, "pump_en": 0, "pfd_en": 0, "div_rst": 1, "pre1": 0, "pre0": 0, "pcal1": 0,
+        "pcal0": 0}
+
+
+@pytest.mark.parametrize("output", [
+    standby_output("000000000011111101011011100010000", loop.STANDBY_HOLD - 1),
+    standby_output(["000000000011111101011011100010000"] * (loop.STANDBY_HOLD - 1)
+                   + ["000000000011111101011011110010000"]),
+    standby_output("00000000001111110101101110001000"),
+    standby_output("000000000011111101011011100x10000"),
+    "no standby\n",
+])
+def test_standby_pins_fail_unless_every_level_holds(output):
+    with pytest.raises(loop.LoopError):
+        loop.standby_pins(output)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_standby_probe_reads_the_logic_asleep(tmp_path):
+    _, closed = loop.compile_logic(tmp_path, loop.ROOT / "rtl", 5, 3, 4)
+    pins = loop.standby_levels(tmp_path, loop.ROOT / "rtl", 5, 3, 4, closed)
+    assert {name: pins[name] for name in ("bias_en", "ring_en", "pump_en", "pfd_en", "div_rst")} == {
+        "bias_en": 1, "ring_en": 0, "pump_en": 0, "pfd_en": 0, "div_rst": 1}
+    assert sum(pins[f"band{bit}"] for bit in range(15)) == 5
+    assert (pins["kp2"], pins["kp1"], pins["kp0"], pins["ki2"], pins["ki1"], pins["ki0"]) == (0, 1, 1, 1, 0, 0)
+
+
+CORE = """.subckt niptac_core vdd vss ref out
++ ring_en
+* blocks on vdd
+xbias vdd vss vlo bias
+xvco vdd vss vlo
++ ring_en ring vco
+xbuf vdd vss ring ring_en out outbuf
+cwring ring vss 8f
+.ends niptac_core
+"""
+
+
+def test_split_supplies_gives_every_block_its_own_branch():
+    text, branches = loop.split_supplies(CORE)
+    assert branches == {"v.xcore.vsupply_xbias": "bias", "v.xcore.vsupply_xvco": "vco",
+                        "v.xcore.vsupply_xbuf": "outbuf"}
+    lines = text.split("\n")
+    assert "xvco supply_xvco vss vlo" in lines and "+ ring_en ring vco" in lines
+    assert lines[0] == ".subckt niptac_core vdd vss ref out"
+    for instance in ("xbias", "xvco", "xbuf"):
+        assert lines.index(f"vsupply_{instance} vdd supply_{instance} 0") < lines.index(".ends niptac_core")
+    assert not any(line.split()[1:2] == ["vdd"] for line in lines if line.startswith("x"))
+
+
+@pytest.mark.parametrize("extra", ["rpull ring vdd 10k", "xtie vss vdd one conb"])
+def test_split_supplies_fail_on_vdd_outside_a_block_pin(extra):
+    with pytest.raises(loop.LoopError):
+        loop.split_supplies(CORE.replace("cwring", f"{extra}\ncwring"))
+
+
+def test_split_supplies_of_the_core_cover_every_cell():
+    _, branches = loop.split_supplies((loop.ROOT / "spice/niptac_core.sp").read_text())
+    assert sorted(branches.values()) == sorted(loop.CELLS)
+
+
+def test_window_power_of_a_pulsed_current():
+    time_axis = np.linspace(0, 100e-9, 10001)
+    current = 1e-3 + np.where(np.mod(time_axis, 20e-9) < 5e-9, 4e-3, 0.0)
+    assert loop.window_power(time_axis, current, 20e-9, 80e-9, 1.8) == pytest.approx(1.8 * 2.0, rel=2e-3)
+
+
+def test_window_power_takes_the_current_at_both_ends_of_the_window():
+    time_axis = np.array([0.0, 10e-9, 20e-9])
+    current = np.array([0.0, 1e-3, 2e-3])
+    assert loop.window_power(time_axis, current, 5e-9, 15e-9, 1.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 10e-9), (10e-9, 21e-9), (15e-9, 15e-9)])
+def test_window_power_fails_outside_the_run(start, stop):
+    with pytest.raises(loop.LoopError):
+        loop.window_power(np.array([0.0, 10e-9, 20e-9]), np.ones(3), start, stop, 1.8)
+
+
+def standby_wave(drift=0.0, ring=False, vdd=1.8):
+    period = 1 / loop.F_REF
+    stop = (loop.STANDBY_SETTLE + 2 * loop.STANDBY_WINDOW) * period
+    time_axis = np.linspace(0, stop, 4001)
+    ring_level = square(time_axis, 1 / 650e6, 1e-9) if ring else np.full_like(time_axis, vdd)
+    wave = {"time": time_axis, "i(vcore)": -(2e-3 + drift * time_axis / stop), "i(v.xcore.vsupply_xvco)": np.full_like(time_axis, 1.5e-3),
+            "i(v.xcore.vsupply_xbias)": np.full_like(time_axis, 0.5e-3), "v(xcore.ring)": ring_level,
+            "v(bias_ready)": np.full_like(time_axis, vdd), "v(xcore.vint)": np.full_like(time_axis, 0.8)}
+    return wave, stop, {"v.xcore.vsupply_xvco": "vco", "v.xcore.vsupply_xbias": "bias"}
+
+
+def test_standby_figures_of_a_settled_core():
+    wave, stop, branches = standby_wave()
+    result = loop.standby_figures(wave, 1.8, stop, branches)
+    assert result["op_mw"] == pytest.approx(3.6)
+    assert result["power_mw"] == pytest.approx(3.6) and result["first_window_mw"] == pytest.approx(3.6)
+    assert result["vco_mw"] == pytest.approx(2.7) and result["bias_mw"] == pytest.approx(0.9)
+    assert result["ring_edges"] == 0
+    assert loop.standby_printed(result, branches.values()) == ["power_mw", "op_mw", "first_window_mw", "vco_mw",
+                                                               "bias_mw"]
+
+
+def test_standby_power_is_left_out_until_the_windows_agree():
+    wave, stop, branches = standby_wave(drift=0.2e-3)
+    result = loop.standby_figures(wave, 1.8, stop, branches)
+    assert result["power_mw"] > result["first_window_mw"]
+    assert "power_mw" not in loop.standby_printed(result, branches.values())
+
+
+def test_standby_figures_count_a_running_ring():
+    wave, stop, branches = standby_wave(ring=True)
+    assert loop.standby_figures(wave, 1.8, stop, branches)["ring_edges"] > 0
