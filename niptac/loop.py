@@ -914,14 +914,19 @@ def standby_figures(wave, vdd, stop, branches):
     return result
 
 
-def standby_printed(result, cells):
-    """Names of the standby figures to print, the power left out unless both windows agree, so that its row fails."""
+def standby_printed(result, cells, vdd):
+    """Names of the standby figures to print; the power is left out, so that its row fails and the other rows
+    stand, unless the ring stayed stopped, bias_ready high and both windows agree."""
     names = ["op_mw", "first_window_mw"] + [f"{cell}_mw" for cell in cells]
     change = abs(result["power_mw"] - result["first_window_mw"]) / abs(result["power_mw"])
-    if change > STANDBY_AGREEMENT:
-        print(f"standby has not settled: its power moved by {change * 100:.2g}% between the windows", file=sys.stderr)
-        return names
-    return ["power_mw"] + names
+    if result["ring_edges"] or result["bias_ready_v"] < vdd / 2:
+        print(f"no standby power: the ring gave {result['ring_edges']:.0f} edges and bias_ready fell to "
+              f"{result['bias_ready_v']:.2f} V", file=sys.stderr)
+    elif change > STANDBY_AGREEMENT:
+        print(f"no standby power: it moved by {change * 100:.2g}% between the windows", file=sys.stderr)
+    else:
+        names.insert(0, "power_mw")
+    return names
 
 
 def standby_finish(simulation, run, vdd, folder):
@@ -931,10 +936,7 @@ def standby_finish(simulation, run, vdd, folder):
                                                     indent=1))
     print(f"standby_steps = {cost['steps']}")
     print(f"standby_cpu_s = {cost['cpu_s']:.1f}")
-    if result["ring_edges"] or result["bias_ready_v"] < vdd / 2:
-        raise LoopError(f"in standby the ring gave {result['ring_edges']:.0f} edges and bias_ready fell to "
-                        f"{result['bias_ready_v']:.2f} V")
-    for name in standby_printed(result, run["branches"].values()):
+    for name in standby_printed(result, run["branches"].values(), vdd):
         print(f"standby_{name} = {result[name]:.4g}")
     return result
 

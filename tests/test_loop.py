@@ -623,17 +623,26 @@ def test_standby_figures_of_a_settled_core():
     assert result["power_mw"] == pytest.approx(3.6) and result["first_window_mw"] == pytest.approx(3.6)
     assert result["vco_mw"] == pytest.approx(2.7) and result["bias_mw"] == pytest.approx(0.9)
     assert result["ring_edges"] == 0
-    assert loop.standby_printed(result, branches.values()) == ["power_mw", "op_mw", "first_window_mw", "vco_mw",
-                                                               "bias_mw"]
+    assert loop.standby_printed(result, branches.values(), 1.8) == ["power_mw", "op_mw", "first_window_mw", "vco_mw",
+                                                                    "bias_mw"]
 
 
 def test_standby_power_is_left_out_until_the_windows_agree():
     wave, stop, branches = standby_wave(drift=0.2e-3)
     result = loop.standby_figures(wave, 1.8, stop, branches)
     assert result["power_mw"] > result["first_window_mw"]
-    assert "power_mw" not in loop.standby_printed(result, branches.values())
+    assert "power_mw" not in loop.standby_printed(result, branches.values(), 1.8)
 
 
-def test_standby_figures_count_a_running_ring():
+def test_standby_power_is_left_out_with_the_ring_running():
     wave, stop, branches = standby_wave(ring=True)
-    assert loop.standby_figures(wave, 1.8, stop, branches)["ring_edges"] > 0
+    result = loop.standby_figures(wave, 1.8, stop, branches)
+    assert result["ring_edges"] > 0
+    assert "power_mw" not in loop.standby_printed(result, branches.values(), 1.8)
+
+
+def test_standby_power_is_left_out_when_the_bias_drops():
+    wave, stop, branches = standby_wave()
+    wave["v(bias_ready)"][-100:] = 0.0
+    result = loop.standby_figures(wave, 1.8, stop, branches)
+    assert "power_mw" not in loop.standby_printed(result, branches.values(), 1.8)
