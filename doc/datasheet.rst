@@ -632,7 +632,9 @@ A whole transistor run of 300 reference cycles would take far longer than 30 min
 3. The in-lock run and the step run have every block as transistors and static codes, with each output driving a kit ``clkbuf_8`` and 50 fF. Both start in lock, with the release and the reference placed from the measured delays, and last 32 cycles, and the step run's reference steps 2 ns later after 2 cycles. The in-lock run must show exactly 13 ring edges between divided edges, and the step run a correction of the right sign, or the bench fails. ``power_mw`` and ``spur_dbc`` come from the in-lock run, the spur only over settled cycles, those over which the phase error changes by a steady amount within 10 ps from cycle to cycle, and ``spur_cycles`` gives their count.
 4. The transistor step response is the step run's phase error less the in-lock run's, edge by edge, so that the leftover start error and preset offset cancel. The model runs the same 2 ns step from the same band, trims and ``vint`` on its own fit, the pulse charge of the fit's detector-and-pump runs included (``niptac.model.step_response``). ``agreement_pct`` is the largest difference of the two responses in percent of the transistor run's peak, and ``zero_cross_diff_pct`` and ``overshoot_diff_pct`` compare the first zero crossing (interpolated between comparisons) and the overshoot past zero, in percent of the transistor figures.
 
-At ss and -40 C, outside the locked corners, the rows ``lock_cold`` and ``lock_flag_cold`` read the settling run alone (bench ``loop_settle``, ``python3 -m niptac.loop --settle-only``), which leaves out the transistor runs and the comparison with the model.
+5. At tt, the corner of the ``standby_power`` row, a fourth run gives the core's supply power in standby. A standby probe in Icarus runs the logic as the settling run does, asks for standby 20 cycles after the close (parameter ``SLEEP`` of ``benches/loop_ctrl.sv``), and reads every code and control pin over 8 edges in the standby state, where they must hold: ``bias_en`` high, ``ring_en``, ``pump_en`` and ``pfd_en`` low, ``div_rst`` high, ``pre`` and ``pcal`` at 0, and the band, ratio and trims of the lock. The run drives the core's pins at those levels, the enables through the kit buffers of the settling run, starts from the operating point with ``vint`` held at the fitted lock point, and runs the reference. Each block is supplied through a zero-volt source of its own, in a copy of ``spice/niptac_core.sp`` that the bench writes. ``standby_power_mw`` is the supply power averaged over reference cycles 7 to 12, and it is printed only if cycles 2 to 7 give the same within 0.2%, the ring gives no edge and ``bias_ready`` stays high. ``standby_op_mw`` (the operating point, with the reference low), ``standby_first_window_mw`` and each block's power over the last window (``standby_vco_mw`` and the like) are printed with it. Only the reference switches, so the step limit is its period and the step control finds its edges.
+
+At ss and -40 C, outside the locked corners, the rows ``lock_cold`` and ``lock_flag_cold`` read the settling run alone (bench ``loop_settle``, ``python3 -m niptac.loop --settle-only``), which leaves out the transistor runs and the comparison with the model. ``python3 -m niptac.loop --standby-only`` (bench ``loop_standby``, which no row reads) runs the band look, the fit and the standby run alone, and with ``--band``, ``--vint``, ``--kp`` and ``--ki`` the standby run alone.
 
 The settling run uses trap integration, KLU, a step limit of 1/50 of the reference period and a relative tolerance of 1e-3, and the simulator's step control finds the detector's and pumps' edges. ngspice lowers the truncation-error factor ``trtol`` from 7 to 1 in any deck that holds an XSPICE device, and the run keeps 1 (see Failures). The transistor runs have a step limit of 1/50 of the 650 MHz period and a relative tolerance of 1e-3, the same in all three, because the ring's frequency moves by 0.2% with the step limit. ``make loop-full`` runs the whole transistor core for 300 cycles instead, outside CI.
 
@@ -901,6 +903,34 @@ Standby and band steps
 ----------------------
 
 A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4 and 0.48 us at tt, ss and ff (model bench of the sign-off run named under Results).
+
+In standby the core draws 4.656 mW at tt against at most 1 mW (row ``standby_power``, listed in ``signoff/pending``). ``ring_en`` stops stage 0 alone, so the ring's starving chain keeps drawing current with the ring stopped. The pumps keep 0.69 mW, because ``pump_en`` steers their sources to the dump node rather than cutting them, and the dump amplifiers keep running. The run's start from the operating point gives the state that standby reaches from lock: the same deck with ``ring_en`` high for its first 15 ns, in which the ring ran at 649.97 MHz, drew 4.6613 mW from 5 to 25 ns after ``ring_en`` fell and 4.6562 mW from 1 to 3 us, within 0.005% of the standby run (86.5 s of CPU, commit d50abd2). The reference adds 2.5 uW in the detector to the operating point's 4.654 mW.
+
+.. list-table:: Core supply power in standby at tt by block (``loop_standby`` bench of commit c92aa51 at tt: band 5, ``vint`` held at 0.8251 V, ``kp`` 3, ``ki`` 3; schematic cells and the extracted ring)
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - ``vco``
+     - 3.363
+   * - ``cp_prop``
+     - 0.4571
+   * - ``cp_int``
+     - 0.2374
+   * - ``bias``, ``vcm`` buffer included
+     - 0.4826
+   * - ``wcmp``
+     - 0.0815
+   * - ``outbuf``
+     - 0.03197
+   * - ``pfd``
+     - 0.002527
+   * - ``div`` and ``filt``
+     - under 0.0001
+   * - core
+     - 4.656
+
+The standby run took 14.3 s of CPU and 550 time points, beside 32 s for the band look and 162.9 s for the fit of the same run.
 
 Calibration keeps a band that holds the whole temperature range, so a calibrated loop makes no band step from -40 to 125 C (row ``calibration_band_steps``: every ratio calibrated at every 5 C from -40 to 125 C, carried statically to both ends, and 24 edge-by-edge ramps a corner at 1 C/us from calibrations at -40, -15, 27 and 125 C to both ends with the tracker of the RTL, leave 105.8, 64 and 101.9 mV of the window at tt, ss and ff at least, with no step). Steps remain for what the room cannot hold, a ``manual`` start on another band or a supply step.
 

@@ -120,6 +120,9 @@ Long starving devices sped up the ring
 Kicks drifting through the cycle
    The jitter estimate stopped at ss and ff with part of the cycle unsampled by its charge kicks. The kicks are spaced by the expected period over about 50 periods, and a ring a fraction of a percent off drifts their phases. The estimate now reruns at the measured period when the ring is more than 0.1% off.
 
+Standby power over the row
+   The core drew 4.656 mW in standby at tt against at most 1 mW (``loop_standby`` bench of commit c92aa51). ``ring_en`` stops stage 0 alone, so the starving chain still draws 3.363 mW with the ring stopped. The row stays in ``signoff/pending`` until ``ring_en`` also stops the chain's output branch and the stage sources, while the chain's reference and its filtered gate stay at their operating point, so that the ring restarts at its frequency.
+
 vco bench CPU against its time points
    The step limit of the ``vco`` bench was still set for the schematic ring, at 56 to 66 points a cycle. Setting it from band 0 at ``vhi`` on the drawn ring cut the time points by 24 to 30% but the CPU time only by 17 to 21%, because longer steps take more iterations and an 8 ns hold took most of each ff deck. The holds now follow each process's measured settling after a ``vint`` step (7, 6 and 5 ns at ss, tt and ff), and each ``vint`` level has its own dwell.
 
