@@ -90,10 +90,8 @@ STANDBY_AFTER_CLOSE = 20
 STANDBY_HOLD = 8
 SLEEP_CODE = 5
 
-# the standby run, at the corners of the standby_power row: the core starts from its operating point at the
-# logic's standby levels with vint held at the lock point, the reference runs, and the supply power is averaged
-# over two windows of whole reference cycles after STANDBY_SETTLE, which must agree within STANDBY_AGREEMENT;
-# nothing but the reference switches, so the step limit is its period and the step control finds its edges
+# standby run at the corners of the standby_power row, whose power is averaged over two windows of whole
+# reference cycles after STANDBY_SETTLE, and the two must agree within STANDBY_AGREEMENT
 STANDBY_CORNERS = ("tt",)
 STANDBY_SETTLE = 2
 STANDBY_WINDOW = 5
@@ -840,6 +838,8 @@ def standby_deck(header, cells, core, levels, vint, vdd, stop, data, branches):
     currents = " ".join(["i(vcore)"] + [f"i({source})" for source in branches])
     probes = f"{currents} v(xcore.vint) v(xcore.vprop) v(xcore.ring) v(bias_ready) v(ref)"
     codes = "\n".join(lines)
+
+    # nothing but the reference switches, so the step limit is its period and the step control finds its edges
     return f"""* niptac core in standby
 .include {header}
 .include {cells}
