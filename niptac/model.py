@@ -289,23 +289,24 @@ class Fit:
         return [low + (high - low) * weight for low, high in zip(rows[index], rows[index + 1])]
 
     def prop_offset(self, band, temp, vprop):
-        """Frequency offset from vprop = vcm, interpolated between the measured levels and held beyond them."""
+        """Frequency offset from vprop = vcm, interpolated between the measured levels and carried past the
+        outermost ones along the end segments."""
         offsets = self.prop_curve(band, temp)
         if offsets is None:
             return self.kprop(band, temp) * (vprop - self.vcm)
-        return _interp_clamped(vprop, self.vprop_grid, offsets)
+        return _interp(vprop, self.vprop_grid, offsets)
 
     def kprop_span(self, band, temp, low, high):
-        """Least abs(K_P) of the piecewise curve over vprop from low to high, zero where the span leaves the
-        measured levels."""
+        """Least abs(K_P) of the piecewise curve over vprop from low to high, the end segments reaching past the
+        outermost levels as in prop_offset; a span that ends on a level takes both segments there."""
         offsets = self.prop_curve(band, temp)
         if offsets is None:
             return abs(self.kprop(band, temp))
         grid = self.vprop_grid
-        if low < grid[0] or high > grid[-1]:
-            return 0.0
-        segments = [index for index in range(len(grid) - 1) if grid[index] < high and grid[index + 1] > low] or \
-            [index for index in range(len(grid) - 1) if grid[index] <= high and grid[index + 1] >= low]
+        last = len(grid) - 2
+        first = min(max(bisect.bisect_right(grid, low) - 1, 0), last)
+        final = min(max(bisect.bisect_left(grid, high) - 1, 0), last)
+        segments = range(min(first, final), max(first, final) + 1)
         return min(abs((offsets[index + 1] - offsets[index]) / (grid[index + 1] - grid[index])) for index in segments)
 
     def kint(self, band, vint, temp):
@@ -359,12 +360,12 @@ class Fit:
 
 
 def _path_area(xs, ys, start, form, dt):
-    """Integral over dt of the piecewise curve (xs, ys), held beyond its ends, along a node that starts at
-    start and follows form (target, tau, slope) as in Loop._node. The node is monotonic, so the integral
-    is exact piece by piece between the times at which it crosses the levels xs."""
+    """Integral over dt of the piecewise curve (xs, ys), its end segments carried past the ends, along a node
+    that starts at start and follows form (target, tau, slope) as in Loop._node. The node is monotonic and the
+    curve linear between the levels xs, so the integral is exact piece by piece between the crossings."""
     target, tau, slope = form
     if tau <= 0:
-        return _interp_clamped(target, xs, ys) * dt
+        return _interp(target, xs, ys) * dt
     if math.isinf(tau):
         end = start + slope * dt
 
@@ -386,15 +387,8 @@ def _path_area(xs, ys, start, form, dt):
     times = [0.0] + sorted(crossing(level) for level in xs if low < level < high) + [dt]
     area = 0.0
     for a, b in zip(times, times[1:]):
-        if b <= a:
-            continue
-        average = mean(a, b)
-        index = bisect.bisect_right(xs, average) - 1
-        if index < 0 or index >= len(xs) - 1:
-            area += _interp_clamped(average, xs, ys) * (b - a)
-        else:
-            gradient = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
-            area += (ys[index] + gradient * (average - xs[index])) * (b - a)
+        if b > a:
+            area += _interp(mean(a, b), xs, ys) * (b - a)
     return area
 
 
@@ -535,7 +529,7 @@ class Loop:
     def _prop_offset(self, vprop):
         if self.prop is None:
             return self.k_prop * (vprop - self.fit.vcm)
-        return _interp_clamped(vprop, self.fit.vprop_grid, self.prop)
+        return _interp(vprop, self.fit.vprop_grid, self.prop)
 
     # detector
 

@@ -333,9 +333,8 @@ def test_fit_keeps_the_vprop_swing_piecewise():
     assert result.prop_offset(7, 27.0, 1.35) == pytest.approx(-52.5e6, rel=1e-9)
     assert result.prop_offset(7, -40.0, 0.45) == pytest.approx(52.5e6, rel=1e-9)
 
-    # held past the last level, so a fit of one slope would be 8 times too far at 1.7 V
-    assert result.prop_offset(7, 27.0, 1.7) == pytest.approx(saturating(0.7), rel=1e-9)
-    assert result.prop_offset(7, 27.0, 1.7) == result.prop_offset(7, 27.0, 1.6)
+    # the flat end segment carried past the last level, where a fit of one slope would be 8 times too far at 1.7 V
+    assert result.prop_offset(7, 27.0, 1.7) == pytest.approx(saturating(0.7) - 10e6 * 0.1, rel=1e-9)
     assert result.frequency(7, 0.9, 27.0, 1.35) - result.frequency(7, 0.9, 27.0) == pytest.approx(-52.5e6, rel=1e-9)
 
 
@@ -347,8 +346,8 @@ def test_kp_ratio_over_a_span_takes_the_flattest_segment():
     assert result.kprop_span(7, 27.0, 0.9, 1.4) / kp == pytest.approx(1 / 15, rel=1e-9)
     assert result.kprop_span(7, 27.0, 0.3, 0.9) / kp == pytest.approx(1 / 15, rel=1e-9)
     assert result.kprop_span(7, 27.0, 0.65, 0.9) / kp == pytest.approx(1.0, rel=1e-9)
-    assert result.kprop_span(7, 27.0, 0.1, 0.9) == 0.0
-    assert result.kprop_span(7, 27.0, 0.9, 1.65) == 0.0
+    assert result.kprop_span(7, 27.0, 0.1, 0.9) / kp == pytest.approx(1 / 15, rel=1e-9)
+    assert result.kprop_span(7, 27.0, 0.9, 1.65) / kp == pytest.approx(1 / 15, rel=1e-9)
 
 
 def test_unmeasured_band_takes_the_shape_of_its_neighbours():
