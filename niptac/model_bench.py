@@ -230,6 +230,23 @@ def step_deviation(frequencies, ratio, limit_pct=OFF_PCT):
     return deviations[0], (off[-1] + 1 if off else 0) / model.F_REF * 1e6
 
 
+def swing_worst(rows):
+    """Single band steps over the envelope with the least K_P ratio: over every step, over the steps to the next
+    slower band (one code up) and over those to the next faster one, each with its own vprop span."""
+    steps = {"min": [], "slower": [], "faster": []}
+    for row in rows:
+        for to_band, step in row["steps"].items():
+            case = {**{key: row[key] for key in ("ratio", "cal_temp", "run_temp", "band", "place", "kp", "ki")},
+                    "to_band": to_band, "kp_ratio_min": step["kp_ratio_min"], "vprop_min": step["vprop_min"],
+                    "vprop_max": step["vprop_max"]}
+            steps["min"].append(case)
+            steps["slower" if to_band > row["band"] else "faster"].append(case)
+    missing = [name for name, found in steps.items() if not found]
+    if missing:
+        raise BenchError(f"the envelope has no band step {' or '.join(missing)}")
+    return {name: min(found, key=lambda case: case["kp_ratio_min"]) for name, found in steps.items()}
+
+
 def link_worst(rows):
     """Tracker steps (from vlo and vhi) that set the largest first-cycle deviation and the longest time off."""
     steps = []
@@ -667,6 +684,7 @@ def main(argv=None):
     try:
         excursion, details = band_step(fit, temp)
         steps_over = band_steps(fit)
+        swings = swing_worst(steps_over)
     except (BenchError, FitError, trim.TrimError) as error:
         failures.append(f"band step: {error}")
     else:
@@ -674,18 +692,19 @@ def main(argv=None):
         (folder / "band_step.json").write_text(json.dumps({**details, "envelope": steps_over}, indent=1))
         tracked = [row for row in steps_over if row["place"] != "lock"]
         from_lock = [row for row in steps_over if row["place"] == "lock"]
-        least = min(steps_over, key=lambda row: row["kp_ratio_min"])
         print(f"band_step_excursion_ns = {excursion:.4g}")
         print(f"band_step_vprop_min_v = {min(case['vprop_min'] for case in details['steps'].values()):.4g}")
         print(f"band_step_vprop_max_v = {max(case['vprop_max'] for case in details['steps'].values()):.4g}")
         print(f"vprop_kp_ratio_cal = {details['kp_ratio_min']:.4g}")
-        print(f"vprop_kp_ratio_min = {least['kp_ratio_min']:.4g}")
-        for key in ("ratio", "cal_temp", "run_temp", "band", "kp", "ki"):
-            print(f"vprop_kp_ratio_min_{key} = {least[key]:.4g}")
-        print(f"vprop_kp_ratio_min_measured = {measured(fit, least['band'], least['run_temp'])}")
-        to_band = min(least["steps"], key=lambda key: least["steps"][key]["kp_ratio_min"])
-        print(f"vprop_kp_ratio_min_to_band = {to_band}")
-        print(f"vprop_kp_ratio_min_to_measured = {measured(fit, to_band, least['run_temp'])}")
+        for name, case in swings.items():
+            print(f"vprop_kp_ratio_{name} = {case['kp_ratio_min']:.4g}")
+            for key in ("ratio", "cal_temp", "run_temp", "band", "to_band", "kp", "ki"):
+                print(f"vprop_kp_ratio_{name}_{key} = {case[key]:.4g}")
+            print(f"vprop_kp_ratio_{name}_place = {('vlo', 'lock', 'vhi').index(case['place'])}")
+            print(f"vprop_kp_ratio_{name}_measured = {measured(fit, case['band'], case['run_temp'])}")
+            print(f"vprop_kp_ratio_{name}_to_measured = {measured(fit, case['to_band'], case['run_temp'])}")
+            print(f"vprop_kp_ratio_{name}_vprop_low_v = {case['vprop_min']:.4g}")
+            print(f"vprop_kp_ratio_{name}_vprop_high_v = {case['vprop_max']:.4g}")
         print(f"band_step_tracked_excursion_ns = {max(row['excursion_ns'] for row in tracked):.4g}")
         print(f"band_step_slips = {sum(row['slips'] for row in tracked)}")
         print(f"band_step_lock_excursion_ns = {max(row['excursion_ns'] for row in from_lock):.4g}")

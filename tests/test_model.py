@@ -410,6 +410,15 @@ def saturated(fit):
                                f_prop={band: [[15e6, 15e6, 0.0, -15e6, -15e6]] * 3 for band in range(16)})
 
 
+def sloped(fit):
+    """A different slope on each segment, the end ones too, the same for every band and temperature."""
+    return dataclasses.replace(fit, vprop_grid=list(SLOPED[0]), f_prop={band: [list(SLOPED[1])] * 3 for band in range(16)})
+
+
+# -41.7, -150, -150 and -80 MHz/V
+SLOPED = ([0.2, 0.8, 0.9, 1.0, 1.6], [40e6, 15e6, 0.0, -15e6, -63e6])
+
+
 def numerical_area(xs, ys, start, form, dt, points=200001):
     target, tau, slope = form
     time = np.linspace(0.0, dt, points)
@@ -418,20 +427,27 @@ def numerical_area(xs, ys, start, form, dt, points=200001):
     else:
         node = target + (start - target) * np.exp(-time / tau)
     values = np.interp(node, xs, ys)
+    below, above = node < xs[0], node > xs[-1]
+    values[below] = ys[0] + (node[below] - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+    values[above] = ys[-1] + (node[above] - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
 
 
+@pytest.mark.parametrize("curve", [([0.2, 0.8, 0.9, 1.0, 1.6], [15e6, 15e6, 0.0, -15e6, -15e6]), SLOPED],
+                         ids=["flat ends", "sloped ends"])
 @pytest.mark.parametrize("start, form", [
     (1.5, (0.9, 10e-9, 0.0)),
     (0.3, (1.4, 4e-9, 0.0)),
     (0.95, (0.85, 2e-9, 0.0)),
     (1.7, (1.65, 1e-9, 0.0)),
+    (1.5, (1.8, 3e-9, 0.0)),
+    (0.1, (0.5, 6e-9, 0.0)),
     (0.25, (None, math.inf, 1.2e8)),
     (1.2, (None, math.inf, -0.9e8)),
-], ids=["falling through three levels", "rising from the held end", "inside one segment", "held above",
-        "rising ramp", "falling ramp"])
-def test_phase_along_vprop_is_exact_across_the_levels(start, form):
-    xs, ys = [0.2, 0.8, 0.9, 1.0, 1.6], [15e6, 15e6, 0.0, -15e6, -15e6]
+], ids=["falling through three levels", "rising from the bottom segment", "inside one segment", "past the top",
+        "rising past the top", "rising from below the bottom", "rising ramp", "falling ramp"])
+def test_phase_along_vprop_is_exact_across_the_levels(start, form, curve):
+    xs, ys = curve
     area = model._path_area(xs, ys, start, form, 12e-9)
     assert area == pytest.approx(numerical_area(xs, ys, start, form, 12e-9), rel=1e-6, abs=1e-9)
 
@@ -439,6 +455,7 @@ def test_phase_along_vprop_is_exact_across_the_levels(start, form):
 def test_settled_vprop_jump_is_held(nominal):
     xs, ys = [0.2, 0.8, 0.9, 1.0, 1.6], [15e6, 15e6, 0.0, -15e6, -15e6]
     assert model._path_area(xs, ys, 0.5, (1.9, 0.0, 0.0), 4e-9) == pytest.approx(-15e6 * 4e-9)
+    assert model._path_area(*SLOPED, 0.5, (1.9, 0.0, 0.0), 4e-9) == pytest.approx((-63e6 - 80e6 * 0.3) * 4e-9)
 
 
 def test_forced_vprop_follows_the_piecewise_curve(nominal):
@@ -466,6 +483,38 @@ def test_relaxing_vprop_runs_the_integral_of_the_curve(nominal):
     expected = base + numerical_area(fit.vprop_grid, fit.f_prop[7][1], 1.5, (fit.vcm, tau, 0.0), loop.period) / loop.period
     assert cycle.frequency_hz == pytest.approx(expected, rel=1e-7)
     assert cycle.vprop == pytest.approx(fit.vcm + 0.6 * math.exp(-loop.period / tau), rel=1e-9)
+
+
+def test_relaxing_from_past_the_top_level_runs_the_end_segment(nominal):
+    fit = sloped(dataclasses.replace(nominal, leak_a=[0.0] * 3))
+    loop = Loop(fit, band=7)
+    loop.set(pump_en=0, pfd_en=0)
+    loop.vprop = 1.75
+    assert loop._prop_offset(1.75) == fit.prop_offset(7, 27.0, 1.75) == pytest.approx(-63e6 - 80e6 * 0.15)
+    cycle = loop.cycle()
+    tau = (fit.r_p + fit.r_vcm) * fit.c_p
+    base = fit.frequency(7, loop.vint, 27.0)
+    expected = base + numerical_area(*SLOPED, 1.75, (fit.vcm, tau, 0.0), loop.period) / loop.period
+    assert cycle.frequency_hz == pytest.approx(expected, rel=1e-7)
+
+
+def test_kprop_span_a_few_mv_past_the_top_level_takes_the_end_segment(nominal):
+    fit = sloped(nominal)
+    assert fit.kprop_span(7, 27.0, 1.3, 1.603) == pytest.approx(80e6, rel=1e-9)
+    assert fit.kprop_span(7, 27.0, 1.603, 1.61) == pytest.approx(80e6, rel=1e-9)
+    assert fit.prop_offset(7, 27.0, 1.603) == pytest.approx(-63e6 - 80e6 * 0.003, rel=1e-9)
+
+
+def test_kprop_span_a_few_mv_below_the_bottom_level_takes_the_end_segment(nominal):
+    fit = sloped(nominal)
+    assert fit.kprop_span(7, 27.0, 0.196, 0.5) == pytest.approx(25e6 / 0.6, rel=1e-9)
+    assert fit.kprop_span(7, 27.0, 0.19, 0.196) == pytest.approx(25e6 / 0.6, rel=1e-9)
+    assert fit.prop_offset(7, 27.0, 0.196) == pytest.approx(40e6 + 25e6 / 0.6 * 0.004, rel=1e-9)
+
+    # a span past both ends takes the flattest of all segments, and one ending on a level takes both beside it
+    assert fit.kprop_span(7, 27.0, 0.1, 1.7) == pytest.approx(25e6 / 0.6, rel=1e-9)
+    assert fit.kprop_span(7, 27.0, 0.8, 0.8) == pytest.approx(25e6 / 0.6, rel=1e-9)
+    assert fit.kprop_span(7, 27.0, 1.6, 1.6) == pytest.approx(80e6, rel=1e-9)
 
 
 def test_a_fit_of_one_slope_keeps_its_line(nominal):
@@ -774,6 +823,35 @@ def link_rows(first_pcts, offs, place="vhi"):
     return [{"ratio": 10 + index, "cal_temp": 27.0, "run_temp": 125.0, "band": 4, "place": place, "kp_offset": 0,
              "ramp_offset": 0, "steps": {3: {"first_cycle_pct": first, "off_us": off, "unsettled": None}}}
             for index, (first, off) in enumerate(zip(first_pcts, offs))]
+
+
+def swing_rows():
+    def row(ratio, band, place, steps):
+        return {"ratio": ratio, "cal_temp": -40.0, "run_temp": 125.0, "band": band, "place": place, "kp": 3, "ki": 4,
+                "steps": {to_band: {"kp_ratio_min": ratio_min, "vprop_min": low, "vprop_max": high}
+                          for to_band, (ratio_min, low, high) in steps.items()}}
+
+    return [row(10, 5, "lock", {4: (0.9, 0.7, 1.3), 6: (0.03, 0.45, 1.0)}),
+            row(11, 5, "vlo", {6: (0.2, 0.5, 0.95)}),
+            row(12, 5, "vhi", {4: (0.6, 0.85, 1.61)}),
+            row(13, 5, "lock", {4: (0.5, 0.8, 1.5), 6: (0.4, 0.6, 1.1)})]
+
+
+def test_swing_worst_takes_each_direction_with_its_own_span():
+    for order in (swing_rows(), swing_rows()[::-1]):
+        found = model_bench.swing_worst(order)
+        assert (found["min"]["ratio"], found["min"]["to_band"], found["min"]["kp_ratio_min"]) == (10, 6, 0.03)
+        assert found["slower"] == found["min"]
+        assert (found["faster"]["ratio"], found["faster"]["to_band"], found["faster"]["kp_ratio_min"]) == (13, 4, 0.5)
+        assert (found["faster"]["vprop_min"], found["faster"]["vprop_max"]) == (0.8, 1.5)
+        assert found["faster"]["place"] == "lock" and found["faster"]["band"] == 5
+
+
+def test_swing_worst_refuses_an_envelope_without_both_directions():
+    with pytest.raises(model_bench.BenchError, match="faster"):
+        model_bench.swing_worst([row for row in swing_rows() if row["place"] == "vlo"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.swing_worst([])
 
 
 def test_link_worst_takes_the_largest_of_each_in_either_order():
