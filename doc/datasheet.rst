@@ -747,7 +747,7 @@ The lock error, the lock flag, the count, the spur and the power agree with the 
 Loop model
 ----------
 
-The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for both ends of the band span that calibration can keep for N = 13 and N = 10 at any temperature, one band beyond each end and bands at most four apart between, at -40, 27 and 125 C (the bands between are filled geometrically from the measured ones, and the bench prints whether each worst case's band was measured), both pumps' currents at four codes and over their swing, the charge that each pump delivers in one detector pulse, the detector's reset pulse, the hold leakage, the ``vcm`` impedance and the divider latency. The pulse charge comes from a detector-and-pump run for each of the end codes 0 and 7 (ref and fb through their own kit buffers, fb leading and lagging by 0.25 to 2 ns, ``vint`` near the lock point, ``vprop`` at ``vcm``), as the step of ``vint`` on C_I and of ``vprop`` with the charge through R_P against the fitted currents over the up and down widths, and the codes between are taken on a line, which came within 0.0063 of a run at code 3 on the committed fits of tt, ss and ff. The model gives each pump that share of its current within a detector pulse, and its whole current while the divider is held (the integral ramp of calibration). The hold leakage is the largest droop of a floating ``vint`` on C_I from ``vlo``, ``vmid`` and ``vhi``, as in standby. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, held past the outermost level. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
+The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for both ends of the band span that calibration can keep for N = 13 and N = 10 at any temperature, one band beyond each end and bands at most four apart between, at -40, 27 and 125 C (the bands between are filled geometrically from the measured ones, and the bench prints whether each worst case's band was measured), both pumps' currents at four codes and over their swing, the charge that each pump delivers in one detector pulse, the detector's reset pulse, the hold leakage, the ``vcm`` impedance and the divider latency. The pulse charge comes from a detector-and-pump run for each of the end codes 0 and 7 (ref and fb through their own kit buffers, fb leading and lagging by 0.25 to 2 ns, ``vint`` near the lock point, ``vprop`` at ``vcm``), as the step of ``vint`` on C_I and of ``vprop`` with the charge through R_P against the fitted currents over the up and down widths, and the codes between are taken on a line, which came within 0.0063 of a run at code 3 on the committed fits of tt, ss and ff. The model gives each pump that share of its current within a detector pulse, and its whole current while the divider is held (the integral ramp of calibration). The hold leakage is the largest droop of a floating ``vint`` on C_I from ``vlo``, ``vmid`` and ``vhi``, as in standby. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, with the end segments carried past the outermost levels as the ``vint`` curve's are. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
 
 ``bandwidth_mhz`` and ``peaking_db`` come from the edge-by-edge model itself. A 10 ps reference step is applied to a settled copy of the loop, the unstepped copy is subtracted, and the sampled step response is transformed, so the sampling at the reference is included. Each figure is the worst over an envelope: N = 10 to 13, calibration at -40, 27 and 125 C (the band and the trims that the sequencer keeps there), operation at each of those temperatures on the band that tracking holds there, with both counts stepped as the trim unit steps them, ``vint`` at ``vlo``, the lock point and ``vhi`` (the band's fitted curve moved by a constant so that the loop locks there, which keeps its local slopes), and the trim extremes of one count of error and of rounding. The bench prints the least and greatest bandwidth and the greatest peaking, with the case that sets each (``bandwidth_low_*``, ``bandwidth_high_*``, ``peaking_high_*``), and writes every case to ``envelope.json`` in its run folder. The linear loop at each ratio's calibration point stays as ``linear_bandwidth_mhz_n*`` and as a test of the model (``tests/test_model.py``). The ramp and relock run the RTL in Icarus through cocotb against the model (``python3 -m niptac.logic --scenario``). The ramp locks at -40 C, restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and heats to 125 C over 2 ms with tracking on, at N = 13 and N = 10, because at ss the fastest band is already in use at -40 C for N = 13. Relock is counted from the wake request after 1 ms of standby at 125 C to the later of lock and the last cycle with a phase error over 200 ps.
 
@@ -904,7 +904,7 @@ A standby request is taken on a reference edge, and with no band step in the las
 
 Calibration keeps a band that holds the whole temperature range, so a calibrated loop makes no band step from -40 to 125 C (row ``calibration_band_steps``: every ratio calibrated at every 5 C from -40 to 125 C, carried statically to both ends, and 24 edge-by-edge ramps a corner at 1 C/us from calibrations at -40, -15, 27 and 125 C to both ends with the tracker of the RTL, leave 105.8, 64 and 101.9 mV of the window at tt, ss and ff at least, with no step). Steps remain for what the room cannot hold, a ``manual`` start on another band or a supply step.
 
-A band step is a frequency step of the oscillator of about 6 to 7.4%, and it reaches the link's clock: over the envelope, the tracker's own steps throw the output 7.154, 7.922 and 7.489% off its frequency over the first reference cycle after the step at worst (``band_step_first_cycle_pct``, the ring's mean frequency over that cycle against N x 50 MHz) and keep it over 0.1% off for 3.08, 3.26 and 3.1 us at tt, ss and ff (``band_step_off_us``). 48 cycles after a step the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. A one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most 5.78, 6.182 and 7.452 ns (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, 972, 891 and 891 cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most 6.758, 7.417 and 6.686 ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches 8.291, 9.995 and 8.67 ns with 0, 8 and 0 slipped cycles. The least K_P ratio in a step is 0.0237, 0.00393 and 0 over the envelope against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``), because the load-control devices turn off below about 0.6 V and a step to a slower band pulls ``vprop`` there within the up pulses. These figures come from the ``model`` bench of the sign-off run named under Results.
+A band step is a frequency step of the oscillator of about 6 to 7.4%, and it reaches the link's clock: over the envelope, the tracker's own steps throw the output 7.154, 7.922 and 7.489% off its frequency over the first reference cycle after the step at worst (``band_step_first_cycle_pct``, the ring's mean frequency over that cycle against N x 50 MHz) and keep it over 0.1% off for 3.08, 3.26 and 3.1 us at tt, ss and ff (``band_step_off_us``). 48 cycles after a step the trim unit has set ``kp`` and ``ki`` again from its rescaled counts (47 cycles from its step pulse to its done in Icarus, and one to set the codes), which the model's band step follows. A one-band step either way at the calibration point of N = 13 moves the phase at the detector by at most 5.78, 6.182 and 7.452 ns (``band_step_excursion_ns``). Over the envelope (every ratio calibrated at -40, 27 or 125 C and tracked to each, trim counts one either side, 972, 891 and 891 cases), the tracker's own steps, from ``vhi`` to the next faster band and from ``vlo`` to the next slower one, move it by at most 6.758, 7.417 and 6.686 ns with no slip (row ``band_step_slips``), under the 10 ns of ``late`` and the 12 ns of the ramp row. A step either way from the lock point, which the tracker never makes, reaches 8.291, 9.995 and 8.67 ns with 0, 8 and 0 slipped cycles. The least K_P ratio in a step is 0.0237, 0.00393 and 0 over the envelope against the project's 0.5 (row ``vprop_swing``, listed in ``signoff/pending``), because the load-control devices turn off below about 0.6 V and a step to a slower band pulls ``vprop`` there within the up pulses. The bench also prints the least ratio of the steps to a slower band and of those to a faster band apart (``vprop_kp_ratio_slower``, ``vprop_kp_ratio_faster``), and the ``vprop`` span of each of these single steps. These figures come from the ``model`` bench of the sign-off run named under Results.
 
 Logic implementation
 --------------------

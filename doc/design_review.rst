@@ -283,7 +283,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - The load control has 0.15 to 0.2 V of range below ``vcm``, so a step to a slower band leaves K_P under a tenth of its value, and the model calls K_P zero past its measured levels.
      - high
      - A load control centred on ``vcm``; the model extends its fit past the measured levels.
-     - ``pending``: row ``vprop_swing`` is missed (``signoff/pending``) until the ring redesign.
+     - The model's part by the tests of ``kprop_span`` past the top and bottom levels in ``tests/test_model.py`` and by the ``model`` bench's ``vprop_kp_ratio_slower`` and ``vprop_kp_ratio_faster``; ``pending``: row ``vprop_swing`` is missed (``signoff/pending``) until the ring redesign.
    * - 53
      - ``xmgm`` leaves saturation at ``vhi``, so K_I falls about three times across the window.
      - medium
