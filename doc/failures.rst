@@ -238,7 +238,7 @@ Model point bench characterised twice
    The short model bench first ran the whole characterisation at the corner's temperature and then again for the bands that calibration kept (411 s of CPU at tt), because calibration keeps the slowest band that reaches the target or a neighbour, not the nearest band. It now predicts the search's band from the coarse runs and adds one oscillator deck for any lock band left unmeasured.
 
 K_P ratio taken as zero past the measured levels
-   The band step's K_P ratio was taken as 0 wherever the step's ``vprop`` span left the measured levels, and the loop held the ring's ``vprop`` curve flat past them. On the committed ff fit a step from band 14 to 15 (N = 11 calibrated and run at -40 C) reached 0.139 V, 61 mV under the lowest level, and set the envelope's least ratio to 0 where the end segment gives 0.031. The end segments are now carried past both outermost levels, in the ratio and in the loop's frequency and phase alike, as the ``vint`` curve's already were, and the least ratio on that fit is 0.0244 (band steps of the model on ``tests/cases/fit_ff.json``). The row ``vprop_swing`` is still missed (``signoff/pending``).
+   The band step's K_P ratio was taken as 0 wherever the step's ``vprop`` span left the measured levels, and the loop held the ring's ``vprop`` curve flat past them. On the committed ff fit a step from band 14 to 15 (N = 11 calibrated and run at -40 C) reached 0.139 V, 61 mV under the lowest level, and set the envelope's least ratio to 0 where the end segment gives 0.031. The end segments are now carried past both outermost levels, in the ratio and in the loop's frequency and phase alike, as the ``vint`` curve's already were, and the least ratio on that fit is 0.0244, from a step of the same bands from ``vlo`` at 125 C. The other figures of the envelope, the calibration, the band steps and the ramp and relock scenarios stayed as they were (model on the fit of the ``model`` bench at ff, which equals ``tests/cases/fit_ff.json``). The row ``vprop_swing`` is still missed (``signoff/pending``).
 
 Loop bench
 ----------
