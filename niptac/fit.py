@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from niptac import measure, oscillator, spice
+from niptac import measure, oscillator, restart, spice
 from niptac.model import BANDS, F_REF, Fit, FitError
 
 STDCELLS = oscillator.STDCELLS
@@ -43,6 +43,12 @@ VPROP_DRIVE_OHM = 200
 
 COARSE_BANDS = (4, 10)
 COARSE_TEMPS = (-40.0, 125.0)
+
+# restart from standby at the temperature of the relock row, on band 0 at vlo: band 0 leaves every bank switch
+# open, so all 75 plates float in standby, and vlo is the slowest that the ring runs within the window
+RESTART_TEMP = 125.0
+RESTART_BAND = 0
+RESTART_VINT_FRACTION = 0.35
 
 # calibration keeps the search's band or either neighbour
 SPAN_MARGIN = 1
@@ -798,6 +804,19 @@ def divider_run(header, netlist, vdd, temp, folder):
     return characterise_divider(header_at(header, temp, folder), netlist, vdd, folder)
 
 
+def restart_run(header, netlist, vdd, vcm, corner, folder):
+    """The ring's frequency error after ring_en rises from standby, at RESTART_TEMP, with its cost."""
+    process = os.environ.get("SIGNOFF_PROCESS") or corner
+    fastest = oscillator.corner_table(oscillator.BAND0_VHI_HZ, process, RESTART_TEMP)
+    try:
+        result = restart.trajectory(header_at(header, RESTART_TEMP, folder), netlist, vdd, RESTART_BAND,
+                                    round(RESTART_VINT_FRACTION * vdd, 4), round(vcm, 4), process, fastest, folder)
+    except restart.RestartError as error:
+        raise CharacterisationError(f"restart: {error}") from None
+    usage = {"cpu_s": result.pop("cpu_s"), "steps": result.pop("steps")}
+    return {**result, "temp": RESTART_TEMP, "usage": usage}
+
+
 class Runs:
     """Decks in a pool of worker processes, each in its own folder. A worker runs one deck at a time, so the
     CPU time that spice.run reads from its own children is that deck's alone."""
@@ -820,9 +839,11 @@ class Runs:
         self.pool.shutdown(wait=True, cancel_futures=failed)
 
 
-def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, workers=WORKERS, pulse_vint=None):
+def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, workers=WORKERS, pulse_vint=None,
+                 restarts=True):
     """Simulate every block that the model fits at one corner; bands maps temperature to bands, or None to find them,
-    and the detector-and-pump run starts with vint at pulse_vint, or at half the supply."""
+    and the detector-and-pump run starts with vint at pulse_vint, or at half the supply. Without restarts the
+    ring's restart from standby is not simulated, and the fit can not wake from standby."""
     folder = Path(folder).resolve()
     prepare(folder)
     netlist = Path(netlist).resolve()
@@ -839,6 +860,8 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
                 runs.submit(f"coarse_{temp:g}", coarse_run, header, netlist, vdd, temp, corner)
         runs.submit(f"blocks_{nearest:g}", blocks_run, header, netlist, vdd, nearest, True)
         vcm = runs.result(f"vcm_{nearest:g}")["vcm_v"]
+        if restarts:
+            runs.submit("restart", restart_run, header, netlist, vdd, vcm, corner)
 
         # which bands
         if bands is None:
@@ -881,6 +904,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
                                     f"in the full one at {nearest:g} C")
     pfd, divider = results["pfd"], results["div"]
     pulses, pulse_costs = collect_pulses(results)
+    restarted = results["restart"] if restarts else None
 
     # costs, in the order of the serial runs
     costs = [{"run": f"blocks_{temp:g}", **blocks[temp]["usage"]} for temp in temps]
@@ -889,6 +913,8 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
     costs += pulse_costs
     if coarse is not None:
         costs += [{"run": f"coarse_{temp:g}", **results[f"coarse_{temp:g}"][1]} for temp in COARSE_TEMPS]
+    if restarted is not None:
+        costs.append({"run": "restart", **restarted["usage"]})
     oscillator_points = {}
     for temp in temps:
         oscillator_points[temp] = []
@@ -900,7 +926,7 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
     return {"corner": corner, "vdd": vdd, "temp": corner_temp, "temps": temps, "bands": {str(k): v for k, v in bands.items()},
             "coarse": coarse and {str(temp): value for temp, value in coarse.items()},
             "blocks": {str(temp): value for temp, value in blocks.items()}, "pfd": pfd, "divider": divider,
-            "pulses": pulses,
+            "pulses": pulses, "restart": restarted,
             "vprop_levels": vprop_levels(vdd, vcm),
             "oscillator": {str(temp): value for temp, value in oscillator_points.items()},
             "runs": costs, "cpu_s": sum(run["cpu_s"] for run in costs), "steps": sum(run.get("steps", 0) for run in costs),
@@ -1044,7 +1070,7 @@ def fit(characterisation):
             pfd_reset_s=pfd["reset_s"], pfd_dead_s=pfd["dead_s"], wide_delay_s=pfd["wide_delay_s"],
             leak_a=[blocks[temp]["leak_a"] for temp in temps],
             div_first_s=divider["first_s"], hysteresis_v=WCMP_HYSTERESIS_V,
-            r_pre=main["r_pre"], r_pcal=main["r_pcal"],
+            r_pre=main["r_pre"], r_pcal=main["r_pcal"], restart=restart_table(data["restart"]),
             source={"hysteresis_v": "design figure of wcmp, not characterised"}, vprop_grid=levels, f_prop=f_prop)
 
         # charge of each pump in one detector pulse, at every code
@@ -1063,3 +1089,24 @@ def fit(characterisation):
 
 
 WCMP_HYSTERESIS_V = 0.01
+
+RESTART_KEYS = ("temp", "band", "vint", "vprop", "standby_s", "window_s", "settled_hz", "time_s", "error",
+                "settled_within")
+
+
+def restart_lines(data, fit):
+    """Cost and figures of the restart run as 'name = number' lines, the error in percent."""
+    usage = next((run for run in data["runs"] if run["run"] == "restart"), None)
+    if usage is None or fit.restart is None:
+        raise FitError("the characterisation has no restart run")
+    table = fit.restart
+    return [f"restart_cpu_s = {usage['cpu_s']:.1f}", f"restart_steps = {usage['steps']}",
+            f"restart_first_pct = {table['error'][0] * 100:.4g}", f"restart_end_pct = {table['error'][-1] * 100:.4g}",
+            f"restart_end_us = {table['time_s'][-1] * 1e6:.4g}"]
+
+
+def restart_table(restarted):
+    """The fit's restart trajectory from the restart run, or None where the characterisation left it out."""
+    if restarted is None:
+        return None
+    return {key: restarted[key] for key in RESTART_KEYS}

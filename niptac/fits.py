@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 
 # a fit depends on the cells, the drawn ring and the code that simulates and fits them
 SOURCES = ("xschem/*.sch", "xschem/*.sym", "layout/*.tcl", "spice/niptac_core.sp", "niptac/fit.py",
-           "niptac/oscillator.py", "niptac/spice.py", "niptac/measure.py", "niptac/fits.py")
+           "niptac/oscillator.py", "niptac/restart.py", "niptac/spice.py", "niptac/measure.py", "niptac/fits.py")
 
 
 class StampError(RuntimeError):
@@ -92,6 +92,7 @@ def characterise():
     result.save(folder / f"fit_{corner}.json")
     print(f"cpu_s = {data['cpu_s']:.1f}")
     print(f"steps = {data['steps']}")
+    print("\n".join(fitting.restart_lines(data, result)))
     print(f"wall_s = {time.time() - started:.0f}")
     print(f"r_vcm_ohm = {result.r_vcm:.4g}")
     print(f"div_first_ps = {result.div_first_s * 1e12:.4g}")

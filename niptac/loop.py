@@ -1059,7 +1059,7 @@ def model_fit(header, netlist, vdd, corner, temp, folder, band, vint):
     neighbour = band + 1 if band < 15 else band - 1
     try:
         characterisation = fitting.characterise(header, netlist, vdd, corner, folder, bands={temp: [band, neighbour]},
-                                                temps=[temp], pulse_vint=vint, workers=FIT_WORKERS)
+                                                temps=[temp], pulse_vint=vint, workers=FIT_WORKERS, restarts=False)
         result = fitting.fit(characterisation)
     except (fitting.CharacterisationError, model.FitError, KeyError) as error:
         raise LoopError(f"the model's characterisation failed: {error!r}") from None

@@ -48,6 +48,22 @@ def _field(data, name):
     return data[name]
 
 
+def _restart(table):
+    """A restart trajectory: rising times from the wake (s) and the frequency error at each, as a fraction."""
+    if not isinstance(table, dict):
+        raise FitError("restart is not a table")
+    missing = [name for name in ("time_s", "error") if name not in table]
+    if missing:
+        raise FitError(f"restart has no {' or '.join(missing)}")
+    times = _numbers(table["time_s"], "restart.time_s")
+    if not times or times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise FitError(f"restart.time_s {times} is not a rising list of times from the wake")
+    errors = _numbers(table["error"], "restart.error", len(times))
+    if not all(abs(error) < 0.5 for error in errors):
+        raise FitError(f"restart.error {errors} holds a frequency error of half the frequency or more")
+    return {**table, "time_s": times, "error": errors}
+
+
 def _interp(x, xs, ys):
     """Piecewise linear with linear extrapolation past both ends."""
     if len(xs) == 1:
@@ -111,6 +127,10 @@ class Fit:
     pulse_ii: list = field(default_factory=list)
     pulse_ip: list = field(default_factory=list)
 
+    # the ring's frequency error against settled (a fraction) at times after ring_en rises from standby, from a
+    # simulation of the ring; None when the fit has none, and then a wake fails
+    restart: dict = None
+
     # json round trip
 
     def to_dict(self):
@@ -123,6 +143,8 @@ class Fit:
             del data["vprop_grid"], data["f_prop"]
         if not self.pulse_ii:
             del data["pulse_ii"], data["pulse_ip"]
+        if self.restart is None:
+            del data["restart"]
         return data
 
     def save(self, path):
@@ -228,8 +250,9 @@ class Fit:
                 pulse[name] = _numbers(_field(data, name), name, 8)
                 if not all(0 < value <= 2 for value in pulse[name]):
                     raise FitError(f"{name} {pulse[name]} holds a fraction outside (0, 2]")
+        restart = _restart(data["restart"]) if "restart" in data else None
         return cls(corner=corner, temps=temps, vint_grid=grid, freq_hz=freq_hz, k_prop=k_prop, measured=measured,
-                   vprop_grid=vprop_grid, f_prop=f_prop, **pulse,
+                   vprop_grid=vprop_grid, f_prop=f_prop, restart=restart, **pulse,
                    ii=pumps["ii"], ip=pumps["ip"], ii_shape=shapes["ii_shape"], ip_shape=shapes["ip_shape"],
                    ii_temp=_numbers(_field(data, "ii_temp"), "ii_temp", len(temps)),
                    ip_temp=_numbers(_field(data, "ip_temp"), "ip_temp", len(temps)),
@@ -238,7 +261,8 @@ class Fit:
     @classmethod
     def nominal(cls, vdd=1.8):
         """The plan's first-cut loop: 6.5% bands, +350 MHz/V on vint, -150 MHz/V on vprop, about
-        16% slower from -40 to 125 C, Ii 50 uA and Ip 75 uA before trim, R_P 10 kOhm, C_P 1 pF, C_I 100 pF."""
+        16% slower from -40 to 125 C, Ii 50 uA and Ip 75 uA before trim, R_P 10 kOhm, C_P 1 pF, C_I 100 pF,
+        and a ring that wakes from standby at its settled frequency."""
         temps = [-40.0, 27.0, 125.0]
         vmid = 0.5 * vdd
         grid = [round(fraction * vdd, 4) for fraction in (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)]
@@ -257,6 +281,7 @@ class Fit:
             pfd_reset_s=250e-12, pfd_dead_s=0.0, wide_delay_s=1.25e-9,
             leak_a=[-0.5e-9 * 2 ** ((temp - 125.0) / 10.0) for temp in temps],
             div_first_s=0.0, hysteresis_v=0.01, r_pre=2e3, r_pcal=2e3,
+            restart={"time_s": [0.0], "error": [0.0], "source": "the plan's ring, which wakes at its settled frequency"},
             source={"generator": "Fit.nominal", "note": "first-cut figures of the plan, not a fit"})
 
     # lookups
@@ -445,6 +470,7 @@ class Loop:
 
         # time, reference and divider
         self.time = 0.0
+        self.now = 0.0
         self.shift = 0.0
         self.remaining = float(self.divide())
         self.next_divide = self.divide()
@@ -460,6 +486,9 @@ class Loop:
         self.wide_at = None
         self.late = self.wide = 0
         self.vint_hi = self.vint_lo = 0
+
+        # the last wake from standby, while the fit's restart trajectory lasts
+        self.wake_at = None
         self._update()
 
     def divide(self):
@@ -492,9 +521,14 @@ class Loop:
         if ratio is not None:
             self.ratio = ratio
             self.next_divide = self.divide()
+        stopped = self.bias_en and not self.ring_en
         for name, value in (("bias_en", bias_en), ("ring_en", ring_en), ("pump_en", pump_en), ("pre", pre), ("pcal", pcal)):
             if value is not None:
                 setattr(self, name, int(value))
+        if not self._running():
+            self.wake_at = None
+        elif stopped:
+            self._wake()
         if pfd_en is not None:
             self.pfd_en = int(pfd_en)
             if not self.pfd_en:
@@ -521,10 +555,37 @@ class Loop:
     def _running(self):
         return self.bias_en and self.ring_en and not self.dead
 
+    def _wake(self):
+        """ring_en rose with the bias already on: the ring restarts from standby and follows the fit's restart
+        trajectory. A cold start, with bias_en rising alongside, does not."""
+        if self.fit.restart is None:
+            raise FitError(f"the fit of {self.fit.corner} has no restart trajectory, which a wake from standby needs")
+        self.wake_at = self.time
+
+    def _restart_error(self, moment):
+        """Frequency error of the restarting ring at a moment: the first point's until it, linear between points and
+        none after the last."""
+        if self.wake_at is None:
+            return 0.0
+        times, errors = self.fit.restart["time_s"], self.fit.restart["error"]
+        since = moment - self.wake_at
+        if since > times[-1]:
+            return 0.0
+        if since <= times[0]:
+            return errors[0]
+        return _interp(since, times, errors)
+
+    def _restart_knot(self, now):
+        """The next point of the restart trajectory after now, where its slope changes, or None."""
+        if self.wake_at is None:
+            return None
+        return next((self.wake_at + point for point in self.fit.restart["time_s"] if self.wake_at + point > now), None)
+
     def _frequency_now(self):
         if not self._running():
             return 0.0
-        return max(_interp(self.vint, self.fit.vint_grid, self.curve) + self._prop_offset(self.vprop), 0.0)
+        settled = max(_interp(self.vint, self.fit.vint_grid, self.curve) + self._prop_offset(self.vprop), 0.0)
+        return settled * (1.0 + self._restart_error(self.now))
 
     def _prop_offset(self, vprop):
         if self.prop is None:
@@ -625,9 +686,14 @@ class Loop:
         return target + (start - target) * decay, (target - start) * (dt - tau * (1.0 - decay))
 
     def _phase(self, forms, dt):
-        """Ring cycles over dt from the segment start, with vint linear in the local slope."""
+        """Ring cycles over dt from the segment start, with vint linear in the local slope. The restart error is
+        linear within a segment, so taking it at the segment's middle is exact while the settled frequency holds
+        still, and its share of the cycles otherwise differs by the error's slope times the frequency's change."""
         if not self._running():
             return 0.0
+        return self._settled_phase(forms, dt) * (1.0 + self._restart_error(self.now + 0.5 * dt))
+
+    def _settled_phase(self, forms, dt):
         fit = self.fit
         f0 = _interp(self.vint, fit.vint_grid, self.curve)
         slope = self._slope()
@@ -669,6 +735,7 @@ class Loop:
             vint, _ = self._node(self.vint, forms[0], guess)
             vprop, _ = self._node(self.vprop, forms[1], guess)
             rate = self.curve_value(self.vint) + self._slope() * (vint - self.vint) + self._prop_offset(vprop)
+            rate *= 1.0 + self._restart_error(self.now + guess)
             step = guess - value / rate if rate > 0 else None
             guess = step if step is not None and low < step < high else 0.5 * (low + high)
             if high - low < 1e-16:
@@ -691,9 +758,13 @@ class Loop:
         now = start
 
         while True:
+            self.now = now
             forms = self._segment(now)
             pumping = forms[2]
             limit = end
+            knot = self._restart_knot(now)
+            if knot is not None:
+                limit = min(limit, knot)
             if fall_pending:
                 limit = min(limit, fall)
             if self.reset_at is not None:
@@ -740,8 +811,10 @@ class Loop:
             if now >= end:
                 break
 
-        self.time = end
+        self.time = self.now = end
         self._ref_edge(end)
+        if self.wake_at is not None and end - self.wake_at > self.fit.restart["time_s"][-1]:
+            self.wake_at = None
 
         # comparators on vint with their hysteresis
         half = 0.5 * self.fit.hysteresis_v

@@ -611,6 +611,7 @@ def main(argv=None):
     print(f"characterisation_cpu_s = {data['cpu_s']:.1f}")
     print(f"characterisation_steps = {data['steps']}")
     print(f"characterisation_wall_s = {time.time() - started:.0f}")
+    print("\n".join(fitting.restart_lines(data, fit)))
     print(f"bands_characterised = {len({band for bands in data['bands'].values() for band in bands})}")
     for index, fitted in enumerate(fit.temps):
         print(f"bands_measured_{temp_label(fitted)} = {sum(fit.measured[band][index] for band in range(model.BANDS))}")

@@ -74,6 +74,8 @@ def characterise(header, netlist, vdd, corner, temp, folder, workers=WORKERS):
             raise PointError(f"vcm is {vcm:.4f} V in the first block deck and {blocks['vcm_v']:.4f} V in the full one")
         data = {"corner": corner, "vdd": vdd, "temp": temp, "temps": [temp], "coarse": coarse,
                 "blocks": {str(temp): blocks}, "pfd": results["pfd"], "divider": results["div"], "pulses": pulses,
+                # the loop figures need no wake from standby
+                "restart": None,
                 "vprop_levels": fitting.vprop_levels(vdd, vcm),
                 "oscillator": {str(temp): [point for deck in decks for point in results[deck][0]]}}
         fit = fitting.fit(data)

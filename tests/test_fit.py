@@ -9,7 +9,7 @@ import pytest
 
 from niptac import fit as fitting
 from niptac.fit import CharacterisationError
-from niptac.model import BANDS, F_REF, FitError
+from niptac.model import BANDS, F_REF, FitError, Loop
 
 VDD = 1.8
 
@@ -200,7 +200,13 @@ def characterisation():
             "blocks": {"-40.0": block(-40.0, False, 1.02), "27.0": block(27.0, True, 1.0), "125.0": block(125.0, False, 0.95)},
             "oscillator": oscillator, "vprop_levels": fitting.vprop_levels(vdd, vcm),
             "pfd": {"reset_s": 240e-12, "dead_s": 0.0, "wide_delay_s": 1.3e-9},
-            "divider": {"first_s": 0.2e-9}, "pulses": copy.deepcopy(synthetic_pulses())}
+            "divider": {"first_s": 0.2e-9}, "pulses": copy.deepcopy(synthetic_pulses()),
+            "restart": copy.deepcopy(RESTART)}
+
+
+RESTART = {"temp": 125.0, "band": 0, "vint": 0.63, "vprop": 0.9, "standby_s": 1e-3, "window_s": 20e-9,
+           "settled_hz": 700e6, "time_s": [1e-7, 2e-7, 5e-7], "error": [-0.004, -0.003, -0.00008],
+           "settled_within": True, "plate_rest_v": {"xosc.b0[0]": -0.1}, "usage": {"cpu_s": 5.0, "steps": 40}}
 
 
 PULSE_FRACTIONS = {code: (0.97 - 0.01 * code, 0.9 + 0.005 * code) for code in fitting.CODES}
@@ -238,6 +244,29 @@ def test_fit_of_a_known_characterisation():
     assert (result.r_p, result.r_vcm, result.pfd_reset_s, result.div_first_s) == (10e3, 7.7e3, 240e-12, 0.2e-9)
     for code in fitting.CODES:
         assert result.pulse_charge(code, code) == pytest.approx(PULSE_FRACTIONS[code], rel=0.01)
+    assert result.restart == {key: RESTART[key] for key in fitting.RESTART_KEYS}
+
+
+def test_a_characterisation_that_left_out_the_restart_gives_a_fit_that_can_not_wake():
+    data = copy.deepcopy(characterisation())
+    data["restart"] = None
+    result = fitting.fit(data)
+    assert result.restart is None
+    loop = Loop(result, band=7)
+    loop.set(ring_en=0)
+    with pytest.raises(FitError):
+        loop.set(ring_en=1)
+
+
+def test_restart_lines_give_the_cost_and_the_ends_of_the_trajectory():
+    data = characterisation()
+    data["runs"] = [{"run": "pfd", "cpu_s": 1.0, "steps": 3}, {"run": "restart", "cpu_s": 212.5, "steps": 40123}]
+    lines = fitting.restart_lines(data, fitting.fit(data))
+    assert lines == ["restart_cpu_s = 212.5", "restart_steps = 40123", "restart_first_pct = -0.4",
+                     "restart_end_pct = -0.008", "restart_end_us = 0.5"]
+    data["runs"].pop()
+    with pytest.raises(FitError):
+        fitting.restart_lines(data, fitting.fit(data))
 
 
 def test_pulse_charge_between_the_run_codes_is_on_a_line():
@@ -285,8 +314,11 @@ def test_pulse_charge_takes_a_run_between_the_end_codes():
     lambda data: data.pop("pulses"),
     lambda data: data["pulses"].update(pulses=[pulse for pulse in data["pulses"]["pulses"] if pulse["code"] != 7]),
     lambda data: data["pulses"]["pulses"][3].pop("vint_step"),
+    lambda data: data.pop("restart"),
+    lambda data: data["restart"].pop("error"),
+    lambda data: data["restart"]["error"].pop(),
 ], ids=["no pfd", "no r_p", "seven codes", "no band at 125 C", "nan", "one vprop level short", "no pulses",
-        "no pulses at code 7", "no vint step"])
+        "no pulses at code 7", "no vint step", "no restart", "no restart error", "restart error short"])
 def test_incomplete_characterisation_is_refused(change):
     data = copy.deepcopy(characterisation())
     change(data)
@@ -430,7 +462,13 @@ def fake_pulses(header, netlist, vdd, temp, vint, code, folder):
     return {"vint": vint, "temp": temp, "grids": {}, "pulses": [{"code": code}], "usage": {"cpu_s": 4.0, "steps": 30}}
 
 
+def fake_restart(header, netlist, vdd, vcm, corner, folder):
+    busy(folder)
+    return {**RESTART, "vprop": vcm, "usage": {"cpu_s": 6.0, "steps": 50}}
+
+
 def fake_decks(monkeypatch, tmp_path, pfd=fake_short):
+    monkeypatch.setattr(fitting, "restart_run", fake_restart)
     monkeypatch.setattr(fitting, "blocks_run", fake_blocks)
     monkeypatch.setattr(fitting, "pulses_run", fake_pulses)
     monkeypatch.setattr(fitting, "coarse_run", fake_coarse)
@@ -455,15 +493,24 @@ def test_decks_run_three_at_a_time_and_add_their_costs(monkeypatch, tmp_path):
 
     names = [run["run"] for run in data["runs"]]
     assert names[:4] == ["blocks_-40", "blocks_27", "blocks_125", "vcm_27"]
-    assert {"pfd", "div", "coarse_-40", "coarse_125"} | {f"pulses_{code}" for code in fitting.PULSE_CODES} <= set(names)
+    assert {"pfd", "div", "coarse_-40", "coarse_125", "restart"} | {f"pulses_{code}" for code in fitting.PULSE_CODES} \
+        <= set(names)
     assert data["blocks"]["27.0"]["full"] and not data["blocks"]["125.0"]["full"]
     decks = [name for name in names if name.startswith("oscillator_")]
     runs = len(fitting.PULSE_CODES)
-    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + runs * 4.0 + 2 * 2.0 + 3.0 * len(decks))
-    assert data["steps"] == 14 + runs * 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values())
+    assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + runs * 4.0 + 2 * 2.0 + 3.0 * len(decks) + 6.0)
+    assert data["steps"] == 14 + runs * 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values()) + 50
+    assert data["restart"]["vprop"] == 0.9001 and data["restart"]["time_s"] == RESTART["time_s"]
     assert data["pulses"]["vint"] == pytest.approx(0.5 * VDD) and data["pulses"]["temp"] == 27.0
     assert [pulse["code"] for pulse in data["pulses"]["pulses"]] == list(fitting.PULSE_CODES)
     assert data["vprop_levels"] == fitting.vprop_levels(VDD, 0.9001)
+
+
+def test_a_characterisation_without_restarts_runs_none(monkeypatch, tmp_path):
+    header = fake_decks(monkeypatch, tmp_path)
+    data = fitting.characterise(header, tmp_path / "cells.spice", VDD, "tt", tmp_path / "run", restarts=False)
+    assert data["restart"] is None and "restart" not in [run["run"] for run in data["runs"]]
+    assert not (tmp_path / "run" / "restart").exists()
 
 
 def test_a_failed_deck_fails_the_characterisation(monkeypatch, tmp_path):

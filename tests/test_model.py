@@ -930,3 +930,161 @@ def test_pulse_charge_round_trip_and_older_files(tmp_path, nominal):
 def test_garbled_pulse_charge_is_refused(tmp_path, nominal, change):
     with pytest.raises(FitError):
         Fit.load(garbled(tmp_path, with_pulses(nominal), change))
+
+
+# wake from standby
+
+def restarting(fit, times, errors):
+    return dataclasses.replace(fit, leak_a=[0.0] * len(fit.temps), restart={"time_s": times, "error": errors})
+
+
+def asleep(fit, band=7):
+    loop = Loop(fit, band=band)
+    loop.set(ring_en=0, pump_en=0, pfd_en=0, div_rst=1)
+    for _ in range(50):
+        loop.cycle()
+    return loop
+
+
+def mean_error(times, errors, start, stop):
+    """Mean of the trajectory from start to stop after the wake: held before the first point, linear between
+    points and none after the last, integrated piece by piece at each piece's middle."""
+    def error(moment):
+        if moment > times[-1]:
+            return 0.0
+        return float(np.interp(moment, times, errors))
+
+    cuts = sorted({start, stop} | {point for point in times if start < point < stop})
+    return sum((b - a) * error(0.5 * (a + b)) for a, b in zip(cuts, cuts[1:])) / (stop - start)
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([0.2e-6, 1.0e-6], [0.01, 0.004]),
+    ([0.15e-6, 0.73e-6, 1.31e-6], [-0.01, -0.006, -0.0005]),
+], ids=["points on reference edges", "points between them"])
+def test_wake_runs_the_ring_off_by_the_restart_trajectory(nominal, times, errors):
+    fit = restarting(nominal, times, errors)
+    loop = asleep(fit)
+    settled = fit.frequency(7, loop.vint, 27.0, loop.vprop)
+    woken = loop.time
+    loop.set(ring_en=1)
+    cycles = [loop.cycle() for _ in range(100)]
+    period = 1 / F_REF
+    for index, cycle in enumerate(cycles):
+        expected = settled * (1 + mean_error(times, errors, index * period, (index + 1) * period))
+        assert cycle.frequency_hz == pytest.approx(expected, rel=1e-12, abs=0)
+    assert cycles[0].frequency_hz == pytest.approx(settled * (1 + errors[0]), rel=1e-12)
+    assert cycles[-1].frequency_hz == pytest.approx(settled, rel=1e-12)
+    assert loop.wake_at is None and loop.time == pytest.approx(woken + 100 * period)
+
+
+def test_the_phase_after_a_wake_carries_the_trajectory_area(nominal):
+    times, errors = [0.1e-6, 0.5e-6, 2.0e-6], [-0.01, -0.005, -0.001]
+    fit = restarting(nominal, times, errors)
+    loop = asleep(fit)
+    settled = fit.frequency(7, loop.vint, 27.0, loop.vprop)
+    loop.set(ring_en=1)
+    period = 1 / F_REF
+    count = 150
+    cycles = sum(loop.cycle().frequency_hz * period for _ in range(count))
+    area = mean_error(times, errors, 0.0, count * period) * count * period
+    assert cycles == pytest.approx(settled * (count * period + area), rel=1e-12)
+    assert area == pytest.approx(-0.01 * 0.1e-6 - 0.0075 * 0.4e-6 - 0.003 * 1.5e-6, rel=1e-12)
+
+
+def test_the_divider_released_after_a_wake_counts_the_slow_ring(nominal):
+    """div_rst falls two edges after ring_en, as the logic releases it, into a ring 1% slow"""
+    band, vint = nominal.lock_band(13, 27.0)
+    fit = restarting(dataclasses.replace(nominal, div_first_s=0.3e-9), [3e-6], [-0.01])
+    loop = asleep(fit, band=band)
+    loop.release_delay_s = 0.5e-9
+    edges = []
+    recorded = loop._fb_edge
+    loop._fb_edge = lambda now: edges.append(now) or recorded(now)
+    loop.set(ring_en=1)
+    loop.cycle()
+    loop.cycle()
+    released = loop.time
+    loop.set(div_rst=0)
+    for _ in range(4):
+        loop.cycle()
+    frequency = fit.frequency(band, vint, 27.0, fit.vcm) * 0.99
+    assert edges[0] - released == pytest.approx(13 / frequency + 0.8e-9, rel=1e-9)
+    assert np.diff(edges) == pytest.approx(13 / frequency, rel=1e-9)
+
+
+def test_a_wake_without_a_restart_trajectory_fails(nominal):
+    loop = asleep(dataclasses.replace(nominal, restart=None))
+    with pytest.raises(FitError, match="restart"):
+        loop.set(ring_en=1)
+
+
+def test_a_cold_start_and_a_running_ring_take_no_restart(nominal):
+    fit = dataclasses.replace(nominal, restart=None)
+    loop = Loop(fit, band=7)
+    loop.set(ring_en=1, pump_en=0)
+    loop.set(bias_en=0, ring_en=0)
+    loop.cycle()
+    loop.set(bias_en=1, ring_en=1)
+    assert loop.wake_at is None
+    settled = fit.frequency(7, loop.vint, 27.0, loop.vprop)
+    assert loop.cycle().frequency_hz == pytest.approx(settled, rel=1e-6)
+
+
+def test_standby_within_the_trajectory_starts_it_again(nominal):
+    fit = restarting(nominal, [0.1e-6, 1.0e-6], [-0.01, -0.002])
+    loop = asleep(fit)
+    loop.set(ring_en=1)
+    for _ in range(20):
+        loop.cycle()
+    loop.set(ring_en=0)
+    assert loop.wake_at is None
+    loop.cycle()
+    loop.set(ring_en=1)
+    settled = fit.frequency(7, loop.vint, 27.0, loop.vprop)
+    assert loop.cycle().frequency_hz == pytest.approx(settled * 0.99, rel=1e-12)
+
+
+def test_restart_round_trip_and_a_fit_without_one(tmp_path, nominal):
+    fit = dataclasses.replace(nominal, restart={"time_s": [1e-7, 3e-6], "error": [-0.004, -0.001], "band": 0,
+                                                "temp": 125.0})
+    path = tmp_path / "fit.json"
+    fit.save(path)
+    assert Fit.load(path).restart == fit.restart
+
+    # a file without one loads, and fails at its first wake
+    data = json.loads(path.read_text())
+    del data["restart"]
+    path.write_text(json.dumps(data))
+    bare = Fit.load(path)
+    assert bare.restart is None and "restart" not in bare.to_dict()
+    loop = asleep(bare)
+    with pytest.raises(FitError):
+        loop.set(ring_en=1)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.update(restart=None),
+    lambda data: data.update(restart=[0.0]),
+    lambda data: data["restart"].pop("error"),
+    lambda data: data["restart"].pop("time_s"),
+    lambda data: data["restart"].update(time_s=[]),
+    lambda data: data["restart"].update(time_s=[2e-7, 1e-7]),
+    lambda data: data["restart"].update(time_s=[-1e-7, 1e-7]),
+    lambda data: data["restart"]["error"].pop(),
+    lambda data: data["restart"]["error"].__setitem__(0, "slow"),
+    lambda data: data["restart"]["error"].__setitem__(1, float("nan")),
+    lambda data: data["restart"]["error"].__setitem__(1, -0.5),
+], ids=["null", "a list", "no error", "no times", "no points", "falling", "before the wake", "short", "text", "nan",
+        "half"])
+def test_garbled_restart_is_refused(tmp_path, nominal, change):
+    fit = dataclasses.replace(nominal, restart={"time_s": [1e-7, 3e-6], "error": [-0.004, -0.001]})
+    with pytest.raises(FitError):
+        Fit.load(garbled(tmp_path, fit, change))
+
+
+def test_the_nominal_fit_wakes_at_its_settled_frequency(nominal):
+    loop = asleep(dataclasses.replace(nominal, leak_a=[0.0] * 3))
+    settled = nominal.frequency(7, loop.vint, 27.0, loop.vprop)
+    loop.set(ring_en=1)
+    assert loop.cycle().frequency_hz == pytest.approx(settled, rel=1e-12)
