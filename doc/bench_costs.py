@@ -16,6 +16,7 @@ CORES = 8
 BUDGETS = {
     ("niptac", "vco", ""): 150,
     ("niptac", "model", "characterisation_"): 250,
+    ("niptac", "model", "restart_"): 200,
     ("niptac", "model", "envelope_"): 60,
     ("niptac", "model", "band_step_"): 60,
     ("niptac", "model", "jitter_"): 200,
@@ -49,8 +50,8 @@ BUDGETS = {
 }
 
 # parts inside another part of their bench, which the sum leaves out
-NESTED = {("niptac", "model", part) for part in ("characterisation_", "envelope_", "band_step_", "jitter_", "ramp_",
-                                                 "relock_", "")} | {("niptac", "flow", "stage_")}
+NESTED = {("niptac", "model", part) for part in ("characterisation_", "restart_", "envelope_", "band_step_", "jitter_",
+                                                 "ramp_", "relock_", "")} | {("niptac", "flow", "stage_")}
 
 
 class CostError(ValueError):

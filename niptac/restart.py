@@ -30,6 +30,11 @@ WAKE_OPTIONS = (".option trtol=25",)
 # the settled ring: two windows after twice its start must agree this closely
 SETTLED_DRIFT = 1e-4
 
+# the plates' waveforms are read from the last of this many periods of the running estimate after the ring's start.
+# The estimate is band 0 at vhi, and band 0 spans at most 1.7 from vlo to vhi, so they hold two of the ring's own
+# rising edges at vlo; 2.5 periods held one at ff, 125 C and vlo
+SWING_PERIODS = 4
+
 # ring_en low holds stages 0, 1 and 3 high and 2 and 4 low; the open plates' static currents are swept over
 # PLATE_LEVELS with the ring stopped
 HIGH_STAGES = (0, 1, 3)
@@ -196,13 +201,13 @@ class Restart:
 
     def swing(self):
         """Each plate's waveform over the last whole period of a short run from the pattern."""
-        period = 1.0 / self.running_hz
-        stop = ENABLE_S + self.start_s + 3 * period
-        names, data = self.transient("swing", "rise", self.pattern(), self.fine, stop, 2.5 * period,
+        kept = SWING_PERIODS / self.running_hz
+        stop = ENABLE_S + self.start_s + kept
+        names, data = self.transient("swing", "rise", self.pattern(), self.fine, stop, kept,
                                      ["out"] + [node for node, _ in self.plates])
         rising = self.edges(names, data)
         if rising.size < 2:
-            raise RestartError(f"the ring gave {rising.size} rising edges in its last 2.5 periods")
+            raise RestartError(f"the ring gave {rising.size} rising edges in the last {kept * 1e9:.2f} ns of its start")
         inside = (data[:, 0] >= rising[-2]) & (data[:, 0] <= rising[-1])
         return data[inside, 0], {node: data[inside, names.index(f"v({node})")] for node, _ in self.plates}
 
