@@ -1,8 +1,12 @@
 import math
+import pathlib
 
+import numpy as np
 import pytest
 
 from niptac import oscillator
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 VDD = 1.8
 VCM = 0.9
@@ -21,9 +25,9 @@ def geometric_table(bands=range(16), step=1.065, kint=400e6, skip=()):
     return {"vdd": VDD, "vcm": VCM, "bands": list(bands), "points": points}
 
 
-def test_bench_levels_hold_vprop_at_vcm():
+def test_bench_levels_hold_vprop_at_vcm_with_slope_levels_around_vlo_and_vhi():
     levels = oscillator.control_levels(VDD, VCM, oscillator.BENCH_VINT_FRACTIONS, ())
-    assert levels == [(pytest.approx(0.63), VCM), (pytest.approx(0.9), VCM), (pytest.approx(1.17), VCM)]
+    assert levels == [(pytest.approx(vint), VCM) for vint in (0.594, 0.63, 0.666, 0.9, 1.134, 1.17, 1.206)]
 
 
 def test_figures_of_geometric_bands():
@@ -73,8 +77,13 @@ def test_first_deck_gives_band_zero_three_periods_below_its_table(process, temp)
     band0 = oscillator.corner_table(oscillator.BAND0_VHI_HZ, process, temp)
     vhi = 0.95 * band0
     vlo = vhi / 1.7
-    for dwell, slowest in zip(dwells, (vlo, (vlo + vhi) / 2, vhi)):
-        assert window(dwell, process) * slowest == pytest.approx(3)
+    per_fraction = (vhi - vlo) / 0.3
+    # the line goes on below vlo and stays at vhi above it
+    slowest = (vlo - 0.02 * per_fraction, vlo, vlo + 0.02 * per_fraction, (vlo + vhi) / 2, vhi - 0.02 * per_fraction,
+               vhi, vhi)
+    assert len(dwells) == len(slowest)
+    for dwell, frequency in zip(dwells, slowest):
+        assert window(dwell, process) * frequency == pytest.approx(3)
     assert fastest == pytest.approx(1.05 * band0)
 
 
@@ -85,9 +94,10 @@ def test_first_deck_of_several_bands_waits_for_its_slowest():
         assert window(several, "ss") == pytest.approx(window(single, "ss") * 1.08 ** 7)
 
 
-# band 0 and band 7 of the extracted ring at ss and -40 C (vlo, vmid, vhi), vco bench before the one-ring decks
-BAND0_SS_COLD_HZ = (454.8e6, 634.5e6, 721.0e6)
-BAND7_SS_COLD_HZ = (275.3e6, 397.2e6, 458.8e6)
+# band 0 and band 7 of the extracted ring at ss and -40 C (vlo, vmid, vhi), vco bench before the one-ring decks, and
+# band 0 at 0.33 and 0.67 of vdd from a sweep of the extracted ring
+BAND0_SS_COLD_HZ = (431.4e6, 454.8e6, None, 634.5e6, None, 721.0e6, 723.2e6)
+BAND7_SS_COLD_HZ = (None, 275.3e6, None, 397.2e6, None, 458.8e6, None)
 
 
 @pytest.mark.parametrize("slowest, measured", [(0, BAND0_SS_COLD_HZ), (7, BAND7_SS_COLD_HZ)])
@@ -95,28 +105,32 @@ def test_first_deck_windows_hold_the_measured_band(slowest, measured):
     _, dwells = oscillator.fast_deck_settings("ss", -40, slowest=slowest)
     for dwell, frequency in zip(dwells, measured):
         # any phase of the ring gives floor(window / period) rising edges
-        assert math.floor(window(dwell, "ss") * frequency) - 1 >= 2
-    assert dwells[0] > dwells[1] > dwells[2]
+        if frequency is not None:
+            assert math.floor(window(dwell, "ss") * frequency) - 1 >= 2
+    assert all(longer >= shorter for longer, shorter in zip(dwells, dwells[1:]))
 
 
 def test_fmax_mode_dwells_as_the_fast_deck_at_vhi():
-    assert oscillator.fast_deck_settings("ff", 27, (0.65,))[1] == oscillator.fast_deck_settings("ff", 27)[1][2:]
+    assert oscillator.fast_deck_settings("ff", 27, (0.65,))[1] == oscillator.fast_deck_settings("ff", 27)[1][5:6]
     with pytest.raises(oscillator.CharacterisationError, match="outside"):
         oscillator.fast_deck_settings("ff", 27, (0.7,))
+    with pytest.raises(oscillator.CharacterisationError, match="outside"):
+        oscillator.fast_deck_settings("ff", 27, (0.32,))
 
 
 LEVELS = [round(fraction * VDD, 4) for fraction in oscillator.BENCH_VINT_FRACTIONS]
+WINDOW_LEVELS = [round(fraction * VDD, 4) for fraction in (0.35, 0.5, 0.65)]
 
 
 def test_next_deck_takes_the_band_above_as_its_step_and_8_percent_less_for_its_dwell():
     table = geometric_table(range(8))
     fastest, dwells = oscillator.next_deck_settings(table["points"], [8], LEVELS, 7e-9)
-    assert fastest == pytest.approx(1.0e9 * 1.065 ** -7 + 400e6 * 0.27)
+    assert fastest == pytest.approx(1.0e9 * 1.065 ** -7 + 400e6 * (1.206 - 0.9))
     for vint, dwell in zip(LEVELS, dwells):
         above = 1.0e9 * 1.065 ** -7 + 400e6 * (vint - 0.9)
         assert dwell == pytest.approx(7.3e-9 + 3 * 1.08 / above)
-    # vlo is the slowest level, so it dwells longest
-    assert dwells[0] > dwells[1] > dwells[2]
+    # the lowest level is the slowest, so it dwells longest
+    assert all(longer > shorter for longer, shorter in zip(dwells, dwells[1:]))
 
     # a deck of several bands waits for its last
     _, several = oscillator.next_deck_settings(table["points"], list(range(8, 16)), LEVELS, 7e-9)
@@ -125,19 +139,21 @@ def test_next_deck_takes_the_band_above_as_its_step_and_8_percent_less_for_its_d
 
 
 def test_next_deck_window_holds_three_periods_of_a_band_up_to_8_percent_slower():
+    # the table's bands share one K_I, so below vlo a band falls more than 8% under the band above; the window
+    # levels alone are checked
     table = geometric_table(range(8), step=1.08)
-    _, dwells = oscillator.next_deck_settings(table["points"], [8], LEVELS, 7e-9)
-    slower = geometric_table([8], step=1.08)["points"]
+    _, dwells = oscillator.next_deck_settings(table["points"], [8], WINDOW_LEVELS, 7e-9)
+    slower = [point for point in geometric_table([8], step=1.08)["points"] if point["vint"] in WINDOW_LEVELS]
     for dwell, point in zip(dwells, slower):
         assert (dwell - 7.3e-9) * point["freq_hz"] == pytest.approx(3, rel=0.02)
 
 
 def test_next_deck_step_follows_the_fastest_point_of_the_band_above_in_either_order():
     rising = [{"band": 3, "vint": vint, "vprop": VCM, "freq_hz": frequency}
-              for vint, frequency in zip(LEVELS, (4e8, 5e8, 6e8))]
+              for vint, frequency in zip(WINDOW_LEVELS, (4e8, 5e8, 6e8))]
     falling = [dict(point, freq_hz=frequency) for point, frequency in zip(rising, (6e8, 5e8, 4e8))]
     for points in (rising, falling):
-        fastest, dwells = oscillator.next_deck_settings(points, [4], LEVELS, 7e-9)
+        fastest, dwells = oscillator.next_deck_settings(points, [4], WINDOW_LEVELS, 7e-9)
         assert fastest == pytest.approx(6e8)
         assert [dwell - 7.3e-9 for dwell in dwells] == pytest.approx([3 * 1.08 / point["freq_hz"] for point in points])
 
@@ -245,13 +261,13 @@ def test_step_estimate_follows_the_process_of_a_crossing(monkeypatch):
 # levels and their timing
 
 def test_uniform_levels_keep_the_bench_schedule():
-    levels = oscillator.control_levels(VDD, VCM, oscillator.BENCH_VINT_FRACTIONS, ())
+    levels = oscillator.control_levels(VDD, VCM, (0.35, 0.5, 0.65), ())
     timing = oscillator.schedule(levels, 4e-9, 16e-9, 8e-9)
     assert timing == [(pytest.approx(4e-9 + index * 16e-9), 16e-9, 8e-9) for index in range(3)]
 
 
 def test_each_level_may_take_its_own_dwell():
-    levels = oscillator.control_levels(VDD, VCM, oscillator.BENCH_VINT_FRACTIONS, ())
+    levels = oscillator.control_levels(VDD, VCM, (0.35, 0.5, 0.65), ())
     timing = oscillator.schedule(levels, 4e-9, [20e-9, 15e-9, 12e-9], 8e-9)
     assert timing == [(4e-9, 20e-9, 8e-9), (pytest.approx(24e-9), 15e-9, 8e-9), (pytest.approx(39e-9), 12e-9, 8e-9)]
     with pytest.raises(oscillator.CharacterisationError):
@@ -269,7 +285,7 @@ def test_vprop_steps_take_the_short_dwell_and_a_vint_step_the_full_one():
 def test_swing_deck_runs_the_vprop_levels_after_the_vint_levels(monkeypatch, tmp_path):
     decks = []
 
-    def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm):
+    def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm, supply):
         decks.append({"levels": levels, "timing": timing, "vprop_ohm": vprop_ohm})
         points = [{"band": band, "vint": round(vint, 4), "vprop": round(vprop, 4), "freq_hz": 6e8}
                   for band in bands for vint, vprop in levels]
@@ -308,7 +324,7 @@ def test_deck_drives_vprop_through_its_resistor(tmp_path):
 # fmax mode
 
 def fake_simulate(decks, frequency_hz):
-    def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm):
+    def simulate(folder, header, netlist, vdd, bands, levels, tmax, timing, bias, extra, vprop_ohm, supply):
         decks.append({"bands": list(bands), "levels": levels, "tmax": tmax, "timing": timing, "bias": bias})
         points = [{"band": band, "vint": round(vint, 4), "vprop": round(vprop, 4), "freq_hz": frequency_hz}
                   for band in bands for vint, vprop in levels]
@@ -345,7 +361,7 @@ def test_fmax_mode_runs_band_zero_at_vhi_and_vcm_alone(monkeypatch, tmp_path, ca
     assert deck["levels"] == [(pytest.approx(1.17), VCM)]
     assert deck["bias"]
     assert deck["tmax"] == pytest.approx(1 / (50 * 1.05 * 722.3e6))
-    assert deck["timing"] == [(5e-9, oscillator.fast_deck_settings("ss", -40)[1][2], 7e-9)]
+    assert deck["timing"] == [(5e-9, oscillator.fast_deck_settings("ss", -40)[1][5], 7e-9)]
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"fmax_mhz", "steps_per_cycle", "cpu_s", "steps"}
@@ -401,3 +417,292 @@ def test_unknown_option_is_refused():
         oscillator.parse_arguments(["--fmin"])
     assert not oscillator.parse_arguments([]).fmax
 
+
+
+# K_I at the ends of the window
+
+def curved_table(bands=range(16), kint=600e6, bend=-400e6, skip=()):
+    """Bands whose frequency is quadratic in vint, so the central differences are exact; a band's bend grows
+    with its number."""
+    points = []
+    for band in bands:
+        for fraction in oscillator.BENCH_VINT_FRACTIONS:
+            vint = round(fraction * VDD, 4)
+            if (band, vint) in skip:
+                continue
+            offset = vint - 0.5 * VDD
+            frequency = 1.0e9 * 1.065 ** -band + kint * offset + bend * (1 + band / 15) * offset ** 2
+            points.append({"band": band, "vint": vint, "vprop": VCM, "freq_hz": frequency})
+    return {"vdd": VDD, "vcm": VCM, "bands": list(bands), "points": points}
+
+
+def test_straight_bands_keep_k_i_across_the_window():
+    assert oscillator.figures(geometric_table())["kint_ratio_min"] == pytest.approx(1)
+    assert oscillator.end_slopes(geometric_table(), 4) == pytest.approx((400e6, 400e6))
+
+
+def test_k_i_ratio_is_the_least_over_the_bands_of_the_slopes_at_vhi_and_vlo():
+    table = curved_table()
+    # slope of the quadratic at vlo and vhi, 0.27 V either side of vmid
+    low = 600e6 + 2 * -400e6 * 2 * -0.27
+    high = 600e6 + 2 * -400e6 * 2 * 0.27
+    assert oscillator.end_slopes(table, 15) == pytest.approx((low, high))
+    result = oscillator.figures(table)
+    assert result["kint_ratio_min"] == pytest.approx(high / low)
+    assert result["kint_ratio_band"] == 15
+    assert oscillator.kint_ratios(table)[0] == pytest.approx((600e6 - 400e6 * 0.54) / (600e6 + 400e6 * 0.54))
+    assert "kint_ratio_min" in oscillator.BENCH_FIGURES
+
+
+def test_k_i_ratio_needs_both_slope_levels_and_a_rising_curve_at_vlo():
+    with pytest.raises(oscillator.CharacterisationError, match="band 3"):
+        oscillator.figures(curved_table(skip={(3, 1.206)}))
+    with pytest.raises(oscillator.CharacterisationError, match="band 0: K_I at vlo"):
+        oscillator.kint_ratios(curved_table(kint=0.0, bend=0.0))
+
+
+# supply pushing at a lock point
+
+def test_lock_point_takes_the_crossing_nearest_vmid():
+    # bands of 400 MHz/V cross 600 MHz where 1e9 / 1.065^band + 400e6 (vint - 0.9) = 600e6
+    band, vint = oscillator.lock_point(geometric_table(), 600e6)
+    crossings = {band: 0.9 + (600e6 - 1.0e9 * 1.065 ** -band) / 400e6 for band in range(16)}
+    inside = {band: level for band, level in crossings.items() if 0.63 <= level <= 1.17}
+    assert band == min(inside, key=lambda candidate: abs(inside[candidate] - 0.9))
+    assert vint == pytest.approx(crossings[band])
+
+
+def test_lock_point_skips_a_crossing_outside_the_window_or_on_a_falling_curve():
+    points = [{"band": 2, "vint": vint, "vprop": VCM, "freq_hz": frequency}
+              for vint, frequency in ((0.594, 5.9e8), (0.63, 6.1e8), (0.9, 7e8), (1.17, 8e8))]
+    points += [{"band": 3, "vint": vint, "vprop": VCM, "freq_hz": frequency}
+               for vint, frequency in ((0.63, 5e8), (0.9, 6.5e8), (1.17, 6.2e8))]
+    points += [{"band": 4, "vint": vint, "vprop": 1.2, "freq_hz": frequency}
+               for vint, frequency in ((0.63, 5e8), (0.9, 6e8), (1.17, 7e8))]
+    table = {"vdd": VDD, "vcm": VCM, "bands": [2, 3, 4], "points": points}
+    with pytest.raises(oscillator.CharacterisationError, match="600 MHz"):
+        oscillator.lock_point(table, 600e6)
+    assert oscillator.lock_point(table, 6.5e8) == (2, pytest.approx(0.75))
+
+
+def test_pushing_is_the_frequency_change_over_both_supply_steps():
+    assert oscillator.pushing((590e6, 612e6)) == pytest.approx(22 / 0.05)
+    assert oscillator.pushing((600e6, 599e6), step_v=0.01) == pytest.approx(-50)
+
+
+def test_pushing_runs_the_lock_point_at_each_supply_with_vprop_at_its_half(monkeypatch, tmp_path):
+    calls = []
+
+    def characterise(header, netlist, vdd, folder, bands, vcm, corner, fastest_hz, settle, dwell, hold,
+                     vint_fractions, vprop_offsets, supply):
+        calls.append({"folder": folder, "bands": bands, "vcm": vcm, "vint": vint_fractions[0] * vdd, "supply": supply,
+                      "vprop_offsets": vprop_offsets, "settle": settle, "hold": hold})
+        frequency = 6e8 + 4e8 * (supply - vdd)
+        return {"points": [{"band": bands[0], "freq_hz": frequency}],
+                "usage": {"cpu_s": 3.0, "steps": 500, "steps_per_cycle": 51.0}}
+
+    monkeypatch.setattr(oscillator, "characterise", characterise)
+    table = geometric_table()
+    band, vint = oscillator.lock_point(table, oscillator.PUSHING_TARGET_HZ)
+    result = oscillator.characterise_pushing("header.spice", "cells.spice", VDD, tmp_path, "ss", table, corner="ss")
+
+    assert [call["supply"] for call in calls] == pytest.approx([1.775, 1.825])
+    assert [call["vcm"] for call in calls] == pytest.approx([0.8875, 0.9125])
+    assert all(call["bands"] == [band] and call["vint"] == pytest.approx(vint) for call in calls)
+    assert all(call["vprop_offsets"] == () and call["hold"] == 7e-9 for call in calls)
+    assert [call["folder"] for call in calls] == [tmp_path / "pushing_low", tmp_path / "pushing_high"]
+    assert result["pushing_mhz_per_v"] == pytest.approx(400)
+    assert result["usage"] == {"cpu_s": 6.0, "steps": 1000, "steps_per_cycle": 51.0}
+
+
+def test_deck_takes_its_own_supply_on_the_rail_and_on_ring_en(tmp_path):
+    levels = [(0.9, 0.8875)]
+    timing = oscillator.schedule(levels, 4e-9, 13e-9, 6.5e-9)
+    path = tmp_path / "vco.sp"
+    oscillator.write_deck(path, "header.spice", "cells.spice", VDD, [3], levels, 1e-11, timing, True, None,
+                          supply=1.775)
+    text = path.read_text()
+    assert "vsupply vdd 0 1.7750\n" in text
+    assert "venable enable_drive 0 pwl(0 0 0.5n 0 0.55n 1.7750)\n" in text
+    oscillator.write_deck(path, "header.spice", "cells.spice", VDD, [3], levels, 1e-11, timing, True, None)
+    text = path.read_text()
+    assert "vsupply vdd 0 {vdd}\n" in text
+    assert "venable enable_drive 0 pwl(0 0 0.5n 0 0.55n {vdd})\n" in text
+
+
+# restart after standby
+
+def test_ascii_rawfile_gives_every_vector_at_every_point():
+    names, data = oscillator.read_raw(CASES / "rawfile_ascii.txt")
+    assert names == ["time", "v(in)", "v(out[0])", "i(vin)", "v(x1.mid)"]
+    assert data.shape == (16, 5)
+    assert data[0, 0] == pytest.approx(1e-9)
+    assert data[-1, 0] == pytest.approx(3e-9)
+    state = oscillator.node_state(names, data)
+    assert set(state) == {"in", "out[0]", "x1.mid"}
+    assert state["in"] == pytest.approx(data[-1, 1])
+
+
+def test_truncated_or_foreign_rawfile_fails(tmp_path):
+    text = (CASES / "rawfile_ascii.txt").read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:text.rindex("\n 15\t")] + "\n")
+    with pytest.raises(oscillator.CharacterisationError, match="values for 16 points"):
+        oscillator.read_raw(cut)
+    foreign = tmp_path / "foreign.raw"
+    foreign.write_text("time v(out)\n0 1\n")
+    with pytest.raises(oscillator.CharacterisationError, match="not an ascii rawfile"):
+        oscillator.read_raw(foreign)
+    with pytest.raises(oscillator.CharacterisationError, match="cannot read"):
+        oscillator.read_raw(tmp_path / "missing.raw")
+
+
+def test_state_leaves_out_inner_device_nodes_and_currents():
+    names = ["time", "v(a)", "v(m.x1.msky130_fd_pr__nfet_01v8#body)", "i(vdd)", "v(xosc0.b0[1])"]
+    data = np.array([[0.0, 1.0, 2.0, 3.0, 4.0], [1e-9, 1.5, 2.5, 3.5, -0.1]])
+    assert oscillator.node_state(names, data) == {"a": 1.5, "xosc0.b0[1]": -0.1}
+    assert oscillator.ic_lines({"xosc0.b0[1]": -0.1}) == [".ic v(xosc0.b0[1])=-0.1"]
+
+
+def test_window_frequency_counts_the_periods_between_its_first_and_last_edge():
+    edges = np.arange(0, 40) * 1.4e-9 + 0.3e-9
+    assert oscillator.window_frequency(edges, 10e-9, 30e-9) == pytest.approx(1 / 1.4e-9)
+    with pytest.raises(oscillator.CharacterisationError, match="2 edges"):
+        oscillator.window_frequency(edges, 10e-9, 12e-9)
+
+
+def test_open_plates_are_those_of_the_bits_at_and_above_the_band():
+    assert len(oscillator.open_plates(0, "xosc0")) == 75
+    assert oscillator.open_plates(14, "xosc14") == [(f"xosc14.b14[{stage}]", stage) for stage in range(5)]
+    assert oscillator.open_plates(15, "xosc15") == []
+    assert oscillator.band_code(14)[0] == "lo" and oscillator.band_code(14)[1] == "hi"
+
+
+def test_plate_rests_where_its_waveform_draws_no_mean_current():
+    levels = np.linspace(-0.6, 1.8, 121)
+    times = np.linspace(0, 1e-9, 201)
+    shape = 0.5 * (1 - np.cos(2 * np.pi * times / 1e-9))
+
+    # a linear leak rests the waveform's mean at zero
+    assert oscillator.plate_balance(levels, 1e-10 * levels, times, shape) == pytest.approx(-0.5, abs=1e-6)
+
+    # a clamp below ground against a constant leak above it: the plate sits where the clamp's charge pays the leak
+    current = np.where(levels < 0, 1e-9 * levels, 1e-12)
+    rest = oscillator.plate_balance(levels, current, times, shape)
+    below = np.interp(rest + shape, levels, current)
+    assert np.trapezoid(below, times) == pytest.approx(0, abs=1e-24)
+    assert -0.1 < rest < 0
+
+
+def test_plate_without_a_rest_or_with_a_falling_current_fails():
+    levels = np.linspace(-0.6, 1.8, 121)
+    times = np.linspace(0, 1e-9, 11)
+    shape = np.linspace(0, 1.4, 11)
+    with pytest.raises(oscillator.CharacterisationError, match="no zero mean"):
+        oscillator.plate_balance(levels, np.full(levels.size, 1e-12), times, shape)
+    with pytest.raises(oscillator.CharacterisationError, match="falls"):
+        oscillator.plate_balance(levels, -levels, times, shape)
+
+
+def test_enable_rises_is_held_low_in_standby_or_high_after_a_wake():
+    assert oscillator.enable_source() == "venable enable_drive 0 pwl(0 0 0.5n 0 0.55n {vdd})"
+    assert oscillator.enable_source(state="low") == "venable enable_drive 0 0"
+    assert oscillator.enable_source(state="high") == "venable enable_drive 0 {vdd}"
+    with pytest.raises(oscillator.CharacterisationError, match="asleep"):
+        oscillator.enable_source(state="asleep")
+
+
+def test_restart_deck_instantiates_the_ring_as_the_bench_does(tmp_path):
+    restart = oscillator.restart_deck(tmp_path / "standby" / "standby.sp", "header.spice", "cells.spice", None, 0,
+                                      0.855, 0.855, "low", [".ic v(xosc0.b0[0])=1.2"], ["tran 5e-6 1e-3"])
+    bench = tmp_path / "vco.sp"
+    levels = [(0.855, 0.855)]
+    oscillator.write_deck(bench, "header.spice", "cells.spice", VDD, [0], levels, 1e-11,
+                          oscillator.schedule(levels, 4e-9, 13e-9, 6.5e-9), True, None)
+    instance = [line for line in bench.read_text().splitlines() if line.startswith("xosc0 ")]
+    text = restart.read_text()
+    assert instance and instance[0] in text.splitlines()
+    assert "vintsrc vint_drive 0 0.8550\n" in text
+    assert "venable enable_drive 0 0\n" in text
+    assert ".ic v(xosc0.b0[0])=1.2\n" in text
+    assert text.splitlines()[-4:] == ["tran 5e-6 1e-3", "rusage all", ".endc", ".end"]
+
+
+def test_settled_presets_move_each_plate_by_its_rest_less_its_swing_run_low(monkeypatch, tmp_path):
+    restart = oscillator.Restart("header.spice", bias_netlist(tmp_path), 1.71, tmp_path, "ss", 7e8)
+    plates = [node for node, _ in restart.plates]
+    times = np.linspace(0, 1.4e-9, 51)
+    swing = 0.5 * (1 - np.cos(2 * np.pi * times / 1.4e-9))
+    waves = {node: swing + (0.3 if stage in oscillator.HIGH_STAGES else -0.01) for node, stage in restart.plates}
+    levels = np.linspace(-0.6, 1.8, 121)
+    monkeypatch.setattr(restart, "swing", lambda: (times, waves))
+    monkeypatch.setattr(restart, "leakage", lambda: (levels, {node: 1e-10 * levels for node in plates}))
+
+    presets, rests = restart.settled_presets()
+    for node, stage in restart.plates:
+        assert rests[node] == pytest.approx(-0.5, abs=1e-6)
+        start = 1.71 if stage in oscillator.HIGH_STAGES else 0.0
+        assert presets[node] == pytest.approx(start - 0.5 - waves[node].min(), abs=1e-6)
+
+
+def restart_run(monkeypatch, tmp_path, settled=(716.0e6, 716.02e6), woken=715.0e6, miss=0.008):
+    def fake_settled(self, presets, rests):
+        first, second = settled
+        if abs(second / first - 1) > oscillator.SETTLED_DRIFT:
+            raise oscillator.CharacterisationError("moved")
+        self.usage["steps"] += 2000
+        return second, first, miss
+
+    monkeypatch.setattr(oscillator.Restart, "settled_presets", lambda self: ({"p": 1.0}, {"p": -0.09}))
+    monkeypatch.setattr(oscillator.Restart, "settled", fake_settled)
+    monkeypatch.setattr(oscillator.Restart, "standby", lambda self, presets: {"p": 0.2})
+    monkeypatch.setattr(oscillator.Restart, "wake", lambda self, state: woken)
+    table = {"vdd": 1.71, "vcm": 0.855, "points": [{"band": 0, "vint": 0.5985, "vprop": 0.855, "freq_hz": 713e6}]}
+    return oscillator.characterise_restart("header.spice", bias_netlist(tmp_path), 1.71, tmp_path, "ss", table)
+
+
+def test_restart_error_is_the_size_of_the_wake_offset_from_the_settled_ring(monkeypatch, tmp_path):
+    result = restart_run(monkeypatch, tmp_path)
+    assert result["restart_offset_pct"] == pytest.approx((715.0 / 716.02 - 1) * 100)
+    assert result["restart_error_pct"] == pytest.approx(-result["restart_offset_pct"])
+    assert result["usage"]["steps_per_cycle"] == pytest.approx(1 / (1 / (50 * 1.05 * 713e6) * 716.02e6))
+
+
+def test_restart_fails_on_an_unsettled_or_a_too_fast_ring(monkeypatch, tmp_path):
+    with pytest.raises(oscillator.CharacterisationError, match="moved"):
+        restart_run(monkeypatch, tmp_path, settled=(716.0e6, 716.2e6))
+    with pytest.raises(oscillator.CharacterisationError, match="step estimate"):
+        restart_run(monkeypatch, tmp_path, settled=(760e6, 760e6))
+
+
+def bench_run(monkeypatch, tmp_path, temp):
+    def decks(header, netlist, vdd, folder, process, temp, corner=None):
+        table = curved_table()
+        table.update(usage={"cpu_s": 100.0, "steps": 20000, "runs": 16, "steps_per_cycle": 52.0})
+        return table
+
+    monkeypatch.setattr(oscillator, "characterise_decks", decks)
+    monkeypatch.setattr(oscillator, "characterise_pushing", lambda *arguments, **options: {
+        "pushing_mhz_per_v": 440.0, "usage": {"cpu_s": 6.0, "steps": 1000, "steps_per_cycle": 51.0}})
+    monkeypatch.setattr(oscillator, "characterise_restart", lambda *arguments: {
+        "restart_error_pct": 0.14, "restart_offset_pct": -0.14,
+        "usage": {"cpu_s": 110.0, "steps": 32000, "runs": 6, "steps_per_cycle": 50.5}})
+    bench_environment(monkeypatch, tmp_path, corner="ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    assert oscillator.main([]) == 0
+
+
+def test_bench_prints_pushing_everywhere_and_the_restart_at_its_temperature(monkeypatch, tmp_path, capsys):
+    bench_run(monkeypatch, tmp_path, 27)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == set(oscillator.BENCH_FIGURES) | {"pushing_mhz_per_v", "steps_per_cycle", "cpu_s", "steps"}
+    assert float(printed["cpu_s"]) == pytest.approx(106)
+
+    bench_run(monkeypatch, tmp_path, 125)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["restart_error_pct"]) == pytest.approx(0.14)
+    assert float(printed["restart_offset_pct"]) == pytest.approx(-0.14)
+    assert float(printed["kint_ratio_min"]) == pytest.approx(oscillator.figures(curved_table())["kint_ratio_min"],
+                                                              rel=1e-3)
+    assert int(printed["steps"]) == 53000
+    assert float(printed["steps_per_cycle"]) == pytest.approx(50.5)
