@@ -264,6 +264,42 @@ The rows are the specification's, as locked in ``signoff/niptac.limits.toml`` an
 
 The ``vco`` bench (``niptac/oscillator.py``) steps ``vint`` to 0.35, 0.5 and 0.65 of vdd with ``vprop`` at ``vcm``, with each band in a deck of its own, on the extracted ring, because rings in one deck share every time point and two rings cost about three and a half times one. The limits are fmin at most 470 MHz, fmax at least 690 MHz, overlap at least 25% and step at most 8%. Every row is met, with 448.2 MHz at ff and 125 C, 721.1 MHz at ss and -40 C and a largest step of 7.434% at ss and -40 C. Its step limits and holds follow the drawn ring: band 0's from its own estimate at ``vhi`` at the corner and temperature with 5% margin, and every other band's from the band above it as measured, with a dwell for each ``vint`` level that gives the band three periods, a start of 12, 11 and 9 ns and a hold after each ``vint`` step of 7, 6 and 5 ns at ss, tt and ff, as measured on the drawn ring. The plan's margins of 440 and 865 MHz were set for the schematic before the ring was drawn, and the drawn ring meets neither (see Layout). The ``drawn_fmax`` row of ``signoff/vco.toml`` runs band 0 alone at ``vhi`` (``--fmax``) and gives 970.7, 991.8, 995.4 MHz at tt, 722.3, 756.5, 780.3 MHz at ss and 1306, 1289, 1249 MHz at ff, at -40, 27 and 125 C, against at least 690 MHz. ``doc/tuning_curves.png`` shows every band at every corner and temperature of the sign-off run of commit 2476720, whose ring is the same.
 
+.. list-table:: Oscillator gain shape, supply pushing and restart, extracted ring (``signoff sim`` runs of commit aaf91ab)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - ``kint_ratio_min``
+     - at least 0.5
+     - tt, ss, ff
+     - 0.0984, 0.0848, 0.105
+     - 0.150, 0.138, 0.146
+     - 0.261, 0.258, 0.241
+   * - ``pushing_mhz_per_v``
+     - none
+     - tt, ss, ff
+     - 426.2, 553.4, 324.6
+     - 384.8, 496.5, 292.7
+     - 341.0, 439.7, 259.0
+   * - ``restart_error_pct``
+     - at most 0.1
+     - tt, ss, ff
+     -
+     -
+     - 0.0818, 0.157, 0.0192
+
+The bench now also steps ``vint`` to 0.33, 0.37, 0.63 and 0.67 of vdd, in rising order with the other levels, and prints three more figures. ``kint_ratio_min`` (row ``kint_ratio``) is the least over the bands of K_I at ``vhi`` over K_I at ``vlo``, each taken as a central difference over 0.02 of vdd either side. One level at each end would give only a one-sided difference, which on a sweep of band 0 at ss and -40 C in steps of 0.02 of vdd read K_I at ``vhi`` 38% high, against 5% for the central difference, because the curve flattens sharply there. The ring is still recovering from its start while the levels run (see below), and band 0's K_I at ``vhi`` at ss and -40 C read 6% over the sweep's central difference. The four levels take the bench's decks from 76 to 80 s of CPU a run to 149 to 153 s at ss (on this machine), and 163 to 212 s at tt and ff. The ratio misses its row at every corner and temperature because ``xmgm`` runs out of headroom at ``vhi`` (see Failures), and the least ratio sits on band 0, 1 or 3.
+
+``pushing_mhz_per_v`` is the supply pushing at a lock point of 600 MHz, positive where the ring speeds up with the supply. The bench takes the band whose curve crosses 600 MHz nearest ``vmid`` (bands 1 to 3 at ss, 6 to 8 at tt and 13 at ff), holds ``vint`` where it crosses, puts ``vprop`` at half the supply as ``vcm`` is, and runs the ring with the supply 25 mV below and above the corner's, each from its own operating point so that the bias and the starving chain's filter start settled. The two runs take 5 to 8 s.
+
+``restart_error_pct`` (row ``ring_restart``) runs at 125 C alone, on band 0 with ``vint`` at ``vlo``. Band 0 leaves all 75 plates of the bank floating, and at ``vlo`` the ring runs the fewest cycles in the 2 us (0.152, 0.135 and 0.138% at ``vlo``, ``vmid`` and ``vhi`` at ss in hand runs). Its reference is the ring with every open plate where its own leakage balances, which a ring reaches after tens of microseconds of running. The bench finds that rest from each plate's waveform in a short run started with no plate conducting and from the plate's static current in a DC sweep with the ring stopped, 0.08 to 0.13 V below ground at 125 C, and starts the settled ring there with ``.ic``. Its frequency comes from a 20 ns window after another of the same length that starts at twice the ring's start time (24 ns at ss), and the two must agree within 0.01% (at ss the ring held 593.51 to 593.56 MHz over 1 us in a hand run). The standby run starts from the same state with ``ring_en`` low and runs 1 ms at a step limit of 5 us. Its last node voltages seed the wake through ``.ic``, which runs at 15 steps a cycle to 10 ns before 2 us after ``ring_en`` rises, and a run at 50 steps a cycle seeded from its end reads the frequency over the 20 ns from 2 us. At ss with ``vint`` at ``vmid``, a wake at 50 steps a cycle throughout read 714.888 MHz where the split run read 714.881. The restart runs take 104 to 159 s. The ring wakes slow at every corner, and ss misses the row (see Failures). A whole run of the bench took 155 to 217 s of CPU at -40 and 27 C and 264 to 335 s at 125 C, against the budget of 150 s in Benches.
+
+Every level of the bench is read within about 100 ns of the ring's start from its operating point, where the open plates of the stages held high sit at ground and the ring runs slow while they pump up. Band 0 at ``vmid`` at ss and 125 C read 713.0 MHz in the bench against 716.0 MHz with its plates at rest (-0.42%), so fmin, fmax and the tuning curves of this section carry that start.
+
 .. list-table:: Loop model, fitted at each corner to the schematic cells and the extracted ring (model; jitter is an estimate)
    :header-rows: 1
 

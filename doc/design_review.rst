@@ -273,7 +273,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - An open bank plate floats, so the ring wakes 0.6% off its own frequency, and the loop bench hides it with a plate preset.
      - high
      - Open plates held at a fixed level.
-     - ``pending``: row ``ring_restart`` and the ring redesign (``signoff/pending``).
+     - row ``ring_restart`` (``vco`` bench, ``restart_error_pct`` at 125 C from the real standby state), ``pending`` until the ring redesign (``signoff/pending``).
    * - 51
      - ``ring_en`` stops stage 0 alone, so standby keeps about 4.3 of 6.66 mW at tt.
      - medium
@@ -288,7 +288,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - ``xmgm`` leaves saturation at ``vhi``, so K_I falls about three times across the window.
      - medium
      - Headroom for the transconductor, K_I at ``vhi`` at least half of K_I at ``vlo``.
-     - ``pending``: row ``kint_ratio`` and the ring redesign (``signoff/pending``).
+     - row ``kint_ratio`` (``vco`` bench, ``kint_ratio_min``), ``pending`` until the ring redesign (``signoff/pending``); supply pushing at 600 MHz printed as ``pushing_mhz_per_v``.
    * - 54
      - The rows that compare the model with the transistor loop judge a model whose pump currents were scaled by the settling run's own pulse charge.
      - medium

@@ -160,6 +160,18 @@ Neighbouring bands measured at different step counts
    The ``vco`` bench ran bands 0 to 7 and 8 to 15 in two decks, each with the step limit of its fastest ring, so band 7 ran at up to 1.6 times the steps a cycle of band 8, and the band step between them read about 0.05 points off. Rings in one deck also share every time point, so the decks cost about 20 ms a point. Each band now runs in a deck of its own at 52 to 54 steps a cycle, at 99 to 145 s of CPU a run against 347 s before.
 
 
+K_I falls across the integral window
+   ``kint_ratio_min`` of the ``vco`` bench, K_I at ``vhi`` over K_I at ``vlo``, is 0.085 to 0.26 at tt, ss and ff from -40 to 125 C against at least 0.5 (``signoff sim`` runs of commit aaf91ab). The transconductor ``xmgm`` leaves saturation towards ``vhi`` because the master ``xmpd`` takes most of the supply (design review, finding 53), so at ss and -40 C band 0's curve flattens within 0.1 V of ``vhi``. The fix is headroom for ``xmgm`` in the ring, and the row stays in ``signoff/pending`` until then.
+
+Ring wakes slow after standby
+   At ss and 125 C band 0 at ``vlo`` runs 0.157% under its settled frequency 2 us after a 1 ms standby, against at most 0.1% (0.082% at tt and 0.019% at ff, same runs). An open plate floats, and in standby the plates of the stages held high leak from about 1.5 V towards ground (up to 1.3 V in 1 ms at ss). On the wake they are driven below ground, the switch clamps them, and they climb back over tens of microseconds, loading the ring while they do. The fix is to hold the open plates while their switch is open, and the row stays in ``signoff/pending`` until then.
+
+Restart against the loop bench's plate preset
+   The first restart runs read -0.36% at ss and 125 C, because they took as settled a ring whose plates started at 0.9 of their node, as the loop bench presets them. That leaves the smallest plates' lowest level 0.17 V above ground, where band 0 at ``vmid`` ran 717.49 MHz against 716.05 MHz with its plates where their leakage balances, 0.08 to 0.10 V below ground. The bench now finds each plate's rest from its waveform and its static current and starts the settled ring and the standby there.
+
+Bank plates in wrdata
+   A restart deck stopped with "bad v() syntax" on ``wrdata`` of ``v(xosc0.b0[0])``, because the control language reads the brackets as an index. The restart runs write ascii rawfiles instead.
+
 Bias and vcm
 ------------
 
