@@ -14,7 +14,10 @@ CORES = 8
 # CPU seconds a run, by configuration, bench and part; a deck bench's part "run" is the wall time of one
 # ngspice run, which takes one thread
 BUDGETS = {
-    ("niptac", "vco", ""): 150,
+    ("niptac", "vco", "sweep_"): 230,
+    ("niptac", "vco", "pushing_"): 15,
+    ("niptac", "vco", "restart_"): 180,
+    ("niptac", "vco", ""): 400,
     ("niptac", "model", "characterisation_"): 250,
     ("niptac", "model", "envelope_"): 60,
     ("niptac", "model", "band_step_"): 60,
@@ -50,7 +53,8 @@ BUDGETS = {
 
 # parts inside another part of their bench, which the sum leaves out
 NESTED = {("niptac", "model", part) for part in ("characterisation_", "envelope_", "band_step_", "jitter_", "ramp_",
-                                                 "relock_", "")} | {("niptac", "flow", "stage_")}
+                                                 "relock_", "")} | {("niptac", "flow", "stage_")} | \
+    {("niptac", "vco", part) for part in ("sweep_", "pushing_", "restart_")}
 
 
 class CostError(ValueError):

@@ -754,13 +754,14 @@ def main(argv=None):
             table["kint_ends"] = {band: end_slopes(table, band) for band in table["bands"]}
             table["pushing"] = characterise_pushing(header, netlist, vdd, folder, process, table, corner=corner)
             values["pushing_mhz_per_v"] = table["pushing"]["pushing_mhz_per_v"]
-            parts = [table["usage"], table["pushing"]["usage"]]
+            parts = {"sweep": table["usage"], "pushing": table["pushing"]["usage"]}
             if any(abs(temp - restart) < 1e-6 for restart in RESTART_TEMPS):
                 table["restart"] = characterise_restart(header, netlist, vdd, folder, process, table)
                 values["restart_error_pct"] = table["restart"]["restart_error_pct"]
                 values["restart_offset_pct"] = table["restart"]["restart_offset_pct"]
-                parts.append(table["restart"]["usage"])
-            table["usage"] = total_usage(parts)
+                parts["restart"] = table["restart"]["usage"]
+            table["parts"] = {name: {"cpu_s": usage["cpu_s"], "steps": usage["steps"]} for name, usage in parts.items()}
+            table["usage"] = total_usage(list(parts.values()))
         table["temp"] = temp
     except (CharacterisationError, spice.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
@@ -769,6 +770,9 @@ def main(argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     print(f"steps_per_cycle = {table['usage']['steps_per_cycle']:.3g}")
+    for name, usage in table.get("parts", {}).items():
+        print(f"{name}_cpu_s = {usage['cpu_s']:.1f}")
+        print(f"{name}_steps = {usage['steps']}")
     print(f"cpu_s = {table['usage']['cpu_s']:.1f}")
     print(f"steps = {table['usage']['steps']}")
     return 0

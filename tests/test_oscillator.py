@@ -695,8 +695,10 @@ def bench_run(monkeypatch, tmp_path, temp):
 def test_bench_prints_pushing_everywhere_and_the_restart_at_its_temperature(monkeypatch, tmp_path, capsys):
     bench_run(monkeypatch, tmp_path, 27)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == set(oscillator.BENCH_FIGURES) | {"pushing_mhz_per_v", "steps_per_cycle", "cpu_s", "steps"}
+    parts = {f"{part}_{kind}" for part in ("sweep", "pushing") for kind in ("cpu_s", "steps")}
+    assert set(printed) == set(oscillator.BENCH_FIGURES) | {"pushing_mhz_per_v", "steps_per_cycle", "cpu_s", "steps"} | parts
     assert float(printed["cpu_s"]) == pytest.approx(106)
+    assert float(printed["pushing_cpu_s"]) == pytest.approx(6)
 
     bench_run(monkeypatch, tmp_path, 125)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -705,4 +707,6 @@ def test_bench_prints_pushing_everywhere_and_the_restart_at_its_temperature(monk
     assert float(printed["kint_ratio_min"]) == pytest.approx(oscillator.figures(curved_table())["kint_ratio_min"],
                                                               rel=1e-3)
     assert int(printed["steps"]) == 53000
+    assert float(printed["restart_cpu_s"]) == pytest.approx(110)
+    assert int(printed["sweep_steps"]) == 20000
     assert float(printed["steps_per_cycle"]) == pytest.approx(50.5)
