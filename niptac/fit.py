@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from niptac import measure, oscillator, restart, spice
+from niptac import measure, oscillator, spice
 from niptac.model import BANDS, F_REF, Fit, FitError
 
 STDCELLS = oscillator.STDCELLS
@@ -44,11 +44,17 @@ VPROP_DRIVE_OHM = 200
 COARSE_BANDS = (4, 10)
 COARSE_TEMPS = (-40.0, 125.0)
 
-# restart from standby at the temperature of the relock row, on band 0 at vlo: band 0 leaves every bank switch
-# open, so all 75 plates float in standby, and vlo is the slowest that the ring runs within the window
+# restart from standby at the temperature of the relock row, on the vco bench's band and vint (band 0 at vlo, all
+# 75 plates of the bank floating), timed from each point after ring_en rises until one is within RESTART_SETTLED
 RESTART_TEMP = 125.0
-RESTART_BAND = 0
-RESTART_VINT_FRACTION = 0.35
+RESTART_POINTS_S = (0.1e-6, 0.2e-6, 0.5e-6, 1.0e-6, 2.0e-6, 3.0e-6)
+RESTART_SETTLED = 1e-4
+
+# the plates drift over microseconds, so the wake between the points runs at 8 steps a cycle of band 0's estimate
+# at vhi with a looser time-step tolerance: at ss, 125 C, the errors from 0.1 to 1 us came within 0.005% of those at
+# 15 steps a cycle and the default tolerance, at 57% of the CPU time
+RESTART_WAKE_STEPS = 8
+RESTART_WAKE_OPTIONS = (".option trtol=25",)
 
 # calibration keeps the search's band or either neighbour
 SPAN_MARGIN = 1
@@ -804,17 +810,57 @@ def divider_run(header, netlist, vdd, temp, folder):
     return characterise_divider(header_at(header, temp, folder), netlist, vdd, folder)
 
 
-def restart_run(header, netlist, vdd, vcm, corner, folder):
-    """The ring's frequency error after ring_en rises from standby, at RESTART_TEMP, with its cost."""
+class Restart(oscillator.Restart):
+    """The vco bench's restart runs, with the wake timed from several points instead of one. Its steps follow band
+    0's estimate at vhi, and its swing run reads whole periods of that estimate over oscillator.BAND_SPAN, because
+    band 0 spans at most that from vlo to vhi and the swing must not run ahead of the ring: 2.5 periods of the
+    estimate itself held one rising edge of the ring at ff, 125 C and vlo."""
+
+    def __init__(self, header, netlist, vdd, folder, process, fastest_hz):
+        super().__init__(header, netlist, vdd, folder, process, fastest_hz)
+        self.fastest_hz = fastest_hz
+        self.running_hz = fastest_hz / oscillator.BAND_SPAN
+
+    def window(self, state, name):
+        """Frequency over the window after the lead of a run at the fine step seeded from a running ring."""
+        lead, length = oscillator.WAKE_LEAD_S, oscillator.RESTART_WINDOW_S
+        stop = lead + length + oscillator.WINDOW_END_S
+        names, data = self.transient(name, "high", oscillator.ic_lines(state), self.fine, stop, stop, [self.out])
+        return oscillator.window_frequency(self.edges(names, data), lead, lead + length)
+
+    def trajectory(self, state, settled, points=RESTART_POINTS_S):
+        """Frequency error from each point after ring_en rises, timed at the middle of its window, up to the first
+        within RESTART_SETTLED; the wake between points runs in segments, each seeded from the end of the last."""
+        coarse = 1.0 / (RESTART_WAKE_STEPS * oscillator.FAST_MARGIN * self.fastest_hz)
+        middle = oscillator.WAKE_LEAD_S + 0.5 * oscillator.RESTART_WINDOW_S
+        times, errors, elapsed = [], [], -oscillator.ENABLE_S
+        for index, point in enumerate(points):
+            lines = oscillator.ic_lines(state) + list(RESTART_WAKE_OPTIONS)
+            names, data = self.transient(f"wake_{index}", "rise" if index == 0 else "high", lines, coarse,
+                                         point - elapsed, 2 * coarse)
+            state, elapsed = oscillator.node_state(names, data), point
+            times.append(point + middle)
+            errors.append(float(self.window(state, f"window_{index}") / settled - 1))
+            if abs(errors[-1]) <= RESTART_SETTLED:
+                break
+        return times, errors
+
+
+def restart_run(header, netlist, vdd, corner, folder):
+    """The ring's frequency error after ring_en rises from oscillator.STANDBY_S of standby, at RESTART_TEMP, against
+    the ring with its open plates at rest, with its cost."""
     process = os.environ.get("SIGNOFF_PROCESS") or corner
     fastest = oscillator.corner_table(oscillator.BAND0_VHI_HZ, process, RESTART_TEMP)
-    try:
-        result = restart.trajectory(header_at(header, RESTART_TEMP, folder), netlist, vdd, RESTART_BAND,
-                                    round(RESTART_VINT_FRACTION * vdd, 4), round(vcm, 4), process, fastest, folder)
-    except restart.RestartError as error:
-        raise CharacterisationError(f"restart: {error}") from None
-    usage = {"cpu_s": result.pop("cpu_s"), "steps": result.pop("steps")}
-    return {**result, "temp": RESTART_TEMP, "usage": usage}
+    ring = Restart(header_at(header, RESTART_TEMP, folder), netlist, vdd, folder, process, fastest)
+    presets, offsets = ring.settled_presets()
+    settled, _, _ = ring.settled(presets, offsets)
+    if settled > oscillator.FAST_MARGIN * fastest:
+        raise CharacterisationError(f"restart: the settled ring runs at {settled / 1e6:.1f} MHz, over the step estimate")
+    times, errors = ring.trajectory(ring.standby(presets), settled)
+    return {"temp": RESTART_TEMP, "band": ring.band, "vint": ring.vint, "vprop": ring.vcm,
+            "standby_s": oscillator.STANDBY_S, "window_s": oscillator.RESTART_WINDOW_S, "settled_hz": settled,
+            "time_s": times, "error": errors, "settled_within": abs(errors[-1]) <= RESTART_SETTLED,
+            "plate_rest_v": offsets, "usage": {"cpu_s": ring.usage["cpu_s"], "steps": ring.usage["steps"]}}
 
 
 class Runs:
@@ -853,15 +899,16 @@ def characterise(header, netlist, vdd, corner, folder, bands=None, temps=TEMPS, 
     started = time.time()
     runs = Runs(folder, workers)
     try:
-        # vcm and the coarse bands first, because every oscillator deck needs them
+        # the restart first, because it is the longest run, then vcm and the coarse bands, because every oscillator
+        # deck needs them
+        if restarts:
+            runs.submit("restart", restart_run, header, netlist, vdd, corner)
         runs.submit(f"vcm_{nearest:g}", blocks_run, header, netlist, vdd, nearest, False)
         if bands is None:
             for temp in COARSE_TEMPS:
                 runs.submit(f"coarse_{temp:g}", coarse_run, header, netlist, vdd, temp, corner)
         runs.submit(f"blocks_{nearest:g}", blocks_run, header, netlist, vdd, nearest, True)
         vcm = runs.result(f"vcm_{nearest:g}")["vcm_v"]
-        if restarts:
-            runs.submit("restart", restart_run, header, netlist, vdd, vcm, corner)
 
         # which bands
         if bands is None:

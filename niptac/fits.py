@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 
 # a fit depends on the cells, the drawn ring and the code that simulates and fits them
 SOURCES = ("xschem/*.sch", "xschem/*.sym", "layout/*.tcl", "spice/niptac_core.sp", "niptac/fit.py",
-           "niptac/oscillator.py", "niptac/restart.py", "niptac/spice.py", "niptac/measure.py", "niptac/fits.py")
+           "niptac/oscillator.py", "niptac/spice.py", "niptac/measure.py", "niptac/fits.py")
 
 
 class StampError(RuntimeError):

@@ -462,9 +462,9 @@ def fake_pulses(header, netlist, vdd, temp, vint, code, folder):
     return {"vint": vint, "temp": temp, "grids": {}, "pulses": [{"code": code}], "usage": {"cpu_s": 4.0, "steps": 30}}
 
 
-def fake_restart(header, netlist, vdd, vcm, corner, folder):
+def fake_restart(header, netlist, vdd, corner, folder):
     busy(folder)
-    return {**RESTART, "vprop": vcm, "usage": {"cpu_s": 6.0, "steps": 50}}
+    return {**RESTART, "vprop": 0.5 * vdd, "usage": {"cpu_s": 6.0, "steps": 50}}
 
 
 def fake_decks(monkeypatch, tmp_path, pfd=fake_short):
@@ -500,7 +500,7 @@ def test_decks_run_three_at_a_time_and_add_their_costs(monkeypatch, tmp_path):
     runs = len(fitting.PULSE_CODES)
     assert data["cpu_s"] == pytest.approx(3 * 1.0 + 1.0 + 2 * 0.5 + runs * 4.0 + 2 * 2.0 + 3.0 * len(decks) + 6.0)
     assert data["steps"] == 14 + runs * 30 + 20 + 100 * sum(len(bands) for bands in data["bands"].values()) + 50
-    assert data["restart"]["vprop"] == 0.9001 and data["restart"]["time_s"] == RESTART["time_s"]
+    assert data["restart"]["vprop"] == 0.5 * VDD and data["restart"]["time_s"] == RESTART["time_s"]
     assert data["pulses"]["vint"] == pytest.approx(0.5 * VDD) and data["pulses"]["temp"] == 27.0
     assert [pulse["code"] for pulse in data["pulses"]["pulses"]] == list(fitting.PULSE_CODES)
     assert data["vprop_levels"] == fitting.vprop_levels(VDD, 0.9001)
@@ -686,3 +686,37 @@ def test_block_deck_without_a_droop_fails(monkeypatch, tmp_path):
     with pytest.raises(CharacterisationError, match="droop_hi"):
         fitting.characterise_blocks(tmp_path / "header.sp", tmp_path / "cells.spice", VDD, 27.0, tmp_path / "run",
                                     full=False)
+
+
+# restart after standby
+
+def cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt vco vdd vss\n.ends\n.subckt bias vdd vss\n.ends\n")
+    return path
+
+
+def test_restart_steps_follow_the_estimate_and_its_swing_a_floor_under_the_ring(tmp_path):
+    ring = fitting.Restart(tmp_path / "header.sp", cells(tmp_path), 1.89, tmp_path, "ff", 1249e6)
+    assert ring.fine == pytest.approx(1 / (50 * 1.05 * 1249e6))
+    assert ring.running_hz == pytest.approx(1249e6 / 1.7)
+    assert [node for node, _ in ring.plates][:2] == ["xosc0.b0[0]", "xosc0.b0[1]"] and len(ring.plates) == 75
+
+
+def test_restart_trajectory_stops_at_the_first_point_within_the_settled_error(tmp_path, monkeypatch):
+    ring = fitting.Restart(tmp_path / "header.sp", cells(tmp_path), 1.8, tmp_path, "tt", 1e9)
+    runs = []
+
+    def transient(name, enable, lines, step, stop, keep, saves=None):
+        runs.append((name, enable, round(stop * 1e9, 3), step, fitting.RESTART_WAKE_OPTIONS[0] in lines))
+        return ["time", "v(out0)"], np.array([[stop, 0.0]])
+
+    frequencies = iter([0.996e9, 0.9992e9, 0.99995e9, 1e9])
+    monkeypatch.setattr(ring, "transient", transient)
+    monkeypatch.setattr(ring, "window", lambda state, name: next(frequencies))
+    times, errors = ring.trajectory({}, 1e9, (0.1e-6, 0.2e-6, 0.5e-6, 1e-6))
+    assert times == pytest.approx([0.12e-6, 0.22e-6, 0.52e-6], rel=1e-12)
+    assert errors == pytest.approx([-0.004, -0.0008, -0.00005])
+    coarse = 1 / (8 * 1.05 * 1e9)
+    assert runs == [("wake_0", "rise", 100.5, coarse, True), ("wake_1", "high", 100.0, coarse, True),
+                    ("wake_2", "high", 300.0, coarse, True)]
