@@ -787,6 +787,46 @@ Loop model
 
 The model (``niptac/model.py``) is an edge-by-edge loop. Between events it integrates the oscillator phase from the fitted f(band, ``vint``, ``vprop``, T), and it solves for the reference, divided and reset edges exactly. The detector has the fitted reset pulse and dead zone, the pumps the fitted up and down currents of each trim code at the temperature, and the filter R_P in series with the measured ``vcm`` output impedance, C_P and C_I. In hold ``vint`` leaks at the fitted rate, ``pre`` and ``pcal`` force their taps, and the divider restarts with its fitted first-edge latency. The ``model`` bench (``niptac/model_bench.py``) fits it at each corner from the corner's own block runs (``niptac/fit.py``): the ring's frequency on a four-level ``vint`` grid, and at eight ``vprop`` levels from 0.2 V to VDD - 0.2 V with ``vint`` at ``vmid``, for both ends of the band span that calibration can keep for N = 13 and N = 10 at any temperature, one band beyond each end and bands at most four apart between, at -40, 27 and 125 C (the bands between are filled geometrically from the measured ones, and the bench prints whether each worst case's band was measured), both pumps' currents at four codes and over their swing, the charge that each pump delivers in one detector pulse, the detector's reset pulse, the hold leakage, the ``vcm`` impedance and the divider latency. The pulse charge comes from a detector-and-pump run for each of the end codes 0 and 7 (ref and fb through their own kit buffers, fb leading and lagging by 0.25 to 2 ns, ``vint`` near the lock point, ``vprop`` at ``vcm``), as the step of ``vint`` on C_I and of ``vprop`` with the charge through R_P against the fitted currents over the up and down widths, and the codes between are taken on a line, which came within 0.0063 of a run at code 3 on the committed fits of tt, ss and ff. The model gives each pump that share of its current within a detector pulse, and its whole current while the divider is held (the integral ramp of calibration). The hold leakage is the largest droop of a floating ``vint`` on C_I from ``vlo``, ``vmid`` and ``vhi``, as in standby. The model uses K_P as one slope over ``vcm`` plus or minus 0.15 V, which is what the trim counts, and the measured ``vprop`` levels piecewise beyond that, with the end segments carried past the outermost levels as the ``vint`` curve's are. The independent decks of the characterisation run three at a time. The fits of the three corners are committed as ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, which the logic bench reads. ``make fits`` writes them through ``niptac/fits.py`` (the ``fit`` bench, which no row reads), and each carries a hash of the cell sources and characterisation code it came from, which ``tests/test_fits.py`` checks.
 
+The fit also times the ring's restart after standby at 125 C, the temperature of the ``relock`` row, with the ``vco`` bench's restart runs (``restart_error_pct``, described with the oscillator's results): band 0 with ``vint`` at ``vlo``, where all 75 plates of the bank float in standby, the settled ring with every open plate where its leakage balances, and 1 ms with ``ring_en`` low and the bias on. Where the bench reads one window at 2 us, the fit runs the wake in segments to 0.1, 0.2, 0.5, 1, 2 and 3 us after ``ring_en`` rises, each seeded from the end of the one before, and from the end of each a run at 50 steps a cycle is timed over 20 ns after a 10 ns lead, against the settled ring at the same step. The segments run at 8 steps a cycle of band 0's estimate at ``vhi`` with ``trtol`` at 25, which at ss came within 0.005% of 15 steps a cycle at the default tolerance from 0.1 to 1 us, for 57% of the CPU time. The trajectory ends at 3 us or at the first window within 0.01% of settled, and each error is placed at the middle of its window. When ``ring_en`` rises while ``bias_en`` is high, the model's ring runs off its fitted frequency by that error: the first window's error up to its middle, linear between windows, and none after the last. A cold start, with ``bias_en`` rising too, takes none. A fit without a trajectory loads, but its first wake from standby stops the model with an error. The fits that the loop bench and the ``model_point`` bench make leave the restart out, because neither wakes the ring, and the plan's nominal fit, which most logic bench cases use, wakes at its settled frequency.
+
+.. list-table:: The ring's frequency error against settled after 1 ms of standby at 125 C (%), band 0 at ``vlo``, extracted ring (fit bench of commit 9a8f994, the committed fits)
+   :header-rows: 1
+
+   * - Corner
+     - 0.12 us
+     - 0.22 us
+     - 0.52 us
+     - 1.02 us
+     - 2.02 us
+     - 3.02 us
+     - CPU (s), time points
+   * - tt
+     - -0.2537
+     - -0.2147
+     - -0.1588
+     - -0.1192
+     - -0.07998
+     - -0.06211
+     - 219, 39,088
+   * - ss
+     - -0.3699
+     - -0.3224
+     - -0.2554
+     - -0.2058
+     - -0.159
+     - -0.1303
+     - 173.8, 30,895
+   * - ff
+     - -0.1421
+     - -0.1161
+     - -0.07825
+     - -0.0442
+     - -0.01806
+     - -0.004194
+     - 220.6, 48,495
+
+The ring wakes slow at every corner. At tt and ss it is still 0.062% and 0.130% slow at 3.02 us, where the model's error ends, and at ff it is within 0.01% there. The restart run is the longest of the fit's runs and is started first, and it adds 174 to 221 s of CPU to a fit (on this machine, under load from other runs).
+
 ``bandwidth_mhz`` and ``peaking_db`` come from the edge-by-edge model itself. A 10 ps reference step is applied to a settled copy of the loop, the unstepped copy is subtracted, and the sampled step response is transformed, so the sampling at the reference is included. Each figure is the worst over an envelope: N = 10 to 13, calibration at -40, 27 and 125 C (the band and the trims that the sequencer keeps there), operation at each of those temperatures on the band that tracking holds there, with both counts stepped as the trim unit steps them, ``vint`` at ``vlo``, the lock point and ``vhi`` (the band's fitted curve moved by a constant so that the loop locks there, which keeps its local slopes), and the trim extremes of one count of error and of rounding. The bench prints the least and greatest bandwidth and the greatest peaking, with the case that sets each (``bandwidth_low_*``, ``bandwidth_high_*``, ``peaking_high_*``), and writes every case to ``envelope.json`` in its run folder. The linear loop at each ratio's calibration point stays as ``linear_bandwidth_mhz_n*`` and as a test of the model (``tests/test_model.py``). The ramp and relock run the RTL in Icarus through cocotb against the model (``python3 -m niptac.logic --scenario``). The ramp locks at -40 C, restarts in ``manual`` mode on the band whose lock point sits nearest the window edge that heating drives ``vint`` towards, and heats to 125 C over 2 ms with tracking on, at N = 13 and N = 10, because at ss the fastest band is already in use at -40 C for N = 13. Relock is counted from the wake request after 1 ms of standby at 125 C to the later of lock and the last cycle with a phase error over 200 ps.
 
 .. list-table:: Fitted loop at each corner (model bench of the sign-off run)
@@ -938,7 +978,7 @@ Over the envelope, the estimate is made outside CI by ``make jitter-envelope`` (
 Standby and band steps
 ----------------------
 
-A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. Relock after 1 ms of standby at 125 C then takes 0.4, 0.4 and 0.48 us at tt, ss and ff (model bench of the sign-off run named under Results).
+A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. In the sign-off run named under Results the model's ring woke at its settled frequency, and relock after 1 ms of standby at 125 C took 0.4, 0.4 and 0.48 us at tt, ss and ff. With the ring's restart (see Loop model) it takes 0.4, 0.4 and 0.5 us on the committed fits of commit 9a8f994, against 0.4, 0.4 and 0.48 us on the same fits with the restart taken out (relock scenario, ``python3 -m niptac.logic --scenario relock``, model). The first phase error after the release grows from 0.796, 0.896 and 0.723 ns to 0.847, 0.970 and 0.751 ns.
 
 In standby the core draws 4.656 mW at tt against at most 1 mW (row ``standby_power``, listed in ``signoff/pending``). ``ring_en`` stops stage 0 alone, so the ring's starving chain keeps drawing current with the ring stopped. The pumps keep 0.69 mW, because ``pump_en`` steers their sources to the dump node rather than cutting them, and the dump amplifiers keep running. The run's start from the operating point gives the state that standby reaches from lock: the same deck with ``ring_en`` high for its first 15 ns, in which the ring ran at 649.97 MHz, drew 4.6613 mW from 5 to 25 ns after ``ring_en`` fell and 4.6562 mW from 1 to 3 us, within 0.005% of the standby run (86.5 s of CPU, commit d50abd2). The reference adds 2.5 uW in the detector to the operating point's 4.654 mW.
 

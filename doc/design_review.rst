@@ -273,7 +273,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - An open bank plate floats, so the ring wakes 0.6% off its own frequency, and the loop bench hides it with a plate preset.
      - high
      - Open plates held at a fixed level.
-     - row ``ring_restart`` (``vco`` bench, ``restart_error_pct`` at 125 C from the real standby state), ``pending`` until the ring redesign (``signoff/pending``).
+     - row ``ring_restart`` (``vco`` bench, ``restart_error_pct`` at 125 C from the real standby state), ``pending`` until the ring redesign (``signoff/pending``). Row ``relock`` takes the ring's own restart, which the fit times on the extracted ring at 125 C and the model's wake follows (datasheet, Loop model).
    * - 51
      - ``ring_en`` stops stage 0 alone, so standby keeps about 4.3 of 6.66 mW at tt.
      - medium

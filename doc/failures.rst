@@ -126,6 +126,15 @@ Standby power over the row
 vco bench CPU against its time points
    The step limit of the ``vco`` bench was still set for the schematic ring, at 56 to 66 points a cycle. Setting it from band 0 at ``vhi`` on the drawn ring cut the time points by 24 to 30% but the CPU time only by 17 to 21%, because longer steps take more iterations and an 8 ns hold took most of each ff deck. The holds now follow each process's measured settling after a ``vint`` step (7, 6 and 5 ns at ss, tt and ff), and each ``vint`` level has its own dwell.
 
+Relock judged on a ring that woke settled
+   The ``relock`` row was judged on a model whose ring woke from standby at its settled frequency, while the extracted ring wakes slow: at ss, 125 C, band 0 and ``vint`` at ``vlo`` it ran 0.370% slow 0.12 us after ``ring_en`` rose from 1 ms of standby, and still 0.130% slow at 3.02 us (fit bench of commit 9a8f994). An open bank plate has no DC path but its switch's leakage, so in standby it leaves the level at which its current balances over a running cycle. The fit now times the ring's restart and the model's wake follows it. On those fits relock takes 0.4, 0.4 and 0.5 us at tt, ss and ff against 0.4, 0.4 and 0.48 us without the restart. The ring keeps its floating plates until the held plates of its redesign, and row ``ring_restart`` stays in ``signoff/pending``.
+
+Restart timed at the coarse step
+   The fit's first restart runs timed the woken ring over 20 ns windows at 15 steps a cycle against a settled ring at the same step, but there the period wandered 0.5% from one cycle to the next and the settled ring drifted 0.13% within 40 ns (ss, 125 C, band 0). Each point is now timed at 50 steps a cycle in a run seeded from the coarse wake, as the ``vco`` bench times its one point, against the settled ring at the same fine step. A settled ring at a fine step 8% shorter read 0.024% apart, so the two must share their step.
+
+Restart swing run ahead of the ring
+   The ff fit stopped with one rising edge of the ring in the swing run, which reads the open plates' waveforms from the last 2.5 periods of its running estimate. The fit gave it band 0's estimate at ``vhi``, which sets its steps, while the ring at ``vlo`` runs at about 0.8 of that. The swing now takes that estimate over 1.7, the most that band 0 spans from ``vlo`` to ``vhi``, and the steps keep the estimate itself.
+
 Drawn oscillator
 ----------------
 
