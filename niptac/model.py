@@ -576,7 +576,7 @@ class Loop:
         return _interp(since, times, errors)
 
     def _restart_knot(self, now):
-        """The next point of the restart trajectory after now, where its slope changes, or None."""
+        """The next point of the restart trajectory after now, where its slope or its value changes, or None."""
         if self.wake_at is None:
             return None
         return next((self.wake_at + point for point in self.fit.restart["time_s"] if self.wake_at + point > now), None)
@@ -686,9 +686,9 @@ class Loop:
         return target + (start - target) * decay, (target - start) * (dt - tau * (1.0 - decay))
 
     def _phase(self, forms, dt):
-        """Ring cycles over dt from the segment start, with vint linear in the local slope. The restart error is
-        linear within a segment, so taking it at the segment's middle is exact while the settled frequency holds
-        still, and its share of the cycles otherwise differs by the error's slope times the frequency's change."""
+        """Ring cycles over dt from the segment start, with vint linear in the local slope. No segment crosses a point
+        of the restart trajectory, so its error is linear over the segment and is taken at the middle, which is exact
+        while the settled frequency holds still."""
         if not self._running():
             return 0.0
         return self._settled_phase(forms, dt) * (1.0 + self._restart_error(self.now + 0.5 * dt))
