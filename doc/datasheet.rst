@@ -978,7 +978,7 @@ Over the envelope, the estimate is made outside CI by ``make jitter-envelope`` (
 Standby and band steps
 ----------------------
 
-A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. In the sign-off run named under Results the model's ring woke at its settled frequency, and relock after 1 ms of standby at 125 C took 0.4, 0.4 and 0.48 us at tt, ss and ff. With the ring's restart (see Loop model) it takes 0.4, 0.4 and 0.5 us on the committed fits of commit 9a8f994, against 0.4, 0.4 and 0.48 us on the same fits with the restart taken out (relock scenario, ``python3 -m niptac.logic --scenario relock``, model). The first phase error after the release grows from 0.796, 0.896 and 0.723 ns to 0.847, 0.970 and 0.751 ns.
+A standby request is taken on a reference edge, and with no band step in the last 256 cycles ``pump_en``, ``pfd_en`` and ``ring_en`` fall and ``div_rst`` rises on the next edge. Otherwise the request waits until 256 cycles after the step (257 cycles in the ``standby_after_step`` case). On wake ``ring_en`` rises on the next edge, and two edges later ``div_rst`` falls and ``pfd_en`` and ``pump_en`` rise together, on the same edge (logic bench, ``standby_timing`` case). The divider makes up its retiming latency in the first count, so the first divided edge comes N ring periods and a fixed delay after the release. In the relock scenario the model releases ``div_rst`` 0.5 ns after the reference edge, the logic latency of the loop bench, ahead of the divider's fitted first-edge delay. In the sign-off run named under Results the model's ring woke at its settled frequency, and relock after 1 ms of standby at 125 C took 0.4, 0.4 and 0.48 us at tt, ss and ff. With the ring's restart (see Loop model) it takes 0.4, 0.4 and 0.5 us on the committed fits of commit 9a8f994, against 0.4, 0.4 and 0.48 us on the same fits with the restart taken out (relock scenario, ``python3 -m niptac.logic --scenario relock``, model). The first phase error after the release grows from 0.796, 0.896 and 0.723 ns to 0.847, 0.970 and 0.751 ns. The ``model`` bench at ss (``signoff sim`` of commit 6eec99f) fits the same trajectory and gives the same 0.4 us, and its restart run took 156.3 s of the characterisation's 491.2 s of CPU.
 
 In standby the core draws 4.656 mW at tt against at most 1 mW (row ``standby_power``, listed in ``signoff/pending``). ``ring_en`` stops stage 0 alone, so the ring's starving chain keeps drawing current with the ring stopped. The pumps keep 0.69 mW, because ``pump_en`` steers their sources to the dump node rather than cutting them, and the dump amplifiers keep running. The run's start from the operating point gives the state that standby reaches from lock: the same deck with ``ring_en`` high for its first 15 ns, in which the ring ran at 649.97 MHz, drew 4.6613 mW from 5 to 25 ns after ``ring_en`` fell and 4.6562 mW from 1 to 3 us, within 0.005% of the standby run (86.5 s of CPU, commit d50abd2). The reference adds 2.5 uW in the detector to the operating point's 4.654 mW.
 
