@@ -278,7 +278,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - ``ring_en`` stops stage 0 alone, so standby keeps about 4.3 of 6.66 mW at tt.
      - medium
      - ``ring_en`` also stops the starving chain's output branch and the stage sources.
-     - ``pending``: row ``standby_power`` and the ring redesign (``signoff/pending``).
+     - row ``standby_power`` (``loop`` bench's standby run at tt, ``standby_power_mw``, with each block's share), ``pending`` until the ring redesign (``signoff/pending``).
    * - 52
      - The load control has 0.15 to 0.2 V of range below ``vcm``, so a step to a slower band leaves K_P under a tenth of its value, and the model calls K_P zero past its measured levels.
      - high
@@ -333,7 +333,7 @@ The first transistor loop was read again as netlists, lock transient and datashe
      - Stopping the whole starving chain in standby breaks the restart, whose filtered gate takes 18 to 19 us to return.
      - high
      - Only the output branch and the stage sources stop.
-     - ``pending``: rows ``ring_restart`` and ``standby_power`` (``signoff/pending``).
+     - rows ``ring_restart`` (``vco`` bench, from the 1 ms standby state) and ``standby_power`` (``loop`` bench's standby run), both ``pending`` until the ring redesign (``signoff/pending``).
    * - 63
      - An even split of the window's room either side still leaves the window after a cold calibration (at ss, N = 10 calibrated at -40 C keeps band 2).
      - medium
