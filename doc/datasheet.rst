@@ -160,7 +160,7 @@ Each cell is a schematic in ``xschem/`` on the kit's devices, with the reason fo
      - Figures (schematic, tt)
    * - ``pfd``
      - Two kit ``dfrtp_1`` flip-flops with D high, NAND reset through a buffer delay, ``late`` from a ``dfrtn_1`` on the falling reference edge, ``wide`` from a ``dfrtp_1`` clocked by the OR of ``up`` and ``dn`` through eight delay buffers.
-     - ``up``/``dn`` overlap at least 354 ps over a 24 ns sweep. ``late`` set from 9.4 ns lag and ``wide`` from 0.9 ns (``pfd`` bench). ``up`` is the wider pulse when ``fb`` lags.
+     - ``up``/``dn`` overlap at least 354 ps over a 24 ns sweep. ``late`` set from 9.4 ns lag and ``wide`` from 0.9 ns on the kit's standard-cell netlists, which carry no layout parasitics (``pfd`` bench). The laid-out cells are slower, so on the chip ``wide`` sets at a larger error and lock can be declared with a larger error than this. ``up`` is the wider pulse when ``fb`` lags.
    * - ``cp_int``
      - Current-steering pump with L = 4 um mirrors, binary trim units of 5, 10 and 20 on an 8-unit base (units of 50/35 uA), dump node held at ``vint`` by an NMOS-input and a PMOS-input amplifier in parallel, make-before-break switch drivers.
      - Ii at ``ki`` = 3 32.82 uA (scaled to 10 uA of bias), up/down mismatch 1.39% over the window, hold leakage 0.0263 nA at 125 C.
